@@ -1,0 +1,35 @@
+.subckt altone ref start cal b0 b1 b2 b3 icp0 icp1 icp2 p0 p1 p2 p3 p4
++ code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap
++ clk_out cmpp cmpn fb vctrl vdd vss
+
+* BIAS
+xbias ibias_cp ibias_amp vbh vmid start vdd vss bias
+
+* DETECTOR, PUMP AND FILTER
+xpfd ref fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 vcp dump vdd vss cp
+xamp vcp dump ibias_amp vdd vss cp_amp
+xlpf vcp vctrl vss lpf
+
+* OSCILLATOR
+xvco vctrl vbh start b0 b1 b2 b3 clk vdd vss vco
+
+* FEEDBACK DIVIDER
+xmmd clk p0 p1 p2 p3 p4 fb vdd vss mmd
+
+* DUTY-CYCLE CORRECTOR
+xdcc clk code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap clk_out cmpp cmpn vdd vss dcc
+
+* WIRES
+cw_ibias_cp ibias_cp vss {cwire}
+cw_ibias_amp ibias_amp vss {cwire}
+cw_vbh vbh vss {cwire}
+cw_vmid vmid vss {cwire}
+cw_up up vss {cwire}
+cw_upb upb vss {cwire}
+cw_dn dn vss {cwire}
+cw_dnb dnb vss {cwire}
+cw_vcp vcp vss {cwire}
+cw_dump dump vss {cwire}
+cw_clk clk vss {cwire}
+.ends

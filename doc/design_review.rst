@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan, and
+who worked concrete cases through it by hand and in NumPy. A second reading of the plan and the
+specification added cases A1 to A4. The table keeps each failing case, its severity, the fix, and the
+test or run that covers it. "Open" means the covering run does not exist yet and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A single PMOS header driven by vctrl moves the ring supply by about 0.35 V over the window, so
+       Kvco is 15 GHz/V or more and the planned filter leaves 15 to 35 degrees of margin.
+     - blocking
+     - Split header. A main device on ``vbh`` carries about 95% of the ring current and a fine
+       device on vctrl the rest. Window 0.15 to 0.40 V.
+     - ``osc`` prints Kvco at both window ends and vmid for every band (covered now). ``loop``
+       measures Kvco at its lock point (covered now). The model rows come with the model (open).
+   * - R2
+     - C3 of 0.5 pF against C2 of 0.8 pF is no separate pole, so margin falls to 37 to 43 degrees
+       at slow_hot.
+     - blocking
+     - Filter designed as an exact network: R1 8.5 k, C1 15 p, C2 0.3 p, R3 5 k, C3 0.1 p.
+     - ``tests/test_loopfilter.py`` compares the model's filter transimpedance with an ngspice AC
+       run of ``lpf`` (covered now). Bandwidth and margin over corners come with the model (open).
+   * - R3
+     - The binary band search ends up to a band away from the target, so with 10% overlap many
+       targets need vctrl outside the window and the sequencer hangs.
+     - blocking
+     - One more window counts the neighbouring band. ``cal_fail`` on a count more than 5 away or a
+       lock timeout on both neighbours. 35% band overlap. ``cal`` precharges the filter.
+     - The ``loop`` bench picks its band the same way at each corner (covered now). Logic bench
+       cases come with the logic (open).
+   * - R4
+     - Lock detection samples at the aligned edge, so MASH-moved feedback edges make windows read
+       63 or 65 and lock drops during the self-test.
+     - blocking
+     - Sample on the falling reference edge, acquire on exactly 64 four times, hold on 64 plus or
+       minus 1, flag only in test mode, fb_clk watchdog.
+     - Logic bench (open).
+   * - R5
+     - The MASH word changes just after the reference edge while the divider reads it at the end of
+       its count, so a torn word can give any N from 8 to 31.
+     - serious
+     - The MASH output leaves ``ref_clk`` on its falling edge and is registered into ``p`` on
+       fb_clk at the start of each count.
+     - ``rtl/p_register.sv`` (covered now in RTL). The ``mmd`` bench plays p words timed from fb
+       on transistors. The fast-corner test-mode run with the MASH stream is open.
+   * - R6
+     - One tone amplitude cannot serve both tones, a dyadic offset adds spurs, and a gain-only fit
+       misses the bandwidth by up to 23%.
+     - blocking
+     - Per-tone right shift into the MASH, non-dyadic offset, long records in the model.
+     - ``tests/test_tone.py`` and the ``logic`` bench match the RTL streams to the NumPy reference
+       (covered now). ``bist_bandwidth`` comes with the model (open).
+   * - R7
+     - A single 5 ns sensor pole leaves 7 to 12 mV of ripple that a synchronous ref/8 comparator
+       samples at one phase, worth 0.5 to 0.8% of duty.
+     - minor
+     - Second pole of about 1 ns in ``dcc_sense``.
+     - The corrector check bench prints the sensed ripple. The ``dcc`` bench comes with the trim
+       (open).
+   * - A1
+     - Noise of the bias device on the main header is missing from the jitter budget. At about
+       10 nV/rtHz and 38 GHz/V it alone gives about 7 ps rms against the 5 ps limit.
+     - blocking
+     - ``vbh`` is taken through an RC low-pass with its pole far below the loop bandwidth, whose
+       resistor is bypassed while ``start`` is high. Bias and filter noise join the jitter budget
+       through the measured vbh gain.
+     - ``benches/bias_noise.sp`` shows the vbh noise with and without the filter (covered now).
+       The jitter row comes with the model (open).
+   * - A2
+     - With the range extension, the bypassed last 2/3 cell keeps counting while N is 15, so the
+       first count of 16 after it is about 8 or 24.
+     - serious
+     - The bypassed cell is held in its start-of-count state while p4 is low, and fb is taken from
+       a node that pulses once per count.
+     - The ``mmd`` bench plays every transition among 15 to 18 on transistors and counts every
+       period.
+   * - A3
+     - Lock stays asserted with the output up to 1.5% off frequency, because each window still
+       counts 63 or 64.
+     - serious
+     - From lock onward the difference between feedback and reference counts is accumulated
+       without clearing at each window. Lock clears when its magnitude exceeds 1. A logic case runs
+       a 0.5% frequency error.
+     - Not built yet. The rule is part of the lock detector's description and the case stands in
+       ``signoff/pending``.
+   * - A4
+     - The ring of eight inverters has a stable common-mode DC state (stages 0 and 2 high, 1 and 3
+       low), so it can power up latched with nothing to start it.
+     - blocking
+     - A ``start`` input forces the two nodes of stage 0 apart during reset.
+     - The ``osc`` bench starts the ring from the latched state at each corner.
