@@ -2,6 +2,7 @@
 
 set root [pwd]
 source [file join $root benches spice.tcl]
+source [file join $root benches kit.tcl]
 
 set dir [bench_env SIGNOFF_DIR]
 set header [bench_env SIGNOFF_HEADER]
@@ -12,7 +13,7 @@ set corner [bench_env SIGNOFF_CORNER]
 set target 4.8e9
 set reference 300e6
 set step 100e-12
-set stop [expr {[info exists env(ALTONE_LOOP_STOP)] ? $env(ALTONE_LOOP_STOP) : 400e-9}]
+set stop [expr {[info exists env(ALTONE_LOOP_STOP)] ? $env(ALTONE_LOOP_STOP) : 240e-9}]
 
 # Serializer load and preset codes
 set code_up {0 0 0 1}
@@ -20,13 +21,16 @@ set code_dn {0 0 0 1}
 set icp {1 1 0}
 set divide {0 0 0 0 1}
 
+set kit [file join $dir kit_cells.sp]
+kit_cells $kit {INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R TIEHIx1_ASAP7_75t_R TIELOx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}
+
 set levels [join [lmap level {vco mmd dcc altone} {format {.include "%s"} [file join $root blocks $level.sp]}] \n]
 
+# Static controls come from the logic over long routes, so each carries 10 fF. Without it the
+# tie cells' outputs stall ngspice's step control when the loop's edges couple into them.
 proc tie {name value} {
-    if {$value} {
-        return "xtie_$name aux_vss aux_vdd $name TIEHIx1_ASAP7_75t_R"
-    }
-    return "xtie_$name aux_vss aux_vdd $name TIELOx1_ASAP7_75t_R"
+    set cell [expr {$value ? "TIEHIx1_ASAP7_75t_R" : "TIELOx1_ASAP7_75t_R"}]
+    return "xtie_$name aux_vss aux_vdd $name $cell\ncroute_$name $name vss 10f"
 }
 
 proc bits {prefix values} {
@@ -39,21 +43,44 @@ proc bits {prefix values} {
     return [join $lines \n]
 }
 
+# The band bits carry the channels of the load bank, so they get strong drivers.
+proc band_drivers {values} {
+    set lines {}
+    set index 0
+    foreach value $values {
+        lappend lines "vband$index band_in$index 0 [expr {$value ? 0 : {{vdd}}}]"
+        lappend lines "xband$index aux_vss aux_vdd band_in$index b$index INVx3_ASAP7_75t_R"
+        lappend lines "croute_b$index b$index vss 10f"
+        incr index
+    }
+    return [join $lines \n]
+}
+
+# Ring start state, as a snapshot of the running ring
+proc ring_start {prefix} {
+    set lines {}
+    foreach {node level} {outp0 0 outn0 0.4 outp1 0.4 outn1 0 outp2 0 outn2 0.4 outp3 0.4 outn3 0} {
+        lappend lines "v($prefix.$node)=$level"
+    }
+    return ".ic [join $lines { }]"
+}
+
 # Start pulse and supplies shared by both decks
 set common "
 .include \"$header\"
 .include \"$netlist\"
+.include \"$kit\"
 $levels
+
+* A 1 Gohm shunt on every node lets the flip-flop and detector latches find an operating point at -40 C.
+.options rshunt=1e9
 
 vpll vdd 0 {vdd}
 vaux aux_vdd 0 {vdd}
 vauxs aux_vss 0 0
 vss vss 0 0
 
-* start is high until 50 ps, then released like the sequencer does
-vstart start_in 0 pwl(0 0 50p 0 65p {vdd})
-xstart aux_vss aux_vdd start_in start INVx1_ASAP7_75t_R
-cw_start start vss {cwire}
+[tie start 0]
 
 [bits code_up $code_up]
 [bits code_dn $code_dn]
@@ -79,7 +106,7 @@ cw_cmpclk cmpclk vss {cwire}
 proc oscillator_deck {common band vctrl stop} {
     return "* Altone oscillator point
 $common
-[bits b $band]
+[band_drivers $band]
 vctrl vctrl 0 $vctrl
 xbias ibias_cp ibias_amp vbh vmid start vdd vss bias
 xvco vctrl vbh start b0 b1 b2 b3 clk vdd vss vco
@@ -87,17 +114,25 @@ xmmd clk p0 p1 p2 p3 p4 fb vdd vss mmd
 xdcc clk code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap clk_out cmpp cmpn vdd vss dcc
 cw_fb fb vss {cwire}
 cw_clk clk vss {cwire}
-cload_cp ibias_cp vss 1f
-cload_amp ibias_amp vss 1f
+vload_cp ibias_cp 0 0.35
+vload_amp ibias_amp 0 0.35
+vref ref_in 0 pulse(0 {vdd} 1n 20p 20p 1.65n 3.333n)
+xref1 aux_vss aux_vdd ref_in ref_mid INVx2_ASAP7_75t_R
+xref2 aux_vss aux_vdd ref_mid ref INVx1_ASAP7_75t_R
+xpfd ref fb up upb dn dnb vdd vss pfd
+cw_ref_mid ref_mid vss {cwire}
+cw_ref ref vss {cwire}
+[ring_start xvco]
 .options method=trap
-.tran 1p $stop 0 4p
+.tran 1p $stop 0 3p
 .control
 run
 wrdata osc_edges.txt v(clk) v(fb)
-meas tran clk_first when v(clk)={vdd/2} rise=8
-meas tran clk_last when v(clk)={vdd/2} rise=18
-let frequency_hz = 10/(clk_last-clk_first)
-print frequency_hz
+meas tran clk_first when v(clk)=[expr {$::vdd / 2}] rise=4
+meas tran clk_last when v(clk)=[expr {$::vdd / 2}] rise=12
+let frequency_hz = 8/(clk_last-clk_first)
+meas tran ref_delay trig v(ref_in) val=[expr {$::vdd / 2}] rise=1 targ v(ref) val=[expr {$::vdd / 2}] rise=1
+print frequency_hz ref_delay
 .endc
 .end
 "
@@ -105,13 +140,14 @@ print frequency_hz
 
 set oscillator_runs 0
 set oscillator_seconds 0.0
-proc oscillator_frequency {band vctrl {stop 4n}} {
-    global common dir oscillator_runs oscillator_seconds
+proc oscillator_frequency {band vctrl {stop 3n}} {
+    global common dir oscillator_runs oscillator_seconds last_log
     incr oscillator_runs
     set deck [file join $dir osc_$oscillator_runs.sp]
     write_file $deck [oscillator_deck $common $band $vctrl $stop]
     lassign [run_spice $deck [file join $dir osc_$oscillator_runs.log]] text seconds
     set oscillator_seconds [expr {$oscillator_seconds + $seconds}]
+    set last_log $text
     return [log_value $text frequency_hz]
 }
 
@@ -170,17 +206,18 @@ set vlock $v1
 set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
 
 # FEEDBACK EDGES AT THE LOCK VOLTAGE
-oscillator_frequency $band $vlock 12n
+oscillator_frequency $band $vlock 9n
 set edges [run_python $root -m altone.loopstart osc_edges.txt $vdd]
 set first_fb [log_value $edges first_edge_s]
+set ref_delay [log_value $last_log ref_delay]
 
 # CLOSED LOOP
-# The reference's first edge leads the first full-count feedback edge by the step.
-set first_ref [expr {$first_fb - $step}]
+# The reference's first edge at the detector leads the first full-count feedback edge by the step.
+set first_ref [expr {$first_fb - $step - $ref_delay}]
 set period [expr {1.0 / $reference}]
 set loop_deck "* Altone closed loop at $corner
 $common
-[bits b $band]
+[band_drivers $band]
 vref ref_in 0 pulse(0 {vdd} $first_ref 20p 20p [expr {$period / 2 - 20e-12}] $period)
 xref1 aux_vss aux_vdd ref_in ref_mid INVx2_ASAP7_75t_R
 xref2 aux_vss aux_vdd ref_mid ref INVx1_ASAP7_75t_R
@@ -194,10 +231,11 @@ xtop ref start cal b0 b1 b2 b3 icp0 icp1 icp2 p0 p1 p2 p3 p4
 
 * PRESET VOLTAGES
 .ic v(xtop.vcp)=$vlock v(xtop.xlpf.zero)=$vlock v(vctrl)=$vlock v(xtop.dump)=$vlock
+[ring_start xtop.xvco]
 
 .options method=trap
 .save v(ref) v(fb) v(vctrl) i(vpll)
-.tran 1p $stop 0 4p
+.tran 1p $stop 0 3p
 .control
 run
 wrdata loop_waves.txt v(ref) v(fb) v(vctrl) i(vpll)

@@ -7,8 +7,8 @@ xbias ibias_cp ibias_amp vbh vmid start vdd vss bias
 
 * DETECTOR, PUMP AND FILTER
 xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 vcp dump vdd vss cp
-xamp vcp dump ibias_amp vdd vss cp_amp
+xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 vcp dump amp_in vdd vss cp
+xamp amp_in dump ibias_amp vdd vss cp_amp
 xlpf vcp vctrl vss lpf
 
 * OSCILLATOR
@@ -31,5 +31,6 @@ cw_dn dn vss {cwire}
 cw_dnb dnb vss {cwire}
 cw_vcp vcp vss {cwire}
 cw_dump dump vss {cwire}
+cw_amp_in amp_in vss {cwire}
 cw_clk clk vss {cwire}
 .ends

@@ -1,0 +1,106 @@
+# Kit cells with each extracted net lumped into one node, for the OSDI models.
+
+proc farads {word} {
+    if {[regexp -nocase {^([-+0-9.e]+)f$} $word -> value]} {
+        return [expr {$value * 1e-15}]
+    }
+    return [expr {$word}]
+}
+
+proc root_of {parentVar node} {
+    upvar $parentVar parent
+    while {$parent($node) ne $node} {
+        set node $parent($node)
+    }
+    return $node
+}
+
+proc lumped_cell {text} {
+    set lines {}
+    foreach line [split [string map [list "\n+" " "] $text] "\n"] {
+        regsub {\s\$.*$} $line "" line
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "*"} {
+            lappend lines [regexp -all -inline {\S+} $line]
+        }
+    }
+
+    # NET CAPACITANCE
+    set net ""
+    foreach words $lines {
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string match PM_* [lindex $words 1]]} {
+            set net [lindex $words 1]
+            set ground($net) 0.0
+            array unset parent
+            foreach port [lrange $words 3 end] {
+                set parent($port) $port
+            }
+            set ports [lrange $words 3 end]
+        } elseif {$first eq ".ends" && $net ne ""} {
+            if {[llength [lsort -unique [lmap port $ports {root_of parent $port}]]] != 1} {
+                error "kit net $net does not join into one node"
+            }
+            set net ""
+        } elseif {$net ne "" && [string match r* $first]} {
+            foreach node [lrange $words 1 2] {
+                if {![info exists parent($node)]} {
+                    set parent($node) $node
+                }
+            }
+            set parent([root_of parent [lindex $words 1]]) [root_of parent [lindex $words 2]]
+        } elseif {$net ne "" && [string match c* $first]} {
+            set ground($net) [expr {$ground($net) + [farads [lindex $words 3]]}]
+        }
+    }
+
+    # MERGED NETS
+    set devices {}
+    set couplings {}
+    set caps {}
+    foreach words $lines {
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && ![string match PM_* [lindex $words 1]]} {
+            set head [join $words]
+        } elseif {[string match x_pm_* $first]} {
+            set nodes [lrange $words 2 end-1]
+            foreach node $nodes {
+                set alias($node) [lindex $nodes 0]
+            }
+            lappend caps "c[llength $caps] [lindex $nodes 0] VSS [format %.5g [set ground([lindex $words end])]]"
+        } elseif {[string match m* $first]} {
+            lappend devices $words
+        } elseif {[string match cc_* $first]} {
+            lappend couplings $words
+        }
+    }
+    set out [list $head]
+    foreach words $devices {
+        set nodes [lmap node [lrange $words 1 4] {expr {[info exists alias($node)] ? $alias($node) : $node}}]
+        set sizes [lsearch -all -inline -not -regexp [lrange $words 5 end] {^[Ww]=}]
+        lappend out "n[lindex $words 0] [join $nodes] [join $sizes]"
+    }
+    lappend out {*}$caps
+    foreach words $couplings {
+        set nodes [lmap node [lrange $words 1 2] {expr {[info exists alias($node)] ? $alias($node) : $node}}]
+        if {[lindex $nodes 0] ne [lindex $nodes 1]} {
+            lappend out "[lindex $words 0] [join $nodes] [lindex $words 3]"
+        }
+    }
+    lappend out ".ends"
+    return [join $out "\n"]
+}
+
+proc kit_cells {target cells} {
+    set text [read_file [file join $::env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_R.sp]]
+    set out {}
+    foreach chunk [split [string map [list "\n* Design:\t" \u0001] $text] \u0001] {
+        if {[lsearch -exact $cells [string trim [lindex [split $chunk "\n"] 0]]] >= 0} {
+            append out [lumped_cell $chunk] "\n\n"
+        }
+    }
+    if {[regexp -all {(?m)^\.ends} $out] != [llength $cells]} {
+        error "the kit netlist does not hold every one of $cells"
+    }
+    write_file $target $out
+}

@@ -1,0 +1,87 @@
+.subckt ring vctrl vbh start outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd vss
+
+* HEADER
+nmain_a main vbh vdd vdd pmos_lvt l=20n nfin=600 $ with nmain_b mirrors the 5 uA a fin reference in bias, about 1.3 mA
+nmain_b vv vbh main vdd pmos_lvt l=20n nfin=600 $ 40 nm stack keeps the ratio as vv moves with the corner
+nfine vv vctrl vdd vdd pmos_slvt l=20n nfin=20 $ about -2.2 GHz/V at vmid and 4.8 GHz
+cvv vv vss {1p*cscale} $ holds vv over a cycle, pole near 2 GHz
+
+* START
+nstart_dn outp0 start vss vss nmos_slvt l=20n nfin=96 $ full-supply gate, outvotes the stage 0 pull-up
+nstart_up vv start outn0 vss nmos_slvt l=20n nfin=96 $ full-supply gate, outvotes the stage 0 pull-down
+nbalance_dn outn0 vss vss vss nmos_slvt l=20n nfin=96 $ off, matches the load of nstart_dn
+nbalance_up vv vss outp0 vss nmos_slvt l=20n nfin=96 $ off, matches the load of nstart_up
+
+* INVERTERS
+* The return is crossed, outp3 to outn0 and outn3 to outp0, so the loop inverts differentially.
+noutp0_pu_a outp0_pu outn3 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
+noutp0_pu_b outp0 outn3 outp0_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
+noutp0_pd_a outp0 outn3 outp0_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
+noutp0_pd_b outp0_pd outn3 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
+noutn0_pu_a outn0_pu outp3 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
+noutn0_pu_b outn0 outp3 outn0_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
+noutn0_pd_a outn0 outp3 outn0_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
+noutn0_pd_b outn0_pd outp3 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
+noutp1_pu_a outp1_pu outp0 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
+noutp1_pu_b outp1 outp0 outp1_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
+noutp1_pd_a outp1 outp0 outp1_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
+noutp1_pd_b outp1_pd outp0 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
+noutn1_pu_a outn1_pu outn0 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
+noutn1_pu_b outn1 outn0 outn1_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
+noutn1_pd_a outn1 outn0 outn1_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
+noutn1_pd_b outn1_pd outn0 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
+noutp2_pu_a outp2_pu outp1 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
+noutp2_pu_b outp2 outp1 outp2_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
+noutp2_pd_a outp2 outp1 outp2_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
+noutp2_pd_b outp2_pd outp1 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
+noutn2_pu_a outn2_pu outn1 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
+noutn2_pu_b outn2 outn1 outn2_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
+noutn2_pd_a outn2 outn1 outn2_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
+noutn2_pd_b outn2_pd outn1 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
+noutp3_pu_a outp3_pu outp2 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
+noutp3_pu_b outp3 outp2 outp3_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
+noutp3_pd_a outp3 outp2 outp3_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
+noutp3_pd_b outp3_pd outp2 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
+noutn3_pu_a outn3_pu outn2 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
+noutn3_pu_b outn3 outn2 outn3_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
+noutn3_pd_a outn3 outn2 outn3_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
+noutn3_pd_b outn3_pd outn2 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
+
+* KEEPERS
+noutp0_kpu outp0 outn0 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
+noutp0_kpd outp0 outn0 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
+noutn0_kpu outn0 outp0 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
+noutn0_kpd outn0 outp0 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
+noutp1_kpu outp1 outn1 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
+noutp1_kpd outp1 outn1 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
+noutn1_kpu outn1 outp1 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
+noutn1_kpd outn1 outp1 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
+noutp2_kpu outp2 outn2 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
+noutp2_kpd outp2 outn2 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
+noutn2_kpu outn2 outp2 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
+noutn2_kpd outn2 outp2 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
+noutp3_kpu outp3 outn3 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
+noutp3_kpd outp3 outn3 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
+noutn3_kpu outn3 outp3 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
+noutn3_kpd outn3 outp3 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
+
+* WIRES
+cw_main main vss {cwire}
+cw_vv vv vss {cwire}
+cw_outp0_pu outp0_pu vss {cwire}
+cw_outp0_pd outp0_pd vss {cwire}
+cw_outn0_pu outn0_pu vss {cwire}
+cw_outn0_pd outn0_pd vss {cwire}
+cw_outp1_pu outp1_pu vss {cwire}
+cw_outp1_pd outp1_pd vss {cwire}
+cw_outn1_pu outn1_pu vss {cwire}
+cw_outn1_pd outn1_pd vss {cwire}
+cw_outp2_pu outp2_pu vss {cwire}
+cw_outp2_pd outp2_pd vss {cwire}
+cw_outn2_pu outn2_pu vss {cwire}
+cw_outn2_pd outn2_pd vss {cwire}
+cw_outp3_pu outp3_pu vss {cwire}
+cw_outp3_pd outp3_pd vss {cwire}
+cw_outn3_pu outn3_pu vss {cwire}
+cw_outn3_pd outn3_pd vss {cwire}
+.ends

@@ -1,0 +1,159 @@
+"""Range, band overlap and gain of the banded oscillator from a table of measured points."""
+
+import math
+import sys
+
+WINDOW_LOW = 0.15
+WINDOW_MID = 0.275
+WINDOW_HIGH = 0.40
+TARGET_GHZ = 4.8
+TOLERANCE_V = 1e-6
+
+
+class OscillatorError(ValueError):
+    """Raised when the table of points cannot give the figures."""
+
+
+# READING
+
+def parse_points(text):
+    """Points of a table as {(band, vctrl): (frequency_ghz, supply_mw)}.
+
+    Every line that is not blank or a # comment holds band, vctrl in V, frequency in GHz and
+    the oscillator's supply power in mW.
+    """
+    points = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise OscillatorError(f"line {number}: expected 4 fields, found {len(fields)}")
+        try:
+            band = int(fields[0])
+            vctrl, ghz, mw = (float(field) for field in fields[1:])
+        except ValueError:
+            raise OscillatorError(f"line {number}: cannot read '{line}'") from None
+        if not all(math.isfinite(value) for value in (vctrl, ghz, mw)):
+            raise OscillatorError(f"line {number}: non-finite value")
+        if band < 0 or ghz <= 0 or mw < 0:
+            raise OscillatorError(f"line {number}: band, frequency or power out of range")
+        key = (band, _window_point(vctrl, number))
+        if key in points:
+            raise OscillatorError(f"line {number}: band {band} at {vctrl} V given twice")
+        points[key] = (ghz, mw)
+    if not points:
+        raise OscillatorError("no points")
+    return points
+
+
+def _window_point(vctrl, number):
+    for point in (WINDOW_LOW, WINDOW_MID, WINDOW_HIGH):
+        if abs(vctrl - point) < TOLERANCE_V:
+            return point
+    raise OscillatorError(f"line {number}: vctrl {vctrl} V is not {WINDOW_LOW}, {WINDOW_MID} or {WINDOW_HIGH}")
+
+
+def bands_of(points):
+    """Band numbers, checked to run from 0 without a gap and to hold all three window points."""
+    bands = sorted({band for band, _ in points})
+    if len(bands) < 2 or bands != list(range(len(bands))):
+        raise OscillatorError(f"bands must run 0, 1, 2 ... with at least two, found {bands}")
+    for band in bands:
+        for vctrl in (WINDOW_LOW, WINDOW_MID, WINDOW_HIGH):
+            if (band, vctrl) not in points:
+                raise OscillatorError(f"band {band} has no point at {vctrl} V")
+    return bands
+
+
+# FIGURES
+
+def span(points, band):
+    """Tuning span of a band, f(0.15 V) - f(0.40 V), which is positive for the loop's negative Kvco."""
+    value = points[(band, WINDOW_LOW)][0] - points[(band, WINDOW_HIGH)][0]
+    if value <= 0:
+        raise OscillatorError(f"band {band} does not tune with the loop's sign (span {value:.4g} GHz)")
+    return value
+
+
+def overlap_pct(points, lower, upper):
+    """Shared frequency interval of two bands as a share of the larger of their spans, in %.
+
+    A gap between the bands gives a negative share.
+    """
+    bottom = max(points[(lower, WINDOW_HIGH)][0], points[(upper, WINDOW_HIGH)][0])
+    top = min(points[(lower, WINDOW_LOW)][0], points[(upper, WINDOW_LOW)][0])
+    return 100 * (top - bottom) / max(span(points, lower), span(points, upper))
+
+
+def kvco(points, band):
+    """Kvco at vmid from the window ends, and its largest departure over the two half windows in %."""
+    low, mid, high = (points[(band, vctrl)][0] for vctrl in (WINDOW_LOW, WINDOW_MID, WINDOW_HIGH))
+    centre = (high - low) / (WINDOW_HIGH - WINDOW_LOW)
+    halves = ((mid - low) / (WINDOW_MID - WINDOW_LOW), (high - mid) / (WINDOW_HIGH - WINDOW_MID))
+    spread = max(abs(half - centre) for half in halves) / abs(centre)
+    return centre, 100 * spread
+
+
+def nearest_band(points, bands, target_ghz=TARGET_GHZ):
+    """Band whose frequency at vmid lies nearest the target."""
+    return min(bands, key=lambda band: abs(points[(band, WINDOW_MID)][0] - target_ghz))
+
+
+def vctrl_for(points, band, target_ghz=TARGET_GHZ):
+    """vctrl that gives the target in a band, by linear interpolation between the window points.
+
+    Raises when the band does not reach the target inside the window.
+    """
+    grid = [(vctrl, points[(band, vctrl)][0]) for vctrl in (WINDOW_LOW, WINDOW_MID, WINDOW_HIGH)]
+    for (v0, f0), (v1, f1) in zip(grid, grid[1:]):
+        if min(f0, f1) <= target_ghz <= max(f0, f1) and f0 != f1:
+            return v0 + (target_ghz - f0) * (v1 - v0) / (f1 - f0)
+    raise OscillatorError(f"band {band} does not reach {target_ghz} GHz inside the window")
+
+
+def figures(points):
+    """All figures of the oscillator bench, as an ordered list of (name, value)."""
+    bands = bands_of(points)
+    frequencies = [ghz for ghz, _ in points.values()]
+    pairs = [(overlap_pct(points, band, band + 1), band) for band in bands[:-1]]
+    worst_overlap, worst_pair = min(pairs)
+    band = nearest_band(points, bands)
+    centre, spread = kvco(points, band)
+    result = [
+        ("low_ghz", min(frequencies)),
+        ("high_ghz", max(frequencies)),
+        ("overlap_pct", worst_overlap),
+        ("overlap_worst_band", worst_pair),
+        ("band_4g8", band),
+        ("kvco_mid_ghz_per_v", centre),
+        ("kvco_spread_pct", spread),
+        ("vco_power_mw", points[(band, WINDOW_MID)][1]),
+    ]
+    try:
+        result.append(("vctrl_4g8_v", vctrl_for(points, band)))
+    except OscillatorError:
+        pass
+    result += [(f"f_mid_band{index}_ghz", points[(index, WINDOW_MID)][0]) for index in bands]
+    return result
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m altone.oscillator POINTS", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as handle:
+            text = handle.read()
+        result = figures(parse_points(text))
+    except (OSError, OscillatorError) as error:
+        print(f"oscillator: {error}", file=sys.stderr)
+        return 1
+    for name, value in result:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,119 @@
+import pytest
+
+from altone import oscillator
+
+
+def table(bands):
+    """Table text from {band: (f at 0.15 V, f at 0.275 V, f at 0.40 V)}, 1.5 mW everywhere."""
+    lines = ["# band vctrl ghz mw"]
+    for band, frequencies in bands.items():
+        for vctrl, ghz in zip((0.15, 0.275, 0.40), frequencies):
+            lines.append(f"{band} {vctrl} {ghz} 1.5")
+    return "\n".join(lines) + "\n"
+
+
+def named(points):
+    return dict(oscillator.figures(points))
+
+
+# KNOWN ANSWERS
+
+def test_range_and_overlap_of_two_bands():
+    # Band 0 spans 5.0 to 4.5 GHz, band 1 spans 4.7 to 4.2 GHz: 0.2 GHz shared of 0.5 GHz spans.
+    points = oscillator.parse_points(table({0: (5.0, 4.75, 4.5), 1: (4.7, 4.45, 4.2)}))
+    result = named(points)
+    assert result["low_ghz"] == pytest.approx(4.2)
+    assert result["high_ghz"] == pytest.approx(5.0)
+    assert result["overlap_pct"] == pytest.approx(40.0)
+
+
+def test_overlap_is_taken_against_the_larger_span():
+    # Spans 0.6 and 0.3 GHz, 0.15 GHz shared: 25% of the larger span, not 50% of the smaller.
+    points = oscillator.parse_points(table({0: (5.0, 4.7, 4.4), 1: (4.55, 4.4, 4.25)}))
+    assert named(points)["overlap_pct"] == pytest.approx(25.0)
+
+
+def test_a_gap_between_bands_is_a_negative_overlap():
+    points = oscillator.parse_points(table({0: (5.0, 4.75, 4.5), 1: (4.4, 4.15, 3.9)}))
+    assert named(points)["overlap_pct"] == pytest.approx(-20.0)
+
+
+def test_kvco_is_negative_with_its_value_and_spread():
+    # 0.25 GHz over the lower half window and 0.5 GHz over the upper: -3 GHz/V centre, halves -2 and -4.
+    points = oscillator.parse_points(table({0: (5.1, 4.85, 4.35), 1: (4.5, 4.2, 3.9)}))
+    result = named(points)
+    assert result["band_4g8"] == 0
+    assert result["kvco_mid_ghz_per_v"] == pytest.approx(-3.0)
+    assert result["kvco_spread_pct"] == pytest.approx(100 / 3)
+
+
+def test_vctrl_for_the_target_is_interpolated():
+    points = oscillator.parse_points(table({0: (5.0, 4.7, 4.4), 1: (4.5, 4.2, 3.9)}))
+    assert named(points)["vctrl_4g8_v"] == pytest.approx(0.15 + 0.125 * 2 / 3)
+
+
+def test_power_comes_from_the_point_nearest_the_target():
+    text = table({0: (5.3, 5.1, 4.9), 1: (5.0, 4.8, 4.6)}).replace("1 0.275 4.8 1.5", "1 0.275 4.8 2.25")
+    assert named(oscillator.parse_points(text))["vco_power_mw"] == pytest.approx(2.25)
+
+
+# WORST PICKS IN BOTH ORDERS
+
+@pytest.mark.parametrize("bands, pair", [
+    ({0: (5.4, 5.15, 4.9), 1: (5.2, 4.95, 4.7), 2: (4.8, 4.55, 4.3)}, 1),
+    ({0: (5.4, 5.15, 4.9), 1: (5.0, 4.75, 4.5), 2: (4.8, 4.55, 4.3)}, 0),
+])
+def test_least_overlap_is_found_wherever_it_lies(bands, pair):
+    # One pair shares 0.3 GHz and the other 0.1 GHz of 0.5 GHz spans.
+    result = named(oscillator.parse_points(table(bands)))
+    assert result["overlap_pct"] == pytest.approx(20.0)
+    assert result["overlap_worst_band"] == pair
+
+
+@pytest.mark.parametrize("bands", [
+    {0: (5.0, 4.8, 4.6), 1: (4.7, 4.5, 3.1)},
+    {0: (5.0, 4.8, 3.1), 1: (4.7, 4.5, 4.3)},
+])
+def test_low_and_high_are_taken_over_every_point(bands):
+    result = named(oscillator.parse_points(table(bands)))
+    assert result["low_ghz"] == pytest.approx(3.1)
+    assert result["high_ghz"] == pytest.approx(5.0)
+
+
+# BAD INPUT
+
+def test_missing_window_point_raises():
+    text = table({0: (5.0, 4.75, 4.5), 1: (4.7, 4.45, 4.2)})
+    text = "\n".join(line for line in text.splitlines() if line != "1 0.275 4.45 1.5")
+    with pytest.raises(oscillator.OscillatorError, match="no point"):
+        oscillator.figures(oscillator.parse_points(text))
+
+
+def test_missing_band_raises():
+    with pytest.raises(oscillator.OscillatorError, match="bands"):
+        oscillator.figures(oscillator.parse_points(table({0: (5.0, 4.75, 4.5), 2: (4.7, 4.45, 4.2)})))
+
+
+@pytest.mark.parametrize("line", ["0 0.15 nan 1.5", "0 0.15 4.9", "0 0.15 abc 1.5", "0 0.2 4.9 1.5", "0 0.15 -4.9 1.5"])
+def test_garbled_line_raises(line):
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.parse_points(table({0: (5.0, 4.75, 4.5)}) + line + "\n")
+
+
+def test_empty_table_raises():
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.parse_points("# nothing measured\n")
+
+
+def test_band_tuning_the_wrong_way_raises():
+    with pytest.raises(oscillator.OscillatorError, match="sign"):
+        oscillator.figures(oscillator.parse_points(table({0: (4.5, 4.75, 5.0), 1: (4.2, 4.45, 4.7)})))
+
+
+def test_command_line_prints_figures_and_fails_on_a_missing_file(tmp_path, capsys):
+    path = tmp_path / "points.txt"
+    path.write_text(table({0: (5.0, 4.75, 4.5), 1: (4.7, 4.45, 4.2)}))
+    assert oscillator.main(["oscillator", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "low_ghz = 4.2\n" in out and "overlap_pct = 40\n" in out
+    assert oscillator.main(["oscillator", str(tmp_path / "absent.txt")]) == 1
