@@ -119,7 +119,6 @@ vload_amp ibias_amp 0 0.35
 vref ref_in 0 pulse(0 {vdd} 1n 20p 20p 1.65n 3.333n)
 xref1 aux_vss aux_vdd ref_in ref_mid INVx2_ASAP7_75t_R
 xref2 aux_vss aux_vdd ref_mid ref INVx1_ASAP7_75t_R
-xpfd ref fb up upb dn dnb vdd vss pfd
 cw_ref_mid ref_mid vss {cwire}
 cw_ref ref vss {cwire}
 [ring_start xvco]

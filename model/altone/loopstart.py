@@ -12,7 +12,7 @@ TOLERANCE = 0.01
 
 def first_full_count(clock_edges, feedback_edges):
     """The first feedback edge whose following interval holds exactly DIVIDE oscillator periods."""
-    if len(clock_edges) < 2 * DIVIDE or len(feedback_edges) < 3:
+    if len(clock_edges) < 2 * DIVIDE or len(feedback_edges) < 2:
         raise measure.MeasureError("too few edges to find a full count")
     period = DIVIDE / measure.frequency(clock_edges, skip=len(clock_edges) // 2)
     intervals = np.diff(feedback_edges)

@@ -1,0 +1,182 @@
+import numpy as np
+import pytest
+
+from altone import divider
+
+VDD = 0.7
+PERIOD = 200e-12
+STEP = 5e-12
+EDGE = 10e-12
+
+
+def pulses(time, rises, widths):
+    """Trapezoid pulses starting at rises, with the given high times."""
+    level = np.zeros_like(time)
+    for rise, width in zip(rises, widths):
+        up = np.clip((time - rise) / EDGE, 0, 1)
+        down = np.clip((time - rise - width) / EDGE, 0, 1)
+        level += up - down
+    return VDD * level
+
+
+def divided(counts, delay=60e-12, first=3, words=None):
+    """Input clock and a feedback pulse train with the given counts, high for 2 or 3 periods."""
+    starts = (first + np.concatenate([[0], np.cumsum(counts)])) * PERIOD
+    stop = starts[-1] + 4 * PERIOD
+    time = np.arange(0, stop, STEP)
+    clock_rises = np.arange(PERIOD / 2, stop - PERIOD, PERIOD)
+    clock = pulses(time, clock_rises, [PERIOD / 2] * len(clock_rises))
+    feedback_rises = starts + PERIOD / 2 + delay
+    widths = [(2 + index % 2) * PERIOD for index in range(len(feedback_rises))]
+    feedback = pulses(time, feedback_rises, widths)
+    return time, clock, feedback, clock_rises, feedback_rises
+
+
+def test_crossings_interpolate_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    voltage = np.array([0.0, 0.7, 0.7, 0.0, 0.0])
+    assert divider.crossings(time, voltage, 0.35) == pytest.approx([0.5])
+    assert divider.crossings(time, voltage, 0.35, rising=False) == pytest.approx([2.5])
+
+
+def test_counts_known_answer():
+    counts = [16, 15, 17, 18, 16, 11, 31, 8]
+    time, clock, feedback, _, _ = divided(counts)
+    found = divider.period_counts(divider.crossings(time, clock, VDD / 2),
+                                  divider.crossings(time, feedback, VDD / 2))
+    assert found.tolist() == counts
+
+
+def test_counts_with_delay_longer_than_a_period():
+    counts = [16, 18, 15, 17]
+    time, clock, feedback, _, _ = divided(counts, delay=1.3 * PERIOD)
+    found = divider.period_counts(divider.crossings(time, clock, VDD / 2),
+                                  divider.crossings(time, feedback, VDD / 2))
+    assert found.tolist() == counts
+
+
+def test_falling_edges_give_other_counts():
+    # The feedback high time alternates between 2 and 3 periods, so falling edges give other counts.
+    counts = [16, 15, 17, 16]
+    time, clock, feedback, _, _ = divided(counts)
+    clock_edges = divider.crossings(time, clock, VDD / 2)
+    rising = divider.period_counts(clock_edges, divider.crossings(time, feedback, VDD / 2))
+    falling = divider.period_counts(clock_edges, divider.crossings(time, feedback, VDD / 2, rising=False)[:-1])
+    assert rising.tolist() == counts
+    assert falling.tolist() == [17, 14, 18]
+
+
+def test_half_rate_clock_halves_counts():
+    counts = [16, 16, 16]
+    _, _, _, clock_rises, feedback_rises = divided(counts)
+    assert divider.period_counts(clock_rises[::2], feedback_rises).tolist() == [8, 8, 8]
+
+
+def test_wandering_feedback_raises():
+    _, _, _, clock_rises, feedback_rises = divided([16, 16, 16, 16])
+    feedback_rises[2] += 0.5 * PERIOD
+    with pytest.raises(ValueError, match="wanders"):
+        divider.period_counts(clock_rises, feedback_rises)
+
+
+def test_irregular_clock_raises():
+    _, _, _, clock_rises, feedback_rises = divided([16, 16, 16])
+    clock_rises[5] += 0.3 * PERIOD
+    with pytest.raises(ValueError, match="regular"):
+        divider.period_counts(clock_rises, feedback_rises)
+
+
+@pytest.mark.parametrize("clock, feedback", [
+    (np.arange(2) * PERIOD, np.array([1e-9, 2e-9])),
+    (np.arange(100) * PERIOD, np.array([1e-9])),
+    (np.arange(100) * PERIOD, np.array([1e-9, 30e-9])),
+])
+def test_too_few_or_outside_edges_raise(clock, feedback):
+    with pytest.raises(ValueError):
+        divider.period_counts(clock, feedback)
+
+
+@pytest.mark.parametrize("time, voltage", [
+    (np.array([0.0, 1.0, 1.0, 2.0]), np.array([0.0, 0.7, 0.7, 0.0])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 0.0])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 0.7])),
+    (np.array([0.0]), np.array([0.0])),
+])
+def test_garbled_waveform_raises(time, voltage):
+    with pytest.raises(ValueError):
+        divider.crossings(time, voltage, 0.35)
+
+
+def test_chain_delay_follows_launching_edges():
+    clock = np.arange(0, 100) * 10.0
+    first = clock + 3.0
+    second = first[::2] + 4.0
+    last = second[::4] + 5.0
+    assert divider.chain_delay(last, second, first, clock) == pytest.approx(12.0)
+    with pytest.raises(ValueError):
+        divider.chain_delay(np.array([1.0]), np.array([2.0]))
+
+
+def test_words_read_least_significant_first():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    bits = [np.array([0.7, 0.7, 0.0, 0.0]), np.array([0.0, 0.0, 0.7, 0.7]), np.zeros(4)]
+    assert divider.words(time, bits, np.array([0.5, 2.5]), 0.35).tolist() == [1, 2]
+    with pytest.raises(ValueError, match="between"):
+        divider.words(time, bits, np.array([1.5]), 0.35)
+
+
+def test_high_times_known_answer():
+    time = np.arange(0, 40) * 1.0
+    voltage = np.where((time % 10 >= 2) & (time % 10 < 5), 0.7, 0.0)
+    rises, widths = divider.high_times(time, voltage, 0.35)
+    assert widths == pytest.approx([3.0] * len(widths))
+    assert rises[0] == pytest.approx(1.5)
+
+
+def test_missing_transitions_and_steady():
+    tour = [16, 15, 17, 15, 18, 16, 16, 17, 16, 18, 17, 17, 18, 18, 15, 15, 16]
+    assert divider.missing_transitions(tour) == []
+    assert divider.missing_transitions(tour[:-1]) == [(15, 16)]
+    assert divider.missing_transitions(tour[1:]) == [(16, 15)]
+    assert divider.missing_steady([11, 11, 12, 12, 13, 13, 14, 14, 15, 15, 16, 16]) == []
+    assert divider.missing_steady([11, 12, 12]) == [11, 13, 14, 15, 16]
+
+
+def write_sequence(path, counts, words):
+    """A wrdata file as the bench writes it, with the p register read from words."""
+    time, clock, feedback, clock_rises, feedback_rises = divided(counts, delay=80e-12)
+    columns = {"clk": clock, "fb": feedback}
+    columns["out0"] = pulses(time, clock_rises + 20e-12, [PERIOD / 2] * len(clock_rises))
+    columns["out1"] = pulses(time, clock_rises + 40e-12, [PERIOD / 2] * len(clock_rises))
+    columns["mod2"] = pulses(time, feedback_rises - 10e-12, [2 * PERIOD] * len(feedback_rises))
+    changes = feedback_rises + 50e-12
+    for bit in range(5):
+        level = np.full_like(time, (words[0] >> bit) & 1, dtype=float)
+        for change, word in zip(changes, words):
+            level[time >= change] = (word >> bit) & 1
+        columns[f"p{bit}"] = VDD * level
+    data = np.column_stack([np.column_stack([time, columns[name]]) for name in divider.SEQUENCE_COLUMNS])
+    np.savetxt(path, data)
+
+
+def test_check_sequence_counts_one_miscount(tmp_path):
+    words = [16, 16, 15, 16, 17, 18, 17]
+    counts = [16, 16, 15, 16, 9, 18, 17]
+    path = tmp_path / "sequence.txt"
+    write_sequence(path, counts, words + [16])
+    figures, found, expected = divider.check_sequence(path, VDD, skip=0)
+    assert found.tolist() == counts
+    assert expected.tolist() == words
+    assert figures["miscounts"] == 1
+    assert figures["counts_checked"] == 7
+    assert figures["fb_high_min_periods"] == pytest.approx(2.0, abs=0.05)
+    assert figures["delay_ps"] == pytest.approx(80.0, abs=6.0)
+
+
+def test_check_sequence_refuses_wrong_columns(tmp_path):
+    path = tmp_path / "short.txt"
+    np.savetxt(path, np.zeros((10, 4)))
+    with pytest.raises(ValueError, match="columns"):
+        divider.check_sequence(path, VDD, skip=0)
+    with pytest.raises(OSError):
+        divider.check_sequence(tmp_path / "absent.txt", VDD, skip=0)
