@@ -123,7 +123,7 @@ cw_ref_mid ref_mid vss {cwire}
 cw_ref ref vss {cwire}
 [ring_start xvco]
 .options method=trap
-.tran 1p $stop 0 3p
+.tran 1p $stop 0 @MAXSTEP@
 .control
 run
 wrdata osc_edges.txt v(clk) v(fb)
@@ -137,6 +137,26 @@ print frequency_hz ref_delay
 "
 }
 
+# STEP CONTROL
+# ngspice now and then gives up on a tiny time step at a fixed point of a run (see the tie-cell
+# failure note). Such a run is repeated with a smaller largest step, at most twice.
+set step_retries 0
+proc run_spice_stepped {deck log} {
+    global step_retries
+    set template [read_file $deck]
+    foreach step {3p 2p 1.5p} {
+        write_file $deck [string map [list @MAXSTEP@ $step] $template]
+        if {![catch {run_spice $deck $log} result]} {
+            return $result
+        }
+        if {![file exists $log] || ![string match "*Timestep too small*" [read_file $log]]} {
+            error $result
+        }
+        incr step_retries
+    }
+    error $result
+}
+
 set oscillator_runs 0
 set oscillator_seconds 0.0
 proc oscillator_frequency {band vctrl {stop 3n}} {
@@ -144,7 +164,7 @@ proc oscillator_frequency {band vctrl {stop 3n}} {
     incr oscillator_runs
     set deck [file join $dir osc_$oscillator_runs.sp]
     write_file $deck [oscillator_deck $common $band $vctrl $stop]
-    lassign [run_spice $deck [file join $dir osc_$oscillator_runs.log]] text seconds
+    lassign [run_spice_stepped $deck [file join $dir osc_$oscillator_runs.log]] text seconds
     set oscillator_seconds [expr {$oscillator_seconds + $seconds}]
     set last_log $text
     return [log_value $text frequency_hz]
@@ -234,7 +254,7 @@ xtop ref start cal b0 b1 b2 b3 icp0 icp1 icp2 p0 p1 p2 p3 p4
 
 .options method=trap
 .save v(ref) v(fb) v(vctrl) i(vpll)
-.tran 1p $stop 0 3p
+.tran 1p $stop 0 @MAXSTEP@
 .control
 run
 wrdata loop_waves.txt v(ref) v(fb) v(vctrl) i(vpll)
@@ -242,7 +262,7 @@ wrdata loop_waves.txt v(ref) v(fb) v(vctrl) i(vpll)
 .end
 "
 write_file loop.sp $loop_deck
-lassign [run_spice loop.sp loop.log] text loop_seconds
+lassign [run_spice_stepped [file join $dir loop.sp] [file join $dir loop.log]] text loop_seconds
 
 set plot [file join $dir lock_$corner.png]
 set figures [run_python $root -m altone.loopcheck loop_waves.txt $vdd $plot "Altone lock transient, $corner (transistors)"]
@@ -252,6 +272,7 @@ puts "band = $code"
 puts "vctrl_lock_v = [format %.4f $vlock]"
 puts "kvco_ghz_per_v = [format %.3f [expr {$kvco / 1e9}]]"
 puts "oscillator_runs = $oscillator_runs"
+puts "step_retries = $step_retries"
 puts "oscillator_cpu_s = [format %.1f $oscillator_seconds]"
 puts "loop_cpu_s = [format %.1f $loop_seconds]"
 puts "loop_stop_ns = [format %.1f [expr {$stop * 1e9}]]"

@@ -52,8 +52,9 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - serious
      - The MASH output leaves ``ref_clk`` on its falling edge and is registered into ``p`` on
        fb_clk at the start of each count.
-     - ``rtl/p_register.sv`` (covered now in RTL). The ``mmd`` bench plays p words timed from fb
-       on transistors. The fast-corner test-mode run with the MASH stream is open.
+     - ``rtl/p_register.sv`` holds the two-edge path. The ``mmd`` bench registers each word on fb
+       through kit flip-flops and counts every period on transistors. The fast-corner run with the
+       MASH stream itself played in is open.
    * - R6
      - One tone amplitude cannot serve both tones, a dyadic offset adds spurs, and a gain-only fit
        misses the bandwidth by up to 23%.
@@ -75,16 +76,17 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - ``vbh`` is taken through an RC low-pass with its pole far below the loop bandwidth, whose
        resistor is bypassed while ``start`` is high. Bias and filter noise join the jitter budget
        through the measured vbh gain.
-     - ``benches/bias_noise.sp`` shows the vbh noise with and without the filter (covered now).
-       The jitter row comes with the model (open).
+     - ``benches/bias_noise.sp`` gives 1.65 nV/rtHz at 1 MHz with the filter against 50.7 without
+       it (typical, schematic). The jitter row comes with the model (open).
    * - A2
      - With the range extension, the bypassed last 2/3 cell keeps counting while N is 15, so the
        first count of 16 after it is about 8 or 24.
      - serious
      - The bypassed cell is held in its start-of-count state while p4 is low, and fb is taken from
        a node that pulses once per count.
-     - The ``mmd`` bench plays every transition among 15 to 18 on transistors and counts every
-       period.
+     - The ``mmd`` bench plays every transition among 15 to 18 on transistors at each corner and
+       counts every period (rows ``mmd_counts`` and ``mmd_transitions``). The fault
+       ``mmd_free_running_cell`` plants the free-running cell and must fail ``mmd_counts``.
    * - A3
      - Lock stays asserted with the output up to 1.5% off frequency, because each window still
        counts 63 or 64.
@@ -99,4 +101,6 @@ test or run that covers it. "Open" means the covering run does not exist yet and
        low), so it can power up latched with nothing to start it.
      - blocking
      - A ``start`` input forces the two nodes of stage 0 apart during reset.
-     - The ``osc`` bench starts the ring from the latched state at each corner.
+     - The ``osc`` bench starts the ring from the latched state at each corner and prints its
+       frequency (row ``ring_start``). Without the start pulse the ring stays latched at every
+       corner, as the failure note on the latch records.
