@@ -11,7 +11,7 @@ venv: $(PYTHON)
 
 $(PYTHON): requirements.txt
 	python3 -m venv build/venv
-	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	build/venv/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $(PYTHON)
 
 # UNIT TESTS

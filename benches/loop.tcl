@@ -16,8 +16,8 @@ set step 100e-12
 set stop [expr {[info exists env(ALTONE_LOOP_STOP)] ? $env(ALTONE_LOOP_STOP) : 240e-9}]
 
 # Serializer load and preset codes
-set code_up {0 0 0 1}
-set code_dn {0 0 0 1}
+set code_up {0 0 0 0}
+set code_dn {0 0 0 0}
 set icp {1 1 0}
 set divide {0 0 0 0 1}
 

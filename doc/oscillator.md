@@ -87,4 +87,4 @@ Kvco changes by a factor of about 3.5 from slow_hot to fast_cold at 4.8 GHz, bec
 
 The start deck places ring, load banks and buffer on separate supplies at the 4.8 GHz point. It starts twice from the common-mode latch, once with `start` high for 200 ps and once with `start` never asserted, and prints the frequency, duty cycle and power of the first run and the swing at the end of the second.
 
-The largest step is 1.5 ps, and the control drivers use the kit's schematic netlists, because longer steps and the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). The bench takes bias from blocks/bias.sp directly while `bias` is not among the cells of its entry, and says so on stderr.
+The largest step is 1.5 ps, and the control drivers use the kit's schematic netlists, because longer steps and the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). `bias` is among the bench's cells, so vbh follows the corner.
