@@ -1,4 +1,7 @@
 # Kit cells with each extracted net lumped into one node, for the OSDI models.
+# Each net keeps its total capacitance to ground and its coupling to other nets. The resistor
+# trees hold 10 microohm pieces that stall the time step, and a whole flip-flop takes a minute of
+# CPU for every nanosecond.
 
 proc farads {word} {
     if {[regexp -nocase {^([-+0-9.e]+)f$} $word -> value]} {

@@ -85,7 +85,7 @@ proc run {name} {
         incr retries
         puts stderr "mmd bench: $name stopped on a tiny time step, repeated with a $half s step"
     }
-    foreach pattern {{(?n)^\s*(Error|Fatal)\b} {aborted} {Timestep too small} {no such vector} {Unable to open}} {
+    foreach pattern {{(?n)^\s*(Error|Fatal)\y} {aborted} {Timestep too small} {no such vector} {Unable to open}} {
         if {$status != 0 || [regexp $pattern $text]} {
             puts stderr "mmd bench: $name failed, see $log"
             exit 1

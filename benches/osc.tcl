@@ -57,7 +57,7 @@ proc run_deck {name lines} {
     set cpu_total [expr {$cpu_total + [lindex $cpu 0] + [lindex $cpu 1]}]
     set text [read_file $log]
     foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal)\b}
+        {(?m)^\s*(Error|ERROR|Fatal)\y}
         {[Tt]imestep too small}
         {simulation\(s\) aborted}
         {doAnalyses: }

@@ -29,7 +29,7 @@ proc run_spice {deck log} {
     }
     set text [read_file $log]
     foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal)\b}
+        {(?m)^\s*(Error|ERROR|Fatal)\y}
         {Timestep too small}
         {simulation\(s\) aborted}
         {doAnalyses: }
