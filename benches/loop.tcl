@@ -138,13 +138,14 @@ print frequency_hz ref_delay
 }
 
 # STEP CONTROL
-# ngspice now and then gives up on a tiny time step at a fixed point of a run (see the tie-cell
-# failure note). Such a run is repeated with a smaller largest step, at most twice.
+# With a largest step of 3 ps or more, ngspice gives up on a tiny time step at a fixed point of some
+# runs (see the failure note on the loop time step). Runs start at 2 ps, and one that still stops
+# is repeated once at 1.5 ps.
 set step_retries 0
 proc run_spice_stepped {deck log} {
     global step_retries
     set template [read_file $deck]
-    foreach step {3p 2p 1.5p} {
+    foreach step {2p 1.5p} {
         write_file $deck [string map [list @MAXSTEP@ $step] $template]
         if {![catch {run_spice $deck $log} result]} {
             return $result

@@ -14,7 +14,34 @@ Altone is the 4.8 GHz transmit clock of a 9.6 Gb/s half-rate serializer on ASAP7
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net) unless the source column says otherwise. "CI run" means `signoff run signoff/altone.toml` on a clean clone at the commit that added these tables; the loop figures name their own run. Nothing is from an extracted layout.
+
+| Row | Limit | typical | slow_hot | fast_cold | Source and run |
+|---|---|---|---|---|---|
+| osc_low (GHz) | at most 3.3 | 3.095 | 3.158 | 3.029 | schematic, `osc` bench, CI run |
+| osc_high (GHz) | at least 4.9 | 6.129 | 5.342 | 7.159 | schematic, `osc` bench, CI run |
+| band_overlap (%) | at least 10 | 54.7 | 19.8 | 60.3 | schematic, `osc` bench, CI run |
+| lock_typical, lock_corners (cycles) | at least 30 | LOOP_LOCK | schematic, `loop` bench, LOOP_RUN |
+| static_phase_error (ps) | within 40 | LOOP_SPE | schematic, `loop` bench, LOOP_RUN |
+| power (mW) | at most 16 | LOOP_POWER | | | schematic, `loop` bench, LOOP_RUN |
+| tone_match (bits) | 0 | 0 | | | Icarus against NumPy, `logic` bench, CI run |
+| tone_length (samples a tone) | at least 65536 | 131072 | | | `logic` bench, CI run |
+| tone_sfdr (dB, stretch) | at least 60 | 67.4 | | | `logic` bench over 131072 samples, CI run (57.3 dB for the 1 MHz tone over 2^20 samples, NumPy only) |
+| ref_spur, static_phase_error_mismatch | | pending | | | the `pfdcp` bench is not built |
+| duty_trimmed, duty_untrimmed | | pending | | | the `dcc` bench with the trim logic is not built |
+| bandwidth, phase_margin, jitter, bist_bandwidth, model_agreement, lock_time | | pending | | | the phase-domain model is not built |
+| logic_bench, logic_cases, reset_unknowns, flow rows | | pending | | | the rest of the logic is not built |
+
+The project's own rows, from the same CI run:
+
+| Row | Limit | typical | slow_hot | fast_cold |
+|---|---|---|---|---|
+| ring_start: frequency after release from the latched state (GHz) | at least 4.5 | 4.799 | 4.800 | 4.801 |
+| mmd_counts: miscounted periods over every transition among 15 to 18 | 0 | 0 | 0 | 0 |
+| mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 |
+| mmd_speed: highest input frequency counted right at N = 16 (GHz) | at least 7 | 9.0 | 9.0 | 9.0 |
+
+The oscillator's gain at 4.8 GHz is -2.24, -0.97 and -3.38 GHz/V at typical, slow_hot and fast_cold (`osc` bench), so the loop gain moves by 3.5 times over the corners until the pump current is set from the band and corner.
 
 Random jitter and phase noise are not reported yet. When they are, they will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
