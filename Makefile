@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/altone.toml
-LOOP_RUN := build/signoff/altone/spec/loop/typical
+LOOP_RUN := build/signoff/altone.sim.loop/spec/loop/typical
 
 .PHONY: all venv test lock osc signoff corners clean
 

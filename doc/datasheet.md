@@ -38,7 +38,65 @@ The tone generator, MASH and p register are in `rtl/` and described in `doc/tone
 
 ## Results
 
-DATASHEET_RESULTS
+### Oscillator
+
+From the `osc` bench in `signoff run` on a clean clone (the CI run of the commit that adds this table), schematic.
+
+| Figure | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| lowest frequency in the window (GHz) | 3.095 | 3.158 | 3.029 | at most 3.3 |
+| highest frequency in the window (GHz) | 6.129 | 5.342 | 7.159 | at least 4.9 |
+| least band overlap (%) | 54.7 | 19.8 | 60.3 | at least 10 |
+| band at 4.8 GHz | 4 | 2 | 6 | |
+| vctrl at 4.8 GHz (V) | 0.291 | 0.301 | 0.272 | 0.15 to 0.40 |
+| Kvco at 4.8 GHz (GHz/V) | -2.24 | -0.97 | -3.38 | |
+| Kvco spread over the window (%) | 4.4 | 3.3 | 9.6 | |
+| oscillator supply power at 4.8 GHz (mW) | 1.14 | 1.03 | 1.40 | |
+| frequency after release from the latched state (GHz) | 4.799 | 4.800 | 4.801 | at least 4.5 (own row) |
+
+### Divider
+
+From the `mmd` bench in the same CI run, schematic. Each corner plays every ordered pair of counts among 15 to 18, steady counts of 11 to 16, and one count each of 8 and 31, with p registered on fb by kit flip-flops.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| periods checked, miscounted | 28, 0 | 28, 0 | 28, 0 |
+| clk to fb delay at N = 16 (ps) | 130.2 | 178.7 | 97.7 |
+| shortest fb high time (input periods) | 4.00 | 4.00 | 4.00 |
+| highest input frequency counted right, grid 3 to 9 GHz (GHz) | 9.0 | 9.0 | 9.0 |
+| power at 4.8 GHz (mW) | 0.011 | 0.010 | 0.014 |
+
+### Detector, pump and bias
+
+From `benches/pfdcp_check.sp` and scratch DC decks of the pump, run by hand without mismatch, schematic (`doc/pump.md` and `doc/bias.md` give the decks).
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| Icp at code 3, UP / DN at vctrl = 0.275 V (uA) | 29.96 / 29.66 | 32.47 / 32.12 | 32.41 / 31.96 |
+| reset delay of the detector (ps) | 51 | 71 | 38 |
+| expected static phase error, no mismatch (ps) | -5.9 | -6.5 | -4.5 |
+| vbh noise at 1 MHz with the filter, without it (nV/rtHz) | 1.65, 50.7 | | |
+| bias, detector, pump and amplifier power (uW) | 125 | 127 | 141 |
+
+### Duty-cycle corrector
+
+From `benches/dcc_check.tcl` run by hand at each corner, schematic, no mismatch. The trim logic and the `dcc` bench are not built, so no trimmed duty is reported.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| untrimmed duty at the mid code (%) | 48.83 | 45.57 | 50.10 |
+| trim range down / up (%) | 7.92 / 7.89 | 10.50 / 13.29 | 6.75 / 5.53 |
+| mean / largest trim step (%) | 0.53 / 0.90 | 0.79 / 1.37 | 0.41 / 0.74 |
+| sensed ripple (mV peak to peak) | 0.44 | 0.40 | 0.69 |
+| corrector power at the mid code (mW) | 0.223 | 0.170 | 0.294 |
+
+### Closed loop
+
+LOOP_SECTION
+
+### Tone generator and MASH
+
+From the `logic` bench in the CI run (Icarus against the NumPy reference). The RTL matches the reference in every bit over 131072 samples of each tone. The spurious-free range over those samples is 67.4 dB for the 1 MHz tone and 82.7 dB for the 20 MHz tone. Over 2^20 samples, from NumPy alone, the 1 MHz tone reaches 57.3 dB, with its worst spurs 2.9 kHz from the tone.
 
 ## Open items
 
