@@ -21,9 +21,9 @@ Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF
 | osc_low (GHz) | at most 3.3 | 3.095 | 3.158 | 3.029 | schematic, `osc` bench, CI run |
 | osc_high (GHz) | at least 4.9 | 6.129 | 5.342 | 7.159 | schematic, `osc` bench, CI run |
 | band_overlap (%) | at least 10 | 54.7 | 19.8 | 60.3 | schematic, `osc` bench, CI run |
-| lock_typical, lock_corners (cycles) | at least 30 | LOOP_LOCK | schematic, `loop` bench, LOOP_RUN |
-| static_phase_error (ps) | within 40 | LOOP_SPE | schematic, `loop` bench, LOOP_RUN |
-| power (mW) | at most 16 | LOOP_POWER | | | schematic, `loop` bench, LOOP_RUN |
+| lock_typical, lock_corners (cycles) | at least 30 | not recorded | not recorded | not recorded | schematic, `loop` bench; see below |
+| static_phase_error (ps) | within 40 | not recorded | not recorded | not recorded | schematic, `loop` bench; see below |
+| power (mW) | at most 16 | not recorded | | | schematic, `loop` bench; see below |
 | tone_match (bits) | 0 | 0 | | | Icarus against NumPy, `logic` bench, CI run |
 | tone_length (samples a tone) | at least 65536 | 131072 | | | `logic` bench, CI run |
 | tone_sfdr (dB, stretch) | at least 60 | 67.4 | | | `logic` bench over 131072 samples, CI run (57.3 dB for the 1 MHz tone over 2^20 samples, NumPy only) |
@@ -40,6 +40,8 @@ The project's own rows, from the same CI run:
 | mmd_counts: miscounted periods over every transition among 15 to 18 | 0 | 0 | 0 | 0 |
 | mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 |
 | mmd_speed: highest input frequency counted right at N = 16 (GHz) | at least 7 | 9.0 | 9.0 | 9.0 |
+
+No whole run of the closed transistor loop has finished and been recorded here yet, because each corner takes over an hour of CPU. `signoff run` prints its figures (`locked_cycles`, `phase_error_ps`, `power_mw`, and the CPU times) at every corner. A 30 ns scratch run of the loop bench at typical (`ALTONE_LOOP_STOP=30e-9`, a 3 ps step, and both trim words of the corrector at 1000 rather than the mid code) started from a 79 ps phase error and brought it to 17 ps in nine reference cycles, with the right sign. Its PLL supply drew 1.48 mW over the whole 30 ns. `doc/loop.md` describes the bench and the presets.
 
 The oscillator's gain at 4.8 GHz is -2.24, -0.97 and -3.38 GHz/V at typical, slow_hot and fast_cold (`osc` bench), so the loop gain moves by 3.5 times over the corners until the pump current is set from the band and corner.
 

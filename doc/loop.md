@@ -29,7 +29,17 @@ The edge, phase-error, lock and power arithmetic is in `model/altone/measure.py`
 
 ## Results
 
-RESULTS_LOOP
+No whole run has been recorded here yet. `signoff run` prints every figure above at each corner.
+
+A 30 ns scratch run at typical (`ALTONE_LOOP_STOP=30e-9`, a 3 ps step, and both trim words of the corrector at 1000 rather than the mid code) gave these edges, schematic:
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|
+| phase error (ps) | 79 | 72 | 63 | 53 | 44 | 36 | 28 | 22 | 17 |
+
+The first error was 79 ps, not 100 ps, because that run did not yet take off the delay of the reference buffer. The band search picked band 4, the lock voltage was 0.2936 V and the slope of the last secant step was -2.4 GHz/V. The PLL supply drew 1.48 mW averaged over the 30 ns.
+
+`ALTONE_LOOP_STOP` sets the simulated time of the loop run for such short checks. Sign-off runs leave it unset (240 ns).
 
 ## CPU time
 
