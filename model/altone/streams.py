@@ -64,20 +64,24 @@ def popcount(words):
     return int(count.sum())
 
 
+def windowed_power(samples, what):
+    """Power spectrum of a stream less its mean, under a Blackman-Harris window."""
+    x = np.asarray(samples, dtype=float)
+    if x.ndim != 1 or x.size < 1024 or not np.all(np.isfinite(x)):
+        raise ValueError(f"{what} needs at least 1024 finite samples")
+    x = x - x.mean()
+    if not x.any():
+        raise ValueError(f"{what} of a constant stream")
+    return np.abs(np.fft.rfft(x * blackmanharris(x.size))) ** 2
+
+
 def sfdr_db(samples, lobe=4):
     """Spurious-free range of a tone stream: the tone's power over the largest other component.
 
     Each component is the power summed over one main lobe of the window (lobe bins each side),
     which removes the scalloping of a bin-centred reading.
     """
-    x = np.asarray(samples, dtype=float)
-    if x.ndim != 1 or x.size < 1024 or not np.all(np.isfinite(x)):
-        raise ValueError("SFDR needs at least 1024 finite samples")
-    x = x - x.mean()
-    if not x.any():
-        raise ValueError("SFDR of a constant stream")
-
-    power = np.abs(np.fft.rfft(x * blackmanharris(x.size))) ** 2
+    power = windowed_power(samples, "SFDR")
     component = np.convolve(power, np.ones(2 * lobe + 1), mode="same")
     excluded = 2 * lobe + 1
     component[:excluded] = 0.0
@@ -104,14 +108,7 @@ def worst(figures):
 
 def tone_frequency(samples, f_sample):
     """Frequency of the strongest tone, interpolated between FFT bins."""
-    x = np.asarray(samples, dtype=float)
-    if x.ndim != 1 or x.size < 1024 or not np.all(np.isfinite(x)):
-        raise ValueError("tone frequency needs at least 1024 finite samples")
-    x = x - x.mean()
-    if not x.any():
-        raise ValueError("tone frequency of a constant stream")
-
-    power = np.abs(np.fft.rfft(x * blackmanharris(x.size))) ** 2
+    power = windowed_power(samples, "tone frequency")
     power[0] = 0.0
     peak = int(np.argmax(power))
     if peak == 0 or peak == power.size - 1:
@@ -120,4 +117,4 @@ def tone_frequency(samples, f_sample):
     # parabola through the log power of the peak and its neighbours
     left, centre, right = np.log(power[peak - 1:peak + 2])
     offset = 0.5 * (left - right) / (left - 2 * centre + right)
-    return (peak + offset) * f_sample / x.size
+    return (peak + offset) * f_sample / np.asarray(samples).size
