@@ -92,7 +92,7 @@ From `benches/dcc_check.tcl` run by hand at each corner, schematic, no mismatch.
 
 ### Closed loop
 
-LOOP_SECTION
+No whole run of the closed transistor loop has been recorded here yet. `doc/loop.md` describes the bench and gives a 30 ns scratch run at typical, in which a 79 ps phase error fell to 17 ps in nine reference cycles. The presets found by the bench at each corner agree with the `osc` bench: band 4, 2 and 6 and a lock voltage of 0.29 to 0.30 V at typical and slow_hot.
 
 ### Tone generator and MASH
 
