@@ -43,7 +43,7 @@ The first error was 79 ps, not 100 ps, because that run did not yet take off the
 
 ## CPU time
 
-The loop holds about 830 BSIM-CMG devices. With a 3 ps largest step it cost about 14.5 s of CPU for each nanosecond of simulated time at typical, and the 2 ps step that the time-step failure forced costs about 1.4 times that, so the whole run takes over an hour a corner (the figures below give the measured time). This is over the 30 minutes a corner that the sign-off run aims at. The specification's two-run form (a behavioural oscillator and divider fitted at the corner for the settling, and ten reference cycles on transistors started in lock) is not built yet and stands in the pending list. Until it is, every corner runs the whole transistor loop.
+The loop holds about 830 BSIM-CMG devices. With a 3 ps largest step it cost about 14.5 s of CPU for each nanosecond of simulated time at typical, and the 2 ps step that the time-step failure forced costs about 1.4 times that, so the whole run takes over an hour a corner. The bench prints its own CPU time as `oscillator_cpu_s` and `loop_cpu_s`, and the bench entry allows 110 minutes a corner. Three runs of the loop at 2 ps, one a corner, were stopped by the earlier 60-minute limit after 51 minutes of CPU each. This is over the 30 minutes a corner that the sign-off run aims at. The specification's two-run form (a behavioural oscillator and divider fitted at the corner for the settling, and ten reference cycles on transistors started in lock) is not built yet and stands in the pending list. Until it is, every corner runs the whole transistor loop.
 
 ## Behavioural loop
 
