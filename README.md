@@ -14,7 +14,7 @@ Altone is the 4.8 GHz transmit clock of a 9.6 Gb/s half-rate serializer on ASAP7
 
 ## Results
 
-Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net) unless the source column says otherwise. "CI run" means `signoff run signoff/altone.toml` on a clean clone at the commit that added these tables; the loop figures name their own run. Nothing is from an extracted layout.
+Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net) unless the source column says otherwise. "CI run" means the `.ci/run` on a clean clone at commit 0d7c384, which was stopped before its loop bench finished. Its `osc`, `mmd` and `logic` benches had completed, and their figures are quoted from their logs. Later commits change none of those benches or blocks, except that the tone spectrum code moved into a shared function. `tclsh benches/logic.tcl` run by hand after that change gave the same three logic figures. Nothing is from an extracted layout.
 
 | Row | Limit | typical | slow_hot | fast_cold | Source and run |
 |---|---|---|---|---|---|

@@ -40,7 +40,7 @@ The tone generator, MASH and p register are in `rtl/` and described in `doc/tone
 
 ### Oscillator
 
-From the `osc` bench in `signoff run` on a clean clone (the CI run of the commit that adds this table), schematic.
+From the `osc` bench of a `.ci/run` on a clean clone at commit 0d7c384, schematic. That run was stopped before its loop bench finished, after the `osc`, `mmd` and `logic` benches had completed.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ No whole run of the closed transistor loop has been recorded here yet. `doc/loop
 
 ### Tone generator and MASH
 
-From the `logic` bench in the CI run (Icarus against the NumPy reference). The RTL matches the reference in every bit over 131072 samples of each tone. The spurious-free range over those samples is 67.4 dB for the 1 MHz tone and 82.7 dB for the 20 MHz tone. Over 2^20 samples, from NumPy alone, the 1 MHz tone reaches 57.3 dB, with its worst spurs 2.9 kHz from the tone.
+From the `logic` bench in the same run (Icarus against the NumPy reference). The RTL matches the reference in every bit over 131072 samples of each tone. The spurious-free range over those samples is 67.4 dB for the 1 MHz tone and 82.7 dB for the 20 MHz tone. Over 2^20 samples, from NumPy alone, the 1 MHz tone reaches 57.3 dB, with its worst spurs 2.9 kHz from the tone.
 
 ## Open items
 
