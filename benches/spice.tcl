@@ -21,13 +21,34 @@ proc read_file {path} {
 }
 
 # RUN NGSPICE
-# ngspice can stop on a too-small time step and still exit 0, so the log is read as well.
-proc run_spice {deck log} {
-    set started [clock milliseconds]
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ngspice failed on $deck: $message (see $log)"
+# The decks of one call run side by side, one ngspice process each, and each keeps its CPU time.
+# ngspice can stop on a too-small time step and still exit 0, so every log is read as well.
+proc run_spice {decks} {
+    set channels {}
+    foreach deck $decks {
+        set base [file rootname $deck]
+        set script "TIMEFORMAT='%U %S'; { time ngspice -b '$deck' > '$base.log' 2>&1 ; } 2> '$base.cpu'"
+        lappend channels [open |[list bash -c $script] r]
     }
-    set text [read_file $log]
+    set results {}
+    foreach deck $decks channel $channels {
+        set failed [catch {close $channel} message]
+        lappend results [spice_result $deck $failed $message]
+    }
+    return $results
+}
+
+# A result holds ok, text, cpu (seconds) and message.
+proc spice_result {deck failed message} {
+    set base [file rootname $deck]
+    set cpu 0.0
+    if {[file exists $base.cpu] && [regexp {([0-9.]+)\s+([0-9.]+)} [read_file $base.cpu] -> user system]} {
+        set cpu [expr {$user + $system}]
+    }
+    set text [expr {[file exists $base.log] ? [read_file $base.log] : ""}]
+    if {$failed} {
+        return [dict create ok 0 text $text cpu $cpu message "ngspice failed on $deck: $message (see $base.log)"]
+    }
     foreach pattern {
         {(?m)^\s*(Error|ERROR|Fatal)\y}
         {Timestep too small}
@@ -38,10 +59,10 @@ proc run_spice {deck log} {
         {(?m)^Too (few|many) parameters}
     } {
         if {[regexp -- $pattern $text line]} {
-            error "ngspice reported '$line' on $deck (see $log)"
+            return [dict create ok 0 text $text cpu $cpu message "ngspice reported '$line' on $deck (see $base.log)"]
         }
     }
-    return [list $text [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return [dict create ok 1 text $text cpu $cpu message ""]
 }
 
 # FIGURES FROM A LOG

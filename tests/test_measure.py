@@ -72,34 +72,75 @@ def test_phase_error_needs_edges():
 
 # LOCK
 
-def settling(cycles=60, start=100e-12, decay=0.8, final=-3e-12):
-    return final + (start - final) * decay ** np.arange(cycles)
+STEP = 100e-12
 
 
-def test_locked_cycles_counts_only_the_settled_tail():
-    errors = settling()
-    counts = np.ones(errors.size, dtype=int)
-    expected = int(np.count_nonzero(np.abs(errors - errors[-8:].mean()) <= 10e-12))
-    assert measure.locked_cycles(errors, counts, 10e-12) == expected
-    assert 40 < expected < 60
+def settled_run(cycles=60, static=30e-12, dither=0.1e-12, ramp=20):
+    """The step falls off linearly over ramp cycles onto the static error, which then dithers by +-dither."""
+    k = np.arange(cycles)
+    errors = static + STEP * np.clip(1 - k / ramp, 0, None)
+    errors[ramp:] += dither * (-1.0) ** k[ramp:]
+    return errors, np.ones(cycles, dtype=int)
 
 
-def test_locked_cycles_stop_at_a_slipped_cycle():
-    errors = np.full(50, 2e-12)
-    counts = np.ones(50, dtype=int)
-    counts[39] = 2
-    assert measure.locked_cycles(errors, counts, 10e-12) == 10
-    counts[39] = 1
-    errors[44] = 30e-12
-    assert measure.locked_cycles(errors, counts, 10e-12) == 5
+def test_locked_cycles_count_every_settled_cycle():
+    # the ramp ends at cycle 20 and a span reaches 8 cycles back, so cycle 28 is the first one locked
+    errors, counts = settled_run()
+    assert measure.locked_cycles(errors, counts, STEP) == 60 - 28
+    assert measure.locked_cycles(-errors, counts, -STEP) == 60 - 28
 
 
-def test_locked_cycles_zero_when_the_end_is_not_locked():
-    errors = np.full(50, 2e-12)
-    counts = np.ones(50, dtype=int)
+def test_locked_cycles_still_limit():
+    errors, counts = settled_run(dither=0.2e-12)
+    assert measure.locked_cycles(errors, counts, STEP) == 32
+    errors, counts = settled_run(dither=0.3e-12)
+    assert measure.locked_cycles(errors, counts, STEP) == 0
+
+
+def test_locked_cycles_window_limit():
+    # a plateau off the settled error by 1.5 ps is inside the 2 ps window and one off by 3 ps is not
+    for offset, expected in ((1.5e-12, 40), (3e-12, 20)):
+        errors, counts = settled_run(dither=0.0)
+        errors[20:40] += offset
+        assert measure.locked_cycles(errors, counts, STEP, still=1.0) == expected
+
+
+def test_locked_cycles_zero_for_a_drifting_tail():
+    errors, counts = settled_run()
+    errors[40:] += 0.2e-12 * np.arange(20)
+    assert measure.locked_cycles(errors, counts, STEP) == 0
+
+
+def test_locked_cycles_zero_for_a_dead_loop():
+    errors = np.full(60, STEP)
+    assert measure.locked_cycles(errors, np.ones(60, dtype=int), STEP) == 0
+
+
+def test_locked_cycles_zero_for_a_wrong_sign_loop():
+    # the error grows from the step and comes to rest at the far end of the pump range
+    errors = 250e-12 - 150e-12 * 0.8 ** np.arange(60)
+    assert measure.locked_cycles(errors, np.ones(60, dtype=int), STEP) == 0
+
+
+def test_locked_cycles_stop_at_a_missing_or_doubled_edge():
+    errors, counts = settled_run()
+    counts[50] = 2
+    assert measure.locked_cycles(errors, counts, STEP) == 9
+    counts[50] = 0
+    errors[50] = np.nan
+    assert measure.locked_cycles(errors, counts, STEP) == 9
     counts[-1] = 0
     errors[-1] = np.nan
-    assert measure.locked_cycles(errors, counts, 10e-12) == 0
+    assert measure.locked_cycles(errors, counts, STEP) == 0
+
+
+def test_locked_cycles_reject_bad_input():
+    errors, counts = settled_run()
+    with pytest.raises(measure.MeasureError):
+        measure.locked_cycles(errors, counts[:-1], STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.locked_cycles(errors, counts, 0.0)
+    assert measure.locked_cycles(errors[:15], counts[:15], STEP) == 0
 
 
 def test_static_error_known_answer_and_sign():

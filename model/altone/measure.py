@@ -87,23 +87,37 @@ def static_error(errors, last=8):
     return float(np.mean(errors[-last:]))
 
 
-def locked_cycles(errors, counts, window, last=8):
-    """Consecutive final reference cycles in lock.
+def locked_cycles(errors, counts, step, window=2e-12, still=0.5e-12, span=16, last=8):
+    """Consecutive final reference cycles in lock after a phase step.
 
-    A cycle is in lock when it holds exactly one feedback edge and its phase error lies within
-    window of the final static error.
+    A run that did not remove at least 0.9 of the step, measured from the settled error, has no
+    locked cycles. Otherwise a cycle is in lock when it holds exactly one feedback edge, its error
+    lies within window of the settled error and the error moves less than still over the span
+    cycles around it.
     """
     errors = np.asarray(errors, dtype=float)
     counts = np.asarray(counts)
     if errors.shape != counts.shape:
         raise MeasureError("errors and counts differ in length")
+    if step == 0:
+        raise MeasureError("the phase step must not be zero")
+    if errors.size < span:
+        return 0
     try:
-        final = static_error(errors, last)
+        settled = static_error(errors, last)
     except MeasureError:
         return 0
+    if not (errors[0] - settled) / step >= 0.9:
+        return 0
+
+    # spans stay whole at both ends of the run, and a cycle without an edge is left out of them
     locked = 0
-    for error, count in zip(errors[::-1], counts[::-1]):
-        if count != 1 or not abs(error - final) <= window:
+    for cycle in range(errors.size - 1, -1, -1):
+        if counts[cycle] != 1 or not abs(errors[cycle] - settled) <= window:
+            break
+        start = min(max(cycle - span // 2, 0), errors.size - span)
+        around = errors[start:start + span]
+        if not np.nanmax(around) - np.nanmin(around) < still:
             break
         locked += 1
     return locked
