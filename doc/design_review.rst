@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had only the requirements and the plan, and
 who worked concrete cases through it by hand and in NumPy. A second reading of the plan and the
-specification added cases A1 to A4. The table keeps each failing case, its severity, the fix, and the
+specification added cases A1 to A4. The first end-to-end build was then read as a designer would,
+which gave cases B1 to B8, and the plan revised after it was read once more, which gave C1 to C5.
+The table keeps each failing case, its severity, the fix, and the
 test or run that covers it. "Open" means the covering run does not exist yet and the item stands in
 ``signoff/pending``.
 
@@ -104,3 +106,97 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - The ``osc`` bench starts the ring from the latched state at each corner and prints its
        frequency (row ``ring_start``). Without the start pulse the ring stays latched at every
        corner, as the failure note on the latch records.
+   * - B1
+     - At slow_hot a 240 ns run still leaves -15 ps of the 100 ps step, yet the old lock count
+       (within 10 ps of the mean of the last 8 cycles) reports about 40 locked cycles. A loop whose
+       pump never fires, preset at the lock voltage, also counts as locked.
+     - serious
+     - A cycle counts only within 2 ps of the settled error and while the error moves less than
+       0.5 ps over the 16 cycles around it, and only when the run removed at least 90% of the step.
+       The settling run lasts until the model's step response has settled, and at least 700 ns.
+     - ``tests/test_measure.py`` counts zero for a drifting tail, a dead loop and a wrong-sign
+       loop, and every settled cycle of a healthy tail with a 30 ps static error (covered now). The
+       ``loop`` bench's settling run at every corner (covered now).
+   * - B2
+     - A fixed 30 uA pump against Kvco of -0.97 to -3.38 GHz/V puts the bandwidth at 3.7 to
+       17.0 MHz over the corners and R and C.
+     - serious
+     - Gain calibration from two ``cal`` counts, ``icp<3:0>`` from 15 to 90 uA.
+     - Open: the fourth pump segment, the calibration logic and the model rows.
+   * - B3
+     - The whole transistor loop costs about 95 CPU-minutes a corner, so CI cannot finish on a
+       2-core machine.
+     - blocking
+     - The two-run form: a settling run with a behavioural oscillator and divider fitted at the
+       corner, and a pair of ten-cycle runs of the whole transistor loop.
+     - The ``loop`` bench runs the two-run form and prints the CPU time of each part (covered now).
+       The loop bench alone still exceeds its line of the CPU budget (``doc/loop.md``).
+   * - B4
+     - The divider's speed is shown at N = 16 only, where no cell divides by 3.
+     - minor
+     - Speed sweep at N = 15 as well.
+     - Open.
+   * - B5
+     - In the loop deck ``fb`` drives only the detector, while the p register and the Gray counter
+       also clock on it.
+     - minor
+     - ``fb`` carries five DFFHQNx1 clock pins and a gate.
+     - Every deck of the ``loop`` bench carries their Liberty input capacitance on ``fb``, because
+       as cells they would double its CPU time (covered now). The ``mmd`` bench carries the cells.
+       The ``pfdcp`` bench is open.
+   * - B6
+     - The hand-run detector-and-pump and bias-noise decks use typical models at 25 C for figures
+       quoted at other corners, and load the headers with other devices than the ring's.
+     - minor
+     - These checks move into signoff benches on the corner header with the ring's header devices
+       as loads.
+     - The settling run loads vctrl and vbh with copies of the ring's header devices (covered now).
+       The ``pfdcp`` and ``model`` benches are open.
+   * - B7
+     - At slow and cold the fastest band reaches only 4.855 GHz, and the operating point fails at
+       vctrl 0.40 V.
+     - blocking
+     - A ring current that does not follow R squared, or a coarse header step, and a wider bank.
+     - Open.
+   * - B8
+     - At fast and hot at 0.665 V the slowest band stays at 3.709 GHz and two bands leave a gap.
+     - blocking
+     - As B7.
+     - Open.
+   * - C1
+     - A settling run of 3 R1 C1 ends while a healthy loop still moves, and a 10% test measured from
+       zero rejects any static error above 10 ps.
+     - blocking
+     - Run length from the model's step response (settled to 1 ps) and at least 700 ns. The 10% test
+       is taken from the settled static error.
+     - ``model/altone/loop_response.py`` gives the settling time at the corner's measured Icp and
+       Kvco. The ``loop`` bench runs until the model settles within 0.25 ps, plus 40 cycles, and at
+       least 700 ns, because 1 ps left too few locked cycles at slow_hot (covered now). The
+       lock-count tests above.
+   * - C2
+     - Ten transistor cycles cannot tell the loop's correction from a preset frequency error, so a
+       dead loop with a drifting preset passes.
+     - blocking
+     - Two ten-cycle runs from the same lock state with +50 ps and -50 ps steps. Correction and
+       model agreement come from half their difference, the preset drift from half their sum.
+     - The ``loop`` bench's transistor pair at every corner, with the project row ``loop_drift``
+       (covered now). ``tests/test_steppair.py`` gives no correction for a dead loop with a common
+       drift.
+   * - C3
+     - The first build's recorded CPU already fills a 150-minute budget.
+     - serious
+     - Budget each bench from its printed CPU, mismatch seeds as short runs, the trim checked in
+       Icarus on measured staircases.
+     - Each bench prints its CPU seconds. The ``pfdcp`` and ``dcc`` benches are open.
+   * - C4
+     - The gain table centred on the built Kvco, with a coarse count and the amplifier's offset,
+       drives the bandwidth to 14.2 to 14.8 MHz.
+     - blocking
+     - Table centred on the design gain, a faster divider node for the count, amplifier offset
+       moving less than 2 mV between the two levels.
+     - Open.
+   * - C5
+     - In test mode a window cleared each time passes a loop that slips by up to 1.56%.
+     - serious
+     - The accumulating rule in test mode as well.
+     - Open.

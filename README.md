@@ -14,36 +14,41 @@ Altone is the 4.8 GHz transmit clock of a 9.6 Gb/s half-rate serializer on ASAP7
 
 ## Results
 
-Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net) unless the source column says otherwise. "CI run" means the `.ci/run` on a clean clone at commit 0d7c384, which was stopped before its loop bench finished. Its `osc`, `mmd` and `logic` benches had completed, and their figures are quoted from their logs. Later commits change none of those benches or blocks, except that the tone spectrum code moved into a shared function. `tclsh benches/logic.tcl` run by hand after that change gave the same three logic figures. Nothing is from an extracted layout.
+Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net). Nothing is from an extracted layout. Two runs stand behind them:
+
+- "CI run": the `.ci/run` on a clean clone at commit 0d7c384, which was stopped before its loop bench finished. Its `osc`, `mmd` and `logic` benches had completed, and their figures are quoted from their logs. Later commits change none of those benches or blocks, except that the tone spectrum code moved into a shared function, and `tclsh benches/logic.tcl` run by hand after that change gave the same three logic figures.
+- "loop runs": `signoff sim signoff/altone.toml loop --corner NAME` at each corner with the loop bench of commit 7ae584d, which closes the loop in the specification's two-run form (`doc/loop.md`).
 
 | Row | Limit | typical | slow_hot | fast_cold | Source and run |
 |---|---|---|---|---|---|
-| osc_low (GHz) | at most 3.3 | 3.095 | 3.158 | 3.029 | schematic, `osc` bench, CI run |
-| osc_high (GHz) | at least 4.9 | 6.129 | 5.342 | 7.159 | schematic, `osc` bench, CI run |
-| band_overlap (%) | at least 10 | 54.7 | 19.8 | 60.3 | schematic, `osc` bench, CI run |
-| lock_typical, lock_corners (cycles) | at least 30 | not recorded | not recorded | not recorded | schematic, `loop` bench; see below |
-| static_phase_error (ps) | within 40 | not recorded | not recorded | not recorded | schematic, `loop` bench; see below |
-| power (mW) | at most 16 | not recorded | | | schematic, `loop` bench; see below |
+| osc_low (GHz) | at most 3.3 | 3.095 | 3.158 | 3.029 | `osc` bench, CI run |
+| osc_high (GHz) | at least 4.9 | 6.129 | 5.342 | 7.159 | `osc` bench, CI run |
+| band_overlap (%) | at least 10 | 54.7 | 19.8 | 60.3 | `osc` bench, CI run |
+| lock_typical, lock_corners (cycles) | at least 30 | 105 | 66 | 115 | `loop` settling run, loop runs |
+| static_phase_error (ps) | within 40 | -8.6 | -10.4 | -7.2 | `loop` settling run, loop runs |
+| power (mW) | at most 16 | 1.47 | (1.31) | (1.85) | `loop` transistor runs, loop runs; the row holds at typical |
+| model_agreement (%) | at most 20 | 10.0 | 5.7 | 12.7 | `loop` transistor runs against the loop model, loop runs |
+| lock_count (miscounted periods) | 0 | 0 | 0 | 0 | `loop` transistor runs, loop runs |
+| lock_correction (%) | at least 10 | 76.7 | 47.7 | 91.7 | `loop` transistor runs, loop runs |
 | tone_match (bits) | 0 | 0 | | | Icarus against NumPy, `logic` bench, CI run |
 | tone_length (samples a tone) | at least 65536 | 131072 | | | `logic` bench, CI run |
 | tone_sfdr (dB, stretch) | at least 60 | 67.4 | | | `logic` bench over 131072 samples, CI run (57.3 dB for the 1 MHz tone over 2^20 samples, NumPy only) |
 | ref_spur, static_phase_error_mismatch | | pending | | | the `pfdcp` bench is not built |
 | duty_trimmed, duty_untrimmed | | pending | | | the `dcc` bench with the trim logic is not built |
-| bandwidth, phase_margin, jitter, bist_bandwidth, model_agreement, lock_time | | pending | | | the phase-domain model is not built |
+| bandwidth, phase_margin, jitter, bist_bandwidth, lock_time | | pending | | | the noise model and the `model` bench are not built |
 | logic_bench, logic_cases, reset_unknowns, flow rows | | pending | | | the rest of the logic is not built |
 
-The project's own rows, from the same CI run:
+The project's own rows:
 
-| Row | Limit | typical | slow_hot | fast_cold |
-|---|---|---|---|---|
-| ring_start: frequency after release from the latched state (GHz) | at least 4.5 | 4.799 | 4.800 | 4.801 |
-| mmd_counts: miscounted periods over every transition among 15 to 18 | 0 | 0 | 0 | 0 |
-| mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 |
-| mmd_speed: highest input frequency counted right at N = 16 (GHz) | at least 7 | 9.0 | 9.0 | 9.0 |
+| Row | Limit | typical | slow_hot | fast_cold | Run |
+|---|---|---|---|---|---|
+| ring_start: frequency after release from the latched state (GHz) | at least 4.5 | 4.799 | 4.800 | 4.801 | CI run |
+| mmd_counts: miscounted periods over every transition among 15 to 18 | 0 | 0 | 0 | 0 | CI run |
+| mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 | CI run |
+| mmd_speed: highest input frequency counted right at N = 16 (GHz) | at least 7 | 9.0 | 9.0 | 9.0 | CI run |
+| loop_drift: drift of the half sum of the two transistor runs (ps a cycle) | at most 0.5 | 0.11 | 0.26 | 0.41 | loop runs |
 
-No whole run of the closed transistor loop has finished and been recorded here yet, because each corner takes over an hour of CPU. `signoff run` prints its figures (`locked_cycles`, `phase_error_ps`, `power_mw`, and the CPU times) at every corner. A 30 ns scratch run of the loop bench at typical (`ALTONE_LOOP_STOP=30e-9`, a 3 ps step, and both trim words of the corrector at 1000 rather than the mid code) started from a 79 ps phase error and brought it to 17 ps in nine reference cycles, with the right sign. Its PLL supply drew 1.48 mW over the whole 30 ns. `doc/loop.md` describes the bench and the presets.
-
-The oscillator's gain at 4.8 GHz is -2.24, -0.97 and -3.38 GHz/V at typical, slow_hot and fast_cold (`osc` bench), so the loop gain moves by 3.5 times over the corners until the pump current is set from the band and corner.
+The settling run keeps the transistor bias, detector, pump, amplifier and filter and replaces the oscillator and divider with a phase integrator fitted at the corner. It starts about 110 ps from lock and runs at least 700 ns. The transistor runs are the whole loop for ten reference cycles, started in lock with a +50 ps and a -50 ps step. The loop gain is not yet calibrated, so every corner runs at Icp code 3 (30 uA), and Kvco at lock is -2.41, -1.02 and -3.72 GHz/V at typical, slow_hot and fast_cold. The loop bench costs about 37 CPU-minutes a corner (`doc/loop.md`).
 
 Random jitter and phase noise are not reported yet. When they are, they will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -54,7 +59,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 | Command | What it does |
 |---|---|
 | `make test` | builds the Python environment (`build/venv`, pinned packages from `requirements.txt`) and runs the unit tests |
-| `make lock` | runs the transistor loop at the typical corner and writes `doc/plots/lock_typical.png` |
+| `make lock` | runs the loop bench (settling run and transistor runs) at the typical corner and writes `doc/plots/lock_typical.png` |
 | `make osc` | runs the oscillator bench at the typical corner |
 | `make signoff` | runs `signoff run signoff/altone.toml`, every bench at every corner |
 
@@ -67,7 +72,7 @@ Both `make test` and `make lock` set up what they need on a fresh design machine
 | `blocks/` | one SPICE subcircuit a block, and the levels `vco.sp`, `mmd.sp`, `dcc.sp` and `altone.sp` |
 | `benches/` | ngspice decks and the Tcl drivers that signoff runs |
 | `rtl/`, `tb/` | SystemVerilog logic and its testbenches |
-| `model/altone/` | the Python measurements and references (and, later, the phase-domain model) |
+| `model/altone/` | the Python measurements, references and the loop model (the noise model comes later) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, design notes, failure notes and plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` and `tests/fixtures/` |

@@ -92,7 +92,20 @@ From `benches/dcc_check.tcl` run by hand at each corner, schematic, no mismatch.
 
 ### Closed loop
 
-No whole run of the closed transistor loop has been recorded here yet. `doc/loop.md` describes the bench and gives a 30 ns scratch run at typical, in which a 79 ps phase error fell to 17 ps in nine reference cycles. The presets found by the bench at each corner agree with the `osc` bench: band 4, 2 and 6 and a lock voltage of 0.29 to 0.30 V at typical and slow_hot.
+From `signoff sim signoff/altone.toml loop --corner NAME` at each corner with the loop bench of commit 7ae584d, schematic. The settling run has the transistor bias, detector, pump, amplifier and filter around an oscillator and divider fitted at the corner. The transistor runs are the whole loop for ten reference cycles with a +50 ps and a -50 ps step. `doc/loop.md` gives the method and every figure.
+
+| Figure | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| locked cycles at the end of the settling run | 105 | 66 | 115 | at least 30 |
+| static phase error (ps) | -8.6 | -10.4 | -7.2 | within 40 |
+| oscillator periods miscounted in the transistor runs | 0 | 0 | 0 | 0 |
+| share of a 50 ps step removed in ten cycles (%) | 76.7 | 47.7 | 91.7 | at least 10 |
+| largest gap to the loop model over those cycles (% of the step) | 10.0 | 5.7 | 12.7 | at most 20 |
+| PLL supply power at 4.8 GHz, corrector included (mW) | 1.47 | 1.31 | 1.85 | at most 16 at typical |
+| Kvco at the lock point (GHz/V) | -2.41 | -1.02 | -3.72 | |
+| Icp at code 3, sink / source at the lock voltage (uA) | 29.9 / 29.6 | 32.4 / 32.0 | 32.4 / 32.0 | |
+
+The loop gain is not calibrated yet, so Icp stays at code 3 at every corner and the settling time follows Kvco (the model settles within 0.25 ps of a 100 ps step in 505, 716 and 321 ns).
 
 ### Tone generator and MASH
 
@@ -100,4 +113,4 @@ From the `logic` bench in the same run (Icarus against the NumPy reference). The
 
 ## Open items
 
-The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. The largest are the phase-domain model (bandwidth, phase margin, jitter, self-test bandwidth, model agreement), the rest of the logic with its bench, reset test and flow, the mismatch benches for the reference spur and the trimmed duty cycle, area, and the margins with doubled wire loads.
+The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. The largest are the noise part of the phase-domain model (bandwidth, phase margin, jitter, self-test bandwidth), the gain calibration, the rest of the logic with its bench, reset test and flow, the mismatch benches for the reference spur and the trimmed duty cycle, area, and the margins with doubled wire loads.

@@ -1,50 +1,97 @@
 # Closed loop
 
-The loop bench (`benches/loop.tcl`, bench `loop`) runs the whole transistor PLL at one corner: bias, detector, pump, amplifier, filter, oscillator, divider and corrector, wired by `blocks/altone.sp`. Nothing between the blocks is ideal. The reference comes from a pulse source with 20 ps edges through a kit INVx2 and INVx1, the static controls come from kit tie cells, the band bits from kit INVx3 drivers, and `clk_out` drives eight DFFHQNx1 clock pins and 10 fF. The kit cells are taken from the kit netlist with each extracted net lumped into one node, which keeps the cell's capacitance and drops resistors of a few milliohms that stall the step control.
+The whole transistor loop costs about 12 s of CPU for each simulated nanosecond, so a run long enough to settle a 100 ps step would take over an hour a corner. The loop bench (`benches/loop.tcl`, bench `loop`) therefore closes the loop in two runs at each corner, as the specification allows:
+
+- a settling run, with the transistor bias, detector, pump, amplifier and filter around an oscillator and divider that are fitted at the corner, which runs until the step has settled;
+- a pair of ten-cycle runs of the whole transistor loop, started in lock with a +50 ps and a -50 ps phase step, which show the count and a correction of the right sign.
+
+Both runs start from presets that the bench measures at its own corner. Nothing is shared with the other benches.
 
 ## Presets
 
-The bench measures what it needs at its own corner before it closes the loop.
-
 1. The oscillator, divider and corrector run with vctrl from a source. A binary search over the band code at vmid, followed by the nearer neighbour, picks the band as the calibration will.
-2. Two secant steps from vmid find the lock voltage for 4.8 GHz in that band. Kvco is the slope of the last pair.
-3. A 9 ns run at the lock voltage gives the first full-count feedback edge and the delay of the reference buffer.
+2. Two secant steps from vmid find the lock voltage for 4.8 GHz in that band. Kvco is the least-squares slope over the band's points, which span at least 30 mV.
+3. A 9 ns run at the lock voltage, with every load of the transistor runs, gives the first full-count feedback edge, the oscillator's frequency at the lock voltage, the delay of the reference buffer, and the oscillator's mean current and virtual supply.
+4. A DC run of the bias, pump and amplifier with the pump output held at the lock voltage gives the sink current on UP and the source current on DN. Their mean is the model's Icp.
 
-The loop deck then starts with the band code, N = 16 (p = 10000), Icp code 3 (30 uA), the corrector at its mid code (code_up<3:0> and code_dn<3:0> both 0000), `cal` and `start` low, and the filter nodes and `dump` at the lock voltage. The ring gets its start state through `.ic`. The first reference edge reaches the detector 100 ps ahead of the first full-count feedback edge, so the loop starts with a 100 ps phase error and no frequency error.
+Every deck of the bench carries the flip-flop loads as their Liberty input capacitance at TT: the p register and the Gray counter on `fb` (five DFFHQNx1 clock pins and a NAND2xp5 input, 2.87 fF) and the serializer on `clk_out` (eight DFFHQNx1 clock pins, 3.80 fF, beside its 10 fF). As cells they cost 1.6 times the CPU time of the transistor runs. The `mmd` bench carries the cells themselves.
+
+Every run uses N = 16 (p = 10000), Icp code 3 (30 uA), the corrector at its mid code, and `cal` and `start` low. Static controls come from kit tie cells with 10 fF of route, the band bits from kit INVx3 drivers, and the reference from a pulse source with 20 ps edges through a kit INVx2 and INVx1. The kit cells are taken from the kit netlist with each extracted net lumped into one node.
+
+## Settling run
+
+The detector, pump, amplifier, filter and bias are transistors. The oscillator and divider are a phase integrator (`bdrift`, `cdrift`) whose rate is the measured frequency at the lock voltage plus Kvco times the departure of vctrl from it. A B-source turns every sixteenth cycle of its phase into an edge of about 20 ps, and the feedback edge then leaves through the same kit INVx2 and INVx1 as the reference. Copies of the ring's two header devices load vctrl and vbh, with the ring's 1 pF on vv and a resistor that draws the oscillator's measured current at its measured vv.
+
+The feedback edge starts 100 ps after the reference edge (about 112 ps at the detector, because `fb` carries more load than `ref`). The run lasts until the model's response to the same step has settled within 0.25 ps (`model/altone/loop_response.py` at the measured Icp and Kvco, with R and C of the corner), plus 40 reference cycles, and at least 700 ns. Settling within 1 ps left too few locked cycles at slow_hot (see the failure note on the settling run).
+
+No 4.8 GHz node is left in this run, but the detector's own edges still hold its largest step to 5 ps (see the failure note on the loop time step).
+
+## Transistor runs
+
+The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the lock voltage on every filter node and on `dump`, and the ring's start state. The first reference edge reaches the detector 50 ps before the first full-count feedback edge in one run and 50 ps after it in the other. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum is what the preset adds (a slightly wrong preset frequency shows as a drift).
+
+The three runs go side by side, one ngspice process each.
 
 ## Figures
 
-| Figure | Definition |
-|---|---|
-| locked_cycles | consecutive final reference cycles in lock; a cycle is in lock when it holds exactly one feedback edge within half a period of the reference edge and its phase error lies within 10 ps of the static error |
-| phase_error_ps | static phase error, the mean over the last 8 cycles of the feedback edge less the reference edge at the detector inputs (positive: feedback late) |
-| first_error_ps | phase error of the first cycle |
-| power_mw | mean power of the PLL supply over the last 30 reference cycles, corrector and its load drive included (the kit cells and the serializer flip-flops have their own supply) |
-| vctrl_final_v | mean vctrl over the last 10 cycles |
-| band, vctrl_lock_v, kvco_ghz_per_v | the presets and the oscillator gain at the corner |
-| oscillator_cpu_s, loop_cpu_s | ngspice CPU time of the preset runs and of the loop run |
-| step_retries | runs repeated with a smaller largest step (see the tie-cell failure note) |
+| Figure | Run | Definition |
+|---|---|---|
+| locked_cycles | settling | consecutive final reference cycles in lock. A cycle is in lock when it holds exactly one feedback edge, its error lies within 2 ps of the settled error (the mean of the last 8 cycles), and the error moves less than 0.5 ps over the 16 cycles around it. The count is zero unless the first error less the settled error is at least 90% of the step. |
+| phase_error_ps | settling | settled static phase error at the detector inputs, feedback edge less reference edge |
+| first_error_ps, removed_pct | settling | error of the first cycle, and the share of the step the run removed |
+| miscounts | transistor pair | intervals between feedback edges that do not hold exactly 16 oscillator periods, over both runs |
+| correction_pct | transistor pair | share of the step removed by the tenth cycle, from the half difference |
+| model_error_pct | transistor pair | largest gap between the half difference and the model's response to the same step, as a share of the step |
+| drift_ps_per_cycle | transistor pair | slope of the half sum |
+| power_mw | transistor pair | mean power of the PLL supply from the first reference edge to the end, mean of the two runs (the kit cells have their own supply) |
+| band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz, icp_sink_ua, icp_source_ua | presets | the presets and the gains at the corner |
+| model_settle_ns, settling_stop_ns | presets | the model's settling time and the length of the settling run |
+| presets_cpu_s, settling_cpu_s, transistor_cpu_s, cpu_s | all | ngspice CPU time of each part and in all |
 
-The edge, phase-error, lock and power arithmetic is in `model/altone/measure.py`, with its tests in `tests/test_measure.py`.
+The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `model/altone/steppair.py` and `model/altone/loop_response.py`, with tests in `tests/`.
 
 ## Results
 
-No whole run has been recorded here yet. `signoff run` prints every figure above at each corner.
+From `signoff sim signoff/altone.toml loop --corner NAME` at each corner, with the loop bench of commit 7ae584d, schematic. The three corners ran side by side on one machine.
 
-A 30 ns scratch run at typical (`ALTONE_LOOP_STOP=30e-9`, a 3 ps step, and both trim words of the corrector at 1000 rather than the mid code) gave these edges, schematic:
+| Figure | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| band | 4 | 2 | 6 | |
+| lock voltage (V) | 0.2949 | 0.3002 | 0.2761 | 0.15 to 0.40 |
+| Kvco at the lock point (GHz/V) | -2.414 | -1.023 | -3.720 | |
+| preset frequency (GHz) | 4.8001 | 4.8003 | 4.8002 | |
+| Icp sink on UP / source on DN (uA) | 29.85 / 29.59 | 32.35 / 32.01 | 32.41 / 31.96 | |
+| model settling time to 0.25 ps (ns) | 505 | 716 | 321 | |
+| settling run length (ns) | 701 | 851 | 701 | |
+| locked_cycles | 105 | 66 | 115 | at least 30 |
+| phase_error_ps | -8.61 | -10.43 | -7.23 | within 40 |
+| first_error_ps | 112.4 | 119.0 | 107.8 | |
+| miscounts | 0 | 0 | 0 | 0 |
+| half difference at the first and tenth cycle (ps) | 50.02, 11.68 | 49.99, 26.13 | 49.99, 4.13 | |
+| correction_pct | 76.7 | 47.7 | 91.7 | at least 10 |
+| model_error_pct | 10.0 | 5.7 | 12.7 | at most 20 |
+| drift_ps_per_cycle | 0.110 | 0.260 | 0.410 | at most 0.5 (own row) |
+| power_mw | 1.471 | 1.312 | 1.848 | at most 16 (typical) |
+| presets_cpu_s | 398 | 330 | 378 | |
+| settling_cpu_s | 868 | 1078 | 865 | |
+| transistor_cpu_s (both runs) | 952 | 900 | 1005 | |
+| cpu_s | 2217 | 2308 | 2247 | |
 
-| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
-|---|---|---|---|---|---|---|---|---|---|
-| phase error (ps) | 79 | 72 | 63 | 53 | 44 | 36 | 28 | 22 | 17 |
+The settling run at typical is plotted in `doc/plots/lock_typical.png`. The error falls through zero 43 ns after the first edge, undershoots to -25.2 ps at 103 ns and settles at -8.6 ps. The static error comes from the detector and pump (the hand-run detector-and-pump check expects -5.9 ps at typical) and lies well inside the limit at every corner.
 
-The first error was 79 ps, not 100 ps, because that run did not yet take off the delay of the reference buffer. The band search picked band 4, the lock voltage was 0.2936 V and the slope of the last secant step was -2.4 GHz/V. The PLL supply drew 1.48 mW averaged over the 30 ns.
-
-`ALTONE_LOOP_STOP` sets the simulated time of the loop run for such short checks. Sign-off runs leave it unset (240 ns).
+The drift of the half sum is largest at fast_cold (0.41 ps a cycle), where Kvco is highest, so the 0.2 MHz left in the preset frequency moves the edge fastest there.
 
 ## CPU time
 
-The loop holds about 830 BSIM-CMG devices. With a 3 ps largest step it cost about 14.5 s of CPU for each nanosecond of simulated time at typical, and the 2 ps step that the time-step failure forced costs about 1.4 times that, so the whole run takes over an hour a corner. The bench prints its own CPU time as `oscillator_cpu_s` and `loop_cpu_s`, and the bench entry allows 110 minutes a corner. Three runs of the loop at 2 ps, one a corner, were stopped by the earlier 60-minute limit after 51 minutes of CPU each. This is over the 30 minutes a corner that the sign-off run aims at. The specification's two-run form (a behavioural oscillator and divider fitted at the corner for the settling, and ten reference cycles on transistors started in lock) is not built yet and stands in the pending list. Until it is, every corner runs the whole transistor loop.
+The loop bench costs 6772 s of CPU over the three corners, about 113 CPU-minutes. That is over its 65-minute line of the plan's budget, for three reasons:
+
+- The detector's edges hold the settling run's largest step to 5 ps, so 700 ns costs about 870 s (the plan assumed 10 to 20 ps).
+- The whole transistor loop costs about 14 s of CPU a simulated ns at 2 ps with KLU, operating point included, so each ten-cycle run of 34 ns costs about 470 s.
+- The presets take eight oscillator points of about 35 s and a 9 ns point of about 160 s.
+
+An earlier run of the bench with the flip-flop loads as cells cost 1497 s for the transistor pair at typical against 952 s now, with the three corners side by side in both. The sum over every bench of a CI run is printed at the end of `.ci/run`.
+
 
 ## Behavioural loop
 
-`benches/loop_behavioural.sp` closed the loop first with XSPICE flip-flops for the detector, a B-source pump and oscillator, and the real filter. It fixed the sign (UP sinks, so a leading reference lowers vctrl with a negative Kvco) and the settling of the 100 ps step. With Kvco of -2 GHz/V the error falls through zero at about 60 ns, undershoots to -13.6 ps and settles to -1 ps, and 99 of 150 cycles are in lock by the definition above. The transistor blocks then went in together, and the failures that this caused are in `doc/failures/` (the loop operating point and the tie-cell time step).
+`benches/loop_behavioural.sp` closed the loop first with XSPICE flip-flops for the detector, a B-source pump and oscillator, and the real filter. It fixed the sign (UP sinks, so a leading reference lowers vctrl with a negative Kvco). The transistor blocks then went in together, and the failures this caused are in `doc/failures/` (the loop operating point and the time step).

@@ -4,6 +4,8 @@
 
 With a largest step of 3 ps or 4 ps, runs of `benches/loop.tcl` stopped with "Timestep too small" (a step of about 4e-24 s). The oscillator-point deck at fast_cold stopped at 314 ps with a 3 ps step and at 85 ps with a 4 ps step. The closed loop at typical with a 3 ps step stopped at 50 ns, after 12 minutes of CPU. ngspice names a static control net as the trouble node, mostly `start`, otherwise a tie-cell output such as `p0` or `code_up1`.
 
+The settling run of the two-run loop form met the same stop. With the oscillator and divider behavioural, a largest step of 10 ps or 20 ps stopped at the first reference or feedback edge, again naming `start` or another tie output.
+
 ## What we tried
 
 On the fast_cold oscillator-point deck, each of these still stopped at the same time:
@@ -14,16 +16,25 @@ On the fast_cold oscillator-point deck, each of these still stopped at the same 
 - 10 fF of route load on every static control net;
 - gear integration, `itl4=100`, `gmin=1e-11`, `chgtol=1e-13`, `trtol=20`, and other values of the first `.tran` argument.
 
-The failure time follows the largest step and not the circuit change, so the named node is only where the step control gave up. The cause is not found.
+On scratch copies of the settling deck at typical with a 20 ps step:
+
+- the tie cells from the kit's schematic netlist instead of the lumped extracted one (trouble moved to the tie cell's inner node);
+- every static control from an ideal source (trouble moved to `nbias` in the bias);
+- `vntol` up to 1e-4, `abstol`, `reltol` 1e-2 and 1e-4, `xmu=0.1` and 0.4, `bypass=0`, `gmin=1e-9`, `rshunt` down to 1 Mohm, and KLU.
+
+Every one still stopped. Cutting the deck down found the smallest case: the detector alone, with ideal 20 ps pulses on `ref` and `fb`, stops 44 ps after the first reference edge with a 10 ps or 20 ps step, and ngspice names `xpfd.up_s1`. Two kit inverters alone run at 20 ps. The detector runs at 5 ps. Extra capacitance on the detector's stack nodes (1 fF) or on its other nodes did not cure it, and 1 fF on every net did only by chance. The named node only shows where the step control gave up. The stop comes from the detector's switching at a step above about 5 ps, and the cause inside the device model is not found.
 
 ## Fix
 
-- The loop decks use a largest step of 2 ps (104 steps in a 4.8 GHz period). Every oscillator point at the three corners ran with it.
-- A run that still stops is repeated once with 1.5 ps, and the bench prints `step_retries`.
-- Each static control net keeps its 10 fF route load. These nets run from the logic block to the analog blocks, and with the load one failing oscillator point at typical ran through.
+- The whole-loop decks use a largest step of 2 ps (104 steps in a 4.8 GHz period). Every oscillator point at the three corners ran with it. A run that still stops is repeated once with 1.5 ps.
+- The settling run, which has no 4.8 GHz node, uses 5 ps and falls back to 3 ps and then 2 ps.
+- Each static control net keeps its 10 fF route load. These nets run from the logic block to the analog blocks.
+- The bench prints `step_retries`.
 
-A 2 ps step costs about 1.4 times the CPU time of a 3 ps step.
+A 2 ps step costs about 1.4 times the CPU time of a 3 ps step. Because the step stays at 5 ps, the settling run costs about 1 s of CPU for each simulated ns, so the two-run form saves less than the plan assumed.
+
+Forcing small steps only around the edges, with breakpoints from a PWL source, made the run slower: every breakpoint restarts the step from a tenth of the distance to the next one.
 
 ## Runs
 
-`osc_1.sp` of `benches/loop.tcl` at fast_cold and typical with the variants above, and the typical closed loop with a 3 ps step.
+`osc_1.sp` of `benches/loop.tcl` at fast_cold and typical with the variants above, the typical closed loop with a 3 ps step, and scratch copies of the settling deck and of the detector alone at typical.
