@@ -71,5 +71,7 @@ foreach name {tone_mismatch_bits tone_samples tone_sfdr_db} {
 
 # CPU TIME
 # Icarus and Python run as waited-for children, so their CPU time is the process's children time.
-set stat [regexp -inline -all {\S+} [lindex [split [read [open /proc/self/stat]] ")"] end]]
+set handle [open /proc/self/stat]
+set stat [regexp -inline -all {\S+} [lindex [split [read $handle] ")"] end]]
+close $handle
 puts "cpu_s = [format %.1f [expr {([lindex $stat 13] + [lindex $stat 14]) / double([exec getconf CLK_TCK])}]]"

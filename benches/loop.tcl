@@ -80,9 +80,9 @@ cw_ref_mid ref_mid vss {cwire}
 cw_ref ref vss {cwire}"
 }
 
-# Loads that stand as their Liberty input capacitance (TT): the p register and the Gray counter on fb
-# (five DFFHQNx1 clock pins at 0.475 fF and a NAND2xp5 input at 0.496 fF) and the serializer on
-# clk_out (eight DFFHQNx1 clock pins). As cells they would double the CPU time of every run.
+# Flip-flop loads stand as their Liberty input capacitance (TT), because as cells they would double
+# the CPU time of every run. On fb: the p register and the Gray counter (five DFFHQNx1 clock pins at
+# 0.475 fF and a NAND2xp5 input at 0.496 fF).
 set feedback_load "cfb_pins fb vss 2.87f"
 
 # Supplies, ties and loads shared by the decks
@@ -105,13 +105,15 @@ vss vss 0 0
 [bits icp $icp]
 "
 
-set corrector "
+# Controls of the corrector and the divider, and the serializer load
+set loop_controls "
 [bits code_up $code_up]
 [bits code_dn $code_dn]
 [tie swap 0]
 [bits p $divide]
 
 * SERIALIZER LOAD
+* Eight DFFHQNx1 clock pins as their Liberty capacitance beside the 10 fF of route
 cserial clk_out vss 10f
 cserial_pins clk_out vss 3.80f
 cw_clk_out clk_out vss {cwire}
@@ -181,11 +183,11 @@ proc cpu_total {prefix} {
 # Oscillator, divider and corrector with their loads and vctrl from a source. The oscillator has a
 # supply of its own, so that its current and virtual supply can stand for the ring in the settling run.
 proc oscillator_deck {band vctrl stop} {
-    global common corrector feedback_load vdd
+    global common loop_controls feedback_load vdd
     set half [expr {$vdd / 2}]
     return "* Altone oscillator point
 $common
-$corrector
+$loop_controls
 $feedback_load
 [band_drivers $band]
 vctrl vctrl 0 $vctrl
@@ -417,12 +419,12 @@ wrdata settle_waves.txt v(ref) v(fb) v(vctrl)
 # The whole loop from the same lock state twice, the reference edge leading and then trailing the
 # first full-count feedback edge by the step.
 proc transistor_deck {step} {
-    global common corrector feedback_load band first_fb ref_delay vlock period transistor_cycles
+    global common loop_controls feedback_load band first_fb ref_delay vlock period transistor_cycles
     set first_ref [expr {$first_fb - $step - $ref_delay}]
     set stop [expr {$first_ref + ($transistor_cycles - 0.5) * $period}]
     return "* Altone transistor loop at a [expr {round($step * 1e12)}] ps step
 $common
-$corrector
+$loop_controls
 $feedback_load
 .options klu
 [band_drivers $band]
@@ -453,6 +455,7 @@ write_file trail.sp [transistor_deck [expr {-$transistor_step}]]
 # The three runs go side by side. The settling run starts at a 5 ps step, because every detector
 # edge stops it at 10 ps and above.
 run_decks [list [file join $dir settle.sp] {5p 3p 2p} [file join $dir lead.sp] {2p 1.5p} [file join $dir trail.sp] {2p 1.5p}]
+
 # FIGURES
 set plot [file join $dir lock_$corner.png]
 set settling [run_python $root -m altone.loopcheck settle_waves.txt $vdd $settling_step $plot \
