@@ -9,7 +9,7 @@ vsup vdd 0 dc {vdd} ac 1
 vstart start 0 0
 
 * BIAS AND ITS LOADS
-xbias ibias_cp ibias_amp vbh vmid start vdd 0 bias
+xbias ibias_cp ibias_amp vbh vmid start 0 0 vdd 0 bias
 nload_cp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 $ pump input diode
 nload_amp ibias_amp ibias_amp 0 0 nmos_lvt l=20n nfin=2 $ amplifier input diode
 nheader vring vbh vdd vdd pmos_lvt l=20n nfin=500 $ ring main header, about 2.6 mA

@@ -23,7 +23,7 @@ set shortest_settling 700e-9
 # Serializer load and preset codes
 set code_up {0 0 0 0}
 set code_dn {0 0 0 0}
-set icp {1 1 0}
+set icp {1 1 0 0}
 set divide {0 0 0 0 1}
 
 set kit [file join $dir kit_cells.sp]
@@ -82,8 +82,9 @@ cw_ref ref vss {cwire}"
 
 # Flip-flop loads stand as their Liberty input capacitance (TT), because as cells they would double
 # the CPU time of every run. On fb: the p register and the Gray counter (five DFFHQNx1 clock pins at
-# 0.475 fF and a NAND2xp5 input at 0.496 fF).
+# 0.475 fF and a NAND2xp5 input at 0.496 fF). On clk4: the calibration counter's first clock pin.
 set feedback_load "cfb_pins fb vss 2.87f"
+set counter_load "cclk4_pin clk4 vss 0.475f"
 
 # Supplies, ties and loads shared by the decks
 set common "
@@ -102,6 +103,7 @@ vss vss 0 0
 
 [tie start 0]
 [tie cal 0]
+[bits kv {0 0}]
 [bits icp $icp]
 "
 
@@ -183,18 +185,19 @@ proc cpu_total {prefix} {
 # Oscillator, divider and corrector with their loads and vctrl from a source. The oscillator has a
 # supply of its own, so that its current and virtual supply can stand for the ring in the settling run.
 proc oscillator_deck {band vctrl stop} {
-    global common loop_controls feedback_load vdd
+    global common loop_controls feedback_load counter_load vdd
     set half [expr {$vdd / 2}]
     return "* Altone oscillator point
 $common
 $loop_controls
 $feedback_load
+$counter_load
 [band_drivers $band]
 vctrl vctrl 0 $vctrl
 vvco vdd_vco 0 {vdd}
-xbias ibias_cp ibias_amp vbh vmid start vdd vss bias
+xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
 xvco vctrl vbh start b0 b1 b2 b3 clk vdd_vco vss vco
-xmmd clk p0 p1 p2 p3 p4 fb vdd vss mmd
+xmmd clk p0 p1 p2 p3 p4 fb clk4 vdd vss mmd
 xdcc clk code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap clk_out cmpp cmpn vdd vss dcc
 cw_fb fb vss {cwire}
 cw_clk clk vss {cwire}
@@ -321,8 +324,8 @@ xup aux_vss aux_vdd up_in up INVx1_ASAP7_75t_R
 xupb aux_vss aux_vdd up upb INVx1_ASAP7_75t_R
 xdn aux_vss aux_vdd dn_in dn INVx1_ASAP7_75t_R
 xdnb aux_vss aux_vdd dn dnb INVx1_ASAP7_75t_R
-xbias ibias_cp ibias_amp vbh vmid start vdd vss bias
-xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 vcp dump amp_in vdd vss cp
+xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
+xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
 xamp amp_in dump ibias_amp vdd vss cp_amp
 vhold vcp 0 $vlock
 .control
@@ -363,9 +366,9 @@ set half_rise 10e-12
 write_file settle.sp "* Altone settling run at $corner
 $common
 .options klu
-xbias ibias_cp ibias_amp vbh vmid start vdd vss bias
+xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
 xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 vcp dump amp_in vdd vss cp
+xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
 xamp amp_in dump ibias_amp vdd vss cp_amp
 xlpf vcp vctrl vss lpf
 
@@ -419,21 +422,22 @@ wrdata settle_waves.txt v(ref) v(fb) v(vctrl)
 # The whole loop from the same lock state twice, the reference edge leading and then trailing the
 # first full-count feedback edge by the step.
 proc transistor_deck {step} {
-    global common loop_controls feedback_load band first_fb ref_delay vlock period transistor_cycles
+    global common loop_controls feedback_load counter_load band first_fb ref_delay vlock period transistor_cycles
     set first_ref [expr {$first_fb - $step - $ref_delay}]
     set stop [expr {$first_ref + ($transistor_cycles - 0.5) * $period}]
     return "* Altone transistor loop at a [expr {round($step * 1e12)}] ps step
 $common
 $loop_controls
 $feedback_load
+$counter_load
 .options klu
 [band_drivers $band]
 [reference_lines $first_ref]
 cw_fb fb vss {cwire}
 cw_vctrl vctrl vss {cwire}
-xtop ref start cal b0 b1 b2 b3 icp0 icp1 icp2 p0 p1 p2 p3 p4
+xtop ref start cal kv0 kv1 b0 b1 b2 b3 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
 + code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap
-+ clk_out cmpp cmpn fb vctrl vdd vss altone
++ clk_out cmpp cmpn fb clk4 vctrl vdd vss altone
 
 * PRESET VOLTAGES
 .ic v(xtop.vcp)=$vlock v(xtop.xlpf.zero)=$vlock v(vctrl)=$vlock v(xtop.dump)=$vlock

@@ -56,7 +56,8 @@ proc deck {path schedule period register control} {
         }
     }
     lappend lines "" "* DIVIDER AND DETECTOR INPUT LOAD" \
-        "xdut clk p0 p1 p2 p3 p4 fb vdd_mmd 0 mmd" \
+        "xdut clk p0 p1 p2 p3 p4 fb clk4 vdd_mmd 0 mmd" \
+        "xcounter 0 vdd clk4 vdd counter DFFHQNx1_ASAP7_75t_R" \
         "xdetector 0 vdd fb vdd detector NAND2x1_ASAP7_75t_R" \
         "" ".options method=trap klu" ".control" {*}$control ".endc" ".end"
     write_file $path "[join $lines \n]\n"
@@ -143,7 +144,7 @@ foreach word $words {
     set previous $word
 }
 set stop [expr {$time + ($previous + 4) * $period}]
-set saved "v(clk) v(fb) v(xdut.out0) v(xdut.out1) v(xdut.mod2) v(p0) v(p1) v(p2) v(p3) v(p4)"
+set saved "v(clk) v(fb) v(xdut.out0) v(clk4) v(xdut.mod2) v(p0) v(p1) v(p2) v(p3) v(p4)"
 deck [file join $work sequence.sp] $schedule $period 1 [list \
     "save $saved i(vmmd)" \
     [steps $period $stop] \

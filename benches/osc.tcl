@@ -94,7 +94,7 @@ proc control_lines {} {
         "xstart startb vdd 0 start INVx1_ASAP7_75t_R" \
         "" "* BIAS" \
         "vbias vdd_bias 0 {vdd}" \
-        "xbias ibias_cp ibias_amp vbh vmid start vdd_bias 0 bias" \
+        "xbias ibias_cp ibias_amp vbh vmid start 0 0 vdd_bias 0 bias" \
         "vcp ibias_cp 0 0.35" \
         "vamp ibias_amp 0 0.35" \
         "" "* CONTROL VOLTAGE" \

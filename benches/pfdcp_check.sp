@@ -36,12 +36,13 @@ xcal_drive 0 vdd_kit cal_src cal INVx1_ASAP7_75t_R
 xicp0_drive 0 vdd_kit high_src icp0 INVx1_ASAP7_75t_R
 xicp1_drive 0 vdd_kit high_src icp1 INVx1_ASAP7_75t_R
 xicp2_drive 0 vdd_kit low_src icp2 INVx1_ASAP7_75t_R
+xicp3_drive 0 vdd_kit low_src icp3 INVx1_ASAP7_75t_R
 xstart_drive 0 vdd_kit low_src start INVx1_ASAP7_75t_R
 
 * BLOCKS
-xbias ibias_cp ibias_amp vbh vmid start vdd_bias 0 bias
+xbias ibias_cp ibias_amp vbh vmid start 0 0 vdd_bias 0 bias
 xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
-xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 pump dump amp_in vdd_cp 0 cp
+xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 pump dump amp_in vdd_cp 0 cp
 xamp amp_in dump ibias_amp vdd_amp 0 cp_amp
 vmeter pump vcp 0
 xlpf vcp vctrl 0 lpf

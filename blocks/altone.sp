@@ -1,13 +1,13 @@
-.subckt altone ref start cal b0 b1 b2 b3 icp0 icp1 icp2 p0 p1 p2 p3 p4
+.subckt altone ref start cal kv0 kv1 b0 b1 b2 b3 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
 + code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap
-+ clk_out cmpp cmpn fb vctrl vdd vss
++ clk_out cmpp cmpn fb clk4 vctrl vdd vss
 
 * BIAS
-xbias ibias_cp ibias_amp vbh vmid start vdd vss bias
+xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
 
 * DETECTOR, PUMP AND FILTER
 xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 vcp dump amp_in vdd vss cp
+xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
 xamp amp_in dump ibias_amp vdd vss cp_amp
 xlpf vcp vctrl vss lpf
 
@@ -15,7 +15,7 @@ xlpf vcp vctrl vss lpf
 xvco vctrl vbh start b0 b1 b2 b3 clk vdd vss vco
 
 * FEEDBACK DIVIDER
-xmmd clk p0 p1 p2 p3 p4 fb vdd vss mmd
+xmmd clk p0 p1 p2 p3 p4 fb clk4 vdd vss mmd
 
 * DUTY-CYCLE CORRECTOR
 xdcc clk code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap clk_out cmpp cmpn vdd vss dcc

@@ -1,4 +1,4 @@
-.subckt bias ibias_cp ibias_amp vbh vmid start vdd vss
+.subckt bias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss
 
 * CONSTANT-GM CORE
 nn1 nbias nbias vss vss nmos_lvt l=20n nfin=2 $ unit diode, 5 uA a fin
@@ -54,7 +54,17 @@ cw_boostn boostn vss {cwire}
 cw_boostp boostp vss {cwire}
 
 * MID-RAIL REFERENCE
-rtop vdd vmid {106k*rscale}
-rbot vmid vss {69k*rscale}
+* kv0 shorts the upper tap for vmid + 60 mV, kv1 the lower tap for vmid - 60 mV.
+rtop vdd top_tap {74.75k*rscale} $ with rtop_step sets 0.394 vdd
+rtop_step top_tap vmid {31.25k*rscale} $ shorted, vmid rises to 0.48 vdd
+rbot_step vmid bot_tap {21.7k*rscale} $ shorted, vmid falls to 0.309 vdd
+rbot bot_tap vss {47.3k*rscale}
 cmid vmid vss {5p*cscale}
+nkv0b_p kv0b kv0 vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
+nkv0b_n kv0b kv0 vss vss nmos_rvt l=20n nfin=1 $ control inverter, static
+nkv_up top_tap kv0b vmid vdd pmos_slvt l=20n nfin=8 $ a few k against 31 k
+nkv_down vmid kv1 bot_tap vss nmos_slvt l=20n nfin=8 $ a few k against 22 k
+cw_top_tap top_tap vss {cwire}
+cw_bot_tap bot_tap vss {cwire}
+cw_kv0b kv0b vss {cwire}
 .ends

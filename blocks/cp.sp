@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb cal vmid ibias icp0 icp1 icp2 out dump amp_in vdd vss
+.subckt cp up upb dn dnb cal vmid ibias icp0 icp1 icp2 icp3 out dump amp_in vdd vss
 
 * CONTROL INVERTERS
 ncalb_p calb cal vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
@@ -9,6 +9,8 @@ nicp1b_p icp1b icp1 vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
 nicp1b_n icp1b icp1 vss vss nmos_rvt l=20n nfin=1 $ control inverter, static
 nicp2b_p icp2b icp2 vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
 nicp2b_n icp2b icp2 vss vss nmos_rvt l=20n nfin=1 $ control inverter, static
+nicp3b_p icp3b icp3 vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
+nicp3b_n icp3b icp3 vss vss nmos_rvt l=20n nfin=1 $ control inverter, static
 
 * REFERENCE MIRRORS
 * Every current device is a stack of three for a longer effective gate.
@@ -77,6 +79,12 @@ nsink_gate2_off sink_gate2 icp2b vss vss nmos_rvt l=20n nfin=1 $ holds the segme
 nsink_segment2_0 sink sink_gate2 sink_segment2_m0 vss nmos_slvt l=20n nfin=48 $ 20 uA for icp2
 nsink_segment2_1 sink_segment2_m0 sink_gate2 sink_segment2_m1 vss nmos_slvt l=20n nfin=48 $ 20 uA for icp2
 nsink_segment2_2 sink_segment2_m1 sink_gate2 vss vss nmos_slvt l=20n nfin=48 $ 20 uA for icp2
+nsink_gate3_on_n sink_bus icp3 sink_gate3 vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
+nsink_gate3_on_p sink_bus icp3b sink_gate3 vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
+nsink_gate3_off sink_gate3 icp3b vss vss nmos_rvt l=20n nfin=1 $ holds the segment off
+nsink_segment3_0 sink sink_gate3 sink_segment3_m0 vss nmos_slvt l=20n nfin=96 $ 40 uA for icp3
+nsink_segment3_1 sink_segment3_m0 sink_gate3 sink_segment3_m1 vss nmos_slvt l=20n nfin=96 $ 40 uA for icp3
+nsink_segment3_2 sink_segment3_m1 sink_gate3 vss vss nmos_slvt l=20n nfin=96 $ 40 uA for icp3
 
 * SOURCE SEGMENTS
 nsource_base_0 source source_bus source_base_m0 vdd pmos_lvt l=20n nfin=36 $ 15 uA base
@@ -100,6 +108,12 @@ nsource_gate2_off source_gate2 icp2 vdd vdd pmos_rvt l=20n nfin=1 $ holds the se
 nsource_segment2_0 source source_gate2 source_segment2_m0 vdd pmos_lvt l=20n nfin=48 $ 20 uA for icp2
 nsource_segment2_1 source_segment2_m0 source_gate2 source_segment2_m1 vdd pmos_lvt l=20n nfin=48 $ 20 uA for icp2
 nsource_segment2_2 source_segment2_m1 source_gate2 vdd vdd pmos_lvt l=20n nfin=48 $ 20 uA for icp2
+nsource_gate3_on_n source_bus icp3 source_gate3 vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
+nsource_gate3_on_p source_bus icp3b source_gate3 vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
+nsource_gate3_off source_gate3 icp3 vdd vdd pmos_rvt l=20n nfin=1 $ holds the segment off
+nsource_segment3_0 source source_gate3 source_segment3_m0 vdd pmos_lvt l=20n nfin=96 $ 40 uA for icp3
+nsource_segment3_1 source_segment3_m0 source_gate3 source_segment3_m1 vdd pmos_lvt l=20n nfin=96 $ 40 uA for icp3
+nsource_segment3_2 source_segment3_m1 source_gate3 vdd vdd pmos_lvt l=20n nfin=96 $ 40 uA for icp3
 
 * STEERING
 * UP steers the sink to the output and DN the source, so a leading reference lowers out.
@@ -121,6 +135,7 @@ cw_calb calb vss {cwire}
 cw_icp0b icp0b vss {cwire}
 cw_icp1b icp1b vss {cwire}
 cw_icp2b icp2b vss {cwire}
+cw_icp3b icp3b vss {cwire}
 cw_input_diode_m0 input_diode_m0 vss {cwire}
 cw_input_diode_m1 input_diode_m1 vss {cwire}
 cw_feed_m0 feed_m0 vss {cwire}
@@ -154,6 +169,9 @@ cw_sink_gate1 sink_gate1 vss {cwire}
 cw_sink_segment2_m0 sink_segment2_m0 vss {cwire}
 cw_sink_segment2_m1 sink_segment2_m1 vss {cwire}
 cw_sink_gate2 sink_gate2 vss {cwire}
+cw_sink_segment3_m0 sink_segment3_m0 vss {cwire}
+cw_sink_segment3_m1 sink_segment3_m1 vss {cwire}
+cw_sink_gate3 sink_gate3 vss {cwire}
 cw_sink sink vss {cwire}
 cw_source_base_m0 source_base_m0 vss {cwire}
 cw_source_base_m1 source_base_m1 vss {cwire}
@@ -166,5 +184,8 @@ cw_source_gate1 source_gate1 vss {cwire}
 cw_source_segment2_m0 source_segment2_m0 vss {cwire}
 cw_source_segment2_m1 source_segment2_m1 vss {cwire}
 cw_source_gate2 source_gate2 vss {cwire}
+cw_source_segment3_m0 source_segment3_m0 vss {cwire}
+cw_source_segment3_m1 source_segment3_m1 vss {cwire}
+cw_source_gate3 source_gate3 vss {cwire}
 cw_source source vss {cwire}
 .ends
