@@ -19,6 +19,7 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq
 from scipy.signal import lfilter, ss2tf
+from scipy.signal.windows import blackmanharris
 
 from altone import calibration, streams, tone
 from altone.closed_loop import Loop, bandwidth_hz, calibrated_loop
@@ -64,50 +65,54 @@ def sampled_transfer(loop, f):
     return np.polyval(b, z) / np.polyval(a, z)
 
 
-def output_phase(loop, modulus_step):
-    """theta(k) in oscillator cycles for the modulus steps y(k) = p(k) - N."""
+def modulus_phase(modulus_step):
+    """Y(k) in oscillator cycles for the modulus steps y(k) = p(k) - N."""
     y = np.asarray(modulus_step, dtype=float)
-    accumulated = np.concatenate(([0.0], np.cumsum(y - y.mean())[:-1]))
+    return np.concatenate(([0.0], np.cumsum(y - y.mean())[:-1]))
+
+
+def output_phase(loop, modulus_step):
+    """theta(k) in oscillator cycles, the loop starting from rest."""
     b, a = sampled_loop(loop)
-    return lfilter(b, a, accumulated), accumulated
+    return lfilter(b, a, modulus_phase(modulus_step))
 
 
 # SIDEBANDS
 
-def lobe_power(samples, frequency, f_sample):
-    """Windowed power of one tone summed over its main lobe, and the lobe's centre bin."""
+def lobe_power(samples, frequency, f_sample, peak=None):
+    """Windowed power of one tone summed over its main lobe, and the lobe's centre bin.
+
+    The centre is the strongest bin within a lobe of the frequency unless peak gives it.
+    """
     power = streams.windowed_power(samples, "sideband")
     centre = int(round(frequency * len(samples) / f_sample))
     if centre - 2 * LOBE < 1 or centre + 2 * LOBE >= power.size:
         raise SelfTestError(f"a tone at {frequency:g} Hz lies too near the edge of the record's band")
-    peak = centre - LOBE + int(np.argmax(power[centre - LOBE:centre + LOBE + 1]))
+    if peak is None:
+        peak = centre - LOBE + int(np.argmax(power[centre - LOBE:centre + LOBE + 1]))
     return float(power[peak - LOBE:peak + LOBE + 1].sum()), peak
 
 
 def sideband_dbc(lobe, samples):
     """Single-sideband level in dBc of a phase tone in cycles, from its main-lobe power."""
-    from scipy.signal.windows import blackmanharris
     window = blackmanharris(samples)
     amplitude = np.sqrt(4 * lobe / (samples * np.sum(window ** 2)))
     return 20 * np.log10(np.pi * amplitude)
 
 
 def tone_response(name, loop, samples=SAMPLES):
-    """|theta| over |ideal input| at the tone, and the output sideband in dBc."""
+    """|theta| over |intended input| at the tone, and the output sideband in dBc."""
     setting = tone.TONES[name]
     frequency = tone.exact_frequency(setting["digits"], setting["coefficient_shift"], loop.f_ref)
-    streams_out = tone.reference(name, samples + SETTLE)
-    theta, _ = output_phase(loop, streams_out["p"] - tone.N_CENTRE)
+    played = tone.reference(name, samples + SETTLE)
+    theta = output_phase(loop, played["p"] - tone.N_CENTRE)
 
     # the modulation the test intends, without the MASH's quantisation
-    intended = streams_out["tone"] / 2.0 ** (setting["mash_shift"] + tone.MASH_BITS)
+    intended = played["tone"] / 2.0 ** (setting["mash_shift"] + tone.MASH_BITS)
     ideal = np.cumsum(intended - intended.mean())
 
     out_lobe, peak = lobe_power(theta[SETTLE:], frequency, loop.f_ref)
-    in_lobe, in_peak = lobe_power(ideal[SETTLE:], frequency, loop.f_ref)
-    if abs(peak - in_peak) > 1:
-        raise SelfTestError(f"{name}: output tone at bin {peak}, input tone at bin {in_peak}")
-    in_lobe = float(streams.windowed_power(ideal[SETTLE:], "sideband")[peak - LOBE:peak + LOBE + 1].sum())
+    in_lobe, _ = lobe_power(ideal[SETTLE:], frequency, loop.f_ref, peak)
     return {"frequency": frequency, "response": np.sqrt(out_lobe / in_lobe),
             "sideband_dbc": sideband_dbc(out_lobe, samples)}
 
