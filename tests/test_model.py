@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,15 +20,16 @@ def run(*arguments):
 
 @pytest.fixture(scope="module")
 def printed(tmp_path_factory):
-    plot = tmp_path_factory.mktemp("model") / "noise.png"
-    done = run(CASE, "--samples", SAMPLES, "--plot", plot)
+    folder = tmp_path_factory.mktemp("model")
+    plot, table = folder / "noise.png", folder / "noise.txt"
+    done = run(CASE, "--samples", SAMPLES, "--plot", plot, "--table", table)
     assert done.returncode == 0, done.stderr
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)", done.stdout)}
-    return done.stdout, values, plot
+    return done.stdout, values, plot, table
 
 
 def test_calibration_figures(printed):
-    _, values, _ = printed
+    _, values, _, _ = printed
     assert values["cal_difference"] == 62
     assert values["icp_code"] == 2 and values["icp_ua"] == pytest.approx(24.9)
     assert values["loop_gain_ratio"] == pytest.approx(24.9e-6 * 2.41e9 / (30e-6 * 2.0e9), rel=1e-5)
@@ -35,7 +37,7 @@ def test_calibration_figures(printed):
 
 
 def test_bandwidth_row_takes_the_value_nearer_its_limit(printed):
-    _, values, _ = printed
+    _, values, _, _ = printed
     bandwidths = [values[f"bandwidth_n{n}_mhz"] for n in range(11, 17)]
     assert values["bandwidth_min_mhz"] == min(bandwidths) and values["bandwidth_max_mhz"] == max(bandwidths)
     low, high = min(bandwidths), max(bandwidths)
@@ -45,7 +47,7 @@ def test_bandwidth_row_takes_the_value_nearer_its_limit(printed):
 
 
 def test_every_noise_line_says_it_is_an_estimate(printed):
-    text, values, _ = printed
+    text, values, _, _ = printed
     lines = [line for line in text.splitlines() if line.startswith(("jitter", "phase_noise"))]
     assert len(lines) == 12
     assert all("estimate from simulated sensitivities and device noise" in line for line in lines)
@@ -55,7 +57,7 @@ def test_every_noise_line_says_it_is_an_estimate(printed):
 
 
 def test_self_test_and_lock_time(printed):
-    _, values, _ = printed
+    _, values, _, _ = printed
     assert values["bist_error_pct"] == pytest.approx(abs(values["bist_error_signed_pct"]))
     assert values["bist_error_pct"] < 15
     assert values["bist_own_bandwidth_mhz"] == pytest.approx(values["bandwidth_n16_mhz"])
@@ -63,8 +65,18 @@ def test_self_test_and_lock_time(printed):
 
 
 def test_plot_is_small(printed):
-    _, _, plot = printed
+    _, _, plot, _ = printed
     assert 0 < plot.stat().st_size < 60_000
+
+
+def test_table_sums_the_sources(printed):
+    _, values, _, table = printed
+    rows = np.loadtxt(table)
+    assert rows.shape[1] == 9
+    total = 10 * np.log10(np.sum(10 ** (rows[:, 2:] / 10), axis=1))
+    assert np.allclose(total, rows[:, 1], atol=1e-3)
+    at_1mhz = rows[np.argmin(np.abs(rows[:, 0] - 1e6)), 1]
+    assert at_1mhz == pytest.approx(values["phase_noise_1mhz_dbc_hz"], abs=0.01)
 
 
 @pytest.mark.parametrize("change", [lambda data: data.pop("fvco_hz"),

@@ -81,6 +81,15 @@ def figures(parameters, samples=sideband_test.SAMPLES):
     return rows, loop
 
 
+def table(path, parameters, loop):
+    """L(f) of each source and of their sum, in dBc/Hz, one offset a line."""
+    f = np.geomspace(*PLOT_RANGE, 121)
+    densities = jitter.output_densities(parameters, loop, f)
+    columns = [f, jitter.ssb_dbc(sum(densities.values()))] + [jitter.ssb_dbc(densities[name]) for name in jitter.SOURCES]
+    header = "f_hz total_dbc_hz " + " ".join(f"{name}_dbc_hz" for name in jitter.SOURCES)
+    np.savetxt(path, np.column_stack(columns), fmt="%.6g", header=f"{header}\n{ESTIMATE}, {FLICKER}")
+
+
 def plot(path, parameters, loop, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -113,6 +122,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m altone.model")
     parser.add_argument("parameters", help="JSON of the block parameters at one corner")
     parser.add_argument("--plot", help="PNG of the output phase noise by source")
+    parser.add_argument("--table", help="text table of L(f) by source")
     parser.add_argument("--title", help="plot title naming the run (default: corner and file)")
     parser.add_argument("--samples", type=int, default=sideband_test.SAMPLES,
                         help="self-test record length, at least 2^18")
@@ -130,6 +140,8 @@ def main(argv=None):
     for name, value, note in rows:
         text = f"{name} = {value}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.6g}"
         print(f"{text}  {note}" if note else text)
+    if arguments.table:
+        table(arguments.table, parameters, loop)
     if arguments.plot:
         title = arguments.title or (f"Output phase noise at {parameters.fvco_hz / 1e9:.2f} GHz, {parameters.corner}, "
                                     f"model from {Path(arguments.parameters).name}\n{ESTIMATE},\n"
