@@ -63,7 +63,9 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - blocking
      - Per-tone right shift into the MASH, non-dyadic offset, long records in the model.
      - ``tests/test_tone.py`` and the ``logic`` bench match the RTL streams to the NumPy reference
-       (covered now). ``bist_bandwidth`` comes with the model (open).
+       (covered now). ``tests/test_sideband_test.py`` recovers the bandwidth from a known pair of
+       responses at R and C of 0.8 and 1.2 within 7% (covered now). ``bist_bandwidth`` at each
+       corner comes with the model bench (open).
    * - R7
      - A single 5 ns sensor pole leaves 7 to 12 mV of ripple that a synchronous ref/8 comparator
        samples at one phase, worth 0.5 to 0.8% of duty.

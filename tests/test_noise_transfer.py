@@ -1,3 +1,9 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +11,7 @@ from altone import noise_transfer
 from altone.closed_loop import Loop
 from altone.loopfilter import LoopFilter
 
+ROOT = Path(__file__).resolve().parents[1]
 NETWORK = LoopFilter()
 LOOP = Loop(30e-6, -2.0e9, NETWORK, 16, 300e6)
 
@@ -59,3 +66,38 @@ def test_in_band_and_far_out_limits():
 def test_thermal_noise():
     assert noise_transfer.thermal(1e3, 25.0) == pytest.approx(1.6464e-17, rel=1e-4)
     assert noise_transfer.thermal(1e3, 125.0) / noise_transfer.thermal(1e3, -40.0) == pytest.approx(398.15 / 233.15)
+
+
+NOISE_DECK = """lpf noise check
+.param rscale={rscale} cscale={cscale} cwire=0
+.temp {temp}
+.include {block}
+iin 0 in dc 0 ac 1
+xfilter in out 0 lpf
+.control
+noise v(out) iin dec 1 {frequency} {frequency}
+setplot noise1
+print onoise_spectrum
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("frequency, rscale, cscale, temp", [(1e4, 1.0, 1.0, 25.0), (1e6, 1.0, 1.0, 25.0),
+                                                             (30e6, 1.2, 0.8, 125.0), (300e6, 0.8, 1.2, -40.0)])
+def test_resistor_noise_matches_ngspice(tmp_path, frequency, rscale, cscale, temp):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "lpf_noise.sp"
+    deck.write_text(NOISE_DECK.format(block=ROOT / "blocks" / "lpf.sp", frequency=frequency, rscale=rscale,
+                                      cscale=cscale, temp=temp))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    found = re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)", done.stdout)
+    if done.returncode or len(found) != 1:
+        pytest.fail(f"ngspice gave no result:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+
+    network = LoopFilter().scaled(rscale, cscale)
+    model = (np.abs(noise_transfer.r1_to_control(network, frequency)) ** 2 * noise_transfer.thermal(network.r1, temp)
+             + np.abs(noise_transfer.r3_to_control(network, frequency)) ** 2 * noise_transfer.thermal(network.r3, temp))
+    assert float(found[0]) ** 2 == pytest.approx(model, rel=1e-3)
