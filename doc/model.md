@@ -77,7 +77,7 @@ The fit only knows the nominal filter shape, so R and C away from 1.0 leave an e
 | 1.2 | 1.0 | 9.07 | 66.6 | 8.49 | -6.3 |
 | 1.2 | 1.33 | 12.77 | 64.0 | 11.88 | -7.0 |
 
-The sampled loop's |T| lies about 1% below the continuous model's at 1 MHz and about 3.5% below at 20 MHz, and that difference adds to the self-test's error at every corner.
+For the nominal loop the sampled loop's |T| lies 0.1% below the continuous model's at 1 MHz and 3.3% below at 20 MHz, and that difference adds to the self-test's error at every corner.
 
 ## Lock time
 
