@@ -35,7 +35,7 @@ Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF
 | tone_sfdr (dB, stretch) | at least 60 | 67.4 | | | `logic` bench over 131072 samples, CI run (57.3 dB for the 1 MHz tone over 2^20 samples, NumPy only) |
 | ref_spur, static_phase_error_mismatch | | pending | | | the `pfdcp` bench is not built |
 | duty_trimmed, duty_untrimmed | | pending | | | the `dcc` bench with the trim logic is not built |
-| bandwidth, phase_margin, jitter, bist_bandwidth, lock_time | | pending | | | the noise model and the `model` bench are not built |
+| bandwidth, phase_margin, jitter, bist_bandwidth, lock_time | | pending | | | the `model` bench is not built (the noise model is, with figures from a test case only) |
 | logic_bench, logic_cases, reset_unknowns, flow rows | | pending | | | the rest of the logic is not built |
 
 The project's own rows:
@@ -72,7 +72,7 @@ Both `make test` and `make lock` set up what they need on a fresh design machine
 | `blocks/` | one SPICE subcircuit a block, and the levels `vco.sp`, `mmd.sp`, `dcc.sp` and `altone.sp` |
 | `benches/` | ngspice decks and the Tcl drivers that signoff runs |
 | `rtl/`, `tb/` | SystemVerilog logic and its testbenches |
-| `model/altone/` | the Python measurements, references and the loop model (the noise model comes later) |
+| `model/altone/` | the Python measurements, references, the loop model and the phase-domain noise model |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, design notes, failure notes and plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` and `tests/fixtures/` |
