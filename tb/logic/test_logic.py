@@ -1,0 +1,404 @@
+from cocotb.triggers import FallingEdge
+
+from altone.calibration import icp_code
+
+from bench import (CAL_COUNT, CLEAR, CONTROL, OVERRIDE, STATUS, TONE0_AMPLITUDE, TONE0_B, TONE0_SHIFT,
+                   TONE1_AMPLITUDE, TONE1_B, TONE1_SHIFT, TRIM, Bench, logic_case, now, signed)
+from plant import (DESIGN_GAIN, REFERENCE_PERIOD, WINDOW_HIGH, WINDOW_LOW, BandCurve, CalSettling, DutySensor,
+                   pump_current)
+
+MISSION = 16 / REFERENCE_PERIOD
+SLOW_HOT_KVCO = -0.97e9
+LOCK_LIMIT = 25e-6           # reset to lock, band search and calibration included
+READY_LIMIT = 30e-6
+SLIP_LIMIT = 1.4e-6          # design review C5
+WATCHDOG_LIMIT = 1e-6
+TONE_CYCLES = 65536
+
+RESET_CONTROL = 0x0010
+RESET_TONE = {TONE0_B: 0x3D68, TONE0_SHIFT: 0x2DC6, TONE0_AMPLITUDE: 10000,
+              TONE1_B: 0x8EAC, TONE1_SHIFT: 0x0093, TONE1_AMPLITUDE: 7000}
+
+
+def kvco_for(difference):
+    """Kvco that gives the count difference of the gain calibration."""
+    return -difference * 4 / (256 * REFERENCE_PERIOD * 0.12)
+
+
+def loop_gain(icp, kvco, n=16):
+    return pump_current(icp) * abs(kvco) / n / DESIGN_GAIN
+
+
+def coefficient(b_register, shift_register):
+    """b and a b of the digits spread over a pair of tone registers."""
+    word = (shift_register & 0xFF) << 16 | b_register
+    b = 0
+    for digit in range(4):
+        field = word >> (6 * digit) & 0x3F
+        if field & 0x20:
+            b += -(1 << (field & 15)) if field & 0x10 else 1 << (field & 15)
+    return b, b / 2 ** (14 + (shift_register >> 8 & 7))
+
+
+def oscillates(b_register, shift_register):
+    b, ab = coefficient(b_register, shift_register)
+    return b > 0 and ab < 4
+
+
+# SEQUENCE CHECKS
+
+async def reach_lock(bench, expected_band=None):
+    case = bench.case
+    locked = await bench.wait_for("lock", 1, LOCK_LIMIT)
+    if not case.check(locked is not None, f"lock within {LOCK_LIMIT * 1e6:.0f} us of reset"):
+        return False
+    case.figure("lock_us", f"{(locked - bench.released) * 1e6:.2f}")
+    if expected_band is not None:
+        case.check(bench.output("band") == expected_band,
+                   f"kept band {bench.output('band')} is the nearest, {expected_band}")
+    vctrl = bench.plant.control_voltage()
+    case.check(WINDOW_LOW <= vctrl <= WINDOW_HIGH, f"vctrl {vctrl:.3f} V inside the window at lock")
+    return True
+
+
+async def reach_ready(bench):
+    ready = await bench.wait_for("ready", 1, READY_LIMIT - (now() - bench.released))
+    return bench.case.check(ready is not None, f"ready within {READY_LIMIT * 1e6:.0f} us of reset")
+
+
+async def hold_lock(bench, cycles):
+    """Lock must stay high over cycles reference periods."""
+    since = now()
+    await bench.cycles(cycles)
+    falls = bench.changes("lock", 0, since)
+    bench.case.check(not falls and bench.flag("lock") == 1,
+                     f"lock held over {cycles} cycles (falls at {[f'{t * 1e6:.3f}' for t in falls[:3]]} us)")
+
+
+def curve_for_band(band, offset):
+    return BandCurve.around(MISSION, band, offset, 0.04, SLOW_HOT_KVCO)
+
+
+# BAND SEARCH
+
+def band_case(band, offset):
+    side = "above" if offset > 0 else "below"
+    name = f"band_target_{abs(offset):.1f}_{side}_band_{band}".replace(".", "p")
+
+    @logic_case(name)
+    async def body(dut, case):
+        curve = curve_for_band(band, offset)
+        bench = Bench(dut, case, curve)
+        await bench.start()
+        if await reach_lock(bench, curve.nearest_band(MISSION)):
+            await hold_lock(bench, 256)
+        bench.check_no_flag("cal_fail", "loss_of_lock", "reg_error")
+        bench.check_stand_ins()
+    return body
+
+
+test_band_0p3_above = band_case(5, 0.3)
+test_band_0p3_below = band_case(5, -0.3)
+test_band_0p4_above = band_case(9, 0.4)
+test_band_0p4_below = band_case(9, -0.4)
+test_band_0p9_above = band_case(12, 0.9)
+test_band_0p9_below = band_case(12, -0.9)
+
+
+def end_band_case(n, name):
+    @logic_case(name)
+    async def body(dut, case):
+        curve = BandCurve.spanning(3.3e9, 4.9e9, SLOW_HOT_KVCO)
+        target = n / REFERENCE_PERIOD
+        bench = Bench(dut, case, curve)
+        await bench.start()
+        if n != 16:
+            await bench.write(CONTROL, n)
+        if await reach_lock(bench, curve.nearest_band(target)):
+            await hold_lock(bench, 256)
+        case.check(bench.output("p") == n, f"p holds N = {n}")
+        bench.check_no_flag("cal_fail", "loss_of_lock", "reg_error")
+        bench.check_stand_ins()
+    return body
+
+
+test_n11_lowest_band = end_band_case(11, "n11_band_range_just_meets_3g3")
+test_n16_highest_band = end_band_case(16, "n16_band_range_just_meets_4g9")
+
+
+@logic_case("target_out_of_range_raises_cal_fail")
+async def test_target_out_of_range(dut, case):
+    bench = Bench(dut, case, BandCurve.spanning(3.3e9, 4.6e9, -2.0e9))
+    await bench.start()
+    failed = await bench.wait_for("cal_fail", 1, LOCK_LIMIT)
+    case.check(failed is not None, "cal_fail raised for a target above the fastest band")
+    await bench.cycles(1024)
+    case.check(not bench.changes("lock", 1) and not bench.changes("ready", 1), "neither lock nor ready raised")
+    bench.check_stand_ins()
+
+
+@logic_case("filter_starts_at_0v")
+async def test_filter_at_zero(dut, case):
+    curve = curve_for_band(7, 0.4)
+    bench = Bench(dut, case, curve, vctrl=0.0, settling=CalSettling(rate=0.45e6))
+    await bench.start()
+    if await reach_lock(bench, curve.nearest_band(MISSION)):
+        await hold_lock(bench, 256)
+    bench.check_no_flag("cal_fail", "loss_of_lock", "reg_error")
+    bench.check_stand_ins()
+
+
+# GAIN CALIBRATION
+
+def gain_case(name, kvco, expect_in_table, neighbours=False):
+    @logic_case(name)
+    async def body(dut, case):
+        curve = BandCurve.around(MISSION, 6, 0.2, 0.03, kvco)
+        bench = Bench(dut, case, curve)
+        await bench.start()
+        ideal = 256 * REFERENCE_PERIOD * abs(kvco) * 0.12 / 4
+        if expect_in_table:
+            await reach_lock(bench, curve.nearest_band(MISSION))
+        else:
+            await bench.wait_for("cal_fail", 1, LOCK_LIMIT)
+            await bench.cycles(64)
+        difference = signed(await bench.read(CAL_COUNT), 16)
+        code, failed = icp_code(difference, 16)
+        case.figure("count_difference", f"{difference} (ideal {ideal:.2f})")
+        case.figure("icp_code", bench.output("icp"))
+        case.check(abs(difference - ideal) < 1.0 + 1e-9, f"CAL_COUNT {difference} within one count of {ideal:.2f}")
+        case.check(bench.output("icp") == code, f"icp {bench.output('icp')} is the rule's {code} for D = {difference}")
+        case.check(bench.flag("cal_fail") == int(failed), f"cal_fail {bench.flag('cal_fail')} is the rule's {int(failed)}")
+        case.check(failed != expect_in_table, f"D = {difference} {'inside' if expect_in_table else 'beyond'} the table")
+        status = await bench.read(STATUS)
+        case.check(status >> 10 & 15 == bench.output("icp"), "STATUS icp matches the icp output")
+        if expect_in_table:
+            readings = (difference - 1, difference, difference + 1) if neighbours else (difference,)
+            for reading in readings:
+                gain = loop_gain(icp_code(reading, 16)[0], kvco)
+                case.check(0.75 <= gain <= 1.33, f"loop gain {gain:.3f} at D = {reading} inside 0.75 to 1.33")
+            bench.check_no_flag("cal_fail")
+        bench.check_stand_ins()
+    return body
+
+
+test_gain_table_low_end = gain_case("gain_table_low_end_code_15", kvco_for(17.3), True)
+test_gain_table_high_end = gain_case("gain_table_high_end_code_0", kvco_for(121.7), True)
+test_gain_beyond_slow = gain_case("gain_beyond_table_slow_ring", kvco_for(12.0), False)
+test_gain_beyond_fast = gain_case("gain_beyond_table_fast_ring", kvco_for(135.0), False)
+test_gain_slow_hot = gain_case("gain_slow_hot_count_one_off", SLOW_HOT_KVCO, True, neighbours=True)
+
+
+# LOCK DETECTION
+
+def tone_case(tone):
+    name = f"test_mode_{('1mhz', '20mhz')[tone]}_tone_holds_lock"
+
+    @logic_case(name, timeout_us=400)
+    async def body(dut, case):
+        bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9))
+        await bench.start()
+        if not (await reach_lock(bench) and await reach_ready(bench)):
+            return
+        await bench.write(CONTROL, 16 | 1 << 5 | tone << 6)
+        bench.clear_errors()
+        await hold_lock(bench, TONE_CYCLES)
+        words = dict(bench.words)
+        case.figure("divider_words", sorted(words.items()))
+        case.figure("feedback_edge_ps", f"{bench.worst_early * 1e12:.0f} to {bench.worst_late * 1e12:.0f}")
+        case.check(set(words) <= {15, 16, 17, 18} and {15, 17} <= set(words), f"p moves within 15 to 18: {words}")
+        case.check(sum(words.values()) >= TONE_CYCLES - 2, "the divider took p in every feedback period")
+        case.check(max(-bench.worst_early, bench.worst_late) < REFERENCE_PERIOD / 4,
+                   "feedback edges stay well inside half a period")
+        bench.check_no_flag("cal_fail", "loss_of_lock", "reg_error", "dcc_fail")
+        bench.check_stand_ins()
+    return body
+
+
+test_tone_1mhz = tone_case(0)
+test_tone_20mhz = tone_case(1)
+
+
+async def slip(bench, factor, test_mode):
+    """Open the loop with the oscillator pulled by factor, and time the flags."""
+    case = bench.case
+    if not (await reach_lock(bench) and await reach_ready(bench)):
+        return None
+    if test_mode:
+        await bench.write(CONTROL, 16 | 1 << 5)
+        await hold_lock(bench, 512)
+    band = bench.output("band")
+    bench.plant.open_loop(factor)
+    opened = now()
+    flagged = await bench.wait_for("loss_of_lock", 1, 2 * SLIP_LIMIT)
+    if not case.check(flagged is not None and flagged - opened <= SLIP_LIMIT,
+                      f"loss_of_lock within {SLIP_LIMIT * 1e6:.1f} us of a {100 * (factor - 1):+.1f} % slip"):
+        return None
+    case.figure("flagged_after_us", f"{(flagged - opened) * 1e6:.3f}")
+    case.check(bench.flag("lock") == 0 and bench.changes("lock", 0, opened), "lock cleared")
+    return opened, band
+
+
+@logic_case("test_mode_slip_flagged_without_restart")
+async def test_test_mode_slip(dut, case):
+    bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9))
+    await bench.start()
+    result = await slip(bench, 1.005, test_mode=True)
+    if result:
+        opened, band = result
+        await bench.cycles(600)
+        case.check(not bench.changes("cal", 1, opened), "band search not restarted in test mode")
+        case.check(bench.output("band") == band, "band kept in test mode")
+        case.check(bench.flag("loss_of_lock") == 1, "loss_of_lock stays set")
+    bench.check_stand_ins()
+
+
+@logic_case("mission_slip_restarts_band_search")
+async def test_mission_slip(dut, case):
+    bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9))
+    await bench.start()
+    result = await slip(bench, 0.995, test_mode=False)
+    if result:
+        opened, _ = result
+        restarted = await bench.wait_for("cal", 1, 64 * REFERENCE_PERIOD)
+        case.check(restarted is not None, "band search restarted (cal raised) within 64 cycles of the flag")
+    bench.check_stand_ins()
+
+
+@logic_case("mission_feedback_edge_swept_50ps")
+async def test_edge_sweep(dut, case):
+    bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9))
+    await bench.start()
+    if not (await reach_lock(bench) and await reach_ready(bench)):
+        return
+    since = now()
+    bench.clear_errors()
+    full = pump_current(bench.output("icp")) * 50e-12 / REFERENCE_PERIOD
+    for step in range(-10, 11):
+        bench.plant.leak = full * step / 10
+        await bench.cycles(160)
+    case.figure("feedback_edge_ps", f"{bench.worst_early * 1e12:.1f} to {bench.worst_late * 1e12:.1f}")
+    case.check(bench.worst_early < -45e-12 and bench.worst_late > 45e-12, "edge swept at least 45 ps either way")
+    case.check(not bench.changes("lock", 0, since), "lock held through the sweep")
+    bench.check_no_flag("loss_of_lock", "cal_fail", "reg_error")
+    bench.check_stand_ins()
+
+
+@logic_case("reference_stopped_drops_lock")
+async def test_reference_stopped(dut, case):
+    bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9))
+    await bench.start()
+    if not (await reach_lock(bench) and await reach_ready(bench)):
+        return
+    await FallingEdge(dut.ref_clk)
+    dut.reference_running.value = 0
+    bench.plant.reference_stop = now()
+    stopped = now()
+    dropped = await bench.wait_for("lock", 0, WATCHDOG_LIMIT)
+    case.check(dropped is not None, f"lock fell within {WATCHDOG_LIMIT * 1e6:.0f} us of the reference stopping")
+    if dropped is not None:
+        case.figure("dropped_after_ns", f"{(dropped - stopped) * 1e9:.0f}")
+    dut.reference_running.value = 1
+    bench.check_stand_ins()
+
+
+# DUTY-CYCLE TRIM
+
+def trim_case(name, offset, expect_fail):
+    @logic_case(name)
+    async def body(dut, case):
+        duty = DutySensor(untrimmed=50.2, step=1.0, offset=offset)
+        bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9), duty=duty)
+        await bench.start()
+        if expect_fail:
+            failed = await bench.wait_for("dcc_fail", 1, READY_LIMIT)
+            case.check(failed is not None, f"dcc_fail raised for an offset of {offset} codes")
+            bench.check_stand_ins()
+            return
+        if not await reach_ready(bench):
+            return
+        trim = await bench.read(TRIM)
+        applied, direct, swapped = signed(trim, 5), signed(trim >> 5, 5), signed(trim >> 10, 5)
+        case.figure("trim_codes", f"direct {direct}, swapped {swapped}, applied {applied}")
+        case.check(abs(direct - duty.crossing(0)) < 1, f"direct code {direct} next to {duty.crossing(0):.1f}")
+        case.check(abs(swapped - duty.crossing(1)) < 1, f"swapped code {swapped} next to {duty.crossing(1):.1f}")
+        case.check(abs(2 * applied - direct - swapped) <= 1, "applied code is the mean")
+        legs = bench.output("code_up") - bench.output("code_dn")
+        case.check(legs == applied, f"legs {legs} carry the applied code {applied}")
+        case.check(abs(duty.duty(applied) - 50) <= duty.step, f"trimmed duty {duty.duty(applied):.1f} % within a step")
+        bench.check_no_flag("dcc_fail", "cal_fail", "loss_of_lock", "reg_error")
+        bench.check_stand_ins()
+    return body
+
+
+test_trim_offset_high = trim_case("trim_offset_at_high_end", 14.5, False)
+test_trim_offset_low = trim_case("trim_offset_at_low_end", -14.5, False)
+test_trim_offset_beyond = trim_case("trim_offset_beyond_raises_dcc_fail", 16.0, True)
+
+
+# REGISTERS
+
+@logic_case("register_write_and_read_back")
+async def test_register_read_back(dut, case):
+    bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9))
+    await bench.start()
+    await bench.cycles(16)
+    writes = [
+        (OVERRIDE, 0x00A5), (CONTROL, 0x01CD), (OVERRIDE, 0x005A), (CONTROL, 0x0030), (CONTROL, RESET_CONTROL),
+        (OVERRIDE, 0x0030),
+        (TONE0_B, 0x8EAC), (TONE0_B, RESET_TONE[TONE0_B]), (TONE0_SHIFT, 0x54C6), (TONE0_SHIFT, RESET_TONE[TONE0_SHIFT]),
+        (TONE0_AMPLITUDE, 0x2AAA), (TONE0_AMPLITUDE, 0x5555), (TONE0_AMPLITUDE, RESET_TONE[TONE0_AMPLITUDE]),
+        (TONE1_B, 0x3D68), (TONE1_B, RESET_TONE[TONE1_B]), (TONE1_SHIFT, 0x3B93), (TONE1_SHIFT, RESET_TONE[TONE1_SHIFT]),
+        (TONE1_AMPLITUDE, 0x1234), (TONE1_AMPLITUDE, 0x4321), (TONE1_AMPLITUDE, RESET_TONE[TONE1_AMPLITUDE]),
+    ]
+    for address, value in writes:
+        await bench.write(address, value)
+        back = await bench.read(address)
+        case.check(back == value, f"register {address:#x} reads {back:#06x} after writing {value:#06x}")
+        if address == CONTROL and value == 0x01CD:
+            override = await bench.read(OVERRIDE)
+            await bench.cycles(4)
+            case.check(bench.output("band") == override & 15 and bench.output("icp") == override >> 4 & 15,
+                       f"band {bench.output('band')} and icp {bench.output('icp')} follow OVERRIDE {override:#x}")
+            status = await bench.read(STATUS)
+            case.check(status >> 6 & 15 == bench.output("band") and status >> 10 & 15 == bench.output("icp"),
+                       f"STATUS {status:#06x} reports the band and icp")
+    bench.check_no_flag("reg_error")
+    bench.check_stand_ins()
+
+
+@logic_case("register_writes_out_of_range_refused")
+async def test_register_refused(dut, case):
+    bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9))
+    await bench.start()
+    if not (await reach_lock(bench) and await reach_ready(bench)):
+        return
+    since = now()
+    band, icp = bench.output("band"), bench.output("icp")
+    refused = [
+        (CONTROL, 10, "N = 10 in mission mode"),
+        (CONTROL, 17, "N = 17 in mission mode"),
+        (CONTROL, 15 | 1 << 5, "test mode with N = 15"),
+        (TONE0_B, 0x0000, "tone 0 digits with b = -1"),
+        (TONE1_SHIFT, 0x0092, "tone 1 digits with a b of 4.02"),
+    ]
+    await bench.write(TONE1_B, 0x8BEF)
+    case.check(not bench.changes("reg_error", 1), "tone 1 digits with a b of 3.99 accepted")
+    case.check(not oscillates(0x0000, RESET_TONE[TONE0_SHIFT]) and not oscillates(0x8BEF, 0x0092)
+               and oscillates(0x8BEF, RESET_TONE[TONE1_SHIFT]), "refused tone words give no oscillation")
+    for address, value, what in refused:
+        before = await bench.read(address)
+        await bench.write(address, value)
+        await bench.cycles(2)
+        case.check(bench.flag("reg_error") == 1, f"{what} raises reg_error")
+        after = await bench.read(address)
+        case.check(after == before, f"{what} refused, register keeps {before:#06x} (reads {after:#06x})")
+        await bench.write(CLEAR, 1 << 5 | 1 << 1)
+        await bench.cycles(2)
+        case.check(bench.flag("reg_error") == 0, f"CLEAR clears reg_error after {what}")
+    await bench.cycles(256)
+    case.check(not bench.changes("lock", 0, since), "lock held through the refused writes")
+    case.check(bench.output("p") == 16 and bench.output("band") == band and bench.output("icp") == icp,
+               "p, band and icp untouched")
+    bench.check_no_flag("loss_of_lock", "cal_fail")
+    bench.check_stand_ins()
