@@ -19,7 +19,7 @@ module mash11 #(
   logic                        carry_1, carry_2, carry_2_last;
 
   // ACCUMULATORS
-  assign scaled = tone >>> shift;
+  assign scaled = MASH_BITS'(tone) >>> shift;
   assign x = scaled + OFFSET;
   assign {carry_1, sum_1} = {1'b0, residue_1} + {1'b0, x};
   assign {carry_2, sum_2} = {1'b0, residue_2} + {1'b0, sum_1};

@@ -29,7 +29,7 @@ module tone_gen #(
 
   // COEFFICIENT DIGITS
   // b and b*e[n-1] are both built from the same digits, so the attenuator zeros sit exactly on the tone.
-  assign error_wide = error_1;
+  assign error_wide = PRODUCT_BITS'(error_1);
 
   always_comb begin
     b = '0;
@@ -59,7 +59,7 @@ module tone_gen #(
   // ATTENUATOR
   // Adding a*b*e[n-1] to the word removes the attenuator error that the integrators carry.
   always_comb begin
-    fine = (ERROR_BITS'(x_a_next) <<< FRACTION_BITS) + ERROR_BITS'(product >>> (FEEDBACK_BITS + coefficient_shift));
+    fine = (ERROR_BITS'(x_a_next) <<< FRACTION_BITS) + ERROR_BITS'(product >>> (FEEDBACK_BITS + int'(coefficient_shift)));
     word = WORD_BITS'(fine >>> FRACTION_BITS);
     v = fine - 2 * error_1 + error_2;
     bit_next = v >= 0;

@@ -1,0 +1,150 @@
+// Gain calibration: clk4 counts at vmid + 60 mV and vmid - 60 mV give the icp code.
+module gain_cal #(
+  parameter int SETTLE = 64,  // reference cycles after each kv step
+  parameter int WINDOW = 256,
+  parameter int STOP = 8,     // reference cycles from the end of a window to reading its count
+  parameter int BITS = 12     // clk4 counter
+) (
+  input  logic                   clock,
+  input  logic                   reset,
+  input  logic                   clk4,
+  input  logic                   clk4_reset,  // asynchronous, for the clk4 flops
+  input  logic                   start,
+  input  logic                   abort,
+  input  logic [4:0]             n,
+  output logic [1:0]             kv,
+  output logic                   done,
+  output logic                   fail,
+  output logic signed [BITS:0]   difference,
+  output logic [3:0]             code
+);
+
+  localparam int TIMER_BITS = $clog2(WINDOW > SETTLE ? WINDOW : SETTLE);
+  localparam int QUOTIENT_LIMIT = 19;  // code 16, the first beyond the table
+  localparam int WIDE = BITS + 6;
+
+  typedef enum logic [2:0] {IDLE, SETTLE_HIGH, COUNT_HIGH, SETTLE_LOW, COUNT_LOW, STOP_LOW, DIVIDE} state_t;
+
+  state_t                 state;
+  logic [TIMER_BITS-1:0]  timer;
+  logic                   enable;
+  logic [BITS-1:0]        clk4_count, count_read, start_count, high_count, low_count;
+  logic signed [BITS:0]   measured;
+  logic [WIDE-1:0]        remainder, divisor;
+  logic [4:0]             quotient;
+
+  // CLK4 DOMAIN
+  // The counter is stopped for STOP cycles before each read, so its synchronised bits are all settled.
+  clk4_counter #(.BITS(BITS)) clk4_counter (.clk4, .reset(clk4_reset), .enable, .count(clk4_count));
+  synchroniser #(.WIDTH(BITS)) count_synchroniser (.clock, .reset, .in(clk4_count), .out(count_read));
+
+  assign low_count = count_read - start_count;
+  assign measured = $signed({1'b0, low_count}) - $signed({1'b0, high_count});
+
+  // SEQUENCE
+  always_ff @(posedge clock or posedge reset) begin
+    if (reset) begin
+      state <= IDLE;
+      timer <= '0;
+      enable <= 1'b0;
+      kv <= 2'b00;
+      start_count <= '0;
+      high_count <= '0;
+      remainder <= '0;
+      divisor <= '0;
+      quotient <= '0;
+      difference <= '0;
+      code <= '0;
+      done <= 1'b0;
+      fail <= 1'b0;
+    end else if (abort) begin
+      state <= IDLE;
+      enable <= 1'b0;
+      kv <= 2'b00;
+      done <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      timer <= timer + 1'b1;
+      case (state)
+        IDLE: begin
+          timer <= '0;
+          if (start) begin
+            state <= SETTLE_HIGH;
+            kv <= 2'b01;
+            fail <= 1'b0;
+          end
+        end
+
+        SETTLE_HIGH: if (timer == TIMER_BITS'(SETTLE - 1)) begin
+          state <= COUNT_HIGH;
+          timer <= '0;
+          enable <= 1'b1;
+          start_count <= count_read;
+        end
+
+        COUNT_HIGH: if (timer == TIMER_BITS'(WINDOW - 1)) begin
+          state <= SETTLE_LOW;
+          timer <= '0;
+          enable <= 1'b0;
+          kv <= 2'b10;
+        end
+
+        SETTLE_LOW: begin
+          if (timer == TIMER_BITS'(STOP)) begin
+            high_count <= low_count;
+            start_count <= count_read;
+          end
+          if (timer == TIMER_BITS'(SETTLE - 1)) begin
+            state <= COUNT_LOW;
+            timer <= '0;
+            enable <= 1'b1;
+          end
+        end
+
+        COUNT_LOW: if (timer == TIMER_BITS'(WINDOW - 1)) begin
+          state <= STOP_LOW;
+          timer <= '0;
+          enable <= 1'b0;
+          kv <= 2'b00;
+        end
+
+        // D = count at vmid - 60 mV less count at vmid + 60 mV
+        STOP_LOW: if (timer == TIMER_BITS'(STOP)) begin
+          state <= DIVIDE;
+          difference <= measured;
+          remainder <= WIDE'(n) * WIDE'(192) + WIDE'($unsigned(measured)) * WIDE'(5);
+          divisor <= WIDE'($unsigned(measured)) * WIDE'(10);
+          quotient <= '0;
+        end
+
+        // code = floor((192 N + 5 D) / (10 D)) - 3 by repeated subtraction, stopped one past the table
+        DIVIDE: begin
+          if (difference <= 0) begin
+            state <= IDLE;
+            code <= 4'd15;
+            fail <= 1'b1;
+            done <= 1'b1;
+          end else if (remainder >= divisor && quotient != 5'(QUOTIENT_LIMIT)) begin
+            remainder <= remainder - divisor;
+            quotient <= quotient + 1'b1;
+          end else begin
+            state <= IDLE;
+            done <= 1'b1;
+            if (quotient < 5'd3) begin
+              code <= 4'd0;
+              fail <= 1'b1;
+            end else if (quotient == 5'(QUOTIENT_LIMIT)) begin
+              code <= 4'd15;
+              fail <= 1'b1;
+            end else begin
+              code <= 4'(quotient - 5'd3);
+            end
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
