@@ -6,7 +6,7 @@ import traceback
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Edge, FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from plant import REFERENCE_PERIOD, DutySensor, Plant, PlantError, signed_code
 
@@ -22,6 +22,14 @@ STATUS, CAL_COUNT, TRIM, CLEAR = 0x8, 0x9, 0xA, 0xB
 
 def now():
     return get_sim_time("step") * STEP
+
+
+def known(signal):
+    """Integer value of a signal, which must hold no X or Z."""
+    value = signal.value
+    if not value.is_resolvable:
+        raise ValueError(f"{signal._name} = {value} holds X or Z")
+    return int(value)
 
 
 def signed(value, bits):
@@ -131,7 +139,7 @@ class Bench:
         request = int(dut.fb_request.value)
         half_period = None
         while True:
-            controls = int(dut.plant_controls.value)
+            controls = known(dut.plant_controls)
             start, cal, kv = controls >> 16 & 1, controls >> 15 & 1, controls >> 13 & 3
             band, icp, p = controls >> 9 & 15, controls >> 5 & 15, controls & 31
             plant.advance_to(now())
@@ -159,7 +167,7 @@ class Bench:
             self.worst_late = max(self.worst_late, error)
 
             await ReadOnly()
-            p = int(dut.p.value)
+            p = known(dut.p)
             self.words[p] += 1
             plant.feedback_edge(p)
 
@@ -167,7 +175,7 @@ class Bench:
         dut = self.dut
         while True:
             await RisingEdge(dut.cmpclk)
-            trim = int(dut.trim_controls.value)
+            trim = known(dut.trim_controls)
             swap, code_up, code_dn = trim >> 8 & 1, trim >> 4 & 15, trim & 15
             try:
                 code = signed_code(code_up, code_dn)
@@ -179,7 +187,7 @@ class Bench:
     async def _watch_swap(self):
         dut = self.dut
         while True:
-            await Edge(dut.swap)
+            await dut.swap.value_change
             await ReadOnly()
             if dut.cmpclk.value == 1:
                 self.violations.append(f"swap changed while cmpclk was high at {now() * 1e9:.1f} ns")
@@ -187,8 +195,8 @@ class Bench:
     async def _watch_flags(self):
         dut = self.dut
         while True:
-            self.history.append((now(), int(dut.flags.value)))
-            await Edge(dut.flags)
+            self.history.append((now(), known(dut.flags)))
+            await dut.flags.value_change
             await ReadOnly()
 
     def clear_errors(self):
@@ -217,7 +225,7 @@ class Bench:
             remaining = round((deadline - now()) / STEP)
             if remaining <= 0:
                 return None
-            await First(Edge(self.dut.flags), Timer(remaining, "step"))
+            await First(self.dut.flags.value_change, Timer(remaining, "step"))
             await ReadOnly()
             await Timer(1, "step")
         return now()
@@ -239,10 +247,10 @@ class Bench:
         dut.reg_address.value = address
         await FallingEdge(dut.ref_clk)
         await FallingEdge(dut.ref_clk)
-        return int(dut.reg_read_data.value)
+        return known(dut.reg_read_data)
 
     def output(self, name):
-        return int(getattr(self.dut, name).value)
+        return known(getattr(self.dut, name))
 
     # COMMON CHECKS
     def check_stand_ins(self):

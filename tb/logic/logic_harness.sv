@@ -16,7 +16,7 @@ module logic_harness;
   logic        ref_clk = 1'b0;
   logic        fb_clk = 1'b0;
   logic        clk4 = 1'b0;
-  logic        reset = 1'b1;
+  logic        reset;  // X until the first case raises it, so the asynchronous resets see an edge
   logic        cmp = 1'b0;
   logic        reg_write = 1'b0;
   logic [3:0]  reg_address = '0;

@@ -108,11 +108,13 @@ test_band_0p9_below = band_case(12, -0.9)
 def end_band_case(n, name):
     @logic_case(name)
     async def body(dut, case):
-        curve = BandCurve.spanning(3.3e9, 4.9e9, SLOW_HOT_KVCO)
+        # 2 MHz of margin at each end keeps the lock voltage just inside the window
+        curve = BandCurve.spanning(3.298e9, 4.902e9, SLOW_HOT_KVCO)
         target = n / REFERENCE_PERIOD
         bench = Bench(dut, case, curve)
         await bench.start()
         if n != 16:
+            await bench.cycles(4)
             await bench.write(CONTROL, n)
         if await reach_lock(bench, curve.nearest_band(target)):
             await hold_lock(bench, 256)
@@ -128,7 +130,8 @@ test_n16_highest_band = end_band_case(16, "n16_band_range_just_meets_4g9")
 
 @logic_case("target_out_of_range_raises_cal_fail")
 async def test_target_out_of_range(dut, case):
-    bench = Bench(dut, case, BandCurve.spanning(3.3e9, 4.6e9, -2.0e9))
+    # Even with the pump at its rail (vctrl 0 V) the fastest band stays below the target.
+    bench = Bench(dut, case, BandCurve.spanning(3.0e9, 4.2e9, -2.0e9))
     await bench.start()
     failed = await bench.wait_for("cal_fail", 1, LOCK_LIMIT)
     case.check(failed is not None, "cal_fail raised for a target above the fastest band")
@@ -150,7 +153,7 @@ async def test_filter_at_zero(dut, case):
 
 # GAIN CALIBRATION
 
-def gain_case(name, kvco, expect_in_table, neighbours=False):
+def gain_case(name, kvco, expect_in_table, neighbours=False, codes=()):
     @logic_case(name)
     async def body(dut, case):
         curve = BandCurve.around(MISSION, 6, 0.2, 0.03, kvco)
@@ -170,6 +173,8 @@ def gain_case(name, kvco, expect_in_table, neighbours=False):
         case.check(bench.output("icp") == code, f"icp {bench.output('icp')} is the rule's {code} for D = {difference}")
         case.check(bench.flag("cal_fail") == int(failed), f"cal_fail {bench.flag('cal_fail')} is the rule's {int(failed)}")
         case.check(failed != expect_in_table, f"D = {difference} {'inside' if expect_in_table else 'beyond'} the table")
+        if codes:
+            case.check(code in codes, f"code {code} at the table's end {codes}")
         status = await bench.read(STATUS)
         case.check(status >> 10 & 15 == bench.output("icp"), "STATUS icp matches the icp output")
         if expect_in_table:
@@ -182,8 +187,10 @@ def gain_case(name, kvco, expect_in_table, neighbours=False):
     return body
 
 
-test_gain_table_low_end = gain_case("gain_table_low_end_code_15", kvco_for(17.3), True)
-test_gain_table_high_end = gain_case("gain_table_high_end_code_0", kvco_for(121.7), True)
+# Either count can lose an edge, so a reading lies within one of the ideal difference. At N = 16 code 15
+# takes D = 17 alone, and D = 17.45 reads 17 or 18.
+test_gain_table_low_end = gain_case("gain_table_low_end", kvco_for(17.45), True, codes=(14, 15))
+test_gain_table_high_end = gain_case("gain_table_high_end", kvco_for(121.7), True, codes=(0,))
 test_gain_beyond_slow = gain_case("gain_beyond_table_slow_ring", kvco_for(12.0), False)
 test_gain_beyond_fast = gain_case("gain_beyond_table_fast_ring", kvco_for(135.0), False)
 test_gain_slow_hot = gain_case("gain_slow_hot_count_one_off", SLOW_HOT_KVCO, True, neighbours=True)
