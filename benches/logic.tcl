@@ -69,6 +69,24 @@ foreach name {tone_mismatch_bits tone_samples tone_sfdr_db} {
     puts "$name = $figure($name)"
 }
 
+# COCOTB CASES
+# The cases close the logic's loops around the stand-ins in tb/logic. A case that cannot run is counted
+# among the failures by run.py.
+set report [run "cocotb cases" $python [file join $root tb logic run.py] [file join $work cases]]
+foreach line [split $report \n] {
+    if {[string match "#*" $line]} {
+        puts $line
+    } elseif {[regexp {^(cases|failures) = (\d+)$} $line -> name value]} {
+        set figure($name) $value
+    }
+}
+foreach name {failures cases} {
+    if {![info exists figure($name)]} {
+        fail "the cocotb cases gave no count of $name"
+    }
+    puts "$name = $figure($name)"
+}
+
 # CPU TIME
 # Icarus and Python run as waited-for children, so their CPU time is the process's children time.
 set handle [open /proc/self/stat]

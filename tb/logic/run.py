@@ -18,12 +18,13 @@ def case_names():
 
 
 def simulate(work, names):
+    results = work / "cases.jsonl"
+    results.unlink(missing_ok=True)
+    (work / "results.xml").unlink(missing_ok=True)
     sources = [ROOT / "tb" / "logic" / "logic_harness.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="logic_harness", build_dir=work / "sim_build", always=True,
                  timescale=("1ps", "1fs"), log_file=work / "build.log")
-    results = work / "cases.jsonl"
-    results.unlink(missing_ok=True)
     try:
         runner.test(test_module="test_logic", hdl_toplevel="logic_harness", build_dir=work / "sim_build",
                     test_dir=work, results_xml=str(work / "results.xml"), testcase=names or None,
@@ -75,10 +76,13 @@ def main(argv=None):
         raise SystemExit(f"unknown cases: {sorted(unknown)}")
     names = arguments.cases or names
     arguments.work.mkdir(parents=True, exist_ok=True)
-    simulate(arguments.work.resolve(), arguments.cases)
+    try:
+        simulate(arguments.work.resolve(), arguments.cases)
+    except (Exception, SystemExit) as error:
+        print(f"# the cases could not run: {type(error).__name__}: {error}")
     cases, failures = tally(arguments.work.resolve(), names)
-    print(f"logic_cases = {cases}")
-    print(f"logic_failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"failures = {failures}")
 
 
 if __name__ == "__main__":
