@@ -100,7 +100,7 @@ class Bench:
         self.worst_early = 0.0     # feedback edge before the nearest reference edge (s)
         self.worst_late = 0.0
         self.violations = []
-        self.trim_seen = []
+        self.bands_tried = set()   # bands in which the loop was closed
         self.released = None
 
     # START
@@ -144,6 +144,8 @@ class Bench:
             band, icp, p = controls >> 9 & 15, controls >> 5 & 15, controls & 31
             plant.advance_to(now())
             plant.set_controls(start, cal, kv, band, icp)
+            if not cal:
+                self.bands_tried.add(band)
             if not plant.running:
                 await Timer(round(REFERENCE_PERIOD / STEP), "step")
                 continue

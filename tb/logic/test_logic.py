@@ -140,6 +140,19 @@ async def test_target_out_of_range(dut, case):
     bench.check_stand_ins()
 
 
+@logic_case("lock_timeout_on_both_bands_raises_cal_fail")
+async def test_lock_timeout(dut, case):
+    curve = curve_for_band(5, 0.3)
+    bench = Bench(dut, case, curve, pump_enabled=False)
+    await bench.start()
+    failed = await bench.wait_for("cal_fail", 1, LOCK_LIMIT)
+    case.check(failed is not None, "cal_fail raised when the loop locks on neither band")
+    tried = bench.bands_tried
+    case.check({5, 4} <= tried, f"both bands around the target tried: {sorted(tried)}")
+    case.check(not bench.changes("lock", 1) and not bench.changes("ready", 1), "neither lock nor ready raised")
+    bench.check_stand_ins()
+
+
 @logic_case("filter_starts_at_0v")
 async def test_filter_at_zero(dut, case):
     curve = curve_for_band(7, 0.4)
