@@ -1,4 +1,4 @@
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, RisingEdge
 
 from altone.calibration import icp_code
 
@@ -128,16 +128,24 @@ test_n11_lowest_band = end_band_case(11, "n11_band_range_just_meets_3g3")
 test_n16_highest_band = end_band_case(16, "n16_band_range_just_meets_4g9")
 
 
-@logic_case("target_out_of_range_raises_cal_fail")
-async def test_target_out_of_range(dut, case):
-    # Even with the pump at its rail (vctrl 0 V) the fastest band stays below the target.
-    bench = Bench(dut, case, BandCurve.spanning(3.0e9, 4.2e9, -2.0e9))
-    await bench.start()
-    failed = await bench.wait_for("cal_fail", 1, LOCK_LIMIT)
-    case.check(failed is not None, "cal_fail raised for a target above the fastest band")
-    await bench.cycles(1024)
-    case.check(not bench.changes("lock", 1) and not bench.changes("ready", 1), "neither lock nor ready raised")
-    bench.check_stand_ins()
+def out_of_range_case(name, curve):
+    @logic_case(name)
+    async def body(dut, case):
+        bench = Bench(dut, case, curve)
+        await bench.start()
+        failed = await bench.wait_for("cal_fail", 1, LOCK_LIMIT)
+        case.check(failed is not None, "cal_fail raised for a target beyond the end band")
+        await bench.cycles(1024)
+        case.check(not bench.changes("lock", 1) and not bench.changes("ready", 1), "neither lock nor ready raised")
+        bench.check_stand_ins()
+    return body
+
+
+# Even with the pump at its rail (vctrl at 0 V or at the supply) the end band cannot reach the target.
+test_target_above_range = out_of_range_case("target_above_range_raises_cal_fail",
+                                            BandCurve.spanning(3.0e9, 4.2e9, -2.0e9))
+test_target_below_range = out_of_range_case("target_below_range_raises_cal_fail",
+                                            BandCurve.spanning(5.6e9, 6.8e9, -2.0e9))
 
 
 @logic_case("lock_timeout_on_both_bands_raises_cal_fail")
@@ -318,7 +326,21 @@ async def test_reference_stopped(dut, case):
     case.check(dropped is not None, f"lock fell within {WATCHDOG_LIMIT * 1e6:.0f} us of the reference stopping")
     if dropped is not None:
         case.figure("dropped_after_ns", f"{(dropped - stopped) * 1e9:.0f}")
+
+    # REFERENCE BACK
+    # The flags live in the ref_clk domain, so loss_of_lock can only be set once the reference runs again.
+    await bench.cycles(64)
     dut.reference_running.value = 1
+    await RisingEdge(dut.ref_clk)
+    bench.plant.reference_start = now()
+    bench.plant.reference_stop = float("inf")
+    bench.plant.reference_edges = 1
+    returned = now()
+    restarted = await bench.wait_for("cal", 1, 64 * REFERENCE_PERIOD)
+    case.check(restarted is not None, "band search restarted within 64 cycles of the reference returning")
+    case.check(bench.changes("loss_of_lock", 1, returned), "loss_of_lock set once the reference returned")
+    relocked = await bench.wait_for("ready", 1, READY_LIMIT)
+    case.check(relocked is not None, f"ready again within {READY_LIMIT * 1e6:.0f} us of the reference returning")
     bench.check_stand_ins()
 
 
