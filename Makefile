@@ -3,7 +3,7 @@ SIGNOFF := signoff
 CONFIG := signoff/altone.toml
 LOOP_RUN := build/signoff/altone.sim.loop/spec/loop/typical
 
-.PHONY: all venv test lock osc signoff corners clean
+.PHONY: all venv test lint lock osc signoff corners clean
 
 all: test
 
@@ -17,6 +17,18 @@ $(PYTHON): requirements.txt
 # UNIT TESTS
 test: venv
 	$(PYTHON) -m pytest -q
+
+# LOGIC LINT AND SYNTHESIS
+RTL := $(sort $(wildcard rtl/*.sv))
+
+lint:
+	@for tool in verilator yosys iverilog; do \
+	  command -v $$tool >/dev/null || { echo "lint: $$tool not found" >&2; exit 1; }; \
+	done
+	verilator --lint-only -Wall --top-module altone_logic $(RTL)
+	yosys -q -p "read_slang $(RTL) --top altone_logic; synth -top altone_logic; check -assert"
+	mkdir -p build/lint
+	iverilog -g2012 -s altone_logic -o build/lint/altone_logic.vvp $(RTL)
 
 # TRANSISTOR LOOP AT TYPICAL
 lock: venv
