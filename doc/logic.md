@@ -1,6 +1,8 @@
 # Control logic
 
-The control logic starts the loop, picks its band and pump current, watches lock, trims the output duty cycle and runs the bandwidth self-test. It is synthesisable SystemVerilog under `rtl/`, one module a file, under the top `altone_logic`. Everything runs on ref_clk except the Gray-coded feedback counter and the `p` register (fb_clk) and the calibration counter (clk4, the divider's second cell at a quarter of the oscillator frequency).
+The control logic starts the loop, picks its band and pump current, watches lock, trims the output duty cycle and runs the bandwidth self-test. It is synthesisable SystemVerilog under `rtl/`, one module a file, under the top `altone_logic`. Almost everything runs on the rising edge of ref_clk. The exceptions are small: a Gray-coded feedback counter, a reference watchdog and the capture stage of the `p` register run on fb_clk, and the calibration counter runs on clk4 (the divider's second cell, a quarter of the oscillator frequency).
+
+Every control that goes to the analog blocks (start, cal, kv, band, icp, p, code_up, code_dn, cmpclk, swap) comes straight from a flip-flop.
 
 ## Ports of altone_logic
 
@@ -22,25 +24,163 @@ The control logic starts the loop, picks its band and pump current, watches lock
 | icp | out | 4 | pump current, 15 + 5 icp uA |
 | p | out | 5 | divider program word, registered on fb_clk |
 | code_up, code_dn | out | 4, 4 | corrector legs from the signed trim code |
-| cmpclk | out | 1 | comparator clock, ref_clk / 8 |
+| cmpclk | out | 1 | comparator clock, ref_clk / 8, during the trim only |
 | swap | out | 1 | comparator input swap, changes only while cmpclk is low |
 | lock | out | 1 | loop in lock |
 | ready | out | 1 | sequence done, mission clock usable |
 | loss_of_lock, cal_fail, dcc_fail, reg_error | out | 1 each | status flags, also in STATUS |
 
+`lock` is the only output that is not a bare flip-flop. It is the lock detector's flag gated by the reference watchdog, which runs on fb_clk, so lock falls even when ref_clk has stopped.
+
 ## Registers
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0x0 | CONTROL | rw | n<4:0>, test_mode<5>, tone<6> (0 for 1 MHz, 1 for 20 MHz), band_override<7>, icp_override<8> | n = 16 |
-| 0x1 | OVERRIDE | rw | band<3:0>, icp<7:4> | 0, 3 |
-| 0x2 | TONE0_B | rw | digits of b, bits 15:0 | 1 MHz setting |
-| 0x3 | TONE0_SHIFT | rw | digits of b, bits 23:16 in <7:0>, coefficient shift <10:8>, MASH shift <14:11> | 1 MHz setting |
+| 0x0 | CONTROL | rw | n<4:0>, test_mode<5>, tone<6> (0 for 1 MHz, 1 for 20 MHz), band_override<7>, icp_override<8> | 0x0010 (n = 16) |
+| 0x1 | OVERRIDE | rw | band<3:0>, icp<7:4> | 0x0030 (band 0, icp 3) |
+| 0x2 | TONE0_B | rw | digits of b, bits 15:0 | 0x3d68 |
+| 0x3 | TONE0_SHIFT | rw | digits of b, bits 23:16 in <7:0>, coefficient shift <10:8>, MASH shift <14:11> | 0x2dc6 |
 | 0x4 | TONE0_AMPLITUDE | rw | amplitude<14:0> | 10000 |
-| 0x5 to 0x7 | TONE1_B, TONE1_SHIFT, TONE1_AMPLITUDE | rw | as 0x2 to 0x4 | 20 MHz setting |
+| 0x5 to 0x7 | TONE1_B, TONE1_SHIFT, TONE1_AMPLITUDE | rw | as 0x2 to 0x4 | 0x8eac, 0x0093, 7000 |
 | 0x8 | STATUS | ro | lock<0>, loss_of_lock<1>, cal_fail<2>, dcc_fail<3>, ready<4>, reg_error<5>, band<9:6>, icp<13:10> | 0 |
-| 0x9 | CAL_COUNT | ro | signed clk4 count difference of the gain calibration | 0 |
+| 0x9 | CAL_COUNT | ro | signed clk4 count difference D of the gain calibration | 0 |
 | 0xA | TRIM | ro | applied code<4:0>, direct code<9:5>, swapped code<14:10>, signed | 0 |
-| 0xB | CLEAR | wo | writing 1 clears loss_of_lock<1> and reg_error<5> | |
+| 0xB | CLEAR | wo | a 1 in bit 1 clears loss_of_lock, a 1 in bit 5 clears reg_error | |
 
-A write that would break the running loop is refused, the register keeps its value and reg_error is set: N outside 11 to 16 in mission mode, test mode with N other than 16, and tone digits that give no oscillation (b of zero or less, or a b of 4 or more).
+The tone resets hold the 1 MHz and 20 MHz settings of the tone generator note. Unused bits read 0, and so do CLEAR and the addresses 0xC to 0xF. A write to a read-only or unused address is ignored. `reg_read_data` is registered, so it shows the register at `reg_address` one ref_clk cycle after the address is applied.
+
+STATUS shows the band and icp actually driven, after the overrides. CAL_COUNT is sign-extended to 16 bits and the three trim codes are 5-bit two's complement.
+
+### Refused writes
+
+A write that would break the running loop is refused. The register keeps its value, reg_error is set, and nothing else changes. The checks apply to the register as it would stand after the write:
+
+- CONTROL with test_mode low and n outside 11 to 16;
+- CONTROL with test_mode high and n other than 16;
+- TONEk_B or TONEk_SHIFT when the resulting digits give b <= 0 or ab >= 4, with ab = b 2^-shift / 2^14 (that is b >= 2^(16 + shift)).
+
+Because b spans two registers, a new setting must be written in an order that stays valid after each write. An accepted write that changes n restarts the sequence from the precharge, because the band and the pump current both depend on N. A flag raised in the same cycle as its clear stays set.
+
+## Start-up sequence
+
+The sequencer steps through the states below. Cycle counts are reference cycles at the default parameters.
+
+| State | cal | kv | Length (cycles) | Leaves when |
+|---|---|---|---|---|
+| reset | 1 | 00 | | reset falls, then 2 cycles of reset synchroniser; start is high |
+| PRECHARGE | 1 | 00 | 150 | the bias has started and the filter sits at vmid |
+| SEARCH | 1 | 00 | 1302 | five windows of 256 after 4 settling cycles each |
+| CALIBRATE | 1 | 01, 10 | about 660 | two settle-and-count steps and the division |
+| ACQUIRE | 0 | 00 | 256 to 512 | four exact lock windows, or a timeout after 8 windows |
+| RETRY | 1 | 00 | 150 | precharge again on the other band |
+| TRIM | 0 | 00 | about 410 | ten comparator steps of 40 cycles |
+| READY | 0 | 00 | | |
+| FAILED | 0 | 00 | | the loop stays closed and ready stays low |
+
+With band_override set the search is skipped and CALIBRATE follows the precharge. If ACQUIRE times out on the kept band, the sequencer precharges again (RETRY) and tries the band on the other side of the target, which the search measured. A second timeout sets cal_fail and stops in FAILED. A feedback clock that stops during ACQUIRE counts as a timeout.
+
+In mission mode a loss of lock during TRIM or READY restarts from PRECHARGE, then the band search. The precharge is repeated because the filter must be back at vmid before the first count. In test mode a loss of lock is flagged and the sequencer stays where it is. cal_fail and dcc_fail describe the latest pass: cal_fail is cleared when a pass leaves PRECHARGE, and dcc_fail when a trim starts.
+
+### Lock time from reset
+
+| Step | Cycles | Time |
+|---|---|---|
+| reset synchroniser and precharge | 152 | 0.51 us |
+| band search | 1302 | 4.34 us |
+| gain calibration at D = 51 | 658 | 2.19 us |
+| lock acquired, fastest (4 windows) | 256 | 0.85 us |
+| lock, total from reset | 2368 to 2624 | 7.9 to 8.75 us |
+| duty trim to ready | about 410 | 1.4 us |
+
+The fastest lock needs the loop to count exactly from the first window after it closes. The last window of the timeout ends at 512 cycles, so a loop that settles in 256 cycles or less still locks within the timeout. The specification's stretch row asks for 4 us, which this sequence does not meet.
+
+## Feedback count
+
+The feedback counter is a 4-bit Gray counter on fb_clk. Its value is sampled on the falling edge of ref_clk, half a period (1.67 ns) from the aligned edges, which the MASH moves by at most 208 ps in test mode. In lock the sample is therefore never taken while a bit changes. A second stage on the rising edge gives a sample that went metastable during acquisition half a period to resolve. The difference of successive samples is the number of feedback edges in each reference cycle (`edges`, 0 to 15), which the band search and the lock detector both add up.
+
+## Band search
+
+`cal` holds vctrl at vmid while the search runs. A higher band code adds load and slows the ring, so a window with more than 256 edges keeps the trial bit:
+
+1. A binary search over band<3:0> from 1000, each trial counting feedback edges over 256 cycles after 4 settling cycles.
+2. The last trial b|1 lies on one side of the target. One more window counts its neighbour on the other side (b|1 + 1 if the last trial was too fast, b|1 - 1 if it was too slow).
+3. The band whose count is nearer 256 is kept (the last trial on a tie), and the other becomes the alternate for the retry.
+
+cal_fail is set when the kept count is more than 10 away from 256. When even band 15 is too fast there is no neighbour to count, so 15 is kept and 14 becomes the alternate.
+
+## Gain calibration
+
+With `cal` high the logic sets kv = 01 (vmid + 60 mV), waits 64 cycles and counts rising clk4 edges over 256 cycles, then sets kv = 10 (vmid - 60 mV), waits 64 cycles and counts again. kv returns to 00 afterwards. The difference D = count(kv = 10) - count(kv = 01) is positive for the negative Kvco and goes to CAL_COUNT. The design loop (30 uA at -2.0 GHz/V, N = 16) gives D = 51.2.
+
+The pump code restores the design loop gain at the programmed N:
+
+code = floor((192 N + 5 D) / (10 D)) - 3, Icp = 15 uA + 5 uA code
+
+The division is done by repeated subtraction, stopped one step past the table, so it takes at most 20 cycles. When D <= 0 the code is 15, when the unclamped code is below 0 it is 0, and when it is above 15 it is 15, and in each case cal_fail is set. At N = 16 the table spans D = 17 to 122. icp<3:0> follows the calibrated code unless icp_override is set. The rule is the same as `icp_code` in the model's calibration module.
+
+The clk4 counter is a 12-bit binary counter, which holds the 1536 edges of a 1.8 GHz clk4 in one window. It is never cleared. An enable from ref_clk is synchronised into clk4, the counter is read 8 cycles after the enable falls through a two-flop synchroniser on ref_clk, and each window count is the difference of two reads. The counter is stopped when it is read, so every bit is settled. The clk4 domain holds only the counter and its enable synchroniser.
+
+## Lock detect
+
+Lock is acquired when four consecutive windows of 64 cycles each count exactly 64 feedback edges. From then on, the difference between feedback edges and reference cycles is accumulated every cycle and is never cleared at a window end. Lock clears when its magnitude exceeds 1. A 0.5 % frequency error is therefore caught after two slipped edges, within about 300 cycles (1.0 us) of a loop that held its phase. The rule is the same in mission and test mode.
+
+Lock also clears, at once, in two other cases:
+
+- the feedback clock stops (no edge for 8 reference cycles);
+- the reference stops. The reference watchdog on fb_clk sees no toggle of a ref_clk / 16 marker for 32 fb_clk cycles and gates the lock output. Its flag is held until the ref_clk domain has seen it, so when the reference returns the lock detector also clears and the sequencer restarts.
+
+The marker is slow on purpose, because a feedback clock near ref_clk / 2 during acquisition would sample a ref_clk / 2 toggle as a constant. Every cleared lock sets the sticky loss_of_lock, which stays until a write to CLEAR.
+
+## Duty trim
+
+The trim runs a successive approximation over a signed code t from -15 to 15 (5-bit two's complement, with -16 clamped to -15), once with `swap` low and once with `swap` high. cmp high means the duty is above 50 %, so the trial bit is dropped. Each search ends on the code just below its crossing, so the applied code is the mean rounded up, (direct + swapped + 1) >> 1, which also cancels the comparator's offset. The code maps to the legs as in the corrector note (t > 0 sets code_up = t, t < 0 sets code_dn = -t, never both).
+
+cmpclk is ref_clk / 8 and runs only during the trim. Codes and `swap` change on the cycle before cmpclk rises, while it is low. The decision for a code is taken from the comparison made 33 cycles (just over 4 comparator periods) after the code changed, because the sense filter settles in about 30 ns. `cmp` passes through a two-flop synchroniser and is read 7 cycles after the comparison. Each step takes 40 cycles.
+
+dcc_fail is set when either search ends at a limit with the comparator one-sided throughout (+15 with cmp always low, or -15 with cmp always high).
+
+## Self-test tone
+
+In test mode the tone generator, MASH and p register run as described in the tone generator note, with the selected tone's digits, shifts and amplitude taken from the registers. The tone starts only once the sequence is in READY, so the band search never runs on a modulated divider. A change of the tone bit in CONTROL holds the generator for one cycle, so the new tone starts from its peak. Outside test mode `p` is n.
+
+## Clock domains
+
+| Domain | Contents | Crossings |
+|---|---|---|
+| ref_clk, rising | sequencer, band search, gain calibration, lock detector, trim, registers, tone generator, MASH | reset synchroniser |
+| ref_clk, falling | Gray sample, p register launch | from fb_clk (Gray code), to fb_clk (p) |
+| fb_clk | Gray counter, reference watchdog, p register capture | marker and acknowledge in, each through two flops |
+| clk4 | 12-bit counter | enable in through two flops, count out through two flops on ref_clk |
+
+The constraints must treat these paths as asynchronous:
+
+- the Gray count into the falling-edge sample, which is safe because one bit changes at a time;
+- the p register launch on the falling edge of ref_clk into its capture on fb_clk. In lock fb_clk rises within about 0.2 ns of the rising reference edge, half a period from the launch, so this path is held by phase and is excluded from STA;
+- every input of a `synchroniser` instance;
+- the raw reset into the fb_clk and clk4 flops. The Gray counter moves one bit at a time and the clk4 counter is disabled when reset is released, so a late release on either is harmless.
+
+All ref_clk flops take the synchronised reset, which is asserted at once and released on ref_clk. Every output is defined while reset is high, whatever the other inputs do.
+
+## Parameters
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| BIAS_CYCLES | 150 | precharge and bias wait, also before a retry |
+| BAND_WINDOW | 256 | band search window and target count |
+| BAND_SETTLE | 4 | cycles after each band change |
+| CAPTURE_RANGE | 10 | largest distance of the kept count from the target |
+| GAIN_SETTLE | 64 | cycles after each kv step |
+| GAIN_WINDOW | 256 | clk4 counting window |
+| GAIN_STOP | 8 | cycles from a window end to reading the count |
+| LOCK_WINDOW | 64 | lock detector window |
+| WINDOWS_TO_LOCK | 4 | exact windows in a row to acquire |
+| LOCK_TIMEOUT_WINDOWS | 8 | lock wait |
+| FEEDBACK_TIMEOUT | 8 | reference cycles without a feedback edge |
+| REFERENCE_TIMEOUT | 32 | fb_clk cycles without a reference marker toggle |
+| TRIM_SETTLE_PERIODS | 4 | comparator periods between a code change and its decision |
+
+The band search compares its count with BAND_WINDOW, so that window can be shortened. The icp formula holds for a GAIN_WINDOW of 256 only.
+
+## Verification
+
+`make lint` runs Verilator with `-Wall` on the top and every module, Yosys (`read_slang`, `synth`, `check -assert`) and an Icarus compile. It fails when one of the tools is missing. `tests/test_rtl_lint.py` runs the same tools and checks that the lint catches a width slip. Both pass with no waiver. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`.
