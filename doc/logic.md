@@ -183,4 +183,19 @@ The band search compares its count with BAND_WINDOW, so that window can be short
 
 ## Verification
 
-`make lint` runs Verilator with `-Wall` on the top and every module, Yosys (`read_slang`, `synth`, `check -assert`) and an Icarus compile. It fails when one of the tools is missing. `tests/test_rtl_lint.py` runs the same tools and checks that the lint catches a width slip. Both pass with no waiver. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`.
+`make lint` runs Verilator with `-Wall` on the top and every module, Yosys (`read_slang`, `synth`, `check -assert`) and an Icarus compile. It fails when one of the tools is missing. `tests/test_rtl_lint.py` runs the same tools and checks that the lint catches a width slip. Both pass with no waiver.
+
+`tests/test_logic_sequence.py` runs `tb/logic_sequence_tb.sv` in Icarus at the default parameters. Its plant is deliberately simple: the band curve is 6.5 GHz / (1 + 0.05 band) plus Kvco (vctrl - vmid), the closed loop is taken as settled 300 ns after cal falls when the lock voltage lies in the window, and the duty is 50 % + 1.25 % + 0.2 % a code with a comparator offset of 0.7 %. It checks the following:
+
+| Case | Expected | Result |
+|---|---|---|
+| start-up at -2.0 GHz/V | band 7, D of 50 to 53 with icp from the calibration rule, trim codes -10, -3 and -6, lock within 2368 to 2624 cycles | D = 52, icp 3, lock at 2496 cycles |
+| start-up at -0.97 GHz/V | D of 24 or 25, icp from the rule | D = 25, icp 9 |
+| start-up at -0.3 GHz/V | icp 15 and cal_fail | as expected |
+| target above every band | cal_fail, band 14 after the retry, no ready | as expected |
+| 0.5 % slip in mission mode | loss_of_lock within 420 cycles, restart, ready again | flagged after 302 cycles |
+| 0.5 % slip in test mode | loss_of_lock within 420 cycles, no restart | flagged after 303 cycles |
+| reference stopped | lock falls within 200 ns, restart when it returns | lock fell after 100 ns |
+| refused writes | registers unchanged, reg_error, lock and ready held | as expected |
+
+The closed-loop cases around the model, the MASH stream in lock and the reset bench with unknown inputs belong to the logic and reset benches, which this note does not cover. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`.
