@@ -58,7 +58,11 @@ module altone_logic #(
   logic [2:0]  coefficient_shift;
   logic [3:0]  mash_shift;
   logic [14:0] amplitude;
-  logic        tone_select_last, tone_active;
+  logic [23:0] tone_coefficient;
+  logic [2:0]  tone_coefficient_shift;
+  logic [3:0]  tone_mash_shift;
+  logic [14:0] tone_amplitude;
+  logic        tone_applied, tone_applied_last, tone_active;
   logic signed [14:0] tone;
   logic [4:0]  divide;
 
@@ -130,25 +134,39 @@ module altone_logic #(
   );
 
   // SELF-TEST TONE
-  // The tone runs only once the sequence is done, and restarts from its peak for one cycle when the
-  // selected tone changes.
+  // The selected tone's settings are registered to keep the register mux off the tone generator's long
+  // path. The tone runs only once the sequence is done, and a new selection holds the generator for the
+  // cycle in which its registered settings arrive, so the new tone starts from its peak.
   always_ff @(posedge ref_clk or posedge reset_ref) begin
-    if (reset_ref) tone_select_last <= 1'b0;
-    else           tone_select_last <= tone_select;
+    if (reset_ref) begin
+      tone_coefficient <= '0;
+      tone_coefficient_shift <= '0;
+      tone_mash_shift <= '0;
+      tone_amplitude <= '0;
+      tone_applied <= 1'b0;
+      tone_applied_last <= 1'b0;
+    end else begin
+      tone_coefficient <= coefficient;
+      tone_coefficient_shift <= coefficient_shift;
+      tone_mash_shift <= mash_shift;
+      tone_amplitude <= amplitude;
+      tone_applied <= tone_select;
+      tone_applied_last <= tone_applied;
+    end
   end
 
-  assign tone_active = test_mode && ready && tone_select == tone_select_last;
+  assign tone_active = test_mode && ready && tone_applied == tone_applied_last;
 
   tone_gen tone_gen (
-    .clock(ref_clk), .reset(reset_ref), .enable(tone_active), .coefficient, .coefficient_shift,
-    .amplitude($signed(amplitude)), .tone,
+    .clock(ref_clk), .reset(reset_ref), .enable(tone_active), .coefficient(tone_coefficient),
+    .coefficient_shift(tone_coefficient_shift), .amplitude($signed(tone_amplitude)), .tone,
     /* verilator lint_off PINCONNECTEMPTY */
     .attenuator_bit()  // observed by the tone testbench only
     /* verilator lint_on PINCONNECTEMPTY */
   );
 
   mash11 mash11 (
-    .clock(ref_clk), .reset(reset_ref), .enable(tone_active), .tone, .shift(mash_shift),
+    .clock(ref_clk), .reset(reset_ref), .enable(tone_active), .tone, .shift(tone_mash_shift),
     /* verilator lint_off PINCONNECTEMPTY */
     .y(),  // N = 16 + y carries it
     /* verilator lint_on PINCONNECTEMPTY */

@@ -118,7 +118,7 @@ code = floor((192 N + 5 D) / (10 D)) - 3, Icp = 15 uA + 5 uA code
 
 The division is done by repeated subtraction, stopped one step past the table, so it takes at most 20 cycles. When D <= 0 the code is 15, when the unclamped code is below 0 it is 0, and when it is above 15 it is 15, and in each case cal_fail is set. At N = 16 the table spans D = 17 to 122. icp<3:0> follows the calibrated code unless icp_override is set. The rule is the same as `icp_code` in the model's calibration module.
 
-The clk4 counter is a 12-bit binary counter, which holds the 1536 edges of a 1.8 GHz clk4 in one window. It is never cleared. An enable from ref_clk is synchronised into clk4, the counter is read 8 cycles after the enable falls through a two-flop synchroniser on ref_clk, and each window count is the difference of two reads. The counter is stopped when it is read, so every bit is settled. The clk4 domain holds only the counter and its enable synchroniser.
+The clk4 counter is a 12-bit binary counter, which holds the 1536 edges of a 1.8 GHz clk4 in one window. It is built of three nibbles, each stepping one clk4 cycle after the carry out of the nibble below, so no carry chain is longer than four bits. It is never cleared. An enable from ref_clk is synchronised into clk4, the counter is read 8 cycles after the enable falls through a two-flop synchroniser on ref_clk, and each window count is the difference of two reads. The counter is stopped when it is read, so every bit is settled. The clk4 domain holds only the counter and its enable synchroniser.
 
 ## Lock detect
 
@@ -141,7 +141,7 @@ dcc_fail is set when either search ends at a limit with the comparator one-sided
 
 ## Self-test tone
 
-In test mode the tone generator, MASH and p register run as described in the tone generator note, with the selected tone's digits, shifts and amplitude taken from the registers. The tone starts only once the sequence is in READY, so the band search never runs on a modulated divider. A change of the tone bit in CONTROL holds the generator for one cycle, so the new tone starts from its peak. Outside test mode `p` is n.
+In test mode the tone generator, MASH and p register run as described in the tone generator note, with the selected tone's digits, shifts and amplitude taken from the registers. These settings pass through one more register, which keeps the register mux off the tone generator's attenuator loop, the longest path in the logic. The tone starts only once the sequence is in READY, so the band search never runs on a modulated divider. A change of the tone bit in CONTROL holds the generator for the cycle in which the new settings arrive, so the new tone starts from its peak. Outside test mode `p` is n.
 
 ## Clock domains
 
