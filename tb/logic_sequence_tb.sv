@@ -136,6 +136,8 @@ module logic_sequence_tb;
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario");
     void'($value$plusargs("kvco=%f", kvco));
     void'($value$plusargs("top_hz=%f", top_hz));
+    void'($value$plusargs("duty_offset=%f", duty_offset));
+    void'($value$plusargs("comparator_offset=%f", comparator_offset));
 
     // START-UP
     #10000 reset = 1'b0;

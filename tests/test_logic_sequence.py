@@ -92,6 +92,20 @@ def test_target_beyond_every_band_fails_calibration(image):
     assert last(figures, "ready") == 0 and last(figures, "lock") == 0
 
 
+@pytest.mark.parametrize("duty, comparator, direct, swapped, failed", [
+    ("-2.9", "0", 14, 14, 0),   # crossing at +14.5
+    ("-3.1", "0", 15, 15, 1),   # still below 50 % at +15
+    ("3.1", "0", -15, -15, 1),  # still above 50 % at -15
+    ("0", "2.9", -15, 14, 0),   # offset at the ends, mean at mid code
+    ("0", "3.1", -15, 15, 1),   # offset beyond the direct search
+])
+def test_trim_ends(image, duty, comparator, direct, swapped, failed):
+    figures = run(image, "nominal", f"+duty_offset={duty}", f"+comparator_offset={comparator}")
+    assert (last(figures, "trim_direct"), last(figures, "trim_swapped")) == (direct, swapped)
+    assert last(figures, "trim_applied") == (direct + swapped + 1) // 2
+    assert last(figures, "dcc_fail") == failed
+
+
 def test_mission_slip_restarts_the_sequence(image):
     figures = run(image, "slip")
     assert last(figures, "slip_cycles") <= SLIP_LIMIT

@@ -197,5 +197,6 @@ The band search compares its count with BAND_WINDOW, so that window can be short
 | 0.5 % slip in test mode | loss_of_lock within 420 cycles, no restart | flagged after 303 cycles |
 | reference stopped | lock falls within 200 ns, restart when it returns | lock fell after 100 ns |
 | refused writes | registers unchanged, reg_error, lock and ready held | as expected |
+| trim at +14.5, beyond +15, beyond -15, offset 2.9 % and 3.1 % | dcc_fail only when a search ends at a limit with the comparator one-sided | as expected |
 
 The closed-loop cases around the model, the MASH stream in lock and the reset bench with unknown inputs belong to the logic and reset benches, which this note does not cover. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`.
