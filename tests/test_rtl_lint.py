@@ -55,6 +55,16 @@ def test_icarus_compiles_the_top(tmp_path):
     assert image.exists()
 
 
+def test_clk4_counter_counts_every_window(tmp_path):
+    image = tmp_path / "clk4_counter_tb.vvp"
+    compiled = run(tool("iverilog"), "-g2012", "-o", str(image), "tb/clk4_counter_tb.sv", "rtl/clk4_counter.sv",
+                   "rtl/synchroniser.sv")
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = run(tool("vvp"), "-n", str(image))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "PASS 40 windows" in result.stdout, result.stdout
+
+
 def test_make_lint_fails_without_its_tools(tmp_path):
     make = tool("make")
     result = subprocess.run([make, "-s", "lint"], cwd=ROOT, capture_output=True, text=True,

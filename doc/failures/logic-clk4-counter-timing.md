@@ -22,4 +22,4 @@ Yosys synthesis of the top to the ASAP7 RVT slow libraries, then OpenROAD with g
 | plain 12-bit counter, tone settings through the mux | 1.2 ps | -7.9 ps |
 | nibbles with registered carries, registered tone settings | 269 ps | 7.7 ps |
 
-The counter was checked in Icarus over 40 random windows of 1 to 3000 clk4 edges, with no miscount.
+`tb/clk4_counter_tb.sv` checks the counter in Icarus over 40 pseudo-random windows of 1 to 3000 clk4 edges at 1.8 GHz, with no miscount (run by `tests/test_rtl_lint.py`).
