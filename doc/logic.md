@@ -183,7 +183,7 @@ The band search compares its count with BAND_WINDOW, so that window can be short
 
 ## Verification
 
-`make lint` runs Verilator with `-Wall` on the top and every module, Yosys (`read_slang`, `synth`, `check -assert`) and an Icarus compile. It fails when one of the tools is missing. `tests/test_rtl_lint.py` runs the same tools and checks that the lint catches a width slip. Both pass with no waiver.
+`make lint` runs Verilator with `-Wall` on the top and every module, Yosys (`read_slang`, `synth`, `check -assert`) and an Icarus compile. It fails when one of the tools is missing. `tests/test_rtl_lint.py` runs the same tools, checks that the lint catches a width slip, and runs `tb/clk4_counter_tb.sv` over 40 windows of 1 to 3000 clk4 edges at 1.8 GHz. All pass, and the lint needs no waiver.
 
 `tests/test_logic_sequence.py` runs `tb/logic_sequence_tb.sv` in Icarus at the default parameters. Its plant is deliberately simple: the band curve is 6.5 GHz / (1 + 0.05 band) plus Kvco (vctrl - vmid), the closed loop is taken as settled 300 ns after cal falls when the lock voltage lies in the window, and the duty is 50 % + 1.25 % + 0.2 % a code with a comparator offset of 0.7 %. It checks the following:
 
