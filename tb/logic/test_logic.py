@@ -57,6 +57,7 @@ async def reach_lock(bench, expected_band=None):
         case.check(bench.output("band") == expected_band,
                    f"kept band {bench.output('band')} is the nearest, {expected_band}")
     vctrl = bench.plant.control_voltage()
+    case.figure("vctrl_at_lock_v", f"{vctrl:.3f}")
     case.check(WINDOW_LOW <= vctrl <= WINDOW_HIGH, f"vctrl {vctrl:.3f} V inside the window at lock")
     return True
 
@@ -247,6 +248,62 @@ test_tone_1mhz = tone_case(0)
 test_tone_20mhz = tone_case(1)
 
 
+@logic_case("tone_switch_and_return_to_mission")
+async def test_tone_switch(dut, case):
+    bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9))
+    await bench.start()
+    if not (await reach_lock(bench) and await reach_ready(bench)):
+        return
+    since = now()
+    for control in (16 | 1 << 5, 16 | 1 << 5 | 1 << 6, 16 | 1 << 5):
+        await bench.write(CONTROL, control)
+        bench.clear_errors()
+        await bench.cycles(4096)
+        case.check({15, 17} <= set(bench.words), f"MASH running after CONTROL {control:#x}: {dict(bench.words)}")
+    await bench.write(CONTROL, 16)
+    bench.clear_errors()
+    await bench.cycles(1024)
+    case.check(set(bench.words) == {16}, f"p back at 16 in mission mode: {dict(bench.words)}")
+    case.check(not bench.changes("lock", 0, since), "lock held through the tone switches and back to mission mode")
+    bench.check_no_flag("loss_of_lock", "cal_fail", "reg_error")
+    bench.check_stand_ins()
+
+
+@logic_case("n_change_restarts_and_relocks")
+async def test_n_change(dut, case):
+    curve = BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9)
+    bench = Bench(dut, case, curve)
+    await bench.start()
+    if not (await reach_lock(bench) and await reach_ready(bench)):
+        return
+    changed = now()
+    await bench.write(CONTROL, 15)
+    restarted = await bench.wait_for("cal", 1, 16 * REFERENCE_PERIOD)
+    case.check(restarted is not None, "an accepted change of N restarts the sequence")
+    case.check(await bench.wait_for("lock", 0, 16 * REFERENCE_PERIOD) is not None, "lock cleared by the restart")
+    bench.released = changed
+    if await reach_lock(bench, curve.nearest_band(15 / REFERENCE_PERIOD)):
+        case.check(bench.output("p") == 15, "p holds N = 15")
+    bench.check_no_flag("cal_fail", "reg_error")
+    bench.check_stand_ins()
+
+
+@logic_case("band_and_icp_overrides_skip_the_search")
+async def test_overrides(dut, case):
+    curve = BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9)
+    bench = Bench(dut, case, curve)
+    await bench.start()
+    await bench.cycles(4)
+    await bench.write(OVERRIDE, 5 << 4 | curve.nearest_band(MISSION))
+    await bench.write(CONTROL, 16 | 1 << 7 | 1 << 8)
+    if await reach_lock(bench, curve.nearest_band(MISSION)):
+        case.check(bench.output("icp") == 5, f"icp {bench.output('icp')} follows OVERRIDE")
+    tried = sorted(bench.bands_tried)
+    case.check(tried == [curve.nearest_band(MISSION)], f"the loop closed in the override band alone: {tried}")
+    bench.check_no_flag("cal_fail", "reg_error", "loss_of_lock")
+    bench.check_stand_ins()
+
+
 async def slip(bench, factor, test_mode):
     """Open the loop with the oscillator pulled by factor, and time the flags."""
     case = bench.case
@@ -278,6 +335,9 @@ async def test_test_mode_slip(dut, case):
         case.check(not bench.changes("cal", 1, opened), "band search not restarted in test mode")
         case.check(bench.output("band") == band, "band kept in test mode")
         case.check(bench.flag("loss_of_lock") == 1, "loss_of_lock stays set")
+        await bench.write(CLEAR, 1 << 1)
+        await bench.cycles(2)
+        case.check(bench.flag("loss_of_lock") == 0, "CLEAR clears loss_of_lock")
     bench.check_stand_ins()
 
 

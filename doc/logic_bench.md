@@ -1,0 +1,110 @@
+# Logic bench and reset test
+
+The logic bench runs `altone_logic` in Icarus under cocotb and closes its loops around Python stand-ins for the oscillator, the divider, the pump and filter, and the corrector's sensor and comparator. Each case starts from reset and lets the logic run its own sequence, so the band search, the gain calibration, lock detection and the duty trim all act on a plant that answers them. The reset test is a separate plain SystemVerilog testbench.
+
+## Harness
+
+`tb/logic/logic_harness.sv` instantiates the logic and holds the clocks. ref_clk toggles every 1666.667 ps (a 3333.334 ps period) while `reference_running` is high. clk4 toggles at a half period that the oscillator stand-in writes whenever the frequency moves by more than 2 ppm. A feedback pulse of 800 ps is sent on every change of `fb_request`. Python reads the controls as one packed vector (`start`, `cal`, `kv`, `band`, `icp`, `p`) at each feedback edge, so a control change reaches the plant within one feedback period.
+
+The plant in `tb/logic/plant.py` is advanced from feedback edge to feedback edge. Reference edges are not awaited in Python. They are times k T from the reference start, and the detector takes them on the way. After each feedback edge the bench reads `p` from the logic and the divider starts a count of exactly that word, so in test mode the MASH stream itself moves the edges.
+
+## Stand-ins
+
+| Part | Equation or rule |
+|---|---|
+| Oscillator | f = f0 / (1 + s)^band + Kvco (vctrl - 0.275 V), band 0 the fastest |
+| Divider | a feedback edge when the oscillator phase has advanced by the word p read at the previous edge; clk4 at f / 4 |
+| Calibration amplifier | with `cal` high, vctrl slews at 1.3 V/us toward 0.275 V (+60 mV for kv = 01, -60 mV for kv = 10), then settles with a time constant of 20 ns |
+| Detector and pump | three-state detector, UP sinks and DN sources 15 uA + 5 uA icp, an optional leak current, and no current past the rails |
+| Filter | the exact R1 C1, C2, R3 C3 network of the loop filter, solved as independent modes between edges |
+| Duty sensor | duty = d0 + 1 % per signed code, one pole of 5 ns |
+| Comparator | `cmp` high when the sensed duty less 50 % exceeds the offset, whose sign `swap` turns over; decided on the rising edge of cmpclk |
+
+The equations are checked by `tests/test_plant.py` against known answers: the band ends, the matrix exponential of the filter, the charge a pump current leaves on the capacitors, the slew and settling of `cal`, a 100 ps step removed by the loop, the static error that a leak sets, a 0.5 % slip with the pump stopped, the count difference of the kv steps (24.8 at -0.97 GHz/V) and the sign of the comparator offset under `swap`.
+
+Every case also checks the plant's side of the interface: kv never 11, a divider word within 8 to 31, code_up and code_dn never both non-zero, and `swap` changing only while cmpclk is low.
+
+## Cases
+
+Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz/V, the target 4.8 GHz lies 0.2 of a step above band 4 at vmid, and the filter starts at vmid. The band cases use a 4 % step at -0.97 GHz/V, as at slow_hot.
+
+| Case | Plant | Checks |
+|---|---|---|
+| band_target_0p3_above_band_5 (and below) | target 0.3 of a step faster (slower) than band 5 | the nearest band is kept, lock within 25 us, vctrl inside 0.15 to 0.40 V, lock held 256 cycles, no cal_fail |
+| band_target_0p4_above_band_9 (and below) | 0.4 of a step from band 9 | as above |
+| band_target_0p9_above_band_12 (and below) | 0.9 of a step from band 12, so the neighbour is nearer | as above |
+| n11_band_range_just_meets_3g3 | bands span 3.298 to 4.902 GHz over the window, N = 11 | as above, and p holds 11 |
+| n16_band_range_just_meets_4g9 | the same bands, N = 16 | as above |
+| target_above_range_raises_cal_fail | bands span 3.0 to 4.2 GHz | cal_fail, and neither lock nor ready |
+| target_below_range_raises_cal_fail | bands span 5.6 to 6.8 GHz | as above |
+| lock_timeout_on_both_bands_raises_cal_fail | the pump never fires | both bands around the target are tried, then cal_fail, and neither lock nor ready |
+| filter_starts_at_0v | vctrl at 0 V, slewing at 0.45 V/us | the nearest band is kept and the loop locks |
+| gain_table_low_end | D of 17.45 | CAL_COUNT within one count of the ideal, icp and cal_fail by `icp_code` of that count, code 14 or 15, lock |
+| gain_table_high_end | D of 121.7 | as above, code 0 |
+| gain_beyond_table_slow_ring | D of 12 | icp and cal_fail by `icp_code`, cal_fail set |
+| gain_beyond_table_fast_ring | D of 135 | as above |
+| gain_slow_hot_count_one_off | -0.97 GHz/V, D of 24.8 | as the table cases, and the loop gain at the read count and one count either side stays within 0.75 to 1.33 of the design gain |
+| test_mode_1mhz_tone_holds_lock | test mode, 1 MHz tone, 65536 cycles | lock held, no loss_of_lock, p within 15 to 18 in every period |
+| test_mode_20mhz_tone_holds_lock | 20 MHz tone | as above |
+| tone_switch_and_return_to_mission | after ready: 1 MHz, 20 MHz and 1 MHz tones for 4096 cycles each, then mission mode | the MASH moves p after each switch, p back at 16 in mission mode, lock held throughout |
+| test_mode_slip_flagged_without_restart | test mode, pump stopped, oscillator 0.5 % fast | loss_of_lock within 1.4 us, lock cleared, no restart of the band search, band kept, CLEAR clears loss_of_lock |
+| mission_slip_restarts_band_search | mission mode, pump stopped, oscillator 0.5 % slow | loss_of_lock within 1.4 us, lock cleared, cal raised within 64 cycles |
+| mission_feedback_edge_swept_50ps | a leak current steps the static error from -50 to +50 ps in 21 steps of 160 cycles | edges reach 45 ps either side, lock held, no loss_of_lock |
+| reference_stopped_drops_lock | reference stopped after ready, then back after 64 periods | lock falls within 1 us, loss_of_lock and a restart when the reference returns, ready again |
+| trim_offset_at_high_end | comparator offset +14.5 %, d0 = 50.2 % | direct and swapped codes within one code of their crossings, applied code the mean of the two, legs carry the applied code, trimmed duty within 1 % of 50 % |
+| trim_offset_at_low_end | offset -14.5 % | as above |
+| trim_offset_beyond_raises_dcc_fail | offset +16 % | dcc_fail |
+| n_change_restarts_and_relocks | N written from 16 to 15 after ready | restart, lock cleared, then lock in the band nearest 4.5 GHz with p at 15 |
+| band_and_icp_overrides_skip_the_search | band and icp overrides set before the search | the loop closes in the override band alone, icp follows OVERRIDE, lock |
+| register_write_and_read_back | every rw register with two values, then its reset value | read-back equal, band and icp follow OVERRIDE when the overrides are set, STATUS reports them, no reg_error |
+| register_writes_out_of_range_refused | after ready: N = 10 and 17 in mission mode, test mode with N = 15, tone 0 digits with b = -1, tone 1 digits with ab = 4.02 | reg_error, the register unchanged, CLEAR clears reg_error, lock held, p, band and icp unchanged; a tone 1 word with ab = 3.99 is accepted |
+
+Note that a calibration count can read one above or below the ideal difference, because either window can catch or miss one clk4 edge. At N = 16 code 15 belongs to D = 17 alone, so the low-end case accepts code 14 or 15 and checks the code against the rule for whatever the logic read.
+
+We take the "sample point" of the edge sweep as the aligned edge, where a lock detector sampling on the rising reference edge would decide. The logic samples on the falling edge, so the sweep shows that a static error of 50 ps either way leaves lock alone.
+
+The bench counts one failure for every failed check, one for a case that left no record (a crash, a time-out or a simulator that stopped), and one for a case that the simulator failed without a failed check. `tests/test_logic_tally.py` covers that count.
+
+## Results
+
+From `signoff sim signoff/altone.toml logic --corner typical` on the merged logic (RTL in Icarus 13 against the stand-ins above, no circuit simulation).
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| cases | 28 |
+| cpu_s, tone streams included | 139 on a loaded machine, 88 when it was idle |
+
+| Case | Figure |
+|---|---|
+| band cases | lock 7.9 to 8.1 us after reset |
+| n11_band_range_just_meets_3g3 | lock 7.05 us at vctrl 0.398 V |
+| gain_table_low_end | D = 18 (ideal 17.45), code 14; a run of this case alone read D = 17, code 15 |
+| gain_table_high_end | D = 122 (ideal 121.7), code 0 |
+| gain_beyond_table_slow_ring, gain_beyond_table_fast_ring | D = 12, code 15 and D = 135, code 0, both with cal_fail |
+| gain_slow_hot_count_one_off | D = 24 (ideal 24.83), code 10, loop gain 1.05 (1.05 at D = 23, 0.97 at D = 25) |
+| test_mode_1mhz_tone_holds_lock | words 15, 16, 17, 18 seen 15141, 32823, 17546 and 26 times, edges -216 to +219 ps |
+| test_mode_20mhz_tone_holds_lock | words seen 15153, 32811, 17534 and 38 times, edges -221 to +219 ps |
+| test_mode_slip_flagged_without_restart | flagged 0.938 us after the slip began |
+| mission_slip_restarts_band_search | flagged 1.013 us after the slip began |
+| mission_feedback_edge_swept_50ps | edges from -57.4 to +50.7 ps |
+| reference_stopped_drops_lock | lock fell 134 ns after the last reference edge |
+| trim_offset_at_high_end | direct 14, swapped -15, applied 0 |
+| trim_offset_at_low_end | direct -15, swapped 14, applied 0 |
+
+The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project, it gave `failures = 2`: neither slip case saw loss_of_lock within 1.4 us.
+
+## Reset test
+
+`benches/reset.tcl` compiles `tb/reset_tb.sv` with the logic and prints `unknown_outputs`, the number of output ports that held X or Z at any check. `reset` rises from X, so every asynchronous reset sees an edge. The register port, `cmp`, fb_clk and clk4 are X. Only ref_clk toggles, because the ring is held by `start` through reset and the bias wait, so the divider gives no edge and both of its clocks sit at an undefined level.
+
+The outputs are checked once after eight cycles in reset. Then reset is released with the register port idle (reg_write low, reg_address at STATUS) while `cmp` stays X, because the comparator has not been clocked yet, and the outputs are checked on each of the next 100 cycles, inside the bias wait. `tests/test_reset_tb.py` runs the testbench on a stand-in that leaves one output unreset, and on one that passes `cmp` to an output, and expects each counted once.
+
+From `signoff sim signoff/altone.toml reset --corner typical`: 17 outputs checked, `unknown_outputs = 0`, 0.1 s of CPU.
+
+## Limits of the stand-ins
+
+- The oscillator is linear in vctrl inside every band. Only the pump's rails at 0 V and the supply limit its range.
+- clk4 is taken at a quarter of the oscillator at every N. In the divider the second cell's output swallows edges when N is not a multiple of 4, which these cases do not model.
+- The sensor's duty steps are equal, and the comparator has no noise or hysteresis.
+- The loop is a phase-domain model. It has no reset pulse, no pump mismatch other than the leak current, and no noise.
