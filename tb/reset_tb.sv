@@ -1,3 +1,4 @@
+// The logic from reset, with every input that reset leaves undefined held at X.
 `timescale 1ps / 1ps
 
 module reset_tb;

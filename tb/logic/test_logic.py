@@ -120,6 +120,10 @@ def end_band_case(n, name):
         if await reach_lock(bench, curve.nearest_band(target)):
             await hold_lock(bench, 256)
         case.check(bench.output("p") == n, f"p holds N = {n}")
+        difference = signed(await bench.read(CAL_COUNT), 16)
+        code = icp_code(difference, n)[0]
+        case.check(bench.output("icp") == code, f"icp {bench.output('icp')} is the rule's {code} for D = {difference}, N = {n}")
+        case.figure("icp_code", f"{bench.output('icp')} at D = {difference}")
         bench.check_no_flag("cal_fail", "loss_of_lock", "reg_error")
         bench.check_stand_ins()
     return body
