@@ -49,7 +49,7 @@ Every control that goes to the analog blocks (start, cal, kv, band, icp, p, code
 
 The tone resets hold the 1 MHz and 20 MHz settings of the tone generator note. Unused bits read 0, and so do CLEAR and the addresses 0xC to 0xF. A write to a read-only or unused address is ignored. `reg_read_data` is registered, so it shows the register at `reg_address` one ref_clk cycle after the address is applied.
 
-STATUS shows the band and icp actually driven, after the overrides. CAL_COUNT is sign-extended to 16 bits and the three trim codes are 5-bit two's complement.
+The register block is held in reset for two ref_clk cycles after reset falls (the reset synchroniser), so writes must wait at least that long. STATUS shows the band and icp actually driven, after the overrides. CAL_COUNT is sign-extended to 16 bits and the three trim codes are 5-bit two's complement.
 
 ### Refused writes
 
@@ -77,7 +77,7 @@ The sequencer steps through the states below. Cycle counts are reference cycles 
 | READY | 0 | 00 | | |
 | FAILED | 0 | 00 | | the loop stays closed and ready stays low |
 
-With band_override set the search is skipped and CALIBRATE follows the precharge. If ACQUIRE times out on the kept band, the sequencer precharges again (RETRY) and tries the band on the other side of the target, which the search measured. A second timeout sets cal_fail and stops in FAILED. A feedback clock that stops during ACQUIRE counts as a timeout.
+With band_override set the search is skipped and CALIBRATE follows the precharge. A cal_fail from the search or the calibration does not stop the sequence, because a band slightly outside the capture range can still lock. Only the lock wait decides whether the sequence ends in READY or FAILED. If ACQUIRE times out on the kept band, the sequencer precharges again (RETRY) and tries the band on the other side of the target, which the search measured. A second timeout sets cal_fail and stops in FAILED. A feedback clock that stops during ACQUIRE counts as a timeout.
 
 In mission mode a loss of lock during TRIM or READY restarts from PRECHARGE, then the band search. The precharge is repeated because the filter must be back at vmid before the first count. In test mode a loss of lock is flagged and the sequencer stays where it is. cal_fail and dcc_fail describe the latest pass: cal_fail is cleared when a pass leaves PRECHARGE, and dcc_fail when a trim starts.
 
