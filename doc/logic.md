@@ -159,6 +159,8 @@ The constraints must treat these paths as asynchronous:
 - every input of a `synchroniser` instance;
 - the raw reset into the fb_clk and clk4 flops. The Gray counter moves one bit at a time and the clk4 counter is disabled when reset is released, so a late release on either is harmless.
 
+The longest path is the tone generator's attenuator loop on ref_clk. A check ahead of the stock flow (Yosys to the ASAP7 RVT slow libraries, OpenROAD global placement, `repair_design` and `repair_timing` at a 5 % late derate, with fb_clk taken at 1500 ps for acquisition) left 7.7 ps of slack on ref_clk, 269 ps on clk4 at 555 ps and over 1 ns on fb_clk. The ref_clk margin is thin, and the routed flow may need the faster threshold cells there.
+
 All ref_clk flops take the synchronised reset, which is asserted at once and released on ref_clk. Every output is defined while reset is high, whatever the other inputs do.
 
 ## Parameters
@@ -199,4 +201,4 @@ The band search compares its count with BAND_WINDOW, so that window can be short
 | refused writes | registers unchanged, reg_error, lock and ready held | as expected |
 | trim at +14.5, beyond +15, beyond -15, offset 2.9 % and 3.1 % | dcc_fail only when a search ends at a limit with the comparator one-sided | as expected |
 
-The closed-loop cases around the model, the MASH stream in lock and the reset bench with unknown inputs belong to the logic and reset benches, which this note does not cover. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`.
+The closed-loop cases around the model, the MASH stream in lock and the reset bench with unknown inputs belong to the logic and reset benches, which this note does not cover. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`. The width casts added to `tone_gen` and `mash11` for the lint change no bit: `tclsh benches/logic.tcl` still gives 0 mismatching bits over 131072 samples of each tone, with SFDR 67.39 dB.
