@@ -67,7 +67,7 @@ The sequencer steps through the states below. Cycle counts are reference cycles 
 
 | State | cal | kv | Length (cycles) | Leaves when |
 |---|---|---|---|---|
-| reset | 1 | 00 | | reset falls, then 2 cycles of reset synchroniser; start is high |
+| reset | 1 | 00 | | reset has fallen and the reset synchroniser has released (2 cycles), with start high until then |
 | PRECHARGE | 1 | 00 | 150 | the bias has started and the filter sits at vmid |
 | SEARCH | 1 | 00 | 1302 | five windows of 256 after 4 settling cycles each |
 | CALIBRATE | 1 | 01, 10 | about 660 | two settle-and-count steps and the division |
@@ -151,6 +151,8 @@ In test mode the tone generator, MASH and p register run as described in the ton
 | ref_clk, falling | Gray sample, p register launch | from fb_clk (Gray code), to fb_clk (p) |
 | fb_clk | Gray counter, reference watchdog, p register capture | marker and acknowledge in, each through two flops |
 | clk4 | 12-bit counter | enable in through two flops, count out through two flops on ref_clk |
+
+fb_clk clocks 21 flops (Gray counter 4, p register 5, reference watchdog 12) and clk4 clocks 16 (counter 12, carries 2, enable synchroniser 2). The divider outputs therefore drive clock buffers after clock tree synthesis, not bare flip-flop clock pins.
 
 The constraints must treat these paths as asynchronous:
 
