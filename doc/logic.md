@@ -49,7 +49,7 @@ Every control that goes to the analog blocks (start, cal, kv, band, icp, p, code
 
 The tone resets hold the 1 MHz and 20 MHz settings of the tone generator note. Unused bits read 0, and so do CLEAR and the addresses 0xC to 0xF. A write to a read-only or unused address is ignored. `reg_read_data` is registered, so it shows the register at `reg_address` one ref_clk cycle after the address is applied.
 
-STATUS shows the band and icp actually driven, after the overrides. CAL_COUNT is sign-extended to 16 bits and the three trim codes are 5-bit two's complement.
+The register block is held in reset for two ref_clk cycles after reset falls (the reset synchroniser), so writes must wait at least that long. STATUS shows the band and icp actually driven, after the overrides. CAL_COUNT is sign-extended to 16 bits and the three trim codes are 5-bit two's complement.
 
 ### Refused writes
 
@@ -67,7 +67,7 @@ The sequencer steps through the states below. Cycle counts are reference cycles 
 
 | State | cal | kv | Length (cycles) | Leaves when |
 |---|---|---|---|---|
-| reset | 1 | 00 | | reset falls, then 2 cycles of reset synchroniser; start is high |
+| reset | 1 | 00 | | reset has fallen and the reset synchroniser has released (2 cycles), with start high until then |
 | PRECHARGE | 1 | 00 | 150 | the bias has started and the filter sits at vmid |
 | SEARCH | 1 | 00 | 1302 | five windows of 256 after 4 settling cycles each |
 | CALIBRATE | 1 | 01, 10 | about 660 | two settle-and-count steps and the division |
@@ -77,7 +77,7 @@ The sequencer steps through the states below. Cycle counts are reference cycles 
 | READY | 0 | 00 | | |
 | FAILED | 0 | 00 | | the loop stays closed and ready stays low |
 
-With band_override set the search is skipped and CALIBRATE follows the precharge. If ACQUIRE times out on the kept band, the sequencer precharges again (RETRY) and tries the band on the other side of the target, which the search measured. A second timeout sets cal_fail and stops in FAILED. A feedback clock that stops during ACQUIRE counts as a timeout.
+With band_override set the search is skipped and CALIBRATE follows the precharge. A cal_fail from the search or the calibration does not stop the sequence, because a band slightly outside the capture range can still lock. Only the lock wait decides whether the sequence ends in READY or FAILED. If ACQUIRE times out on the kept band, the sequencer precharges again (RETRY) and tries the band on the other side of the target, which the search measured. A second timeout sets cal_fail and stops in FAILED. A feedback clock that stops during ACQUIRE counts as a timeout.
 
 In mission mode a loss of lock during TRIM or READY restarts from PRECHARGE, then the band search. The precharge is repeated because the filter must be back at vmid before the first count. In test mode a loss of lock is flagged and the sequencer stays where it is. cal_fail and dcc_fail describe the latest pass: cal_fail is cleared when a pass leaves PRECHARGE, and dcc_fail when a trim starts.
 
@@ -152,12 +152,16 @@ In test mode the tone generator, MASH and p register run as described in the ton
 | fb_clk | Gray counter, reference watchdog, p register capture | marker and acknowledge in, each through two flops |
 | clk4 | 12-bit counter | enable in through two flops, count out through two flops on ref_clk |
 
+fb_clk clocks 21 flops (Gray counter 4, p register 5, reference watchdog 12) and clk4 clocks 16 (counter 12, carries 2, enable synchroniser 2). The divider outputs therefore drive clock buffers after clock tree synthesis, not bare flip-flop clock pins.
+
 The constraints must treat these paths as asynchronous:
 
 - the Gray count into the falling-edge sample, which is safe because one bit changes at a time;
 - the p register launch on the falling edge of ref_clk into its capture on fb_clk. In lock fb_clk rises within about 0.2 ns of the rising reference edge, half a period from the launch, so this path is held by phase and is excluded from STA;
 - every input of a `synchroniser` instance;
 - the raw reset into the fb_clk and clk4 flops. The Gray counter moves one bit at a time and the clk4 counter is disabled when reset is released, so a late release on either is harmless.
+
+The longest path is the tone generator's attenuator loop on ref_clk. A check ahead of the stock flow (Yosys to the ASAP7 RVT slow libraries, OpenROAD global placement, `repair_design` and `repair_timing` at a 5 % late derate, with fb_clk taken at 1500 ps for acquisition) left 7.7 ps of slack on ref_clk, 269 ps on clk4 at 555 ps and over 1 ns on fb_clk. The ref_clk margin is thin, and the routed flow may need the faster threshold cells there.
 
 All ref_clk flops take the synchronised reset, which is asserted at once and released on ref_clk. Every output is defined while reset is high, whatever the other inputs do.
 
@@ -199,4 +203,4 @@ The band search compares its count with BAND_WINDOW, so that window can be short
 | refused writes | registers unchanged, reg_error, lock and ready held | as expected |
 | trim at +14.5, beyond +15, beyond -15, offset 2.9 % and 3.1 % | dcc_fail only when a search ends at a limit with the comparator one-sided | as expected |
 
-The closed-loop cases around the model, the MASH stream in lock and the reset bench with unknown inputs belong to the logic and reset benches, which this note does not cover. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`.
+The closed-loop cases around the model, the MASH stream in lock and the reset bench with unknown inputs belong to the logic and reset benches, which this note does not cover. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`. The width casts added to `tone_gen` and `mash11` for the lint change no bit: `tclsh benches/logic.tcl` still gives 0 mismatching bits over 131072 samples of each tone, with SFDR 67.39 dB.
