@@ -67,18 +67,19 @@ The bench counts one failure for every failed check, one for a case that left no
 
 ## Results
 
-From `signoff sim signoff/altone.toml logic --corner typical` on the merged logic (RTL in Icarus 13 against the stand-ins above, no circuit simulation).
+From `signoff sim signoff/altone.toml logic --corner typical` at commit 2b99326, with the logic of 86c2a59 (RTL in Icarus 13 against the stand-ins above, no circuit simulation).
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 28 |
-| cpu_s, tone streams included | 139 on a loaded machine, 88 when it was idle |
+| cases | 31 |
+| cpu_s, tone streams included | 150.9 on a loaded machine (an earlier run of 26 cases took 88.2 on an idle one) |
 
 | Case | Figure |
 |---|---|
 | band cases | lock 7.9 to 8.1 us after reset |
-| n11_band_range_just_meets_3g3 | lock 7.05 us at vctrl 0.398 V |
+| n11_band_range_just_meets_3g3 | lock 7.05 us after reset at vctrl 0.398 V, D = 25, icp 5 |
+| n16_band_range_just_meets_4g9 | D = 25, icp 9 |
 | gain_table_low_end | D = 18 (ideal 17.45), code 14; a run of this case alone read D = 17, code 15 |
 | gain_table_high_end | D = 122 (ideal 121.7), code 0 |
 | gain_beyond_table_slow_ring, gain_beyond_table_fast_ring | D = 12, code 15 and D = 135, code 0, both with cal_fail |
@@ -89,10 +90,12 @@ From `signoff sim signoff/altone.toml logic --corner typical` on the merged logi
 | mission_slip_restarts_band_search | flagged 1.013 us after the slip began |
 | mission_feedback_edge_swept_50ps | edges from -57.4 to +50.7 ps |
 | reference_stopped_drops_lock | lock fell 134 ns after the last reference edge |
+| n_change_restarts_and_relocks | lock 8.11 us after the write, vctrl 0.298 V |
+| band_and_icp_overrides_skip_the_search | lock 3.77 us after reset |
 | trim_offset_at_high_end | direct 14, swapped -15, applied 0 |
 | trim_offset_at_low_end | direct -15, swapped 14, applied 0 |
 
-The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project, it gave `failures = 2`: neither slip case saw loss_of_lock within 1.4 us.
+The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project at the commit before 2b99326 and run with `tclsh benches/logic.tcl`, it gave `failures = 2` over 31 cases: neither slip case saw loss_of_lock within 1.4 us.
 
 ## Reset test
 
