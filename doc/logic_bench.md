@@ -95,7 +95,7 @@ From `signoff sim signoff/altone.toml logic --corner typical` at commit 2b99326,
 | trim_offset_at_high_end | direct 14, swapped -15, applied 0 |
 | trim_offset_at_low_end | direct -15, swapped 14, applied 0 |
 
-The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project at the commit before 2b99326 and run with `tclsh benches/logic.tcl`, it gave `failures = 2` over 31 cases: neither slip case saw loss_of_lock within 1.4 us.
+The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project at 5c947ba and run with `tclsh benches/logic.tcl`, it gave `failures = 2` over 31 cases: neither slip case saw loss_of_lock within 1.4 us.
 
 ## Reset test
 
