@@ -43,6 +43,7 @@ class Case:
     def __init__(self, name):
         self.name = name
         self.checks = []
+        self.figures = {}
 
     def check(self, condition, what):
         self.checks.append((bool(condition), what))
@@ -51,7 +52,7 @@ class Case:
         return bool(condition)
 
     def figure(self, name, value):
-        self.checks.append((True, f"{name} = {value}"))
+        self.figures[name] = str(value)
         cocotb.log.info("%s: %s = %s", self.name, name, value)
 
     def failures(self):
@@ -62,8 +63,8 @@ class Case:
         if not path:
             raise RuntimeError("LOGIC_RESULTS is not set")
         with open(path, "a") as handle:
-            handle.write(json.dumps({"case": self.name, "checks": len(self.checks),
-                                     "failed": self.failures()}) + "\n")
+            handle.write(json.dumps({"case": self.name, "checks": len(self.checks), "failed": self.failures(),
+                                     "figures": self.figures}) + "\n")
 
 
 def logic_case(name, timeout_us=120):

@@ -58,7 +58,8 @@ def tally(work, names):
         if name in crashed and not failed:
             failed = ["the simulator reported a failure that the case did not record"]
         failures += len(failed)
-        print(f"# {name}: {entry['checks']} checks, {len(failed)} failed")
+        figures = "".join(f", {key} {value}" for key, value in entry.get("figures", {}).items())
+        print(f"# {name}: {entry['checks']} checks, {len(failed)} failed{figures}")
         for what in failed:
             print(f"#     {what}")
     return sum(name in recorded for name in names), failures
