@@ -67,13 +67,13 @@ The bench counts one failure for every failed check, one for a case that left no
 
 ## Results
 
-From `signoff sim signoff/altone.toml logic --corner typical` at commit 2b99326, with the logic of 86c2a59 (RTL in Icarus 13 against the stand-ins above, no circuit simulation).
+From `signoff sim signoff/altone.toml logic --corner typical` at commit a87bfc4, with the logic of 86c2a59 (RTL in Icarus 13 against the stand-ins above, no circuit simulation).
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | cases | 31 |
-| cpu_s, tone streams included | 150.9 on a loaded machine (an earlier run of 26 cases took 88.2 on an idle one) |
+| cpu_s, tone streams included | 146.4 on a loaded machine (an earlier run of 26 cases took 88.2 on an idle one) |
 
 | Case | Figure |
 |---|---|
