@@ -54,17 +54,39 @@ cw_boostn boostn vss {cwire}
 cw_boostp boostp vss {cwire}
 
 * MID-RAIL REFERENCE
-* kv0 shorts the upper tap for vmid + 60 mV, kv1 the lower tap for vmid - 60 mV.
-rtop vdd top_tap {74.75k*rscale} $ with rtop_step sets 0.394 vdd
-rtop_step top_tap vmid {31.25k*rscale} $ shorted, vmid rises to 0.48 vdd
-rbot_step vmid bot_tap {21.7k*rscale} $ shorted, vmid falls to 0.309 vdd
-rbot bot_tap vss {47.3k*rscale}
-cmid vmid vss {5p*cscale}
-nkv0b_p kv0b kv0 vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
-nkv0b_n kv0b kv0 vss vss nmos_rvt l=20n nfin=1 $ control inverter, static
-nkv_up top_tap kv0b vmid vdd pmos_slvt l=20n nfin=8 $ a few k against 31 k
-nkv_down vmid kv1 bot_tap vss nmos_slvt l=20n nfin=8 $ a few k against 22 k
-cw_top_tap top_tap vss {cwire}
-cw_bot_tap bot_tap vss {cwire}
+* The taps are fixed fractions of vdd and the selected one reaches vmid through a pass gate
+* that carries no DC current, so neither the switches nor rscale move the levels.
+rtop vdd tap_high {36.5k*rscale} $ 0.479 vdd, 0.335 V
+rstep_high tap_high tap_mid {6k*rscale} $ 0.393 vdd, 0.275 V
+rstep_low tap_mid tap_low {6k*rscale} $ 0.307 vdd, 0.215 V
+rbottom tap_low vss {21.5k*rscale}
+cmid vmid vss {0.2p*cscale}
+
+* TAP SELECT
+* kv0 picks the upper tap and kv1 the lower one. kv = 11 is not used, and gives a level
+* between the two.
+nkv0b_p kv0b kv0 vdd vdd pmos_rvt l=20n nfin=1
+nkv0b_n kv0b kv0 vss vss nmos_rvt l=20n nfin=1
+nkv1b_p kv1b kv1 vdd vdd pmos_rvt l=20n nfin=1
+nkv1b_n kv1b kv1 vss vss nmos_rvt l=20n nfin=1
+nnor_p0 nor_m kv0 vdd vdd pmos_rvt l=20n nfin=2 $ NOR picks the middle tap
+nnor_p1 midsel kv1 nor_m vdd pmos_rvt l=20n nfin=2
+nnor_n0 midsel kv0 vss vss nmos_rvt l=20n nfin=1
+nnor_n1 midsel kv1 vss vss nmos_rvt l=20n nfin=1
+nmidselb_p midselb midsel vdd vdd pmos_rvt l=20n nfin=1
+nmidselb_n midselb midsel vss vss nmos_rvt l=20n nfin=1
+nhigh_n tap_high kv0 vmid vss nmos_slvt l=20n nfin=2 $ pass gates, no DC current
+nhigh_p tap_high kv0b vmid vdd pmos_slvt l=20n nfin=2
+nmid_n tap_mid midsel vmid vss nmos_slvt l=20n nfin=2
+nmid_p tap_mid midselb vmid vdd pmos_slvt l=20n nfin=2
+nlow_n tap_low kv1 vmid vss nmos_slvt l=20n nfin=2
+nlow_p tap_low kv1b vmid vdd pmos_slvt l=20n nfin=2
+cw_tap_high tap_high vss {cwire}
+cw_tap_mid tap_mid vss {cwire}
+cw_tap_low tap_low vss {cwire}
 cw_kv0b kv0b vss {cwire}
+cw_kv1b kv1b vss {cwire}
+cw_nor_m nor_m vss {cwire}
+cw_midsel midsel vss {cwire}
+cw_midselb midselb vss {cwire}
 .ends

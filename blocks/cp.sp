@@ -27,12 +27,14 @@ nsource_diode_2 source_diode_m1 source_ref vdd vdd pmos_lvt l=20n nfin=26 $ PMOS
 * REPLICA
 * A unit source and a unit sink meet at replica through copies of the steering switches.
 * The error amplifier moves the sink gates until replica sits at out, so the two pump
-* currents match wherever vctrl is in its window.
+* currents match wherever vctrl is in its window. Each switch copy is one eighteenth of a
+* steering switch and carries one eighteenth of the code 15 current, so at 90 uA the
+* replica reproduces the segments' drain voltages even where the sinks leave saturation.
 nreplica_source_0 replica_source_d source_ref replica_source_m0 vdd pmos_lvt l=20n nfin=12 $ one source unit
 nreplica_source_1 replica_source_m0 source_ref replica_source_m1 vdd pmos_lvt l=20n nfin=12 $ one source unit
 nreplica_source_2 replica_source_m1 source_ref vdd vdd pmos_lvt l=20n nfin=12 $ one source unit
-nreplica_source_switch replica vss replica_source_d vdd pmos_lvt l=20n nfin=8 $ copy of a source switch, always on
-nreplica_sink_switch replica vdd replica_sink_d vss nmos_lvt l=20n nfin=8 $ copy of a sink switch, always on
+nreplica_source_switch replica vss replica_source_d vdd pmos_slvt l=20n nfin=1 $ 1/18 of a source switch, always on
+nreplica_sink_switch replica vdd replica_sink_d vss nmos_slvt l=20n nfin=1 $ 1/18 of a sink switch, always on
 nreplica_sink_0 replica_sink_d sink_drive replica_sink_m0 vss nmos_slvt l=20n nfin=12 $ one sink unit
 nreplica_sink_1 replica_sink_m0 sink_drive replica_sink_m1 vss nmos_slvt l=20n nfin=12 $ one sink unit
 nreplica_sink_2 replica_sink_m1 sink_drive vss vss nmos_slvt l=20n nfin=12 $ one sink unit
@@ -117,14 +119,17 @@ nsource_segment3_2 source_segment3_m1 source_gate3 vdd vdd pmos_lvt l=20n nfin=9
 
 * STEERING
 * UP steers the sink to the output and DN the source, so a leading reference lowers out.
-nsteer_up out up sink vss nmos_lvt l=20n nfin=8 $ small drop at 50 uA
-nsteer_upb dump upb sink vss nmos_lvt l=20n nfin=8 $ matches nsteer_up
-nsteer_dn out dnb source vdd pmos_lvt l=20n nfin=8 $ small drop at 50 uA
-nsteer_dnb dump dn source vdd pmos_lvt l=20n nfin=8 $ matches nsteer_dn
+nsteer_up out up sink vss nmos_slvt l=20n nfin=18 $ 5 uA a fin at code 15
+nsteer_upb dump upb sink vss nmos_slvt l=20n nfin=18 $ matches nsteer_up
+nsteer_dn out dnb source vdd pmos_slvt l=20n nfin=18 $ 5 uA a fin at code 15
+nsteer_dnb dump dn source vdd pmos_slvt l=20n nfin=18 $ matches nsteer_dn
 
 * CALIBRATION
-nshort_n dump cal out vss nmos_slvt l=20n nfin=4 $ carries the precharge current
-nshort_p dump calb out vdd pmos_slvt l=20n nfin=4 $ carries the precharge current
+* The short sits outside the amplifier's loop, so its resistance adds to the source of R1's
+* current after a kv step. The NMOS half is wide because the PMOS half conducts little near
+* 0.2 V. With cal low both halves see dump at out, so they leak next to nothing.
+nshort_n dump cal out vss nmos_slvt l=20n nfin=96 $ about 0.1 k at slow_hot
+nshort_p dump calb out vdd pmos_slvt l=20n nfin=24 $ helps above vmid
 nfollow_n out calb amp_in vss nmos_lvt l=20n nfin=1 $ drives a gate only
 nfollow_p out cal amp_in vdd pmos_lvt l=20n nfin=1 $ drives a gate only
 nhold_n vmid cal amp_in vss nmos_lvt l=20n nfin=1 $ drives a gate only
