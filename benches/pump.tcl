@@ -31,40 +31,38 @@ proc pump_tie {name level} {
 }
 
 # PUMP CURRENTS
-# out is held by a source while UP alone and then DN alone are on, with the amplifier holding
-# dump as in the loop. The idle branch's current then has nowhere to go but the amplifier, so
-# dump leaves out, which the measured branch does not see.
+# With UP on, the sink is steered to out and the idle source to dump. Both nodes are held at
+# the same voltage and each current is read apart, so one point gives both branches.
 proc pump_currents_deck {path header netlist kit vdd} {
     set lines [pump_deck_head "Altone pump currents" $header $netlist $kit]
     lappend lines "" "* CONTROLS"
     foreach name {up dn icp0 icp1 icp2 icp3} {
-        lappend lines {*}[pump_driver $name 0]
+        lappend lines {*}[pump_driver $name [expr {$name eq "up"}]]
     }
     lappend lines "xupb_drive 0 vdd_kit up upb INVx1_ASAP7_75t_R" \
         "xdnb_drive 0 vdd_kit dn dnb INVx1_ASAP7_75t_R" \
         [pump_tie cal 0] [pump_tie kv0 0] [pump_tie kv1 0] \
         "" "* PUMP" \
         "xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 out dump amp_in vdd 0 cp" \
-        "xamp amp_in dump ibias_amp vdd 0 cp_amp" \
         "vout out 0 0.275" \
+        "vdump dump out 0" \
+        "xamp amp_in amp_idle ibias_amp vdd 0 cp_amp \$ bias load only, dump is held" \
         "" ".options rshunt=1e9" ".control"
 
     # code 15 over the window
     foreach name {icp0 icp1 icp2 icp3} {
         lappend lines "alter v${name}_in dc=0"
     }
-    lappend lines "alter vup_in dc=0" "dc vout 0.15 0.40 0.01" "wrdata match_up.txt i(vout)" \
-        "alter vup_in dc=$vdd" "alter vdn_in dc=0" "dc vout 0.15 0.40 0.01" "wrdata match_down.txt i(vout)"
+    lappend lines "dc vout 0.15 0.40 0.01" "let sink = i(vout) - i(vdump)" "let source = i(vdump)" \
+        "wrdata match.txt sink source"
 
     # every code at vmid
     for {set code 0} {$code < 16} {incr code} {
         for {set bit 0} {$bit < 4} {incr bit} {
             lappend lines "alter vicp${bit}_in dc=[expr {(($code >> $bit) & 1) ? 0 : $vdd}]"
         }
-        lappend lines "alter vup_in dc=0" "alter vdn_in dc=$vdd" "op" "let current = i(vout)" \
-            "echo sink_$code = \$&current" \
-            "alter vup_in dc=$vdd" "alter vdn_in dc=0" "op" "let current = i(vout)" \
-            "echo source_$code = \$&current"
+        lappend lines "op" "let sink = i(vout) - i(vdump)" "let source = i(vdump)" \
+            "echo sink_$code = \$&sink" "echo source_$code = \$&source"
     }
     lappend lines ".endc" ".end"
     write_file $path "[join $lines \n]\n"
@@ -146,7 +144,7 @@ proc pump_checks {dir header netlist kit} {
     }
 
     set output [run_python $pump_root -m altone.pump \
-        [file join $dir pump_currents.log] [file join $dir match_up.txt] [file join $dir match_down.txt] \
+        [file join $dir pump_currents.log] [file join $dir match.txt] \
         [file join $dir pump_calibration.log] [file join $dir settle.txt] $step]
     set figures [dict create]
     foreach name {mismatch_pct offset_step_mv step_mv settle_ns} {

@@ -87,7 +87,7 @@ def test_settle_rejects_a_step_that_never_arrived():
 
 def test_garbled_sweep_fails():
     with pytest.raises(pump.PumpError):
-        pump.read_columns(f"{CASES}/pump_sweep_garbled.txt", 1)
+        pump.read_columns(f"{CASES}/pump_sweep_garbled.txt", 2)
 
 
 def test_missing_file_fails(tmp_path):
@@ -103,15 +103,15 @@ def test_missing_code_fails():
 
 
 def test_figures_from_written_files(tmp_path):
-    np.savetxt(tmp_path / "up.txt", np.column_stack([VOLTS, -np.full(VOLTS.size, 90e-6)]))
-    np.savetxt(tmp_path / "down.txt", np.column_stack([VOLTS, np.full(VOLTS.size, 88e-6)]))
+    np.savetxt(tmp_path / "match.txt",
+               np.column_stack([VOLTS, -np.full(VOLTS.size, 90e-6), VOLTS, np.full(VOLTS.size, 88e-6)]))
     lines = [f"sink_{code} = {-(15 + 5 * code) * 1e-6}\nsource_{code} = {(15 + 5 * code) * 1e-6}" for code in range(16)]
     (tmp_path / "currents.log").write_text("\n".join(lines) + "\n")
     (tmp_path / "calibration.log").write_text(
         "offset_kv0 = 0.0012\nvctrl_kv0 = 0.3362\noffset_kv1 = 0.0004\nvctrl_kv1 = 0.2154\n")
     time, value = exponential(40e-9, 0.12)
     np.savetxt(tmp_path / "settle.txt", np.column_stack([time, value]))
-    result = pump.figures(tmp_path / "currents.log", tmp_path / "up.txt", tmp_path / "down.txt",
+    result = pump.figures(tmp_path / "currents.log", tmp_path / "match.txt",
                           tmp_path / "calibration.log", tmp_path / "settle.txt", 20e-9)
     assert result["mismatch_pct"] == pytest.approx(2 / 89 * 100)
     assert result["icp_ua"][15] == pytest.approx(90.0)

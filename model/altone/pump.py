@@ -11,8 +11,8 @@ class PumpError(ValueError):
 
 
 # PUMP CURRENTS
-# ngspice gives the current into the forcing source's positive node, so a sink on UP reads
-# negative and a source on DN positive.
+# The sink is signed as ngspice reads the source that holds out, negative when the pump draws
+# current from out, and the source is positive when the pump delivers it.
 
 def match_pct(volts, sink, source):
     """Worst |Isink - Isource| / mean in percent, from signed source currents."""
@@ -111,11 +111,8 @@ def one_value(path, name):
     return values[0]
 
 
-def figures(currents_log, match_up, match_down, calibration_log, settle_wave, step_time):
-    volts_up, (sink,) = read_columns(match_up, 1)
-    volts_down, (source,) = read_columns(match_down, 1)
-    if not np.allclose(volts_up, volts_down):
-        raise PumpError("the UP and DN sweeps cover different voltages")
+def figures(currents_log, match_sweep, calibration_log, settle_wave, step_time):
+    volts, (sink, source) = read_columns(match_sweep, 2)
     code_sink = [one_value(currents_log, f"sink_{code}") for code in range(16)]
     code_source = [one_value(currents_log, f"source_{code}") for code in range(16)]
     offset_high = one_value(calibration_log, "offset_kv0")
@@ -124,7 +121,7 @@ def figures(currents_log, match_up, match_down, calibration_log, settle_wave, st
     vctrl_low = one_value(calibration_log, "vctrl_kv1")
     time, (vctrl,) = read_columns(settle_wave, 1)
     return {
-        "mismatch_pct": match_pct(volts_up, sink, source),
+        "mismatch_pct": match_pct(volts, sink, source),
         "icp_ua": code_currents(code_sink, code_source).tolist(),
         "offset_step_mv": offset_step_mv(offset_high, offset_low),
         "step_mv": (vctrl_high - vctrl_low) * 1e3,
@@ -133,10 +130,10 @@ def figures(currents_log, match_up, match_down, calibration_log, settle_wave, st
 
 
 def main(arguments):
-    if len(arguments) != 6:
-        raise SystemExit("usage: python -m altone.pump CURRENTS_LOG MATCH_UP MATCH_DOWN CALIBRATION_LOG SETTLE_WAVE STEP_TIME")
+    if len(arguments) != 5:
+        raise SystemExit("usage: python -m altone.pump CURRENTS_LOG MATCH_SWEEP CALIBRATION_LOG SETTLE_WAVE STEP_TIME")
     try:
-        result = figures(*arguments[:5], float(arguments[5]))
+        result = figures(*arguments[:4], float(arguments[4]))
     except (PumpError, ValueError) as error:
         raise SystemExit(f"pump figures: {error}")
     for name, value in result.items():
