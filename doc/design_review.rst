@@ -122,7 +122,9 @@ test or run that covers it. "Open" means the covering run does not exist yet and
        17.0 MHz over the corners and R and C.
      - serious
      - Gain calibration from two ``cal`` counts, ``icp<3:0>`` from 15 to 90 uA.
-     - Open: the fourth pump segment, the calibration logic and the model rows.
+     - The ``pump`` bench measures all 16 codes and holds code 15 matched within 5% from vctrl
+       0.15 to 0.40 V at every corner (covered now). The calibration logic and the model rows are
+       open.
    * - B3
      - The whole transistor loop costs about 95 CPU-minutes a corner, so CI cannot finish on a
        2-core machine.
@@ -194,7 +196,9 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - blocking
      - Table centred on the design gain, a faster divider node for the count, amplifier offset
        moving less than 2 mV between the two levels.
-     - Open.
+     - The ``pump`` bench holds the offset step under 2 mV and vctrl's settling after a kv step
+       within the 64-cycle wait at every corner (covered now). The table, the count and the model
+       rows are open.
    * - C5
      - In test mode a window cleared each time passes a loop that slips by up to 1.56%.
      - serious

@@ -7,11 +7,12 @@ The bias block is a constant-gm reference that feeds the pump, the pump amplifie
 | ibias_cp | out | 10 uA sourced into the pump's input diode |
 | ibias_amp | out | 10 uA sourced into the amplifier's input diode |
 | vbh | out | filtered gate voltage for the ring's main header |
-| vmid | out | 0.275 V at 0.70 V supply, for calibration |
+| vmid | out | 0.275 V at 0.70 V supply, stepped by kv0 and kv1 for the gain calibration |
 | start | in | high during reset, bypasses the vbh filter |
+| kv0, kv1 | in | kv0 raises vmid by 60 mV, kv1 lowers it by 60 mV |
 | vdd, vss | supply | |
 
-`.subckt bias ibias_cp ibias_amp vbh vmid start vdd vss`, 25 transistors.
+`.subckt bias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss`, 41 transistors.
 
 ## Core
 
@@ -27,7 +28,19 @@ While `start` is high a transmission gate shorts the resistor and a second 8-fin
 
 ## vmid
 
-vmid is a resistive divider from vdd (106 k over 69 k, 4 uA) filtered by 5 pF. It follows the supply, so it is 0.276 V at 0.70 V, 0.262 V at 0.665 V and 0.290 V at 0.735 V. Both resistors scale together, so rscale does not move it.
+vmid comes from a resistor string across the supply with three taps, and one tap at a time reaches vmid through a transmission gate. The gates carry no DC current, because vmid drives only the amplifier's input gate in the pump, so neither their resistance nor rscale moves the levels. A 0.2 pF capacitor on vmid, with the string's 15 k at the taps, filters it at about 50 MHz.
+
+| kv1 kv0 | Tap | Fraction of vdd | At 0.700 V | At 0.665 V | At 0.735 V |
+|---|---|---|---|---|---|
+| 00 | middle | 0.393 | 0.275 V | 0.261 V | 0.289 V |
+| 01 | upper | 0.479 | 0.335 V | 0.318 V | 0.352 V |
+| 10 | lower | 0.307 | 0.215 V | 0.204 V | 0.226 V |
+
+The string is 36.5 k, 6 k, 6 k and 21.5 k from vdd to vss (10 uA, 7 uW at typical). A local NOR of kv0 and kv1 selects the middle tap. kv = 11 is not used and gives a level between the two steps.
+
+We let the step follow the supply. A ratio of vdd is the only level on the chip that moves with neither R nor temperature, so the step is 60 mV times vdd / 0.7 at every corner and crossing (57 mV at 0.665 V and 63 mV at 0.735 V). A step made from the bias current through a resistor would follow the core current times R, which moves by 29% at slow_hot and much more at the crossings. The calibration rule assumes 120 mV between the two levels, so at the supply corners Kvco/N reads 5% low or high. The supply is static during calibration and the `pump` bench prints the measured step (`step_mv`), so the model applies it at each corner.
+
+A step from kv0 to kv1 brings vmid within 1 mV of its new level in 17, 25 and 11 ns at typical, slow_hot and fast_cold (scratch transient deck of bias, pump, amplifier and filter), well inside the 213 ns wait. The pump note gives how vctrl follows it and the amplifier's offset at each level.
 
 ## Results
 
@@ -39,9 +52,11 @@ Schematic, operating point with the pump and amplifier diodes and a 500-fin head
 | ibias_cp, ibias_amp (uA) | 9.91 | 10.68 | 10.55 |
 | header reference current (uA) | 39.6 | 41.8 | 42.9 |
 | vbh (V) | 0.338 | 0.299 | 0.369 |
-| vmid (V) | 0.276 | 0.262 | 0.290 |
+| vmid (V), kv = 00 | 0.275 | 0.261 | 0.289 |
 | supply current (uA) | 83.7 | 88.1 | 90.9 |
 | power (uW) | 58.6 | 58.6 | 66.8 |
+
+The supply current and power rows were measured with the first vmid divider of 175 k. The tap string draws 6.0, 4.7 and 7.9 uA more at typical, slow_hot and fast_cold.
 
 ## Noise at vbh
 

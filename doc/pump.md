@@ -5,8 +5,8 @@ The detector compares rising edges of ref and fb and drives a current-steering p
 | File | Subcircuit ports | Transistors |
 |---|---|---|
 | blocks/pfd.sp | pfd ref fb up upb dn dnb vdd vss | 92 |
-| blocks/cp.sp | cp up upb dn dnb cal vmid ibias icp0 icp1 icp2 out dump amp_in vdd vss | 90 |
-| blocks/cp_amp.sp | cp_amp inp out ibias vdd vss | 12 |
+| blocks/cp.sp | cp up upb dn dnb cal vmid ibias icp0 icp1 icp2 icp3 out dump amp_in vdd vss | 104 |
+| blocks/cp_amp.sp | cp_amp inp out ibias vdd vss | 29 |
 | blocks/lpf.sp | lpf in out vss | none (5 R and C) |
 
 The pump's `amp_in` port must be wired to the amplifier's `inp`. In normal operation `amp_in` follows `out`, and while `cal` is high it is switched to vmid. If the amplifier took `out` directly, it would follow its own output during calibration and vctrl would not be defined.
@@ -28,30 +28,68 @@ Each output is made twice. The true output passes two inverters, and the complem
 
 ## Pump
 
-The pump receives 10 uA from the bias in a diode, which feeds a PMOS reference. The source branch is a plain mirror of that reference and sets Icp. Icp is 15 uA plus 5 uA a code step, from a 15 uA base segment and segments of 5, 10 and 20 uA for icp0, icp1 and icp2. Every current device is a stack of three, and the segments are switched at their gates so that no switch sits in the current path.
+The pump receives 10 uA from the bias in a diode, which feeds a PMOS reference. The source branch is a plain mirror of that reference and sets Icp. Icp is 15 uA plus 5 uA a code step, from a 15 uA base segment and segments of 5, 10, 20 and 40 uA for icp0 to icp3, so the codes run from 15 to 90 uA. Every current device is a stack of three at the same density (5 uA for 12 fins), and the segments are switched at their gates so that no switch sits in the current path.
 
-The sink gates are driven by an error amplifier. A replica of one source unit and one sink unit, joined through copies of the steering switches, is held at the voltage of `out`, so the sink matches the source wherever vctrl sits in its window. The error amplifier is compensated by 0.2 pF and 10 k between its output and the replica node. It follows a 0.25 V step of `out` in 12 ns at typical and 18 ns at slow_hot, which is ample because vctrl moves slowly.
+The sink gates are driven by an error amplifier. A replica of one source unit and one sink unit, joined through copies of the steering switches, is held at the voltage of `out`, so the sink matches the source wherever vctrl sits in its window. The error amplifier is compensated by 0.2 pF and 10 k between its output and the replica node.
 
-While `cal` is high both gate buses are pulled off, `dump` is shorted to `out`, and the amplifier's input is switched to vmid. The amplifier alone then sets the filter to vmid. The replica loop keeps running, so the sink is ready when `cal` falls.
+The steering switches are 18-fin slvt devices and their copies in the replica have one fin, so at code 15 a copy carries the same current a fin as its switch. The replica then sets the sinks' drain voltage exactly at the largest code, where the drop across the switches is largest. At 0.15 V and slow_hot the sinks are then out of saturation, and the error amplifier raises their gates until the currents match. At lower codes the real switches drop less than their copies, so the segments have more headroom than the replica and the currents still match within a few percent.
 
-| Icp (uA), schematic, scratch DC deck, code 3 | out = 0.15 V | 0.275 V | 0.40 V |
-|---|---|---|---|
-| typical, UP (sink) | 30.08 | 29.96 | 29.09 |
-| typical, DN (source) | 29.84 | 29.66 | 29.06 |
-| slow_hot, UP / DN | 31.94 / 32.42 | 32.47 / 32.12 | 31.60 / 31.20 |
-| fast_cold, UP / DN | 32.55 / 32.11 | 32.41 / 31.96 | 31.32 / 31.25 |
+While `cal` is high both gate buses are pulled off, `dump` is shorted to `out`, and the amplifier's input is switched to vmid. The amplifier alone then sets the filter to vmid. The short is outside the amplifier's loop, so its resistance adds to the amplifier's output resistance when the filter draws current after a kv step. Its NMOS half has 96 fins because the PMOS half conducts little near 0.2 V. With `cal` low the short sees `dump` at `out` and leaks next to nothing. The replica loop keeps running during `cal`, so the sink is ready when `cal` falls.
 
-At code 0 the two currents agree within 1.4% and at code 7 within 2% over the window at typical and fast_cold. At code 7 and slow_hot the sink is 5.5% low at 0.15 V, where its switch and stack run out of headroom at 53 uA. The absolute current follows the bias, which is 7% high at slow_hot.
+### Currents
+
+From the `pump` bench (`signoff sim signoff/altone.toml pump --corner NAME`), schematic. `out` and `dump` are held at the same voltage by two sources, UP is on, and the sink current is read at `out` and the idle source current at `dump`.
+
+| Code 15, sink / source (uA) | out = 0.15 V | 0.27 V | 0.40 V | worst mismatch, 0.15 to 0.40 V |
+|---|---|---|---|---|
+| typical | 89.98 / 90.33 | 89.07 / 89.44 | 86.88 / 87.27 | 0.44% |
+| slow_hot | 97.36 / 97.65 | 96.21 / 96.54 | 93.03 / 93.37 | 0.37% |
+| fast_cold | 97.25 / 97.60 | 96.36 / 96.72 | 93.48 / 93.85 | 0.40% |
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nominal Icp (uA) | 15 | 20 | 25 | 30 | 35 | 40 | 45 | 50 | 55 | 60 | 65 | 70 | 75 | 80 | 85 | 90 |
+| typical (uA) | 15.04 | 20.03 | 25.01 | 30.00 | 34.95 | 39.92 | 44.87 | 49.83 | 54.75 | 59.69 | 64.62 | 69.55 | 74.45 | 79.37 | 84.28 | 89.19 |
+| slow_hot (uA) | 16.63 | 22.01 | 27.37 | 32.75 | 38.05 | 43.41 | 48.73 | 54.10 | 59.28 | 64.63 | 69.90 | 75.24 | 80.42 | 85.75 | 90.98 | 96.30 |
+| fast_cold (uA) | 16.25 | 21.65 | 27.03 | 32.42 | 37.79 | 43.16 | 48.52 | 53.88 | 59.20 | 64.54 | 69.87 | 75.21 | 80.51 | 85.83 | 91.14 | 96.45 |
+
+Each code's current is the mean of sink and source at 0.275 V. Every code is monotonic, with steps of 4.9 to 5.4 uA. At typical every code is within 1% of 15 + 5 code uA. At slow_hot and fast_cold the currents are 7% high because the bias's own current is 7% high there, and the pump follows it. At code 3 and slow_hot the sink is 3.3% above the source at 0.15 V (scratch DC deck), which is the worst of the lower codes.
+
+At the crossed corners the pump's current moves much further, because the constant-gm bias sets it as 1/R^2 and by mobility. The failure note "Pump current follows the bias at the crossed corners" gives the figures. The gain calibration measures Kvco/N only, so this error goes straight into the loop gain.
 
 ## Amplifier
 
-`cp_amp` is a five-transistor amplifier with a pmos_slvt input pair of 16 fins a side in weak inversion, a 20 uA tail mirrored from its 10 uA input, and a stacked nmos_slvt mirror load. Its inverting input is tied to its output. A 0.5 pF capacitor on the output sets the dominant pole and absorbs the pump charge that lands on `dump`. The amplifier can source or sink 20 uA.
+`cp_amp` is a two-stage amplifier in unity gain. The first stage is a pmos_slvt pair, each side a stack of three 16-fin devices in weak inversion, with a 20 uA tail and a stacked nmos_slvt mirror load. The second stage is an nmos_slvt sink of the mirror load's density at 60 uA with a stacked pmos_lvt source, so the first stage's output rests at the diode's voltage and the offset stays flat as the output moves. It is compensated by 1 pF in series with 3 k from the output back to the first stage. A 0.5 pF capacitor on the output absorbs the pump charge that lands on `dump`. The amplifier draws 110 uA from vdd besides its 10 uA input (77 uW at typical).
 
-| Output less input (mV), scratch deck, 10 uA bias | 0.10 V | 0.15 V | 0.275 V | 0.40 V | 0.45 V |
-|---|---|---|---|---|---|
-| typical | 16.1 | 6.3 | -1.8 | -7.0 | -9.1 |
-| slow_hot | 40.4 | 16.2 | -3.5 | -10.1 | -12.4 |
-| fast_cold | 8.7 | 4.5 | -1.6 | -6.9 | -9.0 |
+The second stage's 60 uA sets the output resistance that R1 sees in calibration. With 20 or 30 uA the amplifier held the offset step but left vctrl settling too slowly (failure note "vctrl settled too slowly after a kv step").
+
+| Output less input (mV), normal mode, scratch DC deck | 0.10 V | 0.15 V | 0.20 V | 0.25 V | 0.30 V | 0.35 V | 0.40 V | 0.45 V |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2.13 | 0.26 | 0.11 | 0.11 | 0.13 | 0.18 | 0.31 | 0.58 |
+| slow_hot | 11.6 | 1.83 | 0.39 | 0.23 | 0.26 | 0.40 | 0.67 | 1.06 |
+
+With detector-like pulses of 90 ps at 300 MHz and code 15 (scratch deck, kit inverters, `out` held), `dump` stays within 0.3 to 2.0 mV of `out` on average and within 3.8 mV at its peak at 0.15 and 0.40 V, at typical and slow_hot. The first build's amplifier on the same pump left 4 to 10 mV.
+
+## Gain calibration
+
+The calibration holds vctrl at vmid + 60 mV and then at vmid - 60 mV (vmid is described in the Bias note). Two things in the pump decide how well the ring sees the assumed step. The amplifier's offset must not change between the two levels, and vctrl must settle before each count window opens, which the logic waits 64 reference cycles (213 ns) for.
+
+The `pump` bench measures both with `cal` high, the pump, filter and bias on transistors, and the ring's header devices (the 20-fin fine device on vctrl and the two 600-fin main devices on vbh) as load. The offset is vctrl less vmid at an operating point at each level. The settling run starts at vmid + 60 mV, steps kv to vmid - 60 mV (the larger of the two steps), and takes the last time vctrl leaves a 1 mV band around its final value.
+
+| Figure, `pump` bench, schematic | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| vctrl at kv0 / kv1 (V) | 0.3350 / 0.2150 | 0.3184 / 0.2044 | 0.3518 / 0.2258 |
+| step between the levels (mV) | 120.0 | 114.0 | 126.0 |
+| offset at kv0 / kv1 (mV) | 0.15 / 0.09 | 0.26 / 0.24 | 0.15 / 0.09 |
+| offset step (mV) | 0.06 | 0.02 | 0.06 |
+| settling within 1 mV after the step (ns) | 50 | 161 | 30 |
+| CPU (s) | 30.8 | 31.4 | 33.8 |
+
+The step follows the supply, as the Bias note explains under vmid, so the model must take the measured step at each corner rather than 120 mV. At slow_hot the settling leaves 52 ns of the 213 ns wait. The filter's R1 C1 (184 ns at slow_hot) is charged through the amplifier's output resistance and the short, and their sum is what sets the settling. The first build's amplifier moved its offset by 13 mV between the levels.
+
+### Using the checks in other benches
+
+`benches/pump.tcl` holds `pump_checks {dir header netlist kit}`, which writes two plain ngspice decks into `dir`, runs them side by side, and returns a dict with `mismatch_pct`, `icp_ua` (16 means at 0.275 V), `offset_step_mv`, `step_mv`, `settle_ns` and `cpu_s`. `kit` must hold INVx1_ASAP7_75t_R, TIEHIx1_ASAP7_75t_R and TIELOx1_ASAP7_75t_R. A deck that fails, a missing file or a waveform that has not settled raises an error. The figures come from `model/altone/pump.py`, which `tests/test_pump.py` checks. `benches/pump_bench.tcl` is the `pump` bench that prints them.
 
 ## Filter
 
@@ -59,7 +97,7 @@ At code 0 the two currents agree within 1.4% and at code 7 within 2% over the wi
 
 ## Check at lock
 
-`benches/pfdcp_check.sp` holds the detector, pump, amplifier, filter and bias, with ref and fb from kit inverters driven by 20 ps edges, icp = 3, and the fine and main header gates as loads. It presets the filter to 0.275 V and runs 14 reference cycles at each skew, measuring the charge into the filter over the last 10. A last run starts from an empty filter with the clocks stopped and raises `cal`. It is a plain ngspice deck. Run it from a folder with a `.spiceinit` that loads the BSIM-CMG OSDI model and with the kit inverter converted for the OSDI models:
+The figures in this section were made with the first build's pump (8-fin lvt steering switches, three segments) and single-stage amplifier, and have not been run again with the present ones. `benches/pfdcp_check.sp` holds the detector, pump, amplifier, filter and bias, with ref and fb from kit inverters driven by 20 ps edges, icp = 3, and the fine and main header gates as loads. It presets the filter to 0.275 V and runs 14 reference cycles at each skew, measuring the charge into the filter over the last 10. A last run starts from an empty filter with the clocks stopped and raises `cal`. It is a plain ngspice deck. Run it from a folder with a `.spiceinit` that loads the BSIM-CMG OSDI model and with the kit inverter converted for the OSDI models:
 
 ```
 tclsh benches/kit_cells.tcl kit_cells.sp INVx1_ASAP7_75t_R
