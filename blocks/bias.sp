@@ -65,7 +65,7 @@ cmid vmid vss {0.2p*cscale}
 * TAP SELECT
 * kv0 picks the upper tap and kv1 the lower one. kv = 11 is not used, and gives a level
 * between the two.
-nkv0b_p kv0b kv0 vdd vdd pmos_rvt l=20n nfin=1
+nkv0b_p kv0b kv0 vdd vdd pmos_rvt l=20n nfin=1 $ local inverters, static
 nkv0b_n kv0b kv0 vss vss nmos_rvt l=20n nfin=1
 nkv1b_p kv1b kv1 vdd vdd pmos_rvt l=20n nfin=1
 nkv1b_n kv1b kv1 vss vss nmos_rvt l=20n nfin=1

@@ -11,9 +11,10 @@ Altone is a 4.8 GHz integer-N charge-pump PLL for the transmit clock of a 9.6 Gb
 | fb | out | divided clock (fb_clk) for the logic |
 | vctrl | analog | oscillator control voltage, for test |
 | b0 to b3 | in | oscillator band, high switches load in (lower frequency) |
-| icp0 to icp2 | in | pump current, 15 uA plus 5 uA a code step |
+| icp0 to icp3 | in | pump current, 15 uA plus 5 uA a code step (15 to 90 uA) |
 | p0 to p4 | in | divider program word, binary N from 8 to 31 |
 | cal | in | forces vctrl to vmid for calibration |
+| kv0, kv1 | in | step vmid by +60 mV (kv0) or -60 mV (kv1) for the gain calibration |
 | start | in | high during reset, starts the ring and settles the header bias |
 | code_up0 to code_up3, code_dn0 to code_dn3 | in | duty trim, never both non-zero |
 | cmpclk, swap | in | duty comparator clock (ref/8) and input swap |
@@ -26,9 +27,9 @@ Altone is a 4.8 GHz integer-N charge-pump PLL for the transmit clock of a 9.6 Gb
 
 | Block | Function | Devices | Note |
 |---|---|---|---|
-| bias | constant-gm reference, 10 uA outputs, vbh through a 16 kHz filter, vmid | 25 | `doc/bias.md` |
+| bias | constant-gm reference, 10 uA outputs, vbh through a 16 kHz filter, vmid with kv steps | 41 | `doc/bias.md` |
 | pfd | NAND three-state detector, 51 ps reset delay at typical | 92 | `doc/pump.md` |
-| cp, cp_amp | current-steering pump with replica-matched sink, unity-gain dump amplifier | 90, 12 | `doc/pump.md` |
+| cp, cp_amp | current-steering pump with replica-matched sink, two-stage unity-gain dump amplifier | 104, 29 | `doc/pump.md` |
 | lpf | R1 8.5 k, C1 15 pF, C2 0.3 pF, R3 5 k, C3 0.1 pF | 0 | `doc/pump.md` |
 | ring, loadbank, ringbuf | four-stage pseudo-differential ring, split header, 4-bit PMOS load bank, level restorer | 55, 4 (x8), 12 | `doc/oscillator.md` |
 | div23, mmd_ext | four TSPC 2/3 cells with a parked fourth cell for N below 16 | 42 (x4), 34 | `doc/mmd.md` |
@@ -77,6 +78,16 @@ From `benches/pfdcp_check.sp` and scratch DC decks of the pump, run by hand with
 | expected static phase error, no mismatch (ps) | -5.9 | -6.5 | -4.5 |
 | vbh noise at 1 MHz with the filter, without it (nV/rtHz) | 1.65, 50.7 | | |
 | bias, detector, pump and amplifier power (uW) | 125 | 127 | 141 |
+
+The rows above were measured on the first build's pump and amplifier. The `pump` bench (`signoff sim signoff/altone.toml pump --corner NAME`, schematic) gives the present ones.
+
+| Figure, `pump` bench | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| Icp at code 15, mean at 0.275 V (uA) | 89.19 | 96.30 | 96.45 |
+| worst sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | 0.44 | 0.37 | 0.40 |
+| amplifier offset step between vmid + 60 mV and vmid - 60 mV (mV) | 0.06 | 0.02 | 0.06 |
+| step between the calibration levels (mV) | 120.0 | 114.0 | 126.0 |
+| vctrl settling within 1 mV after a kv step (ns) | 50 | 161 | 30 |
 
 ### Duty-cycle corrector
 

@@ -87,6 +87,20 @@ The `pump` bench measures both with `cal` high, the pump, filter and bias on tra
 
 The step follows the supply, as the Bias note explains under vmid, so the model must take the measured step at each corner rather than 120 mV. At slow_hot the settling leaves 52 ns of the 213 ns wait. The filter's R1 C1 (184 ns at slow_hot) is charged through the amplifier's output resistance and the short, and their sum is what sets the settling. The first build's amplifier moved its offset by 13 mV between the levels.
 
+### Crossed corners and wire loads
+
+The same bench at the crossed corners and with the wire loads doubled (`--at cwire=0.3e-15`), schematic:
+
+| Run | worst mismatch, code 15 | offset step (mV) | step (mV) | settling (ns) |
+|---|---|---|---|---|
+| slow_hot at -40 C | 0.78% | 0.03 | 114.0 | 70 |
+| fast_cold at 125 C and 0.665 V | 0.21% | 0.11 | 114.1 | 66 |
+| slow_hot with R and C at 0.8 | 1.64% | 0.90 | 113.1 | 134 |
+| fast_cold with R and C at 1.2 | 0.51% | 0.05 | 126.0 | 59 |
+| typical, slow_hot, fast_cold with doubled wire loads | 0.44%, 0.37%, 0.40% | 0.06, 0.02, 0.06 | unchanged | 50, 161, 30 |
+
+The currents themselves move from 0.58 to 1.72 times nominal at these crossings, as the failure note on the pump current at the crossed corners records.
+
 ### Using the checks in other benches
 
 `benches/pump.tcl` holds `pump_checks {dir header netlist kit}`, which writes two plain ngspice decks into `dir`, runs them side by side, and returns a dict with `mismatch_pct`, `icp_ua` (16 means at 0.275 V), `offset_step_mv`, `step_mv`, `settle_ns` and `cpu_s`. `kit` must hold INVx1_ASAP7_75t_R, TIEHIx1_ASAP7_75t_R and TIELOx1_ASAP7_75t_R. A deck that fails, a missing file or a waveform that has not settled raises an error. The figures come from `model/altone/pump.py`, which `tests/test_pump.py` checks. `benches/pump_bench.tcl` is the `pump` bench that prints them.
