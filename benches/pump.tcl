@@ -121,6 +121,9 @@ proc pump_checks {dir header netlist kit} {
         error "pump checks: $header sets no vdd"
     }
     file mkdir $dir
+    foreach name {match.txt settle.txt pump_currents.log pump_calibration.log} {
+        file delete [file join $dir $name]
+    }
     set step 20e-9
     set currents [file join $dir pump_currents.sp]
     set calibration [file join $dir pump_calibration.sp]

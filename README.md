@@ -18,6 +18,7 @@ Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF
 
 - "CI run": the `.ci/run` on a clean clone at commit 0d7c384, which was stopped before its loop bench finished. Its `osc`, `mmd` and `logic` benches had completed, and their figures are quoted from their logs. Later commits change none of those benches or blocks, except that the tone spectrum code moved into a shared function, and `tclsh benches/logic.tcl` run by hand after that change gave the same three logic figures.
 - "loop runs": `signoff sim signoff/altone.toml loop --corner NAME` at each corner with the loop bench of commit 7ae584d, which closes the loop in the specification's two-run form (`doc/loop.md`).
+- "pump runs": `signoff sim signoff/altone.toml pump --corner NAME` at each corner with the pump, amplifier and vmid steps of the gain calibration (`doc/pump.md`). The loop runs above used the earlier pump and amplifier.
 
 | Row | Limit | typical | slow_hot | fast_cold | Source and run |
 |---|---|---|---|---|---|
@@ -47,6 +48,9 @@ The project's own rows:
 | mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 | CI run |
 | mmd_speed: highest input frequency counted right at N = 16 (GHz) | at least 7 | 9.0 | 9.0 | 9.0 | CI run |
 | loop_drift: drift of the half sum of the two transistor runs (ps a cycle) | at most 0.5 | 0.11 | 0.26 | 0.41 | loop runs |
+| pump_match: worst sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | at most 5 | 0.44 | 0.37 | 0.40 | pump runs |
+| cal_offset_step: amplifier offset change between the calibration levels (mV) | at most 2 | 0.06 | 0.02 | 0.06 | pump runs |
+| cal_settle: vctrl within 1 mV after a kv step (ns) | at most 213 | 50 | 161 | 30 | pump runs |
 
 The settling run keeps the transistor bias, detector, pump, amplifier and filter and replaces the oscillator and divider with a phase integrator fitted at the corner. It starts about 110 ps from lock and runs at least 700 ns. The transistor runs are the whole loop for ten reference cycles, started in lock with a +50 ps and a -50 ps step. The loop gain is not yet calibrated, so every corner runs at Icp code 3 (30 uA), and Kvco at lock is -2.41, -1.02 and -3.72 GHz/V at typical, slow_hot and fast_cold. The loop bench costs about 37 CPU-minutes a corner (`doc/loop.md`).
 
