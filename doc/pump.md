@@ -87,6 +87,8 @@ The `pump` bench measures both with `cal` high, the pump, filter and bias on tra
 
 The step follows the supply, as the Bias note explains under vmid, so the model must take the measured step at each corner rather than 120 mV. At slow_hot the settling leaves 52 ns of the 213 ns wait. The filter's R1 C1 (184 ns at slow_hot) is charged through the amplifier's output resistance and the short, and their sum is what sets the settling. The first build's amplifier moved its offset by 13 mV between the levels.
 
+From an empty filter with `cal` high and kv = 00, vctrl comes within 1 mV of vmid in 9, 142 and 7 ns at typical, slow_hot and fast_cold (scratch transient deck, the same blocks and loads). The amplifier holds `in` of the filter while C1 charges through R1 behind it, so vctrl is at vmid long before C1 is. The first build took 0.76 us at typical to come within 5 mV. This deck stopped on a tiny time step at typical and fast_cold with a 2 ns largest step and ran with 0.2 ns.
+
 ### Crossed corners and wire loads
 
 The same bench at the crossed corners and with the wire loads doubled (`--at cwire=0.3e-15`), schematic:
