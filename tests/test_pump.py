@@ -130,3 +130,14 @@ def test_pump_checks_fail_without_inputs(tmp_path):
     run = subprocess.run(["tclsh", str(tmp_path / "run.tcl")], capture_output=True, text=True)
     assert run.returncode != 0
     assert "is missing" in run.stderr
+
+
+def test_pump_checks_fail_on_a_netlist_without_the_blocks(tmp_path):
+    import subprocess
+    script = (f"source benches/pump.tcl\n"
+              f"pump_checks {tmp_path} {CASES}/pump_header_no_models.spice "
+              f"{CASES}/pump_cells_empty.spice {CASES}/pump_cells_empty.spice\n")
+    (tmp_path / "run.tcl").write_text(script)
+    run = subprocess.run(["tclsh", str(tmp_path / "run.tcl")], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "pump checks: ngspice" in run.stderr
