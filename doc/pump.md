@@ -140,3 +140,7 @@ Results at typical (schematic). Skew is the fb edge less the ref edge, so a posi
 | within 5 mV (us) | 0.76 | not reached in 1.2 us | 0.49 |
 
 The whole deck takes about 23 minutes of CPU at typical on this machine. Mismatch is not applied.
+
+## In the loop
+
+We ran the loop bench's settling deck at typical by hand with the present bias, pump and amplifier (the deck of commit 7ae584d with the new ports tied off, Icp code 3, 913 s of CPU). It counted 118 locked cycles with a static phase error of -2.5 ps, against 105 cycles and -8.6 ps with the first build's pump and amplifier. The loop bench itself and the ten-cycle transistor runs have not been run with the present blocks.
