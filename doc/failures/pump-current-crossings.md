@@ -22,7 +22,7 @@ The pump mirrors the constant-gm bias, whose current is set by 1/R^2 and by mobi
 
 ## Fix
 
-Not fixed. A pump reference that forces a fraction of vdd across a resistor of the filter's kind would make Icp follow vdd/R, so that Icp times R1, which sets the bandwidth, moves only with vdd (0.95 to 1.05). That changes the plan, so it is left to a review. Until then the model must take the measured current of the chosen code at each corner (`icp_ua` of `pump_checks`), and the bandwidth and margin rows at the crossings will show the effect.
+Not fixed. A pump reference that forces a fraction of vdd across a resistor of the filter's kind would make Icp follow vdd/R, so that Icp times R1, which sets the bandwidth, moves only with vdd (0.95 to 1.05). That changes the plan, so it is left to a review. A scratch version of the pump with such a reference (vdd/2 from a string, a five-transistor amplifier driving the PMOS reference onto 35 k) held Icp times R1 within 0.94 to 1.06 of typical at slow_hot, fast_cold and three of the crossings. Its amplifier's own offset left Icp 8% low at typical, and it found no operating point at slow and cold, so it is not ready. Until then the model must take the measured current of the chosen code at each corner (`icp_ua` of `pump_checks`), and the bandwidth and margin rows at the crossings will show the effect.
 
 ## Runs
 
