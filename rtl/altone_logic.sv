@@ -64,7 +64,7 @@ module altone_logic #(
   logic [14:0] tone_amplitude;
   logic        tone_applied, tone_applied_last, tone_active;
   logic signed [14:0] tone;
-  logic [4:0]  divide;
+  logic [4:0]  divide, n_program;
 
   // RESET
   // Asserted at once, released on ref_clk. The fb_clk and clk4 flops take the raw reset, because the Gray
@@ -173,8 +173,13 @@ module altone_logic #(
     .divide
   );
 
+  // DIVIDER WORD
+  // The divider is set to 16 while kv is stepped, because its second cell runs at exactly a quarter of the
+  // oscillator only when N is a multiple of four. N is back several cycles before the loop closes.
+  assign n_program = kv != 2'b00 ? 5'd16 : n;
+
   p_register p_register (
-    .ref_clk, .fb_clk, .reset(reset_ref), .test_mode(tone_active), .divide, .n_program(n), .p
+    .ref_clk, .fb_clk, .reset(reset_ref), .test_mode(tone_active), .divide, .n_program, .p
   );
 
 endmodule

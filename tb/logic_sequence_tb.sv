@@ -86,6 +86,14 @@ module logic_sequence_tb;
     cmp <= #100 (duty + (swap ? -comparator_offset : comparator_offset)) > 50.0;
   end
 
+  // DIVIDER WORD DURING THE GAIN STEPS
+  int kv_cycles = 0, calibration_p_errors = 0;
+
+  always @(posedge ref_clk) begin
+    kv_cycles <= kv == 2'b00 ? 0 : kv_cycles + 1;
+    if (kv != 2'b00 && kv_cycles > 8 && p != 5'd16) calibration_p_errors <= calibration_p_errors + 1;
+  end
+
   // REGISTER ACCESS
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
     @(negedge ref_clk);
@@ -127,9 +135,12 @@ module logic_sequence_tb;
     $display("lock = %0d", lock);
     $display("loss_of_lock = %0d", loss_of_lock);
     $display("reg_error = %0d", reg_error);
+    $display("calibration_p_errors = %0d", calibration_p_errors);
+    $display("p = %0d", p);
   endtask
 
   realtime released, mark;
+  int      n_program;
   logic [15:0] value;
 
   initial begin
@@ -142,6 +153,11 @@ module logic_sequence_tb;
     // START-UP
     #10000 reset = 1'b0;
     released = $realtime;
+    if ($value$plusargs("n=%d", n_program)) begin
+      carrier_n = n_program;
+      repeat (4) @(posedge ref_clk);
+      write_register(4'h0, 16'(n_program));
+    end
     fork
       wait (lock);
       #12us;

@@ -71,6 +71,14 @@ def test_nominal_start_up(image):
     assert last(figures, "dcc_fail") == 0 and last(figures, "loss_of_lock") == 0
 
 
+def test_divider_is_sixteen_during_the_gain_steps(image):
+    figures = run(image, "nominal", "+n=11", "+top_hz=4.6e9")
+    assert last(figures, "ready") == 1 and last(figures, "lock") == 1
+    assert last(figures, "calibration_p_errors") == 0
+    assert last(figures, "p") == 11
+    assert last(figures, "icp") == calibration.icp_code(last(figures, "cal_count"), 11)[0]
+
+
 def test_slow_oscillator_gain_raises_the_pump_code(image):
     figures = run(image, "nominal", "+kvco=-0.97e9")
     difference = last(figures, "cal_count")

@@ -112,6 +112,8 @@ cal_fail is set when the kept count is more than 10 away from 256. When even ban
 
 With `cal` high the logic sets kv = 01 (vmid + 60 mV), waits 64 cycles and counts rising clk4 edges over 256 cycles, then sets kv = 10 (vmid - 60 mV), waits 64 cycles and counts again. kv returns to 00 afterwards. The difference D = count(kv = 10) - count(kv = 01) is positive for the negative Kvco and goes to CAL_COUNT. The design loop (30 uA at -2.0 GHz/V, N = 16) gives D = 51.2.
 
+While kv is stepped the divider word is 16, whatever N is programmed. The second cell makes floor(N/4) cycles in each count of N, so clk4 is exactly a quarter of the oscillator only when N is a multiple of four (at N = 11 it would be 27 % low). The programmed N returns when the second window ends, at least 9 cycles before the loop closes.
+
 The pump code restores the design loop gain at the programmed N:
 
 code = floor((192 N + 5 D) / (10 D)) - 3, Icp = 15 uA + 5 uA code
@@ -141,7 +143,7 @@ dcc_fail is set when either search ends at a limit with the comparator one-sided
 
 ## Self-test tone
 
-In test mode the tone generator, MASH and p register run as described in the tone generator note, with the selected tone's digits, shifts and amplitude taken from the registers. These settings pass through one more register, which keeps the register mux off the tone generator's attenuator loop, the longest path in the logic. The tone starts only once the sequence is in READY, so the band search never runs on a modulated divider. A change of the tone bit in CONTROL holds the generator for the cycle in which the new settings arrive, so the new tone starts from its peak. Outside test mode `p` is n.
+In test mode the tone generator, MASH and p register run as described in the tone generator note, with the selected tone's digits, shifts and amplitude taken from the registers. These settings pass through one more register, which keeps the register mux off the tone generator's attenuator loop, the longest path in the logic. The tone starts only once the sequence is in READY, so the band search never runs on a modulated divider. A change of the tone bit in CONTROL holds the generator for the cycle in which the new settings arrive, so the new tone starts from its peak. Outside test mode `p` is n, except during the gain calibration.
 
 ## Clock domains
 
@@ -194,6 +196,7 @@ The band search compares its count with BAND_WINDOW, so that window can be short
 | Case | Expected | Result |
 |---|---|---|
 | start-up at -2.0 GHz/V | band 7, D of 50 to 53 with icp from the calibration rule, trim codes -10, -3 and -6, lock within 2368 to 2624 cycles | D = 52, icp 3, lock at 2496 cycles |
+| start-up at N = 11 with the band curve at 4.6 GHz / (1 + 0.05 band) | p = 16 throughout the kv steps, p = 11 after, icp from the rule at N = 11 | as expected, icp 1 |
 | start-up at -0.97 GHz/V | D of 24 or 25, icp from the rule | D = 25, icp 9 |
 | start-up at -0.3 GHz/V | icp 15 and cal_fail | as expected |
 | target above every band | cal_fail, band 14 after the retry, no ready | as expected |
