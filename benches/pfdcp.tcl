@@ -1,0 +1,499 @@
+# Detector, pump, amplifier, filter and bias at lock over fixed mismatch seeds, and the reference spur.
+
+set root [pwd]
+source [file join $root benches spice.tcl]
+source [file join $root benches kit.tcl]
+
+set dir [bench_env SIGNOFF_DIR]
+set header [bench_env SIGNOFF_HEADER]
+set netlist [bench_env SIGNOFF_NETLIST]
+set vdd [bench_env SIGNOFF_VDD]
+set corner [bench_env SIGNOFF_CORNER]
+set sigma [bench_env SIGNOFF_SIGMA_VT_1FIN]
+
+set seeds {1 2 3 4 5 6 7 8 9 10}
+set mismatch_cells {pfd cp cp_amp bias ring}
+set first_skew -15e-12              ;# fb source against ref source, first run
+set near_zero 5e-12
+set target 4.8e9
+set reference 300e6
+set period [expr {1.0 / $reference}]
+set vmid 0.275
+set vctrl_step 0.03
+set first_edge 0.5e-9
+set stop [expr {$first_edge + 2.5 * $period + 0.1e-9}]
+set parallel 2
+
+# The gain calibration is not built, so the pump runs at code 3 (30 uA), the loop bench's preset.
+set icp {1 1 0 0}
+set icp_code 3
+
+set kit [file join $dir kit_cells.sp]
+kit_cells $kit {INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R}
+set cells_text [read_file $netlist]
+foreach cell {pfd cp cp_amp lpf bias ring loadbank ringbuf} {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $cells_text]} {
+        error "$cell is not among the bench cells"
+    }
+}
+
+# RUNS
+# Decks run $parallel at a time. Each deck names its largest step as @MAXSTEP@, and a deck that stops
+# on a tiny time step is repeated with the next step of its list.
+set cpu_seconds [dict create]
+set step_retries 0
+
+proc run_decks {runs} {
+    global cpu_seconds step_retries parallel
+    set texts [dict create]
+    set queue $runs
+    while {[llength $queue]} {
+        set batch [lrange $queue 0 [expr {2 * $parallel - 1}]]
+        set queue [lrange $queue [expr {2 * $parallel}] end]
+        set decks {}
+        foreach {deck steps} $batch {
+            set template($deck) [read_file $deck.in]
+            set tries($deck) $steps
+            lappend decks $deck
+        }
+        while {[llength $decks]} {
+            foreach deck $decks {
+                write_file $deck [string map [list @MAXSTEP@ [lindex $tries($deck) 0]] $template($deck)]
+            }
+            set failed {}
+            foreach deck $decks result [run_spice $decks] {
+                set name [file tail [file rootname $deck]]
+                if {![dict exists $cpu_seconds $name]} {
+                    dict set cpu_seconds $name 0.0
+                }
+                dict set cpu_seconds $name [expr {[dict get $cpu_seconds $name] + [dict get $result cpu]}]
+                if {[dict get $result ok]} {
+                    dict set texts $deck [dict get $result text]
+                    continue
+                }
+                set tries($deck) [lrange $tries($deck) 1 end]
+                if {![string match "*Timestep too small*" [dict get $result text]] || ![llength $tries($deck)]} {
+                    error [dict get $result message]
+                }
+                incr step_retries
+                lappend failed $deck
+            }
+            set decks $failed
+        }
+    }
+    return [lmap {deck steps} $runs {dict get $texts $deck}]
+}
+
+proc cpu_total {prefix} {
+    global cpu_seconds
+    set total 0.0
+    dict for {name seconds} $cpu_seconds {
+        if {[string match $prefix* $name]} {
+            set total [expr {$total + $seconds}]
+        }
+    }
+    return $total
+}
+
+proc deck {name text} {
+    global dir
+    set path [file join $dir $name.sp]
+    write_file $path.in $text
+    return $path
+}
+
+# Static controls come from the logic through kit inverters and long routes.
+proc control {name value} {
+    set level [expr {$value ? 0 : "{vdd}"}]
+    return "vset_$name set_$name 0 $level\nxdrive_$name aux_vss aux_vdd set_$name $name INVx1_ASAP7_75t_R\ncroute_$name $name vss 10f"
+}
+
+proc supplies {} {
+    return "vpll vdd 0 {vdd}\nvaux aux_vdd 0 {vdd}\nvauxs aux_vss 0 0\nvss vss 0 0"
+}
+
+cd $dir
+
+# THRESHOLD OFFSET CHECK
+# One device of each type with and without delvtrand. The gate voltage at a fixed weak-inversion
+# current must move by the offset given, or the draws below would not reach the devices. A positive
+# delvtrand lowers the threshold magnitude of both types.
+set offset [expr {2 * $sigma}]
+write_file check.sp "* delvtrand of the BSIM-CMG model at $corner
+.include \"$header\"
+vdn0 dn0 0 {vdd}
+vdn1 dn1 0 {vdd}
+vgn gn 0 0.3
+nn0 dn0 gn 0 0 nmos_lvt l=20n nfin=2
+nn1 dn1 gn 0 0 nmos_lvt l=20n nfin=2 delvtrand=$offset
+vsp0 sp0 0 {vdd}
+vsp1 sp1 0 {vdd}
+vgp gp 0 0.3
+np0 0 gp sp0 sp0 pmos_lvt l=20n nfin=2
+np1 0 gp sp1 sp1 pmos_lvt l=20n nfin=2 delvtrand=$offset
+.control
+dc vgn 0 $vdd 0.5m
+meas dc gate_n0 find v(gn) when i(vdn0)=-1u
+meas dc gate_n1 find v(gn) when i(vdn1)=-1u
+let shift_n = gate_n0 - gate_n1
+print shift_n
+dc vgp 0 $vdd 0.5m
+meas dc gate_p0 find v(gp) when i(vsp0)=-1u
+meas dc gate_p1 find v(gp) when i(vsp1)=-1u
+let shift_p = gate_p1 - gate_p0
+print shift_p
+.endc
+.end
+"
+set result [lindex [run_spice [list [file join $dir check.sp]]] 0]
+if {![dict get $result ok]} {
+    error [dict get $result message]
+}
+dict set cpu_seconds check [dict get $result cpu]
+foreach type {n p} {
+    set shift [log_value [dict get $result text] shift_$type]
+    if {abs($shift - $offset) > 0.01 * $offset} {
+        error "delvtrand=$offset moves the $type-type threshold by $shift V"
+    }
+}
+
+# RING POINTS
+# Ring, load bank and buffer as in the oscillator, with vctrl from a source and the ring on a
+# supply of its own, so that its current can stand for it beside the filter.
+set ring_nodes {outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3}
+set ring_runs 0
+
+proc ring_deck {band vctrl} {
+    global header netlist kit ring_nodes vdd
+    set half [expr {$vdd / 2}]
+    set lines [list "* Altone ring at band $band and vctrl $vctrl" \
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$kit\"" "" [supplies] "vring vdd_ring 0 {vdd}" \
+        "" "* CONTROLS"]
+    foreach bit {0 1 2 3} {
+        lappend lines "vset_b$bit set_b$bit 0 [expr {($band >> $bit) & 1 ? 0 : {{vdd}}}]" \
+            "xdrive_b$bit aux_vss aux_vdd set_b$bit b$bit INVx3_ASAP7_75t_R" "croute_b$bit b$bit vss 10f"
+    }
+    lappend lines [control start 0] [control kv0 0] [control kv1 0] \
+        "" "* BIAS" \
+        "xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias" \
+        "* pump and amplifier inputs" \
+        "vload_cp ibias_cp 0 0.35" "vload_amp ibias_amp 0 0.35" \
+        "cw_vbh vbh vss {cwire}" \
+        "" "* OSCILLATOR" \
+        "vctrl vctrl 0 $vctrl" \
+        "xring vctrl vbh start [join $ring_nodes] vdd_ring vss ring"
+    foreach node $ring_nodes {
+        lappend lines "xload_$node $node b0 b1 b2 b3 vss loadbank" "cw_$node $node vss {cwire}"
+    }
+    lappend lines "xbuf outp2 outn2 clk vdd vss ringbuf" \
+        "* first divider cell, corrector input and their wire" \
+        "cload clk vss {5f*cscale}" \
+        "" ".ic v(outp0)=0 v(outn0)=0.4 v(outp1)=0.4 v(outn1)=0 v(outp2)=0 v(outn2)=0.4 v(outp3)=0.4 v(outn3)=0" \
+        ".options method=trap" \
+        ".tran 1p 2.6n 0 @MAXSTEP@" \
+        ".control" "run" \
+        "meas tran clk_first when v(clk)=$half rise=3" \
+        "meas tran clk_last when v(clk)=$half rise=7" \
+        "let frequency_hz = 4 / (clk_last - clk_first)" \
+        "meas tran ring_current avg i(vring) from=\$&clk_first to=\$&clk_last" \
+        "meas tran ring_supply avg v(xring.@SUPPLY@) from=\$&clk_first to=\$&clk_last" \
+        "print frequency_hz ring_current ring_supply" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# HEADER
+# The ring's header devices, with the capacitors on their nets, lifted from its netlist. The net
+# that also feeds the inverters is the ring's virtual supply.
+proc subckt_lines {text name} {
+    set lines {}
+    set inside 0
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        set words [regexp -all -inline {\S+} [regsub {\s\$.*$} $line ""]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] $name]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [llength $words]} {
+            lappend lines $words
+        }
+    }
+    if {![llength $lines]} {
+        error "the netlist holds no $name"
+    }
+    return $lines
+}
+
+proc ring_header {text} {
+    set body [subckt_lines $text ring]
+    set rails {vdd vss vctrl vbh}
+
+    # devices gated by vctrl or vbh, and the nets of every other device
+    set devices {}
+    set others {}
+    foreach words $body {
+        if {[regexp -nocase {^n} [lindex $words 0]]} {
+            if {[lsearch -exact {vctrl vbh} [lindex $words 2]] >= 0} {
+                lappend devices $words
+            } else {
+                lappend others {*}[lrange $words 1 4]
+            }
+        }
+    }
+    set nets {}
+    foreach words $devices {
+        foreach net [list [lindex $words 1] [lindex $words 3]] {
+            if {[lsearch -exact $rails $net] < 0 && [lsearch -exact $nets $net] < 0} {
+                lappend nets $net
+            }
+        }
+    }
+    set supply {}
+    foreach net $nets {
+        if {[lsearch -exact $others $net] >= 0} {
+            lappend supply $net
+        }
+    }
+    if {![llength $devices] || [llength $supply] != 1} {
+        error "the ring's header was not found (devices on vctrl or vbh: [llength $devices], supply nets: $supply)"
+    }
+
+    # copies with the header nets renamed, and the capacitors on those nets
+    set map [dict create]
+    foreach net $nets {
+        dict set map $net ring_$net
+    }
+    set lines {}
+    foreach words $body {
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        set ends [expr {$kind eq "n" ? [lrange $words 1 4] : [lrange $words 1 2]}]
+        set touches 0
+        foreach net $ends {
+            set touches [expr {$touches || [dict exists $map $net]}]
+        }
+        if {($kind eq "n" && [lsearch -exact $devices $words] >= 0) || ($kind eq "c" && $touches)} {
+            set nodes [lmap net $ends {expr {[dict exists $map $net] ? [dict get $map $net] : $net}}]
+            set rest [lrange $words [expr {1 + [llength $ends]}] end]
+            lappend lines "${kind}ring_[string range [lindex $words 0] 1 end] [join $nodes] [join $rest]"
+        }
+    }
+    return [list [lindex $supply 0] [join $lines \n]]
+}
+
+set supply_net [lindex [ring_header $cells_text] 0]
+
+proc ring_point {band vctrl} {
+    global ring_runs supply_net
+    incr ring_runs
+    set path [deck ring_$ring_runs [string map [list @SUPPLY@ $supply_net] [ring_deck $band $vctrl]]]
+    set text [lindex [run_decks [list $path {2p 1.5p}]] 0]
+    return [list $band $vctrl [log_value $text frequency_hz] [expr {-[log_value $text ring_current]}] \
+        [log_value $text ring_supply]]
+}
+
+# BAND AT VMID
+# Binary search over the band code as the calibration makes it, then the nearer neighbour.
+set frequencies [dict create]
+set code 0
+foreach weight {8 4 2 1} {
+    set trial [expr {$code | $weight}]
+    set point [ring_point $trial $vmid]
+    dict set frequencies $trial $point
+    if {[lindex $point 2] > $target} {
+        set code $trial
+    }
+}
+foreach candidate [list $code [expr {$code + 1}]] {
+    if {$candidate <= 15 && ![dict exists $frequencies $candidate]} {
+        dict set frequencies $candidate [ring_point $candidate $vmid]
+    }
+}
+if {$code < 15 && abs([lindex [dict get $frequencies [expr {$code + 1}]] 2] - $target) \
+        < abs([lindex [dict get $frequencies $code] 2] - $target)} {
+    incr code
+}
+set band $code
+
+# KVCO AND LOCK VOLTAGE
+# A second point 30 mV towards the target, and a third at the estimated lock voltage when that lies
+# more than half a step beyond the second. Kvco is the slope of the last two points.
+set first [dict get $frequencies $band]
+set toward [expr {[lindex $first 2] > $target ? $vctrl_step : -$vctrl_step}]
+set second [ring_point $band [expr {$vmid + $toward}]]
+proc secant {a b} {
+    global target
+    set slope [expr {([lindex $b 2] - [lindex $a 2]) / ([lindex $b 1] - [lindex $a 1])}]
+    if {$slope >= 0} {
+        error "the oscillator's gain is not negative at band [lindex $a 0] ($a, $b)"
+    }
+    return [list $slope [expr {[lindex $b 1] + ($target - [lindex $b 2]) / $slope}]]
+}
+lassign [secant $first $second] kvco vlock
+if {abs($vlock - [lindex $second 1]) > $vctrl_step / 2} {
+    set first $second
+    set second [ring_point $band [format %.4f $vlock]]
+    lassign [secant $first $second] kvco vlock
+}
+if {$vlock < 0.15 || $vlock > 0.40} {
+    error "band $band needs vctrl = [format %.3f $vlock] V for 4.8 GHz, outside the control window"
+}
+
+# Ring current and virtual supply at the lock voltage, interpolated between the two points
+set share [expr {($vlock - [lindex $first 1]) / ([lindex $second 1] - [lindex $first 1])}]
+set ring_current [expr {[lindex $first 3] + $share * ([lindex $second 3] - [lindex $first 3])}]
+set ring_supply [expr {[lindex $first 4] + $share * ([lindex $second 4] - [lindex $first 4])}]
+set ring_load [expr {$ring_supply / $ring_current}]
+
+# DETECTOR AND PUMP DECKS
+# Two runs a seed from the same preset, the second at the skew that the first run's charge points
+# to. The reference and the feedback clock pass the same two kit inverters. fb carries the p
+# register's and the Gray counter's clock pins (five DFFHQNx1 at 0.475 fF and a NAND2xp5 input at
+# 0.496 fF, Liberty, typical).
+proc seed_deck {seed cells header_lines skew name} {
+    global header kit icp vlock ring_load supply_net period first_edge stop
+    set edge 20e-12
+    set width [expr {$period / 2 - $edge}]
+    set icp_lines [lmap bit {0 1 2 3} {control icp$bit [lindex $icp $bit]}]
+    set control_lines "[control start 0]\n[control cal 0]\n[control kv0 0]\n[control kv1 0]\n[join $icp_lines \n]"
+    return "* Altone detector and pump at lock, mismatch seed $seed, $name run
+.include \"$header\"
+.include \"$cells\"
+.include \"$kit\"
+.param skew=[format %.4g $skew]
+
+[supplies]
+
+* CONTROLS
+$control_lines
+
+* CLOCKS
+vref_src ref_src 0 pulse(0 {vdd} $first_edge $edge $edge $width $period)
+xref1 aux_vss aux_vdd ref_src ref_mid INVx2_ASAP7_75t_R
+xref2 aux_vss aux_vdd ref_mid ref INVx1_ASAP7_75t_R
+vfb_src fb_src 0 pulse(0 {vdd} {$first_edge+skew} $edge $edge $width $period)
+xfb1 aux_vss aux_vdd fb_src fb_mid INVx2_ASAP7_75t_R
+xfb2 aux_vss aux_vdd fb_mid fb INVx1_ASAP7_75t_R
+cfb_pins fb vss 2.87f
+
+* BLOCKS
+xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
+xpfd ref fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
+xamp amp_in dump ibias_amp vdd vss cp_amp
+vmeter vcp filter 0
+xlpf filter vctrl vss lpf
+
+* RING HEADER
+* The resistor draws the ring's current at the lock voltage from its virtual supply.
+$header_lines
+rring_load ring_$supply_net vss [format %.6g $ring_load]
+
+* WIRES
+cw_ref_mid ref_mid vss {cwire}
+cw_ref ref vss {cwire}
+cw_fb_mid fb_mid vss {cwire}
+cw_fb fb vss {cwire}
+cw_ibias_cp ibias_cp vss {cwire}
+cw_ibias_amp ibias_amp vss {cwire}
+cw_vbh vbh vss {cwire}
+cw_vmid vmid vss {cwire}
+cw_up up vss {cwire}
+cw_upb upb vss {cwire}
+cw_dn dn vss {cwire}
+cw_dnb dnb vss {cwire}
+cw_vcp vcp vss {cwire}
+cw_dump dump vss {cwire}
+cw_amp_in amp_in vss {cwire}
+cw_vctrl vctrl vss {cwire}
+
+* PRESET
+.ic v(vcp)=$vlock v(filter)=$vlock v(xlpf.zero)=$vlock v(vctrl)=$vlock v(dump)=$vlock
+
+* At the default tolerances ngspice stops on a tiny time step at the detector's edges once the
+* largest step reaches 10 ps. The tighter tolerances let it run at 40 ps and keep the net charge
+* within 0.5% of a run at a 1 ps step. The 1 Gohm shunt gives the latches an operating point at -40 C.
+.options method=trap klu reltol=1e-4 chgtol=1e-16 rshunt=1e9
+.save v(ref) v(fb) v(vctrl) i(vmeter)
+.tran 1p $stop 0 @MAXSTEP@
+.control
+run
+wrdata seed${seed}_$name.txt v(ref) v(fb) v(vctrl) i(vmeter)
+.endc
+.end
+"
+}
+
+set header_lines [dict create]
+set skews [dict create]
+set runs {}
+foreach seed $seeds {
+    set cells [file join $dir cells_seed$seed.spice]
+    run_python $root -m altone.threshold_draws $netlist $cells $seed $sigma {*}$mismatch_cells
+    dict set header_lines $seed [lindex [ring_header [read_file $cells]] 1]
+    dict set skews $seed $first_skew
+    lappend runs [deck seed${seed}_first [seed_deck $seed $cells [dict get $header_lines $seed] $first_skew first]] {40p 20p 5p}
+}
+run_decks $runs
+
+# The detector's input delays do not depend on the skew, so the skew at the sources moves by the
+# step asked for at the detector.
+proc next_runs {name previous} {
+    global seeds dir root vdd header_lines skews pairs near_zero
+    set runs {}
+    set count 0
+    foreach seed $seeds {
+        if {![dict exists $pairs $seed]} {
+            set files [lmap run $previous {format seed%s_%s.txt $seed $run}]
+            set step [run_python $root -m altone.pump_lock step $vdd {*}$files]
+            set last [log_value $step skew_s]
+            set wanted [log_value $step next_skew_s]
+            if {$name eq "third" && abs($wanted - $last) <= $near_zero} {
+                dict set pairs $seed $files
+                continue
+            }
+            set skew [expr {[lindex [dict get $skews $seed] end] + $wanted - $last}]
+            dict lappend skews $seed $skew
+            set cells [file join $dir cells_seed$seed.spice]
+            lappend runs [deck seed${seed}_$name [seed_deck $seed $cells [dict get $header_lines $seed] $skew $name]] \
+                {40p 20p 5p}
+            incr count
+        }
+    }
+    run_decks $runs
+    return $count
+}
+set pairs [dict create]
+next_runs second first
+
+# A third run is made where the second one landed more than 5 ps from the zero-charge estimate,
+# because the charge gain bends at zero skew.
+set third_runs [next_runs third {first second}]
+foreach seed $seeds {
+    if {![dict exists $pairs $seed]} {
+        dict set pairs $seed [list seed${seed}_second.txt seed${seed}_third.txt]
+    }
+}
+
+# FIGURES
+set arguments [list seeds $vdd $kvco]
+foreach seed $seeds {
+    lappend arguments $seed {*}[dict get $pairs $seed]
+}
+set figures [run_python $root -m altone.pump_lock {*}$arguments]
+write_file figures.log "$figures\n"
+
+puts "band = $band"
+puts "vctrl_lock_v = [format %.4f $vlock]"
+puts "kvco_ghz_per_v = [format %.3f [expr {$kvco / 1e9}]]"
+puts "ring_current_ma = [format %.4f [expr {$ring_current * 1e3}]]"
+puts "ring_points = $ring_runs"
+puts "icp_code = $icp_code"
+puts "note: the pump runs at icp code 3 (30 uA) because the calibrated code is not available"
+puts "note: spur_dbc is estimated from the first harmonic of the vctrl ripple through Kvco (narrow-band FM)"
+puts "delvtrand_check_mv = [format %.2f [expr {$offset * 1e3}]]"
+puts "step_retries = $step_retries"
+puts "third_runs = $third_runs"
+puts $figures
+puts "ring_cpu_s = [format %.1f [cpu_total ring_]]"
+puts "seeds_cpu_s = [format %.1f [cpu_total seed]]"
+puts "cpu_s = [format %.1f [cpu_total {}]]"
