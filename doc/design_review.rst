@@ -143,7 +143,7 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - ``fb`` carries five DFFHQNx1 clock pins and a gate.
      - Every deck of the ``loop`` bench carries their Liberty input capacitance on ``fb``, because
        as cells they would double its CPU time (covered now). The ``mmd`` bench carries the cells.
-       The ``pfdcp`` bench is open.
+       The ``pfdcp`` bench carries the same capacitance on ``fb`` (covered now).
    * - B6
      - The hand-run detector-and-pump and bias-noise decks use typical models at 25 C for figures
        quoted at other corners, and load the headers with other devices than the ring's.
@@ -151,7 +151,8 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - These checks move into signoff benches on the corner header with the ring's header devices
        as loads.
      - The settling run loads vctrl and vbh with copies of the ring's header devices (covered now).
-       The ``pfdcp`` and ``model`` benches are open.
+       The ``pfdcp`` bench runs on the corner header with copies of the ring's header devices,
+       taken from its netlist, as the filter's load (covered now). The ``model`` bench is open.
    * - B7
      - At slow and cold the fastest band reaches only 4.855 GHz, and the operating point fails at
        vctrl 0.40 V.
@@ -187,7 +188,8 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - serious
      - Budget each bench from its printed CPU, mismatch seeds as short runs, the trim checked in
        Icarus on measured staircases.
-     - Each bench prints its CPU seconds. The ``pfdcp`` and ``dcc`` benches are open.
+     - Each bench prints its CPU seconds. The ``pfdcp`` bench runs its seeds as short runs and
+       took 786 s over three corners (covered now). The ``dcc`` bench is open.
    * - C4
      - The gain table centred on the built Kvco, with a coarse count and the amplifier's offset,
        drives the bandwidth to 14.2 to 14.8 MHz.

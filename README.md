@@ -18,6 +18,7 @@ Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF
 
 - "CI run": the `.ci/run` on a clean clone at commit 0d7c384, which was stopped before its loop bench finished. Its `osc`, `mmd` and `logic` benches had completed, and their figures are quoted from their logs. Later commits change none of those benches or blocks, except that the tone spectrum code moved into a shared function, and `tclsh benches/logic.tcl` run by hand after that change gave the same three logic figures.
 - "loop runs": `signoff sim signoff/altone.toml loop --corner NAME` at each corner with the loop bench of commit 7ae584d, which closes the loop in the specification's two-run form (`doc/loop.md`).
+- "pfdcp runs": `signoff sim signoff/altone.toml pfdcp --corner NAME` at each corner with the bench of commit 3a8b52b, ten mismatch seeds at icp code 3 (`doc/pump.md`).
 
 | Row | Limit | typical | slow_hot | fast_cold | Source and run |
 |---|---|---|---|---|---|
@@ -33,7 +34,8 @@ Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF
 | tone_match (bits) | 0 | 0 | | | Icarus against NumPy, `logic` bench, CI run |
 | tone_length (samples a tone) | at least 65536 | 131072 | | | `logic` bench, CI run |
 | tone_sfdr (dB, stretch) | at least 60 | 67.4 | | | `logic` bench over 131072 samples, CI run (57.3 dB for the 1 MHz tone over 2^20 samples, NumPy only) |
-| ref_spur, static_phase_error_mismatch | | pending | | | the `pfdcp` bench is not built |
+| ref_spur (dBc, worst of ten seeds) | at most -35 | -78.32 | -85.93 | -74.06 | `pfdcp` bench, pfdcp runs; estimated from the vctrl ripple through Kvco |
+| static_phase_error_mismatch (ps, worst of ten seeds) | within 40 | -24.25 | -27.32 | -21.07 | `pfdcp` bench, pfdcp runs |
 | duty_trimmed, duty_untrimmed | | pending | | | the `dcc` bench with the trim logic is not built |
 | bandwidth, phase_margin, jitter, bist_bandwidth, lock_time | | pending | | | the noise model and the `model` bench are not built |
 | logic_bench, logic_cases, reset_unknowns, flow rows | | pending | | | the rest of the logic is not built |

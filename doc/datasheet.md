@@ -68,7 +68,7 @@ From the `mmd` bench in the same CI run, schematic. Each corner plays every orde
 
 ### Detector, pump and bias
 
-From `benches/pfdcp_check.sp` and scratch DC decks of the pump, run by hand without mismatch, schematic (`doc/pump.md` and `doc/bias.md` give the decks).
+From a hand-run detector-and-pump check (since replaced by the `pfdcp` bench) and scratch DC decks of the pump, run by hand without mismatch, schematic (`doc/pump.md` and `doc/bias.md` give the decks).
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -77,6 +77,14 @@ From `benches/pfdcp_check.sp` and scratch DC decks of the pump, run by hand with
 | expected static phase error, no mismatch (ps) | -5.9 | -6.5 | -4.5 |
 | vbh noise at 1 MHz with the filter, without it (nV/rtHz) | 1.65, 50.7 | | |
 | bias, detector, pump and amplifier power (uW) | 125 | 127 | 141 |
+
+With ten fixed mismatch seeds, from `signoff sim signoff/altone.toml pfdcp --corner NAME` with the bench of commit 3a8b52b, schematic, icp code 3. The spur is estimated from the vctrl ripple through Kvco (`doc/pump.md`).
+
+| Figure, worst seed | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| static phase error (ps) | -24.25 | -27.32 | -21.07 |
+| reference spur (dBc) | -78.32 | -85.93 | -74.06 |
+| charge gain at code 3, range over the seeds (fC/ns) | 19.4 to 42.8 | 26.2 to 42.1 | 18.2 to 47.6 |
 
 ### Duty-cycle corrector
 

@@ -57,32 +57,70 @@ At code 0 the two currents agree within 1.4% and at code 7 within 2% over the wi
 
 `lpf` holds C2 (0.3 pF) from `in` to vss, R1 (8.5 k) and C1 (15 pF) in series from `in` to vss, and R3 (5 k) from `in` to `out` with C3 (0.1 pF) on `out`. C3 keeps its full value because the fine header's gate adds only a few fF.
 
-## Check at lock
+## At lock with mismatch
 
-`benches/pfdcp_check.sp` holds the detector, pump, amplifier, filter and bias, with ref and fb from kit inverters driven by 20 ps edges, icp = 3, and the fine and main header gates as loads. It presets the filter to 0.275 V and runs 14 reference cycles at each skew, measuring the charge into the filter over the last 10. A last run starts from an empty filter with the clocks stopped and raises `cal`. It is a plain ngspice deck. Run it from a folder with a `.spiceinit` that loads the BSIM-CMG OSDI model and with the kit inverter converted for the OSDI models:
+The `pfdcp` bench holds the bias, detector, pump, amplifier and filter as transistors at the corner and applies ten fixed mismatch seeds. For each seed it finds the skew at which the pump's net charge over a reference period is zero, which is the static phase error, and the ripple that vctrl carries there, which gives the reference spur. It replaced the hand-run check without mismatch (`benches/pfdcp_check.sp`), which has been removed.
+
+### Setup
+
+- Every device of `pfd`, `cp`, `cp_amp`, `bias` and `ring` carries `delvtrand` with a sigma of sigma_vt_1fin / sqrt(nfin), which is 15 mV for one fin. Each draw comes from a NumPy generator keyed by the seed and by the device's cell and name (`model/altone/threshold_draws.py`), so seed k gives the same draws at every run, and a device added elsewhere moves no other draw. The seeds are 1 to 10.
+- A one-device DC check at the corner must see 30 mV of `delvtrand` move the gate voltage at 1 uA by 30 mV within 1%, for both device types, or the bench stops. A positive `delvtrand` lowers the threshold magnitude.
+- The ring's header (`nmain_a`, `nmain_b`, `nfine` and the capacitors on their nets) is copied from the ring's netlist onto vctrl and vbh, with its mismatch. A resistor draws the ring's current at the lock voltage from the copy of vv.
+- ref and fb are 20 ps pulses, each through an INVx2 and an INVx1. fb also carries 2.87 fF, the Liberty input capacitance of five DFFHQNx1 clock pins and a NAND2xp5 input (design review B5).
+- The static controls come through INVx1 drivers with 10 fF of route each. `cal`, `start`, `kv0` and `kv1` are low. The pump runs at code 3 (30 uA), because the gain calibration is not built and no calibrated code is available.
+- The filter's nodes, vctrl and `dump` are preset to the lock voltage.
+
+### Lock voltage and Kvco
+
+Runs of the ring with its load bank and buffer (2.6 ns from a running state, frequency from four periods of `clk`) search the band at vctrl = 0.275 V as the calibration does and keep the neighbour nearer 4.8 GHz. A second point is taken 30 mV towards 4.8 GHz, and a third at the estimated lock voltage when that lies more than 15 mV beyond the second. Kvco is the slope of the last two points, and the lock voltage, the ring's current and vv are interpolated between them. These runs have no mismatch.
+
+### Runs
+
+Each run lasts 2.5 reference periods (8.9 ns) at a largest step of 40 ps (see the failure note on the time step). The charge into the filter is integrated over each reference period centred on a reference edge. The skew is the fb edge less the ref edge at the detector's inputs, so a positive skew means that the reference leads and the pump sinks.
+
+- The first run places the fb source 15 ps ahead of the ref source, which is -7 to +3 ps at the detector over the corners.
+- The second run goes to the skew at which the first run's charge would be zero with a gain of 30 fC/ns.
+- Where the second run lies more than 5 ps from the zero of the line through both runs, a third run goes to that zero.
+
+We need runs close to the zero, because the charge bends at zero skew from the slope of the source current to that of the sink current (see the failure note on fixed skews). The static phase error is the zero of the line through the last cycle of the last two runs. The cycle before gives a second estimate, and the bench fails if the two differ by more than 2 ps. A ten-cycle run of the worst seed at typical moved the charge by another 0.006 fC after the second cycle, which is 0.3 ps.
+
+The spur is estimated from the vctrl ripple through Kvco. The first harmonic of vctrl over the last reference period is taken after the straight line through the period's ends is removed, and it is interpolated as a complex amplitude to the zero-charge skew. Its amplitude V1 gives the first sideband by narrow-band FM:
 
 ```
-tclsh benches/kit_cells.tcl kit_cells.sp INVx1_ASAP7_75t_R
-ngspice -b path/to/benches/pfdcp_check.sp
+spur (dBc) = 20 log10(|Kvco| V1 / (2 f_ref))
 ```
 
-Results at typical (schematic). Skew is the fb edge less the ref edge, so a positive skew means the reference leads.
+The bench prints every seed's figures, and as `phase_error_ps` and `spur_dbc` the seed with the largest error in magnitude and the seed with the highest spur. `model/altone/pump_lock.py` holds these steps, with tests under `tests/`.
 
-| Skew (ps) | -100 | -20 | -10 | -5 | 0 | 5 | 10 | 20 | 100 |
-|---|---|---|---|---|---|---|---|---|---|
-| charge a cycle (fC) | 2.779 | 0.408 | 0.119 | -0.025 | -0.171 | -0.317 | -0.454 | -0.741 | -3.113 |
+### Results
 
-- A leading reference takes charge from the filter and lowers vctrl.
-- The gain is 29.3 fC/ns between -5 and 5 ps and 29.5 fC/ns between -100 and 100 ps, so there is no dead zone.
-- The charge is zero at a skew of -5.9 ps, which is the static phase error we expect from the detector and pump. slow_hot gives -6.5 ps and fast_cold -4.5 ps (skews of -10, 0 and 10 ps only).
-- The reset pulse is 89 ps on UP and 84 ps on DN at typical, 121 and 114 ps at slow_hot, and 68 and 65 ps at fast_cold.
-- Power at typical is 125 uW: bias 58.8, detector 2.8, pump 35.4 and amplifier 27.8 uW. It is 127 uW at slow_hot and 141 uW at fast_cold.
-- With `cal` high, vctrl reaches vmid from 0 V as in the table below. The filter's own R1 C1 of 128 ns alone needs 0.34 us for 20 mV and 0.51 us for 5 mV, and the amplifier's output resistance and its 20 uA limit add the rest. At slow_hot vctrl ends 5.8 mV below vmid, mostly the amplifier's offset there.
+From `signoff sim signoff/altone.toml pfdcp --corner NAME` at each corner with the bench of commit 3a8b52b, schematic, icp code 3.
 
-| cal from an empty filter | typical | slow_hot | fast_cold |
+| Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| vmid (V) | 0.276 | 0.262 | 0.290 |
-| within 20 mV (us) | 0.38 | 0.58 | 0.25 |
-| within 5 mV (us) | 0.76 | not reached in 1.2 us | 0.49 |
+| band, lock voltage (V) | 4, 0.289 | 2, 0.291 | 6, 0.272 |
+| Kvco at lock (GHz/V) | -2.446 | -1.027 | -3.515 |
+| static phase error, worst seed (ps) | -24.25 (seed 6) | -27.32 (seed 6) | -21.07 (seed 6) |
+| static phase error, range over the seeds (ps) | -24.25 to 8.25 | -27.32 to 4.65 | -21.07 to 9.07 |
+| reference spur, worst seed (dBc) | -78.32 (seed 5) | -85.93 (seed 6) | -74.06 (seed 5) |
+| charge gain, range over the seeds (fC/ns) | 19.4 to 42.8 | 26.2 to 42.1 | 18.2 to 47.6 |
+| detector-and-pump runs (third runs) | 21 (1) | 22 (2) | 22 (2) |
+| ring runs, CPU of the whole bench (s) | 6, 270 | 5, 214 | 6, 302 |
 
-The whole deck takes about 23 minutes of CPU at typical on this machine. Mismatch is not applied.
+- Both rows hold at every corner, the spur with 39 dB to spare and the phase error with 12.7 ps.
+- Without mismatch the static phase error was -5.9 ps at typical (removed hand-run check). With mismatch it spreads over about 32 ps, and seed 6 is the worst at every corner.
+- The charge gain of the last two runs stands for the pump current, which spreads from 18 to 48 uA at code 3 with mismatch. Most of it comes from the bias (see the failure note on the pump current with mismatch). The gain calibration measures Kvco/N only, so this spread reaches the loop gain.
+- The ripple at zero charge is 5 to 34 uV. The two pump pulses nearly cancel there, and the ripple comes from their difference in shape: one branch starts earlier by the static phase error, and the other carries more current over the reset pulse.
+- The bench takes 786 s of CPU over the three corners, within its budget of 15 minutes.
+
+Not covered by the bench: the `cal` precharge from an empty filter, which the removed check ran at typical (within 20 mV of vmid in 0.38 us and within 5 mV in 0.76 us), the reset pulse widths and the block's power (the `loop` bench prints the whole loop's power). The kit cells and the ideal filter components carry no mismatch.
+
+### Running a deck by hand
+
+Every deck of the bench is a plain ngspice deck with absolute includes, left in the run folder (`build/signoff/altone.sim.pfdcp/spec/pfdcp/CORNER`) with its seeded netlist `cells_seedK.spice`. Copy signoff's `.spiceinit` next to it and run it there:
+
+```
+cd build/signoff/altone.sim.pfdcp/spec/pfdcp/typical
+cp ../../../spice/.spiceinit .
+ngspice -b seed6_second.sp
+```

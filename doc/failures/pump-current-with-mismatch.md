@@ -1,0 +1,17 @@
+# Pump current spread with mismatch
+
+## What failed
+
+In the `pfdcp` bench the pump's charge gain at code 3 spreads from 19 to 43 fC/ns over the ten seeds at typical, and from 18 to 48 fC/ns at fast_cold, against 30 fC/ns without mismatch. The loop gain must stay within 0.75 to 1.33 of its design value, and the gain calibration measures only Kvco/N, so this spread alone would take the loop out of its window for several seeds.
+
+## Cause
+
+DC decks of the bias, pump and amplifier with the pump output held at the typical lock voltage (0.289 V) split the spread by block. Mismatch in the bias alone gives 21.1 to 45.4 uA at code 3 (mean 31.3 uA, sigma 6.9 uA, so about 22%). Mismatch in the pump and amplifier alone gives 25.5 to 33.9 uA, and it sets the difference of sink and source, which reaches 11% (seed 9). The bias's 10 uA to the pump comes from a 4-fin pmos_lvt mirror (`npcp`) of a 4-fin diode, on a core of 2-fin and 8-fin devices, and each 4-fin device has 7.5 mV of threshold sigma. The bias was not split further.
+
+## Fix
+
+Not made, because the bench does not edit the blocks. The bias's pump output and its core need devices large enough for a few percent, or the calibration must measure Icp as well as Kvco/N. The static phase error and the spur still hold with this spread (see the pump's notes at lock).
+
+## Runs
+
+`pfdcp` bench at typical, slow_hot and fast_cold (commit 3a8b52b), and scratch DC decks of seeds 1 to 10 at typical with mismatch in every block, in the bias alone, and in the pump and amplifier alone.
