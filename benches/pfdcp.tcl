@@ -1,5 +1,3 @@
-# Detector, pump, amplifier, filter and bias at lock over fixed mismatch seeds, and the reference spur.
-
 set root [pwd]
 source [file join $root benches spice.tcl]
 source [file join $root benches kit.tcl]

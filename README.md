@@ -63,6 +63,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 | `make test` | builds the Python environment (`build/venv`, pinned packages from `requirements.txt`) and runs the unit tests |
 | `make lock` | runs the loop bench (settling run and transistor runs) at the typical corner and writes `doc/plots/lock_typical.png` |
 | `make osc` | runs the oscillator bench at the typical corner |
+| `make pfdcp` | runs the detector-and-pump bench (ten mismatch seeds at lock) at the typical corner |
 | `make signoff` | runs `signoff run signoff/altone.toml`, every bench at every corner |
 
 Both `make test` and `make lock` set up what they need on a fresh design machine. They use ngspice, Icarus Verilog and Tcl from the machine, and NumPy, SciPy, matplotlib and pytest from PyPI. `.ci/run` installs the Debian packages for any of the first three that is missing, then runs `make test` and `signoff run` on each configuration in `signoff/`.
