@@ -57,7 +57,7 @@ At code 0 the two currents agree within 1.4% and at code 7 within 2% over the wi
 
 `lpf` holds C2 (0.3 pF) from `in` to vss, R1 (8.5 k) and C1 (15 pF) in series from `in` to vss, and R3 (5 k) from `in` to `out` with C3 (0.1 pF) on `out`. C3 keeps its full value because the fine header's gate adds only a few fF.
 
-## At lock with mismatch
+## Detector and pump at lock with mismatch
 
 The `pfdcp` bench holds the bias, detector, pump, amplifier and filter as transistors at the corner and applies ten fixed mismatch seeds. For each seed it finds the skew at which the pump's net charge over a reference period is zero, which is the static phase error, and the ripple that vctrl carries there, which gives the reference spur. It replaced the hand-run check without mismatch (`benches/pfdcp_check.sp`), which has been removed.
 
@@ -72,7 +72,7 @@ The `pfdcp` bench holds the bias, detector, pump, amplifier and filter as transi
 
 ### Lock voltage and Kvco
 
-Runs of the ring with its load bank and buffer (2.6 ns from a running state, frequency from four periods of `clk`) search the band at vctrl = 0.275 V as the calibration does and keep the neighbour nearer 4.8 GHz. A second point is taken 30 mV towards 4.8 GHz, and a third at the estimated lock voltage when that lies more than 15 mV beyond the second. Kvco is the slope of the last two points, and the lock voltage, the ring's current and vv are interpolated between them. These runs have no mismatch.
+Runs of the ring with its load bank and buffer (2.6 ns from a running state, frequency from four periods of `clk`) search the band at vctrl = 0.275 V as the calibration does and keep the neighbour nearer 4.8 GHz. A second point is taken 30 mV towards 4.8 GHz, and a third at the estimated lock voltage when that lies more than 15 mV from the second. Kvco is the slope of the last two points, and the lock voltage, the ring's current and vv are interpolated between them. These runs have no mismatch.
 
 ### Runs
 

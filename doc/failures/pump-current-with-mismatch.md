@@ -10,7 +10,7 @@ DC decks of the bias, pump and amplifier with the pump output held at the typica
 
 ## Fix
 
-Not made, because the bench does not edit the blocks. The bias's pump output and its core need devices large enough for a few percent, or the calibration must measure Icp as well as Kvco/N. The static phase error and the spur still hold with this spread (see the pump's notes at lock).
+Not made yet. The bias's pump output and its core need devices large enough for a few percent, or the calibration must measure Icp as well as Kvco/N. The static phase error and the spur still hold with this spread (see the detector and pump at lock in the pump notes).
 
 ## Runs
 
