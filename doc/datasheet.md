@@ -86,6 +86,8 @@ With ten fixed mismatch seeds, from `signoff sim signoff/altone.toml pfdcp --cor
 | reference spur (dBc) | -78.32 | -85.93 | -74.06 |
 | charge gain at code 3, range over the seeds (fC/ns) | 19.4 to 42.8 | 26.2 to 42.1 | 18.2 to 47.6 |
 
+With the wire loads doubled (`--at cwire=0.3e-15`) at typical, the worst seed gives -29.27 ps and -74.43 dBc.
+
 ### Duty-cycle corrector
 
 From `benches/dcc_check.tcl` run by hand at each corner, schematic, no mismatch. The trim logic and the `dcc` bench are not built, so no trimmed duty is reported.
