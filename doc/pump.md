@@ -112,7 +112,7 @@ From `signoff sim signoff/altone.toml pfdcp --corner NAME` at each corner with t
 - The charge gain of the last two runs stands for the pump current, which spreads from 18 to 48 uA at code 3 with mismatch. Most of it comes from the bias (see the failure note on the pump current with mismatch). The gain calibration measures Kvco/N only, so this spread reaches the loop gain.
 - The ripple at zero charge is 5 to 34 uV. The two pump pulses nearly cancel there, and the ripple comes from their difference in shape: one branch starts earlier by the static phase error, and the other carries more current over the reset pulse.
 - The bench takes 786 s of CPU over the three corners, within its budget of 15 minutes.
-- With the wire loads doubled (`--at cwire=0.3e-15`) at typical, the worst seed gives -29.27 ps (seed 6) and -74.43 dBc (seed 5), so the margins shrink to 10.7 ps and 39.4 dB.
+- With the wire loads doubled (`--at cwire=0.3e-15`) at typical, the worst seed gives -29.27 ps (seed 6) and -74.43 dBc (seed 5), so the margins at typical shrink from 15.8 ps and 43.3 dB to 10.7 ps and 39.4 dB.
 
 Not covered by the bench: the `cal` precharge from an empty filter, which the removed check ran at typical (within 20 mV of vmid in 0.38 us and within 5 mV in 0.76 us), the reset pulse widths and the block's power (the `loop` bench prints the whole loop's power). The kit cells and the ideal filter components carry no mismatch.
 
