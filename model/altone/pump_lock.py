@@ -11,7 +11,7 @@ REFERENCE = 300e6
 PERIOD = 1 / REFERENCE
 NAMES = ["ref", "fb", "vctrl", "pump"]
 SETTLE_LIMIT = 2e-12
-NOMINAL_GAIN = -30e-6
+NOMINAL_GAIN = -30e-6  # charge a second of skew at code 3
 
 
 # WORST SEED
