@@ -317,7 +317,7 @@ set band $code
 # more than half a step beyond the second. Kvco is the slope of the last two points.
 set first [dict get $frequencies $band]
 set toward [expr {[lindex $first 2] > $target ? $vctrl_step : -$vctrl_step}]
-set second [ring_point $band [expr {$vmid + $toward}]]
+set second [ring_point $band [format %.4f [expr {$vmid + $toward}]]]
 proc secant {a b} {
     global target
     set slope [expr {([lindex $b 2] - [lindex $a 2]) / ([lindex $b 1] - [lindex $a 1])}]
