@@ -114,6 +114,19 @@ From `signoff sim signoff/altone.toml pfdcp --corner NAME` at each corner with t
 - The bench takes 786 s of CPU over the three corners, within its budget of 15 minutes.
 - With the wire loads doubled (`--at cwire=0.3e-15`) at typical, the worst seed gives -29.27 ps (seed 6) and -74.43 dBc (seed 5), so the margins at typical shrink from 15.8 ps and 43.3 dB to 10.7 ps and 39.4 dB.
 
+We ran the same bench once at two crossings, outside CI: slow and cold (`--corner slow_hot --at temp=-40`) and fast and hot at low supply (`--corner fast_cold --at vdd=0.665 --at temp=125`).
+
+| Figure | slow and cold | fast and hot, 0.665 V |
+|---|---|---|
+| band, lock voltage (V) | 0, 0.170 | 8, 0.274 |
+| Kvco at lock (GHz/V) | -3.551 | -1.109 |
+| static phase error, worst seed (ps) | -34.03 (seed 6) | -20.76 (seed 6) |
+| reference spur, worst seed (dBc) | -77.45 (seed 5) | -79.27 (seed 6) |
+| charge gain, range over the seeds (fC/ns) | 9.8 to 26.8 | 38.4 to 64.0 |
+| CPU of the whole bench (s) | 744, of which the ring runs took 508 | 254 |
+
+Slow and cold leaves the static phase error only 6 ps inside its limit.
+
 Not covered by the bench: the `cal` precharge from an empty filter, which the removed check ran at typical (within 20 mV of vmid in 0.38 us and within 5 mV in 0.76 us), the reset pulse widths and the block's power (the `loop` bench prints the whole loop's power). The kit cells and the ideal filter components carry no mismatch.
 
 ### Running a deck by hand
