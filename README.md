@@ -19,6 +19,7 @@ Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF
 - "CI run": the `.ci/run` on a clean clone at commit 0d7c384, which was stopped before its loop bench finished. Its `osc`, `mmd` and `logic` benches had completed, and their figures are quoted from their logs. Later commits change none of those benches or blocks, except that the tone spectrum code moved into a shared function, and `tclsh benches/logic.tcl` run by hand after that change gave the same three logic figures.
 - "loop runs": `signoff sim signoff/altone.toml loop --corner NAME` at each corner with the loop bench of commit 7ae584d, which closes the loop in the specification's two-run form (`doc/loop.md`).
 - "pump runs": `signoff sim signoff/altone.toml pump --corner NAME` at each corner with the pump, amplifier and vmid steps of the gain calibration (`doc/pump.md`). The loop runs above used the earlier pump and amplifier.
+- "pfdcp runs": `signoff sim signoff/altone.toml pfdcp --corner NAME` at each corner with the bench of commit 3a8b52b, ten mismatch seeds at icp code 3 (`doc/pump.md`).
 
 | Row | Limit | typical | slow_hot | fast_cold | Source and run |
 |---|---|---|---|---|---|
@@ -34,7 +35,8 @@ Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF
 | tone_match (bits) | 0 | 0 | | | Icarus against NumPy, `logic` bench, CI run |
 | tone_length (samples a tone) | at least 65536 | 131072 | | | `logic` bench, CI run |
 | tone_sfdr (dB, stretch) | at least 60 | 67.4 | | | `logic` bench over 131072 samples, CI run (57.3 dB for the 1 MHz tone over 2^20 samples, NumPy only) |
-| ref_spur, static_phase_error_mismatch | | pending | | | the `pfdcp` bench is not built |
+| ref_spur (dBc, worst of ten seeds) | at most -35 | -78.32 | -85.93 | -74.06 | `pfdcp` bench, pfdcp runs; estimated from the vctrl ripple through Kvco |
+| static_phase_error_mismatch (ps, worst of ten seeds) | within 40 | -24.25 | -27.32 | -21.07 | `pfdcp` bench, pfdcp runs |
 | duty_trimmed, duty_untrimmed | | pending | | | the `dcc` bench with the trim logic is not built |
 | bandwidth, phase_margin, jitter, bist_bandwidth, lock_time | | pending | | | the `model` bench is not built (the noise model is, with figures from a test case only) |
 | logic_bench, logic_cases, reset_unknowns, flow rows | | pending | | | the rest of the logic is not built |
@@ -65,6 +67,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 | `make test` | builds the Python environment (`build/venv`, pinned packages from `requirements.txt`) and runs the unit tests |
 | `make lock` | runs the loop bench (settling run and transistor runs) at the typical corner and writes `doc/plots/lock_typical.png` |
 | `make osc` | runs the oscillator bench at the typical corner |
+| `make pfdcp` | runs the detector-and-pump bench (ten mismatch seeds at lock) at the typical corner |
 | `make signoff` | runs `signoff run signoff/altone.toml`, every bench at every corner |
 
 Both `make test` and `make lock` set up what they need on a fresh design machine. They use ngspice, Icarus Verilog and Tcl from the machine, and NumPy, SciPy, matplotlib and pytest from PyPI. `.ci/run` installs the Debian packages for any of the first three that is missing, then runs `make test` and `signoff run` on each configuration in `signoff/`.

@@ -69,7 +69,7 @@ From the `mmd` bench in the same CI run, schematic. Each corner plays every orde
 
 ### Detector, pump and bias
 
-From `benches/pfdcp_check.sp` and scratch DC decks of the pump, run by hand without mismatch, schematic (`doc/pump.md` and `doc/bias.md` give the decks).
+From a hand-run detector-and-pump check (since replaced by the `pfdcp` bench) and scratch DC decks of the pump, run by hand without mismatch, schematic (`doc/pump.md` and `doc/bias.md` give the decks).
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -88,6 +88,16 @@ The rows above were measured on the first build's pump and amplifier. The `pump`
 | amplifier offset step between vmid + 60 mV and vmid - 60 mV (mV) | 0.06 | 0.02 | 0.06 |
 | step between the calibration levels (mV) | 120.0 | 114.0 | 126.0 |
 | vctrl settling within 1 mV after a kv step (ns) | 50 | 161 | 30 |
+
+With ten fixed mismatch seeds, from `signoff sim signoff/altone.toml pfdcp --corner NAME` with the bench of commit 3a8b52b, schematic, icp code 3. The spur is estimated from the vctrl ripple through Kvco (`doc/pump.md`).
+
+| Figure, worst seed | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| static phase error (ps) | -24.25 | -27.32 | -21.07 |
+| reference spur (dBc) | -78.32 | -85.93 | -74.06 |
+| charge gain at code 3, range over the seeds (fC/ns) | 19.4 to 42.8 | 26.2 to 42.1 | 18.2 to 47.6 |
+
+With the wire loads doubled (`--at cwire=0.3e-15`) at typical, the worst seed gives -29.27 ps and -74.43 dBc.
 
 ### Duty-cycle corrector
 
