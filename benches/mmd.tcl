@@ -55,7 +55,7 @@ proc deck {path schedule period register control} {
             lappend lines "xdrive$bit 0 vdd d$bit p$bit INVx1_ASAP7_75t_R"
         }
     }
-    lappend lines "" "* DIVIDER AND DETECTOR INPUT LOAD" \
+    lappend lines "" "* DIVIDER, DETECTOR INPUT AND CALIBRATION COUNTER" \
         "xdut clk p0 p1 p2 p3 p4 fb clk4 vdd_mmd 0 mmd" \
         "xcounter 0 vdd clk4 vdd counter DFFHQNx1_ASAP7_75t_R" \
         "xdetector 0 vdd fb vdd detector NAND2x1_ASAP7_75t_R" \
@@ -63,36 +63,46 @@ proc deck {path schedule period register control} {
     write_file $path "[join $lines \n]\n"
 }
 
-# ASAP7 decks now and then stop on a tiny time step that a smaller maximum step avoids, so
-# such a run is repeated with half the step, at most twice.
-proc run {name} {
+# Steps above about 5 ps stop ngspice with a tiny time step at a kit clock inverter, whatever the
+# solver or method, so the largest step is a fortieth of the input period and never above 5.2 ps.
+proc steps {period stop} {
+    set step [expr {min($period / 40, 5.2e-12)}]
+    return "tran [format %.4e $step] [format %.4e $stop] uic"
+}
+
+# RUNS
+# Decks run two at a time. A deck that stops on a tiny time step is run again with 0.6 times
+# its largest step, at most twice.
+proc run_decks {names} {
     global work cpu_total retries
-    set deck [file join $work $name.sp]
-    set log [file join $work $name.log]
-    for {set attempt 0} {$attempt < 3} {incr attempt} {
-        set status [exec bash -c "cd $work && TIMEFORMAT=%U && { time ngspice -b $name.sp > $name.log 2>&1 ; } 2> $name.cpu ; echo \$?"]
-        set cpu_total [expr {$cpu_total + [string trim [read_file [file join $work $name.cpu]]]}]
-        set text [read_file $log]
-        if {![regexp {Timestep too small} $text]} {
-            break
+    set texts {}
+    foreach {first second} $names {
+        set batch [lsearch -all -inline -not [list $first $second] {}]
+        for {set attempt 0} {[llength $batch] > 0} {incr attempt} {
+            set again {}
+            foreach name $batch result [run_spice [lmap name $batch {file join $work $name.sp}]] {
+                set cpu_total [expr {$cpu_total + [dict get $result cpu]}]
+                set text [dict get $result text]
+                if {[dict get $result ok]} {
+                    dict set texts $name $text
+                    continue
+                }
+                set body [read_file [file join $work $name.sp]]
+                if {$attempt >= 2 || ![regexp {Timestep too small} $text] || ![regexp {(?n)^tran (\S+) } $body -> step]} {
+                    puts stderr "mmd bench: [dict get $result message]"
+                    exit 1
+                }
+                set shorter [format %.4e [expr {$step * 0.6}]]
+                regsub {(?n)^tran \S+ } $body "tran $shorter " body
+                write_file [file join $work $name.sp] $body
+                incr retries
+                puts stderr "mmd bench: $name stopped on a tiny time step, repeated with a $shorter s step"
+                lappend again $name
+            }
+            set batch $again
         }
-        set body [read_file $deck]
-        if {![regexp {(?n)^tran (\S+) } $body -> step]} {
-            break
-        }
-        set half [format %.4e [expr {$step / 2}]]
-        regsub {(?n)^tran \S+ } $body "tran $half " body
-        write_file $deck $body
-        incr retries
-        puts stderr "mmd bench: $name stopped on a tiny time step, repeated with a $half s step"
     }
-    foreach pattern {{(?n)^\s*(Error|Fatal)\y} {aborted} {Timestep too small} {no such vector} {Unable to open}} {
-        if {$status != 0 || [regexp $pattern $text]} {
-            puts stderr "mmd bench: $name failed, see $log"
-            exit 1
-        }
-    }
-    return $text
+    return $texts
 }
 
 proc python {args} {
@@ -108,70 +118,97 @@ proc figure {text name} {
     return $value
 }
 
-proc steps {period stop} {
-    return "tran [format %.4e [expr {$period / 50}]] [format %.4e $stop] uic"
-}
-
-# Edges before this time belong to the supply ramp.
-set start 1e-9
+# Edges before the input clock starts belong to the supply ramp. The first fb period after
+# that starts from the power-up state and is not checked.
+set start 200e-12
 set skip 1
 set period [expr {1 / 4.8e9}]
 
 # START-UP PHASE
-# The same deck is run twice from the same supply ramp, first with a constant word to find
-# where the counts fall, then with the sequence timed from those fb edges.
-set stop [expr {200e-12 + 4 * 16 * $period}]
+# A constant word finds where the counts fall, and the word streams then repeat exactly that
+# start. The first count after the ramp has been about 20 input periods long.
+set stop [expr {200e-12 + 42 * $period}]
 deck [file join $work phase.sp] [list [list 0 16]] $period 1 [list \
-    "save v(clk) v(fb)" [steps $period $stop] "wrdata phase.txt v(clk) v(fb)"]
-run phase
-set result [python steady [file join $work phase.txt] --vdd $vdd --skip $skip --start $start --edges]
-set fb_edges [figure $result edges]
-
-# WORD SEQUENCE AT 4.8 GHZ
-# Every ordered pair of counts from 15 to 18 once (a de Bruijn order), steady mission counts
-# and both range ends.
-# Word changes sit a quarter period after an input edge, because a source corner that falls
-# within a picosecond of a clock corner has stopped the fast corner with a tiny time step.
-set words {15 17 15 18 16 16 17 16 18 17 17 18 18 15 15 16 11 11 12 12 13 13 14 14 8 31 16}
-set time [lindex $fb_edges $skip]
-set average [list $time [expr {$time + 16 * $period}]]
-set schedule [list [list 0 16]]
-set previous 16
-foreach word $words {
-    set edge [expr {round(($time - 200e-12) / $period) + $previous / 2}]
-    lappend schedule [list [expr {200e-12 + ($edge + 0.25) * $period}] $word]
-    set time [expr {$time + $previous * $period}]
-    set previous $word
+    "save v(clk) v(fb)" [steps $period $stop] "wrdata [file join $work phase.txt] v(clk) v(fb)"]
+run_decks phase
+set fb_edges [figure [python edges [file join $work phase.txt] --vdd $vdd --start $start] edges]
+if {[llength $fb_edges] <= $skip} {
+    puts stderr "mmd bench: the start-up run holds [llength $fb_edges] fb edges"
+    exit 1
 }
-set stop [expr {$time + ($previous + 4) * $period}]
-set saved "v(clk) v(fb) v(xdut.out0) v(clk4) v(xdut.mod2) v(p0) v(p1) v(p2) v(p3) v(p4)"
-deck [file join $work sequence.sp] $schedule $period 1 [list \
-    "save $saved i(vmmd)" \
-    [steps $period $stop] \
-    "meas tran current avg i(vmmd) from=[format %.6e [lindex $average 0]] to=[format %.6e [lindex $average 1]]" \
-    "let power_mw = -current * $vdd * 1e3" \
-    "print power_mw" \
-    "wrdata sequence.txt $saved"]
-set text [run sequence]
-set power_mw [figure $text {power_mw\s*}]
-set counted [python sequence [file join $work sequence.txt] --vdd $vdd --skip $skip --start $start]
-set passed [list 4.8 [expr {[figure $counted miscounts] == 0}]]
 
-# INPUT FREQUENCY SWEEP AT N = 16
-# One deck for each frequency, because a run after alterparam and reset stopped on a tiny
-# time step that the same deck run alone does not hit.
+# WORD STREAMS AT 4.8 GHZ
+# Each MASH stretch is the shortest piece of its tone's stream that holds every pair of counts
+# the stream makes, 18 only ever between two 15s. The pairs the MASH never makes, two counts
+# each of 11 to 14 and both range ends follow the stretches.
+set played {}
+foreach tone {1mhz 20mhz} tail {{15 16 18 18 17 18 16} {16 11 11 12 12 13 13 14 14 8 31 16}} {
+    set stretch [figure [python stretch $tone] words]
+    lappend played [concat $stretch $tail]
+}
+
+# A word is launched half a count after the fb edge that starts its previous count, where the
+# falling reference edge sits in lock, and a quarter period after an input edge, because a source
+# corner within a picosecond of a clock corner has stopped the fast corner on a tiny time step.
+set saved "v(clk) v(fb) v(xdut.out0) v(clk4) v(xdut.mod2) v(p0) v(p1) v(p2) v(p3) v(p4) i(vmmd)"
+set streams {}
+foreach tone {1mhz 20mhz} words $played {
+    set time [lindex $fb_edges $skip]
+    set schedule [list [list 0 16]]
+    set previous 16
+    foreach word $words {
+        set edge [expr {round(($time - 200e-12) / $period) + $previous / 2}]
+        lappend schedule [list [expr {200e-12 + ($edge + 0.25) * $period}] $word]
+        set time [expr {$time + $previous * $period}]
+        set previous $word
+    }
+    set stop [expr {$time + ($previous + 4) * $period}]
+    deck [file join $work stream$tone.sp] $schedule $period 1 [list \
+        "save $saved" [steps $period $stop] "wrdata [file join $work stream$tone.txt] $saved"]
+    lappend streams stream$tone
+}
+run_decks $streams
+set arguments [lmap name $streams {file join $work $name.txt}]
+foreach words $played {
+    lappend arguments --played [join $words ,]
+}
+set counted [python sequence {*}$arguments --vdd $vdd --skip $skip --start $start]
+
+# SPEED AT N = 15 AND 16
+# p is held by kit inverters. One deck for each point, because a run after alterparam and reset
+# stopped on a tiny time step that the same deck run alone does not hit. Every run must reach a
+# fourth fb edge after a first count of up to 24 input periods.
+set points {}
 foreach ghz {3.0 7.0 9.0} {
-    set sweep_period [expr {1e-9 / $ghz}]
-    deck [file join $work sweep$ghz.sp] [list [list 0 16]] $sweep_period 0 [list \
-        "save v(clk) v(fb)" \
-        [steps $sweep_period [expr {200e-12 + 5 * 16 * $sweep_period}]] \
-        "wrdata sweep$ghz.txt v(clk) v(fb)"]
-    run sweep$ghz
-    if {[catch {python steady [file join $work sweep$ghz.txt] --vdd $vdd --skip $skip --start $start} result]} {
-        puts stderr "mmd bench: no count at $ghz GHz: $result"
-        set result "ok = 0"
+    foreach count {16 15} {
+        set sweep_period [expr {1e-9 / $ghz}]
+        set name speed${ghz}_$count
+        deck [file join $work $name.sp] [list [list 0 $count]] $sweep_period 0 [list \
+            "save v(clk) v(fb) v(clk4)" \
+            [steps $sweep_period [expr {200e-12 + (3 * $count + 25) * $sweep_period}]] \
+            "wrdata [file join $work $name.txt] v(clk) v(fb) v(clk4)"]
+        lappend points $name $ghz $count
+    }
+}
+run_decks [lmap {name ghz count} $points {set name}]
+
+# The clock of the calibration counter is checked at 9 GHz, above the fastest band of the
+# oscillator at any corner.
+set passed [list 4.8 [expr {[figure $counted miscounts] == 0}]]
+set clock4 {}
+foreach {name ghz count} $points {
+    set options [list --vdd $vdd --skip $skip --start $start --count $count]
+    if {$ghz == 9.0 && $count == 16} {
+        lappend options --clock4
+    }
+    if {[catch {python speed [file join $work $name.txt] {*}$options} result]} {
+        puts stderr "mmd bench: no count at $ghz GHz and N = $count: $result"
+        exit 1
     }
     lappend passed $ghz [figure $result ok]
+    if {"--clock4" in $options} {
+        set clock4 $result
+    }
 }
 set fmax 0
 foreach {ghz ok} [lsort -stride 2 -real -index 0 $passed] {
@@ -182,12 +219,11 @@ foreach {ghz ok} [lsort -stride 2 -real -index 0 $passed] {
 }
 
 # FIGURES
-foreach line [split $counted "\n"] {
-    if {[regexp {^\w+ = \S+$} $line]} {
+foreach line [split "$counted\n$clock4" "\n"] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name] && $name ne "ok"} {
         puts $line
     }
 }
-puts "power_mw = [format %.4g $power_mw]"
 puts "fmax_ok_ghz = $fmax"
 puts "step_retries = $retries"
 puts "cpu_s = [format %.1f $cpu_total]"

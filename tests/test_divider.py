@@ -135,19 +135,21 @@ def test_high_times_known_answer():
 
 def test_missing_transitions_and_steady():
     tour = [16, 15, 17, 15, 18, 16, 16, 17, 16, 18, 17, 17, 18, 18, 15, 15, 16]
-    assert divider.missing_transitions(tour) == []
-    assert divider.missing_transitions(tour[:-1]) == [(15, 16)]
-    assert divider.missing_transitions(tour[1:]) == [(16, 15)]
-    assert divider.missing_steady([11, 11, 12, 12, 13, 13, 14, 14, 15, 15, 16, 16]) == []
-    assert divider.missing_steady([11, 12, 12]) == [11, 13, 14, 15, 16]
+    pairs = divider.transitions(np.array(tour))
+    assert divider.missing_transitions(pairs) == []
+    assert divider.missing_transitions(divider.transitions(np.array(tour[:-1]))) == [(15, 16)]
+    assert divider.missing_transitions(divider.transitions(np.array(tour[1:]))) == [(16, 15)]
+    steady = [11, 11, 12, 12, 13, 13, 14, 14, 15, 15, 16, 16]
+    assert divider.missing_steady(divider.transitions(np.array(steady))) == []
+    assert divider.missing_steady(divider.transitions(np.array([11, 12, 12]))) == [11, 13, 14, 15, 16]
 
 
-def write_sequence(path, counts, words):
+def write_sequence(path, counts, words, supply=-20e-6, delay=80e-12):
     """A wrdata file as the bench writes it, with the p register read from words."""
-    time, clock, feedback, clock_rises, feedback_rises = divided(counts, delay=80e-12)
-    columns = {"clk": clock, "fb": feedback}
+    time, clock, feedback, clock_rises, feedback_rises = divided(counts, delay=delay)
+    columns = {"clk": clock, "fb": feedback, "supply": np.full_like(time, supply)}
     columns["out0"] = pulses(time, clock_rises + 20e-12, [PERIOD / 2] * len(clock_rises))
-    columns["out1"] = pulses(time, clock_rises + 40e-12, [PERIOD / 2] * len(clock_rises))
+    columns["clk4"] = pulses(time, clock_rises + 40e-12, [PERIOD / 2] * len(clock_rises))
     columns["mod2"] = pulses(time, feedback_rises - 10e-12, [2 * PERIOD] * len(feedback_rises))
     changes = feedback_rises + 50e-12
     for bit in range(5):
@@ -164,13 +166,40 @@ def test_check_sequence_counts_one_miscount(tmp_path):
     counts = [16, 16, 15, 16, 9, 18, 17]
     path = tmp_path / "sequence.txt"
     write_sequence(path, counts, words + [16])
-    figures, found, expected = divider.check_sequence(path, VDD, skip=0)
-    assert found.tolist() == counts
-    assert expected.tolist() == words
+    run = divider.check_sequence(path, VDD, skip=0)
+    assert run["counts"].tolist() == counts
+    assert run["expected"].tolist() == words
+    figures = divider.sequence_figures([run])
     assert figures["miscounts"] == 1
     assert figures["counts_checked"] == 7
     assert figures["fb_high_min_periods"] == pytest.approx(2.0, abs=0.05)
     assert figures["delay_ps"] == pytest.approx(80.0, abs=6.0)
+    assert figures["power_mw"] == pytest.approx(0.014, rel=1e-6)
+
+
+def test_sequence_figures_join_runs_and_take_the_worst_in_either_order(tmp_path):
+    write_sequence(tmp_path / "first.txt", [16, 15, 15, 17, 16], [16, 15, 15, 17, 16, 16])
+    write_sequence(tmp_path / "second.txt", [16, 16, 18, 15, 16], [16, 16, 18, 15, 16, 16], delay=120e-12)
+    first = divider.check_sequence(tmp_path / "first.txt", VDD, skip=0)
+    second = divider.check_sequence(tmp_path / "second.txt", VDD, skip=0)
+    for runs in ([first, second], [second, first]):
+        figures = divider.sequence_figures(runs)
+        assert figures["counts_checked"] == 10
+        assert figures["miscounts"] == 0
+        assert figures["transitions_missing"] == 16 - 8
+        assert figures["delay_ps"] == pytest.approx(100.0, abs=6.0)
+    assert divider.sequence_figures([first])["transitions_missing"] == 16 - 4
+
+
+def test_sequence_figures_count_a_played_run_that_was_not_registered(tmp_path):
+    write_sequence(tmp_path / "run.txt", [16, 17, 15, 18, 15], [16, 17, 15, 18, 15, 16])
+    run = divider.check_sequence(tmp_path / "run.txt", VDD, skip=0)
+    assert divider.sequence_figures([run], [[17, 15, 18, 15]])["played_missing"] == 0
+    assert divider.sequence_figures([run], [[17, 15, 15, 18]])["played_missing"] == 1
+    with pytest.raises(ValueError, match="played"):
+        divider.sequence_figures([run], [[17], [15]])
+    with pytest.raises(ValueError):
+        divider.sequence_figures([])
 
 
 def test_check_sequence_refuses_wrong_columns(tmp_path):
@@ -180,3 +209,76 @@ def test_check_sequence_refuses_wrong_columns(tmp_path):
         divider.check_sequence(path, VDD, skip=0)
     with pytest.raises(OSError):
         divider.check_sequence(tmp_path / "absent.txt", VDD, skip=0)
+
+
+def test_covering_stretch_known_answer():
+    stream = [16, 16, 17, 16, 16, 15, 17, 15, 16, 16, 17, 16, 15, 18, 15, 16, 16, 17]
+    first, end = divider.covering_stretch(stream)
+    assert (first, end) == (5, 15)
+    assert divider.transitions(np.array(stream[first:end])) == divider.transitions(np.array(stream))
+
+
+def test_covering_stretch_matches_a_search_of_every_stretch():
+    generator = np.random.default_rng(5)
+    for _ in range(20):
+        stream = generator.choice([15, 16, 17, 18], size=40, p=[0.3, 0.4, 0.25, 0.05])
+        wanted = divider.transitions(stream)
+        shortest = min((end - first, first) for first in range(len(stream)) for end in range(first + 2, len(stream) + 1)
+                       if divider.transitions(stream[first:end]) == wanted)
+        first, end = divider.covering_stretch(stream)
+        assert (end - first, first) == shortest
+
+
+def test_covering_stretch_takes_the_earliest_of_equal_stretches():
+    assert divider.covering_stretch([16, 17, 16, 17, 16]) == (0, 3)
+    assert divider.covering_stretch([17, 16, 17, 16]) == (0, 3)
+    with pytest.raises(ValueError):
+        divider.covering_stretch([16])
+
+
+def test_mash_stretch_holds_every_pair_of_the_stream():
+    from altone import tone
+    stream = tone.reference("1mhz", 65536)["n"]
+    first, words = divider.mash_stretch("1mhz", 65536)
+    assert first == 11066
+    assert len(words) == 29
+    assert divider.transitions(words) == divider.transitions(stream)
+    assert divider.holds_run(words.tolist(), [15, 18, 15])
+
+
+def write_speed(path, time, clock, feedback, clock4):
+    data = np.column_stack([np.column_stack([time, wave]) for wave in (clock, feedback, clock4)])
+    np.savetxt(path, data)
+
+
+def test_check_speed_counts_and_clock4(tmp_path):
+    time, clock, feedback, clock_rises, _ = divided([16, 16, 16])
+    quarter = pulses(time, clock_rises[::4] + 30e-12, [PERIOD] * len(clock_rises[::4]))
+    write_speed(tmp_path / "speed.txt", time, clock, feedback, quarter)
+    figures, counts = divider.check_speed(tmp_path / "speed.txt", VDD, skip=0, count=16, clock4=True)
+    assert counts.tolist() == [16, 16, 16]
+    assert figures["ok"] == 1
+    assert figures["clk4_duty_pct"] == pytest.approx(25.0, abs=0.5)
+    assert figures["clk4_swing_pct"] == pytest.approx(100.0, abs=0.5)
+    assert divider.check_speed(tmp_path / "speed.txt", VDD, skip=0, count=15)[0]["ok"] == 0
+
+
+def test_check_speed_fails_on_one_wrong_count(tmp_path):
+    time, clock, feedback, _, _ = divided([15, 15, 16, 15])
+    write_speed(tmp_path / "speed.txt", time, clock, feedback, clock)
+    assert divider.check_speed(tmp_path / "speed.txt", VDD, skip=0, count=15)[0]["ok"] == 0
+    assert divider.check_speed(tmp_path / "speed.txt", VDD, skip=3, count=15)[0]["ok"] == 0
+
+
+def test_clock_figures_duty_and_swing():
+    time = np.arange(0, 400) * 1.0
+    high = np.where(time % 40 < 30, 0.6, 0.1)
+    duty, swing = divider.clock_figures(time, high, 0.35, 0, 400)
+    assert duty == pytest.approx(0.75, abs=0.01)
+    assert swing == pytest.approx(0.5)
+    duty, _ = divider.clock_figures(time, 0.7 - high, 0.35, 0, 400)
+    assert duty == pytest.approx(0.25, abs=0.01)
+    with pytest.raises(ValueError, match="cycles"):
+        divider.clock_figures(time, np.zeros_like(time), 0.35, 0, 400)
+    with pytest.raises(ValueError, match="cycles"):
+        divider.clock_figures(time, high, 0.35, 0, 60)

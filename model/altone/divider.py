@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from altone.measure import average_power
+
 MISSION_COUNTS = range(11, 17)
 TEST_COUNTS = range(15, 19)
 
@@ -127,16 +129,14 @@ def transitions(expected):
     return set(zip(expected[:-1].tolist(), expected[1:].tolist()))
 
 
-def missing_transitions(expected, counts=TEST_COUNTS):
-    """Ordered pairs of the test counts, repeats included, that the sequence never played."""
-    wanted = set(itertools.product(counts, counts))
-    return sorted(wanted - transitions(np.asarray(expected)))
+def missing_transitions(pairs, counts=TEST_COUNTS):
+    """Ordered pairs of the test counts, repeats included, that are not among the pairs played."""
+    return sorted(set(itertools.product(counts, counts)) - set(pairs))
 
 
-def missing_steady(expected, counts=MISSION_COUNTS):
+def missing_steady(pairs, counts=MISSION_COUNTS):
     """Mission counts that were never held for two periods in a row."""
-    seen = {a for a, b in transitions(np.asarray(expected)) if a == b}
-    return sorted(set(counts) - seen)
+    return sorted(set(counts) - {a for a, b in pairs if a == b})
 
 
 def load(path, names):
@@ -147,7 +147,8 @@ def load(path, names):
     return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
-SEQUENCE_COLUMNS = ["clk", "fb", "out0", "out1", "mod2", "p0", "p1", "p2", "p3", "p4"]
+SEQUENCE_COLUMNS = ["clk", "fb", "out0", "clk4", "mod2", "p0", "p1", "p2", "p3", "p4", "supply"]
+SPEED_COLUMNS = ["clk", "fb", "clk4"]
 
 
 def _edges(time, wave, names, threshold, start):
@@ -159,69 +160,194 @@ def _edges(time, wave, names, threshold, start):
     return edges
 
 
+def covering_stretch(counts):
+    """First and end index of the shortest stretch that holds every ordered pair of consecutive counts.
+
+    Of stretches of equal length the earliest is taken.
+    """
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size < 2:
+        raise ValueError("a count stream of at least two values is needed")
+    pairs = list(zip(counts[:-1].tolist(), counts[1:].tolist()))
+    wanted = len(set(pairs))
+    held = {}
+    best = None
+    end = 0
+    for first in range(len(pairs)):
+        while end < len(pairs) and len(held) < wanted:
+            held[pairs[end]] = held.get(pairs[end], 0) + 1
+            end += 1
+        if len(held) < wanted:
+            break
+        if best is None or end - first < best[1] - best[0] - 1:
+            best = (first, end + 1)
+        held[pairs[first]] -= 1
+        if held[pairs[first]] == 0:
+            del held[pairs[first]]
+    return best
+
+
+def holds_run(words, run):
+    """Whether run appears unbroken in words."""
+    words = list(words)
+    run = list(run)
+    if not run:
+        raise ValueError("empty run")
+    return any(words[index:index + len(run)] == run for index in range(len(words) - len(run) + 1))
+
+
 def check_sequence(path, vdd, skip, start=0.0):
-    """Figures of a word sequence run: every period's count against the registered word."""
+    """Counts, registered words and timing of one word-sequence run, every period after skip checked."""
     time, wave = load(path, SEQUENCE_COLUMNS)
     threshold = vdd / 2
-    edge = _edges(time, wave, ("clk", "fb", "out0", "out1", "mod2"), threshold, start)
+    edge = _edges(time, wave, ("clk", "fb", "out0", "clk4", "mod2"), threshold, start)
     feedback = edge["fb"][skip:]
     counts = period_counts(edge["clk"], feedback)
     period = input_period(edge["clk"])
     middle = 0.5 * (feedback[:-1] + feedback[1:])
     expected = words(time, [wave[f"p{bit}"] for bit in range(5)], middle, threshold)
-    delay = chain_delay(feedback, edge["mod2"], edge["out1"], edge["out0"], edge["clk"])
-    at_16 = np.nonzero(expected == 16)[0]
-    if at_16.size == 0:
-        raise ValueError("no period at N = 16")
+    delay = chain_delay(feedback, edge["mod2"], edge["clk4"], edge["out0"], edge["clk"])
     rises, highs = high_times(time, wave["fb"], threshold)
     highs = highs[rises >= feedback[0]]
+    at_16 = np.nonzero((expected == 16) & (counts == 16))[0]
+    power = [average_power(time, wave["supply"], vdd, feedback[k], feedback[k + 1]) for k in at_16]
     return {
-        "counts_checked": int(counts.size),
-        "miscounts": int(np.count_nonzero(counts != expected)),
-        "transitions_missing": len(missing_transitions(expected)),
-        "steady_missing": len(missing_steady(expected)),
-        "delay_ps": float(np.mean(delay[at_16])) * 1e12,
-        "fb_high_min_periods": float(np.min(highs) / period),
-    }, counts, expected
+        "counts": counts,
+        "expected": expected,
+        "delay_16": delay[at_16],
+        "high_periods": highs / period,
+        "power_16": np.asarray(power),
+    }
 
 
-def check_steady(path, vdd, skip, count, start=0.0):
-    """Whether every checked period of a fixed-word run counts exactly count, the counts and the feedback edges."""
-    time, wave = load(path, ["clk", "fb"])
+def sequence_figures(runs, played=None):
+    """Figures over several sequence runs: every count against its registered word, and what was played.
+
+    played, if given, holds for each run the words it was meant to register, which must appear
+    unbroken among the words read back.
+    """
+    if not runs:
+        raise ValueError("no sequence run")
+    pairs = set().union(*(transitions(run["expected"]) for run in runs))
+    delay = np.concatenate([run["delay_16"] for run in runs])
+    power = np.concatenate([run["power_16"] for run in runs])
+    if delay.size == 0 or power.size == 0:
+        raise ValueError("no period at N = 16")
+    figures = {
+        "counts_checked": sum(run["counts"].size for run in runs),
+        "miscounts": sum(int(np.count_nonzero(run["counts"] != run["expected"])) for run in runs),
+        "transitions_missing": len(missing_transitions(pairs)),
+        "steady_missing": len(missing_steady(pairs)),
+        "delay_ps": float(np.mean(delay)) * 1e12,
+        "fb_high_min_periods": float(min(np.min(run["high_periods"]) for run in runs)),
+        "power_mw": float(np.mean(power)) * 1e3,
+    }
+    if played is not None:
+        if len(played) != len(runs):
+            raise ValueError(f"{len(played)} played lists for {len(runs)} runs")
+        figures["played_missing"] = sum(not holds_run(run["expected"].tolist(), words)
+                                        for run, words in zip(runs, played))
+    return figures
+
+
+def clock_figures(time, voltage, threshold, first, last):
+    """Mean duty cycle and smallest swing of the complete cycles of a clock between first and last.
+
+    The swing of a cycle is its highest less its lowest voltage.
+    """
+    time, voltage = _waveform(time, voltage)
+    rises = crossings(time, voltage, threshold, True)
+    falls = crossings(time, voltage, threshold, False)
+    rises = rises[(rises >= first) & (rises <= last)]
+    if rises.size < 3:
+        raise ValueError("fewer than two complete clock cycles in the window")
+    duty = []
+    swing = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > begin) & (falls < end)]
+        if fall.size != 1:
+            raise ValueError(f"clock cycle at {begin:.4g} s has {fall.size} falling edges")
+        duty.append((fall[0] - begin) / (end - begin))
+        inside = (time >= begin) & (time <= end)
+        swing.append(np.max(voltage[inside]) - np.min(voltage[inside]))
+    return float(np.mean(duty)), float(np.min(swing))
+
+
+def check_speed(path, vdd, skip, count, start=0.0, clock4=False):
+    """Whether a fixed-word run at one input frequency counts exactly count in every checked period.
+
+    With clock4 it also gives the duty cycle and smallest swing of clk4 over the checked periods.
+    """
+    time, wave = load(path, SPEED_COLUMNS)
     edge = _edges(time, wave, ("clk", "fb"), vdd / 2, start)
-    counts = period_counts(edge["clk"], edge["fb"][skip:])
-    return bool(counts.size >= 2 and np.all(counts == count)), counts, edge["fb"]
+    feedback = edge["fb"][skip:]
+    counts = period_counts(edge["clk"], feedback)
+    figures = {"ok": int(counts.size >= 2 and bool(np.all(counts == count)))}
+    if clock4:
+        duty, swing = clock_figures(time, wave["clk4"], vdd / 2, feedback[0], feedback[-1])
+        figures["clk4_duty_pct"] = 100 * duty
+        figures["clk4_swing_pct"] = 100 * swing / vdd
+    return figures, counts
+
+
+def mash_stretch(name, samples):
+    """Shortest stretch of a tone's MASH count stream that holds every pair of counts the stream makes."""
+    from altone import tone
+    stream = tone.reference(name, samples)["n"]
+    first, end = covering_stretch(stream)
+    return first, stream[first:end]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m altone.divider")
     sub = parser.add_subparsers(dest="command", required=True)
+    edges = sub.add_parser("edges")
+    edges.add_argument("path")
+    edges.add_argument("--vdd", type=float, required=True)
+    edges.add_argument("--start", type=float, default=0.0)
     sequence = sub.add_parser("sequence")
-    sequence.add_argument("path")
+    sequence.add_argument("paths", nargs="+")
     sequence.add_argument("--vdd", type=float, required=True)
-    sequence.add_argument("--skip", type=int, default=2)
+    sequence.add_argument("--skip", type=int, default=1)
     sequence.add_argument("--start", type=float, default=0.0)
-    steady = sub.add_parser("steady")
-    steady.add_argument("path")
-    steady.add_argument("--vdd", type=float, required=True)
-    steady.add_argument("--skip", type=int, default=1)
-    steady.add_argument("--count", type=int, default=16)
-    steady.add_argument("--start", type=float, default=0.0)
-    steady.add_argument("--edges", action="store_true")
+    sequence.add_argument("--played", action="append", help="comma-separated words, once for each path")
+    speed = sub.add_parser("speed")
+    speed.add_argument("path")
+    speed.add_argument("--vdd", type=float, required=True)
+    speed.add_argument("--skip", type=int, default=1)
+    speed.add_argument("--count", type=int, required=True)
+    speed.add_argument("--start", type=float, default=0.0)
+    speed.add_argument("--clock4", action="store_true")
+    stretch = sub.add_parser("stretch")
+    stretch.add_argument("tone")
+    stretch.add_argument("--samples", type=int, default=65536)
     args = parser.parse_args(argv)
 
-    if args.command == "sequence":
-        figures, counts, expected = check_sequence(args.path, args.vdd, args.skip, args.start)
+    if args.command == "edges":
+        time, wave = load(args.path, ["clk", "fb"])
+        found = _edges(time, wave, ("fb",), args.vdd / 2, args.start)["fb"]
+        print("edges = " + " ".join(f"{edge:.6e}" for edge in found))
+    elif args.command == "sequence":
+        runs = []
+        for path in args.paths:
+            run = check_sequence(path, args.vdd, args.skip, args.start)
+            print(f"{path}: counts " + " ".join(map(str, run["counts"])), file=sys.stderr)
+            print(f"{path}: words  " + " ".join(map(str, run["expected"])), file=sys.stderr)
+            runs.append(run)
+        played = None
+        if args.played is not None:
+            played = [[int(word) for word in item.split(",")] for item in args.played]
+        for name, value in sequence_figures(runs, played).items():
+            print(f"{name} = {value:.6g}")
+    elif args.command == "speed":
+        figures, counts = check_speed(args.path, args.vdd, args.skip, args.count, args.start, args.clock4)
         print("counts " + " ".join(map(str, counts)), file=sys.stderr)
-        print("words  " + " ".join(map(str, expected)), file=sys.stderr)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
     else:
-        ok, counts, edges = check_steady(args.path, args.vdd, args.skip, args.count, args.start)
-        print("counts " + " ".join(map(str, counts)), file=sys.stderr)
-        print(f"ok = {int(ok)}")
-        if args.edges:
-            print("edges = " + " ".join(f"{edge:.6e}" for edge in edges))
+        first, words = mash_stretch(args.tone, args.samples)
+        print(f"first = {first}")
+        print("words = " + " ".join(map(str, words)))
 
 
 if __name__ == "__main__":
