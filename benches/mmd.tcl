@@ -64,10 +64,10 @@ proc deck {path schedule period register control} {
 }
 
 # Steps above about 5 ps stop ngspice with a tiny time step at a kit clock inverter, whatever the
-# solver or method, so the largest step is a fortieth of the input period and never above 5.2 ps.
-proc steps {period stop} {
-    set step [expr {min($period / 40, 5.2e-12)}]
-    return "tran [format %.4e $step] [format %.4e $stop] uic"
+# solver or method. The same 5.2 ps serves every input frequency, because the edges set the
+# step everywhere else.
+proc steps {stop} {
+    return "tran 5.2e-12 [format %.4e $stop] uic"
 }
 
 # RUNS
@@ -75,7 +75,6 @@ proc steps {period stop} {
 # its largest step, at most twice.
 proc run_decks {names} {
     global work cpu_total retries
-    set texts {}
     foreach {first second} $names {
         set batch [lsearch -all -inline -not [list $first $second] {}]
         for {set attempt 0} {[llength $batch] > 0} {incr attempt} {
@@ -84,7 +83,6 @@ proc run_decks {names} {
                 set cpu_total [expr {$cpu_total + [dict get $result cpu]}]
                 set text [dict get $result text]
                 if {[dict get $result ok]} {
-                    dict set texts $name $text
                     continue
                 }
                 set body [read_file [file join $work $name.sp]]
@@ -102,7 +100,6 @@ proc run_decks {names} {
             set batch $again
         }
     }
-    return $texts
 }
 
 proc python {args} {
@@ -129,7 +126,7 @@ set period [expr {1 / 4.8e9}]
 # start. The first count after the ramp has been about 20 input periods long.
 set stop [expr {200e-12 + 42 * $period}]
 deck [file join $work phase.sp] [list [list 0 16]] $period 1 [list \
-    "save v(clk) v(fb)" [steps $period $stop] "wrdata [file join $work phase.txt] v(clk) v(fb)"]
+    "save v(clk) v(fb)" [steps $stop] "wrdata [file join $work phase.txt] v(clk) v(fb)"]
 run_decks phase
 set fb_edges [figure [python edges [file join $work phase.txt] --vdd $vdd --start $start] edges]
 if {[llength $fb_edges] <= $skip} {
@@ -164,7 +161,7 @@ foreach tone {1mhz 20mhz} words $played {
     }
     set stop [expr {$time + ($previous + 4) * $period}]
     deck [file join $work stream$tone.sp] $schedule $period 1 [list \
-        "save $saved" [steps $period $stop] "wrdata [file join $work stream$tone.txt] $saved"]
+        "save $saved" [steps $stop] "wrdata [file join $work stream$tone.txt] $saved"]
     lappend streams stream$tone
 }
 run_decks $streams
@@ -185,7 +182,7 @@ foreach ghz {3.0 7.0 9.0} {
         set name speed${ghz}_$count
         deck [file join $work $name.sp] [list [list 0 $count]] $sweep_period 0 [list \
             "save v(clk) v(fb) v(clk4)" \
-            [steps $sweep_period [expr {200e-12 + (3 * $count + 25) * $sweep_period}]] \
+            [steps [expr {200e-12 + (3 * $count + 25) * $sweep_period}]] \
             "wrdata [file join $work $name.txt] v(clk) v(fb) v(clk4)"]
         lappend points $name $ghz $count
     }
@@ -202,8 +199,8 @@ foreach {name ghz count} $points {
         lappend options --clock4
     }
     if {[catch {python speed [file join $work $name.txt] {*}$options} result]} {
-        puts stderr "mmd bench: no count at $ghz GHz and N = $count: $result"
-        exit 1
+        puts stderr "mmd bench: no count at $ghz GHz and N = $count, taken as failed: $result"
+        set result "ok = 0"
     }
     lappend passed $ghz [figure $result ok]
     if {"--clock4" in $options} {
