@@ -28,6 +28,6 @@ We also tried to launch the words from an XSPICE state machine clocked by fb, wh
 
 ## Fix
 
-- The largest step is 1/40 of the input period and never above 5.2 ps. The streams at the three corners ran with it.
-- A deck that still stops is repeated with 0.6 times its step, at most twice, and the bench prints the number of repeats as `step_retries`.
+- The largest step is 5.2 ps in every deck (1/40 of the 4.8 GHz period). At typical and slow_hot both stream runs go through with it.
+- A deck that still stops is repeated with 0.6 times its step, at most twice, and the bench prints the number of repeats as `step_retries`. At fast_cold every deck stopped with 5.2 ps and ran with 3.12 ps, and at typical the two 3 GHz decks did the same. Each of these stops came early, so the stopped runs cost about 30 s of CPU together at fast_cold.
 - The words stay on PWL sources, timed from the start-up run.
