@@ -282,3 +282,20 @@ def test_clock_figures_duty_and_swing():
         divider.clock_figures(time, np.zeros_like(time), 0.35, 0, 400)
     with pytest.raises(ValueError, match="cycles"):
         divider.clock_figures(time, high, 0.35, 0, 60)
+
+
+def test_sequence_figures_take_the_shortest_fb_high_time_in_either_order():
+    def run(high):
+        return {"counts": np.array([16, 16]), "expected": np.array([16, 16]), "delay_16": np.array([1e-10]),
+                "high_periods": np.array(high), "power_16": np.array([1e-5])}
+    for runs in ([run([4.0, 4.5]), run([3.5, 5.0])], [run([3.5, 5.0]), run([4.0, 4.5])]):
+        assert divider.sequence_figures(runs)["fb_high_min_periods"] == pytest.approx(3.5)
+
+
+def test_clock_figures_take_the_smallest_swing_in_either_order():
+    time = np.arange(0, 400) * 1.0
+    high = np.where(time % 40 < 20, 0.6, 0.1)
+    for weak in (range(40, 80), range(280, 320)):
+        low = high.copy()
+        low[list(weak)] = np.where(time[list(weak)] % 40 < 20, 0.5, 0.2)
+        assert divider.clock_figures(time, low, 0.35, 0, 400)[1] == pytest.approx(0.3)
