@@ -99,19 +99,19 @@ All figures are from the schematic (transistors), produced by `signoff sim signo
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| counts_checked | TT_COUNTS | 80 | 80 |
-| miscounts | TT_MISS | 0 | 0 |
-| transitions_missing | TT_TRANS | 0 | 0 |
-| steady_missing | TT_STEADY | 0 | 0 |
-| played_missing | TT_PLAYED | 0 | 0 |
-| delay_ps | TT_DELAY | 182.2 | 97.7 |
-| fb_high_min_periods | TT_HIGH | 4.00 | 4.01 |
-| power_mw | TT_POWER | 0.0102 | 0.0141 |
-| clk4_duty_pct | TT_DUTY | 49.5 | 50.0 |
-| clk4_swing_pct | TT_SWING | 102.6 | 104.0 |
-| fmax_ok_ghz | TT_FMAX | 9 | 9 |
-| step_retries | TT_RETRIES | 0 | 9 |
-| cpu_s | TT_CPU | 1121 | 1518 |
+| counts_checked | 80 | 80 | 80 |
+| miscounts | 0 | 0 | 0 |
+| transitions_missing | 0 | 0 | 0 |
+| steady_missing | 0 | 0 | 0 |
+| played_missing | 0 | 0 | 0 |
+| delay_ps | 132.7 | 182.2 | 97.7 |
+| fb_high_min_periods | 4.01 | 4.00 | 4.01 |
+| power_mw | 0.0117 | 0.0102 | 0.0141 |
+| clk4_duty_pct | 49.9 | 49.5 | 50.0 |
+| clk4_swing_pct | 102.4 | 102.6 | 104.0 |
+| fmax_ok_ghz | 9 | 9 | 9 |
+| step_retries | 2 | 0 | 9 |
+| cpu_s | 1067 | 1121 | 1518 |
 
 Every point of the speed grid counted right at N = 15 and at N = 16 at every corner, so 3 GHz at slow_hot and 7 GHz at fast_cold are both met, and the grid stops at 9 GHz with no failure found. At 9 GHz `clk4` is a full-swing clock with a duty cycle within 0.5% of 50% at every corner. 9 GHz lies above the highest frequency that the oscillator reaches at any corner (7.16 GHz at fast_cold in the oscillator results), so the calibration counter sees a clean clock in every band. The swing exceeds vdd by a few percent because the edges couple into the node.
 
@@ -127,18 +127,18 @@ CPU seconds of each deck, from the `.cpu` files of the runs above (user and syst
 
 | Deck | Input periods | typical | slow_hot | fast_cold |
 |---|---|---|---|---|
-| phase | 42 | TT_PHASE | 33 | 35 |
-| stream1mhz | 641 | TT_S1 | 432 | 561 |
-| stream20mhz | 710 | TT_S20 | 470 | 628 |
-| speed 3 GHz, N = 16 and 15 | 73 and 70 | TT_SP3 | 77 | 136 |
-| speed 7 GHz, N = 16 and 15 | 73 and 70 | TT_SP7 | 53 | 68 |
-| speed 9 GHz, N = 16 and 15 | 73 and 70 | TT_SP9 | 53 | 57 |
+| phase | 42 | 26 | 33 | 35 |
+| stream1mhz | 641 | 407 | 432 | 561 |
+| stream20mhz | 710 | 442 | 470 | 628 |
+| speed 3 GHz, N = 16 and 15 | 73 and 70 | 91 | 77 | 136 |
+| speed 7 GHz, N = 16 and 15 | 73 and 70 | 44 | 53 | 68 |
+| speed 9 GHz, N = 16 and 15 | 73 and 70 | 36 | 53 | 57 |
 
-The bench takes 19 to 25 CPU-minutes a corner, about TOTAL_MIN over the three corners, and the fault entry reruns it at every corner. This is far beyond the plan's 16 CPU-minutes for the bench. The two stream runs are about 80% of it. At about 0.75 s of CPU an input period they cost what their 80 counts need, because the step cannot grow beyond 5.2 ps and every input period holds two clock edges that set the step anyway. The earlier bench played 28 counts for about 8 CPU-minutes a corner.
+The bench takes 18 to 25 CPU-minutes a corner, about 62 over the three corners, and the fault entry reruns it at every corner. This is far beyond the plan's 16 CPU-minutes for the bench. The two stream runs are about 80% of it, at 0.6 to 0.9 s of CPU an input period. The step cannot grow beyond 5.2 ps, and every input period holds two clock edges that set the step anyway, so their cost follows from their 80 counts. The earlier bench played 28 counts for about 8 CPU-minutes a corner. CPU time also depends on the load of the machine, and the same stream decks at typical took 25% more on a busier machine.
 
 ## Open items
 
-- The bench's CPU time is far above its budget, as above. Moving the word streams into a bench of their own would at least keep the fault entry, which reruns the bench of `mmd_counts` at every corner, on the short part.
+- The bench's CPU time is far above its budget, as above. The fault entry reruns the bench of `mmd_counts` at every corner and is caught by the tail of the 1 MHz stream. Moving the two MASH stretches into a bench of their own, and leaving the tails and the speed points here, would let the fault rerun only the short part.
 - The words are launched from fb rather than from a 300 MHz reference. At 4.8 GHz the launch falls about 1.5 to 2 ns after fb for counts of 15 to 18, where the falling reference edge sits 1.67 ns after fb in lock, give or take the 208 ps by which the MASH moves fb.
 - The fmax grid ends at 9 GHz, so the real limit of the first cell is not measured by the bench.
 - Doubled wire loads have been run at slow_hot only, and with the earlier bench. The crossed corners (slow and cold, fast and hot at low supply) have not been run.
