@@ -9,9 +9,24 @@ set kit_library [file join [bench_env PDK_ROOT] asap7 netlist asap7sc7p5t_28_R.c
 set cpu_total 0.0
 
 set bands 16
-set window {0.15 0.275 0.40}
-set release 200e-12
-set stop 2.6e-9
+set window {0.40 0.275 0.15}
+set release 50e-12
+set step 1.5p
+
+# SEGMENT TIMING
+# Each band runs the window from 0.40 V down to 0.15 V in one transient. A segment settles and then
+# holds one period measured between two like crossings of the clock mid-level, so it must last the
+# settling time plus 1.5 periods at the slowest frequency the band reaches at any corner.
+set settle_first 0.95e-9
+set settle_step 0.4e-9
+set slowest_period {0.27e-9 0.48e-9} ;# band 0 and band 15, with margin
+proc segment {band first} {
+    global settle_first settle_step slowest_period bands
+    lassign $slowest_period period0 period15
+    set period [expr {$period0 + ($period15 - $period0) * $band / ($bands - 1.0)}]
+    set settle [expr {$first ? $settle_first : $settle_step}]
+    return [list $settle [expr {$settle + 1.5 * $period}]]
+}
 
 # KIT CELLS
 # Band bits and start are static during a run, so they are driven by the kit's schematic
@@ -49,26 +64,13 @@ set includes [list $header $netlist [file join $root blocks vco.sp] $kit]
 proc run_deck {name lines} {
     global work cpu_total
     set deck [file join $work $name.sp]
-    set log [file join $work $name.log]
     write_file $deck "[join $lines "\n"]\n"
-    if {[catch {exec bash -c "cd '$work' && TIMEFORMAT='%U %S' && { time ngspice -b '$deck' > '$log' 2>&1 ; } 2>&1"} cpu]} {
-        error "ngspice stopped with an error on $deck (see $log)"
+    set result [lindex [run_spice [list $deck]] 0]
+    set cpu_total [expr {$cpu_total + [dict get $result cpu]}]
+    if {![dict get $result ok]} {
+        error [dict get $result message]
     }
-    set cpu_total [expr {$cpu_total + [lindex $cpu 0] + [lindex $cpu 1]}]
-    set text [read_file $log]
-    foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal)\y}
-        {[Tt]imestep too small}
-        {simulation\(s\) aborted}
-        {doAnalyses: }
-        {no such vector}
-        {(?m)^Undefined parameter}
-    } {
-        if {[regexp -- $pattern $text line]} {
-            error "ngspice reported '$line' on $deck (see $log)"
-        }
-    }
-    return $text
+    return [dict get $result text]
 }
 
 proc common_lines {title} {
@@ -81,8 +83,8 @@ proc common_lines {title} {
 }
 
 # Band bits and start reach the oscillator through kit inverters (ports A VDD VSS Y), as they will from the logic.
-proc control_lines {} {
-    global release vdd
+proc control_lines {vctrl_source} {
+    global release
     set lines [list "" "* CONTROLS" "vkit vdd 0 {vdd}"]
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines ".param bit$bit=0" \
@@ -92,40 +94,57 @@ proc control_lines {} {
     lappend lines ".param nostart=0" \
         "vstart startb 0 pwl(0 {nostart*vdd} $release {nostart*vdd} [expr {$release + 20e-12}] {vdd})" \
         "xstart startb vdd 0 start INVx1_ASAP7_75t_R" \
-        "" "* BIAS" \
-        "vbias vdd_bias 0 {vdd}" \
+        "" "* BIAS" {*}[bias_lines] \
+        "" "* CONTROL VOLTAGE" $vctrl_source
+    return $lines
+}
+
+proc bias_lines {} {
+    return [list "vbias vdd_bias 0 {vdd}" \
         "xbias ibias_cp ibias_amp vbh vmid start 0 0 vdd_bias 0 bias" \
         "vcp ibias_cp 0 0.35" \
-        "vamp ibias_amp 0 0.35" \
-        "" "* CONTROL VOLTAGE" \
-        ".param vc=0.275" \
-        "vctrl vctrl 0 {vc}"
-    return $lines
+        "vamp ibias_amp 0 0.35"]
 }
 
 # The clock load stands for the first divider cell, the corrector input and their wire.
 set clock_load "cload clk 0 {5f*cscale}"
 
-# Each point starts from the state that start forces on stage 0 and is released at 200 ps.
+# Each band starts from the state that start forces on stage 0. Plain Newton and an .ic of that state
+# both stopped the operating point at -40 C with R at 1.2 in some bands, on singular internal nodes
+# of the BSIM-CMG devices, so the sweep starts Newton from a .nodeset with a 1 Gohm shunt on every
+# node and the KLU solver.
+set start_guess ".nodeset v(xvco.outp0)=0 v(xvco.outn0)=0.35 v(xvco.outp1)=0.35 v(xvco.outn1)=0 v(xvco.outp2)=0 v(xvco.outn2)=0.35 v(xvco.outp3)=0.35 v(xvco.outn3)=0"
+set solver ".options method=trap rshunt=1e9 klu"
+
 proc sweep_lines {} {
-    global bands window vdd stop clock_load
+    global bands window vdd step clock_load start_guess solver
     set lines [common_lines "oscillator band sweep"]
-    lappend lines {*}[control_lines] "" "* OSCILLATOR" \
+    set half [expr {$vdd / 2}]
+    set vctrl_source "vctrl vctrl 0 pwl(0 [lindex $window 0] {t1} [lindex $window 0] {t1+20p} [lindex $window 1] {t2} [lindex $window 1] {t2+20p} [lindex $window 2])"
+    lappend lines ".param t1=1n t2=2n" {*}[control_lines $vctrl_source] "" "* OSCILLATOR" \
         "vvco vdd_vco 0 {vdd}" \
         "xvco vctrl vbh start b0 b1 b2 b3 clk vdd_vco 0 vco" \
         $clock_load \
-        ".ic v(xvco.outp0)=0 v(xvco.outn0)=0.4 v(xvco.outp1)=0.4 v(xvco.outn1)=0 v(xvco.outp2)=0 v(xvco.outn2)=0.4 v(xvco.outp3)=0.4 v(xvco.outn3)=0" \
-        "" ".options method=trap" ".control"
+        "" $start_guess $solver ".control"
     for {set band 0} {$band < $bands} {incr band} {
+        set starts {0.0}
+        set settles {}
+        foreach vctrl $window {
+            lassign [segment $band [expr {[llength $starts] == 1}]] settle length
+            lappend settles $settle
+            lappend starts [expr {[lindex $starts end] + $length}]
+        }
         for {set bit 0} {$bit < 4} {incr bit} {
             lappend lines "alterparam bit$bit=[expr {($band >> $bit) & 1}]"
         }
-        foreach vctrl $window {
-            lappend lines "alterparam vc=$vctrl" "reset" "tran 1.5p $stop" \
-                "meas tran first when v(clk)=[expr {$vdd / 2}] rise=3" \
-                "meas tran last when v(clk)=[expr {$vdd / 2}] rise=6" \
+        lappend lines "alterparam t1=[format %.4g [lindex $starts 1]]" "alterparam t2=[format %.4g [lindex $starts 2]]" \
+            "reset" "tran $step [format %.4g [lindex $starts end]]"
+        foreach vctrl $window start [lrange $starts 0 end-1] settle $settles {
+            set from [format %.4g [expr {$start + $settle + ($start > 0 ? 20e-12 : 0)}]]
+            lappend lines "meas tran first when v(clk)=$half cross=1 td=$from" \
+                "meas tran last when v(clk)=$half cross=3 td=$from" \
                 "meas tran supply avg i(vvco) from=\$&first to=\$&last" \
-                "let ghz = 3 / (last - first) / 1e9" \
+                "let ghz = 1 / (last - first) / 1e9" \
                 "let mw = -supply * $vdd * 1e3" \
                 "echo point $band $vctrl \$&ghz \$&mw"
         }
@@ -137,9 +156,10 @@ proc sweep_lines {} {
 # The leaves sit on their own supplies here so that ring and buffer power are read apart.
 # Both runs start in the common-mode latch: stages 0 and 2 high on both sides, 1 and 3 low.
 proc start_lines {band vctrl} {
-    global vdd stop release clock_load
+    global vdd step release clock_load solver
+    set stop 1.4e-9
     set lines [common_lines "oscillator start-up and power"]
-    lappend lines {*}[control_lines] "" "* OSCILLATOR" \
+    lappend lines {*}[control_lines "vctrl vctrl 0 $vctrl"] "" "* OSCILLATOR" \
         "vring vdd_ring 0 {vdd}" \
         "vbuf vdd_buf 0 {vdd}" \
         "xring vctrl vbh start outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd_ring 0 ring"
@@ -148,18 +168,18 @@ proc start_lines {band vctrl} {
     }
     lappend lines "xbuf outp2 outn2 clk vdd_buf 0 ringbuf" $clock_load \
         ".ic v(outp0)=0.4 v(outn0)=0.4 v(outp1)=0 v(outn1)=0 v(outp2)=0.4 v(outn2)=0.4 v(outp3)=0 v(outn3)=0" \
-        "" ".options method=trap" ".control"
+        "" $solver ".control"
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "alterparam bit$bit=[expr {($band >> $bit) & 1}]"
     }
     set half [expr {$vdd / 2}]
-    lappend lines "alterparam vc=$vctrl" "reset" "tran 1.5p $stop" \
+    lappend lines "reset" "tran $step $stop" \
         "meas tran first when v(clk)=$half rise=3" \
-        "meas tran last when v(clk)=$half rise=6" \
+        "meas tran last when v(clk)=$half rise=5" \
         "meas tran fall when v(clk)=$half fall=1 td=\$&first" \
         "meas tran ring avg i(vring) from=\$&first to=\$&last" \
         "meas tran buffer avg i(vbuf) from=\$&first to=\$&last" \
-        "let period = (last - first) / 3" \
+        "let period = (last - first) / 2" \
         "let ghz = 1 / period / 1e9" \
         "let duty = 100 * (fall - first) / period" \
         "let ring_mw = -ring * $vdd * 1e3" \
@@ -169,9 +189,9 @@ proc start_lines {band vctrl} {
         "echo ring_power_mw = \$&ring_mw" \
         "echo ringbuf_power_mw = \$&buffer_mw" \
         "alterparam nostart=1" \
-        "reset" "tran 1.5p $stop" \
-        "meas tran high max v(outp2) from=[expr {$stop - 1e-9}] to=$stop" \
-        "meas tran low min v(outp2) from=[expr {$stop - 1e-9}] to=$stop" \
+        "reset" "tran $step $stop" \
+        "meas tran high max v(outp2) from=[expr {$stop - 0.5e-9}] to=$stop" \
+        "meas tran low min v(outp2) from=[expr {$stop - 0.5e-9}] to=$stop" \
         "let swing = high - low" \
         "echo unstarted_swing_v = \$&swing" \
         ".endc" ".end"

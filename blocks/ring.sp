@@ -3,7 +3,9 @@
 * HEADER
 nmain_a main vbh vdd vdd pmos_lvt l=20n nfin=600 $ with nmain_b mirrors the 5 uA a fin reference in bias, about 1.3 mA
 nmain_b vv vbh main vdd pmos_lvt l=20n nfin=600 $ 40 nm stack keeps the ratio as vv moves with the corner
-nfine vv vctrl vdd vdd pmos_slvt l=20n nfin=20 $ about -2.2 GHz/V at vmid and 4.8 GHz
+nlimit_a limit vbh vdd vdd pmos_lvt l=20n nfin=320 $ with nlimit_b caps the fine branch at about half the main current
+nlimit_b fine vbh limit vdd pmos_lvt l=20n nfin=320 $ same stack as the main header, so the cap tracks it
+nfine vv vctrl fine vdd pmos_slvt l=20n nfin=60 $ large enough for the gain at slow and hot at 0.665 V
 cvv vv vss {1p*cscale} $ holds vv over a cycle, pole near 2 GHz
 
 * START
@@ -67,6 +69,8 @@ noutn3_kpd outn3 outp3 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacke
 
 * WIRES
 cw_main main vss {cwire}
+cw_limit limit vss {cwire}
+cw_fine fine vss {cwire}
 cw_vv vv vss {cwire}
 cw_outp0_pu outp0_pu vss {cwire}
 cw_outp0_pd outp0_pd vss {cwire}

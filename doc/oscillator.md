@@ -9,7 +9,7 @@ The oscillator is a four-stage pseudo-differential inverter ring under a split P
 | blocks/ringbuf.sp | ringbuf inp inn out vdd vss |
 | blocks/vco.sp (level) | vco vctrl vbh start b0 b1 b2 b3 clk vdd vss |
 
-The level holds one ring, eight load banks and the buffer, which taps stage 2. It has 99 transistors (ring 55, each load bank 4, buffer 12), the vv capacitor, the bit decoupling capacitors and the wire loads.
+The level holds one ring, eight load banks and the buffer, which taps stage 2. It has 101 transistors (ring 57, each load bank 4, buffer 12), the vv capacitor, the bit decoupling capacitors and the wire loads.
 
 ## Ring
 
@@ -22,9 +22,14 @@ Each stage is two inverters, one for each side, with a pair of cross-coupled kee
 
 ## Header
 
-The main header is a stack of two 600-fin pmos_lvt devices on vbh. It mirrors the reference in the bias block, a 4-fin pmos_lvt diode at 20 uA (5 uA a fin), and carries about 1.3 mA. The stack keeps the mirrored current within 4% over the corners. A single device gave 13% more at fast_cold than at slow_hot, because vv sits only about 0.23 V below vdd at slow_hot.
+The main header is a stack of two 600-fin pmos_lvt devices on vbh. It mirrors the reference in the bias block, an 8-fin pmos_lvt diode at 40 uA, and carries about 1.3 mA at typical. The stack keeps the mirrored current within 4% over the corners. A single device gave 13% more at fast_cold than at slow_hot, because vv sits only about 0.23 V below vdd at slow_hot.
 
-The fine header is a 20-fin pmos_slvt on vctrl. The ring frequency rises only as the square root of its current, because vv rises with the current, so a 5% share would give about 0.5 GHz/V. We sized the fine device for the gain instead. At typical it carries 0.42 mA at vctrl = 0.15 V, 0.26 mA at vmid (a sixth of the ring current) and 0.10 mA at 0.40 V, where it still has about 0.1 V of overdrive.
+The fine branch is a 60-fin pmos_slvt on vctrl under a stack of two 320-fin pmos_lvt devices on vbh. The stack is a copy of the main header at about half its size, so it caps the fine branch at about half the main current and the cap follows the reference.
+
+- Where the fine device is strong (fast transistors, cold, high supply) the cap holds the top of the range at 0.15 V, which keeps the highest frequency at fast_cold near the 7.2 GHz that the divider's first cell must reach.
+- Where it is weak (slow transistors, hot, 0.665 V) it works below the cap, and its size keeps the band spans wide enough to overlap.
+
+The first build had a bare 20-fin fine device on vdd. At the fast-and-hot crossing at 0.665 V its gain fell to -1.06 GHz/V and adjacent bands left a gap, and at slow and cold the top of the range stayed below 4.9 GHz.
 
 ## Start
 
