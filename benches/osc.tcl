@@ -112,42 +112,43 @@ set clock_load "cload clk 0 {5f*cscale}"
 # Each band starts from the state that start forces on stage 0. Plain Newton and an .ic of that state
 # both stopped the operating point at -40 C with R at 1.2 in some bands, on singular internal nodes
 # of the BSIM-CMG devices, so the sweep starts Newton from a .nodeset with a 1 Gohm shunt on every
-# node and the KLU solver.
-set start_guess ".nodeset v(xvco.outp0)=0 v(xvco.outn0)=0.35 v(xvco.outp1)=0.35 v(xvco.outn1)=0 v(xvco.outp2)=0 v(xvco.outn2)=0.35 v(xvco.outp3)=0.35 v(xvco.outn3)=0"
+# node and the KLU solver. A band whose operating point still fails is run once more from a guess
+# with the high nodes at 0.3 V, and the bench prints how many bands needed it.
+set start_guesses {0.35 0.3}
 set solver ".options method=trap rshunt=1e9 klu"
 
-proc sweep_lines {} {
-    global bands window vdd step clock_load start_guess solver
-    set lines [common_lines "oscillator band sweep"]
+proc sweep_lines {band high} {
+    global bands window vdd step clock_load solver
+    set start_guess ".nodeset v(xvco.outp0)=0 v(xvco.outn0)=$high v(xvco.outp1)=$high v(xvco.outn1)=0 v(xvco.outp2)=0 v(xvco.outn2)=$high v(xvco.outp3)=$high v(xvco.outn3)=0"
+    set lines [common_lines "oscillator band $band sweep"]
     set half [expr {$vdd / 2}]
-    set vctrl_source "vctrl vctrl 0 pwl(0 [lindex $window 0] {t1} [lindex $window 0] {t1+20p} [lindex $window 1] {t2} [lindex $window 1] {t2+20p} [lindex $window 2])"
-    lappend lines ".param t1=1n t2=2n" {*}[control_lines $vctrl_source] "" "* OSCILLATOR" \
+    set starts {0.0}
+    set settles {}
+    foreach vctrl $window {
+        lassign [segment $band [expr {[llength $starts] == 1}]] settle length
+        lappend settles $settle
+        lappend starts [expr {[lindex $starts end] + $length}]
+    }
+    set t1 [format %.4g [lindex $starts 1]]
+    set t2 [format %.4g [lindex $starts 2]]
+    set vctrl_source "vctrl vctrl 0 pwl(0 [lindex $window 0] $t1 [lindex $window 0] [expr {$t1 + 20e-12}] [lindex $window 1] $t2 [lindex $window 1] [expr {$t2 + 20e-12}] [lindex $window 2])"
+    lappend lines {*}[control_lines $vctrl_source] "" "* OSCILLATOR" \
         "vvco vdd_vco 0 {vdd}" \
         "xvco vctrl vbh start b0 b1 b2 b3 clk vdd_vco 0 vco" \
         $clock_load \
         "" $start_guess $solver ".control"
-    for {set band 0} {$band < $bands} {incr band} {
-        set starts {0.0}
-        set settles {}
-        foreach vctrl $window {
-            lassign [segment $band [expr {[llength $starts] == 1}]] settle length
-            lappend settles $settle
-            lappend starts [expr {[lindex $starts end] + $length}]
-        }
-        for {set bit 0} {$bit < 4} {incr bit} {
-            lappend lines "alterparam bit$bit=[expr {($band >> $bit) & 1}]"
-        }
-        lappend lines "alterparam t1=[format %.4g [lindex $starts 1]]" "alterparam t2=[format %.4g [lindex $starts 2]]" \
-            "reset" "tran $step [format %.4g [lindex $starts end]]"
-        foreach vctrl $window start [lrange $starts 0 end-1] settle $settles {
-            set from [format %.4g [expr {$start + $settle + ($start > 0 ? 20e-12 : 0)}]]
-            lappend lines "meas tran first when v(clk)=$half cross=1 td=$from" \
-                "meas tran last when v(clk)=$half cross=3 td=$from" \
-                "meas tran supply avg i(vvco) from=\$&first to=\$&last" \
-                "let ghz = 1 / (last - first) / 1e9" \
-                "let mw = -supply * $vdd * 1e3" \
-                "echo point $band $vctrl \$&ghz \$&mw"
-        }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "alterparam bit$bit=[expr {($band >> $bit) & 1}]"
+    }
+    lappend lines "reset" "tran $step [format %.4g [lindex $starts end]]"
+    foreach vctrl $window start [lrange $starts 0 end-1] settle $settles {
+        set from [format %.4g [expr {$start + $settle + ($start > 0 ? 20e-12 : 0)}]]
+        lappend lines "meas tran first when v(clk)=$half cross=1 td=$from" \
+            "meas tran last when v(clk)=$half cross=3 td=$from" \
+            "meas tran supply avg i(vvco) from=\$&first to=\$&last" \
+            "let ghz = 1 / (last - first) / 1e9" \
+            "let mw = -supply * $vdd * 1e3" \
+            "echo point $band $vctrl \$&ghz \$&mw"
     }
     lappend lines ".endc" ".end"
     return $lines
@@ -199,18 +200,31 @@ proc start_lines {band vctrl} {
 }
 
 # SWEEP
-set text [run_deck sweep [sweep_lines]]
+# One deck a band, so that every operating point starts from the same guess rather than from the
+# previous band's solution, which stopped one band at -40 C.
 set rows {}
-foreach {line band vctrl ghz mw} [regexp -all -inline -line {^point (\d+) (\S+) (\S+) (\S+)$} $text] {
-    lappend rows "$band $vctrl $ghz $mw"
+set retries 0
+for {set band 0} {$band < $bands} {incr band} {
+    lassign $start_guesses first_guess second_guess
+    if {[catch {run_deck sweep$band [sweep_lines $band $first_guess]} text]} {
+        if {![string match "*op failed*" [read_file [file join $work sweep$band.log]]]} {
+            error $text
+        }
+        incr retries
+        set text [run_deck sweep${band}_retry [sweep_lines $band $second_guess]]
+    }
+    foreach {line band_read vctrl ghz mw} [regexp -all -inline -line {^point (\d+) (\S+) (\S+) (\S+)$} $text] {
+        lappend rows "$band_read $vctrl $ghz $mw"
+    }
 }
 if {[llength $rows] != $bands * [llength $window]} {
-    error "the sweep gave [llength $rows] points, not [expr {$bands * [llength $window]}] (see $work/sweep.log)"
+    error "the sweep gave [llength $rows] points, not [expr {$bands * [llength $window]}] (see the sweep logs in $work)"
 }
 set points [file join $work points.txt]
 write_file $points "# band vctrl_v frequency_ghz vco_supply_mw\n[join $rows "\n"]\n"
 set figures [run_python $root -m altone.oscillator $points]
 puts $figures
+puts "op_retries = $retries"
 
 # START-UP AND POWER AT 4.8 GHZ
 set band [log_value $figures band_4g8]

@@ -157,12 +157,17 @@ test or run that covers it. "Open" means the covering run does not exist yet and
        vctrl 0.40 V.
      - blocking
      - A ring current that does not follow R squared, or a coarse header step, and a wider bank.
-     - Open.
+       Built so far: a fine header branch capped by a copy of the main header, which lifts the top
+       of the range at slow and cold. The header reference still follows R squared.
+     - ``osc`` row osc_high_slow_cold (slow_hot at -40 C). The operating point converges in every
+       band with a node guess and a shunt, one band needing a second guess.
    * - B8
      - At fast and hot at 0.665 V the slowest band stays at 3.709 GHz and two bands leave a gap.
      - blocking
-     - As B7.
-     - Open.
+     - As B7. The capped fine branch closes the gap (19.5% overlap). The slowest band still stays
+       at 3.81 GHz.
+     - ``osc`` rows band_overlap_fast_hot (met) and osc_low_fast_hot (open), on fast_cold at 125 C
+       and 0.665 V.
    * - C1
      - A settling run of 3 R1 C1 ends while a healthy loop still moves, and a 10% test measured from
        zero rejects any static error above 10 ps.

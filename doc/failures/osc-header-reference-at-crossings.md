@@ -34,7 +34,7 @@ The figures are the reference current over its typical value. The MOS resistor r
 
 ## Status
 
-Not fixed. A reference that holds the header current within about 15% without following R is still needed. A current built as a ratio of two references with different R exponents is the next candidate.
+Not fixed. The capped fine branch (see the note on the fine header) mends the top of the range at slow and cold and the overlap at fast and hot, but osc_low still fails at fast and hot at 0.665 V (3.81 GHz) and with slow transistors and R and C at 0.8 (3.72 GHz). A reference that holds the header current within about 15% without following R is still needed. A current built as a ratio of two references with different R exponents is the next candidate.
 
 ## Runs
 

@@ -25,7 +25,9 @@ Each variant ran the operating point of all 16 bands at the seven cases (three c
 
 ## Fix
 
-The bench starts Newton from a `.nodeset` of the start state with `rshunt=1e9` and the KLU solver. The shunt draws below 1 nA from any node. This converges in every band at every case except one band at slow and cold in the operating-point test, so the condition is eased but not cured. A start state without a fight (for example a return path that `start` opens) would remove the cause and is still to be tried.
+The bench starts Newton from a `.nodeset` of the start state with `rshunt=1e9` and the KLU solver, in one deck for each band so that no band starts from the previous band's solution. The shunt draws below 1 nA from any node. At slow and cold band 8 still failed, and converged from a second guess with the high nodes at 0.3 V instead of 0.35 V. The bench retries a failed operating point once from that guess and prints the count as `op_retries` (1 at slow and cold, 0 elsewhere).
+
+The condition is eased but not cured, and which band fails moves with small changes of the guess. A start state without a fight (for example a return path that `start` opens) would remove the cause and is still to be tried.
 
 ## Runs
 
