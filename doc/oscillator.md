@@ -38,7 +38,7 @@ While `start` is high, `nstart_dn` pulls outp0 to vss and `nstart_up` connects o
 For a clean start at a known phase in a loop deck:
 
 - hold `start` high through the operating point and release it with a 20 ps edge;
-- give the operating point the start state, which also helps it converge: outp0 = 0, outn0 = 0.4 V, outp1 = 0.4 V, outn1 = 0, outp2 = 0, outn2 = 0.4 V, outp3 = 0.4 V, outn3 = 0 (in the level these nets are `xvco.outp0` and so on).
+- give the operating point a `.nodeset` of the start state, outp0 = 0, outn0 = 0.35 V, outp1 = 0.35 V, outn1 = 0, outp2 = 0, outn2 = 0.35 V, outp3 = 0.35 V, outn3 = 0 (in the level these nets are `xvco.outp0` and so on), with `rshunt=1e9` and KLU. An `.ic` of the same state stopped the operating point at -40 C (see the failure note on the operating point at -40 C).
 
 The phase of `clk` is then set by the release of `start`. At typical in band 4 the first rising edge of `clk` comes 150 ps after the release, and the frequency over edges 3 to 6 is within 0.1% of that over edges 15 to 18.
 
