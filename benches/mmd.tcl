@@ -9,6 +9,13 @@ bench_env SIGNOFF_NETLIST
 set cpu_total 0.0
 set retries 0
 
+set part [lindex $argv 0]
+if {$part ni {sequence stream}} {
+    puts stderr "mmd bench: name the part to run, sequence or stream"
+    exit 1
+}
+set stretch_length 16
+
 # KIT CELLS
 set kit [file join $work kit_cells.sp]
 kit_cells $kit {INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R NAND2x1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}
@@ -134,22 +141,26 @@ if {[llength $fb_edges] <= $skip} {
     exit 1
 }
 
-# WORD STREAMS AT 4.8 GHZ
-# Each MASH stretch is the shortest piece of its tone's stream that holds every pair of counts
-# the stream makes, 18 only ever between two 15s. The pairs the MASH never makes, two counts
-# each of 11 to 14 and both range ends follow the stretches.
-set played {}
-foreach tone {1mhz 20mhz} tail {{15 16 18 18 17 18 16} {16 11 11 12 12 13 13 14 14 8 31 16}} {
-    set stretch [figure [python stretch $tone] words]
-    lappend played [concat $stretch $tail]
+# WORD SEQUENCES AT 4.8 GHZ
+# The sequence part plays every ordered pair of 15 to 18 once (15 15 16 first, where a fourth cell
+# left running would show), two counts each of 11 to 14 and both range ends. The stream part plays
+# a stretch of each tone's MASH stream, chosen by the divider model, and the speed points.
+if {$part eq "sequence"} {
+    set played [list {15 15 16 16 17 17 18 18 15 17 15 18 16 18 17 16 15 16 11 11 12 12 13 13 14 14 8 31 16}]
+    set names sequence
+} else {
+    set played {}
+    foreach tone {1mhz 20mhz} {
+        lappend played [figure [python stretch $tone --length $stretch_length] words]
+    }
+    set names {stream1mhz stream20mhz}
 }
 
 # A word is launched half a count after the fb edge that starts its previous count, where the
 # falling reference edge sits in lock, and a quarter period after an input edge, because a source
 # corner within a picosecond of a clock corner has stopped the fast corner on a tiny time step.
 set saved "v(clk) v(fb) v(xdut.out0) v(clk4) v(xdut.mod2) v(p0) v(p1) v(p2) v(p3) v(p4) i(vmmd)"
-set streams {}
-foreach tone {1mhz 20mhz} words $played {
+foreach name $names words $played {
     set time [lindex $fb_edges $skip]
     set schedule [list [list 0 16]]
     set previous 16
@@ -160,59 +171,60 @@ foreach tone {1mhz 20mhz} words $played {
         set previous $word
     }
     set stop [expr {$time + ($previous + 4) * $period}]
-    deck [file join $work stream$tone.sp] $schedule $period 1 [list \
-        "save $saved" [steps $stop] "wrdata [file join $work stream$tone.txt] $saved"]
-    lappend streams stream$tone
+    deck [file join $work $name.sp] $schedule $period 1 [list \
+        "save $saved" [steps $stop] "wrdata [file join $work $name.txt] $saved"]
 }
-run_decks $streams
-set arguments [lmap name $streams {file join $work $name.txt}]
+run_decks $names
+set arguments [lmap name $names {file join $work $name.txt}]
 foreach words $played {
     lappend arguments --played [join $words ,]
 }
 set counted [python sequence {*}$arguments --vdd $vdd --skip $skip --start $start]
-
-# SPEED AT N = 15 AND 16
-# p is held by kit inverters. One deck for each point, because a run after alterparam and reset
-# stopped on a tiny time step that the same deck run alone does not hit. Every run must reach a
-# fourth fb edge after a first count of up to 24 input periods.
-set points {}
-foreach ghz {3.0 7.0 9.0} {
-    foreach count {16 15} {
-        set sweep_period [expr {1e-9 / $ghz}]
-        set name speed${ghz}_$count
-        deck [file join $work $name.sp] [list [list 0 $count]] $sweep_period 0 [list \
-            "save v(clk) v(fb) v(clk4)" \
-            [steps [expr {200e-12 + (3 * $count + 25) * $sweep_period}]] \
-            "wrdata [file join $work $name.txt] v(clk) v(fb) v(clk4)"]
-        lappend points $name $ghz $count
-    }
-}
-run_decks [lmap {name ghz count} $points {set name}]
-
-# The clock of the calibration counter is checked at 9 GHz, above the fastest band of the
-# oscillator at any corner.
-set passed [list 4.8 [expr {[figure $counted miscounts] == 0}]]
 set clock4 {}
-foreach {name ghz count} $points {
-    set options [list --vdd $vdd --skip $skip --start $start --count $count]
-    if {$ghz == 9.0 && $count == 16} {
-        lappend options --clock4
+
+if {$part eq "stream"} {
+    # SPEED AT N = 15 AND 16
+    # p is held by kit inverters. One deck for each point, because a run after alterparam and reset
+    # stopped on a tiny time step that the same deck run alone does not hit. Every run must reach a
+    # fourth fb edge after a first count of up to 24 input periods.
+    set points {}
+    foreach ghz {3.0 7.0 9.0} {
+        foreach count {16 15} {
+            set sweep_period [expr {1e-9 / $ghz}]
+            set name speed${ghz}_$count
+            deck [file join $work $name.sp] [list [list 0 $count]] $sweep_period 0 [list \
+                "save v(clk) v(fb) v(clk4)" \
+                [steps [expr {200e-12 + (3 * $count + 25) * $sweep_period}]] \
+                "wrdata [file join $work $name.txt] v(clk) v(fb) v(clk4)"]
+            lappend points $name $ghz $count
+        }
     }
-    if {[catch {python speed [file join $work $name.txt] {*}$options} result]} {
-        puts stderr "mmd bench: no count at $ghz GHz and N = $count, taken as failed: $result"
-        set result "ok = 0"
+    run_decks [lmap {name ghz count} $points {set name}]
+
+    # The clock of the calibration counter is checked at 9 GHz, above the fastest band of the
+    # oscillator at any corner. The 4.8 GHz point is the stream runs, which hold both counts.
+    set passed [list 4.8 [expr {[figure $counted miscounts] == 0}]]
+    foreach {name ghz count} $points {
+        set options [list --vdd $vdd --skip $skip --start $start --count $count]
+        if {$ghz == 9.0 && $count == 16} {
+            lappend options --clock4
+        }
+        if {[catch {python speed [file join $work $name.txt] {*}$options} result]} {
+            puts stderr "mmd bench: no count at $ghz GHz and N = $count, taken as failed: $result"
+            set result "ok = 0"
+        }
+        lappend passed $ghz [figure $result ok]
+        if {"--clock4" in $options} {
+            set clock4 $result
+        }
     }
-    lappend passed $ghz [figure $result ok]
-    if {"--clock4" in $options} {
-        set clock4 $result
+    set fmax 0
+    foreach {ghz ok} [lsort -stride 2 -real -index 0 $passed] {
+        if {!$ok} {
+            break
+        }
+        set fmax $ghz
     }
-}
-set fmax 0
-foreach {ghz ok} [lsort -stride 2 -real -index 0 $passed] {
-    if {!$ok} {
-        break
-    }
-    set fmax $ghz
 }
 
 # FIGURES
@@ -221,6 +233,8 @@ foreach line [split "$counted\n$clock4" "\n"] {
         puts $line
     }
 }
-puts "fmax_ok_ghz = $fmax"
+if {$part eq "stream"} {
+    puts "fmax_ok_ghz = $fmax"
+}
 puts "step_retries = $retries"
 puts "cpu_s = [format %.1f $cpu_total]"

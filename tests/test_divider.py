@@ -299,3 +299,21 @@ def test_clock_figures_take_the_smallest_swing_in_either_order():
         low = high.copy()
         low[list(weak)] = np.where(time[list(weak)] % 40 < 20, 0.5, 0.2)
         assert divider.clock_figures(time, low, 0.35, 0, 400)[1] == pytest.approx(0.3)
+
+
+def test_densest_stretch_known_answer():
+    stream = [16, 16, 16, 15, 17, 16, 18, 15, 16, 16]
+    assert divider.densest_stretch(stream, 4) == (1, 5)
+    assert len(divider.transitions(np.asarray(stream[1:5]))) == 3
+
+
+def test_densest_stretch_takes_the_earliest_of_equal_stretches():
+    assert divider.densest_stretch([16, 17, 16, 17, 16], 3) == (0, 3)
+    with pytest.raises(ValueError):
+        divider.densest_stretch([16, 17], 3)
+
+
+def test_mash_stretch_of_a_given_length():
+    first, words = divider.mash_stretch("1mhz", 65536, 12)
+    assert len(words) == 12
+    assert len(divider.transitions(np.asarray(words))) >= 6

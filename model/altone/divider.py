@@ -187,6 +187,22 @@ def covering_stretch(counts):
     return best
 
 
+def densest_stretch(counts, length):
+    """First and end index of the stretch of length counts that holds the most distinct ordered pairs.
+
+    Of stretches that hold as many the earliest is taken.
+    """
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or length < 2 or counts.size < length:
+        raise ValueError(f"a count stream of at least {max(length, 2)} values is needed")
+    best = None
+    for first in range(counts.size - length + 1):
+        held = len(transitions(counts[first:first + length]))
+        if best is None or held > best[0]:
+            best = (held, first)
+    return best[1], best[1] + length
+
+
 def holds_run(words, run):
     """Whether run appears unbroken in words."""
     words = list(words)
@@ -290,11 +306,12 @@ def check_speed(path, vdd, skip, count, start=0.0, clock4=False):
     return figures, counts
 
 
-def mash_stretch(name, samples):
-    """Shortest stretch of a tone's MASH count stream that holds every pair of counts the stream makes."""
+def mash_stretch(name, samples, length=None):
+    """Stretch of a tone's MASH count stream: the shortest that holds every pair of counts the stream
+    makes, or the one of the given length that holds the most of them."""
     from altone import tone
     stream = tone.reference(name, samples)["n"]
-    first, end = covering_stretch(stream)
+    first, end = covering_stretch(stream) if length is None else densest_stretch(stream, length)
     return first, stream[first:end]
 
 
@@ -321,6 +338,7 @@ def main(argv=None):
     stretch = sub.add_parser("stretch")
     stretch.add_argument("tone")
     stretch.add_argument("--samples", type=int, default=65536)
+    stretch.add_argument("--length", type=int)
     args = parser.parse_args(argv)
 
     if args.command == "edges":
@@ -345,7 +363,7 @@ def main(argv=None):
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
     else:
-        first, words = mash_stretch(args.tone, args.samples)
+        first, words = mash_stretch(args.tone, args.samples, args.length)
         print(f"first = {first}")
         print("words = " + " ".join(map(str, words)))
 
