@@ -405,7 +405,10 @@ cw_amp_in amp_in vss {cwire}
 cw_vctrl vctrl vss {cwire}
 
 * PRESET
-.ic v(vcp)=$vlock v(filter)=$vlock v(xlpf.zero)=$vlock v(vctrl)=$vlock v(dump)=$vlock
+* dump is left to the operating point. Forced to vctrl, it pulls the amplifier off its own
+* balance, and the amplifier then takes about 10 ns to return, which moves the charge of every
+* cycle of a short run.
+.ic v(vcp)=$vlock v(filter)=$vlock v(xlpf.zero)=$vlock v(vctrl)=$vlock
 
 * At the default tolerances ngspice stops on a tiny time step at the detector's edges once the
 * largest step reaches 10 ps. The tighter tolerances let it run at 40 ps and keep the net charge

@@ -43,33 +43,31 @@ The p word is registered on the rising edge of fb. The cells read their p bits n
 
 `benches/mmd.tcl` drives the divider as the loop and the logic will. Kit cells are taken from the kit netlist with each extracted net lumped into one capacitance, as in the loop bench. The input clock comes from a pulse source with 15 ps edges through three kit inverters (INVx1, INVx2, INVx3). In the stream runs each p bit comes from a kit inverter into a DFFHQNx1 clocked by fb, as in the p register. `fb` is loaded by those five flip-flops and a NAND2 input, and `clk4` by the clock pin of one DFFHQNx1. Every run starts from a 100 ps supply ramp with `uic`, because the operating point of the full divider does not converge, and the real part powers up the same way. The first fb period after the input clock starts comes from the power-up state and is not checked.
 
-The bench runs these decks at the corner of its header:
+The bench runs in two parts, each a signoff bench of its own, so that the planted fault reruns only the short one.
 
-- `phase.sp` holds N = 16 at 4.8 GHz for 42 input periods, to find where the counts fall after the supply ramp. The first count was 16 to 20 input periods long in the runs below.
-- `stream1mhz.sp` and `stream20mhz.sp` repeat that start exactly and then play a word stream at 4.8 GHz through the register.
-- `speed3.0_16.sp`, `speed3.0_15.sp` and the same at 7 and 9 GHz hold N = 16 or N = 15 with p from kit inverters, long enough for two checked counts after a first count of up to 24 input periods.
+- `mmd` (`tclsh benches/mmd.tcl sequence`): `phase.sp` holds N = 16 at 4.8 GHz for 42 input periods, to find where the counts fall after the supply ramp (the first count was 16 to 20 input periods long). `sequence.sp` repeats that start exactly and plays, through the register, every ordered pair of 15 to 18, two counts each of 11 to 14 and both range ends.
+- `mmd_stream` (`tclsh benches/mmd.tcl stream`): the same `phase.sp`, then `stream1mhz.sp` and `stream20mhz.sp`, which play a 16-count stretch of each tone's MASH stream through the register, and the speed points `speed3.0_16.sp`, `speed3.0_15.sp` and the same at 7 and 9 GHz, which hold N = 16 or N = 15 with p from kit inverters long enough for two checked counts after a first count of up to 24 input periods.
 
 The counting is done by `altone.divider` in the model package. It finds the input edge that launched each fb edge, counts input periods between launches, and reads the registered word from the p pins in the middle of each period. Every period is checked against the word that was registered for it.
 
-### Word streams
+### Word sequences
 
 In lock fb rises with the reference, and the MASH word is launched on the falling reference edge, half a reference period later. The bench launches each word half a count after the fb edge that starts the count before it, and a quarter of an input period after an input edge, because a PWL corner within a picosecond of a clock corner has stopped ngspice (see the failure note on the bench time step). The register therefore sees its input move in the middle of a count, as in the loop.
 
-At every fb edge the first three cells are at the start of a count and the fourth cell is parked or at the start of its own cycle. A count therefore depends only on its own word and on the word before it, which sets the register's previous state and the fourth cell's. A stretch of a stream that holds every ordered pair of counts that the stream makes plays every case that the stream can give the divider, and a longer stretch only repeats pairs.
+At every fb edge the first three cells are at the start of a count and the fourth cell is parked or at the start of its own cycle. A count therefore depends only on its own word and on the word before it, which sets the register's previous state and the fourth cell's. The sequence part plays every ordered pair once:
 
-The MASH makes 10 of the 16 ordered pairs of 15 to 18. It never repeats 15 or 18, never steps between 18 and 16 or 17, and reaches 18 only from 15 and back, which is its largest step. `python -m altone.divider stretch TONE` takes the count stream N of `model/altone/tone.py` for the first 65536 reference cycles and finds the shortest stretch that holds every pair of that stream. Both stretches hold 15 18 15 and alternations of 15 and 17. Holding every triple as well would take 165 counts at 20 MHz and 324 at 1 MHz.
+16, then 15 15 16 16 17 17 18 18 15 17 15 18 16 18 17 16 15 16 11 11 12 12 13 13 14 14 8 31 16
 
-| Tone | First sample | Counts | Stretch |
-|---|---|---|---|
-| 1 MHz | 11066 | 29 | 17 17 15 16 16 16 16 16 17 15 16 17 15 17 15 17 15 17 16 15 17 16 16 16 16 16 15 18 15 |
-| 20 MHz | 44905 | 30 | 17 17 15 16 16 16 16 16 16 17 15 16 17 15 17 15 17 16 15 17 16 15 17 16 16 16 16 15 18 15 |
+It opens with 15 15 16, where a fourth cell left running while bypassed shows first.
 
-The six pairs that the MASH never makes, two counts each of 11 to 14, and both range ends follow the stretches:
+The MASH makes 10 of the 16 ordered pairs of 15 to 18. It never repeats 15 or 18, never steps between 18 and 16 or 17, and reaches 18 only from 15 and back, which is its largest step. `python -m altone.divider stretch TONE --length 16` takes the count stream N of `model/altone/tone.py` for the first 65536 reference cycles and finds the 16-count stretch that holds the most of its pairs (the earliest of equal ones). Each holds 9 of the 10 pairs, including 15 18 15. The shortest stretches that hold all 10 are 29 and 30 counts long and cost about twice the CPU, and the pair they add is played by the sequence part.
 
-- `stream1mhz.sp` plays 16, the 1 MHz stretch, then 15 16 18 18 17 18 16 (37 checked counts);
-- `stream20mhz.sp` plays 16, the 20 MHz stretch, then 16 11 11 12 12 13 13 14 14 8 31 16 (43 checked counts).
+| Tone | First sample | Stretch |
+|---|---|---|
+| 1 MHz | 2659 | 15 17 16 16 16 16 16 15 18 15 16 16 16 16 17 15 |
+| 20 MHz | 1085 | 15 17 16 16 16 16 16 15 18 15 16 16 16 16 17 15 |
 
-Together they hold every ordered pair of 15 to 18, every count of 11 to 16 held for two periods, and one count each of 8 and 31. Both streams must reach the register whole, which `played_missing` checks.
+Both stretches must reach the register whole, which `played_missing` checks.
 
 ### Time step
 
@@ -79,11 +77,11 @@ The largest step is 5.2 ps in every deck (40 steps in a 4.8 GHz period). Larger 
 
 | Figure | Meaning |
 |---|---|
-| counts_checked | fb periods checked in the two stream runs |
+| counts_checked | fb periods checked in the part's word runs |
 | miscounts | periods whose count differs from the registered word |
-| transitions_missing | ordered pairs of 15 to 18, repeats included, that the streams did not play |
+| transitions_missing | ordered pairs of 15 to 18, repeats included, that the part's word runs did not play |
 | steady_missing | counts from 11 to 16 that were not held for two periods |
-| played_missing | stream runs whose words did not reach the register whole |
+| played_missing | word runs whose words did not reach the register whole |
 | delay_ps | clk rising to fb rising at N = 16, following the chain of launching edges |
 | fb_high_min_periods | shortest fb high time, in input periods |
 | power_mw | mean power of the `mmd` supply over the periods at N = 16 at 4.8 GHz |
@@ -95,50 +93,36 @@ The largest step is 5.2 ps in every deck (40 steps in a 4.8 GHz period). Larger 
 
 ## Results
 
-All figures are from the schematic (transistors), produced by `signoff sim signoff/altone.toml mmd --corner NAME` with the bench as committed here, at the corner of each column (models, temperature, vdd, rscale, cscale and cwire = 0.15 fF of that corner).
+All figures are from the schematic (transistors). The typical column comes from `signoff sim signoff/altone.toml mmd --corner typical` and `signoff sim signoff/altone.toml mmd_stream --corner typical` with the two-part bench as committed here. The clean-clone CI run gives every corner (README).
 
-| Figure | typical | slow_hot | fast_cold |
-|---|---|---|---|
-| counts_checked | 80 | 80 | 80 |
-| miscounts | 0 | 0 | 0 |
-| transitions_missing | 0 | 0 | 0 |
-| steady_missing | 0 | 0 | 0 |
-| played_missing | 0 | 0 | 0 |
-| delay_ps | 132.7 | 182.2 | 97.7 |
-| fb_high_min_periods | 4.01 | 4.00 | 4.01 |
-| power_mw | 0.0117 | 0.0102 | 0.0141 |
-| clk4_duty_pct | 49.9 | 49.5 | 50.0 |
-| clk4_swing_pct | 102.4 | 102.6 | 104.0 |
-| fmax_ok_ghz | 9 | 9 | 9 |
-| step_retries | 2 | 0 | 9 |
-| cpu_s | 1067 | 1121 | 1518 |
+| Figure | `mmd` (sequence) | `mmd_stream` |
+|---|---|---|
+| counts_checked | 30 | 34 |
+| miscounts | 0 | 0 |
+| transitions_missing | 0 | 7 (the MASH makes 10 pairs) |
+| steady_missing | 0 | 5 |
+| played_missing | 0 | 0 |
+| delay_ps | 132.7 | 132.8 |
+| clk4_duty_pct | | 49.9 |
+| clk4_swing_pct | | 102.4 |
+| fmax_ok_ghz | | 9 |
+| cpu_s | 332 | 627 (two 3 GHz decks repeated at a smaller step) |
 
-Every point of the speed grid counted right at N = 15 and at N = 16 at every corner, so 3 GHz at slow_hot and 7 GHz at fast_cold are both met, and the grid stops at 9 GHz with no failure found. At 9 GHz `clk4` is a full-swing clock with a duty cycle within 0.5% of 50% at every corner. 9 GHz lies above the highest frequency that the oscillator reaches at any corner (7.16 GHz at fast_cold in the oscillator results), so the calibration counter sees a clean clock in every band. The swing exceeds vdd by a few percent because the edges couple into the node.
+With the clock gate of the fourth cell tied open (`tests/faults/mmd_free_running_cell.patch`), the `mmd` part at typical, run on a patched copy, reports 2 miscounts, transitions_missing = 2 and played_missing = 1 (cpu_s = 323). The first is a count of 8 where the word asked for 16 after two counts of 15, which is the fault the gate is there to prevent.
+
+The earlier one-part bench, which played the 29- and 30-count stretches with their tails in two runs, gave 0 miscounts at every corner, fmax_ok_ghz = 9 at every corner, `clk4` duty of 49.9, 49.5 and 50.0% and swing of 102.4, 102.6 and 104.0% of vdd at typical, slow_hot and fast_cold, and took 1067, 1121 and 1518 CPU-seconds. 9 GHz lies above the highest frequency that the oscillator reaches at any corner, so the calibration counter sees a clean clock in every band. The swing exceeds vdd by a few percent because the edges couple into the node.
 
 The power is that of the divider supply alone. The input clock pin is charged by its driver, which is the ring buffer in the loop.
 
-With doubled wire loads (cwire = 0.3 fF) at slow_hot every count was still right, the delay grew to 228.7 ps and the shortest fb high time was 3.99 input periods. That run used an earlier version of the bench, with the word sequence of every ordered pair in place of the MASH stretches and kit cells that kept their extracted resistor networks.
-
-With the clock gate of the fourth cell tied open (`tests/faults/mmd_free_running_cell.patch`), the bench at typical, run on a patched copy, reports 1 miscount, transitions_missing = 3, played_missing = 1 and fmax_ok_ghz = 3.0 (cpu_s = 1177). The miscount is a count of 8 where the word asked for 16 after two counts of 15, which is the fault the gate is there to prevent. The later words of that stream were launched against the wrong fb edges, so some of them did not reach the register whole. Both MASH stretches, in which 15 is never held for two counts, counted right with the fault, so it is caught by the tail of `stream1mhz.sp`.
+With doubled wire loads (cwire = 0.3 fF) at slow_hot every count was still right, the delay grew to 228.7 ps and the shortest fb high time was 3.99 input periods. That run used an earlier version of the bench with kit cells that kept their extracted resistor networks.
 
 ### CPU time
 
-CPU seconds of each deck, from the `.cpu` files of the runs above (user and system time, the final run of a repeated deck):
-
-| Deck | Input periods | typical | slow_hot | fast_cold |
-|---|---|---|---|---|
-| phase | 42 | 26 | 33 | 35 |
-| stream1mhz | 641 | 407 | 432 | 561 |
-| stream20mhz | 710 | 442 | 470 | 628 |
-| speed 3 GHz, N = 16 and 15 | 73 and 70 | 91 | 77 | 136 |
-| speed 7 GHz, N = 16 and 15 | 73 and 70 | 44 | 53 | 68 |
-| speed 9 GHz, N = 16 and 15 | 73 and 70 | 36 | 53 | 57 |
-
-The bench takes 18 to 25 CPU-minutes a corner, about 62 over the three corners, and the fault entry reruns it at every corner. This is far beyond the plan's 16 CPU-minutes for the bench. The two stream runs are about 80% of it, at 0.6 to 0.9 s of CPU an input period. The step cannot grow beyond 5.2 ps, and every input period holds two clock edges that set the step anyway, so their cost follows from their 80 counts. The earlier bench played 28 counts for about 8 CPU-minutes a corner. CPU time also depends on the load of the machine, and the same stream decks at typical took 25% more on a busier machine.
+Every input period costs 0.6 to 0.9 s of CPU, because ngspice stops above a 5.2 ps step at a kit clock inverter (see the failure note on the larger step) and each period holds two clock edges that set the step anyway. The sequence part takes about 5.5 CPU-minutes a corner and the stream part about 10, so the two parts and the fault's rerun of the sequence part come to about 65 CPU-minutes over the three corners, against 16 in the plan's budget.
 
 ## Open items
 
-- The bench's CPU time is far above its budget, as above. The fault entry reruns the bench of `mmd_counts` at every corner and is caught by the tail of the 1 MHz stream. Moving the two MASH stretches into a bench of their own, and leaving the tails and the speed points here, would let the fault rerun only the short part.
+- The bench's CPU time is far above its budget, as above.
 - The words are launched from fb rather than from a 300 MHz reference. At 4.8 GHz the launch falls about 1.5 to 2 ns after fb for counts of 15 to 18, where the falling reference edge sits 1.67 ns after fb in lock, give or take the 208 ps by which the MASH moves fb.
 - The fmax grid ends at 9 GHz, so the real limit of the first cell is not measured by the bench.
 - Doubled wire loads have been run at slow_hot only, and with the earlier bench. The crossed corners (slow and cold, fast and hot at low supply) have not been run.
