@@ -608,11 +608,10 @@ proc measure_presets {} {
     set icp_measured [expr {($sink + $source) / 2}]
 }
 
-proc print_presets {} {
+# The model prints the calibration's own figures, so the model bench leaves them out here.
+proc print_presets {with_calibration} {
     global code vlock kvco cal icp_code cal_fail sink source icp_measured divide reference cal_window cal_step \
-        design_icp design_kvco vbh_op
-    set kvco_over_n [expr {-[dict get $cal difference] * 4 * $reference / ($cal_window * $cal_step * $divide)}]
-    set gain_ratio [expr {$icp_measured * abs($kvco) / ($design_icp * abs($design_kvco))}]
+        design_icp design_kvco
     puts "band = $code"
     puts "vctrl_lock_v = [format %.4f $vlock]"
     puts "kvco_ghz_per_v = [format %.3f [expr {$kvco / 1e9}]]"
@@ -621,20 +620,26 @@ proc print_presets {} {
     puts "cal_step_mv = [format %.2f [expr {1e3 * ([dict get $cal vctrl_kv01] - [dict get $cal vctrl_kv10])}]]"
     puts "cal_count_kv01 = [dict get $cal count_kv01]"
     puts "cal_count_kv10 = [dict get $cal count_kv10]"
+    puts "icp_sink_ua = [format %.2f [expr {$sink * 1e6}]]"
+    puts "icp_source_ua = [format %.2f [expr {$source * 1e6}]]"
+    if {!$with_calibration} {
+        return
+    }
+    set kvco_over_n [expr {-[dict get $cal difference] * 4 * $reference / ($cal_window * $cal_step * $divide)}]
+    set gain_ratio [expr {$icp_measured * abs($kvco) / $divide / ($design_icp * abs($design_kvco) / 16)}]
     puts "cal_difference = [dict get $cal difference]"
     puts "cal_fail = $cal_fail"
     puts "kvco_over_n_hz_per_v = [format %.4g $kvco_over_n]"
     puts "icp_code = $icp_code"
     puts "icp_ua = [format %.2f [expr {$icp_measured * 1e6}]]"
-    puts "icp_sink_ua = [format %.2f [expr {$sink * 1e6}]]"
-    puts "icp_source_ua = [format %.2f [expr {$source * 1e6}]]"
     puts "loop_gain_ratio = [format %.3f $gain_ratio]"
 }
 
 # IMPULSE SENSITIVITY
 # One transient of the ring at the lock band and voltage with short charge kicks at spread phases.
 # A kick on a ring node needs one cycle to settle and a kick on vv two, because vv recovers through
-# its own pole, so the kicks on vv are spaced a cycle wider.
+# its own pole, so the kicks on vv are spaced a cycle wider. A spare cycle between the two sets keeps
+# the last kick on a node, late in its cycle, clear of the first on vv.
 set kick_charge 2e-15
 set kick_width 4e-12
 set kick_plan {outp0 24 3 1 vv 20 4 2}
@@ -696,6 +701,7 @@ proc kick_table {} {
             lappend kicks [list $node [expr {$time + ($index + 0.37) / $count * $cycle}] $kick_charge $settle]
             set time [expr {$time + $spacing * $cycle}]
         }
+        set time [expr {$time + $cycle}]
     }
     return $kicks
 }
@@ -750,13 +756,14 @@ $supplies
 xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
 xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
 xamp amp_in dump ibias_amp vdd vss cp_amp
-vhold vcp 0 $vlock
+vhold vcp 0 dc $vlock ac 1
 hsense sense 0 vhold 1
 .control
 op
 let net_current = i(vhold)
 print net_current
 noise v(sense) vhold dec 5 1k 10g
+setplot noise1
 wrdata pump_noise.txt onoise_spectrum
 .endc
 .end
@@ -773,12 +780,13 @@ $supplies
 xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
 vload_cp ibias_cp 0 0.35
 vload_amp ibias_amp 0 0.35
-vctrl vctrl 0 $vlock
+vctrl vctrl 0 dc $vlock ac 1
 [header_load vctrl vbh $ring_load]
 .control
 op
 print v(vbh)
-noise v(vbh) vpll dec 5 1k 10g
+noise v(vbh) vctrl dec 5 1k 10g
+setplot noise1
 wrdata vbh_noise.txt onoise_spectrum
 .endc
 .end
@@ -812,7 +820,7 @@ proc ring_noise_deck {phases vctrl vbh} {
                 dict set mapping vv ${group}_return
             }
             lappend circuit "* $group" [copy_devices $lines $group $mapping]
-            lappend circuit "vnode_$group ${group}_node 0 0" "hsense_$group sense_$group 0 vnode_$group 1"
+            lappend circuit "vnode_$group ${group}_node 0 dc 0 ac 1" "hsense_$group sense_$group 0 vnode_$group 1"
             if {$return eq "vv"} {
                 lappend circuit "vreturn_$group ${group}_return 0 0"
             }
@@ -822,8 +830,10 @@ proc ring_noise_deck {phases vctrl vbh} {
     foreach node $nodes {
         lappend circuit "vgate_$node gate_$node 0 0"
     }
+    # Each noise analysis leaves its spectrum in plot noise1, noise3 and so on.
     set control {}
     set index 0
+    set analyses 0
     foreach line [lrange $phases 1 end] {
         foreach node $nodes value [lrange $line 1 end] {
             lappend control "alter vgate_$node $value"
@@ -835,8 +845,9 @@ proc ring_noise_deck {phases vctrl vbh} {
             if {$return eq "vv"} {
                 lappend control "alter vreturn_$group [lindex $line [expr {[lsearch -exact $nodes vv] + 1}]]"
             }
+            incr analyses
             lappend control "noise v(sense_$group) vnode_$group dec 5 1k 10g" \
-                "wrdata ring_noise_${group}_$index.txt onoise_spectrum" "destroy all"
+                "setplot noise[expr {2 * $analyses - 1}]" "wrdata ring_noise_${group}_$index.txt onoise_spectrum"
         }
         incr index
     }
@@ -875,6 +886,7 @@ proc measure_noise {} {
     lassign [ring_points [list [list $band $vlock [expr {$vbh_op - $step}]] [list $band $vlock [expr {$vbh_op + $step}]]]] low high
     set vbh_gain [expr {([dict get $high frequency] - [dict get $low frequency]) / (2 * $step)}]
 
+    puts $isf
     return [dict create isf $isf groups $groups vbh_gain $vbh_gain \
         pulse [expr {([log_value $pulse_text up_width] + [log_value $pulse_text dn_width]) / 2}]]
 }

@@ -9,7 +9,7 @@ cd $dir
 
 # BLOCKS AT THE CORNER
 measure_presets
-print_presets
+print_presets [expr {$mode eq "loop"}]
 
 if {$mode eq "model"} {
     set noise [measure_noise]
@@ -18,7 +18,7 @@ if {$mode eq "model"} {
     set plot [file join $dir phase_noise_$corner.png]
     set figures [run_python $root -m altone.model params.json --plot $plot]
     foreach line [split $figures \n] {
-        if {[regexp {^\w+ = \S+$} $line]} {
+        if {[regexp {^\w+ = \S+} $line]} {
             puts $line
         }
     }
