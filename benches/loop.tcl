@@ -26,7 +26,7 @@ if {$mode eq "model"} {
     puts "step_retries = $step_retries"
     puts "presets_cpu_s = [format %.1f [expr {[cpu_total ring_*] + [cpu_total calibration] + [cpu_total pump_table]}]]"
     puts "noise_cpu_s = [format %.1f [expr {[cpu_total kicks] + [cpu_total reset_pulse] + [cpu_total *_noise]}]]"
-    puts "cpu_s = [format %.1f [cpu_total *]]"
+    puts "cpu_s = [format %.1f [expr {[cpu_total *] + [log_value $figures model_cpu_s]}]]"
     exit 0
 }
 

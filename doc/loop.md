@@ -1,6 +1,6 @@
 # Closed loop
 
-The whole transistor loop costs about 12 s of CPU for each simulated nanosecond, so a run long enough to settle a 100 ps step would take over an hour a corner. The loop bench (`benches/loop.tcl`, bench `loop`) therefore closes the loop in two runs at each corner, as the specification allows:
+The whole transistor loop costs about 12 s of CPU for each simulated nanosecond, so a run long enough to settle a 100 ps step would take over an hour a corner. The loop bench (`tclsh benches/loop.tcl loop`) therefore closes the loop in two runs at each corner, as the specification allows:
 
 - a settling run, with the transistor bias, detector, pump, amplifier and filter around an oscillator and divider that are fitted at the corner, which runs until the step has settled;
 - a pair of ten-cycle runs of the whole transistor loop, started in lock with a +50 ps and a -50 ps phase step, which show the count and a correction of the right sign.
@@ -9,14 +9,13 @@ Both runs start from presets that the bench measures at its own corner. Nothing 
 
 ## Presets
 
-1. The oscillator, divider and corrector run with vctrl from a source. A binary search over the band code at vmid, followed by the nearer neighbour, picks the band as the calibration will.
-2. Two secant steps from vmid find the lock voltage for 4.8 GHz in that band. Kvco is the least-squares slope over the band's points, which span at least 30 mV.
-3. A 9 ns run at the lock voltage, with every load of the transistor runs, gives the first full-count feedback edge, the oscillator's frequency at the lock voltage, the delay of the reference buffer, and the oscillator's mean current and virtual supply.
-4. A DC run of the bias, pump and amplifier with the pump output held at the lock voltage gives the sink current on UP and the source current on DN. Their mean is the model's Icp.
+The loop bench takes the same presets as the model bench, with the same procedures of `benches/corner_blocks.tcl` (see the design note "Model bench", section Presets): the band from a binary search at vmid, the two held levels of the gain calibration and their clk4 counts, the icp code by the calibration rule, the lock voltage from two secant steps, Kvco at the lock voltage, and the pump's sink and source current at every code with the output held at the lock voltage. The oscillator points of the presets run the bias, ring, load bank and buffer alone, with 1 fF for the divider and corrector inputs.
+
+A 9 ns run of the oscillator, divider and corrector at the lock voltage, with every load of the transistor runs, then gives the first full-count feedback edge, the oscillator's frequency at the lock voltage, the delay of the reference buffer, and the oscillator's mean current and virtual supply.
 
 Every deck of the bench carries the flip-flop loads as their Liberty input capacitance at TT: the p register and the Gray counter on `fb` (five DFFHQNx1 clock pins and a NAND2xp5 input, 2.87 fF) and the serializer on `clk_out` (eight DFFHQNx1 clock pins, 3.80 fF, beside its 10 fF). As cells they cost 1.6 times the CPU time of the transistor runs. The `mmd` bench carries the cells themselves.
 
-Every run uses N = 16 (p = 10000), Icp code 3 (30 uA), the corrector at its mid code, and `cal` and `start` low. Static controls come from kit tie cells with 10 fF of route, the band bits from kit INVx3 drivers, and the reference from a pulse source with 20 ps edges through a kit INVx2 and INVx1. The kit cells are taken from the kit netlist with each extracted net lumped into one node.
+Every run uses N = 16 (p = 10000), the icp code that the calibration picks at the corner, the corrector at its mid code, and `cal` and `start` low. The model's Icp is the mean of the sink and source current of that code. Static controls come from kit tie cells with 10 fF of route, the band bits from kit INVx3 drivers, and the reference from a pulse source with 20 ps edges through a kit INVx2 and INVx1. The kit cells are taken from the kit netlist with each extracted net lumped into one node.
 
 ## Settling run
 
@@ -30,7 +29,7 @@ No 4.8 GHz node is left in this run, but the detector's own edges still hold its
 
 The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the lock voltage on every filter node and on `dump`, and the ring's start state. The first reference edge reaches the detector 50 ps before the first full-count feedback edge in one run and 50 ps after it in the other. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum is what the preset adds (a slightly wrong preset frequency shows as a drift).
 
-The three runs go side by side, one ngspice process each.
+No more than two ngspice runs go side by side, as on the plan's two-core CI machine. The settling run starts first, beside the +50 ps run, and the -50 ps run starts when that one ends.
 
 ## Figures
 
@@ -44,9 +43,13 @@ The three runs go side by side, one ngspice process each.
 | model_error_pct | transistor pair | largest gap between the half difference and the model's response to the same step, as a share of the step |
 | drift_ps_per_cycle | transistor pair | slope of the half sum |
 | power_mw | transistor pair | mean power of the PLL supply from the first reference edge to the end, mean of the two runs (the kit cells have their own supply) |
-| band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz, icp_sink_ua, icp_source_ua | presets | the presets and the gains at the corner |
+| band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz | presets | the presets at the corner |
+| cal_vctrl_kv01_v, cal_vctrl_kv10_v, cal_step_mv, cal_count_kv01, cal_count_kv10, cal_difference, cal_fail | presets | the held levels of the gain calibration, their counts and the result of the rule |
+| kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -D * 4 * f_ref / (256 * 0.12 V * N) |
+| icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
+| loop_gain_ratio | presets | Icp times Kvco over N against the design gain (30 uA at -2.0 GHz/V, N = 16) |
 | model_settle_ns, settling_stop_ns | presets | the model's settling time and the length of the settling run |
-| presets_cpu_s, settling_cpu_s, transistor_cpu_s, cpu_s | all | ngspice CPU time of each part and in all |
+| presets_cpu_s, lock_point_cpu_s, settling_cpu_s, transistor_cpu_s, cpu_s | all | ngspice CPU time of each part and in all |
 
 The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `model/altone/steppair.py` and `model/altone/loop_response.py`, with tests in `tests/`.
 

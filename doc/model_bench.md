@@ -1,0 +1,90 @@
+# Model bench
+
+The model bench measures every block that the phase-domain model needs at one corner and then runs the model. It shares its driver with the loop bench: `tclsh benches/loop.tcl model` for the model bench and `tclsh benches/loop.tcl loop` for the loop bench. Both source `benches/corner_blocks.tcl`, which writes the decks and takes the presets, so the two benches measure the band, the calibration and the pump in the same way. Neither bench reads a result of the other, and each measures what it needs at its own corner.
+
+Every deck is a plain ngspice deck that includes the corner header and the bench netlist, with the Tcl driver filling in the corner's values. The decks stay in the run folder and can be run there by hand. Every control into an analog block comes from a kit cell, as in the loop decks.
+
+## Presets
+
+These are shared with the loop bench.
+
+- Ring points. The bias, ring, load bank and buffer run for 3 ns with vctrl from a source, and the frequency is taken over eight periods from the fourth rising edge of `clk`. The divider and corrector inputs on `clk` are replaced by 1 fF. With them as transistors a point costs 3.5 times as much, and the frequency at typical moved by less than 0.001 % (4.14897 against 4.14901 GHz in band 8 at vmid).
+- Band. A binary search over the band code at vmid, then the nearer neighbour, as the logic does it.
+- Calibration levels. A DC run of the bias, the pump with `cal` high, its amplifier and the filter, with copies of the ring's header devices as load, gives vctrl at kv = 00, 01 and 10. The held levels include the amplifier's own offset.
+- Counts. A ring point at each held level gives the frequency, and the count is floor(f / 4 * 256 / 300 MHz). The icp code comes from `altone.calibration.icp_code` with D = count(kv = 10) - count(kv = 01).
+- Lock voltage. Two secant steps from the two calibration points. Kvco is the slope at the lock voltage of a least-squares parabola through the band's points, which span the 120 mV of the calibration.
+- Pump table. A DC run holds the pump output at the lock voltage and sets each of the 16 codes in turn, with UP alone and then DN alone. The model takes the mean of sink and source for each code.
+
+The header copies (the main header pair on `vbh` and the fine device on vctrl) are read from the ring in the bench netlist, so a change of the ring needs no change of the bench.
+
+## Noise at lock
+
+| Source | Deck | What the model gets |
+|---|---|---|
+| Pump | `pump_noise.sp`: bias, pump and amplifier at the calibrated code, output held at the lock voltage, UP and DN both on, `.noise` of the current into the hold | on-state current density times the reset pulse's duty |
+| Reset pulse | `reset_pulse.sp`: detector and pump with reference and feedback edges together | mean width of UP and DN |
+| Filter | the values of R1, C1, C2, R3 and C3 in the bench netlist, times rscale and cscale | the model adds 4kT/R itself |
+| Bias and vbh | `vbh_noise.sp`: bias with the header copies as load, `.noise` at `vbh` | voltage density on `vbh` |
+| vbh gain | two ring points at the lock voltage with `vbh` held 10 mV below and above its operating point | frequency change per volt |
+| Ring sensitivity | `kicks.sp`: one transient of the ring at the lock band and voltage with 44 charge kicks | h at the phase of each kick |
+| Ring devices | `ring_noise.sp`: `.noise` of each device group at the terminal voltages of the cycle at each kick phase | current density into the node, one row a phase |
+
+The pump carries current into the filter only while UP and DN are both on, which happens once a reference cycle for the length of the detector's reset pulse. The bench therefore weights the on-state density by the pulse width times f_ref (2.8 % at typical). This holds for the white part and for flicker well below f_ref. The leakage of the idle pump is left out.
+
+### Impulse sensitivity
+
+The kick run starts the ring from its start state and places the first kick at 1.5 ns. Each kick is a 4 ps triangle of 2 fC. There are 24 kicks on `outp0`, one every three cycles, and 20 on the virtual supply `vv`, one every four cycles, because `vv` recovers through its own pole and needs a second cycle to settle. A spare cycle separates the two sets.
+
+For each kick the rising edges of `clk` before it (after the previous kick had settled) and after it (from the second edge on a node, the third on `vv`) are fitted with one period and two intercepts. The step between the intercepts is the kick's time shift dt, and
+
+    h = -2 pi dt / (T q)
+
+so an edge that comes early is a positive phase shift. The phase of a kick is its time after the last rising edge of `clk`, over the period. The arithmetic is in `model/altone/impulse_sensitivity.py`.
+
+### Ring device noise
+
+The bench follows the ring's channels from `outp0` through inner stack nodes to a supply, which gives two groups: the pull-down stack, keeper and start device to ground, and the pull-up stack, keeper and balance device to `vv`. From `vv` it gives the header group to vdd. Each group is copied into `ring_noise.sp` with its node, its return and every gate held by sources at the voltages that the kick run shows at each kick phase, in the cycle just before the first kick. The current into the node's source is the group's noise.
+
+A group carries current from its return into its node, so its sensitivity is h(node) - h(return). The pull-up group therefore returns through `vv` with h(outp0) - h(vv), the header feeds `vv` with h(vv), and the pull-down returns to ground with h(outp0). The value of h(vv) at the node's phases is interpolated over the cycle. The eight ring nodes are alike, so each `outp0` group stands for eight (`count` in the model's parameters). The load bank's devices return their channel charge to the band bits, not to the node, and are left out.
+
+### Stated, not measured
+
+- Reference: the model's own -150 dBc/Hz far out and -130 dBc/Hz at 10 kHz, as the plan states.
+- Divider and detector floor: -150 dBc/Hz at the detector input. It is not measured. Both switch full-swing edges of about 20 ps, and the value counts them as no quieter than the reference's own floor.
+- The bench measures Kvco and the counts at N = 16 only. The model uses them for N = 11 to 15 as well (`bandwidth_n_measured = 1`).
+
+Flicker noise comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters. The model prints the jitter with flicker 10 dB higher beside every figure.
+
+## Results
+
+From `signoff sim signoff/altone.toml model --corner NAME`, schematic, model figures estimated from simulated sensitivities and device noise.
+
+| Figure | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| band | 4 | 2 | | |
+| lock voltage (V) | 0.2949 | 0.3003 | | |
+| Kvco at the lock point (GHz/V) | -2.412 | -1.030 | | |
+| held vctrl at kv = 01 / 10 (V) | 0.3272 / 0.2190 | 0.3065 / 0.2092 | | |
+| counts at kv = 01 / 10 | 1007 / 1061 | 1022 / 1043 | | |
+| icp code, Icp (uA) | 3, 29.74 | 12, 77.17 | | |
+| loop_gain_ratio | 1.196 | 1.325 | | 0.75 to 1.33 (plan) |
+| pump duty (%) | 2.76 | 3.67 | | |
+| bandwidth_mhz (nearer limit over N = 11 to 16) | 7.85 | 12.75 | | 4 to 14 |
+| phase_margin_deg (lowest over N) | 66.4 | 64.0 | | at least 45 |
+| jitter_ps | 1.46 | 1.57 | | at most 5 |
+| jitter with flicker 10 dB higher (ps) | 3.44 | 4.19 | | |
+| bist_error_pct | 3.79 | 12.55 | | at most 15 |
+| lock_time_us (stretch) | 8.46 | 8.78 | | at most 4 |
+| cpu_s | 186 | 216 | | |
+
+The jitter at typical splits into pump 1.02, ring 0.76, R1 0.51, R3 0.41, vbh 0.29, reference 0.11 and divider and detector 0.08 ps.
+
+The calibration step is smaller than 120 mV at every corner, because the amplifier's offset differs between the two levels: vmid moves by 113 mV and vctrl by 108 mV at typical, and 107 and 97 mV at slow_hot. The smaller step makes D read low, so the table asks for more current, and at slow_hot the loop gain lands at 1.32 of the design gain, at the top of the plan's window.
+
+## CPU time
+
+At typical the bench takes 186 s of CPU: 72 s for ten ring points, 86 s for the kick run, 18 s for the pump table, about 10 s for the other decks and 16 s for the model. Two decks run side by side where they do not depend on each other.
+
+## Fault
+
+`tests/faults/pump_segment_wrong_bit.patch` wires the gate passes of the 40 uA pump segments to the icp2 bit instead of icp3, as a copy of the third segment would. Codes with icp2 set and icp3 clear gain 40 uA, and codes with icp3 set and icp2 clear lose it. At typical and fast_cold the calibration picks codes below 4, which do not move, but at slow_hot it picks codes 7 to 12 over N = 11 to 16, so the bandwidth row fails there.
