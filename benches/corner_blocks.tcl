@@ -135,7 +135,7 @@ proc subckt_lines {name} {
 
 # An ideal R or C of the netlist at this corner, such as {8.5k*rscale}
 proc passive_value {cell device} {
-    global rscale cscale cwire_value
+    global rscale cscale
     lassign [subckt_lines $cell] ports lines
     foreach line $lines {
         if {[string equal -nocase [lindex $line 0] $device]} {
@@ -212,11 +212,10 @@ proc copy_devices {lines prefix mapping} {
 
 # The ring's header devices, from vv to vdd, loaded by a resistor that draws the ring's current
 proc header_load {vctrl_node vbh_node ring_load} {
-    global cscale
     set mapping [dict create vv vv vdd vdd vss vss vctrl $vctrl_node vbh $vbh_node]
     return "* RING HEADER
 [copy_devices [dict get [ring_channel_groups vv] vdd] header $mapping]
-cvv vv vss [format %.6g [expr {[passive_value ring cvv] }]]
+cvv vv vss [format %.6g [passive_value ring cvv]]
 rring vv vss [format %.6g $ring_load]
 cw_vv vv vss {cwire}"
 }
@@ -526,31 +525,6 @@ proc point_at {band vctrl} {
     error "no ring point at band $band and vctrl $vctrl"
 }
 
-# Slope at x0 of the least-squares parabola through the points, or of the line through two
-proc slope_at {points x0} {
-    set sums [lrepeat 7 0.0]
-    foreach {x y} $points {
-        set x [expr {$x - $x0}]
-        lassign $sums s0 s1 s2 s3 s4 t0 t1
-        set sums [list [expr {$s0 + 1}] [expr {$s1 + $x}] [expr {$s2 + $x**2}] [expr {$s3 + $x**3}] \
-            [expr {$s4 + $x**4}] [expr {$t0 + $y}] [expr {$t1 + $x * $y}]]
-        lappend ys $y
-        lappend xs $x
-    }
-    lassign $sums s0 s1 s2 s3 s4 t0 t1
-    if {$s0 < 3} {
-        return [expr {($s0 * $t1 - $s1 * $t0) / ($s0 * $s2 - $s1 * $s1)}]
-    }
-    set t2 0.0
-    foreach x $xs y $ys {
-        set t2 [expr {$t2 + $x * $x * $y}]
-    }
-    # Cramer's rule for the linear coefficient of a + b x + c x^2
-    set determinant [expr {$s0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
-    set numerator [expr {$s0 * ($t1 * $s4 - $s3 * $t2) - $t0 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $t2 - $t1 * $s2)}]
-    return [expr {$numerator / $determinant}]
-}
-
 # PRESETS
 # Band, gain calibration, lock voltage, Kvco and pump currents at this corner
 proc measure_presets {} {
@@ -601,7 +575,7 @@ proc measure_presets {} {
             lappend curve [dict get $point vctrl] [dict get $point frequency]
         }
     }
-    set kvco [slope_at $curve $vlock]
+    set kvco [log_value [run_python $::root -m altone.gain_fit $vlock {*}$curve] kvco_hz_per_v]
 
     set icp_table [pump_table $vlock]
     lassign [lindex $icp_table $icp_code] sink source
