@@ -55,44 +55,48 @@ The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `mo
 
 ## Results
 
-From `signoff sim signoff/altone.toml loop --corner NAME` at each corner, with the loop bench of commit 7ae584d, schematic. The three corners ran side by side on one machine.
+From `signoff sim signoff/altone.toml loop --corner NAME` at each corner, schematic, with the loop bench as committed here. The corners ran one after another.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| band | 4 | 2 | 6 | |
-| lock voltage (V) | 0.2949 | 0.3002 | 0.2761 | 0.15 to 0.40 |
-| Kvco at the lock point (GHz/V) | -2.414 | -1.023 | -3.720 | |
-| preset frequency (GHz) | 4.8001 | 4.8003 | 4.8002 | |
-| Icp sink on UP / source on DN (uA) | 29.85 / 29.59 | 32.35 / 32.01 | 32.41 / 31.96 | |
-| model settling time to 0.25 ps (ns) | 505 | 716 | 321 | |
-| settling run length (ns) | 701 | 851 | 701 | |
-| locked_cycles | 105 | 66 | 115 | at least 30 |
-| phase_error_ps | -8.61 | -10.43 | -7.23 | within 40 |
-| first_error_ps | 112.4 | 119.0 | 107.8 | |
-| miscounts | 0 | 0 | 0 | 0 |
-| half difference at the first and tenth cycle (ps) | 50.02, 11.68 | 49.99, 26.13 | 49.99, 4.13 | |
-| correction_pct | 76.7 | 47.7 | 91.7 | at least 10 |
-| model_error_pct | 10.0 | 5.7 | 12.7 | at most 20 |
-| drift_ps_per_cycle | 0.110 | 0.260 | 0.410 | at most 0.5 (own row) |
-| power_mw | 1.471 | 1.312 | 1.848 | at most 16 (typical) |
-| presets_cpu_s | 398 | 330 | 378 | |
-| settling_cpu_s | 868 | 1078 | 865 | |
-| transistor_cpu_s (both runs) | 952 | 900 | 1005 | |
-| cpu_s | 2217 | 2308 | 2247 | |
+| band | 4 | @SH_band@ | @FC_band@ | |
+| lock voltage (V) | 0.2949 | @SH_vlock@ | @FC_vlock@ | 0.15 to 0.40 |
+| Kvco at the lock point (GHz/V) | -2.412 | @SH_kvco@ | @FC_kvco@ | |
+| calibration counts at kv = 01 / 10, D | 1007 / 1061, 54 | @SH_counts@ | @FC_counts@ | |
+| icp code, Icp (uA) | 3, 29.74 | @SH_icp@ | @FC_icp@ | |
+| loop_gain_ratio | 1.196 | @SH_ratio@ | @FC_ratio@ | 0.75 to 1.33 (plan) |
+| preset frequency (GHz) | 4.80007 | @SH_flock@ | @FC_flock@ | |
+| model settling time to 0.25 ps (ns) | 505 | @SH_settle@ | @FC_settle@ | |
+| settling run length (ns) | 701 | @SH_stop@ | @FC_stop@ | |
+| locked_cycles | 98 | @SH_locked@ | @FC_locked@ | at least 30 |
+| phase_error_ps | -9.99 | @SH_error@ | @FC_error@ | within 40 |
+| first_error_ps | 112.4 | @SH_first@ | @FC_first@ | |
+| miscounts | 0 | @SH_miscounts@ | @FC_miscounts@ | 0 |
+| half difference at the first and tenth cycle (ps) | 50.03, 11.79 | @SH_half@ | @FC_half@ | |
+| correction_pct | 76.4 | @SH_correction@ | @FC_correction@ | at least 10 |
+| model_error_pct | 9.9 | @SH_model@ | @FC_model@ | at most 20 |
+| drift_ps_per_cycle | 0.039 | @SH_drift@ | @FC_drift@ | at most 0.5 (own row) |
+| power_mw | 1.472 | @SH_power@ | @FC_power@ | at most 16 (typical) |
+| presets_cpu_s | 87 | @SH_presets@ | @FC_presets@ | |
+| lock_point_cpu_s | 64 | @SH_lockpoint@ | @FC_lockpoint@ | |
+| settling_cpu_s | 801 | @SH_settling@ | @FC_settling@ | |
+| transistor_cpu_s (both runs) | 863 | @SH_transistor@ | @FC_transistor@ | |
+| cpu_s | 1815 | @SH_cpu@ | @FC_cpu@ | |
 
-The settling run at typical is plotted in `doc/plots/lock_typical.png`. The error falls through zero 43 ns after the first edge, undershoots to -25.2 ps at 103 ns and settles at -8.6 ps. The static error comes from the detector and pump (the hand-run detector-and-pump check expects -5.9 ps at typical) and lies well inside the limit at every corner.
-
-The drift of the half sum is largest at fast_cold (0.41 ps a cycle), where Kvco is highest, so the 0.2 MHz left in the preset frequency moves the edge fastest there.
+The settling run at typical is plotted in `doc/plots/lock_typical.png`, from an earlier run of the bench at Icp code 3, which the calibration also picks at typical. The static error comes from the detector and pump (the hand-run detector-and-pump check expects -5.9 ps at typical) and lies well inside the limit at every corner.
 
 ## CPU time
 
-The loop bench costs 6772 s of CPU over the three corners, about 113 CPU-minutes. That is over its 65-minute line of the plan's budget, for three reasons:
+The presets now take about 90 s a corner against about 370 s before. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone (about 7 s each against 35 to 50 s with the divider and corrector), and the pump's 16 codes and the calibration levels are DC runs of a few seconds. Only the 9 ns point at the lock voltage keeps every load of the transistor runs, because its first full-count edge and frequency preset the transistor runs.
 
-- The detector's edges hold the settling run's largest step to 5 ps, so 700 ns costs about 870 s (the plan assumed 10 to 20 ps).
-- The whole transistor loop costs about 14 s of CPU a simulated ns at 2 ps with KLU, operating point included, so each ten-cycle run of 34 ns costs about 470 s.
-- The presets take eight oscillator points of about 35 s and a 9 ns point of about 160 s.
+The settling run and the transistor pair are unchanged and cost about 800 s and 860 s at typical. They set the bench's total of about 30 CPU-minutes a corner, which is still over the plan's 65 CPU-minutes for three corners:
 
-An earlier run of the bench with the flip-flop loads as cells cost 1497 s for the transistor pair at typical against 952 s now, with the three corners side by side in both. The sum over every bench of a CI run is printed at the end of `.ci/run`. The clean-clone run of `.ci/run` at commit c5d4841 printed 6342 s for the loop bench over the three corners and 185.6 CPU-minutes in all, against the plan's budget of about 160, and took 44 minutes on 8 cores. Its loop figures equal those above.
+- The detector's edges hold the settling run's largest step to 5 ps, so 700 ns costs about 800 s (the plan assumed 10 to 20 ps).
+- The whole transistor loop costs about 13 s of CPU a simulated ns at 2 ps with KLU, operating point included, so each ten-cycle run of 34 ns costs about 430 s.
+
+Starting the pair from one saved state would share only the 2.7 ns before the first reference edge, about 40 s a corner, and was not done. The calibrated code shortens the settling run only where the model's settling time was above the 700 ns floor (slow_hot at code 3).
+
+An earlier run of the bench with the flip-flop loads as cells cost 1497 s for the transistor pair at typical against 952 s with the loads as capacitance. The sum over every bench of a CI run is printed at the end of `.ci/run`. The clean-clone run of `.ci/run` at commit c5d4841 printed 6342 s for the loop bench over the three corners and 185.6 CPU-minutes in all, against the plan's budget of about 160, and took 44 minutes on 8 cores.
 
 
 ## Behavioural loop
