@@ -25,8 +25,15 @@ set cal_step 0.12
 set design_icp 30e-6
 set design_kvco -2.0e9
 
-# The plan's CI machine has two cores, so no more than two ngspice runs go side by side.
+# The plan's CI machine has two cores, so no more than two ngspice runs go side by side unless
+# ALTONE_SPICE_JOBS says otherwise.
 set max_parallel 2
+if {[info exists ::env(ALTONE_SPICE_JOBS)]} {
+    set max_parallel $::env(ALTONE_SPICE_JOBS)
+    if {![string is integer -strict $max_parallel] || $max_parallel < 1} {
+        error "ALTONE_SPICE_JOBS must be a whole number of 1 or more"
+    }
+}
 
 set kit [file join $dir kit_cells.sp]
 kit_cells $kit {INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R TIEHIx1_ASAP7_75t_R TIELOx1_ASAP7_75t_R}

@@ -57,7 +57,7 @@ Flicker noise comes from the BSIM-CMG defaults, because the ASAP7 cards set no n
 
 ## Results
 
-From `signoff sim signoff/altone.toml model --corner NAME`, schematic, model figures estimated from simulated sensitivities and device noise.
+From `signoff sim signoff/altone.toml model --corner NAME`, schematic, with the model bench of this branch before its last change of printing, model figures estimated from simulated sensitivities and device noise.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
@@ -83,8 +83,8 @@ The calibration step is smaller than 120 mV at every corner, because the amplifi
 
 ## CPU time
 
-At typical the bench takes 186 s of CPU: 72 s for ten ring points, 86 s for the kick run, 18 s for the pump table, about 10 s for the other decks and 16 s for the model. Two decks run side by side where they do not depend on each other.
+At typical the bench takes about 200 s of CPU: 72 s for ten ring points, 86 s for the kick run, 18 s for the pump table, about 10 s for the other decks and 16 s for the model itself. The runs of the table printed `cpu_s` for ngspice alone, and the bench now adds the model's own time (`model_cpu_s`). Two decks run side by side where they do not depend on each other. Over three corners the bench takes about 10 CPU-minutes against the plan's 15, and its fault reruns it at every corner.
 
 ## Fault
 
-`tests/faults/pump_segment_wrong_bit.patch` wires the gate passes of the 40 uA pump segments to the icp2 bit instead of icp3, as a copy of the third segment would. Codes with icp2 set and icp3 clear gain 40 uA, and codes with icp3 set and icp2 clear lose it. At typical and fast_cold the calibration picks codes below 4, which do not move, but at slow_hot it picks codes 7 to 12 over N = 11 to 16, so the bandwidth row fails there.
+`tests/faults/pump_segment_wrong_bit.patch` wires the gate passes of the 40 uA pump segments to the icp2 bit instead of icp3, as a copy of the third segment would. Codes with icp2 set and icp3 clear gain 40 uA, and codes with icp3 set and icp2 clear lose it. At typical and fast_cold the calibration picks codes below 4, which do not move, but at slow_hot it picks codes 7 to 12 over N = 11 to 16. With the patch applied to a copy, `signoff sim signoff/altone.toml model --corner slow_hot` gave 23.1 MHz at N = 11 (code 7, now 90 uA) and 3.4 MHz at N = 12 (code 8, now 15 uA), and the bandwidth row failed at 23.1 MHz. The phase margin (54.9 degrees), jitter and self-test rows held.
