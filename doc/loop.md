@@ -27,9 +27,9 @@ No 4.8 GHz node is left in this run, but the detector's own edges still hold its
 
 ## Transistor runs
 
-The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the lock voltage on every filter node and on `dump`, and the ring's start state. The transistor runs start after the settling run, and both take their steps about its settled static error (`pair_center_ps`). The error of the first cycle is that static error plus 50 ps in one run and minus 50 ps in the other. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum starts in lock and shows what the presets add (a slightly wrong preset frequency shows as a drift). Taken about zero, the half sum also held the loop's pull towards its static error, which put slow_hot over the drift row with the calibrated pump (see the failure note on the half-sum drift).
+The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the lock voltage on every filter node and on `dump`, and the ring's start state. The first reference edge reaches the detector 50 ps before the first full-count feedback edge in one run and 50 ps after it in the other. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum is what the preset adds (a slightly wrong preset frequency shows as a drift).
 
-The two transistor runs go side by side. No more than two ngspice runs go side by side anywhere in the bench, as on the plan's two-core CI machine.
+No more than two ngspice runs go side by side, as on the plan's two-core CI machine. The settling run starts first, beside the +50 ps run, and the -50 ps run starts when that one ends.
 
 ## Figures
 
@@ -49,7 +49,6 @@ The two transistor runs go side by side. No more than two ngspice runs go side b
 | icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
 | loop_gain_ratio | presets | Icp times Kvco over N against the design gain (30 uA at -2.0 GHz/V, N = 16) |
 | model_settle_ns, settling_stop_ns | presets | the model's settling time and the length of the settling run |
-| pair_center_ps | settling | the static error about which the transistor runs take their steps (zero if the settling run counted no locked cycle) |
 | presets_cpu_s, lock_point_cpu_s, settling_cpu_s, transistor_cpu_s, cpu_s | all | ngspice CPU time of each part and in all |
 
 The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `model/altone/steppair.py` and `model/altone/loop_response.py`, with tests in `tests/`.
