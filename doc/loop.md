@@ -59,29 +59,31 @@ From `signoff sim signoff/altone.toml loop --corner NAME` at each corner, schema
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| band | 4 | @SH_band@ | @FC_band@ | |
-| lock voltage (V) | 0.2949 | @SH_vlock@ | @FC_vlock@ | 0.15 to 0.40 |
-| Kvco at the lock point (GHz/V) | -2.412 | @SH_kvco@ | @FC_kvco@ | |
-| calibration counts at kv = 01 / 10, D | 1007 / 1061, 54 | @SH_counts@ | @FC_counts@ | |
-| icp code, Icp (uA) | 3, 29.74 | @SH_icp@ | @FC_icp@ | |
-| loop_gain_ratio | 1.196 | @SH_ratio@ | @FC_ratio@ | 0.75 to 1.33 (plan) |
-| preset frequency (GHz) | 4.80007 | @SH_flock@ | @FC_flock@ | |
-| model settling time to 0.25 ps (ns) | 505 | @SH_settle@ | @FC_settle@ | |
-| settling run length (ns) | 701 | @SH_stop@ | @FC_stop@ | |
-| locked_cycles | 98 | @SH_locked@ | @FC_locked@ | at least 30 |
-| phase_error_ps | -9.99 | @SH_error@ | @FC_error@ | within 40 |
-| first_error_ps | 112.4 | @SH_first@ | @FC_first@ | |
-| miscounts | 0 | @SH_miscounts@ | @FC_miscounts@ | 0 |
-| half difference at the first and tenth cycle (ps) | 50.03, 11.79 | @SH_half@ | @FC_half@ | |
-| correction_pct | 76.4 | @SH_correction@ | @FC_correction@ | at least 10 |
-| model_error_pct | 9.9 | @SH_model@ | @FC_model@ | at most 20 |
-| drift_ps_per_cycle | 0.039 | @SH_drift@ | @FC_drift@ | at most 0.5 (own row) |
-| power_mw | 1.472 | @SH_power@ | @FC_power@ | at most 16 (typical) |
-| presets_cpu_s | 87 | @SH_presets@ | @FC_presets@ | |
-| lock_point_cpu_s | 64 | @SH_lockpoint@ | @FC_lockpoint@ | |
-| settling_cpu_s | 801 | @SH_settling@ | @FC_settling@ | |
-| transistor_cpu_s (both runs) | 863 | @SH_transistor@ | @FC_transistor@ | |
-| cpu_s | 1815 | @SH_cpu@ | @FC_cpu@ | |
+| band | 4 | 2 | @FC_band@ | |
+| lock voltage (V) | 0.2949 | 0.3003 | @FC_vlock@ | 0.15 to 0.40 |
+| Kvco at the lock point (GHz/V) | -2.412 | -1.030 | @FC_kvco@ | |
+| calibration counts at kv = 01 / 10, D | 1007 / 1061, 54 | 1022 / 1043, 21 | @FC_counts@ | |
+| icp code, Icp (uA) | 3, 29.74 | 12, 77.17 | @FC_icp@ | |
+| loop_gain_ratio | 1.196 | 1.325 | @FC_ratio@ | 0.75 to 1.33 (plan) |
+| preset frequency (GHz) | 4.80007 | 4.80024 | @FC_flock@ | |
+| model settling time to 0.25 ps (ns) | 505 | 669 | @FC_settle@ | |
+| settling run length (ns) | 701 | 803 | @FC_stop@ | |
+| locked_cycles | 98 | 110 | @FC_locked@ | at least 30 |
+| phase_error_ps | -9.99 | -14.64 | @FC_error@ | within 40 |
+| first_error_ps | 112.4 | 119.0 | @FC_first@ | |
+| miscounts | 0 | 0 | @FC_miscounts@ | 0 |
+| half difference at the first and tenth cycle (ps) | 50.03, 11.79 | 50.00, 7.24 | @FC_half@ | |
+| correction_pct | 76.4 | 85.5 | @FC_correction@ | at least 10 |
+| model_error_pct | 9.9 | 11.3 | @FC_model@ | at most 20 |
+| drift_ps_per_cycle | 0.039 | 0.552, missed | @FC_drift@ | at most 0.5 (own row) |
+| power_mw | 1.472 | 1.342 | @FC_power@ | at most 16 (typical) |
+| presets_cpu_s | 87 | 80 | @FC_presets@ | |
+| lock_point_cpu_s | 64 | 76 | @FC_lockpoint@ | |
+| settling_cpu_s | 801 | 848 | @FC_settling@ | |
+| transistor_cpu_s (both runs) | 863 | 753 | @FC_transistor@ | |
+| cpu_s | 1815 | 1757 | @FC_cpu@ | |
+
+The drift row is missed at slow_hot, where the calibrated pump runs at 77 uA. The half sum starts about 10 ps from zero and moves towards the loop's static error, faster with the larger current (see the failure note on the half-sum drift). At code 3 the same corner gave 0.26 ps a cycle.
 
 The settling run at typical is plotted in `doc/plots/lock_typical.png`, from an earlier run of the bench at Icp code 3, which the calibration also picks at typical. The static error comes from the detector and pump (the hand-run detector-and-pump check expects -5.9 ps at typical) and lies well inside the limit at every corner.
 

@@ -8,7 +8,7 @@ Every deck is a plain ngspice deck that includes the corner header and the bench
 
 These are shared with the loop bench.
 
-- Ring points. The bias, ring, load bank and buffer run for 3 ns with vctrl from a source, and the frequency is taken over eight periods from the fourth rising edge of `clk`. The divider and corrector inputs on `clk` are replaced by 1 fF. With them as transistors a point costs 3.5 times as much, and the frequency at typical moved by less than 0.001 % (4.14897 against 4.14901 GHz in band 8 at vmid).
+- Ring points. The bias, ring, load bank and buffer run for 3 ns with vctrl from a source, and the frequency is taken over eight periods from the fourth rising edge of `clk`. The divider and corrector inputs on `clk` are replaced by 1 fF. With them as transistors a point costs 3.5 times as much, and in a scratch run at typical the frequency moved by less than 0.001 % (4.14897 against 4.14901 GHz in band 8 at vmid).
 - Band. A binary search over the band code at vmid, then the nearer neighbour, as the logic does it.
 - Calibration levels. A DC run of the bias, the pump with `cal` high, its amplifier and the filter, with copies of the ring's header devices as load, gives vctrl at kv = 00, 01 and 10. The held levels include the amplifier's own offset.
 - Counts. A ring point at each held level gives the frequency, and the count is floor(f / 4 * 256 / 300 MHz). The icp code comes from `altone.calibration.icp_code` with D = count(kv = 10) - count(kv = 01).
@@ -49,15 +49,15 @@ A group carries current from its return into its node, so its sensitivity is h(n
 
 ### Stated, not measured
 
-- Reference: the model's own -150 dBc/Hz far out and -130 dBc/Hz at 10 kHz, as the plan states.
+- Reference: the model's own -150 dBc/Hz far out and -130 dBc/Hz at 10 kHz, the figures of the plan.
 - Divider and detector floor: -150 dBc/Hz at the detector input. It is not measured. Both switch full-swing edges of about 20 ps, and the value counts them as no quieter than the reference's own floor.
 - The bench measures Kvco and the counts at N = 16 only. The model uses them for N = 11 to 15 as well (`bandwidth_n_measured = 1`).
 
-Flicker noise comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters. The model prints the jitter with flicker 10 dB higher beside every figure.
+Flicker noise comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters. The model also prints the jitter with flicker 10 dB higher.
 
 ## Results
 
-From `signoff sim signoff/altone.toml model --corner NAME`, schematic, with the model bench of this branch before its last change of printing, model figures estimated from simulated sensitivities and device noise.
+From `signoff sim signoff/altone.toml model --corner NAME`, schematic, with the bench as it stood before the model's own CPU time was added to `cpu_s`, model figures estimated from simulated sensitivities and device noise.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
