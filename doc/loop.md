@@ -27,9 +27,9 @@ No 4.8 GHz node is left in this run, but the detector's own edges still hold its
 
 ## Transistor runs
 
-The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the lock voltage on every filter node and on `dump`, and the ring's start state. The first reference edge reaches the detector 50 ps before the first full-count feedback edge in one run and 50 ps after it in the other. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum is what the preset adds (a slightly wrong preset frequency shows as a drift).
+The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the lock voltage on every filter node and on `dump`, and the ring's start state. The transistor runs start after the settling run, and both take their steps about its settled static error (`pair_center_ps`). The error of the first cycle is that static error plus 50 ps in one run and minus 50 ps in the other. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum starts in lock and shows what the presets add (a slightly wrong preset frequency shows as a drift).
 
-No more than two ngspice runs go side by side, as on the plan's two-core CI machine. The settling run starts first, beside the +50 ps run, and the -50 ps run starts when that one ends.
+The two transistor runs go side by side. No more than two ngspice runs go side by side anywhere in the bench, as on the plan's two-core CI machine.
 
 ## Figures
 
@@ -49,39 +49,40 @@ No more than two ngspice runs go side by side, as on the plan's two-core CI mach
 | icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
 | loop_gain_ratio | presets | Icp times Kvco over N against the design gain (30 uA at -2.0 GHz/V, N = 16) |
 | model_settle_ns, settling_stop_ns | presets | the model's settling time and the length of the settling run |
+| pair_center_ps | settling | the static error about which the transistor runs take their steps (zero if the settling run counted no locked cycle) |
 | presets_cpu_s, lock_point_cpu_s, settling_cpu_s, transistor_cpu_s, cpu_s | all | ngspice CPU time of each part and in all |
 
 The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `model/altone/steppair.py` and `model/altone/loop_response.py`, with tests in `tests/`.
 
 ## Results
 
-From `signoff sim signoff/altone.toml loop --corner NAME` at each corner, schematic, with the loop bench as committed here. The corners ran one after another.
+From `signoff sim signoff/altone.toml loop --corner NAME` at each corner, schematic, one corner after another. These runs took the pair's steps about zero and placed the reference 10 ps late (see below and the failure note on the half-sum drift). The present bench was run at slow_hot only, in the last column.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| band | 4 | 2 | @FC_band@ | |
-| lock voltage (V) | 0.2949 | 0.3003 | @FC_vlock@ | 0.15 to 0.40 |
-| Kvco at the lock point (GHz/V) | -2.412 | -1.030 | @FC_kvco@ | |
-| calibration counts at kv = 01 / 10, D | 1007 / 1061, 54 | 1022 / 1043, 21 | @FC_counts@ | |
-| icp code, Icp (uA) | 3, 29.74 | 12, 77.17 | @FC_icp@ | |
-| loop_gain_ratio | 1.196 | 1.325 | @FC_ratio@ | 0.75 to 1.33 (plan) |
-| preset frequency (GHz) | 4.80007 | 4.80024 | @FC_flock@ | |
-| model settling time to 0.25 ps (ns) | 505 | 669 | @FC_settle@ | |
-| settling run length (ns) | 701 | 803 | @FC_stop@ | |
-| locked_cycles | 98 | 110 | @FC_locked@ | at least 30 |
-| phase_error_ps | -9.99 | -14.64 | @FC_error@ | within 40 |
-| first_error_ps | 112.4 | 119.0 | @FC_first@ | |
-| miscounts | 0 | 0 | @FC_miscounts@ | 0 |
-| half difference at the first and tenth cycle (ps) | 50.03, 11.79 | 50.00, 7.24 | @FC_half@ | |
-| correction_pct | 76.4 | 85.5 | @FC_correction@ | at least 10 |
-| model_error_pct | 9.9 | 11.3 | @FC_model@ | at most 20 |
-| drift_ps_per_cycle | 0.039 | 0.552, missed | @FC_drift@ | at most 0.5 (own row) |
-| power_mw | 1.472 | 1.342 | @FC_power@ | at most 16 (typical) |
-| presets_cpu_s | 87 | 80 | @FC_presets@ | |
-| lock_point_cpu_s | 64 | 76 | @FC_lockpoint@ | |
-| settling_cpu_s | 801 | 848 | @FC_settling@ | |
-| transistor_cpu_s (both runs) | 863 | 753 | @FC_transistor@ | |
-| cpu_s | 1815 | 1757 | @FC_cpu@ | |
+| band | 4 | 2 | 6 | |
+| lock voltage (V) | 0.2949 | 0.3003 | 0.2762 | 0.15 to 0.40 |
+| Kvco at the lock point (GHz/V) | -2.412 | -1.030 | -3.585 | |
+| calibration counts at kv = 01 / 10, D | 1007 / 1061, 54 | 1022 / 1043, 21 | 968 / 1058, 90 | |
+| icp code, Icp (uA) | 3, 29.74 | 12, 77.17 | 0, 16.19 | |
+| loop_gain_ratio | 1.196 | 1.325 | 0.967 | 0.75 to 1.33 (plan) |
+| preset frequency (GHz) | 4.80007 | 4.80024 | 4.79980 | |
+| model settling time to 0.25 ps (ns) | 505 | 669 | 484 | |
+| settling run length (ns) | 701 | 803 | 701 | |
+| locked_cycles | 98 | 110 | 92 | at least 30 |
+| phase_error_ps | -9.99 | -14.64 | -5.19 | within 40 |
+| first_error_ps | 112.4 | 119.0 | 107.9 | |
+| miscounts | 0 | 0 | 0 | 0 |
+| half difference at the first and tenth cycle (ps) | 50.03, 11.79 | 50.00, 7.24 | 49.97, 19.17 | |
+| correction_pct | 76.4 | 85.5 | 61.6 | at least 10 |
+| model_error_pct | 9.9 | 11.3 | 7.2 | at most 20 |
+| drift_ps_per_cycle | 0.039 | 0.552, missed | 0.418 | at most 0.5 (own row) |
+| power_mw | 1.472 | 1.342 | 1.836 | at most 16 (typical) |
+| presets_cpu_s | 87 | 80 | 114 | |
+| lock_point_cpu_s | 64 | 76 | 106 | |
+| settling_cpu_s | 801 | 848 | 939 | |
+| transistor_cpu_s (both runs) | 863 | 753 | 1035 | |
+| cpu_s | 1815 | 1757 | 2194 | |
 
 The drift row is missed at slow_hot, where the calibrated pump runs at 77 uA. The half sum starts about 10 ps from zero and moves towards the loop's static error, faster with the larger current (see the failure note on the half-sum drift). At code 3 the same corner gave 0.26 ps a cycle.
 

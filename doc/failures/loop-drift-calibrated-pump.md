@@ -4,16 +4,19 @@
 
 With the gain calibration in the loop bench, slow_hot runs at code 12 (77 uA) instead of code 3 (30 uA). The transistor pair then gave a drift of the half sum of 0.55 ps a cycle against the row's 0.5, up from 0.26 ps at code 3. Every other figure of that run passed: 110 locked cycles, -14.6 ps of static error, 85.5 % correction and 11.3 % from the model. The preset frequency was off by 0.24 MHz, which alone moves the edge by about 0.17 ps a cycle before the loop acts.
 
-## What we found
+## Cause
 
-The half sum does not start at zero. In a second run, with both steps taken about the settling run's static error of -14.6 ps, the half sum started at -25.3 ps instead of -14.6 ps and rose to -17.5 ps by the tenth cycle (0.95 ps a cycle). The first edges of the transistor runs therefore sit about 10.6 ps earlier, feedback against reference, than the 9 ns oscillator run at the lock voltage predicts. The half sum then moves towards the loop's static error, and with 2.6 times the pump current it moves faster, which is what the drift reads. The sink runs 3 uA above the source at code 12 (78.7 against 75.7 uA), which sets the -14.6 ps.
+The half sum did not start in lock, for two reasons.
 
-The offset is not explained yet. The oscillator run loads `ref` with its wire only, while the detector's inputs add a few fins of gate, which accounts for a few ps at most.
+- The pair took its steps about zero, while the loop's own equilibrium at slow_hot lies at -14.6 ps. The sink runs 3 uA above the source at code 12 (78.7 against 75.7 uA), and the loop settles where the pulse widths cancel that charge. The half sum moves towards it, faster with 2.6 times the pump current.
+- The reference reached the detector about 10 ps later than the preset meant. The delay of the reference buffer is measured from the middle of the source's 20 ps edge, but the preset subtracted it from the start of that edge. At fast_cold the first reference edge came 11.3 ps after its preset time, while the first feedback edge came within 0.8 ps of its own.
+
+A run with the steps about -14.6 ps but the reference still 10 ps late started the half sum at -25.3 ps and gave 0.95 ps a cycle, which showed the second cause.
 
 ## Fix
 
-None yet. The bench keeps its steps about zero, as before, and the drift row stands missed at slow_hot. Two ways are open: preset the pair from an oscillator run that carries the detector as load on `ref` and `fb`, so that the predicted first edge matches, or take the pair's start from a saved state of one shared run.
+The settling run now goes first, and both transistor runs take their steps about its settled static error (`pair_center_ps`). The reference source starts half an edge earlier, so the first error is the step plus the static error. The half difference, and with it the correction and the model comparison, is unchanged. The transistor runs wait for the settling run, which costs wall time but no CPU time.
 
 ## Runs
 
-The `loop` bench at slow_hot with `signoff sim`, once with the steps about zero and once about the static error (the second change was reverted).
+The `loop` bench at slow_hot with `signoff sim`: steps about zero, steps about the static error with the late reference, and the fixed bench. The edges of the fast_cold transistor runs against the presets of its 9 ns oscillator run.
