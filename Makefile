@@ -3,7 +3,7 @@ SIGNOFF := signoff
 CONFIG := signoff/altone.toml
 LOOP_RUN := build/signoff/altone.sim.loop/spec/loop/typical
 
-.PHONY: all venv test lock osc model signoff corners clean
+.PHONY: all venv test lock osc signoff corners clean
 
 all: test
 
@@ -26,10 +26,6 @@ lock: venv
 
 osc: venv
 	$(SIGNOFF) sim $(CONFIG) osc --corner typical
-
-# MODEL AT TYPICAL
-model: venv
-	$(SIGNOFF) sim $(CONFIG) model --corner typical
 
 # SIGN-OFF
 signoff: venv

@@ -183,24 +183,12 @@ wrdata settle_waves.txt v(ref) v(fb) v(vctrl)
 .end
 "
 
-# The settling run starts at a 5 ps step, because every detector edge stops it at 10 ps and above.
-run_decks [list [file join $dir settle.sp] {5p 3p 2p}]
-set plot [file join $dir lock_$corner.png]
-set settling [run_python $root -m altone.loopcheck settle_waves.txt $vdd $settling_step $plot \
-    "Altone settling run, $corner (transistor detector, pump and filter)"]
-
 # TRANSISTOR RUNS
 # The whole loop from the same lock state twice, the reference edge leading and then trailing the
-# first full-count feedback edge by the step. Both steps are taken about the settled static error of
-# the settling run, so that the half sum starts in lock and shows only what the presets add (see the
-# failure note on the half-sum drift). ref_delay runs from the middle of the source's 20 ps edge, so
-# the source starts half an edge earlier.
-set static_error [expr {[log_value $settling locked_cycles] > 0 ? [log_value $settling phase_error_ps] * 1e-12 : 0.0}]
-
+# first full-count feedback edge by the step.
 proc transistor_deck {step} {
-    global common loop_controls feedback_load counter_load band first_fb ref_delay vlock period transistor_cycles \
-        static_error half_rise
-    set first_ref [expr {$first_fb - $step - $static_error - $ref_delay - $half_rise}]
+    global common loop_controls feedback_load counter_load band first_fb ref_delay vlock period transistor_cycles
+    set first_ref [expr {$first_fb - $step - $ref_delay}]
     set stop [expr {$first_ref + ($transistor_cycles - 0.5) * $period}]
     return "* Altone transistor loop at a [expr {round($step * 1e12)}] ps step
 $common
@@ -232,9 +220,15 @@ wrdata [expr {$step > 0 ? "lead" : "trail"}]_waves.txt v(ref) v(fb) v(vctrl) i(v
 }
 write_file lead.sp [transistor_deck $transistor_step]
 write_file trail.sp [transistor_deck [expr {-$transistor_step}]]
-run_decks [list [file join $dir lead.sp] {2p 1.5p} [file join $dir trail.sp] {2p 1.5p}]
+
+# The settling run starts at a 5 ps step, because every detector edge stops it at 10 ps and above.
+# It goes first, so that it runs beside both transistor runs in turn.
+run_decks [list [file join $dir settle.sp] {5p 3p 2p} [file join $dir lead.sp] {2p 1.5p} [file join $dir trail.sp] {2p 1.5p}]
 
 # FIGURES
+set plot [file join $dir lock_$corner.png]
+set settling [run_python $root -m altone.loopcheck settle_waves.txt $vdd $settling_step $plot \
+    "Altone settling run, $corner (transistor detector, pump and filter)"]
 set pair [run_python $root -m altone.steppair lead_waves.txt trail_waves.txt $vdd $transistor_step \
     $icp_measured $kvco $rscale $cscale]
 write_file figures.log "$settling\n$pair\n"
@@ -242,7 +236,6 @@ write_file figures.log "$settling\n$pair\n"
 puts "flock_ghz = [format %.5f [expr {$flock / 1e9}]]"
 puts "model_settle_ns = [format %.1f [expr {$settle * 1e9}]]"
 puts "settling_stop_ns = [format %.1f [expr {$settling_stop * 1e9}]]"
-puts "pair_center_ps = [format %.2f [expr {$static_error * 1e12}]]"
 puts "ring_points = $ring_runs"
 puts "step_retries = $step_retries"
 foreach line [split "$settling\n$pair" \n] {
