@@ -27,9 +27,11 @@ No 4.8 GHz node is left in this run, but the detector's own edges still hold its
 
 ## Transistor runs
 
-The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the lock voltage on every filter node and on `dump`, and the ring's start state. The transistor runs start after the settling run, and both take their steps about its settled static error (`pair_center_ps`). The error of the first cycle is that static error plus 50 ps in one run and minus 50 ps in the other. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum starts in lock and shows what the presets add (a slightly wrong preset frequency shows as a drift).
+The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the lock voltage on every filter node and on `dump`, and the ring's start state. The first reference edge reaches the detector 50 ps before the first full-count feedback edge in one run and 50 ps after it in the other. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum is what the preset adds (a slightly wrong preset frequency shows as a drift).
 
-The two transistor runs go side by side. No more than two ngspice runs go side by side anywhere in the bench, as on the plan's two-core CI machine.
+The preset places the reference about 10 ps late, because the buffer delay is measured from the middle of the source's 20 ps edge and subtracted from its start. The half sum therefore starts about 10 ps off and moves towards the loop's static error, which puts slow_hot over the drift row (see the failure note on the half-sum drift).
+
+No more than two ngspice runs go side by side, as on the plan's two-core CI machine. The settling run starts first, beside the +50 ps run, and the -50 ps run starts when that one ends.
 
 ## Figures
 
@@ -49,14 +51,13 @@ The two transistor runs go side by side. No more than two ngspice runs go side b
 | icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
 | loop_gain_ratio | presets | Icp times Kvco over N against the design gain (30 uA at -2.0 GHz/V, N = 16) |
 | model_settle_ns, settling_stop_ns | presets | the model's settling time and the length of the settling run |
-| pair_center_ps | settling | the static error about which the transistor runs take their steps (zero if the settling run counted no locked cycle) |
 | presets_cpu_s, lock_point_cpu_s, settling_cpu_s, transistor_cpu_s, cpu_s | all | ngspice CPU time of each part and in all |
 
 The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `model/altone/steppair.py` and `model/altone/loop_response.py`, with tests in `tests/`.
 
 ## Results
 
-From `signoff sim signoff/altone.toml loop --corner NAME` at each corner, schematic, one corner after another. These runs took the pair's steps about zero and placed the reference 10 ps late (see below and the failure note on the half-sum drift). The present bench was run at slow_hot only, in the last column.
+From `signoff sim signoff/altone.toml loop --corner NAME` at each corner, schematic, with the loop bench as committed here, one corner after another.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
@@ -92,7 +93,7 @@ The settling run at typical is plotted in `doc/plots/lock_typical.png`, from an 
 
 The presets now take about 90 s a corner against about 370 s before. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone (about 7 s each against 35 to 50 s with the divider and corrector), and the pump's 16 codes and the calibration levels are DC runs of a few seconds. Only the 9 ns point at the lock voltage keeps every load of the transistor runs, because its first full-count edge and frequency preset the transistor runs.
 
-The settling run and the transistor pair are unchanged and cost about 800 s and 860 s at typical. They set the bench's total of about 30 CPU-minutes a corner, which is still over the plan's 65 CPU-minutes for three corners:
+The three corners above took 1815, 1757 and 2194 s, 96 CPU-minutes in all against 113 before. The settling run and the transistor pair are unchanged in length and cost about 800 s and 860 s at typical. They set the bench's total of about 30 CPU-minutes a corner, which is still over the plan's 65 CPU-minutes for three corners:
 
 - The detector's edges hold the settling run's largest step to 5 ps, so 700 ns costs about 800 s (the plan assumed 10 to 20 ps).
 - The whole transistor loop costs about 13 s of CPU a simulated ns at 2 ps with KLU, operating point included, so each ten-cycle run of 34 ns costs about 430 s.

@@ -15,8 +15,8 @@ A run with the steps about -14.6 ps but the reference still 10 ps late started t
 
 ## Fix
 
-The settling run now goes first, and both transistor runs take their steps about its settled static error (`pair_center_ps`). The reference source starts half an edge earlier, so the first error is the step plus the static error. The half difference, and with it the correction and the model comparison, is unchanged. The transistor runs wait for the settling run, which costs wall time but no CPU time.
+Not done yet. The fix is to start the reference source half an edge earlier and to take both steps about the settling run's static error, so that the half sum starts in lock. The half difference, and with it the correction and the model comparison, does not change. The settling run must then finish before the pair starts, which costs wall time but no CPU time. A run of the bench with this change at slow_hot was stopped before its transistor runs, so the change is not in the bench, and the drift row stands missed at slow_hot.
 
 ## Runs
 
-The `loop` bench at slow_hot with `signoff sim`: steps about zero, steps about the static error with the late reference, and the fixed bench. The edges of the fast_cold transistor runs against the presets of its 9 ns oscillator run.
+The `loop` bench at slow_hot with `signoff sim`, with the steps about zero and about the static error with the late reference. The edges of the fast_cold transistor runs against the presets of its 9 ns oscillator run.
