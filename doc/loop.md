@@ -1,6 +1,6 @@
 # Closed loop
 
-The whole transistor loop costs about 12 s of CPU for each simulated nanosecond, so a run long enough to settle a 100 ps step would take over an hour a corner. The loop bench (`benches/loop.tcl`, bench `loop`) therefore closes the loop in two runs at each corner, as the specification allows:
+The whole transistor loop costs about 12 s of CPU for each simulated nanosecond, so a run long enough to settle a 100 ps step would take over an hour a corner. The loop bench (`tclsh benches/loop.tcl loop`) therefore closes the loop in two runs at each corner, as the specification allows:
 
 - a settling run, with the transistor bias, detector, pump, amplifier and filter around an oscillator and divider that are fitted at the corner, which runs until the step has settled;
 - a pair of ten-cycle runs of the whole transistor loop, started in lock with a +50 ps and a -50 ps phase step, which show the count and a correction of the right sign.
@@ -9,14 +9,13 @@ Both runs start from presets that the bench measures at its own corner. Nothing 
 
 ## Presets
 
-1. The oscillator, divider and corrector run with vctrl from a source. A binary search over the band code at vmid, followed by the nearer neighbour, picks the band as the calibration will.
-2. Two secant steps from vmid find the lock voltage for 4.8 GHz in that band. Kvco is the least-squares slope over the band's points, which span at least 30 mV.
-3. A 9 ns run at the lock voltage, with every load of the transistor runs, gives the first full-count feedback edge, the oscillator's frequency at the lock voltage, the delay of the reference buffer, and the oscillator's mean current and virtual supply.
-4. A DC run of the bias, pump and amplifier with the pump output held at the lock voltage gives the sink current on UP and the source current on DN. Their mean is the model's Icp.
+The loop bench takes the same presets as the model bench, with the same procedures of `benches/corner_blocks.tcl` (see the design note "Model bench", section Presets): the band from a binary search at vmid, the two held levels of the gain calibration and their clk4 counts, the icp code by the calibration rule, the lock voltage from two secant steps, Kvco at the lock voltage, and the pump's sink and source current at every code with the output held at the lock voltage. The oscillator points of the presets run the bias, ring, load bank and buffer alone, with 1 fF for the divider and corrector inputs.
+
+A 9 ns run of the oscillator, divider and corrector at the lock voltage, with every load of the transistor runs, then gives the first full-count feedback edge, the oscillator's frequency at the lock voltage, the delay of the reference buffer, and the oscillator's mean current and virtual supply.
 
 Every deck of the bench carries the flip-flop loads as their Liberty input capacitance at TT: the p register and the Gray counter on `fb` (five DFFHQNx1 clock pins and a NAND2xp5 input, 2.87 fF) and the serializer on `clk_out` (eight DFFHQNx1 clock pins, 3.80 fF, beside its 10 fF). As cells they cost 1.6 times the CPU time of the transistor runs. The `mmd` bench carries the cells themselves.
 
-Every run uses N = 16 (p = 10000), Icp code 3 (30 uA), the corrector at its mid code, and `cal` and `start` low. Static controls come from kit tie cells with 10 fF of route, the band bits from kit INVx3 drivers, and the reference from a pulse source with 20 ps edges through a kit INVx2 and INVx1. The kit cells are taken from the kit netlist with each extracted net lumped into one node.
+Every run uses N = 16 (p = 10000), the icp code that the calibration picks at the corner, the corrector at its mid code, and `cal` and `start` low. The model's Icp is the mean of the sink and source current of that code. Static controls come from kit tie cells with 10 fF of route, the band bits from kit INVx3 drivers, and the reference from a pulse source with 20 ps edges through a kit INVx2 and INVx1. The kit cells are taken from the kit netlist with each extracted net lumped into one node.
 
 ## Settling run
 
@@ -30,7 +29,9 @@ No 4.8 GHz node is left in this run, but the detector's own edges still hold its
 
 The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the lock voltage on every filter node and on `dump`, and the ring's start state. The first reference edge reaches the detector 50 ps before the first full-count feedback edge in one run and 50 ps after it in the other. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum is what the preset adds (a slightly wrong preset frequency shows as a drift).
 
-The three runs go side by side, one ngspice process each.
+The preset places the reference about 10 ps late, because the buffer delay is measured from the middle of the source's 20 ps edge and subtracted from its start. The half sum therefore starts about 10 ps off and moves towards the loop's static error, which puts slow_hot over the drift row (see the failure note on the half-sum drift).
+
+No more than two ngspice runs go side by side, as on the plan's two-core CI machine. The settling run starts first, beside the +50 ps run, and the -50 ps run starts when that one ends.
 
 ## Figures
 
@@ -44,52 +45,62 @@ The three runs go side by side, one ngspice process each.
 | model_error_pct | transistor pair | largest gap between the half difference and the model's response to the same step, as a share of the step |
 | drift_ps_per_cycle | transistor pair | slope of the half sum |
 | power_mw | transistor pair | mean power of the PLL supply from the first reference edge to the end, mean of the two runs (the kit cells have their own supply) |
-| band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz, icp_sink_ua, icp_source_ua | presets | the presets and the gains at the corner |
+| band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz | presets | the presets at the corner |
+| cal_vctrl_kv01_v, cal_vctrl_kv10_v, cal_step_mv, cal_count_kv01, cal_count_kv10, cal_difference, cal_fail | presets | the held levels of the gain calibration, their counts and the result of the rule |
+| kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -D * 4 * f_ref / (256 * 0.12 V * N) |
+| icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
+| loop_gain_ratio | presets | Icp times Kvco over N against the design gain (30 uA at -2.0 GHz/V, N = 16) |
 | model_settle_ns, settling_stop_ns | presets | the model's settling time and the length of the settling run |
-| presets_cpu_s, settling_cpu_s, transistor_cpu_s, cpu_s | all | ngspice CPU time of each part and in all |
+| presets_cpu_s, lock_point_cpu_s, settling_cpu_s, transistor_cpu_s, cpu_s | all | ngspice CPU time of each part and in all |
 
 The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `model/altone/steppair.py` and `model/altone/loop_response.py`, with tests in `tests/`.
 
 ## Results
 
-From `signoff sim signoff/altone.toml loop --corner NAME` at each corner, with the loop bench of commit 7ae584d, schematic. The three corners ran side by side on one machine.
+From `signoff sim signoff/altone.toml loop --corner NAME` at each corner, schematic, with the loop bench as committed here, one corner after another.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
 | band | 4 | 2 | 6 | |
-| lock voltage (V) | 0.2949 | 0.3002 | 0.2761 | 0.15 to 0.40 |
-| Kvco at the lock point (GHz/V) | -2.414 | -1.023 | -3.720 | |
-| preset frequency (GHz) | 4.8001 | 4.8003 | 4.8002 | |
-| Icp sink on UP / source on DN (uA) | 29.85 / 29.59 | 32.35 / 32.01 | 32.41 / 31.96 | |
-| model settling time to 0.25 ps (ns) | 505 | 716 | 321 | |
-| settling run length (ns) | 701 | 851 | 701 | |
-| locked_cycles | 105 | 66 | 115 | at least 30 |
-| phase_error_ps | -8.61 | -10.43 | -7.23 | within 40 |
-| first_error_ps | 112.4 | 119.0 | 107.8 | |
+| lock voltage (V) | 0.2949 | 0.3003 | 0.2762 | 0.15 to 0.40 |
+| Kvco at the lock point (GHz/V) | -2.412 | -1.030 | -3.585 | |
+| calibration counts at kv = 01 / 10, D | 1007 / 1061, 54 | 1022 / 1043, 21 | 968 / 1058, 90 | |
+| icp code, Icp (uA) | 3, 29.74 | 12, 77.17 | 0, 16.19 | |
+| loop_gain_ratio | 1.196 | 1.325 | 0.967 | 0.75 to 1.33 (plan) |
+| preset frequency (GHz) | 4.80007 | 4.80024 | 4.79980 | |
+| model settling time to 0.25 ps (ns) | 505 | 669 | 484 | |
+| settling run length (ns) | 701 | 803 | 701 | |
+| locked_cycles | 98 | 110 | 92 | at least 30 |
+| phase_error_ps | -9.99 | -14.64 | -5.19 | within 40 |
+| first_error_ps | 112.4 | 119.0 | 107.9 | |
 | miscounts | 0 | 0 | 0 | 0 |
-| half difference at the first and tenth cycle (ps) | 50.02, 11.68 | 49.99, 26.13 | 49.99, 4.13 | |
-| correction_pct | 76.7 | 47.7 | 91.7 | at least 10 |
-| model_error_pct | 10.0 | 5.7 | 12.7 | at most 20 |
-| drift_ps_per_cycle | 0.110 | 0.260 | 0.410 | at most 0.5 (own row) |
-| power_mw | 1.471 | 1.312 | 1.848 | at most 16 (typical) |
-| presets_cpu_s | 398 | 330 | 378 | |
-| settling_cpu_s | 868 | 1078 | 865 | |
-| transistor_cpu_s (both runs) | 952 | 900 | 1005 | |
-| cpu_s | 2217 | 2308 | 2247 | |
+| half difference at the first and tenth cycle (ps) | 50.03, 11.79 | 50.00, 7.24 | 49.97, 19.17 | |
+| correction_pct | 76.4 | 85.5 | 61.6 | at least 10 |
+| model_error_pct | 9.9 | 11.3 | 7.2 | at most 20 |
+| drift_ps_per_cycle | 0.039 | 0.552, missed | 0.418 | at most 0.5 (own row) |
+| power_mw | 1.472 | 1.342 | 1.836 | at most 16 (typical) |
+| presets_cpu_s | 87 | 80 | 114 | |
+| lock_point_cpu_s | 64 | 76 | 106 | |
+| settling_cpu_s | 801 | 848 | 939 | |
+| transistor_cpu_s (both runs) | 863 | 753 | 1035 | |
+| cpu_s | 1815 | 1757 | 2194 | |
 
-The settling run at typical is plotted in `doc/plots/lock_typical.png`. The error falls through zero 43 ns after the first edge, undershoots to -25.2 ps at 103 ns and settles at -8.6 ps. The static error comes from the detector and pump (the hand-run detector-and-pump check expects -5.9 ps at typical) and lies well inside the limit at every corner.
+The drift row is missed at slow_hot, where the calibrated pump runs at 77 uA. The half sum starts about 10 ps from zero and moves towards the loop's static error, faster with the larger current (see the failure note on the half-sum drift). At code 3 the same corner gave 0.26 ps a cycle.
 
-The drift of the half sum is largest at fast_cold (0.41 ps a cycle), where Kvco is highest, so the 0.2 MHz left in the preset frequency moves the edge fastest there.
+The settling run at typical is plotted in `doc/plots/lock_typical.png`, from an earlier run of the bench at Icp code 3, which the calibration also picks at typical. The static error comes from the detector and pump (the hand-run detector-and-pump check expects -5.9 ps at typical) and lies well inside the limit at every corner.
 
 ## CPU time
 
-The loop bench costs 6772 s of CPU over the three corners, about 113 CPU-minutes. That is over its 65-minute line of the plan's budget, for three reasons:
+The presets now take about 90 s a corner against about 370 s before. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone (about 7 s each against 35 to 50 s with the divider and corrector), and the pump's 16 codes and the calibration levels are DC runs of a few seconds. Only the 9 ns point at the lock voltage keeps every load of the transistor runs, because its first full-count edge and frequency preset the transistor runs.
 
-- The detector's edges hold the settling run's largest step to 5 ps, so 700 ns costs about 870 s (the plan assumed 10 to 20 ps).
-- The whole transistor loop costs about 14 s of CPU a simulated ns at 2 ps with KLU, operating point included, so each ten-cycle run of 34 ns costs about 470 s.
-- The presets take eight oscillator points of about 35 s and a 9 ns point of about 160 s.
+The three corners above took 1815, 1757 and 2194 s, 96 CPU-minutes in all against 113 before. The settling run and the transistor pair are unchanged in length and cost about 800 s and 860 s at typical. They set the bench's total of about 30 CPU-minutes a corner, which is still over the plan's 65 CPU-minutes for three corners:
 
-An earlier run of the bench with the flip-flop loads as cells cost 1497 s for the transistor pair at typical against 952 s now, with the three corners side by side in both. The sum over every bench of a CI run is printed at the end of `.ci/run`. The clean-clone run of `.ci/run` at commit c5d4841 printed 6342 s for the loop bench over the three corners and 185.6 CPU-minutes in all, against the plan's budget of about 160, and took 44 minutes on 8 cores. Its loop figures equal those above.
+- The detector's edges hold the settling run's largest step to 5 ps, so 700 ns costs about 800 s (the plan assumed 10 to 20 ps).
+- The whole transistor loop costs about 13 s of CPU a simulated ns at 2 ps with KLU, operating point included, so each ten-cycle run of 34 ns costs about 430 s.
+
+Starting the pair from one saved state would share only the 2.7 ns before the first reference edge, about 40 s a corner, and was not done. The calibrated code shortens the settling run only where the model's settling time was above the 700 ns floor (slow_hot at code 3).
+
+An earlier run of the bench with the flip-flop loads as cells cost 1497 s for the transistor pair at typical against 952 s with the loads as capacitance. The sum over every bench of a CI run is printed at the end of `.ci/run`. The clean-clone run of `.ci/run` at commit c5d4841 printed 6342 s for the loop bench over the three corners and 185.6 CPU-minutes in all, against the plan's budget of about 160, and took 44 minutes on 8 cores.
 
 
 ## Behavioural loop
