@@ -172,7 +172,8 @@ cw_vcp vcp vss {cwire}
 cw_dump dump vss {cwire}
 cw_amp_in amp_in vss {cwire}
 
-.ic v(vcp)=$vlock v(xlpf.zero)=$vlock v(vctrl)=$vlock v(dump)=$vlock v(drift)=0
+* dump is left to the operating point, where the amplifier is at its own balance.
+.ic v(vcp)=$vlock v(xlpf.zero)=$vlock v(vctrl)=$vlock v(drift)=0
 .options method=trap
 .save v(ref) v(fb) v(vctrl)
 .tran 1p $settling_stop 0 @MAXSTEP@
@@ -205,7 +206,8 @@ xtop ref start cal kv0 kv1 b0 b1 b2 b3 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
 + clk_out cmpp cmpn fb clk4 vctrl vdd vss altone
 
 * PRESET VOLTAGES
-.ic v(xtop.vcp)=$vlock v(xtop.xlpf.zero)=$vlock v(vctrl)=$vlock v(xtop.dump)=$vlock
+* dump is left to the operating point, where the amplifier is at its own balance.
+.ic v(xtop.vcp)=$vlock v(xtop.xlpf.zero)=$vlock v(vctrl)=$vlock
 [ring_start xtop.xvco]
 
 .options method=trap
