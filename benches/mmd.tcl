@@ -144,16 +144,24 @@ if {[llength $fb_edges] <= $skip} {
 # WORD SEQUENCES AT 4.8 GHZ
 # The sequence part plays every ordered pair of 15 to 18 once (15 15 16 first, where a fourth cell
 # left running would show), two counts each of 11 to 14 and both range ends. The stream part plays
-# a stretch of each tone's MASH stream, chosen by the divider model, and the speed points.
+# a stretch of each tone's MASH stream, chosen by the divider model, and the speed points. Where
+# both tones give the same stretch, as the present tone settings do, it is played once.
 if {$part eq "sequence"} {
     set played [list {15 15 16 16 17 17 18 18 15 17 15 18 16 18 17 16 15 16 11 11 12 12 13 13 14 14 8 31 16}]
     set names sequence
 } else {
-    set played {}
+    set stretches {}
     foreach tone {1mhz 20mhz} {
-        lappend played [figure [python stretch $tone --length $stretch_length] words]
+        lappend stretches [figure [python stretch $tone --length $stretch_length] words]
     }
-    set names {stream1mhz stream20mhz}
+    if {[lindex $stretches 0] eq [lindex $stretches 1]} {
+        set played [lrange $stretches 0 0]
+        set names stream
+    } else {
+        set played $stretches
+        set names {stream1mhz stream20mhz}
+    }
+    puts "stream_runs = [llength $names]"
 }
 
 # A word is launched half a count after the fb edge that starts its previous count, where the

@@ -25,29 +25,35 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - Split header. A main device on ``vbh`` carries about 95% of the ring current and a fine
        device on vctrl the rest. Window 0.15 to 0.40 V.
      - ``osc`` prints Kvco at both window ends and vmid for every band (covered now). ``loop``
-       measures Kvco at its lock point (covered now). The model rows come with the model (open).
+       measures Kvco at its lock point (covered now). The ``model`` bench computes bandwidth and
+       margin from Kvco at the lock point at every corner (covered now).
    * - R2
      - C3 of 0.5 pF against C2 of 0.8 pF is no separate pole, so margin falls to 37 to 43 degrees
        at slow_hot.
      - blocking
      - Filter designed as an exact network: R1 8.5 k, C1 15 p, C2 0.3 p, R3 5 k, C3 0.1 p.
      - ``tests/test_loopfilter.py`` compares the model's filter transimpedance with an ngspice AC
-       run of ``lpf`` (covered now). Bandwidth and margin over corners come with the model (open).
+       run of ``lpf`` (covered now). The ``model`` bench gives bandwidth and margin over N = 11 to 16
+       at every corner with R and C at the corner (covered now).
    * - R3
      - The binary band search ends up to a band away from the target, so with 10% overlap many
        targets need vctrl outside the window and the sequencer hangs.
      - blocking
      - One more window counts the neighbouring band. ``cal_fail`` on a count more than 5 away or a
        lock timeout on both neighbours. 35% band overlap. ``cal`` precharges the filter.
-     - The ``loop`` bench picks its band the same way at each corner (covered now). Logic bench
-       cases come with the logic (open).
+     - The ``loop`` bench picks its band the same way at each corner (covered now). The ``logic``
+       bench runs targets 0.3, 0.4 and 0.9 of a step from a band, mirrored, N = 11 and 16 with the
+       end bands at 3.3 and 4.9 GHz, targets out of range (``cal_fail``), a lock timeout on both
+       bands and a start from a filter at 0 V (covered now). The kept count may lie 10 from 256.
    * - R4
      - Lock detection samples at the aligned edge, so MASH-moved feedback edges make windows read
        63 or 65 and lock drops during the self-test.
      - blocking
      - Sample on the falling reference edge, acquire on exactly 64 four times, hold on 64 plus or
        minus 1, flag only in test mode, fb_clk watchdog.
-     - Logic bench (open).
+     - ``logic`` bench cases: test mode with the MASH stream of both tones over 65536 cycles with
+       lock held, a mission feedback edge swept 50 ps, the reference stopped while locked
+       (covered now).
    * - R5
      - The MASH word changes just after the reference edge while the divider reads it at the end of
        its count, so a torn word can give any N from 8 to 31.
@@ -55,8 +61,9 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - The MASH output leaves ``ref_clk`` on its falling edge and is registered into ``p`` on
        fb_clk at the start of each count.
      - ``rtl/p_register.sv`` holds the two-edge path. The ``mmd`` bench registers each word on fb
-       through kit flip-flops and counts every period on transistors. The fast-corner run with the
-       MASH stream itself played in is open.
+       through kit flip-flops and counts every period on transistors. The ``mmd_stream`` bench plays
+       a 16-count stretch of each tone's MASH stream through the register at every corner (row
+       ``mmd_stream_counts``, covered now).
    * - R6
      - One tone amplitude cannot serve both tones, a dyadic offset adds spurs, and a gain-only fit
        misses the bandwidth by up to 23%.
@@ -64,8 +71,8 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - Per-tone right shift into the MASH, non-dyadic offset, long records in the model.
      - ``tests/test_tone.py`` and the ``logic`` bench match the RTL streams to the NumPy reference
        (covered now). ``tests/test_sideband_test.py`` recovers the bandwidth from a known pair of
-       responses at R and C of 0.8 and 1.2 within 7% (covered now). ``bist_bandwidth`` at each
-       corner comes with the model bench (open).
+       responses at R and C of 0.8 and 1.2 within 7% (covered now). The ``model`` bench gives
+       ``bist_bandwidth`` at every corner with the MASH stream in it (covered now).
    * - R7
      - A single 5 ns sensor pole leaves 7 to 12 mV of ripple that a synchronous ref/8 comparator
        samples at one phase, worth 0.5 to 0.8% of duty.
@@ -81,7 +88,8 @@ test or run that covers it. "Open" means the covering run does not exist yet and
        resistor is bypassed while ``start`` is high. Bias and filter noise join the jitter budget
        through the measured vbh gain.
      - ``benches/bias_noise.sp`` gives 1.65 nV/rtHz at 1 MHz with the filter against 50.7 without
-       it (typical, schematic). The jitter row comes with the model (open).
+       it (typical, schematic). The ``model`` bench measures vbh noise and the vbh gain at each
+       corner and carries them into the jitter row (covered now).
    * - A2
      - With the range extension, the bypassed last 2/3 cell keeps counting while N is 15, so the
        first count of 16 after it is about 8 or 24.
@@ -98,8 +106,10 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - From lock onward the difference between feedback and reference counts is accumulated
        without clearing at each window. Lock clears when its magnitude exceeds 1. A logic case runs
        a 0.5% frequency error.
-     - Not built yet. The rule is part of the lock detector's description and the case stands in
-       ``signoff/pending``.
+     - ``rtl/lock_detect.sv``. ``logic`` bench cases with a 0.5% error in mission mode (lock
+       cleared, band search restarted) and in test mode (flagged only). The fault
+       ``lock_window_cleared`` clears the difference each window and must fail ``logic_bench``
+       (covered now).
    * - A4
      - The ring of eight inverters has a stable common-mode DC state (stages 0 and 2 high, 1 and 3
        low), so it can power up latched with nothing to start it.
@@ -125,8 +135,10 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - serious
      - Gain calibration from two ``cal`` counts, ``icp<3:0>`` from 15 to 90 uA.
      - The ``pump`` bench measures all 16 codes and holds code 15 matched within 5% from vctrl
-       0.15 to 0.40 V at every corner (covered now). The calibration logic and the model rows are
-       open.
+       0.15 to 0.40 V at every corner (covered now). ``rtl/gain_cal.sv`` and the ``logic`` bench cases
+       at both ends of the table, beyond it and at slow_hot; the ``model`` and ``loop`` benches
+       apply the calibrated code at every corner (covered now). The pump current itself is not
+       measured, so its spread with mismatch and at the crossings reaches the loop gain (open).
    * - B3
      - The whole transistor loop costs about 95 CPU-minutes a corner, so CI cannot finish on a
        2-core machine.
@@ -139,7 +151,7 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - The divider's speed is shown at N = 16 only, where no cell divides by 3.
      - minor
      - Speed sweep at N = 15 as well.
-     - Open.
+     - ``mmd_speed`` is the worse of N = 15 and 16 (covered now).
    * - B5
      - In the loop deck ``fb`` drives only the detector, while the p register and the Gray counter
        also clock on it.
@@ -156,7 +168,8 @@ test or run that covers it. "Open" means the covering run does not exist yet and
        as loads.
      - The settling run loads vctrl and vbh with copies of the ring's header devices (covered now).
        The ``pfdcp`` bench runs on the corner header with copies of the ring's header devices,
-       taken from its netlist, as the filter's load (covered now). The ``model`` bench is open.
+       taken from its netlist, as the filter's load (covered now). The ``model`` bench measures the
+       pump and bias noise on the corner header (covered now).
    * - B7
      - At slow and cold the fastest band reaches only 4.855 GHz, and the operating point fails at
        vctrl 0.40 V.
@@ -198,7 +211,8 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - Budget each bench from its printed CPU, mismatch seeds as short runs, the trim checked in
        Icarus on measured staircases.
      - Each bench prints its CPU seconds. The ``pfdcp`` bench runs its seeds as short runs and
-       took 786 s over three corners (covered now). The ``dcc`` bench is open.
+       took 786 s over three corners (covered now). The whole CI run is over its budget
+       (``ci_cpu_budget`` in ``signoff/pending``). The ``dcc`` bench is open.
    * - C4
      - The gain table centred on the built Kvco, with a coarse count and the amplifier's offset,
        drives the bandwidth to 14.2 to 14.8 MHz.
@@ -206,8 +220,10 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - Table centred on the design gain, a faster divider node for the count, amplifier offset
        moving less than 2 mV between the two levels.
      - The ``pump`` bench holds the offset step under 2 mV and vctrl's settling after a kv step
-       within the 64-cycle wait at every corner (covered now). The table, the count and the model
-       rows are open.
+       within the 64-cycle wait at every corner (covered now). The table is centred on the design
+       gain and clk4 is counted with p at 16 (``rtl/gain_cal.sv``). Each 256-cycle count can be one
+       edge off at each end, so D can err by up to 2 counts, 8% at slow_hot against the plan's 5%
+       (open, a listed miss of the ``logic`` bench).
    * - C5
      - In test mode a window cleared each time passes a loop that slips by up to 1.56%.
      - serious

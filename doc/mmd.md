@@ -46,7 +46,7 @@ The p word is registered on the rising edge of fb. The cells read their p bits n
 The bench runs in two parts, each a signoff bench of its own, so that the planted fault reruns only the short one.
 
 - `mmd` (`tclsh benches/mmd.tcl sequence`): `phase.sp` holds N = 16 at 4.8 GHz for 42 input periods, to find where the counts fall after the supply ramp (the first count was 16 to 20 input periods long). `sequence.sp` repeats that start exactly and plays, through the register, every ordered pair of 15 to 18, two counts each of 11 to 14 and both range ends.
-- `mmd_stream` (`tclsh benches/mmd.tcl stream`): the same `phase.sp`, then `stream1mhz.sp` and `stream20mhz.sp`, which play a 16-count stretch of each tone's MASH stream through the register, and the speed points `speed3.0_16.sp`, `speed3.0_15.sp` and the same at 7 and 9 GHz, which hold N = 16 or N = 15 with p from kit inverters long enough for two checked counts after a first count of up to 24 input periods.
+- `mmd_stream` (`tclsh benches/mmd.tcl stream`): the same `phase.sp`, then `stream.sp`, which plays a 16-count stretch of the tones' MASH streams through the register, and the speed points `speed3.0_16.sp`, `speed3.0_15.sp` and the same at 7 and 9 GHz, which hold N = 16 or N = 15 with p from kit inverters long enough for two checked counts after a first count of up to 24 input periods.
 
 The counting is done by `altone.divider` in the model package. It finds the input edge that launched each fb edge, counts input periods between launches, and reads the registered word from the p pins in the middle of each period. Every period is checked against the word that was registered for it.
 
@@ -67,7 +67,7 @@ The MASH makes 10 of the 16 ordered pairs of 15 to 18. It never repeats 15 or 18
 | 1 MHz | 2659 | 15 17 16 16 16 16 16 15 18 15 16 16 16 16 17 15 |
 | 20 MHz | 1085 | 15 17 16 16 16 16 16 15 18 15 16 16 16 16 17 15 |
 
-Both stretches must reach the register whole, which `played_missing` checks.
+Both tones give the same stretch, so `stream.sp` plays it once (`stream_runs = 1`). Tone settings that gave two different stretches would play both, in `stream1mhz.sp` and `stream20mhz.sp`. Every stretch played must reach the register whole, which `played_missing` checks.
 
 ### Time step
 
