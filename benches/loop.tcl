@@ -120,6 +120,13 @@ set flock [expr {16.0 / [log_value $edges feedback_period_s]}]
 set ref_delay [log_value $text ref_delay]
 set ring_load [expr {[log_value $text vv_average] / -[log_value $text vco_current]}]
 
+# PAIR PRESET
+# The whole oscillator at vlock still misses the target by a few hundredths of a percent, which the
+# ten-cycle runs would show as about 1 ps a cycle of half-sum drift. The pair starts one Newton step
+# closer, with its first feedback edge moved by the same frequency ratio.
+set vpair [expr {$vlock + ($target - $flock) / $kvco}]
+set first_fb_pair [expr {$first_fb * $flock / $target}]
+
 # SETTLING RUN LENGTH
 # As long as the model's response to the step needs to settle within 0.25 ps, and 40 cycles more for
 # the count. Settling within 1 ps left too few locked cycles at slow_hot, whose tail decays with
@@ -186,10 +193,12 @@ wrdata settle_waves.txt v(ref) v(fb) v(vctrl)
 
 # TRANSISTOR RUNS
 # The whole loop from the same lock state twice, the reference edge leading and then trailing the
-# first full-count feedback edge by the step.
+# first full-count feedback edge by the step. ref_delay runs from the middle of the source's edge, so
+# the source starts half an edge earlier.
 proc transistor_deck {step} {
-    global common loop_controls feedback_load counter_load band first_fb ref_delay vlock period transistor_cycles
-    set first_ref [expr {$first_fb - $step - $ref_delay}]
+    global common loop_controls feedback_load counter_load band first_fb_pair ref_delay vpair period transistor_cycles \
+        half_rise
+    set first_ref [expr {$first_fb_pair - $step - $ref_delay - $half_rise}]
     set stop [expr {$first_ref + ($transistor_cycles - 0.5) * $period}]
     return "* Altone transistor loop at a [expr {round($step * 1e12)}] ps step
 $common
@@ -207,7 +216,7 @@ xtop ref start cal kv0 kv1 b0 b1 b2 b3 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
 
 * PRESET VOLTAGES
 * dump is left to the operating point, where the amplifier is at its own balance.
-.ic v(xtop.vcp)=$vlock v(xtop.xlpf.zero)=$vlock v(vctrl)=$vlock
+.ic v(xtop.vcp)=$vpair v(xtop.xlpf.zero)=$vpair v(vctrl)=$vpair
 [ring_start xtop.xvco]
 
 .options method=trap
@@ -236,6 +245,7 @@ set pair [run_python $root -m altone.steppair lead_waves.txt trail_waves.txt $vd
 write_file figures.log "$settling\n$pair\n"
 
 puts "flock_ghz = [format %.5f [expr {$flock / 1e9}]]"
+puts "vctrl_pair_v = [format %.6f $vpair]"
 puts "model_settle_ns = [format %.1f [expr {$settle * 1e9}]]"
 puts "settling_stop_ns = [format %.1f [expr {$settling_stop * 1e9}]]"
 puts "ring_points = $ring_runs"

@@ -15,8 +15,13 @@ A run with the steps about -14.6 ps but the reference still 10 ps late started t
 
 ## Fix
 
-Not done yet. The fix is to start the reference source half an edge earlier and to take both steps about the settling run's static error, so that the half sum starts in lock. The half difference, and with it the correction and the model comparison, does not change. The settling run must then finish before the pair starts, which costs wall time but no CPU time. A run of the bench with this change at slow_hot was stopped before its transistor runs, so the change is not in the bench, and the drift row stands missed at slow_hot.
+With the ring, pump and amplifier of the gain calibration the drift grew to 1.33 ps a cycle at typical and 0.82 at slow_hot. The 9 ns oscillator run at the lock voltage, with every load of the transistor runs, found the whole oscillator at 4.79844 GHz at typical and 4.79948 GHz at slow_hot, 0.032% and 0.011% below the target. That alone moves the half sum by about 1.1 and 0.35 ps a cycle.
+
+- The pair now starts one Newton step closer to lock, at vlock + (4.8 GHz - flock) / Kvco, with its first feedback edge moved by the same frequency ratio. Its preset then matches the settling run's own final control voltage within 0.01 mV (0.251275 V at typical, 0.30074 V at slow_hot). The drift fell to 0.54 and 0.60 ps a cycle.
+- The reference source also starts half an edge earlier, because ref_delay runs from the middle of its edge. The drift fell to 0.18 ps a cycle at typical and 0.39 at slow_hot, with correction and model agreement unchanged within 0.4%.
+
+The steps are still taken about zero rather than about the settling run's static error, which is now -2.4 ps at typical and -5.3 ps at slow_hot, so the pair and the settling run keep running side by side.
 
 ## Runs
 
-The `loop` bench at slow_hot with `signoff sim`, with the steps about zero and about the static error with the late reference. The edges of the fast_cold transistor runs against the presets of its 9 ns oscillator run.
+The `loop` bench at slow_hot with `signoff sim`, with the steps about zero and about the static error with the late reference. The edges of the fast_cold transistor runs against the presets of its 9 ns oscillator run. The `loop` bench at typical and slow_hot with the present blocks, and its `lead.sp` and `trail.sp` rerun by hand with the Newton step and then with the earlier reference as well.
