@@ -2,8 +2,9 @@ PYTHON := build/venv/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/altone.toml
 LOOP_RUN := build/signoff/altone.sim.loop/spec/loop/typical
+MODEL_RUN := build/signoff/altone.sim.model/spec/model/typical
 
-.PHONY: all venv test lint lock osc pfdcp signoff corners clean
+.PHONY: all venv test lint lock model osc pfdcp signoff clean
 
 all: test
 
@@ -35,6 +36,12 @@ lock: venv
 	$(SIGNOFF) sim $(CONFIG) loop --corner typical
 	mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock_typical.png doc/plots/lock_typical.png
+
+# MODEL AT TYPICAL
+model: venv
+	$(SIGNOFF) sim $(CONFIG) model --corner typical
+	mkdir -p doc/plots
+	cp $(MODEL_RUN)/phase_noise_typical.png doc/plots/phase_noise_typical.png
 
 osc: venv
 	$(SIGNOFF) sim $(CONFIG) osc --corner typical

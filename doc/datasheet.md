@@ -9,6 +9,7 @@ Altone is a 4.8 GHz integer-N charge-pump PLL for the transmit clock of a 9.6 Gb
 | ref | in | 300 MHz reference |
 | clk_out | out | 4.8 GHz output of the duty-cycle corrector, for eight DFFHQNx1 clock pins and 10 fF |
 | fb | out | divided clock (fb_clk) for the logic |
+| clk4 | out | oscillator over four, from the divider's second cell, for the gain calibration's counter |
 | vctrl | analog | oscillator control voltage, for test |
 | b0 to b3 | in | oscillator band, high switches load in (lower frequency) |
 | icp0 to icp3 | in | pump current, 15 uA plus 5 uA a code step (15 to 90 uA) |
@@ -21,7 +22,7 @@ Altone is a 4.8 GHz integer-N charge-pump PLL for the transmit clock of a 9.6 Gb
 | cmpp, cmpn | out | duty comparator decision, cmpp high when the duty is above 50% |
 | vdd, vss | supply | 0.70 V nominal |
 
-`blocks/altone.sp` holds these as the ports of `altone`. The logic will drive every input through kit cells.
+`blocks/altone.sp` holds these as the ports of `altone`. The control logic (`rtl/altone_logic.sv`, `doc/logic.md`) drives every digital input from a flip-flop, and the benches drive them through kit cells. Its own ports and registers are in `doc/logic.md`.
 
 ## Blocks
 
@@ -35,73 +36,75 @@ Altone is a 4.8 GHz integer-N charge-pump PLL for the transmit clock of a 9.6 Gb
 | div23, mmd_ext | four TSPC 2/3 cells with a parked fourth cell for N below 16 | 42 (x4), 34 | `doc/mmd.md` |
 | dcc_buf, dcc_sense, strongarm | trimmed output buffer, two-pole sensor, StrongARM with input swap | 34, 0, 41 | `doc/dcc.md` |
 
-The tone generator, MASH and p register are in `rtl/` and described in `doc/tone_generator.md`.
+The control logic is in `rtl/` and described in `doc/logic.md`, the tone generator, MASH and p register in `doc/tone_generator.md`.
 
 ## Results
 
+Every figure in this section comes from the `.ci/run` on a clean clone at commit 6ea9786 ("CI run"), one bench at each corner, unless a table names another run. Analog figures are from the schematic, model figures from the phase-domain model with its parameters measured by the same bench at the same corner, and logic figures from Icarus.
+
 ### Oscillator
 
-From the `osc` bench of a `.ci/run` on a clean clone at commit 0d7c384, schematic. That run was stopped before its loop bench finished, after the `osc`, `mmd` and `logic` benches had completed.
+From the `osc` bench.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| lowest frequency in the window (GHz) | 3.095 | 3.158 | 3.029 | at most 3.3 |
-| highest frequency in the window (GHz) | 6.129 | 5.342 | 7.159 | at least 4.9 |
-| least band overlap (%) | 54.7 | 19.8 | 60.3 | at least 10 |
-| band at 4.8 GHz | 4 | 2 | 6 | |
-| vctrl at 4.8 GHz (V) | 0.291 | 0.301 | 0.272 | 0.15 to 0.40 |
-| Kvco at 4.8 GHz (GHz/V) | -2.24 | -0.97 | -3.38 | |
-| Kvco spread over the window (%) | 4.4 | 3.3 | 9.6 | |
-| oscillator supply power at 4.8 GHz (mW) | 1.14 | 1.03 | 1.40 | |
-| frequency after release from the latched state (GHz) | 4.799 | 4.800 | 4.801 | at least 4.5 (own row) |
+| lowest frequency in the window (GHz) | 3.227 | 3.244 | 3.197 | at most 3.3 |
+| highest frequency in the window (GHz) | 6.414 | 5.561 | 7.159 | at least 4.9 |
+| least band overlap (%) | 57.63 | 37.03 | 45.05 | at least 10 |
+| frequency after release from the latched state (GHz) | 4.821 | 4.802 | 4.805 | at least 4.5 (own row) |
+
+At the crossings, from the same bench through the project's rows: at slow and cold (slow_hot at -40 C) the operating point of band 10 failed in this run, so the row gave no figure (pending; an earlier run of the ring before the pump and mid-rail changes gave 4.993 GHz), and at fast and hot at 0.665 V (fast_cold at 125 C) the slowest band stays at 3.814 GHz, above the 3.3 GHz of osc_low, with 19.53 % of band overlap. `doc/oscillator.md` gives the four crossings and the design.
 
 ### Divider
 
-From the `mmd` bench in the same CI run, schematic. Each corner plays every ordered pair of counts among 15 to 18, steady counts of 11 to 16, and one count each of 8 and 31, with p registered on fb by kit flip-flops.
+From the `mmd` and `mmd_stream` benches. The sequence part plays every ordered pair of counts among 15 to 18, steady counts of 11 to 16 and the range ends, and the stream part a 16-count stretch of the MASH stream, each word registered on fb by kit flip-flops.
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| periods checked, miscounted | 28, 0 | 28, 0 | 28, 0 |
-| clk to fb delay at N = 16 (ps) | 130.2 | 178.7 | 97.7 |
-| shortest fb high time (input periods) | 4.00 | 4.00 | 4.00 |
-| highest input frequency counted right, grid 3 to 9 GHz (GHz) | 9.0 | 9.0 | 9.0 |
-| power at 4.8 GHz (mW) | 0.011 | 0.010 | 0.014 |
+| periods checked, sequence part | 30 | 30 | 30 |
+| miscounted periods, sequence part | 0 | 0 | 0 |
+| periods checked, stream part | 17 | 17 | 17 |
+| miscounted periods, stream part | 0 | 0 | 0 |
+| clk to fb delay at N = 16 (ps) | 132.7 | 182.2 | 97.68 |
+| highest input frequency counted right at N = 15 and 16, grid 3 to 9 GHz (GHz) | 9 | 9 | 9 |
+| clk4 duty at 9 GHz (%) | 49.9 | 49.51 | 50.01 |
 
-### Detector, pump and bias
+### Pump and gain calibration
 
-From a hand-run detector-and-pump check (since replaced by the `pfdcp` bench) and scratch DC decks of the pump, run by hand without mismatch, schematic (`doc/pump.md` and `doc/bias.md` give the decks).
+From the `pump` bench, without mismatch.
+
+| Figure | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| worst sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | 0.44 | 0.37 | 0.4 | at most 5 (own row) |
+| amplifier offset step between vmid + 60 mV and vmid - 60 mV (mV) | 0.059 | 0.017 | 0.056 | at most 2 (own row) |
+| step between the calibration levels (mV) | 120 | 114 | 126 | |
+| vctrl settling within 1 mV after a kv step (ns) | 50 | 160.7 | 29.6 | at most 213 (own row) |
+
+From the `model` bench, which runs the calibration as the logic does: vctrl held by the pump's amplifier at the two kv levels, the oscillator's frequency there, the clk4 counts over 256 reference cycles, and the icp code from the table.
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| Icp at code 3, UP / DN at vctrl = 0.275 V (uA) | 29.96 / 29.66 | 32.47 / 32.12 | 32.41 / 31.96 |
-| reset delay of the detector (ps) | 51 | 71 | 38 |
-| expected static phase error, no mismatch (ps) | -5.9 | -6.5 | -4.5 |
-| vbh noise at 1 MHz with the filter, without it (nV/rtHz) | 1.65, 50.7 | | |
-| bias, detector, pump and amplifier power (uW) | 125 | 127 | 141 |
+| band, lock voltage (V) | 6, 0.252 | 3, 0.3011 | 7, 0.2974 |
+| Kvco at the lock voltage (GHz/V) | -2.175 | -1.402 | -2.858 |
+| clk4 counts at kv = 01 / 10 | 975, 1038 | 1018, 1048 | 976, 1047 |
+| count difference D | 63 | 30 | 71 |
+| icp code, Icp at the lock voltage (uA) | 2, 25.11 | 7, 53.85 | 1, 21.54 |
+| loop gain against the design gain (30 uA at -2.0 GHz/V, N = 16) | 0.91 | 1.259 | 1.026 |
 
-The rows above were measured on the first build's pump and amplifier. The `pump` bench (`signoff sim signoff/altone.toml pump --corner NAME`, schematic) gives the present ones.
+The calibration measures Kvco over N and not the pump's current, so the pump's spread with mismatch and at the crossed corners reaches the loop gain (`signoff/pending`).
 
-| Figure, `pump` bench | typical | slow_hot | fast_cold |
-|---|---|---|---|
-| Icp at code 15, mean at 0.275 V (uA) | 89.19 | 96.30 | 96.45 |
-| worst sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | 0.44 | 0.37 | 0.40 |
-| amplifier offset step between vmid + 60 mV and vmid - 60 mV (mV) | 0.06 | 0.02 | 0.06 |
-| step between the calibration levels (mV) | 120.0 | 114.0 | 126.0 |
-| vctrl settling within 1 mV after a kv step (ns) | 50 | 161 | 30 |
+### Detector and pump with mismatch
 
-With ten fixed mismatch seeds, from `signoff sim signoff/altone.toml pfdcp --corner NAME` with the bench of commit 3a8b52b, schematic, icp code 3. The spur is estimated from the vctrl ripple through Kvco (`doc/pump.md`).
+From the `pfdcp` bench, ten fixed mismatch seeds at the calibrated lock voltage with icp code 3. The spur is estimated from the vctrl ripple through Kvco.
 
-| Figure, worst seed | typical | slow_hot | fast_cold |
-|---|---|---|---|
-| static phase error (ps) | -24.25 | -27.32 | -21.07 |
-| reference spur (dBc) | -78.32 | -85.93 | -74.06 |
-| charge gain at code 3, range over the seeds (fC/ns) | 19.4 to 42.8 | 26.2 to 42.1 | 18.2 to 47.6 |
-
-With the wire loads doubled (`--at cwire=0.3e-15`) at typical, the worst seed gives -29.27 ps and -74.43 dBc.
+| Figure, worst seed | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| static phase error (ps) | -10.43 | -13.81 | no figure, pending | within 40 |
+| reference spur (dBc) | -79.14 | -84.85 | no figure, pending | at most -35 |
 
 ### Duty-cycle corrector
 
-From `benches/dcc_check.tcl` run by hand at each corner, schematic, no mismatch. The trim logic and the `dcc` bench are not built, so no trimmed duty is reported.
+From `benches/dcc_check.tcl` run by hand at each corner with the first build, schematic, no mismatch. The trim logic is built (`rtl/dcc_trim.sv`), but the `dcc` bench that runs it on measured staircases is not, so no trimmed duty is reported.
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -111,27 +114,46 @@ From `benches/dcc_check.tcl` run by hand at each corner, schematic, no mismatch.
 | sensed ripple (mV peak to peak) | 0.44 | 0.40 | 0.69 |
 | corrector power at the mid code (mW) | 0.223 | 0.170 | 0.294 |
 
-### Closed loop
+### Loop model
 
-From `signoff sim signoff/altone.toml loop --corner NAME` at each corner with the loop bench of commit 7ae584d, schematic. The settling run has the transistor bias, detector, pump, amplifier and filter around an oscillator and divider fitted at the corner. The transistor runs are the whole loop for ten reference cycles with a +50 ps and a -50 ps step. `doc/loop.md` gives the method and every figure.
+From the `model` bench. Bandwidth and phase margin are taken over N = 11 to 16 with the calibrated icp at each N. Jitter is integrated from 10 kHz to 150 MHz at 4.8 GHz and is an estimate from simulated sensitivities and device noise. Flicker comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters, and the last line shows the jitter with flicker 10 dB higher. The divider and detector floor is stated (-150 dBc/Hz at the detector input), not measured.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| locked cycles at the end of the settling run | 105 | 66 | 115 | at least 30 |
-| static phase error (ps) | -8.6 | -10.4 | -7.2 | within 40 |
+| bandwidth, least and greatest over N (MHz) | 5.887, 7.151 | 11.76, 12.96 | 6.484, 7.778 | 4 to 14 |
+| phase margin, least over N (deg) | 64.99 | 63.84 | 59.68 | at least 45 |
+| jitter (ps rms) | 1.423 | 1.553 | 1.356 | at most 5 |
+| jitter from the ring (ps) | 0.7782 | 0.7235 | 0.6289 | |
+| jitter from the pump (ps) | 0.9113 | 1.29 | 0.7586 | |
+| jitter from R1 and R3 (ps) | 0.5173, 0.4128 | 0.335, 0.2752 | 0.5686, 0.4494 | |
+| jitter from vbh and the bias (ps) | 0.3698 | 0.1296 | 0.5712 | |
+| jitter from the reference (ps) | 0.09793 | 0.1125 | 0.1002 | |
+| jitter from the divider and detector (ps) | 0.07458 | 0.0919 | 0.07648 | |
+| jitter with flicker 10 dB higher (ps) | 3.169 | 4.141 | 2.985 | |
+| bandwidth inferred by the self-test (MHz) | 6.549 | 10.49 | 6.233 | |
+| its error against the model's own bandwidth (%) | 2.216 | 12.15 | 3.862 | at most 15 |
+| lock from reset (us, stretch) | 8.397 | 8.811 | 8.305 | at most 4 |
+
+`doc/plots/phase_noise_typical.png` shows the output phase noise by source at typical, from the same run.
+
+### Closed loop
+
+From the `loop` bench. The settling run has the transistor bias, detector, pump, amplifier and filter around an oscillator and divider fitted at the corner, and starts from the calibrated code. The transistor runs are the whole loop for ten reference cycles with a +50 ps and a -50 ps step. `doc/loop.md` gives the method.
+
+| Figure | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| locked cycles at the end of the settling run | 93 | 127 | 74 | at least 30 |
+| static phase error (ps) | -2.445 | -5.29 | 1.69 | within 40 |
 | oscillator periods miscounted in the transistor runs | 0 | 0 | 0 | 0 |
-| share of a 50 ps step removed in ten cycles (%) | 76.7 | 47.7 | 91.7 | at least 10 |
-| largest gap to the loop model over those cycles (% of the step) | 10.0 | 5.7 | 12.7 | at most 20 |
-| PLL supply power at 4.8 GHz, corrector included (mW) | 1.47 | 1.31 | 1.85 | at most 16 at typical |
-| Kvco at the lock point (GHz/V) | -2.41 | -1.02 | -3.72 | |
-| Icp at code 3, sink / source at the lock voltage (uA) | 29.9 / 29.6 | 32.4 / 32.0 | 32.4 / 32.0 | |
+| share of a 50 ps step removed in ten cycles (%) | 63.19 | 83.82 | 58.86 | at least 10 |
+| largest gap to the loop model over those cycles (% of the step) | 7.14 | 10.44 | 5.826 | at most 20 |
+| drift of the half sum (ps a cycle) | 0.1849 | 0.3919 | 0.5421 | at most 0.5 (own row) |
+| PLL supply power at 4.8 GHz, corrector included (mW) | 1.681 | 1.448 | 2.004 | at most 16 at typical |
 
-The loop gain is not calibrated yet, so Icp stays at code 3 at every corner and the settling time follows Kvco (the model settles within 0.25 ps of a 100 ps step in 505, 716 and 321 ns).
+### Logic
 
-### Tone generator and MASH
-
-From the `logic` bench in the same run (Icarus against the NumPy reference). The RTL matches the reference in every bit over 131072 samples of each tone. The spurious-free range over those samples is 67.4 dB for the 1 MHz tone and 82.7 dB for the 20 MHz tone. Over 2^20 samples, from NumPy alone, the 1 MHz tone reaches 57.3 dB, with its worst spurs 2.9 kHz from the tone.
+From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 31 cases with 1 failed check, a listed miss: each 256-cycle count of the gain calibration can be one edge off at each end, so at slow_hot D read 26 against an ideal 24.83 (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 131072 samples of each tone, with 67.4 dB of spurious-free range over those samples.
 
 ## Open items
 
-The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. The largest are the noise part of the phase-domain model (bandwidth, phase margin, jitter, self-test bandwidth), the gain calibration, the rest of the logic with its bench, reset test and flow, the mismatch benches for the reference spur and the trimmed duty cycle, area, and the margins with doubled wire loads.
+The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In this run they are the trimmed duty (the `dcc` bench), the flow, osc_low at fast and hot at 0.665 V, the slow-and-cold operating point of the oscillator, the `pfdcp` bench at fast_cold, the half-sum drift at fast_cold, the one listed miss of the logic bench, the pump current that the calibration does not measure, area, the margins with doubled wire loads and the CPU budget.

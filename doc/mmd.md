@@ -93,20 +93,25 @@ The largest step is 5.2 ps in every deck (40 steps in a 4.8 GHz period). Larger 
 
 ## Results
 
-All figures are from the schematic (transistors). The typical column comes from `signoff sim signoff/altone.toml mmd --corner typical` and `signoff sim signoff/altone.toml mmd_stream --corner typical` with the two-part bench as committed here. The clean-clone CI run gives every corner (README).
+All figures are from the schematic (transistors), from the clean-clone `.ci/run` at commit 6ea9786.
 
-| Figure | `mmd` (sequence) | `mmd_stream` |
-|---|---|---|
-| counts_checked | 30 | 34 |
-| miscounts | 0 | 0 |
-| transitions_missing | 0 | 7 (the MASH makes 10 pairs) |
-| steady_missing | 0 | 5 |
-| played_missing | 0 | 0 |
-| delay_ps | 132.7 | 132.8 |
-| clk4_duty_pct | | 49.9 |
-| clk4_swing_pct | | 102.4 |
-| fmax_ok_ghz | | 9 |
-| cpu_s | 332 | 627 (two 3 GHz decks repeated at a smaller step) |
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| `mmd`: counts_checked | 30 | 30 | 30 |
+| `mmd`: miscounts | 0 | 0 | 0 |
+| `mmd`: transitions_missing | 0 | 0 | 0 |
+| `mmd`: steady_missing | 0 | 0 | 0 |
+| `mmd`: played_missing | 0 | 0 | 0 |
+| `mmd`: delay_ps | 132.723 | 182.222 | 97.6763 |
+| `mmd`: cpu_s | 457.1 | 433.1 | 667.8 |
+| `mmd_stream`: counts_checked | 17 | 17 | 17 |
+| `mmd_stream`: miscounts | 0 | 0 | 0 |
+| `mmd_stream`: played_missing | 0 | 0 | 0 |
+| `mmd_stream`: clk4_duty_pct | 49.9011 | 49.5122 | 50.0078 |
+| `mmd_stream`: clk4_swing_pct | 102.361 | 102.56 | 103.955 |
+| `mmd_stream`: fmax_ok_ghz | 9.0 | 9.0 | 9.0 |
+| `mmd_stream`: step_retries | 2 | 0 | 8 |
+| `mmd_stream`: cpu_s | 602.7 | 525.8 | 792.7 |
 
 With the clock gate of the fourth cell tied open (`tests/faults/mmd_free_running_cell.patch`), the `mmd` part at typical, run on a patched copy, reports 2 miscounts, transitions_missing = 2 and played_missing = 1 (cpu_s = 323). The first is a count of 8 where the word asked for 16 after two counts of 15, which is the fault the gate is there to prevent.
 
@@ -118,7 +123,7 @@ With doubled wire loads (cwire = 0.3 fF) at slow_hot every count was still right
 
 ### CPU time
 
-Every input period costs 0.6 to 0.9 s of CPU, because ngspice stops above a 5.2 ps step at a kit clock inverter (see the failure note on the larger step) and each period holds two clock edges that set the step anyway. The sequence part takes about 5.5 CPU-minutes a corner and the stream part about 10, so the two parts and the fault's rerun of the sequence part come to about 65 CPU-minutes over the three corners, against 16 in the plan's budget.
+Every input period costs 0.6 to 0.9 s of CPU, because ngspice stops above a 5.2 ps step at a kit clock inverter (see the failure note on the larger step) and each period holds two clock edges that set the step anyway. In the CI run at 6ea9786 the sequence part took 26 CPU-minutes over the three corners and the stream part 32, and the fault reruns the sequence part, against 16 CPU-minutes in the plan's budget.
 
 ## Open items
 

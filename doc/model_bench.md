@@ -57,29 +57,27 @@ Flicker noise comes from the BSIM-CMG defaults, because the ASAP7 cards set no n
 
 ## Results
 
-From `signoff sim signoff/altone.toml model --corner NAME`, schematic, with the bench as it stood before the model's own CPU time was added to `cpu_s`, model figures estimated from simulated sensitivities and device noise.
+From the clean-clone `.ci/run` at commit 6ea9786, schematic, with the ring, pump and amplifier of the gain calibration. Model figures are estimates from simulated sensitivities and device noise.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| band | 4 | 2 | 6 | |
-| lock voltage (V) | 0.2949 | 0.3003 | 0.2762 | |
-| Kvco at the lock point (GHz/V) | -2.412 | -1.030 | -3.585 | |
-| held vctrl at kv = 01 / 10 (V) | 0.3272 / 0.2190 | 0.3065 / 0.2092 | 0.3443 / 0.2294 | |
-| counts at kv = 01 / 10 | 1007 / 1061 | 1022 / 1043 | 968 / 1058 | |
-| icp code, Icp (uA) | 3, 29.74 | 12, 77.17 | 0, 16.19 | |
-| loop_gain_ratio | 1.196 | 1.325 | 0.967 | 0.75 to 1.33 (plan) |
-| pump duty (%) | 2.76 | 3.67 | 2.11 | |
-| bandwidth_mhz (nearer limit over N = 11 to 16) | 7.85 | 12.75 | 6.17 | 4 to 14 |
-| phase_margin_deg (lowest over N) | 66.4 | 64.0 | 58.9 | at least 45 |
-| jitter_ps | 1.46 | 1.57 | 1.56 | at most 5 |
-| jitter with flicker 10 dB higher (ps) | 3.44 | 4.19 | 2.98 | |
-| bist_error_pct | 3.79 | 12.55 | 4.16 | at most 15 |
-| lock_time_us (stretch) | 8.46 | 8.78 | 8.42 | at most 4 |
-| cpu_s | 186 | 216 | 220 | |
+| band | 6 | 3 | 7 | |
+| lock voltage (V) | 0.252 | 0.3011 | 0.2974 | |
+| Kvco at the lock point (GHz/V) | -2.175 | -1.402 | -2.858 | |
+| held vctrl at kv = 01 / 10 (V) | 0.335, 0.215 | 0.3184, 0.2044 | 0.3518, 0.2258 | |
+| counts at kv = 01 / 10 | 975, 1038 | 1018, 1048 | 976, 1047 | |
+| icp code, Icp (uA) | 2, 25.11 | 7, 53.85 | 1, 21.54 | |
+| loop_gain_ratio | 0.91 | 1.259 | 1.026 | 0.75 to 1.33 (plan) |
+| pump duty (%) | 2.772 | 3.664 | 2.114 | |
+| bandwidth over N = 11 to 16, least and greatest (MHz) | 5.887, 7.151 | 11.76, 12.96 | 6.484, 7.778 | 4 to 14 |
+| phase_margin_deg (lowest over N) | 64.99 | 63.84 | 59.68 | at least 45 |
+| jitter_ps | 1.423 | 1.553 | 1.356 | at most 5 |
+| jitter with flicker 10 dB higher (ps) | 3.169 | 4.141 | 2.985 | |
+| bist_error_pct | 2.216 | 12.15 | 3.862 | at most 15 |
+| lock_time_us (stretch) | 8.397 | 8.811 | 8.305 | at most 4 |
+| cpu_s | 268.5 | 257.9 | 289.4 | |
 
-At fast_cold the rule clamps at code 0 for N = 11 (`cal_fail_n = 1`), because the count difference of N = 16 stands in for every N. The jitter at typical splits into pump 1.02, ring 0.76, R1 0.51, R3 0.41, vbh 0.29, reference 0.11 and divider and detector 0.08 ps.
-
-The calibration step is smaller than 120 mV at every corner, because the amplifier's offset differs between the two levels: vmid moves by 113 mV and vctrl by 108 mV at typical, 107 and 97 mV at slow_hot, and 120 and 115 mV at fast_cold. The smaller step makes D read low, so the table asks for more current, and at slow_hot the loop gain lands at 1.32 of the design gain, at the top of the plan's window.
+With the present amplifier the calibration step is what the ladder sets: vctrl moves by 120, 114 and 126 mV at typical, slow_hot and fast_cold.
 
 ## CPU time
 
