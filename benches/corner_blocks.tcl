@@ -253,7 +253,9 @@ proc run_decks {runs} {
         set failed {}
         foreach deck $pending result [run_pool $pending] {
             set name [file tail [file rootname $deck]]
-            dict incr cpu_seconds $name 0
+            if {![dict exists $cpu_seconds $name]} {
+                dict set cpu_seconds $name 0.0
+            }
             dict set cpu_seconds $name [expr {[dict get $cpu_seconds $name] + [dict get $result cpu]}]
             if {[dict get $result ok]} {
                 dict set texts $deck [dict get $result text]

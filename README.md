@@ -1,76 +1,88 @@
 # Altone
 
-Altone is the 4.8 GHz transmit clock of a 9.6 Gb/s half-rate serializer on ASAP7. It is an integer-N charge-pump PLL with a 300 MHz reference, a banded four-stage ring oscillator under a split PMOS header, a TSPC multi-modulus divider, and a duty-cycle corrector on its output. Its bandwidth self-test drives the divider from a digital biquad tone through a MASH 1-1, so the closed-loop bandwidth follows from the ratio of two sidebands with no analog test circuit. Every analog block is hand-written SPICE on the ASAP7 predictive models, and the logic is SystemVerilog.
+Altone is the 4.8 GHz transmit clock of a 9.6 Gb/s half-rate serializer on ASAP7. It is an integer-N charge-pump PLL with a 300 MHz reference, a banded four-stage ring oscillator under a split PMOS header, a TSPC multi-modulus divider, and a duty-cycle corrector on its output. Its bandwidth self-test drives the divider from a digital biquad tone through a MASH 1-1, so the closed-loop bandwidth follows from the ratio of two sidebands with no analog test circuit. A gain calibration measures the oscillator's gain at start-up and sets the pump current so that the loop bandwidth holds over the corners. Every analog block is hand-written SPICE on the ASAP7 predictive models, and the control logic is SystemVerilog.
 
 ```
  ref_clk 300 MHz                                          vctrl
   --buf--> pfd --up/dn--> cp --> lpf (3rd order) ---------+--> ring + loadbank --> ringbuf --+--> dcc --> clk_out 4.8 GHz
-            ^              ^ cal, vmid, icp<2:0>           |   (split PMOS header) band<3:0>  |    (trim legs, RC sense,
-            |              |                              bias (constant-gm, vbh)             |     StrongARM)
-            +---- fb_clk --+--- mmd (4 TSPC 2/3 cells + extension, N = 8..31) <---------------+
+            ^              ^ cal, vmid, icp<3:0>           |   (split PMOS header) band<3:0>  |    (trim legs, RC sense,
+            |              |                              bias (constant-gm, vbh, vmid, kv<1:0>)   |     StrongARM)
+            +---- fb_clk --+--- mmd (4 TSPC 2/3 cells + extension, N = 8..31, clk4 out) <------+
                                    ^ p<4:0> (registered on fb_clk)
- logic (SystemVerilog, ref_clk): tone generator, MASH, p register (sequencer, band search, lock detect, DCC trim and registers to come)
+ logic (SystemVerilog, ref_clk): sequencer, band search, gain calibration, lock detect, DCC trim, registers, tone generator, MASH
 ```
+
+## Sign-off
+
+The project's sign-off is the command `signoff`, installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Results
 
-Figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net). Nothing is from an extracted layout. Two runs stand behind them:
+Every figure below comes from one run, the `.ci/run` on a clean clone at commit 6ea9786 ("CI run"). That run ended SIGNOFF FAIL, because four rows (the `pfdcp` bench at fast_cold, the oscillator's operating point at slow and cold, and the half-sum drift at fast_cold) and two faults failed that were not yet in `signoff/pending`. They are listed there now, and a bench error that hid the pump fault at fast_cold is mended, so the same figures stand with every failing item pending. Analog figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net), model figures from the phase-domain model with its parameters measured at the same corner in the same bench, and logic figures from Icarus. Nothing is from an extracted layout. Jitter is an estimate from simulated sensitivities and device noise, with flicker from the BSIM-CMG defaults because the ASAP7 cards set no noise parameters.
 
-- "CI run": the `.ci/run` on a clean clone at commit 0d7c384, which was stopped before its loop bench finished. Its `osc`, `mmd` and `logic` benches had completed, and their figures are quoted from their logs. Later commits change none of those benches or blocks, except that the tone spectrum code moved into a shared function, and `tclsh benches/logic.tcl` run by hand after that change gave the same three logic figures.
-- "loop runs": `signoff sim signoff/altone.toml loop --corner NAME` at each corner with the loop bench of commit 7ae584d, which closes the loop in the specification's two-run form (`doc/loop.md`).
-- "pump runs": `signoff sim signoff/altone.toml pump --corner NAME` at each corner with the pump, amplifier and vmid steps of the gain calibration (`doc/pump.md`). The loop runs above used the earlier pump and amplifier.
-- "pfdcp runs": `signoff sim signoff/altone.toml pfdcp --corner NAME` at each corner with the bench of commit 3a8b52b, ten mismatch seeds at icp code 3 (`doc/pump.md`).
-
-| Row | Limit | typical | slow_hot | fast_cold | Source and run |
+| Row | Limit | typical | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|
-| osc_low (GHz) | at most 3.3 | 3.095 | 3.158 | 3.029 | `osc` bench, CI run |
-| osc_high (GHz) | at least 4.9 | 6.129 | 5.342 | 7.159 | `osc` bench, CI run |
-| band_overlap (%) | at least 10 | 54.7 | 19.8 | 60.3 | `osc` bench, CI run |
-| lock_typical, lock_corners (cycles) | at least 30 | 105 | 66 | 115 | `loop` settling run, loop runs |
-| static_phase_error (ps) | within 40 | -8.6 | -10.4 | -7.2 | `loop` settling run, loop runs |
-| power (mW) | at most 16 | 1.47 | (1.31) | (1.85) | `loop` transistor runs, loop runs; the row holds at typical |
-| model_agreement (%) | at most 20 | 10.0 | 5.7 | 12.7 | `loop` transistor runs against the loop model, loop runs |
-| lock_count (miscounted periods) | 0 | 0 | 0 | 0 | `loop` transistor runs, loop runs |
-| lock_correction (%) | at least 10 | 76.7 | 47.7 | 91.7 | `loop` transistor runs, loop runs |
-| tone_match (bits) | 0 | 0 | | | Icarus against NumPy, `logic` bench, CI run |
-| tone_length (samples a tone) | at least 65536 | 131072 | | | `logic` bench, CI run |
-| tone_sfdr (dB, stretch) | at least 60 | 67.4 | | | `logic` bench over 131072 samples, CI run (57.3 dB for the 1 MHz tone over 2^20 samples, NumPy only) |
-| ref_spur (dBc, worst of ten seeds) | at most -35 | -78.32 | -85.93 | -74.06 | `pfdcp` bench, pfdcp runs; estimated from the vctrl ripple through Kvco |
-| static_phase_error_mismatch (ps, worst of ten seeds) | within 40 | -24.25 | -27.32 | -21.07 | `pfdcp` bench, pfdcp runs |
-| duty_trimmed, duty_untrimmed | | pending | | | the `dcc` bench with the trim logic is not built |
-| bandwidth, phase_margin, jitter, bist_bandwidth, lock_time | | pending | | | the `model` bench is not built (the noise model is, with figures from a test case only) |
-| logic_bench, logic_cases, reset_unknowns, flow rows | | pending | | | the rest of the logic is not built |
+| osc_low (GHz) | at most 3.3 | 3.227 | 3.244 | 3.197 | `osc`, schematic |
+| osc_high (GHz) | at least 4.9 | 6.414 | 5.561 | 7.159 | `osc`, schematic |
+| band_overlap (%) | at least 10 | 57.63 | 37.03 | 45.05 | `osc`, schematic |
+| ref_spur (dBc, worst of ten seeds) | at most -35 | -79.14 | -84.85 | no figure, pending | `pfdcp`, schematic, estimated from the vctrl ripple through Kvco |
+| static_phase_error_mismatch (ps, worst of ten seeds) | within 40 | -10.43 | -13.81 | no figure, pending | `pfdcp`, schematic |
+| lock_typical, lock_corners (cycles) | at least 30 | 93 | 127 | 74 | `loop` settling run, schematic |
+| static_phase_error (ps) | within 40 | -2.445 | -5.29 | 1.69 | `loop` settling run, schematic |
+| power (mW) | at most 16 at typical | 1.681 | 1.448 | 2.004 | `loop` transistor runs, schematic |
+| model_agreement (%) | at most 20 | 7.14 | 10.44 | 5.826 | `loop` transistor runs against the model |
+| lock_count (miscounted periods) | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
+| lock_correction (%) | at least 10 | 63.19 | 83.82 | 58.86 | `loop` transistor runs, schematic |
+| bandwidth (MHz, N = 11 to 16) | 4 to 14 | 5.887 | 12.96 | 6.484 | `model`, worst over N |
+| phase_margin (deg, N = 11 to 16) | at least 45 | 64.99 | 63.84 | 59.68 | `model`, least over N |
+| jitter (ps, 10 kHz to 150 MHz) | at most 5 | 1.423 | 1.553 | 1.356 | `model`, estimate from device noise |
+| bist_bandwidth (% error) | at most 15 | 2.216 | 12.15 | 3.862 | `model`, with the MASH stream |
+| lock_time (us, stretch) | at most 4 | 8.397 | 8.811 | 8.305 | `model`, unmet (the plan's budget is 8.4 us) |
+| logic_bench (failed checks) | 0 | 1 | | | `logic`, Icarus, one listed miss |
+| logic_cases | at least 8 | 31 | | | `logic` |
+| tone_match (bits) | 0 | 0 | | | `logic`, Icarus against NumPy |
+| tone_length (samples a tone) | at least 65536 | 131072 | | | `logic` |
+| tone_sfdr (dB, stretch) | at least 60 | 67.39 | | | `logic` |
+| reset_unknowns | 0 | 0 | | | `reset`, Icarus |
+| duty_trimmed, duty_untrimmed | 48 to 52 | pending | | | the `dcc` bench is not built |
+| route_violations, setup_slack, hold_slack, logic_area | | pending | | | the flow script is not built |
 
 The project's own rows:
 
-| Row | Limit | typical | slow_hot | fast_cold | Run |
+| Row | Limit | typical | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|
-| ring_start: frequency after release from the latched state (GHz) | at least 4.5 | 4.799 | 4.800 | 4.801 | CI run |
-| mmd_counts: miscounted periods over every transition among 15 to 18 | 0 | 0 | 0 | 0 | CI run |
-| mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 | CI run |
-| mmd_speed: highest input frequency counted right at N = 16 (GHz) | at least 7 | 9.0 | 9.0 | 9.0 | CI run |
-| loop_drift: drift of the half sum of the two transistor runs (ps a cycle) | at most 0.5 | 0.11 | 0.26 | 0.41 | loop runs |
-| pump_match: worst sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | at most 5 | 0.44 | 0.37 | 0.40 | pump runs |
-| cal_offset_step: amplifier offset change between the calibration levels (mV) | at most 2 | 0.06 | 0.02 | 0.06 | pump runs |
-| cal_settle: vctrl within 1 mV after a kv step (ns) | at most 213 | 50 | 161 | 30 | pump runs |
+| ring_start: frequency after release from the latched state (GHz) | at least 4.5 | 4.821 | 4.802 | 4.805 | `osc` |
+| osc_high_slow_cold (GHz, slow_hot at -40 C) | at least 4.9 | | no figure, pending | | `osc`, the operating point of band 10 failed |
+| osc_low_fast_hot (GHz, fast_cold at 125 C and 0.665 V) | at most 3.3 | | | 3.814 | `osc`, missed, in `signoff/pending` |
+| band_overlap_fast_hot (%, fast_cold at 125 C and 0.665 V) | at least 10 | | | 19.53 | `osc` |
+| mmd_counts: miscounted periods over every pair among 15 to 18 and steady 11 to 16 | 0 | 0 | 0 | 0 | `mmd` |
+| mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 | `mmd` |
+| mmd_stream_counts: miscounted periods over the MASH stretch | 0 | 0 | 0 | 0 | `mmd_stream` |
+| mmd_stream: MASH stretches not registered whole | 0 | 0 | 0 | 0 | `mmd_stream` |
+| mmd_speed: highest input frequency counted right at N = 15 and 16 (GHz) | at least 7 | 9 | 9 | 9 | `mmd_stream` |
+| pump_match: sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | at most 5 | 0.44 | 0.37 | 0.4 | `pump` |
+| cal_offset_step: amplifier offset change between the calibration levels (mV) | at most 2 | 0.059 | 0.017 | 0.056 | `pump` |
+| cal_settle: vctrl within 1 mV after a kv step (ns) | at most 213 | 50 | 160.7 | 29.6 | `pump` |
+| loop_drift: drift of the half sum of the two transistor runs (ps a cycle) | at most 0.5 | 0.1849 | 0.3919 | 0.5421 | `loop`, missed at fast_cold, in `signoff/pending` |
 
-The settling run keeps the transistor bias, detector, pump, amplifier and filter and replaces the oscillator and divider with a phase integrator fitted at the corner. It starts about 110 ps from lock and runs at least 700 ns. The transistor runs are the whole loop for ten reference cycles, started in lock with a +50 ps and a -50 ps step. The loop gain is not yet calibrated, so every corner runs at Icp code 3 (30 uA), and Kvco at lock is -2.41, -1.02 and -3.72 GHz/V at typical, slow_hot and fast_cold. The loop bench costs about 37 CPU-minutes a corner (`doc/loop.md`).
+The gain calibration (`model` and `loop` benches, the rule of `rtl/gain_cal.sv`) measured count differences D of 63, 30 and 71 and picked icp codes 2, 7 and 1 (25.1, 53.9 and 21.5 uA) at typical, slow_hot and fast_cold, against Kvco of -2.18, -1.40 and -2.86 GHz/V at the lock point. The loop gain landed at 0.91, 1.26 and 1.03 of the design gain (30 uA at -2.0 GHz/V, N = 16), and the bandwidth over N = 11 to 16 at 5.9 to 7.2, 11.8 to 13.0 and 6.5 to 7.8 MHz. The jitter at typical is 0.91 ps from the pump and 0.78 ps from the ring, the largest of its sources.
 
-Random jitter and phase noise are not reported yet. When they are, they will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The planted faults, each a patch applied by signoff to a copy: `mmd_free_running_cell` (the divider's fourth cell left running while bypassed) must fail `mmd_counts`, `pump_segment_wrong_bit` (the 40 uA pump segment wired to the icp2 bit) must fail the model's `bandwidth`, and `lock_window_cleared` (the lock detector clearing its count difference every window) must fail `logic_bench`. In the CI run at 6ea9786 the divider fault was caught at every corner, and the pump fault failed the bandwidth row at slow_hot (27.4 MHz) but its fast_cold run stopped on a bench error (a CPU tally that could not add a repeated deck's seconds, mended after that run), so signoff did not count it caught. The logic fault cannot be shown while the logic bench keeps its listed miss (`signoff/pending`).
+
+`.ci/run` prints the CPU seconds of every bench and fault. The CI run at 6ea9786 printed 254.7 CPU-minutes in all (loop 121, the divider's two parts 58 and its fault 21, model 14 and its fault 9, osc 14, pfdcp 11, logic with its fault 5), with every bench running side by side on 8 cores. That is over the plan's budget of about 160 and over what a 2-core machine can run in 120 minutes, so this build does not yet meet the 2-core CI limit (`ci_cpu_budget` in `signoff/pending`).
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which is installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with its reason.
-
 | Command | What it does |
 |---|---|
-| `make test` | builds the Python environment (`build/venv`, pinned packages from `requirements.txt`) and runs the unit tests |
-| `make lock` | runs the loop bench (settling run and transistor runs) at the typical corner and writes `doc/plots/lock_typical.png` |
-| `make osc` | runs the oscillator bench at the typical corner |
-| `make pfdcp` | runs the detector-and-pump bench (ten mismatch seeds at lock) at the typical corner |
+| `make test` | builds the Python environment (`build/venv`, pinned packages from `requirements.txt`) and runs the unit tests, the RTL lint among them |
+| `make lint` | Verilator lint, Yosys synthesis (`read_slang`) and an Icarus compile of the logic |
+| `make lock` | runs the loop bench at the typical corner and writes `doc/plots/lock_typical.png` |
+| `make model` | runs the model bench at the typical corner and writes `doc/plots/phase_noise_typical.png` |
+| `make osc`, `make pfdcp` | run the oscillator or the detector-and-pump bench at the typical corner |
 | `make signoff` | runs `signoff run signoff/altone.toml`, every bench at every corner |
 
-Both `make test` and `make lock` set up what they need on a fresh design machine. They use ngspice, Icarus Verilog and Tcl from the machine, and NumPy, SciPy, matplotlib and pytest from PyPI. `.ci/run` installs the Debian packages for any of the first three that is missing, then runs `make test` and `signoff run` on each configuration in `signoff/`.
+They use ngspice, Icarus Verilog, Verilator, Yosys and Tcl from the machine, and NumPy, SciPy, matplotlib, Pillow, pytest and cocotb from PyPI. `.ci/run` installs the Debian packages for any tool that is missing, then runs `make test` and `signoff run` on each configuration in `signoff/`, and prints the CPU time of every bench.
 
 ## Layout of the repository
 
@@ -78,8 +90,8 @@ Both `make test` and `make lock` set up what they need on a fresh design machine
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, and the levels `vco.sp`, `mmd.sp`, `dcc.sp` and `altone.sp` |
 | `benches/` | ngspice decks and the Tcl drivers that signoff runs |
-| `rtl/`, `tb/` | SystemVerilog logic and its testbenches |
+| `rtl/`, `tb/` | SystemVerilog logic and its testbenches (`tb/logic/` holds the cocotb bench and its stand-ins) |
 | `model/altone/` | the Python measurements, references, the loop model and the phase-domain noise model |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, design notes, failure notes and plots |
-| `tests/` | unit tests, with inputs in `tests/cases/` and `tests/fixtures/` |
+| `tests/` | unit tests, with inputs in `tests/cases/` and `tests/fixtures/`, and the planted faults in `tests/faults/` |

@@ -85,4 +85,4 @@ At typical the bench takes about 200 s of CPU: 72 s for ten ring points, 86 s fo
 
 ## Fault
 
-`tests/faults/pump_segment_wrong_bit.patch` wires the gate passes of the 40 uA pump segments to the icp2 bit instead of icp3, as a copy of the third segment would. Codes with icp2 set and icp3 clear gain 40 uA, and codes with icp3 set and icp2 clear lose it. At typical and fast_cold the calibration picks codes below 4, which do not move, but at slow_hot it picks codes 7 to 12 over N = 11 to 16. With the patch applied to a copy, `signoff sim signoff/altone.toml model --corner slow_hot` gave 23.1 MHz at N = 11 (code 7, now 90 uA) and 3.4 MHz at N = 12 (code 8, now 15 uA), and the bandwidth row failed at 23.1 MHz. The phase margin (54.9 degrees), jitter and self-test rows held.
+`tests/faults/pump_segment_wrong_bit.patch` wires the gate passes of the 40 uA pump segments to the icp2 bit instead of icp3, as a copy of the third segment would. Codes with icp2 set and icp3 clear gain 40 uA, and codes with icp3 set and icp2 clear lose it. In the CI run at 6ea9786 the calibration picked codes 4 to 7 over N = 11 to 16 at slow_hot, and the patched copy gave 27.4 MHz there, so the bandwidth row failed. Typical picks codes 0 to 2, which the patch does not move (5.89 MHz). The fast_cold run of the patched copy stopped on a bench error: the CPU tally of a repeated ring deck could not add its seconds (`dict incr` on a real number). That is mended in `benches/corner_blocks.tcl`, and the fault entry has not been rerun since.
