@@ -81,13 +81,15 @@ cw_cmpclk cmpclk vss {cwire}
 # The oscillator has a supply of its own, so that its current and virtual supply can stand for the
 # ring in the settling run.
 set half [expr {$vdd / 2}]
-write_file lock_point.sp "* Altone oscillator at the lock voltage
+proc lock_point_deck {vctrl_preset edges_file} {
+    global common loop_controls feedback_load counter_load band half
+    return "* Altone oscillator at the lock voltage
 $common
 $loop_controls
 $feedback_load
 $counter_load
 [band_drivers $band]
-vctrl vctrl 0 $vlock
+vctrl vctrl 0 $vctrl_preset
 vvco vdd_vco 0 {vdd}
 xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
 xvco vctrl vbh start b0 b1 b2 b3 clk vdd_vco vss vco
@@ -103,7 +105,7 @@ vload_amp ibias_amp 0 0.35
 .tran 1p 9n 0 @MAXSTEP@
 .control
 run
-wrdata osc_edges.txt v(clk) v(fb)
+wrdata $edges_file v(clk) v(fb)
 meas tran clk_first when v(clk)=$half rise=4
 meas tran clk_last when v(clk)=$half rise=12
 meas tran ref_delay trig v(ref_in) val=$half rise=1 targ v(ref) val=$half rise=1
@@ -113,6 +115,9 @@ print ref_delay vco_current vv_average
 .endc
 .end
 "
+}
+
+write_file lock_point.sp [lock_point_deck $vlock osc_edges.txt]
 set text [lindex [run_decks [list [file join $dir lock_point.sp] {2p 1.5p}]] 0]
 set edges [run_python $root -m altone.loopstart osc_edges.txt $vdd]
 set first_fb [log_value $edges first_edge_s]
@@ -123,9 +128,15 @@ set ring_load [expr {[log_value $text vv_average] / -[log_value $text vco_curren
 # PAIR PRESET
 # The whole oscillator at vlock still misses the target by a few hundredths of a percent, which the
 # ten-cycle runs would show as about 1 ps a cycle of half-sum drift. The pair starts one Newton step
-# closer, with its first feedback edge moved by the same frequency ratio.
+# closer, with its first feedback edge moved by the same frequency ratio. Where the first point
+# misses by more than 0.05%, the Kvco fitted to the ring runs leaves too much, so a second point at
+# that voltage turns the step into a secant (see the settling run below).
 set vpair [expr {$vlock + ($target - $flock) / $kvco}]
 set first_fb_pair [expr {$first_fb * $flock / $target}]
+set second_point [expr {abs($flock - $target) > 5e-4 * $target}]
+if {$second_point} {
+    write_file lock_point_2.sp [lock_point_deck $vpair osc_edges_2.txt]
+}
 
 # SETTLING RUN LENGTH
 # As long as the model's response to the step needs to settle within 0.25 ps, and 40 cycles more for
@@ -191,14 +202,33 @@ wrdata settle_waves.txt v(ref) v(fb) v(vctrl)
 .end
 "
 
+# The settling run starts at a 5 ps step, because every detector edge stops it at 10 ps and above.
+# The second oscillator point, where there is one, runs beside it.
+set first_runs [list [file join $dir settle.sp] {5p 3p 2p}]
+if {$second_point} {
+    lappend first_runs [file join $dir lock_point_2.sp] {2p 1.5p}
+}
+run_decks $first_runs
+set plot [file join $dir lock_$corner.png]
+set settling [run_python $root -m altone.loopcheck settle_waves.txt $vdd $settling_step $plot \
+    "Altone settling run, $corner (transistor detector, pump and filter)"]
+set static_error [expr {[log_value $settling phase_error_ps] * 1e-12}]
+if {$second_point} {
+    set edges [run_python $root -m altone.loopstart osc_edges_2.txt $vdd]
+    set fpair [expr {16.0 / [log_value $edges feedback_period_s]}]
+    set first_fb_pair [expr {[log_value $edges first_edge_s] * $fpair / $target}]
+    set vpair [expr {$vpair + ($target - $fpair) * ($vpair - $vlock) / ($fpair - $flock)}]
+}
+
 # TRANSISTOR RUNS
 # The whole loop from the same lock state twice, the reference edge leading and then trailing the
-# first full-count feedback edge by the step. ref_delay runs from the middle of the source's edge, so
-# the source starts half an edge earlier.
+# first full-count feedback edge by the step. The steps are taken about the settling run's static
+# error, where the loop rests, so that the half sum starts in lock. ref_delay runs from the middle of
+# the source's edge, so the source starts half an edge earlier.
 proc transistor_deck {step} {
     global common loop_controls feedback_load counter_load band first_fb_pair ref_delay vpair period transistor_cycles \
-        half_rise
-    set first_ref [expr {$first_fb_pair - $step - $ref_delay - $half_rise}]
+        half_rise static_error
+    set first_ref [expr {$first_fb_pair - $step - $static_error - $ref_delay - $half_rise}]
     set stop [expr {$first_ref + ($transistor_cycles - 0.5) * $period}]
     return "* Altone transistor loop at a [expr {round($step * 1e12)}] ps step
 $common
@@ -231,20 +261,15 @@ wrdata [expr {$step > 0 ? "lead" : "trail"}]_waves.txt v(ref) v(fb) v(vctrl) i(v
 }
 write_file lead.sp [transistor_deck $transistor_step]
 write_file trail.sp [transistor_deck [expr {-$transistor_step}]]
-
-# The settling run starts at a 5 ps step, because every detector edge stops it at 10 ps and above.
-# It goes first, so that it runs beside both transistor runs in turn.
-run_decks [list [file join $dir settle.sp] {5p 3p 2p} [file join $dir lead.sp] {2p 1.5p} [file join $dir trail.sp] {2p 1.5p}]
+run_decks [list [file join $dir lead.sp] {2p 1.5p} [file join $dir trail.sp] {2p 1.5p}]
 
 # FIGURES
-set plot [file join $dir lock_$corner.png]
-set settling [run_python $root -m altone.loopcheck settle_waves.txt $vdd $settling_step $plot \
-    "Altone settling run, $corner (transistor detector, pump and filter)"]
 set pair [run_python $root -m altone.steppair lead_waves.txt trail_waves.txt $vdd $transistor_step \
     $icp_measured $kvco $rscale $cscale]
 write_file figures.log "$settling\n$pair\n"
 
 puts "flock_ghz = [format %.5f [expr {$flock / 1e9}]]"
+puts "second_lock_point = $second_point"
 puts "vctrl_pair_v = [format %.6f $vpair]"
 puts "model_settle_ns = [format %.1f [expr {$settle * 1e9}]]"
 puts "settling_stop_ns = [format %.1f [expr {$settling_stop * 1e9}]]"
@@ -256,7 +281,7 @@ foreach line [split "$settling\n$pair" \n] {
     }
 }
 puts "presets_cpu_s = [format %.1f [expr {[cpu_total ring_*] + [cpu_total calibration] + [cpu_total pump_table]}]]"
-puts "lock_point_cpu_s = [format %.1f [cpu_total lock_point]]"
+puts "lock_point_cpu_s = [format %.1f [cpu_total lock_point*]]"
 puts "settling_cpu_s = [format %.1f [cpu_total settle]]"
 puts "transistor_cpu_s = [format %.1f [expr {[cpu_total lead] + [cpu_total trail]}]]"
 puts "cpu_s = [format %.1f [cpu_total *]]"

@@ -38,3 +38,14 @@ Forcing small steps only around the edges, with breakpoints from a PWL source, m
 ## Runs
 
 `osc_1.sp` of `benches/loop.tcl` at fast_cold and typical with the variants above, the typical closed loop with a 3 ps step, and scratch copies of the settling deck and of the detector alone at typical.
+
+## Second look, for the CPU budget
+
+The settling run at typical takes about 140,000 time points of 5 ps for its 701 ns, at 2.3 Newton iterations a point, and device evaluation is 89% of its time. A larger step is the only large saving, so we looked at the stop again on 60 ns copies of the settling deck and on the detector alone.
+
+- After the stop, `show` gives `nan` for the drain current of most devices. The first Newton step that fails at a large step leaves NaN in the solution from which every smaller retry starts, so no step is small enough. This is why the stop does not move with the step control.
+- `trtol=1`, `newtrunc`, gear with `trtol=1`, and a 10 ps step with `trtol=1` all stopped within the first reference cycle, as before.
+- A 10 ps step with `reltol=1e-4` and `chgtol=1e-16` ran, but rejected 1941 of 11524 points and saved only 13% of the CPU.
+- Breakpoints every 15 ps from 150 ps before to 250 ps after each reference edge, with a 20 ps step between them, stopped 268 ps after the first edge, where the pump and amplifier are still recovering. Windows to 800 ps ran and saved 28%, because every breakpoint restarts the step at a tenth of the gap, so the windows cost more points than the 5 ps step and only the quiet 40% of each cycle gains.
+
+The saving of the last variant depends on the feedback edge staying inside windows placed about the reference, and the deck would carry a PWL source of several thousand breakpoints, so the settling run keeps its 5 ps step. Its CPU time stands in the pending row of the CI budget.
