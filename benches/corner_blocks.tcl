@@ -20,7 +20,7 @@ set divide 16
 set vmid_design 0.275
 
 # Gain calibration, as the logic runs it
-set cal_window 256
+set cal_window 512
 set cal_step 0.12
 set design_icp 30e-6
 set design_kvco -2.0e9
@@ -514,8 +514,11 @@ proc pump_table {vlock} {
 
 # Gain calibration rule of the logic, through the model's own function
 proc calibration_code {difference} {
-    global root divide
+    global root divide cal_window
     set text [run_python $root -m altone.calibration $difference $divide]
+    if {[log_value $text window] != $cal_window} {
+        error "the calibration rule is for a [log_value $text window]-cycle window, the counts for $cal_window"
+    }
     return [list [log_value $text icp_code] [log_value $text cal_fail]]
 }
 

@@ -5,7 +5,7 @@ module altone_logic #(
   parameter int BAND_SETTLE = 4,
   parameter int CAPTURE_RANGE = 10,
   parameter int GAIN_SETTLE = 64,
-  parameter int GAIN_WINDOW = 256,
+  parameter int GAIN_WINDOW = 512,
   parameter int GAIN_STOP = 8,
   parameter int LOCK_WINDOW = 64,
   parameter int WINDOWS_TO_LOCK = 4,

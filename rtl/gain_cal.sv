@@ -1,9 +1,9 @@
 // Gain calibration: clk4 counts at vmid + 60 mV and vmid - 60 mV give the icp code.
 module gain_cal #(
   parameter int SETTLE = 64,  // reference cycles after each kv step
-  parameter int WINDOW = 256,
+  parameter int WINDOW = 512,  // reference cycles a count, a multiple of 4
   parameter int STOP = 8,     // reference cycles from the end of a window to reading its count
-  parameter int BITS = 12     // clk4 counter
+  parameter int BITS = 12     // clk4 counter, 3072 edges of 1.8 GHz in a window
 ) (
   input  logic                   clock,
   input  logic                   reset,
@@ -21,6 +21,7 @@ module gain_cal #(
 
   localparam int TIMER_BITS = $clog2(WINDOW > SETTLE ? WINDOW : SETTLE);
   localparam int QUOTIENT_LIMIT = 19;  // code 16, the first beyond the table
+  localparam int SCALE = 3 * WINDOW / 4;  // code 3 at the design D (WINDOW / 5) and N = 16
   localparam int WIDE = BITS + 6;
 
   typedef enum logic [2:0] {IDLE, SETTLE_HIGH, COUNT_HIGH, SETTLE_LOW, COUNT_LOW, STOP_LOW, DIVIDE} state_t;
@@ -112,12 +113,12 @@ module gain_cal #(
         STOP_LOW: if (timer == TIMER_BITS'(STOP)) begin
           state <= DIVIDE;
           difference <= measured;
-          remainder <= WIDE'(n) * WIDE'(192) + WIDE'($unsigned(measured)) * WIDE'(5);
+          remainder <= WIDE'(n) * WIDE'(SCALE) + WIDE'($unsigned(measured)) * WIDE'(5);
           divisor <= WIDE'($unsigned(measured)) * WIDE'(10);
           quotient <= '0;
         end
 
-        // code = floor((192 N + 5 D) / (10 D)) - 3 by repeated subtraction, stopped one past the table
+        // code = floor((384 N + 5 D) / (10 D)) - 3 by repeated subtraction, stopped one past the table
         DIVIDE: begin
           if (difference <= 0) begin
             state <= IDLE;

@@ -18,7 +18,7 @@ module clk4_counter_tb;
     #1000 reset = 1'b0;
     for (int window = 0; window < WINDOWS; window++) begin
       lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-      length = 1 + lfsr % 3000;
+      length = 1 + lfsr % 4000;
       #5000 first = count;
       edges = 0;
 

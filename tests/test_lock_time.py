@@ -9,7 +9,7 @@ LOOP = Loop(30e-6, -2.0e9, LoopFilter(), 16, 300e6)
 
 
 def test_sequence_cycles():
-    assert lock_time.sequence_cycles() == 150 + 5 * (2 + 256) + 2 * (64 + 256) + 4 * 64
+    assert lock_time.sequence_cycles() == 150 + 5 * (2 + 256) + 2 * (64 + 512) + 4 * 64 == 2848
 
 
 def test_phase_step_alone_matches_the_loop_response():

@@ -59,11 +59,11 @@ def test_parse_ignores_garbled_lines():
 
 def test_nominal_start_up(image):
     figures = run(image, "nominal")
-    assert 2368 <= last(figures, "lock_cycles") <= 2624
+    assert 2880 <= last(figures, "lock_cycles") <= 3136
     assert last(figures, "ready") == 1 and last(figures, "lock") == 1
     assert last(figures, "band") == 7
     difference = last(figures, "cal_count")
-    assert 50 <= difference <= 53
+    assert 101 <= difference <= 104
     assert (last(figures, "icp"), last(figures, "cal_fail")) == tuple(map(int, calibration.icp_code(difference, 16)))
     assert last(figures, "trim_direct") == -10 and last(figures, "trim_swapped") == -3
     assert last(figures, "trim_applied") == -6
@@ -82,14 +82,14 @@ def test_divider_is_sixteen_during_the_gain_steps(image):
 def test_slow_oscillator_gain_raises_the_pump_code(image):
     figures = run(image, "nominal", "+kvco=-0.97e9")
     difference = last(figures, "cal_count")
-    assert 24 <= difference <= 25
+    assert 48 <= difference <= 51
     assert last(figures, "icp") == calibration.icp_code(difference, 16)[0]
     assert last(figures, "icp") >= 9
 
 
 def test_gain_beyond_the_table_fails_calibration(image):
     figures = run(image, "nominal", "+kvco=-0.3e9")
-    assert last(figures, "cal_count") <= 8
+    assert last(figures, "cal_count") <= 17
     assert (last(figures, "icp"), last(figures, "cal_fail")) == (15, 1)
 
 

@@ -30,10 +30,10 @@ def printed(tmp_path_factory):
 
 def test_calibration_figures(printed):
     _, values, _, _ = printed
-    assert values["cal_difference"] == 62
+    assert values["cal_difference"] == 124
     assert values["icp_code"] == 2 and values["icp_ua"] == pytest.approx(24.9)
     assert values["loop_gain_ratio"] == pytest.approx(24.9e-6 * 2.41e9 / (30e-6 * 2.0e9), rel=1e-5)
-    assert values["kvco_over_n_hz_per_v"] == pytest.approx(-62 * 1.2e9 / (256 * 0.12) / 16, rel=1e-5)
+    assert values["kvco_over_n_hz_per_v"] == pytest.approx(-124 * 1.2e9 / (512 * 0.12) / 16, rel=1e-5)
 
 
 def test_bandwidth_row_takes_the_value_nearer_its_limit(printed):
@@ -61,7 +61,7 @@ def test_self_test_and_lock_time(printed):
     assert values["bist_error_pct"] == pytest.approx(abs(values["bist_error_signed_pct"]))
     assert values["bist_error_pct"] < 15
     assert values["bist_own_bandwidth_mhz"] == pytest.approx(values["bandwidth_n16_mhz"])
-    assert values["lock_time_us"] == pytest.approx(2336 / 300 + 0.6451, abs=0.01)
+    assert values["lock_time_us"] == pytest.approx(2848 / 300 + 0.6451, abs=0.01)
 
 
 def test_plot_is_small(printed):

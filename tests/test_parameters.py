@@ -19,7 +19,7 @@ def data():
 def test_case_reads_back(data):
     values = parameters.parse(data)
     assert values.n == 16 and values.band == 4
-    assert values.count_difference == 62
+    assert values.count_difference == 124
     assert values.icp_table_a.size == 16
     assert sorted(values.per_n) == [11, 12, 13, 14, 15, 16]
     assert values.ring_nodes[0].count == 8
@@ -45,7 +45,7 @@ def test_missing_key_fails(data, path):
 
 
 @pytest.mark.parametrize("key, value", [("kvco_hz_per_v", "fast"), ("kvco_hz_per_v", 2.41e9), ("fvco_hz", float("nan")),
-                                        ("n", 16.0), ("n", 18), ("cal_counts", [1003]), ("cal_counts", [1003.5, 1065]),
+                                        ("n", 16.0), ("n", 18), ("cal_counts", [2006]), ("cal_counts", [2006.5, 2130]),
                                         ("icp_table_a", [30e-6] * 15), ("vbh_gain_hz_per_v", True),
                                         ("per_n", [{"n": 16, "kvco_hz_per_v": -2e9, "cal_counts": [1, 2]}]),
                                         ("speed", 1)])

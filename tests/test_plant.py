@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
+from altone.calibration import WINDOW
 from altone.loopfilter import LoopFilter
 from plant import (REFERENCE_PERIOD, VMID, BandCurve, CalSettling, DutySensor, FilterModes, Plant, PlantError,
                    pump_current, signed_code)
@@ -125,9 +126,9 @@ def test_cal_counts_follow_the_kv_steps():
     slow = plant.frequency()
     plant.set_controls(start=0, cal=1, kv=2, band=6, icp=3)
     plant.advance_to(600e-9)
-    difference = 256 * REFERENCE_PERIOD * (plant.frequency() - slow) / 4
-    assert difference == pytest.approx(256 * REFERENCE_PERIOD * 0.97e9 * 0.12 / 4, rel=1e-5)
-    assert difference == pytest.approx(24.8, abs=0.05)
+    difference = WINDOW * REFERENCE_PERIOD * (plant.frequency() - slow) / 4
+    assert difference == pytest.approx(WINDOW * REFERENCE_PERIOD * 0.97e9 * 0.12 / 4, rel=1e-5)
+    assert difference == pytest.approx(49.66, abs=0.05)
 
 
 def test_divider_counts_the_word_in_cal():

@@ -1,14 +1,17 @@
 """Gain calibration: icp code from the clk4 count difference at vmid +- 60 mV.
 
-D = count(kv1) - count(kv0), each over 256 reference cycles of clk4 (oscillator / 4).
-The design loop (30 uA at -2.0 GHz/V, N = 16, 120 mV step) gives D = 51.2, and
+D = count(kv1) - count(kv0), each over 512 reference cycles of clk4 (oscillator / 4).
+The design loop (30 uA at -2.0 GHz/V, N = 16, 120 mV step) gives D = 102.4, and
 
-    code = round(19.2 N / D) - 3 = floor((192 N + 5 D) / (10 D)) - 3,   Icp = 15 uA + 5 uA code.
+    code = round(38.4 N / D) - 3 = floor((384 N + 5 D) / (10 D)) - 3,   Icp = 15 uA + 5 uA code.
+
+Each count can gain or lose one clk4 edge at either end of its window, so D is within two counts of
+its true value, 4.0 % of the 49.7 counts at -0.97 GHz/V.
 """
 
 import sys
 
-WINDOW = 256
+WINDOW = 512
 SETTLE = 64
 STEP_V = 0.12
 REFERENCE_HZ = 300e6
@@ -29,13 +32,15 @@ def design_difference(window=WINDOW):
     return window * abs(DESIGN_KVCO_HZ_PER_V) * STEP_V / (4 * REFERENCE_HZ)
 
 
-def icp_code(difference, n):
+def icp_code(difference, n, window=WINDOW):
     """(code, cal_fail) exactly as the logic computes it."""
     difference = int(difference)
     n = int(n)
+    if window % 4:
+        raise ValueError("the window must be a multiple of 4 reference cycles")
     if difference <= 0:
         return CODES - 1, True
-    code = (192 * n + 5 * difference) // (10 * difference) - 3
+    code = (3 * window // 4 * n + 5 * difference) // (10 * difference) - 3
     if code < 0:
         return 0, True
     if code > CODES - 1:
@@ -51,6 +56,7 @@ def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python -m altone.calibration DIFFERENCE N")
     code, failed = icp_code(int(argv[0]), int(argv[1]))
+    print(f"window = {WINDOW}")
     print(f"icp_code = {code}")
     print(f"cal_fail = {int(failed)}")
 

@@ -1,6 +1,6 @@
 """Lock time from reset: the sequencer's windows in reference cycles plus the loop's settling.
 
-    t_lock = (bias + 5 (band settle + 256) + 2 (64 + 256) + 4 x 64) / f_ref + t_settle
+    t_lock = (bias + 5 (band settle + 256) + 2 (64 + 512) + 4 x 64) / f_ref + t_settle
 
 The loop closes with vctrl at vmid, so it starts with a frequency error of Kvco (vmid - vlock) and
 any phase error up to half a reference period. t_settle is the last time the model's error lies
@@ -11,15 +11,15 @@ on the long side by up to four windows.
 
 import numpy as np
 
-from altone import loop_response
+from altone import calibration, loop_response
 
 BIAS_CYCLES = 150
 BAND_WINDOWS = 5             # four binary steps and the neighbour
 BAND_WINDOW = 256
 BAND_SETTLE = 2              # counter restart after each band change
 CAL_WINDOWS = 2
-CAL_WINDOW = 256
-CAL_SETTLE = 64
+CAL_WINDOW = calibration.WINDOW
+CAL_SETTLE = calibration.SETTLE
 LOCK_WINDOWS = 4
 LOCK_WINDOW = 64
 TOLERANCE = 1e-12

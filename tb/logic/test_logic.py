@@ -1,6 +1,8 @@
+import math
+
 from cocotb.triggers import FallingEdge, RisingEdge
 
-from altone.calibration import icp_code
+from altone.calibration import WINDOW, icp_code
 
 from bench import (CAL_COUNT, CLEAR, CONTROL, OVERRIDE, STATUS, TONE0_AMPLITUDE, TONE0_B, TONE0_SHIFT,
                    TONE1_AMPLITUDE, TONE1_B, TONE1_SHIFT, TRIM, Bench, logic_case, now, signed)
@@ -22,7 +24,7 @@ RESET_TONE = {TONE0_B: 0x3D68, TONE0_SHIFT: 0x2DC6, TONE0_AMPLITUDE: 10000,
 
 def kvco_for(difference):
     """Kvco that gives the count difference of the gain calibration."""
-    return -difference * 4 / (256 * REFERENCE_PERIOD * 0.12)
+    return -difference * 4 / (WINDOW * REFERENCE_PERIOD * 0.12)
 
 
 def loop_gain(icp, kvco, n=16):
@@ -179,13 +181,13 @@ async def test_filter_at_zero(dut, case):
 
 # GAIN CALIBRATION
 
-def gain_case(name, kvco, expect_in_table, neighbours=False, codes=()):
+def gain_case(name, kvco, expect_in_table, neighbours=False, codes=(), resolution=None):
     @logic_case(name)
     async def body(dut, case):
         curve = BandCurve.around(MISSION, 6, 0.2, 0.03, kvco)
         bench = Bench(dut, case, curve)
         await bench.start()
-        ideal = 256 * REFERENCE_PERIOD * abs(kvco) * 0.12 / 4
+        ideal = WINDOW * REFERENCE_PERIOD * abs(kvco) * 0.12 / 4
         if expect_in_table:
             await reach_lock(bench, curve.nearest_band(MISSION))
         else:
@@ -195,7 +197,10 @@ def gain_case(name, kvco, expect_in_table, neighbours=False, codes=()):
         code, failed = icp_code(difference, 16)
         case.figure("count_difference", f"{difference} (ideal {ideal:.2f})")
         case.figure("icp_code", bench.output("icp"))
-        case.check(abs(difference - ideal) < 1.0 + 1e-9, f"CAL_COUNT {difference} within one count of {ideal:.2f}")
+        case.check(abs(difference - ideal) < 2.0, f"CAL_COUNT {difference} within two counts of {ideal:.2f}")
+        if resolution:
+            case.check(abs(difference - ideal) <= resolution * ideal,
+                       f"CAL_COUNT {difference} within {resolution:.0%} of {ideal:.2f}")
         case.check(bench.output("icp") == code, f"icp {bench.output('icp')} is the rule's {code} for D = {difference}")
         case.check(bench.flag("cal_fail") == int(failed), f"cal_fail {bench.flag('cal_fail')} is the rule's {int(failed)}")
         case.check(failed != expect_in_table, f"D = {difference} {'inside' if expect_in_table else 'beyond'} the table")
@@ -204,7 +209,7 @@ def gain_case(name, kvco, expect_in_table, neighbours=False, codes=()):
         status = await bench.read(STATUS)
         case.check(status >> 10 & 15 == bench.output("icp"), "STATUS icp matches the icp output")
         if expect_in_table:
-            readings = (difference - 1, difference, difference + 1) if neighbours else (difference,)
+            readings = range(math.floor(ideal) - 1, math.ceil(ideal) + 2) if neighbours else (difference,)
             for reading in readings:
                 gain = loop_gain(icp_code(reading, 16)[0], kvco)
                 case.check(0.75 <= gain <= 1.33, f"loop gain {gain:.3f} at D = {reading} inside 0.75 to 1.33")
@@ -213,13 +218,13 @@ def gain_case(name, kvco, expect_in_table, neighbours=False, codes=()):
     return body
 
 
-# Either count can lose an edge, so a reading lies within one of the ideal difference. At N = 16 code 15
-# takes D = 17 alone, and D = 17.45 reads 17 or 18.
-test_gain_table_low_end = gain_case("gain_table_low_end", kvco_for(17.45), True, codes=(14, 15))
-test_gain_table_high_end = gain_case("gain_table_high_end", kvco_for(121.7), True, codes=(0,))
-test_gain_beyond_slow = gain_case("gain_beyond_table_slow_ring", kvco_for(12.0), False)
-test_gain_beyond_fast = gain_case("gain_beyond_table_fast_ring", kvco_for(135.0), False)
-test_gain_slow_hot = gain_case("gain_slow_hot_count_one_off", SLOW_HOT_KVCO, True, neighbours=True)
+# Either count can gain or lose an edge at each end, so a reading lies within two of the ideal difference.
+# At N = 16 code 15 takes D = 34 and 35 alone, so the low end sits at 35.5, where every reading stays in the table.
+test_gain_table_low_end = gain_case("gain_table_low_end", kvco_for(35.5), True, codes=(14, 15))
+test_gain_table_high_end = gain_case("gain_table_high_end", kvco_for(243.4), True, codes=(0,))
+test_gain_beyond_slow = gain_case("gain_beyond_table_slow_ring", kvco_for(24.0), False)
+test_gain_beyond_fast = gain_case("gain_beyond_table_fast_ring", kvco_for(270.0), False)
+test_gain_slow_hot = gain_case("gain_slow_hot_count_one_off", SLOW_HOT_KVCO, True, neighbours=True, resolution=0.05)
 
 
 # LOCK DETECTION
