@@ -5,8 +5,8 @@ The design loop (30 uA at -2.0 GHz/V, N = 16, 120 mV step) gives D = 102.4, and
 
     code = round(38.4 N / D) - 3 = floor((384 N + 5 D) / (10 D)) - 3,   Icp = 15 uA + 5 uA code.
 
-Each count can gain or lose one clk4 edge at either end of its window, so D is within two counts of
-its true value, 4.0 % of the 49.7 counts at -0.97 GHz/V.
+Each count can be one clk4 edge above or below the true count, so D is within two counts of its
+true value, 4.0 % of the 49.7 counts at -0.97 GHz/V.
 """
 
 import sys

@@ -218,7 +218,7 @@ def gain_case(name, kvco, expect_in_table, neighbours=False, codes=(), resolutio
     return body
 
 
-# Either count can gain or lose an edge at each end, so a reading lies within two of the ideal difference.
+# Each count can be one edge off its true value, so a reading lies within two of the ideal difference.
 # At N = 16 code 15 takes D = 34 and 35 alone, so the low end sits at 35.5, where every reading stays in the table.
 test_gain_table_low_end = gain_case("gain_table_low_end", kvco_for(35.5), True, codes=(14, 15))
 test_gain_table_high_end = gain_case("gain_table_high_end", kvco_for(243.4), True, codes=(0,))

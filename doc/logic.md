@@ -70,7 +70,7 @@ The sequencer steps through the states below. Cycle counts are reference cycles 
 | reset | 1 | 00 | | reset has fallen and the reset synchroniser has released (2 cycles), with start high until then |
 | PRECHARGE | 1 | 00 | 150 | the bias has started and the filter sits at vmid |
 | SEARCH | 1 | 00 | 1302 | five windows of 256 after 4 settling cycles each |
-| CALIBRATE | 1 | 01, 10 | about 660 | two settle-and-count steps and the division |
+| CALIBRATE | 1 | 01, 10 | about 1170 | two settle-and-count steps and the division |
 | ACQUIRE | 0 | 00 | 256 to 512 | four exact lock windows, or a timeout after 8 windows |
 | RETRY | 1 | 00 | 150 | precharge again on the other band |
 | TRIM | 0 | 00 | about 410 | ten comparator steps of 40 cycles |
@@ -87,9 +87,9 @@ In mission mode a loss of lock during TRIM or READY restarts from PRECHARGE, the
 |---|---|---|
 | reset synchroniser and precharge | 152 | 0.51 us |
 | band search | 1302 | 4.34 us |
-| gain calibration at D = 51 | 658 | 2.19 us |
+| gain calibration at D = 102 | 1170 | 3.9 us |
 | lock acquired, fastest (4 windows) | 256 | 0.85 us |
-| lock, total from reset | 2368 to 2624 | 7.9 to 8.75 us |
+| lock, total from reset | 2880 to 3136 | 9.6 to 10.45 us |
 | duty trim to ready | about 410 | 1.4 us |
 
 The fastest lock needs the loop to count exactly from the first window after it closes. The last window of the timeout ends at 512 cycles, so a loop that settles in 256 cycles or less still locks within the timeout. The specification's stretch row asks for 4 us, which this sequence does not meet.
@@ -110,17 +110,19 @@ cal_fail is set when the kept count is more than 10 away from 256. When even ban
 
 ## Gain calibration
 
-With `cal` high the logic sets kv = 01 (vmid + 60 mV), waits 64 cycles and counts rising clk4 edges over 256 cycles, then sets kv = 10 (vmid - 60 mV), waits 64 cycles and counts again. kv returns to 00 afterwards. The difference D = count(kv = 10) - count(kv = 01) is positive for the negative Kvco and goes to CAL_COUNT. The design loop (30 uA at -2.0 GHz/V, N = 16) gives D = 51.2.
+With `cal` high the logic sets kv = 01 (vmid + 60 mV), waits 64 cycles and counts rising clk4 edges over 512 cycles, then sets kv = 10 (vmid - 60 mV), waits 64 cycles and counts again. kv returns to 00 afterwards. The difference D = count(kv = 10) - count(kv = 01) is positive for the negative Kvco and goes to CAL_COUNT. The design loop (30 uA at -2.0 GHz/V, N = 16) gives D = 102.4.
+
+Each count can be one clk4 edge above or below the true count, because the enable is synchronised into clk4 at both ends of its window. D is therefore within two counts of the true difference. The architecture (section Loop) asks for Kvco/N within 5 % at the slowest corner, where -0.97 GHz/V gives 49.7 counts in 512 cycles, so the error is at most 4.0 %. A 256-cycle window would give 8 %. The longer window costs 512 cycles (1.7 us) of lock time.
 
 While kv is stepped the divider word is 16, whatever N is programmed. The second cell makes floor(N/4) cycles in each count of N, so clk4 is exactly a quarter of the oscillator only when N is a multiple of four (at N = 11 it would be 27 % low). The programmed N returns when the second window ends, at least 9 cycles before the loop closes.
 
 The pump code restores the design loop gain at the programmed N:
 
-code = floor((192 N + 5 D) / (10 D)) - 3, Icp = 15 uA + 5 uA code
+code = floor((384 N + 5 D) / (10 D)) - 3, Icp = 15 uA + 5 uA code
 
-The division is done by repeated subtraction, stopped one step past the table, so it takes at most 20 cycles. When D <= 0 the code is 15, when the unclamped code is below 0 it is 0, and when it is above 15 it is 15, and in each case cal_fail is set. At N = 16 the table spans D = 17 to 122. icp<3:0> follows the calibrated code unless icp_override is set. The rule is the same as `icp_code` in the model's calibration module.
+The division is done by repeated subtraction, stopped one step past the table, so it takes at most 20 cycles. When D <= 0 the code is 15, when the unclamped code is below 0 it is 0, and when it is above 15 it is 15, and in each case cal_fail is set. At N = 16 the table spans D = 34 to 245. icp<3:0> follows the calibrated code unless icp_override is set. The rule is the same as `icp_code` in the model's calibration module.
 
-The clk4 counter is a 12-bit binary counter, which holds the 1536 edges of a 1.8 GHz clk4 in one window. It is built of three nibbles, each stepping one clk4 cycle after the carry out of the nibble below, so no carry chain is longer than four bits. It is never cleared. An enable from ref_clk is synchronised into clk4, the counter is read 8 cycles after the enable falls through a two-flop synchroniser on ref_clk, and each window count is the difference of two reads. The counter is stopped when it is read, so every bit is settled. The clk4 domain holds only the counter and its enable synchroniser.
+The clk4 counter is a 12-bit binary counter, which holds the 3072 edges of a 1.8 GHz clk4 in one window. It is built of three nibbles, each stepping one clk4 cycle after the carry out of the nibble below, so no carry chain is longer than four bits. It is never cleared. An enable from ref_clk is synchronised into clk4, the counter is read 8 cycles after the enable falls through a two-flop synchroniser on ref_clk, and each window count is the difference of two reads. The counter is stopped when it is read, so every bit is settled. The clk4 domain holds only the counter and its enable synchroniser.
 
 ## Lock detect
 
@@ -176,7 +178,7 @@ All ref_clk flops take the synchronised reset, which is asserted at once and rel
 | BAND_SETTLE | 4 | cycles after each band change |
 | CAPTURE_RANGE | 10 | largest distance of the kept count from the target |
 | GAIN_SETTLE | 64 | cycles after each kv step |
-| GAIN_WINDOW | 256 | clk4 counting window |
+| GAIN_WINDOW | 512 | clk4 counting window |
 | GAIN_STOP | 8 | cycles from a window end to reading the count |
 | LOCK_WINDOW | 64 | lock detector window |
 | WINDOWS_TO_LOCK | 4 | exact windows in a row to acquire |
@@ -185,23 +187,23 @@ All ref_clk flops take the synchronised reset, which is asserted at once and rel
 | REFERENCE_TIMEOUT | 32 | fb_clk cycles without a reference marker toggle |
 | TRIM_SETTLE_PERIODS | 4 | comparator periods between a code change and its decision |
 
-The band search compares its count with BAND_WINDOW, so that window can be shortened. The icp formula holds for a GAIN_WINDOW of 256 only.
+The band search compares its count with BAND_WINDOW, so that window can be shortened. The constant 384 of the icp rule is 3 GAIN_WINDOW / 4, so GAIN_WINDOW must be a multiple of 4, and no window may hold more than 4095 clk4 edges.
 
 ## Verification
 
-`make lint` runs Verilator with `-Wall` on the top and every module, Yosys (`read_slang`, `synth`, `check -assert`) and an Icarus compile. It fails when one of the tools is missing. `tests/test_rtl_lint.py` runs the same tools, checks that the lint catches a width slip, and runs `tb/clk4_counter_tb.sv` over 40 windows of 1 to 3000 clk4 edges at 1.8 GHz. All pass, and the lint needs no waiver.
+`make lint` runs Verilator with `-Wall` on the top and every module, Yosys (`read_slang`, `synth`, `check -assert`) and an Icarus compile. It fails when one of the tools is missing. `tests/test_rtl_lint.py` runs the same tools, checks that the lint catches a width slip, and runs `tb/clk4_counter_tb.sv` over 40 windows of 1 to 4000 clk4 edges at 1.8 GHz. All pass, and the lint needs no waiver.
 
 `tests/test_logic_sequence.py` runs `tb/logic_sequence_tb.sv` in Icarus at the default parameters. Its plant is deliberately simple: the band curve is 6.5 GHz / (1 + 0.05 band) plus Kvco (vctrl - vmid), the closed loop is taken as settled 300 ns after cal falls when the lock voltage lies in the window, and the duty is 50 % + 1.25 % + 0.2 % a code with a comparator offset of 0.7 %. It checks the following:
 
 | Case | Expected | Result |
 |---|---|---|
-| start-up at -2.0 GHz/V | band 7, D of 50 to 53 with icp from the calibration rule, trim codes -10, -3 and -6, lock within 2368 to 2624 cycles | D = 52, icp 3, lock at 2496 cycles |
+| start-up at -2.0 GHz/V | band 7, D of 101 to 104 with icp from the calibration rule, trim codes -10, -3 and -6, lock within 2880 to 3136 cycles | D = 103, icp 3, lock at 3008 cycles |
 | start-up at N = 11 with the band curve at 4.6 GHz / (1 + 0.05 band) | p = 16 throughout the kv steps, p = 11 after, icp from the rule at N = 11 | as expected, icp 1 |
-| start-up at -0.97 GHz/V | D of 24 or 25, icp from the rule | D = 25, icp 9 |
+| start-up at -0.97 GHz/V | D of 48 to 51, icp from the rule | D = 50, icp 9 |
 | start-up at -0.3 GHz/V | icp 15 and cal_fail | as expected |
 | target above every band | cal_fail, band 14 after the retry, no ready | as expected |
-| 0.5 % slip in mission mode | loss_of_lock within 420 cycles, restart, ready again | flagged after 302 cycles |
-| 0.5 % slip in test mode | loss_of_lock within 420 cycles, no restart | flagged after 303 cycles |
+| 0.5 % slip in mission mode | loss_of_lock within 420 cycles, restart, ready again | flagged after 305 cycles |
+| 0.5 % slip in test mode | loss_of_lock within 420 cycles, no restart | flagged after 294 cycles |
 | reference stopped | lock falls within 200 ns, restart when it returns | lock fell after 100 ns |
 | refused writes | registers unchanged, reg_error, lock and ready held | as expected |
 | trim at +14.5, beyond +15, beyond -15, offset 2.9 % and 3.1 % | dcc_fail only when a search ends at a limit with the comparator one-sided | as expected |

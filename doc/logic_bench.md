@@ -20,7 +20,7 @@ The plant in `tb/logic/plant.py` is advanced from feedback edge to feedback edge
 | Duty sensor | duty = d0 + 1 % per signed code, one pole of 5 ns |
 | Comparator | `cmp` high when the sensed duty less 50 % exceeds the offset, whose sign `swap` turns over; decided on the rising edge of cmpclk |
 
-The equations are checked by `tests/test_plant.py` against known answers: the band ends, the matrix exponential of the filter, the charge a pump current leaves on the capacitors, the slew and settling of `cal`, a 100 ps step removed by the loop, the static error that a leak sets, a 0.5 % slip with the pump stopped, the count difference of the kv steps (24.8 at -0.97 GHz/V) and the sign of the comparator offset under `swap`.
+The equations are checked by `tests/test_plant.py` against known answers: the band ends, the matrix exponential of the filter, the charge a pump current leaves on the capacitors, the slew and settling of `cal`, a 100 ps step removed by the loop, the static error that a leak sets, a 0.5 % slip with the pump stopped, the count difference of the kv steps (49.7 at -0.97 GHz/V) and the sign of the comparator offset under `swap`.
 
 Every case also checks the plant's side of the interface: kv never 11, a divider word within 8 to 31, code_up and code_dn never both non-zero, and `swap` changing only while cmpclk is low.
 
@@ -39,11 +39,11 @@ Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz
 | target_below_range_raises_cal_fail | bands span 5.6 to 6.8 GHz | as above |
 | lock_timeout_on_both_bands_raises_cal_fail | the pump never fires | both bands around the target are tried, then cal_fail, and neither lock nor ready |
 | filter_starts_at_0v | vctrl at 0 V, slewing at 0.45 V/us | the nearest band is kept and the loop locks |
-| gain_table_low_end | D of 17.45 | CAL_COUNT within one count of the ideal, icp and cal_fail by `icp_code` of that count, code 14 or 15, lock |
-| gain_table_high_end | D of 121.7 | as above, code 0 |
-| gain_beyond_table_slow_ring | D of 12 | icp and cal_fail by `icp_code`, cal_fail set |
-| gain_beyond_table_fast_ring | D of 135 | as above |
-| gain_slow_hot_count_one_off | -0.97 GHz/V, D of 24.8 | as the table cases, and the loop gain at the read count and one count either side stays within 0.75 to 1.33 of the design gain |
+| gain_table_low_end | D of 35.5 | CAL_COUNT within two counts of the ideal, icp and cal_fail by `icp_code` of that count, code 14 or 15, lock |
+| gain_table_high_end | D of 243.4 | as above, code 0 |
+| gain_beyond_table_slow_ring | D of 24 | icp and cal_fail by `icp_code`, cal_fail set |
+| gain_beyond_table_fast_ring | D of 270 | as above |
+| gain_slow_hot_count_one_off | -0.97 GHz/V, D of 49.66 | as the table cases, CAL_COUNT within 5 % of the ideal, and the loop gain at every count within two of the ideal stays within 0.75 to 1.33 of the design gain |
 | test_mode_1mhz_tone_holds_lock | test mode, 1 MHz tone, 65536 cycles | lock held, no loss_of_lock, p within 15 to 18 in every period |
 | test_mode_20mhz_tone_holds_lock | 20 MHz tone | as above |
 | tone_switch_and_return_to_mission | after ready: 1 MHz, 20 MHz and 1 MHz tones for 4096 cycles each, then mission mode | the MASH moves p after each switch, p back at 16 in mission mode, lock held throughout |
@@ -59,7 +59,7 @@ Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz
 | register_write_and_read_back | every rw register with two values, then its reset value | read-back equal, band and icp follow OVERRIDE when the overrides are set, STATUS reports them, no reg_error |
 | register_writes_out_of_range_refused | after ready: N = 10 and 17 in mission mode, test mode with N = 15, tone 0 digits with b = -1, tone 1 digits with ab = 4.02 | reg_error, the register unchanged, CLEAR clears reg_error, lock held, p, band and icp unchanged; a tone 1 word with ab = 3.99 is accepted |
 
-Note that a calibration count can read one above or below the ideal difference, because either window can catch or miss one clk4 edge. At N = 16 code 15 belongs to D = 17 alone, so the low-end case accepts code 14 or 15 and checks the code against the rule for whatever the logic read.
+Note that each window's count can be one clk4 edge above or below its true value, so the difference can read up to two counts from the ideal. With the 512-cycle window that is 4.0 % of D at slow_hot, the same share of D as one count in the 256-cycle window that the bench checked before. At N = 16 code 15 belongs to D = 34 and 35, so the low-end case sits at 35.5, where every possible reading stays inside the table, and it accepts code 14 or 15.
 
 We take the "sample point" of the edge sweep as the aligned edge, where a lock detector sampling on the rising reference edge would decide. The logic samples on the falling edge, so the sweep shows that a static error of 50 ps either way leaves lock alone.
 
@@ -67,35 +67,37 @@ The bench counts one failure for every failed check, one for a case that left no
 
 ## Results
 
-From `signoff sim signoff/altone.toml logic --corner typical` at commit a87bfc4, with the logic of 86c2a59 (RTL in Icarus 13 against the stand-ins above, no circuit simulation).
+From `signoff sim signoff/altone.toml logic --corner typical` at commit 9afb37c, with the 512-cycle gain calibration (RTL in Icarus 13 against the stand-ins above, no circuit simulation).
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | cases | 31 |
-| cpu_s, tone streams included | 146.4 on a loaded machine (an earlier run of 26 cases took 88.2 on an idle one) |
+| cpu_s, tone streams included | 164.8 on a machine shared with other runs |
 
 | Case | Figure |
 |---|---|
-| band cases | lock 7.9 to 8.1 us after reset |
-| n11_band_range_just_meets_3g3 | lock 7.05 us after reset at vctrl 0.398 V, D = 25, icp 5 |
-| n16_band_range_just_meets_4g9 | D = 25, icp 9 |
-| gain_table_low_end | D = 18 (ideal 17.45), code 14; a run of this case alone read D = 17, code 15 |
-| gain_table_high_end | D = 122 (ideal 121.7), code 0 |
-| gain_beyond_table_slow_ring, gain_beyond_table_fast_ring | D = 12, code 15 and D = 135, code 0, both with cal_fail |
-| gain_slow_hot_count_one_off | D = 24 (ideal 24.83), code 10, loop gain 1.05 (1.05 at D = 23, 0.97 at D = 25) |
+| band cases | lock 9.62 to 9.84 us after reset |
+| n11_band_range_just_meets_3g3 | lock 8.97 us after reset at vctrl 0.398 V, D = 50, icp 5 |
+| n16_band_range_just_meets_4g9 | D = 50, icp 9 |
+| gain_table_low_end | D = 35 (ideal 35.5), code 15 |
+| gain_table_high_end | D = 242 (ideal 243.4), code 0 |
+| gain_beyond_table_slow_ring, gain_beyond_table_fast_ring | D = 24, code 15 and D = 269, code 0, both with cal_fail |
+| gain_slow_hot_count_one_off | D = 50 (ideal 49.66), code 9, loop gain 0.97 (1.05 at D = 48 and 49, 0.97 at D = 51) |
 | test_mode_1mhz_tone_holds_lock | words 15, 16, 17, 18 seen 15141, 32823, 17546 and 26 times, edges -216 to +219 ps |
 | test_mode_20mhz_tone_holds_lock | words seen 15153, 32811, 17534 and 38 times, edges -221 to +219 ps |
 | test_mode_slip_flagged_without_restart | flagged 0.938 us after the slip began |
 | mission_slip_restarts_band_search | flagged 1.013 us after the slip began |
 | mission_feedback_edge_swept_50ps | edges from -57.4 to +50.7 ps |
 | reference_stopped_drops_lock | lock fell 134 ns after the last reference edge |
-| n_change_restarts_and_relocks | lock 8.11 us after the write, vctrl 0.298 V |
-| band_and_icp_overrides_skip_the_search | lock 3.77 us after reset |
+| n_change_restarts_and_relocks | lock 9.60 us after the write, vctrl 0.298 V |
+| band_and_icp_overrides_skip_the_search | lock 5.26 us after reset |
 | trim_offset_at_high_end | direct 14, swapped -15, applied 0 |
 | trim_offset_at_low_end | direct -15, swapped 14, applied 0 |
 
-The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project at 5c947ba and run with `tclsh benches/logic.tcl`, it gave `failures = 2` over 31 cases: neither slip case saw loss_of_lock within 1.4 us.
+With the 256-cycle window the clean-clone CI run at 6ea9786 read D = 26 against an ideal 24.83 in gain_slow_hot_count_one_off, and that case failed its one-count check (see the failure note on the count resolution).
+
+The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project at 9afb37c and run with `signoff sim signoff/altone.toml logic --corner typical`, it gave `failures = 2` over 31 cases: neither slip case saw loss_of_lock within 1.4 us.
 
 ## Reset test
 

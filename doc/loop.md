@@ -47,7 +47,7 @@ No more than two ngspice runs go side by side, as on the plan's two-core CI mach
 | power_mw | transistor pair | mean power of the PLL supply from the first reference edge to the end, mean of the two runs (the kit cells have their own supply) |
 | band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz | presets | the presets at the corner |
 | cal_vctrl_kv01_v, cal_vctrl_kv10_v, cal_step_mv, cal_count_kv01, cal_count_kv10, cal_difference, cal_fail | presets | the held levels of the gain calibration, their counts and the result of the rule |
-| kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -D * 4 * f_ref / (256 * 0.12 V * N) |
+| kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -D * 4 * f_ref / (512 * 0.12 V * N) |
 | icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
 | loop_gain_ratio | presets | Icp times Kvco over N against the design gain (30 uA at -2.0 GHz/V, N = 16) |
 | model_settle_ns, settling_stop_ns | presets | the model's settling time and the length of the settling run |

@@ -87,11 +87,11 @@ Lock time from reset is the sum of the sequencer's windows and the loop's settli
 |---|---|
 | bias and precharge | 150 |
 | band search, four binary windows and the neighbour | 5 x (2 + 256) |
-| gain calibration | 2 x (64 + 256) |
+| gain calibration | 2 x (64 + 512) |
 | lock detect | 4 x 64 |
-| in all | 2336 (7.79 us) |
+| in all | 2848 (9.49 us) |
 
-The loop closes with vctrl at vmid, so it starts with a fractional frequency error of Kvco (vmid - vlock) / fvco and a phase error of up to half a reference period. The settling time is the last time at which the model's error lies more than 1 ps from zero, for the worse sign of the phase error. A frequency error adds the integral of the unit step response to the error. The two-cycle wait before each band window follows the plan's budget of 4.3 us for the band search and must track the sequencer's own parameter. Adding the lock detector's windows after the settling is on the long side, because in the logic they start when the loop closes. The row is a stretch row (4 us), and the figure is printed as it is.
+The loop closes with vctrl at vmid, so it starts with a fractional frequency error of Kvco (vmid - vlock) / fvco and a phase error of up to half a reference period. The settling time is the last time at which the model's error lies more than 1 ps from zero, for the worse sign of the phase error. A frequency error adds the integral of the unit step response to the error. The two-cycle wait before each band window follows the plan's budget of 4.3 us for the band search and must track the sequencer's own parameter. Adding the lock detector's windows after the settling is on the long side, because in the logic they start when the loop closes. The gain calibration's windows are 512 cycles, so that its count difference resolves Kvco/N within 5 % at slow_hot (design note "Control logic", section Gain calibration), and they take 1.71 us more than the 256-cycle windows of the plan's budget. The row is a stretch row (4 us), and the figure is printed as it is.
 
 ## Command line
 
@@ -104,7 +104,7 @@ It prints one `name = value` line for each figure, and ends with `model_cpu_s`. 
 | Figure | Unit | Meaning |
 |---|---|---|
 | cal_difference, cal_fail | | count difference D at the lock point, and whether the calibration fails there |
-| kvco_over_n_hz_per_v | Hz/V | what the calibration measures, -D 4 f_ref / (256 x 0.12 V) / N |
+| kvco_over_n_hz_per_v | Hz/V | what the calibration measures, -D 4 f_ref / (512 x 0.12 V) / N |
 | icp_code, icp_ua | , uA | calibrated code at the lock point and its measured current |
 | loop_gain_ratio | | Icp \|Kvco\| / N against 30 uA x 2.0 GHz/V / 16 |
 | bandwidth_nN_mhz, phase_margin_nN_deg, icp_code_nN | MHz, deg | each mission N |
@@ -137,7 +137,7 @@ PARAMS.json is one object. Every value is in SI units, and every noise density i
 | vmid_v | number | vmid, where `cal` holds vctrl before the loop closes |
 | fvco_hz | number | oscillator frequency at the lock point, the output frequency of the noise figures |
 | kvco_hz_per_v | number | oscillator gain at the lock point, negative |
-| cal_counts | [integer, integer] | clk4 counts of the gain calibration at kv = 01 and kv = 10, in that order |
+| cal_counts | [integer, integer] | clk4 counts of the gain calibration over 512 reference cycles at kv = 01 and kv = 10, in that order |
 | icp_table_a | 16 numbers | pump current (mean of sink and source) at the lock voltage for codes 0 to 15 |
 | pump_noise | {f_hz, psd_a2_per_hz} | pump output current noise at lock, already weighted by the reset pulse's duty |
 | filter | {r1, c1, c2, r3, c3} | loop filter values at the corner (ohm, F), scales applied |
@@ -195,4 +195,4 @@ These come from `python -m altone.model tests/cases/model_typical.json` (model, 
 | sidebands at 1 MHz and 20 MHz | -20.2 and -31.7 dBc |
 | self-test bandwidth, model's own | 7.16 MHz, 7.36 MHz |
 | self-test error | 2.7 % |
-| lock time | 8.43 us |
+| lock time | 10.14 us |

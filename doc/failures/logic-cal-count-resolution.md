@@ -10,8 +10,10 @@ Each window counts clk4 edges between an enable edge and its end, both synchroni
 
 ## Fix
 
-Not done. A 512-cycle window halves the error, at the cost of 1.7 us of lock time, and changes the rule (the design D becomes 102.4) in the logic, the model and the benches together. The case stays in the logic bench as a listed miss (`signoff/pending`).
+Each window now lasts 512 reference cycles (GAIN_WINDOW), so slow_hot gives 49.7 counts and the two-count error is 4.0 % of D. The rule becomes code = floor((384 N + 5 D) / (10 D)) - 3 with the design D at 102.4, in `rtl/gain_cal.sv`, `altone.calibration`, the model's lock time and the benches' presets together. A difference twice the old one gives the same code under the new rule, and the ring frequencies of the typical run at 6ea9786 give D = 126 and code 2 as before. The 12-bit counter still holds a window (3072 edges at 1.8 GHz). The logic bench's gain cases now allow two counts, which is the same 4 % of D that one count was at 256 cycles, and the slow_hot case also checks the plan's 5 %. The longer window adds 512 cycles (1.7 us) to the lock time, which is a stretch row that was already unmet.
+
+Counting both edges of clk4 would also halve the error without the extra lock time. It needs a second counter on the falling edge and its own synchroniser, and the step between the two edges follows clk4's duty, so it was not taken.
 
 ## Runs
 
-`signoff sim signoff/altone.toml logic --corner typical` at the merged logic, and the clean-clone CI run at 6ea9786.
+`signoff sim signoff/altone.toml logic --corner typical` at the merged logic and in the clean-clone CI run at 6ea9786 showed the miss. With the fix, the same command at 9afb37c gave 0 failures over 31 cases, with D = 50 against an ideal 49.66 in gain_slow_hot_count_one_off.
