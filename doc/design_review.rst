@@ -221,9 +221,9 @@ test or run that covers it. "Open" means the covering run does not exist yet and
        moving less than 2 mV between the two levels.
      - The ``pump`` bench holds the offset step under 2 mV and vctrl's settling after a kv step
        within the 64-cycle wait at every corner (covered now). The table is centred on the design
-       gain and clk4 is counted with p at 16 (``rtl/gain_cal.sv``). Each 256-cycle count can be one
-       edge off at each end, so D can err by up to 2 counts, 8% at slow_hot against the plan's 5%
-       (open, a listed miss of the ``logic`` bench).
+       gain and clk4 is counted with p at 16 (``rtl/gain_cal.sv``). Each count can be one edge
+       off, so D can err by up to 2 counts. The windows are 512 cycles, which holds that to 4.0% at
+       slow_hot against the plan's 5%, and the ``logic`` bench checks the 5% there (covered now).
    * - C5
      - In test mode a window cleared each time passes a loop that slips by up to 1.56%.
      - serious

@@ -67,7 +67,7 @@ The project's own rows:
 
 The gain calibration (`model` and `loop` benches, the rule of `rtl/gain_cal.sv`) measured count differences D of 63, 30 and 71 and picked icp codes 2, 7 and 1 (25.1, 53.9 and 21.5 uA) at typical, slow_hot and fast_cold, against Kvco of -2.18, -1.40 and -2.86 GHz/V at the lock point. The loop gain landed at 0.91, 1.26 and 1.03 of the design gain (30 uA at -2.0 GHz/V, N = 16), and the bandwidth over N = 11 to 16 at 5.9 to 7.2, 11.8 to 13.0 and 6.5 to 7.8 MHz. The jitter at typical is 0.91 ps from the pump and 0.78 ps from the ring, the largest of its sources.
 
-The planted faults, each a patch applied by signoff to a copy: `mmd_free_running_cell` (the divider's fourth cell left running while bypassed) must fail `mmd_counts`, `pump_segment_wrong_bit` (the 40 uA pump segment wired to the icp2 bit) must fail the model's `bandwidth`, and `lock_window_cleared` (the lock detector clearing its count difference every window) must fail `logic_bench`. In the CI run at 6ea9786 the divider fault was caught at every corner, and the pump fault failed the bandwidth row at slow_hot (27.4 MHz) but its fast_cold run stopped on a bench error (a CPU tally that could not add a repeated deck's seconds, mended after that run), so signoff did not count it caught. The logic fault cannot be shown while the logic bench keeps its listed miss (`signoff/pending`).
+The planted faults, each a patch applied by signoff to a copy: `mmd_free_running_cell` (the divider's fourth cell left running while bypassed) must fail `mmd_counts`, `pump_segment_wrong_bit` (the 40 uA pump segment wired to the icp2 bit) must fail the model's `bandwidth`, and `lock_window_cleared` (the lock detector clearing its count difference every window) must fail `logic_bench`. In the CI run at 6ea9786 the divider fault was caught at every corner, and the pump fault failed the bandwidth row at slow_hot (27.4 MHz) but its fast_cold run stopped on a bench error (a CPU tally that could not add a repeated deck's seconds, mended after that run), so signoff did not count it caught. The logic fault could not be shown in that run, because the logic bench had a listed miss of its own. With the gain calibration's window at 512 cycles the bench has no failure at 9afb37c, and a patched copy of that commit gave 2 failures of 31 cases (neither slip case saw loss_of_lock within 1.4 us).
 
 `.ci/run` prints the CPU seconds of every bench and fault. The CI run at 6ea9786 printed 254.7 CPU-minutes in all (loop 121, the divider's two parts 58 and its fault 21, model 14 and its fault 9, osc 14, pfdcp 11, logic with its fault 5), with every bench running side by side on 8 cores. That is over the plan's budget of about 160 and over what a 2-core machine can run in 120 minutes, so this build does not yet meet the 2-core CI limit (`ci_cpu_budget` in `signoff/pending`).
 

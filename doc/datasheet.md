@@ -80,7 +80,7 @@ From the `pump` bench, without mismatch.
 | step between the calibration levels (mV) | 120 | 114 | 126 | |
 | vctrl settling within 1 mV after a kv step (ns) | 50 | 160.7 | 29.6 | at most 213 (own row) |
 
-From the `model` bench, which runs the calibration as the logic does: vctrl held by the pump's amplifier at the two kv levels, the oscillator's frequency there, the clk4 counts over 256 reference cycles, and the icp code from the table.
+From the `model` bench, which runs the calibration as the logic does: vctrl held by the pump's amplifier at the two kv levels, the oscillator's frequency there, the clk4 counts over 256 reference cycles, and the icp code from the table. The logic now counts over 512 cycles, which doubles D and gives the same codes at the three corners (`doc/model_bench.md`).
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -134,6 +134,8 @@ From the `model` bench. Bandwidth and phase margin are taken over N = 11 to 16 w
 | its error against the model's own bandwidth (%) | 2.216 | 12.15 | 3.862 | at most 15 |
 | lock from reset (us, stretch) | 8.397 | 8.811 | 8.305 | at most 4 |
 
+The 512-cycle calibration window adds 1.71 us to the lock time, which gives 10.10, 10.52 and 10.01 us (`doc/model_bench.md`).
+
 `doc/plots/phase_noise_typical.png` shows the output phase noise by source at typical, from the same run.
 
 ### Closed loop
@@ -152,8 +154,8 @@ From the `loop` bench. The settling run has the transistor bias, detector, pump,
 
 ### Logic
 
-From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 31 cases with 1 failed check, a listed miss: each 256-cycle count of the gain calibration can be one edge off at each end, so at slow_hot D read 26 against an ideal 24.83 (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 131072 samples of each tone, with 67.4 dB of spurious-free range over those samples.
+From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 31 cases with 0 failed checks at commit 9afb37c. The CI run at 6ea9786 had one failed check, because each 256-cycle count of the gain calibration could be one edge off at each end, so at slow_hot D read 26 against an ideal 24.83. The windows are now 512 cycles (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 131072 samples of each tone, with 67.4 dB of spurious-free range over those samples.
 
 ## Open items
 
-The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In this run they are the trimmed duty (the `dcc` bench), the flow, osc_low at fast and hot at 0.665 V, the slow-and-cold operating point of the oscillator, the `pfdcp` bench at fast_cold, the half-sum drift at fast_cold, the one listed miss of the logic bench, the pump current that the calibration does not measure, area, the margins with doubled wire loads and the CPU budget.
+The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In this run they are the trimmed duty (the `dcc` bench), the flow, osc_low at fast and hot at 0.665 V, the slow-and-cold operating point of the oscillator, the `pfdcp` bench at fast_cold, the half-sum drift at fast_cold, the one listed miss of the logic bench (mended since, see Logic), the pump current that the calibration does not measure, area, the margins with doubled wire loads and the CPU budget.

@@ -90,6 +90,8 @@ The pair starts one Newton step from the frequency that the 9 ns lock-point run 
 
 The settling run at typical is plotted in `doc/plots/lock_typical.png`, from the same CI run.
 
+The counts in the table are over 256 reference cycles. With the logic's present 512-cycle window the presets count 1951 and 2077 at typical and 2037 and 2096 at slow_hot (model bench, see its note), and D = 141 to 143 at fast_cold from the counts above. The calibration rule gives codes 2, 7 and 1 from these, the codes of this run, so only the printed counts of the loop bench change.
+
 ## CPU time
 
 The presets now take about 90 s a corner against about 370 s before. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone (about 7 s each against 35 to 50 s with the divider and corrector), and the pump's 16 codes and the calibration levels are DC runs of a few seconds. Only the 9 ns point at the lock voltage keeps every load of the transistor runs, because its first full-count edge and frequency preset the transistor runs.

@@ -79,6 +79,18 @@ From the clean-clone `.ci/run` at commit 6ea9786, schematic, with the ring, pump
 
 With the present amplifier the calibration step is what the ladder sets: vctrl moves by 120, 114 and 126 mV at typical, slow_hot and fast_cold.
 
+The table's counts are over 256 reference cycles. The logic now counts over 512, and the bench with it:
+
+| Figure, 512-cycle window | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| counts at kv = 01 / 10 | 1951, 2077 | 2037, 2096 | not run |
+| count difference D | 126 | 59 | 141 to 143 |
+| icp code at N = 16 | 2 | 7 | 1 |
+| icp codes over N = 11 to 16 | 0, 1, 1, 1, 2, 2 | 4, 5, 5, 6, 7, 7 | |
+| lock_time_us (stretch) | 10.104 | 10.518 | 10.01 |
+
+Slow_hot is `signoff sim signoff/altone.toml model --corner slow_hot` at commit 9afb37c (schematic, 288.7 s of CPU), which repeats every other figure of the table above. Typical is the model alone on the typical parameters that the bench measured with the circuits of 6ea9786 (8.397 us of lock time there), with their two ring frequencies counted over 512 cycles. Fast_cold was not run. Its counts over 512 cycles are twice those over 256 or one more, so D lies in 141 to 143, which gives code 1 at N = 16 in every case, and its lock time grows by the same 512 cycles (1.71 us). At N = 13 a D of 143 would give code 0 instead of 1.
+
 ## CPU time
 
 At typical the bench takes about 200 s of CPU: 72 s for ten ring points, 86 s for the kick run, 18 s for the pump table, about 10 s for the other decks and 16 s for the model itself. The runs of the table printed `cpu_s` for ngspice alone, and the bench now adds the model's own time (`model_cpu_s`). Two decks run side by side where they do not depend on each other. Over three corners the bench takes about 10 CPU-minutes against the plan's 15, and its fault reruns it at every corner.

@@ -17,3 +17,4 @@ Counting both edges of clk4 would also halve the error without the extra lock ti
 ## Runs
 
 `signoff sim signoff/altone.toml logic --corner typical` at the merged logic and in the clean-clone CI run at 6ea9786 showed the miss. With the fix, the same command at 9afb37c gave 0 failures over 31 cases, with D = 50 against an ideal 49.66 in gain_slow_hot_count_one_off.
+`signoff sim signoff/altone.toml model --corner slow_hot` at 9afb37c counted 2037 and 2096 (D = 59) and kept code 7, with the lock time at 10.52 us against 8.81 us before.
