@@ -1,9 +1,9 @@
 // Gain calibration: clk4 counts at vmid + 60 mV and vmid - 60 mV give the icp code.
 module gain_cal #(
-  parameter int SETTLE = 64,  // reference cycles after each kv step
+  parameter int SETTLE = 64,   // reference cycles after each kv step
   parameter int WINDOW = 512,  // reference cycles a count, a multiple of 4
-  parameter int STOP = 8,     // reference cycles from the end of a window to reading its count
-  parameter int BITS = 12     // clk4 counter, 3072 edges of 1.8 GHz in a window
+  parameter int STOP = 8,      // reference cycles from the end of a window to reading its count
+  parameter int BITS = 12      // clk4 counter, 3072 edges of 1.8 GHz in a window
 ) (
   input  logic                   clock,
   input  logic                   reset,
