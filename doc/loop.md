@@ -47,7 +47,7 @@ No more than two ngspice runs go side by side, as on the plan's two-core CI mach
 | power_mw | transistor pair | mean power of the PLL supply from the first reference edge to the end, mean of the two runs (the kit cells have their own supply) |
 | band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz | presets | the presets at the corner |
 | cal_vctrl_kv01_v, cal_vctrl_kv10_v, cal_step_mv, cal_count_kv01, cal_count_kv10, cal_difference, cal_fail | presets | the held levels of the gain calibration, their counts and the result of the rule |
-| kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -D * 4 * f_ref / (256 * 0.12 V * N) |
+| kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -D * 4 * f_ref / (512 * 0.12 V * N) |
 | icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
 | loop_gain_ratio | presets | Icp times Kvco over N against the design gain (30 uA at -2.0 GHz/V, N = 16) |
 | model_settle_ns, settling_stop_ns | presets | the model's settling time and the length of the settling run |
@@ -89,6 +89,8 @@ From the clean-clone `.ci/run` at commit 6ea9786, schematic, with the ring, pump
 The pair starts one Newton step from the frequency that the 9 ns lock-point run finds at the lock voltage, and its reference source starts half an edge earlier, because ref_delay runs from the middle of the source's edge (see the failure note on the half-sum drift). Before those two changes the half sum drifted by 1.33 ps a cycle at typical and 0.82 at slow_hot with these blocks.
 
 The settling run at typical is plotted in `doc/plots/lock_typical.png`, from the same CI run.
+
+The counts in the table are over 256 reference cycles. With the logic's present 512-cycle window the presets count 1951 and 2077 at typical and 2037 and 2096 at slow_hot (model bench, see its note), and D = 141 to 143 at fast_cold from the counts above. The calibration rule gives codes 2, 7 and 1 from these, the codes of this run, so only the printed counts of the loop bench change.
 
 ## CPU time
 

@@ -11,7 +11,7 @@ These are shared with the loop bench.
 - Ring points. The bias, ring, load bank and buffer run for 3 ns with vctrl from a source, and the frequency is taken over eight periods from the fourth rising edge of `clk`. The divider and corrector inputs on `clk` are replaced by 1 fF. With them as transistors a point costs 3.5 times as much, and in a scratch run at typical the frequency moved by less than 0.001 % (4.14897 against 4.14901 GHz in band 8 at vmid).
 - Band. A binary search over the band code at vmid, then the nearer neighbour, as the logic does it.
 - Calibration levels. A DC run of the bias, the pump with `cal` high, its amplifier and the filter, with copies of the ring's header devices as load, gives vctrl at kv = 00, 01 and 10. The held levels include the amplifier's own offset.
-- Counts. A ring point at each held level gives the frequency, and the count is floor(f / 4 * 256 / 300 MHz). The icp code comes from `altone.calibration.icp_code` with D = count(kv = 10) - count(kv = 01).
+- Counts. A ring point at each held level gives the frequency, and the count is floor(f / 4 * 512 / 300 MHz), the 512-cycle window of the logic. The icp code comes from `altone.calibration.icp_code` with D = count(kv = 10) - count(kv = 01). The driver stops when that module's window differs from its own.
 - Lock voltage. Two secant steps from the two calibration points. Kvco is the slope at the lock voltage of a least-squares parabola through the band's points, which span the 120 mV of the calibration.
 - Pump table. A DC run holds the pump output at the lock voltage and sets each of the 16 codes in turn, with UP alone and then DN alone. The model takes the mean of sink and source for each code.
 
@@ -78,6 +78,18 @@ From the clean-clone `.ci/run` at commit 6ea9786, schematic, with the ring, pump
 | cpu_s | 268.5 | 257.9 | 289.4 | |
 
 With the present amplifier the calibration step is what the ladder sets: vctrl moves by 120, 114 and 126 mV at typical, slow_hot and fast_cold.
+
+The table's counts are over 256 reference cycles. The logic now counts over 512, and the bench with it:
+
+| Figure, 512-cycle window | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| counts at kv = 01 / 10 | 1951, 2077 | 2037, 2096 | not run |
+| count difference D | 126 | 59 | 141 to 143 |
+| icp code at N = 16 | 2 | 7 | 1 |
+| icp codes over N = 11 to 16 | 0, 1, 1, 1, 2, 2 | 4, 5, 5, 6, 7, 7 | |
+| lock_time_us (stretch) | 10.104 | 10.518 | 10.01 |
+
+Slow_hot is `signoff sim signoff/altone.toml model --corner slow_hot` at commit 9afb37c (schematic, 288.7 s of CPU), which repeats every other figure of the table above. Typical is the model alone on the typical parameters that the bench measured with the circuits of 6ea9786 (8.397 us of lock time there), with their two ring frequencies counted over 512 cycles. Fast_cold was not run. Its counts over 512 cycles are twice those over 256 or one more, so D lies in 141 to 143, which gives code 1 at N = 16 in every case, and its lock time grows by the same 512 cycles (1.71 us). At N = 13 a D of 143 would give code 0 instead of 1.
 
 ## CPU time
 
