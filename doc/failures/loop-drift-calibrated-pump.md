@@ -25,3 +25,12 @@ The steps are still taken about zero rather than about the settling run's static
 ## Runs
 
 The `loop` bench at slow_hot with `signoff sim`, with the steps about zero and about the static error with the late reference. The edges of the fast_cold transistor runs against the presets of its 9 ns oscillator run. The `loop` bench at typical and slow_hot with the present blocks, and its `lead.sp` and `trail.sp` rerun by hand with the Newton step and then with the earlier reference as well.
+
+## Fast and cold
+
+At fast_cold the first oscillator point lay 0.59% below the target, and the Newton step through the Kvco of the ring runs left 0.023% (a second 9 ns run at the stepped voltage gave 4.79891 GHz), so the half sum drifted by 0.542 ps a cycle in the clean-clone CI run at 6ea9786.
+
+- Where the first point misses by more than 0.05%, the bench now runs the oscillator a second time at the stepped voltage, beside the settling run, and takes a secant step through both points (-2.748 GHz/V against -2.858 from the ring runs).
+- The settling run now goes first, and the pair takes its steps about the settled static error, so the half sum starts where the loop rests.
+
+The `loop` bench at fast_cold (schematic, one run by `signoff sim`) then gave 0.0094 ps a cycle of drift, with 74 locked cycles, 1.69 ps of static error, 59.2% correction and 5.3% from the model. The second point costs about 100 s of CPU at that corner only.
