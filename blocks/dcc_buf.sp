@@ -5,14 +5,15 @@ ninputn early in vss vss nmos_lvt l=20n nfin=4 $ drives the trim stage gates wit
 ninputp early in vdd vdd pmos_lvt l=20n nfin=4 $ matched to ninputn
 
 * CODE INVERTERS
-nupinv0n upb0 code_up0 vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
-nupinv0p upb0 code_up0 vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
-nupinv1n upb1 code_up1 vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
-nupinv1p upb1 code_up1 vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
-nupinv2n upb2 code_up2 vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
-nupinv2p upb2 code_up2 vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
-nupinv3n upb3 code_up3 vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
-nupinv3p upb3 code_up3 vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
+* Static control, minimum size
+nupinv0n upb0 code_up0 vss vss nmos_rvt l=20n nfin=1
+nupinv0p upb0 code_up0 vdd vdd pmos_rvt l=20n nfin=1
+nupinv1n upb1 code_up1 vss vss nmos_rvt l=20n nfin=1
+nupinv1p upb1 code_up1 vdd vdd pmos_rvt l=20n nfin=1
+nupinv2n upb2 code_up2 vss vss nmos_rvt l=20n nfin=1
+nupinv2p upb2 code_up2 vdd vdd pmos_rvt l=20n nfin=1
+nupinv3n upb3 code_up3 vss vss nmos_rvt l=20n nfin=1
+nupinv3p upb3 code_up3 vdd vdd pmos_rvt l=20n nfin=1
 
 * TRIM STAGE
 nmainn trim early vss vss nmos_slvt l=20n nfin=16 $ about twice the sum of the legs, keeps the code steps near even

@@ -1,18 +1,21 @@
 .subckt strongarm inp inn clk swap outp outn vdd vss
 
 * SWAP CONTROL
-nswapn swapb swap vss vss nmos_rvt l=20n nfin=1 $ static control, minimum size
-nswapp swapb swap vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum size
+* Static control, minimum size
+nswapn swapb swap vss vss nmos_rvt l=20n nfin=1
+nswapp swapb swap vdd vdd pmos_rvt l=20n nfin=1
 
 * INPUT SWAP
 ngpdn inp swapb gatep vss nmos_lvt l=20n nfin=2 $ passes a static input near mid-supply
 ngpdp inp swap gatep vdd pmos_lvt l=20n nfin=2 $ matches the nmos half of the gate
-ngpsn inn swap gatep vss nmos_lvt l=20n nfin=2 $ same gate as the direct path
-ngpsp inn swapb gatep vdd pmos_lvt l=20n nfin=2 $ same gate as the direct path
-ngndn inn swapb gaten vss nmos_lvt l=20n nfin=2 $ mirror of the gatep switches
-ngndp inn swap gaten vdd pmos_lvt l=20n nfin=2 $ mirror of the gatep switches
-ngnsn inp swap gaten vss nmos_lvt l=20n nfin=2 $ mirror of the gatep switches
-ngnsp inp swapb gaten vdd pmos_lvt l=20n nfin=2 $ mirror of the gatep switches
+* Same gate as the direct path
+ngpsn inn swap gatep vss nmos_lvt l=20n nfin=2
+ngpsp inn swapb gatep vdd pmos_lvt l=20n nfin=2
+* Mirror of the gatep switches
+ngndn inn swapb gaten vss nmos_lvt l=20n nfin=2
+ngndp inn swap gaten vdd pmos_lvt l=20n nfin=2
+ngnsn inp swap gaten vss nmos_lvt l=20n nfin=2
+ngnsp inp swapb gaten vdd pmos_lvt l=20n nfin=2
 
 * LATCH CORE
 ntail tail clk vss vss nmos_lvt l=20n nfin=4 $ carries both input branches at the start of evaluation
@@ -31,31 +34,37 @@ npredn drainn clk vdd vdd pmos_lvt l=20n nfin=1 $ matched to npredp
 
 * LATCH BUFFERS
 * Inverters isolate the latch nodes from the SR latch, whose input capacitance depends on the stored state and would otherwise favour the last decision.
-nbufpn setp latp vss vss nmos_lvt l=20n nfin=1 $ small, equal load on both latch nodes
-nbufpp setp latp vdd vdd pmos_lvt l=20n nfin=1 $ small, equal load on both latch nodes
+* Small, equal load on both latch nodes
+nbufpn setp latp vss vss nmos_lvt l=20n nfin=1
+nbufpp setp latp vdd vdd pmos_lvt l=20n nfin=1
 nbufnn setn latn vss vss nmos_lvt l=20n nfin=1 $ matched to nbufpn
 nbufnp setn latn vdd vdd pmos_lvt l=20n nfin=1 $ matched to nbufpp
 
 * OUTPUT SWAP
 * The latch inputs are exchanged together with the inputs, so outp always means inp above inn and only the offset changes sign.
-nsetdn setp swapb set vss nmos_lvt l=20n nfin=1 $ full-swing logic level, minimum size
-nsetdp setp swap set vdd pmos_lvt l=20n nfin=1 $ full-swing logic level, minimum size
-nsetsn setn swap set vss nmos_lvt l=20n nfin=1 $ full-swing logic level, minimum size
-nsetsp setn swapb set vdd pmos_lvt l=20n nfin=1 $ full-swing logic level, minimum size
-nrstdn setn swapb reset vss nmos_lvt l=20n nfin=1 $ full-swing logic level, minimum size
-nrstdp setn swap reset vdd pmos_lvt l=20n nfin=1 $ full-swing logic level, minimum size
-nrstsn setp swap reset vss nmos_lvt l=20n nfin=1 $ full-swing logic level, minimum size
-nrstsp setp swapb reset vdd pmos_lvt l=20n nfin=1 $ full-swing logic level, minimum size
+* Full-swing logic level, minimum size
+nsetdn setp swapb set vss nmos_lvt l=20n nfin=1
+nsetdp setp swap set vdd pmos_lvt l=20n nfin=1
+nsetsn setn swap set vss nmos_lvt l=20n nfin=1
+nsetsp setn swapb set vdd pmos_lvt l=20n nfin=1
+nrstdn setn swapb reset vss nmos_lvt l=20n nfin=1
+nrstdp setn swap reset vdd pmos_lvt l=20n nfin=1
+nrstsn setp swap reset vss nmos_lvt l=20n nfin=1
+nrstsp setp swapb reset vdd pmos_lvt l=20n nfin=1
 
 * SR LATCH
-nnsa outn set vss vss nmos_rvt l=20n nfin=2 $ nor pull-down, drives the logic input
-nnsb outn outp vss vss nmos_rvt l=20n nfin=2 $ nor pull-down, drives the logic input
-npsa outn outp sset vdd pmos_rvt l=20n nfin=2 $ two-high nor stack
-npsb sset set vdd vdd pmos_rvt l=20n nfin=2 $ two-high nor stack
-nnra outp reset vss vss nmos_rvt l=20n nfin=2 $ nor pull-down, drives the logic input
-nnrb outp outn vss vss nmos_rvt l=20n nfin=2 $ nor pull-down, drives the logic input
-npra outp outn sreset vdd pmos_rvt l=20n nfin=2 $ two-high nor stack
-nprb sreset reset vdd vdd pmos_rvt l=20n nfin=2 $ two-high nor stack
+* Nor pull-down, drives the logic input
+nnsa outn set vss vss nmos_rvt l=20n nfin=2
+nnsb outn outp vss vss nmos_rvt l=20n nfin=2
+* Two-high nor stack
+npsa outn outp sset vdd pmos_rvt l=20n nfin=2
+npsb sset set vdd vdd pmos_rvt l=20n nfin=2
+* Nor pull-down, drives the logic input
+nnra outp reset vss vss nmos_rvt l=20n nfin=2
+nnrb outp outn vss vss nmos_rvt l=20n nfin=2
+* Two-high nor stack
+npra outp outn sreset vdd pmos_rvt l=20n nfin=2
+nprb sreset reset vdd vdd pmos_rvt l=20n nfin=2
 
 * WIRE LOADS
 cw_swapb swapb vss {cwire}

@@ -33,4 +33,4 @@ At fast_cold the first oscillator point lay 0.59% below the target, and the Newt
 - Where the first point misses by more than 0.05%, the bench now runs the oscillator a second time at the stepped voltage, beside the settling run, and takes a secant step through both points (-2.748 GHz/V against -2.858 from the ring runs).
 - The settling run now goes first, and the pair takes its steps about the settled static error, so the half sum starts where the loop rests.
 
-The `loop` bench at fast_cold (schematic, one run by `signoff sim`) then gave 0.0094 ps a cycle of drift, with 74 locked cycles, 1.69 ps of static error, 59.2% correction and 5.3% from the model. The second point costs about 100 s of CPU at that corner only.
+The `loop` bench at fast_cold (schematic, one run by `signoff sim`) then gave 0.0094 ps a cycle of drift, with 74 locked cycles, 1.69 ps of static error, 59.2% correction and 5.3% from the model. The second point cost 118 s of CPU at that corner, where the bench took 2837 s in all.
