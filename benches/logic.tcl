@@ -1,10 +1,5 @@
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {[info exists env(SIGNOFF_DIR)]} {
-    set work $env(SIGNOFF_DIR)
-} else {
-    set work [file join $root build logic]
-}
-file mkdir $work
+set bench_name logic
+source [file join [file dirname [info script]] icarus.tcl]
 
 set python [file join $root build venv bin python]
 if {![file executable $python]} {
@@ -14,19 +9,6 @@ set env(PYTHONPATH) [file join $root model]
 
 set tones {1mhz 20mhz}
 set samples 131072
-
-proc fail {message} {
-    puts stderr "logic bench: $message"
-    exit 1
-}
-
-# Icarus prints notes on stderr, so only the exit status decides.
-proc run {what args} {
-    if {[catch {exec -ignorestderr {*}$args} output]} {
-        fail "$what failed: $output"
-    }
-    return $output
-}
 
 # COMPILE
 set image [file join $work tone_tb.vvp]
@@ -88,8 +70,4 @@ foreach name {failures cases} {
 }
 
 # CPU TIME
-# Icarus and Python run as waited-for children, so their CPU time is the process's children time.
-set handle [open /proc/self/stat]
-set stat [regexp -inline -all {\S+} [lindex [split [read $handle] ")"] end]]
-close $handle
-puts "cpu_s = [format %.1f [expr {([lindex $stat 13] + [lindex $stat 14]) / double([exec getconf CLK_TCK])}]]"
+print_cpu

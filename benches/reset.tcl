@@ -1,23 +1,5 @@
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {[info exists env(SIGNOFF_DIR)]} {
-    set work $env(SIGNOFF_DIR)
-} else {
-    set work [file join $root build reset]
-}
-file mkdir $work
-
-proc fail {message} {
-    puts stderr "reset bench: $message"
-    exit 1
-}
-
-# Icarus prints notes on stderr, so only the exit status decides.
-proc run {what args} {
-    if {[catch {exec -ignorestderr {*}$args} output]} {
-        fail "$what failed: $output"
-    }
-    return $output
-}
+set bench_name reset
+source [file join [file dirname [info script]] icarus.tcl]
 
 # COMPILE
 set image [file join $work reset_tb.vvp]
@@ -48,7 +30,4 @@ puts "# $outputs outputs checked in reset and over $cycles cycles after it"
 puts "unknown_outputs = $unknown"
 
 # CPU TIME
-set handle [open /proc/self/stat]
-set stat [regexp -inline -all {\S+} [lindex [split [read $handle] ")"] end]]
-close $handle
-puts "cpu_s = [format %.1f [expr {([lindex $stat 13] + [lindex $stat 14]) / double([exec getconf CLK_TCK])}]]"
+print_cpu

@@ -27,11 +27,11 @@ No 4.8 GHz node is left in this run, but the detector's own edges still hold its
 
 ## Transistor runs
 
-The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the lock voltage on every filter node and on `dump`, and the ring's start state. The first reference edge reaches the detector 50 ps before the first full-count feedback edge in one run and 50 ps after it in the other. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum is what the preset adds (a slightly wrong preset frequency shows as a drift).
+The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the pair's preset voltage on every filter node, and the ring's start state, with `dump` left to the operating point. The first reference edge reaches the detector 50 ps before the first full-count feedback edge in one run and 50 ps after it in the other, with both steps taken about the settling run's static error, where the loop rests. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum is what the preset adds (a slightly wrong preset frequency shows as a drift).
 
-The preset places the reference about 10 ps late, because the buffer delay is measured from the middle of the source's 20 ps edge and subtracted from its start. The half sum therefore starts about 10 ps off and moves towards the loop's static error, which puts slow_hot over the drift row (see the failure note on the half-sum drift).
+The preset voltage comes from the 9 ns run of the whole oscillator at the lock voltage. The pair starts one Newton step closer to 4.8 GHz, through the Kvco of the ring runs. Where that first point misses by more than 0.05%, a second 9 ns run at the stepped voltage goes beside the settling run, and a secant step through both points sets the pair's voltage and first feedback edge. At fast_cold the first point lies 0.59% low and the Newton step alone left 0.54 ps a cycle of drift (see the failure note on the half-sum drift). The reference source starts half an edge earlier than the buffer delay suggests, because ref_delay runs from the middle of the source's edge.
 
-No more than two ngspice runs go side by side, as on the plan's two-core CI machine. The settling run starts first, beside the +50 ps run, and the -50 ps run starts when that one ends.
+No more than two ngspice runs go side by side, as on the plan's two-core CI machine. The settling run goes first, beside the second oscillator point where there is one, because the pair needs its static error. The two transistor runs then go side by side.
 
 ## Figures
 
@@ -46,6 +46,7 @@ No more than two ngspice runs go side by side, as on the plan's two-core CI mach
 | drift_ps_per_cycle | transistor pair | slope of the half sum |
 | power_mw | transistor pair | mean power of the PLL supply from the first reference edge to the end, mean of the two runs (the kit cells have their own supply) |
 | band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz | presets | the presets at the corner |
+| second_lock_point, vctrl_pair_v | presets | 1 where the second oscillator point ran, and the pair's preset voltage |
 | cal_vctrl_kv01_v, cal_vctrl_kv10_v, cal_step_mv, cal_count_kv01, cal_count_kv10, cal_difference, cal_fail | presets | the held levels of the gain calibration, their counts and the result of the rule |
 | kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -D * 4 * f_ref / (512 * 0.12 V * N) |
 | icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |

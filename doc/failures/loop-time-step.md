@@ -49,3 +49,5 @@ The settling run at typical takes about 140,000 time points of 5 ps for its 701 
 - Breakpoints every 15 ps from 150 ps before to 250 ps after each reference edge, with a 20 ps step between them, stopped 268 ps after the first edge, where the pump and amplifier are still recovering. Windows to 800 ps ran and saved 28%, because every breakpoint restarts the step at a tenth of the gap, so the windows cost more points than the 5 ps step and only the quiet 40% of each cycle gains.
 
 The saving of the last variant depends on the feedback edge staying inside windows placed about the reference, and the deck would carry a PWL source of several thousand breakpoints, so the settling run keeps its 5 ps step. Its CPU time stands in the pending row of the CI budget.
+
+A uniform step just above 5 ps does not hold either. On 60 ns copies of the typical settling deck a 6 ps step ran (10% less CPU) and 7 ps ran (23% less), but 8 ps stopped at 11 ns, and the whole fast_cold settling deck at 7 ps stopped at 1.22 ns. The pair's decks fare the same: the fast_cold oscillator point at 2.5 ps stopped at 80 ps.
