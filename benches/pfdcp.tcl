@@ -18,8 +18,8 @@ set reference 300e6
 set period [expr {1.0 / $reference}]
 set vmid 0.275
 set vctrl_step 0.03
-set first_edge 0.5e-9
-set stop [expr {$first_edge + 2.5 * $period + 0.1e-9}]
+set first_edge [expr {$period / 2}]   ;# first whole cycle starts at time zero
+set stop [expr {$first_edge + 1.5 * $period + 0.1e-9}]
 set parallel 2
 
 # The gain calibration is not built, so the pump runs at code 3 (30 uA), the loop bench's preset.
@@ -37,7 +37,8 @@ foreach cell {pfd cp cp_amp lpf bias ring loadbank ringbuf} {
 
 # RUNS
 # Decks run $parallel at a time. Each deck names its largest step as @MAXSTEP@, and a deck that stops
-# on a tiny time step is repeated with the next step of its list.
+# on a tiny time step is repeated with the next step of its list. A smaller step cannot mend an
+# operating point, so a deck that finds none stops the bench.
 set cpu_seconds [dict create]
 set step_retries 0
 
@@ -68,6 +69,9 @@ proc run_decks {runs} {
                 if {[dict get $result ok]} {
                     dict set texts $deck [dict get $result text]
                     continue
+                }
+                if {[string match "*initial timepoint*" [dict get $result text]]} {
+                    error "no operating point: [dict get $result message]"
                 }
                 set tries($deck) [lrange $tries($deck) 1 end]
                 if {![string match "*Timestep too small*" [dict get $result text]] || ![llength $tries($deck)]} {
@@ -347,13 +351,13 @@ set ring_load [expr {$ring_supply / $ring_current}]
 # to. The reference and the feedback clock pass the same two kit inverters. fb carries the p
 # register's and the Gray counter's clock pins (five DFFHQNx1 at 0.475 fF and a NAND2xp5 input at
 # 0.496 fF, Liberty, typical).
-proc seed_deck {seed cells header_lines skew name} {
-    global header kit icp vlock ring_load supply_net period first_edge stop
+proc deck_circuit {title cells header_lines skew} {
+    global header kit icp vlock ring_load supply_net period first_edge
     set edge 20e-12
     set width [expr {$period / 2 - $edge}]
     set icp_lines [lmap bit {0 1 2 3} {control icp$bit [lindex $icp $bit]}]
     set control_lines "[control start 0]\n[control cal 0]\n[control kv0 0]\n[control kv1 0]\n[join $icp_lines \n]"
-    return "* Altone detector and pump at lock, mismatch seed $seed, $name run
+    return "* $title
 .include \"$header\"
 .include \"$cells\"
 .include \"$kit\"
@@ -414,6 +418,19 @@ cw_vctrl vctrl vss {cwire}
 * largest step reaches 10 ps. The tighter tolerances let it run at 40 ps and keep the net charge
 * within 0.5% of a run at a 1 ps step. The 1 Gohm shunt gives the latches an operating point at -40 C.
 .options method=trap klu reltol=1e-4 chgtol=1e-16 rshunt=1e9
+"
+}
+
+proc seed_deck {seed cells header_lines skew name guess} {
+    global stop
+    set circuit [deck_circuit "Altone detector and pump at lock, mismatch seed $seed, $name run" \
+        $cells $header_lines $skew]
+    return "$circuit
+* STARTING STATE
+* Newton starts from the operating point of the deck without mismatch. From all nodes at zero
+* every deck needed gmin stepping, and at -40 C seed 6 failed it and source stepping as well.
+.include \"$guess\"
+
 .save v(ref) v(fb) v(vctrl) i(vmeter)
 .tran 1p $stop 0 @MAXSTEP@
 .control
@@ -424,6 +441,43 @@ wrdata seed${seed}_$name.txt v(ref) v(fb) v(vctrl) i(vmeter)
 "
 }
 
+# The operating point of the deck without mismatch, with the filter preset, as an ASCII raw file
+proc nominal_deck {cells header_lines} {
+    global first_skew
+    set circuit [deck_circuit "Altone detector and pump at lock without mismatch, operating point" \
+        $cells $header_lines $first_skew]
+    return "$circuit
+.tran 1p 1p 0 1p
+.control
+run
+set filetype=ascii
+write nominal.raw
+.endc
+.end
+"
+}
+
+# STARTING STATE
+set nominal [file join $dir nominal.sp]
+write_file $nominal [nominal_deck $netlist [lindex [ring_header $cells_text] 1]]
+set result [lindex [run_spice [list $nominal]] 0]
+dict set cpu_seconds nominal [dict get $result cpu]
+if {![dict get $result ok]} {
+    error "no operating point without mismatch: [dict get $result message]"
+}
+set guess [file join $dir guess.spice]
+run_python $root -m altone.nodeset [file join $dir nominal.raw] $guess
+
+# The latches can hold a pulse at DC as well, and the first cycle is measured, so the detector
+# must start cleared.
+set guess_text [read_file $guess]
+foreach output {up dn} {
+    if {![regexp "v\\($output\\)=(\\S+)" $guess_text -> level] || $level > $vdd / 2} {
+        error "the operating point without mismatch does not start the detector cleared ($output)"
+    }
+}
+
+# FIRST RUNS
 set header_lines [dict create]
 set skews [dict create]
 set runs {}
@@ -432,14 +486,15 @@ foreach seed $seeds {
     run_python $root -m altone.threshold_draws $netlist $cells $seed $sigma {*}$mismatch_cells
     dict set header_lines $seed [lindex [ring_header [read_file $cells]] 1]
     dict set skews $seed $first_skew
-    lappend runs [deck seed${seed}_first [seed_deck $seed $cells [dict get $header_lines $seed] $first_skew first]] {40p 20p 5p}
+    lappend runs [deck seed${seed}_first [seed_deck $seed $cells [dict get $header_lines $seed] $first_skew first $guess]] \
+        {40p 20p 5p}
 }
 run_decks $runs
 
 # The detector's input delays do not depend on the skew, so the skew at the sources moves by the
 # step asked for at the detector.
 proc next_runs {name previous} {
-    global seeds dir root vdd header_lines skews pairs near_zero
+    global seeds dir root vdd header_lines skews pairs near_zero guess
     set runs {}
     set count 0
     foreach seed $seeds {
@@ -455,7 +510,7 @@ proc next_runs {name previous} {
             set skew [expr {[lindex [dict get $skews $seed] end] + $wanted - $last}]
             dict lappend skews $seed $skew
             set cells [file join $dir cells_seed$seed.spice]
-            lappend runs [deck seed${seed}_$name [seed_deck $seed $cells [dict get $header_lines $seed] $skew $name]] \
+            lappend runs [deck seed${seed}_$name [seed_deck $seed $cells [dict get $header_lines $seed] $skew $name $guess]] \
                 {40p 20p 5p}
             incr count
         }
