@@ -164,8 +164,11 @@ foreach type {n p} {
 # supply of its own, so that its current can stand for it beside the filter.
 set ring_nodes {outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3}
 set ring_runs 0
+set ring_length 2.6e-9
+set ring_measured {}
+set ring_reruns 0
 
-proc ring_deck {band vctrl} {
+proc ring_deck {band vctrl length} {
     global header netlist kit ring_nodes vdd
     set half [expr {$vdd / 2}]
     set lines [list "* Altone ring at band $band and vctrl $vctrl" \
@@ -192,7 +195,7 @@ proc ring_deck {band vctrl} {
         "cload clk vss {5f*cscale}" \
         "" ".ic v(outp0)=0 v(outn0)=0.4 v(outp1)=0.4 v(outn1)=0 v(outp2)=0 v(outn2)=0.4 v(outp3)=0.4 v(outn3)=0" \
         ".options method=trap" \
-        ".tran 1p 2.6n 0 @MAXSTEP@" \
+        ".tran 1p [format %.4g $length] 0 @MAXSTEP@" \
         ".control" "run" \
         "meas tran clk_first when v(clk)=$half rise=3" \
         "meas tran clk_last when v(clk)=$half rise=7" \
@@ -284,11 +287,37 @@ proc ring_header {text} {
 
 set supply_net [lindex [ring_header $cells_text] 0]
 
+# A point that cannot run slower than one already measured (no higher band and no higher vctrl)
+# stops 15% after that run's last measured edge instead of at 2.6 ns. Should its own edge still
+# come too late, the point is run again at full length.
+proc ring_stop {band vctrl} {
+    global ring_length ring_measured
+    set length $ring_length
+    foreach point $ring_measured {
+        lassign $point other_band other_vctrl last
+        if {$band <= $other_band && $vctrl <= $other_vctrl} {
+            set length [expr {min($length, 1.15 * $last + 0.05e-9)}]
+        }
+    }
+    return $length
+}
+
 proc ring_point {band vctrl} {
-    global ring_runs supply_net
+    global ring_runs supply_net ring_length ring_measured ring_reruns
     incr ring_runs
-    set path [deck ring_$ring_runs [string map [list @SUPPLY@ $supply_net] [ring_deck $band $vctrl]]]
-    set text [lindex [run_decks [list $path {2p 1.5p}]] 0]
+    set length [ring_stop $band $vctrl]
+    while 1 {
+        set path [deck ring_$ring_runs [string map [list @SUPPLY@ $supply_net] [ring_deck $band $vctrl $length]]]
+        if {![catch {lindex [run_decks [list $path {2p 1.5p}]] 0} text]} {
+            break
+        }
+        if {$length >= $ring_length} {
+            error $text
+        }
+        set length $ring_length
+        incr ring_reruns
+    }
+    lappend ring_measured [list $band $vctrl [log_value $text clk_last]]
     return [list $band $vctrl [log_value $text frequency_hz] [expr {-[log_value $text ring_current]}] \
         [log_value $text ring_supply]]
 }
@@ -543,6 +572,7 @@ puts "vctrl_lock_v = [format %.4f $vlock]"
 puts "kvco_ghz_per_v = [format %.3f [expr {$kvco / 1e9}]]"
 puts "ring_current_ma = [format %.4f [expr {$ring_current * 1e3}]]"
 puts "ring_points = $ring_runs"
+puts "ring_reruns = $ring_reruns"
 puts "icp_code = $icp_code"
 puts "note: the pump runs at icp code 3 (30 uA) because the calibrated code is not available"
 puts "note: spur_dbc is estimated from the first harmonic of the vctrl ripple through Kvco (narrow-band FM)"

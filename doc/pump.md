@@ -122,7 +122,8 @@ The `pfdcp` bench holds the bias, detector, pump, amplifier and filter as transi
 - The ring's header (`nmain_a`, `nmain_b`, `nfine` and the capacitors on their nets) is copied from the ring's netlist onto vctrl and vbh, with its mismatch. A resistor draws the ring's current at the lock voltage from the copy of vv.
 - ref and fb are 20 ps pulses, each through an INVx2 and an INVx1. fb also carries 2.87 fF, the Liberty input capacitance of five DFFHQNx1 clock pins and a NAND2xp5 input (design review B5).
 - The static controls come through INVx1 drivers with 10 fF of route each. `cal`, `start`, `kv0` and `kv1` are low. The pump runs at code 3 (30 uA), because the gain calibration is not built and no calibrated code is available.
-- The filter's nodes, vctrl and `dump` are preset to the lock voltage.
+- The filter's nodes and vctrl are preset to the lock voltage, and `dump` is left to the operating point.
+- Newton starts every seed deck from a `.nodeset` of the node voltages of the same deck without mismatch (`nominal.sp`, written to `guess.spice`), and that operating point must hold the detector cleared. From all nodes at zero every deck needed gmin stepping, and seed 6 found no operating point at fast_cold (failure note on the operating point at fast_cold).
 
 ### Lock voltage and Kvco
 
@@ -130,13 +131,13 @@ Runs of the ring with its load bank and buffer (2.6 ns from a running state, fre
 
 ### Runs
 
-Each run lasts 2.5 reference periods (8.9 ns) at a largest step of 40 ps (see the failure note on the time step). The charge into the filter is integrated over each reference period centred on a reference edge. The skew is the fb edge less the ref edge at the detector's inputs, so a positive skew means that the reference leads and the pump sinks.
+The first reference edge comes half a period in, so each run holds two whole reference cycles from time zero (6.8 ns). The largest step is 40 ps (see the failure notes on the time step and on the CPU budget). The charge into the filter is integrated over each reference period centred on a reference edge. The skew is the fb edge less the ref edge at the detector's inputs, so a positive skew means that the reference leads and the pump sinks.
 
 - The first run places the fb source 15 ps ahead of the ref source, which is -7 to +3 ps at the detector over the corners.
 - The second run goes to the skew at which the first run's charge would be zero with a gain of 30 fC/ns.
 - Where the second run lies more than 5 ps from the zero of the line through both runs, a third run goes to that zero.
 
-We need runs close to the zero, because the charge bends at zero skew from the slope of the source current to that of the sink current (see the failure note on fixed skews). The static phase error is the zero of the line through the last cycle of the last two runs. The cycle before gives a second estimate, and the bench fails if the two differ by more than 2 ps. A ten-cycle run of the worst seed at typical moved the charge by another 0.006 fC after the second cycle, which is 0.3 ps.
+We need runs close to the zero, because the charge bends at zero skew from the slope of the source current to that of the sink current (see the failure note on fixed skews). The static phase error is the zero of the line through the second cycle of the last two runs. The first cycle, which follows the operating point, gives a second estimate, and the bench fails if the two differ by more than 2 ps. A ten-cycle run of the worst seed at typical moved the charge by another 0.006 fC after the second cycle, which is 0.3 ps.
 
 The spur is estimated from the vctrl ripple through Kvco. The first harmonic of vctrl over the last reference period is taken after the straight line through the period's ends is removed, and it is interpolated as a complex amplitude to the zero-charge skew. Its amplitude V1 gives the first sideband by narrow-band FM:
 
