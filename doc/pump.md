@@ -127,7 +127,7 @@ The `pfdcp` bench holds the bias, detector, pump, amplifier and filter as transi
 
 ### Lock voltage and Kvco
 
-Runs of the ring with its load bank and buffer (2.6 ns from a running state, frequency from four periods of `clk`) search the band at vctrl = 0.275 V as the calibration does and keep the neighbour nearer 4.8 GHz. A second point is taken 30 mV towards 4.8 GHz, and a third at the estimated lock voltage when that lies more than 15 mV from the second. Kvco is the slope of the last two points, and the lock voltage, the ring's current and vv are interpolated between them. These runs have no mismatch.
+Runs of the ring with its load bank and buffer (from a running state, frequency from four periods of `clk`) search the band at vctrl = 0.275 V as the calibration does and keep the neighbour nearer 4.8 GHz. A second point is taken 30 mV towards 4.8 GHz, and a third at the estimated lock voltage when that lies more than 15 mV from the second. Kvco is the slope of the last two points, and the lock voltage, the ring's current and vv are interpolated between them. These runs have no mismatch. A run lasts 2.6 ns, except where a run already made has a band and a vctrl no lower, so that the new point cannot be slower. It then stops 15% after that run's seventh rising edge of `clk`, and it is run again at 2.6 ns if its own edge comes later (`ring_reruns`).
 
 ### Runs
 
@@ -149,38 +149,44 @@ The bench prints every seed's figures, and as `phase_error_ps` and `spur_dbc` th
 
 ### Results
 
-From `signoff sim signoff/altone.toml pfdcp --corner NAME` at each corner with the bench of commit 3a8b52b, schematic, icp code 3.
+From `signoff sim signoff/altone.toml pfdcp --corner NAME` at each corner with the bench of commit 88b5f32, schematic, icp code 3.
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| band, lock voltage (V) | 4, 0.289 | 2, 0.291 | 6, 0.272 |
-| Kvco at lock (GHz/V) | -2.446 | -1.027 | -3.515 |
-| static phase error, worst seed (ps) | -24.25 (seed 6) | -27.32 (seed 6) | -21.07 (seed 6) |
-| static phase error, range over the seeds (ps) | -24.25 to 8.25 | -27.32 to 4.65 | -21.07 to 9.07 |
-| reference spur, worst seed (dBc) | -78.32 (seed 5) | -85.93 (seed 6) | -74.06 (seed 5) |
-| charge gain, range over the seeds (fC/ns) | 19.4 to 42.8 | 26.2 to 42.1 | 18.2 to 47.6 |
-| detector-and-pump runs (third runs) | 21 (1) | 22 (2) | 22 (2) |
-| ring runs, CPU of the whole bench (s) | 6, 270 | 5, 214 | 6, 302 |
+| band, lock voltage (V) | 6, 0.245 | 3, 0.294 | 7, 0.280 |
+| Kvco at lock (GHz/V) | -2.289 | -1.359 | -2.717 |
+| static phase error, worst seed (ps) | -10.42 (seed 6) | -13.78 (seed 6) | 11.29 (seed 1) |
+| static phase error, range over the seeds (ps) | -10.42 to 9.51 | -13.78 to 9.48 | -6.36 to 11.29 |
+| reference spur, worst seed (dBc) | -79.13 (seed 3) | -84.83 (seed 4) | -77.33 (seed 3) |
+| ripple at zero charge, range over the seeds (uV) | 6.9 to 29.0 | 5.5 to 25.3 | 10.3 to 30.0 |
+| charge gain, range over the seeds (fC/ns) | 20.6 to 40.6 | 26.7 to 41.5 | 18.7 to 47.4 |
+| largest gap between the two estimates (ps) | 0.82 | 0.64 | 0.70 |
+| detector-and-pump runs (third runs) | 21 (1) | 20 (0) | 21 (1) |
+| ring runs | 5 | 5 | 6 |
+| CPU of the ring runs, the seed runs and the whole bench (s) | 38.3, 184.3, 225.1 | 33.4, 149.6, 184.3 | 49.3, 216.3, 268.3 |
 
-- Both rows hold at every corner, the spur with 39 dB to spare and the phase error with 12.7 ps.
-- Without mismatch the static phase error was -5.9 ps at typical (removed hand-run check). With mismatch it spreads over about 32 ps, and seed 6 is the worst at every corner.
-- The charge gain of the last two runs stands for the pump current, which spreads from 18 to 48 uA at code 3 with mismatch. Most of it comes from the bias (see the failure note on the pump current with mismatch). The gain calibration measures Kvco/N only, so this spread reaches the loop gain.
-- The ripple at zero charge is 5 to 34 uV. The two pump pulses nearly cancel there, and the ripple comes from their difference in shape: one branch starts earlier by the static phase error, and the other carries more current over the reset pulse.
-- The bench takes 786 s of CPU over the three corners, within its budget of 15 minutes.
-- With the wire loads doubled (`--at cwire=0.3e-15`) at typical, the worst seed gives -29.27 ps (seed 6) and -74.43 dBc (seed 5), so the margins at typical shrink from 15.8 ps and 43.3 dB to 10.7 ps and 39.4 dB.
+- Both rows hold at every corner, the spur with 42 dB to spare and the phase error with 26 ps.
+- With mismatch the static phase error spreads over about 20 ps at each corner. Seed 6 is the worst at typical and slow_hot, and seed 1 at fast_cold.
+- Every seed deck reached its operating point by plain Newton from the guess. The deck without mismatch needed gmin stepping at every corner.
+- The charge gain of the last two runs stands for the pump current, which spreads from 19 to 47 uA at code 3 with mismatch. Most of it comes from the bias (see the failure note on the pump current with mismatch). The gain calibration measures Kvco/N only, so this spread reaches the loop gain.
+- The two pump pulses nearly cancel at zero charge, and the ripple comes from their difference in shape: one branch starts earlier by the static phase error, and the other carries more current over the reset pulse.
+- The bench takes 678 s of CPU over the three corners, within its budget of 15 minutes. Before the guess, the two-cycle runs and the shorter ring runs it took 348 s at typical alone.
+- Against that earlier bench at typical, no seed's static phase error moved by more than 0.03 ps and no spur by more than 0.61 dB.
 
-We ran the same bench once at two crossings, outside CI: slow and cold (`--corner slow_hot --at temp=-40`) and fast and hot at low supply (`--corner fast_cold --at vdd=0.665 --at temp=125`).
+We ran the same bench once at two crossings, outside CI, with the bench of commit 0a1cf6f (ring runs all 2.6 ns long): slow and cold (`--corner slow_hot --at temp=-40`) and fast and hot at low supply (`--corner fast_cold --at vdd=0.665 --at temp=125`).
 
 | Figure | slow and cold | fast and hot, 0.665 V |
 |---|---|---|
-| band, lock voltage (V) | 0, 0.170 | 8, 0.274 |
-| Kvco at lock (GHz/V) | -3.551 | -1.109 |
-| static phase error, worst seed (ps) | -34.03 (seed 6) | -20.76 (seed 6) |
-| reference spur, worst seed (dBc) | -77.45 (seed 5) | -79.27 (seed 6) |
-| charge gain, range over the seeds (fC/ns) | 9.8 to 26.8 | 38.4 to 64.0 |
-| CPU of the whole bench (s) | 744, of which the ring runs took 508 | 254 |
+| band, lock voltage (V) | 0, 0.248 | 9, 0.290 |
+| Kvco at lock (GHz/V) | -3.602 | -1.481 |
+| static phase error, worst seed (ps) | -15.26 (seed 6) | -9.50 (seed 6) |
+| reference spur, worst seed (dBc) | -78.81 (seed 3) | -80.82 (seed 4) |
+| charge gain, range over the seeds (fC/ns) | 10.3 to 27.4 | 39.3 to 63.1 |
+| largest gap between the two estimates (ps) | 1.38 | 0.33 |
+| detector-and-pump runs (third runs) | 24 (4) | 23 (3) |
+| CPU of the whole bench (s) | 652, of which the ring runs took 403 | 263 |
 
-Slow and cold leaves the static phase error only 6 ps inside its limit.
+Every seed deck found its operating point by plain Newton at both crossings. At slow and cold one ring run (band 0 at vctrl = 0.275 V) took 344 s of CPU, because its transient needed more than three times the usual number of time points. The gap between the two estimates is largest there, 1.38 ps against the bench's limit of 2 ps.
 
 Not covered by the bench: the `cal` precharge from an empty filter, which the removed check ran at typical (within 20 mV of vmid in 0.38 us and within 5 mV in 0.76 us), the reset pulse widths and the block's power (the `loop` bench prints the whole loop's power). The kit cells and the ideal filter components carry no mismatch.
 

@@ -25,7 +25,7 @@ Seed 6 at fast_cold reached an operating point whenever anything changed, as the
 
 The bench first solves the operating point of the same deck without mismatch (`nominal.sp`, about 2.5 s of CPU). `altone.nodeset` turns its node voltages into `.nodeset` lines (`guess.spice`, 186 nodes), and every seed deck includes them. Mismatch moves the nodes by a few mV, so plain Newton converges from the guess without gmin or source stepping. The guess only starts Newton, and each deck still finds the operating point of its own seeded circuit. The bench checks that the guess holds the detector cleared (up and dn low), because the latches can also hold a pulse at DC and the first cycle of each run is measured. A deck that finds no operating point now stops the bench at once instead of being repeated with smaller steps.
 
-With the guess, none of the 21 to 22 seed decks at any corner or crossing needed gmin stepping, and the operating point costs about 0.1 s of CPU instead of 1.5 s. The deck without mismatch still needs gmin stepping. It is one deck a corner, and a failure there stops the bench with its own message.
+With the guess, none of the seed decks (20 to 24 a run) at the three corners and the two crossings needed gmin stepping, and the operating point costs about 0.1 s of CPU instead of 1.5 s. The deck without mismatch still needs gmin stepping. It is one deck a corner, and a failure there stops the bench with its own message.
 
 ## Runs
 
