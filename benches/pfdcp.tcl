@@ -288,8 +288,8 @@ proc ring_header {text} {
 set supply_net [lindex [ring_header $cells_text] 0]
 
 # A point that cannot run slower than one already measured (no higher band and no higher vctrl)
-# stops 15% after that run's last measured edge instead of at 2.6 ns. Should its own edge still
-# come too late, the point is run again at full length.
+# stops 15% and 50 ps after that run's last measured edge instead of at 2.6 ns. Should its own edge
+# still come too late, the point is run again at full length.
 proc ring_stop {band vctrl} {
     global ring_length ring_measured
     set length $ring_length

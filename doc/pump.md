@@ -127,7 +127,7 @@ The `pfdcp` bench holds the bias, detector, pump, amplifier and filter as transi
 
 ### Lock voltage and Kvco
 
-Runs of the ring with its load bank and buffer (from a running state, frequency from four periods of `clk`) search the band at vctrl = 0.275 V as the calibration does and keep the neighbour nearer 4.8 GHz. A second point is taken 30 mV towards 4.8 GHz, and a third at the estimated lock voltage when that lies more than 15 mV from the second. Kvco is the slope of the last two points, and the lock voltage, the ring's current and vv are interpolated between them. These runs have no mismatch. A run lasts 2.6 ns, except where a run already made has a band and a vctrl no lower, so that the new point cannot be slower. It then stops 15% after that run's seventh rising edge of `clk`, and it is run again at 2.6 ns if its own edge comes later (`ring_reruns`).
+Runs of the ring with its load bank and buffer (from a running state, frequency from four periods of `clk`) search the band at vctrl = 0.275 V as the calibration does and keep the neighbour nearer 4.8 GHz. A second point is taken 30 mV towards 4.8 GHz, and a third at the estimated lock voltage when that lies more than 15 mV from the second. Kvco is the slope of the last two points, and the lock voltage, the ring's current and vv are interpolated between them. These runs have no mismatch. A run lasts 2.6 ns, except where a run already made has a band and a vctrl no lower, so that the new point cannot be slower. It then stops 15% and 50 ps after that run's seventh rising edge of `clk`, and it is run again at 2.6 ns if its own edge comes later (`ring_reruns`).
 
 ### Runs
 
@@ -172,6 +172,7 @@ From `signoff sim signoff/altone.toml pfdcp --corner NAME` at each corner with t
 - The two pump pulses nearly cancel at zero charge, and the ripple comes from their difference in shape: one branch starts earlier by the static phase error, and the other carries more current over the reset pulse.
 - The bench takes 678 s of CPU over the three corners, within its budget of 15 minutes. Before the guess, the two-cycle runs and the shorter ring runs it took 348 s at typical alone.
 - Against that earlier bench at typical, no seed's static phase error moved by more than 0.03 ps and no spur by more than 0.61 dB.
+- With the wire loads doubled (`--at cwire=0.3e-15`) at typical and the same bench, the worst seed gives -13.71 ps (seed 6) and -75.75 dBc (seed 3), so the margins at typical shrink from 29.6 ps and 44.1 dB to 26.3 ps and 40.8 dB. The two estimates differ by up to 1.31 ps there.
 
 We ran the same bench once at two crossings, outside CI, with the bench of commit 0a1cf6f (ring runs all 2.6 ns long): slow and cold (`--corner slow_hot --at temp=-40`) and fast and hot at low supply (`--corner fast_cold --at vdd=0.665 --at temp=125`).
 

@@ -12,9 +12,9 @@ Each seed deck ran 2.5 reference periods. The first reference edge came 0.5 ns i
 
 The first reference edge is placed half a period in, so the first whole cycle starts at time zero and a run ends after two cycles (6.8 ns instead of 8.9 ns). With the starting guess from the note on the operating point at fast_cold, seed 6's first deck at fast_cold takes 8.5 s of CPU instead of 13.7 s.
 
-The figures now come from the second cycle instead of the third. Against the bench before the change, no seed's static phase error at typical moved by more than 0.03 ps, and no spur by more than 0.61 dB. The second estimate now comes from the first cycle after the operating point. It lies up to 0.82 ps from the figure at the corners and 1.38 ps at slow and cold, which is still inside the bench's 2 ps limit.
+The figures now come from the second cycle instead of the third. Against the bench before the change, no seed's static phase error at typical moved by more than 0.03 ps, and no spur by more than 0.61 dB. The second estimate now comes from the first cycle after the operating point. It lies up to 0.82 ps from the figure at the corners, 1.31 ps at typical with doubled wire loads and 1.38 ps at slow and cold, which is still inside the bench's 2 ps limit.
 
-Ring points that cannot run slower than one already measured (no higher band and no higher vctrl) stop 15% after that run's seventh rising edge of `clk` instead of at 2.6 ns, which saves about 15 s at fast_cold. A point whose own edge comes too late is run again at full length. With the stop set to half that edge time, a run at typical made four such reruns and gave the same figures.
+Ring points that cannot run slower than one already measured (no higher band and no higher vctrl) stop 15% and 50 ps after that run's seventh rising edge of `clk` instead of at 2.6 ns, which saves about 15 s at fast_cold. A point whose own edge comes too late is run again at full length. With the stop set to half that edge time, a run at typical made four such reruns and gave the same figures.
 
 The bench now takes 225, 184 and 268 s at typical, slow_hot and fast_cold (678 s in all).
 

@@ -6,9 +6,9 @@ The `pfdcp` bench stopped at fast_cold on the first run of seed 6. Dynamic gmin 
 
 ## Cause
 
-No detector-and-pump deck reached its operating point by plain Newton from all nodes at zero. The first decks of all ten seeds at typical and at fast_cold needed gmin stepping. At that starting point `cal` and its complement are both at zero, so the pass gates to `amp_in` are off and the amplifier's input floats, the detector's latches have no defined state, and the internal drain and thermal nodes of many BSIM-CMG devices are nearly without conductance. Which homotopy gets through depends on small details, so seed 6 at -40 C was simply the case where all three failed. `start` is not the cause. It is the node with the largest error once the failed transient operating point has cut its step to 1e-23 s.
+No detector-and-pump deck reached its operating point by plain Newton from all nodes at zero. The first decks of all ten seeds at typical and at fast_cold needed gmin stepping. At that starting point `cal` and its complement are both at zero, so the pass gates to `amp_in` are off and the amplifier's input floats, the detector's latches have no defined state, and the internal drain and thermal nodes of many BSIM-CMG devices are nearly without conductance. Which homotopy gets through depends on small details, so seed 6 at -40 C was the case where all three failed. `start` is not the cause. It is the node with the largest error once the failed transient operating point has cut its step to 1e-23 s.
 
-Seed 6 at fast_cold reached an operating point whenever anything changed, as the table shows. Only a guess of every node let plain Newton converge.
+Seed 6 at fast_cold reached an operating point after almost any small change, as the table shows. Only a guess of every node let plain Newton converge.
 
 | Variant of seed 6's first deck at fast_cold | Operating point |
 |---|---|
