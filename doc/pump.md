@@ -193,7 +193,7 @@ Not covered by the bench: the `cal` precharge from an empty filter, which the re
 
 ### Running a deck by hand
 
-Every deck of the bench is a plain ngspice deck with absolute includes, left in the run folder (`build/signoff/altone.sim.pfdcp/spec/pfdcp/CORNER`) with its seeded netlist `cells_seedK.spice`. Copy signoff's `.spiceinit` next to it and run it there:
+Every deck of the bench is a plain ngspice deck with absolute includes, left in the run folder (`build/signoff/altone.sim.pfdcp/spec/pfdcp/CORNER`) with its seeded netlist `cells_seedK.spice` and the starting guess `guess.spice`. Copy signoff's `.spiceinit` next to it and run it there:
 
 ```
 cd build/signoff/altone.sim.pfdcp/spec/pfdcp/typical
