@@ -174,21 +174,7 @@ $feedback_load
 [reference_lines 1n]
 
 * WIRES
-cw_fb_mid fb_mid vss {cwire}
-cw_fb fb vss {cwire}
-cw_vctrl vctrl vss {cwire}
-cw_header_main header_main vss {cwire}
-cw_ibias_cp ibias_cp vss {cwire}
-cw_ibias_amp ibias_amp vss {cwire}
-cw_vbh vbh vss {cwire}
-cw_vmid vmid vss {cwire}
-cw_up up vss {cwire}
-cw_upb upb vss {cwire}
-cw_dn dn vss {cwire}
-cw_dnb dnb vss {cwire}
-cw_vcp vcp vss {cwire}
-cw_dump dump vss {cwire}
-cw_amp_in amp_in vss {cwire}
+[wire_loads {fb_mid fb vctrl header_main ibias_cp ibias_amp vbh vmid up upb dn dnb vcp dump amp_in}]
 
 * dump is left to the operating point, where the amplifier is at its own balance.
 .ic v(vcp)=$vlock v(xlpf.zero)=$vlock v(vctrl)=$vlock v(drift)=0

@@ -420,22 +420,7 @@ $header_lines
 rring_load ring_$supply_net vss [format %.6g $ring_load]
 
 * WIRES
-cw_ref_mid ref_mid vss {cwire}
-cw_ref ref vss {cwire}
-cw_fb_mid fb_mid vss {cwire}
-cw_fb fb vss {cwire}
-cw_ibias_cp ibias_cp vss {cwire}
-cw_ibias_amp ibias_amp vss {cwire}
-cw_vbh vbh vss {cwire}
-cw_vmid vmid vss {cwire}
-cw_up up vss {cwire}
-cw_upb upb vss {cwire}
-cw_dn dn vss {cwire}
-cw_dnb dnb vss {cwire}
-cw_vcp vcp vss {cwire}
-cw_dump dump vss {cwire}
-cw_amp_in amp_in vss {cwire}
-cw_vctrl vctrl vss {cwire}
+[wire_loads {ref_mid ref fb_mid fb ibias_cp ibias_amp vbh vmid up upb dn dnb vcp dump amp_in vctrl}]
 
 * PRESET
 * dump is left to the operating point. Forced to vctrl, it pulls the amplifier off its own

@@ -85,3 +85,8 @@ proc run_python {root args} {
     }
     return $output
 }
+
+# Route load of 0.15 fF (cwire) on each local net of a deck
+proc wire_loads {nets} {
+    return [join [lmap net $nets {format "cw_%s %s vss {cwire}" $net $net}] \n]
+}
