@@ -1,28 +1,32 @@
 .subckt cp up upb dn dnb cal vmid ibias icp0 icp1 icp2 icp3 out dump amp_in vdd vss
 
 * CONTROL INVERTERS
-ncalb_p calb cal vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
-ncalb_n calb cal vss vss nmos_rvt l=20n nfin=1 $ control inverter, static
-nicp0b_p icp0b icp0 vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
-nicp0b_n icp0b icp0 vss vss nmos_rvt l=20n nfin=1 $ control inverter, static
-nicp1b_p icp1b icp1 vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
-nicp1b_n icp1b icp1 vss vss nmos_rvt l=20n nfin=1 $ control inverter, static
-nicp2b_p icp2b icp2 vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
-nicp2b_n icp2b icp2 vss vss nmos_rvt l=20n nfin=1 $ control inverter, static
-nicp3b_p icp3b icp3 vdd vdd pmos_rvt l=20n nfin=1 $ control inverter, static
-nicp3b_n icp3b icp3 vss vss nmos_rvt l=20n nfin=1 $ control inverter, static
+* Static, minimum size
+ncalb_p calb cal vdd vdd pmos_rvt l=20n nfin=1
+ncalb_n calb cal vss vss nmos_rvt l=20n nfin=1
+nicp0b_p icp0b icp0 vdd vdd pmos_rvt l=20n nfin=1
+nicp0b_n icp0b icp0 vss vss nmos_rvt l=20n nfin=1
+nicp1b_p icp1b icp1 vdd vdd pmos_rvt l=20n nfin=1
+nicp1b_n icp1b icp1 vss vss nmos_rvt l=20n nfin=1
+nicp2b_p icp2b icp2 vdd vdd pmos_rvt l=20n nfin=1
+nicp2b_n icp2b icp2 vss vss nmos_rvt l=20n nfin=1
+nicp3b_p icp3b icp3 vdd vdd pmos_rvt l=20n nfin=1
+nicp3b_n icp3b icp3 vss vss nmos_rvt l=20n nfin=1
 
 * REFERENCE MIRRORS
 * Every current device is a stack of three for a longer effective gate.
-ninput_diode_0 ibias ibias input_diode_m0 vss nmos_lvt l=20n nfin=24 $ 10 uA from the bias
-ninput_diode_1 input_diode_m0 ibias input_diode_m1 vss nmos_lvt l=20n nfin=24 $ 10 uA from the bias
-ninput_diode_2 input_diode_m1 ibias vss vss nmos_lvt l=20n nfin=24 $ 10 uA from the bias
-nfeed_0 source_ref ibias feed_m0 vss nmos_lvt l=20n nfin=24 $ feeds the PMOS diode
-nfeed_1 feed_m0 ibias feed_m1 vss nmos_lvt l=20n nfin=24 $ feeds the PMOS diode
-nfeed_2 feed_m1 ibias vss vss nmos_lvt l=20n nfin=24 $ feeds the PMOS diode
-nsource_diode_0 source_ref source_ref source_diode_m0 vdd pmos_lvt l=20n nfin=26 $ PMOS reference, sets Icp
-nsource_diode_1 source_diode_m0 source_ref source_diode_m1 vdd pmos_lvt l=20n nfin=26 $ PMOS reference, sets Icp
-nsource_diode_2 source_diode_m1 source_ref vdd vdd pmos_lvt l=20n nfin=26 $ PMOS reference, sets Icp
+* 10 uA from the bias
+ninput_diode_0 ibias ibias input_diode_m0 vss nmos_lvt l=20n nfin=24
+ninput_diode_1 input_diode_m0 ibias input_diode_m1 vss nmos_lvt l=20n nfin=24
+ninput_diode_2 input_diode_m1 ibias vss vss nmos_lvt l=20n nfin=24
+* Feeds the PMOS diode
+nfeed_0 source_ref ibias feed_m0 vss nmos_lvt l=20n nfin=24
+nfeed_1 feed_m0 ibias feed_m1 vss nmos_lvt l=20n nfin=24
+nfeed_2 feed_m1 ibias vss vss nmos_lvt l=20n nfin=24
+* PMOS reference, sets Icp
+nsource_diode_0 source_ref source_ref source_diode_m0 vdd pmos_lvt l=20n nfin=26
+nsource_diode_1 source_diode_m0 source_ref source_diode_m1 vdd pmos_lvt l=20n nfin=26
+nsource_diode_2 source_diode_m1 source_ref vdd vdd pmos_lvt l=20n nfin=26
 
 * REPLICA
 * A unit source and a unit sink meet at replica through copies of the steering switches.
@@ -30,92 +34,108 @@ nsource_diode_2 source_diode_m1 source_ref vdd vdd pmos_lvt l=20n nfin=26 $ PMOS
 * currents match wherever vctrl is in its window. Each switch copy is one eighteenth of a
 * steering switch and carries one eighteenth of the code 15 current, so at 90 uA the
 * replica reproduces the segments' drain voltages even where the sinks leave saturation.
-nreplica_source_0 replica_source_d source_ref replica_source_m0 vdd pmos_lvt l=20n nfin=12 $ one source unit
-nreplica_source_1 replica_source_m0 source_ref replica_source_m1 vdd pmos_lvt l=20n nfin=12 $ one source unit
-nreplica_source_2 replica_source_m1 source_ref vdd vdd pmos_lvt l=20n nfin=12 $ one source unit
+* One source unit
+nreplica_source_0 replica_source_d source_ref replica_source_m0 vdd pmos_lvt l=20n nfin=12
+nreplica_source_1 replica_source_m0 source_ref replica_source_m1 vdd pmos_lvt l=20n nfin=12
+nreplica_source_2 replica_source_m1 source_ref vdd vdd pmos_lvt l=20n nfin=12
 nreplica_source_switch replica vss replica_source_d vdd pmos_slvt l=20n nfin=1 $ 1/18 of a source switch, always on
 nreplica_sink_switch replica vdd replica_sink_d vss nmos_slvt l=20n nfin=1 $ 1/18 of a sink switch, always on
-nreplica_sink_0 replica_sink_d sink_drive replica_sink_m0 vss nmos_slvt l=20n nfin=12 $ one sink unit
-nreplica_sink_1 replica_sink_m0 sink_drive replica_sink_m1 vss nmos_slvt l=20n nfin=12 $ one sink unit
-nreplica_sink_2 replica_sink_m1 sink_drive vss vss nmos_slvt l=20n nfin=12 $ one sink unit
+* One sink unit
+nreplica_sink_0 replica_sink_d sink_drive replica_sink_m0 vss nmos_slvt l=20n nfin=12
+nreplica_sink_1 replica_sink_m0 sink_drive replica_sink_m1 vss nmos_slvt l=20n nfin=12
+nreplica_sink_2 replica_sink_m1 sink_drive vss vss nmos_slvt l=20n nfin=12
 
 * ERROR AMPLIFIER
 nerror_tail error_tail source_ref vdd vdd pmos_lvt l=20n nfin=4 $ about 5 uA from the PMOS reference
-nerror_inp error_mirror replica error_tail vdd pmos_slvt l=20n nfin=8 $ weak inversion for input range
-nerror_inn sink_drive out error_tail vdd pmos_slvt l=20n nfin=8 $ weak inversion for input range
-nerror_load_0 error_mirror error_mirror error_load_m0 vss nmos_slvt l=20n nfin=4 $ mirror load
-nerror_load_1 error_load_m0 error_mirror vss vss nmos_slvt l=20n nfin=4 $ mirror load
-nerror_out_0 sink_drive error_mirror error_out_m0 vss nmos_slvt l=20n nfin=4 $ mirror load
-nerror_out_1 error_out_m0 error_mirror vss vss nmos_slvt l=20n nfin=4 $ mirror load
+* Weak inversion for input range
+nerror_inp error_mirror replica error_tail vdd pmos_slvt l=20n nfin=8
+nerror_inn sink_drive out error_tail vdd pmos_slvt l=20n nfin=8
+* Mirror load
+nerror_load_0 error_mirror error_mirror error_load_m0 vss nmos_slvt l=20n nfin=4
+nerror_load_1 error_load_m0 error_mirror vss vss nmos_slvt l=20n nfin=4
+nerror_out_0 sink_drive error_mirror error_out_m0 vss nmos_slvt l=20n nfin=4
+nerror_out_1 error_out_m0 error_mirror vss vss nmos_slvt l=20n nfin=4
 rerror_zero sink_drive error_comp {10k*rscale}
 cerror_comp error_comp replica {0.2p*cscale}
 
 * GATE BUSES
-* cal turns every source off, so that the amplifier alone sets the filter voltage.
-nsink_bus_on_n sink_drive calb sink_bus vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsink_bus_on_p sink_drive cal sink_bus vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsink_bus_off sink_bus cal vss vss nmos_rvt l=20n nfin=1 $ holds the sinks off
-nsource_bus_on_n source_ref calb source_bus vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsource_bus_on_p source_ref cal source_bus vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsource_bus_off source_bus calb vdd vdd pmos_rvt l=20n nfin=1 $ holds the sources off
+* cal turns every source off, so that the amplifier alone sets the filter voltage. Every gate pass
+* is a single-fin transmission gate with a pull-off device that holds its bus or segment off, and
+* none of them carries DC current.
+nsink_bus_on_n sink_drive calb sink_bus vss nmos_lvt l=20n nfin=1
+nsink_bus_on_p sink_drive cal sink_bus vdd pmos_lvt l=20n nfin=1
+nsink_bus_off sink_bus cal vss vss nmos_rvt l=20n nfin=1
+nsource_bus_on_n source_ref calb source_bus vss nmos_lvt l=20n nfin=1
+nsource_bus_on_p source_ref cal source_bus vdd pmos_lvt l=20n nfin=1
+nsource_bus_off source_bus calb vdd vdd pmos_rvt l=20n nfin=1
 
 * SINK SEGMENTS
-nsink_base_0 sink sink_bus sink_base_m0 vss nmos_slvt l=20n nfin=36 $ 15 uA base
-nsink_base_1 sink_base_m0 sink_bus sink_base_m1 vss nmos_slvt l=20n nfin=36 $ 15 uA base
-nsink_base_2 sink_base_m1 sink_bus vss vss nmos_slvt l=20n nfin=36 $ 15 uA base
-nsink_gate0_on_n sink_bus icp0 sink_gate0 vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsink_gate0_on_p sink_bus icp0b sink_gate0 vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsink_gate0_off sink_gate0 icp0b vss vss nmos_rvt l=20n nfin=1 $ holds the segment off
-nsink_segment0_0 sink sink_gate0 sink_segment0_m0 vss nmos_slvt l=20n nfin=12 $ 5 uA for icp0
-nsink_segment0_1 sink_segment0_m0 sink_gate0 sink_segment0_m1 vss nmos_slvt l=20n nfin=12 $ 5 uA for icp0
-nsink_segment0_2 sink_segment0_m1 sink_gate0 vss vss nmos_slvt l=20n nfin=12 $ 5 uA for icp0
-nsink_gate1_on_n sink_bus icp1 sink_gate1 vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsink_gate1_on_p sink_bus icp1b sink_gate1 vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsink_gate1_off sink_gate1 icp1b vss vss nmos_rvt l=20n nfin=1 $ holds the segment off
-nsink_segment1_0 sink sink_gate1 sink_segment1_m0 vss nmos_slvt l=20n nfin=24 $ 10 uA for icp1
-nsink_segment1_1 sink_segment1_m0 sink_gate1 sink_segment1_m1 vss nmos_slvt l=20n nfin=24 $ 10 uA for icp1
-nsink_segment1_2 sink_segment1_m1 sink_gate1 vss vss nmos_slvt l=20n nfin=24 $ 10 uA for icp1
-nsink_gate2_on_n sink_bus icp2 sink_gate2 vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsink_gate2_on_p sink_bus icp2b sink_gate2 vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsink_gate2_off sink_gate2 icp2b vss vss nmos_rvt l=20n nfin=1 $ holds the segment off
-nsink_segment2_0 sink sink_gate2 sink_segment2_m0 vss nmos_slvt l=20n nfin=48 $ 20 uA for icp2
-nsink_segment2_1 sink_segment2_m0 sink_gate2 sink_segment2_m1 vss nmos_slvt l=20n nfin=48 $ 20 uA for icp2
-nsink_segment2_2 sink_segment2_m1 sink_gate2 vss vss nmos_slvt l=20n nfin=48 $ 20 uA for icp2
-nsink_gate3_on_n sink_bus icp3 sink_gate3 vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsink_gate3_on_p sink_bus icp3b sink_gate3 vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsink_gate3_off sink_gate3 icp3b vss vss nmos_rvt l=20n nfin=1 $ holds the segment off
-nsink_segment3_0 sink sink_gate3 sink_segment3_m0 vss nmos_slvt l=20n nfin=96 $ 40 uA for icp3
-nsink_segment3_1 sink_segment3_m0 sink_gate3 sink_segment3_m1 vss nmos_slvt l=20n nfin=96 $ 40 uA for icp3
-nsink_segment3_2 sink_segment3_m1 sink_gate3 vss vss nmos_slvt l=20n nfin=96 $ 40 uA for icp3
+* 15 uA base
+nsink_base_0 sink sink_bus sink_base_m0 vss nmos_slvt l=20n nfin=36
+nsink_base_1 sink_base_m0 sink_bus sink_base_m1 vss nmos_slvt l=20n nfin=36
+nsink_base_2 sink_base_m1 sink_bus vss vss nmos_slvt l=20n nfin=36
+nsink_gate0_on_n sink_bus icp0 sink_gate0 vss nmos_lvt l=20n nfin=1
+nsink_gate0_on_p sink_bus icp0b sink_gate0 vdd pmos_lvt l=20n nfin=1
+nsink_gate0_off sink_gate0 icp0b vss vss nmos_rvt l=20n nfin=1
+* 5 uA for icp0
+nsink_segment0_0 sink sink_gate0 sink_segment0_m0 vss nmos_slvt l=20n nfin=12
+nsink_segment0_1 sink_segment0_m0 sink_gate0 sink_segment0_m1 vss nmos_slvt l=20n nfin=12
+nsink_segment0_2 sink_segment0_m1 sink_gate0 vss vss nmos_slvt l=20n nfin=12
+nsink_gate1_on_n sink_bus icp1 sink_gate1 vss nmos_lvt l=20n nfin=1
+nsink_gate1_on_p sink_bus icp1b sink_gate1 vdd pmos_lvt l=20n nfin=1
+nsink_gate1_off sink_gate1 icp1b vss vss nmos_rvt l=20n nfin=1
+* 10 uA for icp1
+nsink_segment1_0 sink sink_gate1 sink_segment1_m0 vss nmos_slvt l=20n nfin=24
+nsink_segment1_1 sink_segment1_m0 sink_gate1 sink_segment1_m1 vss nmos_slvt l=20n nfin=24
+nsink_segment1_2 sink_segment1_m1 sink_gate1 vss vss nmos_slvt l=20n nfin=24
+nsink_gate2_on_n sink_bus icp2 sink_gate2 vss nmos_lvt l=20n nfin=1
+nsink_gate2_on_p sink_bus icp2b sink_gate2 vdd pmos_lvt l=20n nfin=1
+nsink_gate2_off sink_gate2 icp2b vss vss nmos_rvt l=20n nfin=1
+* 20 uA for icp2
+nsink_segment2_0 sink sink_gate2 sink_segment2_m0 vss nmos_slvt l=20n nfin=48
+nsink_segment2_1 sink_segment2_m0 sink_gate2 sink_segment2_m1 vss nmos_slvt l=20n nfin=48
+nsink_segment2_2 sink_segment2_m1 sink_gate2 vss vss nmos_slvt l=20n nfin=48
+nsink_gate3_on_n sink_bus icp3 sink_gate3 vss nmos_lvt l=20n nfin=1
+nsink_gate3_on_p sink_bus icp3b sink_gate3 vdd pmos_lvt l=20n nfin=1
+nsink_gate3_off sink_gate3 icp3b vss vss nmos_rvt l=20n nfin=1
+* 40 uA for icp3
+nsink_segment3_0 sink sink_gate3 sink_segment3_m0 vss nmos_slvt l=20n nfin=96
+nsink_segment3_1 sink_segment3_m0 sink_gate3 sink_segment3_m1 vss nmos_slvt l=20n nfin=96
+nsink_segment3_2 sink_segment3_m1 sink_gate3 vss vss nmos_slvt l=20n nfin=96
 
 * SOURCE SEGMENTS
-nsource_base_0 source source_bus source_base_m0 vdd pmos_lvt l=20n nfin=36 $ 15 uA base
-nsource_base_1 source_base_m0 source_bus source_base_m1 vdd pmos_lvt l=20n nfin=36 $ 15 uA base
-nsource_base_2 source_base_m1 source_bus vdd vdd pmos_lvt l=20n nfin=36 $ 15 uA base
-nsource_gate0_on_n source_bus icp0 source_gate0 vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsource_gate0_on_p source_bus icp0b source_gate0 vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsource_gate0_off source_gate0 icp0 vdd vdd pmos_rvt l=20n nfin=1 $ holds the segment off
-nsource_segment0_0 source source_gate0 source_segment0_m0 vdd pmos_lvt l=20n nfin=12 $ 5 uA for icp0
-nsource_segment0_1 source_segment0_m0 source_gate0 source_segment0_m1 vdd pmos_lvt l=20n nfin=12 $ 5 uA for icp0
-nsource_segment0_2 source_segment0_m1 source_gate0 vdd vdd pmos_lvt l=20n nfin=12 $ 5 uA for icp0
-nsource_gate1_on_n source_bus icp1 source_gate1 vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsource_gate1_on_p source_bus icp1b source_gate1 vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsource_gate1_off source_gate1 icp1 vdd vdd pmos_rvt l=20n nfin=1 $ holds the segment off
-nsource_segment1_0 source source_gate1 source_segment1_m0 vdd pmos_lvt l=20n nfin=24 $ 10 uA for icp1
-nsource_segment1_1 source_segment1_m0 source_gate1 source_segment1_m1 vdd pmos_lvt l=20n nfin=24 $ 10 uA for icp1
-nsource_segment1_2 source_segment1_m1 source_gate1 vdd vdd pmos_lvt l=20n nfin=24 $ 10 uA for icp1
-nsource_gate2_on_n source_bus icp2 source_gate2 vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsource_gate2_on_p source_bus icp2b source_gate2 vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsource_gate2_off source_gate2 icp2 vdd vdd pmos_rvt l=20n nfin=1 $ holds the segment off
-nsource_segment2_0 source source_gate2 source_segment2_m0 vdd pmos_lvt l=20n nfin=48 $ 20 uA for icp2
-nsource_segment2_1 source_segment2_m0 source_gate2 source_segment2_m1 vdd pmos_lvt l=20n nfin=48 $ 20 uA for icp2
-nsource_segment2_2 source_segment2_m1 source_gate2 vdd vdd pmos_lvt l=20n nfin=48 $ 20 uA for icp2
-nsource_gate3_on_n source_bus icp3 source_gate3 vss nmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsource_gate3_on_p source_bus icp3b source_gate3 vdd pmos_lvt l=20n nfin=1 $ gate pass, no DC current
-nsource_gate3_off source_gate3 icp3 vdd vdd pmos_rvt l=20n nfin=1 $ holds the segment off
-nsource_segment3_0 source source_gate3 source_segment3_m0 vdd pmos_lvt l=20n nfin=96 $ 40 uA for icp3
-nsource_segment3_1 source_segment3_m0 source_gate3 source_segment3_m1 vdd pmos_lvt l=20n nfin=96 $ 40 uA for icp3
-nsource_segment3_2 source_segment3_m1 source_gate3 vdd vdd pmos_lvt l=20n nfin=96 $ 40 uA for icp3
+* 15 uA base
+nsource_base_0 source source_bus source_base_m0 vdd pmos_lvt l=20n nfin=36
+nsource_base_1 source_base_m0 source_bus source_base_m1 vdd pmos_lvt l=20n nfin=36
+nsource_base_2 source_base_m1 source_bus vdd vdd pmos_lvt l=20n nfin=36
+nsource_gate0_on_n source_bus icp0 source_gate0 vss nmos_lvt l=20n nfin=1
+nsource_gate0_on_p source_bus icp0b source_gate0 vdd pmos_lvt l=20n nfin=1
+nsource_gate0_off source_gate0 icp0 vdd vdd pmos_rvt l=20n nfin=1
+* 5 uA for icp0
+nsource_segment0_0 source source_gate0 source_segment0_m0 vdd pmos_lvt l=20n nfin=12
+nsource_segment0_1 source_segment0_m0 source_gate0 source_segment0_m1 vdd pmos_lvt l=20n nfin=12
+nsource_segment0_2 source_segment0_m1 source_gate0 vdd vdd pmos_lvt l=20n nfin=12
+nsource_gate1_on_n source_bus icp1 source_gate1 vss nmos_lvt l=20n nfin=1
+nsource_gate1_on_p source_bus icp1b source_gate1 vdd pmos_lvt l=20n nfin=1
+nsource_gate1_off source_gate1 icp1 vdd vdd pmos_rvt l=20n nfin=1
+* 10 uA for icp1
+nsource_segment1_0 source source_gate1 source_segment1_m0 vdd pmos_lvt l=20n nfin=24
+nsource_segment1_1 source_segment1_m0 source_gate1 source_segment1_m1 vdd pmos_lvt l=20n nfin=24
+nsource_segment1_2 source_segment1_m1 source_gate1 vdd vdd pmos_lvt l=20n nfin=24
+nsource_gate2_on_n source_bus icp2 source_gate2 vss nmos_lvt l=20n nfin=1
+nsource_gate2_on_p source_bus icp2b source_gate2 vdd pmos_lvt l=20n nfin=1
+nsource_gate2_off source_gate2 icp2 vdd vdd pmos_rvt l=20n nfin=1
+* 20 uA for icp2
+nsource_segment2_0 source source_gate2 source_segment2_m0 vdd pmos_lvt l=20n nfin=48
+nsource_segment2_1 source_segment2_m0 source_gate2 source_segment2_m1 vdd pmos_lvt l=20n nfin=48
+nsource_segment2_2 source_segment2_m1 source_gate2 vdd vdd pmos_lvt l=20n nfin=48
+nsource_gate3_on_n source_bus icp3 source_gate3 vss nmos_lvt l=20n nfin=1
+nsource_gate3_on_p source_bus icp3b source_gate3 vdd pmos_lvt l=20n nfin=1
+nsource_gate3_off source_gate3 icp3 vdd vdd pmos_rvt l=20n nfin=1
+* 40 uA for icp3
+nsource_segment3_0 source source_gate3 source_segment3_m0 vdd pmos_lvt l=20n nfin=96
+nsource_segment3_1 source_segment3_m0 source_gate3 source_segment3_m1 vdd pmos_lvt l=20n nfin=96
+nsource_segment3_2 source_segment3_m1 source_gate3 vdd vdd pmos_lvt l=20n nfin=96
 
 * STEERING
 * UP steers the sink to the output and DN the source, so a leading reference lowers out.
@@ -130,10 +150,11 @@ nsteer_dnb dump dn source vdd pmos_slvt l=20n nfin=18 $ matches nsteer_dn
 * 0.2 V. With cal low both halves see dump at out, so they leak next to nothing.
 nshort_n dump cal out vss nmos_slvt l=20n nfin=96 $ about 0.1 k at slow_hot
 nshort_p dump calb out vdd pmos_slvt l=20n nfin=24 $ helps above vmid
-nfollow_n out calb amp_in vss nmos_lvt l=20n nfin=1 $ drives a gate only
-nfollow_p out cal amp_in vdd pmos_lvt l=20n nfin=1 $ drives a gate only
-nhold_n vmid cal amp_in vss nmos_lvt l=20n nfin=1 $ drives a gate only
-nhold_p vmid calb amp_in vdd pmos_lvt l=20n nfin=1 $ drives a gate only
+* Drives a gate only
+nfollow_n out calb amp_in vss nmos_lvt l=20n nfin=1
+nfollow_p out cal amp_in vdd pmos_lvt l=20n nfin=1
+nhold_n vmid cal amp_in vss nmos_lvt l=20n nfin=1
+nhold_p vmid calb amp_in vdd pmos_lvt l=20n nfin=1
 
 * WIRES
 cw_calb calb vss {cwire}
