@@ -169,6 +169,7 @@ def test_check_sequence_counts_one_miscount(tmp_path):
     run = divider.check_sequence(path, VDD, skip=0)
     assert run["counts"].tolist() == counts
     assert run["expected"].tolist() == words
+    assert run["first_fb_periods"] == pytest.approx(3.925, abs=0.01)
     figures = divider.sequence_figures([run])
     assert figures["miscounts"] == 1
     assert figures["counts_checked"] == 7
@@ -246,28 +247,81 @@ def test_mash_stretch_holds_every_pair_of_the_stream():
     assert divider.holds_run(words.tolist(), [15, 18, 15])
 
 
-def write_speed(path, time, clock, feedback, clock4):
-    data = np.column_stack([np.column_stack([time, wave]) for wave in (clock, feedback, clock4)])
+def write_two_rates(path, counts, words, change, second_period, delay=80e-12, first=3):
+    """A wrdata file whose input clock moves from PERIOD to second_period at change."""
+    stop = change + (sum(counts) + 8) * max(PERIOD, second_period)
+    early = np.arange(PERIOD / 2, change, PERIOD)
+    clock_rises = np.concatenate([early, early[-1] + np.arange(1, 400) * second_period])
+    clock_rises = clock_rises[clock_rises < stop - 2 * second_period]
+    time = np.arange(0, stop, STEP / 2)
+    feedback_rises = clock_rises[first + np.concatenate([[0], np.cumsum(counts)])] + delay
+    columns = {"clk": pulses(time, clock_rises, [0.4 * second_period] * len(clock_rises)),
+               "fb": pulses(time, feedback_rises, [2 * second_period] * len(feedback_rises)),
+               "supply": np.zeros_like(time)}
+    for name in ("out0", "clk4", "mod2"):
+        columns[name] = columns["clk"]
+    for bit in range(5):
+        level = np.full_like(time, (words[0] >> bit) & 1, dtype=float)
+        for change_time, word in zip(feedback_rises + 30e-12, words):
+            level[time >= change_time] = (word >> bit) & 1
+        columns[f"p{bit}"] = VDD * level
+    np.savetxt(path, np.column_stack([np.column_stack([time, columns[name]]) for name in divider.SEQUENCE_COLUMNS]))
+
+
+def test_check_speed_counts_against_registered_words_and_clock4(tmp_path):
+    counts = [16, 15, 16, 15, 16]
+    path = tmp_path / "speed.txt"
+    write_sequence(path, counts, counts + [16])
+    data = np.loadtxt(path)
+    time = data[:, 0]
+    rises = np.arange(PERIOD / 2, time[-1] - 4 * PERIOD, 4 * PERIOD) + 30e-12
+    data[:, 2 * divider.SEQUENCE_COLUMNS.index("clk4") + 1] = pulses(time, rises, [PERIOD] * len(rises))
     np.savetxt(path, data)
-
-
-def test_check_speed_counts_and_clock4(tmp_path):
-    time, clock, feedback, clock_rises, _ = divided([16, 16, 16])
-    quarter = pulses(time, clock_rises[::4] + 30e-12, [PERIOD] * len(clock_rises[::4]))
-    write_speed(tmp_path / "speed.txt", time, clock, feedback, quarter)
-    figures, counts = divider.check_speed(tmp_path / "speed.txt", VDD, skip=0, count=16, clock4=True)
-    assert counts.tolist() == [16, 16, 16]
+    figures, found, expected = divider.check_speed(path, VDD, start=0.0, skip=0, clock4=True)
+    assert found.tolist() == counts
+    assert expected.tolist() == counts
     assert figures["ok"] == 1
     assert figures["clk4_duty_pct"] == pytest.approx(25.0, abs=0.5)
     assert figures["clk4_swing_pct"] == pytest.approx(100.0, abs=0.5)
-    assert divider.check_speed(tmp_path / "speed.txt", VDD, skip=0, count=15)[0]["ok"] == 0
 
 
 def test_check_speed_fails_on_one_wrong_count(tmp_path):
-    time, clock, feedback, _, _ = divided([15, 15, 16, 15])
-    write_speed(tmp_path / "speed.txt", time, clock, feedback, clock)
-    assert divider.check_speed(tmp_path / "speed.txt", VDD, skip=0, count=15)[0]["ok"] == 0
-    assert divider.check_speed(tmp_path / "speed.txt", VDD, skip=3, count=15)[0]["ok"] == 0
+    words = [15, 16, 15, 16, 16]
+    write_sequence(tmp_path / "speed.txt", [15, 16, 15, 17, 16], words + [16])
+    assert divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, skip=0)[0]["ok"] == 0
+    write_sequence(tmp_path / "right.txt", words, words + [16])
+    assert divider.check_speed(tmp_path / "right.txt", VDD, start=0.0, skip=0)[0]["ok"] == 1
+
+
+def test_check_speed_needs_two_periods_of_each_count(tmp_path):
+    words = [16, 16, 16, 15]
+    write_sequence(tmp_path / "speed.txt", words, words + [16])
+    assert divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, skip=0)[0]["ok"] == 0
+    assert divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, skip=0, least=1)[0]["ok"] == 1
+
+
+def test_check_speed_takes_one_clock_frequency_between_start_and_stop(tmp_path):
+    counts = [16, 15, 16, 16, 15, 16, 15]
+    words = [16, 15, 16, 16, 15, 16, 15, 16]
+    path = tmp_path / "rates.txt"
+    change = (3 + 16 + 15 + 8) * PERIOD
+    write_two_rates(path, counts, words, change, second_period=0.5 * PERIOD)
+    figures, found, expected = divider.check_speed(path, VDD, start=change)
+    assert found.tolist() == counts[3:]
+    assert expected.tolist() == words[3:len(counts)]
+    assert figures["ok"] == 1
+    early = divider.check_sequence(path, VDD, skip=0, start=0.0, stop=change)
+    assert early["counts"].tolist() == counts[:2]
+    with pytest.raises(ValueError, match="regular"):
+        divider.check_speed(path, VDD, start=0.0, skip=0)
+
+
+def test_check_speed_refuses_a_window_without_counts(tmp_path):
+    write_sequence(tmp_path / "speed.txt", [16, 16, 16], [16, 16, 16, 16])
+    with pytest.raises(ValueError):
+        divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, stop=1e-9, skip=0)
+    with pytest.raises(ValueError, match="stop"):
+        divider.check_speed(tmp_path / "speed.txt", VDD, start=2e-9, stop=1e-9)
 
 
 def test_clock_figures_duty_and_swing():

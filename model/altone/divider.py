@@ -148,15 +148,16 @@ def load(path, names):
 
 
 SEQUENCE_COLUMNS = ["clk", "fb", "out0", "clk4", "mod2", "p0", "p1", "p2", "p3", "p4", "supply"]
-SPEED_COLUMNS = ["clk", "fb", "clk4"]
 
 
-def _edges(time, wave, names, threshold, start):
-    """Rising edges after start, which leaves out the supply ramp."""
+def _edges(time, wave, names, threshold, start, stop=np.inf):
+    """Rising edges between start and stop, which leaves out the supply ramp and other clock frequencies."""
+    if not stop > start:
+        raise ValueError("stop must come after start")
     edges = {}
     for name in names:
         found = crossings(time, wave[name], threshold)
-        edges[name] = found[found > start]
+        edges[name] = found[(found > start) & (found < stop)]
     return edges
 
 
@@ -212,11 +213,15 @@ def holds_run(words, run):
     return any(words[index:index + len(run)] == run for index in range(len(words) - len(run) + 1))
 
 
-def check_sequence(path, vdd, skip, start=0.0):
-    """Counts, registered words and timing of one word-sequence run, every period after skip checked."""
+def check_sequence(path, vdd, skip, start=0.0, stop=np.inf):
+    """Counts, registered words and timing of one word-sequence run between start and stop, every
+    period after skip checked."""
     time, wave = load(path, SEQUENCE_COLUMNS)
     threshold = vdd / 2
-    edge = _edges(time, wave, ("clk", "fb", "out0", "clk4", "mod2"), threshold, start)
+    edge = _edges(time, wave, ("clk", "fb", "out0", "clk4", "mod2"), threshold, start, stop)
+    if edge["fb"].size <= skip:
+        raise ValueError("too few feedback edges")
+    first_edge = edge["fb"][0]
     feedback = edge["fb"][skip:]
     counts = period_counts(edge["clk"], feedback)
     period = input_period(edge["clk"])
@@ -224,7 +229,7 @@ def check_sequence(path, vdd, skip, start=0.0):
     expected = words(time, [wave[f"p{bit}"] for bit in range(5)], middle, threshold)
     delay = chain_delay(feedback, edge["mod2"], edge["clk4"], edge["out0"], edge["clk"])
     rises, highs = high_times(time, wave["fb"], threshold)
-    highs = highs[rises >= feedback[0]]
+    highs = highs[(rises >= feedback[0]) & (rises <= feedback[-1])]
     at_16 = np.nonzero((expected == 16) & (counts == 16))[0]
     power = [average_power(time, wave["supply"], vdd, feedback[k], feedback[k + 1]) for k in at_16]
     return {
@@ -233,6 +238,7 @@ def check_sequence(path, vdd, skip, start=0.0):
         "delay_16": delay[at_16],
         "high_periods": highs / period,
         "power_16": np.asarray(power),
+        "first_fb_periods": (first_edge - start) / period,
     }
 
 
@@ -289,21 +295,31 @@ def clock_figures(time, voltage, threshold, first, last):
     return float(np.mean(duty)), float(np.min(swing))
 
 
-def check_speed(path, vdd, skip, count, start=0.0, clock4=False):
-    """Whether a fixed-word run at one input frequency counts exactly count in every checked period.
+def check_speed(path, vdd, start, stop=np.inf, skip=0, counts=(15, 16), least=2, clock4=False):
+    """Whether every count between start and stop matches its registered word, with at least least
+    periods of each of counts.
 
-    With clock4 it also gives the duty cycle and smallest swing of clk4 over the checked periods.
+    The clock must hold one frequency between start and stop, and a change of frequency at start must
+    fall well inside a count, so that the first fb edge after it is launched at the new frequency. With
+    clock4 it also gives the mean duty cycle and smallest swing of clk4 over the periods at N = 16.
     """
-    time, wave = load(path, SPEED_COLUMNS)
-    edge = _edges(time, wave, ("clk", "fb"), vdd / 2, start)
+    time, wave = load(path, SEQUENCE_COLUMNS)
+    threshold = vdd / 2
+    edge = _edges(time, wave, ("clk", "fb"), threshold, start, stop)
     feedback = edge["fb"][skip:]
-    counts = period_counts(edge["clk"], feedback)
-    figures = {"ok": int(counts.size >= 2 and bool(np.all(counts == count)))}
+    found = period_counts(edge["clk"], feedback)
+    middle = 0.5 * (feedback[:-1] + feedback[1:])
+    expected = words(time, [wave[f"p{bit}"] for bit in range(5)], middle, threshold)
+    held = all(np.count_nonzero(expected == count) >= least for count in counts)
+    figures = {"ok": int(held and bool(np.all(found == expected)))}
     if clock4:
-        duty, swing = clock_figures(time, wave["clk4"], vdd / 2, feedback[0], feedback[-1])
-        figures["clk4_duty_pct"] = 100 * duty
-        figures["clk4_swing_pct"] = 100 * swing / vdd
-    return figures, counts
+        windows = np.nonzero(expected == 16)[0]
+        if windows.size == 0:
+            raise ValueError("no period at N = 16 for clk4")
+        measured = [clock_figures(time, wave["clk4"], threshold, feedback[k], feedback[k + 1]) for k in windows]
+        figures["clk4_duty_pct"] = 100 * float(np.mean([duty for duty, _ in measured]))
+        figures["clk4_swing_pct"] = 100 * min(swing for _, swing in measured) / vdd
+    return figures, found, expected
 
 
 def mash_stretch(name, samples, length=None):
@@ -318,22 +334,18 @@ def mash_stretch(name, samples, length=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m altone.divider")
     sub = parser.add_subparsers(dest="command", required=True)
-    edges = sub.add_parser("edges")
-    edges.add_argument("path")
-    edges.add_argument("--vdd", type=float, required=True)
-    edges.add_argument("--start", type=float, default=0.0)
     sequence = sub.add_parser("sequence")
     sequence.add_argument("paths", nargs="+")
     sequence.add_argument("--vdd", type=float, required=True)
     sequence.add_argument("--skip", type=int, default=1)
     sequence.add_argument("--start", type=float, default=0.0)
+    sequence.add_argument("--stop", type=float, default=np.inf)
     sequence.add_argument("--played", action="append", help="comma-separated words, once for each path")
     speed = sub.add_parser("speed")
     speed.add_argument("path")
     speed.add_argument("--vdd", type=float, required=True)
-    speed.add_argument("--skip", type=int, default=1)
-    speed.add_argument("--count", type=int, required=True)
-    speed.add_argument("--start", type=float, default=0.0)
+    speed.add_argument("--start", type=float, required=True)
+    speed.add_argument("--stop", type=float, default=np.inf)
     speed.add_argument("--clock4", action="store_true")
     stretch = sub.add_parser("stretch")
     stretch.add_argument("tone")
@@ -341,14 +353,10 @@ def main(argv=None):
     stretch.add_argument("--length", type=int)
     args = parser.parse_args(argv)
 
-    if args.command == "edges":
-        time, wave = load(args.path, ["clk", "fb"])
-        found = _edges(time, wave, ("fb",), args.vdd / 2, args.start)["fb"]
-        print("edges = " + " ".join(f"{edge:.6e}" for edge in found))
-    elif args.command == "sequence":
+    if args.command == "sequence":
         runs = []
         for path in args.paths:
-            run = check_sequence(path, args.vdd, args.skip, args.start)
+            run = check_sequence(path, args.vdd, args.skip, args.start, args.stop)
             print(f"{path}: counts " + " ".join(map(str, run["counts"])), file=sys.stderr)
             print(f"{path}: words  " + " ".join(map(str, run["expected"])), file=sys.stderr)
             runs.append(run)
@@ -357,9 +365,11 @@ def main(argv=None):
             played = [[int(word) for word in item.split(",")] for item in args.played]
         for name, value in sequence_figures(runs, played).items():
             print(f"{name} = {value:.6g}")
+        print(f"first_fb_periods = {runs[0]['first_fb_periods']:.6g}")
     elif args.command == "speed":
-        figures, counts = check_speed(args.path, args.vdd, args.skip, args.count, args.start, args.clock4)
+        figures, counts, expected = check_speed(args.path, args.vdd, args.start, args.stop, clock4=args.clock4)
         print("counts " + " ".join(map(str, counts)), file=sys.stderr)
+        print("words  " + " ".join(map(str, expected)), file=sys.stderr)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
     else:
