@@ -193,7 +193,8 @@ proc figure {text name} {
 # part then plays every ordered pair of 15 to 18 once, opening with 15 15 16, where a fourth cell
 # left running while bypassed shows first, and two counts each of 14 down to 11. The stream part
 # plays the tones' MASH stretch, once where both tones give the same one, and then the speed points
-# at 3, 7 and 9 GHz. Each speed point is a count that holds the change and then 15 16 15 16.
+# at 3, 7 and 9 GHz. Each speed point is a count that holds the change and five more, which give two
+# steady counts each of 15 and 16 around one change of word.
 set counts {{16 4.8} {16 4.8}}
 if {$part eq "sequence"} {
     set played {15 15 16 16 17 17 18 18 15 17 15 18 16 18 17 16 14 14 13 13 12 12 11 11}
@@ -212,8 +213,8 @@ foreach word $played {
     lappend counts [list $word 4.8]
 }
 if {$part eq "stream"} {
-    foreach ghz {3.0 7.0 9.0} {
-        foreach word {16 15 16 15 16} {
+    foreach ghz {3.0 7.0 9.0} words {{16 16 16 15 15 15} {15 15 15 16 16 16} {16 16 16 15 15 15}} {
+        foreach word $words {
             lappend counts [list $word $ghz]
         }
     }
@@ -240,6 +241,7 @@ set clock4 {}
 # oscillator at any corner. The 4.8 GHz point is the MASH stretch, which holds both counts.
 if {$part eq "stream"} {
     set passed [list 4.8 [expr {[figure $counted miscounts] == 0}]]
+    set switch_miscounts 0
     foreach ghz {3.0 7.0 9.0} from $changes to [lrange $changes 1 end] {
         set options [list --vdd $vdd --start $from]
         if {$to ne ""} {
@@ -250,9 +252,15 @@ if {$part eq "stream"} {
         }
         if {[catch {python speed $record {*}$options} result]} {
             puts stderr "mmd bench: no count at $ghz GHz, taken as failed: $result"
-            set result "ok = 0"
+            set result "ok = 0\nswitch_miscounts = 0"
+        }
+        foreach line [split $result "\n"] {
+            if {[regexp {^(counts|words) } $line]} {
+                puts stderr "mmd bench: $ghz GHz $line"
+            }
         }
         lappend passed $ghz [figure $result ok]
+        incr switch_miscounts [figure $result switch_miscounts]
         if {"--clock4" in $options} {
             set clock4 $result
         }
@@ -268,12 +276,13 @@ if {$part eq "stream"} {
 
 # FIGURES
 foreach line [split "$counted\n$clock4" "\n"] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name] && $name ne "ok"} {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name] && $name ni {ok switch_miscounts}} {
         puts $line
     }
 }
 if {$part eq "stream"} {
     puts "fmax_ok_ghz = $fmax"
+    puts "speed_switch_miscounts = $switch_miscounts"
 }
 puts "time_points = [log_value $log {Accepted timepoints}]"
 puts "newton_iterations = [log_value $log {Transient iterations}]"

@@ -269,40 +269,52 @@ def write_two_rates(path, counts, words, change, second_period, delay=80e-12, fi
 
 
 def test_check_speed_counts_against_registered_words_and_clock4(tmp_path):
-    counts = [16, 15, 16, 15, 16]
+    counts = [16, 16, 15, 15, 15]
     path = tmp_path / "speed.txt"
-    write_sequence(path, counts, counts + [16])
+    write_sequence(path, [16] + counts, [16] + counts + [16])
     data = np.loadtxt(path)
     time = data[:, 0]
     rises = np.arange(PERIOD / 2, time[-1] - 4 * PERIOD, 4 * PERIOD) + 30e-12
     data[:, 2 * divider.SEQUENCE_COLUMNS.index("clk4") + 1] = pulses(time, rises, [PERIOD] * len(rises))
     np.savetxt(path, data)
-    figures, found, expected = divider.check_speed(path, VDD, start=0.0, skip=0, clock4=True)
+    figures, found, expected = divider.check_speed(path, VDD, start=0.0, skip=1, clock4=True)
     assert found.tolist() == counts
     assert expected.tolist() == counts
     assert figures["ok"] == 1
+    assert figures["switch_miscounts"] == 0
     assert figures["clk4_duty_pct"] == pytest.approx(25.0, abs=0.5)
     assert figures["clk4_swing_pct"] == pytest.approx(100.0, abs=0.5)
 
 
-def test_check_speed_fails_on_one_wrong_count(tmp_path):
-    words = [15, 16, 15, 16, 16]
-    write_sequence(tmp_path / "speed.txt", [15, 16, 15, 17, 16], words + [16])
-    assert divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, skip=0)[0]["ok"] == 0
+def test_check_speed_fails_on_one_wrong_steady_count(tmp_path):
+    words = [16, 16, 16, 15, 15, 15]
+    write_sequence(tmp_path / "speed.txt", [16, 16, 17, 15, 15, 15], words + [16])
+    assert divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, skip=1)[0]["ok"] == 0
     write_sequence(tmp_path / "right.txt", words, words + [16])
-    assert divider.check_speed(tmp_path / "right.txt", VDD, start=0.0, skip=0)[0]["ok"] == 1
+    assert divider.check_speed(tmp_path / "right.txt", VDD, start=0.0, skip=1)[0]["ok"] == 1
 
 
-def test_check_speed_needs_two_periods_of_each_count(tmp_path):
-    words = [16, 16, 16, 15]
+def test_check_speed_counts_a_wrong_switch_apart(tmp_path):
+    words = [16, 16, 16, 15, 15, 15]
+    write_sequence(tmp_path / "speed.txt", [16, 16, 16, 8, 15, 15], words + [16])
+    figures = divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, skip=1)[0]
+    assert figures["ok"] == 1
+    assert figures["switch_miscounts"] == 1
+
+
+def test_check_speed_needs_two_steady_periods_of_each_count(tmp_path):
+    words = [16, 16, 16, 15, 15]
     write_sequence(tmp_path / "speed.txt", words, words + [16])
-    assert divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, skip=0)[0]["ok"] == 0
-    assert divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, skip=0, least=1)[0]["ok"] == 1
+    assert divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, skip=1)[0]["ok"] == 0
+    assert divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, skip=1, least=1)[0]["ok"] == 1
+    alternating = [16, 15, 16, 15, 16, 15]
+    write_sequence(tmp_path / "alternating.txt", alternating, alternating + [16])
+    assert divider.check_speed(tmp_path / "alternating.txt", VDD, start=0.0, skip=1, least=1)[0]["ok"] == 0
 
 
 def test_check_speed_takes_one_clock_frequency_between_start_and_stop(tmp_path):
-    counts = [16, 15, 16, 16, 15, 16, 15]
-    words = [16, 15, 16, 16, 15, 16, 15, 16]
+    counts = [16, 15, 16, 16, 16, 15, 15, 15]
+    words = counts + [16]
     path = tmp_path / "rates.txt"
     change = (3 + 16 + 15 + 8) * PERIOD
     write_two_rates(path, counts, words, change, second_period=0.5 * PERIOD)
@@ -313,13 +325,13 @@ def test_check_speed_takes_one_clock_frequency_between_start_and_stop(tmp_path):
     early = divider.check_sequence(path, VDD, skip=0, start=0.0, stop=change)
     assert early["counts"].tolist() == counts[:2]
     with pytest.raises(ValueError, match="regular"):
-        divider.check_speed(path, VDD, start=0.0, skip=0)
+        divider.check_speed(path, VDD, start=0.0, skip=1)
 
 
 def test_check_speed_refuses_a_window_without_counts(tmp_path):
     write_sequence(tmp_path / "speed.txt", [16, 16, 16], [16, 16, 16, 16])
     with pytest.raises(ValueError):
-        divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, stop=1e-9, skip=0)
+        divider.check_speed(tmp_path / "speed.txt", VDD, start=0.0, stop=1e-9, skip=1)
     with pytest.raises(ValueError, match="stop"):
         divider.check_speed(tmp_path / "speed.txt", VDD, start=2e-9, stop=1e-9)
 

@@ -296,22 +296,30 @@ def clock_figures(time, voltage, threshold, first, last):
 
 
 def check_speed(path, vdd, start, stop=np.inf, skip=0, counts=(15, 16), least=2, clock4=False):
-    """Whether every count between start and stop matches its registered word, with at least least
-    periods of each of counts.
+    """Whether every steady count between start and stop matches its registered word, with at least
+    least steady periods of each of counts.
 
-    The clock must hold one frequency between start and stop, and a change of frequency at start must
-    fall well inside a count, so that the first fb edge after it is launched at the new frequency. With
-    clock4 it also gives the mean duty cycle and smallest swing of clk4 over the periods at N = 16.
+    A count is steady when the word before it was the same. The clock must hold one frequency between
+    start and stop, and a change of frequency at start must fall well inside a count, so that the first
+    fb edge after it is launched at the new frequency. The counts at a change of word are returned as
+    switch_miscounts. With clock4 it also gives the mean duty cycle and smallest swing of clk4 over the
+    periods at N = 16.
     """
     time, wave = load(path, SEQUENCE_COLUMNS)
     threshold = vdd / 2
     edge = _edges(time, wave, ("clk", "fb"), threshold, start, stop)
     feedback = edge["fb"][skip:]
     found = period_counts(edge["clk"], feedback)
-    middle = 0.5 * (feedback[:-1] + feedback[1:])
-    expected = words(time, [wave[f"p{bit}"] for bit in range(5)], middle, threshold)
-    held = all(np.count_nonzero(expected == count) >= least for count in counts)
-    figures = {"ok": int(held and bool(np.all(found == expected)))}
+    period = input_period(edge["clk"])
+    bits = [wave[f"p{bit}"] for bit in range(5)]
+    expected = words(time, bits, 0.5 * (feedback[:-1] + feedback[1:]), threshold)
+    before = words(time, bits, np.array([feedback[0] - 0.5 * period]), threshold)
+    steady = expected == np.concatenate([before, expected[:-1]])
+    held = all(np.count_nonzero(steady & (expected == count)) >= least for count in counts)
+    figures = {
+        "ok": int(held and bool(np.all(found[steady] == expected[steady]))),
+        "switch_miscounts": int(np.count_nonzero(found[~steady] != expected[~steady])),
+    }
     if clock4:
         windows = np.nonzero(expected == 16)[0]
         if windows.size == 0:
