@@ -137,8 +137,8 @@ proc deck {path planned control} {
         "xcounter 0 vdd clk4 vdd counter DFFHQNx1_ASAP7_75t_R" \
         "xdetector 0 vdd fb vdd detector NAND2x1_ASAP7_75t_R" \
         "" \
-        "* The counts are digital, so Newton stops at 1% and 0.1 mV. This takes a third of the" \
-        "* iterations off and moves no fb edge by more than 0.1 ps." \
+        "* The counts are digital, so Newton stops at 1% and 0.1 mV. This takes 14% of the" \
+        "* iterations off and moves the delay from clk to fb by less than 0.1 ps." \
         ".options method=trap klu reltol=1e-2 vntol=1e-4 abstol=1e-9" \
         ".control" {*}$control ".endc" ".end"
     write_file $path "[join $lines \n]\n"
@@ -265,13 +265,7 @@ if {$part eq "stream"} {
             set clock4 $result
         }
     }
-    set fmax 0
-    foreach {ghz ok} [lsort -stride 2 -real -index 0 $passed] {
-        if {!$ok} {
-            break
-        }
-        set fmax $ghz
-    }
+    set fmax [figure [python fmax {*}[lmap {ghz ok} $passed {string cat $ghz : $ok}]] fmax_ok_ghz]
 }
 
 # FIGURES

@@ -383,3 +383,28 @@ def test_mash_stretch_of_a_given_length():
     first, words = divider.mash_stretch("1mhz", 65536, 12)
     assert len(words) == 12
     assert len(divider.transitions(np.asarray(words))) >= 6
+
+
+def test_highest_passing_stops_at_the_first_failed_point_in_either_order():
+    points = [(3.0, 1), (4.8, 1), (7.0, 1), (9.0, 0)]
+    assert divider.highest_passing(points) == 7.0
+    assert divider.highest_passing(points[::-1]) == 7.0
+    assert divider.highest_passing([(3.0, 1), (4.8, 0), (7.0, 1), (9.0, 1)]) == 3.0
+    assert divider.highest_passing([(3.0, 0), (9.0, 1)]) == 0.0
+    assert divider.highest_passing([(9.0, 1), (3.0, 1)]) == 9.0
+
+
+def test_highest_passing_needs_every_entry_of_a_frequency():
+    for points in ([(7.0, 1), (9.0, 1), (9.0, 0)], [(7.0, 1), (9.0, 0), (9.0, 1)]):
+        assert divider.highest_passing(points) == 7.0
+
+
+def test_highest_passing_refuses_garbled_points(capsys):
+    with pytest.raises(ValueError):
+        divider.highest_passing([])
+    with pytest.raises(ValueError, match="pass flag"):
+        divider.highest_passing([(9.0, 2)])
+    with pytest.raises(ValueError, match="FREQUENCY"):
+        divider.main(["fmax", "9.0=1"])
+    divider.main(["fmax", "3.0:1", "4.8:1", "7.0:1", "9.0:0"])
+    assert capsys.readouterr().out.strip() == "fmax_ok_ghz = 7"

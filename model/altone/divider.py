@@ -330,6 +330,27 @@ def check_speed(path, vdd, start, stop=np.inf, skip=0, counts=(15, 16), least=2,
     return figures, found, expected
 
 
+def highest_passing(points):
+    """Highest frequency at which that point and every lower one passed.
+
+    points holds (frequency, passed) pairs. A frequency given more than once passes only if every
+    entry passed. None passed gives 0.
+    """
+    if not points:
+        raise ValueError("no speed point")
+    passed = {}
+    for frequency, ok in points:
+        if ok not in (0, 1, True, False):
+            raise ValueError(f"pass flag {ok!r} at {frequency} GHz is not 0 or 1")
+        passed[float(frequency)] = passed.get(float(frequency), True) and bool(ok)
+    highest = 0.0
+    for frequency in sorted(passed):
+        if not passed[frequency]:
+            break
+        highest = frequency
+    return highest
+
+
 def mash_stretch(name, samples, length=None):
     """Stretch of a tone's MASH count stream: the shortest that holds every pair of counts the stream
     makes, or the one of the given length that holds the most of them."""
@@ -355,6 +376,8 @@ def main(argv=None):
     speed.add_argument("--start", type=float, required=True)
     speed.add_argument("--stop", type=float, default=np.inf)
     speed.add_argument("--clock4", action="store_true")
+    fmax = sub.add_parser("fmax")
+    fmax.add_argument("points", nargs="+", help="FREQUENCY:PASSED, passed 0 or 1")
     stretch = sub.add_parser("stretch")
     stretch.add_argument("tone")
     stretch.add_argument("--samples", type=int, default=65536)
@@ -380,6 +403,14 @@ def main(argv=None):
         print("words  " + " ".join(map(str, expected)), file=sys.stderr)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
+    elif args.command == "fmax":
+        points = []
+        for item in args.points:
+            frequency, separator, ok = item.partition(":")
+            if separator != ":" or ok not in ("0", "1"):
+                raise ValueError(f"speed point {item!r} is not FREQUENCY:0 or FREQUENCY:1")
+            points.append((float(frequency), int(ok)))
+        print(f"fmax_ok_ghz = {highest_passing(points):g}")
     else:
         first, words = mash_stretch(args.tone, args.samples, args.length)
         print(f"first = {first}")

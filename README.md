@@ -59,7 +59,7 @@ The project's own rows:
 | mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 | `mmd` |
 | mmd_stream_counts: miscounted periods over the MASH stretch | 0 | 0 | 0 | 0 | `mmd_stream` |
 | mmd_stream: MASH stretches not registered whole | 0 | 0 | 0 | 0 | `mmd_stream` |
-| mmd_speed: highest input frequency counted right at N = 15 and 16 (GHz) | at least 7 | 9 | 9 | 9 | `mmd_stream` |
+| mmd_speed: highest input frequency counted right at N = 15 and 16 (GHz) | at least 7 | 9 | 7 | 9 | `mmd_stream` at 309dd29, where N = 15 counts 14 at 9 GHz at slow_hot, which the run at 6ea9786 hid |
 | pump_match: sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | at most 5 | 0.44 | 0.37 | 0.4 | `pump` |
 | cal_offset_step: amplifier offset change between the calibration levels (mV) | at most 2 | 0.059 | 0.017 | 0.056 | `pump` |
 | cal_settle: vctrl within 1 mV after a kv step (ns) | at most 213 | 50 | 160.7 | 29.6 | `pump` |

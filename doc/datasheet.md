@@ -57,17 +57,17 @@ At the crossings, from the same bench through the project's rows: at slow and co
 
 ### Divider
 
-From the `mmd` and `mmd_stream` benches. The sequence part plays every ordered pair of counts among 15 to 18, steady counts of 11 to 16 and the range ends, and the stream part a 16-count stretch of the MASH stream, each word registered on fb by kit flip-flops.
+From the `mmd` and `mmd_stream` benches, run by `signoff sim` at commits 37d1773 and 309dd29. The sequence part plays every ordered pair of counts among 15 to 18 and steady counts of 11 to 16, and the stream part a 16-count stretch of the MASH stream and the speed points, each word registered on fb by kit flip-flops.
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| periods checked, sequence part | 30 | 30 | 30 |
+| periods checked, sequence part | 25 | 25 | 25 |
 | miscounted periods, sequence part | 0 | 0 | 0 |
 | periods checked, stream part | 17 | 17 | 17 |
 | miscounted periods, stream part | 0 | 0 | 0 |
-| clk to fb delay at N = 16 (ps) | 132.7 | 182.2 | 97.68 |
-| highest input frequency counted right at N = 15 and 16, grid 3 to 9 GHz (GHz) | 9 | 9 | 9 |
-| clk4 duty at 9 GHz (%) | 49.9 | 49.51 | 50.01 |
+| clk to fb delay at N = 16 (ps) | 132.9 | 181.3 | 98.09 |
+| highest input frequency counted right at N = 15 and 16, grid 3 to 9 GHz (GHz) | 9 | 7 | 9 |
+| clk4 duty at 9 GHz (%) | 49.67 | 49.47 | 49.97 |
 
 ### Pump and gain calibration
 
