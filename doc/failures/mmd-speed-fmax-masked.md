@@ -2,7 +2,7 @@
 
 ## What failed
 
-The earlier stream part kept one pass flag for each speed deck, so each frequency had two entries, one for N = 16 and one for N = 15. It sorted them by frequency and took the last frequency reached before the first failed entry. At 9 GHz the N = 16 entry came first, so `fmax_ok_ghz` was set to 9 before the failed N = 15 entry stopped the loop. The clean-clone CI run at 6ea9786 printed 9 GHz at every corner this way.
+The earlier stream part kept one pass flag for each speed deck, so each frequency had two entries, one for N = 16 and one for N = 15. It sorted them by frequency and took the last frequency reached before the first failed entry. At 9 GHz the N = 16 entry came first, so `fmax_ok_ghz` was set to 9 before the failed N = 15 entry stopped the loop. The clean-clone CI run at 6ea9786 printed 9 GHz at slow_hot, where N = 15 does not count right at 9 GHz, as below.
 
 The bench in one deck keeps one flag a frequency and showed the miss at slow_hot: at 9 GHz every count at N = 15 was 14, while N = 16 and the 7 GHz point counted right (`fmax_ok_ghz = 7`). The first cell does not swallow its extra input period there.
 
