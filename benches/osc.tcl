@@ -9,16 +9,19 @@ set kit_library [file join [bench_env PDK_ROOT] asap7 netlist asap7sc7p5t_28_R.c
 set cpu_total 0.0
 
 set bands 16
-set window {0.40 0.275 0.15}
+set window_ends {0.40 0.15}
+set vmid 0.275
 set release 50e-12
 set step 1.5p
+set sweep_steps {2p 1.5p}
 
 # SEGMENT TIMING
-# Each band runs the window from 0.40 V down to 0.15 V in one transient. A segment settles and then
-# holds one period measured between two like crossings of the clock mid-level, so it must last the
-# settling time plus 1.5 periods at the slowest frequency the band reaches at any corner.
+# Each band runs 0.40 V and then 0.15 V in one transient. A segment settles and then holds one period
+# measured between two like crossings of the clock mid-level, so it must last the settling time plus
+# 1.5 periods at the slowest frequency the band reaches at any corner. The step of the whole window
+# leaves twice the residual of a half-window step, so it gets 0.5 ns where a half step had 0.4 ns.
 set settle_first 0.95e-9
-set settle_step 0.4e-9
+set settle_step 0.5e-9
 set slowest_period {0.27e-9 0.48e-9} ;# band 0 and band 15, with margin
 proc segment {band first} {
     global settle_first settle_step slowest_period bands
@@ -109,30 +112,36 @@ proc bias_lines {} {
 # The clock load stands for the first divider cell, the corrector input and their wire.
 set clock_load "cload clk 0 {5f*cscale}"
 
-# Each band starts from the state that start forces on stage 0. Plain Newton and an .ic of that state
-# both stopped the operating point at -40 C with R at 1.2 in some bands, on singular internal nodes
-# of the BSIM-CMG devices, so the sweep starts Newton from a .nodeset with a 1 Gohm shunt on every
-# node and the KLU solver. A band whose operating point still fails is run once more from a guess
-# with the high nodes at 0.3 V, and the bench prints how many bands needed it.
-set start_guesses {0.35 0.3}
-set solver ".options method=trap rshunt=1e9 klu"
+# Each band starts from the state that start forces on stage 0, as a .nodeset with a 1 Gohm shunt on
+# every node. At -40 C direct Newton and gmin stepping fail in every band, because off BSIM-CMG devices
+# leave internal nodes that the shunt does not reach, and only source stepping finds the point. It
+# fails in a few bands that move with the guess and the solver, so a failed operating point is tried
+# again from a lower guess and then with the default sparse solver, and the bench prints the count.
+set attempts {
+    {0.35 ".options method=trap rshunt=1e9 klu"}
+    {0.3 ".options method=trap rshunt=1e9 klu"}
+    {0.35 ".options method=trap rshunt=1e9"}
+}
+set solver [lindex $attempts 0 1]
 
-proc sweep_lines {band high} {
-    global bands window vdd step clock_load solver
+proc sweep_lines {band vctrls high solver step} {
+    global bands vdd clock_load
     set start_guess ".nodeset v(xvco.outp0)=0 v(xvco.outn0)=$high v(xvco.outp1)=$high v(xvco.outn1)=0 v(xvco.outp2)=0 v(xvco.outn2)=$high v(xvco.outp3)=$high v(xvco.outn3)=0"
-    set lines [common_lines "oscillator band $band sweep"]
+    set lines [common_lines "oscillator band $band at [join $vctrls {, }] V"]
     set half [expr {$vdd / 2}]
     set starts {0.0}
     set settles {}
-    foreach vctrl $window {
+    foreach vctrl $vctrls {
         lassign [segment $band [expr {[llength $starts] == 1}]] settle length
         lappend settles $settle
         lappend starts [expr {[lindex $starts end] + $length}]
     }
-    set t1 [format %.4g [lindex $starts 1]]
-    set t2 [format %.4g [lindex $starts 2]]
-    set vctrl_source "vctrl vctrl 0 pwl(0 [lindex $window 0] $t1 [lindex $window 0] [expr {$t1 + 20e-12}] [lindex $window 1] $t2 [lindex $window 1] [expr {$t2 + 20e-12}] [lindex $window 2])"
-    lappend lines {*}[control_lines $vctrl_source] "" "* OSCILLATOR" \
+    set wave "0 [lindex $vctrls 0]"
+    foreach vctrl [lrange $vctrls 1 end] before [lrange $vctrls 0 end-1] start [lrange $starts 1 end-1] {
+        set edge [format %.4g $start]
+        append wave " $edge $before [expr {$edge + 20e-12}] $vctrl"
+    }
+    lappend lines {*}[control_lines "vctrl vctrl 0 pwl($wave)"] "" "* OSCILLATOR" \
         "vvco vdd_vco 0 {vdd}" \
         "xvco vctrl vbh start b0 b1 b2 b3 clk vdd_vco 0 vco" \
         $clock_load \
@@ -141,7 +150,7 @@ proc sweep_lines {band high} {
         lappend lines "alterparam bit$bit=[expr {($band >> $bit) & 1}]"
     }
     lappend lines "reset" "tran $step [format %.4g [lindex $starts end]]"
-    foreach vctrl $window start [lrange $starts 0 end-1] settle $settles {
+    foreach vctrl $vctrls start [lrange $starts 0 end-1] settle $settles {
         set from [format %.4g [expr {$start + $settle + ($start > 0 ? 20e-12 : 0)}]]
         lappend lines "meas tran first when v(clk)=$half cross=1 td=$from" \
             "meas tran last when v(clk)=$half cross=3 td=$from" \
@@ -201,30 +210,71 @@ proc start_lines {band vctrl} {
 
 # SWEEP
 # One deck a band, so that every operating point starts from the same guess rather than from the
-# previous band's solution, which stopped one band at -40 C.
+# previous band's solution, which stopped one band at -40 C. The window ends run in every band and
+# vmid only in the two bands whose ends average nearest 4.8 GHz, where the gain and lock figures lie.
 set rows {}
 set retries 0
-for {set band 0} {$band < $bands} {incr band} {
-    lassign $start_guesses first_guess second_guess
-    if {[catch {run_deck sweep$band [sweep_lines $band $first_guess]} text]} {
-        if {![string match "*op failed*" [read_file [file join $work sweep$band.log]]]} {
-            error $text
+# A sweep deck runs at a 2 ps step and again at 1.5 ps if it stops on a tiny time step, which some
+# bands at fast_cold do on b0 (see the failure note on the bench time step).
+set step_retries 0
+proc run_band {name band vctrls} {
+    global attempts sweep_steps work retries step_retries
+    set attempt 0
+    foreach pair $attempts {
+        lassign $pair high solver
+        foreach step $sweep_steps {
+            set deck [expr {$attempt ? "${name}_retry$attempt" : $name}]
+            if {![catch {run_deck $deck [sweep_lines $band $vctrls $high $solver $step]} text]} {
+                return $text
+            }
+            set log [read_file [file join $work $deck.log]]
+            if {[string match "*op failed*" $log]} {
+                break
+            }
+            if {![string match "*Timestep too small*" $log] || $step eq [lindex $sweep_steps end]} {
+                error $text
+            }
+            incr attempt
+            incr step_retries
         }
+        incr attempt
         incr retries
-        set text [run_deck sweep${band}_retry [sweep_lines $band $second_guess]]
     }
-    foreach {line band_read vctrl ghz mw} [regexp -all -inline -line {^point (\d+) (\S+) (\S+) (\S+)$} $text] {
-        lappend rows "$band_read $vctrl $ghz $mw"
-    }
+    error "band $band: the operating point failed from every start ([file join $work $name]*.log)"
 }
-if {[llength $rows] != $bands * [llength $window]} {
-    error "the sweep gave [llength $rows] points, not [expr {$bands * [llength $window]}] (see the sweep logs in $work)"
+
+proc band_rows {text} {
+    set rows {}
+    foreach {line band vctrl ghz mw} [regexp -all -inline -line {^point (\d+) (\S+) (\S+) (\S+)$} $text] {
+        lappend rows "$band $vctrl $ghz $mw"
+    }
+    return $rows
+}
+
+for {set band 0} {$band < $bands} {incr band} {
+    lappend rows {*}[band_rows [run_band sweep$band $band $window_ends]]
+}
+if {[llength $rows] != $bands * [llength $window_ends]} {
+    error "the sweep gave [llength $rows] points, not [expr {$bands * [llength $window_ends]}] (see the sweep logs in $work)"
 }
 set points [file join $work points.txt]
+write_file $points "# band vctrl_v frequency_ghz vco_supply_mw\n[join $rows "\n"]\n"
+set candidates [run_python $root -m altone.oscillator --candidates $points]
+if {![regexp -line {^candidate_bands = ([\d ]+)$} $candidates -> candidate_bands]} {
+    error "no candidate bands for vmid: $candidates"
+}
+foreach band $candidate_bands {
+    set mid_rows [band_rows [run_band middle$band $band [list $vmid]]]
+    if {[llength $mid_rows] != 1} {
+        error "band $band gave no point at $vmid V (see [file join $work middle$band.log])"
+    }
+    lappend rows {*}$mid_rows
+}
 write_file $points "# band vctrl_v frequency_ghz vco_supply_mw\n[join $rows "\n"]\n"
 set figures [run_python $root -m altone.oscillator $points]
 puts $figures
 puts "op_retries = $retries"
+puts "step_retries = $step_retries"
 
 # START-UP AND POWER AT 4.8 GHZ
 set band [log_value $figures band_4g8]

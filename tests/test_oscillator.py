@@ -57,6 +57,41 @@ def test_power_comes_from_the_point_nearest_the_target():
     assert named(oscillator.parse_points(text))["vco_power_mw"] == pytest.approx(2.25)
 
 
+def without_vmid(text, keep):
+    return "\n".join(line for line in text.splitlines()
+                     if " 0.275 " not in line or int(line.split()[0]) in keep) + "\n"
+
+
+def test_vmid_is_needed_only_where_the_target_lies():
+    # Band 1 alone holds vmid. Band 0 would be nearer 4.8 GHz at vmid, but it was not run there.
+    text = without_vmid(table({0: (5.0, 4.8, 4.6), 1: (4.7, 4.5, 4.3), 2: (4.4, 4.2, 4.0)}), {1})
+    result = named(oscillator.parse_points(text))
+    assert result["band_4g8"] == 1
+    assert result["kvco_mid_ghz_per_v"] == pytest.approx(-1.6)
+    assert result["low_ghz"] == pytest.approx(4.0)
+    assert result["overlap_pct"] == pytest.approx(25.0)
+    assert "f_mid_band0_ghz" not in result and result["f_mid_band1_ghz"] == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("bands, expected", [
+    ({0: (5.3, 5.1, 4.9), 1: (5.0, 4.8, 4.62), 2: (4.7, 4.55, 4.4)}, [1, 2]),
+    ({0: (5.0, 4.8, 4.62), 1: (4.7, 4.55, 4.4), 2: (5.3, 5.1, 4.9)}, [0, 1]),
+])
+def test_candidates_are_the_bands_whose_ends_average_nearest_the_target(bands, expected):
+    # Averages 5.1, 4.81 and 4.55 GHz in the first order, so 4.81 first and 4.55 next.
+    points = oscillator.parse_points(without_vmid(table(bands), set()))
+    assert oscillator.candidate_bands(points, oscillator.bands_of(points)) == expected
+
+
+def test_command_line_names_the_candidates(tmp_path, capsys):
+    path = tmp_path / "points.txt"
+    path.write_text(without_vmid(table({0: (5.3, 5.1, 4.9), 1: (5.0, 4.8, 4.62), 2: (4.7, 4.55, 4.4)}), set()))
+    assert oscillator.main(["oscillator", "--candidates", str(path)]) == 0
+    assert capsys.readouterr().out == "candidate_bands = 1 2\n"
+    path.write_text("0 0.15 5.0 1.5\n")
+    assert oscillator.main(["oscillator", "--candidates", str(path)]) == 1
+
+
 # WORST PICKS IN BOTH ORDERS
 
 @pytest.mark.parametrize("bands, pair", [
@@ -82,10 +117,17 @@ def test_low_and_high_are_taken_over_every_point(bands):
 
 # BAD INPUT
 
-def test_missing_window_point_raises():
+def test_missing_window_end_raises():
     text = table({0: (5.0, 4.75, 4.5), 1: (4.7, 4.45, 4.2)})
-    text = "\n".join(line for line in text.splitlines() if line != "1 0.275 4.45 1.5")
+    text = "\n".join(line for line in text.splitlines() if line != "1 0.4 4.2 1.5")
     with pytest.raises(oscillator.OscillatorError, match="no point"):
+        oscillator.figures(oscillator.parse_points(text))
+
+
+def test_no_point_at_vmid_raises():
+    text = "\n".join(line for line in table({0: (5.0, 4.75, 4.5), 1: (4.7, 4.45, 4.2)}).splitlines()
+                     if " 0.275 " not in line)
+    with pytest.raises(oscillator.OscillatorError, match="0.275"):
         oscillator.figures(oscillator.parse_points(text))
 
 

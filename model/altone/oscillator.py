@@ -56,12 +56,15 @@ def _window_point(vctrl, number):
 
 
 def bands_of(points):
-    """Band numbers, checked to run from 0 without a gap and to hold all three window points."""
+    """Band numbers, checked to run from 0 without a gap and to hold both window ends.
+
+    The point at vmid is needed only in the bands that the gain and lock figures use.
+    """
     bands = sorted({band for band, _ in points})
     if len(bands) < 2 or bands != list(range(len(bands))):
         raise OscillatorError(f"bands must run 0, 1, 2 ... with at least two, found {bands}")
     for band in bands:
-        for vctrl in (WINDOW_LOW, WINDOW_MID, WINDOW_HIGH):
+        for vctrl in (WINDOW_LOW, WINDOW_HIGH):
             if (band, vctrl) not in points:
                 raise OscillatorError(f"band {band} has no point at {vctrl} V")
     return bands
@@ -96,9 +99,20 @@ def kvco(points, band):
     return centre, 100 * spread
 
 
+def candidate_bands(points, bands, count=2, target_ghz=TARGET_GHZ):
+    """Bands whose window ends average nearest the target, nearest first, for the vmid runs."""
+    def distance(band):
+        middle = (points[(band, WINDOW_LOW)][0] + points[(band, WINDOW_HIGH)][0]) / 2
+        return abs(middle - target_ghz)
+    return sorted(bands, key=distance)[:count]
+
+
 def nearest_band(points, bands, target_ghz=TARGET_GHZ):
-    """Band whose frequency at vmid lies nearest the target."""
-    return min(bands, key=lambda band: abs(points[(band, WINDOW_MID)][0] - target_ghz))
+    """Band whose frequency at vmid lies nearest the target, among the bands measured there."""
+    measured = [band for band in bands if (band, WINDOW_MID) in points]
+    if not measured:
+        raise OscillatorError(f"no band has a point at {WINDOW_MID} V")
+    return min(measured, key=lambda band: abs(points[(band, WINDOW_MID)][0] - target_ghz))
 
 
 def vctrl_for(points, band, target_ghz=TARGET_GHZ):
@@ -135,23 +149,31 @@ def figures(points):
         result.append(("vctrl_4g8_v", vctrl_for(points, band)))
     except OscillatorError:
         pass
-    result += [(f"f_mid_band{index}_ghz", points[(index, WINDOW_MID)][0]) for index in bands]
+    result += [(f"f_mid_band{index}_ghz", points[(index, WINDOW_MID)][0]) for index in bands
+               if (index, WINDOW_MID) in points]
     return result
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python -m altone.oscillator POINTS", file=sys.stderr)
+    arguments = argv[1:]
+    candidates = arguments[:1] == ["--candidates"]
+    if candidates:
+        arguments = arguments[1:]
+    if len(arguments) != 1:
+        print("usage: python -m altone.oscillator [--candidates] POINTS", file=sys.stderr)
         return 2
     try:
-        with open(argv[1]) as handle:
-            text = handle.read()
-        result = figures(parse_points(text))
+        with open(arguments[0]) as handle:
+            points = parse_points(handle.read())
+        if candidates:
+            result = [("candidate_bands", " ".join(str(band) for band in candidate_bands(points, bands_of(points))))]
+        else:
+            result = figures(points)
     except (OSError, OscillatorError) as error:
         print(f"oscillator: {error}", file=sys.stderr)
         return 1
     for name, value in result:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, (int, str)) else f"{name} = {value:.6g}")
     return 0
 
 

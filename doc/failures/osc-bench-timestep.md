@@ -13,6 +13,7 @@ Both nets are coupled to the ring nodes, b0 through the channels of the load dev
 - Band bits and `start` do not move during a measurement, so the bench drives them with the kit's schematic netlists of the same cells (asap7sc7p5t_28_R.cdl), which have no extracted network.
 - Each load bank places 125 fF on each of its bits, so every bit line carries 1 pF at the oscillator and stays a quiet AC ground. With a 2 ps step this cured the first fast_cold points but not all of them.
 - The bench limits the step to 1.5 ps (more than 90 steps in the shortest period). With the two changes above, this runs every point at every corner. Extracted drivers with a 1 ps step also ran at the typical point, at about twice the CPU time.
+- To save CPU the sweep decks now run at 2 ps, and a deck that stops on a tiny time step is run again at 1.5 ps. At fast_cold bands 2 and 4 stop on b0 after the vctrl step and are repeated. Against the bench at 1.5 ps the frequencies at typical, slow_hot, fast_cold and slow and cold moved by less than 0.05%, and the bench took 12 to 20% less CPU. The start deck stays at 1.5 ps.
 
 ## Runs
 
