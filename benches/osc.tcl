@@ -212,10 +212,10 @@ proc start_lines {band vctrl} {
 # One deck a band, so that every operating point starts from the same guess rather than from the
 # previous band's solution, which stopped one band at -40 C. The window ends run in every band and
 # vmid only in the two bands whose ends average nearest 4.8 GHz, where the gain and lock figures lie.
+# A deck runs at a 2 ps step and again at 1.5 ps if it stops on a tiny time step, which some bands at
+# fast_cold do on b0 (see the failure note on the bench time step).
 set rows {}
 set retries 0
-# A sweep deck runs at a 2 ps step and again at 1.5 ps if it stops on a tiny time step, which some
-# bands at fast_cold do on b0 (see the failure note on the bench time step).
 set step_retries 0
 proc run_band {name band vctrls} {
     global attempts sweep_steps work retries step_retries
@@ -249,6 +249,20 @@ proc band_rows {text} {
         lappend rows "$band $vctrl $ghz $mw"
     }
     return $rows
+}
+
+# Band 0 switches in no load, so it holds the highest frequency of the bank at either window end. The
+# slow-and-cold crossing is judged on that figure alone and runs this band only.
+if {$argv eq "fastest"} {
+    set rows [band_rows [run_band sweep0 0 $window_ends]]
+    if {[llength $rows] != [llength $window_ends]} {
+        error "band 0 gave [llength $rows] points, not [llength $window_ends] (see [file join $work sweep0.log])"
+    }
+    puts "high_ghz = [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 2}]]"
+    puts "op_retries = $retries"
+    puts "step_retries = $step_retries"
+    puts "cpu_s = [format %.1f $cpu_total]"
+    exit 0
 }
 
 for {set band 0} {$band < $bands} {incr band} {

@@ -38,9 +38,12 @@ While `start` is high, `nstart_dn` pulls outp0 to vss and `nstart_up` connects o
 For a clean start at a known phase in a loop deck:
 
 - hold `start` high through the operating point and release it with a 20 ps edge;
-- give the operating point a `.nodeset` of the start state, outp0 = 0, outn0 = 0.35 V, outp1 = 0.35 V, outn1 = 0, outp2 = 0, outn2 = 0.35 V, outp3 = 0.35 V, outn3 = 0 (in the level these nets are `xvco.outp0` and so on), with `rshunt=1e9` and KLU. An `.ic` of the same state stopped the operating point at -40 C (see the failure note on the operating point at -40 C).
+- give the operating point a `.nodeset` of the start state, outp0 = 0, outn0 = 0.35 V, outp1 = 0.35 V, outn1 = 0, outp2 = 0, outn2 = 0.35 V, outp3 = 0.35 V, outn3 = 0 (in the level these nets are `xvco.outp0` and so on), with `rshunt=1e9` and KLU. An `.ic` of the same state stopped the operating point at -40 C (see the failure note on the operating point at -40 C);
+- if the operating point still fails, try again with 0.3 V for the high nodes and then with the sparse solver.
 
 The phase of `clk` is then set by the release of `start`. At typical in band 4 the first rising edge of `clk` comes 150 ps after the release, and the frequency over edges 3 to 6 is within 0.1% of that over edges 15 to 18.
+
+At -40 C the operating point is found only by source stepping, and a few bands fail from one guess and solver but not from another. The switched loads cause this, because the internal nodes of their devices that are off carry almost no conductance at -40 C. We also built a start state without the fight, with stage 0 tri-stated by `start` and the header current sunk from vv, and it converged no better, so the ring keeps its start devices.
 
 ## Load bank
 
@@ -54,68 +57,77 @@ The buffer input pair uses 8-fin nmos_slvt pull-downs and 4-fin pmos_rvt pull-up
 
 ## Results
 
-From `benches/osc.tcl` as committed, schematic. Typical ran through `signoff sim signoff/altone.toml osc --corner typical`, and slow and cold through `--corner slow_hot --at temp=-40`. The other five cases ran the same script by hand, with signoff's corner header and the case's process, supply, temperature and R and C. The gain is the slope at vmid of the band nearest 4.8 GHz, and the lock vctrl gives 4.8 GHz in that band. Power is at the 4.8 GHz point.
+From `benches/osc.tcl` as committed, schematic. All seven cases ran the script by hand, with a header in the form of signoff's (the case's models, supply, temperature and R and C) and the four leaf cells as the netlist. Typical ran alone and the other cases two side by side. Through `signoff sim signoff/altone.toml osc_fastest --corner slow_hot --at temp=-40` the slow-and-cold row gave 4.985 GHz (band 0 alone, 8.8 CPU-seconds). The gain is the slope at vmid of the band nearest 4.8 GHz, and the lock vctrl gives 4.8 GHz in that band. Power is at the 4.8 GHz point.
 
 | Figure | typical | slow_hot | fast_cold | slow, cold | fast, hot, 0.665 V | slow, R and C 0.8 | fast, R and C 1.2 |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz), at most 3.3 | 3.227 | 3.244 | 3.197 | 2.395 | 3.814 | 3.717 | 2.470 |
-| osc_high (GHz), at least 4.9 | 6.414 | 5.561 | 7.159 | 4.993 | 7.272 | 6.102 | 5.550 |
-| band_overlap (%), at least 10 | 57.6 | 37.0 | 45.1 | 73.8 | 19.5 | -10.6 | 26.1 |
+| osc_low (GHz), at most 3.3 | 3.226 | 3.244 | 3.197 | 2.395 | 3.813 | 3.716 | 2.470 |
+| osc_high (GHz), at least 4.9 | 6.412 | 5.559 | 7.156 | 4.985 | 7.267 | 6.100 | 5.549 |
+| band_overlap (%), at least 10 | 57.5 | 37.1 | 45.1 | 74.3 | 20.0 | -10.8 | 26.1 |
 | band nearest 4.8 GHz | 6 | 3 | 7 | 0 | 9 | 7 | 2 |
-| lock vctrl (V) | 0.237 | 0.303 | 0.279 | 0.229 | 0.297 | 0.159 | 0.279 |
-| Kvco at vmid (GHz/V) | -2.35 | -1.25 | -2.37 | -3.40 | -1.39 | -0.71 | -1.75 |
-| Kvco spread over the window (%) | 28 | 21 | 56 | 28 | 21 | 19 | 69 |
-| ring current (mA) | 1.80 | 1.60 | 2.00 | 1.10 | 2.53 | 2.04 | 1.33 |
-| ring power (mW) | 1.26 | 1.07 | 1.47 | 0.73 | 1.68 | 1.36 | 0.98 |
-| frequency after start from the latch (GHz) | 4.821 | 4.802 | 4.805 | 4.856 | 4.803 | 4.798 | 4.808 |
+| lock vctrl (V) | 0.237 | 0.302 | 0.278 | 0.232 | 0.295 | 0.156 | 0.279 |
+| Kvco at vmid (GHz/V) | -2.34 | -1.25 | -2.37 | -3.38 | -1.38 | -0.70 | -1.75 |
+| Kvco spread over the window (%) | 28 | 21 | 55 | 33 | 21 | 19 | 69 |
+| ring current (mA) | 1.80 | 1.60 | 2.01 | 1.10 | 2.54 | 2.04 | 1.33 |
+| ring power (mW) | 1.26 | 1.07 | 1.47 | 0.73 | 1.69 | 1.36 | 0.98 |
+| frequency after start from the latch (GHz) | 4.822 | 4.803 | 4.807 | 4.849 | 4.806 | 4.799 | 4.808 |
 | clk duty cycle (%) | 49.3 | 49.3 | 49.0 | 49.1 | 49.9 | 50.3 | 48.1 |
-| bands run from the second guess | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
-| bench CPU time (s) | 175 | 146 | 136 | 179 | 138 | 152 | 146 |
+| operating points run again (`op_retries`) | 0 | 0 | 0 | 2 | 0 | 0 | 0 |
+| decks run again at 1.5 ps (`step_retries`) | 0 | 0 | 2 | 0 | 0 | 0 | 0 |
+| bench CPU time (s) | 124 | 146 | 132 | 158 | 128 | 127 | 107 |
 
-The buffer draws 0.020 to 0.042 mW in every case, and the swing without start stays below 20 uV.
+The buffer draws 0.020 to 0.042 mW in every case, and the swing without start stays below 25 uV. At slow and cold band 10 failed its operating point from the first two starts and converged with the sparse solver.
 
-Kvco at the lock point runs from -0.71 GHz/V (slow transistors with R and C at 0.8) to -3.40 GHz/V (slow and cold, where 4.8 GHz lies in band 0 at 0.229 V), and spreads 1.9 times over the corners against 3.5 times in the first build. With the pump's 15 to 90 uA both ends stay within the gain calibration's reach of the design loop gain (30 uA at -2.0 GHz/V). The capped fine branch bends the tuning curve where it is strong, so the slope over the window departs from the slope at vmid by up to 69%. The gain calibration measures Kvco at vmid plus and minus 60 mV, which stays inside the straighter middle of the window.
+Kvco at the lock point runs from -0.70 GHz/V (slow transistors with R and C at 0.8) to -3.38 GHz/V (slow and cold, where 4.8 GHz lies in band 0 at 0.232 V), and spreads 1.9 times over the corners against 3.5 times in the first build. With the pump's 15 to 90 uA both ends stay within the gain calibration's reach of the design loop gain (30 uA at -2.0 GHz/V). The capped fine branch bends the tuning curve where it is strong, so the slope over the window departs from the slope at vmid by up to 69%. The gain calibration measures Kvco at vmid plus and minus 60 mV, which stays inside the straighter middle of the window.
 
 ## Crossings
 
-The first build missed osc_high at slow and cold (4.855 GHz) and both osc_low (3.709 GHz) and band_overlap (-1.9%) at fast and hot at 0.665 V. The capped fine branch mends osc_high at slow and cold and band_overlap at fast and hot. Two cases still miss:
+The first build missed osc_high at slow and cold (4.855 GHz) and both osc_low (3.709 GHz) and band_overlap (-1.9%) at fast and hot at 0.665 V. The capped fine branch mends osc_high at slow and cold (4.985 GHz) and band_overlap at fast and hot. Two cases still miss:
 
 - osc_low at fast and hot at 0.665 V (3.81 GHz) and at slow transistors with R and C at 0.8 (3.72 GHz). The constant-gm reference follows 1/R^2, so the ring current is 1.41 and 1.13 times its typical value there. At 0.665 V the switched loads also add less capacitance, because the band bits sit lower against the ring nodes. The slowest band then stays above 3.3 GHz.
-- band_overlap at slow transistors with R and C at 0.8 (-10.6%). The high header current leaves the fine branch a small share, and Kvco falls to -0.71 GHz/V.
+- band_overlap at slow transistors with R and C at 0.8 (-10.8%). The high header current leaves the fine branch a small share, and Kvco falls to -0.70 GHz/V.
 
 Note also that band 0 reaches 7.27 GHz at 0.15 V at fast and hot at 0.665 V (7.00 GHz in the first build), above the 7 GHz to which the divider's first cell is shown. The divider bench has not been run at that crossing.
 
-A bank wide enough for osc_low would open larger gaps where the fine branch is weakest. These cases need a header reference that does not follow the resistors (see the failure note on the header reference at the crossings). The slow-and-cold row and the two fast-and-hot rows are kept in the project's sign-off configuration.
+A bank wide enough for osc_low opens gaps where the fine branch is weakest, and its off-state capacitance takes band 0 below 4.9 GHz at slow and cold (see the failure notes on the band structure and on the header reference at the crossings). These cases need a ring current that does not follow the resistors. The slow-and-cold row and the two fast-and-hot rows are kept in the project's sign-off configuration.
 
 ## Testbench
 
 `benches/osc.tcl` writes sweep decks and a start deck. A sweep deck holds the `vco` level with its own supply, the bias block, kit inverters (schematic netlists) for the band bits and `start`, a vctrl source and 5 fF on `clk` for the first divider cell, the corrector input and their wire. There is one deck and one transient for each band, so that every band's operating point starts from the same guess. `model/altone/oscillator.py` then reads the points and gives the figures.
 
-Within a band's transient, vctrl steps from 0.40 V to 0.275 V and then to 0.15 V with 20 ps edges. `start` is released at 50 ps. Each segment waits for the ring and vv to settle (0.95 ns after the release, 0.4 ns after a step) and then measures one period of `clk` between two like crossings of its mid-level. A segment lasts its settling time plus 1.5 periods at the slowest frequency that the band reaches at any corner (0.27 ns for band 0 to 0.48 ns for band 15, interpolated), so a ring slower than that leaves the measure without an edge and the bench stops.
+Within a band's transient, vctrl steps from 0.40 V to 0.15 V with a 20 ps edge. `start` is released at 50 ps. Each segment waits for the ring and vv to settle (0.95 ns after the release, 0.5 ns after the step) and then measures one period of `clk` between two like crossings of its mid-level. A segment lasts its settling time plus 1.5 periods at the slowest frequency that the band reaches at any corner (0.27 ns for band 0 to 0.48 ns for band 15, interpolated), so a ring slower than that leaves the measure without an edge and the bench stops.
+
+vmid (0.275 V) is needed only for the gain and the lock point. After the sweep, the model names the two bands whose window ends average nearest 4.8 GHz, and each of them runs vmid in a deck of its own with the settling of a first segment.
 
 | Figure | Definition |
 |---|---|
-| low_ghz, high_ghz | lowest and highest frequency over every band and window point |
+| low_ghz, high_ghz | lowest and highest frequency over every band at both window ends |
 | overlap_pct | least shared interval of two adjacent bands, as a share of the larger of their spans f(0.15 V) - f(0.40 V) |
-| kvco_mid_ghz_per_v | (f(0.40 V) - f(0.15 V)) / 0.25 V in the band nearest 4.8 GHz at vmid |
+| band_4g8 | band nearest 4.8 GHz at vmid, of the two bands run there |
+| kvco_mid_ghz_per_v | (f(0.40 V) - f(0.15 V)) / 0.25 V in that band |
 | kvco_spread_pct | largest departure of the two half-window slopes from kvco_mid_ghz_per_v |
 | vctrl_4g8_v | vctrl that gives 4.8 GHz in that band, interpolated between window points |
 
 The start deck places ring, load banks and buffer on separate supplies at the 4.8 GHz point. It starts twice from the common-mode latch, once with `start` high for 50 ps and once with `start` never asserted, and prints the frequency (over the third to fifth rising edges), duty cycle and power of the first run and the swing over the last 0.5 ns of the second.
 
-The largest step is 1.5 ps, and the control drivers use the kit's schematic netlists, because longer steps and the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). At fast_cold a 2 ps step still stopped band 0 on b0 after the first vctrl step. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver, and a band whose operating point fails is run once more from a second guess and counted in `op_retries` (see the failure note on the operating point at -40 C). `bias` is among the bench's cells, so vbh follows the corner. Holding vbh at the bias block's operating point from a source would save a fifth of the CPU, but that operating point failed at typical.
+The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which bands 2 and 4 do at fast_cold. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V and then with the sparse solver, and the bench stops if all three fail (see the failure note on the operating point at -40 C). `bias` is among the bench's cells, so vbh follows the corner.
 
-We checked the sweep against the previous bench, which ran each of the 48 points as its own transient from the start state and measured three periods from the third rising edge. Both ran the first build's oscillator at typical (schematic, previous bench through `signoff sim`, this bench by hand with the same corner header).
+We checked this bench against the previous one, which ran vmid in every band at 1.5 ps and settled 0.4 ns after each of its two steps. Both ran the ring as committed at typical, by hand and one at a time (schematic).
 
 | Figure | previous bench | this bench |
 |---|---|---|
-| low_ghz | 3.0954 | 3.0913 |
-| high_ghz | 6.1287 | 6.1294 |
-| overlap_pct | 54.66 | 54.57 |
-| kvco_mid_ghz_per_v | -2.2422 | -2.2438 |
-| vctrl_4g8_v | 0.2914 | 0.2909 |
-| started_ghz | 4.7987 | 4.7993 |
-| ring_power_mw | 1.0924 | 1.0926 |
-| CPU time (s) | 392.8 | 137.8 |
+| low_ghz | 3.2267 | 3.2264 |
+| high_ghz | 6.4144 | 6.4119 |
+| overlap_pct | 57.63 | 57.53 |
+| kvco_mid_ghz_per_v | -2.3498 | -2.3434 |
+| kvco_spread_pct | 27.5 | 28.2 |
+| vctrl_4g8_v | 0.2372 | 0.2370 |
+| started_ghz | 4.8214 | 4.8217 |
+| ring_power_mw | 1.2622 | 1.2624 |
+| CPU time (s) | 193.9 | 124.0 |
 
-Over the 48 points the frequencies differ by at most 0.14% (bands 12 to 14 at 0.40 V, where the start has settled least) and by -0.05% on average. Both CPU times were taken on a loaded machine, so the ratio of 2.85 is the useful figure. With the capped fine branch and one deck a band, the five runs of a full sign-off (three corners and the two crossing cases in the results) took 774 s, 12.9 CPU-minutes against the plan's 10.
+At 1.5 ps the new sweep also ran typical, slow_hot, fast_cold and slow and cold. Every frequency lay within 0.05% of the run at 2 ps, and overlap, Kvco and lock vctrl within 0.4%.
+
+With the argument `fastest` the script runs band 0 alone at both window ends and prints only high_ghz. Band 0 switches in no load, so no other band runs faster at the same vctrl. The slow-and-cold row is judged on this run (bench `osc_fastest`), because it asks for the highest frequency alone, while the fast-and-hot rows need every band for the overlap. The five runs of a full sign-off (`osc` at the three corners and at fast and hot, `osc_fastest` at slow and cold) took 539 s, 9.0 CPU-minutes against the plan's 10. Note that CI runs the benches side by side on every core, which adds about 20%.
+
+An earlier check ran each of the 48 points of the first build's oscillator as its own transient from the start state, with three periods measured from the third rising edge. The one-transient sweep agreed with it within 0.14% at every point and took 2.85 times less CPU.
