@@ -57,7 +57,7 @@ The buffer input pair uses 8-fin nmos_slvt pull-downs and 4-fin pmos_rvt pull-up
 
 ## Results
 
-From `benches/osc.tcl` as committed, schematic. All seven cases ran the script by hand, with a header in the form of signoff's (the case's models, supply, temperature and R and C) and the four leaf cells as the netlist. Typical ran alone and the other cases two side by side. Through `signoff sim signoff/altone.toml osc_fastest --corner slow_hot --at temp=-40` the slow-and-cold row gave 4.985 GHz (band 0 alone, 8.8 CPU-seconds). The gain is the slope at vmid of the band nearest 4.8 GHz, and the lock vctrl gives 4.8 GHz in that band. Power is at the 4.8 GHz point.
+From `benches/osc.tcl` as committed, schematic. All seven cases ran the script by hand, with a header in the form of signoff's (the case's models, supply, temperature and R and C) and the four leaf cells as the netlist. Typical ran alone and the other cases two side by side. Through `signoff sim signoff/altone.toml osc_fastest --corner slow_hot --at temp=-40` the slow-and-cold row gave 4.985 GHz (band 0 alone, 8.8 CPU-seconds). Through `signoff sim signoff/altone.toml osc --corner fast_cold`, fast_cold and the fast-and-hot crossing gave the same figures as by hand (147.8 and 129.9 CPU-seconds, side by side). The gain is the slope at vmid of the band nearest 4.8 GHz, and the lock vctrl gives 4.8 GHz in that band. Power is at the 4.8 GHz point.
 
 | Figure | typical | slow_hot | fast_cold | slow, cold | fast, hot, 0.665 V | slow, R and C 0.8 | fast, R and C 1.2 |
 |---|---|---|---|---|---|---|---|
