@@ -12,7 +12,7 @@ With the load banks replaced by plain capacitors, all 16 bands converged at slow
 
 ## What we tried
 
-Each variant ran the operating point of all 16 bands at the seven cases (three corners and four crossings), with the band bits on kit inverters, unless the table says otherwise. A failure costs 40 to 60 s of CPU, because ngspice also tries the transient operating point.
+Each variant ran the operating point of all 16 bands at the seven cases (three corners and four crossings), with the band bits on kit inverters, unless the table says otherwise. In these operating-point decks a failure cost 40 to 60 s of CPU, because ngspice also tries the transient operating point. In the bench's transient decks it costs 3 to 5 s.
 
 | Variant | Bands that failed |
 |---|---|
