@@ -12,8 +12,9 @@ cw_source source vss {cwire}
 
 * START-UP
 npu1 vdd nbias pu1 vdd pmos_rvt l=20n nfin=1 $ weak pull-up stack, about 1 uA when running
-npu2 pu1 nbias pu2 vdd pmos_rvt l=20n nfin=1 $ stack
-npu3 pu2 nbias kick vdd pmos_rvt l=20n nfin=1 $ stack
+* Stack
+npu2 pu1 nbias pu2 vdd pmos_rvt l=20n nfin=1
+npu3 pu2 nbias kick vdd pmos_rvt l=20n nfin=1
 nsense kick nbias vss vss nmos_lvt l=20n nfin=4 $ overpowers the stack once nbias is up
 nkick pbias kick nbias vss nmos_lvt l=20n nfin=1 $ injects core current while dead
 cw_pu1 pu1 vss {cwire}
@@ -47,8 +48,9 @@ npboost href boostp vdd vdd pmos_lvt l=20n nfin=8 $ start leg diode, copy of npr
 nnbooth_on href start boostp vss nmos_slvt l=20n nfin=1 $ gate pass
 npbooth_on href startb boostp vdd pmos_slvt l=20n nfin=1 $ gate pass, other half
 npbooth_off boostp start vdd vdd pmos_rvt l=20n nfin=1 $ holds the diode copy off
-ninv_n startb start vss vss nmos_rvt l=20n nfin=1 $ local inverter for startb
-ninv_p startb start vdd vdd pmos_rvt l=20n nfin=1 $ local inverter for startb
+* Local inverter for startb
+ninv_n startb start vss vss nmos_rvt l=20n nfin=1
+ninv_p startb start vdd vdd pmos_rvt l=20n nfin=1
 cw_startb startb vss {cwire}
 cw_boostn boostn vss {cwire}
 cw_boostp boostp vss {cwire}

@@ -16,56 +16,59 @@ nbalance_up vv vss outp0 vss nmos_slvt l=20n nfin=96 $ off, matches the load of 
 
 * INVERTERS
 * The return is crossed, outp3 to outn0 and outn3 to outp0, so the loop inverts differentially.
-noutp0_pu_a outp0_pu outn3 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
-noutp0_pu_b outp0 outn3 outp0_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
-noutp0_pd_a outp0 outn3 outp0_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
-noutp0_pd_b outp0_pd outn3 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
-noutn0_pu_a outn0_pu outp3 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
-noutn0_pu_b outn0 outp3 outn0_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
-noutn0_pd_a outn0 outp3 outn0_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
-noutn0_pd_b outn0_pd outp3 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
-noutp1_pu_a outp1_pu outp0 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
-noutp1_pu_b outp1 outp0 outp1_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
-noutp1_pd_a outp1 outp0 outp1_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
-noutp1_pd_b outp1_pd outp0 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
-noutn1_pu_a outn1_pu outn0 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
-noutn1_pu_b outn1 outn0 outn1_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
-noutn1_pd_a outn1 outn0 outn1_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
-noutn1_pd_b outn1_pd outn0 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
-noutp2_pu_a outp2_pu outp1 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
-noutp2_pu_b outp2 outp1 outp2_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
-noutp2_pd_a outp2 outp1 outp2_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
-noutp2_pd_b outp2_pd outp1 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
-noutn2_pu_a outn2_pu outn1 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
-noutn2_pu_b outn2 outn1 outn2_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
-noutn2_pd_a outn2 outn1 outn2_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
-noutn2_pd_b outn2_pd outn1 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
-noutp3_pu_a outp3_pu outp2 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
-noutp3_pu_b outp3 outp2 outp3_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
-noutp3_pd_a outp3 outp2 outp3_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
-noutp3_pd_b outp3_pd outp2 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
-noutn3_pu_a outn3_pu outn2 vv vv pmos_slvt l=20n nfin=160 $ 40 nm gate with _pu_b against flicker, sized so vv sits near 0.44 V
-noutn3_pu_b outn3 outn2 outn3_pu vv pmos_slvt l=20n nfin=160 $ lower half of the stack
-noutn3_pd_a outn3 outn2 outn3_pd vss nmos_slvt l=20n nfin=160 $ 40 nm gate with _pd_b, as strong as the pull-up at this swing
-noutn3_pd_b outn3_pd outn2 vss vss nmos_slvt l=20n nfin=160 $ lower half of the stack
+* Each pull-up and pull-down is two 160-fin devices in series, a 40 nm gate against flicker noise.
+* The pull-ups are sized so that vv sits near 0.44 V, and the pull-downs match them at this swing.
+noutp0_pu_a outp0_pu outn3 vv vv pmos_slvt l=20n nfin=160
+noutp0_pu_b outp0 outn3 outp0_pu vv pmos_slvt l=20n nfin=160
+noutp0_pd_a outp0 outn3 outp0_pd vss nmos_slvt l=20n nfin=160
+noutp0_pd_b outp0_pd outn3 vss vss nmos_slvt l=20n nfin=160
+noutn0_pu_a outn0_pu outp3 vv vv pmos_slvt l=20n nfin=160
+noutn0_pu_b outn0 outp3 outn0_pu vv pmos_slvt l=20n nfin=160
+noutn0_pd_a outn0 outp3 outn0_pd vss nmos_slvt l=20n nfin=160
+noutn0_pd_b outn0_pd outp3 vss vss nmos_slvt l=20n nfin=160
+noutp1_pu_a outp1_pu outp0 vv vv pmos_slvt l=20n nfin=160
+noutp1_pu_b outp1 outp0 outp1_pu vv pmos_slvt l=20n nfin=160
+noutp1_pd_a outp1 outp0 outp1_pd vss nmos_slvt l=20n nfin=160
+noutp1_pd_b outp1_pd outp0 vss vss nmos_slvt l=20n nfin=160
+noutn1_pu_a outn1_pu outn0 vv vv pmos_slvt l=20n nfin=160
+noutn1_pu_b outn1 outn0 outn1_pu vv pmos_slvt l=20n nfin=160
+noutn1_pd_a outn1 outn0 outn1_pd vss nmos_slvt l=20n nfin=160
+noutn1_pd_b outn1_pd outn0 vss vss nmos_slvt l=20n nfin=160
+noutp2_pu_a outp2_pu outp1 vv vv pmos_slvt l=20n nfin=160
+noutp2_pu_b outp2 outp1 outp2_pu vv pmos_slvt l=20n nfin=160
+noutp2_pd_a outp2 outp1 outp2_pd vss nmos_slvt l=20n nfin=160
+noutp2_pd_b outp2_pd outp1 vss vss nmos_slvt l=20n nfin=160
+noutn2_pu_a outn2_pu outn1 vv vv pmos_slvt l=20n nfin=160
+noutn2_pu_b outn2 outn1 outn2_pu vv pmos_slvt l=20n nfin=160
+noutn2_pd_a outn2 outn1 outn2_pd vss nmos_slvt l=20n nfin=160
+noutn2_pd_b outn2_pd outn1 vss vss nmos_slvt l=20n nfin=160
+noutp3_pu_a outp3_pu outp2 vv vv pmos_slvt l=20n nfin=160
+noutp3_pu_b outp3 outp2 outp3_pu vv pmos_slvt l=20n nfin=160
+noutp3_pd_a outp3 outp2 outp3_pd vss nmos_slvt l=20n nfin=160
+noutp3_pd_b outp3_pd outp2 vss vss nmos_slvt l=20n nfin=160
+noutn3_pu_a outn3_pu outn2 vv vv pmos_slvt l=20n nfin=160
+noutn3_pu_b outn3 outn2 outn3_pu vv pmos_slvt l=20n nfin=160
+noutn3_pd_a outn3 outn2 outn3_pd vss nmos_slvt l=20n nfin=160
+noutn3_pd_b outn3_pd outn2 vss vss nmos_slvt l=20n nfin=160
 
 * KEEPERS
-noutp0_kpu outp0 outn0 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
-noutp0_kpd outp0 outn0 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
-noutn0_kpu outn0 outp0 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
-noutn0_kpd outn0 outp0 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
-noutp1_kpu outp1 outn1 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
-noutp1_kpd outp1 outn1 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
-noutn1_kpu outn1 outp1 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
-noutn1_kpd outn1 outp1 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
-noutp2_kpu outp2 outn2 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
-noutp2_kpd outp2 outn2 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
-noutn2_kpu outn2 outp2 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
-noutn2_kpd outn2 outp2 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
-noutp3_kpu outp3 outn3 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
-noutp3_kpd outp3 outn3 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
-noutn3_kpu outn3 outp3 vv vv pmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-up
-noutn3_kpd outn3 outp3 vss vss nmos_slvt l=20n nfin=20 $ a quarter of the stacked pull-down
+* Each keeper is a quarter of the stacked pull-up or pull-down.
+noutp0_kpu outp0 outn0 vv vv pmos_slvt l=20n nfin=20
+noutp0_kpd outp0 outn0 vss vss nmos_slvt l=20n nfin=20
+noutn0_kpu outn0 outp0 vv vv pmos_slvt l=20n nfin=20
+noutn0_kpd outn0 outp0 vss vss nmos_slvt l=20n nfin=20
+noutp1_kpu outp1 outn1 vv vv pmos_slvt l=20n nfin=20
+noutp1_kpd outp1 outn1 vss vss nmos_slvt l=20n nfin=20
+noutn1_kpu outn1 outp1 vv vv pmos_slvt l=20n nfin=20
+noutn1_kpd outn1 outp1 vss vss nmos_slvt l=20n nfin=20
+noutp2_kpu outp2 outn2 vv vv pmos_slvt l=20n nfin=20
+noutp2_kpd outp2 outn2 vss vss nmos_slvt l=20n nfin=20
+noutn2_kpu outn2 outp2 vv vv pmos_slvt l=20n nfin=20
+noutn2_kpd outn2 outp2 vss vss nmos_slvt l=20n nfin=20
+noutp3_kpu outp3 outn3 vv vv pmos_slvt l=20n nfin=20
+noutp3_kpd outp3 outn3 vss vss nmos_slvt l=20n nfin=20
+noutn3_kpu outn3 outp3 vv vv pmos_slvt l=20n nfin=20
+noutn3_kpd outn3 outp3 vss vss nmos_slvt l=20n nfin=20
 
 * WIRES
 cw_main main vss {cwire}

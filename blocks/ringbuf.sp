@@ -10,9 +10,10 @@ nxp_pd xp inn vss vss nmos_slvt l=20n nfin=8 $ mirror of nxn_pd
 
 * CROSS-COUPLED RESTORE
 nkn_pu xn xp vdd vdd pmos_lvt l=20n nfin=2 $ pulls the slow side to the rail once the pair has crossed
-nkn_pd xn xp vss vss nmos_lvt l=20n nfin=2 $ same
-nkp_pu xp xn vdd vdd pmos_lvt l=20n nfin=2 $ same
-nkp_pd xp xn vss vss nmos_lvt l=20n nfin=2 $ same
+* Same
+nkn_pd xn xp vss vss nmos_lvt l=20n nfin=2
+nkp_pu xp xn vdd vdd pmos_lvt l=20n nfin=2
+nkp_pd xp xn vss vss nmos_lvt l=20n nfin=2
 
 * OUTPUT
 nout_pu out xn vdd vdd pmos_lvt l=20n nfin=6 $ about 13 ps from 20 to 80% into 5 fF
