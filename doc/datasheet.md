@@ -40,7 +40,7 @@ The control logic is in `rtl/` and described in `doc/logic.md`, the tone generat
 
 ## Results
 
-Every figure in this section comes from the `.ci/run` on a clean clone at commit 6ea9786 ("CI run"), one bench at each corner, unless a table names another run. Analog figures are from the schematic, model figures from the phase-domain model with its parameters measured by the same bench at the same corner, and logic figures from Icarus.
+Every figure in this section comes from the `.ci/run` on a clean clone at commit 3c061a8 ("CI run"), one bench at each corner, unless a table names another run. Analog figures are from the schematic, model figures from the phase-domain model with its parameters measured by the same bench at the same corner, and logic figures from Icarus.
 
 ### Oscillator
 
@@ -48,12 +48,12 @@ From the `osc` bench.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| lowest frequency in the window (GHz) | 3.227 | 3.244 | 3.197 | at most 3.3 |
-| highest frequency in the window (GHz) | 6.414 | 5.561 | 7.159 | at least 4.9 |
-| least band overlap (%) | 57.63 | 37.03 | 45.05 | at least 10 |
-| frequency after release from the latched state (GHz) | 4.821 | 4.802 | 4.805 | at least 4.5 (own row) |
+| lowest frequency in the window (GHz) | 3.226 | 3.244 | 3.197 | at most 3.3 |
+| highest frequency in the window (GHz) | 6.412 | 5.559 | 7.156 | at least 4.9 |
+| least band overlap (%) | 57.53 | 37.12 | 45.13 | at least 10 |
+| frequency after release from the latched state (GHz) | 4.822 | 4.803 | 4.807 | at least 4.5 (own row) |
 
-At the crossings, from the same bench through the project's rows: at slow and cold (slow_hot at -40 C) the operating point of band 10 failed in this run, so the row gave no figure (pending; an earlier run of the ring before the pump and mid-rail changes gave 4.993 GHz), and at fast and hot at 0.665 V (fast_cold at 125 C) the slowest band stays at 3.814 GHz, above the 3.3 GHz of osc_low, with 19.53 % of band overlap. `doc/oscillator.md` gives the four crossings and the design.
+At the crossings, through the project's rows: at slow and cold (slow_hot at -40 C) band 0, which switches in no load and so is the fastest band, reaches 4.985 GHz at the low end of the window (`osc_fastest` bench), and at fast and hot at 0.665 V (fast_cold at 125 C) the slowest band stays at 3.813 GHz, above the 3.3 GHz of osc_low (pending), with 19.99 % of band overlap. `doc/oscillator.md` gives the four crossings and the design.
 
 ### Divider
 
@@ -80,14 +80,14 @@ From the `pump` bench, without mismatch.
 | step between the calibration levels (mV) | 120 | 114 | 126 | |
 | vctrl settling within 1 mV after a kv step (ns) | 50 | 160.7 | 29.6 | at most 213 (own row) |
 
-From the `model` bench, which runs the calibration as the logic does: vctrl held by the pump's amplifier at the two kv levels, the oscillator's frequency there, the clk4 counts over 256 reference cycles, and the icp code from the table. The logic now counts over 512 cycles, which doubles D and gives the same codes at the three corners (`doc/model_bench.md`).
+From the `model` bench, which runs the calibration as the logic does: vctrl held by the pump's amplifier at the two kv levels, the oscillator's frequency there, the clk4 counts over 512 reference cycles, and the icp code from the table.
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
 | band, lock voltage (V) | 6, 0.252 | 3, 0.3011 | 7, 0.2974 |
 | Kvco at the lock voltage (GHz/V) | -2.175 | -1.402 | -2.858 |
-| clk4 counts at kv = 01 / 10 | 975, 1038 | 1018, 1048 | 976, 1047 |
-| count difference D | 63 | 30 | 71 |
+| clk4 counts at kv = 01 / 10 | 1951, 2077 | 2037, 2096 | 1953, 2094 |
+| count difference D | 126 | 59 | 141 |
 | icp code, Icp at the lock voltage (uA) | 2, 25.11 | 7, 53.85 | 1, 21.54 |
 | loop gain against the design gain (30 uA at -2.0 GHz/V, N = 16) | 0.91 | 1.259 | 1.026 |
 
@@ -99,8 +99,8 @@ From the `pfdcp` bench, ten fixed mismatch seeds at the calibrated lock voltage 
 
 | Figure, worst seed | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| static phase error (ps) | -10.43 | -13.81 | no figure, pending | within 40 |
-| reference spur (dBc) | -79.14 | -84.85 | no figure, pending | at most -35 |
+| static phase error (ps) | -10.42 | -13.78 | 11.29 | within 40 |
+| reference spur (dBc) | -79.13 | -84.83 | -77.33 | at most -35 |
 
 ### Duty-cycle corrector
 
@@ -132,9 +132,9 @@ From the `model` bench. Bandwidth and phase margin are taken over N = 11 to 16 w
 | jitter with flicker 10 dB higher (ps) | 3.169 | 4.141 | 2.985 | |
 | bandwidth inferred by the self-test (MHz) | 6.549 | 10.49 | 6.233 | |
 | its error against the model's own bandwidth (%) | 2.216 | 12.15 | 3.862 | at most 15 |
-| lock from reset (us, stretch) | 8.397 | 8.811 | 8.305 | at most 4 |
+| lock from reset (us, stretch) | 10.10 | 10.52 | 10.01 | at most 4 |
 
-The 512-cycle calibration window adds 1.71 us to the lock time, which gives 10.10, 10.52 and 10.01 us (`doc/model_bench.md`).
+The two 512-cycle counts of the gain calibration take 3.41 us of that time (`doc/model_bench.md`).
 
 `doc/plots/phase_noise_typical.png` shows the output phase noise by source at typical, from the same run.
 
@@ -147,15 +147,15 @@ From the `loop` bench. The settling run has the transistor bias, detector, pump,
 | locked cycles at the end of the settling run | 93 | 127 | 74 | at least 30 |
 | static phase error (ps) | -2.445 | -5.29 | 1.69 | within 40 |
 | oscillator periods miscounted in the transistor runs | 0 | 0 | 0 | 0 |
-| share of a 50 ps step removed in ten cycles (%) | 63.19 | 83.82 | 58.86 | at least 10 |
-| largest gap to the loop model over those cycles (% of the step) | 7.14 | 10.44 | 5.826 | at most 20 |
-| drift of the half sum (ps a cycle) | 0.1849 | 0.3919 | 0.5421 | at most 0.5 (own row) |
-| PLL supply power at 4.8 GHz, corrector included (mW) | 1.681 | 1.448 | 2.004 | at most 16 at typical |
+| share of a 50 ps step removed in ten cycles (%) | 63.18 | 83.93 | 59.23 | at least 10 |
+| largest gap to the loop model over those cycles (% of the step) | 7.17 | 10.43 | 5.34 | at most 20 |
+| drift of the half sum (ps a cycle) | 0.0052 | 0.1301 | 0.0094 | at most 0.5 (own row) |
+| PLL supply power at 4.8 GHz, corrector included (mW) | 1.681 | 1.448 | 2.005 | at most 16 at typical |
 
 ### Logic
 
-From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 31 cases with 0 failed checks at commit 9afb37c. The CI run at 6ea9786 had one failed check, because each 256-cycle count of the gain calibration could be one edge off at each end, so at slow_hot D read 26 against an ideal 24.83. The windows are now 512 cycles (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 131072 samples of each tone, with 67.4 dB of spurious-free range over those samples.
+From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 31 cases with 0 failed checks. The gain calibration counts over 512-cycle windows, so one clk4 edge at each end of a count leaves D within 4% at slow_hot (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 131072 samples of each tone, with 67.4 dB of spurious-free range over those samples.
 
 ## Open items
 
-The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In this run they are the trimmed duty (the `dcc` bench), the flow, osc_low at fast and hot at 0.665 V, the slow-and-cold operating point of the oscillator, the `pfdcp` bench at fast_cold, the half-sum drift at fast_cold, the one listed miss of the logic bench (mended since, see Logic), the pump current that the calibration does not measure, area, the margins with doubled wire loads and the CPU budget.
+The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In this run they are the trimmed duty (the `dcc` bench), the flow and its rows, osc_low at fast and hot at 0.665 V, the oscillator's operating point at -40 C, the crossings of the other blocks, the pump current that the calibration does not measure, the model per N, the divider and detector floor, the logic's real load on fb, area, the margins with doubled wire loads, the layout fault and the CPU budget.

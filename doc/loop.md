@@ -58,53 +58,51 @@ The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `mo
 
 ## Results
 
-From the clean-clone `.ci/run` at commit 6ea9786, schematic, with the ring, pump and amplifier of the gain calibration.
+From the clean-clone `.ci/run` at commit 3c061a8, schematic, with the ring, pump and amplifier of the gain calibration.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
 | band | 6 | 3 | 7 | |
 | lock voltage (V) | 0.252 | 0.3011 | 0.2974 | 0.15 to 0.40 |
 | Kvco at the lock point (GHz/V) | -2.175 | -1.402 | -2.858 | |
-| calibration counts at kv = 01 / 10 | 975, 1038 | 1018, 1048 | 976, 1047 | |
+| calibration counts at kv = 01 / 10 (512 cycles) | 1951, 2077 | 2037, 2096 | 1953, 2094 | |
 | icp code, Icp (uA) | 2, 25.11 | 7, 53.85 | 1, 21.54 | |
 | loop_gain_ratio | 0.91 | 1.259 | 1.026 | 0.75 to 1.33 (plan) |
 | frequency at the lock voltage (GHz) | 4.798 | 4.799 | 4.772 | |
-| pair's preset voltage (V) | 0.2513 | 0.3007 | 0.2875 | |
+| second oscillator point | no | no | yes | |
+| pair's preset voltage (V) | 0.2513 | 0.3007 | 0.2871 | |
 | model settling time to 0.25 ps (ns) | 493.2 | 675.4 | 466.8 | |
 | settling run length (ns) | 701 | 809.7 | 701 | |
 | locked_cycles | 93 | 127 | 74 | at least 30 |
 | phase_error_ps | -2.445 | -5.29 | 1.69 | within 40 |
-| first_error_ps | 113 | 119.1 | 115.4 | |
 | miscounts | 0 | 0 | 0 | 0 |
-| half difference at the first and tenth cycle (ps) | 49.99, 18.4 | 49.99, 8.087 | 49.94, 20.54 | |
-| correction_pct | 63.19 | 83.82 | 58.86 | at least 10 |
-| model_error_pct | 7.14 | 10.44 | 5.826 | at most 20 |
-| drift_ps_per_cycle | 0.1849 | 0.3919 | 0.5421 | at most 0.5 (own row) |
-| power_mw | 1.681 | 1.448 | 2.004 | at most 16 (typical) |
-| presets_cpu_s | 132.4 | 124.9 | 115.6 | |
-| lock_point_cpu_s | 91.2 | 86.6 | 107.7 | |
-| settling_cpu_s | 1086 | 1274 | 1085 | |
-| transistor_cpu_s (both runs) | 1074 | 1007 | 1084 | |
-| cpu_s | 2383 | 2493 | 2393 | |
+| half difference at the first and tenth cycle (ps) | 49.98, 18.40 | 49.99, 8.036 | 49.97, 20.37 | |
+| correction_pct | 63.18 | 83.93 | 59.23 | at least 10 |
+| model_error_pct | 7.17 | 10.43 | 5.34 | at most 20 |
+| drift_ps_per_cycle | 0.0052 | 0.1301 | 0.0094 | at most 0.5 (own row) |
+| power_mw | 1.681 | 1.448 | 2.005 | at most 16 (typical) |
+| presets_cpu_s | 124.0 | 112.6 | 104.2 | |
+| lock_point_cpu_s | 85.1 | 70.6 | 179.7 | |
+| settling_cpu_s | 987.4 | 1197 | 1097 | |
+| transistor_cpu_s (both runs) | 1012 | 924.2 | 972.0 | |
+| cpu_s | 2208 | 2305 | 2353 | |
 
-The pair starts one Newton step from the frequency that the 9 ns lock-point run finds at the lock voltage, and its reference source starts half an edge earlier, because ref_delay runs from the middle of the source's edge (see the failure note on the half-sum drift). Before those two changes the half sum drifted by 1.33 ps a cycle at typical and 0.82 at slow_hot with these blocks.
+With the steps taken about the settled static error, and the secant preset at fast_cold, the half sum drifted by 0.005 to 0.13 ps a cycle, against 0.18 to 0.54 in the CI run at 6ea9786 (see the failure note on the half-sum drift).
 
 The settling run at typical is plotted in `doc/plots/lock_typical.png`, from the same CI run.
-
-The counts in the table are over 256 reference cycles. With the logic's present 512-cycle window the presets count 1951 and 2077 at typical and 2037 and 2096 at slow_hot (model bench, see its note), and D = 141 to 143 at fast_cold from the counts above. The calibration rule gives codes 2, 7 and 1 from these, the codes of this run, so only the printed counts of the loop bench change.
 
 ## CPU time
 
 The presets now take about 90 s a corner against about 370 s before. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone (about 7 s each against 35 to 50 s with the divider and corrector), and the pump's 16 codes and the calibration levels are DC runs of a few seconds. Only the 9 ns point at the lock voltage keeps every load of the transistor runs, because its first full-count edge and frequency preset the transistor runs.
 
-In the CI run at 6ea9786 the three corners took 2383, 2493 and 2393 s, 121 CPU-minutes in all, against the plan's 65. With the present pump and amplifier the settling run costs about 1030 s and the transistor pair about 1040 s at typical, on a machine that ran every bench side by side. They set the bench's total:
+In the CI run at 3c061a8 the three corners took 2208, 2305 and 2353 s, 114 CPU-minutes in all, against the plan's 65. They set the bench's total:
 
-- The detector's edges hold the settling run's largest step to 5 ps, so 700 ns costs about 1000 s (the plan assumed 10 to 20 ps). A 20 ps step with reltol 1e-4 and chgtol 1e-16 runs, but the Newton iterations rise and the CPU stays the same.
+- The detector's edges hold the settling run's largest step to 5 ps, so 700 ns costs about 1000 s (the plan assumed 10 to 20 ps). Once a Newton step fails at a larger step, ngspice restarts from a solution that holds NaN and stops. Tighter tolerances, breakpoint windows around the edges and steps of 6 to 8 ps are recorded in the failure note on the loop time step; none saves more than a quarter and none holds at every corner.
 - The whole transistor loop costs about 13 s of CPU a simulated ns at 2 ps with KLU, operating point included, so each ten-cycle run of 34 ns costs about 500 s.
 
 Starting the pair from one saved state would share only the 2.7 ns before the first reference edge, about 40 s a corner, and was not done. The calibrated code shortens the settling run only where the model's settling time was above the 700 ns floor (slow_hot at code 3).
 
-An earlier run of the bench with the flip-flop loads as cells cost 1497 s for the transistor pair at typical against 952 s with the loads as capacitance. The sum over every bench of a CI run is printed at the end of `.ci/run`. The clean-clone run of `.ci/run` at commit c5d4841 printed 6342 s for the loop bench over the three corners and 185.6 CPU-minutes in all, against the plan's budget of about 160, and took 44 minutes on 8 cores.
+An earlier run of the bench with the flip-flop loads as cells cost 1497 s for the transistor pair at typical against 952 s with the loads as capacitance. The sum over every bench of a CI run is printed at the end of `.ci/run`.
 
 
 ## Behavioural loop

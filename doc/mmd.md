@@ -152,7 +152,7 @@ With doubled wire loads (cwire = 0.3 fF) at slow_hot every count was still right
 
 ### CPU time
 
-The two parts took 14.9 and 18.7 CPU-minutes over the three corners, 33.6 in all, against 26 and 32 in the clean-clone CI run at 6ea9786, and the fault's rerun of the sequence part took 12.1 against 21. This is still about twice the 16 CPU-minutes of the plan's budget. The savings come from:
+The two parts took 14.9 and 18.7 CPU-minutes over the three corners, 33.6 in all, against 26 and 32 in the clean-clone CI run at 6ea9786, and the fault's rerun of the sequence part took 12.1 against 21. This is still about twice the 16 CPU-minutes of the plan's budget. In the clean-clone CI run at 3c061a8 the two parts took 14.6 and 19.5 CPU-minutes and the fault's rerun 11.6. The savings come from:
 
 - one deck a part, with no start-up run and no separate speed decks (88.1 and 120 ns against about 115 and 158 ns);
 - a clock source without corners, which takes the extra time points at every clock edge away (195 points a ns, close to the 192 of the 5.2 ps step);

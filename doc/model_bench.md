@@ -57,39 +57,27 @@ Flicker noise comes from the BSIM-CMG defaults, because the ASAP7 cards set no n
 
 ## Results
 
-From the clean-clone `.ci/run` at commit 6ea9786, schematic, with the ring, pump and amplifier of the gain calibration. Model figures are estimates from simulated sensitivities and device noise.
+From the clean-clone `.ci/run` at commit 3c061a8, schematic, with the ring, pump and amplifier of the gain calibration and its 512-cycle counts. Model figures are estimates from simulated sensitivities and device noise.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
 | band | 6 | 3 | 7 | |
 | lock voltage (V) | 0.252 | 0.3011 | 0.2974 | |
 | Kvco at the lock point (GHz/V) | -2.175 | -1.402 | -2.858 | |
-| held vctrl at kv = 01 / 10 (V) | 0.335, 0.215 | 0.3184, 0.2044 | 0.3518, 0.2258 | |
-| counts at kv = 01 / 10 | 975, 1038 | 1018, 1048 | 976, 1047 | |
+| counts at kv = 01 / 10 | 1951, 2077 | 2037, 2096 | 1953, 2094 | |
+| count difference D | 126 | 59 | 141 | |
 | icp code, Icp (uA) | 2, 25.11 | 7, 53.85 | 1, 21.54 | |
+| icp codes over N = 11 to 16 | 0, 1, 1, 1, 2, 2 | 4, 5, 5, 6, 7, 7 | 0, 0, 1, 1, 1, 1 | |
 | loop_gain_ratio | 0.91 | 1.259 | 1.026 | 0.75 to 1.33 (plan) |
-| pump duty (%) | 2.772 | 3.664 | 2.114 | |
 | bandwidth over N = 11 to 16, least and greatest (MHz) | 5.887, 7.151 | 11.76, 12.96 | 6.484, 7.778 | 4 to 14 |
 | phase_margin_deg (lowest over N) | 64.99 | 63.84 | 59.68 | at least 45 |
 | jitter_ps | 1.423 | 1.553 | 1.356 | at most 5 |
 | jitter with flicker 10 dB higher (ps) | 3.169 | 4.141 | 2.985 | |
 | bist_error_pct | 2.216 | 12.15 | 3.862 | at most 15 |
-| lock_time_us (stretch) | 8.397 | 8.811 | 8.305 | at most 4 |
-| cpu_s | 268.5 | 257.9 | 289.4 | |
+| lock_time_us (stretch) | 10.10 | 10.52 | 10.01 | at most 4 |
+| cpu_s | 217.3 | 192.3 | 222.5 | |
 
-With the present amplifier the calibration step is what the ladder sets: vctrl moves by 120, 114 and 126 mV at typical, slow_hot and fast_cold.
-
-The table's counts are over 256 reference cycles. The logic now counts over 512, and the bench with it:
-
-| Figure, 512-cycle window | typical | slow_hot | fast_cold |
-|---|---|---|---|
-| counts at kv = 01 / 10 | 1951, 2077 | 2037, 2096 | not run |
-| count difference D | 126 | 59 | 141 to 143 |
-| icp code at N = 16 | 2 | 7 | 1 |
-| icp codes over N = 11 to 16 | 0, 1, 1, 1, 2, 2 | 4, 5, 5, 6, 7, 7 | |
-| lock_time_us (stretch) | 10.104 | 10.518 | 10.01 |
-
-Slow_hot is `signoff sim signoff/altone.toml model --corner slow_hot` at commit 9afb37c (schematic, 288.7 s of CPU), which repeats every other figure of the table above. Typical is the model alone on the typical parameters that the bench measured with the circuits of 6ea9786 (8.397 us of lock time there), with their two ring frequencies counted over 512 cycles. Fast_cold was not run. Its counts over 512 cycles are twice those over 256 or one more, so D lies in 141 to 143, which gives code 1 at N = 16 in every case, and its lock time grows by the same 512 cycles (1.71 us). At N = 13 a D of 143 would give code 0 instead of 1.
+The calibration step is what the ladder sets: vctrl moves by 120, 114 and 126 mV at typical, slow_hot and fast_cold. The two 512-cycle counts take 3.41 us of the lock time.
 
 ## CPU time
 
@@ -97,4 +85,4 @@ At typical the bench takes about 200 s of CPU: 72 s for ten ring points, 86 s fo
 
 ## Fault
 
-`tests/faults/pump_segment_wrong_bit.patch` wires the gate passes of the 40 uA pump segments to the icp2 bit instead of icp3, as a copy of the third segment would. Codes with icp2 set and icp3 clear gain 40 uA, and codes with icp3 set and icp2 clear lose it. In the CI run at 6ea9786 the calibration picked codes 4 to 7 over N = 11 to 16 at slow_hot, and the patched copy gave 27.4 MHz there, so the bandwidth row failed. Typical picks codes 0 to 2, which the patch does not move (5.89 MHz). The fast_cold run of the patched copy stopped on a bench error: the CPU tally of a repeated ring deck could not add its seconds (`dict incr` on a real number). That is mended in `benches/corner_blocks.tcl`, and the fault entry has not been rerun since.
+`tests/faults/pump_segment_wrong_bit.patch` wires the gate passes of the 40 uA pump segments to the icp2 bit instead of icp3, as a copy of the third segment would. Codes with icp2 set and icp3 clear gain 40 uA, and codes with icp3 set and icp2 clear lose it. At slow_hot the calibration picks codes 4 to 7 over N = 11 to 16, so every one of them gains 40 uA, and the bandwidth row fails there. Typical and fast_cold pick codes 0 to 2, which the patch does not move. In the CI run at 3c061a8 signoff planted the patch and the bandwidth row failed at slow_hot with 27.40 MHz, while typical and fast_cold stayed at 5.89 and 6.48 MHz.
