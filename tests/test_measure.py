@@ -185,3 +185,20 @@ def test_read_wrdata_rejects_garbled_and_missing(tmp_path):
     np.savetxt(path, np.zeros((5, 3)))
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["a", "b"])
+
+
+def test_transform_file_writes_and_fails_plainly(tmp_path):
+    source = tmp_path / "in.txt"
+    target = tmp_path / "out.txt"
+    source.write_text("abc")
+    summary = measure.transform_file(str(source), str(target), lambda text: (text.upper(), "letters = 3"), "upper")
+    assert summary == "letters = 3"
+    assert target.read_text() == "ABC"
+
+    def garbled(text):
+        raise measure.MeasureError("garbled")
+
+    with pytest.raises(SystemExit, match="upper: garbled"):
+        measure.transform_file(str(source), str(target), garbled, "upper")
+    with pytest.raises(SystemExit, match="cannot read"):
+        measure.transform_file(str(tmp_path / "missing.txt"), str(target), garbled, "upper")

@@ -9,6 +9,26 @@ class MeasureError(ValueError):
 
 # WAVEFORM FILES
 
+def transform_file(source, target, transform, what):
+    """Command-line frame: read source, write transform(text) to target, return its summary line.
+
+    transform returns (text, summary). An unreadable source or a MeasureError or ValueError from
+    transform ends the command with a message that names what failed.
+    """
+    try:
+        with open(source) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SystemExit(f"cannot read {source}: {error}")
+    try:
+        output, summary = transform(text)
+    except (MeasureError, ValueError) as error:
+        raise SystemExit(f"{what}: {error}")
+    with open(target, "w") as handle:
+        handle.write(output)
+    return summary
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file as {name: array}, with the shared time axis as "time".
 

@@ -3,7 +3,7 @@
 import math
 import sys
 
-from altone.measure import MeasureError
+from altone.measure import MeasureError, transform_file
 
 
 # RAW FILE
@@ -72,20 +72,12 @@ def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python -m altone.nodeset RAW_FILE OUTPUT")
     source, target = argv
-    try:
-        with open(source) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise SystemExit(f"cannot read {source}: {error}")
-    try:
-        point = first_point(text)
-        lines = nodeset_lines(point)
-    except MeasureError as error:
-        raise SystemExit(f"nodeset from {source}: {error}")
-    with open(target, "w") as handle:
-        handle.write(lines)
-    print(f"nodes = {lines.count('=')}")
 
+    def transform(text):
+        lines = nodeset_lines(first_point(text))
+        return lines, f"nodes = {lines.count('=')}"
+
+    print(transform_file(source, target, transform, f"nodeset from {source}"))
 
 if __name__ == "__main__":
     main(sys.argv[1:])

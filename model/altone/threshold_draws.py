@@ -7,7 +7,7 @@ import zlib
 
 import numpy as np
 
-from altone.measure import MeasureError
+from altone.measure import MeasureError, transform_file
 
 DEVICE = re.compile(r"^n\S*\s", re.IGNORECASE)
 FINS = re.compile(r"\bnfin\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
@@ -72,19 +72,12 @@ def main(argv):
     if len(argv) < 5:
         raise SystemExit("usage: python -m altone.threshold_draws NETLIST OUTPUT SEED SIGMA_1FIN CELL ...")
     source, target, seed, sigma_1fin, *cells = argv
-    try:
-        with open(source) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise SystemExit(f"cannot read {source}: {error}")
-    try:
-        seeded, counts = seeded_netlist(text, cells, int(seed), float(sigma_1fin))
-    except (MeasureError, ValueError) as error:
-        raise SystemExit(f"threshold draws: {error}")
-    with open(target, "w") as handle:
-        handle.write(seeded)
-    print(f"devices = {sum(counts.values())}")
 
+    def transform(text):
+        seeded, counts = seeded_netlist(text, cells, int(seed), float(sigma_1fin))
+        return seeded, f"devices = {sum(counts.values())}"
+
+    print(transform_file(source, target, transform, "threshold draws"))
 
 if __name__ == "__main__":
     main(sys.argv[1:])
