@@ -11,6 +11,6 @@ The reasons beside the devices of `blocks/cp.sp` and `blocks/mmd_ext.sp` were re
 ## Fix
 
 - Both patches were remade against the present cells with the same device changes (the icp3 gate passes moved to icp2, the clock gate of the fourth divider cell tied open), keeping their first lines.
-- `git apply --check tests/faults/*.patch` now runs before any edit of a block that a fault patches is committed.
+- `tests/test_fault_patches.py` checks in `make test` that every patch applies to the tree and begins as a deliberate test bug, so a stale patch now fails before the sign-off run.
 
 The clean-clone CI run at 3c061a8 then caught all three faults: 1 miscount at every corner for the divider, 27.4 MHz of bandwidth at slow_hot for the pump, and 2 failed checks for the logic.
