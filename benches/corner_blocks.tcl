@@ -1,8 +1,9 @@
 # Block measurements at one corner, shared by the model and loop benches.
 
 set root [pwd]
-source [file join $root benches spice.tcl]
+source [file join $root benches runner.tcl]
 source [file join $root benches kit.tcl]
+source [file join $root benches ring_header.tcl]
 
 set dir [bench_env SIGNOFF_DIR]
 set header [bench_env SIGNOFF_HEADER]
@@ -24,16 +25,6 @@ set cal_window 512
 set cal_step 0.12
 set design_icp 30e-6
 set design_kvco -2.0e9
-
-# The plan's CI machine has two cores, so no more than two ngspice runs go side by side unless
-# ALTONE_SPICE_JOBS says otherwise.
-set max_parallel 2
-if {[info exists ::env(ALTONE_SPICE_JOBS)]} {
-    set max_parallel $::env(ALTONE_SPICE_JOBS)
-    if {![string is integer -strict $max_parallel] || $max_parallel < 1} {
-        error "ALTONE_SPICE_JOBS must be a whole number of 1 or more"
-    }
-}
 
 set kit [file join $dir kit_cells.sp]
 kit_cells $kit {INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R TIEHIx1_ASAP7_75t_R TIELOx1_ASAP7_75t_R}
@@ -92,7 +83,7 @@ proc band_drivers {values} {
     return [join $lines \n]
 }
 
-proc code_bits {code} {
+proc bits_of {code} {
     return [list [expr {$code & 1}] [expr {($code >> 1) & 1}] [expr {($code >> 2) & 1}] [expr {($code >> 3) & 1}]]
 }
 
@@ -120,200 +111,22 @@ proc reference_lines {first} {
 }
 
 # NETLIST VALUES
-# Device lines of one subcircuit of the bench netlist, continuation lines joined and comments dropped
-proc subckt_lines {name} {
-    global netlist
-    set lines {}
-    set inside 0
-    foreach line [split [string map [list "\n+" " "] [read_file $netlist]] \n] {
-        regsub {\s\$.*$} $line "" line
-        set line [string trim $line]
-        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
-            set inside 1
-            set ports [lrange $line 2 end]
-        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            return [list $ports $lines]
-        } elseif {$inside && $line ne "" && [string index $line 0] ne "*"} {
-            lappend lines $line
-        }
-    }
-    error "the bench netlist holds no subcircuit $name"
-}
+set netlist_text [read_file $netlist]
 
-# An ideal R or C of the netlist at this corner, such as {8.5k*rscale}
 proc passive_value {cell device} {
-    global rscale cscale
-    lassign [subckt_lines $cell] ports lines
-    foreach line $lines {
-        if {[string equal -nocase [lindex $line 0] $device]} {
-            set value [string trim [lindex $line 3] "{}'"]
-            set value [string map -nocase [list rscale $rscale cscale $cscale] $value]
-            regsub -all -nocase {([0-9.]+)meg\y} $value {(\1e6)} value
-            foreach {suffix power} {k 3 m -3 u -6 n -9 p -12 f -15} {
-                regsub -all -nocase "(\[0-9.\]+)$suffix\\y" $value "(\\1e$power)" value
-            }
-            return [expr $value]
-        }
-    }
-    error "$cell has no $device"
+    global netlist_text rscale cscale
+    return [netlist_passive $netlist_text $cell $device $rscale $cscale]
 }
 
-# Devices of the ring that carry channel current between from and a supply node, through inner
-# nodes only. Returns a dict from the supply node reached to the device lines on the way.
-proc ring_channel_groups {from} {
-    lassign [subckt_lines ring] ports lines
-    set named [concat $ports vv]
-    set devices [lsearch -all -inline -regexp $lines {^[nN]}]
-    set groups [dict create]
-    foreach line $devices {
-        lassign $line instance drain gate source
-        foreach {near far} [list $drain $source $source $drain] {
-            if {$near ne $from} {
-                continue
-            }
-            set chain [list $line]
-            set visited [list $instance]
-            while {[lsearch -exact $named $far] < 0} {
-                set next ""
-                foreach other $devices {
-                    lassign $other other_instance other_drain other_gate other_source
-                    if {[lsearch -exact $visited $other_instance] >= 0} {
-                        continue
-                    }
-                    if {$other_drain eq $far} {
-                        set next [list $other $other_source]
-                    } elseif {$other_source eq $far} {
-                        set next [list $other $other_drain]
-                    }
-                    if {$next ne ""} {
-                        break
-                    }
-                }
-                if {$next eq ""} {
-                    error "ring node $far of [lindex $line 0] leads nowhere"
-                }
-                lappend chain [lindex $next 0]
-                lappend visited [lindex [lindex $next 0] 0]
-                set far [lindex $next 1]
-            }
-            if {$far in {vv vdd vss}} {
-                dict lappend groups $far {*}$chain
-            }
-        }
-    }
-    return $groups
-}
-
-# Copies of devices with every node renamed by a map, inner nodes given a prefix
-proc copy_devices {lines prefix mapping} {
-    set out {}
-    foreach line $lines {
-        set nodes {}
-        foreach node [lrange $line 1 4] {
-            lappend nodes [expr {[dict exists $mapping $node] ? [dict get $mapping $node] : "${prefix}_$node"}]
-        }
-        lappend out "[lindex $line 0]_$prefix [join $nodes] [join [lrange $line 5 end]]"
-    }
-    return [join [lsort -unique $out] \n]
-}
-
-# The ring's header devices, from vv to vdd, loaded by a resistor that draws the ring's current
 proc header_load {vctrl_node vbh_node ring_load} {
-    set mapping [dict create vv vv vdd vdd vss vss vctrl $vctrl_node vbh $vbh_node]
-    return "* RING HEADER
-[copy_devices [dict get [ring_channel_groups vv] vdd] header $mapping]
-cvv vv vss [format %.6g [passive_value ring cvv]]
-rring vv vss [format %.6g $ring_load]
-cw_vv vv vss {cwire}"
+    global netlist_text
+    return [ring_header_load $netlist_text ring $vctrl_node $vbh_node [format %.6g $ring_load]]
 }
 
 # RUNS
 # With a largest step of 3 ps or more, ngspice gives up on a tiny time step at a fixed point of some
-# transistor runs (see the failure notes on the loop time step). Each deck names its largest step
-# as @MAXSTEP@, and a deck that stops is repeated with the next step of its list.
-set cpu_seconds [dict create]
-set step_retries 0
-
-proc run_decks {runs} {
-    global cpu_seconds step_retries
-    set templates [dict create]
-    set tries [dict create]
-    set decks [dict keys $runs]
-    foreach {deck steps} $runs {
-        dict set templates $deck [read_file $deck]
-        dict set tries $deck $steps
-    }
-    set pending $decks
-    set texts [dict create]
-    while {[llength $pending]} {
-        foreach deck $pending {
-            set step [lindex [dict get $tries $deck] 0]
-            write_file $deck [string map [list @MAXSTEP@ $step] [dict get $templates $deck]]
-        }
-        set failed {}
-        foreach deck $pending result [run_pool $pending] {
-            set name [file tail [file rootname $deck]]
-            if {![dict exists $cpu_seconds $name]} {
-                dict set cpu_seconds $name 0.0
-            }
-            dict set cpu_seconds $name [expr {[dict get $cpu_seconds $name] + [dict get $result cpu]}]
-            if {[dict get $result ok]} {
-                dict set texts $deck [dict get $result text]
-                continue
-            }
-            dict set tries $deck [lrange [dict get $tries $deck] 1 end]
-            if {![string match "*Timestep too small*" [dict get $result text]] || ![llength [dict get $tries $deck]]} {
-                error [dict get $result message]
-            }
-            lappend failed $deck
-        }
-        incr step_retries [llength $failed]
-        set pending $failed
-    }
-    return [lmap deck $decks {dict get $texts $deck}]
-}
-
-# At most max_parallel decks at a time, a new one starting as soon as one ends. ngspice's notes on
-# stderr would split the printed values, so they go to the end of the log.
-proc run_pool {decks} {
-    global max_parallel
-    set queue $decks
-    set running [dict create]
-    set results [dict create]
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $max_parallel} {
-            set deck [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set base [file rootname $deck]
-            set script "TIMEFORMAT='%U %S'; { time ngspice -b '$deck' > '$base.log' 2> '$base.err' ; } 2> '$base.cpu'; status=\$?; cat '$base.err' >> '$base.log'; exit \$status"
-            set channel [open |[list bash -c $script] r]
-            fconfigure $channel -blocking 0
-            dict set running $deck $channel
-        }
-        after 200
-        dict for {deck channel} $running {
-            read $channel
-            if {[eof $channel]} {
-                fconfigure $channel -blocking 1
-                set failed [catch {close $channel} message]
-                dict set results $deck [spice_result $deck $failed $message]
-                dict unset running $deck
-            }
-        }
-    }
-    return [lmap deck $decks {dict get $results $deck}]
-}
-
-proc cpu_total {pattern} {
-    global cpu_seconds
-    set total 0.0
-    dict for {name seconds} $cpu_seconds {
-        if {[string match $pattern $name]} {
-            set total [expr {$total + $seconds}]
-        }
-    }
-    return $total
-}
+# transistor runs (see the failure notes on the loop time step), so each deck comes with a list of
+# steps for the runner.
 
 # RING POINT
 # Bias and oscillator (ring, load bank, buffer) with vctrl from a source. The ring has a supply of
@@ -371,7 +184,7 @@ proc ring_points {points} {
         lappend runs $deck {2p 1.5p}
     }
     set results {}
-    foreach point $points text [run_decks $runs] {
+    foreach point $points text [spice_runs $runs] {
         lassign $point band vctrl vbh
         set result [dict create band $band vctrl $vctrl frequency [log_value $text frequency_hz] \
             current [expr {-[log_value $text vco_current]}] vv [log_value $text vv_average]]
@@ -395,19 +208,19 @@ proc band_search {} {
     set frequencies [dict create]
     foreach weight {8 4 2 1} {
         set trial [expr {$code | $weight}]
-        set frequency [ring_frequency [code_bits $trial] $vmid_design]
+        set frequency [ring_frequency [bits_of $trial] $vmid_design]
         dict set frequencies $trial $frequency
         if {$frequency > $target} {
             set code $trial
         }
     }
     if {![dict exists $frequencies $code]} {
-        dict set frequencies $code [ring_frequency [code_bits $code] $vmid_design]
+        dict set frequencies $code [ring_frequency [bits_of $code] $vmid_design]
     }
     set neighbour [expr {[dict get $frequencies $code] > $target ? $code + 1 : $code - 1}]
     if {$neighbour >= 0 && $neighbour <= 15} {
         if {![dict exists $frequencies $neighbour]} {
-            dict set frequencies $neighbour [ring_frequency [code_bits $neighbour] $vmid_design]
+            dict set frequencies $neighbour [ring_frequency [bits_of $neighbour] $vmid_design]
         }
         if {abs([dict get $frequencies $neighbour] - $target) < abs([dict get $frequencies $code] - $target)} {
             set code $neighbour
@@ -465,7 +278,7 @@ proc pump_table_deck {vlock} {
     global supplies corner vdd
     set control {}
     for {set code 0} {$code < 16} {incr code} {
-        foreach bit [code_bits $code] index {0 1 2 3} {
+        foreach bit [bits_of $code] index {0 1 2 3} {
             lappend control "alter vicp${index}_in [expr {$bit ? 0 : $vdd}]"
         }
         lappend control "alter vup_in 0" "alter vdn_in $vdd" op "let sink_$code = -i(vhold)" "print sink_$code"
@@ -499,7 +312,7 @@ proc pump_table {vlock} {
     global dir
     set deck [file join $dir pump_table.sp]
     write_file $deck [pump_table_deck $vlock]
-    set text [lindex [run_decks [list $deck none]] 0]
+    set text [lindex [spice_runs [list $deck none]] 0]
     set table {}
     for {set code 0} {$code < 16} {incr code} {
         set sink [log_value $text sink_$code]
@@ -543,14 +356,14 @@ proc measure_presets {} {
     global dir target vmid_design band code vlock kvco ring_load vbh_op cal icp_code cal_fail icp_table \
         sink source icp_measured band_points
     set code [band_search]
-    set band [code_bits $code]
+    set band [bits_of $code]
     set vmid_point [point_at $band $vmid_design]
     set ring_load [expr {[dict get $vmid_point vv] / [dict get $vmid_point current]}]
 
     # held levels of the calibration
     set deck [file join $dir calibration.sp]
     write_file $deck [calibration_deck $ring_load]
-    set text [lindex [run_decks [list $deck none]] 0]
+    set text [lindex [spice_runs [list $deck none]] 0]
     foreach name {vctrl_kv00 vctrl_kv01 vctrl_kv10 vmid_kv00 vmid_kv01 vmid_kv10 vbh_op} {
         dict set cal $name [log_value $text $name]
     }
@@ -604,8 +417,9 @@ proc print_presets {with_calibration} {
     puts "cal_vctrl_kv01_v = [format %.4f [dict get $cal vctrl_kv01]]"
     puts "cal_vctrl_kv10_v = [format %.4f [dict get $cal vctrl_kv10]]"
     puts "cal_step_mv = [format %.2f [expr {1e3 * ([dict get $cal vctrl_kv01] - [dict get $cal vctrl_kv10])}]]"
-    puts "cal_count_kv01 = [dict get $cal count_kv01]"
-    puts "cal_count_kv10 = [dict get $cal count_kv10]"
+    set computed "(computed from simulated ring frequencies as floor(f/4 x 512 / f_ref), not counted)"
+    puts "cal_count_kv01 = [dict get $cal count_kv01]  $computed"
+    puts "cal_count_kv10 = [dict get $cal count_kv10]  $computed"
     puts "icp_sink_ua = [format %.2f [expr {$sink * 1e6}]]"
     puts "icp_source_ua = [format %.2f [expr {$source * 1e6}]]"
     if {!$with_calibration} {
@@ -613,7 +427,7 @@ proc print_presets {with_calibration} {
     }
     set kvco_over_n [expr {-[dict get $cal difference] * 4 * $reference / ($cal_window * $cal_step * $divide)}]
     set gain_ratio [expr {$icp_measured * abs($kvco) / $divide / ($design_icp * abs($design_kvco) / 16)}]
-    puts "cal_difference = [dict get $cal difference]"
+    puts "cal_difference = [dict get $cal difference]  $computed"
     puts "cal_fail = $cal_fail"
     puts "kvco_over_n_hz_per_v = [format %.4g $kvco_over_n]"
     puts "icp_code = $icp_code"
@@ -790,7 +604,7 @@ proc ring_noise_deck {phases vctrl vbh} {
     set circuit {}
     set groups {}
     foreach from {outp0 vv} {
-        dict for {return lines} [ring_channel_groups $from] {
+        dict for {return lines} [ring_channel_groups $::netlist_text ring $from] {
             if {$return eq $from} {
                 continue
             }
@@ -851,14 +665,14 @@ $supplies
 # Everything the model's noise part needs beyond the presets, written with them into measured.txt.
 proc measure_noise {} {
     global dir root vdd band vlock vbh_op ring_load icp_code
-    set icp [code_bits $icp_code]
+    set icp [bits_of $icp_code]
 
     # kicks beside the reset pulse
     set kicks [kick_table]
     write_file kicks.txt [join [lmap kick $kicks {join $kick { }}] \n]\n
     write_file [file join $dir kicks.sp] [kick_deck $band $vlock $kicks]
     write_file [file join $dir reset_pulse.sp] [reset_pulse_deck $vlock $icp]
-    lassign [run_decks [list [file join $dir kicks.sp] {2p 1.5p} [file join $dir reset_pulse.sp] {2p 1.5p}]] kick_text pulse_text
+    lassign [spice_runs [list [file join $dir kicks.sp] {2p 1.5p} [file join $dir reset_pulse.sp] {2p 1.5p}]] kick_text pulse_text
     set isf [run_python $root -m altone.impulse_sensitivity kick_waves.txt kicks.txt $vdd ring_phases.txt ring_isf.json]
 
     # device noise at the cycle's bias points, the pump, vbh and its gain
@@ -867,7 +681,7 @@ proc measure_noise {} {
     write_file [file join $dir ring_noise.sp] $deck
     write_file [file join $dir pump_noise.sp] [pump_noise_deck $vlock $icp]
     write_file [file join $dir vbh_noise.sp] [vbh_noise_deck $vlock $ring_load]
-    run_decks [list [file join $dir ring_noise.sp] none [file join $dir pump_noise.sp] none [file join $dir vbh_noise.sp] none]
+    spice_runs [list [file join $dir ring_noise.sp] none [file join $dir pump_noise.sp] none [file join $dir vbh_noise.sp] none]
     set step 0.01
     lassign [ring_points [list [list $band $vlock [expr {$vbh_op - $step}]] [list $band $vlock [expr {$vbh_op + $step}]]]] low high
     set vbh_gain [expr {([dict get $high frequency] - [dict get $low frequency]) / (2 * $step)}]
@@ -888,7 +702,7 @@ proc write_measured {noise} {
         if {[dict get $point band] ne $band} continue
         list [dict get $point frequency] [expr {abs([dict get $point vctrl] - $vlock)}]
     }]] 0]
-    set ring_ports [lindex [subckt_lines ring] 0]
+    set ring_ports [lindex [netlist_subckt $::netlist_text ring] 0]
     set lines [list \
         "corner = $corner" "vdd = $vdd" "temp = $temp" "rscale = $rscale" "cscale = $cscale" \
         "f_ref_hz = $reference" "n = $divide" "band = $code" "vlock_v = $vlock" \

@@ -1,5 +1,5 @@
 set root [pwd]
-source [file join $root benches spice.tcl]
+source [file join $root benches runner.tcl]
 
 set period [expr {1 / 4.8e9}]
 set source_duty 0.47
@@ -11,7 +11,6 @@ for {set code -15} {$code <= 15} {incr code} {
     lappend codes $code
 }
 set clockrise 12e-9
-set cpu_total 0.0
 
 # CORNER
 # Under signoff the corner comes from its header. Run by hand, the corner named on the
@@ -60,7 +59,7 @@ set kit [file join $work kit_cells.sp]
 kit_cells $kit {INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}
 
 # DECKS
-proc code_bits {code} {
+proc dcc_code_lines {code} {
     set up [expr {$code > 0 ? $code : 0}]
     set down [expr {$code < 0 ? -$code : 0}]
     set lines {}
@@ -116,37 +115,6 @@ proc circuit_lines {title {code 0} {swapped 0}} {
     return $lines
 }
 
-# RUNS
-# Two ngspice runs go side by side. Each reports its own CPU time, and the log is read for errors
-# because ngspice can stop on a tiny time step and still exit 0.
-proc start_spice {name} {
-    global work
-    set command "cd '$work' && TIMEFORMAT='%U %S' && { time ngspice -b '$name.sp' > '$name.log' 2>&1 ; } 2>&1"
-    return [list $name [open [list | bash -c $command] r]]
-}
-
-proc finish_spice {name channel} {
-    global work cpu_total
-    set cpu [read $channel]
-    if {[catch {close $channel} message]} {
-        error "ngspice stopped with an error on $name.sp: $message (see [file join $work $name.log])"
-    }
-    set cpu_total [expr {$cpu_total + [lindex $cpu 0] + [lindex $cpu 1]}]
-    set text [read_file [file join $work $name.log]]
-    foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal)\y}
-        {[Tt]imestep too small}
-        {simulation\(s\) aborted}
-        {no such vector}
-        {(?m)^Undefined parameter}
-    } {
-        if {[regexp -- $pattern $text line]} {
-            error "ngspice reported '$line' on $name.sp (see [file join $work $name.log])"
-        }
-    }
-    return $text
-}
-
 proc duty_of {file signals wanted} {
     global root settle vdd
     set output [run_python $root -m altone.duty $file {*}$signals --level [expr {$vdd / 2}] --start $settle]
@@ -163,7 +131,7 @@ proc sweep_lines {part} {
     lappend lines ".ic v(xdcc.xsense.sfirst)={vdd/2} v(xdcc.sense)={vdd/2}" ".control"
     foreach code $part {
         set name [code_name $code]
-        lappend lines {*}[code_bits $code] "reset" "tran 0.5p $stop 0 1p" \
+        lappend lines {*}[dcc_code_lines $code] "reset" "tran 0.5p $stop 0 1p" \
             "meas tran supply_$name avg i(vdcc) from=$settle to=[expr {$settle + $cycles * $period}]" \
             "meas tran level_$name avg v(out) from=$settle to=[expr {$settle + $cycles * $period}]" \
             "wrdata [file join $work wave_$name.txt] v(out) v(in)"
@@ -173,12 +141,12 @@ proc sweep_lines {part} {
 }
 
 set half [expr {[llength $codes] / 2}]
-set jobs {}
+set runs {}
 foreach part [list [lrange $codes 0 $half] [lrange $codes [expr {$half + 1}] end]] number {0 1} {
     write_file [file join $work sweep$number.sp] "[join [sweep_lines $part] "\n"]\n"
-    lappend jobs [start_spice sweep$number]
+    lappend runs [file join $work sweep$number.sp] none
 }
-set text [join [lmap job $jobs {finish_spice {*}$job}] "\n"]
+set text [join [spice_runs $runs] "\n"]
 
 foreach code $codes {
     set name [code_name $code]
@@ -243,18 +211,17 @@ proc decision_lines {code swapped} {
 }
 
 set names {}
+set runs {}
 foreach code [list $above $below] {
     foreach swapped {0 1} {
         set name [code_name $code]_swap$swapped
         write_file [file join $work $name.sp] "[join [decision_lines $code $swapped] "\n"]\n"
         lappend names $name
+        lappend runs [file join $work $name.sp] none
     }
 }
-foreach {first second} $names {
-    set jobs [list [start_spice $first] [start_spice $second]]
-    foreach job $jobs {
-        dict set results [lindex $job 0] [finish_spice {*}$job]
-    }
+foreach name $names text [spice_runs $runs] {
+    dict set results $name $text
 }
 
 # COMPARATOR RESOLUTION
@@ -289,8 +256,7 @@ proc resolution_lines {} {
     lappend lines "meas tran resolve_time trig v(clk) val=[expr {$vdd / 2}] rise=2 targ v(outp) val=[expr {$vdd / 2}] fall=1" ".endc" ".end"
     return $lines
 }
-write_file [file join $work resolution.sp] "[join [resolution_lines] "\n"]\n"
-set output [finish_spice {*}[start_spice resolution]]
+set output [spice_deck [file join $work resolution.sp] "[join [resolution_lines] "\n"]\n"]
 set resolved 0
 for {set decision 0} {$decision < 8} {incr decision} {
     set wanted [expr {$decision % 2 ? -1 : 1}]
@@ -331,4 +297,4 @@ puts [format "sense_slope_mv_per_pct = %.3f" $slope]
 puts [format "sense_zero_duty_pct = %.3f" [expr {$low_duty - $low_difference / $slope}]]
 puts "decisions_correct = $correct"
 puts "decisions_total = 4"
-puts [format "cpu_s = %.1f" $cpu_total]
+puts [format "cpu_s = %.1f" [spice_cpu]]

@@ -107,3 +107,29 @@ proc kit_cells {target cells} {
     }
     write_file $target $out
 }
+
+# Kit cells from the kit's schematic netlists. The schematic netlists name devices M and give W,
+# where the OSDI models need N instances sized by nfin.
+proc kit_schematic_cells {target cells} {
+    set text [string map [list "\n+" " "] [read_file [file join $::env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_R.cdl]]]
+    set keep 0
+    set lines {}
+    set found 0
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set keep [expr {[lsearch -exact $cells $name] >= 0}]
+            incr found $keep
+        }
+        if {!$keep || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^m\S*\s} $line]} {
+            regsub -nocase {\s+w=\S+} "n$line" {} line
+        }
+        lappend lines $line
+    }
+    if {$found != [llength $cells]} {
+        error "the kit's schematic netlist does not hold every one of $cells"
+    }
+    write_file $target "[join $lines "\n"]\n"
+}

@@ -5,6 +5,6 @@ if {[llength $argv] < 2} {
     exit 1
 }
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches spice.tcl]
+source [file join $root benches runner.tcl]
 source [file join $root benches kit.tcl]
 kit_cells [lindex $argv 0] [lrange $argv 1 end]

@@ -16,23 +16,23 @@ set sources {}
 foreach source {tb/tone_tb.sv rtl/tone_gen.sv rtl/mash11.sv rtl/p_register.sv} {
     lappend sources [file join $root $source]
 }
-run "iverilog" iverilog -g2012 -o $image {*}$sources
+icarus_run "iverilog" iverilog -g2012 -o $image {*}$sources
 
 # SIMULATE EACH TONE
 set pairs {}
 foreach tone $tones {
     set dump [file join $work tone_$tone.txt]
     file delete -force $dump
-    set plusargs [run "plusargs" $python -m altone.tone plusargs $tone $samples $dump]
-    set log [run "vvp $tone" vvp -n $image {*}$plusargs]
+    set plusargs [icarus_run "plusargs" $python -m altone.tone plusargs $tone $samples $dump]
+    set log [icarus_run "vvp $tone" vvp -n $image {*}$plusargs]
     if {![string match "*PASS $samples samples*" $log]} {
-        fail "testbench for $tone did not pass: $log"
+        icarus_fail "testbench for $tone did not pass: $log"
     }
     lappend pairs $tone=$dump
 }
 
 # COMPARE WITH THE REFERENCE
-set report [run "compare" $python -m altone.tone compare $samples {*}$pairs]
+set report [icarus_run "compare" $python -m altone.tone compare $samples {*}$pairs]
 foreach line [split $report \n] {
     if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
         set figure($name) $value
@@ -40,13 +40,13 @@ foreach line [split $report \n] {
 }
 foreach tone $tones {
     if {![info exists figure(sfdr_${tone}_db)]} {
-        fail "no SFDR for $tone"
+        icarus_fail "no SFDR for $tone"
     }
     puts "# tone $tone: SFDR $figure(sfdr_${tone}_db) dB over $samples samples"
 }
 foreach name {tone_mismatch_bits tone_samples tone_sfdr_db} {
     if {![info exists figure($name)] || ![string is double -strict $figure($name)]} {
-        fail "compare gave no $name"
+        icarus_fail "compare gave no $name"
     }
     puts "$name = $figure($name)"
 }
@@ -54,7 +54,7 @@ foreach name {tone_mismatch_bits tone_samples tone_sfdr_db} {
 # COCOTB CASES
 # The cases close the logic's loops around the stand-ins in tb/logic. A case that cannot run is counted
 # among the failures by run.py.
-set report [run "cocotb cases" $python [file join $root tb logic run.py] [file join $work cases]]
+set report [icarus_run "cocotb cases" $python [file join $root tb logic run.py] [file join $work cases]]
 foreach line [split $report \n] {
     if {[string match "#*" $line]} {
         puts $line
@@ -64,10 +64,10 @@ foreach line [split $report \n] {
 }
 foreach name {failures cases} {
     if {![info exists figure($name)]} {
-        fail "the cocotb cases gave no count of $name"
+        icarus_fail "the cocotb cases gave no count of $name"
     }
     puts "$name = $figure($name)"
 }
 
 # CPU TIME
-print_cpu
+puts "cpu_s = [format %.1f [children_cpu]]"

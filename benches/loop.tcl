@@ -1,46 +1,26 @@
-# Model and loop benches at one corner: the blocks measured, then the model or the two-run loop.
-
-if {$argc != 1 || [lindex $argv 0] ni {model loop}} {
-    error "usage: tclsh benches/loop.tcl model|loop"
-}
-set mode [lindex $argv 0]
 source [file join [pwd] benches corner_blocks.tcl]
 cd $dir
 
 # BLOCKS AT THE CORNER
 measure_presets
-print_presets [expr {$mode eq "loop"}]
-
-if {$mode eq "model"} {
-    set noise [measure_noise]
-    write_measured $noise
-    puts [run_python $root -m altone.model_parameters measured.txt params.json]
-    set plot [file join $dir phase_noise_$corner.png]
-    set figures [run_python $root -m altone.model params.json --plot $plot]
-    foreach line [split $figures \n] {
-        if {[regexp {^\w+ = \S+} $line]} {
-            puts $line
-        }
-    }
-    puts "ring_points = $ring_runs"
-    puts "step_retries = $step_retries"
-    puts "presets_cpu_s = [format %.1f [expr {[cpu_total ring_*] + [cpu_total calibration] + [cpu_total pump_table]}]]"
-    puts "noise_cpu_s = [format %.1f [expr {[cpu_total kicks] + [cpu_total reset_pulse] + [cpu_total *_noise]}]]"
-    puts "cpu_s = [format %.1f [expr {[cpu_total *] + [log_value $figures model_cpu_s]}]]"
-    exit 0
-}
+print_presets 1
 
 # LOOP RUNS
 set transistor_step 50e-12
 set settling_step 100e-12
 set transistor_cycles 10
-set shortest_settling 700e-9
+
+# Largest steps of the runs, each list tried in turn where ngspice stops on a tiny time step. The
+# detector's edges stop the settling run at 10 ps and above, and the 4.8 GHz nodes the whole loop at
+# 3 ps (see the failure note on the loop time step).
+set settling_steps {5p 3p 2p}
+set pair_steps {2p 1.5p}
 
 # Serializer load and preset codes
 set code_up {0 0 0 0}
 set code_dn {0 0 0 0}
 set divider_word {0 0 0 0 1}
-set icp [code_bits $icp_code]
+set icp [bits_of $icp_code]
 
 # Flip-flop loads stand as their Liberty input capacitance (TT), because as cells they would double
 # the CPU time of every run. On fb: the p register and the Gray counter (five DFFHQNx1 clock pins at
@@ -118,38 +98,43 @@ print ref_delay vco_current vv_average
 }
 
 write_file lock_point.sp [lock_point_deck $vlock osc_edges.txt]
-set text [lindex [run_decks [list [file join $dir lock_point.sp] {2p 1.5p}]] 0]
+set text [lindex [spice_runs [list [file join $dir lock_point.sp] $pair_steps]] 0]
 set edges [run_python $root -m altone.loopstart osc_edges.txt $vdd]
 set first_fb [log_value $edges first_edge_s]
 set flock [expr {16.0 / [log_value $edges feedback_period_s]}]
 set ref_delay [log_value $text ref_delay]
 set ring_load [expr {[log_value $text vv_average] / -[log_value $text vco_current]}]
 
-# PAIR PRESET
+# LOCK PRESET
 # The whole oscillator at vlock still misses the target by a few hundredths of a percent, which the
-# ten-cycle runs would show as about 1 ps a cycle of half-sum drift. The pair starts one Newton step
-# closer, with its first feedback edge moved by the same frequency ratio. Where the first point
-# misses by more than 0.05%, the Kvco fitted to the ring runs leaves too much, so a second point at
-# that voltage turns the step into a secant (see the settling run below).
+# ten-cycle runs would show as about 1 ps a cycle of half-sum drift and the settling run as a
+# frequency step. Both runs start one Newton step closer, the pair with its first feedback edge moved
+# by the same frequency ratio. Where the first point misses by more than 0.05%, the Kvco fitted to the
+# ring runs leaves too much, so a second point at that voltage turns the step into a secant.
 set vpair [expr {$vlock + ($target - $flock) / $kvco}]
 set first_fb_pair [expr {$first_fb * $flock / $target}]
 set second_point [expr {abs($flock - $target) > 5e-4 * $target}]
 if {$second_point} {
     write_file lock_point_2.sp [lock_point_deck $vpair osc_edges_2.txt]
+    spice_runs [list [file join $dir lock_point_2.sp] $pair_steps]
+    set edges [run_python $root -m altone.loopstart osc_edges_2.txt $vdd]
+    set fpair [expr {16.0 / [log_value $edges feedback_period_s]}]
+    set first_fb_pair [expr {[log_value $edges first_edge_s] * $fpair / $target}]
+    set vpair [expr {$vpair + ($target - $fpair) * ($vpair - $vlock) / ($fpair - $flock)}]
 }
 
 # SETTLING RUN LENGTH
-# As long as the model's response to the step needs to settle within 0.25 ps, and 40 cycles more for
-# the count. Settling within 1 ps left too few locked cycles at slow_hot, whose tail decays with
-# R1 C1 (184 ns) and stood at 2.4 times the model's (see the failure note on the settling run).
-set model [run_python $root -m altone.loop_response $icp_measured $kvco $rscale $cscale $settling_step 0.25e-12]
+# As long as the model's response to the step needs to settle within 0.5 ps, and 40 cycles more for
+# the lock count.
+set model [run_python $root -m altone.loop_response $icp_measured $kvco $rscale $cscale $settling_step 0.5e-12]
 set settle [log_value $model settle_s]
-set settling_stop [expr {1e-9 + max($shortest_settling, $settle + 40 * $period)}]
+set settling_stop [expr {1e-9 + $settle + 40 * $period}]
 
 # SETTLING RUN
 # Transistor bias, detector, pump, amplifier and filter. The oscillator and divider are a phase
-# integrator fitted at this corner (frequency at the lock voltage and Kvco), whose feedback edge
-# leaves through the same kit inverters as the reference, 100 ps after the reference edge.
+# integrator fitted at this corner (the target frequency at the pair's preset voltage, and Kvco),
+# whose feedback edge leaves through the same kit inverters as the reference, 100 ps after the
+# reference edge.
 # The ring's header loads vctrl and vbh, and a resistor draws the ring's measured current from vv.
 set half_rise 10e-12
 write_file settle.sp "* Altone settling run at $corner
@@ -165,7 +150,7 @@ xlpf vcp vctrl vss lpf
 
 * OSCILLATOR AND DIVIDER
 * drift holds the oscillator's phase in cycles less that of the target frequency.
-bdrift 0 drift i = 1e-9*([format %.9g [expr {$flock - $target}]] + [format %.6g $kvco]*(v(vctrl)-[format %.6f $vlock]))
+bdrift 0 drift i = 1e-9*[format %.6g $kvco]*(v(vctrl)-[format %.6f $vpair])
 cdrift drift 0 1e-9
 bfb fb_src 0 v = {vdd/2}*(1+tanh(58*sin(2*pi*($target*(time-[expr {1e-9 + $half_rise + $settling_step}]) + v(drift))/16)))
 xfb1 aux_vss aux_vdd fb_src fb_mid INVx2_ASAP7_75t_R
@@ -177,7 +162,7 @@ $feedback_load
 [wire_loads {fb_mid fb vctrl header_main ibias_cp ibias_amp vbh vmid up upb dn dnb vcp dump amp_in}]
 
 * dump is left to the operating point, where the amplifier is at its own balance.
-.ic v(vcp)=$vlock v(xlpf.zero)=$vlock v(vctrl)=$vlock v(drift)=0
+.ic v(vcp)=$vpair v(xlpf.zero)=$vpair v(vctrl)=$vpair v(drift)=0
 .options method=trap
 .save v(ref) v(fb) v(vctrl)
 .tran 1p $settling_stop 0 @MAXSTEP@
@@ -188,23 +173,11 @@ wrdata settle_waves.txt v(ref) v(fb) v(vctrl)
 .end
 "
 
-# The settling run starts at a 5 ps step, because every detector edge stops it at 10 ps and above.
-# The second oscillator point, where there is one, runs beside it.
-set first_runs [list [file join $dir settle.sp] {5p 3p 2p}]
-if {$second_point} {
-    lappend first_runs [file join $dir lock_point_2.sp] {2p 1.5p}
-}
-run_decks $first_runs
+spice_runs [list [file join $dir settle.sp] $settling_steps]
 set plot [file join $dir lock_$corner.png]
 set settling [run_python $root -m altone.loopcheck settle_waves.txt $vdd $settling_step $plot \
     "Altone settling run, $corner (transistor detector, pump and filter)"]
 set static_error [expr {[log_value $settling phase_error_ps] * 1e-12}]
-if {$second_point} {
-    set edges [run_python $root -m altone.loopstart osc_edges_2.txt $vdd]
-    set fpair [expr {16.0 / [log_value $edges feedback_period_s]}]
-    set first_fb_pair [expr {[log_value $edges first_edge_s] * $fpair / $target}]
-    set vpair [expr {$vpair + ($target - $fpair) * ($vpair - $vlock) / ($fpair - $flock)}]
-}
 
 # TRANSISTOR RUNS
 # The whole loop from the same lock state twice, the reference edge leading and then trailing the
@@ -247,7 +220,7 @@ wrdata [expr {$step > 0 ? "lead" : "trail"}]_waves.txt v(ref) v(fb) v(vctrl) i(v
 }
 write_file lead.sp [transistor_deck $transistor_step]
 write_file trail.sp [transistor_deck [expr {-$transistor_step}]]
-run_decks [list [file join $dir lead.sp] {2p 1.5p} [file join $dir trail.sp] {2p 1.5p}]
+spice_runs [list [file join $dir lead.sp] $pair_steps [file join $dir trail.sp] $pair_steps]
 
 # FIGURES
 set pair [run_python $root -m altone.steppair lead_waves.txt trail_waves.txt $vdd $transistor_step \
@@ -260,14 +233,14 @@ puts "vctrl_pair_v = [format %.6f $vpair]"
 puts "model_settle_ns = [format %.1f [expr {$settle * 1e9}]]"
 puts "settling_stop_ns = [format %.1f [expr {$settling_stop * 1e9}]]"
 puts "ring_points = $ring_runs"
-puts "step_retries = $step_retries"
+puts "step_retries = $spice_retries"
 foreach line [split "$settling\n$pair" \n] {
     if {[regexp {^\w+ = \S+$} $line]} {
         puts $line
     }
 }
-puts "presets_cpu_s = [format %.1f [expr {[cpu_total ring_*] + [cpu_total calibration] + [cpu_total pump_table]}]]"
-puts "lock_point_cpu_s = [format %.1f [cpu_total lock_point*]]"
-puts "settling_cpu_s = [format %.1f [cpu_total settle]]"
-puts "transistor_cpu_s = [format %.1f [expr {[cpu_total lead] + [cpu_total trail]}]]"
-puts "cpu_s = [format %.1f [cpu_total *]]"
+puts "presets_cpu_s = [format %.1f [expr {[spice_cpu ring_*] + [spice_cpu calibration] + [spice_cpu pump_table]}]]"
+puts "lock_point_cpu_s = [format %.1f [spice_cpu lock_point*]]"
+puts "settling_cpu_s = [format %.1f [spice_cpu settle]]"
+puts "transistor_cpu_s = [format %.1f [expr {[spice_cpu lead] + [spice_cpu trail]}]]"
+puts "cpu_s = [format %.1f [spice_cpu]]"

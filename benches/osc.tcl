@@ -1,272 +1,9 @@
-set root [pwd]
-source [file join $root benches spice.tcl]
-
-set work [bench_env SIGNOFF_DIR]
-set header [bench_env SIGNOFF_HEADER]
-set netlist [bench_env SIGNOFF_NETLIST]
-set vdd [bench_env SIGNOFF_VDD]
-set kit_library [file join [bench_env PDK_ROOT] asap7 netlist asap7sc7p5t_28_R.cdl]
-set cpu_total 0.0
-
-set bands 16
-set window_ends {0.40 0.15}
-set vmid 0.275
-set release 50e-12
-set step 1.5p
-set sweep_steps {2p 1.5p}
-
-# SEGMENT TIMING
-# Each band runs 0.40 V and then 0.15 V in one transient. A segment settles and then holds one period
-# measured between two like crossings of the clock mid-level, so it must last the settling time plus
-# 1.5 periods at the slowest frequency the band reaches at any corner. The step of the whole window
-# leaves twice the residual of a half-window step, so it gets 0.5 ns where a half step had 0.4 ns.
-set settle_first 0.95e-9
-set settle_step 0.5e-9
-set slowest_period {0.27e-9 0.48e-9} ;# band 0 and band 15, with margin
-proc segment {band first} {
-    global settle_first settle_step slowest_period bands
-    lassign $slowest_period period0 period15
-    set period [expr {$period0 + ($period15 - $period0) * $band / ($bands - 1.0)}]
-    set settle [expr {$first ? $settle_first : $settle_step}]
-    return [list $settle [expr {$settle + 1.5 * $period}]]
-}
-
-# KIT CELLS
-# Band bits and start are static during a run, so they are driven by the kit's schematic
-# netlists. With the extracted netlists ngspice stopped on a tiny time step at the driver.
-# The schematic netlists name devices M and give W; the OSDI models need N instances sized by nfin.
-proc kit_cells {source target cells} {
-    set text [string map [list "\n+" " "] [read_file $source]]
-    set keep 0
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-            set keep [expr {[lsearch -exact $cells $name] >= 0}]
-        }
-        if {!$keep || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[regexp -nocase {^m\S*\s} $line]} {
-            regsub -nocase {\s+w=\S+} "n$line" {} line
-        }
-        lappend lines $line
-    }
-    write_file $target "[join $lines "\n"]\n"
-}
-
-set kit [file join $work kit_cells.sp]
-kit_cells $kit_library $kit {INVx1_ASAP7_75t_R INVx3_ASAP7_75t_R}
-
-# vbh comes from the bias block so that the header current follows the corner.
-if {![regexp -nocase -line {^\s*\.subckt\s+bias\s} [read_file $netlist]]} {
-    error "bias is not among the bench cells"
-}
-set includes [list $header $netlist [file join $root blocks vco.sp] $kit]
-
-# RUNS
-proc run_deck {name lines} {
-    global work cpu_total
-    set deck [file join $work $name.sp]
-    write_file $deck "[join $lines "\n"]\n"
-    set result [lindex [run_spice [list $deck]] 0]
-    set cpu_total [expr {$cpu_total + [dict get $result cpu]}]
-    if {![dict get $result ok]} {
-        error [dict get $result message]
-    }
-    return [dict get $result text]
-}
-
-proc common_lines {title} {
-    global includes
-    set lines [list $title]
-    foreach file $includes {
-        lappend lines ".include $file"
-    }
-    return $lines
-}
-
-# Band bits and start reach the oscillator through kit inverters (ports A VDD VSS Y), as they will from the logic.
-proc control_lines {vctrl_source} {
-    global release
-    set lines [list "" "* CONTROLS" "vkit vdd 0 {vdd}"]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines ".param bit$bit=0" \
-            "vbit$bit bitb$bit 0 {vdd*(1-bit$bit)}" \
-            "xbit$bit bitb$bit vdd 0 b$bit INVx3_ASAP7_75t_R"
-    }
-    lappend lines ".param nostart=0" \
-        "vstart startb 0 pwl(0 {nostart*vdd} $release {nostart*vdd} [expr {$release + 20e-12}] {vdd})" \
-        "xstart startb vdd 0 start INVx1_ASAP7_75t_R" \
-        "" "* BIAS" {*}[bias_lines] \
-        "" "* CONTROL VOLTAGE" $vctrl_source
-    return $lines
-}
-
-proc bias_lines {} {
-    return [list "vbias vdd_bias 0 {vdd}" \
-        "xbias ibias_cp ibias_amp vbh vmid start 0 0 vdd_bias 0 bias" \
-        "vcp ibias_cp 0 0.35" \
-        "vamp ibias_amp 0 0.35"]
-}
-
-# The clock load stands for the first divider cell, the corrector input and their wire.
-set clock_load "cload clk 0 {5f*cscale}"
-
-# Each band starts from the state that start forces on stage 0, as a .nodeset with a 1 Gohm shunt on
-# every node. At -40 C direct Newton and gmin stepping fail in every band, because off BSIM-CMG devices
-# leave internal nodes that the shunt does not reach, and only source stepping finds the point. It
-# fails in a few bands that move with the guess and the solver, so a failed operating point is tried
-# again from a lower guess and then with the default sparse solver, and the bench prints the count.
-set attempts {
-    {0.35 ".options method=trap rshunt=1e9 klu"}
-    {0.3 ".options method=trap rshunt=1e9 klu"}
-    {0.35 ".options method=trap rshunt=1e9"}
-}
-set solver [lindex $attempts 0 1]
-
-proc sweep_lines {band vctrls high solver step} {
-    global bands vdd clock_load
-    set start_guess ".nodeset v(xvco.outp0)=0 v(xvco.outn0)=$high v(xvco.outp1)=$high v(xvco.outn1)=0 v(xvco.outp2)=0 v(xvco.outn2)=$high v(xvco.outp3)=$high v(xvco.outn3)=0"
-    set lines [common_lines "oscillator band $band at [join $vctrls {, }] V"]
-    set half [expr {$vdd / 2}]
-    set starts {0.0}
-    set settles {}
-    foreach vctrl $vctrls {
-        lassign [segment $band [expr {[llength $starts] == 1}]] settle length
-        lappend settles $settle
-        lappend starts [expr {[lindex $starts end] + $length}]
-    }
-    set wave "0 [lindex $vctrls 0]"
-    foreach vctrl [lrange $vctrls 1 end] before [lrange $vctrls 0 end-1] start [lrange $starts 1 end-1] {
-        set edge [format %.4g $start]
-        append wave " $edge $before [expr {$edge + 20e-12}] $vctrl"
-    }
-    lappend lines {*}[control_lines "vctrl vctrl 0 pwl($wave)"] "" "* OSCILLATOR" \
-        "vvco vdd_vco 0 {vdd}" \
-        "xvco vctrl vbh start b0 b1 b2 b3 clk vdd_vco 0 vco" \
-        $clock_load \
-        "" $start_guess $solver ".control"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines "alterparam bit$bit=[expr {($band >> $bit) & 1}]"
-    }
-    lappend lines "reset" "tran $step [format %.4g [lindex $starts end]]"
-    foreach vctrl $vctrls start [lrange $starts 0 end-1] settle $settles {
-        set from [format %.4g [expr {$start + $settle + ($start > 0 ? 20e-12 : 0)}]]
-        lappend lines "meas tran first when v(clk)=$half cross=1 td=$from" \
-            "meas tran last when v(clk)=$half cross=3 td=$from" \
-            "meas tran supply avg i(vvco) from=\$&first to=\$&last" \
-            "let ghz = 1 / (last - first) / 1e9" \
-            "let mw = -supply * $vdd * 1e3" \
-            "echo point $band $vctrl \$&ghz \$&mw"
-    }
-    lappend lines ".endc" ".end"
-    return $lines
-}
-
-# The leaves sit on their own supplies here so that ring and buffer power are read apart.
-# Both runs start in the common-mode latch: stages 0 and 2 high on both sides, 1 and 3 low.
-proc start_lines {band vctrl} {
-    global vdd step release clock_load solver
-    set stop 1.4e-9
-    set lines [common_lines "oscillator start-up and power"]
-    lappend lines {*}[control_lines "vctrl vctrl 0 $vctrl"] "" "* OSCILLATOR" \
-        "vring vdd_ring 0 {vdd}" \
-        "vbuf vdd_buf 0 {vdd}" \
-        "xring vctrl vbh start outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd_ring 0 ring"
-    foreach node {outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3} {
-        lappend lines "xload_$node $node b0 b1 b2 b3 0 loadbank" "cw_$node $node 0 {cwire}"
-    }
-    lappend lines "xbuf outp2 outn2 clk vdd_buf 0 ringbuf" $clock_load \
-        ".ic v(outp0)=0.4 v(outn0)=0.4 v(outp1)=0 v(outn1)=0 v(outp2)=0.4 v(outn2)=0.4 v(outp3)=0 v(outn3)=0" \
-        "" $solver ".control"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines "alterparam bit$bit=[expr {($band >> $bit) & 1}]"
-    }
-    set half [expr {$vdd / 2}]
-    lappend lines "reset" "tran $step $stop" \
-        "meas tran first when v(clk)=$half rise=3" \
-        "meas tran last when v(clk)=$half rise=5" \
-        "meas tran fall when v(clk)=$half fall=1 td=\$&first" \
-        "meas tran ring avg i(vring) from=\$&first to=\$&last" \
-        "meas tran buffer avg i(vbuf) from=\$&first to=\$&last" \
-        "let period = (last - first) / 2" \
-        "let ghz = 1 / period / 1e9" \
-        "let duty = 100 * (fall - first) / period" \
-        "let ring_mw = -ring * $vdd * 1e3" \
-        "let buffer_mw = -buffer * $vdd * 1e3" \
-        "echo started_ghz = \$&ghz" \
-        "echo clk_duty_pct = \$&duty" \
-        "echo ring_power_mw = \$&ring_mw" \
-        "echo ringbuf_power_mw = \$&buffer_mw" \
-        "alterparam nostart=1" \
-        "reset" "tran $step $stop" \
-        "meas tran high max v(outp2) from=[expr {$stop - 0.5e-9}] to=$stop" \
-        "meas tran low min v(outp2) from=[expr {$stop - 0.5e-9}] to=$stop" \
-        "let swing = high - low" \
-        "echo unstarted_swing_v = \$&swing" \
-        ".endc" ".end"
-    return $lines
-}
+source [file join [pwd] benches osc_sweep.tcl]
 
 # SWEEP
-# One deck a band, so that every operating point starts from the same guess rather than from the
-# previous band's solution, which stopped one band at -40 C. The window ends run in every band and
-# vmid only in the two bands whose ends average nearest 4.8 GHz, where the gain and lock figures lie.
-# A deck runs at a 2 ps step and again at 1.5 ps if it stops on a tiny time step, which some bands at
-# fast_cold do on b0 (see the failure note on the bench time step).
 set rows {}
-set retries 0
-set step_retries 0
-proc run_band {name band vctrls} {
-    global attempts sweep_steps work retries step_retries
-    set attempt 0
-    foreach pair $attempts {
-        lassign $pair high solver
-        foreach step $sweep_steps {
-            set deck [expr {$attempt ? "${name}_retry$attempt" : $name}]
-            if {![catch {run_deck $deck [sweep_lines $band $vctrls $high $solver $step]} text]} {
-                return $text
-            }
-            set log [read_file [file join $work $deck.log]]
-            if {[string match "*op failed*" $log]} {
-                break
-            }
-            if {![string match "*Timestep too small*" $log] || $step eq [lindex $sweep_steps end]} {
-                error $text
-            }
-            incr attempt
-            incr step_retries
-        }
-        incr attempt
-        incr retries
-    }
-    error "band $band: the operating point failed from every start ([file join $work $name]*.log)"
-}
-
-proc band_rows {text} {
-    set rows {}
-    foreach {line band vctrl ghz mw} [regexp -all -inline -line {^point (\d+) (\S+) (\S+) (\S+)$} $text] {
-        lappend rows "$band $vctrl $ghz $mw"
-    }
-    return $rows
-}
-
-# Band 0 switches in no load, so it holds the highest frequency of the bank at either window end. The
-# slow-and-cold crossing is judged on that figure alone and runs this band only.
-if {$argv eq "fastest"} {
-    set rows [band_rows [run_band sweep0 0 $window_ends]]
-    if {[llength $rows] != [llength $window_ends]} {
-        error "band 0 gave [llength $rows] points, not [llength $window_ends] (see [file join $work sweep0.log])"
-    }
-    puts "high_ghz = [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 2}]]"
-    puts "op_retries = $retries"
-    puts "step_retries = $step_retries"
-    puts "cpu_s = [format %.1f $cpu_total]"
-    exit 0
-}
-
 for {set band 0} {$band < $bands} {incr band} {
-    lappend rows {*}[band_rows [run_band sweep$band $band $window_ends]]
+    lappend rows {*}[osc_band_rows [osc_run_band sweep$band $band $window_ends]]
 }
 if {[llength $rows] != $bands * [llength $window_ends]} {
     error "the sweep gave [llength $rows] points, not [expr {$bands * [llength $window_ends]}] (see the sweep logs in $work)"
@@ -278,7 +15,7 @@ if {![regexp -line {^candidate_bands = ([\d ]+)$} $candidates -> candidate_bands
     error "no candidate bands for vmid: $candidates"
 }
 foreach band $candidate_bands {
-    set mid_rows [band_rows [run_band middle$band $band [list $vmid]]]
+    set mid_rows [osc_band_rows [osc_run_band middle$band $band [list $vmid]]]
     if {[llength $mid_rows] != 1} {
         error "band $band gave no point at $vmid V (see [file join $work middle$band.log])"
     }
@@ -287,17 +24,20 @@ foreach band $candidate_bands {
 write_file $points "# band vctrl_v frequency_ghz vco_supply_mw\n[join $rows "\n"]\n"
 set figures [run_python $root -m altone.oscillator $points]
 puts $figures
-puts "op_retries = $retries"
-puts "step_retries = $step_retries"
+puts "op_retries = $op_retries"
 
 # START-UP AND POWER AT 4.8 GHZ
 set band [log_value $figures band_4g8]
 if {[catch {log_value $figures vctrl_4g8_v} vctrl]} {
     set vctrl 0.275
 }
-set text [run_deck start [start_lines $band $vctrl]]
-foreach name {started_ghz clk_duty_pct ring_power_mw ringbuf_power_mw unstarted_swing_v} {
-    puts "$name = [log_value $text $name]"
+set result [osc_outcome start [osc_start_lines $band $vctrl] none]
+if {![dict get $result ok]} {
+    error [dict get $result message]
 }
-puts "ring_current_ma = [format %.4g [expr {[log_value $text ring_power_mw] / $vdd}]]"
-puts "cpu_s = [format %.1f $cpu_total]"
+foreach name {started_ghz clk_duty_pct ring_power_mw ringbuf_power_mw unstarted_swing_v} {
+    puts "$name = [log_value [dict get $result text] $name]"
+}
+puts "ring_current_ma = [format %.4g [expr {[log_value [dict get $result text] ring_power_mw] / $vdd}]]"
+puts "step_retries = $spice_retries"
+puts "cpu_s = [format %.1f [spice_cpu]]"

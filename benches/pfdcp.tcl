@@ -1,6 +1,7 @@
 set root [pwd]
-source [file join $root benches spice.tcl]
+source [file join $root benches runner.tcl]
 source [file join $root benches kit.tcl]
+source [file join $root benches ring_header.tcl]
 
 set dir [bench_env SIGNOFF_DIR]
 set header [bench_env SIGNOFF_HEADER]
@@ -20,7 +21,6 @@ set vmid 0.275
 set vctrl_step 0.03
 set first_edge [expr {$period / 2}]   ;# first whole cycle starts at time zero
 set stop [expr {$first_edge + 1.5 * $period + 0.1e-9}]
-set parallel 2
 
 # The gain calibration is not built, so the pump runs at code 3 (30 uA), the loop bench's preset.
 set icp {1 1 0 0}
@@ -35,82 +35,23 @@ foreach cell {pfd cp cp_amp lpf bias ring loadbank ringbuf} {
     }
 }
 
-# RUNS
-# Decks run $parallel at a time. Each deck names its largest step as @MAXSTEP@, and a deck that stops
-# on a tiny time step is repeated with the next step of its list. A smaller step cannot mend an
-# operating point, so a deck that finds none stops the bench.
-set cpu_seconds [dict create]
-set step_retries 0
-
-proc run_decks {runs} {
-    global cpu_seconds step_retries parallel
-    set texts [dict create]
-    set queue $runs
-    while {[llength $queue]} {
-        set batch [lrange $queue 0 [expr {2 * $parallel - 1}]]
-        set queue [lrange $queue [expr {2 * $parallel}] end]
-        set decks {}
-        foreach {deck steps} $batch {
-            set template($deck) [read_file $deck.in]
-            set tries($deck) $steps
-            lappend decks $deck
-        }
-        while {[llength $decks]} {
-            foreach deck $decks {
-                write_file $deck [string map [list @MAXSTEP@ [lindex $tries($deck) 0]] $template($deck)]
-            }
-            set failed {}
-            foreach deck $decks result [run_spice $decks] {
-                set name [file tail [file rootname $deck]]
-                if {![dict exists $cpu_seconds $name]} {
-                    dict set cpu_seconds $name 0.0
-                }
-                dict set cpu_seconds $name [expr {[dict get $cpu_seconds $name] + [dict get $result cpu]}]
-                if {[dict get $result ok]} {
-                    dict set texts $deck [dict get $result text]
-                    continue
-                }
-                if {[string match "*initial timepoint*" [dict get $result text]]} {
-                    error "no operating point: [dict get $result message]"
-                }
-                set tries($deck) [lrange $tries($deck) 1 end]
-                if {![string match "*Timestep too small*" [dict get $result text]] || ![llength $tries($deck)]} {
-                    error [dict get $result message]
-                }
-                incr step_retries
-                lappend failed $deck
-            }
-            set decks $failed
-        }
-    }
-    return [lmap {deck steps} $runs {dict get $texts $deck}]
-}
-
-proc cpu_total {prefix} {
-    global cpu_seconds
-    set total 0.0
-    dict for {name seconds} $cpu_seconds {
-        if {[string match $prefix* $name]} {
-            set total [expr {$total + $seconds}]
-        }
-    }
-    return $total
-}
-
-proc deck {name text} {
+# DECKS
+# Each seed deck names its largest step as @MAXSTEP@. A smaller step cannot mend an operating point,
+# so a deck that finds none stops the bench.
+proc pfdcp_deck {name text} {
     global dir
     set path [file join $dir $name.sp]
-    write_file $path.in $text
+    write_file $path $text
     return $path
 }
 
 # Static controls come from the logic through kit inverters and long routes.
-proc control {name value} {
+proc pfdcp_control {name value} {
     set level [expr {$value ? 0 : "{vdd}"}]
     return "vset_$name set_$name 0 $level\nxdrive_$name aux_vss aux_vdd set_$name $name INVx1_ASAP7_75t_R\ncroute_$name $name vss 10f"
 }
 
-proc supplies {} {
+proc pfdcp_supplies {} {
     return "vpll vdd 0 {vdd}\nvaux aux_vdd 0 {vdd}\nvauxs aux_vss 0 0\nvss vss 0 0"
 }
 
@@ -147,13 +88,9 @@ print shift_p
 .endc
 .end
 "
-set result [lindex [run_spice [list [file join $dir check.sp]]] 0]
-if {![dict get $result ok]} {
-    error [dict get $result message]
-}
-dict set cpu_seconds check [dict get $result cpu]
+set text [lindex [spice_runs [list [file join $dir check.sp] none]] 0]
 foreach type {n p} {
-    set shift [log_value [dict get $result text] shift_$type]
+    set shift [log_value $text shift_$type]
     if {abs($shift - $offset) > 0.01 * $offset} {
         error "delvtrand=$offset moves the $type-type threshold by $shift V"
     }
@@ -172,13 +109,13 @@ proc ring_deck {band vctrl length} {
     global header netlist kit ring_nodes vdd
     set half [expr {$vdd / 2}]
     set lines [list "* Altone ring at band $band and vctrl $vctrl" \
-        ".include \"$header\"" ".include \"$netlist\"" ".include \"$kit\"" "" [supplies] "vring vdd_ring 0 {vdd}" \
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$kit\"" "" [pfdcp_supplies] "vring vdd_ring 0 {vdd}" \
         "" "* CONTROLS"]
     foreach bit {0 1 2 3} {
         lappend lines "vset_b$bit set_b$bit 0 [expr {($band >> $bit) & 1 ? 0 : {{vdd}}}]" \
             "xdrive_b$bit aux_vss aux_vdd set_b$bit b$bit INVx3_ASAP7_75t_R" "croute_b$bit b$bit vss 10f"
     }
-    lappend lines [control start 0] [control kv0 0] [control kv1 0] \
+    lappend lines [pfdcp_control start 0] [pfdcp_control kv0 0] [pfdcp_control kv1 0] \
         "" "* BIAS" \
         "xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias" \
         "* pump and amplifier inputs" \
@@ -201,91 +138,10 @@ proc ring_deck {band vctrl length} {
         "meas tran clk_last when v(clk)=$half rise=7" \
         "let frequency_hz = 4 / (clk_last - clk_first)" \
         "meas tran ring_current avg i(vring) from=\$&clk_first to=\$&clk_last" \
-        "meas tran ring_supply avg v(xring.@SUPPLY@) from=\$&clk_first to=\$&clk_last" \
+        "meas tran ring_supply avg v(xring.vv) from=\$&clk_first to=\$&clk_last" \
         "print frequency_hz ring_current ring_supply" ".endc" ".end" ""
     return [join $lines \n]
 }
-
-# HEADER
-# The ring's header devices, with the capacitors on their nets, lifted from its netlist. The net
-# that also feeds the inverters is the ring's virtual supply.
-proc subckt_lines {text name} {
-    set lines {}
-    set inside 0
-    foreach line [split [string map [list "\n+" " "] $text] \n] {
-        set words [regexp -all -inline {\S+} [regsub {\s\$.*$} $line ""]]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [string equal -nocase [lindex $words 1] $name]
-        } elseif {$first eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [llength $words]} {
-            lappend lines $words
-        }
-    }
-    if {![llength $lines]} {
-        error "the netlist holds no $name"
-    }
-    return $lines
-}
-
-proc ring_header {text} {
-    set body [subckt_lines $text ring]
-    set rails {vdd vss vctrl vbh}
-
-    # devices gated by vctrl or vbh, and the nets of every other device
-    set devices {}
-    set others {}
-    foreach words $body {
-        if {[regexp -nocase {^n} [lindex $words 0]]} {
-            if {[lsearch -exact {vctrl vbh} [lindex $words 2]] >= 0} {
-                lappend devices $words
-            } else {
-                lappend others {*}[lrange $words 1 4]
-            }
-        }
-    }
-    set nets {}
-    foreach words $devices {
-        foreach net [list [lindex $words 1] [lindex $words 3]] {
-            if {[lsearch -exact $rails $net] < 0 && [lsearch -exact $nets $net] < 0} {
-                lappend nets $net
-            }
-        }
-    }
-    set supply {}
-    foreach net $nets {
-        if {[lsearch -exact $others $net] >= 0} {
-            lappend supply $net
-        }
-    }
-    if {![llength $devices] || [llength $supply] != 1} {
-        error "the ring's header was not found (devices on vctrl or vbh: [llength $devices], supply nets: $supply)"
-    }
-
-    # copies with the header nets renamed, and the capacitors on those nets
-    set map [dict create]
-    foreach net $nets {
-        dict set map $net ring_$net
-    }
-    set lines {}
-    foreach words $body {
-        set kind [string tolower [string index [lindex $words 0] 0]]
-        set ends [expr {$kind eq "n" ? [lrange $words 1 4] : [lrange $words 1 2]}]
-        set touches 0
-        foreach net $ends {
-            set touches [expr {$touches || [dict exists $map $net]}]
-        }
-        if {($kind eq "n" && [lsearch -exact $devices $words] >= 0) || ($kind eq "c" && $touches)} {
-            set nodes [lmap net $ends {expr {[dict exists $map $net] ? [dict get $map $net] : $net}}]
-            set rest [lrange $words [expr {1 + [llength $ends]}] end]
-            lappend lines "${kind}ring_[string range [lindex $words 0] 1 end] [join $nodes] [join $rest]"
-        }
-    }
-    return [list [lindex $supply 0] [join $lines \n]]
-}
-
-set supply_net [lindex [ring_header $cells_text] 0]
 
 # A point that cannot run slower than one already measured (no higher band and no higher vctrl)
 # stops 15% and 50 ps after that run's last measured edge instead of at 2.6 ns. Should its own edge
@@ -303,12 +159,12 @@ proc ring_stop {band vctrl} {
 }
 
 proc ring_point {band vctrl} {
-    global ring_runs supply_net ring_length ring_measured ring_reruns
+    global ring_runs ring_length ring_measured ring_reruns
     incr ring_runs
     set length [ring_stop $band $vctrl]
     while 1 {
-        set path [deck ring_$ring_runs [string map [list @SUPPLY@ $supply_net] [ring_deck $band $vctrl $length]]]
-        if {![catch {lindex [run_decks [list $path {2p 1.5p}]] 0} text]} {
+        set path [pfdcp_deck ring_$ring_runs [ring_deck $band $vctrl $length]]
+        if {![catch {lindex [spice_runs [list $path {2p 1.5p}]] 0} text]} {
             break
         }
         if {$length >= $ring_length} {
@@ -381,18 +237,18 @@ set ring_load [expr {$ring_supply / $ring_current}]
 # register's and the Gray counter's clock pins (five DFFHQNx1 at 0.475 fF and a NAND2xp5 input at
 # 0.496 fF, Liberty, typical).
 proc deck_circuit {title cells header_lines skew} {
-    global header kit icp vlock ring_load supply_net period first_edge
+    global header kit icp vlock period first_edge
     set edge 20e-12
     set width [expr {$period / 2 - $edge}]
-    set icp_lines [lmap bit {0 1 2 3} {control icp$bit [lindex $icp $bit]}]
-    set control_lines "[control start 0]\n[control cal 0]\n[control kv0 0]\n[control kv1 0]\n[join $icp_lines \n]"
+    set icp_lines [lmap bit {0 1 2 3} {pfdcp_control icp$bit [lindex $icp $bit]}]
+    set control_lines "[pfdcp_control start 0]\n[pfdcp_control cal 0]\n[pfdcp_control kv0 0]\n[pfdcp_control kv1 0]\n[join $icp_lines \n]"
     return "* $title
 .include \"$header\"
 .include \"$cells\"
 .include \"$kit\"
 .param skew=[format %.4g $skew]
 
-[supplies]
+[pfdcp_supplies]
 
 * CONTROLS
 $control_lines
@@ -414,10 +270,8 @@ xamp amp_in dump ibias_amp vdd vss cp_amp
 vmeter vcp filter 0
 xlpf filter vctrl vss lpf
 
-* RING HEADER
 * The resistor draws the ring's current at the lock voltage from its virtual supply.
 $header_lines
-rring_load ring_$supply_net vss [format %.6g $ring_load]
 
 * WIRES
 [wire_loads {ref_mid ref fb_mid fb ibias_cp ibias_amp vbh vmid up upb dn dnb vcp dump amp_in vctrl}]
@@ -473,9 +327,8 @@ write nominal.raw
 
 # STARTING STATE
 set nominal [file join $dir nominal.sp]
-write_file $nominal [nominal_deck $netlist [lindex [ring_header $cells_text] 1]]
-set result [lindex [run_spice [list $nominal]] 0]
-dict set cpu_seconds nominal [dict get $result cpu]
+write_file $nominal [nominal_deck $netlist [ring_header_load $cells_text ring vctrl vbh [format %.6g $ring_load]]]
+set result [lindex [spice_outcomes [list $nominal none]] 0]
 if {![dict get $result ok]} {
     error "no operating point without mismatch: [dict get $result message]"
 }
@@ -498,12 +351,12 @@ set runs {}
 foreach seed $seeds {
     set cells [file join $dir cells_seed$seed.spice]
     run_python $root -m altone.threshold_draws $netlist $cells $seed $sigma {*}$mismatch_cells
-    dict set header_lines $seed [lindex [ring_header [read_file $cells]] 1]
+    dict set header_lines $seed [ring_header_load [read_file $cells] ring vctrl vbh [format %.6g $ring_load]]
     dict set skews $seed $first_skew
-    lappend runs [deck seed${seed}_first [seed_deck $seed $cells [dict get $header_lines $seed] $first_skew first $guess]] \
+    lappend runs [pfdcp_deck seed${seed}_first [seed_deck $seed $cells [dict get $header_lines $seed] $first_skew first $guess]] \
         {40p 20p 5p}
 }
-run_decks $runs
+spice_runs $runs
 
 # The detector's input delays do not depend on the skew, so the skew at the sources moves by the
 # step asked for at the detector.
@@ -524,12 +377,12 @@ proc next_runs {name previous} {
             set skew [expr {[lindex [dict get $skews $seed] end] + $wanted - $last}]
             dict lappend skews $seed $skew
             set cells [file join $dir cells_seed$seed.spice]
-            lappend runs [deck seed${seed}_$name [seed_deck $seed $cells [dict get $header_lines $seed] $skew $name $guess]] \
+            lappend runs [pfdcp_deck seed${seed}_$name [seed_deck $seed $cells [dict get $header_lines $seed] $skew $name $guess]] \
                 {40p 20p 5p}
             incr count
         }
     }
-    run_decks $runs
+    spice_runs $runs
     return $count
 }
 set pairs [dict create]
@@ -562,9 +415,9 @@ puts "icp_code = $icp_code"
 puts "note: the pump runs at icp code 3 (30 uA) because the calibrated code is not available"
 puts "note: spur_dbc is estimated from the first harmonic of the vctrl ripple through Kvco (narrow-band FM)"
 puts "delvtrand_check_mv = [format %.2f [expr {$offset * 1e3}]]"
-puts "step_retries = $step_retries"
+puts "step_retries = $spice_retries"
 puts "third_runs = $third_runs"
 puts $figures
-puts "ring_cpu_s = [format %.1f [cpu_total ring_]]"
-puts "seeds_cpu_s = [format %.1f [cpu_total seed]]"
-puts "cpu_s = [format %.1f [cpu_total {}]]"
+puts "ring_cpu_s = [format %.1f [spice_cpu ring_*]]"
+puts "seeds_cpu_s = [format %.1f [spice_cpu seed*]]"
+puts "cpu_s = [format %.1f [spice_cpu]]"

@@ -7,10 +7,10 @@ set sources [list [file join $root tb reset_tb.sv]]
 foreach source [lsort [glob -directory [file join $root rtl] *.sv]] {
     lappend sources $source
 }
-run "iverilog" iverilog -g2012 -o $image {*}$sources
+icarus_run "iverilog" iverilog -g2012 -o $image {*}$sources
 
 # SIMULATE
-set log [run "vvp" vvp -n $image]
+set log [icarus_run "vvp" vvp -n $image]
 set handle [open [file join $work reset.log] w]
 puts $handle $log
 close $handle
@@ -21,13 +21,13 @@ foreach line [split $log \n] {
     }
 }
 if {![regexp -line {^checked (\d+) outputs over (\d+) cycles$} $log -> outputs cycles]} {
-    fail "the testbench did not finish its checks (see $work/reset.log)"
+    icarus_fail "the testbench did not finish its checks (see $work/reset.log)"
 }
 if {![regexp -line {^unknown_outputs = (\d+)$} $log -> unknown]} {
-    fail "the testbench gave no count of unknown outputs"
+    icarus_fail "the testbench gave no count of unknown outputs"
 }
 puts "# $outputs outputs checked in reset and over $cycles cycles after it"
 puts "unknown_outputs = $unknown"
 
 # CPU TIME
-print_cpu
+puts "cpu_s = [format %.1f [children_cpu]]"

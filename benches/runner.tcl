@@ -116,7 +116,8 @@ proc spice_result {deck failed message} {
         set cpu [expr {$user + $system}]
     }
     set text [expr {[file exists $base.log] ? [read_file $base.log] : ""}]
-    set stalled [regexp {Timestep too small} $text]
+    # A smaller step cannot mend an operating point that was never found.
+    set stalled [expr {[regexp {Timestep too small} $text] && ![regexp {op failed|initial timepoint} $text]}]
     if {$failed} {
         return [dict create ok 0 stalled $stalled text $text cpu $cpu message "ngspice failed on $deck: $message (see $base.log)"]
     }
@@ -125,6 +126,7 @@ proc spice_result {deck failed message} {
         {Timestep too small}
         {simulation\(s\) aborted}
         {doAnalyses: }
+        {no such vector}
         {Unable to open}
         {(?m)^Undefined parameter}
         {(?m)^Too (few|many) parameters}

@@ -49,6 +49,22 @@ def test_figures_of_a_negative_step_mirror():
     assert result["removed_pct"] == pytest.approx(100.0, abs=1e-6)
 
 
+def test_start_growth_of_a_phase_step_is_zero():
+    for sign in (1.0, -1.0):
+        result, _, _ = loopcheck.figures(settling_waves(sign), VDD, sign * STEP)
+        assert result["start_growth_pct"] == 0.0
+
+
+def test_start_growth_of_a_frequency_ramp():
+    ramp = 100e-12 + 5e-12 * np.arange(30)
+    assert loopcheck.start_growth(ramp, STEP) == pytest.approx(55.0)
+    assert loopcheck.start_growth(-ramp, -STEP) == pytest.approx(55.0)
+    assert loopcheck.start_growth(-ramp, STEP) == 0.0
+    falling_then_rising = 100e-12 - 2e-12 * np.arange(30)
+    falling_then_rising[6] = 112e-12
+    assert loopcheck.start_growth(falling_then_rising, STEP) == pytest.approx(12.0)
+
+
 def test_a_step_only_partly_removed_is_not_locked():
     result, _, _ = loopcheck.figures(settling_waves(), VDD, 125e-12)
     assert result["removed_pct"] == pytest.approx(80.0, abs=1e-6)

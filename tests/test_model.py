@@ -50,10 +50,20 @@ def test_every_noise_line_says_it_is_an_estimate(printed):
     text, values, _, _ = printed
     lines = [line for line in text.splitlines() if line.startswith(("jitter", "phase_noise"))]
     assert len(lines) == 12
-    assert all("estimate from simulated sensitivities and device noise" in line for line in lines)
+    stated = [line for line in lines if line.startswith(("jitter_reference_ps", "jitter_divider_pfd_ps"))]
+    assert len(stated) == 2 and all("stated floor" in line and "estimate" not in line for line in stated)
+    assert all("estimate from simulated sensitivities and device noise" in line
+               for line in lines if line not in stated)
     for source in ("pump", "vbh", "ring"):
         assert "BSIM-CMG" in next(line for line in lines if line.startswith(f"jitter_{source}_ps"))
     assert values["jitter_flicker_plus10db_ps"] > values["jitter_ps"] > values["jitter_ring_ps"]
+
+
+def test_the_rule_one_count_off(printed):
+    text, values, _, _ = printed
+    assert "not counted" in next(line for line in text.splitlines() if line.startswith("cal_difference"))
+    assert values["icp_code_count_minus1"] >= values["icp_code"] >= values["icp_code_count_plus1"]
+    assert values["loop_gain_ratio_count_minus1"] >= values["loop_gain_ratio"] >= values["loop_gain_ratio_count_plus1"]
 
 
 def test_self_test_and_lock_time(printed):

@@ -124,7 +124,7 @@ def test_figures_from_written_files(tmp_path):
 
 def test_pump_checks_fail_without_inputs(tmp_path):
     import subprocess
-    script = (f"source benches/pump.tcl\n"
+    script = (f"source benches/pump_decks.tcl\n"
               f"pump_checks {tmp_path} {tmp_path}/header.spice {tmp_path}/cells.spice {tmp_path}/kit.sp\n")
     (tmp_path / "run.tcl").write_text(script)
     run = subprocess.run(["tclsh", str(tmp_path / "run.tcl")], capture_output=True, text=True)
@@ -134,10 +134,10 @@ def test_pump_checks_fail_without_inputs(tmp_path):
 
 def test_pump_checks_fail_on_a_netlist_without_the_blocks(tmp_path):
     import subprocess
-    script = (f"source benches/pump.tcl\n"
+    script = (f"source benches/pump_decks.tcl\n"
               f"pump_checks {tmp_path} {CASES}/pump_header_no_models.spice "
               f"{CASES}/pump_cells_empty.spice {CASES}/pump_cells_empty.spice\n")
     (tmp_path / "run.tcl").write_text(script)
     run = subprocess.run(["tclsh", str(tmp_path / "run.tcl")], capture_output=True, text=True)
     assert run.returncode != 0
-    assert "pump checks: ngspice" in run.stderr
+    assert "pump checks:" in run.stderr

@@ -8,6 +8,7 @@ from altone import measure
 
 REFERENCE = 300e6
 LOCK_WINDOW = 2e-12      # lock band around the settled error
+START_CYCLES = 12        # cycles in which a preset frequency error would first show
 NAMES = ["ref", "fb", "vctrl"]
 
 
@@ -25,9 +26,20 @@ def figures(waves, vdd, step):
         "phase_error_ps": settled * 1e12,
         "first_error_ps": errors[0] * 1e12,
         "removed_pct": 100 * (errors[0] - settled) / step,
+        "start_growth_pct": start_growth(errors, step),
         "vctrl_final_v": float(np.mean(waves["vctrl"][waves["time"] > stop - 10 * period])),
     }
     return result, reference, errors
+
+
+def start_growth(errors, step):
+    """Largest growth of the error beyond its first value over the first cycles, as a share of the step.
+
+    A phase step alone only shrinks at first. A preset frequency away from the target adds a ramp
+    that grows the error the step's way.
+    """
+    first = errors[:START_CYCLES]
+    return float(100 * max(0.0, np.max((first - first[0]) * np.sign(step))) / abs(step))
 
 
 def plot(path, waves, reference, errors, settled, title):

@@ -21,12 +21,17 @@ FLICKER_PLUS_10DB = 10.0
 OFFSETS = {"100khz": 100e3, "1mhz": 1e6, "10mhz": 10e6}
 ESTIMATE = "estimate from simulated sensitivities and device noise"
 FLICKER = "flicker from BSIM-CMG defaults, the ASAP7 cards set no noise parameters"
+STATED = {"reference": "stated floor of the reference, an input, not simulated",
+          "divider_pfd": "stated floor at the detector input, not measured"}
+COMPUTED = "computed from simulated ring frequencies as floor(f/4 x 512 / f_ref) at each level, not counted"
 PLOT_RANGE = (1e3, 1e9)
 
 
 def remark(source):
     """The note printed beside a noise figure: which rest on flicker says so."""
-    if source in ("reference", "divider_pfd", "filter_r1", "filter_r3"):
+    if source in STATED:
+        return f"({STATED[source]})"
+    if source in ("filter_r1", "filter_r3"):
         return f"({ESTIMATE})"
     return f"({ESTIMATE}, {FLICKER})"
 
@@ -40,12 +45,19 @@ def figures(parameters, samples=sideband_test.SAMPLES):
     difference = parameters.count_difference
     kvco_measured = -difference * 4 * parameters.f_ref_hz / (calibration.WINDOW * calibration.STEP_V)
     design_gain = calibration.DESIGN_ICP_A * abs(calibration.DESIGN_KVCO_HZ_PER_V) / calibration.DESIGN_N
-    rows += [("cal_difference", difference, ""),
+    rows += [("cal_difference", difference, f"({COMPUTED})"),
              ("cal_fail", int(failed), ""),
              ("kvco_over_n_hz_per_v", kvco_measured / parameters.n, ""),
              ("icp_code", code, ""),
              ("icp_ua", loop.icp * 1e6, ""),
              ("loop_gain_ratio", loop.icp * abs(loop.kvco) / loop.n / design_gain, "")]
+
+    # THE RULE WITH A COUNT ONE OFF
+    for offset, label in ((-1, "minus1"), (1, "plus1")):
+        shifted, _ = calibration.icp_code(difference + offset, parameters.n)
+        icp = float(parameters.icp_table_a[shifted])
+        rows += [(f"icp_code_count_{label}", shifted, f"(the rule's pick with the count difference {offset:+d})"),
+                 (f"loop_gain_ratio_count_{label}", icp * abs(loop.kvco) / loop.n / design_gain, "")]
 
     # BANDWIDTH AND MARGIN OVER N
     sweep = closed_loop.over_n(parameters, MISSION_N)

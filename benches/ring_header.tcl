@@ -1,0 +1,114 @@
+# NETLIST SUBCIRCUITS
+# Device lines of one subcircuit of a netlist's text, continuation lines joined and comments dropped.
+# Returns its ports and its lines.
+proc netlist_subckt {text name} {
+    set lines {}
+    set inside 0
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        regsub {\s\$.*$} $line "" line
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+            set inside 1
+            set ports [lrange $line 2 end]
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            return [list $ports $lines]
+        } elseif {$inside && $line ne "" && [string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    error "the netlist holds no subcircuit $name"
+}
+
+# An ideal R or C of a subcircuit at the corner's scales, such as {8.5k*rscale}
+proc netlist_passive {text cell device rscale cscale} {
+    lassign [netlist_subckt $text $cell] ports lines
+    foreach line $lines {
+        if {[string equal -nocase [lindex $line 0] $device]} {
+            set value [string trim [lindex $line 3] "{}'"]
+            set value [string map -nocase [list rscale $rscale cscale $cscale] $value]
+            regsub -all -nocase {([0-9.]+)meg\y} $value {(\1e6)} value
+            foreach {suffix power} {k 3 m -3 u -6 n -9 p -12 f -15} {
+                regsub -all -nocase "(\[0-9.\]+)$suffix\\y" $value "(\\1e$power)" value
+            }
+            return [expr $value]
+        }
+    }
+    error "$cell has no $device"
+}
+
+# RING CHANNELS
+# Devices of the ring that carry channel current between from and a supply node, through inner
+# nodes only. Returns a dict from the supply node reached to the device lines on the way.
+proc ring_channel_groups {text cell from} {
+    lassign [netlist_subckt $text $cell] ports lines
+    set named [concat $ports vv]
+    set devices [lsearch -all -inline -regexp $lines {^[nN]}]
+    set groups [dict create]
+    foreach line $devices {
+        lassign $line instance drain gate source
+        foreach {near far} [list $drain $source $source $drain] {
+            if {$near ne $from} {
+                continue
+            }
+            set chain [list $line]
+            set visited [list $instance]
+            while {[lsearch -exact $named $far] < 0} {
+                set next ""
+                foreach other $devices {
+                    lassign $other other_instance other_drain other_gate other_source
+                    if {[lsearch -exact $visited $other_instance] >= 0} {
+                        continue
+                    }
+                    if {$other_drain eq $far} {
+                        set next [list $other $other_source]
+                    } elseif {$other_source eq $far} {
+                        set next [list $other $other_drain]
+                    }
+                    if {$next ne ""} {
+                        break
+                    }
+                }
+                if {$next eq ""} {
+                    error "ring node $far of [lindex $line 0] leads nowhere"
+                }
+                lappend chain [lindex $next 0]
+                lappend visited [lindex [lindex $next 0] 0]
+                set far [lindex $next 1]
+            }
+            if {$far in {vv vdd vss}} {
+                dict lappend groups $far {*}$chain
+            }
+        }
+    }
+    return $groups
+}
+
+# Copies of devices with every node renamed by a map, inner nodes given a prefix
+proc copy_devices {lines prefix mapping} {
+    set out {}
+    foreach line $lines {
+        set nodes {}
+        foreach node [lrange $line 1 4] {
+            lappend nodes [expr {[dict exists $mapping $node] ? [dict get $mapping $node] : "${prefix}_$node"}]
+        }
+        lappend out "[lindex $line 0]_$prefix [join $nodes] [join [lrange $line 5 end]]"
+    }
+    return [join [lsort -unique $out] \n]
+}
+
+# RING HEADER AS A LOAD
+# The ring's header devices from vv to vdd, with the ring's own capacitor on vv and a resistor
+# that draws the ring's current
+proc ring_header_load {text cell vctrl_node vbh_node ring_load} {
+    set mapping [dict create vv vv vdd vdd vss vss vctrl $vctrl_node vbh $vbh_node]
+    lassign [netlist_subckt $text $cell] ports lines
+    set capacitor [lsearch -inline -nocase -regexp $lines {^cvv\s}]
+    if {$capacitor eq ""} {
+        error "$cell has no cvv on its virtual supply"
+    }
+    return "* RING HEADER
+[copy_devices [dict get [ring_channel_groups $text $cell vv] vdd] header $mapping]
+cvv vv vss {[string trim [lindex $capacitor 3] "{}"]}
+rring vv vss $ring_load
+cw_vv vv vss {cwire}"
+}
