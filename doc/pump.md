@@ -117,7 +117,7 @@ The `pfdcp` bench holds the bias, detector, pump, amplifier and filter as transi
 
 ### Setup
 
-- Every device of `pfd`, `cp`, `cp_amp`, `bias` and `ring` carries `delvtrand` with a sigma of sigma_vt_1fin / sqrt(nfin), which is 15 mV for one fin. Each draw comes from a NumPy generator keyed by the seed and by the device's cell and name (`model/altone/threshold_draws.py`), so seed k gives the same draws at every run, and a device added elsewhere moves no other draw. The seeds are 1 to 10.
+- Every device of `pfd`, `cp`, `cp_amp`, `bias` and `ring` carries `delvtrand` with a sigma of sigma_vt_1fin / sqrt(nfin), which is 15 mV for one fin. Each draw comes from a NumPy generator keyed by the seed, the instance path and the device name (`xcp.nsink`, for example, in `model/altone/threshold_draws.py`). Seed k therefore gives the same draws at every run, two instances of one cell draw apart, and a device or instance added elsewhere moves no other draw. The seed decks place each seeded instance as a copy of its cell that carries its draws (`cp_xcp`). The seeds are 1 to 10.
 - A one-device DC check at the corner must see 30 mV of `delvtrand` move the gate voltage at 1 uA by 30 mV within 1%, for both device types, or the bench stops. A positive `delvtrand` lowers the threshold magnitude.
 - The ring's header (`nmain_a`, `nmain_b`, `nfine` and the capacitors on their nets) is copied from the ring's netlist onto vctrl and vbh, with its mismatch. A resistor draws the ring's current at the lock voltage from the copy of vv.
 - ref and fb are 20 ps pulses, each through an INVx2 and an INVx1. fb also carries 2.87 fF, the Liberty input capacitance of five DFFHQNx1 clock pins and a NAND2xp5 input (design review B5).
