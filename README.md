@@ -69,7 +69,7 @@ The gain calibration (`model` and `loop` benches, the rule of `rtl/gain_cal.sv`)
 
 The planted faults, each a patch applied by signoff to a copy: `mmd_free_running_cell` (the divider's fourth cell left running while bypassed) must fail `mmd_counts`, `pump_segment_wrong_bit` (the 40 uA pump segment wired to the icp2 bit) must fail the model's `bandwidth`, and `lock_window_cleared` (the lock detector clearing its count difference every window) must fail `logic_bench`. In the CI run at 3c061a8 signoff caught all three: the divider fault gave 1 miscounted period at every corner, the pump fault 27.4 MHz of bandwidth at slow_hot (the calibration picks codes 4 to 7 there, all with icp2 set), and the logic fault 2 failed checks of 31 cases (neither slip case saw loss_of_lock within 1.4 us).
 
-`.ci/run` prints the CPU seconds of every bench and fault. The CI run at 3c061a8 printed 205.5 CPU-minutes in all: loop 110.0, the divider's two parts 34.1 and its fault 11.6, model 13.7 and its fault 12.3, osc 8.4, pfdcp 8.1, pump 1.7, and logic 2.9 with its fault 2.8. It took 41 minutes on 8 cores with every bench side by side, which inflates CPU time by about a fifth against runs made alone. That is over the plan's budget of about 160 (`ci_cpu_budget` in `signoff/pending`), and 86% of the 240 CPU-minutes that a 2-core machine has in its 120-minute limit, so that limit is met only by that margin. The loop bench sets most of the total, because ngspice holds the settling run to a 5 ps step and the whole transistor loop to 2 ps (see `doc/loop.md`).
+`.ci/run` prints the CPU seconds of every bench run, then the sum of each bench over its corners, of each fault and of the whole run. The CI run at 3c061a8 printed 205.5 CPU-minutes in all: loop 110.0, the divider's two parts 34.1 and its fault 11.6, model 13.7 and its fault 12.3, osc 8.4, pfdcp 8.1, pump 1.7, and logic 2.9 with its fault 2.8. It took 41 minutes on 8 cores with every bench side by side, which inflates CPU time by about a fifth against runs made alone. That is over the plan's budget of about 160 (`ci_cpu_budget` in `signoff/pending`), and 86% of the 240 CPU-minutes that a 2-core machine has in its 120-minute limit, so that limit is met only by that margin. The loop bench sets most of the total, because ngspice holds the settling run to a 5 ps step and the whole transistor loop to 2 ps (see `doc/loop.md`).
 
 ## Running it
 
@@ -82,7 +82,7 @@ The planted faults, each a patch applied by signoff to a copy: `mmd_free_running
 | `make osc`, `make pfdcp` | run the oscillator or the detector-and-pump bench at the typical corner |
 | `make signoff` | runs `signoff run signoff/altone.toml`, every bench at every corner |
 
-They use ngspice, Icarus Verilog, Verilator, Yosys and Tcl from the machine, and NumPy, SciPy, matplotlib, Pillow, pytest and cocotb from PyPI. `.ci/run` installs the Debian packages for any tool that is missing, then runs `make test` and `signoff run` on each configuration in `signoff/`, and prints the CPU time of every bench.
+They use ngspice, Icarus Verilog, Verilator, Yosys and Tcl from the machine, and NumPy, SciPy, matplotlib, Pillow, pytest and cocotb from PyPI. Yosys must have the `read_slang` command built in (yosys-slang), which Debian's package lacks. `.ci/run` stops with a line that names it when it is missing, as it does without `signoff`. For make, git, patch, Tcl, ngspice, Icarus Verilog, Verilator, python3 and python3-venv it installs the Debian package when the tool is missing. It then runs `make test` and `signoff run` on each configuration in `signoff/`, prints the pending list and the CPU time, and fails on any verdict but `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 ## Layout of the repository
 
@@ -94,4 +94,6 @@ They use ngspice, Icarus Verilog, Verilator, Yosys and Tcl from the machine, and
 | `model/altone/` | the Python measurements, references, the loop model and the phase-domain noise model |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, design notes, failure notes and plots |
-| `tests/` | unit tests, with inputs in `tests/cases/` and `tests/fixtures/`, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+
+The inputs in `tests/cases/` were written for the tests. Files taken from elsewhere would go in `tests/fixtures/`, and there are none yet.
