@@ -31,15 +31,24 @@ lint:
 	mkdir -p build/lint
 	iverilog -g2012 -s altone_logic -o build/lint/altone_logic.vvp $(RTL)
 
+# The bench's log is followed while signoff runs it, so each deck shows as it starts and ends.
+define follow
+rm -rf $(dir $(1))
+$(SIGNOFF) sim $(CONFIG) $(2) --corner typical > build/$(2)_typical.txt & pid=$$!; \
+while [ ! -f $(1) ] && kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+tail -n +1 -f --pid=$$pid $(1) 2>/dev/null | grep --line-buffered '^# deck'; \
+wait $$pid; status=$$?; cat build/$(2)_typical.txt; exit $$status
+endef
+
 # TRANSISTOR LOOP AT TYPICAL
 lock: venv
-	$(SIGNOFF) sim $(CONFIG) loop --corner typical
+	$(call follow,$(LOOP_RUN)/command.log,loop)
 	mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock_typical.png doc/plots/lock_typical.png
 
 # MODEL AT TYPICAL
 model: venv
-	$(SIGNOFF) sim $(CONFIG) model --corner typical
+	$(call follow,$(MODEL_RUN)/command.log,model)
 	mkdir -p doc/plots
 	cp $(MODEL_RUN)/phase_noise_typical.png doc/plots/phase_noise_typical.png
 

@@ -1,5 +1,5 @@
 bias noise at vbh, filtered and unfiltered
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15
 .temp 25
 .include ../blocks/bias.sp

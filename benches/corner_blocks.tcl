@@ -693,8 +693,8 @@ proc measure_noise {} {
 
 # MODEL PARAMETERS
 # The divider and detector floor is stated, not measured. The detector and the divider's last cell
-# switch full-swing edges of about 20 ps, and -150 dBc/Hz at the detector input is the reference's
-# own floor in the plan, so this floor counts them as no quieter than the reference.
+# switch full-swing edges of about 20 ps, and this floor counts them as no quieter than the
+# reference's stated -150 dBc/Hz at the detector input.
 set divider_pfd_floor -150
 proc write_measured {noise} {
     global corner vdd temp rscale cscale reference divide code vlock cal kvco icp_table band_points band

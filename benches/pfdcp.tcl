@@ -11,7 +11,7 @@ set corner [bench_env SIGNOFF_CORNER]
 set sigma [bench_env SIGNOFF_SIGMA_VT_1FIN]
 
 set seeds {1 2 3 4 5 6 7 8 9 10}
-set mismatch_cells {pfd cp cp_amp bias ring}
+set mismatch_paths {xpfd=pfd xcp=cp xamp=cp_amp xbias=bias xring=ring}
 set first_skew -15e-12              ;# fb source against ref source, first run
 set near_zero 5e-12
 set target 4.8e9
@@ -236,7 +236,22 @@ set ring_load [expr {$ring_supply / $ring_current}]
 # to. The reference and the feedback clock pass the same two kit inverters. fb carries the p
 # register's and the Gray counter's clock pins (five DFFHQNx1 at 0.475 fF and a NAND2xp5 input at
 # 0.496 fF, Liberty, typical).
-proc deck_circuit {title cells header_lines skew} {
+# Blocks of a deck, each instance on the subcircuit named for it, and the ring's header. The resistor
+# draws the ring's current at the lock voltage from its virtual supply.
+proc pfdcp_blocks {text names} {
+    global ring_load
+    return "* BLOCKS
+xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss [dict get $names xbias]
+xpfd ref fb up upb dn dnb vdd vss [dict get $names xpfd]
+xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss [dict get $names xcp]
+xamp amp_in dump ibias_amp vdd vss [dict get $names xamp]
+vmeter vcp filter 0
+xlpf filter vctrl vss lpf
+
+[ring_header_load $text [dict get $names xring] vctrl vbh [format %.6g $ring_load]]"
+}
+
+proc deck_circuit {title cells block_lines skew} {
     global header kit icp vlock period first_edge
     set edge 20e-12
     set width [expr {$period / 2 - $edge}]
@@ -262,16 +277,7 @@ xfb1 aux_vss aux_vdd fb_src fb_mid INVx2_ASAP7_75t_R
 xfb2 aux_vss aux_vdd fb_mid fb INVx1_ASAP7_75t_R
 cfb_pins fb vss 2.87f
 
-* BLOCKS
-xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
-xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
-xamp amp_in dump ibias_amp vdd vss cp_amp
-vmeter vcp filter 0
-xlpf filter vctrl vss lpf
-
-* The resistor draws the ring's current at the lock voltage from its virtual supply.
-$header_lines
+$block_lines
 
 * WIRES
 [wire_loads {ref_mid ref fb_mid fb ibias_cp ibias_amp vbh vmid up upb dn dnb vcp dump amp_in vctrl}]
@@ -289,10 +295,10 @@ $header_lines
 "
 }
 
-proc seed_deck {seed cells header_lines skew name guess} {
+proc seed_deck {seed cells block_lines skew name guess} {
     global stop
     set circuit [deck_circuit "Altone detector and pump at lock, mismatch seed $seed, $name run" \
-        $cells $header_lines $skew]
+        $cells $block_lines $skew]
     return "$circuit
 * STARTING STATE
 * Newton starts from the operating point of the deck without mismatch. From all nodes at zero
@@ -310,10 +316,10 @@ wrdata seed${seed}_$name.txt v(ref) v(fb) v(vctrl) i(vmeter)
 }
 
 # The operating point of the deck without mismatch, with the filter preset, as an ASCII raw file
-proc nominal_deck {cells header_lines} {
+proc nominal_deck {cells block_lines} {
     global first_skew
     set circuit [deck_circuit "Altone detector and pump at lock without mismatch, operating point" \
-        $cells $header_lines $first_skew]
+        $cells $block_lines $first_skew]
     return "$circuit
 .tran 1p 1p 0 1p
 .control
@@ -327,7 +333,7 @@ write nominal.raw
 
 # STARTING STATE
 set nominal [file join $dir nominal.sp]
-write_file $nominal [nominal_deck $netlist [ring_header_load $cells_text ring vctrl vbh [format %.6g $ring_load]]]
+write_file $nominal [nominal_deck $netlist [pfdcp_blocks $cells_text {xbias bias xpfd pfd xcp cp xamp cp_amp xring ring}]]
 set result [lindex [spice_outcomes [list $nominal none]] 0]
 if {![dict get $result ok]} {
     error "no operating point without mismatch: [dict get $result message]"
@@ -345,15 +351,22 @@ foreach output {up dn} {
 }
 
 # FIRST RUNS
-set header_lines [dict create]
+set block_lines [dict create]
 set skews [dict create]
 set runs {}
 foreach seed $seeds {
     set cells [file join $dir cells_seed$seed.spice]
-    run_python $root -m altone.threshold_draws $netlist $cells $seed $sigma {*}$mismatch_cells
-    dict set header_lines $seed [ring_header_load [read_file $cells] ring vctrl vbh [format %.6g $ring_load]]
+    set drawn [run_python $root -m altone.threshold_draws $netlist $cells $seed $sigma {*}$mismatch_paths]
+    set names [dict create]
+    foreach instance {xpfd xcp xamp xbias xring} {
+        if {![regexp -line "^$instance = (\\S+)$" $drawn -> name]} {
+            error "the threshold draws name no subcircuit for $instance"
+        }
+        dict set names $instance $name
+    }
+    dict set block_lines $seed [pfdcp_blocks [read_file $cells] $names]
     dict set skews $seed $first_skew
-    lappend runs [pfdcp_deck seed${seed}_first [seed_deck $seed $cells [dict get $header_lines $seed] $first_skew first $guess]] \
+    lappend runs [pfdcp_deck seed${seed}_first [seed_deck $seed $cells [dict get $block_lines $seed] $first_skew first $guess]] \
         {40p 20p 5p}
 }
 spice_runs $runs
@@ -361,7 +374,7 @@ spice_runs $runs
 # The detector's input delays do not depend on the skew, so the skew at the sources moves by the
 # step asked for at the detector.
 proc next_runs {name previous} {
-    global seeds dir root vdd header_lines skews pairs near_zero guess
+    global seeds dir root vdd block_lines skews pairs near_zero guess
     set runs {}
     set count 0
     foreach seed $seeds {
@@ -377,7 +390,7 @@ proc next_runs {name previous} {
             set skew [expr {[lindex [dict get $skews $seed] end] + $wanted - $last}]
             dict lappend skews $seed $skew
             set cells [file join $dir cells_seed$seed.spice]
-            lappend runs [pfdcp_deck seed${seed}_$name [seed_deck $seed $cells [dict get $header_lines $seed] $skew $name $guess]] \
+            lappend runs [pfdcp_deck seed${seed}_$name [seed_deck $seed $cells [dict get $block_lines $seed] $skew $name $guess]] \
                 {40p 20p 5p}
             incr count
         }

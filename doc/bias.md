@@ -60,7 +60,7 @@ The supply current and power rows were measured with the first vmid divider of 1
 
 ## Noise at vbh
 
-`benches/bias_noise.sp` runs `.noise` at typical on vbh and on the diode node before the filter. It is a plain ngspice deck: run it from a folder whose `.spiceinit` loads the BSIM-CMG OSDI model (`ngspice -b benches/bias_noise.sp`). It takes under a second. Note that KLU must stay off for `.noise`, which is the default.
+`benches/bias_noise.sp` runs `.noise` at typical on vbh and on the diode node before the filter. It is a plain ngspice deck that finds the models through `$PDK_ROOT`: run it from a folder whose `.spiceinit` loads the BSIM-CMG OSDI model (`ngspice -b benches/bias_noise.sp`). It takes under a second. Note that KLU must stay off for `.noise`, which is the default.
 
 | Frequency | vbh (nV/rtHz) | before the filter (nV/rtHz) |
 |---|---|---|

@@ -32,7 +32,7 @@ Altone is a 4.8 GHz integer-N charge-pump PLL for the transmit clock of a 9.6 Gb
 | pfd | NAND three-state detector, 51 ps reset delay at typical | 92 | `doc/pump.md` |
 | cp, cp_amp | current-steering pump with replica-matched sink, two-stage unity-gain dump amplifier | 104, 29 | `doc/pump.md` |
 | lpf | R1 8.5 k, C1 15 pF, C2 0.3 pF, R3 5 k, C3 0.1 pF | 0 | `doc/pump.md` |
-| ring, loadbank, ringbuf | four-stage pseudo-differential ring, split header, 4-bit PMOS load bank, level restorer | 55, 4 (x8), 12 | `doc/oscillator.md` |
+| ring, loadbank, ringbuf | four-stage pseudo-differential ring, split header, 4-bit PMOS load bank, level restorer | 57, 4 (x8), 12 | `doc/oscillator.md` |
 | div23, mmd_ext | four TSPC 2/3 cells with a parked fourth cell for N below 16 | 42 (x4), 34 | `doc/mmd.md` |
 | dcc_buf, dcc_sense, strongarm | trimmed output buffer, two-pole sensor, StrongARM with input swap | 34, 0, 41 | `doc/dcc.md` |
 

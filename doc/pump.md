@@ -203,4 +203,4 @@ ngspice -b seed6_second.sp
 
 ## In the loop
 
-We ran the loop bench's settling deck at typical by hand with the present bias, pump and amplifier (the deck of commit 7ae584d with the new ports tied off, Icp code 3, 913 s of CPU). It counted 118 locked cycles with a static phase error of -2.5 ps, against 105 cycles and -8.6 ps with the first build's pump and amplifier. The loop bench itself and the ten-cycle transistor runs have not been run with the present blocks.
+The `loop` bench runs the present bias, detector, pump and amplifier at every corner, in its settling run and in the whole transistor loop, with the icp code that the gain calibration picks there. Its figures are in the design note "Closed loop", section Results.
