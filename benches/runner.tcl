@@ -131,7 +131,10 @@ proc spice_result {deck failed message} {
         {(?m)^Undefined parameter}
         {(?m)^Too (few|many) parameters}
     } {
-        if {[regexp -- $pattern $text line]} {
+        if {[regexp -indices -- $pattern $text span]} {
+            set from [expr {[string last \n $text [lindex $span 0]] + 1}]
+            set to [string first \n $text [lindex $span 0]]
+            set line [string trim [string range $text $from [expr {$to < 0 ? "end" : $to - 1}]]]
             return [dict create ok 0 stalled $stalled text $text cpu $cpu \
                 message "ngspice reported '$line' on $deck (see $base.log)"]
         }
@@ -185,7 +188,9 @@ proc spice_outcomes {runs} {
             set result [spice_result $deck $failed $message]
             set name [file tail [file rootname $deck]]
             set cpu [dict get $result cpu]
-            dict incr spice_cpu_seconds $name 0
+            if {![dict exists $spice_cpu_seconds $name]} {
+                dict set spice_cpu_seconds $name 0.0
+            }
             dict set spice_cpu_seconds $name [expr {[dict get $spice_cpu_seconds $name] + $cpu}]
             set span [spice_span [read_file $deck]]
             set shown [format %.1f $cpu]
@@ -196,7 +201,7 @@ proc spice_outcomes {runs} {
             }
             set tries($deck) [lrange $tries($deck) 1 end]
             set reached ""
-            regexp {Timestep too small; time = (\S+)} [dict get $result text] -> reached
+            regexp {Timestep too small; time = ([-+0-9.eE]+)} [dict get $result text] -> reached
             if {[dict get $result stalled] && [llength $tries($deck)]} {
                 incr spice_retries
                 spice_say "deck $name stopped on a tiny time step at $reached s after $shown CPU-s, again with [lindex $tries($deck) 0]"

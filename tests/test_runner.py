@@ -1,0 +1,95 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# A stand-in for ngspice: it stops on a tiny time step while the deck's largest step is 5p, ends
+# with an error on a deck that says so, and otherwise prints the value the deck asks for.
+FAKE_NGSPICE = """#!/usr/bin/env bash
+deck="$2"
+if grep -q 'tran 1p 10n 0 5p' "$deck"; then
+    echo "doAnalyses: TRAN:  Timestep too small; time = 2.5e-09, timestep = 1e-23: trouble with node \\"x\\""
+    exit 0
+fi
+if grep -q 'broken' "$deck"; then
+    echo "Error: unknown subckt: broken"
+    exit 0
+fi
+grep -o 'answer [0-9.]*' "$deck" | sed 's/answer /value = /'
+"""
+
+
+def run_tcl(tmp_path, script, jobs="2"):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir(exist_ok=True)
+    fake = bin_dir / "ngspice"
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    (tmp_path / "run.tcl").write_text(f"source {ROOT / 'benches' / 'runner.tcl'}\n{script}\n")
+    environment = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", ALTONE_SPICE_JOBS=jobs)
+    environment.pop("OMP_NUM_THREADS", None)
+    return subprocess.run(["tclsh", str(tmp_path / "run.tcl")], capture_output=True, text=True, env=environment,
+                          cwd=tmp_path)
+
+
+def deck(tmp_path, name, answer, tran="tran 1p 10n 0 @MAXSTEP@"):
+    path = tmp_path / f"{name}.sp"
+    path.write_text(f"* {name}\n.{tran}\n* answer {answer}\n.end\n")
+    return path
+
+
+def test_decks_run_in_order_and_retry_a_stopped_step(tmp_path):
+    first, second = deck(tmp_path, "first", 1.5), deck(tmp_path, "second", 2.5)
+    run = run_tcl(tmp_path, f"""
+        set texts [spice_runs [list {first} {{5p 3p}} {second} {{2p}}]]
+        puts "first = [log_value [lindex $texts 0] value]"
+        puts "second = [log_value [lindex $texts 1] value]"
+        puts "retries = $spice_retries"
+        puts "cpu_ok = [expr {{[spice_cpu first] >= 0 && [spice_cpu] >= [spice_cpu second]}}]"
+    """)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert "first = 1.5" in lines and "second = 2.5" in lines
+    assert "retries = 1" in lines and "cpu_ok = 1" in lines
+    assert "3p" in first.read_text() and "@MAXSTEP@" not in first.read_text()
+    assert any(line.startswith("# deck first stopped on a tiny time step at 2.5e-09 s") for line in lines)
+    assert sum(line.startswith("# deck first ended: 10.0 ns in") for line in lines) == 1
+    assert sum(line.startswith("# deck first started") for line in lines) == 2
+
+
+def test_a_stopped_step_with_no_step_left_fails(tmp_path):
+    only = deck(tmp_path, "only", 1.0)
+    run = run_tcl(tmp_path, f"spice_runs [list {only} {{5p}}]")
+    assert run.returncode != 0
+    assert "Timestep too small" in run.stderr
+
+
+def test_an_error_in_the_log_fails_even_with_exit_zero(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text("* broken\nx1 a b broken\n.end\n")
+    good = deck(tmp_path, "good", 4.0, tran="tran 1p 1n")
+    run = run_tcl(tmp_path, f"""
+        set results [spice_outcomes [list {good} none {broken} none]]
+        puts "ok = [lmap result $results {{dict get $result ok}}]"
+        spice_runs [list {broken} none]
+    """)
+    assert run.returncode != 0
+    assert "ok = 1 0" in run.stdout
+    assert "reported 'Error: unknown subckt: broken'" in run.stderr
+
+
+def test_jobs_follow_the_cores_given(tmp_path):
+    run = run_tcl(tmp_path, "puts [spice_jobs]", jobs="1")
+    assert run.stdout.strip() == "1"
+    run = run_tcl(tmp_path, "puts [spice_jobs]", jobs="none")
+    assert run.returncode != 0
+
+
+@pytest.mark.parametrize("text, nanoseconds", [(".tran 1p 9n 0 2p", "9.0"), ("tran 1.5p 1.4e-09", "1.4"),
+                                               (".tran 1p 9n\ntran 2p 3n", "12.0"), (".op", "")])
+def test_span_of_a_deck(tmp_path, text, nanoseconds):
+    run = run_tcl(tmp_path, f"puts \"span=[spice_span {{{text}}}]\"")
+    assert run.stdout.strip() == f"span={nanoseconds}"
