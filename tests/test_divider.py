@@ -178,6 +178,26 @@ def test_check_sequence_counts_one_miscount(tmp_path):
     assert figures["power_mw"] == pytest.approx(0.014, rel=1e-6)
 
 
+def test_sequence_figures_without_a_right_count_at_16_still_count(tmp_path):
+    words = [16, 15, 15, 16]
+    path = tmp_path / "sequence.txt"
+    write_sequence(path, [16, 15, 15, 8], words + [16])
+    run = divider.check_sequence(path, VDD, skip=1)
+    figures = divider.sequence_figures([run], [[15, 15, 16]])
+    assert figures["miscounts"] == 1
+    assert figures["counts_checked"] == 3
+    assert figures["played_missing"] == 0
+    assert "delay_ps" not in figures and "power_mw" not in figures
+
+
+def test_check_sequence_times_the_first_edge_from_an_earlier_origin(tmp_path):
+    path = tmp_path / "sequence.txt"
+    write_sequence(path, [16, 16, 15, 16], [16, 16, 15, 16, 16])
+    run = divider.check_sequence(path, VDD, skip=0, start=5e-9, origin=0.0)
+    assert run["first_fb_periods"] == pytest.approx(3.925, abs=0.01)
+    assert run["counts"].tolist() == [15, 16]
+
+
 def test_sequence_figures_join_runs_and_take_the_worst_in_either_order(tmp_path):
     write_sequence(tmp_path / "first.txt", [16, 15, 15, 17, 16], [16, 15, 15, 17, 16, 16])
     write_sequence(tmp_path / "second.txt", [16, 16, 18, 15, 16], [16, 16, 18, 15, 16, 16], delay=120e-12)

@@ -213,15 +213,27 @@ def holds_run(words, run):
     return any(words[index:index + len(run)] == run for index in range(len(words) - len(run) + 1))
 
 
-def check_sequence(path, vdd, skip, start=0.0, stop=np.inf):
+def check_sequence(path, vdd, skip, start=0.0, stop=np.inf, origin=None):
     """Counts, registered words and timing of one word-sequence run between start and stop, every
-    period after skip checked."""
+    period after skip checked.
+
+    The first fb edge is timed from the clock start, which is start unless origin is given. With
+    origin the clock may run at another frequency up to start, and that frequency sets the period.
+    """
     time, wave = load(path, SEQUENCE_COLUMNS)
     threshold = vdd / 2
     edge = _edges(time, wave, ("clk", "fb", "out0", "clk4", "mod2"), threshold, start, stop)
     if edge["fb"].size <= skip:
         raise ValueError("too few feedback edges")
-    first_edge = edge["fb"][0]
+    if origin is None:
+        first_edge = edge["fb"][0]
+        origin, lead_period = start, input_period(edge["clk"])
+    else:
+        lead = _edges(time, wave, ("clk", "fb"), threshold, origin, start)
+        if lead["fb"].size == 0:
+            raise ValueError("no feedback edge before the window")
+        first_edge = lead["fb"][0]
+        lead_period = input_period(lead["clk"])
     feedback = edge["fb"][skip:]
     counts = period_counts(edge["clk"], feedback)
     period = input_period(edge["clk"])
@@ -238,7 +250,7 @@ def check_sequence(path, vdd, skip, start=0.0, stop=np.inf):
         "delay_16": delay[at_16],
         "high_periods": highs / period,
         "power_16": np.asarray(power),
-        "first_fb_periods": (first_edge - start) / period,
+        "first_fb_periods": (first_edge - origin) / lead_period,
     }
 
 
@@ -253,17 +265,18 @@ def sequence_figures(runs, played=None):
     pairs = set().union(*(transitions(run["expected"]) for run in runs))
     delay = np.concatenate([run["delay_16"] for run in runs])
     power = np.concatenate([run["power_16"] for run in runs])
-    if delay.size == 0 or power.size == 0:
-        raise ValueError("no period at N = 16")
     figures = {
         "counts_checked": sum(run["counts"].size for run in runs),
         "miscounts": sum(int(np.count_nonzero(run["counts"] != run["expected"])) for run in runs),
         "transitions_missing": len(missing_transitions(pairs)),
         "steady_missing": len(missing_steady(pairs)),
-        "delay_ps": float(np.mean(delay)) * 1e12,
         "fb_high_min_periods": float(min(np.min(run["high_periods"]) for run in runs)),
-        "power_mw": float(np.mean(power)) * 1e3,
     }
+    # A run with no right count at 16 still gives its miscounts, and leaves out the delay and power.
+    if delay.size:
+        figures["delay_ps"] = float(np.mean(delay)) * 1e12
+    if power.size:
+        figures["power_mw"] = float(np.mean(power)) * 1e3
     if played is not None:
         if len(played) != len(runs):
             raise ValueError(f"{len(played)} played lists for {len(runs)} runs")
@@ -369,6 +382,7 @@ def main(argv=None):
     sequence.add_argument("--skip", type=int, default=1)
     sequence.add_argument("--start", type=float, default=0.0)
     sequence.add_argument("--stop", type=float, default=np.inf)
+    sequence.add_argument("--origin", type=float, help="clock start, where it lies before the window")
     sequence.add_argument("--played", action="append", help="comma-separated words, once for each path")
     speed = sub.add_parser("speed")
     speed.add_argument("path")
@@ -387,7 +401,7 @@ def main(argv=None):
     if args.command == "sequence":
         runs = []
         for path in args.paths:
-            run = check_sequence(path, args.vdd, args.skip, args.start, args.stop)
+            run = check_sequence(path, args.vdd, args.skip, args.start, args.stop, args.origin)
             print(f"{path}: counts " + " ".join(map(str, run["counts"])), file=sys.stderr)
             print(f"{path}: words  " + " ".join(map(str, run["expected"])), file=sys.stderr)
             runs.append(run)
