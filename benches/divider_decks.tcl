@@ -19,7 +19,8 @@ kit_cells $divider_kit {INVx3_ASAP7_75t_R NAND2x1_ASAP7_75t_R DFFHQNx1_ASAP7_75t
 # starts where the source phase is 2 pi c - pi/2, in the middle of its low time. A clock plan is a
 # list of segments, each the first cycle at a new frequency and its period.
 set divider_start 200e-12
-set divider_first_fb 18   ;# cycles from the clock start to the first fb edge at 4.8 GHz
+set divider_lead 9.0      ;# GHz up to the first change, inside the unchecked first count
+set divider_first_fb 21   ;# cycles of the lead from the clock start to the first fb edge
 set divider_edge 5e-12    ;# 20-80% time of the clock source
 
 proc divider_cycle_time {segments cycle} {
@@ -44,12 +45,12 @@ proc divider_cycle_time {segments cycle} {
 # it, three quarters of a cycle after a cycle start, because in lock the MASH word is launched on the
 # falling reference edge and the p register loads it on the next fb edge. A count whose frequency
 # differs from the one before it holds the change, two cycles before its middle and at a cycle start,
-# where the source sits flat at its low level. The clock may run at a lead frequency up to the
-# change in the first count.
-proc divider_plan {counts {lead ""}} {
-    global divider_first_fb
+# where the source sits flat at its low level. The clock runs at the lead frequency up to the change
+# in the first count, because the count from power-up is not checked.
+proc divider_plan {counts} {
+    global divider_first_fb divider_lead
     set cycle $divider_first_fb
-    set ghz [expr {$lead eq "" ? [lindex $counts 0 1] : $lead}]
+    set ghz $divider_lead
     set segments [list [list 0 [expr {1e-9 / $ghz}]]]
     set schedule [list [list 0 [lindex $counts 0 0]]]
     set changes {}
@@ -67,8 +68,8 @@ proc divider_plan {counts {lead ""}} {
         }
         incr cycle $word
     }
-    return [dict create segments $segments schedule $schedule changes $changes lead [expr {$lead ne ""}] \
-        stop [divider_cycle_time $segments [expr {$cycle + 8}]]]
+    return [dict create segments $segments schedule $schedule changes $changes \
+        stop [divider_cycle_time $segments [expr {$cycle + 4}]]]
 }
 
 # P REGISTER
@@ -234,20 +235,15 @@ proc divider_figure {text name} {
 }
 
 # COUNTS AT 4.8 GHZ
-# With a lead frequency the first change falls inside the unchecked count, so the window opens
-# there and every count after it is checked.
+# The first change falls inside the unchecked count, so the window opens there and every count
+# after it is checked.
 proc divider_sequence {record planned played} {
     global divider_start divider_vdd
     set changes [dict get $planned changes]
-    set options [list --vdd $divider_vdd --played [join $played ,]]
-    if {[dict get $planned lead]} {
-        lappend options --start [lindex $changes 0] --skip 0 --origin $divider_start
-        set changes [lrange $changes 1 end]
-    } else {
-        lappend options --start $divider_start --skip 1
-    }
-    if {[llength $changes] > 0} {
-        lappend options --stop [lindex $changes 0]
+    set options [list --vdd $divider_vdd --played [join $played ,] \
+        --start [lindex $changes 0] --skip 0 --origin $divider_start]
+    if {[llength $changes] > 1} {
+        lappend options --stop [lindex $changes 1]
     }
     return [divider_python sequence $record {*}$options]
 }

@@ -10,6 +10,6 @@ foreach word $played {
     lappend counts [list $word 4.8]
 }
 
-set planned [divider_plan $counts 9.0]
+set planned [divider_plan $counts]
 lassign [divider_run sequence $planned] log record
 divider_report [divider_sequence $record $planned $played] $log

@@ -28,7 +28,7 @@ foreach ghz $points words {{16 16 16 15 15 15} {15 15 15 16 16 16} {16 16 16 15 
     }
 }
 
-set planned [divider_plan $counts 9.0]
+set planned [divider_plan $counts]
 lassign [divider_run stream $planned] log record
 set counted [divider_sequence $record $planned $played]
 
