@@ -21,7 +21,7 @@ Every run uses N = 16 (p = 10000), the icp code that the calibration picks at th
 
 The detector, pump, amplifier, filter and bias are transistors. The oscillator and divider are a phase integrator (`bdrift`, `cdrift`) whose rate is the measured frequency at the lock voltage plus Kvco times the departure of vctrl from it. A B-source turns every sixteenth cycle of its phase into an edge of about 20 ps, and the feedback edge then leaves through the same kit INVx2 and INVx1 as the reference. Copies of the ring's two header devices load vctrl and vbh, with the ring's 1 pF on vv and a resistor that draws the oscillator's measured current at its measured vv.
 
-The feedback edge starts 100 ps after the reference edge (about 112 ps at the detector, because `fb` carries more load than `ref`). The run lasts until the model's response to the same step has settled within 0.25 ps (`model/altone/loop_response.py` at the measured Icp and Kvco, with R and C of the corner), plus 40 reference cycles, and at least 700 ns. Settling within 1 ps left too few locked cycles at slow_hot (see the failure note on the settling run).
+The run starts from the same preset voltage as the transistor pair (see below), and the integrator gives exactly 4.8 GHz there, so the run is a phase step and not a frequency step as well. The project row `loop_start` holds the growth of the error beyond its first value over the first 12 cycles within 10% of the step. The feedback edge starts 100 ps after the reference edge (about 112 ps at the detector, because `fb` carries more load than `ref`). The run lasts until the model's response to the same step has settled within 0.5 ps (`model/altone/loop_response.py` at the measured Icp and Kvco, with R and C of the corner), plus 40 reference cycles for the lock count.
 
 No 4.8 GHz node is left in this run, but the detector's own edges still hold its largest step to 5 ps (see the failure note on the loop time step).
 
@@ -29,9 +29,9 @@ No 4.8 GHz node is left in this run, but the detector's own edges still hold its
 
 The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the pair's preset voltage on every filter node, and the ring's start state, with `dump` left to the operating point. The first reference edge reaches the detector 50 ps before the first full-count feedback edge in one run and 50 ps after it in the other, with both steps taken about the settling run's static error, where the loop rests. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum is what the preset adds (a slightly wrong preset frequency shows as a drift).
 
-The preset voltage comes from the 9 ns run of the whole oscillator at the lock voltage. The pair starts one Newton step closer to 4.8 GHz, through the Kvco of the ring runs. Where that first point misses by more than 0.05%, a second 9 ns run at the stepped voltage goes beside the settling run, and a secant step through both points sets the pair's voltage and first feedback edge. At fast_cold the first point lies 0.59% low and the Newton step alone left 0.54 ps a cycle of drift (see the failure note on the half-sum drift). The reference source starts half an edge earlier than the buffer delay suggests, because ref_delay runs from the middle of the source's edge.
+The preset voltage comes from the 9 ns run of the whole oscillator at the lock voltage. Both runs start one Newton step closer to 4.8 GHz, through the Kvco of the ring runs. Where that first point misses by more than 0.05%, a second 9 ns run at the stepped voltage follows, and a secant step through both points sets the preset voltage and the pair's first feedback edge. At fast_cold the first point lies 0.59% low and the Newton step alone left 0.54 ps a cycle of drift (see the failure note on the half-sum drift). The reference source starts half an edge earlier than the buffer delay suggests, because ref_delay runs from the middle of the source's edge.
 
-No more than two ngspice runs go side by side, as on the plan's two-core CI machine. The settling run goes first, beside the second oscillator point where there is one, because the pair needs its static error. The two transistor runs then go side by side.
+Every deck runs through the bench runner (`benches/runner.tcl`), which runs no more decks side by side than the cores that signoff gives the bench (one in a signoff run) and prints a line as each deck starts and ends. The settling run goes before the pair, because the pair needs its static error.
 
 ## Figures
 
@@ -40,6 +40,7 @@ No more than two ngspice runs go side by side, as on the plan's two-core CI mach
 | locked_cycles | settling | consecutive final reference cycles in lock. A cycle is in lock when it holds exactly one feedback edge, its error lies within 2 ps of the settled error (the mean of the last 8 cycles), and the error moves less than 0.5 ps over the 16 cycles around it. The count is zero unless the first error less the settled error is at least 90% of the step. |
 | phase_error_ps | settling | settled static phase error at the detector inputs, feedback edge less reference edge |
 | first_error_ps, removed_pct | settling | error of the first cycle, and the share of the step the run removed |
+| start_growth_pct | settling | largest growth of the error beyond its first value over the first 12 cycles, as a share of the step, which a preset frequency error would add (project row `loop_start`, at most 10) |
 | miscounts | transistor pair | intervals between feedback edges that do not hold exactly 16 oscillator periods, over both runs |
 | correction_pct | transistor pair | share of the step removed by the tenth cycle, from the half difference |
 | model_error_pct | transistor pair | largest gap between the half difference and the model's response to the same step, as a share of the step |
@@ -51,7 +52,7 @@ No more than two ngspice runs go side by side, as on the plan's two-core CI mach
 | kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -D * 4 * f_ref / (512 * 0.12 V * N) |
 | icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
 | loop_gain_ratio | presets | Icp times Kvco over N against the design gain (30 uA at -2.0 GHz/V, N = 16) |
-| model_settle_ns, settling_stop_ns | presets | the model's settling time and the length of the settling run |
+| model_settle_ns, settling_stop_ns | presets | the model's settling time to 0.5 ps and the length of the settling run |
 | presets_cpu_s, lock_point_cpu_s, settling_cpu_s, transistor_cpu_s, cpu_s | all | ngspice CPU time of each part and in all |
 
 The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `model/altone/steppair.py` and `model/altone/loop_response.py`, with tests in `tests/`.
