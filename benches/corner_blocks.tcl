@@ -274,10 +274,12 @@ print vctrl_kv10 vmid_kv10
 
 # PUMP CURRENTS AT THE LOCK VOLTAGE
 # The pump output is held at the lock voltage. Each code is set in turn, with UP alone and then DN alone.
-proc pump_table_deck {vlock} {
+# Every operating point needs gmin stepping and costs over a second, so the loop bench, which needs
+# the picked code alone, measures only that one.
+proc pump_table_deck {vlock codes} {
     global supplies corner vdd
     set control {}
-    for {set code 0} {$code < 16} {incr code} {
+    foreach code $codes {
         foreach bit [bits_of $code] index {0 1 2 3} {
             lappend control "alter vicp${index}_in [expr {$bit ? 0 : $vdd}]"
         }
@@ -308,13 +310,17 @@ vhold vcp 0 $vlock
 "
 }
 
-proc pump_table {vlock} {
+proc pump_table {vlock codes} {
     global dir
     set deck [file join $dir pump_table.sp]
-    write_file $deck [pump_table_deck $vlock]
+    write_file $deck [pump_table_deck $vlock $codes]
     set text [lindex [spice_runs [list $deck none]] 0]
     set table {}
     for {set code 0} {$code < 16} {incr code} {
+        if {$code ni $codes} {
+            lappend table {}
+            continue
+        }
         set sink [log_value $text sink_$code]
         set source [log_value $text source_$code]
         if {$sink <= 0 || $source <= 0} {
@@ -402,7 +408,8 @@ proc measure_presets {} {
     }
     set kvco [log_value [run_python $::root -m altone.gain_fit $vlock {*}$curve] kvco_hz_per_v]
 
-    set icp_table [pump_table $vlock]
+    set codes [expr {$::pump_codes eq "all" ? [lsearch -all [lrepeat 16 x] x] : [list $icp_code]}]
+    set icp_table [pump_table $vlock $codes]
     lassign [lindex $icp_table $icp_code] sink source
     set icp_measured [expr {($sink + $source) / 2}]
 }

@@ -1,5 +1,6 @@
 source [file join [pwd] benches corner_blocks.tcl]
 cd $dir
+set pump_codes all
 
 # BLOCKS AT THE CORNER
 measure_presets
