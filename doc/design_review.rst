@@ -237,3 +237,65 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - ``logic`` bench case ``test_mode_slip_flagged_without_restart`` (a 0.5% slip flagged within
        1.4 us without a new band search) and its mission twin. The planted fault
        ``lock_window_cleared`` fails both (covered now).
+   * - D5
+     - The ``pump`` bench loads vctrl with a 20-fin fine device, 400 ohm and 20 pF rather than the
+       ring's own header, so cal_settle and cal_offset_step are measured against a load that does
+       not exist.
+     - minor
+     - The ring's header devices as the load, as in the loop and pfdcp decks.
+     - The ``pump`` bench copies the ring's header devices and its capacitor on vv from the bench
+       netlist (``benches/ring_header.tcl``, shared with the loop, model and pfdcp decks), with a
+       resistor for the ring's current (covered now).
+   * - D6
+     - The corrector check drives an ideal 47% pulse with no seeds, while a 3-sigma comparator
+       offset at fast_cold needs more trim range than the buffer has.
+     - serious
+     - The ``dcc`` bench from the oscillator and its buffer, with thresholds drawn in ``ringbuf``,
+       ``dcc_buf`` and ``strongarm``, and the comparator pair and trim step sized for 3 sigma.
+     - Open until the ``dcc`` bench covers it (``duty_trimmed`` in ``signoff/pending``).
+   * - D7
+     - Threshold draws keyed by cell and device name give every instance of a cell the same draws.
+     - minor
+     - Draws keyed by instance path.
+     - ``model/altone/threshold_draws.py`` writes a copy of each seeded instance's cell with draws
+       keyed by its path. ``tests/test_threshold_draws.py`` checks that two instances of one cell
+       draw differently and that one instance draws the same for the same seed. The ``pfdcp``
+       bench places its blocks on those copies (covered now).
+   * - D8
+     - At fast_cold the settling run starts 0.59% off frequency, so its error first grows from 115
+       to 169 ps.
+     - minor
+     - The settling run takes the pair's secant preset.
+     - The settling run starts at the pair's preset voltage, where its oscillator gives exactly
+       4.8 GHz, and the second oscillator point runs before it. The ``loop`` bench's project row
+       ``loop_start`` holds the growth of the first 12 cycles' error within 10% of the step
+       (covered now).
+   * - D9
+     - The calibration counts are computed from simulated frequencies, and the reference and
+       divider floors are stated, yet the figures read as counted and estimated from device noise.
+     - minor
+     - Say what each figure is, the rule's result at a count one off, and the divider and
+       detector floor from ``.noise``.
+     - The ``loop`` and ``model`` benches print the counts and their difference with the words
+       "computed from simulated ring frequencies", the jitter of the reference and of the divider
+       and detector as stated floors, and the rule's code and loop gain with the difference one
+       off either way (``tests/test_model.py``, covered now). The ``.noise`` of the detector and
+       the divider is not built (``divider_pfd_noise`` and ``reference_noise`` in
+       ``signoff/pending``).
+   * - D10
+     - The divider fault reruns the whole transition sequence, and CI pinned to two cores took 93
+       minutes before the corrector and the flow.
+     - serious
+     - Each fault aimed at the shortest bench whose row it moves, every bench within its line.
+     - The divider fault fails ``mmd_steady_counts`` of the 15.7 ns ``mmd_steady`` deck at every
+       corner. The clean-clone CI run pinned to two cores is recorded in the design note "CI time",
+       with the benches that stay over their lines (``ci_cpu_budget`` in ``signoff/pending``).
+   * - E5
+     - The loop's CPU line left no room for its settling run at the 5 ps step.
+     - minor
+     - Lines from each bench's printed CPU, the loop at 60 CPU-minutes, the settling run as long
+       as the model's response needs to settle within 0.5 ps plus 40 cycles, and a larger step only
+       where it runs at every corner.
+     - The settling run's new length is in the ``loop`` bench. The larger step with the detector's
+       pass gates replaced and tighter charge tolerance is recorded in the failure note on the
+       larger loop step. The CPU by bench against its line is in the design note "CI time".

@@ -77,8 +77,8 @@ The planted faults, each a patch applied by signoff to a copy: `mmd_free_running
 |---|---|
 | `make test` | builds the Python environment (`build/venv`, pinned packages from `requirements.txt`) and runs the unit tests, the RTL lint among them |
 | `make lint` | Verilator lint, Yosys synthesis (`read_slang`) and an Icarus compile of the logic |
-| `make lock` | runs the loop bench at the typical corner and writes `doc/plots/lock_typical.png` |
-| `make model` | runs the model bench at the typical corner and writes `doc/plots/phase_noise_typical.png` |
+| `make lock` | runs the loop bench at the typical corner, shows each deck as it starts and ends, and writes `doc/plots/lock_typical.png` |
+| `make model` | runs the model bench at the typical corner, shows each deck as it starts and ends, and writes `doc/plots/phase_noise_typical.png` |
 | `make osc`, `make pfdcp` | run the oscillator or the detector-and-pump bench at the typical corner |
 | `make signoff` | runs `signoff run signoff/altone.toml`, every bench at every corner |
 
@@ -89,7 +89,7 @@ They use ngspice, Icarus Verilog, Verilator, Yosys and Tcl from the machine, and
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, and the levels `vco.sp`, `mmd.sp`, `dcc.sp` and `altone.sp` |
-| `benches/` | ngspice decks and the Tcl drivers that signoff runs |
+| `benches/` | the Tcl driver of each signoff bench, named after it, their shared deck procedures, and the runner (`runner.tcl`) through which every bench starts ngspice |
 | `rtl/`, `tb/` | SystemVerilog logic and its testbenches (`tb/logic/` holds the cocotb bench and its stand-ins) |
 | `model/altone/` | the Python measurements, references, the loop model and the phase-domain noise model |
 | `signoff/` | the configuration, the locked limits and the pending list |

@@ -1,6 +1,6 @@
 # Closed loop
 
-The whole transistor loop costs about 12 s of CPU for each simulated nanosecond, so a run long enough to settle a 100 ps step would take over an hour a corner. The loop bench (`tclsh benches/loop.tcl loop`) therefore closes the loop in two runs at each corner, as the specification allows:
+The whole transistor loop costs about 12 s of CPU for each simulated nanosecond, so a run long enough to settle a 100 ps step would take over an hour a corner. The loop bench (`tclsh benches/loop.tcl`) therefore closes the loop in two runs at each corner, as the specification allows:
 
 - a settling run, with the transistor bias, detector, pump, amplifier and filter around an oscillator and divider that are fitted at the corner, which runs until the step has settled;
 - a pair of ten-cycle runs of the whole transistor loop, started in lock with a +50 ps and a -50 ps phase step, which show the count and a correction of the right sign.

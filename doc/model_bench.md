@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench measures every block that the phase-domain model needs at one corner and then runs the model. It shares its driver with the loop bench: `tclsh benches/loop.tcl model` for the model bench and `tclsh benches/loop.tcl loop` for the loop bench. Both source `benches/corner_blocks.tcl`, which writes the decks and takes the presets, so the two benches measure the band, the calibration and the pump in the same way. Neither bench reads a result of the other, and each measures what it needs at its own corner.
+The model bench measures every block that the phase-domain model needs at one corner and then runs the model. Its driver `benches/model.tcl` and the loop bench's `benches/loop.tcl` both source `benches/corner_blocks.tcl`, which writes the decks and takes the presets, so the two benches measure the band, the calibration and the pump in the same way. Neither bench reads a result of the other, and each measures what it needs at its own corner.
 
 Every deck is a plain ngspice deck that includes the corner header and the bench netlist, with the Tcl driver filling in the corner's values. The decks stay in the run folder and can be run there by hand. Every control into an analog block comes from a kit cell, as in the loop decks.
 

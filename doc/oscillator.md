@@ -93,7 +93,7 @@ A bank wide enough for osc_low opens gaps where the fine branch is weakest, and 
 
 ## Testbench
 
-`benches/osc.tcl` writes sweep decks and a start deck. A sweep deck holds the `vco` level with its own supply, the bias block, kit inverters (schematic netlists) for the band bits and `start`, a vctrl source and 5 fF on `clk` for the first divider cell, the corrector input and their wire. There is one deck and one transient for each band, so that every band's operating point starts from the same guess. `model/altone/oscillator.py` then reads the points and gives the figures.
+`benches/osc_sweep.tcl` holds the deck procedures, which `benches/osc.tcl` uses to write the sweep decks and a start deck. A sweep deck holds the `vco` level with its own supply, the bias block, kit inverters (schematic netlists) for the band bits and `start`, a vctrl source and 5 fF on `clk` for the first divider cell, the corrector input and their wire. There is one deck and one transient for each band, so that every band's operating point starts from the same guess. `model/altone/oscillator.py` then reads the points and gives the figures.
 
 Within a band's transient, vctrl steps from 0.40 V to 0.15 V with a 20 ps edge. `start` is released at 50 ps. Each segment waits for the ring and vv to settle (0.95 ns after the release, 0.5 ns after the step) and then measures one period of `clk` between two like crossings of its mid-level. A segment lasts its settling time plus 1.5 periods at the slowest frequency that the band reaches at any corner (0.27 ns for band 0 to 0.48 ns for band 15, interpolated), so a ring slower than that leaves the measure without an edge and the bench stops.
 
@@ -128,6 +128,6 @@ We checked this bench against the previous one, which ran vmid in every band at 
 
 At 1.5 ps the new sweep also ran typical, slow_hot, fast_cold and slow and cold. Every frequency lay within 0.05% of the run at 2 ps, and overlap, Kvco and lock vctrl within 0.4%.
 
-With the argument `fastest` the script runs band 0 alone at both window ends and prints only high_ghz. Band 0 switches in no load, so no other band runs faster at the same vctrl. The slow-and-cold row is judged on this run (bench `osc_fastest`), because it asks for the highest frequency alone, while the fast-and-hot rows need every band for the overlap. The five runs of a full sign-off (`osc` at the three corners and at fast and hot, `osc_fastest` at slow and cold) took 539 s, 9.0 CPU-minutes against the plan's 10. Note that CI runs the benches side by side on every core, which adds about 20%.
+The driver `benches/osc_fastest.tcl` runs band 0 alone at both window ends and prints only high_ghz. Band 0 switches in no load, so no other band runs faster at the same vctrl. The slow-and-cold row is judged on this run (bench `osc_fastest`), because it asks for the highest frequency alone, while the fast-and-hot rows need every band for the overlap. The five runs of a full sign-off (`osc` at the three corners and at fast and hot, `osc_fastest` at slow and cold) took 539 s, 9.0 CPU-minutes against the plan's 10. Note that CI runs the benches side by side on every core, which adds about 20%.
 
 An earlier check ran each of the 48 points of the first build's oscillator as its own transient from the start state, with three periods measured from the third rising edge. The one-transient sweep agreed with it within 0.14% at every point and took 2.85 times less CPU.

@@ -74,7 +74,7 @@ With detector-like pulses of 90 ps at 300 MHz and code 15 (scratch deck, kit inv
 
 The calibration holds vctrl at vmid + 60 mV and then at vmid - 60 mV (vmid is described in the Bias note). Two things in the pump decide how well the ring sees the assumed step. The amplifier's offset must not change between the two levels, and vctrl must settle before each count window opens, which the logic waits 64 reference cycles (213 ns) for.
 
-The `pump` bench measures both with `cal` high, the pump, filter and bias on transistors, and the ring's header devices (the 20-fin fine device on vctrl and the two 600-fin main devices on vbh) as load. The offset is vctrl less vmid at an operating point at each level. The settling run starts at vmid + 60 mV, steps kv to vmid - 60 mV (the larger of the two steps), and takes the last time vctrl leaves a 1 mV band around its final value.
+The `pump` bench measures both with `cal` high, the pump, filter and bias on transistors, and the ring's own header devices as load (the 60-fin fine device on vctrl under its 320-fin limiter pair and the two 600-fin main devices on vbh, copied from the bench netlist with the ring's 1 pF on vv and a resistor of 400 ohm times rscale for the ring's current). The offset is vctrl less vmid at an operating point at each level. The settling run starts at vmid + 60 mV, steps kv to vmid - 60 mV (the larger of the two steps), and takes the last time vctrl leaves a 1 mV band around its final value.
 
 | Figure, `pump` bench, schematic | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -105,7 +105,7 @@ The currents themselves move from 0.58 to 1.72 times nominal at these crossings,
 
 ### Using the checks in other benches
 
-`benches/pump.tcl` holds `pump_checks {dir header netlist kit}`, which writes two plain ngspice decks into `dir`, runs them side by side, and returns a dict with `mismatch_pct`, `icp_ua` (16 means at 0.275 V), `offset_step_mv`, `step_mv`, `settle_ns` and `cpu_s`. `kit` must hold INVx1_ASAP7_75t_R, TIEHIx1_ASAP7_75t_R and TIELOx1_ASAP7_75t_R. A deck that fails, a missing file or a waveform that has not settled raises an error. The figures come from `model/altone/pump.py`, which `tests/test_pump.py` checks. `benches/pump_bench.tcl` is the `pump` bench that prints them.
+`benches/pump_decks.tcl` holds `pump_checks {dir header netlist kit}`, which writes two plain ngspice decks into `dir`, runs them through the bench runner, and returns a dict with `mismatch_pct`, `icp_ua` (16 means at 0.275 V), `offset_step_mv`, `step_mv` and `settle_ns`. `kit` must hold INVx1_ASAP7_75t_R, TIEHIx1_ASAP7_75t_R and TIELOx1_ASAP7_75t_R. A deck that fails, a missing file or a waveform that has not settled raises an error. The figures come from `model/altone/pump.py`, which `tests/test_pump.py` checks. `benches/pump.tcl` is the `pump` bench that prints them, with the runner's CPU tally.
 
 ## Filter
 

@@ -108,6 +108,35 @@ The oscillator's edges drift apart over the 43 periods. Only fast_cold meets 0.5
 
 The deck lines of the loop bench that change are the settling run's `.tran` line, which gains `.options chgtol=1e-16 trtol=2` on the line before it, and its step list, which becomes `{15p 5p 3p}` in place of `{5p 3p 2p}`.
 
+## Further trials
+
+On scratch copies of the typical settling deck (first 100 ns) and of the typical `lead.sp` (first 14 ns), from the loop bench at commit c22ef71, one ngspice each:
+
+| Deck and variant | Result |
+|---|---|
+| settling, detector without pass gates, default options, 10 ps | stopped at 1.06 ns (typical) and 1.05 ns (fast_cold) |
+| settling, the same with `chgtol=1e-15` | stopped at 1.24 ns |
+| settling, the same with `chgtol=1e-16` and the default `trtol` | stopped at 4.57 ns |
+| settling, the same with `chgtol=1e-15 trtol=2`, 8 ps | stopped at 87.8 ns |
+| `lead.sp`, 2 ps, `reltol=1e-2 vntol=1e-4 abstol=1e-9` | 23% less CPU, but the fb edges moved by 0.4, 0.7, 1.1 and 1.4 ps over the first four, a drift of about 0.35 ps a cycle that would reach the half sum |
+| `lead.sp`, 2 ps, `reltol=3e-3` | no less CPU, fb edges within 0.06 ps |
+
+Only the pair of options named above runs the settling deck at a larger step, and neither tolerance saves CPU in the whole-loop decks.
+
+
+## What we kept
+
+The settling run of the present bench is shorter (the model's settling within 0.5 ps plus 40 cycles, 562 to 699 ns), and at that length the 15 ps step with the options was run once more on its decks at each corner, old detector, beside the same decks at 5 ps:
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| CPU at 5 ps, default options (s) | 765 | 967 | 577 |
+| CPU at 15 ps, options (s) | 709 | 794 | 720 |
+| locked cycles at 5 ps / 15 ps | 52 / 40 | 86 / 65 | 64 / 65 |
+| static phase error at 5 ps / 15 ps (ps) | -2.58 / -2.57 | -4.38 / -4.31 | 1.29 / 0.69 |
+
+The 5 ps typical figure is from the clean-clone CI run pinned to two cores, the others from `signoff sim` runs of the loop bench at commit f21f3d1 with other runs beside them, so the CPU seconds carry the machine's load. The saving is 7 to 18% at two corners and none at fast_cold, and the lock count at typical falls from 52 to 40 against the row's 30, because the coarser step makes the error move from cycle to cycle. The settling run therefore keeps its 5 ps step and the default options, and the whole-loop decks keep 2 ps. The loop bench stays over its line of 60 CPU-minutes (the design note "CI time" has the figures and the analysis).
+
 ## Runs
 
 - Bench runs: `signoff sim signoff/altone.toml loop --corner NAME` with `ALTONE_SPICE_JOBS=1` at commit a9dbffd, stopped once `lead.sp` and `trail.sp` were written. The settling figures equal those of the CI run at 3c061a8 at every corner.
