@@ -217,8 +217,9 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - Budget each bench from its printed CPU, mismatch seeds as short runs, the trim checked in
        Icarus on measured staircases.
      - Each bench prints its CPU seconds. The ``pfdcp`` bench runs its seeds as short runs and
-       took 542 s over three corners in the CI run at 3c061a8 (covered now). The whole CI run is
-       over its budget (``ci_cpu_budget`` in ``signoff/pending``). The ``dcc`` bench is open.
+       took 383 s over three corners in the clean-clone CI run at f21f3d1 (covered now). The whole
+       run is over its budget, the loop bench most (``ci_cpu_budget`` in ``signoff/pending``, the
+       design note "CI time"). The ``dcc`` bench is open.
    * - C4
      - The gain table centred on the built Kvco, with a coarse count and the amplifier's offset,
        drives the bandwidth to 14.2 to 14.8 MHz.

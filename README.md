@@ -18,21 +18,21 @@ The project's sign-off is the command `signoff`, installed on the design machine
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone at commit 3c061a8 ("CI run"), unless a line names another run. Analog figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net), model figures from the phase-domain model with its parameters measured at the same corner in the same bench, and logic figures from Icarus. Nothing is from an extracted layout. Jitter is an estimate from simulated sensitivities and device noise, with flicker from the BSIM-CMG defaults because the ASAP7 cards set no noise parameters.
+Every figure below comes from the `.ci/run` on a clean clone at commit f21f3d1, pinned to two cores ("CI run"), unless a line names another run. Analog figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net), model figures from the phase-domain model with its parameters measured at the same corner in the same bench, and logic figures from Icarus. Nothing is from an extracted layout. Jitter is an estimate from simulated sensitivities and device noise, with flicker from the BSIM-CMG defaults because the ASAP7 cards set no noise parameters.
 
 | Row | Limit | typical | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|
 | osc_low (GHz) | at most 3.3 | 3.226 | 3.244 | 3.197 | `osc`, schematic |
 | osc_high (GHz) | at least 4.9 | 6.412 | 5.559 | 7.156 | `osc`, schematic |
 | band_overlap (%) | at least 10 | 57.53 | 37.12 | 45.13 | `osc`, schematic |
-| ref_spur (dBc, worst of ten seeds) | at most -35 | -79.13 | -84.83 | -77.33 | `pfdcp`, schematic, estimated from the vctrl ripple through Kvco |
-| static_phase_error_mismatch (ps, worst of ten seeds) | within 40 | -10.42 | -13.78 | 11.29 | `pfdcp`, schematic |
-| lock_typical, lock_corners (cycles) | at least 30 | 93 | 127 | 74 | `loop` settling run, schematic |
-| static_phase_error (ps) | within 40 | -2.445 | -5.29 | 1.69 | `loop` settling run, schematic |
+| ref_spur (dBc, worst of ten seeds) | at most -35 | -77.60 | -85.08 | -75.83 | `pfdcp`, schematic, estimated from the vctrl ripple through Kvco |
+| static_phase_error_mismatch (ps, worst of ten seeds) | within 40 | -14.75 | -16.47 | 11.82 | `pfdcp`, schematic |
+| lock_typical, lock_corners (cycles) | at least 30 | 52 | 86 | 63 | `loop` settling run, schematic |
+| static_phase_error (ps) | within 40 | -2.578 | -5.494 | 1.669 | `loop` settling run, schematic |
 | power (mW) | at most 16 at typical | 1.681 | 1.448 | 2.005 | `loop` transistor runs, schematic |
-| model_agreement (%) | at most 20 | 7.17 | 10.43 | 5.34 | `loop` transistor runs against the model |
+| model_agreement (%) | at most 20 | 7.18 | 10.44 | 5.35 | `loop` transistor runs against the model |
 | lock_count (miscounted periods) | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
-| lock_correction (%) | at least 10 | 63.18 | 83.93 | 59.23 | `loop` transistor runs, schematic |
+| lock_correction (%) | at least 10 | 63.19 | 83.93 | 59.24 | `loop` transistor runs, schematic |
 | bandwidth (MHz, N = 11 to 16) | 4 to 14 | 5.887 | 12.96 | 6.484 | `model`, worst over N |
 | phase_margin (deg, N = 11 to 16) | at least 45 | 64.99 | 63.84 | 59.68 | `model`, least over N |
 | jitter (ps, 10 kHz to 150 MHz) | at most 5 | 1.423 | 1.553 | 1.356 | `model`, estimate from device noise |
@@ -56,6 +56,7 @@ The project's own rows:
 | osc_low_fast_hot (GHz, fast_cold at 125 C and 0.665 V) | at most 3.3 | | | 3.813 | `osc`, missed, in `signoff/pending` |
 | band_overlap_fast_hot (%, fast_cold at 125 C and 0.665 V) | at least 10 | | | 19.99 | `osc` |
 | mmd_counts: miscounted periods over every pair among 15 to 18 and steady 11 to 16 | 0 | 0 | 0 | 0 | `mmd` |
+| mmd_steady_counts: miscounted periods over two counts of 15 and the 16 after them | 0 | 0 | 0 | 0 | `mmd_steady` |
 | mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 | `mmd` |
 | mmd_stream_counts: miscounted periods over the MASH stretch | 0 | 0 | 0 | 0 | `mmd_stream` |
 | mmd_stream: MASH stretches not registered whole | 0 | 0 | 0 | 0 | `mmd_stream` |
@@ -63,13 +64,14 @@ The project's own rows:
 | pump_match: sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | at most 5 | 0.44 | 0.37 | 0.4 | `pump` |
 | cal_offset_step: amplifier offset change between the calibration levels (mV) | at most 2 | 0.059 | 0.017 | 0.056 | `pump` |
 | cal_settle: vctrl within 1 mV after a kv step (ns) | at most 213 | 50 | 160.7 | 29.6 | `pump` |
-| loop_drift: drift of the half sum of the two transistor runs (ps a cycle) | at most 0.5 | 0.0052 | 0.1301 | 0.0094 | `loop` |
+| loop_drift: drift of the half sum of the two transistor runs (ps a cycle) | at most 0.5 | 0.0041 | 0.1508 | 0.0104 | `loop` |
+| loop_start: growth of the settling run's error over its first 12 cycles (% of the step) | at most 10 | 0 | 0 | 0 | `loop` |
 
 The gain calibration (`model` and `loop` benches, the rule of `rtl/gain_cal.sv`) counted clk4 over two 512-cycle windows, measured count differences D of 126, 59 and 141 and picked icp codes 2, 7 and 1 (25.1, 53.9 and 21.5 uA) at typical, slow_hot and fast_cold, against Kvco of -2.18, -1.40 and -2.86 GHz/V at the lock point. The loop gain landed at 0.91, 1.26 and 1.03 of the design gain (30 uA at -2.0 GHz/V, N = 16), and the bandwidth over N = 11 to 16 at 5.9 to 7.2, 11.8 to 13.0 and 6.5 to 7.8 MHz. The jitter at typical is 0.91 ps from the pump and 0.78 ps from the ring, the largest of its sources.
 
-The planted faults, each a patch applied by signoff to a copy: `mmd_free_running_cell` (the divider's fourth cell left running while bypassed) must fail `mmd_counts`, `pump_segment_wrong_bit` (the 40 uA pump segment wired to the icp2 bit) must fail the model's `bandwidth`, and `lock_window_cleared` (the lock detector clearing its count difference every window) must fail `logic_bench`. In the CI run at 3c061a8 signoff caught all three: the divider fault gave 1 miscounted period at every corner, the pump fault 27.4 MHz of bandwidth at slow_hot (the calibration picks codes 4 to 7 there, all with icp2 set), and the logic fault 2 failed checks of 31 cases (neither slip case saw loss_of_lock within 1.4 us).
+The planted faults, each a patch applied by signoff to a copy: `mmd_free_running_cell` (the divider's fourth cell left running while bypassed) must fail `mmd_steady_counts`, `pump_segment_wrong_bit` (the 40 uA pump segment wired to the icp2 bit) must fail the model's `bandwidth`, and `lock_window_cleared` (the lock detector clearing its count difference every window) must fail `logic_bench`. In the CI run signoff caught all three: the divider fault gave 1 miscounted period at every corner (the 16 after two counts of 15 counts 8), the pump fault 27.4 MHz of bandwidth at slow_hot (the calibration picks codes 4 to 7 there, all with icp2 set), and the logic fault 2 failed checks of 31 cases (neither slip case saw loss_of_lock within 1.4 us).
 
-`.ci/run` prints the CPU seconds of every bench run, then the sum of each bench over its corners, of each fault and of the whole run. The CI run at 3c061a8 printed 205.5 CPU-minutes in all: loop 110.0, the divider's two parts 34.1 and its fault 11.6, model 13.7 and its fault 12.3, osc 8.4, pfdcp 8.1, pump 1.7, and logic 2.9 with its fault 2.8. It took 41 minutes on 8 cores with every bench side by side, which inflates CPU time by about a fifth against runs made alone. That is over the plan's budget of about 160 (`ci_cpu_budget` in `signoff/pending`), and 86% of the 240 CPU-minutes that a 2-core machine has in its 120-minute limit, so that limit is met only by that margin. The loop bench sets most of the total, because ngspice holds the settling run to a 5 ps step and the whole transistor loop to 2 ps (see `doc/loop.md`).
+Every bench starts ngspice through one runner (`benches/runner.tcl`), which prints a line as each deck starts and ends. `.ci/run` prints the CPU seconds of every bench run, then the sum of each bench over its corners, of each fault and of the whole run. The CI run printed 182.5 CPU-minutes, the loop bench 105.6 of them against its line of 60, and it took 99.7 minutes on two cores. The design note "CI time" (`doc/ci.md`) gives the CPU of every bench against its line, the two-core runs and why the loop bench stays over its line (`ci_cpu_budget` in `signoff/pending`).
 
 ## Running it
 

@@ -40,7 +40,7 @@ The control logic is in `rtl/` and described in `doc/logic.md`, the tone generat
 
 ## Results
 
-Every figure in this section comes from the `.ci/run` on a clean clone at commit 3c061a8 ("CI run"), one bench at each corner, unless a table names another run. Analog figures are from the schematic, model figures from the phase-domain model with its parameters measured by the same bench at the same corner, and logic figures from Icarus.
+Every figure in this section comes from the `.ci/run` on a clean clone at commit f21f3d1, pinned to two cores ("CI run"), one bench at each corner, unless a table names another run. Analog figures are from the schematic, model figures from the phase-domain model with its parameters measured by the same bench at the same corner, and logic figures from Icarus.
 
 ### Oscillator
 
@@ -57,17 +57,18 @@ At the crossings, through the project's rows: at slow and cold (slow_hot at -40 
 
 ### Divider
 
-From the `mmd` and `mmd_stream` benches, run by `signoff sim` at commits 37d1773 and 309dd29. The sequence part plays every ordered pair of counts among 15 to 18 and steady counts of 11 to 16, and the stream part a 16-count stretch of the MASH stream and the speed points, each word registered on fb by kit flip-flops.
+From the `mmd`, `mmd_steady` and `mmd_stream` benches. `mmd` plays every ordered pair of counts among 15 to 18 and steady counts of 11 to 16, `mmd_steady` two counts of 15 and the 16 after them, and `mmd_stream` a 16-count stretch of the MASH stream and the speed points. Each word reaches the p pins on fb through a kit flip-flop and kit inverters (`doc/mmd.md`).
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| periods checked, sequence part | 25 | 25 | 25 |
-| miscounted periods, sequence part | 0 | 0 | 0 |
-| periods checked, stream part | 17 | 17 | 17 |
-| miscounted periods, stream part | 0 | 0 | 0 |
-| clk to fb delay at N = 16 (ps) | 132.9 | 181.3 | 98.09 |
+| periods checked, `mmd` | 25 | 25 | 25 |
+| miscounted periods, `mmd` | 0 | 0 | 0 |
+| miscounted periods, `mmd_steady` | 0 | 0 | 0 |
+| periods checked, `mmd_stream` | 17 | 17 | 17 |
+| miscounted periods, `mmd_stream` | 0 | 0 | 0 |
+| clk to fb delay at N = 16 (ps) | 131.6 | 178.6 | 96.95 |
 | highest input frequency counted right at N = 15 and 16, grid 3 to 9 GHz (GHz) | 9 | 7 | 9 |
-| clk4 duty at 9 GHz (%) | 49.67 | 49.47 | 49.97 |
+| clk4 duty at 9 GHz (%) | 49.85 | 49.46 | 49.91 |
 
 ### Pump and gain calibration
 
@@ -95,12 +96,12 @@ The calibration measures Kvco over N and not the pump's current, so the pump's s
 
 ### Detector and pump with mismatch
 
-From the `pfdcp` bench, ten fixed mismatch seeds at the calibrated lock voltage with icp code 3. The spur is estimated from the vctrl ripple through Kvco.
+From the `pfdcp` bench, ten fixed mismatch seeds at the calibrated lock voltage with icp code 3. Each seed draws the thresholds of every device of the detector, pump, amplifier, bias and ring header, keyed by instance path. The spur is estimated from the vctrl ripple through Kvco.
 
 | Figure, worst seed | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| static phase error (ps) | -10.42 | -13.78 | 11.29 | within 40 |
-| reference spur (dBc) | -79.13 | -84.83 | -77.33 | at most -35 |
+| static phase error (ps) | -14.75 | -16.47 | 11.82 | within 40 |
+| reference spur (dBc) | -77.60 | -85.08 | -75.83 | at most -35 |
 
 ### Duty-cycle corrector
 
@@ -116,7 +117,7 @@ From `benches/dcc_check.tcl` run by hand at each corner with the first build, sc
 
 ### Loop model
 
-From the `model` bench. Bandwidth and phase margin are taken over N = 11 to 16 with the calibrated icp at each N. Jitter is integrated from 10 kHz to 150 MHz at 4.8 GHz and is an estimate from simulated sensitivities and device noise. Flicker comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters, and the last line shows the jitter with flicker 10 dB higher. The divider and detector floor is stated (-150 dBc/Hz at the detector input), not measured.
+From the `model` bench. Bandwidth and phase margin are taken over N = 11 to 16 with the calibrated icp at each N. Jitter is integrated from 10 kHz to 150 MHz at 4.8 GHz and is an estimate from simulated sensitivities and device noise. Flicker comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters, and the last line shows the jitter with flicker 10 dB higher. The divider and detector floor is stated (-150 dBc/Hz at the detector input), not measured, and so is the reference's floor. With the count difference one off, the rule picks the same code at typical and fast_cold, and at slow_hot code 8 (loop gain 1.379) for a difference one lower.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
@@ -140,16 +141,17 @@ The two 512-cycle counts of the gain calibration take 3.41 us of that time (`doc
 
 ### Closed loop
 
-From the `loop` bench. The settling run has the transistor bias, detector, pump, amplifier and filter around an oscillator and divider fitted at the corner, and starts from the calibrated code. The transistor runs are the whole loop for ten reference cycles with a +50 ps and a -50 ps step. `doc/loop.md` gives the method.
+From the `loop` bench. The settling run has the transistor bias, detector, pump, amplifier and filter around an oscillator and divider fitted at the corner, and starts from the calibrated code and the transistor pair's preset voltage. The transistor runs are the whole loop for ten reference cycles with a +50 ps and a -50 ps step. `doc/loop.md` gives the method.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| locked cycles at the end of the settling run | 93 | 127 | 74 | at least 30 |
-| static phase error (ps) | -2.445 | -5.29 | 1.69 | within 40 |
+| locked cycles at the end of the settling run | 52 | 86 | 63 | at least 30 |
+| growth of the settling run's error over its first 12 cycles (% of the step) | 0 | 0 | 0 | at most 10 (own row) |
+| static phase error (ps) | -2.578 | -5.494 | 1.669 | within 40 |
 | oscillator periods miscounted in the transistor runs | 0 | 0 | 0 | 0 |
-| share of a 50 ps step removed in ten cycles (%) | 63.18 | 83.93 | 59.23 | at least 10 |
-| largest gap to the loop model over those cycles (% of the step) | 7.17 | 10.43 | 5.34 | at most 20 |
-| drift of the half sum (ps a cycle) | 0.0052 | 0.1301 | 0.0094 | at most 0.5 (own row) |
+| share of a 50 ps step removed in ten cycles (%) | 63.19 | 83.93 | 59.24 | at least 10 |
+| largest gap to the loop model over those cycles (% of the step) | 7.18 | 10.44 | 5.35 | at most 20 |
+| drift of the half sum (ps a cycle) | 0.0041 | 0.1508 | 0.0104 | at most 0.5 (own row) |
 | PLL supply power at 4.8 GHz, corrector included (mW) | 1.681 | 1.448 | 2.005 | at most 16 at typical |
 
 ### Logic
@@ -158,4 +160,4 @@ From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench 
 
 ## Open items
 
-The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In this run they are the trimmed duty (the `dcc` bench), the flow and its rows, osc_low at fast and hot at 0.665 V, the oscillator's operating point at -40 C, the crossings of the other blocks, the pump current that the calibration does not measure, the model per N, the divider and detector floor, the logic's real load on fb, area, the margins with doubled wire loads, the layout fault and the CPU budget.
+The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In this run they are the trimmed duty (the `dcc` bench), the flow and its rows, osc_low at fast and hot at 0.665 V, the oscillator's operating point at -40 C, the crossings of the other blocks, the pump current that the calibration does not measure, the model per N, the divider and detector floor and the reference floor, both stated, the logic's real load on fb, area, the margins with doubled wire loads, the layout fault and the CPU budget.

@@ -59,52 +59,49 @@ The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `mo
 
 ## Results
 
-From the clean-clone `.ci/run` at commit 3c061a8, schematic, with the ring, pump and amplifier of the gain calibration.
+From the clean-clone `.ci/run` at commit f21f3d1 pinned to two cores, schematic, with the ring, pump and amplifier of the gain calibration.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
 | band | 6 | 3 | 7 | |
 | lock voltage (V) | 0.252 | 0.3011 | 0.2974 | 0.15 to 0.40 |
 | Kvco at the lock point (GHz/V) | -2.175 | -1.402 | -2.858 | |
-| calibration counts at kv = 01 / 10 (512 cycles) | 1951, 2077 | 2037, 2096 | 1953, 2094 | |
+| calibration counts at kv = 01 / 10 (computed from simulated ring frequencies, 512 cycles) | 1951, 2077 | 2037, 2096 | 1953, 2094 | |
 | icp code, Icp (uA) | 2, 25.11 | 7, 53.85 | 1, 21.54 | |
-| loop_gain_ratio | 0.91 | 1.259 | 1.026 | 0.75 to 1.33 (plan) |
+| loop_gain_ratio | 0.91 | 1.259 | 1.026 | 0.75 to 1.33 (architecture, section Loop) |
 | frequency at the lock voltage (GHz) | 4.798 | 4.799 | 4.772 | |
 | second oscillator point | no | no | yes | |
-| pair's preset voltage (V) | 0.2513 | 0.3007 | 0.2871 | |
-| model settling time to 0.25 ps (ns) | 493.2 | 675.4 | 466.8 | |
-| settling run length (ns) | 701 | 809.7 | 701 | |
-| locked_cycles | 93 | 127 | 74 | at least 30 |
-| phase_error_ps | -2.445 | -5.29 | 1.69 | within 40 |
+| preset voltage of both runs (V) | 0.2513 | 0.3007 | 0.2871 | |
+| model settling time to 0.5 ps (ns) | 445.2 | 564.4 | 427.8 | |
+| settling run length (ns) | 579.5 | 698.7 | 562.1 | |
+| locked_cycles | 52 | 86 | 63 | at least 30 |
+| start_growth_pct | 0 | 0 | 0 | at most 10 (own row) |
+| phase_error_ps | -2.578 | -5.494 | 1.669 | within 40 |
 | miscounts | 0 | 0 | 0 | 0 |
-| half difference at the first and tenth cycle (ps) | 49.98, 18.40 | 49.99, 8.036 | 49.97, 20.37 | |
-| correction_pct | 63.18 | 83.93 | 59.23 | at least 10 |
-| model_error_pct | 7.17 | 10.43 | 5.34 | at most 20 |
-| drift_ps_per_cycle | 0.0052 | 0.1301 | 0.0094 | at most 0.5 (own row) |
+| correction_pct | 63.19 | 83.93 | 59.24 | at least 10 |
+| model_error_pct | 7.18 | 10.44 | 5.35 | at most 20 |
+| drift_ps_per_cycle | 0.0041 | 0.1508 | 0.0104 | at most 0.5 (own row) |
 | power_mw | 1.681 | 1.448 | 2.005 | at most 16 (typical) |
-| presets_cpu_s | 124.0 | 112.6 | 104.2 | |
-| lock_point_cpu_s | 85.1 | 70.6 | 179.7 | |
-| settling_cpu_s | 987.4 | 1197 | 1097 | |
-| transistor_cpu_s (both runs) | 1012 | 924.2 | 972.0 | |
-| cpu_s | 2208 | 2305 | 2353 | |
+| presets_cpu_s | 51.0 | 53.7 | 101.3 | |
+| lock_point_cpu_s | 69.4 | 69.1 | 243.6 | |
+| settling_cpu_s | 765.4 | 966.5 | 831.4 | |
+| transistor_cpu_s (both runs) | 1049 | 1017 | 1119 | |
+| cpu_s | 1935 | 2106 | 2295 | |
 
-With the steps taken about the settled static error, and the secant preset at fast_cold, the half sum drifted by 0.005 to 0.13 ps a cycle, against 0.18 to 0.54 in the CI run at 6ea9786 (see the failure note on the half-sum drift).
+Starting from the pair's preset, the settling run's error shrinks from its first cycle at every corner. With the earlier preset from the first oscillator point alone it grew from 115 to 169 ps at fast_cold (design review, case D8). With the length set by the model's settling within 0.5 ps, the runs are 579.5 and 562.1 ns at typical and fast_cold instead of 701 ns, and the lock counts are lower (52, 86 and 63 against 93, 127 and 74 in the CI run at 3c061a8) because fewer cycles follow the settling.
 
 The settling run at typical is plotted in `doc/plots/lock_typical.png`, from the same CI run.
 
 ## CPU time
 
-The presets now take about 90 s a corner against about 370 s before. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone (about 7 s each against 35 to 50 s with the divider and corrector), and the pump's 16 codes and the calibration levels are DC runs of a few seconds. Only the 9 ns point at the lock voltage keeps every load of the transistor runs, because its first full-count edge and frequency preset the transistor runs.
+The presets take 51 to 101 s a corner. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone, and the loop bench measures the pump current of the picked code alone. Only the 9 ns points at the lock voltage keep every load of the transistor runs, because their first full-count edge and frequency preset the transistor runs.
 
-In the CI run at 3c061a8 the three corners took 2208, 2305 and 2353 s, 114 CPU-minutes in all, against the plan's 65. They set the bench's total:
+In the CI run the three corners took 1935, 2106 and 2295 s, 105.6 CPU-minutes in all, against the line of 60 in the architecture's budget:
 
-- The detector's edges hold the settling run's largest step to 5 ps, so 700 ns costs about 1000 s (the plan assumed 10 to 20 ps). Once a Newton step fails at a larger step, ngspice restarts from a solution that holds NaN and stops. Tighter tolerances, breakpoint windows around the edges and steps of 6 to 8 ps are recorded in the failure note on the loop time step; none saves more than a quarter and none holds at every corner.
-- The whole transistor loop costs about 13 s of CPU a simulated ns at 2 ps with KLU, operating point included, so each ten-cycle run of 34 ns costs about 500 s.
+- The detector's edges hold the settling run's largest step to 5 ps with the default options, so it costs about 1.3 s a simulated ns. A 15 ps step with `.options chgtol=1e-16 trtol=2` runs at every corner but saves little at the shorter run length and costs lock count (the failure note on the larger loop step).
+- The whole transistor loop costs about 15 s of CPU a simulated ns at 2 ps with KLU, operating point included, so each ten-cycle run of 34 ns costs about 500 s. Larger steps with the tighter options cost more, not less.
 
-Starting the pair from one saved state would share only the 2.7 ns before the first reference edge, about 40 s a corner, and was not done. The calibrated code shortens the settling run only where the model's settling time was above the 700 ns floor (slow_hot at code 3).
-
-An earlier run of the bench with the flip-flop loads as cells cost 1497 s for the transistor pair at typical against 952 s with the loads as capacitance. The sum over every bench of a CI run is printed at the end of `.ci/run`.
-
+The design note "CI time" gives the whole run's CPU by bench.
 
 ## Behavioural loop
 

@@ -192,6 +192,8 @@ The plan allows 26 CPU-minutes for the divider benches and 2 for the fault. With
 
 Earlier savings still hold: one deck a bench with no start-up run, a clock source without corners (195 time points a ns, close to the 192 of the 5.2 ps step), and Newton tolerances loosened for digital counts.
 
+In the clean-clone CI run at f21f3d1 pinned to two cores, with each p pin on its kit INVx1, the three benches took 698, 384 and 615 s at typical, slow_hot and fast_cold (28.3 CPU-minutes) and the fault 1.7 CPU-minutes, with the same counts and flags as above. There `mmd_stream` at typical stopped at 5.2 ps and ran at 3.12 ps (481 s), which takes the benches over their line of 26 (design note "CI time").
+
 Every deck at fast_cold stops at 5.2 ps within the first 0.35 ns and runs at 3.12 ps, which costs 1.5 to 1.6 times as much as at typical. CPU seconds on the shared machine vary for the same work. The `mmd_stream` run at typical at commit af27fa8 made 80132 Newton iterations in 171.6 s, against 81729 in 190.7 s at commit a8317b2, so `newton_iterations` is the steadier measure.
 
 ## Open items

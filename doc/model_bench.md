@@ -57,32 +57,34 @@ Flicker noise comes from the BSIM-CMG defaults, because the ASAP7 cards set no n
 
 ## Results
 
-From the clean-clone `.ci/run` at commit 3c061a8, schematic, with the ring, pump and amplifier of the gain calibration and its 512-cycle counts. Model figures are estimates from simulated sensitivities and device noise.
+From the clean-clone `.ci/run` at commit f21f3d1 pinned to two cores, schematic, with the ring, pump and amplifier of the gain calibration and its 512-cycle counts, computed from the simulated ring frequencies. Model figures are estimates from simulated sensitivities and device noise.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
 | band | 6 | 3 | 7 | |
 | lock voltage (V) | 0.252 | 0.3011 | 0.2974 | |
 | Kvco at the lock point (GHz/V) | -2.175 | -1.402 | -2.858 | |
-| counts at kv = 01 / 10 | 1951, 2077 | 2037, 2096 | 1953, 2094 | |
+| counts at kv = 01 / 10, computed | 1951, 2077 | 2037, 2096 | 1953, 2094 | |
 | count difference D | 126 | 59 | 141 | |
 | icp code, Icp (uA) | 2, 25.11 | 7, 53.85 | 1, 21.54 | |
 | icp codes over N = 11 to 16 | 0, 1, 1, 1, 2, 2 | 4, 5, 5, 6, 7, 7 | 0, 0, 1, 1, 1, 1 | |
-| loop_gain_ratio | 0.91 | 1.259 | 1.026 | 0.75 to 1.33 (plan) |
+| loop_gain_ratio | 0.91 | 1.259 | 1.026 | 0.75 to 1.33 (architecture, section Loop) |
+| icp code and loop_gain_ratio with D one lower | 2, 0.91 | 8, 1.379 | 1, 1.026 | |
+| icp code and loop_gain_ratio with D one higher | 2, 0.91 | 7, 1.259 | 1, 1.026 | |
 | bandwidth over N = 11 to 16, least and greatest (MHz) | 5.887, 7.151 | 11.76, 12.96 | 6.484, 7.778 | 4 to 14 |
 | phase_margin_deg (lowest over N) | 64.99 | 63.84 | 59.68 | at least 45 |
 | jitter_ps | 1.423 | 1.553 | 1.356 | at most 5 |
 | jitter with flicker 10 dB higher (ps) | 3.169 | 4.141 | 2.985 | |
 | bist_error_pct | 2.216 | 12.15 | 3.862 | at most 15 |
 | lock_time_us (stretch) | 10.10 | 10.52 | 10.01 | at most 4 |
-| cpu_s | 217.3 | 192.3 | 222.5 | |
+| cpu_s | 297.1 | 242.8 | 279.1 | |
 
 The calibration step is what the ladder sets: vctrl moves by 120, 114 and 126 mV at typical, slow_hot and fast_cold. The two 512-cycle counts take 3.41 us of the lock time.
 
 ## CPU time
 
-At typical the bench takes about 200 s of CPU: 72 s for ten ring points, 86 s for the kick run, 18 s for the pump table, about 10 s for the other decks and 16 s for the model itself. The runs of the table printed `cpu_s` for ngspice alone, and the bench now adds the model's own time (`model_cpu_s`). Two decks run side by side where they do not depend on each other. Over three corners the bench takes about 10 CPU-minutes against the plan's 15, and its fault reruns it at every corner.
+In the clean-clone CI run at f21f3d1 pinned to two cores the bench took 297, 243 and 279 s at typical, slow_hot and fast_cold, 13.7 CPU-minutes against its line of 12 in the architecture's budget. At typical that is 164 s for the presets (ten ring points of about 10 s and the pump current of all 16 codes, whose operating points each need gmin stepping), 119 s for the kick run and the noise decks, and the model's own time (`model_cpu_s`). Every deck runs through the bench runner, one at a time in a signoff run. The fault reruns the bench at every corner (13.0 CPU-minutes in the same run). The design note "CI time" has every bench's figures.
 
 ## Fault
 
-`tests/faults/pump_segment_wrong_bit.patch` wires the gate passes of the 40 uA pump segments to the icp2 bit instead of icp3, as a copy of the third segment would. Codes with icp2 set and icp3 clear gain 40 uA, and codes with icp3 set and icp2 clear lose it. At slow_hot the calibration picks codes 4 to 7 over N = 11 to 16, so every one of them gains 40 uA, and the bandwidth row fails there. Typical and fast_cold pick codes 0 to 2, which the patch does not move. In the CI run at 3c061a8 signoff planted the patch and the bandwidth row failed at slow_hot with 27.40 MHz, while typical and fast_cold stayed at 5.89 and 6.48 MHz.
+`tests/faults/pump_segment_wrong_bit.patch` wires the gate passes of the 40 uA pump segments to the icp2 bit instead of icp3, as a copy of the third segment would. Codes with icp2 set and icp3 clear gain 40 uA, and codes with icp3 set and icp2 clear lose it. At slow_hot the calibration picks codes 4 to 7 over N = 11 to 16, so every one of them gains 40 uA, and the bandwidth row fails there. Typical and fast_cold pick codes 0 to 2, which the patch does not move. In the CI run at f21f3d1 signoff planted the patch and the bandwidth row failed at slow_hot with 27.40 MHz, while typical and fast_cold stayed at 5.89 and 6.48 MHz.

@@ -1,0 +1,50 @@
+# CI time
+
+CI must finish on a 2-core machine within its 120 minutes, so every bench prints its CPU seconds and keeps a line of the budget in the architecture document (section Budgets). `.ci/run` prints the CPU of every bench run, the sum of each bench over its corners and of each fault, and the total.
+
+Every bench starts ngspice through one runner (`benches/runner.tcl`). signoff gives each command bench one core, and the runner then runs that bench's decks one after another, so the only parallel work is that of the benches and corners that signoff runs side by side. The runner prints a line as each deck starts and ends, with its simulated time and CPU seconds, and retries a deck that stops on a tiny time step with the next step of its list.
+
+## Clean-clone runs on two cores
+
+Both runs are `.ci/run` on a fresh clone with an empty HOME and a copy of the shared folder beside it, pinned to two cores (`taskset -c 0,1`) on the 8-core development machine.
+
+| Run | Commit | Other work on the machine | Wall time | CPU | Verdict |
+|---|---|---|---|---|---|
+| first | f21f3d1 | scratch ngspice runs on the other six cores for most of the run | 99.7 minutes | 182.5 CPU-minutes | SIGNOFF OPEN, rc 0, 35 of 40 spec items, 3 of 3 faults caught |
+@SECOND@
+
+CPU by bench in the first run, in CPU-seconds at each corner and in CPU-minutes over the corners, against the line of the budget:
+
+| Bench | typical | slow_hot | fast_cold | other | CPU-minutes | Line |
+|---|---|---|---|---|---|---|
+| `loop` | 1935 | 2106 | 2295 | | 105.6 | 60 |
+| `mmd`, `mmd_steady`, `mmd_stream` | 698 | 384 | 615 | | 28.3 | 26 |
+| fault `mmd_free_running_cell` (`mmd_steady`) | 31.0 | 20.8 | 47.3 | | 1.7 | 2 |
+| `model` | 297 | 243 | 279 | | 13.7 | 12 |
+| fault `pump_segment_wrong_bit` (`model`) | 254 | 211 | 317 | | 13.0 | 12 |
+| `osc`, `osc_fastest` | 96.6 | 93.6 | 105.9 | 114.1 at fast and hot, 8.2 at slow and cold | 6.9 | 12 |
+| `pfdcp` | 124.6 | 119.5 | 138.6 | | 6.4 | 11 |
+| `pump` | 37.3 | 29.9 | 33.6 | | 1.7 | 3 |
+| `logic`, `reset`, fault `lock_window_cleared` | 156.4 | | | 162.2 for the fault | 5.3 | 5 |
+| `dcc`, `flow` | | | | not built | | 10, 12 |
+
+The oscillator, detector-and-pump, pump and divider fault benches are within their lines. The divider benches are 9% over theirs, mostly because `mmd_stream` at typical stopped at its 5.2 ps step and ran again at 3.12 ps (481 s). The runs at a8317b2, before each p pin got its kit INVx1 driver, ran it at 5.2 ps in 191 s. The model bench and its fault are 14% and 8% over, the logic benches 6%, and the loop bench 76%.
+
+## The loop bench
+
+The loop bench spent its CPU as follows in the first run (CPU-seconds):
+
+| Part | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| presets (ring points, calibration, pump current) | 51 | 54 | 101 |
+| 9 ns oscillator points at the lock voltage | 69 | 69 | 244 (two points) |
+| settling run, 5 ps step | 765 (579.5 ns) | 967 (698.7 ns) | 831 (562.1 ns) |
+| transistor pair, 2 ps step, two runs of 34.3 ns | 1049 | 1017 | 1119 |
+
+The transistor pair alone takes 53 CPU-minutes over the three corners and the settling runs 43, so the line of 60 is out of reach while the whole transistor loop holds a 2 ps step and the settling run a 5 ps step. Both steps were tried larger (the failure notes on the loop time step and on the larger loop step):
+
+- The settling run now lasts as long as the model's response needs to settle within 0.5 ps, plus 40 cycles, with no fixed floor. This took it from 701 ns to 579.5 and 562.1 ns at typical and fast_cold. At slow_hot the model needs 564 ns, so the run stays at 699 ns.
+- The detector without its always-on pass gates and `.options chgtol=1e-16 trtol=2` ran the settling run at 15 ps at every corner within 0.5 ps of a 1 ps run, and the old detector did as well. At the shorter run length the 15 ps step saved 7 to 18% at two corners and nothing at fast_cold, and it cut the lock count at typical from 52 to 40, so it is not kept.
+- The whole-loop decks at 3 and 4 ps run only with those options, and then cost as much as at 2 ps or more (933 s for one fast_cold run at 4 ps against about 486 s at 2 ps). Looser Newton tolerances cut the pair's CPU by 23% but moved the oscillator's edges by 0.35 ps a cycle.
+
+The pair's CPU follows from about 830 BSIM-CMG devices at about 15 CPU-seconds a simulated ns, and the settling run's from about 300 devices at about 1.3 CPU-seconds a ns. Neither count can fall without taking blocks out of the runs that the specification asks for. The loop's line therefore stays unmet and stands in `ci_cpu_budget` in `signoff/pending`.
