@@ -11,7 +11,6 @@ Both runs are `.ci/run` on a fresh clone with an empty HOME and a copy of the sh
 | Run | Commit | Other work on the machine | Wall time | CPU | Verdict |
 |---|---|---|---|---|---|
 | first | f21f3d1 | scratch ngspice runs on the other six cores for most of the run | 99.7 minutes | 182.5 CPU-minutes | SIGNOFF OPEN, rc 0, 35 of 40 spec items, 3 of 3 faults caught |
-@SECOND@
 
 CPU by bench in the first run, in CPU-seconds at each corner and in CPU-minutes over the corners, against the line of the budget:
 
