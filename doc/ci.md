@@ -11,6 +11,9 @@ Both runs are `.ci/run` on a fresh clone with an empty HOME and a copy of the sh
 | Run | Commit | Other work on the machine | Wall time | CPU | Verdict |
 |---|---|---|---|---|---|
 | first | f21f3d1 | scratch ngspice runs on the other six cores for most of the run | 99.7 minutes | 182.5 CPU-minutes | SIGNOFF OPEN, rc 0, 35 of 40 spec items, 3 of 3 faults caught |
+| second | a36b0b8 (the same benches, later notes only) | none | had not finished after 90 minutes, when it was left running: osc, pfdcp, model, loop, logic, reset, mmd and mmd_steady had ended at every corner, mmd_stream at typical, with mmd_stream at slow_hot and fast_cold, pump, osc_fastest and the three faults still to run | | not reached |
+
+Every figure that the second run printed equals the first run's. Its CPU seconds for the same decks were up to 1.5 times higher with nothing else on the machine (osc at typical 147.6 s against 96.6, pfdcp 196.3 against 124.6, the loop 114.7 CPU-minutes over its three corners against 105.6), while the logic bench took the same 156.3 s. CPU seconds on this machine therefore move with its host by as much as half, and the two-core wall time with them.
 
 CPU by bench in the first run, in CPU-seconds at each corner and in CPU-minutes over the corners, against the line of the budget:
 
