@@ -20,7 +20,7 @@ kit_cells $divider_kit {INVx1_ASAP7_75t_R INVx3_ASAP7_75t_R NAND2x1_ASAP7_75t_R 
 # list of segments, each the first cycle at a new frequency and its period.
 set divider_start 200e-12
 set divider_lead 9.0      ;# GHz up to the first change, inside the unchecked first count
-set divider_first_fb 21   ;# cycles of the lead from the clock start to the first fb edge
+set divider_first_fb 21   ;# cycles of the 9 GHz start from the clock start to the first fb edge
 set divider_edge 5e-12    ;# 20-80% time of the clock source
 
 proc divider_cycle_time {segments cycle} {
@@ -45,7 +45,7 @@ proc divider_cycle_time {segments cycle} {
 # it, three quarters of a cycle after a cycle start, because in lock the MASH word is launched on the
 # falling reference edge and the p register loads it on the next fb edge. A count whose frequency
 # differs from the one before it holds the change, two cycles before its middle and at a cycle start,
-# where the source sits flat at its low level. The clock runs at the lead frequency up to the change
+# where the source sits flat at its low level. The clock runs at the 9 GHz start frequency up to the change
 # in the first count, because the count from power-up is not checked.
 proc divider_plan {counts} {
     global divider_first_fb divider_lead

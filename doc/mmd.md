@@ -59,7 +59,7 @@ The counting is done by `altone.divider` in the model package. It finds the inpu
 
 ### Word sequences
 
-Every deck holds N = 16 from power-up, with the clock at 9 GHz until cycle 27, where it moves to 4.8 GHz. The first fb edge comes 20.6 to 21.4 cycles after the clock starts (fast_cold to slow_hot), so the change falls inside the first count, about six cycles after its fb edge. That count is not checked, and the 4.8 GHz window opens at the change. The lead takes 2.6 ns off each deck, and N = 16 counts right at 9 GHz at every corner.
+Every deck holds N = 16 from power-up, with the clock at 9 GHz until cycle 27, where it moves to 4.8 GHz. The first fb edge comes 20.6 to 21.4 cycles after the clock starts (fast_cold to slow_hot), so the change falls inside the first count, about six cycles after its fb edge. That count is not checked, and the 4.8 GHz window opens at the change. The 9 GHz start takes 2.6 ns off each deck, and N = 16 counts right at 9 GHz at every corner.
 
 The words are planned from a first fb edge at 21 cycles. In lock fb rises with the reference, and the MASH word is launched on the falling reference edge, half a reference period later. The bench therefore launches each word half a count after the planned fb edge that starts the count before it. Over the spread of the first edge a launch falls between 5.3 and 6.1 cycles into an 11-cycle count, well clear of both fb edges, and `played_missing` and `transitions_missing` would show a word that was registered a count early or late. `first_fb_periods` gives the first edge of each run. Each deck ends four cycles after its last planned fb edge.
 
