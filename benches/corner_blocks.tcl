@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root benches runner.tcl]
 source [file join $root benches kit.tcl]
 source [file join $root benches ring_header.tcl]
+source [file join $root benches gain_calibration.tcl]
 
 set dir [bench_env SIGNOFF_DIR]
 set header [bench_env SIGNOFF_HEADER]
@@ -21,10 +22,10 @@ set divide 16
 set vmid_design 0.275
 
 # Gain calibration, as the logic runs it
-set cal_window 512
 set cal_step 0.12
 set design_icp 30e-6
 set design_kvco -2.0e9
+set design_r1 8.5e3
 
 set kit [file join $dir kit_cells.sp]
 kit_cells $kit {INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R TIEHIx1_ASAP7_75t_R TIELOx1_ASAP7_75t_R}
@@ -230,17 +231,12 @@ proc band_search {} {
 }
 
 # CALIBRATION LEVELS
-# cal high, so the amplifier holds vctrl through dump. Three operating points give vctrl at kv = 00,
-# 01 and 10, each with the amplifier's own offset.
 proc calibration_deck {ring_load} {
     global supplies corner
-    return "* Altone calibration levels at $corner
-$supplies
+    return [calibration_levels_deck "Altone calibration levels at $corner" "$supplies
 [tie start 0]
 [tie cal 1]
 [bits icp {1 1 0 0}]
-[switched kv0 0]
-[switched kv1 0]
 [switched up 0]
 [switched upb 1]
 [switched dn 0]
@@ -249,27 +245,7 @@ xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
 xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
 xamp amp_in dump ibias_amp vdd vss cp_amp
 xlpf vcp vctrl vss lpf
-[header_load vctrl vbh $ring_load]
-.control
-op
-let vctrl_kv00 = v(vctrl)
-let vmid_kv00 = v(vmid)
-let vbh_op = v(vbh)
-print vctrl_kv00 vmid_kv00 vbh_op
-alter vkv0_in 0
-op
-let vctrl_kv01 = v(vctrl)
-let vmid_kv01 = v(vmid)
-print vctrl_kv01 vmid_kv01
-alter vkv0_in {vdd}
-alter vkv1_in 0
-op
-let vctrl_kv10 = v(vctrl)
-let vmid_kv10 = v(vmid)
-print vctrl_kv10 vmid_kv10
-.endc
-.end
-"
+[header_load vctrl vbh $ring_load]"]
 }
 
 # PUMP CURRENTS AT THE LOCK VOLTAGE
@@ -331,21 +307,6 @@ proc pump_table {vlock codes} {
     return $table
 }
 
-# Gain calibration rule of the logic, through the model's own function
-proc calibration_code {difference} {
-    global root divide cal_window
-    set text [run_python $root -m altone.calibration $difference $divide]
-    if {[log_value $text window] != $cal_window} {
-        error "the calibration rule is for a [log_value $text window]-cycle window, the counts for $cal_window"
-    }
-    return [list [log_value $text icp_code] [log_value $text cal_fail]]
-}
-
-proc clk4_count {frequency} {
-    global cal_window reference
-    return [expr {int(floor($frequency / 4 * $cal_window / $reference))}]
-}
-
 proc point_at {band vctrl} {
     global band_points
     foreach point $band_points {
@@ -360,7 +321,7 @@ proc point_at {band vctrl} {
 # Band, gain calibration, lock voltage, Kvco and pump currents at this corner
 proc measure_presets {} {
     global dir target vmid_design band code vlock kvco ring_load vbh_op cal icp_code cal_fail icp_table \
-        sink source icp_measured band_points
+        sink source icp_measured band_points reference divide
     set code [band_search]
     set band [bits_of $code]
     set vmid_point [point_at $band $vmid_design]
@@ -370,17 +331,19 @@ proc measure_presets {} {
     set deck [file join $dir calibration.sp]
     write_file $deck [calibration_deck $ring_load]
     set text [lindex [spice_runs [list $deck none]] 0]
-    foreach name {vctrl_kv00 vctrl_kv01 vctrl_kv10 vmid_kv00 vmid_kv01 vmid_kv10 vbh_op} {
-        dict set cal $name [log_value $text $name]
-    }
+    set cal [calibration_levels $text]
     set vbh_op [dict get $cal vbh_op]
 
-    # counts of clk4 at the two levels, then the code
-    lassign [ring_points [list [list $band [dict get $cal vctrl_kv01]] [list $band [dict get $cal vctrl_kv10]]]] up down
-    dict set cal count_kv01 [clk4_count [dict get $up frequency]]
-    dict set cal count_kv10 [clk4_count [dict get $down frequency]]
+    # counts of clk4 at the three levels, then the code
+    lassign [ring_points [list [list $band [dict get $cal vctrl_kv01]] [list $band [dict get $cal vctrl_kv00]] \
+        [list $band [dict get $cal vctrl_kv10]]]] up middle down
+    dict set cal count_kv01 [clk4_count [dict get $up frequency] $reference]
+    dict set cal count_kv00 [clk4_count [dict get $middle frequency] $reference]
+    dict set cal count_kv10 [clk4_count [dict get $down frequency] $reference]
     dict set cal difference [expr {[dict get $cal count_kv10] - [dict get $cal count_kv01]}]
-    lassign [calibration_code [dict get $cal difference]] icp_code cal_fail
+    lassign [calibration_code $::root [dict get $cal count_kv10] [dict get $cal count_kv00] [dict get $cal count_kv01] \
+        $divide] icp_code cal_fail slope
+    dict set cal slope $slope
 
     # lock voltage, two secant steps from the calibration levels
     lassign [list [dict get $up vctrl] [dict get $up frequency] [dict get $down vctrl] [dict get $down frequency]] v0 f0 v1 f1
@@ -417,7 +380,7 @@ proc measure_presets {} {
 # The model prints the calibration's own figures, so the model bench leaves them out here.
 proc print_presets {with_calibration} {
     global code vlock kvco cal icp_code cal_fail sink source icp_measured divide reference cal_window cal_step \
-        design_icp design_kvco
+        design_icp design_kvco design_r1
     puts "band = $code"
     puts "vctrl_lock_v = [format %.4f $vlock]"
     puts "kvco_ghz_per_v = [format %.3f [expr {$kvco / 1e9}]]"
@@ -425,16 +388,19 @@ proc print_presets {with_calibration} {
     puts "cal_vctrl_kv10_v = [format %.4f [dict get $cal vctrl_kv10]]"
     puts "cal_step_mv = [format %.2f [expr {1e3 * ([dict get $cal vctrl_kv01] - [dict get $cal vctrl_kv10])}]]"
     set computed "(computed from simulated ring frequencies as floor(f/4 x 512 / f_ref), not counted)"
-    puts "cal_count_kv01 = [dict get $cal count_kv01]  $computed"
-    puts "cal_count_kv10 = [dict get $cal count_kv10]  $computed"
+    foreach name {kv10 kv00 kv01} {
+        puts "cal_count_$name = [dict get $cal count_$name]  $computed"
+    }
     puts "icp_sink_ua = [format %.2f [expr {$sink * 1e6}]]"
     puts "icp_source_ua = [format %.2f [expr {$source * 1e6}]]"
     if {!$with_calibration} {
         return
     }
-    set kvco_over_n [expr {-[dict get $cal difference] * 4 * $reference / ($cal_window * $cal_step * $divide)}]
-    set gain_ratio [expr {$icp_measured * abs($kvco) / $divide / ($design_icp * abs($design_kvco) / 16)}]
+    set kvco_over_n [expr {-[dict get $cal slope] * 4 * $reference / ($cal_window * $cal_step * $divide)}]
+    set r1 [passive_value lpf r1]
+    set gain_ratio [expr {$icp_measured * $r1 * abs($kvco) / $divide / ($design_icp * $design_r1 * abs($design_kvco) / 16)}]
     puts "cal_difference = [dict get $cal difference]  $computed"
+    puts "cal_slope_counts = [dict get $cal slope]"
     puts "cal_fail = $cal_fail"
     puts "kvco_over_n_hz_per_v = [format %.4g $kvco_over_n]"
     puts "icp_code = $icp_code"
@@ -703,7 +669,7 @@ proc measure_noise {} {
 # switch full-swing edges of about 20 ps, and this floor counts them as no quieter than the
 # reference's stated -150 dBc/Hz at the detector input.
 set divider_pfd_floor -150
-proc write_measured {noise} {
+proc write_measured {noise {icp_seeds {}}} {
     global corner vdd temp rscale cscale reference divide code vlock cal kvco icp_table band_points band
     set lock_point [lindex [lsort -real -index 1 [lmap point $band_points {
         if {[dict get $point band] ne $band} continue
@@ -714,7 +680,7 @@ proc write_measured {noise} {
         "corner = $corner" "vdd = $vdd" "temp = $temp" "rscale = $rscale" "cscale = $cscale" \
         "f_ref_hz = $reference" "n = $divide" "band = $code" "vlock_v = $vlock" \
         "vmid_v = [dict get $cal vmid_kv00]" "fvco_hz = [lindex $lock_point 0]" "kvco_hz_per_v = $kvco" \
-        "cal_counts = [dict get $cal count_kv01] [dict get $cal count_kv10]" \
+        "cal_counts = [dict get $cal count_kv10] [dict get $cal count_kv00] [dict get $cal count_kv01]" \
         "icp_table_a = [lmap pair $icp_table {expr {([lindex $pair 0] + [lindex $pair 1]) / 2}}]" \
         "pump_noise_file = pump_noise.txt" "reset_pulse_s = [dict get $noise pulse]" \
         "filter = [lmap device {r1 c1 c2 r3 c3} {passive_value lpf $device}]" \
@@ -723,5 +689,8 @@ proc write_measured {noise} {
         "ring_groups = [dict get $noise groups]" \
         "ring_node_count = [llength [lsearch -all -inline -glob $ring_ports out*]]" \
         "divider_pfd_floor_dbc_hz = $::divider_pfd_floor"]
+    if {[llength $icp_seeds]} {
+        lappend lines "icp_seeds_a = $icp_seeds"
+    }
     write_file measured.txt [join $lines \n]\n
 }

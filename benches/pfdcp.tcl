@@ -2,6 +2,7 @@ set root [pwd]
 source [file join $root benches runner.tcl]
 source [file join $root benches kit.tcl]
 source [file join $root benches ring_header.tcl]
+source [file join $root benches gain_calibration.tcl]
 
 set dir [bench_env SIGNOFF_DIR]
 set header [bench_env SIGNOFF_HEADER]
@@ -18,13 +19,10 @@ set target 4.8e9
 set reference 300e6
 set period [expr {1.0 / $reference}]
 set vmid 0.275
+set divide 16
 set vctrl_step 0.03
 set first_edge [expr {$period / 2}]   ;# first whole cycle starts at time zero
 set stop [expr {$first_edge + 1.5 * $period + 0.1e-9}]
-
-# The gain calibration is not built, so the pump runs at code 3 (30 uA), the loop bench's preset.
-set icp {1 1 0 0}
-set icp_code 3
 
 set kit [file join $dir kit_cells.sp]
 kit_cells $kit {INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R}
@@ -200,6 +198,41 @@ if {$code < 15 && abs([lindex [dict get $frequencies [expr {$code + 1}]] 2] - $t
     incr code
 }
 set band $code
+
+# GAIN CALIBRATION
+# The levels are held with the ring's header as the load at vmid, and the pump then runs the code
+# that the logic's rule picks from the three counts at this corner.
+set first [dict get $frequencies $band]
+set calibration_load [format %.6g [expr {[lindex $first 4] / [lindex $first 3]}]]
+set text [lindex [spice_runs [list [pfdcp_deck calibration [calibration_levels_deck "Altone calibration levels at $corner" \
+".include \"$header\"
+.include \"$netlist\"
+.include \"$kit\"
+[pfdcp_supplies]
+.options rshunt=1e9
+[pfdcp_control start 0]
+[pfdcp_control cal 1]
+[join [lmap bit {0 1 2 3} {pfdcp_control icp$bit [expr {$bit < 2}]}] \n]
+[pfdcp_control up 0]
+[pfdcp_control upb 1]
+[pfdcp_control dn 0]
+[pfdcp_control dnb 1]
+xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
+xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
+xamp amp_in dump ibias_amp vdd vss cp_amp
+xlpf vcp vctrl vss lpf
+[ring_header_load $cells_text ring vctrl vbh $calibration_load]"]] none]] 0]
+set levels [calibration_levels $text]
+set counts {}
+foreach level {kv10 kv00 kv01} {
+    set point [ring_point $band [format %.4f [dict get $levels vctrl_$level]]]
+    lappend counts [clk4_count [lindex $point 2] $reference]
+}
+lassign [calibration_code $root {*}$counts $divide] icp_code cal_fail
+if {$cal_fail} {
+    error "the gain calibration fails at band $band (counts $counts)"
+}
+set icp [lmap bit {0 1 2 3} {expr {($icp_code >> $bit) & 1}}]
 
 # KVCO AND LOCK VOLTAGE
 # A second point 30 mV towards the target, and a third at the estimated lock voltage when that lies
@@ -425,12 +458,13 @@ puts "ring_current_ma = [format %.4f [expr {$ring_current * 1e3}]]"
 puts "ring_points = $ring_runs"
 puts "ring_reruns = $ring_reruns"
 puts "icp_code = $icp_code"
-puts "note: the pump runs at icp code 3 (30 uA) because the calibrated code is not available"
+puts "note: the pump runs the code that the gain calibration rule picks from the counts at [join $counts {, }] (computed from simulated ring frequencies, not counted)"
 puts "note: spur_dbc is estimated from the first harmonic of the vctrl ripple through Kvco (narrow-band FM)"
 puts "delvtrand_check_mv = [format %.2f [expr {$offset * 1e3}]]"
 puts "step_retries = $spice_retries"
 puts "third_runs = $third_runs"
 puts $figures
 puts "ring_cpu_s = [format %.1f [spice_cpu ring_*]]"
+puts "calibration_cpu_s = [format %.1f [spice_cpu calibration]]"
 puts "seeds_cpu_s = [format %.1f [spice_cpu seed*]]"
 puts "cpu_s = [format %.1f [spice_cpu]]"

@@ -45,9 +45,10 @@ def test_missing_key_fails(data, path):
 
 
 @pytest.mark.parametrize("key, value", [("kvco_hz_per_v", "fast"), ("kvco_hz_per_v", 2.41e9), ("fvco_hz", float("nan")),
-                                        ("n", 16.0), ("n", 18), ("cal_counts", [2006]), ("cal_counts", [2006.5, 2130]),
+                                        ("n", 16.0), ("n", 18), ("cal_counts", [2130, 2006]), ("cal_counts", [2130, 2068.5, 2006]),
                                         ("icp_table_a", [30e-6] * 15), ("vbh_gain_hz_per_v", True),
-                                        ("per_n", [{"n": 16, "kvco_hz_per_v": -2e9, "cal_counts": [1, 2]}]),
+                                        ("per_n", [{"n": 16, "kvco_hz_per_v": -2e9, "cal_counts": [3, 2, 1]}]),
+                                        ("icp_seeds_a", [30e-6] * 9), ("icp_seeds_a", [30e-6] * 19 + [-1e-6]),
                                         ("speed", 1)])
 def test_garbled_value_fails(data, key, value):
     data[key] = value

@@ -75,26 +75,36 @@ def phase_margin_deg(loop):
 
 # OVER N
 
-def calibrated_loop(parameters, n):
+def calibrated_loop(parameters, n, icp_scale=1.0):
     """Loop at divide ratio n with the icp code that the gain calibration picks there.
 
     The Kvco and counts measured at n serve where the bench gave them, those of the lock point
-    elsewhere. Returns the loop, the code, cal_fail and whether n had its own measurement.
+    elsewhere. Counts taken at another ratio are moved by the difference of the two target counts,
+    so the rule sees the same chord, curvature and lock point at n. icp_scale multiplies every
+    pump current, as a mismatched bias and pump would. Returns the loop, the code, cal_fail and
+    whether n had its own measurement.
     """
     point = parameters.point(n)
     measured = point is not None
     if not measured:
         point = parameters.point(parameters.n)
-    code, failed = calibration.icp_code(point.cal_counts[1] - point.cal_counts[0], n)
-    loop = Loop(float(parameters.icp_table_a[code]), point.kvco_hz_per_v, parameters.filter, n, parameters.f_ref_hz)
+    shift = target_count(n) - target_count(point.n)
+    code, failed = calibration.icp_code_from_counts(*(count + shift for count in point.cal_counts), n)
+    loop = Loop(icp_scale * float(parameters.icp_table_a[code]), point.kvco_hz_per_v, parameters.filter, n,
+                parameters.f_ref_hz)
     return loop, code, failed, measured
 
 
-def over_n(parameters, ratios):
+def target_count(n):
+    """clk4 edges in one calibration window at lock: N f_ref / 4 over WINDOW reference cycles."""
+    return calibration.WINDOW * n // 4
+
+
+def over_n(parameters, ratios, icp_scale=1.0):
     """{n: (bandwidth Hz, phase margin deg, code, cal_fail, measured)} over the given ratios."""
     rows = {}
     for n in ratios:
-        loop, code, failed, measured = calibrated_loop(parameters, n)
+        loop, code, failed, measured = calibrated_loop(parameters, n, icp_scale)
         rows[n] = (bandwidth_hz(loop), phase_margin_deg(loop), code, failed, measured)
     return rows
 

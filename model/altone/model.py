@@ -12,11 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from altone import calibration, closed_loop, jitter, lock_time, sideband_test
+from altone import calibration, closed_loop, current_spread, jitter, lock_time, sideband_test
 from altone.loop_response import ModelError
 from altone.parameters import MISSION_N, ParameterError, load
 
 BANDWIDTH_LIMITS_MHZ = (4.0, 14.0)
+DESIGN_R1_OHM = 8.5e3
 FLICKER_PLUS_10DB = 10.0
 OFFSETS = {"100khz": 100e3, "1mhz": 1e6, "10mhz": 10e6}
 ESTIMATE = "estimate from simulated sensitivities and device noise"
@@ -36,28 +37,40 @@ def remark(source):
     return f"({ESTIMATE}, {FLICKER})"
 
 
+def loop_gain_ratio(parameters, loop, icp=None):
+    """Icp R1 |Kvco| / N against the design loop (30 uA, 8.5 kohm, -2.0 GHz/V, N = 16)."""
+    icp = loop.icp if icp is None else icp
+    design = calibration.DESIGN_ICP_A * DESIGN_R1_OHM * abs(calibration.DESIGN_KVCO_HZ_PER_V) / calibration.DESIGN_N
+    return icp * parameters.filter.r1 * abs(loop.kvco) / loop.n / design
+
+
 def figures(parameters, samples=sideband_test.SAMPLES):
     """Ordered list of (name, value, remark) and the loop at the lock point."""
     rows = []
 
     # CALIBRATION AT THE LOCK POINT
     loop, code, failed, _ = closed_loop.calibrated_loop(parameters, parameters.n)
-    difference = parameters.count_difference
-    kvco_measured = -difference * 4 * parameters.f_ref_hz / (calibration.WINDOW * calibration.STEP_V)
-    design_gain = calibration.DESIGN_ICP_A * abs(calibration.DESIGN_KVCO_HZ_PER_V) / calibration.DESIGN_N
-    rows += [("cal_difference", difference, f"({COMPUTED})"),
+    slope = calibration.slope_counts(*parameters.cal_counts, parameters.n)
+    kvco_measured = -slope * 4 * parameters.f_ref_hz / (calibration.WINDOW * calibration.STEP_V)
+    rows += [("cal_difference", parameters.count_difference, f"({COMPUTED})"),
+             ("cal_slope_counts", slope, "(the rule's slope at its predicted lock point)"),
              ("cal_fail", int(failed), ""),
              ("kvco_over_n_hz_per_v", kvco_measured / parameters.n, ""),
              ("icp_code", code, ""),
              ("icp_ua", loop.icp * 1e6, ""),
-             ("loop_gain_ratio", loop.icp * abs(loop.kvco) / loop.n / design_gain, "")]
+             ("loop_gain_ratio", loop_gain_ratio(parameters, loop), "(Icp R1 Kvco / N over its design value)")]
 
-    # THE RULE WITH A COUNT ONE OFF
-    for offset, label in ((-1, "minus1"), (1, "plus1")):
-        shifted, _ = calibration.icp_code(difference + offset, parameters.n)
-        icp = float(parameters.icp_table_a[shifted])
-        rows += [(f"icp_code_count_{label}", shifted, f"(the rule's pick with the count difference {offset:+d})"),
-                 (f"loop_gain_ratio_count_{label}", icp * abs(loop.kvco) / loop.n / design_gain, "")]
+    # THE RULE WITH EACH COUNT ONE OFF
+    picks = []
+    for index in range(3):
+        for offset in (-1, 1):
+            counts = list(parameters.cal_counts)
+            counts[index] += offset
+            shifted, _ = calibration.icp_code_from_counts(*counts, parameters.n)
+            picks.append((shifted, loop_gain_ratio(parameters, loop, float(parameters.icp_table_a[shifted]))))
+    for label, pick in (("min", min(picks, key=lambda pick: pick[1])), ("max", max(picks, key=lambda pick: pick[1]))):
+        rows += [(f"icp_code_count_off_{label}", pick[0], "(the rule's pick with one of the three counts one off)"),
+                 (f"loop_gain_ratio_count_off_{label}", pick[1], "")]
 
     # BANDWIDTH AND MARGIN OVER N
     sweep = closed_loop.over_n(parameters, MISSION_N)
@@ -73,6 +86,20 @@ def figures(parameters, samples=sideband_test.SAMPLES):
              ("phase_margin_deg", min(row[1] for row in sweep.values()), ""),
              ("bandwidth_n_measured", sum(row[4] for row in sweep.values()), ""),
              ("cal_fail_n", sum(row[3] for row in sweep.values()), "")]
+
+    # PUMP CURRENT AT ITS 3-SIGMA EXTREMES
+    if parameters.icp_seeds_a:
+        spread = current_spread.spread(parameters.icp_seeds_a)
+        extremes = {label: closed_loop.over_n(parameters, MISSION_N, scale)
+                    for label, scale in (("low", spread.low_scale), ("high", spread.high_scale))}
+        low = min(row[0] for row in extremes["low"].values()) / 1e6
+        high = max(row[0] for row in extremes["high"].values()) / 1e6
+        rows += [("icp_seeds", len(parameters.icp_seeds_a), ""),
+                 ("icp_seed_sigma_pct", 100 * spread.sigma_relative, "(schematic, threshold draws of the bias and pump)"),
+                 ("bandwidth_3sigma_min_mhz", low, "(Icp at the mean less 3 sigma of the seeds)"),
+                 ("bandwidth_3sigma_max_mhz", high, "(Icp at the mean plus 3 sigma of the seeds)"),
+                 ("bandwidth_3sigma_mhz", closed_loop.nearer_limit(low, high, *BANDWIDTH_LIMITS_MHZ), ""),
+                 ("phase_margin_3sigma_deg", min(row[1] for sweep in extremes.values() for row in sweep.values()), "")]
 
     # NOISE AND JITTER
     f = np.array(list(OFFSETS.values()))

@@ -142,8 +142,8 @@ def build(path):
             isf = json.load(handle)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{isf_path}: cannot read the impulse sensitivity ({error})") from None
-    counts = number(values, "cal_counts", 2)
-    return {
+    counts = number(values, "cal_counts", 3)
+    table = {
         "corner": values["corner"][0],
         "vdd": number(values, "vdd"),
         "temp": number(values, "temp"),
@@ -156,7 +156,7 @@ def build(path):
         "vmid_v": number(values, "vmid_v"),
         "fvco_hz": number(values, "fvco_hz"),
         "kvco_hz_per_v": number(values, "kvco_hz_per_v"),
-        "cal_counts": [int(counts[0]), int(counts[1])],
+        "cal_counts": [int(count) for count in counts],
         "icp_table_a": number(values, "icp_table_a", 16),
         "pump_noise": {"f_hz": pump_frequency.tolist(),
                        "psd_a2_per_hz": pump_noise(pump_density, number(values, "reset_pulse_s"), reference).tolist()},
@@ -166,6 +166,9 @@ def build(path):
         "ring": {"fosc_hz": float(isf["fosc_hz"]), "nodes": ring_nodes(folder, values, isf)},
         "divider_pfd_floor_dbc_hz": number(values, "divider_pfd_floor_dbc_hz"),
     }
+    if "icp_seeds_a" in values:
+        table["icp_seeds_a"] = number(values, "icp_seeds_a", len(values["icp_seeds_a"]))
+    return table
 
 
 def main(arguments):

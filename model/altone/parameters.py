@@ -11,6 +11,7 @@ from altone.loopfilter import LoopFilter
 
 MISSION_N = range(11, 17)
 PHASE_POINTS = (20, 50)
+SEEDS_LEAST = 10
 
 
 class ParameterError(ValueError):
@@ -60,7 +61,7 @@ class RingNode:
 class NPoint:
     n: int
     kvco_hz_per_v: float
-    cal_counts: tuple
+    cal_counts: tuple            # clk4 counts at vmid - step, vmid and vmid + step
 
 
 @dataclass(frozen=True)
@@ -87,10 +88,12 @@ class Parameters:
     ring_nodes: tuple
     divider_pfd_floor_dbc_hz: float
     per_n: dict                  # n -> NPoint, the measured point included
+    icp_seeds_a: tuple = ()      # pump current of each mismatch seed at the picked code
 
     @property
     def count_difference(self):
-        return self.cal_counts[1] - self.cal_counts[0]
+        """The chord: count at vmid - step less count at vmid + step."""
+        return self.cal_counts[0] - self.cal_counts[2]
 
     def point(self, n):
         return self.per_n.get(n)
@@ -169,10 +172,20 @@ def _density(table, key, psd_key, where):
 
 def _counts(table, where):
     counts = _take(table, "cal_counts", where)
-    if (not isinstance(counts, list) or len(counts) != 2
+    if (not isinstance(counts, list) or len(counts) != 3
             or any(isinstance(c, bool) or not isinstance(c, int) or c < 0 for c in counts)):
-        raise ParameterError(f"{where}.cal_counts: two counts (kv = 01, kv = 10) of zero or more are expected")
+        raise ParameterError(f"{where}.cal_counts: three counts (kv = 10, 00, 01) of zero or more are expected")
     return tuple(counts)
+
+
+def _seeds(table, where):
+    """Seed currents are optional, but where given there are at least SEEDS_LEAST, all positive."""
+    if "icp_seeds_a" not in table:
+        return ()
+    seeds = _array(table, "icp_seeds_a", where)
+    if seeds.size < SEEDS_LEAST or np.any(seeds <= 0):
+        raise ParameterError(f"{where}.icp_seeds_a: {SEEDS_LEAST} or more positive currents are expected")
+    return tuple(float(value) for value in seeds)
 
 
 def _ring_node(block, where):
@@ -200,7 +213,7 @@ def _ring_node(block, where):
 
 KEYS = {"note", "corner", "vdd", "temp", "rscale", "cscale", "f_ref_hz", "n", "band", "vlock_v", "vmid_v",
         "fvco_hz", "kvco_hz_per_v", "cal_counts", "icp_table_a", "pump_noise", "filter", "vbh_noise",
-        "vbh_gain_hz_per_v", "ring", "divider_pfd_floor_dbc_hz", "per_n"}
+        "vbh_gain_hz_per_v", "ring", "divider_pfd_floor_dbc_hz", "per_n", "icp_seeds_a"}
 
 
 def parse(data):
@@ -266,6 +279,7 @@ def parse(data):
         ring_nodes=ring_nodes,
         divider_pfd_floor_dbc_hz=_number(data, "divider_pfd_floor_dbc_hz", where),
         per_n=per_n,
+        icp_seeds_a=_seeds(data, where),
     )
 
 
