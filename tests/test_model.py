@@ -62,8 +62,31 @@ def test_every_noise_line_says_it_is_an_estimate(printed):
 def test_the_rule_one_count_off(printed):
     text, values, _, _ = printed
     assert "not counted" in next(line for line in text.splitlines() if line.startswith("cal_difference"))
-    assert values["icp_code_count_minus1"] >= values["icp_code"] >= values["icp_code_count_plus1"]
-    assert values["loop_gain_ratio_count_minus1"] >= values["loop_gain_ratio"] >= values["loop_gain_ratio_count_plus1"]
+    assert values["icp_code_count_off_max"] >= values["icp_code"] >= values["icp_code_count_off_min"]
+    assert values["loop_gain_ratio_count_off_max"] >= values["loop_gain_ratio"] >= values["loop_gain_ratio_count_off_min"]
+
+
+def test_no_seed_rows_without_seeds(printed):
+    _, values, _, _ = printed
+    assert not any(name.endswith("3sigma_mhz") or name.startswith("icp_seed") for name in values)
+
+
+def test_pump_current_at_its_3_sigma_extremes(tmp_path, printed):
+    _, nominal, _, _ = printed
+    data = json.loads(CASE.read_text())
+    data["icp_seeds_a"] = [30e-6 * (1 + 0.02 * sign) for sign in (-1, 1) * 10]
+    path = tmp_path / "seeds.json"
+    path.write_text(json.dumps(data))
+    done = run(path, "--samples", SAMPLES)
+    assert done.returncode == 0, done.stderr
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)", done.stdout)}
+    assert values["icp_seeds"] == 20
+    assert values["icp_seed_sigma_pct"] == pytest.approx(2 * (20 / 19) ** 0.5, rel=1e-5)
+    assert values["bandwidth_3sigma_min_mhz"] < nominal["bandwidth_min_mhz"]
+    assert values["bandwidth_3sigma_max_mhz"] > nominal["bandwidth_max_mhz"]
+    low, high = values["bandwidth_3sigma_min_mhz"], values["bandwidth_3sigma_max_mhz"]
+    assert values["bandwidth_3sigma_mhz"] == (low if low - 4 <= 14 - high else high)
+    assert values["phase_margin_3sigma_deg"] <= nominal["phase_margin_deg"] + 1e-9
 
 
 def test_self_test_and_lock_time(printed):

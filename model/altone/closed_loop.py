@@ -88,16 +88,11 @@ def calibrated_loop(parameters, n, icp_scale=1.0):
     measured = point is not None
     if not measured:
         point = parameters.point(parameters.n)
-    shift = target_count(n) - target_count(point.n)
+    shift = calibration.target_count(n) - calibration.target_count(point.n)
     code, failed = calibration.icp_code_from_counts(*(count + shift for count in point.cal_counts), n)
     loop = Loop(icp_scale * float(parameters.icp_table_a[code]), point.kvco_hz_per_v, parameters.filter, n,
                 parameters.f_ref_hz)
     return loop, code, failed, measured
-
-
-def target_count(n):
-    """clk4 edges in one calibration window at lock: N f_ref / 4 over WINDOW reference cycles."""
-    return calibration.WINDOW * n // 4
 
 
 def over_n(parameters, ratios, icp_scale=1.0):

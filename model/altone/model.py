@@ -90,12 +90,12 @@ def figures(parameters, samples=sideband_test.SAMPLES):
     # PUMP CURRENT AT ITS 3-SIGMA EXTREMES
     if parameters.icp_seeds_a:
         spread = current_spread.spread(parameters.icp_seeds_a)
-        extremes = {label: closed_loop.over_n(parameters, MISSION_N, scale)
-                    for label, scale in (("low", spread.low_scale), ("high", spread.high_scale))}
+        extremes = {label: closed_loop.over_n(parameters, MISSION_N, spread[label] / spread["mean"])
+                    for label in ("low", "high")}
         low = min(row[0] for row in extremes["low"].values()) / 1e6
         high = max(row[0] for row in extremes["high"].values()) / 1e6
         rows += [("icp_seeds", len(parameters.icp_seeds_a), ""),
-                 ("icp_seed_sigma_pct", 100 * spread.sigma_relative, "(schematic, threshold draws of the bias and pump)"),
+                 ("icp_seed_sigma_pct", spread["sigma_pct"], "(schematic, threshold draws of the bias and pump)"),
                  ("bandwidth_3sigma_min_mhz", low, "(Icp at the mean less 3 sigma of the seeds)"),
                  ("bandwidth_3sigma_max_mhz", high, "(Icp at the mean plus 3 sigma of the seeds)"),
                  ("bandwidth_3sigma_mhz", closed_loop.nearer_limit(low, high, *BANDWIDTH_LIMITS_MHZ), ""),
@@ -173,7 +173,8 @@ def main(argv=None):
     try:
         parameters = load(arguments.parameters)
         rows, loop = figures(parameters, arguments.samples)
-    except (ParameterError, ModelError, closed_loop.LoopError, sideband_test.SelfTestError) as error:
+    except (ParameterError, ModelError, closed_loop.LoopError, sideband_test.SelfTestError,
+            current_spread.SpreadError) as error:
         raise SystemExit(f"model: {error}") from None
 
     for name, value, note in rows:
