@@ -12,7 +12,8 @@ module altone_logic #(
   parameter int LOCK_TIMEOUT_WINDOWS = 8,
   parameter int FEEDBACK_TIMEOUT = 8,
   parameter int REFERENCE_TIMEOUT = 32,
-  parameter int TRIM_SETTLE_PERIODS = 4
+  parameter int TRIM_SETTLE_PERIODS = 4,
+  parameter int PROOF_CYCLES = 4096
 ) (
   input  logic        ref_clk,
   input  logic        fb_clk,
@@ -28,6 +29,7 @@ module altone_logic #(
   output logic [1:0]  kv,
   output logic [3:0]  band,
   output logic [3:0]  icp,
+  output logic [1:0]  hr,
   output logic [4:0]  p,
   output logic [3:0]  code_up,
   output logic [3:0]  code_dn,
@@ -46,14 +48,16 @@ module altone_logic #(
   logic        locked, lock_lost, window_done, feedback_lost, reference_lost, reference_seen;
   logic        search_start, search_done, search_fail, use_alternate;
   logic [3:0]  search_band;
-  logic        gain_start, gain_done, gain_fail;
+  logic [1:0]  search_hr;
+  logic        gain_start, gain_done, gain_fail, gain_counting;
   logic [3:0]  gain_code;
   logic signed [12:0] difference;
   logic        trim_start, trim_done, abort, loop_closed;
   logic signed [4:0]  trim_direct, trim_swapped, trim_applied;
   logic [4:0]  n;
-  logic        test_mode, tone_select, band_override, icp_override, n_changed;
+  logic        test_mode, tone_select, band_override, icp_override, hr_override, n_changed;
   logic [3:0]  override_band, override_icp;
+  logic [1:0]  override_hr;
   logic [23:0] coefficient;
   logic [2:0]  coefficient_shift;
   logic [3:0]  mash_shift;
@@ -90,7 +94,7 @@ module altone_logic #(
   assign lock = locked && !reference_lost;
 
   // SEQUENCER
-  sequencer #(.BIAS_CYCLES(BIAS_CYCLES), .LOCK_TIMEOUT_WINDOWS(LOCK_TIMEOUT_WINDOWS)) sequencer (
+  sequencer #(.BIAS_CYCLES(BIAS_CYCLES), .LOCK_TIMEOUT_WINDOWS(LOCK_TIMEOUT_WINDOWS), .PROOF_CYCLES(PROOF_CYCLES)) sequencer (
     .clock(ref_clk), .reset(reset_ref), .restart(n_changed), .band_override, .test_mode, .search_done,
     .search_fail, .gain_done, .gain_fail, .lock(locked), .window_done, .feedback_lost, .trim_done, .start, .cal,
     .search_start, .gain_start, .trim_start, .abort, .use_alternate, .loop_closed, .ready, .cal_fail
@@ -99,13 +103,13 @@ module altone_logic #(
   // BAND SEARCH
   band_search #(.WINDOW(BAND_WINDOW), .SETTLE(BAND_SETTLE), .CAPTURE_RANGE(CAPTURE_RANGE)) band_search (
     .clock(ref_clk), .reset(reset_ref), .start(search_start), .abort, .edges, .use_alternate, .band(search_band),
-    .done(search_done), .fail(search_fail)
+    .hr(search_hr), .done(search_done), .fail(search_fail)
   );
 
   // GAIN CALIBRATION
   gain_cal #(.SETTLE(GAIN_SETTLE), .WINDOW(GAIN_WINDOW), .STOP(GAIN_STOP)) gain_cal (
     .clock(ref_clk), .reset(reset_ref), .clk4, .clk4_reset(reset), .start(gain_start), .abort, .n, .kv,
-    .done(gain_done), .fail(gain_fail), .difference, .code(gain_code)
+    .counting(gain_counting), .done(gain_done), .fail(gain_fail), .difference, .code(gain_code)
   );
 
   // DUTY TRIM
@@ -114,13 +118,15 @@ module altone_logic #(
     .done(trim_done), .fail(dcc_fail), .direct(trim_direct), .swapped(trim_swapped), .applied(trim_applied)
   );
 
-  // BAND AND PUMP CURRENT
+  // BAND, HEADER STEP AND PUMP CURRENT
   always_ff @(posedge ref_clk or posedge reset_ref) begin
     if (reset_ref) begin
       band <= '0;
+      hr <= 2'b10;
       icp <= '0;
     end else begin
       band <= band_override ? override_band : search_band;
+      hr <= hr_override ? override_hr : search_hr;
       icp <= icp_override ? override_icp : gain_code;
     end
   end
@@ -128,15 +134,15 @@ module altone_logic #(
   // REGISTERS
   control_registers control_registers (
     .clock(ref_clk), .reset(reset_ref), .reg_write, .reg_address, .reg_write_data, .reg_read_data, .n, .test_mode,
-    .tone_select, .band_override, .icp_override, .override_band, .override_icp, .n_changed, .coefficient,
-    .coefficient_shift, .mash_shift, .amplitude, .lock(locked), .lock_lost, .cal_fail, .dcc_fail, .ready, .band,
-    .icp, .difference, .trim_applied, .trim_direct, .trim_swapped, .loss_of_lock, .reg_error
+    .tone_select, .band_override, .icp_override, .hr_override, .override_band, .override_icp, .override_hr,
+    .n_changed, .coefficient, .coefficient_shift, .mash_shift, .amplitude, .loop_closed, .lock(locked), .lock_lost,
+    .cal_fail, .dcc_fail, .ready, .band, .icp, .hr, .difference, .trim_applied, .trim_direct, .trim_swapped, .loss_of_lock, .reg_error
   );
 
   // SELF-TEST TONE
   // The selected tone's settings are registered to keep the register mux off the tone generator's long
-  // path. The tone runs only once the sequence is done, and a new selection holds the generator for the
-  // cycle in which its registered settings arrive, so the new tone starts from its peak.
+  // path. The tone runs only in lock once the sequence is done, and a new selection holds the generator
+  // for the cycle in which its registered settings arrive, so the new tone starts from its peak.
   always_ff @(posedge ref_clk or posedge reset_ref) begin
     if (reset_ref) begin
       tone_coefficient <= '0;
@@ -155,7 +161,7 @@ module altone_logic #(
     end
   end
 
-  assign tone_active = test_mode && ready && tone_applied == tone_applied_last;
+  assign tone_active = test_mode && ready && locked && tone_applied == tone_applied_last;
 
   tone_gen tone_gen (
     .clock(ref_clk), .reset(reset_ref), .enable(tone_active), .coefficient(tone_coefficient),
@@ -174,12 +180,12 @@ module altone_logic #(
   );
 
   // DIVIDER WORD
-  // The divider is set to 16 while kv is stepped, because its second cell runs at exactly a quarter of the
-  // oscillator only when N is a multiple of four. N is back several cycles before the loop closes.
-  assign n_program = kv != 2'b00 ? 5'd16 : n;
+  // The divider is set to 16 over the three counts, because its second cell runs at exactly a quarter of
+  // the oscillator only when N is a multiple of four. N is back several cycles before the loop closes.
+  assign n_program = gain_counting ? 5'd16 : n;
 
   p_register p_register (
-    .ref_clk, .fb_clk, .reset(reset_ref), .test_mode(tone_active), .divide, .n_program, .p
+    .ref_clk, .fb_clk, .reset(reset_ref), .direct(tone_active), .divide, .n_program, .p
   );
 
 endmodule

@@ -1,8 +1,10 @@
-// Band search: binary search on feedback edges at vmid, then the nearer of the two bands around the target.
+// Band search: binary search on feedback edges at vmid, the nearer of the two bands around the target, and
+// a coarse step of the header current where an end band misses.
 module band_search #(
   parameter int WINDOW = 256,        // reference cycles a count
   parameter int SETTLE = 4,          // reference cycles after each band change
   parameter int CAPTURE_RANGE = 10,  // largest distance of the kept count from WINDOW
+  parameter int COARSE_RANGE = 5,    // largest distance on an end band before hr steps
   parameter int EDGE_BITS = 4
 ) (
   input  logic                 clock,
@@ -12,6 +14,7 @@ module band_search #(
   input  logic [EDGE_BITS-1:0] edges,
   input  logic                 use_alternate,  // after a lock timeout on the kept band
   output logic [3:0]           band,
+  output logic [1:0]           hr,
   output logic                 done,
   output logic                 fail
 );
@@ -27,6 +30,12 @@ module band_search #(
   logic [3:0]             trial, result, step, kept, alternate;
   logic                   neighbour, faster, last_nearer;
   logic [COUNT_BITS:0]    total_distance, last_distance;
+  logic                   stepped, stepped_up;    // hr moved in this search, and its direction
+
+  // END OF A SEARCH
+  logic [3:0]             candidate;
+  logic [COUNT_BITS:0]    candidate_distance;
+  logic                   candidate_fast, finish, end_band, coarse_needed, coarse_up, coarse_blocked;
 
   function automatic logic [COUNT_BITS:0] distance(input logic [COUNT_BITS-1:0] value);
     logic signed [COUNT_BITS+1:0] offset;
@@ -42,6 +51,19 @@ module band_search #(
   assign last_distance = distance(last_count);
   assign last_nearer = last_distance <= total_distance;
 
+  // Band 15 too fast has no neighbour to count, so it ends the search at once.
+  assign finish = timer == TIMER_BITS'(WINDOW - 1) && state == COUNTING && (neighbour || (step == 4'b0001 && faster && trial == 4'b1111));
+  assign candidate = !neighbour || last_nearer ? (neighbour ? result : trial) : trial;
+  assign candidate_distance = !neighbour ? total_distance : last_nearer ? last_distance : total_distance;
+  assign candidate_fast = !neighbour ? faster : last_nearer ? last_count > COUNT_BITS'(WINDOW) : faster;
+
+  // COARSE STEP
+  // A slow ring (count below WINDOW) needs more header current, so hr + 1. hr moves one way only.
+  assign end_band = candidate == 4'b0000 || candidate == 4'b1111;
+  assign coarse_needed = end_band && candidate_distance > (COUNT_BITS + 1)'(COARSE_RANGE);
+  assign coarse_up = !candidate_fast;
+  assign coarse_blocked = (coarse_up ? hr == 2'b11 : hr == 2'b00) || (stepped && stepped_up != coarse_up);
+
   always_ff @(posedge clock or posedge reset) begin
     if (reset) begin
       state <= IDLE;
@@ -54,6 +76,9 @@ module band_search #(
       kept <= '0;
       alternate <= '0;
       neighbour <= 1'b0;
+      hr <= 2'b10;
+      stepped <= 1'b0;
+      stepped_up <= 1'b0;
       done <= 1'b0;
       fail <= 1'b0;
     end else if (abort) begin
@@ -69,6 +94,8 @@ module band_search #(
           result <= 4'b0000;
           step <= 4'b1000;
           neighbour <= 1'b0;
+          hr <= 2'b10;
+          stepped <= 1'b0;
           fail <= 1'b0;
         end
 
@@ -88,34 +115,36 @@ module band_search #(
             timer <= '0;
             state <= SETTLING;
 
+            // COARSE STEP AND A NEW SEARCH
+            if (finish && coarse_needed && !coarse_blocked) begin
+              hr <= coarse_up ? hr + 1'b1 : hr - 1'b1;
+              stepped <= 1'b1;
+              stepped_up <= coarse_up;
+              trial <= 4'b1000;
+              result <= 4'b0000;
+              step <= 4'b1000;
+              neighbour <= 1'b0;
+
+            // KEPT BAND
+            end else if (finish) begin
+              state <= IDLE;
+              kept <= candidate;
+              alternate <= !neighbour ? trial - 1'b1 : last_nearer ? trial : result;
+              fail <= coarse_needed || candidate_distance > (COUNT_BITS + 1)'(CAPTURE_RANGE);
+              done <= 1'b1;
+
             // BINARY SEARCH
-            if (!neighbour && step != 4'b0001) begin
+            end else if (!neighbour && step != 4'b0001) begin
               result <= faster ? trial : result;
               trial <= (faster ? trial : result) | (step >> 1);
               step <= step >> 1;
 
             // NEIGHBOUR ON THE OTHER SIDE
-            end else if (!neighbour) begin
-              last_count <= total;
-              if (faster && trial == 4'b1111) begin
-                state <= IDLE;
-                kept <= trial;
-                alternate <= trial - 1'b1;
-                fail <= total_distance > (COUNT_BITS + 1)'(CAPTURE_RANGE);
-                done <= 1'b1;
-              end else begin
-                neighbour <= 1'b1;
-                trial <= faster ? trial + 1'b1 : trial - 1'b1;
-                result <= trial;
-              end
-
-            // NEARER BAND
             end else begin
-              state <= IDLE;
-              kept <= last_nearer ? result : trial;
-              alternate <= last_nearer ? trial : result;
-              fail <= (last_nearer ? last_distance : total_distance) > (COUNT_BITS + 1)'(CAPTURE_RANGE);
-              done <= 1'b1;
+              last_count <= total;
+              neighbour <= 1'b1;
+              trial <= faster ? trial + 1'b1 : trial - 1'b1;
+              result <= trial;
             end
           end
         end

@@ -13,8 +13,10 @@ module control_registers (
   output logic              tone_select,
   output logic              band_override,
   output logic              icp_override,
+  output logic              hr_override,
   output logic [3:0]        override_band,
   output logic [3:0]        override_icp,
+  output logic [1:0]        override_hr,
   output logic              n_changed,
 
   // SELECTED TONE
@@ -24,6 +26,7 @@ module control_registers (
   output logic [14:0]       amplitude,
 
   // STATUS
+  input  logic              loop_closed,
   input  logic              lock,
   input  logic              lock_lost,
   input  logic              cal_fail,
@@ -31,6 +34,7 @@ module control_registers (
   input  logic              ready,
   input  logic [3:0]        band,
   input  logic [3:0]        icp,
+  input  logic [1:0]        hr,
   input  logic signed [12:0] difference,
   input  logic signed [4:0] trim_applied,
   input  logic signed [4:0] trim_direct,
@@ -53,7 +57,7 @@ module control_registers (
   logic [3:0]  tone_mash_shift [2];
   logic [14:0] tone_amplitude [2];
   logic [4:0]  new_n;
-  logic        new_test_mode, control_allowed, tone_allowed, tone_write, digits_write, refused;
+  logic        new_test_mode, control_allowed, tone_allowed, tone_write, digits_write, override_write, refused;
   logic        tone_index;
   logic [23:0] new_digits;
   logic [2:0]  new_shift;
@@ -88,13 +92,18 @@ module control_registers (
   assign new_b = 25'(coefficient_value(new_digits));
   assign tone_allowed = new_b > 0 && new_b < (25'sd1 <<< (5'd16 + 5'(new_shift)));
 
-  assign refused = reg_write && ((reg_address == CONTROL && !control_allowed) || (tone_write && !tone_allowed));
+  // Overrides stay as they are while the loop is closed in mission mode, because a new band, header step or
+  // pump current would move the running loop without a restart.
+  assign override_write = reg_address == OVERRIDE || (reg_address == CONTROL && reg_write_data[9:7] != control[9:7]);
+
+  assign refused = reg_write && ((reg_address == CONTROL && !control_allowed) || (tone_write && !tone_allowed) ||
+                                 (override_write && loop_closed && !test_mode));
 
   // REGISTERS
   always_ff @(posedge clock or posedge reset) begin
     if (reset) begin
       control <= 16'h0010;
-      override <= 16'h0030;
+      override <= 16'h0230;
       digits[0] <= TONE0_DIGITS;
       digits[1] <= TONE1_DIGITS;
       digit_shift[0] <= 3'd5;
@@ -112,10 +121,10 @@ module control_registers (
       if (reg_write && !refused) begin
         case (reg_address)
           CONTROL: begin
-            control <= {7'd0, reg_write_data[8:0]};
+            control <= {6'd0, reg_write_data[9:0]};
             n_changed <= new_n != control[4:0];
           end
-          OVERRIDE: override <= {8'd0, reg_write_data[7:0]};
+          OVERRIDE: override <= {6'd0, reg_write_data[9:0]};
           TONE0_B, TONE1_B: digits[tone_index] <= new_digits;
           TONE0_SHIFT, TONE1_SHIFT: begin
             digits[tone_index] <= new_digits;
@@ -143,8 +152,10 @@ module control_registers (
   assign tone_select = control[6];
   assign band_override = control[7];
   assign icp_override = control[8];
+  assign hr_override = control[9];
   assign override_band = override[3:0];
   assign override_icp = override[7:4];
+  assign override_hr = override[9:8];
 
   assign coefficient = digits[tone_select];
   assign coefficient_shift = digit_shift[tone_select];
@@ -165,7 +176,7 @@ module control_registers (
         TONE1_B:         reg_read_data <= digits[1][15:0];
         TONE1_SHIFT:     reg_read_data <= {1'b0, tone_mash_shift[1], digit_shift[1], digits[1][23:16]};
         TONE1_AMPLITUDE: reg_read_data <= {1'b0, tone_amplitude[1]};
-        STATUS:          reg_read_data <= {2'b00, icp, band, reg_error, ready, dcc_fail, cal_fail, loss_of_lock, lock};
+        STATUS:          reg_read_data <= {hr, icp, band, reg_error, ready, dcc_fail, cal_fail, loss_of_lock, lock};
         CAL_COUNT:       reg_read_data <= 16'(difference);
         TRIM:            reg_read_data <= {1'b0, trim_swapped, trim_direct, trim_applied};
         default:         reg_read_data <= '0;

@@ -1,4 +1,4 @@
-// Gain calibration: clk4 counts at vmid + 60 mV and vmid - 60 mV give the icp code.
+// Gain calibration: clk4 counts at vmid + 60 mV, vmid - 60 mV and vmid give the icp code at the lock point.
 module gain_cal #(
   parameter int SETTLE = 64,   // reference cycles after each kv step
   parameter int WINDOW = 512,  // reference cycles a count, a multiple of 4
@@ -13,6 +13,7 @@ module gain_cal #(
   input  logic                   abort,
   input  logic [4:0]             n,
   output logic [1:0]             kv,
+  output logic                   counting,    // the three counts, with the divider held at 16
   output logic                   done,
   output logic                   fail,
   output logic signed [BITS:0]   difference,
@@ -20,27 +21,36 @@ module gain_cal #(
 );
 
   localparam int TIMER_BITS = $clog2(WINDOW > SETTLE ? WINDOW : SETTLE);
-  localparam int QUOTIENT_LIMIT = 19;  // code 16, the first beyond the table
+  localparam int QUOTIENT_LIMIT = 19;     // code 16, the first beyond the table
   localparam int SCALE = 3 * WINDOW / 4;  // code 3 at the design D (WINDOW / 5) and N = 16
-  localparam int WIDE = BITS + 6;
+  localparam int TARGET = WINDOW / 4;     // clk4 edges a window for each unit of N
+  localparam int WIDE = 2 * BITS + 10;
 
-  typedef enum logic [2:0] {IDLE, SETTLE_HIGH, COUNT_HIGH, SETTLE_LOW, COUNT_LOW, STOP_LOW, DIVIDE} state_t;
+  typedef enum logic [3:0] {IDLE, SETTLE_HIGH, COUNT_HIGH, SETTLE_LOW, COUNT_LOW, SETTLE_MID, COUNT_MID, STOP_MID,
+                            PRODUCTS, CHECK, DIVIDE} state_t;
 
-  state_t                 state;
-  logic [TIMER_BITS-1:0]  timer;
-  logic                   enable;
-  logic [BITS-1:0]        clk4_count, count_read, start_count, high_count, low_count;
-  logic signed [BITS:0]   measured;
-  logic [WIDE-1:0]        remainder, divisor;
-  logic [4:0]             quotient;
+  state_t                     state;
+  logic [TIMER_BITS-1:0]      timer;
+  logic                       enable;
+  logic [BITS-1:0]            clk4_count, count_read, start_count, window_count, high_count, low_count;
+  logic signed [BITS+1:0]     chord, curvature, offset;
+  logic signed [WIDE-1:0]     chord_square, bend, slope_span, numerator, remainder, divisor;
+  logic [4:0]                 quotient;
 
   // CLK4 DOMAIN
   // The counter is stopped for STOP cycles before each read, so its synchronised bits are all settled.
   clk4_counter #(.BITS(BITS)) clk4_counter (.clk4, .reset(clk4_reset), .enable, .count(clk4_count));
   synchroniser #(.WIDTH(BITS)) count_synchroniser (.clock, .reset, .in(clk4_count), .out(count_read));
 
-  assign low_count = count_read - start_count;
-  assign measured = $signed({1'b0, low_count}) - $signed({1'b0, high_count});
+  assign window_count = count_read - start_count;
+
+  // PARABOLA TERMS
+  // chord D = low - high, curvature k = low + high - 2 mid, offset e = mid - 128 N
+  assign chord = $signed({2'b00, low_count}) - $signed({2'b00, high_count});
+  assign curvature = $signed({2'b00, low_count}) + $signed({2'b00, high_count}) - 2 * $signed({2'b00, window_count});
+  assign offset = $signed({2'b00, window_count}) - $signed((BITS + 2)'(TARGET) * $signed({1'b0, n}));
+
+  assign counting = state != IDLE && state != STOP_MID && state != PRODUCTS && state != CHECK && state != DIVIDE;
 
   // SEQUENCE
   always_ff @(posedge clock or posedge reset) begin
@@ -51,6 +61,11 @@ module gain_cal #(
       kv <= 2'b00;
       start_count <= '0;
       high_count <= '0;
+      low_count <= '0;
+      chord_square <= '0;
+      bend <= '0;
+      slope_span <= '0;
+      numerator <= '0;
       remainder <= '0;
       divisor <= '0;
       quotient <= '0;
@@ -92,7 +107,7 @@ module gain_cal #(
 
         SETTLE_LOW: begin
           if (timer == TIMER_BITS'(STOP)) begin
-            high_count <= low_count;
+            high_count <= window_count;
             start_count <= count_read;
           end
           if (timer == TIMER_BITS'(SETTLE - 1)) begin
@@ -103,24 +118,57 @@ module gain_cal #(
         end
 
         COUNT_LOW: if (timer == TIMER_BITS'(WINDOW - 1)) begin
-          state <= STOP_LOW;
+          state <= SETTLE_MID;
           timer <= '0;
           enable <= 1'b0;
           kv <= 2'b00;
         end
 
-        // D = count at vmid - 60 mV less count at vmid + 60 mV
-        STOP_LOW: if (timer == TIMER_BITS'(STOP)) begin
+        SETTLE_MID: begin
+          if (timer == TIMER_BITS'(STOP)) begin
+            low_count <= window_count;
+            start_count <= count_read;
+          end
+          if (timer == TIMER_BITS'(SETTLE - 1)) begin
+            state <= COUNT_MID;
+            timer <= '0;
+            enable <= 1'b1;
+          end
+        end
+
+        // The mid count ends at vmid, so vctrl has sat there for a whole window when the loop closes.
+        COUNT_MID: if (timer == TIMER_BITS'(WINDOW - 1)) begin
+          state <= STOP_MID;
+          timer <= '0;
+          enable <= 1'b0;
+        end
+
+        // D^2 and 4 k e, one product a cycle
+        STOP_MID: if (timer == TIMER_BITS'(STOP)) begin
+          state <= PRODUCTS;
+          difference <= (BITS + 1)'(chord);
+          chord_square <= WIDE'(chord) * WIDE'(chord);
+          bend <= 4 * (WIDE'(curvature) * WIDE'(offset));
+        end
+
+        // Q = D^2 - 4 k e = D D_lock, and the curvature bound 8 |k e| <= D^2
+        PRODUCTS: begin
+          state <= CHECK;
+          slope_span <= chord_square - bend;
+          numerator <= $signed(WIDE'(n)) * WIDE'(SCALE) * WIDE'(chord);
+          fail <= chord <= 0 || 2 * (bend < 0 ? -bend : bend) > chord_square;
+        end
+
+        // code = floor((384 N D + 5 Q) / (10 Q)) - 3 by repeated subtraction, stopped one past the table
+        CHECK: begin
           state <= DIVIDE;
-          difference <= measured;
-          remainder <= WIDE'(n) * WIDE'(SCALE) + WIDE'($unsigned(measured)) * WIDE'(5);
-          divisor <= WIDE'($unsigned(measured)) * WIDE'(10);
+          remainder <= numerator + 5 * slope_span;
+          divisor <= 10 * slope_span;
           quotient <= '0;
         end
 
-        // code = floor((384 N + 5 D) / (10 D)) - 3 by repeated subtraction, stopped one past the table
         DIVIDE: begin
-          if (difference <= 0) begin
+          if (chord <= 0 || slope_span <= 0) begin
             state <= IDLE;
             code <= 4'd15;
             fail <= 1'b1;

@@ -1,7 +1,8 @@
 // Start-up sequencer from reset to a trimmed, locked clock.
 module sequencer #(
   parameter int BIAS_CYCLES = 150,         // bias start-up and filter precharge to vmid
-  parameter int LOCK_TIMEOUT_WINDOWS = 8
+  parameter int LOCK_TIMEOUT_WINDOWS = 8,
+  parameter int PROOF_CYCLES = 4096        // lock held this long before the trim and READY
 ) (
   input  logic clock,
   input  logic reset,
@@ -28,15 +29,15 @@ module sequencer #(
   output logic cal_fail
 );
 
-  localparam int TIMER_BITS = $clog2(BIAS_CYCLES);
+  localparam int TIMER_BITS = $clog2(PROOF_CYCLES > BIAS_CYCLES ? PROOF_CYCLES : BIAS_CYCLES);
   localparam int WINDOW_BITS = $clog2(LOCK_TIMEOUT_WINDOWS + 1);
 
-  typedef enum logic [2:0] {PRECHARGE, SEARCH, CALIBRATE, ACQUIRE, RETRY, TRIM, READY, FAILED} state_t;
+  typedef enum logic [3:0] {PRECHARGE, SEARCH, CALIBRATE, ACQUIRE, PROVE, RETRY, TRIM, READY, FAILED} state_t;
 
   state_t                 state;
   logic [TIMER_BITS-1:0]  timer;
   logic [WINDOW_BITS-1:0] windows;
-  logic                   timed_out, lost;
+  logic                   timed_out, lost, restarted;
 
   assign timed_out = windows == WINDOW_BITS'(LOCK_TIMEOUT_WINDOWS) || feedback_lost;
 
@@ -58,6 +59,7 @@ module sequencer #(
       loop_closed <= 1'b0;
       ready <= 1'b0;
       cal_fail <= 1'b0;
+      restarted <= 1'b0;
     end else begin
       start <= 1'b0;
       search_start <= 1'b0;
@@ -67,13 +69,21 @@ module sequencer #(
       timer <= timer + 1'b1;
       if (window_done) windows <= windows + 1'b1;
 
-      if (restart || (lost && (state == TRIM || state == READY))) begin
+      // RESTARTS
+      // Every restart on a loss of lock is counted until READY is reached again, and the second one ends in
+      // FAILED, so a loop that cannot hold lock never reaches READY. A change of N starts afresh.
+      if (restart || (lost && (state == PROVE || state == TRIM || state == READY) && !restarted)) begin
         state <= PRECHARGE;
         timer <= '0;
         cal <= 1'b1;
         abort <= 1'b1;
         loop_closed <= 1'b0;
         ready <= 1'b0;
+        restarted <= !restart;
+      end else if (lost && (state == PROVE || state == TRIM || state == READY)) begin
+        state <= FAILED;
+        abort <= 1'b1;
+        cal_fail <= 1'b1;
       end else begin
         case (state)
           // BIAS WAIT AND PRECHARGE
@@ -104,8 +114,8 @@ module sequencer #(
           // LOCK WAIT
           // A timeout on the kept band precharges again and tries the band on the other side of the target.
           ACQUIRE: if (lock) begin
-            state <= TRIM;
-            trim_start <= 1'b1;
+            state <= PROVE;
+            timer <= '0;
           end else if (timed_out && !use_alternate) begin
             state <= RETRY;
             timer <= '0;
@@ -115,6 +125,16 @@ module sequencer #(
           end else if (timed_out) begin
             state <= FAILED;
             cal_fail <= 1'b1;
+          end
+
+          // PROOF OF LOCK
+          // In test mode a loss of lock here returns to the lock wait without a restart.
+          PROVE: if (!lock) begin
+            state <= ACQUIRE;
+            windows <= '0;
+          end else if (timer == TIMER_BITS'(PROOF_CYCLES - 1)) begin
+            state <= TRIM;
+            trim_start <= 1'b1;
           end
 
           RETRY: if (timer == TIMER_BITS'(BIAS_CYCLES - 1)) begin
@@ -128,6 +148,7 @@ module sequencer #(
           TRIM: if (trim_done) begin
             state <= READY;
             ready <= 1'b1;
+            restarted <= 1'b0;
           end
 
           READY, FAILED: ;

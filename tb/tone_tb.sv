@@ -34,7 +34,7 @@ module tone_tb;
   );
 
   p_register p_register (
-    .ref_clk, .fb_clk, .reset, .test_mode, .divide, .n_program(5'd16), .p
+    .ref_clk, .fb_clk, .reset, .direct(test_mode), .divide, .n_program(5'd16), .p
   );
 
   // CLOCKS

@@ -1,24 +1,47 @@
-"""Gain calibration: icp code from the clk4 count difference at vmid +- 60 mV.
+"""Gain calibration: icp code from three clk4 counts at vmid - 60 mV, vmid and vmid + 60 mV.
 
-D = count(kv1) - count(kv0), each over 512 reference cycles of clk4 (oscillator / 4).
-The design loop (30 uA at -2.0 GHz/V, N = 16, 120 mV step) gives D = 102.4, and
+Each count is of clk4 (oscillator / 4) over 512 reference cycles, taken after a 64-cycle settle
+wait: c_low at kv1 (vmid - 60 mV), c_high at kv0 (vmid + 60 mV) and c_mid at vmid. The target
+count is T = 128 N (2048 at N = 16, 4.8 GHz). In steps of 60 mV from vmid the parabola through
+the counts and its lock point x are
 
-    code = round(38.4 N / D) - 3 = floor((384 N + 5 D) / (10 D)) - 3,   Icp = 15 uA + 5 uA code.
+    D = c_low - c_high,   k = c_low + c_high - 2 c_mid,   e = c_mid - T,
+    c(x) = c_mid - D x / 2 + k x^2 / 2,   x = 2 e / D,
 
-Each count can be one clk4 edge above or below the true count, so D is within two counts of its
-true value, 4.0 % of the 49.7 counts at -0.97 GHz/V.
+and the slope over the full 120 mV span at the lock point is D_lock = D - 2 k x. The logic holds
+every term as an integer by carrying
+
+    Q = D D_lock = D^2 - 4 k e,
+
+so the code, round(38.4 N / D_lock) - 3 with Icp = 15 uA + 5 uA code, is
+
+    code = floor((384 N D + 5 Q) / (10 Q)) - 3.
+
+cal_fail is set, with the code clamped to 0 or 15, when
+
+    D <= 0 or Q <= 0                           (code 15)
+    8 |k e| > D^2                              (|2 k x| above D / 2, code kept)
+    code < 0 or code > 15                      (D_lock outside the table)
+
+With no curvature (k = 0) the rule is the chord's, floor((384 N + 5 D) / (10 D)) - 3, which
+icp_code gives. The design loop (30 uA at -2.0 GHz/V, N = 16, 120 mV span) gives D = 102.4 and
+code 3. Each count can be one clk4 edge above or below its true value, because the enable is
+synchronised into clk4 at both ends of the window.
 """
 
 import sys
 
 WINDOW = 512
 SETTLE = 64
-STEP_V = 0.12
+COUNTS = 3
+STEP_V = 0.12                # full span, vmid - 60 mV to vmid + 60 mV
 REFERENCE_HZ = 300e6
 DESIGN_ICP_A = 30e-6
 DESIGN_KVCO_HZ_PER_V = -2.0e9
 DESIGN_N = 16
 CODES = 16
+COUNT_BITS = 12
+QUOTIENT_LIMIT = 19          # the divider in the logic stops one past the table
 
 
 def count(frequency_hz, window=WINDOW, reference_hz=REFERENCE_HZ):
@@ -28,24 +51,81 @@ def count(frequency_hz, window=WINDOW, reference_hz=REFERENCE_HZ):
     return int(frequency_hz / 4 * window / reference_hz)
 
 
+def target_count(n, window=WINDOW):
+    return window // 4 * n
+
+
 def design_difference(window=WINDOW):
     return window * abs(DESIGN_KVCO_HZ_PER_V) * STEP_V / (4 * REFERENCE_HZ)
 
 
-def icp_code(difference, n, window=WINDOW):
+def _whole(value, what, low, high):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{what} must be a whole number, not {value!r}")
+    if not low <= value <= high:
+        raise ValueError(f"{what} {value} outside {low} to {high}")
+    return value
+
+
+def terms(count_low, count_mid, count_high, n, window=WINDOW):
+    """(D, k, e, Q) of the three counts, as the logic holds them."""
+    if window % 4:
+        raise ValueError("the window must be a multiple of 4 reference cycles")
+    top = (1 << COUNT_BITS) - 1
+    low = _whole(count_low, "count_low", 0, top)
+    mid = _whole(count_mid, "count_mid", 0, top)
+    high = _whole(count_high, "count_high", 0, top)
+    n = _whole(n, "N", 1, 31)
+    chord = low - high
+    curvature = low + high - 2 * mid
+    offset = mid - target_count(n, window)
+    return chord, curvature, offset, chord * chord - 4 * curvature * offset
+
+
+def _code(chord, span, n, window):
+    """(code, cal_fail) from D and Q > 0 by the logic's division."""
+    quotient = min((3 * window // 4 * n * chord + 5 * span) // (10 * span), QUOTIENT_LIMIT)
+    if quotient < 3:
+        return 0, True
+    if quotient == QUOTIENT_LIMIT:
+        return CODES - 1, True
+    return quotient - 3, False
+
+
+def icp_code_from_counts(count_low, count_mid, count_high, n, window=WINDOW):
     """(code, cal_fail) exactly as the logic computes it."""
+    chord, curvature, offset, span = terms(count_low, count_mid, count_high, n, window)
+    if chord <= 0 or span <= 0:
+        return CODES - 1, True
+    code, failed = _code(chord, span, n, window)
+    return code, failed or 8 * abs(curvature * offset) > chord * chord
+
+
+def slope_counts(count_low, count_mid, count_high, n, window=WINDOW):
+    """D_lock, the count difference over the full span at the lock point."""
+    chord, _, _, span = terms(count_low, count_mid, count_high, n, window)
+    if chord <= 0:
+        raise ValueError(f"no lock point with a chord of {chord}")
+    return span / chord
+
+
+def lock_point_steps(count_low, count_mid, count_high, n, window=WINDOW):
+    """x, the lock point in 60 mV steps from vmid (positive above vmid)."""
+    chord, _, offset, _ = terms(count_low, count_mid, count_high, n, window)
+    if chord <= 0:
+        raise ValueError(f"no lock point with a chord of {chord}")
+    return 2 * offset / chord
+
+
+def icp_code(difference, n, window=WINDOW):
+    """(code, cal_fail) of the chord alone, the rule with no curvature."""
     difference = int(difference)
     n = int(n)
     if window % 4:
         raise ValueError("the window must be a multiple of 4 reference cycles")
     if difference <= 0:
         return CODES - 1, True
-    code = (3 * window // 4 * n + 5 * difference) // (10 * difference) - 3
-    if code < 0:
-        return 0, True
-    if code > CODES - 1:
-        return CODES - 1, True
-    return code, False
+    return _code(difference, difference * difference, n, window)
 
 
 def icp_amps(code):
@@ -53,12 +133,27 @@ def icp_amps(code):
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python -m altone.calibration DIFFERENCE N")
-    code, failed = icp_code(int(argv[0]), int(argv[1]))
+    if len(argv) == 2:
+        difference, n = int(argv[0]), int(argv[1])
+        code, failed = icp_code(difference, n)
+        print(f"window = {WINDOW}")
+        print(f"icp_code = {code}")
+        print(f"cal_fail = {int(failed)}")
+        print("note: chord rule, no curvature")
+        return
+    if len(argv) != 4:
+        raise SystemExit("usage: python -m altone.calibration COUNT_LOW COUNT_MID COUNT_HIGH N")
+    low, mid, high, n = (int(value) for value in argv)
+    code, failed = icp_code_from_counts(low, mid, high, n)
     print(f"window = {WINDOW}")
     print(f"icp_code = {code}")
     print(f"cal_fail = {int(failed)}")
+    if low - high > 0:
+        print(f"slope_counts = {slope_counts(low, mid, high, n):.4f}")
+        print(f"lock_point_steps = {lock_point_steps(low, mid, high, n):.4f}")
+    else:
+        print("slope_counts = nan")
+        print("lock_point_steps = nan")
 
 
 if __name__ == "__main__":

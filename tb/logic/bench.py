@@ -8,7 +8,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
-from plant import REFERENCE_PERIOD, DutySensor, Plant, PlantError, signed_code
+from plant import REFERENCE_PERIOD, VMID, DutySensor, Plant, PlantError, signed_code
 
 STEP = 1e-15   # the harness runs at 1 fs precision
 FLAGS = ("cal", "lock", "ready", "loss_of_lock", "cal_fail", "dcc_fail", "reg_error")
@@ -103,6 +103,10 @@ class Bench:
         self.violations = []
         self.bands_tried = set()   # bands in which the loop was closed
         self.released = None
+        self.closing_vctrl = []    # (time, vctrl) as cal falls
+        self.launched = {16}       # every word offered to the p register's capture
+        self.captured = set()
+        self.odd_edges = []        # reference cycles in lock with other than one feedback edge
 
     # START
     async def start(self, hold_cycles=4):
@@ -118,7 +122,7 @@ class Bench:
         for _ in range(hold_cycles):
             await RisingEdge(dut.ref_clk)
         self.plant = Plant(self.curve, time=now(), reference_start=now(), **self.plant_options)
-        for task in (self._watch_flags, self._drive_loop, self._drive_comparator, self._watch_swap):
+        for task in (self._watch_flags, self._drive_loop, self._drive_comparator, self._watch_swap, self._watch_launch):
             cocotb.start_soon(self._guard(task))
         await FallingEdge(dut.ref_clk)
         dut.reset.value = 0
@@ -143,8 +147,11 @@ class Bench:
             controls = known(dut.plant_controls)
             start, cal, kv = controls >> 16 & 1, controls >> 15 & 1, controls >> 13 & 3
             band, icp, p = controls >> 9 & 15, controls >> 5 & 15, controls & 31
+            hr = controls >> 17 & 3
             plant.advance_to(now())
-            plant.set_controls(start, cal, kv, band, icp)
+            if plant.cal and not cal:
+                self.closing_vctrl.append((now(), plant.vctrl))
+            plant.set_controls(start, cal, kv, band, icp, hr)
             if not cal:
                 self.bands_tried.add(band)
             if not plant.running:
@@ -172,6 +179,7 @@ class Bench:
             await ReadOnly()
             p = known(dut.p)
             self.words[p] += 1
+            self.captured.add(p)
             plant.feedback_edge(p)
 
     async def _drive_comparator(self):
@@ -194,6 +202,24 @@ class Bench:
             await ReadOnly()
             if dut.cmpclk.value == 1:
                 self.violations.append(f"swap changed while cmpclk was high at {now() * 1e9:.1f} ns")
+
+    async def _watch_launch(self):
+        register = self.dut.dut.p_register
+        while True:
+            await First(register.launch.value_change, register.word.value_change)
+            await ReadOnly()
+            self.launched.update((known(register.launch), known(register.word)))
+
+    def watch_edges(self):
+        cocotb.start_soon(self._guard(self._watch_edges))
+
+    async def _watch_edges(self):
+        dut = self.dut
+        while True:
+            await dut.dut.edges.value_change
+            await ReadOnly()
+            if dut.dut.locked.value == 1 and dut.dut.tone_active.value == 1 and known(dut.dut.edges) != 1:
+                self.odd_edges.append(f"{known(dut.dut.edges)} at {now() * 1e9:.1f} ns")
 
     async def _watch_flags(self):
         dut = self.dut
@@ -258,6 +284,10 @@ class Bench:
     # COMMON CHECKS
     def check_stand_ins(self):
         self.case.check(not self.plant.violations, f"controls the plant accepts: {self.plant.violations[:3]}")
+        far = [(f"{time * 1e6:.2f} us", f"{vctrl:.4f} V") for time, vctrl in self.closing_vctrl if abs(vctrl - VMID) > 1e-3]
+        self.case.check(not far, f"vctrl within 1 mV of vmid as the loop closes: {far[:3]}")
+        stray = sorted(self.captured - self.launched)
+        self.case.check(not stray, f"every captured p a launched word: {stray}")
         self.case.check(not self.violations, f"corrector controls as specified: {self.violations[:3]}")
 
     def check_no_flag(self, *names):

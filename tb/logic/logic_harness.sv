@@ -25,16 +25,17 @@ module logic_harness;
   logic        start, cal;
   logic [1:0]  kv;
   logic [3:0]  band, icp;
+  logic [1:0]  hr;
   logic [4:0]  p;
   logic [3:0]  code_up, code_dn;
   logic        cmpclk, swap;
   logic        lock, ready, loss_of_lock, cal_fail, dcc_fail, reg_error;
 
   // One read gives the oscillator and divider stand-ins all they follow.
-  logic [16:0] plant_controls;
+  logic [18:0] plant_controls;
   logic [8:0]  trim_controls;
   logic [6:0]  flags;
-  assign plant_controls = {start, cal, kv, band, icp, p};
+  assign plant_controls = {hr, start, cal, kv, band, icp, p};
   assign trim_controls = {swap, code_up, code_dn};
   assign flags = {cal, lock, ready, loss_of_lock, cal_fail, dcc_fail, reg_error};
 

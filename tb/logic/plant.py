@@ -31,9 +31,13 @@ class BandCurve:
     step: float          # frequency ratio of neighbouring bands, less one
     kvco: float = -2.0e9
     bands: int = 16
+    bend: float = 0.0    # Hz/V^2, so Kvco grows by 2 bend (vctrl - vmid)
 
     def frequency(self, band, vctrl):
-        return self.at_vmid(band) + self.kvco * (vctrl - VMID)
+        return self.at_vmid(band) + self.kvco * (vctrl - VMID) + self.bend * (vctrl - VMID) ** 2
+
+    def slope(self, vctrl):
+        return self.kvco + 2 * self.bend * (vctrl - VMID)
 
     def at_vmid(self, band):
         if not 0 <= band < self.bands:
@@ -44,7 +48,11 @@ class BandCurve:
         return min(range(self.bands), key=lambda band: abs(self.at_vmid(band) - target))
 
     def lock_voltage(self, band, target):
-        return VMID + (target - self.at_vmid(band)) / self.kvco
+        gap = target - self.at_vmid(band)
+        if self.bend == 0:
+            return VMID + gap / self.kvco
+        root = math.sqrt(self.kvco ** 2 + 4 * self.bend * gap)
+        return VMID + (math.copysign(root, self.kvco) - self.kvco) / (2 * self.bend)
 
     @classmethod
     def spanning(cls, low, high, kvco, bands=16):
@@ -163,6 +171,7 @@ class Plant:
     leak: float = 0.0              # extra pump current, sets a static phase error
     pump_enabled: bool = True
     frequency_factor: float = 1.0
+    coarse_ratio: float = 1.09     # frequency ratio of neighbouring header steps
 
     time: float = 0.0
     phase: float = 0.0             # oscillator cycles
@@ -173,6 +182,7 @@ class Plant:
     kv: int = 0
     band: int = 0
     icp: int = 3
+    hr: int = 2
     modes: list = field(default_factory=list)
     reference_edges: int = 0       # reference edges already taken by the detector
     violations: list = field(default_factory=list)
@@ -182,7 +192,7 @@ class Plant:
         self.reference_edges = self._edges_before(self.time)
 
     # CONTROLS
-    def set_controls(self, start, cal, kv, band, icp):
+    def set_controls(self, start, cal, kv, band, icp, hr=2):
         if kv == 3:
             self.violations.append(f"kv = 11 at {self.time * 1e9:.3f} ns")
         if cal and not self.cal:
@@ -192,7 +202,7 @@ class Plant:
             self.detector = 0
         if not start and not self.running:
             self.running = True
-        self.cal, self.kv, self.band, self.icp = bool(cal), kv, band, icp
+        self.cal, self.kv, self.band, self.icp, self.hr = bool(cal), kv, band, icp, hr
 
     def start_divider(self, first_count):
         self.fb_phase = self.phase + first_count
@@ -200,8 +210,12 @@ class Plant:
     def control_voltage(self):
         return self.vctrl if self.cal else self.filter.vctrl(self.modes)
 
+    def factor(self):
+        """Frequency factor of the pulled oscillator and the header step."""
+        return self.frequency_factor * self.coarse_ratio ** (self.hr - 2)
+
     def frequency(self):
-        return self.frequency_factor * self.curve.frequency(self.band, self.control_voltage())
+        return self.factor() * self.curve.frequency(self.band, self.control_voltage())
 
     def cal_target(self):
         step = {0: 0.0, 1: KV_STEP, 2: -KV_STEP}.get(self.kv, 0.0)
@@ -226,7 +240,9 @@ class Plant:
         if not self.running:
             return state, 0.0
         f_vmid = self.curve.at_vmid(self.band)
-        return state, self.frequency_factor * (f_vmid * h + self.curve.kvco * (area - VMID * h))
+        # The bend is taken at the mean vctrl of the span, which is close for spans of one feedback period.
+        mean = area / h - VMID if h > 0 else 0.0
+        return state, self.factor() * (f_vmid * h + self.curve.kvco * (area - VMID * h) + self.curve.bend * mean * mean * h)
 
     def _advance(self, h):
         state, gained = self._span(h)
@@ -279,7 +295,7 @@ class Plant:
         for _ in range(30):
             state, gained = self._span(h)
             vctrl = state if self.cal else self.filter.vctrl(state)
-            rate = self.frequency_factor * (f_vmid + self.curve.kvco * (vctrl - VMID))
+            rate = self.factor() * (f_vmid + self.curve.kvco * (vctrl - VMID) + self.curve.bend * (vctrl - VMID) ** 2)
             if rate <= 0:
                 raise PlantError(f"oscillator frequency {rate:.4g} Hz is not positive")
             miss = self.phase + gained - target

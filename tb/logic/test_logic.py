@@ -2,7 +2,7 @@ import math
 
 from cocotb.triggers import FallingEdge, RisingEdge
 
-from altone.calibration import WINDOW, icp_code
+from altone.calibration import WINDOW, icp_code_from_counts
 
 from bench import (CAL_COUNT, CLEAR, CONTROL, OVERRIDE, STATUS, TONE0_AMPLITUDE, TONE0_B, TONE0_SHIFT,
                    TONE1_AMPLITUDE, TONE1_B, TONE1_SHIFT, TRIM, Bench, logic_case, now, signed)
@@ -12,12 +12,13 @@ from plant import (DESIGN_GAIN, REFERENCE_PERIOD, WINDOW_HIGH, WINDOW_LOW, BandC
 MISSION = 16 / REFERENCE_PERIOD
 SLOW_HOT_KVCO = -0.97e9
 LOCK_LIMIT = 25e-6           # reset to lock, band search and calibration included
-READY_LIMIT = 30e-6
+READY_LIMIT = 40e-6          # with the 4096-cycle proof of lock
 SLIP_LIMIT = 1.4e-6          # design review C5
 WATCHDOG_LIMIT = 1e-6
-TONE_CYCLES = 65536
+TONE_CYCLES = 16384
 
 RESET_CONTROL = 0x0010
+RESET_OVERRIDE = 0x0230
 RESET_TONE = {TONE0_B: 0x3D68, TONE0_SHIFT: 0x2DC6, TONE0_AMPLITUDE: 10000,
               TONE1_B: 0x8EAC, TONE1_SHIFT: 0x0093, TONE1_AMPLITUDE: 7000}
 
@@ -29,6 +30,24 @@ def kvco_for(difference):
 
 def loop_gain(icp, kvco, n=16):
     return pump_current(icp) * abs(kvco) / n / DESIGN_GAIN
+
+
+def calibration_counts(bench):
+    """(low, mid, high) clk4 counts that the logic kept from its last calibration."""
+    gain = bench.dut.dut.gain_cal
+    return int(gain.low_count.value), int(gain.window_count.value), int(gain.high_count.value)
+
+
+def check_rtl_pick(bench, n=16):
+    """The logic's icp code and cal_fail against the model's rule at the logic's own counts."""
+    counts = calibration_counts(bench)
+    code, failed = icp_code_from_counts(*counts, n)
+    picked = int(bench.dut.dut.gain_code.value)
+    bench.case.figure("calibration_counts", "{} {} {}".format(*counts))
+    bench.case.check(picked == code, f"logic's code {picked} is the rule's {code} for counts {counts}, N = {n}")
+    bench.case.check(int(bench.dut.dut.gain_fail.value) == int(failed),
+                     f"logic's gain fail {int(bench.dut.dut.gain_fail.value)} is the rule's {int(failed)}")
+    return counts, code, failed
 
 
 def coefficient(b_register, shift_register):
@@ -123,8 +142,8 @@ def end_band_case(n, name):
             await hold_lock(bench, 256)
         case.check(bench.output("p") == n, f"p holds N = {n}")
         difference = signed(await bench.read(CAL_COUNT), 16)
-        code = icp_code(difference, n)[0]
-        case.check(bench.output("icp") == code, f"icp {bench.output('icp')} is the rule's {code} for D = {difference}, N = {n}")
+        _, code, _ = check_rtl_pick(bench, n)
+        case.check(bench.output("icp") == code, f"icp {bench.output('icp')} is the rule's {code}, N = {n}")
         case.figure("icp_code", f"{bench.output('icp')} at D = {difference}")
         bench.check_no_flag("cal_fail", "loss_of_lock", "reg_error")
         bench.check_stand_ins()
@@ -181,10 +200,10 @@ async def test_filter_at_zero(dut, case):
 
 # GAIN CALIBRATION
 
-def gain_case(name, kvco, expect_in_table, neighbours=False, codes=(), resolution=None):
+def gain_case(name, kvco, expect_in_table, neighbours=False, codes=(), resolution=None, curve=None):
     @logic_case(name)
-    async def body(dut, case):
-        curve = BandCurve.around(MISSION, 6, 0.2, 0.03, kvco)
+    async def body(dut, case, curve=curve):
+        curve = curve or BandCurve.around(MISSION, 6, 0.2, 0.03, kvco)
         bench = Bench(dut, case, curve)
         await bench.start()
         ideal = WINDOW * REFERENCE_PERIOD * abs(kvco) * 0.12 / 4
@@ -194,7 +213,7 @@ def gain_case(name, kvco, expect_in_table, neighbours=False, codes=(), resolutio
             await bench.wait_for("cal_fail", 1, LOCK_LIMIT)
             await bench.cycles(64)
         difference = signed(await bench.read(CAL_COUNT), 16)
-        code, failed = icp_code(difference, 16)
+        counts, code, failed = check_rtl_pick(bench)
         case.figure("count_difference", f"{difference} (ideal {ideal:.2f})")
         case.figure("icp_code", bench.output("icp"))
         case.check(abs(difference - ideal) < 2.0, f"CAL_COUNT {difference} within two counts of {ideal:.2f}")
@@ -209,10 +228,15 @@ def gain_case(name, kvco, expect_in_table, neighbours=False, codes=(), resolutio
         status = await bench.read(STATUS)
         case.check(status >> 10 & 15 == bench.output("icp"), "STATUS icp matches the icp output")
         if expect_in_table:
-            readings = range(math.floor(ideal) - 1, math.ceil(ideal) + 2) if neighbours else (difference,)
-            for reading in readings:
-                gain = loop_gain(icp_code(reading, 16)[0], kvco)
-                case.check(0.75 <= gain <= 1.33, f"loop gain {gain:.3f} at D = {reading} inside 0.75 to 1.33")
+            # each count one off in turn, with the loop gain taken at the plant's own lock point
+            slope = curve.slope(curve.lock_voltage(curve.nearest_band(MISSION), MISSION))
+            variants = [counts]
+            if neighbours:
+                variants += [tuple(c + (delta if i == j else 0) for j, c in enumerate(counts))
+                             for i in range(3) for delta in (-1, 1)]
+            for variant in variants:
+                gain = loop_gain(icp_code_from_counts(*variant, 16)[0], slope)
+                case.check(0.75 <= gain <= 1.33, f"loop gain {gain:.3f} at counts {variant} inside 0.75 to 1.33")
             bench.check_no_flag("cal_fail")
         bench.check_stand_ins()
     return body
@@ -224,7 +248,10 @@ test_gain_table_low_end = gain_case("gain_table_low_end", kvco_for(35.5), True, 
 test_gain_table_high_end = gain_case("gain_table_high_end", kvco_for(243.4), True, codes=(0,))
 test_gain_beyond_slow = gain_case("gain_beyond_table_slow_ring", kvco_for(24.0), False)
 test_gain_beyond_fast = gain_case("gain_beyond_table_fast_ring", kvco_for(270.0), False)
-test_gain_slow_hot = gain_case("gain_slow_hot_count_one_off", SLOW_HOT_KVCO, True, neighbours=True, resolution=0.05)
+# The slow_hot ring bends: its chord reads 1.15 GHz/V while the lock point 0.07 V below vmid has 1.32.
+SLOW_HOT_BENT = BandCurve(MISSION / 1.04 ** 0.45 * 1.04 ** 6, 0.04, -1.15e9, bend=1.25e9)
+test_gain_slow_hot = gain_case("gain_slow_hot_count_one_off", -1.15e9, True, neighbours=True, resolution=0.05,
+                               curve=SLOW_HOT_BENT)
 
 
 # LOCK DETECTION
@@ -456,7 +483,7 @@ async def test_register_read_back(dut, case):
     await bench.cycles(16)
     writes = [
         (OVERRIDE, 0x00A5), (CONTROL, 0x01CD), (OVERRIDE, 0x005A), (CONTROL, 0x0030), (CONTROL, RESET_CONTROL),
-        (OVERRIDE, 0x0030),
+        (OVERRIDE, 0x0312), (OVERRIDE, RESET_OVERRIDE), (CONTROL, 0x0210), (CONTROL, RESET_CONTROL),
         (TONE0_B, 0x8EAC), (TONE0_B, RESET_TONE[TONE0_B]), (TONE0_SHIFT, 0x54C6), (TONE0_SHIFT, RESET_TONE[TONE0_SHIFT]),
         (TONE0_AMPLITUDE, 0x2AAA), (TONE0_AMPLITUDE, 0x5555), (TONE0_AMPLITUDE, RESET_TONE[TONE0_AMPLITUDE]),
         (TONE1_B, 0x3D68), (TONE1_B, RESET_TONE[TONE1_B]), (TONE1_SHIFT, 0x3B93), (TONE1_SHIFT, RESET_TONE[TONE1_SHIFT]),
@@ -512,4 +539,154 @@ async def test_register_refused(dut, case):
     case.check(bench.output("p") == 16 and bench.output("band") == band and bench.output("icp") == icp,
                "p, band and icp untouched")
     bench.check_no_flag("loss_of_lock", "cal_fail")
+    bench.check_stand_ins()
+
+
+# COARSE STEP
+
+def coarse_case(n, side, miss, expect_hr, expect_fail=False):
+    """The end band misses the target by miss (a fraction of frequency): slow at band 0, fast at band 15."""
+    name = f"coarse_n{n}_{'slow' if side == 'slow' else 'fast'}_{round(miss * 1000)}permille_{'fails' if expect_fail else f'hr{expect_hr:02b}'}"
+
+    @logic_case(name)
+    async def body(dut, case):
+        target = n / REFERENCE_PERIOD
+        if side == "slow":
+            curve = BandCurve(target / (1 + miss), 0.04, SLOW_HOT_KVCO)
+        else:
+            curve = BandCurve(target * (1 + miss) * 1.04 ** 15, 0.04, SLOW_HOT_KVCO)
+        bench = Bench(dut, case, curve)
+        await bench.start()
+        if n != 16:
+            await bench.cycles(4)
+            await bench.write(CONTROL, n)
+        if expect_fail:
+            failed = await bench.wait_for("cal_fail", 1, LOCK_LIMIT)
+            case.check(failed is not None, "cal_fail raised with hr at its end")
+            case.check(bench.output("hr") == expect_hr, f"hr {bench.output('hr'):02b} at its end {expect_hr:02b}")
+            case.check(not bench.changes("ready", 1), "ready never raised")
+            bench.check_stand_ins()
+            return
+        steps = bench.plant.coarse_ratio ** (expect_hr - 2)
+        nearest = min(range(16), key=lambda band: abs(curve.at_vmid(band) * steps - target))
+        locked = await bench.wait_for("lock", 1, LOCK_LIMIT)
+        if case.check(locked is not None, f"lock within {LOCK_LIMIT * 1e6:.0f} us of reset"):
+            case.figure("lock_us", f"{(locked - bench.released) * 1e6:.2f}")
+            vctrl = bench.plant.control_voltage()
+            case.figure("vctrl_at_lock_v", f"{vctrl:.3f}")
+            case.check(WINDOW_LOW <= vctrl <= WINDOW_HIGH, f"vctrl {vctrl:.3f} V inside the window at lock")
+            case.check(bench.output("band") == nearest, f"kept band {bench.output('band')} is the nearest, {nearest}")
+        case.check(bench.output("hr") == expect_hr, f"hr {bench.output('hr'):02b} is {expect_hr:02b}")
+        status = await bench.read(STATUS)
+        case.check(status >> 14 == bench.output("hr"), f"STATUS {status:#06x} reports hr")
+        case.figure("hr", f"{bench.output('hr'):02b}")
+        bench.check_no_flag("cal_fail", "loss_of_lock", "reg_error")
+        bench.check_stand_ins()
+    return body
+
+
+test_coarse_n16_slow_3 = coarse_case(16, "slow", 0.03, 0b11)
+test_coarse_n16_slow_10 = coarse_case(16, "slow", 0.10, 0b11)
+test_coarse_n16_fast_3 = coarse_case(16, "fast", 0.03, 0b01)
+test_coarse_n16_fast_10 = coarse_case(16, "fast", 0.10, 0b01)
+test_coarse_n11_slow_3 = coarse_case(11, "slow", 0.03, 0b11)
+test_coarse_n11_slow_10 = coarse_case(11, "slow", 0.10, 0b11)
+test_coarse_n11_fast_3 = coarse_case(11, "fast", 0.03, 0b01)
+test_coarse_n11_fast_10 = coarse_case(11, "fast", 0.10, 0b01)
+# within five counts (1.5 %) the nominal step stays
+test_coarse_n16_slow_within = coarse_case(16, "slow", 0.015, 0b10)
+test_coarse_n11_fast_within = coarse_case(11, "fast", 0.015, 0b10)
+# two steps needed, and only one is left
+test_coarse_at_end = coarse_case(16, "slow", 0.20, 0b11, expect_fail=True)
+
+
+# PROOF OF LOCK
+
+def dead_pump_case(error):
+    name = f"dead_pump_{abs(error) * 1e4:.0f}e-4_{'fast' if error > 0 else 'slow'}_never_ready"
+
+    @logic_case(name, timeout_us=200)
+    async def body(dut, case):
+        offset = -math.log(1 + error) / math.log(1.04)
+        bench = Bench(dut, case, curve_for_band(5, offset), pump_enabled=False)
+        await bench.start()
+        failed = await bench.wait_for("cal_fail", 1, 150e-6)
+        case.check(failed is not None, "cal_fail raised for a dead pump")
+        if failed is not None:
+            case.figure("cal_fail_us", f"{(failed - bench.released) * 1e6:.2f}")
+        await bench.cycles(256)
+        case.check(bench.flag("cal_fail") == 1, "cal_fail stays set")
+        case.check(not bench.changes("ready", 1), "ready never raised")
+        case.figure("lock_rises", len(bench.changes("lock", 1)))
+        bench.check_stand_ins()
+    return body
+
+
+test_dead_pump_5 = dead_pump_case(0.0005)
+test_dead_pump_20 = dead_pump_case(-0.002)
+test_dead_pump_30 = dead_pump_case(0.003)
+
+
+# OVERRIDES WHILE CLOSED
+
+def override_refused_case(what, override_value, control_bit, output, shift, width):
+    @logic_case(f"{what}_override_refused_while_closed")
+    async def body(dut, case):
+        bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9))
+        await bench.start()
+        if not (await reach_lock(bench) and await reach_ready(bench)):
+            return
+        since = now()
+        before = bench.output(output)
+        for address, value, label in ((OVERRIDE, override_value, "OVERRIDE"),
+                                      (CONTROL, RESET_CONTROL | 1 << control_bit, "CONTROL enable")):
+            stored = await bench.read(address)
+            await bench.write(address, value)
+            await bench.cycles(2)
+            case.check(bench.flag("reg_error") == 1, f"{what} {label} write raises reg_error")
+            case.check(await bench.read(address) == stored, f"{what} {label} write refused, register keeps {stored:#06x}")
+            await bench.write(CLEAR, 1 << 5)
+        await bench.cycles(256)
+        case.check(bench.output(output) == before, f"{output} kept at {before}")
+        status = await bench.read(STATUS)
+        case.check(status >> shift & (1 << width) - 1 == before, f"STATUS {status:#06x} reports {output} {before}")
+        case.check(not bench.changes("lock", 0, since), "lock held")
+        bench.check_no_flag("loss_of_lock", "cal_fail")
+        bench.check_stand_ins()
+    return body
+
+
+test_band_override_refused = override_refused_case("band", 0x0230 | 9, 7, "band", 6, 4)
+test_hr_override_refused = override_refused_case("hr", 0x0330, 9, "hr", 14, 2)
+test_icp_override_refused = override_refused_case("icp", 0x02F0, 8, "icp", 10, 4)
+
+
+# EDGES AT THE SAMPLE POINT
+
+@logic_case("test_mode_relock_at_static_errors", timeout_us=200)
+async def test_relock_at_static_errors(dut, case):
+    bench = Bench(dut, case, BandCurve.around(MISSION, 4, 0.2, 0.025, -2.0e9))
+    await bench.start()
+    if not (await reach_lock(bench) and await reach_ready(bench)):
+        return
+    check_rtl_pick(bench)
+    await bench.write(CONTROL, 16 | 1 << 5)
+    bench.watch_edges()
+    full = pump_current(bench.output("icp")) * 50e-12 / REFERENCE_PERIOD
+    for fraction in (-1.0, 0.0, 1.0):
+        bench.plant.leak = full * fraction
+        await bench.cycles(256)
+        bench.plant.open_loop(1.005)
+        lost = await bench.wait_for("lock", 0, SLIP_LIMIT)
+        bench.plant.pump_enabled = True
+        bench.plant.frequency_factor /= 1.005
+        case.check(lost is not None, f"lock dropped by the slip at {50 * fraction:+.0f} ps")
+        relocked = await bench.wait_for("lock", 1, 10e-6)
+        if not case.check(relocked is not None, f"lock re-acquired at {50 * fraction:+.0f} ps with the tone on"):
+            continue
+        bench.clear_errors()
+        await hold_lock(bench, 1024)
+        case.check({15, 17} <= set(bench.words), f"tone running after relock at {50 * fraction:+.0f} ps: {dict(bench.words)}")
+        case.figure(f"edges_{50 * fraction:+.0f}ps", f"{bench.worst_early * 1e12:.0f} to {bench.worst_late * 1e12:.0f}")
+    case.check(not bench.odd_edges, f"one feedback edge in every reference cycle in lock: {bench.odd_edges[:3]}")
     bench.check_stand_ins()
