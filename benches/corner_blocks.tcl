@@ -146,7 +146,9 @@ vctrl vctrl 0 $vctrl
 $hold
 vvco vdd_vco 0 {vdd}
 xbias ibias_cp ibias_amp $bias_vbh vmid start kv0 kv1 vdd vss bias
-xvco vctrl vbh start b0 b1 b2 b3 clk vdd_vco vss vco
+[tie hr0 0]
+[tie hr1 1]
+xvco vctrl vbh start hr0 hr1 b0 b1 b2 b3 clk vdd_vco vss vco
 vload_cp ibias_cp 0 0.35
 vload_amp ibias_amp 0 0.35
 cw_clk clk vss {cwire}
@@ -477,7 +479,9 @@ $supplies
 vctrl vctrl 0 $vctrl
 vvco vdd_vco 0 {vdd}
 xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
-xvco vctrl vbh start b0 b1 b2 b3 clk vdd_vco vss vco
+[tie hr0 0]
+[tie hr1 1]
+xvco vctrl vbh start hr0 hr1 b0 b1 b2 b3 clk vdd_vco vss vco
 vload_cp ibias_cp 0 0.35
 vload_amp ibias_amp 0 0.35
 cw_clk clk vss {cwire}

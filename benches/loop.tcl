@@ -73,7 +73,9 @@ $counter_load
 vctrl vctrl 0 $vctrl_preset
 vvco vdd_vco 0 {vdd}
 xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
-xvco vctrl vbh start b0 b1 b2 b3 clk vdd_vco vss vco
+[tie hr0 0]
+[tie hr1 1]
+xvco vctrl vbh start hr0 hr1 b0 b1 b2 b3 clk vdd_vco vss vco
 xmmd clk p0 p1 p2 p3 p4 fb clk4 vdd vss mmd
 xdcc clk code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap clk_out cmpp cmpn vdd vss dcc
 cw_fb fb vss {cwire}
@@ -200,7 +202,9 @@ $counter_load
 [reference_lines $first_ref]
 cw_fb fb vss {cwire}
 cw_vctrl vctrl vss {cwire}
-xtop ref start cal kv0 kv1 b0 b1 b2 b3 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
+[tie hr0 0]
+[tie hr1 1]
+xtop ref start cal kv0 kv1 b0 b1 b2 b3 hr0 hr1 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
 + code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap
 + clk_out cmpp cmpn fb clk4 vctrl vdd vss altone
 

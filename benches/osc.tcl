@@ -1,9 +1,13 @@
 source [file join [pwd] benches osc_sweep.tcl]
 
 # SWEEP
-set rows {}
+set runs {}
 for {set band 0} {$band < $bands} {incr band} {
-    lappend rows {*}[osc_band_rows [osc_run_band sweep$band $band $window_ends]]
+    lappend runs [list sweep$band $band $window_ends]
+}
+set rows {}
+foreach text [osc_run_bands $runs] {
+    lappend rows {*}[osc_band_rows $text]
 }
 if {[llength $rows] != $bands * [llength $window_ends]} {
     error "the sweep gave [llength $rows] points, not [expr {$bands * [llength $window_ends]}] (see the sweep logs in $work)"
@@ -14,8 +18,9 @@ set candidates [run_python $root -m altone.oscillator --candidates $points]
 if {![regexp -line {^candidate_bands = ([\d ]+)$} $candidates -> candidate_bands]} {
     error "no candidate bands for vmid: $candidates"
 }
-foreach band $candidate_bands {
-    set mid_rows [osc_band_rows [osc_run_band middle$band $band [list $vmid]]]
+set runs [lmap band $candidate_bands {list middle$band $band [list $vmid]}]
+foreach band $candidate_bands text [osc_run_bands $runs] {
+    set mid_rows [osc_band_rows $text]
     if {[llength $mid_rows] != 1} {
         error "band $band gave no point at $vmid V (see [file join $work middle$band.log])"
     }
@@ -24,6 +29,28 @@ foreach band $candidate_bands {
 write_file $points "# band vctrl_v frequency_ghz vco_supply_mw\n[join $rows "\n"]\n"
 set figures [run_python $root -m altone.oscillator $points]
 puts $figures
+
+# COARSE STEPS
+# The other three steps run their end bands only, which hold the range of the step.
+set step_rows [osc_step_rows $nominal_step [lsearch -all -inline -not -regexp $rows {^\S+ 0\.275 }]]
+set runs {}
+foreach step $steps {
+    if {$step != $nominal_step} {
+        foreach band $end_bands {
+            lappend runs [list step${step}_band$band $band $window_ends $step]
+        }
+    }
+}
+foreach run $runs text [osc_run_bands $runs] {
+    set end_rows [osc_band_rows $text]
+    if {[llength $end_rows] != [llength $window_ends]} {
+        error "[lindex $run 0] gave [llength $end_rows] points, not [llength $window_ends] (see [file join $work [lindex $run 0].log])"
+    }
+    lappend step_rows {*}[osc_step_rows [lindex $run 3] $end_rows]
+}
+set step_points [file join $work step_points.txt]
+write_file $step_points "# step band vctrl_v frequency_ghz vco_supply_mw\n[join $step_rows "\n"]\n"
+puts [run_python $root -m altone.oscillator --steps $step_points]
 puts "op_retries = $op_retries"
 
 # START-UP AND POWER AT 4.8 GHZ

@@ -8,6 +8,9 @@ set netlist [bench_env SIGNOFF_NETLIST]
 set vdd [bench_env SIGNOFF_VDD]
 
 set bands 16
+set steps {0 1 2 3}
+set nominal_step 2
+set end_bands {0 15}
 set window_ends {0.40 0.15}
 set vmid 0.275
 set release 50e-12
@@ -21,11 +24,12 @@ set sweep_steps {2p 1.5p}
 # leaves twice the residual of a half-window step, so it gets 0.5 ns where a half step had 0.4 ns.
 set settle_first 0.95e-9
 set settle_step 0.5e-9
-set slowest_period {0.27e-9 0.48e-9} ;# band 0 and band 15, with margin
-proc osc_segment {band first} {
-    global settle_first settle_step slowest_period bands
+set slowest_period {0.27e-9 0.48e-9} ;# band 0 and band 15 of the nominal step, with margin
+set step_period {1.45 1.2 1.0 1.0} ;# steps 0 to 3 against the nominal step
+proc osc_segment {band first step} {
+    global settle_first settle_step slowest_period step_period bands
     lassign $slowest_period period0 period15
-    set period [expr {$period0 + ($period15 - $period0) * $band / ($bands - 1.0)}]
+    set period [expr {[lindex $step_period $step] * ($period0 + ($period15 - $period0) * $band / ($bands - 1.0))}]
     set settle [expr {$first ? $settle_first : $settle_step}]
     return [list $settle [expr {$settle + 1.5 * $period}]]
 }
@@ -59,14 +63,20 @@ proc osc_common_lines {title} {
     return $lines
 }
 
-# Band bits and start reach the oscillator through kit inverters (ports A VDD VSS Y), as they will from the logic.
+# Band bits, coarse step bits and start reach the oscillator through kit inverters (ports A VDD VSS Y),
+# as they will from the logic.
 proc osc_control_lines {vctrl_source} {
-    global release
+    global release nominal_step
     set lines [list "" "* CONTROLS" "vkit vdd 0 {vdd}"]
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines ".param bit$bit=0" \
             "vbit$bit bitb$bit 0 {vdd*(1-bit$bit)}" \
             "xbit$bit bitb$bit vdd 0 b$bit INVx3_ASAP7_75t_R"
+    }
+    for {set bit 0} {$bit < 2} {incr bit} {
+        lappend lines ".param coarse$bit=[expr {($nominal_step >> $bit) & 1}]" \
+            "vcoarse$bit coarseb$bit 0 {vdd*(1-coarse$bit)}" \
+            "xcoarse$bit coarseb$bit vdd 0 hr$bit INVx1_ASAP7_75t_R"
     }
     lappend lines ".param nostart=0" \
         "vstart startb 0 pwl(0 {nostart*vdd} $release {nostart*vdd} [expr {$release + 20e-12}] {vdd})" \
@@ -98,15 +108,15 @@ set attempts {
 }
 set solver [lindex $attempts 0 1]
 
-proc osc_sweep_lines {band vctrls high solver} {
+proc osc_sweep_lines {band vctrls high solver step} {
     global bands vdd clock_load
     set start_guess ".nodeset v(xvco.outp0)=0 v(xvco.outn0)=$high v(xvco.outp1)=$high v(xvco.outn1)=0 v(xvco.outp2)=0 v(xvco.outn2)=$high v(xvco.outp3)=$high v(xvco.outn3)=0"
-    set lines [osc_common_lines "oscillator band $band at [join $vctrls {, }] V"]
+    set lines [osc_common_lines "oscillator band $band, hr step $step, at [join $vctrls {, }] V"]
     set half [expr {$vdd / 2}]
     set starts {0.0}
     set settles {}
     foreach vctrl $vctrls {
-        lassign [osc_segment $band [expr {[llength $starts] == 1}]] settle length
+        lassign [osc_segment $band [expr {[llength $starts] == 1}] $step] settle length
         lappend settles $settle
         lappend starts [expr {[lindex $starts end] + $length}]
     }
@@ -117,11 +127,14 @@ proc osc_sweep_lines {band vctrls high solver} {
     }
     lappend lines {*}[osc_control_lines "vctrl vctrl 0 pwl($wave)"] "" "* OSCILLATOR" \
         "vvco vdd_vco 0 {vdd}" \
-        "xvco vctrl vbh start b0 b1 b2 b3 clk vdd_vco 0 vco" \
+        "xvco vctrl vbh start hr0 hr1 b0 b1 b2 b3 clk vdd_vco 0 vco" \
         $clock_load \
         "" $start_guess $solver ".control"
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "alterparam bit$bit=[expr {($band >> $bit) & 1}]"
+    }
+    for {set bit 0} {$bit < 2} {incr bit} {
+        lappend lines "alterparam coarse$bit=[expr {($step >> $bit) & 1}]"
     }
     lappend lines "reset" "tran @MAXSTEP@ [format %.4g [lindex $starts end]]"
     foreach vctrl $vctrls start [lrange $starts 0 end-1] settle $settles {
@@ -146,7 +159,7 @@ proc osc_start_lines {band vctrl} {
     lappend lines {*}[osc_control_lines "vctrl vctrl 0 $vctrl"] "" "* OSCILLATOR" \
         "vring vdd_ring 0 {vdd}" \
         "vbuf vdd_buf 0 {vdd}" \
-        "xring vctrl vbh start outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd_ring 0 ring"
+        "xring vctrl vbh start hr0 hr1 outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd_ring 0 ring"
     foreach node {outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3} {
         lappend lines "xload_$node $node b0 b1 b2 b3 0 loadbank" "cw_$node $node 0 {cwire}"
     }
@@ -183,29 +196,54 @@ proc osc_start_lines {band vctrl} {
 }
 
 # SWEEP
+# Steps are numbered by their code, 0 to 3 for hr = 00 to 11, slowest first.
 # One deck a band, so that every operating point starts from the same guess rather than from the
 # previous band's solution, which stopped one band at -40 C. The window ends run in every band and
 # vmid only in the two bands whose ends average nearest 4.8 GHz, where the gain and lock figures lie.
 # A deck runs at a 2 ps step and again at 1.5 ps if it stops on a tiny time step, which some bands at
-# fast_cold do on b0 (see the failure note on the bench time step).
+# fast_cold do on b0 (see the failure note on the bench time step). The decks of a list run side by
+# side, and those whose operating point failed run again together from the next start.
 set op_retries 0
-proc osc_run_band {name band vctrls} {
-    global attempts sweep_steps work op_retries
+proc osc_run_bands {runs} {
+    global attempts sweep_steps work op_retries nominal_step
+    set texts [dict create]
+    set waiting $runs
     set attempt 0
     foreach pair $attempts {
         lassign $pair high solver
-        set deck [expr {$attempt ? "${name}_retry$attempt" : $name}]
-        set result [osc_outcome $deck [osc_sweep_lines $band $vctrls $high $solver] $sweep_steps]
-        if {[dict get $result ok]} {
-            return [dict get $result text]
+        set decks {}
+        foreach run $waiting {
+            lassign $run name band vctrls step
+            if {$step eq ""} {
+                set step $nominal_step
+            }
+            set deck [file join $work [expr {$attempt ? "${name}_retry$attempt" : $name}].sp]
+            write_file $deck "[join [osc_sweep_lines $band $vctrls $high $solver $step] "\n"]\n"
+            lappend decks $deck $sweep_steps
         }
-        if {![string match "*op failed*" [dict get $result text]]} {
-            error [dict get $result message]
+        set again {}
+        foreach run $waiting result [spice_outcomes $decks] {
+            if {[dict get $result ok]} {
+                dict set texts [lindex $run 0] [dict get $result text]
+            } elseif {[string match "*op failed*" [dict get $result text]]} {
+                lappend again $run
+                incr op_retries
+            } else {
+                error [dict get $result message]
+            }
+        }
+        set waiting $again
+        if {![llength $waiting]} {
+            return [lmap run $runs {dict get $texts [lindex $run 0]}]
         }
         incr attempt
-        incr op_retries
     }
-    error "band $band: the operating point failed from every start ([file join $work $name]*.log)"
+    lassign [lindex $waiting 0] name band vctrls step
+    error "band $band at step $step: the operating point failed from every start ([file join $work $name]*.log)"
+}
+
+proc osc_run_band {name band vctrls {step ""}} {
+    return [lindex [osc_run_bands [list [list $name $band $vctrls $step]]] 0]
 }
 
 proc osc_band_rows {text} {
@@ -216,3 +254,8 @@ proc osc_band_rows {text} {
     return $rows
 }
 
+
+# Rows of a coarse step table, the step ahead of each sweep row
+proc osc_step_rows {step rows} {
+    return [lmap row $rows {concat $step $row}]
+}

@@ -123,7 +123,8 @@ proc ring_deck {band vctrl length} {
         "cw_vbh vbh vss {cwire}" \
         "" "* OSCILLATOR" \
         "vctrl vctrl 0 $vctrl" \
-        "xring vctrl vbh start [join $ring_nodes] vdd_ring vss ring"
+        [pfdcp_control hr0 0] [pfdcp_control hr1 1] \
+        "xring vctrl vbh start hr0 hr1 [join $ring_nodes] vdd_ring vss ring"
     foreach node $ring_nodes {
         lappend lines "xload_$node $node b0 b1 b2 b3 vss loadbank" "cw_$node $node vss {cwire}"
     }

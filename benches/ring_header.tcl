@@ -96,18 +96,68 @@ proc copy_devices {lines prefix mapping} {
     return [join [lsort -unique $out] \n]
 }
 
+# RING HEADER GATES
+# Devices that hold the header's inner gate nodes, found outward from those nodes through every
+# device whose channel touches one, until only ports drive their gates. Returns the device lines and
+# the ports reached at gates.
+proc ring_gate_network {text cell header_lines} {
+    lassign [netlist_subckt $text $cell] ports lines
+    set devices [lsearch -all -inline -regexp $lines {^[nN]}]
+    set nodes {}
+    foreach line $header_lines {
+        set gate [lindex $line 2]
+        if {$gate ni $ports && $gate ni $nodes} {
+            lappend nodes $gate
+        }
+    }
+    set network {}
+    set controls {}
+    for {set index 0} {$index < [llength $nodes]} {incr index} {
+        set node [lindex $nodes $index]
+        foreach line $devices {
+            lassign $line instance drain gate source
+            if {($drain ne $node && $source ne $node) || $line in $network || $line in $header_lines} {
+                continue
+            }
+            lappend network $line
+            if {$gate in $ports} {
+                if {$gate ni $controls} {
+                    lappend controls $gate
+                }
+            } elseif {$gate ni $nodes} {
+                lappend nodes $gate
+            }
+        }
+    }
+    return [list $network [lsort $controls]]
+}
+
 # RING HEADER AS A LOAD
-# The ring's header devices from vv to vdd, with the ring's own capacitor on vv and a resistor
-# that draws the ring's current
+# The ring's header devices from vv to vdd at the nominal coarse step, with the devices that hold
+# their gate buses, the ring's own capacitor on vv and a resistor that draws the ring's current.
+# The step bits come from kit inverters (ports VSS VDD A Y) on the header's supply.
+set ring_nominal_controls {hr0 0 hr1 1}
 proc ring_header_load {text cell vctrl_node vbh_node ring_load} {
+    global ring_nominal_controls
     set mapping [dict create vv vv vdd vdd vss vss vctrl $vctrl_node vbh $vbh_node]
     lassign [netlist_subckt $text $cell] ports lines
     set capacitor [lsearch -inline -nocase -regexp $lines {^cvv\s}]
     if {$capacitor eq ""} {
         error "$cell has no cvv on its virtual supply"
     }
+    set header [dict get [ring_channel_groups $text $cell vv] vdd]
+    lassign [ring_gate_network $text $cell $header] network controls
+    set drivers {}
+    foreach control $controls {
+        if {![dict exists $ring_nominal_controls $control]} {
+            error "$cell header gate is driven from port $control, which has no nominal level"
+        }
+        set input [expr {[dict get $ring_nominal_controls $control] ? "vss" : "vdd"}]
+        lappend drivers "x${control}_header vss vdd $input header_$control INVx1_ASAP7_75t_R"
+    }
     return "* RING HEADER
-[copy_devices [dict get [ring_channel_groups $text $cell vv] vdd] header $mapping]
+[copy_devices [concat $header $network] header $mapping]
+[join $drivers \n]
 cvv vv vss {[string trim [lindex $capacitor 3] "{}"]}
 rring vv vss $ring_load
 cw_vv vv vss {cwire}"

@@ -1,4 +1,4 @@
-.subckt altone ref start cal kv0 kv1 b0 b1 b2 b3 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
+.subckt altone ref start cal kv0 kv1 b0 b1 b2 b3 hr0 hr1 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
 + code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap
 + clk_out cmpp cmpn fb clk4 vctrl vdd vss
 
@@ -12,7 +12,7 @@ xamp amp_in dump ibias_amp vdd vss cp_amp
 xlpf vcp vctrl vss lpf
 
 * OSCILLATOR
-xvco vctrl vbh start b0 b1 b2 b3 clk vdd vss vco
+xvco vctrl vbh start hr0 hr1 b0 b1 b2 b3 clk vdd vss vco
 
 * FEEDBACK DIVIDER
 xmmd clk p0 p1 p2 p3 p4 fb clk4 vdd vss mmd

@@ -1,7 +1,7 @@
-.subckt vco vctrl vbh start b0 b1 b2 b3 clk vdd vss
+.subckt vco vctrl vbh start hr0 hr1 b0 b1 b2 b3 clk vdd vss
 
 * RING
-xring vctrl vbh start outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd vss ring
+xring vctrl vbh start hr0 hr1 outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd vss ring
 
 * BAND LOADS
 xload_p0 outp0 b0 b1 b2 b3 vss loadbank

@@ -8,6 +8,8 @@ WINDOW_MID = 0.275
 WINDOW_HIGH = 0.40
 TARGET_GHZ = 4.8
 TOLERANCE_V = 1e-6
+STEP_CODES = ("00", "01", "10", "11")  # hr<1:0> of steps 0 to 3, slowest first
+END_BANDS = (0, 15)
 
 
 class OscillatorError(ValueError):
@@ -154,21 +156,117 @@ def figures(points):
     return result
 
 
+# COARSE STEPS
+
+def parse_step_points(text):
+    """Points of a table of coarse steps as {step: {(band, vctrl): (frequency_ghz, supply_mw)}}.
+
+    Each line holds the step (0 to 3 for hr = 00 to 11) ahead of the fields of parse_points.
+    """
+    rows = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        step, _, rest = line.partition(" ")
+        if step not in ("0", "1", "2", "3"):
+            raise OscillatorError(f"line {number}: step '{step}' is not 0, 1, 2 or 3")
+        rows.setdefault(int(step), []).append(rest)
+    if not rows:
+        raise OscillatorError("no points")
+    steps = {}
+    for step, lines in rows.items():
+        try:
+            steps[step] = parse_points("\n".join(lines))
+        except OscillatorError as error:
+            raise OscillatorError(f"step {step}: {error}") from None
+    if sorted(steps) != [0, 1, 2, 3]:
+        raise OscillatorError(f"steps must be 0 to 3, found {sorted(steps)}")
+    for step, points in steps.items():
+        for band in END_BANDS:
+            for vctrl in (WINDOW_LOW, WINDOW_HIGH):
+                if (band, vctrl) not in points:
+                    raise OscillatorError(f"step {step} has no point for band {band} at {vctrl} V")
+    return steps
+
+
+def step_range(points):
+    """Lowest and highest frequency of a step over its window-end points."""
+    frequencies = [ghz for (_, vctrl), (ghz, _) in points.items() if vctrl != WINDOW_MID]
+    return min(frequencies), max(frequencies)
+
+
+def steps_overlap_pct(steps, lower, upper):
+    """Shared interval of two steps' frequency ranges as a share of the widest end-band span of either, in %."""
+    low_lower, high_lower = step_range(steps[lower])
+    low_upper, high_upper = step_range(steps[upper])
+    widest = max(span(steps[step], band) for step in (lower, upper) for band in END_BANDS)
+    return 100 * (min(high_lower, high_upper) - max(low_lower, low_upper)) / widest
+
+
+def step_ratio(steps, lower, upper):
+    """Geometric mean of f(upper) / f(lower) over the end bands at both window ends."""
+    ratios = [steps[upper][(band, vctrl)][0] / steps[lower][(band, vctrl)][0]
+              for band in END_BANDS for vctrl in (WINDOW_LOW, WINDOW_HIGH)]
+    return math.prod(ratios) ** (1 / len(ratios))
+
+
+def full_steps(steps):
+    """Steps whose table holds every band of band 15's bank at both window ends."""
+    full = []
+    for step, points in steps.items():
+        if all((band, vctrl) in points for band in range(END_BANDS[-1] + 1) for vctrl in (WINDOW_LOW, WINDOW_HIGH)):
+            full.append(step)
+    return full
+
+
+def step_figures(steps):
+    """Figures over the four coarse steps, as an ordered list of (name, value).
+
+    The least band overlap within a step is given only when every step holds all its bands.
+    """
+    ranges = [step_range(steps[step]) for step in sorted(steps)]
+    pairs = [(steps_overlap_pct(steps, step, step + 1), step) for step in range(3)]
+    worst, worst_pair = min(pairs)
+    result = [
+        ("low_steps_ghz", min(low for low, _ in ranges)),
+        ("high_steps_ghz", max(high for _, high in ranges)),
+        ("steps_overlap_pct", worst),
+        ("steps_overlap_worst_step", worst_pair),
+        ("top_ghz", steps[3][(0, WINDOW_LOW)][0]),
+    ]
+    result += [(f"step_ratio_{STEP_CODES[step]}_{STEP_CODES[step + 1]}", step_ratio(steps, step, step + 1))
+               for step in range(3)]
+    result += [(f"low_step{STEP_CODES[step]}_ghz", ranges[step][0]) for step in range(4)]
+    result += [(f"high_step{STEP_CODES[step]}_ghz", ranges[step][1]) for step in range(4)]
+    if full_steps(steps) == [0, 1, 2, 3]:
+        within = []
+        for step in range(4):
+            bands = bands_of({key: value for key, value in steps[step].items() if key[1] != WINDOW_MID})
+            within.append(min(overlap_pct(steps[step], band, band + 1) for band in bands[:-1]))
+            result.append((f"overlap_step{STEP_CODES[step]}_pct", within[-1]))
+        result.insert(2, ("overlap_steps_pct", min(within)))
+    return result
+
+
 def main(argv):
     arguments = argv[1:]
-    candidates = arguments[:1] == ["--candidates"]
-    if candidates:
+    mode = arguments[0] if arguments[:1] in (["--candidates"], ["--steps"]) else ""
+    if mode:
         arguments = arguments[1:]
     if len(arguments) != 1:
-        print("usage: python -m altone.oscillator [--candidates] POINTS", file=sys.stderr)
+        print("usage: python -m altone.oscillator [--candidates | --steps] POINTS", file=sys.stderr)
         return 2
     try:
         with open(arguments[0]) as handle:
-            points = parse_points(handle.read())
-        if candidates:
+            text = handle.read()
+        if mode == "--steps":
+            result = step_figures(parse_step_points(text))
+        elif mode == "--candidates":
+            points = parse_points(text)
             result = [("candidate_bands", " ".join(str(band) for band in candidate_bands(points, bands_of(points))))]
         else:
-            result = figures(points)
+            result = figures(parse_points(text))
     except (OSError, OscillatorError) as error:
         print(f"oscillator: {error}", file=sys.stderr)
         return 1
