@@ -15,6 +15,7 @@ module logic_sequence_tb;
   logic        start, cal, cmpclk, swap, lock, ready, loss_of_lock, cal_fail, dcc_fail, reg_error;
   logic [1:0]  kv;
   logic [3:0]  band, icp, code_up, code_dn;
+  logic [1:0]  hr;
   logic [4:0]  p;
 
   altone_logic dut (.*);
@@ -119,6 +120,9 @@ module logic_sequence_tb;
     logic [15:0] value;
     read_register(4'h9, value);
     $display("cal_count = %0d", $signed(value));
+    $display("cal_low = %0d", dut.gain_cal.low_count);
+    $display("cal_mid = %0d", dut.gain_cal.window_count);
+    $display("cal_high = %0d", dut.gain_cal.high_count);
     read_register(4'hA, value);
     $display("trim_applied = %0d", $signed(value[4:0]));
     $display("trim_direct = %0d", $signed(value[9:5]));
@@ -160,12 +164,12 @@ module logic_sequence_tb;
     end
     fork
       wait (lock);
-      #12us;
+      #16us;
     join_any
     $display("lock_cycles = %0d", cycles_since(released));
     fork
       wait (ready);
-      #4us;
+      #18us;
     join_any
     $display("ready_cycles = %0d", cycles_since(released));
     report_status();
@@ -187,7 +191,7 @@ module logic_sequence_tb;
       $display("ready_after_slip = %0d", ready);
       fork
         wait (ready);
-        #12us;
+        #32us;
       join_any
       report_status();
 

@@ -21,11 +21,12 @@ module reset_tb;
   logic        start, cal;
   logic [1:0]  kv;
   logic [3:0]  band, icp;
+  logic [1:0]  hr;
   logic [4:0]  p;
   logic [3:0]  code_up, code_dn;
   logic        cmpclk, swap, lock, ready, loss_of_lock, cal_fail, dcc_fail, reg_error;
 
-  localparam int OUTPUTS = 17;
+  localparam int OUTPUTS = 18;
   bit [OUTPUTS-1:0] unknown = '0;
   int output_index;
 
@@ -50,6 +51,7 @@ module reset_tb;
     check("kv", ^kv, phase);
     check("band", ^band, phase);
     check("icp", ^icp, phase);
+    check("hr", ^hr, phase);
     check("p", ^p, phase);
     check("code_up", ^code_up, phase);
     check("code_dn", ^code_dn, phase);

@@ -1,70 +1,157 @@
+import pathlib
+import shutil
+import subprocess
+
 import pytest
 
 from altone import calibration
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DESIGN_GAIN = calibration.DESIGN_ICP_A * abs(calibration.DESIGN_KVCO_HZ_PER_V) / calibration.DESIGN_N
+
+
+def counts_of(frequency):
+    """Three counts of a ring whose frequency at v volts from vmid is frequency(v)."""
+    half = calibration.STEP_V / 2
+    return tuple(calibration.count(frequency(v)) for v in (-half, 0.0, half))
+
 
 def test_design_point_gives_code_3():
     assert calibration.WINDOW == 512
+    assert calibration.target_count(16) == 2048
     assert calibration.design_difference() == pytest.approx(102.4)
-    assert calibration.icp_code(102, 16) == (3, False)
-    assert calibration.icp_code(103, 16) == (3, False)
+    assert calibration.icp_code_from_counts(2099, 2048, 1997, 16) == (3, False)
+    assert calibration.icp_code_from_counts(2100, 2048, 1997, 16) == (3, False)
     assert calibration.icp_amps(3) == pytest.approx(30e-6)
 
 
-def test_table_ends_at_n_16():
+def test_straight_line_is_the_chord_rule():
+    for chord in range(20, 300, 7):
+        for offset in (-50, 0, 31):
+            mid = 2048 + offset
+            low, high = mid + chord // 2, mid + chord // 2 - chord
+            if low + high - 2 * mid == 0:
+                assert calibration.icp_code_from_counts(low, mid, high, 16) == calibration.icp_code(chord, 16)
     assert calibration.icp_code(34, 16) == (15, False)
     assert calibration.icp_code(33, 16) == (15, True)
     assert calibration.icp_code(245, 16) == (0, False)
     assert calibration.icp_code(246, 16) == (0, True)
 
 
-def test_slow_ring_asks_for_more_current():
-    slow, _ = calibration.icp_code(50, 16)
-    fast, _ = calibration.icp_code(170, 16)
-    assert slow > fast
-    assert calibration.icp_code(50, 16) == (9, False)
-    assert calibration.icp_code(170, 16) == (1, False)
+def test_known_parabola():
+    # D = 58, k = 4, e = -36: Q = 3940, D_lock = 67.93, x = -1.241, code floor(376052 / 39400) - 3 = 6
+    assert calibration.terms(2043, 2012, 1985, 16) == (58, 4, -36, 3940)
+    assert calibration.slope_counts(2043, 2012, 1985, 16) == pytest.approx(67.931, abs=1e-3)
+    assert calibration.lock_point_steps(2043, 2012, 1985, 16) == pytest.approx(-1.2414, abs=1e-4)
+    assert calibration.icp_code_from_counts(2043, 2012, 1985, 16) == (6, False)
+    # the chord alone asks for more current
+    assert calibration.icp_code(58, 16) == (8, False)
 
 
-def test_lower_n_needs_less_current():
-    assert calibration.icp_code(102, 11) == (1, False)
+def test_lock_point_sign_and_slope_side():
+    # a ring fast at vmid locks above vmid, where a bent ring's slope is smaller
+    assert calibration.lock_point_steps(2150, 2100, 2050, 16) > 0
+    assert calibration.lock_point_steps(2050, 2000, 1950, 16) < 0
+    assert calibration.slope_counts(2160, 2100, 2060, 16) < 100
+    assert calibration.slope_counts(2060, 2000, 1960, 16) > 100
 
 
-def test_dead_or_wrong_sign_ring_fails():
-    assert calibration.icp_code(0, 16)[1]
-    assert calibration.icp_code(-40, 16)[1]
+def test_curvature_bound():
+    # D = 100, e = -50: k = 24 gives 8 |k e| = 9600, inside D^2; k = 26 gives 10400, over it
+    assert calibration.terms(2060, 1998, 1960, 16)[:3] == (100, 24, -50)
+    assert calibration.icp_code_from_counts(2060, 1998, 1960, 16) == (1, False)
+    assert calibration.terms(2061, 1998, 1961, 16)[:3] == (100, 26, -50)
+    assert calibration.icp_code_from_counts(2061, 1998, 1961, 16) == (1, True)
 
 
-def test_rule_scales_with_the_window():
-    assert calibration.design_difference(256) == pytest.approx(51.2)
-    assert calibration.icp_code(25, 16, window=256) == (9, False)
-    assert calibration.icp_code(17, 16, window=256) == (15, False)
-    assert calibration.icp_code(16, 16, window=256) == (15, True)
-    for difference in range(20, 130):
-        assert calibration.icp_code(2 * difference, 16) == calibration.icp_code(difference, 16, window=256)
+def test_table_ends_and_dead_ring():
+    assert calibration.icp_code_from_counts(2065, 2048, 2031, 16) == (15, False)   # D = 34
+    assert calibration.icp_code_from_counts(2064, 2048, 2031, 16) == (15, True)    # D = 33
+    assert calibration.icp_code_from_counts(2170, 2048, 1925, 16) == (0, False)    # D = 245
+    assert calibration.icp_code_from_counts(2171, 2048, 1925, 16) == (0, True)     # D = 246
+    assert calibration.icp_code_from_counts(2048, 2048, 2048, 16) == (15, True)
+    assert calibration.icp_code_from_counts(1997, 2048, 2099, 16) == (15, True)    # wrong sign of Kvco
+
+
+def test_slow_ring_asks_for_more_current_and_lower_n_less():
+    assert calibration.icp_code_from_counts(2073, 2048, 2023, 16)[0] > calibration.icp_code_from_counts(2133, 2048, 1963, 16)[0]
+    assert calibration.icp_code_from_counts(1459, 1408, 1357, 11) == (1, False)
+
+
+def test_each_count_one_off_at_slow_hot():
+    # chord 1.15 GHz/V, 1.40 GHz/V at the lock point 0.1 V below vmid
+    bend = 1.25e9
+
+    def frequency(v):
+        return 4.8e9 - 1.15e9 * (v + 0.1) + bend * (v * v - 0.01)
+
+    slope = 1.15e9 + 2 * bend * 0.1
+    counts = counts_of(frequency)
+    gains = []
+    for index in range(3):
+        for delta in (-1, 1):
+            shifted = list(counts)
+            shifted[index] += delta
+            code, failed = calibration.icp_code_from_counts(*shifted, 16)
+            assert not failed
+            gains.append(calibration.icp_amps(code) * slope / 16 / DESIGN_GAIN)
+    assert min(gains) >= 0.85 and max(gains) <= 1.25
+    # the chord alone set the gain well above the parabola's
+    chord_code, _ = calibration.icp_code(counts[0] - counts[2], 16)
+    code, _ = calibration.icp_code_from_counts(*counts, 16)
+    assert chord_code > code
+
+
+def test_garbled_inputs_fail():
+    for bad in ((2099.5, 2048, 1997, 16), (-1, 2048, 1997, 16), (4096, 2048, 1997, 16), (2099, 2048, 1997, 0),
+                (2099, 2048, 1997, 32), ("2099", 2048, 1997, 16), (True, 2048, 1997, 16)):
+        with pytest.raises(ValueError):
+            calibration.icp_code_from_counts(*bad)
     with pytest.raises(ValueError):
-        calibration.icp_code(102, 16, window=510)
-
-
-def test_two_counts_stay_within_5_percent_at_slow_hot():
-    ideal = calibration.WINDOW * 0.97e9 * calibration.STEP_V / (4 * calibration.REFERENCE_HZ)
-    assert ideal == pytest.approx(49.66, abs=0.01)
-    assert 2 / ideal < 0.05
-    assert 2 / (ideal / 2) > 0.05
+        calibration.icp_code_from_counts(2099, 2048, 1997, 16, window=510)
+    with pytest.raises(ValueError):
+        calibration.count(0)
 
 
 def test_count_quarters_the_oscillator():
     assert calibration.count(4.8e9) == 2048
     assert calibration.count(4.8e9 + 4 * 300e6 / 512 * 0.5) == 2048
     assert calibration.count(4.8e9, window=256) == 1024
-    with pytest.raises(ValueError):
-        calibration.count(0)
 
 
-def test_command_line_prints_the_window_and_code(capsys):
+def test_command_line(capsys):
+    calibration.main(["2043", "2012", "1985", "16"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:3] == ["window = 512", "icp_code = 6", "cal_fail = 0"]
+    assert "slope_counts = 67.9310" in lines
+    assert "lock_point_steps = -1.2414" in lines
     calibration.main(["50", "16"])
-    assert capsys.readouterr().out.split("\n")[:3] == ["window = 512", "icp_code = 9", "cal_fail = 0"]
+    assert capsys.readouterr().out.splitlines()[:3] == ["window = 512", "icp_code = 9", "cal_fail = 0"]
     with pytest.raises(SystemExit):
-        calibration.main(["50"])
+        calibration.main(["2043", "2012", "16"])
     with pytest.raises(ValueError):
-        calibration.main(["fifty", "16"])
+        calibration.main(["fifty", "2012", "1985", "16"])
+
+
+def test_logic_agrees_over_a_grid(tmp_path):
+    """gain_cal in Icarus against the rule, at the counts the logic itself measured."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    image = tmp_path / "gain_cal_tb.vvp"
+    sources = [ROOT / "tb" / "gain_cal_tb.sv"] + [ROOT / "rtl" / name for name in
+                                                  ("gain_cal.sv", "clk4_counter.sv", "synchroniser.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    trials = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("trial ")]
+    assert f"PASS {len(trials)} trials" in result.stdout
+    assert len(trials) >= 100
+    outcomes = set()
+    for low, mid, high, n, code, failed, difference in (map(int, trial) for trial in trials):
+        assert (code, bool(failed)) == calibration.icp_code_from_counts(low, mid, high, n), (low, mid, high, n)
+        assert difference == low - high
+        outcomes.add((code, bool(failed)))
+    # the grid reaches both ends of the table, a pass inside it and the curvature bound
+    assert (0, True) in outcomes and (15, True) in outcomes
+    assert any(not failed for _, failed in outcomes)
+    assert any(failed and 0 < code < 15 for code, failed in outcomes)

@@ -9,7 +9,33 @@ LOOP = Loop(30e-6, -2.0e9, LoopFilter(), 16, 300e6)
 
 
 def test_sequence_cycles():
-    assert lock_time.sequence_cycles() == 150 + 5 * (2 + 256) + 2 * (64 + 512) + 4 * 64 == 2848
+    assert lock_time.search_cycles() == 5 * (4 + 256) == 1300
+    assert lock_time.calibration_cycles() == 3 * (64 + 512) + 8 + 22 == 1758
+    assert lock_time.sequence_cycles() == 150 + 1300 + 1758 + 4 * 64 + 4096 == 7560
+
+
+def test_each_coarse_step_repeats_the_search():
+    assert lock_time.sequence_cycles(1) - lock_time.sequence_cycles(0) == 1300
+    assert lock_time.sequence_cycles(2) == 7560 + 2600
+    assert lock_time.sequence_cycles(3) / 300e6 == pytest.approx(38.2e-6, abs=0.1e-6)
+    for bad in (-1, 4, 1.5, True, "1"):
+        with pytest.raises(ValueError):
+            lock_time.sequence_cycles(bad)
+
+
+class Parameters:
+    kvco_hz_per_v = -2.0e9
+    vmid_v = 0.275
+    vlock_v = 0.275
+    fvco_hz = 4.8e9
+    f_ref_hz = 300e6
+
+
+def test_lock_time_adds_the_steps_taken():
+    base = lock_time.lock_time_s(Parameters(), LOOP)
+    assert base == pytest.approx(7560 / 300e6 + lock_time.worst_settling(LOOP, 0.0))
+    assert base == pytest.approx(25.8e-6, abs=0.2e-6)
+    assert lock_time.lock_time_s(Parameters(), LOOP, 2) - base == pytest.approx(2600 / 300e6)
 
 
 def test_phase_step_alone_matches_the_loop_response():

@@ -45,6 +45,10 @@ def last(figures, name):
     return figures[name][-1]
 
 
+def picked(figures, n):
+    return calibration.icp_code_from_counts(last(figures, "cal_low"), last(figures, "cal_mid"), last(figures, "cal_high"), n)
+
+
 def test_parse_needs_a_finished_run():
     with pytest.raises(ValueError):
         parse("lock_cycles = 2400\nband = 7\n")
@@ -59,12 +63,14 @@ def test_parse_ignores_garbled_lines():
 
 def test_nominal_start_up(image):
     figures = run(image, "nominal")
-    assert 2880 <= last(figures, "lock_cycles") <= 3136
+    assert 3456 <= last(figures, "lock_cycles") <= 3712
+    assert last(figures, "ready_cycles") - last(figures, "lock_cycles") >= 4096
     assert last(figures, "ready") == 1 and last(figures, "lock") == 1
     assert last(figures, "band") == 7
     difference = last(figures, "cal_count")
     assert 101 <= difference <= 104
-    assert (last(figures, "icp"), last(figures, "cal_fail")) == tuple(map(int, calibration.icp_code(difference, 16)))
+    assert difference == last(figures, "cal_low") - last(figures, "cal_high")
+    assert (last(figures, "icp"), last(figures, "cal_fail")) == tuple(map(int, picked(figures, 16)))
     assert last(figures, "trim_direct") == -10 and last(figures, "trim_swapped") == -3
     assert last(figures, "trim_applied") == -6
     assert (last(figures, "code_up"), last(figures, "code_dn")) == (0, 6)
@@ -76,14 +82,14 @@ def test_divider_is_sixteen_during_the_gain_steps(image):
     assert last(figures, "ready") == 1 and last(figures, "lock") == 1
     assert last(figures, "calibration_p_errors") == 0
     assert last(figures, "p") == 11
-    assert last(figures, "icp") == calibration.icp_code(last(figures, "cal_count"), 11)[0]
+    assert last(figures, "icp") == picked(figures, 11)[0]
 
 
 def test_slow_oscillator_gain_raises_the_pump_code(image):
     figures = run(image, "nominal", "+kvco=-0.97e9")
     difference = last(figures, "cal_count")
     assert 48 <= difference <= 51
-    assert last(figures, "icp") == calibration.icp_code(difference, 16)[0]
+    assert last(figures, "icp") == picked(figures, 16)[0]
     assert last(figures, "icp") >= 9
 
 

@@ -17,7 +17,7 @@ def unknown_outputs(tmp_path, *defines):
                     str(ROOT / "tests" / "cases" / "reset_stand_in.sv")], check=True, capture_output=True)
     log = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
     count = re.search(r"(?m)^unknown_outputs = (\d+)$", log)
-    assert re.search(r"(?m)^checked 17 outputs over \d+ cycles$", log)
+    assert re.search(r"(?m)^checked 18 outputs over \d+ cycles$", log)
     return int(count.group(1)), sorted(set(re.findall(r"(?m)^unknown (\w+)", log)))
 
 

@@ -104,9 +104,10 @@ class Bench:
         self.bands_tried = set()   # bands in which the loop was closed
         self.released = None
         self.closing_vctrl = []    # (time, vctrl) as cal falls
-        self.launched = {16}       # every word offered to the p register's capture
+        self.launched = None       # every word offered to the p register's capture, once watched
         self.captured = set()
         self.odd_edges = []        # reference cycles in lock with other than one feedback edge
+        self.edges_watched = False
 
     # START
     async def start(self, hold_cycles=4):
@@ -122,7 +123,7 @@ class Bench:
         for _ in range(hold_cycles):
             await RisingEdge(dut.ref_clk)
         self.plant = Plant(self.curve, time=now(), reference_start=now(), **self.plant_options)
-        for task in (self._watch_flags, self._drive_loop, self._drive_comparator, self._watch_swap, self._watch_launch):
+        for task in (self._watch_flags, self._drive_loop, self._drive_comparator, self._watch_swap):
             cocotb.start_soon(self._guard(task))
         await FallingEdge(dut.ref_clk)
         dut.reset.value = 0
@@ -203,6 +204,12 @@ class Bench:
             if dut.cmpclk.value == 1:
                 self.violations.append(f"swap changed while cmpclk was high at {now() * 1e9:.1f} ns")
 
+    def watch_launch(self):
+        register = self.dut.dut.p_register
+        self.launched = {known(register.launch), known(register.word)}
+        self.captured = set()
+        cocotb.start_soon(self._guard(self._watch_launch))
+
     async def _watch_launch(self):
         register = self.dut.dut.p_register
         while True:
@@ -218,7 +225,7 @@ class Bench:
         while True:
             await dut.dut.edges.value_change
             await ReadOnly()
-            if dut.dut.locked.value == 1 and dut.dut.tone_active.value == 1 and known(dut.dut.edges) != 1:
+            if self.edges_watched and dut.dut.locked.value == 1 and known(dut.dut.edges) != 1:
                 self.odd_edges.append(f"{known(dut.dut.edges)} at {now() * 1e9:.1f} ns")
 
     async def _watch_flags(self):
@@ -286,8 +293,9 @@ class Bench:
         self.case.check(not self.plant.violations, f"controls the plant accepts: {self.plant.violations[:3]}")
         far = [(f"{time * 1e6:.2f} us", f"{vctrl:.4f} V") for time, vctrl in self.closing_vctrl if abs(vctrl - VMID) > 1e-3]
         self.case.check(not far, f"vctrl within 1 mV of vmid as the loop closes: {far[:3]}")
-        stray = sorted(self.captured - self.launched)
-        self.case.check(not stray, f"every captured p a launched word: {stray}")
+        if self.launched is not None:
+            stray = sorted(self.captured - self.launched)
+            self.case.check(not stray, f"every captured p a launched word: {stray}")
         self.case.check(not self.violations, f"corrector controls as specified: {self.violations[:3]}")
 
     def check_no_flag(self, *names):

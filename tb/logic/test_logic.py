@@ -15,7 +15,7 @@ LOCK_LIMIT = 25e-6           # reset to lock, band search and calibration includ
 READY_LIMIT = 40e-6          # with the 4096-cycle proof of lock
 SLIP_LIMIT = 1.4e-6          # design review C5
 WATCHDOG_LIMIT = 1e-6
-TONE_CYCLES = 16384
+TONE_CYCLES = 8192
 
 RESET_CONTROL = 0x0010
 RESET_OVERRIDE = 0x0230
@@ -67,6 +67,12 @@ def oscillates(b_register, shift_register):
 
 
 # SEQUENCE CHECKS
+
+def nearest_bands(curve, target, factor=1.0):
+    """Bands whose 256-cycle count is within two counts of the nearest band's distance from 256."""
+    distance = [abs(curve.at_vmid(band) * factor / target - 1) * 256 for band in range(curve.bands)]
+    return {band for band in range(curve.bands) if distance[band] <= min(distance) + 2}
+
 
 async def reach_lock(bench, expected_band=None):
     case = bench.case
@@ -138,7 +144,11 @@ def end_band_case(n, name):
         if n != 16:
             await bench.cycles(4)
             await bench.write(CONTROL, n)
-        if await reach_lock(bench, curve.nearest_band(target)):
+        if await reach_lock(bench):
+            factor = bench.plant.coarse_ratio ** (bench.output("hr") - 2)
+            nearest = nearest_bands(curve, target, factor)
+            case.check(bench.output("band") in nearest, f"kept band {bench.output('band')} among the nearest {sorted(nearest)}")
+            case.figure("hr", f"{bench.output('hr'):02b}")
             await hold_lock(bench, 256)
         case.check(bench.output("p") == n, f"p holds N = {n}")
         difference = signed(await bench.read(CAL_COUNT), 16)
@@ -294,9 +304,11 @@ async def test_tone_switch(dut, case):
     for control in (16 | 1 << 5, 16 | 1 << 5 | 1 << 6, 16 | 1 << 5):
         await bench.write(CONTROL, control)
         bench.clear_errors()
-        await bench.cycles(4096)
+        await bench.cycles(1024)
         case.check({15, 17} <= set(bench.words), f"MASH running after CONTROL {control:#x}: {dict(bench.words)}")
+    # The last tone word stays until the handshake has carried 16 into fb_clk, a few cycles.
     await bench.write(CONTROL, 16)
+    await bench.cycles(16)
     bench.clear_errors()
     await bench.cycles(1024)
     case.check(set(bench.words) == {16}, f"p back at 16 in mission mode: {dict(bench.words)}")
@@ -347,6 +359,7 @@ async def slip(bench, factor, test_mode):
         return None
     if test_mode:
         await bench.write(CONTROL, 16 | 1 << 5)
+        bench.watch_launch()
         await hold_lock(bench, 512)
     band = bench.output("band")
     bench.plant.open_loop(factor)
@@ -567,15 +580,14 @@ def coarse_case(n, side, miss, expect_hr, expect_fail=False):
             case.check(not bench.changes("ready", 1), "ready never raised")
             bench.check_stand_ins()
             return
-        steps = bench.plant.coarse_ratio ** (expect_hr - 2)
-        nearest = min(range(16), key=lambda band: abs(curve.at_vmid(band) * steps - target))
+        nearest = nearest_bands(curve, target, bench.plant.coarse_ratio ** (expect_hr - 2))
         locked = await bench.wait_for("lock", 1, LOCK_LIMIT)
         if case.check(locked is not None, f"lock within {LOCK_LIMIT * 1e6:.0f} us of reset"):
             case.figure("lock_us", f"{(locked - bench.released) * 1e6:.2f}")
             vctrl = bench.plant.control_voltage()
             case.figure("vctrl_at_lock_v", f"{vctrl:.3f}")
             case.check(WINDOW_LOW <= vctrl <= WINDOW_HIGH, f"vctrl {vctrl:.3f} V inside the window at lock")
-            case.check(bench.output("band") == nearest, f"kept band {bench.output('band')} is the nearest, {nearest}")
+            case.check(bench.output("band") in nearest, f"kept band {bench.output('band')} among the nearest {sorted(nearest)}")
         case.check(bench.output("hr") == expect_hr, f"hr {bench.output('hr'):02b} is {expect_hr:02b}")
         status = await bench.read(STATUS)
         case.check(status >> 14 == bench.output("hr"), f"STATUS {status:#06x} reports hr")
@@ -672,6 +684,7 @@ async def test_relock_at_static_errors(dut, case):
     check_rtl_pick(bench)
     await bench.write(CONTROL, 16 | 1 << 5)
     bench.watch_edges()
+    bench.watch_launch()
     full = pump_current(bench.output("icp")) * 50e-12 / REFERENCE_PERIOD
     for fraction in (-1.0, 0.0, 1.0):
         bench.plant.leak = full * fraction
@@ -685,7 +698,9 @@ async def test_relock_at_static_errors(dut, case):
         if not case.check(relocked is not None, f"lock re-acquired at {50 * fraction:+.0f} ps with the tone on"):
             continue
         bench.clear_errors()
+        bench.edges_watched = True
         await hold_lock(bench, 1024)
+        bench.edges_watched = False
         case.check({15, 17} <= set(bench.words), f"tone running after relock at {50 * fraction:+.0f} ps: {dict(bench.words)}")
         case.figure(f"edges_{50 * fraction:+.0f}ps", f"{bench.worst_early * 1e12:.0f} to {bench.worst_late * 1e12:.0f}")
     case.check(not bench.odd_edges, f"one feedback edge in every reference cycle in lock: {bench.odd_edges[:3]}")

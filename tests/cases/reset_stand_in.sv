@@ -7,6 +7,7 @@ module altone_logic (
   output logic        start, cal,
   output logic [1:0]  kv,
   output logic [3:0]  band, icp,
+  output logic [1:0]  hr,
   output logic [4:0]  p,
   output logic [3:0]  code_up, code_dn,
   output logic        cmpclk, swap, lock, ready, loss_of_lock, cal_fail, dcc_fail, reg_error
@@ -14,7 +15,7 @@ module altone_logic (
 
   always_ff @(posedge ref_clk or posedge reset) begin
     if (reset) begin
-      {reg_read_data, start, cal, kv, icp, p, code_up, code_dn, cmpclk, swap} <= '0;
+      {reg_read_data, start, cal, kv, icp, hr, p, code_up, code_dn, cmpclk, swap} <= '0;
       {lock, ready, loss_of_lock, cal_fail, dcc_fail, reg_error} <= '0;
 `ifndef BAND_NOT_RESET
       band <= '0;
