@@ -13,7 +13,7 @@ set samples 131072
 # COMPILE
 set image [file join $work tone_tb.vvp]
 set sources {}
-foreach source {tb/tone_tb.sv rtl/tone_gen.sv rtl/mash11.sv rtl/p_register.sv} {
+foreach source {tb/tone_tb.sv rtl/tone_gen.sv rtl/mash11.sv rtl/p_register.sv rtl/synchroniser.sv} {
     lappend sources [file join $root $source]
 }
 icarus_run "iverilog" iverilog -g2012 -o $image {*}$sources

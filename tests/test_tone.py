@@ -8,7 +8,7 @@ import pytest
 from altone import streams, tone
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = ["tb/tone_tb.sv", "rtl/tone_gen.sv", "rtl/mash11.sv", "rtl/p_register.sv"]
+SOURCES = ["tb/tone_tb.sv", "rtl/tone_gen.sv", "rtl/mash11.sv", "rtl/p_register.sv", "rtl/synchroniser.sv"]
 SAMPLES = 65536
 NOMINAL = {"1mhz": 1e6, "20mhz": 20e6}
 
