@@ -1,8 +1,8 @@
 # Control logic
 
-The control logic starts the loop, picks its band and pump current, watches lock, trims the output duty cycle and runs the bandwidth self-test. It is synthesisable SystemVerilog under `rtl/`, one module a file, under the top `altone_logic`. Almost everything runs on the rising edge of ref_clk. The exceptions are small: a Gray-coded feedback counter, a reference watchdog and the capture stage of the `p` register run on fb_clk, and the calibration counter runs on clk4 (the divider's second cell, a quarter of the oscillator frequency).
+The control logic starts the loop, picks its band and pump current, watches lock, trims the output duty cycle and runs the bandwidth self-test. It is synthesisable SystemVerilog under `rtl/`, one module a file, under the top `altone_logic`. Almost everything runs on the rising edge of ref_clk. The exceptions are small: a Gray-coded feedback counter, a reference watchdog and the capture and handshake stages of the `p` register run on fb_clk, and the calibration counter runs on clk4 (the divider's second cell, a quarter of the oscillator frequency).
 
-Every control that goes to the analog blocks (start, cal, kv, band, icp, p, code_up, code_dn, cmpclk, swap) comes straight from a flip-flop.
+Every control that goes to the analog blocks (start, cal, kv, band, hr, icp, p, code_up, code_dn, cmpclk, swap) comes straight from a flip-flop.
 
 ## Ports of altone_logic
 
@@ -21,6 +21,7 @@ Every control that goes to the analog blocks (start, cal, kv, band, icp, p, code
 | cal | out | 1 | pump holds vctrl at vmid |
 | kv | out | 2 | vmid + 60 mV (kv0) or vmid - 60 mV (kv1) |
 | band | out | 4 | load bank code |
+| hr | out | 2 | coarse header step, 10 nominal, higher for more ring current |
 | icp | out | 4 | pump current, 15 + 5 icp uA |
 | p | out | 5 | divider program word, registered on fb_clk |
 | code_up, code_dn | out | 4, 4 | corrector legs from the signed trim code |
@@ -36,20 +37,20 @@ Every control that goes to the analog blocks (start, cal, kv, band, icp, p, code
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0x0 | CONTROL | rw | n<4:0>, test_mode<5>, tone<6> (0 for 1 MHz, 1 for 20 MHz), band_override<7>, icp_override<8> | 0x0010 (n = 16) |
-| 0x1 | OVERRIDE | rw | band<3:0>, icp<7:4> | 0x0030 (band 0, icp 3) |
+| 0x0 | CONTROL | rw | n<4:0>, test_mode<5>, tone<6> (0 for 1 MHz, 1 for 20 MHz), band_override<7>, icp_override<8>, hr_override<9> | 0x0010 (n = 16) |
+| 0x1 | OVERRIDE | rw | band<3:0>, icp<7:4>, hr<9:8> | 0x0230 (band 0, icp 3, hr 10) |
 | 0x2 | TONE0_B | rw | digits of b, bits 15:0 | 0x3d68 |
 | 0x3 | TONE0_SHIFT | rw | digits of b, bits 23:16 in <7:0>, coefficient shift <10:8>, MASH shift <14:11> | 0x2dc6 |
 | 0x4 | TONE0_AMPLITUDE | rw | amplitude<14:0> | 10000 |
 | 0x5 to 0x7 | TONE1_B, TONE1_SHIFT, TONE1_AMPLITUDE | rw | as 0x2 to 0x4 | 0x8eac, 0x0093, 7000 |
-| 0x8 | STATUS | ro | lock<0>, loss_of_lock<1>, cal_fail<2>, dcc_fail<3>, ready<4>, reg_error<5>, band<9:6>, icp<13:10> | 0 |
-| 0x9 | CAL_COUNT | ro | signed clk4 count difference D of the gain calibration | 0 |
+| 0x8 | STATUS | ro | lock<0>, loss_of_lock<1>, cal_fail<2>, dcc_fail<3>, ready<4>, reg_error<5>, band<9:6>, icp<13:10>, hr<15:14> | 0 |
+| 0x9 | CAL_COUNT | ro | signed clk4 count difference D (the chord) of the gain calibration | 0 |
 | 0xA | TRIM | ro | applied code<4:0>, direct code<9:5>, swapped code<14:10>, signed | 0 |
 | 0xB | CLEAR | wo | a 1 in bit 1 clears loss_of_lock, a 1 in bit 5 clears reg_error | |
 
 The tone resets hold the 1 MHz and 20 MHz settings of the tone generator note. Unused bits read 0, and so do CLEAR and the addresses 0xC to 0xF. A write to a read-only or unused address is ignored. `reg_read_data` is registered, so it shows the register at `reg_address` one ref_clk cycle after the address is applied.
 
-The register block is held in reset for two ref_clk cycles after reset falls (the reset synchroniser), so writes must wait at least that long. STATUS shows the band and icp actually driven, after the overrides. CAL_COUNT is sign-extended to 16 bits and the three trim codes are 5-bit two's complement.
+The register block is held in reset for two ref_clk cycles after reset falls (the reset synchroniser), so writes must wait at least that long. STATUS shows the band, hr and icp actually driven, after the overrides. CAL_COUNT is sign-extended to 16 bits and the three trim codes are 5-bit two's complement.
 
 ### Refused writes
 
@@ -57,7 +58,10 @@ A write that would break the running loop is refused. The register keeps its val
 
 - CONTROL with test_mode low and n outside 11 to 16;
 - CONTROL with test_mode high and n other than 16;
-- TONEk_B or TONEk_SHIFT when the resulting digits give b <= 0 or ab >= 4, with ab = b 2^-shift / 2^14 (that is b >= 2^(16 + shift)).
+- TONEk_B or TONEk_SHIFT when the resulting digits give b <= 0 or ab >= 4, with ab = b 2^-shift / 2^14 (that is b >= 2^(16 + shift));
+- OVERRIDE, or CONTROL with a change of band_override, icp_override or hr_override, while the loop is closed in mission mode, because a new band, header step or pump current would move the running loop without a restart.
+
+The tone check is the ideal biquad's and not yet what the datapath holds (see Self-test tone).
 
 Because b spans two registers, a new setting must be written in an order that stays valid after each write. An accepted write that changes n restarts the sequence from the precharge, because the band and the pump current both depend on N. A flag raised in the same cycle as its clear stays set.
 
@@ -69,9 +73,10 @@ The sequencer steps through the states below. Cycle counts are reference cycles 
 |---|---|---|---|---|
 | reset | 1 | 00 | | reset has fallen and the reset synchroniser has released (2 cycles), with start high until then |
 | PRECHARGE | 1 | 00 | 150 | the bias has started and the filter sits at vmid |
-| SEARCH | 1 | 00 | 1302 | five windows of 256 after 4 settling cycles each |
-| CALIBRATE | 1 | 01, 10 | about 1170 | two settle-and-count steps and the division |
+| SEARCH | 1 | 00 | 1302, and 1300 more for each coarse step | five windows of 256 after 4 settling cycles each |
+| CALIBRATE | 1 | 01, 10, 00 | at most 1761 | three settle-and-count steps, the products and the division |
 | ACQUIRE | 0 | 00 | 256 to 512 | four exact lock windows, or a timeout after 8 windows |
+| PROVE | 0 | 00 | 4096 | lock held for the whole proof |
 | RETRY | 1 | 00 | 150 | precharge again on the other band |
 | TRIM | 0 | 00 | about 410 | ten comparator steps of 40 cycles |
 | READY | 0 | 00 | | |
@@ -79,7 +84,7 @@ The sequencer steps through the states below. Cycle counts are reference cycles 
 
 With band_override set the search is skipped and CALIBRATE follows the precharge. A cal_fail from the search or the calibration does not stop the sequence, because a band slightly outside the capture range can still lock. Only the lock wait decides whether the sequence ends in READY or FAILED. If ACQUIRE times out on the kept band, the sequencer precharges again (RETRY) and tries the band on the other side of the target, which the search measured. A second timeout sets cal_fail and stops in FAILED. A feedback clock that stops during ACQUIRE counts as a timeout.
 
-In mission mode a loss of lock during TRIM or READY restarts from PRECHARGE, then the band search. The precharge is repeated because the filter must be back at vmid before the first count. In test mode a loss of lock is flagged and the sequencer stays where it is. cal_fail and dcc_fail describe the latest pass: cal_fail is cleared when a pass leaves PRECHARGE, and dcc_fail when a trim starts.
+In mission mode a loss of lock during PROVE, TRIM or READY restarts from PRECHARGE, then the band search. The precharge is repeated because the filter must be back at vmid before the first count. Every such restart is counted until READY is reached, and a loss of lock after one restart ends in FAILED with cal_fail, so a loop that cannot hold lock never raises READY. An accepted change of N restarts without being counted. In test mode a loss of lock is flagged and does not restart the sequence. During PROVE it returns the sequencer to ACQUIRE, and in TRIM or READY the sequencer stays where it is. cal_fail and dcc_fail describe the latest pass: cal_fail is cleared when a pass leaves PRECHARGE, and dcc_fail when a trim starts.
 
 ### Lock time from reset
 
@@ -87,12 +92,14 @@ In mission mode a loss of lock during TRIM or READY restarts from PRECHARGE, the
 |---|---|---|
 | reset synchroniser and precharge | 152 | 0.51 us |
 | band search | 1302 | 4.34 us |
-| gain calibration at D = 102 | 1170 | 3.9 us |
+| each coarse step taken | 1300 | 4.33 us |
+| gain calibration | at most 1761 | 5.87 us |
 | lock acquired, fastest (4 windows) | 256 | 0.85 us |
-| lock, total from reset | 2880 to 3136 | 9.6 to 10.45 us |
+| lock, total from reset, no coarse step | 3450 to 3730 | 11.5 to 12.4 us |
+| proof of lock | 4096 | 13.65 us |
 | duty trim to ready | about 410 | 1.4 us |
 
-The fastest lock needs the loop to count exactly from the first window after it closes. The last window of the timeout ends at 512 cycles, so a loop that settles in 256 cycles or less still locks within the timeout. The specification's stretch row asks for 4 us, which this sequence does not meet.
+The fastest lock needs the loop to count exactly from the first window after it closes. The last window of the timeout ends at 512 cycles, so a loop that settles in 256 cycles or less still locks within the timeout. The logic bench sees lock 11.5 to 11.8 us after reset without a coarse step and 14.2 to 16.1 us with one. READY follows the proof and the trim, about 27 us after reset. The specification's stretch row asks for 4 us, which this sequence does not meet.
 
 ## Feedback count
 
@@ -106,27 +113,39 @@ The feedback counter is a 4-bit Gray counter on fb_clk. Its value is sampled on 
 2. The last trial b|1 lies on one side of the target. One more window counts its neighbour on the other side (b|1 + 1 if the last trial was too fast, b|1 - 1 if it was too slow).
 3. The band whose count is nearer 256 is kept (the last trial on a tie), and the other becomes the alternate for the retry.
 
-cal_fail is set when the kept count is more than 10 away from 256. When even band 15 is too fast there is no neighbour to count, so 15 is kept and 14 becomes the alternate.
+When even band 15 is too fast there is no neighbour to count, so 15 is kept and 14 becomes the alternate.
+
+The search runs at the nominal header step (hr = 10). When the kept band is an end band (0 or 15) and its count is more than 5 away from 256, hr moves one step toward the target and the whole search repeats at the new step. A slow ring (count below 256 on band 0) needs more current, so hr rises, and a fast ring on band 15 lowers it. One step moves the ring frequency by about 9 %, so five counts (2 % of frequency) keep the lock point inside the window. hr moves one way only, so at most three steps can be taken, and every search from PRECHARGE starts again at 10. A retry on the alternate band keeps the step.
+
+cal_fail is set when a step is needed with hr already at its end (00 or 11), or when the kept count is more than 10 away from 256 otherwise.
 
 ## Gain calibration
 
-With `cal` high the logic sets kv = 01 (vmid + 60 mV), waits 64 cycles and counts rising clk4 edges over 512 cycles, then sets kv = 10 (vmid - 60 mV), waits 64 cycles and counts again. kv returns to 00 afterwards. The difference D = count(kv = 10) - count(kv = 01) is positive for the negative Kvco and goes to CAL_COUNT. The design loop (30 uA at -2.0 GHz/V, N = 16) gives D = 102.4.
+With `cal` high the logic sets kv = 01 (vmid + 60 mV), waits 64 cycles and counts rising clk4 edges over 512 cycles, then does the same at kv = 10 (vmid - 60 mV) and at kv = 00 (vmid). The count at vmid comes last, so vctrl has sat at vmid for 64 + 512 cycles when the loop closes. The three counts c_high, c_low and c_mid give the parabola's terms
 
-Each count can be one clk4 edge above or below the true count, because the enable is synchronised into clk4 at both ends of its window. D is therefore within two counts of the true difference. The architecture (section Loop) asks for Kvco/N within 5 % at the slowest corner, where -0.97 GHz/V gives 49.7 counts in 512 cycles, so the error is at most 4.0 %. A 256-cycle window would give 8 %. The longer window costs 512 cycles (1.7 us) of lock time.
+D = c_low - c_high, k = c_low + c_high - 2 c_mid, e = c_mid - 128 N
 
-While kv is stepped the divider word is 16, whatever N is programmed. The second cell makes floor(N/4) cycles in each count of N, so clk4 is exactly a quarter of the oscillator only when N is a multiple of four (at N = 11 it would be 27 % low). The programmed N returns when the second window ends, at least 9 cycles before the loop closes.
+and the predicted lock point x = 2 e / D in steps of 60 mV from vmid. The slope over the full span at the lock point is D_lock = D - 2 k x. The logic carries Q = D D_lock = D^2 - 4 k e, so every term is an integer, and picks
 
-The pump code restores the design loop gain at the programmed N:
+code = floor((384 N D + 5 Q) / (10 Q)) - 3, Icp = 15 uA + 5 uA code
 
-code = floor((384 N + 5 D) / (10 D)) - 3, Icp = 15 uA + 5 uA code
+which is round(38.4 N / D_lock) - 3. D^2 and 4 k e take one cycle each, and the division is done by repeated subtraction, stopped one step past the table, so it takes at most 20 cycles. cal_fail is set when D <= 0 or Q <= 0 (code 15), when 8 |k e| > D^2 (the curvature term 2 k x above half the chord), or when the unclamped code lies outside 0 to 15 (code 0 or 15). D goes to CAL_COUNT. icp<3:0> follows the calibrated code unless icp_override is set. The rule is the same as `icp_code_from_counts` in the model's calibration module, which a test checks against the RTL in Icarus over 108 sets of counts.
 
-The division is done by repeated subtraction, stopped one step past the table, so it takes at most 20 cycles. When D <= 0 the code is 15, when the unclamped code is below 0 it is 0, and when it is above 15 it is 15, and in each case cal_fail is set. At N = 16 the table spans D = 34 to 245. icp<3:0> follows the calibrated code unless icp_override is set. The rule is the same as `icp_code` in the model's calibration module.
+The curvature matters at slow_hot, where the chord reads 1.15 GHz/V and a lock point 0.1 V below vmid has 1.40 GHz/V. The centre count comes from the same counter and window as the other two, because one count of the band search's 256-cycle window is 0.39 % of frequency, 8 clk4 counts.
+
+Each count can be one clk4 edge above or below the true count, because the enable is synchronised into clk4 at both ends of its window. With each count one off in turn at slow_hot, the loop gain stays within 0.85 to 1.25 of the design gain.
+
+While the counts run, the divider word is 16, whatever N is programmed. The second cell makes floor(N/4) cycles in each count of N, so clk4 is exactly a quarter of the oscillator only when N is a multiple of four (at N = 11 it would be 27 % low). The programmed N returns through the p register's handshake when the mid window ends, at least 10 cycles before the loop closes.
 
 The clk4 counter is a 12-bit binary counter, which holds the 3072 edges of a 1.8 GHz clk4 in one window. It is built of three nibbles, each stepping one clk4 cycle after the carry out of the nibble below, so no carry chain is longer than four bits. It is never cleared. An enable from ref_clk is synchronised into clk4, the counter is read 8 cycles after the enable falls through a two-flop synchroniser on ref_clk, and each window count is the difference of two reads. The counter is stopped when it is read, so every bit is settled. The clk4 domain holds only the counter and its enable synchroniser.
 
 ## Lock detect
 
 Lock is acquired when four consecutive windows of 64 cycles each count exactly 64 feedback edges. From then on, the difference between feedback edges and reference cycles is accumulated every cycle and is never cleared at a window end. Lock clears when its magnitude exceeds 1. A 0.5 % frequency error is therefore caught after two slipped edges, within about 300 cycles (1.0 us) of a loop that held its phase. The rule is the same in mission and test mode.
+
+### Proof of lock
+
+A free-running clock within 0.39 % of the target can pass the four exact windows at some phase, so the trim and READY wait for a proof. The sequencer stays in PROVE until lock has held for 4096 reference cycles, which is the accumulated difference staying within 1 over that time. A clock 0.05 % off slips 2.05 edges in 4096 cycles, so it drops lock within the proof whatever its phase when lock rose. A loss of lock during the proof restarts the sequence, and a second one ends in FAILED with cal_fail.
 
 Lock also clears, at once, in two other cases:
 
@@ -145,7 +164,13 @@ dcc_fail is set when either search ends at a limit with the comparator one-sided
 
 ## Self-test tone
 
-In test mode the tone generator, MASH and p register run as described in the tone generator note, with the selected tone's digits, shifts and amplitude taken from the registers. These settings pass through one more register, which keeps the register mux off the tone generator's attenuator loop, the longest path in the logic. The tone starts only once the sequence is in READY, so the band search never runs on a modulated divider. A change of the tone bit in CONTROL holds the generator for the cycle in which the new settings arrive, so the new tone starts from its peak. Outside test mode `p` is n, except during the gain calibration.
+In test mode the tone generator, MASH and p register run as described in the tone generator note, with the selected tone's digits, shifts and amplitude taken from the registers. These settings pass through one more register, which keeps the register mux off the tone generator's attenuator loop, the longest path in the logic. The tone runs only in READY while lock holds, so the band search never runs on a modulated divider, and a loss of lock in test mode stops the MASH. A change of the tone bit in CONTROL holds the generator for the cycle in which the new settings arrive, so the new tone starts from its peak. Outside test mode `p` is n, except during the gain calibration.
+
+The register check on the tone words is still the ideal biquad's 0 < ab < 4. The datapath holds less: in the bit-exact model of the generator an amplitude of 6144 at shift 0 overflows x_a above an amplitude of about 4100, and at shift 5 b = 2832 overflows x_b above about 5200, while the attenuator alone overloads near 15000 for small b. A bound on b and amplitude together, and a bench that runs the RTL tone at the accepted and refused boundary words, are not built yet.
+
+## Divider word
+
+While the tone runs in lock, the MASH word is launched on the falling edge of ref_clk and taken on fb_clk, as the divider stream bench launches it. Whenever the tone is off (mission mode, the calibration, a loss of lock) `p` is loaded through a handshake instead, because with the loop open fb_clk edges slip past every phase of the reference. The word is held in a ref_clk register, a request toggle crosses into fb_clk through two flops, p is loaded from the held word on the toggle, and the toggle's acknowledge returns through two flops before the next word can be offered. The launch register keeps its last MASH word when the tone stops, and the end of the tone offers the handshake word once more, so fb_clk never samples a word while it changes. A new word reaches p within about 3 fb_clk cycles.
 
 ## Clock domains
 
@@ -153,15 +178,16 @@ In test mode the tone generator, MASH and p register run as described in the ton
 |---|---|---|
 | ref_clk, rising | sequencer, band search, gain calibration, lock detector, trim, registers, tone generator, MASH | reset synchroniser |
 | ref_clk, falling | Gray sample, p register launch | from fb_clk (Gray code), to fb_clk (p) |
-| fb_clk | Gray counter, reference watchdog, p register capture | marker and acknowledge in, each through two flops |
+| fb_clk | Gray counter, reference watchdog, p register capture and handshake | marker, acknowledge, tone running and word request in, each through two flops |
 | clk4 | 12-bit counter | enable in through two flops, count out through two flops on ref_clk |
 
-fb_clk clocks 21 flops (Gray counter 4, p register 5, reference watchdog 12) and clk4 clocks 16 (counter 12, carries 2, enable synchroniser 2). The divider outputs therefore drive clock buffers after clock tree synthesis, not bare flip-flop clock pins.
+fb_clk clocks 26 flops (Gray counter 4, p register 5, its handshake 5, reference watchdog 12) and clk4 clocks 16 (counter 12, carries 2, enable synchroniser 2). The divider outputs therefore drive clock buffers after clock tree synthesis, not bare flip-flop clock pins.
 
 The constraints must treat these paths as asynchronous:
 
 - the Gray count into the falling-edge sample, which is safe because one bit changes at a time;
-- the p register launch on the falling edge of ref_clk into its capture on fb_clk. In lock fb_clk rises within about 0.2 ns of the rising reference edge, half a period from the launch, so this path is held by phase and is excluded from STA;
+- the p register launch on the falling edge of ref_clk into its capture on fb_clk. It is used only while the tone runs in lock, where fb_clk rises within about 0.2 ns of the rising reference edge, half a period from the launch, so this path is held by phase and is excluded from STA;
+- the handshake word into p, which is held still from before its request toggles until its acknowledge returns;
 - every input of a `synchroniser` instance;
 - the raw reset into the fb_clk and clk4 flops. The Gray counter moves one bit at a time and the clk4 counter is disabled when reset is released, so a late release on either is harmless.
 
@@ -177,6 +203,7 @@ All ref_clk flops take the synchronised reset, which is asserted at once and rel
 | BAND_WINDOW | 256 | band search window and target count |
 | BAND_SETTLE | 4 | cycles after each band change |
 | CAPTURE_RANGE | 10 | largest distance of the kept count from the target |
+| COARSE_RANGE | 5 | largest distance on an end band before hr steps |
 | GAIN_SETTLE | 64 | cycles after each kv step |
 | GAIN_WINDOW | 512 | clk4 counting window |
 | GAIN_STOP | 8 | cycles from a window end to reading the count |
@@ -186,8 +213,9 @@ All ref_clk flops take the synchronised reset, which is asserted at once and rel
 | FEEDBACK_TIMEOUT | 8 | reference cycles without a feedback edge |
 | REFERENCE_TIMEOUT | 32 | fb_clk cycles without a reference marker toggle |
 | TRIM_SETTLE_PERIODS | 4 | comparator periods between a code change and its decision |
+| PROOF_CYCLES | 4096 | lock held before the trim and READY |
 
-The band search compares its count with BAND_WINDOW, so that window can be shortened. The constant 384 of the icp rule is 3 GAIN_WINDOW / 4, so GAIN_WINDOW must be a multiple of 4, and no window may hold more than 4095 clk4 edges.
+The band search compares its count with BAND_WINDOW, so that window can be shortened. The constant 384 of the icp rule is 3 GAIN_WINDOW / 4 and the target count is GAIN_WINDOW N / 4, so GAIN_WINDOW must be a multiple of 4, and no window may hold more than 4095 clk4 edges.
 
 ## Verification
 
@@ -197,15 +225,15 @@ The band search compares its count with BAND_WINDOW, so that window can be short
 
 | Case | Expected | Result |
 |---|---|---|
-| start-up at -2.0 GHz/V | band 7, D of 101 to 104 with icp from the calibration rule, trim codes -10, -3 and -6, lock within 2880 to 3136 cycles | D = 103, icp 3, lock at 3008 cycles |
-| start-up at N = 11 with the band curve at 4.6 GHz / (1 + 0.05 band) | p = 16 throughout the kv steps, p = 11 after, icp from the rule at N = 11 | as expected, icp 1 |
-| start-up at -0.97 GHz/V | D of 48 to 51, icp from the rule | D = 50, icp 9 |
-| start-up at -0.3 GHz/V | icp 15 and cal_fail | as expected |
+| start-up at -2.0 GHz/V | band 7, D of 101 to 104 with icp from the three-count rule at the logic's own counts, trim codes -10, -3 and -6, lock within 3456 to 3712 cycles, READY at least 4096 cycles later | counts 2106, 2055 and 2003 (D = 103), icp 3, lock at 3586 cycles, READY at 8090 |
+| start-up at N = 11 with the band curve at 4.6 GHz / (1 + 0.05 band) | p = 16 throughout the counts, p = 11 after, icp from the rule at N = 11 | counts 1453, 1402 and 1351, icp 1 |
+| start-up at -0.97 GHz/V | D of 48 to 51, icp from the rule | counts 2079, 2054 and 2029 (D = 50), icp 9 |
+| start-up at -0.3 GHz/V | icp 15 and cal_fail | D = 15, as expected |
 | target above every band | cal_fail, band 14 after the retry, no ready | as expected |
-| 0.5 % slip in mission mode | loss_of_lock within 420 cycles, restart, ready again | flagged after 305 cycles |
-| 0.5 % slip in test mode | loss_of_lock within 420 cycles, no restart | flagged after 294 cycles |
+| 0.5 % slip in mission mode | loss_of_lock within 420 cycles, restart, ready again | flagged after 307 cycles |
+| 0.5 % slip in test mode | loss_of_lock within 420 cycles, no restart | flagged after 296 cycles |
 | reference stopped | lock falls within 200 ns, restart when it returns | lock fell after 100 ns |
 | refused writes | registers unchanged, reg_error, lock and ready held | as expected |
 | trim at +14.5, beyond +15, beyond -15, offset 2.9 % and 3.1 % | dcc_fail only when a search ends at a limit with the comparator one-sided | as expected |
 
-The closed-loop cases around the model, the MASH stream in lock and the reset bench with unknown inputs belong to the logic and reset benches, which this note does not cover. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`. The width casts added to `tone_gen` and `mash11` for the lint change no bit: `tclsh benches/logic.tcl` still gives 0 mismatching bits over 131072 samples of each tone, with SFDR 67.39 dB.
+These figures are from Icarus 13 at the commit that carries this note. `tests/test_calibration.py` also runs `tb/gain_cal_tb.sv`, which drives gain_cal with clk4 rates over a grid of chords, bends, lock points and N = 11 and 16 (108 calibrations), and checks every code and cal_fail against `icp_code_from_counts` at the counts the logic itself measured. The closed-loop cases around the model, the MASH stream in lock and the reset bench with unknown inputs belong to the logic and reset benches, which this note does not cover. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`. The width casts added to `tone_gen` and `mash11` for the lint change no bit: `tclsh benches/logic.tcl` still gives 0 mismatching bits over 131072 samples of each tone, with SFDR 67.39 dB.
