@@ -8,7 +8,7 @@ if {![file executable $python]} {
 set env(PYTHONPATH) [file join $root model]
 
 set tones {1mhz 20mhz}
-set samples 131072
+set samples 65536
 
 # COMPILE
 set image [file join $work tone_tb.vvp]

@@ -15,7 +15,7 @@ LOCK_LIMIT = 25e-6           # reset to lock, band search and calibration includ
 READY_LIMIT = 40e-6          # with the 4096-cycle proof of lock
 SLIP_LIMIT = 1.4e-6          # design review C5
 WATCHDOG_LIMIT = 1e-6
-TONE_CYCLES = 8192
+TONE_CYCLES = 4096
 
 RESET_CONTROL = 0x0010
 RESET_OVERRIDE = 0x0230
@@ -617,12 +617,13 @@ test_coarse_at_end = coarse_case(16, "slow", 0.20, 0b11, expect_fail=True)
 def dead_pump_case(error):
     name = f"dead_pump_{abs(error) * 1e4:.0f}e-4_{'fast' if error > 0 else 'slow'}_never_ready"
 
-    @logic_case(name, timeout_us=200)
+    @logic_case(name, timeout_us=120)
     async def body(dut, case):
         offset = -math.log(1 + error) / math.log(1.04)
         bench = Bench(dut, case, curve_for_band(5, offset), pump_enabled=False)
         await bench.start()
-        failed = await bench.wait_for("cal_fail", 1, 150e-6)
+        # two passes of at most 27 us each, the second ending in FAILED
+        failed = await bench.wait_for("cal_fail", 1, 75e-6)
         case.check(failed is not None, "cal_fail raised for a dead pump")
         if failed is not None:
             case.figure("cal_fail_us", f"{(failed - bench.released) * 1e6:.2f}")

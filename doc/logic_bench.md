@@ -4,7 +4,7 @@ The logic bench runs `altone_logic` in Icarus under cocotb and closes its loops 
 
 ## Harness
 
-`tb/logic/logic_harness.sv` instantiates the logic and holds the clocks. ref_clk toggles every 1666.667 ps (a 3333.334 ps period) while `reference_running` is high. clk4 toggles at a half period that the oscillator stand-in writes whenever the frequency moves by more than 2 ppm. A feedback pulse of 800 ps is sent on every change of `fb_request`. Python reads the controls as one packed vector (`start`, `cal`, `kv`, `band`, `icp`, `p`) at each feedback edge, so a control change reaches the plant within one feedback period.
+`tb/logic/logic_harness.sv` instantiates the logic and holds the clocks. ref_clk toggles every 1666.667 ps (a 3333.334 ps period) while `reference_running` is high. clk4 toggles at a half period that the oscillator stand-in writes whenever the frequency moves by more than 2 ppm. A feedback pulse of 800 ps is sent on every change of `fb_request`. Python reads the controls as one packed vector (`hr`, `start`, `cal`, `kv`, `band`, `icp`, `p`) at each feedback edge, so a control change reaches the plant within one feedback period.
 
 The plant in `tb/logic/plant.py` is advanced from feedback edge to feedback edge. Reference edges are not awaited in Python. They are times k T from the reference start, and the detector takes them on the way. After each feedback edge the bench reads `p` from the logic and the divider starts a count of exactly that word, so in test mode the MASH stream itself moves the edges.
 
@@ -12,7 +12,7 @@ The plant in `tb/logic/plant.py` is advanced from feedback edge to feedback edge
 
 | Part | Equation or rule |
 |---|---|
-| Oscillator | f = f0 / (1 + s)^band + Kvco (vctrl - 0.275 V), band 0 the fastest |
+| Oscillator | f = r^(hr - 2) (f0 / (1 + s)^band + Kvco (vctrl - 0.275 V) + c (vctrl - 0.275 V)^2), band 0 the fastest, r = 1.09 for a header step (15 % of current, frequency about current^0.6), bend c zero unless a case says otherwise |
 | Divider | a feedback edge when the oscillator phase has advanced by the word p read at the previous edge; clk4 at f / 4 |
 | Calibration amplifier | with `cal` high, vctrl slews at 1.3 V/us toward 0.275 V (+60 mV for kv = 01, -60 mV for kv = 10), then settles with a time constant of 20 ns |
 | Detector and pump | three-state detector, UP sinks and DN sources 15 uA + 5 uA icp, an optional leak current, and no current past the rails |
@@ -22,7 +22,9 @@ The plant in `tb/logic/plant.py` is advanced from feedback edge to feedback edge
 
 The equations are checked by `tests/test_plant.py` against known answers: the band ends, the matrix exponential of the filter, the charge a pump current leaves on the capacitors, the slew and settling of `cal`, a 100 ps step removed by the loop, the static error that a leak sets, a 0.5 % slip with the pump stopped, the count difference of the kv steps (49.7 at -0.97 GHz/V) and the sign of the comparator offset under `swap`.
 
-Every case also checks the plant's side of the interface: kv never 11, a divider word within 8 to 31, code_up and code_dn never both non-zero, and `swap` changing only while cmpclk is low.
+Every case also checks the plant's side of the interface: kv never 11, a divider word within 8 to 31, code_up and code_dn never both non-zero, `swap` changing only while cmpclk is low, and vctrl within 1 mV of vmid each time `cal` falls and the loop closes. Where a case watches the p register, every word that fb_clk captured must be one that the logic launched or offered through its handshake.
+
+The gain checks read the three counts that the logic itself kept (`low_count`, `high_count` and the last window's count inside gain_cal) and compare the logic's own code and fail flag with `icp_code_from_counts` of the model's calibration module at those counts.
 
 ## Cases
 
@@ -33,7 +35,7 @@ Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz
 | band_target_0p3_above_band_5 (and below) | target 0.3 of a step faster (slower) than band 5 | the nearest band is kept, lock within 25 us, vctrl inside 0.15 to 0.40 V, lock held 256 cycles, no cal_fail |
 | band_target_0p4_above_band_9 (and below) | 0.4 of a step from band 9 | as above |
 | band_target_0p9_above_band_12 (and below) | 0.9 of a step from band 12, so the neighbour is nearer | as above |
-| n11_band_range_just_meets_3g3 | bands span 3.298 to 4.902 GHz over the window, N = 11 | as above, and p holds 11 |
+| n11_band_range_just_meets_3g3 | bands span 3.298 to 4.902 GHz over the window, N = 11 | lock within the window, the kept band among the nearest at the header step the logic chose (two counts of quantisation), p holds 11, the logic's icp pick against the rule |
 | n16_band_range_just_meets_4g9 | the same bands, N = 16 | as above |
 | target_above_range_raises_cal_fail | bands span 3.0 to 4.2 GHz | cal_fail, and neither lock nor ready |
 | target_below_range_raises_cal_fail | bands span 5.6 to 6.8 GHz | as above |
@@ -43,11 +45,11 @@ Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz
 | gain_table_high_end | D of 243.4 | as above, code 0 |
 | gain_beyond_table_slow_ring | D of 24 | icp and cal_fail by `icp_code`, cal_fail set |
 | gain_beyond_table_fast_ring | D of 270 | as above |
-| gain_slow_hot_count_one_off | -0.97 GHz/V, D of 49.66 | as the table cases, CAL_COUNT within 5 % of the ideal, and the loop gain at every count within two of the ideal stays within 0.75 to 1.33 of the design gain |
+| gain_slow_hot_count_one_off | a bent slow_hot ring: chord 1.15 GHz/V, bend 1.25 GHz/V^2, target 0.45 of a 4 % step above band 6, so the lock point sits 0.07 V below vmid at 1.32 GHz/V | as the table cases, CAL_COUNT within 5 % of the ideal, and with each of the three counts one off in turn the rule's code gives a loop gain, at the plant's own lock point slope, within 0.75 to 1.33 of the design gain |
 | test_mode_1mhz_tone_holds_lock | test mode, 1 MHz tone, 65536 cycles | lock held, no loss_of_lock, p within 15 to 18 in every period |
 | test_mode_20mhz_tone_holds_lock | 20 MHz tone | as above |
 | tone_switch_and_return_to_mission | after ready: 1 MHz, 20 MHz and 1 MHz tones for 4096 cycles each, then mission mode | the MASH moves p after each switch, p back at 16 in mission mode, lock held throughout |
-| test_mode_slip_flagged_without_restart | test mode, pump stopped, oscillator 0.5 % fast | loss_of_lock within 1.4 us, lock cleared, no restart of the band search, band kept, CLEAR clears loss_of_lock |
+| test_mode_slip_flagged_without_restart | test mode, pump stopped, oscillator 0.5 % fast | loss_of_lock within 1.4 us, lock cleared, no restart of the band search, band kept, CLEAR clears loss_of_lock, every captured p within 8 to 31 and a launched word |
 | mission_slip_restarts_band_search | mission mode, pump stopped, oscillator 0.5 % slow | loss_of_lock within 1.4 us, lock cleared, cal raised within 64 cycles |
 | mission_feedback_edge_swept_50ps | a leak current steps the static error from -50 to +50 ps in 21 steps of 160 cycles | edges reach 45 ps either side, lock held, no loss_of_lock |
 | reference_stopped_drops_lock | reference stopped after ready, then back after 64 periods | lock falls within 1 us, loss_of_lock and a restart when the reference returns, ready again |
@@ -58,10 +60,18 @@ Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz
 | band_and_icp_overrides_skip_the_search | band and icp overrides set before the search | the loop closes in the override band alone, icp follows OVERRIDE, lock |
 | register_write_and_read_back | every rw register with two values, then its reset value | read-back equal, band and icp follow OVERRIDE when the overrides are set, STATUS reports them, no reg_error |
 | register_writes_out_of_range_refused | after ready: N = 10 and 17 in mission mode, test mode with N = 15, tone 0 digits with b = -1, tone 1 digits with ab = 4.02 | reg_error, the register unchanged, CLEAR clears reg_error, lock held, p, band and icp unchanged; a tone 1 word with ab = 3.99 is accepted |
+| coarse_n16_slow_30permille_hr11, coarse_n16_slow_100permille_hr11 | N = 16, band 0 at vmid 3 % (10 %) slower than the target, 4 % bands at -0.97 GHz/V | hr steps to 11 and the search repeats, lock within the window in a band among the nearest at hr 11, STATUS reports hr, no cal_fail |
+| coarse_n16_fast_30permille_hr01, coarse_n16_fast_100permille_hr01 | band 15 3 % (10 %) faster than the target | hr steps to 01, as above |
+| coarse_n11_slow_30permille_hr11 and the other three at N = 11 | the same at 3.3 GHz | as above |
+| coarse_n16_slow_15permille_hr10, coarse_n11_fast_15permille_hr10 | the end band within 1.5 % (four counts) | hr stays at 10, lock in the end band |
+| coarse_n16_slow_200permille_fails | band 0 20 % slow, so one step leaves it 10 % slow | cal_fail with hr at 11, no ready |
+| dead_pump_5e-4_fast_never_ready, dead_pump_20e-4_slow_never_ready, dead_pump_30e-4_fast_never_ready | pump never fires, band 5 at vmid 0.05 % fast, 0.2 % slow and 0.3 % fast of the target | ready never rises, cal_fail set and held |
+| band_override_refused_while_closed, hr_override_refused_while_closed, icp_override_refused_while_closed | after ready in mission mode: OVERRIDE with a new band, hr or icp, then CONTROL with that override enabled | each write raises reg_error and leaves the register, the output and its STATUS field unchanged, lock held |
+| test_mode_relock_at_static_errors | after ready, test mode with the 1 MHz tone; at a static error of -50, 0 and +50 ps (a leak current) the loop is slipped open until lock falls, then closed again | lock re-acquired at each error with the tone running again, lock held 1024 cycles, exactly one feedback edge in every reference cycle while locked (the logic's own `edges`), the logic's icp pick against the rule, every captured p a launched word |
 
-Note that each window's count can be one clk4 edge above or below its true value, so the difference can read up to two counts from the ideal. With the 512-cycle window that is 4.0 % of D at slow_hot, the same share of D as one count in the 256-cycle window that the bench checked before. At N = 16 code 15 belongs to D = 34 and 35, so the low-end case sits at 35.5, where every possible reading stays inside the table, and it accepts code 14 or 15.
+Note that each window's count can be one clk4 edge above or below its true value, so the difference can read up to two counts from the ideal. With the 512-cycle window that is 4.0 % of D at slow_hot. At N = 16 code 15 belongs to D = 34 and 35, so the low-end case sits at 35.5, where every possible reading stays inside the table, and it accepts code 14 or 15.
 
-We take the "sample point" of the edge sweep as the aligned edge, where a lock detector sampling on the rising reference edge would decide. The logic samples on the falling edge, so the sweep shows that a static error of 50 ps either way leaves lock alone.
+The edge sweep in mission mode holds lock through a static error of 50 ps either way, but it cannot fail when the Gray sample is moved to the rising reference edge, because the hold rule tolerates one crossing of the sample point. The relock case can. With the tone on, the MASH moves each feedback edge by up to 220 ps, so a sample at the rising edge sees some cycles with no edge and some with two. In a scratch copy of the logic with the sample moved to the rising edge of ref_clk (`rtl/feedback_counter.sv` only), test_mode_relock_at_static_errors failed its edge check (cycles with 0 and 2 edges while locked), and mission_feedback_edge_swept_50ps still passed. That run used the cocotb runner on the two cases alone, outside signoff.
 
 The bench counts one failure for every failed check, one for a case that left no record (a crash, a time-out or a simulator that stopped), and one for a case that the simulator failed without a failed check. `tests/test_logic_tally.py` covers that count.
 
