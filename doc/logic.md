@@ -166,7 +166,7 @@ dcc_fail is set when either search ends at a limit with the comparator one-sided
 
 In test mode the tone generator, MASH and p register run as described in the tone generator note, with the selected tone's digits, shifts and amplitude taken from the registers. These settings pass through one more register, which keeps the register mux off the tone generator's attenuator loop, the longest path in the logic. The tone runs only in READY while lock holds, so the band search never runs on a modulated divider, and a loss of lock in test mode stops the MASH. A change of the tone bit in CONTROL holds the generator for the cycle in which the new settings arrive, so the new tone starts from its peak. Outside test mode `p` is n, except during the gain calibration.
 
-The register check on the tone words is still the ideal biquad's 0 < ab < 4. The datapath holds less: in the bit-exact model of the generator an amplitude of 6144 at shift 0 overflows x_a above an amplitude of about 4100, and at shift 5 b = 2832 overflows x_b above about 5200, while the attenuator alone overloads near 15000 for small b. A bound on b and amplitude together, and a bench that runs the RTL tone at the accepted and refused boundary words, are not built yet.
+The register check on the tone words is still the ideal biquad's 0 < ab < 4. The datapath holds less. In the bit-exact model of the generator, b = 6144 at shift 0 overflows x_a above an amplitude of about 4100, b = 2832 at shift 5 overflows x_b above about 5200, and the attenuator alone overloads near 15000 for small b. A bound on b and amplitude together, and a bench that runs the RTL tone at the accepted and refused boundary words, are not built yet (see the failure note on tone word bounds).
 
 ## Divider word
 
@@ -236,4 +236,4 @@ The band search compares its count with BAND_WINDOW, so that window can be short
 | refused writes | registers unchanged, reg_error, lock and ready held | as expected |
 | trim at +14.5, beyond +15, beyond -15, offset 2.9 % and 3.1 % | dcc_fail only when a search ends at a limit with the comparator one-sided | as expected |
 
-These figures are from Icarus 13 at the commit that carries this note. `tests/test_calibration.py` also runs `tb/gain_cal_tb.sv`, which drives gain_cal with clk4 rates over a grid of chords, bends, lock points and N = 11 and 16 (108 calibrations), and checks every code and cal_fail against `icp_code_from_counts` at the counts the logic itself measured. The closed-loop cases around the model, the MASH stream in lock and the reset bench with unknown inputs belong to the logic and reset benches, which this note does not cover. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`. The width casts added to `tone_gen` and `mash11` for the lint change no bit: `tclsh benches/logic.tcl` still gives 0 mismatching bits over 131072 samples of each tone, with SFDR 67.39 dB.
+These figures are from Icarus 13 at the commit that carries this note. `tests/test_calibration.py` also runs `tb/gain_cal_tb.sv`, which drives gain_cal with clk4 rates over a grid of chords, bends, lock points and N = 11 and 16 (108 calibrations), and checks every code and cal_fail against `icp_code_from_counts` at the counts the logic itself measured. The closed-loop cases around the model, the MASH stream in lock and the reset bench with unknown inputs belong to the logic and reset benches, which this note does not cover. The tone stream of the tone generator, MASH and p register is checked bit for bit against NumPy by `tests/test_tone.py`. The width casts added to `tone_gen` and `mash11` for the lint change no bit: the logic bench at eea0fc3 gives 0 mismatching bits over 65536 samples of each tone, with SFDR 71.99 dB.

@@ -77,37 +77,42 @@ The bench counts one failure for every failed check, one for a case that left no
 
 ## Results
 
-From `signoff sim signoff/altone.toml logic --corner typical` at commit 9afb37c, with the 512-cycle gain calibration (RTL in Icarus 13 against the stand-ins above, no circuit simulation).
+From `signoff sim signoff/altone.toml logic --corner typical` at commit eea0fc3 (RTL in Icarus 13 against the stand-ins above, no circuit simulation). The fault run below shared the core with it.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 31 |
-| cpu_s, tone streams included | 164.8 on a machine shared with other runs |
+| cases | 49 |
+| tone_samples, tone_mismatch_bits, tone_sfdr_db | 65536, 0, 71.99 dB |
+| cpu_s, tone streams included | 194.3 |
 
 | Case | Figure |
 |---|---|
-| band cases | lock 9.62 to 9.84 us after reset |
-| n11_band_range_just_meets_3g3 | lock 8.97 us after reset at vctrl 0.398 V, D = 50, icp 5 |
-| n16_band_range_just_meets_4g9 | D = 50, icp 9 |
-| gain_table_low_end | D = 35 (ideal 35.5), code 15 |
-| gain_table_high_end | D = 242 (ideal 243.4), code 0 |
+| band cases, filter_starts_at_0v | lock 11.55 us after reset |
+| n11_band_range_just_meets_3g3 | hr 01, lock 15.02 us after reset at vctrl 0.253 V, counts 1422, 1399 and 1376, icp 6 |
+| n16_band_range_just_meets_4g9 | hr 10, counts 2065, 2040 and 2015, icp 9 |
+| gain_table_low_end | D = 35 (ideal 35.5), code 14 |
+| gain_table_high_end | D = 244 (ideal 243.4), code 0 |
 | gain_beyond_table_slow_ring, gain_beyond_table_fast_ring | D = 24, code 15 and D = 269, code 0, both with cal_fail |
-| gain_slow_hot_count_one_off | D = 50 (ideal 49.66), code 9, loop gain 0.97 (1.05 at D = 48 and 49, 0.97 at D = 51) |
-| test_mode_1mhz_tone_holds_lock | words 15, 16, 17, 18 seen 15141, 32823, 17546 and 26 times, edges -216 to +219 ps |
-| test_mode_20mhz_tone_holds_lock | words seen 15153, 32811, 17534 and 38 times, edges -221 to +219 ps |
+| gain_slow_hot_count_one_off | counts 2043, 2012 and 1985, D = 58 (ideal 58.88), code 6, lock at 0.207 V |
+| test_mode_1mhz_tone_holds_lock | words 15, 16, 17, 18 seen 956, 2032, 1106 and 2 times, edges -214 to +219 ps |
+| test_mode_20mhz_tone_holds_lock | words seen 940, 2067, 1085 and 4 times, edges -213 to +213 ps |
 | test_mode_slip_flagged_without_restart | flagged 0.938 us after the slip began |
 | mission_slip_restarts_band_search | flagged 1.013 us after the slip began |
 | mission_feedback_edge_swept_50ps | edges from -57.4 to +50.7 ps |
 | reference_stopped_drops_lock | lock fell 134 ns after the last reference edge |
-| n_change_restarts_and_relocks | lock 9.60 us after the write, vctrl 0.298 V |
-| band_and_icp_overrides_skip_the_search | lock 5.26 us after reset |
+| n_change_restarts_and_relocks | lock 11.74 us after the write, vctrl 0.298 V |
+| band_and_icp_overrides_skip_the_search | lock 7.19 us after reset |
 | trim_offset_at_high_end | direct 14, swapped -15, applied 0 |
 | trim_offset_at_low_end | direct -15, swapped 14, applied 0 |
+| coarse cases, 3 % and 10 % | hr stepped as expected, lock 14.15 to 16.09 us after reset at vctrl 0.182 to 0.357 V |
+| coarse cases within 1.5 % | hr 10, lock 10.68 and 11.55 us after reset |
+| dead-pump cases at 0.05 %, 0.2 % and 0.3 % | lock rose three times in each, cal_fail at 41.36, 29.58 and 26.51 us, READY never |
+| test_mode_relock_at_static_errors | relocked at each error, edges -256 to +169, -206 to +219 and -156 to +269 ps with the tone |
 
-With the 256-cycle window the clean-clone CI run at 6ea9786 read D = 26 against an ideal 24.83 in gain_slow_hot_count_one_off, and that case failed its one-count check (see the failure note on the count resolution).
+The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project at eea0fc3 and run with `signoff sim signoff/altone.toml logic --corner typical`, it gave `failures = 14` over 49 cases in 6 of them: neither slip case saw loss_of_lock within 1.4 us, no dead-pump case raised cal_fail (the proof never failed), and the relock case could not drop lock. That run printed cpu_s = 215.4.
 
-The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project at 9afb37c and run with `signoff sim signoff/altone.toml logic --corner typical`, it gave `failures = 2` over 31 cases: neither slip case saw loss_of_lock within 1.4 us.
+The logic bench, the reset test and this fault together took 409.8 CPU seconds (6.8 minutes) against their line of 5 minutes in the architecture's budget. The proof of lock adds 13.7 us of simulated time to every case that waits for READY.
 
 ## Reset test
 
@@ -115,11 +120,12 @@ The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock de
 
 The outputs are checked once after eight cycles in reset. Then reset is released with the register port idle (reg_write low, reg_address at STATUS) while `cmp` stays X, because the comparator has not been clocked yet, and the outputs are checked on each of the next 100 cycles, inside the bias wait. `tests/test_reset_tb.py` runs the testbench on a stand-in that leaves one output unreset, and on one that passes `cmp` to an output, and expects each counted once.
 
-From `signoff sim signoff/altone.toml reset --corner typical`: 17 outputs checked, `unknown_outputs = 0`, 0.1 s of CPU.
+From `signoff sim signoff/altone.toml reset --corner typical` at commit 68b3baa: 18 outputs checked (hr added), `unknown_outputs = 0`, 0.1 s of CPU.
 
 ## Limits of the stand-ins
 
-- The oscillator is linear in vctrl inside every band. Only the pump's rails at 0 V and the supply limit its range.
+- The oscillator is linear in vctrl inside every band, except for the bent slow_hot ring of one gain case, whose bend is taken at the mean vctrl of each feedback period. Only the pump's rails at 0 V and the supply limit its range.
+- A header step scales every band by the same ratio at once, with no settling.
 - clk4 is taken at a quarter of the oscillator at every N. In the divider the second cell's output swallows edges when N is not a multiple of 4, which these cases do not model.
 - The sensor's duty steps are equal, and the comparator has no noise or hysteresis.
 - The loop is a phase-domain model. It has no reset pulse, no pump mismatch other than the leak current, and no noise.
