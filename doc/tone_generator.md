@@ -4,7 +4,7 @@ The bandwidth self-test modulates the divider with one tone at a time. A biquad 
 
 The attenuator's noise transfer is 1 - (2 - ab) z^-1 + z^-2, so both of its zeros sit on the tone. A plain low-pass attenuator lets the 20 MHz tone diverge (see the failure note on the 20 MHz tone). Because of this, b is programmed as four signed digits, and the same digits build the multiplexer value and the term a b e[n-1] by shift and add. Adding that term to x_a also cancels the attenuator error in the tone word. The attenuator carries two bits below the word LSB, and the shift by a is rounded, because truncation bias is integrated by the lossless loop into a slow wander.
 
-The MASH 1-1 adds the tone, shifted right by a per-tone amount, to an odd offset of 19661 in 19 bits. Its output y is in -1..2 and N = 16 + y. The p register launches N on the falling edge of ref_clk and takes it into p<4:0> on the rising edge of fb_clk.
+The MASH 1-1 adds the tone, shifted right by a per-tone amount, to an odd offset of 19661 in 19 bits. Its output y is in -1..2 and N = 16 + y. While the tone runs, which is only in lock, the p register launches N on the falling edge of ref_clk and takes it into p<4:0> on the rising edge of fb_clk. Otherwise the word is handed to fb_clk through a request and acknowledge handshake (see the logic note, section Divider word).
 
 ## Ports
 
@@ -21,7 +21,7 @@ The MASH 1-1 adds the tone, shifted right by a per-tone amount, to an odd offset
 | mash11 | tone, shift | 15, 4 | tone word and its right shift |
 | mash11 | y, divide | 3, 5 | y (signed) and N = 16 + y, held at y = 0 when enable is low |
 | p_register | ref_clk, fb_clk, reset | 1 | clocks and asynchronous reset |
-| p_register | test_mode, divide, n_program | 1, 5, 5 | p takes divide in test mode and n_program in mission mode |
+| p_register | direct, divide, n_program | 1, 5, 5 | p takes divide while direct (the tone running in lock) is high, else n_program through the handshake |
 | p_register | p | 5 | divider program word, 16 after reset |
 
 While enable is low the generator holds x_a = amplitude, x_b = 0 and an attenuator state as if it had just quantised the amplitude. The tone therefore starts at its peak, and its amplitude is the programmed value times 1/sqrt(1 - ab/4) (1.000 at 1 MHz and 1.022 at 20 MHz) to within 1%.
@@ -37,7 +37,7 @@ The frequency is f_ref acos(1 - ab/2) / 2π with f_ref = 300 MHz. The 20 MHz amp
 
 ## Verification
 
-`tests/test_tone.py` runs `tb/tone_tb.sv` in Icarus for 65536 samples of each tone and compares the tone word, attenuator bit, y, N and p with the NumPy reference in `model/altone/tone.py`. The testbench also checks that no output is unknown in reset and that N and p stay at 16 in mission mode. `benches/logic.tcl` runs the same testbench for 131072 samples of each tone.
+`tests/test_tone.py` runs `tb/tone_tb.sv` in Icarus for 65536 samples of each tone and compares the tone word, attenuator bit, y, N and p with the NumPy reference in `model/altone/tone.py`. The testbench also checks that no output is unknown in reset and that N and p stay at 16 in mission mode. `benches/logic.tcl` runs the same testbench for 65536 samples of each tone.
 
 | Figure | 1 MHz | 20 MHz | Run |
 |---|---|---|---|
