@@ -41,9 +41,9 @@ Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz
 | target_below_range_raises_cal_fail | bands span 5.6 to 6.8 GHz | as above |
 | lock_timeout_on_both_bands_raises_cal_fail | the pump never fires | both bands around the target are tried, then cal_fail, and neither lock nor ready |
 | filter_starts_at_0v | vctrl at 0 V, slewing at 0.45 V/us | the nearest band is kept and the loop locks |
-| gain_table_low_end | D of 35.5 | CAL_COUNT within two counts of the ideal, icp and cal_fail by `icp_code` of that count, code 14 or 15, lock |
+| gain_table_low_end | D of 35.5 | CAL_COUNT within two counts of the ideal, the logic's icp and cal_fail equal to `icp_code_from_counts` at its own three counts, code 14 or 15, lock |
 | gain_table_high_end | D of 243.4 | as above, code 0 |
-| gain_beyond_table_slow_ring | D of 24 | icp and cal_fail by `icp_code`, cal_fail set |
+| gain_beyond_table_slow_ring | D of 24 | the logic's icp and cal_fail by the same rule, cal_fail set |
 | gain_beyond_table_fast_ring | D of 270 | as above |
 | gain_slow_hot_count_one_off | a bent slow_hot ring: chord 1.15 GHz/V, bend 1.25 GHz/V^2, target 0.45 of a 4 % step above band 6, so the lock point sits 0.07 V below vmid at 1.32 GHz/V | as the table cases, CAL_COUNT within 5 % of the ideal, and with each of the three counts one off in turn the rule's code gives a loop gain, at the plant's own lock point slope, within 0.75 to 1.33 of the design gain |
 | test_mode_1mhz_tone_holds_lock | test mode, 1 MHz tone, 65536 cycles | lock held, no loss_of_lock, p within 15 to 18 in every period |
