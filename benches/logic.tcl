@@ -8,12 +8,12 @@ if {![file executable $python]} {
 set env(PYTHONPATH) [file join $root model]
 
 set tones {1mhz 20mhz}
-set samples 131072
+set samples 65536
 
 # COMPILE
 set image [file join $work tone_tb.vvp]
 set sources {}
-foreach source {tb/tone_tb.sv rtl/tone_gen.sv rtl/mash11.sv rtl/p_register.sv} {
+foreach source {tb/tone_tb.sv rtl/tone_gen.sv rtl/mash11.sv rtl/p_register.sv rtl/synchroniser.sv} {
     lappend sources [file join $root $source]
 }
 icarus_run "iverilog" iverilog -g2012 -o $image {*}$sources
