@@ -38,7 +38,8 @@ proc netlist_passive {text cell device rscale cscale} {
 
 # RING CHANNELS
 # Devices of the ring that carry channel current between from and a supply node, through inner
-# nodes only. Returns a dict from the supply node reached to the device lines on the way.
+# nodes only. The inner nodes behind each device are followed through every branch. Returns a dict
+# from the supply node reached to the device lines on the way.
 proc ring_channel_groups {text cell from} {
     lassign [netlist_subckt $text $cell] ports lines
     set named [concat $ports vv]
@@ -51,32 +52,39 @@ proc ring_channel_groups {text cell from} {
                 continue
             }
             set chain [list $line]
-            set visited [list $instance]
-            while {[lsearch -exact $named $far] < 0} {
-                set next ""
+            set reached {}
+            set inner {}
+            if {$far in $named} {
+                lappend reached $far
+            } else {
+                lappend inner $far
+            }
+            for {set index 0} {$index < [llength $inner]} {incr index} {
+                set node [lindex $inner $index]
                 foreach other $devices {
                     lassign $other other_instance other_drain other_gate other_source
-                    if {[lsearch -exact $visited $other_instance] >= 0} {
+                    if {$other in $chain || ($other_drain ne $node && $other_source ne $node)} {
                         continue
                     }
-                    if {$other_drain eq $far} {
-                        set next [list $other $other_source]
-                    } elseif {$other_source eq $far} {
-                        set next [list $other $other_drain]
-                    }
-                    if {$next ne ""} {
-                        break
+                    lappend chain $other
+                    foreach end [list $other_drain $other_source] {
+                        if {$end in $named} {
+                            if {$end ni $reached} {
+                                lappend reached $end
+                            }
+                        } elseif {$end ni $inner} {
+                            lappend inner $end
+                        }
                     }
                 }
-                if {$next eq ""} {
-                    error "ring node $far of [lindex $line 0] leads nowhere"
-                }
-                lappend chain [lindex $next 0]
-                lappend visited [lindex [lindex $next 0] 0]
-                set far [lindex $next 1]
             }
-            if {$far in {vv vdd vss}} {
-                dict lappend groups $far {*}$chain
+            if {![llength $reached]} {
+                error "ring node $far of $instance leads nowhere"
+            }
+            foreach end $reached {
+                if {$end in {vv vdd vss} && $end ne $from} {
+                    dict lappend groups $end {*}$chain
+                }
             }
         }
     }

@@ -1,32 +1,37 @@
 .subckt ring vctrl vbh start hr0 hr1 outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd vss
 
 * HEADER
-* The main header is a fixed part and two segments on gate buses, all 40 nm stacks of pmos_lvt that
-* mirror the 5 uA a fin reference in bias. hr = 10 is nominal and carries the 600 fins of the first build.
+* The main header and the limiter are each a fixed part and two segments on gate buses, all 40 nm
+* stacks of pmos_lvt that mirror the 5 uA a fin reference in bias. hr = 10 is nominal and carries the
+* 600 and 320 fins of the unsplit header.
 nmain_a main vbh vdd vdd pmos_lvt l=20n nfin=420 $ with nmain_b 0.70 of the nominal main current
 nmain_b vv vbh main vdd pmos_lvt l=20n nfin=420 $ the stack keeps the ratio as vv moves with the corner
 nsegment0_a segment0 gate0 vdd vdd pmos_lvt l=20n nfin=90 $ with nsegment0_b 0.15, on with hr0
 nsegment0_b vv gate0 segment0 vdd pmos_lvt l=20n nfin=90
 nsegment1_a segment1 gate1 vdd vdd pmos_lvt l=20n nfin=180 $ with nsegment1_b 0.30, on with hr1
 nsegment1_b vv gate1 segment1 vdd pmos_lvt l=20n nfin=180
-nlimit_a limit vbh vdd vdd pmos_lvt l=20n nfin=320 $ with nlimit_b caps the fine branch at about half the nominal main current
-nlimit_b fine vbh limit vdd pmos_lvt l=20n nfin=320 $ same stack as the main header, so the cap tracks it
+nlimit_a limit vbh vdd vdd pmos_lvt l=20n nfin=224 $ the limiter caps the fine branch at about half the main current
+nlimit_b fine vbh limit vdd pmos_lvt l=20n nfin=224 $ same stack and split as the main header, so the cap tracks it
+nlimit_segment0_a limit_segment0 gate0 vdd vdd pmos_lvt l=20n nfin=48
+nlimit_segment0_b fine gate0 limit_segment0 vdd pmos_lvt l=20n nfin=48
+nlimit_segment1_a limit_segment1 gate1 vdd vdd pmos_lvt l=20n nfin=96
+nlimit_segment1_b fine gate1 limit_segment1 vdd pmos_lvt l=20n nfin=96
 nfine vv vctrl fine vdd pmos_slvt l=20n nfin=60 $ large enough for the gain at slow and hot at 0.665 V
 cvv vv vss {1p*cscale} $ holds vv over a cycle, pole near 2 GHz
 
 * COARSE STEP GATES
 * A segment's bus passes vbh when its bit is high and is pulled to vdd when it is low, so vbh sees
-* only gate charge when hr moves. The pass carries the segment's gate leakage, and a one-fin pass
+* only gate charge when hr moves. The pass carries the segments' gate leakage, and a one-fin pass
 * dropped enough of vbh to lower the frequency by 0.1%, so each pass has a fin for 45 segment fins.
 ninvert0_up hr0b hr0 vdd vdd pmos_rvt l=20n nfin=1
 ninvert0_dn hr0b hr0 vss vss nmos_rvt l=20n nfin=1
-npass0_n gate0 hr0 vbh vss nmos_rvt l=20n nfin=4
-npass0_p gate0 hr0b vbh vdd pmos_rvt l=20n nfin=4
+npass0_n gate0 hr0 vbh vss nmos_rvt l=20n nfin=6
+npass0_p gate0 hr0b vbh vdd pmos_rvt l=20n nfin=6
 ngate0_off gate0 hr0 vdd vdd pmos_rvt l=20n nfin=1
 ninvert1_up hr1b hr1 vdd vdd pmos_rvt l=20n nfin=1
 ninvert1_dn hr1b hr1 vss vss nmos_rvt l=20n nfin=1
-npass1_n gate1 hr1 vbh vss nmos_rvt l=20n nfin=8
-npass1_p gate1 hr1b vbh vdd pmos_rvt l=20n nfin=8
+npass1_n gate1 hr1 vbh vss nmos_rvt l=20n nfin=12
+npass1_p gate1 hr1b vbh vdd pmos_rvt l=20n nfin=12
 ngate1_off gate1 hr1 vdd vdd pmos_rvt l=20n nfin=1
 
 * START
@@ -100,6 +105,8 @@ cw_gate1 gate1 vss {cwire}
 cw_hr0b hr0b vss {cwire}
 cw_hr1b hr1b vss {cwire}
 cw_limit limit vss {cwire}
+cw_limit_segment0 limit_segment0 vss {cwire}
+cw_limit_segment1 limit_segment1 vss {cwire}
 cw_fine fine vss {cwire}
 cw_vv vv vss {cwire}
 cw_outp0_pu outp0_pu vss {cwire}

@@ -159,3 +159,98 @@ def test_command_line_prints_figures_and_fails_on_a_missing_file(tmp_path, capsy
     out = capsys.readouterr().out
     assert "low_ghz = 4.2\n" in out and "overlap_pct = 40\n" in out
     assert oscillator.main(["oscillator", str(tmp_path / "absent.txt")]) == 1
+
+
+# COARSE STEPS
+
+def step_table(scales, bands=(0, 15), skip=()):
+    """Step table whose step k is a bank of bands scaled by scales[k].
+
+    Band b spans 5.0 - 0.1 b at 0.15 V down to 4.5 - 0.1 b at 0.40 V before the scale.
+    """
+    lines = ["# step band vctrl ghz mw"]
+    for step, scale in enumerate(scales):
+        for band in bands:
+            for vctrl, ghz in ((0.15, 5.0 - 0.1 * band), (0.40, 4.5 - 0.1 * band)):
+                line = f"{step} {band} {vctrl} {ghz * scale:.6f} 1.5"
+                if line.split()[:3] not in [list(entry.split()[:3]) for entry in skip]:
+                    lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def step_named(text):
+    return dict(oscillator.step_figures(oscillator.parse_step_points(text)))
+
+
+def test_steps_range_ratio_and_overlap():
+    # Step k is the bank at 1.1^k: band 15 at 0.40 V of step 0 is 3.0 GHz, band 0 at 0.15 V of step 3 is 6.655 GHz.
+    result = step_named(step_table([1.0, 1.1, 1.21, 1.331]))
+    assert result["low_steps_ghz"] == pytest.approx(3.0)
+    assert result["high_steps_ghz"] == pytest.approx(6.655)
+    assert result["top_ghz"] == pytest.approx(6.655)
+    for name in ("step_ratio_00_01", "step_ratio_01_10", "step_ratio_10_11"):
+        assert result[name] == pytest.approx(1.1)
+    # Steps 2 and 3 share 3.993 to 6.05 GHz, against the widest end-band span, 0.5 x 1.331 GHz.
+    assert result["steps_overlap_pct"] == pytest.approx(100 * (6.05 - 3.993) / 0.6655)
+    assert result["steps_overlap_worst_step"] == 2
+    assert "overlap_steps_pct" not in result
+
+
+@pytest.mark.parametrize("scales, pair", [
+    ([1.0, 1.5, 1.6, 1.7], 0),
+    ([1.0, 1.1, 1.2, 1.8], 2),
+])
+def test_least_step_overlap_is_found_wherever_it_lies(scales, pair):
+    assert step_named(step_table(scales))["steps_overlap_worst_step"] == pair
+
+
+def test_steps_that_leave_a_gap_give_a_negative_overlap():
+    # Step 0 reaches 5.0 GHz, step 1 starts at 3.0 x 1.8 = 5.4 GHz.
+    assert step_named(step_table([1.0, 1.8, 1.9, 2.0]))["steps_overlap_pct"] < 0
+
+
+def test_overlap_within_steps_needs_every_band_of_every_step():
+    # With every band 0.1 GHz apart and 0.5 GHz spans, neighbours share 0.4 GHz of 0.5 GHz in every step.
+    result = step_named(step_table([1.0, 1.1, 1.2, 1.3], bands=range(16)))
+    assert result["overlap_steps_pct"] == pytest.approx(80)
+    assert result["overlap_step11_pct"] == pytest.approx(80)
+
+
+def test_overlap_within_steps_takes_the_worst_step():
+    text = step_table([1.0, 1.1, 1.2, 1.3], bands=range(16))
+    # Band 8 of step 1 moved up by 0.5 GHz leaves a gap of 0.06 GHz above band 9 of step 1.
+    moved = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == ["1", "8"]:
+            fields[3] = f"{float(fields[3]) + 0.5:.6f}"
+        moved.append(" ".join(fields))
+    result = step_named("\n".join(moved) + "\n")
+    assert result["overlap_step01_pct"] < 0 < result["overlap_step00_pct"]
+    assert result["overlap_steps_pct"] == result["overlap_step01_pct"]
+
+
+def test_missing_step_raises():
+    text = "\n".join(line for line in step_table([1.0, 1.1, 1.2, 1.3]).splitlines() if not line.startswith("3 "))
+    with pytest.raises(oscillator.OscillatorError, match="steps"):
+        oscillator.parse_step_points(text)
+
+
+def test_missing_end_band_of_a_step_raises():
+    with pytest.raises(oscillator.OscillatorError, match="band 15"):
+        oscillator.parse_step_points(step_table([1.0, 1.1, 1.2, 1.3], skip=["1 15 0.4"]))
+
+
+@pytest.mark.parametrize("line", ["4 0 0.15 5.0 1.5", "x 0 0.15 5.0 1.5", "1 0 0.15 abc 1.5", "1 0 0.15 5.0"])
+def test_garbled_step_line_raises(line):
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.parse_step_points(step_table([1.0, 1.1, 1.2, 1.3]) + line + "\n")
+
+
+def test_command_line_prints_step_figures_and_fails_on_a_bad_table(tmp_path, capsys):
+    path = tmp_path / "steps.txt"
+    path.write_text(step_table([1.0, 1.1, 1.21, 1.331]))
+    assert oscillator.main(["oscillator", "--steps", str(path)]) == 0
+    assert "step_ratio_01_10 = 1.1\n" in capsys.readouterr().out
+    path.write_text("# nothing measured\n")
+    assert oscillator.main(["oscillator", "--steps", str(path)]) == 1

@@ -4,12 +4,12 @@ The oscillator is a four-stage pseudo-differential inverter ring under a split P
 
 | File | Subcircuit ports |
 |---|---|
-| blocks/ring.sp | ring vctrl vbh start outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd vss |
+| blocks/ring.sp | ring vctrl vbh start hr0 hr1 outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd vss |
 | blocks/loadbank.sp | loadbank node b0 b1 b2 b3 vss |
 | blocks/ringbuf.sp | ringbuf inp inn out vdd vss |
-| blocks/vco.sp (level) | vco vctrl vbh start b0 b1 b2 b3 clk vdd vss |
+| blocks/vco.sp (level) | vco vctrl vbh start hr0 hr1 b0 b1 b2 b3 clk vdd vss |
 
-The level holds one ring, eight load banks and the buffer, which taps stage 2. It has 101 transistors (ring 57, each load bank 4, buffer 12), the vv capacitor, the bit decoupling capacitors and the wire loads.
+The level holds one ring, eight load banks and the buffer, which taps stage 2. It has 115 transistors (ring 71, each load bank 4, buffer 12), the vv capacitor, the bit decoupling capacitors and the wire loads. `hr0` and `hr1` are static controls from the logic, like the band bits, and `altone` passes them through to the level.
 
 ## Ring
 
@@ -22,12 +22,26 @@ Each stage is two inverters, one for each side, with a pair of cross-coupled kee
 
 ## Header
 
-The main header is a stack of two 600-fin pmos_lvt devices on vbh. It mirrors the reference in the bias block, an 8-fin pmos_lvt diode at 40 uA, and carries about 1.3 mA at typical. The stack keeps the mirrored current within 4% over the corners. A single device gave 13% more at fast_cold than at slow_hot, because vv sits only about 0.23 V below vdd at slow_hot.
+The main header mirrors the reference in the bias block, an 8-fin pmos_lvt diode at 40 uA. Every part of it is a stack of two pmos_lvt devices, which keeps the mirrored current within 4% over the corners. A single device gave 13% more at fast_cold than at slow_hot, because vv sits only about 0.23 V below vdd at slow_hot.
 
-The fine branch is a 60-fin pmos_slvt on vctrl under a stack of two 320-fin pmos_lvt devices on vbh. The stack is a copy of the main header at about half its size, so it caps the fine branch at about half the main current and the cap follows the reference.
+The main header is split into a fixed part and two segments, so that the coarse step `hr<1:0>` sets its size:
 
-- Where the fine device is strong (fast transistors, cold, high supply) the cap holds the top of the range at 0.15 V, which keeps the highest frequency at fast_cold near the 7.2 GHz that the divider's first cell must reach.
+| Part | Fins (each device of the stack) | Share of the nominal main current | On when |
+|---|---|---|---|
+| fixed | 420 | 0.70 | always |
+| segment 0 | 90 | 0.15 | hr0 high |
+| segment 1 | 180 | 0.30 | hr1 high |
+
+The four codes give 0.70, 0.85, 1.00 and 1.15 of the nominal main current for hr = 00, 01, 10 and 11. Code 10 is nominal and has the 600 fins of the earlier unsplit header, about 1.3 mA at typical. The steps are numbered 0 to 3 by their code in the benches.
+
+Each segment is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the segment's gate bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segment's gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 4 and 8 fins, one fin for every 45 fins of the segment.
+
+The fine branch is a 60-fin pmos_slvt on vctrl under a stack of two 320-fin pmos_lvt devices on vbh. The stack caps the fine branch at about half the nominal main current and follows the reference.
+
+- Where the fine device is strong (fast transistors, cold, high supply) the cap holds the top of the range at 0.15 V, which keeps the highest frequency at fast_cold near the 7.2 GHz that the divider's first cell is shown to.
 - Where it is weak (slow transistors, hot, 0.665 V) it works below the cap, and its size keeps the band spans wide enough to overlap.
+
+The limiter does not step with `hr`. The steps are used where the header current has left its nominal value, and the fine branch then needs the opposite correction. Where the current is high (fast transistors, R at 0.8) the band search moves to the lower steps, and there a fixed cap leaves the fine branch a larger share, which widens the band spans where they were narrowest. Where the current is low (slow and cold) it moves to step 11, where the fine share was already largest. A fixed cap also keeps the top of step 11 at fast_cold lower than a scaled one would, which matters to the divider. The price is that the ratio between adjacent steps is larger at 0.40 V than at 0.15 V, where the fine branch carries more of the current. The band search uses one ratio for each pair of steps, so the results below give the mean with its spread.
 
 The first build had a bare 20-fin fine device on vdd. At the fast-and-hot crossing at 0.665 V its gain fell to -1.06 GHz/V and adjacent bands left a gap, and at slow and cold the top of the range stayed below 4.9 GHz.
 
@@ -93,7 +107,7 @@ A bank wide enough for osc_low opens gaps where the fine branch is weakest, and 
 
 ## Testbench
 
-`benches/osc_sweep.tcl` holds the deck procedures, which `benches/osc.tcl` uses to write the sweep decks and a start deck. A sweep deck holds the `vco` level with its own supply, the bias block, kit inverters (schematic netlists) for the band bits and `start`, a vctrl source and 5 fF on `clk` for the first divider cell, the corrector input and their wire. There is one deck and one transient for each band, so that every band's operating point starts from the same guess. `model/altone/oscillator.py` then reads the points and gives the figures.
+`benches/osc_sweep.tcl` holds the deck procedures, which `benches/osc.tcl` uses to write the sweep decks and a start deck. A sweep deck holds the `vco` level with its own supply, the bias block, kit inverters (schematic netlists) for the band bits, `hr0`, `hr1` and `start`, a vctrl source and 5 fF on `clk` for the first divider cell, the corrector input and their wire. There is one deck and one transient for each band, so that every band's operating point starts from the same guess. `model/altone/oscillator.py` then reads the points and gives the figures.
 
 Within a band's transient, vctrl steps from 0.40 V to 0.15 V with a 20 ps edge. `start` is released at 50 ps. Each segment waits for the ring and vv to settle (0.95 ns after the release, 0.5 ns after the step) and then measures one period of `clk` between two like crossings of its mid-level. A segment lasts its settling time plus 1.5 periods at the slowest frequency that the band reaches at any corner (0.27 ns for band 0 to 0.48 ns for band 15, interpolated), so a ring slower than that leaves the measure without an edge and the bench stops.
 
@@ -107,6 +121,18 @@ vmid (0.275 V) is needed only for the gain and the lock point. After the sweep, 
 | kvco_mid_ghz_per_v | (f(0.40 V) - f(0.15 V)) / 0.25 V in that band |
 | kvco_spread_pct | largest departure of the two half-window slopes from kvco_mid_ghz_per_v |
 | vctrl_4g8_v | vctrl that gives 4.8 GHz in that band, interpolated between window points |
+
+These figures are all taken at the nominal step (hr = 10), so the specification's rows osc_low, osc_high and band_overlap hold without the coarse step. The bench then runs bands 0 and 15 at both window ends in each of the other three steps, one deck each, and the model gives the figures over the steps from those points and the nominal sweep:
+
+| Figure | Definition |
+|---|---|
+| low_steps_ghz, high_steps_ghz | lowest and highest frequency over every step, each step's range taken at its end bands |
+| low_stepNN_ghz, high_stepNN_ghz | range of the step with code NN |
+| steps_overlap_pct | least shared interval of the ranges of two adjacent steps, as a share of the widest end-band span of the two (project row coarse_step_overlap, at least 10%) |
+| top_ghz | band 0 at hr = 11 and 0.15 V, the highest frequency of the oscillator |
+| step_ratio_NN_MM | geometric mean of f(MM) / f(NN) over bands 0 and 15 at both window ends |
+
+`benches/osc_steps.tcl` (bench `osc_steps`) sweeps all 16 bands at both window ends in every step and prints the same figures, and also overlap_stepNN_pct within each step and overlap_steps_pct, the least of them. It serves the fast-and-hot crossing, where the low steps are needed, and was run at the three corners to show the bands of every step overlap. The decks of a sweep run side by side on the cores that signoff gives the bench, and the decks whose operating point failed run again together from the next start. A segment in steps 00 and 01 lasts 1.45 and 1.2 times as long as in the nominal step, because those steps run slower.
 
 The start deck places ring, load banks and buffer on separate supplies at the 4.8 GHz point. It starts twice from the common-mode latch, once with `start` high for 50 ps and once with `start` never asserted, and prints the frequency (over the third to fifth rising edges), duty cycle and power of the first run and the swing over the last 0.5 ns of the second.
 
