@@ -24,24 +24,24 @@ Each stage is two inverters, one for each side, with a pair of cross-coupled kee
 
 The main header mirrors the reference in the bias block, an 8-fin pmos_lvt diode at 40 uA. Every part of it is a stack of two pmos_lvt devices, which keeps the mirrored current within 4% over the corners. A single device gave 13% more at fast_cold than at slow_hot, because vv sits only about 0.23 V below vdd at slow_hot.
 
-The main header is split into a fixed part and two segments, so that the coarse step `hr<1:0>` sets its size:
+The main header and the limiter of the fine branch are each split into a fixed part and two segments, so that the coarse step `hr<1:0>` sets their size together:
 
-| Part | Fins (each device of the stack) | Share of the nominal main current | On when |
-|---|---|---|---|
-| fixed | 420 | 0.70 | always |
-| segment 0 | 90 | 0.15 | hr0 high |
-| segment 1 | 180 | 0.30 | hr1 high |
+| Part | Main header fins (each device of the stack) | Limiter fins (each device of the stack) | Share of the nominal current | On when |
+|---|---|---|---|---|
+| fixed | 420 | 224 | 0.70 | always |
+| segment 0 | 90 | 48 | 0.15 | hr0 high |
+| segment 1 | 180 | 96 | 0.30 | hr1 high |
 
-The four codes give 0.70, 0.85, 1.00 and 1.15 of the nominal main current for hr = 00, 01, 10 and 11. Code 10 is nominal and has the 600 fins of the earlier unsplit header, about 1.3 mA at typical. The steps are numbered 0 to 3 by their code in the benches.
+The four codes give 0.70, 0.85, 1.00 and 1.15 of the nominal header current for hr = 00, 01, 10 and 11. Code 10 is nominal and has the 600 and 320 fins of the earlier unsplit header, about 1.3 mA in the main part at typical. The steps are numbered 0 to 3 by their code in the benches.
 
-Each segment is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the segment's gate bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segment's gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 4 and 8 fins, one fin for every 45 fins of the segment.
+Each pair of segments shares one gate bus and is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segments' gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 6 and 12 fins, one fin for every 45 fins on the bus.
 
-The fine branch is a 60-fin pmos_slvt on vctrl under a stack of two 320-fin pmos_lvt devices on vbh. The stack caps the fine branch at about half the nominal main current and follows the reference.
+The limiter steps with the main header, so each step is close to a scaled copy of the nominal one and keeps its band overlap. We first kept the limiter fixed, which gave the low steps a larger fine share. At the fast-and-hot crossing at 0.665 V the cap then held the band spans of step 11 while its band steps grew with the main current, and bands 0 and 1 of that step left a gap (-0.13%, with 19.5% in step 10, `osc_steps` at commit 7a7b0d7). A fixed limiter also made the ratio between steps differ between the window ends.
 
-- Where the fine device is strong (fast transistors, cold, high supply) the cap holds the top of the range at 0.15 V, which keeps the highest frequency at fast_cold near the 7.2 GHz that the divider's first cell is shown to.
+The fine branch is a 60-fin pmos_slvt on vctrl under the limiter, which caps the fine branch at about half the main current and follows the reference.
+
+- Where the fine device is strong (fast transistors, cold, high supply) the cap holds the top of the range at 0.15 V.
 - Where it is weak (slow transistors, hot, 0.665 V) it works below the cap, and its size keeps the band spans wide enough to overlap.
-
-The limiter does not step with `hr`. The steps are used where the header current has left its nominal value, and the fine branch then needs the opposite correction. Where the current is high (fast transistors, R at 0.8) the band search moves to the lower steps, and there a fixed cap leaves the fine branch a larger share, which widens the band spans where they were narrowest. Where the current is low (slow and cold) it moves to step 11, where the fine share was already largest. A fixed cap also keeps the top of step 11 at fast_cold lower than a scaled one would, which matters to the divider. The price is that the ratio between adjacent steps is larger at 0.40 V than at 0.15 V, where the fine branch carries more of the current. The band search uses one ratio for each pair of steps, so the results below give the mean with its spread.
 
 The first build had a bare 20-fin fine device on vdd. At the fast-and-hot crossing at 0.665 V its gain fell to -1.06 GHz/V and adjacent bands left a gap, and at slow and cold the top of the range stayed below 4.9 GHz.
 
