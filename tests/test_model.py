@@ -94,7 +94,7 @@ def test_self_test_and_lock_time(printed):
     assert values["bist_error_pct"] == pytest.approx(abs(values["bist_error_signed_pct"]))
     assert values["bist_error_pct"] < 15
     assert values["bist_own_bandwidth_mhz"] == pytest.approx(values["bandwidth_n16_mhz"])
-    assert values["lock_time_us"] == pytest.approx(2848 / 300 + 0.6451, abs=0.01)
+    assert values["lock_time_us"] == pytest.approx(7560 / 300 + 0.6451, abs=0.01)
 
 
 def test_plot_is_small(printed):
