@@ -141,3 +141,57 @@ def test_pump_checks_fail_on_a_netlist_without_the_blocks(tmp_path):
     run = subprocess.run(["tclsh", str(tmp_path / "run.tcl")], capture_output=True, text=True)
     assert run.returncode != 0
     assert "pump checks:" in run.stderr
+
+
+# REFERENCE
+
+def test_icp_r1_vdd_design_value():
+    assert pump.icp_r1_vdd(30.0, 8.5e3, 0.7) == pytest.approx(0.3643, abs=1e-4)
+    assert pump.icp_r1_vdd_error_pct(30.0, 8.5e3, 0.7) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_icp_r1_vdd_error_both_ways():
+    # Icp follows vdd / R, so a part at 0.665 V and R at 1.2 with 30 * 0.95 / 1.2 uA is on target.
+    assert pump.icp_r1_vdd_error_pct(30 * 0.95 / 1.2, 8.5e3 * 1.2, 0.665) == pytest.approx(0.0, abs=1e-9)
+    assert pump.icp_r1_vdd_error_pct(33.0, 8.5e3, 0.7) == pytest.approx(10.0)
+    assert pump.icp_r1_vdd_error_pct(27.0, 8.5e3, 0.7) == pytest.approx(10.0)
+    assert pump.icp_r1_vdd_error_pct(60.0, 8.5e3, 0.7) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 8.5e3, 0.7), (30.0, -8.5e3, 0.7), (30.0, 8.5e3, float("nan"))])
+def test_icp_r1_vdd_rejects_bad_inputs(arguments):
+    with pytest.raises(pump.PumpError):
+        pump.icp_r1_vdd(*arguments)
+
+
+def test_branches_not_started_counts_each_way():
+    settled = {"icp_ua": 30.0, "header_ua": 1140.0, "ibias_cp_ua": 10.7, "ibias_amp_ua": 10.8}
+    assert pump.branches_not_started(settled, dict(settled)) == 0
+    final = dict(settled, header_ua=1140.0 * 0.9)
+    assert pump.branches_not_started(settled, final) == 1
+    final = dict(settled, header_ua=1140.0 * 1.1, icp_ua=0.0)
+    assert pump.branches_not_started(settled, final) == 2
+    assert pump.branches_not_started(dict(settled, icp_ua=30.0), dict(settled, icp_ua=30.5)) == 0
+
+
+def test_branches_not_started_rejects_missing_or_dead_operating_point():
+    settled = {"icp_ua": 30.0, "header_ua": 1140.0}
+    with pytest.raises(pump.PumpError):
+        pump.branches_not_started(settled, {"icp_ua": 30.0})
+    with pytest.raises(pump.PumpError):
+        pump.branches_not_started({"icp_ua": 0.0}, {"icp_ua": 0.0})
+    with pytest.raises(pump.PumpError):
+        pump.branches_not_started({}, {})
+
+
+def test_reference_fails_on_a_log_without_a_branch(tmp_path):
+    nominal = tmp_path / "nominal.log"
+    nominal.write_text("icp_ua = 30\nheader_ua = 1140\nibias_cp_ua = 10.7\nibias_amp_ua = 10.8\nbias_uw = 75\npump_uw = 145\n")
+    start = tmp_path / "start.log"
+    start.write_text("icp_ua = 30\nheader_ua = 1140\nibias_cp_ua = 10.7\n")
+    with pytest.raises(pump.PumpError, match="ibias_amp_ua"):
+        pump.reference(str(nominal), str(start), 8.5e3, 0.7)
+    start.write_text("icp_ua = 30\nheader_ua = 1140\nibias_cp_ua = 10.7\nibias_amp_ua = 10.8\n")
+    result = pump.reference(str(nominal), str(start), 8.5e3, 0.7)
+    assert result["not_started"] == 0
+    assert result["icp_r1_vdd_error_pct"] == pytest.approx(0.0, abs=1e-9)

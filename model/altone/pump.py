@@ -77,6 +77,41 @@ def settle_time(time, value, start, band=1e-3, tail=100e-9, still=0.2e-3):
     return float(time[index] + share * (time[index + 1] - time[index]) - start)
 
 
+# REFERENCE
+# The pump reference holds a fraction of vdd across a resistor, so Icp R1 / vdd is the figure that
+# holds over R, vdd and temperature. Its design value is 30 uA at code 3 times 8.5 k over 0.7 V.
+
+DESIGN_ICP_R1_VDD = 30e-6 * 8.5e3 / 0.7
+BRANCHES = ("icp_ua", "header_ua", "ibias_cp_ua", "ibias_amp_ua")
+
+
+def icp_r1_vdd(icp_ua, r1_ohm, vdd):
+    """Icp R1 / vdd, dimensionless, from Icp in uA, R1 in ohm and vdd in V."""
+    values = np.array([icp_ua, r1_ohm, vdd], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise PumpError(f"Icp {icp_ua} uA, R1 {r1_ohm} ohm and vdd {vdd} V must all be positive")
+    return icp_ua * 1e-6 * r1_ohm / vdd
+
+
+def icp_r1_vdd_error_pct(icp_ua, r1_ohm, vdd, design=DESIGN_ICP_R1_VDD):
+    """Magnitude of the relative error of Icp R1 / vdd against its design value, in percent."""
+    return abs(icp_r1_vdd(icp_ua, r1_ohm, vdd) / design - 1) * 100
+
+
+def branches_not_started(settled, final, tolerance_pct=2.0):
+    """Count of branches whose current at the end of the supply ramp's run is more than
+    tolerance_pct away from the operating point's. Both are {branch: current}."""
+    if not settled or set(settled) != set(final):
+        raise PumpError(f"the ramp run reports {sorted(final)} and the operating point {sorted(settled)}")
+    count = 0
+    for name, current in settled.items():
+        if not (np.isfinite(current) and np.isfinite(final[name])) or current <= 0:
+            raise PumpError(f"{name}: operating point {current}, ramp run {final[name]}")
+        if abs(final[name] / current - 1) * 100 > tolerance_pct:
+            count += 1
+    return count
+
+
 # FILES
 
 def read_columns(path, count):
@@ -129,7 +164,29 @@ def figures(currents_log, match_sweep, calibration_log, settle_wave, step_time):
     }
 
 
+def reference(nominal_log, start_log, r1_ohm, vdd):
+    settled = {name: one_value(nominal_log, name) for name in BRANCHES}
+    final = {name: one_value(start_log, name) for name in BRANCHES}
+    return {
+        "icp_r1_vdd": icp_r1_vdd(settled["icp_ua"], r1_ohm, vdd),
+        "icp_r1_vdd_error_pct": icp_r1_vdd_error_pct(settled["icp_ua"], r1_ohm, vdd),
+        "not_started": branches_not_started(settled, final),
+        "bias_uw": one_value(nominal_log, "bias_uw"),
+        "pump_uw": one_value(nominal_log, "pump_uw"),
+    }
+
+
 def main(arguments):
+    if arguments[:1] == ["reference"]:
+        if len(arguments) != 5:
+            raise SystemExit("usage: python -m altone.pump reference NOMINAL_LOG START_LOG R1_OHM VDD")
+        try:
+            result = reference(arguments[1], arguments[2], float(arguments[3]), float(arguments[4]))
+        except (PumpError, ValueError) as error:
+            raise SystemExit(f"pump reference: {error}")
+        for name, value in result.items():
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        return
     if len(arguments) != 5:
         raise SystemExit("usage: python -m altone.pump CURRENTS_LOG MATCH_SWEEP CALIBRATION_LOG SETTLE_WAVE STEP_TIME")
     try:
