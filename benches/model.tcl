@@ -27,6 +27,7 @@ foreach line [split $figures \n] {
 puts "ring_points = $ring_runs"
 puts "step_retries = $spice_retries"
 puts "presets_cpu_s = [format %.1f [expr {[spice_cpu ring_*] + [spice_cpu calibration] + [spice_cpu pump_table]}]]"
-puts "seeds_cpu_s = [format %.1f [spice_cpu seed*]]"
 puts "noise_cpu_s = [format %.1f [expr {[spice_cpu kicks] + [spice_cpu reset_pulse] + [spice_cpu *_noise]}]]"
-puts "cpu_s = [format %.1f [expr {[spice_cpu] + [log_value $figures model_cpu_s]}]]"
+# The seed run's draws run in Python, so its CPU counts every child in place of its decks.
+set seed_decks_cpu [expr {[spice_cpu bias_seed*] + [spice_cpu bias_nominal]}]
+puts "cpu_s = [format %.1f [expr {[spice_cpu] - $seed_decks_cpu + [dict get $seed_run cpu_s] + [log_value $figures model_cpu_s]}]]"
