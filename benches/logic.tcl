@@ -51,6 +51,38 @@ foreach name {tone_mismatch_bits tone_samples tone_sfdr_db} {
     puts "$name = $figure($name)"
 }
 
+# TONE WORDS AT THE BOUND
+# Each boundary word is written through the register block and run in tone_gen, and the next amplitude up is
+# written while it runs and must be refused.
+set image [file join $work tone_word_tb.vvp]
+set sources {}
+foreach source {tb/tone_word_tb.sv rtl/control_registers.sv rtl/tone_gen.sv} {
+    lappend sources [file join $root $source]
+}
+icarus_run "iverilog tone words" iverilog -g2012 -o $image {*}$sources
+set script [file join $work tone_words.txt]
+set dump [file join $work tone_words_dump.txt]
+set log_path [file join $work tone_words.log]
+file delete -force $dump
+puts [icarus_run "word script" $python -m altone.tone words $script]
+set log [icarus_run "vvp tone words" vvp -n $image +script=$script +dump=$dump]
+set channel [open $log_path w]
+puts $channel $log
+close $channel
+set report [icarus_run "check tone words" $python -m altone.tone check-words $script $dump $log_path]
+foreach line [split $report \n] {
+    if {[string match "#*" $line]} {
+        puts $line
+    } elseif {[regexp {^(words|word_failures) = (\d+)$} $line -> name value]} {
+        set figure($name) $value
+    }
+}
+foreach name {words word_failures} {
+    if {![info exists figure($name)]} {
+        icarus_fail "the tone word check gave no count of $name"
+    }
+}
+
 # COCOTB CASES
 # The cases close the logic's loops around the stand-ins in tb/logic. A case that cannot run is counted
 # among the failures by run.py.
@@ -66,8 +98,10 @@ foreach name {failures cases} {
     if {![info exists figure($name)]} {
         icarus_fail "the cocotb cases gave no count of $name"
     }
-    puts "$name = $figure($name)"
 }
+# the tone word run counts as one case
+puts "failures = [expr {$figure(failures) + $figure(word_failures)}]"
+puts "cases = [expr {$figure(cases) + 1}]"
 
 # CPU TIME
 puts "cpu_s = [format %.1f [children_cpu]]"

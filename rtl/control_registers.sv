@@ -57,11 +57,60 @@ module control_registers (
   logic [3:0]  tone_mash_shift [2];
   logic [14:0] tone_amplitude [2];
   logic [4:0]  new_n;
-  logic        new_test_mode, control_allowed, tone_allowed, tone_write, digits_write, override_write, refused;
-  logic        tone_index;
+  logic        new_test_mode, control_allowed, tone_allowed, tone_write, digits_write, shift_write, amplitude_write;
+  logic        override_write, refused, tone_index;
   logic [23:0] new_digits;
   logic [2:0]  new_shift;
+  logic [14:0] new_amplitude;
   logic signed [24:0] new_b;
+
+  // AMPLITUDE BOUND
+  // Largest amplitude at which every b of a class runs without overflow in tone_gen, one row of 52 classes a
+  // shift. The entries come from the bit-exact model of the generator (see the tone generator note). b of 2^13
+  // and above is refused, because the same tone runs at half of b and one shift less with twice the headroom.
+  localparam int B_CLASSES = 52;
+  localparam logic [8*B_CLASSES*15-1:0] AMPLITUDE_LIMIT = {
+    // shift 7, classes 51 down to 0
+    15'd1215, 15'd1125, 15'd1065, 15'd1605, 15'd2151, 15'd2053, 15'd2438, 15'd2783, 15'd3374, 15'd3650, 15'd3887, 15'd4336, 15'd5127,
+    15'd5472, 15'd5999, 15'd6586, 15'd7516, 15'd8019, 15'd8708, 15'd9658, 15'd10845, 15'd11608, 15'd12525, 15'd13862, 15'd14303, 15'd14298,
+    15'd14293, 15'd14288, 15'd14284, 15'd14282, 15'd14280, 15'd14278, 15'd14276, 15'd14275, 15'd14272, 15'd14272, 15'd14270, 15'd14269, 15'd14269,
+    15'd14269, 15'd14269, 15'd14268, 15'd14268, 15'd14211, 15'd14211, 15'd14211, 15'd14265, 15'd14265, 15'd14264, 15'd14264, 15'd14264, 15'd14264,
+    // shift 6, classes 51 down to 0
+    15'd1721, 15'd1594, 15'd1505, 15'd2275, 15'd3040, 15'd2905, 15'd3470, 15'd3912, 15'd4776, 15'd5170, 15'd5512, 15'd6143, 15'd7265,
+    15'd7751, 15'd8435, 15'd9304, 15'd10617, 15'd11323, 15'd12272, 15'd13623, 15'd14402, 15'd14383, 15'd14365, 15'd14345, 15'd14337, 15'd14328,
+    15'd14318, 15'd14307, 15'd14303, 15'd14298, 15'd14293, 15'd14288, 15'd14284, 15'd14282, 15'd14280, 15'd14278, 15'd14276, 15'd14275, 15'd14272,
+    15'd14272, 15'd14270, 15'd14269, 15'd14269, 15'd14269, 15'd14268, 15'd14268, 15'd14211, 15'd14211, 15'd14265, 15'd14265, 15'd14265, 15'd14265,
+    // shift 5, classes 51 down to 0
+    15'd2439, 15'd2263, 15'd2135, 15'd3192, 15'd4120, 15'd3968, 15'd4864, 15'd5379, 15'd6755, 15'd7341, 15'd7805, 15'd8726, 15'd10226,
+    15'd10936, 15'd11936, 15'd13119, 15'd14557, 15'd14588, 15'd14560, 15'd14591, 15'd14587, 15'd14499, 15'd14452, 15'd14419, 15'd14402, 15'd14383,
+    15'd14365, 15'd14345, 15'd14337, 15'd14328, 15'd14318, 15'd14307, 15'd14303, 15'd14298, 15'd14293, 15'd14288, 15'd14284, 15'd14282, 15'd14280,
+    15'd14278, 15'd14276, 15'd14275, 15'd14272, 15'd14272, 15'd14269, 15'd14269, 15'd14269, 15'd14269, 15'd14211, 15'd14211, 15'd14211, 15'd14211,
+    // shift 4, classes 51 down to 0
+    15'd2908, 15'd2893, 15'd2909, 15'd4438, 15'd5835, 15'd5472, 15'd6717, 15'd7616, 15'd9305, 15'd10046, 15'd10760, 15'd12160, 15'd14102,
+    15'd14621, 15'd14591, 15'd14580, 15'd14590, 15'd14606, 15'd14580, 15'd14589, 15'd14588, 15'd14588, 15'd14560, 15'd14606, 15'd14600, 15'd14499,
+    15'd14452, 15'd14419, 15'd14402, 15'd14383, 15'd14365, 15'd14345, 15'd14337, 15'd14328, 15'd14318, 15'd14307, 15'd14303, 15'd14298, 15'd14293,
+    15'd14288, 15'd14284, 15'd14282, 15'd14280, 15'd14278, 15'd14275, 15'd14275, 15'd14272, 15'd14272, 15'd14269, 15'd14269, 15'd14269, 15'd14269,
+    // shift 3, classes 51 down to 0
+    15'd4138, 15'd3947, 15'd3857, 15'd5807, 15'd7764, 15'd7544, 15'd8970, 15'd10314, 15'd12496, 15'd13127, 15'd13601, 15'd14341, 15'd14582,
+    15'd14643, 15'd14583, 15'd14633, 15'd14654, 15'd14636, 15'd14609, 15'd14591, 15'd14606, 15'd14591, 15'd14582, 15'd14589, 15'd14591, 15'd14591,
+    15'd14560, 15'd14606, 15'd14622, 15'd14499, 15'd14452, 15'd14419, 15'd14402, 15'd14383, 15'd14365, 15'd14345, 15'd14337, 15'd14328, 15'd14318,
+    15'd14307, 15'd14303, 15'd14298, 15'd14293, 15'd14288, 15'd14282, 15'd14282, 15'd14278, 15'd14278, 15'd14272, 15'd14272, 15'd14272, 15'd14272,
+    // shift 2, classes 51 down to 0
+    15'd5491, 15'd5078, 15'd4850, 15'd7419, 15'd9402, 15'd9133, 15'd10889, 15'd11842, 15'd12707, 15'd13140, 15'd13382, 15'd13652, 15'd13889,
+    15'd14117, 15'd14247, 15'd14363, 15'd14580, 15'd14643, 15'd14583, 15'd14664, 15'd14703, 15'd14621, 15'd14579, 15'd14577, 15'd14620, 15'd14579,
+    15'd14603, 15'd14575, 15'd14588, 15'd14591, 15'd14560, 15'd14606, 15'd14622, 15'd14618, 15'd14452, 15'd14419, 15'd14402, 15'd14383, 15'd14365,
+    15'd14345, 15'd14337, 15'd14328, 15'd14318, 15'd14307, 15'd14298, 15'd14298, 15'd14288, 15'd14288, 15'd14278, 15'd14278, 15'd14278, 15'd14278,
+    // shift 1, classes 51 down to 0
+    15'd6357, 15'd6096, 15'd5909, 15'd8412, 15'd8378, 15'd9198, 15'd10089, 15'd9845, 15'd11623, 15'd11295, 15'd12144, 15'd12565, 15'd12707,
+    15'd13172, 15'd13369, 15'd13719, 15'd13861, 15'd14117, 15'd14181, 15'd14350, 15'd14585, 15'd14682, 15'd14736, 15'd14828, 15'd14725, 15'd14682,
+    15'd14590, 15'd14577, 15'd14620, 15'd14579, 15'd14582, 15'd14575, 15'd14608, 15'd14604, 15'd14560, 15'd14606, 15'd14636, 15'd14618, 15'd14452,
+    15'd14419, 15'd14402, 15'd14383, 15'd14365, 15'd14345, 15'd14328, 15'd14328, 15'd14307, 15'd14307, 15'd14288, 15'd14288, 15'd14288, 15'd14288,
+    // shift 0, classes 51 down to 0
+    15'd3889, 15'd3693, 15'd3892, 15'd5837, 15'd6357, 15'd6194, 15'd7392, 15'd8412, 15'd8419, 15'd9199, 15'd10467, 15'd9952, 15'd11623,
+    15'd11488, 15'd12151, 15'd12153, 15'd12785, 15'd13172, 15'd13380, 15'd13657, 15'd13861, 15'd14111, 15'd14239, 15'd14350, 15'd14605, 15'd14643,
+    15'd14583, 15'd14664, 15'd14725, 15'd14682, 15'd14591, 15'd14593, 15'd14620, 15'd14579, 15'd14643, 15'd14575, 15'd14608, 15'd14604, 15'd14560,
+    15'd14606, 15'd14636, 15'd14618, 15'd14452, 15'd14419, 15'd14383, 15'd14383, 15'd14345, 15'd14345, 15'd14307, 15'd14307, 15'd14307, 15'd14307
+  };
 
   // b from four signed digits, six bits each: enable, negative, position<3:0>
   function automatic logic signed [19:0] coefficient_value(input logic [23:0] word);
@@ -76,21 +125,39 @@ module control_registers (
     return b;
   endfunction
 
+  // class of b < 2^13: its leading one and the two bits below it
+  function automatic logic [5:0] b_class(input logic [12:0] b);
+    logic [5:0] index;
+    index = '0;
+    for (int i = 0; i < 13; i++) begin
+      if (b[i]) index = {4'(i), 2'({b, 2'b00} >> i)};
+    end
+    return index;
+  endfunction
+
+  function automatic logic [14:0] amplitude_limit(input logic [12:0] b, input logic [2:0] shift);
+    return AMPLITUDE_LIMIT[15 * (B_CLASSES * int'(shift) + int'(b_class(b))) +: 15];
+  endfunction
+
   // WRITE CHECKS
-  // The oscillator needs 0 < ab < 4 with ab = b 2^-shift / 2^14, so b must lie below 2^(16 + shift).
   assign new_n = reg_write_data[4:0];
   assign new_test_mode = reg_write_data[5];
   assign control_allowed = new_test_mode ? new_n == 5'd16 : new_n >= 5'd11 && new_n <= 5'd16;
 
+  // A tone word is checked with the other two registers of its tone as they stand, so b, shift and amplitude
+  // together always fit the generator's 15-bit words and its attenuator.
   assign digits_write = reg_address == TONE0_B || reg_address == TONE1_B;
-  assign tone_write = digits_write || reg_address == TONE0_SHIFT || reg_address == TONE1_SHIFT;
+  assign shift_write = reg_address == TONE0_SHIFT || reg_address == TONE1_SHIFT;
+  assign amplitude_write = reg_address == TONE0_AMPLITUDE || reg_address == TONE1_AMPLITUDE;
+  assign tone_write = digits_write || shift_write || amplitude_write;
   assign tone_index = reg_address >= TONE1_B;
-  assign new_digits = digits_write ?
-                      {digits[tone_index][23:16], reg_write_data} :
-                      {reg_write_data[7:0], digits[tone_index][15:0]};
-  assign new_shift = digits_write ? digit_shift[tone_index] : reg_write_data[10:8];
+  assign new_digits = digits_write ? {digits[tone_index][23:16], reg_write_data} :
+                      shift_write  ? {reg_write_data[7:0], digits[tone_index][15:0]} :
+                                     digits[tone_index];
+  assign new_shift = shift_write ? reg_write_data[10:8] : digit_shift[tone_index];
+  assign new_amplitude = amplitude_write ? reg_write_data[14:0] : tone_amplitude[tone_index];
   assign new_b = 25'(coefficient_value(new_digits));
-  assign tone_allowed = new_b > 0 && new_b < (25'sd1 <<< (5'd16 + 5'(new_shift)));
+  assign tone_allowed = new_b > 0 && new_b < 25'sd8192 && new_amplitude <= amplitude_limit(new_b[12:0], new_shift);
 
   // Overrides stay as they are while the loop is closed in mission mode, because a new band, header step or
   // pump current would move the running loop without a restart.
@@ -131,8 +198,7 @@ module control_registers (
             digit_shift[tone_index] <= new_shift;
             tone_mash_shift[tone_index] <= reg_write_data[14:11];
           end
-          TONE0_AMPLITUDE: tone_amplitude[0] <= reg_write_data[14:0];
-          TONE1_AMPLITUDE: tone_amplitude[1] <= reg_write_data[14:0];
+          TONE0_AMPLITUDE, TONE1_AMPLITUDE: tone_amplitude[tone_index] <= new_amplitude;
           default: ;
         endcase
       end

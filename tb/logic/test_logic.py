@@ -2,6 +2,7 @@ import math
 
 from cocotb.triggers import FallingEdge, RisingEdge
 
+from altone import tone
 from altone.calibration import WINDOW, icp_code_from_counts
 
 from bench import (CAL_COUNT, CLEAR, CONTROL, OVERRIDE, STATUS, TONE0_AMPLITUDE, TONE0_B, TONE0_SHIFT,
@@ -48,22 +49,6 @@ def check_rtl_pick(bench, n=16):
     bench.case.check(int(bench.dut.dut.gain_fail.value) == int(failed),
                      f"logic's gain fail {int(bench.dut.dut.gain_fail.value)} is the rule's {int(failed)}")
     return counts, code, failed
-
-
-def coefficient(b_register, shift_register):
-    """b and a b of the digits spread over a pair of tone registers."""
-    word = (shift_register & 0xFF) << 16 | b_register
-    b = 0
-    for digit in range(4):
-        field = word >> (6 * digit) & 0x3F
-        if field & 0x20:
-            b += -(1 << (field & 15)) if field & 0x10 else 1 << (field & 15)
-    return b, b / 2 ** (14 + (shift_register >> 8 & 7))
-
-
-def oscillates(b_register, shift_register):
-    b, ab = coefficient(b_register, shift_register)
-    return b > 0 and ab < 4
 
 
 # SEQUENCE CHECKS
@@ -497,10 +482,10 @@ async def test_register_read_back(dut, case):
     writes = [
         (OVERRIDE, 0x00A5), (CONTROL, 0x01CD), (OVERRIDE, 0x005A), (CONTROL, 0x0030), (CONTROL, RESET_CONTROL),
         (OVERRIDE, 0x0312), (OVERRIDE, RESET_OVERRIDE), (CONTROL, 0x0210), (CONTROL, RESET_CONTROL),
-        (TONE0_B, 0x8EAC), (TONE0_B, RESET_TONE[TONE0_B]), (TONE0_SHIFT, 0x54C6), (TONE0_SHIFT, RESET_TONE[TONE0_SHIFT]),
-        (TONE0_AMPLITUDE, 0x2AAA), (TONE0_AMPLITUDE, 0x5555), (TONE0_AMPLITUDE, RESET_TONE[TONE0_AMPLITUDE]),
+        (TONE0_B, 0x3D69), (TONE0_B, RESET_TONE[TONE0_B]), (TONE0_SHIFT, 0x54C6), (TONE0_SHIFT, RESET_TONE[TONE0_SHIFT]),
+        (TONE0_AMPLITUDE, 0x2AAA), (TONE0_AMPLITUDE, 0x1555), (TONE0_AMPLITUDE, RESET_TONE[TONE0_AMPLITUDE]),
         (TONE1_B, 0x3D68), (TONE1_B, RESET_TONE[TONE1_B]), (TONE1_SHIFT, 0x3B93), (TONE1_SHIFT, RESET_TONE[TONE1_SHIFT]),
-        (TONE1_AMPLITUDE, 0x1234), (TONE1_AMPLITUDE, 0x4321), (TONE1_AMPLITUDE, RESET_TONE[TONE1_AMPLITUDE]),
+        (TONE1_AMPLITUDE, 0x1234), (TONE1_AMPLITUDE, 0x0321), (TONE1_AMPLITUDE, RESET_TONE[TONE1_AMPLITUDE]),
     ]
     for address, value in writes:
         await bench.write(address, value)
@@ -526,17 +511,20 @@ async def test_register_refused(dut, case):
         return
     since = now()
     band, icp = bench.output("band"), bench.output("icp")
+    limit = tone.amplitude_limit(tone.coefficient_value(tone.TONES["20mhz"]["digits"]), 0)
     refused = [
         (CONTROL, 10, "N = 10 in mission mode"),
         (CONTROL, 17, "N = 17 in mission mode"),
         (CONTROL, 15 | 1 << 5, "test mode with N = 15"),
         (TONE0_B, 0x0000, "tone 0 digits with b = -1"),
         (TONE1_SHIFT, 0x0092, "tone 1 digits with a b of 4.02"),
+        (TONE1_B, 0x8BEF, "tone 1 digits with a b of 3.99"),
+        (TONE1_AMPLITUDE, limit + 1, f"tone 1 amplitude {limit + 1}, one above its bound"),
     ]
-    await bench.write(TONE1_B, 0x8BEF)
-    case.check(not bench.changes("reg_error", 1), "tone 1 digits with a b of 3.99 accepted")
-    case.check(not oscillates(0x0000, RESET_TONE[TONE0_SHIFT]) and not oscillates(0x8BEF, 0x0092)
-               and oscillates(0x8BEF, RESET_TONE[TONE1_SHIFT]), "refused tone words give no oscillation")
+    await bench.write(TONE1_AMPLITUDE, limit)
+    await bench.cycles(2)
+    case.check(bench.flag("reg_error") == 0 and await bench.read(TONE1_AMPLITUDE) == limit,
+               f"tone 1 amplitude {limit} at its bound accepted")
     for address, value, what in refused:
         before = await bench.read(address)
         await bench.write(address, value)
@@ -547,6 +535,7 @@ async def test_register_refused(dut, case):
         await bench.write(CLEAR, 1 << 5 | 1 << 1)
         await bench.cycles(2)
         case.check(bench.flag("reg_error") == 0, f"CLEAR clears reg_error after {what}")
+    await bench.write(TONE1_AMPLITUDE, RESET_TONE[TONE1_AMPLITUDE])
     await bench.cycles(256)
     case.check(not bench.changes("lock", 0, since), "lock held through the refused writes")
     case.check(bench.output("p") == 16 and bench.output("band") == band and bench.output("icp") == icp,
