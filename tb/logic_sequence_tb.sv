@@ -220,11 +220,11 @@ module logic_sequence_tb;
       #1us report_status();
 
     end else if (scenario == "refused") begin
-      // N = 20, test mode at N = 17, b = -1, then b = 2^17 at shift 0
+      // N = 20, test mode at N = 17, b = -1, an accepted b of 784, then b = 33024 at shift 0
       write_register(4'h0, 16'h0014);
       write_register(4'h0, 16'h0031);
       write_register(4'h2, 16'h0000);
-      write_register(4'h5, 16'hfbef);
+      write_register(4'h5, 16'h8eab);
       write_register(4'h6, 16'h00be);
       #1us read_register(4'h0, value);
       $display("control = %0d", value);

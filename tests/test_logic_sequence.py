@@ -146,7 +146,7 @@ def test_refused_writes_leave_the_loop_alone(image):
     figures = run(image, "refused")
     assert last(figures, "control") == 0x0010
     assert last(figures, "tone0_b") == 0x3D68
-    assert last(figures, "tone1_b") == 0xFBEF
+    assert last(figures, "tone1_b") == 0x8EAB
     assert last(figures, "tone1_shift") == 0x0093
     assert last(figures, "reg_error") == 1
     assert last(figures, "ready") == 1 and last(figures, "lock") == 1 and last(figures, "loss_of_lock") == 0
