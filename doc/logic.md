@@ -58,12 +58,10 @@ A write that would break the running loop is refused. The register keeps its val
 
 - CONTROL with test_mode low and n outside 11 to 16;
 - CONTROL with test_mode high and n other than 16;
-- TONEk_B or TONEk_SHIFT when the resulting digits give b <= 0 or ab >= 4, with ab = b 2^-shift / 2^14 (that is b >= 2^(16 + shift));
+- TONEk_B, TONEk_SHIFT or TONEk_AMPLITUDE when the tone's b, shift and amplitude, as they would stand after the write, lie outside the tone word bound (see Self-test tone);
 - OVERRIDE, or CONTROL with a change of band_override, icp_override or hr_override, while the loop is closed in mission mode, because a new band, header step or pump current would move the running loop without a restart.
 
-The tone check is the ideal biquad's and not yet what the datapath holds (see Self-test tone).
-
-Because b spans two registers, a new setting must be written in an order that stays valid after each write. An accepted write that changes n restarts the sequence from the precharge, because the band and the pump current both depend on N. A flag raised in the same cycle as its clear stays set.
+Because b spans two registers and the bound ties b to the amplitude, a new setting must be written in an order that stays valid after each write. Writing the amplitude to 0 first, then TONEk_SHIFT, TONEk_B and the amplitude, always works when the intermediate b lies between 1 and 8191. An accepted write that changes n restarts the sequence from the precharge, because the band and the pump current both depend on N. A flag raised in the same cycle as its clear stays set.
 
 ## Start-up sequence
 
@@ -166,7 +164,20 @@ dcc_fail is set when either search ends at a limit with the comparator one-sided
 
 In test mode the tone generator, MASH and p register run as described in the tone generator note, with the selected tone's digits, shifts and amplitude taken from the registers. These settings pass through one more register, which keeps the register mux off the tone generator's attenuator loop, the longest path in the logic. The tone runs only in READY while lock holds, so the band search never runs on a modulated divider, and a loss of lock in test mode stops the MASH. A change of the tone bit in CONTROL holds the generator for the cycle in which the new settings arrive, so the new tone starts from its peak. Outside test mode `p` is n, except during the gain calibration.
 
-The register check on the tone words is still the ideal biquad's 0 < ab < 4. The datapath holds less. In the bit-exact model of the generator, b = 6144 at shift 0 overflows x_a above an amplitude of about 4100, b = 2832 at shift 5 overflows x_b above about 5200, and the attenuator alone overloads near 15000 for small b. A bound on b and amplitude together, and a bench that runs the RTL tone at the accepted and refused boundary words, are not built yet (see the failure note on tone word bounds).
+### Tone word bound
+
+The register block accepts a tone word only when the generator's 15-bit words and its attenuator hold it. We chose a bound in logic over a wider datapath, because widening x_a and x_b does not move the attenuator's own overload near an amplitude of 15000 or the 15-bit tone word, so a bound would still be needed.
+
+The rule has two parts:
+
+- b must lie between 1 and 8191. A b of 2^13 or more gives the same tone as b/2 at one shift less, where x_b needs half the headroom, so only tones above ab = 1/2 at shift 0 (34.5 MHz) are lost;
+- the amplitude must not exceed the table entry for the shift and the class of b. There are four classes an octave, the leading one of b and the two bits below it (52 classes for b below 2^13), so the table holds 8 x 52 entries of 15 bits.
+
+Each entry is 0.95 of the smallest amplitude at which any sampled b of its class overflowed. The characterisation ran the generator's bit-exact model (`word_overflow` in the model's tone module) without its wrap for 8192 samples, at both ends of every class and at up to 24 other values of b in it, and took for each b the largest amplitude up to which every amplitude on a grid refined to 1 runs without x_a, x_b, the attenuator's words or the tone word leaving its width. The entries were then checked at fresh random b over every class with the amplitude at the entry and below it: 36096 words over 16384 samples and 6016 words over 65536 samples, none of which overflowed. The two self-test tones sit inside the bound (10000 against 14587 at 1 MHz, 7000 against 7392 at 20 MHz).
+
+The bound is conservative. Over the 6548 sampled b the largest clean amplitude lies a median of 7 % above its class entry (5.3 % of that is the 0.95 factor), 17 % above it at the 90th percentile, and up to 85 % above it. The 2.7 % of b that lie more than 30 % above their entry are all in a few classes of b from 1536 up (classes 42, 45, 46, 49 and 51), where the overflow edge moves most within a class. The cause is that the peak of x_b is its sinusoid plus the attenuator's sawtooth of up to b, and where they add depends on b to within a few counts. A class of b that overflows early at one b therefore sets the entry for its neighbours.
+
+The check is a priority encoder over b, a 416-way selection of the entry and a 15-bit compare on the register write path, inside the one ref_clk cycle of the write. It has not been through the synthesis check of the Timing section.
 
 ## Divider word
 

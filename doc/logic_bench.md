@@ -26,6 +26,23 @@ Every case also checks the plant's side of the interface: kv never 11, a divider
 
 The gain checks read the three counts that the logic itself kept (`low_count`, `high_count` and the last window's count inside gain_cal) and compare the logic's own code and fail flag with `icp_code_from_counts` of the model's calibration module at those counts.
 
+## Tone words at the bound
+
+The bench also runs `tb/tone_word_tb.sv`, in which `control_registers` drives `tone_gen` directly (without the extra settings register of `altone_logic`, which only delays the settings by one ref_clk cycle). A script written by `python -m altone.tone words` sets tone 0 to each boundary word through register writes (the amplitude to 0, then TONE0_SHIFT, TONE0_B and the amplitude at its bound), runs it in test mode for 4096 cycles, then starts it again and, while it runs, writes the amplitude one above the bound and TONE0_B = 0x8BEF. A second `tone_gen` keeps the settings from before test mode, and the tone of the register path must equal it on every clock.
+
+| Word | b | Shift | Accepted amplitude | Refused amplitude |
+|---|---|---|---|---|
+| 1 MHz | 230 | 5 | 14587 | 14588 |
+| 20 MHz | 2832 | 0 | 7392 | 7393 |
+| b6144_shift0 | 6144 | 0 | 3693 | 3694 |
+| b4096_shift5 | 4096 | 5 | 3192 | 3193 |
+| b1024_shift7 | 1024 | 7 | 4336 | 4337 |
+| b6144_shift2 | 6144 | 2 | 5078 | 5079 |
+
+Each accepted word must read back as written with no reg_error, its 4096 tone words must equal the model's, the model must show no overflow over the run, the peak must lie between 0.97 A and 1.03 A / sqrt(1 - ab/4) and inside 15 bits, and the tone frequency must be within half an FFT bin (36.6 kHz) of f_ref acos(1 - ab/2) / 2π. Each refused write must raise reg_error, leave the read-back unchanged and leave the running tone equal to the held one. Every failed check adds one to `failures`, and the run counts as one case. `tests/test_tone.py` runs the same testbench, and feeds the check a failed write, a changed tone word, a mismatch count and a dump cut short, each of which must fail.
+
+The refused-word check can fail. In a scratch copy of the project, outside the repository, with the register's tone check loosened back to the ideal biquad's b < 2^(16 + shift) and the amplitude allowed one above its entry (`rtl/control_registers.sv` only), the tone word run gave 21 failed checks: each of the six refused amplitudes raised no reg_error and read back as written, 0x8BEF was accepted in four of the six runs, and the running tone left the held one on 292 clocks. The cocotb case register_writes_out_of_range_refused failed 2 of its 32 checks in the same copy (the amplitude one above the bound was taken). Both were run with the bench's own commands on the two parts alone, outside signoff.
+
 ## Cases
 
 Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz/V, the target 4.8 GHz lies 0.2 of a step above band 4 at vmid, and the filter starts at vmid. The band cases use a 4 % step at -0.97 GHz/V, as at slow_hot.
@@ -59,7 +76,7 @@ Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz
 | n_change_restarts_and_relocks | N written from 16 to 15 after ready | restart, lock cleared, then lock in the band nearest 4.5 GHz with p at 15 |
 | band_and_icp_overrides_skip_the_search | band and icp overrides set before the search | the loop closes in the override band alone, icp follows OVERRIDE, lock |
 | register_write_and_read_back | every rw register with two values, then its reset value | read-back equal, band and icp follow OVERRIDE when the overrides are set, STATUS reports them, no reg_error |
-| register_writes_out_of_range_refused | after ready: N = 10 and 17 in mission mode, test mode with N = 15, tone 0 digits with b = -1, tone 1 digits with ab = 4.02 | reg_error, the register unchanged, CLEAR clears reg_error, lock held, p, band and icp unchanged; a tone 1 word with ab = 3.99 is accepted |
+| register_writes_out_of_range_refused | after ready: N = 10 and 17 in mission mode, test mode with N = 15, tone 0 digits with b = -1, tone 1 digits with ab = 4.02 and with ab = 3.99 (0x8BEF), the tone 1 amplitude one above its bound | reg_error, the register unchanged, CLEAR clears reg_error, lock held, p, band and icp unchanged; the tone 1 amplitude at its bound (7392) is accepted |
 | coarse_n16_slow_30permille_hr11, coarse_n16_slow_100permille_hr11 | N = 16, band 0 at vmid 3 % (10 %) slower than the target, 4 % bands at -0.97 GHz/V | hr steps to 11 and the search repeats, lock within the window in a band among the nearest at hr 11, STATUS reports hr, no cal_fail |
 | coarse_n16_fast_30permille_hr01, coarse_n16_fast_100permille_hr01 | band 15 3 % (10 %) faster than the target | hr steps to 01, as above |
 | coarse_n11_slow_30permille_hr11 and the other three at N = 11 | the same at 3.3 GHz | as above |
@@ -77,14 +94,27 @@ The bench counts one failure for every failed check, one for a case that left no
 
 ## Results
 
-From `signoff sim signoff/altone.toml logic --corner typical` at commit eea0fc3 (RTL in Icarus 13 against the stand-ins above, no circuit simulation). The fault run below shared the core with it.
+From `signoff sim signoff/altone.toml logic --corner typical` at commit 329cf2e (RTL in Icarus 13 against the stand-ins above, no circuit simulation), the run with the tone word bound and its boundary words. The case figures below are from eea0fc3 and were the same in this run.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 49 |
+| cases | 50 (49 cocotb cases and the tone word run) |
 | tone_samples, tone_mismatch_bits, tone_sfdr_db | 65536, 0, 71.99 dB |
-| cpu_s, tone streams included | 194.3 |
+| cpu_s, tone streams and tone words included | 168.7 |
+
+| Boundary word | Amplitude | Peak | Frequency | Programmed |
+|---|---|---|---|---|
+| 1 MHz (b 230, shift 5) | 14587 | 14589 | 0.9999 MHz | 1.0001 MHz |
+| 20 MHz (b 2832, shift 0) | 7392 | 7557 | 19.9966 MHz | 19.9966 MHz |
+| b 6144, shift 0 | 3693 | 3882 | 29.7157 MHz | 29.7159 MHz |
+| b 4096, shift 5 | 3192 | 3196 | 4.2214 MHz | 4.2216 MHz |
+| b 1024, shift 7 | 4336 | 4337 | 1.0552 MHz | 1.0551 MHz |
+| b 6144, shift 2 | 5078 | 5140 | 14.6772 MHz | 14.6770 MHz |
+
+Every refused write in that run raised reg_error, kept its register and left the running tone equal to the held one. The tone word run adds about 26000 ref_clk cycles of a small testbench, 2.3 CPU seconds in vvp and 4.7 in the Python check, measured on their own.
+
+The results at eea0fc3, before the bound, were failures 0 over 49 cases and cpu_s 194.3, with the fault run below sharing the core.
 
 | Case | Figure |
 |---|---|
@@ -112,7 +142,7 @@ From `signoff sim signoff/altone.toml logic --corner typical` at commit eea0fc3 
 
 The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project at eea0fc3 and run with `signoff sim signoff/altone.toml logic --corner typical`, it gave `failures = 14` over 49 cases in 6 of them: neither slip case saw loss_of_lock within 1.4 us, no dead-pump case raised cal_fail (the proof never failed), and the relock case could not drop lock. That run printed cpu_s = 215.4.
 
-The logic bench, the reset test and this fault together took 409.8 CPU seconds (6.8 minutes) against their line of 5 minutes in the architecture's budget. The proof of lock adds 13.7 us of simulated time to every case that waits for READY.
+The logic bench, the reset test and this fault together took 409.8 CPU seconds (6.8 minutes) at eea0fc3 against their line of 5 minutes in the architecture's budget. The fault and the reset test were not run again at 329cf2e. The logic bench alone took 168.7 CPU seconds there (unit tests shared its core), so the three remain over the line. The proof of lock adds 13.7 us of simulated time to every case that waits for READY.
 
 ## Reset test
 

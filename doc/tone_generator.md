@@ -33,11 +33,13 @@ While enable is low the generator holds x_a = amplitude, x_b = 0 and an attenuat
 | 1 MHz | +2^8 -2^5 +2^3 -2^1 | 230 | 2^-5 | 230 / 2^19 | 1.000065 MHz | 10000 | 5 | 178.5 kHz |
 | 20 MHz | +2^12 -2^10 -2^8 +2^4 | 2832 | 1 | 2832 / 2^14 | 19.996623 MHz | 7000 | 0 | 4.005 MHz |
 
-The frequency is f_ref acos(1 - ab/2) / 2π with f_ref = 300 MHz. The 20 MHz amplitude is lower because x_a carries the attenuator error (up to 12824 with this setting) and must stay inside 15 bits. The offset puts the carrier at (16 + 19661/2^19) f_ref = 4811.25 MHz, and both tones give a modulation index of about 0.2.
+The frequency is f_ref acos(1 - ab/2) / 2π with f_ref = 300 MHz. The 20 MHz amplitude is lower because x_a carries the attenuator error (up to 12824 with this setting) and must stay inside 15 bits.
+
+The register block accepts only words that these 15-bit words and the attenuator hold: b from 1 to 8191, and an amplitude up to a table entry for the shift and the class of b (see the logic note, section Tone word bound). The entries come from `word_overflow` in the model's tone module, which runs the generator without its wrap and reports any word that leaves its width. The self-test tones sit at 0.69 (1 MHz) and 0.95 (20 MHz) of their bounds of 14587 and 7392. The offset puts the carrier at (16 + 19661/2^19) f_ref = 4811.25 MHz, and both tones give a modulation index of about 0.2.
 
 ## Verification
 
-`tests/test_tone.py` runs `tb/tone_tb.sv` in Icarus for 65536 samples of each tone and compares the tone word, attenuator bit, y, N and p with the NumPy reference in `model/altone/tone.py`. The testbench also checks that no output is unknown in reset and that N and p stay at 16 in mission mode. `benches/logic.tcl` runs the same testbench for 65536 samples of each tone.
+`tests/test_tone.py` runs `tb/tone_tb.sv` in Icarus for 65536 samples of each tone and compares the tone word, attenuator bit, y, N and p with the NumPy reference in `model/altone/tone.py`. The testbench also checks that no output is unknown in reset and that N and p stay at 16 in mission mode. `benches/logic.tcl` runs the same testbench for 65536 samples of each tone. It also runs `tb/tone_word_tb.sv`, which writes six boundary words through the register block, runs each at its largest accepted amplitude and checks that the next amplitude up and the word 0x8BEF are refused (see the logic bench note). `tests/test_tone.py` checks the register's table against the model's, the overflow edges at known words in both orders, and the entries of five classes at shifts 0, 5 and 7 at both ends of each class.
 
 | Figure | 1 MHz | 20 MHz | Run |
 |---|---|---|---|
