@@ -94,14 +94,14 @@ The bench counts one failure for every failed check, one for a case that left no
 
 ## Results
 
-From `signoff sim signoff/altone.toml logic --corner typical` at commit 329cf2e (RTL in Icarus 13 against the stand-ins above, no circuit simulation), the run with the tone word bound and its boundary words. The case figures below are from eea0fc3 and were the same in this run.
+From `signoff sim signoff/altone.toml logic --corner typical` at commit 8059dee (RTL in Icarus 13 against the stand-ins above, no circuit simulation), the run with the tone word bound and its boundary words. A run at 329cf2e, with the same RTL and testbenches, gave the same figures and 168.7 CPU seconds. The case figures below are from eea0fc3 and were the same in this run.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | cases | 50 (49 cocotb cases and the tone word run) |
 | tone_samples, tone_mismatch_bits, tone_sfdr_db | 65536, 0, 71.99 dB |
-| cpu_s, tone streams and tone words included | 168.7 |
+| cpu_s, tone streams and tone words included | 169.1 |
 
 | Boundary word | Amplitude | Peak | Frequency | Programmed |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ The results at eea0fc3, before the bound, were failures 0 over 49 cases and cpu_
 
 The deliberate fault `tests/faults/lock_window_cleared.patch` clears the lock detector's edge difference at every window end. Applied to a copy of the project at eea0fc3 and run with `signoff sim signoff/altone.toml logic --corner typical`, it gave `failures = 14` over 49 cases in 6 of them: neither slip case saw loss_of_lock within 1.4 us, no dead-pump case raised cal_fail (the proof never failed), and the relock case could not drop lock. That run printed cpu_s = 215.4.
 
-The logic bench, the reset test and this fault together took 409.8 CPU seconds (6.8 minutes) at eea0fc3 against their line of 5 minutes in the architecture's budget. The fault and the reset test were not run again at 329cf2e. The logic bench alone took 168.7 CPU seconds there (unit tests shared its core), so the three remain over the line. The proof of lock adds 13.7 us of simulated time to every case that waits for READY.
+The logic bench, the reset test and this fault together took 409.8 CPU seconds (6.8 minutes) at eea0fc3 against their line of 5 minutes in the architecture's budget. The fault and the reset test were not run again at 8059dee. The logic bench alone took 169.1 CPU seconds there with the core to itself, so the three remain over the line. The proof of lock adds 13.7 us of simulated time to every case that waits for READY.
 
 ## Reset test
 
