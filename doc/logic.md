@@ -170,7 +170,7 @@ The register block accepts a tone word only when the generator's 15-bit words an
 
 The rule has two parts:
 
-- b must lie between 1 and 8191. A b of 2^13 or more gives the same tone as b/2 at one shift less, where x_b needs half the headroom, so only tones above ab = 1/2 at shift 0 (34.5 MHz) are lost;
+- b must lie between 1 and 8191. A b of 2^13 or more gives the same tone as b/2 at one shift less, where x_b needs half the headroom, so only tones above ab = 1/2 at shift 0 (34.5 MHz) are lost, together with the half step of frequency that an odd b in the top octave gives at the other shifts;
 - the amplitude must not exceed the table entry for the shift and the class of b. There are four classes an octave, the leading one of b and the two bits below it (52 classes for b below 2^13), so the table holds 8 x 52 entries of 15 bits.
 
 Each entry is 0.95 of the smallest amplitude at which any sampled b of its class overflowed. The characterisation ran the generator's bit-exact model (`word_overflow` in the model's tone module) without its wrap for 8192 samples, at both ends of every class and at up to 24 other values of b in it, and took for each b the largest amplitude up to which every amplitude on a grid refined to 1 runs without x_a, x_b, the attenuator's words or the tone word leaving its width. `python -m altone.tone limits` remakes the table from a fixed seed (about 7 CPU-minutes on one core) and prints `table_matches = 1` when it equals the register's. The entries were then checked at fresh random b over every class with the amplitude at the entry and below it: 36096 words over 16384 samples and 6016 words over 65536 samples, none of which overflowed. The two self-test tones sit inside the bound (10000 against 14587 at 1 MHz, 7000 against 7392 at 20 MHz).
