@@ -1,9 +1,9 @@
 .subckt ring vctrl vbh start hr0 hr1 outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vdd vss
 
 * HEADER
-* The main header and the limiter are each a fixed part and two segments on gate buses, all 40 nm
-* stacks of pmos_lvt that mirror the 5 uA a fin reference in bias. hr = 10 is nominal and carries the
-* 600 and 320 fins of the unsplit header.
+* The main header, the limiter and the fine device are each a fixed part and two segments switched
+* by gate buses. The stacks are pmos_lvt at 40 nm and mirror the 5 uA a fin reference in bias.
+* hr = 10 is nominal and has the 600, 320 and 60 fins of the unsplit header.
 nmain_a main vbh vdd vdd pmos_lvt l=20n nfin=420 $ with nmain_b 0.70 of the nominal main current
 nmain_b vv vbh main vdd pmos_lvt l=20n nfin=420 $ the stack keeps the ratio as vv moves with the corner
 nsegment0_a segment0 gate0 vdd vdd pmos_lvt l=20n nfin=90 $ with nsegment0_b 0.15, on with hr0
@@ -12,17 +12,19 @@ nsegment1_a segment1 gate1 vdd vdd pmos_lvt l=20n nfin=180 $ with nsegment1_b 0.
 nsegment1_b vv gate1 segment1 vdd pmos_lvt l=20n nfin=180
 nlimit_a limit vbh vdd vdd pmos_lvt l=20n nfin=224 $ the limiter caps the fine branch at about half the main current
 nlimit_b fine vbh limit vdd pmos_lvt l=20n nfin=224 $ same stack and split as the main header, so the cap tracks it
-nlimit_segment0_a limit_segment0 gate0 vdd vdd pmos_lvt l=20n nfin=48
-nlimit_segment0_b fine gate0 limit_segment0 vdd pmos_lvt l=20n nfin=48
+nlimit_segment0_a limit_segment0 gate0 vdd vdd pmos_lvt l=20n nfin=80
+nlimit_segment0_b fine_segment0 gate0 limit_segment0 vdd pmos_lvt l=20n nfin=80
 nlimit_segment1_a limit_segment1 gate1 vdd vdd pmos_lvt l=20n nfin=96
-nlimit_segment1_b fine gate1 limit_segment1 vdd pmos_lvt l=20n nfin=96
-nfine vv vctrl fine vdd pmos_slvt l=20n nfin=60 $ large enough for the gain at slow and hot at 0.665 V
+nlimit_segment1_b fine_segment1 gate1 limit_segment1 vdd pmos_lvt l=20n nfin=96
+nfine vv vctrl fine vdd pmos_slvt l=20n nfin=42 $ 60 fins at hr = 10, large enough for the gain at slow and hot at 0.665 V
+nfine_segment0 vv vctrl fine_segment0 vdd pmos_slvt l=20n nfin=30 $ each fine segment runs only under its limiter segment
+nfine_segment1 vv vctrl fine_segment1 vdd pmos_slvt l=20n nfin=18
 cvv vv vss {1p*cscale} $ holds vv over a cycle, pole near 2 GHz
 
 * COARSE STEP GATES
 * A segment's bus passes vbh when its bit is high and is pulled to vdd when it is low, so vbh sees
 * only gate charge when hr moves. The pass carries the segments' gate leakage, and a one-fin pass
-* dropped enough of vbh to lower the frequency by 0.1%, so each pass has a fin for 45 segment fins.
+* dropped enough of vbh to lower the frequency by 0.1%, so each pass has a fin for about 50 gate fins.
 ninvert0_up hr0b hr0 vdd vdd pmos_rvt l=20n nfin=1
 ninvert0_dn hr0b hr0 vss vss nmos_rvt l=20n nfin=1
 npass0_n gate0 hr0 vbh vss nmos_rvt l=20n nfin=6
@@ -108,6 +110,8 @@ cw_limit limit vss {cwire}
 cw_limit_segment0 limit_segment0 vss {cwire}
 cw_limit_segment1 limit_segment1 vss {cwire}
 cw_fine fine vss {cwire}
+cw_fine_segment0 fine_segment0 vss {cwire}
+cw_fine_segment1 fine_segment1 vss {cwire}
 cw_vv vv vss {cwire}
 cw_outp0_pu outp0_pu vss {cwire}
 cw_outp0_pd outp0_pd vss {cwire}

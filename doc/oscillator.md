@@ -34,7 +34,7 @@ The main header and the limiter of the fine branch are each split into a fixed p
 
 The four codes give 0.70, 0.85, 1.00 and 1.15 of the nominal header current for hr = 00, 01, 10 and 11. Code 10 is nominal and has the 600 and 320 fins of the earlier unsplit header, about 1.3 mA in the main part at typical. The steps are numbered 0 to 3 by their code in the benches.
 
-Each pair of segments shares one gate bus and is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segments' gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 6 and 12 fins, one fin for every 45 fins on the bus.
+Each pair of segments shares one gate bus and is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segments' gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 6 and 12 fins, about one fin for every 50 fins on the bus.
 
 The limiter steps with the main header, so each step is close to a scaled copy of the nominal one and keeps its band overlap. We first kept the limiter fixed, which gave the low steps a larger fine share. At the fast-and-hot crossing at 0.665 V the cap then held the band spans of step 11 while its band steps grew with the main current, and bands 0 and 1 of that step left a gap (-0.13%, with 19.5% in step 10, `osc_steps` at commit 7a7b0d7). A fixed limiter also made the ratio between steps differ between the window ends.
 
