@@ -100,11 +100,13 @@ set clock_load "cload clk 0 {5f*cscale}"
 # every node. At -40 C direct Newton and gmin stepping fail in every band, because off BSIM-CMG devices
 # leave internal nodes that the shunt does not reach, and only source stepping finds the point. It
 # fails in a few bands that move with the guess and the solver, so a failed operating point is tried
-# again from a lower guess and then with the default sparse solver, and the bench prints the count.
+# again from a lower guess, then with the default sparse solver and then from a higher guess, and the
+# bench prints the count. Band 15 at hr = 11 at -40 C converged only from the higher guess.
 set attempts {
     {0.35 ".options method=trap rshunt=1e9 klu"}
     {0.3 ".options method=trap rshunt=1e9 klu"}
     {0.35 ".options method=trap rshunt=1e9"}
+    {0.4 ".options method=trap rshunt=1e9 klu"}
 }
 set solver [lindex $attempts 0 1]
 

@@ -9,7 +9,7 @@ The oscillator is a four-stage pseudo-differential inverter ring under a split P
 | blocks/ringbuf.sp | ringbuf inp inn out vdd vss |
 | blocks/vco.sp (level) | vco vctrl vbh start hr0 hr1 b0 b1 b2 b3 clk vdd vss |
 
-The level holds one ring, eight load banks and the buffer, which taps stage 2. It has 115 transistors (ring 71, each load bank 4, buffer 12), the vv capacitor, the bit decoupling capacitors and the wire loads. `hr0` and `hr1` are static controls from the logic, like the band bits, and `altone` passes them through to the level.
+The level holds one ring, eight load banks and the buffer, which taps stage 2. It has 121 transistors (ring 77, each load bank 4, buffer 12), the vv capacitor, the bit decoupling capacitors and the wire loads. `hr0` and `hr1` are static controls from the logic, like the band bits, and `altone` passes them through to the level.
 
 ## Ring
 
@@ -24,21 +24,21 @@ Each stage is two inverters, one for each side, with a pair of cross-coupled kee
 
 The main header mirrors the reference in the bias block, an 8-fin pmos_lvt diode at 40 uA. Every part of it is a stack of two pmos_lvt devices, which keeps the mirrored current within 4% over the corners. A single device gave 13% more at fast_cold than at slow_hot, because vv sits only about 0.23 V below vdd at slow_hot.
 
-The main header and the limiter of the fine branch are each split into a fixed part and two segments, so that the coarse step `hr<1:0>` sets their size together:
+The main header, the limiter of the fine branch and the fine device are each split into a fixed part and two segments, so that the coarse step `hr<1:0>` sets their size together:
 
-| Part | Main header fins (each device of the stack) | Limiter fins (each device of the stack) | Share of the nominal current | On when |
-|---|---|---|---|---|
-| fixed | 420 | 224 | 0.70 | always |
-| segment 0 | 90 | 48 | 0.15 | hr0 high |
-| segment 1 | 180 | 96 | 0.30 | hr1 high |
+| Part | Main header fins (each device of the stack) | Limiter fins (each device of the stack) | Fine device fins | Share of the nominal main current | On when |
+|---|---|---|---|---|---|
+| fixed | 420 | 224 | 42 | 0.70 | always |
+| segment 0 | 90 | 80 | 30 | 0.15 | hr0 high |
+| segment 1 | 180 | 96 | 18 | 0.30 | hr1 high |
 
-The four codes give 0.70, 0.85, 1.00 and 1.15 of the nominal header current for hr = 00, 01, 10 and 11. Code 10 is nominal and has the 600 and 320 fins of the earlier unsplit header, about 1.3 mA in the main part at typical. The steps are numbered 0 to 3 by their code in the benches.
+The four codes give 0.70, 0.85, 1.00 and 1.15 of the nominal main current for hr = 00, 01, 10 and 11. Code 10 is nominal and has the 600, 320 and 60 fins of the earlier unsplit header, about 1.3 mA in the main part at typical. The steps are numbered 0 to 3 by their code in the benches. Each fine segment sits under its own limiter segment, so it carries current only when its segment is on.
 
-Each pair of segments shares one gate bus and is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segments' gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 6 and 12 fins, about one fin for every 50 fins on the bus.
+Each group of segments shares one gate bus and is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segments' gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 6 and 12 fins, about one fin for every 50 fins on the bus.
 
-The limiter steps with the main header, so each step is close to a scaled copy of the nominal one and keeps its band overlap. We first kept the limiter fixed, which gave the low steps a larger fine share. At the fast-and-hot crossing at 0.665 V the cap then held the band spans of step 11 while its band steps grew with the main current, and bands 0 and 1 of that step left a gap (-0.13%, with 19.5% in step 10, `osc_steps` at commit 7a7b0d7). A fixed limiter also made the ratio between steps differ between the window ends.
+The limiter and the fine device step with the main header, so each step is close to a scaled copy of the nominal one. Segment 0 carries more than its share of the fine branch (half the nominal fine device against 0.15 of the main header). At the fast-and-hot crossing at 0.665 V the fine device has little headroom, and more main current raises vv and narrows the band spans, so step 11 needs the larger fine share to keep its bands overlapping. Segment 0 is on only in steps 01 and 11, so the nominal step does not move. The builds tried on the way are in the failure note on the top step's band overlap.
 
-The fine branch is a 60-fin pmos_slvt on vctrl under the limiter, which caps the fine branch at about half the main current and follows the reference.
+The fine branch caps at about half the main current and follows the reference.
 
 - Where the fine device is strong (fast transistors, cold, high supply) the cap holds the top of the range at 0.15 V.
 - Where it is weak (slow transistors, hot, 0.665 V) it works below the cap, and its size keeps the band spans wide enough to overlap.
