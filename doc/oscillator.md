@@ -71,39 +71,69 @@ The buffer input pair uses 8-fin nmos_slvt pull-downs and 4-fin pmos_rvt pull-up
 
 ## Results
 
-From `benches/osc.tcl` as committed, schematic. All seven cases ran the script by hand, with a header in the form of signoff's (the case's models, supply, temperature and R and C) and the four leaf cells as the netlist. Typical ran alone and the other cases two side by side. Through `signoff sim signoff/altone.toml osc_fastest --corner slow_hot --at temp=-40` the slow-and-cold row gave 4.985 GHz (band 0 alone, 8.8 CPU-seconds). Through `signoff sim signoff/altone.toml osc --corner fast_cold`, fast_cold and the fast-and-hot crossing gave the same figures as by hand (147.8 and 129.9 CPU-seconds, side by side). The gain is the slope at vmid of the band nearest 4.8 GHz, and the lock vctrl gives 4.8 GHz in that band. Power is at the 4.8 GHz point.
+From `signoff sim signoff/altone.toml osc --corner NAME` with `--at` for the crossings (`--at temp=-40` on slow_hot, `--at temp=125 --at vdd=0.665` on fast_cold, `--at rscale=0.8 --at cscale=0.8` on slow_hot, `--at rscale=1.2 --at cscale=1.2` on fast_cold), ring at commit 8a8f391, schematic. The figures of the first table are at the nominal step (hr = 10). The gain is the slope at vmid of the band nearest 4.8 GHz, and the lock vctrl gives 4.8 GHz in that band. Power is at the 4.8 GHz point. Up to nine benches ran side by side on three cores, so the CPU times are higher than a run alone would give.
 
 | Figure | typical | slow_hot | fast_cold | slow, cold | fast, hot, 0.665 V | slow, R and C 0.8 | fast, R and C 1.2 |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz), at most 3.3 | 3.226 | 3.244 | 3.197 | 2.395 | 3.813 | 3.716 | 2.470 |
-| osc_high (GHz), at least 4.9 | 6.412 | 5.559 | 7.156 | 4.985 | 7.267 | 6.100 | 5.549 |
-| band_overlap (%), at least 10 | 57.5 | 37.1 | 45.1 | 74.3 | 20.0 | -10.8 | 26.1 |
+| osc_low (GHz), at most 3.3 | 3.226 | 3.244 | 3.197 | 2.394 | 3.813 | 3.717 | 2.470 |
+| osc_high (GHz), at least 4.9 | 6.412 | 5.559 | 7.156 | 4.986 | 7.267 | 6.100 | 5.549 |
+| band_overlap (%), at least 10 | 57.5 | 37.1 | 45.1 | 74.3 | 19.8 | -10.8 | 26.0 |
 | band nearest 4.8 GHz | 6 | 3 | 7 | 0 | 9 | 7 | 2 |
-| lock vctrl (V) | 0.237 | 0.302 | 0.278 | 0.232 | 0.295 | 0.156 | 0.279 |
-| Kvco at vmid (GHz/V) | -2.34 | -1.25 | -2.37 | -3.38 | -1.38 | -0.70 | -1.75 |
-| Kvco spread over the window (%) | 28 | 21 | 55 | 33 | 21 | 19 | 69 |
-| ring current (mA) | 1.80 | 1.60 | 2.01 | 1.10 | 2.54 | 2.04 | 1.33 |
+| lock vctrl (V) | 0.235 | 0.302 | 0.278 | 0.232 | 0.295 | 0.157 | 0.279 |
+| Kvco at vmid (GHz/V) | -2.34 | -1.25 | -2.37 | -3.38 | -1.38 | -0.70 | -1.74 |
+| Kvco spread over the window (%) | 26 | 21 | 55 | 33 | 21 | 18 | 70 |
+| ring current (mA) | 1.81 | 1.60 | 2.01 | 1.09 | 2.54 | 2.04 | 1.33 |
 | ring power (mW) | 1.26 | 1.07 | 1.47 | 0.73 | 1.69 | 1.36 | 0.98 |
-| frequency after start from the latch (GHz) | 4.822 | 4.803 | 4.807 | 4.849 | 4.806 | 4.799 | 4.808 |
+| frequency after start from the latch (GHz) | 4.826 | 4.803 | 4.807 | 4.848 | 4.806 | 4.799 | 4.808 |
 | clk duty cycle (%) | 49.3 | 49.3 | 49.0 | 49.1 | 49.9 | 50.3 | 48.1 |
-| operating points run again (`op_retries`) | 0 | 0 | 0 | 2 | 0 | 0 | 0 |
-| decks run again at 1.5 ps (`step_retries`) | 0 | 0 | 2 | 0 | 0 | 0 | 0 |
-| bench CPU time (s) | 124 | 146 | 132 | 158 | 128 | 127 | 107 |
+| operating points run again (`op_retries`) | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
+| decks run again at 1.5 ps (`step_retries`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bench CPU time (s) | 226 | 227 | 220 | 204 | 207 | 228 | 245 |
 
-The buffer draws 0.020 to 0.042 mW in every case, and the swing without start stays below 25 uV. At slow and cold band 10 failed its operating point from the first two starts and converged with the sparse solver.
+The nominal step matches the unsplit header. Against the bench of the previous commit run the same way at typical (scratch run), low_ghz, high_ghz and overlap_pct agree within 0.001 GHz and 0.01 point, Kvco within 0.1%, and 31 of the 32 sweep points within 0.011%. The first segment settles for 0.95 ns after the release of `start`, and there the segment buses, which follow vbh through their passes, can leave up to 0.15% of frequency that a longer run removes. Band 12 at 0.40 V moved by -0.125%, and the vmid point of band 6 by -0.11% (at 1.6 and 3 ns the two rings agreed within 0.003% there, scratch decks). This moves the lock vctrl at typical from 0.237 to 0.235 V and the Kvco spread from 28 to 26%.
 
-Kvco at the lock point runs from -0.70 GHz/V (slow transistors with R and C at 0.8) to -3.38 GHz/V (slow and cold, where 4.8 GHz lies in band 0 at 0.232 V), and spreads 1.9 times over the corners against 3.5 times in the first build. With the pump's 15 to 90 uA both ends stay within the gain calibration's reach of the design loop gain (30 uA at -2.0 GHz/V). The capped fine branch bends the tuning curve where it is strong, so the slope over the window departs from the slope at vmid by up to 69%. The gain calibration measures Kvco at vmid plus and minus 60 mV, which stays inside the straighter middle of the window.
+The buffer draws 0.020 to 0.042 mW in every case, and the swing without start stays below 30 uV.
+
+### Coarse steps
+
+Each step's range is taken from bands 0 and 15 at both window ends (nominal step from its full sweep). The ratios are geometric means over those four points.
+
+| Figure | typical | slow_hot | fast_cold | slow, cold | fast, hot, 0.665 V | slow, R and C 0.8 | fast, R and C 1.2 |
+|---|---|---|---|---|---|---|---|
+| step 00 range (GHz) | 2.59 to 5.34 | 2.70 to 4.81 | 2.53 to 5.87 | 1.87 to 4.02 | 3.18 to 6.33 | 3.23 to 5.47 | 1.93 to 4.46 |
+| step 01 range (GHz) | 2.99 to 6.06 | 3.04 to 5.33 | 2.96 to 6.70 | 2.18 to 4.65 | 3.57 to 6.98 | 3.53 to 5.91 | 2.28 to 5.16 |
+| step 10 range (GHz) | 3.23 to 6.41 | 3.24 to 5.56 | 3.20 to 7.16 | 2.39 to 4.99 | 3.81 to 7.27 | 3.72 to 6.10 | 2.47 to 5.55 |
+| step 11 range (GHz) | 3.56 to 6.95 | 3.49 to 5.90 | 3.56 to 7.82 | 2.67 to 5.50 | 4.11 to 7.69 | 3.91 to 6.36 | 2.77 to 6.13 |
+| lowest over the steps (GHz) | 2.592 | 2.703 | 2.533 | 1.874 | 3.176 | 3.230 | 1.932 |
+| top, band 0 at hr = 11 and 0.15 V (GHz) | 6.950 | 5.898 | 7.818 | 5.501 | 7.688 | 6.359 | 6.126 |
+| ratio 01/00 | 1.144 | 1.117 | 1.156 | 1.161 | 1.114 | 1.087 | 1.169 |
+| ratio 10/01 | 1.069 | 1.055 | 1.074 | 1.085 | 1.054 | 1.042 | 1.079 |
+| ratio 11/10 | 1.094 | 1.068 | 1.104 | 1.109 | 1.068 | 1.047 | 1.113 |
+| steps_overlap_pct (%), at least 10 | 320 | 435 | 389 | 217 | 525 | 718 | 494 |
+
+The steps are not evenly spaced. Step 01 adds segment 0 with its large fine share to step 00, so the ratio 01/00 is the largest, and 10/01 the smallest. Every pair of adjacent steps shares several band spans, so the coarse step can never leave a gap. The highest frequency of any band and step is band 0 at hr = 11 and 0.15 V: 7.818 GHz at fast_cold and 7.688 GHz at the fast-and-hot crossing, both below the 9 GHz that the divider's speed row checks.
+
+At the fast-and-hot crossing `osc_steps` swept every band of every step (487.5 CPU-seconds):
+
+| Step (hr) | lowest (GHz) | highest (GHz) | least band overlap (%) |
+|---|---|---|---|
+| 00 | 3.176 | 6.334 | 35.5 |
+| 01 | 3.574 | 6.981 | 33.8 |
+| 10 | 3.813 | 7.267 | 19.8 |
+| 11 | 4.109 | 7.688 | 12.4 |
+
+The crossing's rows are judged over all four steps: osc_low_fast_hot gives 3.176 GHz (at most 3.3) and band_overlap_fast_hot 12.4% (at least 10). The worst pair is bands 0 and 1 in every step. `osc_fastest` at slow and cold gives 5.501 GHz in band 0 at hr = 11 (osc_high_slow_cold, at least 4.9, 8.2 CPU-seconds).
+
+Kvco at the lock point runs from -0.70 GHz/V (slow transistors with R and C at 0.8) to -3.38 GHz/V (slow and cold, where 4.8 GHz lies in band 0 at 0.232 V), and spreads 1.9 times over the corners. With the pump's 15 to 90 uA both ends stay within the gain calibration's reach of the design loop gain (30 uA at -2.0 GHz/V). The capped fine branch bends the tuning curve where it is strong, so the slope over the window departs from the slope at vmid by up to 70%. The gain calibration measures Kvco at vmid plus and minus 60 mV, which stays inside the straighter middle of the window.
 
 ## Crossings
 
-The first build missed osc_high at slow and cold (4.855 GHz) and both osc_low (3.709 GHz) and band_overlap (-1.9%) at fast and hot at 0.665 V. The capped fine branch mends osc_high at slow and cold (4.985 GHz) and band_overlap at fast and hot. Two cases still miss:
+With the coarse step every crossing reaches 3.3 to 4.9 GHz. The lowest frequency over the steps is 3.176 GHz at fast and hot at 0.665 V (3.813 GHz at the nominal step) and 3.230 GHz with slow transistors and R and C at 0.8 (3.717 GHz), both in step 00. The top of step 11 reaches 5.5 GHz at slow and cold.
 
-- osc_low at fast and hot at 0.665 V (3.81 GHz) and at slow transistors with R and C at 0.8 (3.72 GHz). The constant-gm reference follows 1/R^2, so the ring current is 1.41 and 1.13 times its typical value there. At 0.665 V the switched loads also add less capacitance, because the band bits sit lower against the ring nodes. The slowest band then stays above 3.3 GHz.
-- band_overlap at slow transistors with R and C at 0.8 (-10.8%). The high header current leaves the fine branch a small share, and Kvco falls to -0.70 GHz/V.
+Two figures still need care:
 
-Note also that band 0 reaches 7.27 GHz at 0.15 V at fast and hot at 0.665 V (7.00 GHz in the first build), above the 7 GHz to which the divider's first cell is shown. The divider bench has not been run at that crossing.
-
-A bank wide enough for osc_low opens gaps where the fine branch is weakest, and its off-state capacitance takes band 0 below 4.9 GHz at slow and cold (see the failure notes on the band structure and on the header reference at the crossings). These cases need a ring current that does not follow the resistors. The slow-and-cold row and the two fast-and-hot rows are kept in the project's sign-off configuration.
+- The margin of osc_low at these two crossings is 2 to 4%, and it relies on the band search reaching step 00. The ring current still follows 1/R^2 through the constant-gm reference.
+- With slow transistors and R and C at 0.8 the nominal step's bands leave gaps (-10.8%), because the high header current leaves the fine branch a small share. The other steps at that crossing were run at their end bands only, so their band overlap there is not known. It is not a project row.
 
 ## Testbench
 
@@ -136,7 +166,7 @@ These figures are all taken at the nominal step (hr = 10), so the specification'
 
 The start deck places ring, load banks and buffer on separate supplies at the 4.8 GHz point. It starts twice from the common-mode latch, once with `start` high for 50 ps and once with `start` never asserted, and prints the frequency (over the third to fifth rising edges), duty cycle and power of the first run and the swing over the last 0.5 ns of the second.
 
-The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which bands 2 and 4 do at fast_cold. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V and then with the sparse solver, and the bench stops if all three fail (see the failure note on the operating point at -40 C). `bias` is among the bench's cells, so vbh follows the corner.
+The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which bands 2 and 4 do at fast_cold. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V, then with the sparse solver and then from 0.4 V, and the bench stops if all four fail (see the failure note on the operating point at -40 C). The fourth start was added for band 15 at hr = 11 at slow and cold, which failed the other three. `bias` is among the bench's cells, so vbh follows the corner.
 
 We checked this bench against the previous one, which ran vmid in every band at 1.5 ps and settled 0.4 ns after each of its two steps. Both ran the ring as committed at typical, by hand and one at a time (schematic).
 
