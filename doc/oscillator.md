@@ -126,6 +126,16 @@ The crossing's rows are judged over all four steps: osc_low_fast_hot gives 3.176
 
 Kvco at the lock point runs from -0.70 GHz/V (slow transistors with R and C at 0.8) to -3.38 GHz/V (slow and cold, where 4.8 GHz lies in band 0 at 0.232 V), and spreads 1.9 times over the corners. With the pump's 15 to 90 uA both ends stay within the gain calibration's reach of the design loop gain (30 uA at -2.0 GHz/V). The capped fine branch bends the tuning curve where it is strong, so the slope over the window departs from the slope at vmid by up to 70%. The gain calibration measures Kvco at vmid plus and minus 60 mV, which stays inside the straighter middle of the window.
 
+### Other benches at the nominal step
+
+The pump, pfdcp and loop decks load vctrl and vbh with a copy of the ring's header, which `benches/ring_header.tcl` builds from the netlist. The copy holds the fixed parts and every segment, with the passes, pull-offs and local inverters that hold the gate buses, and kit inverters set hr = 10. The model and loop decks instantiate the level with `hr0` and `hr1` from kit tie cells at the same code.
+
+- `pump` at typical (35.8 CPU-seconds, ring at 8a8f391) gave every figure as before: mismatch 0.44%, offset step 0.059 mV, step 120.01 mV, settling 50 ns, and the 16 code currents to 0.01 uA.
+- `model` at typical (291.7 CPU-seconds, ring at 8a8f391) moved: lock vctrl 0.252 to 0.267 V, Kvco at lock -2.175 to -2.360 GHz/V, the counts at kv = 01 and 10 from 1951 and 2077 to 1966 and 2091, loop gain 0.910 to 0.985, least bandwidth 5.89 to 6.35 MHz, bist_error_pct 2.22 to 2.60%. The bench of the previous commit ran the same way for the comparison (278.9 CPU-seconds).
+- `loop` was not run.
+
+The model's ring points run 0.7% faster because vbh sits 1.3 mV lower in its decks. These decks set rshunt=1e9, which draws 0.34 nA from every node, and vbh comes through the bias's 500 kohm filter. Each pass device adds nodes at the level of vbh, and in scratch operating points of the model's ring deck removing any one of them raised vbh by about 0.3 mV whatever its fin count. With rshunt=1e13 vbh agreed with the unsplit header within 0.03 mV (0.33876 against 0.33873 V). The osc decks do not show it, because `start` holds the filter's bypass on through their operating point. The shift is therefore a property of the decks and not of the ring, and it stays pending.
+
 ## Crossings
 
 With the coarse step every crossing reaches 3.3 to 4.9 GHz. The lowest frequency over the steps is 3.176 GHz at fast and hot at 0.665 V (3.813 GHz at the nominal step) and 3.230 GHz with slow transistors and R and C at 0.8 (3.717 GHz), both in step 00. The top of step 11 reaches 5.5 GHz at slow and cold.
