@@ -194,6 +194,6 @@ We checked this bench against the previous one, which ran vmid in every band at 
 
 At 1.5 ps the new sweep also ran typical, slow_hot, fast_cold and slow and cold. Every frequency lay within 0.05% of the run at 2 ps, and overlap, Kvco and lock vctrl within 0.4%.
 
-The driver `benches/osc_fastest.tcl` runs band 0 alone at both window ends and prints only high_ghz. Band 0 switches in no load, so no other band runs faster at the same vctrl. The slow-and-cold row is judged on this run (bench `osc_fastest`), because it asks for the highest frequency alone, while the fast-and-hot rows need every band for the overlap. The five runs of a full sign-off (`osc` at the three corners and at fast and hot, `osc_fastest` at slow and cold) took 539 s, 9.0 CPU-minutes against the plan's 10. Note that CI runs the benches side by side on every core, which adds about 20%.
+The driver `benches/osc_fastest.tcl` runs band 0 at hr = 11 alone at both window ends and prints only high_steps_ghz. Band 0 switches in no load and step 11 has the most header current, so no other band or step runs faster at the same vctrl. The slow-and-cold row is judged on this run (bench `osc_fastest`), because it asks for the highest frequency alone, while the fast-and-hot rows need every band of every step for the overlap (bench `osc_steps`). A full sign-off runs `osc` at the three corners, `osc_steps` at fast and hot and `osc_fastest` at slow and cold. In our runs, with up to nine benches side by side on three cores, these took 673 s (226, 227 and 220 s), 487.5 s and 8.2 s, 19.5 CPU-minutes in all. `osc` stays within its 12 minutes, and the budget has no line for `osc_steps` yet. The earlier bench took 169 s at typical in the same conditions against 124 s alone, so a run alone should take about a quarter less.
 
 An earlier check ran each of the 48 points of the first build's oscillator as its own transient from the start state, with three periods measured from the third rising edge. The one-transient sweep agreed with it within 0.14% at every point and took 2.85 times less CPU.
