@@ -176,7 +176,7 @@ These figures are all taken at the nominal step (hr = 10), so the specification'
 
 The start deck places ring, load banks and buffer on separate supplies at the 4.8 GHz point. It starts twice from the common-mode latch, once with `start` high for 50 ps and once with `start` never asserted, and prints the frequency (over the third to fifth rising edges), duty cycle and power of the first run and the swing over the last 0.5 ns of the second.
 
-The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which bands 2 and 4 do at fast_cold. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V, then with the sparse solver and then from 0.4 V, and the bench stops if all four fail (see the failure note on the operating point at -40 C). The fourth start was added for band 15 at hr = 11 at slow and cold, which failed the other three. `bias` is among the bench's cells, so vbh follows the corner.
+The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which a few decks at fast_cold have needed. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V, then with the sparse solver and then from 0.4 V, and the bench stops if all four fail (see the failure note on the operating point at -40 C). The fourth start was added for band 15 at hr = 11 at slow and cold, which failed the other three. `bias` is among the bench's cells, so vbh follows the corner.
 
 We checked this bench against the previous one, which ran vmid in every band at 1.5 ps and settled 0.4 ns after each of its two steps. Both ran the ring as committed at typical, by hand and one at a time (schematic).
 
