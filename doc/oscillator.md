@@ -124,6 +124,16 @@ At the fast-and-hot crossing `osc_steps` swept every band of every step (487.5 C
 
 The crossing's rows are judged over all four steps: osc_low_fast_hot gives 3.176 GHz (at most 3.3) and band_overlap_fast_hot 12.4% (at least 10). The worst pair is bands 0 and 1 in every step. `osc_fastest` at slow and cold gives 5.501 GHz in band 0 at hr = 11 (osc_high_slow_cold, at least 4.9, 8.2 CPU-seconds).
 
+The same bench at the three corners shows every step's bands overlapping by at least 10% there too (`signoff sim signoff/altone.toml osc_steps --corner NAME` with the corner's own temperature and supply given by `--at`, so that the crossing's rows do not apply, ring at 8a8f391, schematic):
+
+| Least band overlap (%) | typical | slow_hot | fast_cold | fast, hot, 0.665 V |
+|---|---|---|---|---|
+| step 00 | 60.2 | 50.1 | 45.5 | 35.5 |
+| step 01 | 60.4 | 48.6 | 45.2 | 33.8 |
+| step 10 | 57.5 | 37.1 | 45.1 | 19.8 |
+| step 11 | 56.5 | 31.4 | 44.5 | 12.4 |
+| CPU (s) | 516.8 | 527.5 | 534.7 | 487.5 |
+
 Kvco at the lock point runs from -0.70 GHz/V (slow transistors with R and C at 0.8) to -3.38 GHz/V (slow and cold, where 4.8 GHz lies in band 0 at 0.232 V), and spreads 1.9 times over the corners. With the pump's 15 to 90 uA both ends stay within the gain calibration's reach of the design loop gain (30 uA at -2.0 GHz/V). The capped fine branch bends the tuning curve where it is strong, so the slope over the window departs from the slope at vmid by up to 70%. The gain calibration measures Kvco at vmid plus and minus 60 mV, which stays inside the straighter middle of the window.
 
 ### Other benches at the nominal step
