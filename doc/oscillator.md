@@ -143,7 +143,7 @@ The pump, pfdcp and loop decks load vctrl and vbh with a copy of the ring's head
 - `pump` at typical (35.8 CPU-seconds, ring at 8a8f391) gave every figure as before: mismatch 0.44%, offset step 0.059 mV, step 120.01 mV, settling 50 ns, and the 16 code currents to 0.01 uA.
 - `model` at typical (291.7 CPU-seconds, ring at 8a8f391) moved: lock vctrl 0.252 to 0.267 V, Kvco at lock -2.175 to -2.360 GHz/V, the counts at kv = 01 and 10 from 1951 and 2077 to 1966 and 2091, loop gain 0.910 to 0.985, least bandwidth 5.89 to 6.35 MHz, bist_error_pct 2.22 to 2.60%. The bench of the previous commit ran the same way for the comparison (278.9 CPU-seconds).
 - `pfdcp` at typical (147.9 CPU-seconds, ring at 8a8f391) against the bench of the previous commit (185.6 CPU-seconds): lock vctrl 0.2441 against 0.2446 V, Kvco -2.287 against -2.289 GHz/V, worst static phase error -14.748 against -14.745 ps and worst spur -77.61 against -77.60 dBc (seed 4 for both).
-- `loop` was not run.
+- `loop` at typical (ring at 8a8f391) was started and had not finished when these notes were written. Its calibration part gave the same presets as the model bench (lock vctrl 0.2671 V, counts 1966 and 2091, loop gain 0.985), so the same shift reaches its settling and transistor runs.
 
 The model's ring points run 0.7% faster because vbh sits 1.3 mV lower in its decks. These decks set rshunt=1e9, which draws 0.34 nA from every node, and vbh comes through the bias's 500 kohm filter. Each pass device adds nodes at the level of vbh, and in scratch operating points of the model's ring deck (ring at a773297, whose passes are the same) removing any one of them raised vbh by about 0.3 mV whatever its fin count. With rshunt=1e13 vbh agreed with the unsplit header within 0.03 mV (0.33876 against 0.33873 V). The osc decks do not show it, because `start` holds the filter's bypass on through their operating point. The shift is therefore a property of the decks and not of the ring, and it stays pending.
 
