@@ -9,7 +9,7 @@ The oscillator is a four-stage pseudo-differential inverter ring under a split P
 | blocks/ringbuf.sp | ringbuf inp inn out vdd vss |
 | blocks/vco.sp (level) | vco vctrl vbh start hr0 hr1 b0 b1 b2 b3 clk vdd vss |
 
-The level holds one ring, eight load banks and the buffer, which taps stage 2. It has 115 transistors (ring 71, each load bank 4, buffer 12), the vv capacitor, the bit decoupling capacitors and the wire loads. `hr0` and `hr1` are static controls from the logic, like the band bits, and `altone` passes them through to the level.
+The level holds one ring, eight load banks and the buffer, which taps stage 2. It has 121 transistors (ring 77, each load bank 4, buffer 12), the vv capacitor, the bit decoupling capacitors and the wire loads. `hr0` and `hr1` are static controls from the logic, like the band bits, and `altone` passes them through to the level.
 
 ## Ring
 
@@ -24,21 +24,21 @@ Each stage is two inverters, one for each side, with a pair of cross-coupled kee
 
 The main header mirrors the reference in the bias block, an 8-fin pmos_lvt diode at 40 uA. Every part of it is a stack of two pmos_lvt devices, which keeps the mirrored current within 4% over the corners. A single device gave 13% more at fast_cold than at slow_hot, because vv sits only about 0.23 V below vdd at slow_hot.
 
-The main header and the limiter of the fine branch are each split into a fixed part and two segments, so that the coarse step `hr<1:0>` sets their size together:
+The main header, the limiter of the fine branch and the fine device are each split into a fixed part and two segments, so that the coarse step `hr<1:0>` sets their size together:
 
-| Part | Main header fins (each device of the stack) | Limiter fins (each device of the stack) | Share of the nominal current | On when |
-|---|---|---|---|---|
-| fixed | 420 | 224 | 0.70 | always |
-| segment 0 | 90 | 48 | 0.15 | hr0 high |
-| segment 1 | 180 | 96 | 0.30 | hr1 high |
+| Part | Main header fins (each device of the stack) | Limiter fins (each device of the stack) | Fine device fins | Share of the nominal main current | On when |
+|---|---|---|---|---|---|
+| fixed | 420 | 224 | 42 | 0.70 | always |
+| segment 0 | 90 | 80 | 30 | 0.15 | hr0 high |
+| segment 1 | 180 | 96 | 18 | 0.30 | hr1 high |
 
-The four codes give 0.70, 0.85, 1.00 and 1.15 of the nominal header current for hr = 00, 01, 10 and 11. Code 10 is nominal and has the 600 and 320 fins of the earlier unsplit header, about 1.3 mA in the main part at typical. The steps are numbered 0 to 3 by their code in the benches.
+The four codes give 0.70, 0.85, 1.00 and 1.15 of the nominal main current for hr = 00, 01, 10 and 11. Code 10 is nominal and has the 600, 320 and 60 fins of the earlier unsplit header, about 1.3 mA in the main part at typical. The steps are numbered 0 to 3 by their code in the benches. Each fine segment sits under its own limiter segment, so it carries current only when its segment is on.
 
-Each pair of segments shares one gate bus and is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segments' gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 6 and 12 fins, one fin for every 45 fins on the bus.
+Each group of segments shares one gate bus and is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segments' gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 6 and 12 fins, about one fin for every 50 fins on the bus.
 
-The limiter steps with the main header, so each step is close to a scaled copy of the nominal one and keeps its band overlap. We first kept the limiter fixed, which gave the low steps a larger fine share. At the fast-and-hot crossing at 0.665 V the cap then held the band spans of step 11 while its band steps grew with the main current, and bands 0 and 1 of that step left a gap (-0.13%, with 19.5% in step 10, `osc_steps` at commit 7a7b0d7). A fixed limiter also made the ratio between steps differ between the window ends.
+The limiter and the fine device step with the main header, so each step is close to a scaled copy of the nominal one. Segment 0 carries more than its share of the fine branch (half the nominal fine device against 0.15 of the main header). At the fast-and-hot crossing at 0.665 V the fine device has little headroom, and more main current raises vv and narrows the band spans, so step 11 needs the larger fine share to keep its bands overlapping. Segment 0 is on only in steps 01 and 11, so the nominal step does not move. The builds tried on the way are in the failure note on the top step's band overlap.
 
-The fine branch is a 60-fin pmos_slvt on vctrl under the limiter, which caps the fine branch at about half the main current and follows the reference.
+The fine branch caps at about half the main current and follows the reference.
 
 - Where the fine device is strong (fast transistors, cold, high supply) the cap holds the top of the range at 0.15 V.
 - Where it is weak (slow transistors, hot, 0.665 V) it works below the cap, and its size keeps the band spans wide enough to overlap.
@@ -71,39 +71,90 @@ The buffer input pair uses 8-fin nmos_slvt pull-downs and 4-fin pmos_rvt pull-up
 
 ## Results
 
-From `benches/osc.tcl` as committed, schematic. All seven cases ran the script by hand, with a header in the form of signoff's (the case's models, supply, temperature and R and C) and the four leaf cells as the netlist. Typical ran alone and the other cases two side by side. Through `signoff sim signoff/altone.toml osc_fastest --corner slow_hot --at temp=-40` the slow-and-cold row gave 4.985 GHz (band 0 alone, 8.8 CPU-seconds). Through `signoff sim signoff/altone.toml osc --corner fast_cold`, fast_cold and the fast-and-hot crossing gave the same figures as by hand (147.8 and 129.9 CPU-seconds, side by side). The gain is the slope at vmid of the band nearest 4.8 GHz, and the lock vctrl gives 4.8 GHz in that band. Power is at the 4.8 GHz point.
+From `signoff sim signoff/altone.toml osc --corner NAME` with `--at` for the crossings (`--at temp=-40` on slow_hot, `--at temp=125 --at vdd=0.665` on fast_cold, `--at rscale=0.8 --at cscale=0.8` on slow_hot, `--at rscale=1.2 --at cscale=1.2` on fast_cold), ring at commit 8a8f391, schematic. The figures of the first table are at the nominal step (hr = 10). The gain is the slope at vmid of the band nearest 4.8 GHz, and the lock vctrl gives 4.8 GHz in that band. Power is at the 4.8 GHz point. Up to nine benches ran side by side on three cores, so the CPU times are higher than a run alone would give.
 
 | Figure | typical | slow_hot | fast_cold | slow, cold | fast, hot, 0.665 V | slow, R and C 0.8 | fast, R and C 1.2 |
 |---|---|---|---|---|---|---|---|
-| osc_low (GHz), at most 3.3 | 3.226 | 3.244 | 3.197 | 2.395 | 3.813 | 3.716 | 2.470 |
-| osc_high (GHz), at least 4.9 | 6.412 | 5.559 | 7.156 | 4.985 | 7.267 | 6.100 | 5.549 |
-| band_overlap (%), at least 10 | 57.5 | 37.1 | 45.1 | 74.3 | 20.0 | -10.8 | 26.1 |
+| osc_low (GHz), at most 3.3 | 3.226 | 3.244 | 3.197 | 2.394 | 3.813 | 3.717 | 2.470 |
+| osc_high (GHz), at least 4.9 | 6.412 | 5.559 | 7.156 | 4.986 | 7.267 | 6.100 | 5.549 |
+| band_overlap (%), at least 10 | 57.5 | 37.1 | 45.1 | 74.3 | 19.8 | -10.8 | 26.0 |
 | band nearest 4.8 GHz | 6 | 3 | 7 | 0 | 9 | 7 | 2 |
-| lock vctrl (V) | 0.237 | 0.302 | 0.278 | 0.232 | 0.295 | 0.156 | 0.279 |
-| Kvco at vmid (GHz/V) | -2.34 | -1.25 | -2.37 | -3.38 | -1.38 | -0.70 | -1.75 |
-| Kvco spread over the window (%) | 28 | 21 | 55 | 33 | 21 | 19 | 69 |
-| ring current (mA) | 1.80 | 1.60 | 2.01 | 1.10 | 2.54 | 2.04 | 1.33 |
+| lock vctrl (V) | 0.235 | 0.302 | 0.278 | 0.232 | 0.295 | 0.157 | 0.279 |
+| Kvco at vmid (GHz/V) | -2.34 | -1.25 | -2.37 | -3.38 | -1.38 | -0.70 | -1.74 |
+| Kvco spread over the window (%) | 26 | 21 | 55 | 33 | 21 | 18 | 70 |
+| ring current (mA) | 1.81 | 1.60 | 2.01 | 1.09 | 2.54 | 2.04 | 1.33 |
 | ring power (mW) | 1.26 | 1.07 | 1.47 | 0.73 | 1.69 | 1.36 | 0.98 |
-| frequency after start from the latch (GHz) | 4.822 | 4.803 | 4.807 | 4.849 | 4.806 | 4.799 | 4.808 |
+| frequency after start from the latch (GHz) | 4.826 | 4.803 | 4.807 | 4.848 | 4.806 | 4.799 | 4.808 |
 | clk duty cycle (%) | 49.3 | 49.3 | 49.0 | 49.1 | 49.9 | 50.3 | 48.1 |
-| operating points run again (`op_retries`) | 0 | 0 | 0 | 2 | 0 | 0 | 0 |
-| decks run again at 1.5 ps (`step_retries`) | 0 | 0 | 2 | 0 | 0 | 0 | 0 |
-| bench CPU time (s) | 124 | 146 | 132 | 158 | 128 | 127 | 107 |
+| operating points run again (`op_retries`) | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
+| decks run again at 1.5 ps (`step_retries`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bench CPU time (s) | 226 | 227 | 220 | 204 | 207 | 228 | 245 |
 
-The buffer draws 0.020 to 0.042 mW in every case, and the swing without start stays below 25 uV. At slow and cold band 10 failed its operating point from the first two starts and converged with the sparse solver.
+The nominal step matches the unsplit header. Against the bench of the previous commit run the same way at typical (scratch run), low_ghz, high_ghz and overlap_pct agree within 0.001 GHz and 0.01 point, Kvco within 0.1%, and 31 of the 32 sweep points within 0.011%. The first segment settles for 0.95 ns after the release of `start`, and there the segment buses, which follow vbh through their passes, can leave up to 0.15% of frequency that a longer run removes. Band 12 at 0.40 V moved by -0.125%, and the vmid point of band 6 by -0.11% (at 1.6 and 3 ns the two rings agreed within 0.003% there, scratch decks). This moves the lock vctrl at typical from 0.237 to 0.235 V and the Kvco spread from 28 to 26%.
 
-Kvco at the lock point runs from -0.70 GHz/V (slow transistors with R and C at 0.8) to -3.38 GHz/V (slow and cold, where 4.8 GHz lies in band 0 at 0.232 V), and spreads 1.9 times over the corners against 3.5 times in the first build. With the pump's 15 to 90 uA both ends stay within the gain calibration's reach of the design loop gain (30 uA at -2.0 GHz/V). The capped fine branch bends the tuning curve where it is strong, so the slope over the window departs from the slope at vmid by up to 69%. The gain calibration measures Kvco at vmid plus and minus 60 mV, which stays inside the straighter middle of the window.
+The buffer draws 0.020 to 0.042 mW in every case, and the swing without start stays below 30 uV.
+
+### Coarse steps
+
+Each step's range is taken from bands 0 and 15 at both window ends (nominal step from its full sweep). The ratios are geometric means over those four points.
+
+| Figure | typical | slow_hot | fast_cold | slow, cold | fast, hot, 0.665 V | slow, R and C 0.8 | fast, R and C 1.2 |
+|---|---|---|---|---|---|---|---|
+| step 00 range (GHz) | 2.59 to 5.34 | 2.70 to 4.81 | 2.53 to 5.87 | 1.87 to 4.02 | 3.18 to 6.33 | 3.23 to 5.47 | 1.93 to 4.46 |
+| step 01 range (GHz) | 2.99 to 6.06 | 3.04 to 5.33 | 2.96 to 6.70 | 2.18 to 4.65 | 3.57 to 6.98 | 3.53 to 5.91 | 2.28 to 5.16 |
+| step 10 range (GHz) | 3.23 to 6.41 | 3.24 to 5.56 | 3.20 to 7.16 | 2.39 to 4.99 | 3.81 to 7.27 | 3.72 to 6.10 | 2.47 to 5.55 |
+| step 11 range (GHz) | 3.56 to 6.95 | 3.49 to 5.90 | 3.56 to 7.82 | 2.67 to 5.50 | 4.11 to 7.69 | 3.91 to 6.36 | 2.77 to 6.13 |
+| lowest over the steps (GHz) | 2.592 | 2.703 | 2.533 | 1.874 | 3.176 | 3.230 | 1.932 |
+| top, band 0 at hr = 11 and 0.15 V (GHz) | 6.950 | 5.898 | 7.818 | 5.501 | 7.688 | 6.359 | 6.126 |
+| ratio 01/00 | 1.144 | 1.117 | 1.156 | 1.161 | 1.114 | 1.087 | 1.169 |
+| ratio 10/01 | 1.069 | 1.055 | 1.074 | 1.085 | 1.054 | 1.042 | 1.079 |
+| ratio 11/10 | 1.094 | 1.068 | 1.104 | 1.109 | 1.068 | 1.047 | 1.113 |
+| steps_overlap_pct (%), at least 10 | 320 | 435 | 389 | 217 | 525 | 718 | 494 |
+
+The steps are not evenly spaced. Step 01 adds segment 0 with its large fine share to step 00, so the ratio 01/00 is the largest, and 10/01 the smallest. Every pair of adjacent steps shares several band spans, so the coarse step can never leave a gap. The highest frequency of any band and step is band 0 at hr = 11 and 0.15 V: 7.818 GHz at fast_cold and 7.688 GHz at the fast-and-hot crossing, both below the 9 GHz that the divider's speed row checks.
+
+At the fast-and-hot crossing `osc_steps` swept every band of every step (487.5 CPU-seconds):
+
+| Step (hr) | lowest (GHz) | highest (GHz) | least band overlap (%) |
+|---|---|---|---|
+| 00 | 3.176 | 6.334 | 35.5 |
+| 01 | 3.574 | 6.981 | 33.8 |
+| 10 | 3.813 | 7.267 | 19.8 |
+| 11 | 4.109 | 7.688 | 12.4 |
+
+The crossing's rows are judged over all four steps: osc_low_fast_hot gives 3.176 GHz (at most 3.3) and band_overlap_fast_hot 12.4% (at least 10). The worst pair is bands 0 and 1 in every step. `osc_fastest` at slow and cold gives 5.501 GHz in band 0 at hr = 11 (osc_high_slow_cold, at least 4.9, 8.2 CPU-seconds).
+
+The same bench at the three corners shows every step's bands overlapping by at least 10% there too (`signoff sim signoff/altone.toml osc_steps --corner NAME` with the corner's own temperature and supply given by `--at`, so that the crossing's rows do not apply, ring at 8a8f391, schematic):
+
+| Least band overlap (%) | typical | slow_hot | fast_cold | fast, hot, 0.665 V |
+|---|---|---|---|---|
+| step 00 | 60.2 | 50.1 | 45.5 | 35.5 |
+| step 01 | 60.4 | 48.6 | 45.2 | 33.8 |
+| step 10 | 57.5 | 37.1 | 45.1 | 19.8 |
+| step 11 | 56.5 | 31.4 | 44.5 | 12.4 |
+| CPU (s) | 516.8 | 527.5 | 534.7 | 487.5 |
+
+Kvco at the lock point runs from -0.70 GHz/V (slow transistors with R and C at 0.8) to -3.38 GHz/V (slow and cold, where 4.8 GHz lies in band 0 at 0.232 V), and spreads 1.9 times over the corners. With the pump's 15 to 90 uA both ends stay within the gain calibration's reach of the design loop gain (30 uA at -2.0 GHz/V). The capped fine branch bends the tuning curve where it is strong, so the slope over the window departs from the slope at vmid by up to 70%. The gain calibration measures Kvco at vmid plus and minus 60 mV, which stays inside the straighter middle of the window.
+
+### Other benches at the nominal step
+
+The pump, pfdcp and loop decks load vctrl and vbh with a copy of the ring's header, which `benches/ring_header.tcl` builds from the netlist. The copy holds the fixed parts and every segment, with the passes, pull-offs and local inverters that hold the gate buses, and kit inverters set hr = 10. The model and loop decks instantiate the level with `hr0` and `hr1` from kit tie cells at the same code, and the pfdcp ring decks drive them through kit inverters.
+
+- `pump` at typical (35.8 CPU-seconds, ring at 8a8f391) gave every figure as before: mismatch 0.44%, offset step 0.059 mV, step 120.01 mV, settling 50 ns, and the 16 code currents to 0.01 uA.
+- `model` at typical (291.7 CPU-seconds, ring at 8a8f391) moved: lock vctrl 0.252 to 0.267 V, Kvco at lock -2.175 to -2.360 GHz/V, the counts at kv = 01 and 10 from 1951 and 2077 to 1966 and 2091, loop gain 0.910 to 0.985, least bandwidth 5.89 to 6.35 MHz, bist_error_pct 2.22 to 2.60%. The bench of the previous commit ran the same way for the comparison (278.9 CPU-seconds).
+- `pfdcp` at typical (147.9 CPU-seconds, ring at 8a8f391) against the bench of the previous commit (185.6 CPU-seconds): lock vctrl 0.2441 against 0.2446 V, Kvco -2.287 against -2.289 GHz/V, worst static phase error -14.748 against -14.745 ps and worst spur -77.61 against -77.60 dBc (seed 4 for both).
+- `loop` at typical (ring at 8a8f391) was started and had not finished when these notes were written. Its calibration part gave the same presets as the model bench (lock vctrl 0.2671 V, counts 1966 and 2091, loop gain 0.985), so the same shift reaches its settling and transistor runs.
+
+The model's ring points run 0.7% faster because vbh sits 1.3 mV lower in its decks. These decks set rshunt=1e9, which draws 0.34 nA from every node, and vbh comes through the bias's 500 kohm filter. Each pass device adds nodes at the level of vbh, and in scratch operating points of the model's ring deck (ring at a773297, whose passes are the same) removing any one of them raised vbh by about 0.3 mV whatever its fin count. With rshunt=1e13 vbh agreed with the unsplit header within 0.03 mV (0.33876 against 0.33873 V). The osc decks do not show it, because `start` holds the filter's bypass on through their operating point. The shift is therefore a property of the decks and not of the ring, and it stays pending.
 
 ## Crossings
 
-The first build missed osc_high at slow and cold (4.855 GHz) and both osc_low (3.709 GHz) and band_overlap (-1.9%) at fast and hot at 0.665 V. The capped fine branch mends osc_high at slow and cold (4.985 GHz) and band_overlap at fast and hot. Two cases still miss:
+With the coarse step every crossing reaches 3.3 to 4.9 GHz. The lowest frequency over the steps is 3.176 GHz at fast and hot at 0.665 V (3.813 GHz at the nominal step) and 3.230 GHz with slow transistors and R and C at 0.8 (3.717 GHz), both in step 00. The top of step 11 reaches 5.5 GHz at slow and cold.
 
-- osc_low at fast and hot at 0.665 V (3.81 GHz) and at slow transistors with R and C at 0.8 (3.72 GHz). The constant-gm reference follows 1/R^2, so the ring current is 1.41 and 1.13 times its typical value there. At 0.665 V the switched loads also add less capacitance, because the band bits sit lower against the ring nodes. The slowest band then stays above 3.3 GHz.
-- band_overlap at slow transistors with R and C at 0.8 (-10.8%). The high header current leaves the fine branch a small share, and Kvco falls to -0.70 GHz/V.
+Two figures still need care:
 
-Note also that band 0 reaches 7.27 GHz at 0.15 V at fast and hot at 0.665 V (7.00 GHz in the first build), above the 7 GHz to which the divider's first cell is shown. The divider bench has not been run at that crossing.
-
-A bank wide enough for osc_low opens gaps where the fine branch is weakest, and its off-state capacitance takes band 0 below 4.9 GHz at slow and cold (see the failure notes on the band structure and on the header reference at the crossings). These cases need a ring current that does not follow the resistors. The slow-and-cold row and the two fast-and-hot rows are kept in the project's sign-off configuration.
+- The margin of osc_low at these two crossings is 2 to 4%, and it relies on the band search reaching step 00. The ring current still follows 1/R^2 through the constant-gm reference.
+- With slow transistors and R and C at 0.8 the nominal step's bands leave gaps (-10.8%), because the high header current leaves the fine branch a small share. The other steps at that crossing were run at their end bands only, so their band overlap there is not known. It is not a project row.
 
 ## Testbench
 
@@ -136,7 +187,7 @@ These figures are all taken at the nominal step (hr = 10), so the specification'
 
 The start deck places ring, load banks and buffer on separate supplies at the 4.8 GHz point. It starts twice from the common-mode latch, once with `start` high for 50 ps and once with `start` never asserted, and prints the frequency (over the third to fifth rising edges), duty cycle and power of the first run and the swing over the last 0.5 ns of the second.
 
-The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which bands 2 and 4 do at fast_cold. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V and then with the sparse solver, and the bench stops if all three fail (see the failure note on the operating point at -40 C). `bias` is among the bench's cells, so vbh follows the corner.
+The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which a few decks at fast_cold have needed. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V, then with the sparse solver and then from 0.4 V, and the bench stops if all four fail (see the failure note on the operating point at -40 C). The fourth start was added for band 15 at hr = 11 at slow and cold, which failed the other three. `bias` is among the bench's cells, so vbh follows the corner.
 
 We checked this bench against the previous one, which ran vmid in every band at 1.5 ps and settled 0.4 ns after each of its two steps. Both ran the ring as committed at typical, by hand and one at a time (schematic).
 
@@ -154,6 +205,6 @@ We checked this bench against the previous one, which ran vmid in every band at 
 
 At 1.5 ps the new sweep also ran typical, slow_hot, fast_cold and slow and cold. Every frequency lay within 0.05% of the run at 2 ps, and overlap, Kvco and lock vctrl within 0.4%.
 
-The driver `benches/osc_fastest.tcl` runs band 0 alone at both window ends and prints only high_ghz. Band 0 switches in no load, so no other band runs faster at the same vctrl. The slow-and-cold row is judged on this run (bench `osc_fastest`), because it asks for the highest frequency alone, while the fast-and-hot rows need every band for the overlap. The five runs of a full sign-off (`osc` at the three corners and at fast and hot, `osc_fastest` at slow and cold) took 539 s, 9.0 CPU-minutes against the plan's 10. Note that CI runs the benches side by side on every core, which adds about 20%.
+The driver `benches/osc_fastest.tcl` runs band 0 at hr = 11 alone at both window ends and prints only high_steps_ghz. Band 0 switches in no load and step 11 has the most header current, so no other band or step runs faster at the same vctrl. The slow-and-cold row is judged on this run (bench `osc_fastest`), because it asks for the highest frequency alone, while the fast-and-hot rows need every band of every step for the overlap (bench `osc_steps`). A full sign-off runs `osc` at the three corners, `osc_steps` at fast and hot and `osc_fastest` at slow and cold. In our runs, with up to nine benches side by side on three cores, these took 673 s (226, 227 and 220 s), 487.5 s and 8.2 s, 19.5 CPU-minutes in all. `osc` stays within its 12 minutes, and the budget has no line for `osc_steps` yet. The earlier bench took 169 s at typical in the same conditions against 124 s alone, so a run alone should take about a quarter less.
 
 An earlier check ran each of the 48 points of the first build's oscillator as its own transient from the start state, with three periods measured from the third rising edge. The one-transient sweep agreed with it within 0.14% at every point and took 2.85 times less CPU.
