@@ -4,6 +4,8 @@ source [file join [file dirname [file normalize [info script]]] ring_header.tcl]
 set pump_root [file dirname [file dirname [file normalize [info script]]]]
 
 # SHARED DECK PARTS
+# The decks of the bias and the pump take the older gmin stepping (gminsteps=50): at fast_cold the
+# dynamic stepping fails from nothing, and where both succeed the older one costs half the CPU.
 # Every control reaches the blocks through a kit cell. A driven control takes an inverter
 # whose input source is set to the opposite level.
 proc pump_deck_head {title header netlist kit} {
@@ -49,7 +51,7 @@ proc pump_currents_deck {path header netlist kit vdd} {
         "vout out 0 0.275" \
         "vdump dump out 0" \
         "xamp amp_in amp_idle ibias_amp vdd 0 cp_amp \$ bias load only, dump is held" \
-        "" ".options rshunt=1e9" ".control"
+        "" ".options rshunt=1e9 gminsteps=50" ".control"
 
     # code 15 over the window
     foreach name {icp0 icp1 icp2 icp3} {
@@ -94,7 +96,7 @@ proc pump_calibration_deck {path header netlist kit step stop} {
         "cw_dump dump 0 {cwire}" \
         "cw_amp_in amp_in 0 {cwire}" \
         "cw_vmid vmid 0 {cwire}" \
-        "" ".options method=trap rshunt=1e9" ".control"
+        "" ".options method=trap rshunt=1e9 gminsteps=50" ".control"
     foreach {name first second} {kv0 1 0 kv1 0 1} {
         lappend lines "alterparam kv0_first=$first" "alterparam kv0_then=$first" \
             "alterparam kv1_first=$second" "alterparam kv1_then=$second" "reset" "op" \
@@ -215,7 +217,6 @@ proc pump_bias_deck {path title header cells names kit netlist code {options {}}
     if {$moved == 0} {
         error "pump bias deck: no main header device of the ring sits on vbh"
     }
-    # Without a guess the deck needs the older gmin stepping at fast_cold, where the dynamic one fails.
     set steps [expr {$guess eq "" && $ramp eq "" ? " gminsteps=50" : ""}]
     lappend lines {*}$header_lines "" ".options rshunt=1e9$steps" ".control"
 
