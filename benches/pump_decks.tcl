@@ -34,6 +34,27 @@ proc pump_tie {name level} {
     return "x${name}_tie 0 vdd_kit $name $cell"
 }
 
+# Runs decks whose operating point may need the other gmin stepping. A deck that fails with
+# gminsteps=50 is run again with ngspice's own dynamic stepping, which converges where the older one
+# fails at slow_hot and -40 C.
+proc pump_run_decks {decks} {
+    set again {}
+    foreach deck $decks result [spice_outcomes [concat {*}[lmap deck $decks {list $deck none}]]] {
+        if {![dict get $result ok]} {
+            set text [read_file $deck]
+            if {![regsub { gminsteps=50} $text {} text]} {
+                error [dict get $result message]
+            }
+            spice_say "$deck failed with the older gmin stepping, run again with the dynamic one"
+            write_file $deck $text
+            lappend again $deck none
+        }
+    }
+    if {[llength $again] > 0} {
+        spice_runs $again
+    }
+}
+
 # PUMP CURRENTS
 # With UP on, the sink is steered to out and the idle source to dump. Both nodes are held at
 # the same voltage and each current is read apart, so one point gives both branches.
@@ -134,7 +155,7 @@ proc pump_checks {dir header netlist kit} {
         error "pump checks: $message"
     }
 
-    set failed [catch {spice_runs [list $currents none $calibration none]} results]
+    set failed [catch {pump_run_decks [list $currents $calibration]} results]
     if {$failed} {
         error "pump checks: $results"
     }
@@ -270,7 +291,7 @@ proc pump_seed_currents {dir header netlist kit code seeds} {
     file delete [file join $dir bias_nominal.raw] $guess
     pump_bias_deck $nominal "Altone bias and pump at code $code without mismatch" $header $netlist \
         {xbias bias xcp cp xamp cp_amp} $kit $netlist $code [dict create raw bias_nominal.raw]
-    spice_runs [list $nominal none]
+    pump_run_decks [list $nominal]
     run_python $pump_root -m altone.nodeset [file join $dir bias_nominal.raw] $guess
 
     set runs {}

@@ -14,42 +14,42 @@ nicp3b_p icp3b icp3 vdd vdd pmos_rvt l=20n nfin=1
 nicp3b_n icp3b icp3 vss vss nmos_rvt l=20n nfin=1
 
 * REFERENCE MIRRORS
-* The current devices are stacks at one density a stack. Each sets its share of the 3% current
-* sigma at code 3 through its fin count times its depth (the bias note gives the sums).
-* 10 uA from the bias, 16 deep so that the mirror works in strong inversion
-ninput_diode_0 ibias ibias input_diode_m0 vss nmos_lvt l=20n nfin=16
-ninput_diode_1 input_diode_m0 ibias input_diode_m1 vss nmos_lvt l=20n nfin=16
-ninput_diode_2 input_diode_m1 ibias input_diode_m2 vss nmos_lvt l=20n nfin=16
-ninput_diode_3 input_diode_m2 ibias input_diode_m3 vss nmos_lvt l=20n nfin=16
-ninput_diode_4 input_diode_m3 ibias input_diode_m4 vss nmos_lvt l=20n nfin=16
-ninput_diode_5 input_diode_m4 ibias input_diode_m5 vss nmos_lvt l=20n nfin=16
-ninput_diode_6 input_diode_m5 ibias input_diode_m6 vss nmos_lvt l=20n nfin=16
-ninput_diode_7 input_diode_m6 ibias input_diode_m7 vss nmos_lvt l=20n nfin=16
-ninput_diode_8 input_diode_m7 ibias input_diode_m8 vss nmos_lvt l=20n nfin=16
-ninput_diode_9 input_diode_m8 ibias input_diode_m9 vss nmos_lvt l=20n nfin=16
-ninput_diode_10 input_diode_m9 ibias input_diode_m10 vss nmos_lvt l=20n nfin=16
-ninput_diode_11 input_diode_m10 ibias input_diode_m11 vss nmos_lvt l=20n nfin=16
-ninput_diode_12 input_diode_m11 ibias input_diode_m12 vss nmos_lvt l=20n nfin=16
-ninput_diode_13 input_diode_m12 ibias input_diode_m13 vss nmos_lvt l=20n nfin=16
-ninput_diode_14 input_diode_m13 ibias input_diode_m14 vss nmos_lvt l=20n nfin=16
-ninput_diode_15 input_diode_m14 ibias vss vss nmos_lvt l=20n nfin=16
+* Every current device is a stack at one density a stack, whose fins times depth set its share
+* of the 3% current sigma at code 3 (see the bias note).
+* 10 uA from the bias, 16 deep, at a density that leaves the bias's output 0.2 V at slow_hot
+ninput_diode_0 ibias ibias input_diode_m0 vss nmos_lvt l=20n nfin=32
+ninput_diode_1 input_diode_m0 ibias input_diode_m1 vss nmos_lvt l=20n nfin=32
+ninput_diode_2 input_diode_m1 ibias input_diode_m2 vss nmos_lvt l=20n nfin=32
+ninput_diode_3 input_diode_m2 ibias input_diode_m3 vss nmos_lvt l=20n nfin=32
+ninput_diode_4 input_diode_m3 ibias input_diode_m4 vss nmos_lvt l=20n nfin=32
+ninput_diode_5 input_diode_m4 ibias input_diode_m5 vss nmos_lvt l=20n nfin=32
+ninput_diode_6 input_diode_m5 ibias input_diode_m6 vss nmos_lvt l=20n nfin=32
+ninput_diode_7 input_diode_m6 ibias input_diode_m7 vss nmos_lvt l=20n nfin=32
+ninput_diode_8 input_diode_m7 ibias input_diode_m8 vss nmos_lvt l=20n nfin=32
+ninput_diode_9 input_diode_m8 ibias input_diode_m9 vss nmos_lvt l=20n nfin=32
+ninput_diode_10 input_diode_m9 ibias input_diode_m10 vss nmos_lvt l=20n nfin=32
+ninput_diode_11 input_diode_m10 ibias input_diode_m11 vss nmos_lvt l=20n nfin=32
+ninput_diode_12 input_diode_m11 ibias input_diode_m12 vss nmos_lvt l=20n nfin=32
+ninput_diode_13 input_diode_m12 ibias input_diode_m13 vss nmos_lvt l=20n nfin=32
+ninput_diode_14 input_diode_m13 ibias input_diode_m14 vss nmos_lvt l=20n nfin=32
+ninput_diode_15 input_diode_m14 ibias vss vss nmos_lvt l=20n nfin=32
 * 30 uA into the PMOS diode, three times the input for its matching
-nfeed_0 source_ref ibias feed_m0 vss nmos_lvt l=20n nfin=48
-nfeed_1 feed_m0 ibias feed_m1 vss nmos_lvt l=20n nfin=48
-nfeed_2 feed_m1 ibias feed_m2 vss nmos_lvt l=20n nfin=48
-nfeed_3 feed_m2 ibias feed_m3 vss nmos_lvt l=20n nfin=48
-nfeed_4 feed_m3 ibias feed_m4 vss nmos_lvt l=20n nfin=48
-nfeed_5 feed_m4 ibias feed_m5 vss nmos_lvt l=20n nfin=48
-nfeed_6 feed_m5 ibias feed_m6 vss nmos_lvt l=20n nfin=48
-nfeed_7 feed_m6 ibias feed_m7 vss nmos_lvt l=20n nfin=48
-nfeed_8 feed_m7 ibias feed_m8 vss nmos_lvt l=20n nfin=48
-nfeed_9 feed_m8 ibias feed_m9 vss nmos_lvt l=20n nfin=48
-nfeed_10 feed_m9 ibias feed_m10 vss nmos_lvt l=20n nfin=48
-nfeed_11 feed_m10 ibias feed_m11 vss nmos_lvt l=20n nfin=48
-nfeed_12 feed_m11 ibias feed_m12 vss nmos_lvt l=20n nfin=48
-nfeed_13 feed_m12 ibias feed_m13 vss nmos_lvt l=20n nfin=48
-nfeed_14 feed_m13 ibias feed_m14 vss nmos_lvt l=20n nfin=48
-nfeed_15 feed_m14 ibias vss vss nmos_lvt l=20n nfin=48
+nfeed_0 source_ref ibias feed_m0 vss nmos_lvt l=20n nfin=96
+nfeed_1 feed_m0 ibias feed_m1 vss nmos_lvt l=20n nfin=96
+nfeed_2 feed_m1 ibias feed_m2 vss nmos_lvt l=20n nfin=96
+nfeed_3 feed_m2 ibias feed_m3 vss nmos_lvt l=20n nfin=96
+nfeed_4 feed_m3 ibias feed_m4 vss nmos_lvt l=20n nfin=96
+nfeed_5 feed_m4 ibias feed_m5 vss nmos_lvt l=20n nfin=96
+nfeed_6 feed_m5 ibias feed_m6 vss nmos_lvt l=20n nfin=96
+nfeed_7 feed_m6 ibias feed_m7 vss nmos_lvt l=20n nfin=96
+nfeed_8 feed_m7 ibias feed_m8 vss nmos_lvt l=20n nfin=96
+nfeed_9 feed_m8 ibias feed_m9 vss nmos_lvt l=20n nfin=96
+nfeed_10 feed_m9 ibias feed_m10 vss nmos_lvt l=20n nfin=96
+nfeed_11 feed_m10 ibias feed_m11 vss nmos_lvt l=20n nfin=96
+nfeed_12 feed_m11 ibias feed_m12 vss nmos_lvt l=20n nfin=96
+nfeed_13 feed_m12 ibias feed_m13 vss nmos_lvt l=20n nfin=96
+nfeed_14 feed_m13 ibias feed_m14 vss nmos_lvt l=20n nfin=96
+nfeed_15 feed_m14 ibias vss vss nmos_lvt l=20n nfin=96
 * PMOS reference, sets Icp, six deep like the source segments
 nsource_diode_0 source_ref source_ref source_diode_m0 vdd pmos_lvt l=20n nfin=78
 nsource_diode_1 source_diode_m0 source_ref source_diode_m1 vdd pmos_lvt l=20n nfin=78
