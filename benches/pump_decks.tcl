@@ -74,11 +74,12 @@ proc pump_currents_deck {path header netlist kit vdd} {
         "xamp amp_in amp_idle ibias_amp vdd 0 cp_amp \$ bias load only, dump is held" \
         "" ".options rshunt=1e9 gminsteps=50" ".control"
 
-    # code 15 over the window
+    # code 15 over the window, from the top, because at fast_cold the operating point at 0.15 V
+    # is not found from nothing
     foreach name {icp0 icp1 icp2 icp3} {
         lappend lines "alter v${name}_in dc=0"
     }
-    lappend lines "dc vout 0.15 0.40 0.01" "let sink = i(vout) - i(vdump)" "let source = i(vdump)" \
+    lappend lines "dc vout 0.40 0.15 -0.01" "let sink = i(vout) - i(vdump)" "let source = i(vdump)" \
         "wrdata match.txt sink source"
 
     # every code at vmid
