@@ -350,8 +350,9 @@ proc pump_reference {dir header netlist kit nominal_log} {
     pump_bias_deck $deck "Altone bias and pump from a 0 V supply" $header $netlist \
         {xbias bias xcp cp xamp cp_amp} $kit $netlist 3 {ramp 200e-9 release 500e-9 stop 800e-9}
 
-    # The kit cells stall at a 5 ns step near 0.25 V of supply at fast_cold, and pass at 1 ns.
-    spice_runs [list $deck {5n 1n}]
+    # The kit cells stall near 0.25 V and 0.65 V of supply at fast_cold at 5 ns and 1 ns steps,
+    # and pass at 0.2 ns.
+    spice_runs [list $deck {5n 1n 0.2n}]
     set output [run_python $pump_root -m altone.pump reference $nominal_log [file rootname $deck].log $r1 $vdd]
     set figures [dict create]
     foreach name {icp_r1_vdd icp_r1_vdd_error_pct not_started bias_uw pump_uw} {
