@@ -22,8 +22,11 @@ The pump mirrors the constant-gm bias, whose current is set by 1/R^2 and by mobi
 
 ## Fix
 
-Not fixed. A pump reference that forces a fraction of vdd across a resistor of the filter's kind would make Icp follow vdd/R, so that Icp times R1, which sets the bandwidth, moves only with vdd (0.95 to 1.05). That changes the plan, so it is left to a review. A scratch version of the pump with such a reference (vdd/2 from a string, a five-transistor amplifier driving the PMOS reference onto 35 k) held Icp times R1 within 0.94 to 1.06 of typical at slow_hot, fast_cold and three of the crossings. Its amplifier's own offset left Icp 8% low at typical, and it found no operating point at slow and cold, so it is not ready. Until then the model must take the measured current of the chosen code at each corner (`icp_ua` of `pump_checks`), and the bandwidth and margin rows at the crossings will show the effect.
+The pump and amplifier branches now come from a vdd/R reference in the bias: an amplifier holds the middle tap of the vmid string (0.393 of vdd) across 25.5 k times rscale, and the reference PMOS is copied to ibias_cp and ibias_amp. Icp follows vdd / R, so Icp R1 / vdd holds, and the calibration's step, a fraction of vdd as well, cancels the supply. The `pump` bench's `pump_reference` row holds the error of Icp R1 / vdd against 0.3643 to 6%. At commit 7a903f0 it is typical 0.54%; slow_hot 1.61%; fast and hot at 0.665 V 3.41%. The scratch version of this fix that the first attempt described had its amplifier's offset leave Icp 8% low and found no operating point at slow and cold. The present amplifier has a stacked 96-fin pair, and the bench falls back to the dynamic gmin stepping where the older one fails.
 
 ## Runs
 
+First build: 
 `signoff sim signoff/altone.toml pump` at slow_hot with `--at temp=-40`, at fast_cold with `--at temp=125 --at vdd=0.665`, at slow_hot with `--at rscale=0.8 --at cscale=0.8`, and at fast_cold with `--at rscale=1.2 --at cscale=1.2`, schematic.
+
+With the vdd/R reference: the same four crossings and the three corners, `signoff sim signoff/altone.toml pump` at commit 7a903f0, schematic.

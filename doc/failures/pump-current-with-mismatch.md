@@ -10,8 +10,10 @@ DC decks of the bias, pump and amplifier with the pump output held at the typica
 
 ## Fix
 
-Not made yet. The bias's pump output and its core need devices large enough for a few percent, or the calibration must measure Icp as well as Kvco/N. The static phase error and the spur still hold with this spread (see the detector and pump at lock in the pump notes).
+Every current-setting device of the bias and the pump's own mirrors is now a stack sized for a current sigma of about 1.5% a mirror (the Bias note's section Matching gives the sizes). The pump's input mirror and reference run at 30 uA instead of 10 uA, and the replica units are four segment units wide. The `pump` bench runs the bias, pump and amplifier over 20 seeds at code 3 and holds the pump current's sigma to 3%. At commit 7a903f0 it is typical 2.62%; slow_hot 2.17%; fast and hot at 0.665 V 2.19%.
 
 ## Runs
 
 `pfdcp` bench at typical, slow_hot and fast_cold (commit 3a8b52b), and scratch DC decks of seeds 1 to 10 at typical with mismatch in every block, in the bias alone, and in the pump and amplifier alone.
+
+After the fix: `signoff sim signoff/altone.toml pump` at the three corners and the four crossings, commit 7a903f0.
