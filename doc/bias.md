@@ -75,12 +75,12 @@ Schematic, from the `pump` bench at commit 7a903f0, fast_cold at 7301e32 (`signo
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
 | ibias_cp (uA), follows vdd / R | 10.80 | 8.58 | 14.17 |
-| Icp R1 / vdd at code 3, against 0.3643 | 0.3662 (+0.54%) | 0.3701 (+1.61%) | not run (-%) |
+| Icp R1 / vdd at code 3, against 0.3643 | 0.3662 (+0.54%) | 0.3701 (+1.61%) | 0.3668 (0.69%) |
 | ring main header current without mismatch (uA) | 1140.5 | 971.1 | 1307.3 |
 | the same with the first build's bias (uA) | 1130.3 | 969.8 | 1305.0 |
 | sigma of the pump current at code 3, 20 seeds | 2.62% | 2.17% | 2.96% |
 | sigma of the ring main header current, 20 seeds | 1.43% | 0.59% | 3.21% |
-| bias power (uW) | 75.1 | 69.6 | not run |
+| bias power (uW) | 75.1 | 69.6 | 89.8 |
 
 - The ring's main header current stays within 0.9% of the first build's at the three corners (+0.90%, +0.14% and +0.17%), from scratch decks of the bench's bias deck with each bias. Every oscillator frequency therefore keeps its vbh law.
 - The header current's sigma misses 3% at fast_cold, where every weakly inverted device has more gain (failure note "Header current spread above 3% at fast_cold").

@@ -5,7 +5,7 @@ The detector compares rising edges of ref and fb and drives a current-steering p
 | File | Subcircuit ports | Transistors |
 |---|---|---|
 | blocks/pfd.sp | pfd ref fb up upb dn dnb vdd vss | 92 |
-| blocks/cp.sp | cp up upb dn dnb cal vmid ibias icp0 icp1 icp2 icp3 out dump amp_in vdd vss | 104 |
+| blocks/cp.sp | cp up upb dn dnb cal vmid ibias icp0 icp1 icp2 icp3 out dump amp_in vdd vss | 169 |
 | blocks/cp_amp.sp | cp_amp inp out ibias vdd vss | 29 |
 | blocks/lpf.sp | lpf in out vss | none (5 R and C) |
 
@@ -38,17 +38,17 @@ While `cal` is high both gate buses are pulled off, `dump` is shorted to `out`, 
 
 ### Currents
 
-From the `pump` bench (`signoff sim signoff/altone.toml pump --corner NAME`, with `--at` for the crossings) at commit 7a903f0, schematic. `out` and `dump` are held at the same voltage by two sources, UP is on, and the sink current is read at `out` and the idle source current at `dump`. Each code's current is the mean of sink and source at 0.275 V.
+From the `pump` bench (`signoff sim signoff/altone.toml pump --corner NAME`, with `--at` for the crossings) at commit 7a903f0 (fast_cold at 7301e32, whose start-up deck retries at 0.2 ns), schematic. Runs shared a core two at a time, so their CPU is higher than alone. `out` and `dump` are held at the same voltage by two sources, UP is on, and the sink current is read at `out` and the idle source current at `dump`. Each code's current is the mean of sink and source at 0.275 V.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typical (uA) | 15.11 | 20.13 | 25.15 | 30.16 | 35.17 | 40.18 | 45.18 | 50.19 | 55.18 | 60.17 | 65.16 | 70.15 | 75.13 | 80.11 | 85.09 | 90.06 |
 | slow_hot (uA) | 12.18 | 16.17 | 20.14 | 24.13 | 28.09 | 32.07 | 36.04 | 40.02 | 43.93 | 47.91 | 51.86 | 55.84 | 59.75 | 63.73 | 67.67 | 71.65 |
-| fast_cold (uA) | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| fast_cold (uA) | 19.85 | 26.46 | 33.06 | 39.65 | 46.24 | 52.82 | 59.40 | 65.97 | 72.53 | 79.09 | 85.65 | 92.20 | 98.75 | 105.29 | 111.83 | 118.36 |
 | slow and cold (uA) | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
 | fast and hot, 0.665 V (uA) | 18.66 | 24.72 | 30.77 | 36.84 | 42.85 | 48.91 | 54.94 | 61.01 | 66.94 | 72.99 | 79.00 | 85.05 | 90.99 | 97.04 | 103.03 | 109.08 |
-| slow, R and C at 0.8 (uA) | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
-| fast, R and C at 1.2 (uA) | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
+| slow, R and C at 0.8 (uA) | 16.99 | 22.57 | 28.14 | 33.72 | 39.25 | 44.82 | 50.36 | 55.92 | 61.39 | 66.93 | 72.44 | 77.97 | 83.42 | 88.93 | 94.40 | 99.90 |
+| fast, R and C at 1.2 (uA) | 13.41 | 17.88 | 22.34 | 26.80 | 31.26 | 35.71 | 40.16 | 44.61 | 49.05 | 53.50 | 57.94 | 62.38 | 66.81 | 71.25 | 75.68 | 80.11 |
 
 Every code is monotonic. At typical every code is within 1% of 15 + 5 code uA. Elsewhere the codes follow vdd / R with the reference (0.95 / 1.2 = 0.79 of nominal at slow_hot, 1.05 / 0.8 = 1.31 at fast_cold), so Icp R1 / vdd, and with the calibration the loop gain, holds.
 
@@ -58,13 +58,13 @@ The bench's seed run places the bias, the pump and the amplifier at code 3 with 
 
 | Figure, `pump` bench, schematic | typical | slow_hot | fast_cold | slow and cold | fast and hot, 0.665 V | slow, R and C at 0.8 | fast, R and C at 1.2 |
 |---|---|---|---|---|---|---|---|
-| worst mismatch at code 15, 0.15 to 0.40 V (%) | 0.51 | 2.31 | - | - | 1.94 | - | - |
-| offset step (mV) | 0.063 | 0.104 | - | - | 0.165 | - | - |
-| step between the levels (mV) | 120.02 | 114.05 | - | - | 114.13 | - | - |
-| settling within 1 mV (ns) | 48.2 | 137.3 | - | - | 54.5 | - | - |
-| Icp at code 3 without mismatch (uA) | 30.16 | 24.13 | - | - | 36.84 | - | - |
-| Icp R1 / vdd | 0.3662 | 0.3701 | - | - | 0.3767 | - | - |
-| its error against 0.3643 (%) | 0.54 | 1.61 | - | - | 3.41 | - | - |
+| worst mismatch at code 15, 0.15 to 0.40 V (%) | 0.51 | 2.31 | 0.28 | - | 1.94 | 4.55 | 0.28 |
+| offset step (mV) | 0.063 | 0.104 | 0.071 | - | 0.165 | 0.116 | 0.053 |
+| step between the levels (mV) | 120.02 | 114.05 | 126.03 | - | 114.13 | 113.84 | 126.00 |
+| settling within 1 mV (ns) | 48.2 | 137.3 | 27.1 | - | 54.5 | 108.4 | 51.7 |
+| Icp at code 3 without mismatch (uA) | 30.16 | 24.13 | 39.65 | - | 36.84 | 33.72 | 26.80 |
+| Icp R1 / vdd | 0.3662 | 0.3701 | 0.3668 | - | 0.3767 | 0.3448 | - |
+| its error against 0.3643 (%) | 0.54 | 1.61 | 0.69 | - | 3.41 | 5.36 | - |
 | Icp at code 3 over 20 seeds, mean (uA) | 30.15 | 24.12 | 39.64 | 23.41 | 36.81 | 33.70 | 26.78 |
 | its sigma (%) | 2.62 | 2.17 | 2.96 | 3.07 | 2.19 | 1.90 | 3.30 |
 | 3-sigma low / high (uA) | 27.79 / 32.52 | 22.54 / 25.69 | 36.12 / 43.16 | 21.26 / 25.57 | 34.39 / 39.23 | 31.77 / 35.62 | 24.13 / 29.44 |
@@ -72,17 +72,17 @@ The bench's seed run places the bias, the pump and the amplifier at code 3 with 
 | main header current over 20 seeds, mean (uA) | 1147.31 | 973.71 | 1324.82 | 856.91 | 1468.46 | 1508.54 | 767.43 |
 | its sigma (%) | 1.43 | 0.59 | 3.21 | 2.89 | 0.59 | 0.28 | 3.98 |
 | 3-sigma low / high (uA) | 1098.05 / 1196.56 | 956.43 / 990.99 | 1197.28 / 1452.37 | 782.51 / 931.31 | 1442.39 / 1494.52 | 1495.92 / 1521.17 | 675.74 / 859.12 |
-| branches not started | 0 | 0 | - | - | 0 | - | - |
-| bias power (uW) | 75.1 | 69.6 | - | - | 106.1 | - | - |
-| pump and amplifier power (uW) | 145.1 | 110.0 | - | - | 168.0 | - | - |
+| branches not started | 0 | 0 | 0 | - | 0 | 0 | - |
+| bias power (uW) | 75.1 | 69.6 | 89.8 | - | 106.1 | 118.2 | - |
+| pump and amplifier power (uW) | 145.1 | 110.0 | 200.4 | - | 168.0 | 152.5 | - |
 | CPU of the seed run (s) | 13.1 | 10.7 | 10.6 | 133.2 | 10.9 | 12.2 | 145.8 |
-| CPU of the bench (s) | 81.4 | 64.0 | - | - | 56.6 | - | - |
+| CPU of the bench (s) | 81.4 | 64.0 | 402.9 | - | 56.6 | 70.5 | - |
 
 - The rows on the two sigmas, on Icp R1 / vdd and on start-up hold at typical and slow_hot. At fast_cold the header current's sigma is 3.21%, above its 3% (failure note "Header current spread above 3% at fast_cold").
-- At the crossings, which CI does not run, fast and hot at 0.665 V gives a pump current sigma of 2.19%, a header sigma of 0.59% and an Icp R1 / vdd error of 3.41%. The runs slow and cold and slow with R and C at 0.8 and fast with R and C at 1.2 did not finish in time and are not in the table.
-- Icp R1 / vdd lies within 0.54% to 3.41% of its design value in every finished run, against the 0.58 to 1.72 times nominal of the constant-gm pump (failure note "Pump current follows the bias at the crossed corners").
+- At the crossings, which CI does not run, the bench at fast with R and C at 1.2 stopped in its start-up deck (ngspice ended the 0.2 ns retry without a run), after its seed run and codes, and slow and cold did not finish its code deck in time. Otherwise fast and hot at 0.665 V gives a pump current sigma of 2.19%, a header sigma of 0.59% and an Icp R1 / vdd error of 3.41%; slow with R and C at 0.8 gives a pump current sigma of 1.90%, a header sigma of 0.28% and an Icp R1 / vdd error of 5.36%. The runs slow and cold and fast with R and C at 1.2 did not finish in time and are not in the table.
+- Icp R1 / vdd lies within 0.54% to 5.36% of its design value in every finished run, against the 0.58 to 1.72 times nominal of the constant-gm pump (failure note "Pump current follows the bias at the crossed corners").
 - The lowest and highest pump currents come from seeds 5 and 16 at every run, and the header's extremes mostly from seeds 7 and 18.
-- The bench's CPU (`cpu_s`) counts every deck and the seed run's Python. Over the three corners it is 145 (of typical, slow_hot only) s against the pump's line of 3 CPU-minutes (failure note "Pump bench over its CPU line").
+- The bench's CPU (`cpu_s`) counts every deck and the seed run's Python. Over the three corners it is 548 s against the pump's line of 3 CPU-minutes (failure note "Pump bench over its CPU line").
 
 ## Amplifier
 
@@ -220,6 +220,8 @@ We ran the same bench once at two crossings, outside CI, with the bench of commi
 Every seed deck found its operating point by plain Newton at both crossings. At slow and cold one ring run (band 0 at vctrl = 0.275 V) took 344 s of CPU, because its transient needed more than three times the usual number of time points. The gap between the two estimates is largest there, 1.38 ps against the bench's limit of 2 ps.
 
 Not covered by the bench: the `cal` precharge from an empty filter, which the removed check ran at typical (within 20 mV of vmid in 0.38 us and within 5 mV in 0.76 us), the reset pulse widths and the block's power (the `loop` bench prints the whole loop's power). The kit cells and the ideal filter components carry no mismatch.
+
+With the vdd/R reference and the stacked bias and pump (`signoff sim signoff/altone.toml pfdcp --corner typical`, commit 7301e32, schematic) both rows hold at typical: the worst static phase error is -6.43 ps (seed 4) and the worst spur -82.5 dBc, with the lock in band 6 at 0.264 V and Kvco -2.215 GHz/V. The bench took 410.6 CPU-s (ring runs 107.4, seed runs 289.8) against 225.1 before, while sharing its core with a pump run. The other corners were not run.
 
 ### Running a deck by hand
 

@@ -18,6 +18,8 @@ The pump's short switch (`nshort_n`, `nshort_p`) sits between `dump` and `out`, 
 
 Partly made by the older stepping. A deck that holds `dump` through the amplifier instead of a second source, or a short switch that leaves the matrix regular, is the next step.
 
+At commit 7a903f0 the bench took 81.4, 64.0 and 402.9 CPU-s at typical, slow_hot and fast_cold (fast_cold at 7301e32), with two runs sharing each core. At fast_cold the start-up deck stalls at 5 ns and 1 ns steps and passes only at 0.2 ns, which alone costs about 47 s.
+
 ## Runs
 
 `signoff sim signoff/altone.toml pump` at typical and fast_cold (commits 7d4f0d7 and c68f77b), and scratch copies of the code deck.

@@ -22,7 +22,7 @@ The pump mirrors the constant-gm bias, whose current is set by 1/R^2 and by mobi
 
 ## Fix
 
-The pump and amplifier branches now come from a vdd/R reference in the bias: an amplifier holds the middle tap of the vmid string (0.393 of vdd) across 25.5 k times rscale, and the reference PMOS is copied to ibias_cp and ibias_amp. Icp follows vdd / R, so Icp R1 / vdd holds, and the calibration's step, a fraction of vdd as well, cancels the supply. The `pump` bench's `pump_reference` row holds the error of Icp R1 / vdd against 0.3643 to 6%. At commit 7a903f0 it is typical 0.54%; slow_hot 1.61%; fast and hot at 0.665 V 3.41%. The scratch version of this fix that the first attempt described had its amplifier's offset leave Icp 8% low and found no operating point at slow and cold. The present amplifier has a stacked 96-fin pair, and the bench falls back to the dynamic gmin stepping where the older one fails.
+The pump and amplifier branches now come from a vdd/R reference in the bias: an amplifier holds the middle tap of the vmid string (0.393 of vdd) across 25.5 k times rscale, and the reference PMOS is copied to ibias_cp and ibias_amp. Icp follows vdd / R, so Icp R1 / vdd holds, and the calibration's step, a fraction of vdd as well, cancels the supply. The `pump` bench's `pump_reference` row holds the error of Icp R1 / vdd against 0.3643 to 6%. At commit 7a903f0 it is typical 0.54%; slow_hot 1.61%; fast_cold 0.69%; fast and hot at 0.665 V 3.41%; slow with R and C at 0.8 5.36%. The scratch version of this fix that the first attempt described had its amplifier's offset leave Icp 8% low and found no operating point at slow and cold. The present amplifier has a stacked 96-fin pair, and the bench falls back to the dynamic gmin stepping where the older one fails.
 
 ## Runs
 

@@ -10,7 +10,7 @@ DC decks of the bias, pump and amplifier with the pump output held at the typica
 
 ## Fix
 
-Every current-setting device of the bias and the pump's own mirrors is now a stack sized for a current sigma of about 1.5% a mirror (the Bias note's section Matching gives the sizes). The pump's input mirror and reference run at 30 uA instead of 10 uA, and the replica units are four segment units wide. The `pump` bench runs the bias, pump and amplifier over 20 seeds at code 3 and holds the pump current's sigma to 3%. At commit 7a903f0 it is typical 2.62%; slow_hot 2.17%; fast and hot at 0.665 V 2.19%.
+Every current-setting device of the bias and the pump's own mirrors is now a stack sized for a current sigma of about 1.5% a mirror (the Bias note's section Matching gives the sizes). The pump's input mirror and reference run at 30 uA instead of 10 uA, and the replica units are four segment units wide. The `pump` bench runs the bias, pump and amplifier over 20 seeds at code 3 and holds the pump current's sigma to 3%. At commit 7a903f0 it is typical 2.62%; slow_hot 2.17%; fast_cold 2.96%; fast and hot at 0.665 V 2.19%; slow with R and C at 0.8 1.90%.
 
 ## Runs
 
