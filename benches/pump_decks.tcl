@@ -4,6 +4,8 @@ source [file join [file dirname [file normalize [info script]]] ring_header.tcl]
 set pump_root [file dirname [file dirname [file normalize [info script]]]]
 
 # SHARED DECK PARTS
+# The decks of the bias and the pump take the older gmin stepping (gminsteps=50): at fast_cold the
+# dynamic stepping fails from nothing, and where both succeed the older one costs half the CPU.
 # Every control reaches the blocks through a kit cell. A driven control takes an inverter
 # whose input source is set to the opposite level.
 proc pump_deck_head {title header netlist kit} {
@@ -32,6 +34,27 @@ proc pump_tie {name level} {
     return "x${name}_tie 0 vdd_kit $name $cell"
 }
 
+# Runs decks whose operating point may need the other gmin stepping. A deck that fails with
+# gminsteps=50 is run again with ngspice's own dynamic stepping, which converges where the older one
+# fails at slow_hot and -40 C.
+proc pump_run_decks {decks} {
+    set again {}
+    foreach deck $decks result [spice_outcomes [concat {*}[lmap deck $decks {list $deck none}]]] {
+        if {![dict get $result ok]} {
+            set text [read_file $deck]
+            if {![regsub { gminsteps=50} $text {} text]} {
+                error [dict get $result message]
+            }
+            spice_say "$deck failed with the older gmin stepping, run again with the dynamic one"
+            write_file $deck $text
+            lappend again $deck none
+        }
+    }
+    if {[llength $again] > 0} {
+        spice_runs $again
+    }
+}
+
 # PUMP CURRENTS
 # With UP on, the sink is steered to out and the idle source to dump. Both nodes are held at
 # the same voltage and each current is read apart, so one point gives both branches.
@@ -49,13 +72,14 @@ proc pump_currents_deck {path header netlist kit vdd} {
         "vout out 0 0.275" \
         "vdump dump out 0" \
         "xamp amp_in amp_idle ibias_amp vdd 0 cp_amp \$ bias load only, dump is held" \
-        "" ".options rshunt=1e9" ".control"
+        "" ".options rshunt=1e9 gminsteps=50" ".control"
 
-    # code 15 over the window
+    # code 15 over the window, from the top, because at fast_cold the operating point at 0.15 V
+    # is not found from nothing
     foreach name {icp0 icp1 icp2 icp3} {
         lappend lines "alter v${name}_in dc=0"
     }
-    lappend lines "dc vout 0.15 0.40 0.01" "let sink = i(vout) - i(vdump)" "let source = i(vdump)" \
+    lappend lines "dc vout 0.40 0.15 -0.01" "let sink = i(vout) - i(vdump)" "let source = i(vdump)" \
         "wrdata match.txt sink source"
 
     # every code at vmid
@@ -94,7 +118,7 @@ proc pump_calibration_deck {path header netlist kit step stop} {
         "cw_dump dump 0 {cwire}" \
         "cw_amp_in amp_in 0 {cwire}" \
         "cw_vmid vmid 0 {cwire}" \
-        "" ".options method=trap rshunt=1e9" ".control"
+        "" ".options method=trap rshunt=1e9 gminsteps=50" ".control"
     foreach {name first second} {kv0 1 0 kv1 0 1} {
         lappend lines "alterparam kv0_first=$first" "alterparam kv0_then=$first" \
             "alterparam kv1_first=$second" "alterparam kv1_then=$second" "reset" "op" \
@@ -132,7 +156,7 @@ proc pump_checks {dir header netlist kit} {
         error "pump checks: $message"
     }
 
-    set failed [catch {spice_runs [list $currents none $calibration none]} results]
+    set failed [catch {pump_run_decks [list $currents $calibration]} results]
     if {$failed} {
         error "pump checks: $results"
     }
@@ -215,7 +239,6 @@ proc pump_bias_deck {path title header cells names kit netlist code {options {}}
     if {$moved == 0} {
         error "pump bias deck: no main header device of the ring sits on vbh"
     }
-    # Without a guess the deck needs the older gmin stepping at fast_cold, where the dynamic one fails.
     set steps [expr {$guess eq "" && $ramp eq "" ? " gminsteps=50" : ""}]
     lappend lines {*}$header_lines "" ".options rshunt=1e9$steps" ".control"
 
@@ -269,7 +292,7 @@ proc pump_seed_currents {dir header netlist kit code seeds} {
     file delete [file join $dir bias_nominal.raw] $guess
     pump_bias_deck $nominal "Altone bias and pump at code $code without mismatch" $header $netlist \
         {xbias bias xcp cp xamp cp_amp} $kit $netlist $code [dict create raw bias_nominal.raw]
-    spice_runs [list $nominal none]
+    pump_run_decks [list $nominal]
     run_python $pump_root -m altone.nodeset [file join $dir bias_nominal.raw] $guess
 
     set runs {}
@@ -327,8 +350,9 @@ proc pump_reference {dir header netlist kit nominal_log} {
     pump_bias_deck $deck "Altone bias and pump from a 0 V supply" $header $netlist \
         {xbias bias xcp cp xamp cp_amp} $kit $netlist 3 {ramp 200e-9 release 500e-9 stop 800e-9}
 
-    # The kit cells stall at a 5 ns step near 0.25 V of supply at fast_cold, and pass at 1 ns.
-    spice_runs [list $deck {5n 1n}]
+    # The kit cells stall near 0.25 V and 0.65 V of supply at fast_cold at 5 ns and 1 ns steps,
+    # and pass at 0.2 ns.
+    spice_runs [list $deck {5n 1n 0.2n}]
     set output [run_python $pump_root -m altone.pump reference $nominal_log [file rootname $deck].log $r1 $vdd]
     set figures [dict create]
     foreach name {icp_r1_vdd icp_r1_vdd_error_pct not_started bias_uw pump_uw} {
