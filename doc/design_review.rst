@@ -6,10 +6,8 @@ who worked concrete cases through it by hand and in NumPy. A second reading of t
 specification added cases A1 to A4. The first end-to-end build was then read as a designer would,
 which gave cases B1 to B8, and the plan revised after it was read once more, which gave C1 to C5.
 The calibrated build was read as a designer would, which gave cases D1 to D10, and the plan
-revised after that reading gave E1 to E5. Cases D1 to D4 and E1 to E4 (the matched bias, the
-coarse header step and the calibration's parabola) wait for the bias and the coarse step to be
-rebuilt and are not in this table yet.
-The table keeps each failing case, its severity, the fix, and the
+revised after that reading gave E1 to E5. The control logic was then read on its own, which gave
+L1 to L6. The table keeps each failing case, its severity, the fix, and the
 test or run that covers it. "Open" means the covering run does not exist yet and the item stands in
 ``signoff/pending``.
 
@@ -238,6 +236,50 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - ``logic`` bench case ``test_mode_slip_flagged_without_restart`` (a 0.5% slip flagged within
        1.4 us without a new band search) and its mission twin. The planted fault
        ``lock_window_cleared`` fails both (covered now).
+   * - D1
+     - The bias sets the pump and ring currents with 2- to 8-fin devices and a core whose two NMOS
+       differ by 12 mV in threshold sigma against an I R of 76 mV, so the pump current at code 3
+       has a sigma of 35% and the ring's header current 41%. A third of parts at slow_hot would
+       have no band at 4.8 GHz, and the bandwidth leaves 4 to 14 MHz at both ends.
+     - blocking
+     - Every current-setting device of the bias and the pump sized for a current sigma of at most
+       3%, a seed run of the bias and pump in the ``pump`` bench, and the model's rows at the
+       3-sigma currents.
+     - ``pump`` bench rows ``pump_current_sigma`` and ``header_current_sigma`` over 20 seeds, and
+       the ``model`` bench rows ``bandwidth_3sigma`` and ``phase_margin_3sigma`` from its own
+       20-seed run at the picked code. See the design note "Bias" for the figures and
+       ``signoff/pending`` for what is still missed.
+   * - D2
+     - The calibrated loop gain follows R, because the pump current follows the constant-gm
+       core's 1/R^2 while the calibration measures Kvco / N alone, and the chord between the two
+       levels reads 1.15 GHz/V where the lock point has 1.40 at slow_hot. The bandwidth at slow_hot
+       is 12.96 MHz, 7% inside its limit.
+     - serious
+     - A vdd/R pump reference, the calibration step a fixed fraction of vdd, and the slope at the
+       predicted lock point from a parabola through three counts.
+     - ``pump`` bench row ``pump_reference`` (Icp R1 / vdd within 6% of 0.3643), the three-count
+       rule in ``rtl/gain_cal.sv`` and ``model/altone/calibration.py`` (checked against each other
+       in Icarus by ``tests/test_calibration.py``), and the ``model`` bench's loop gain
+       ``loop_gain_ratio`` (Icp R1 Kvco / N against its design value) with bandwidth and phase
+       margin over N = 11 to 16 at every corner.
+   * - D3
+     - At fast and hot at 0.665 V with R and C at 0.8 the slowest band is 3.81 GHz, and no
+       reference current reaches 3.3 GHz there.
+     - blocking
+     - A two-bit coarse header step ``hr<1:0>`` switched at the main header's gates, taken into
+       the band search only when it ends on an end band with the count off target.
+     - ``osc_steps`` bench rows ``osc_low_fast_hot`` and ``band_overlap_fast_hot``, ``osc_fastest``
+       row ``osc_high_slow_cold`` at hr = 11, and ``osc`` row ``coarse_step_overlap`` at every
+       corner (covered now). ``logic`` bench cases with the ring 3% and 10% slow and fast at the
+       end bands for N = 11 and 16 and with ``hr`` at its end.
+   * - D4
+     - ``pfdcp`` judges the spur and the static error at code 3 while the loop runs the code the
+       calibration picks.
+     - minor
+     - ``pfdcp`` takes the code that the calibration rule picks at its corner.
+     - ``pfdcp`` holds the calibration levels, counts the ring at the three levels and runs the
+       rule through ``model/altone/calibration.py``; it prints the code and the counts it came
+       from (covered now).
    * - D5
      - The ``pump`` bench loads vctrl with a 20-fin fine device, 400 ohm and 20 pF rather than the
        ring's own header, so cal_settle and cal_offset_step are measured against a load that does
@@ -291,6 +333,37 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - The divider fault fails ``mmd_steady_counts`` of the 15.7 ns ``mmd_steady`` deck at every
        corner. The clean-clone CI run pinned to two cores is recorded in the design note "CI time",
        with the benches that stay over their lines (``ci_cpu_budget`` in ``signoff/pending``).
+   * - E1
+     - The parabola's centre count from the band search's 256-cycle fb_clk count is 8 fast counts
+       per count, so one count off sets the gain to 0.47 or asks for 123 uA.
+     - blocking
+     - A third 512-cycle count of clk4 at vmid after the same settle wait, and ``cal_fail`` when
+       the curvature term exceeds half the chord.
+     - ``rtl/gain_cal.sv`` counts at vmid + step, vmid - step and vmid. ``logic`` bench case with
+       each count one off at slow_hot, the RTL's own pick checked against the rule, and the
+       ``model`` bench's ``loop_gain_ratio_count_off_min`` and ``_max`` (covered now).
+   * - E2
+     - A 10-count trigger for the coarse step leaves a part 3% slow at slow_hot locking at
+       0.099 V, below the window.
+     - serious
+     - ``hr`` steps at more than 5 counts off on an end band and the search repeats.
+     - ``logic`` bench cases with the ring 3% and 10% slow and fast at the end bands, N = 11 and
+       16 (covered now).
+   * - E3
+     - With a vdd/R reference Icp R1 follows vdd, so rows on Icp R1 alone or on Icp Kvco / N
+       would fail good parts.
+     - minor
+     - Rows on Icp R1 / vdd and on Icp R1 Kvco / N.
+     - ``pump`` row ``pump_reference`` and the ``model`` bench's ``loop_gain_ratio``, which
+       carries R1 (covered now).
+   * - E4
+     - Two 512-cycle windows take 3.41 us, and the third window and the coarse steps lengthen
+       lock further.
+     - minor (stretch row)
+     - Budget line corrected, and the search after a coarse step starts again from the end band's
+       side.
+     - ``model/altone/lock_time.py`` counts the three calibration windows, the proof of lock and
+       each coarse step taken; ``lock_time`` stays a missed stretch row.
    * - E5
      - The loop's CPU line left no room for its settling run at the 5 ps step.
      - minor
@@ -300,3 +373,49 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - The settling run's new length is in the ``loop`` bench. The larger step with the detector's
        pass gates replaced and tighter charge tolerance is recorded in the failure note on the
        larger loop step. The CPU by bench against its line is in the design note "CI time".
+   * - L1
+     - Four exact 64-cycle windows pass a free-running clock within 0.39%, so a dead pump 0.3%
+       off gave five READY pulses in 100 us with ``cal_fail`` never set.
+     - serious
+     - READY waits for a proof: the accumulated difference within 1 for 4096 reference cycles.
+       Restarts are counted and a second one ends in a failed state with ``cal_fail``.
+     - ``logic`` bench cases with a dead pump at 0.05%, 0.2% and 0.3% off target: READY never
+       rises and ``cal_fail`` is set (covered now).
+   * - L2
+     - The tone register accepts words by the ideal biquad's 0 < ab < 4, while the RTL's 15-bit
+       datapath overloads long before, and the check of refused words compares Python constants.
+     - serious
+     - A bound on b and amplitude together that the RTL holds, and the RTL tone run at the
+       boundary words.
+     - ``rtl/control_registers.sv`` holds a table of the largest clean amplitude by shift and b;
+       the ``logic`` bench runs ``tb/tone_word_tb.sv`` at six boundary words and writes the
+       refused ones while each runs. A loosened bound in a scratch copy failed 21 checks, as
+       recorded in the design note "Logic bench" (covered now).
+   * - L3
+     - In test mode a loss of lock leaves the MASH running, so ``p`` can be captured mid-change
+       while fb_clk slips, and the switch of ``p`` around the calibration has the same hazard.
+     - minor
+     - The tone runs only while locked, and ``p`` passes through a handshake into fb_clk whenever
+       the loop is open.
+     - ``rtl/p_register.sv``, and the ``logic`` bench's test-mode slip case that checks every
+       captured ``p`` (covered now).
+   * - L4
+     - A band override written after READY moves the band of the running loop.
+     - minor
+     - Override writes refused while the loop is closed in mission mode.
+     - ``logic`` bench cases writing the band, ``hr`` and icp overrides after READY (covered now).
+   * - L5
+     - The 50 ps edge-sweep case cannot fail: with the Gray sample moved to the rising edge it
+       still passes.
+     - minor
+     - Lock re-acquired at several static errors in test mode with the tone on, and the RTL's own
+       icp pick checked.
+     - ``logic`` bench case ``test_mode_relock_at_static_errors``. With the sample moved to the
+       rising edge in a scratch copy it failed, as recorded in the design note "Logic bench"
+       (covered now).
+   * - L6
+     - ``kv`` returns to 00 and the loop closes 18 cycles later with vctrl 7 mV below vmid.
+     - minor
+     - The three counts end at vmid, with a settle wait before the loop closes.
+     - Every ``logic`` bench case checks vctrl within 1 mV of vmid when the loop closes (covered
+       now).
