@@ -574,6 +574,8 @@ wrdata vbh_noise.txt onoise_spectrum
 # The devices that connect a kicked node to a supply, at the terminal voltages of the cycle. Each group
 # is a copy with its node and its return held by sources, and the current into the node's source is
 # sensed. A pull-up group returns through vv, the header group feeds vv from vdd.
+# The header segments' gate buses sit as at hr = 10, gate1 passed from vbh and gate0 pulled to vdd.
+# The passes' own noise on the buses is left out.
 proc ring_noise_deck {phases vctrl vbh} {
     global supplies vdd
     set header_line [lindex $phases 0]
@@ -587,7 +589,8 @@ proc ring_noise_deck {phases vctrl vbh} {
             }
             set group ${from}_$return
             lappend groups $group
-            set mapping [dict create $from ${group}_node vss 0 vdd vdd_hold vctrl gate_vctrl vbh gate_vbh start 0]
+            set mapping [dict create $from ${group}_node vss 0 vdd vdd_hold vctrl gate_vctrl vbh gate_vbh start 0 \
+                gate0 vdd_hold gate1 gate_vbh]
             foreach node $nodes {
                 if {$node ne $from && ![dict exists $mapping $node]} {
                     dict set mapping $node [expr {$node eq $return ? "${group}_return" : "gate_$node"}]
