@@ -10,7 +10,9 @@ The open loop is
 
 with Kvco in Hz/V, Z(s) the control voltage per pump current of the exact network (R1, C1, C2, R3, C3 at the corner), and half a reference period of delay for the detector's sampling. The closed-loop phase transfer is T = L / (1 + L). The bandwidth is the highest frequency at which |T| is still 1/sqrt(2), and the phase margin is 180 degrees plus the phase of L where |L| = 1. The phase of L is summed from its factors, so it never wraps.
 
-We compute both at every mission N from 11 to 16. At each N the pump current is the measured current at the code that the gain calibration picks (`altone.calibration.icp_code(D, N)`), with D the count difference of the two calibration windows. Where the bench measured Kvco and the counts at that N in its own band (`per_n`), those serve. Elsewhere the values at the lock point (N = 16) stand in, and `bandwidth_n_measured` counts the ratios that had their own measurement.
+We compute both at every mission N from 11 to 16. At each N the pump current is the measured current at the code that the gain calibration picks from its three counts at vmid - 60 mV, vmid and vmid + 60 mV (`altone.calibration.icp_code_from_counts`, the logic's rule). Where the bench measured Kvco and the counts at that N in its own band (`per_n`), those serve. Elsewhere the values at the lock point (N = 16) stand in, moved by the difference of the two target counts (128 N) so that the rule sees the same chord, curvature and lock point, and `bandwidth_n_measured` counts the ratios that had their own measurement.
+
+Where the parameters hold the pump currents of a mismatch seed run at the picked code (`icp_seeds_a`), the bandwidth and margin over N are computed again with every pump current scaled to the seed run's mean less and plus three sigma. `bandwidth_3sigma_mhz` is whichever of the lowest (at the low extreme) and the highest (at the high extreme) lies nearer its limit, and `phase_margin_3sigma_deg` the smallest margin of both.
 
 The bandwidth row has a lower and an upper limit (4 and 14 MHz), so `bandwidth_mhz` is whichever of the lowest and highest bandwidth over N lies nearer its own limit, measured in MHz (the lowest on a tie). Both ends are printed as well. The phase margin row takes the smallest margin over N.
 
@@ -103,10 +105,13 @@ It prints one `name = value` line for each figure, and ends with `model_cpu_s`. 
 
 | Figure | Unit | Meaning |
 |---|---|---|
-| cal_difference, cal_fail | | count difference D at the lock point, and whether the calibration fails there |
-| kvco_over_n_hz_per_v | Hz/V | what the calibration measures, -D 4 f_ref / (512 x 0.12 V) / N |
+| cal_difference, cal_slope_counts, cal_fail | | chord D of the counts at vmid -+ 60 mV, the rule's slope at its predicted lock point, and whether the calibration fails there |
+| kvco_over_n_hz_per_v | Hz/V | what the calibration measures, -slope 4 f_ref / (512 x 0.12 V) / N |
 | icp_code, icp_ua | , uA | calibrated code at the lock point and its measured current |
-| loop_gain_ratio | | Icp \|Kvco\| / N against 30 uA x 2.0 GHz/V / 16 |
+| loop_gain_ratio | | Icp R1 \|Kvco\| / N against 30 uA x 8.5 kohm x 2.0 GHz/V / 16 |
+| icp_code_count_off_min, _max, loop_gain_ratio_count_off_min, _max | | the rule's pick and the loop gain with one of the three counts one off, lowest and highest gain |
+| icp_seeds, icp_seed_sigma_pct | , % | seeds of the pump current run and its sigma against its mean |
+| bandwidth_3sigma_min_mhz, _max_mhz, bandwidth_3sigma_mhz, phase_margin_3sigma_deg | MHz, deg | over N with the pump current at the mean less and plus 3 sigma |
 | bandwidth_nN_mhz, phase_margin_nN_deg, icp_code_nN | MHz, deg | each mission N |
 | bandwidth_min_mhz, bandwidth_max_mhz, bandwidth_mhz | MHz | lowest, highest, and the one nearer its limit |
 | phase_margin_deg | deg | smallest over N |
