@@ -5,7 +5,7 @@ The detector compares rising edges of ref and fb and drives a current-steering p
 | File | Subcircuit ports | Transistors |
 |---|---|---|
 | blocks/pfd.sp | pfd ref fb up upb dn dnb vdd vss | 92 |
-| blocks/cp.sp | cp up upb dn dnb cal vmid ibias icp0 icp1 icp2 icp3 out dump amp_in vdd vss | 169 |
+| blocks/cp.sp | cp up upb dn dnb cal vmid ibias icp0 icp1 icp2 icp3 out dump amp_in vdd vss | 89 |
 | blocks/cp_amp.sp | cp_amp inp out ibias vdd vss | 29 |
 | blocks/lpf.sp | lpf in out vss | none (5 R and C) |
 
@@ -28,7 +28,7 @@ Each output is made twice. The true output passes two inverters, and the complem
 
 ## Pump
 
-The pump receives 10 uA from the bias's vdd/R reference in a diode, whose mirror feeds 30 uA into a PMOS reference. The source branch is a plain mirror of that reference and sets Icp. Icp is 15 uA plus 5 uA a code step at 0.70 V and rscale 1, from a 15 uA base segment and segments of 5, 10, 20 and 40 uA for icp0 to icp3, so the codes run from 15 to 90 uA, and every code follows vdd / R with the bias. The input mirror is two 16-deep nmos_lvt stacks (16 and 48 fins), and the PMOS reference, the segments and the replica units are 6-deep stacks at one density (5 uA for 12 fins), so that the current at code 3 has a sigma under 3% with mismatch (see the Bias note, section Matching). The segments are switched at their gates so that no switch sits in the current path.
+The pump receives 10 uA from the bias's vdd/R reference in a diode, whose mirror feeds 30 uA into a PMOS reference. The source branch is a plain mirror of that reference and sets Icp. Icp is 15 uA plus 5 uA a code step at 0.70 V and rscale 1, from a 15 uA base segment and segments of 5, 10, 20 and 40 uA for icp0 to icp3, so the codes run from 15 to 90 uA, and every code follows vdd / R with the bias. Every current device is a stack of two over an ideal source resistor, at 32 fins for each 5 uA: 0.12 V across the resistors of the nmos_lvt input mirror, 0.1 V across those of the pmos_rvt reference, segments and replica source, and 60 mV across those of the nmos_slvt sinks, which must still reach 0.15 V at code 15. The current at code 3 then has a sigma under 2% with mismatch (see the Bias note, section Matching). The source devices are rvt because the segments that are off leak at 125 C. The segments are switched at their gates so that no switch sits in the current path.
 
 The sink gates are driven by an error amplifier. A replica of one source unit and one sink unit, joined through copies of the steering switches, is held at the voltage of `out`, so the sink matches the source wherever vctrl sits in its window. The error amplifier is compensated by 0.2 pF and 10 k between its output and the replica node.
 
@@ -38,51 +38,47 @@ While `cal` is high both gate buses are pulled off, `dump` is shorted to `out`, 
 
 ### Currents
 
-From the `pump` bench (`signoff sim signoff/altone.toml pump --corner NAME`, with `--at` for the crossings) at commit 7a903f0 (fast_cold at 7301e32, whose start-up deck retries at 0.2 ns), schematic. Runs shared a core two at a time, so their CPU is higher than alone. `out` and `dump` are held at the same voltage by two sources, UP is on, and the sink current is read at `out` and the idle source current at `dump`. Each code's current is the mean of sink and source at 0.275 V.
+From the `pump` bench (`signoff sim signoff/altone.toml pump --corner NAME`) at commit 3f4a1b5, scratch runs, schematic. `out` and `dump` are held at the same voltage by two sources, UP is on, and the sink current is read at `out` and the idle source current at `dump`. Each code's current is the mean of sink and source at 0.275 V.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical (uA) | 15.11 | 20.13 | 25.15 | 30.16 | 35.17 | 40.18 | 45.18 | 50.19 | 55.18 | 60.17 | 65.16 | 70.15 | 75.13 | 80.11 | 85.09 | 90.06 |
-| slow_hot (uA) | 12.18 | 16.17 | 20.14 | 24.13 | 28.09 | 32.07 | 36.04 | 40.02 | 43.93 | 47.91 | 51.86 | 55.84 | 59.75 | 63.73 | 67.67 | 71.65 |
-| fast_cold (uA) | 19.85 | 26.46 | 33.06 | 39.65 | 46.24 | 52.82 | 59.40 | 65.97 | 72.53 | 79.09 | 85.65 | 92.20 | 98.75 | 105.29 | 111.83 | 118.36 |
-| slow and cold (uA) | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - | - |
-| fast and hot, 0.665 V (uA) | 18.66 | 24.72 | 30.77 | 36.84 | 42.85 | 48.91 | 54.94 | 61.01 | 66.94 | 72.99 | 79.00 | 85.05 | 90.99 | 97.04 | 103.03 | 109.08 |
-| slow, R and C at 0.8 (uA) | 16.99 | 22.57 | 28.14 | 33.72 | 39.25 | 44.82 | 50.36 | 55.92 | 61.39 | 66.93 | 72.44 | 77.97 | 83.42 | 88.93 | 94.40 | 99.90 |
-| fast, R and C at 1.2 (uA) | 13.41 | 17.88 | 22.34 | 26.80 | 31.26 | 35.71 | 40.16 | 44.61 | 49.05 | 53.50 | 57.94 | 62.38 | 66.81 | 71.25 | 75.68 | 80.11 |
+| typical (uA) | 14.54 | 19.34 | 24.13 | 28.92 | 33.71 | 38.49 | 43.27 | 48.05 | 52.82 | 57.59 | 62.36 | 67.13 | 71.88 | 76.64 | 81.40 | 86.15 |
+| slow_hot (uA) | 12.98 | 16.83 | 20.68 | 24.53 | 28.36 | 32.20 | 36.04 | 39.88 | 43.67 | 47.51 | 51.33 | 55.17 | 58.96 | 62.79 | 66.60 | 70.43 |
+| fast_cold (uA) | 18.75 | 24.99 | 31.23 | 37.45 | 43.68 | 49.90 | 56.11 | 62.33 | 68.53 | 74.74 | 80.94 | 87.14 | 93.33 | 99.52 | 105.70 | 111.88 |
 
-Every code is monotonic. At typical every code is within 1% of 15 + 5 code uA. Elsewhere the codes follow vdd / R with the reference (0.95 / 1.2 = 0.79 of nominal at slow_hot, 1.05 / 0.8 = 1.31 at fast_cold), so Icp R1 / vdd, and with the calibration the loop gain, holds.
+Every code is monotonic. At typical the codes are 3.1% to 4.3% below 15 + 5 code uA, because the trim of `rref` centres Icp R1 / vdd over the corners (Bias note, section Results). Elsewhere the codes follow vdd / R with the reference, so Icp R1 / vdd, and with the calibration the loop gain, holds. At slow_hot code 0 lies 5.8% above half of code 3, because the leakage of the segments that are off is a larger part of a small current.
 
 ### Reference and seeds
 
 The bench's seed run places the bias, the pump and the amplifier at code 3 with the ring's own header devices on vbh, and finds one operating point without mismatch and one for each of seeds 1 to 20, whose thresholds are drawn for the instance paths `xbias`, `xcp` and `xamp`. The pump current is the mean of sink and source at 0.275 V, and the header current is the current of the ring's main header devices (`nmain_a`, `nmain_b`), which take a supply of their own. `model/altone/current_spread.py` gives the mean, the sample sigma and the 3-sigma extremes. Icp R1 / vdd is taken from the operating point without mismatch, with R1 the filter's 8.5 k at the corner's rscale. The start-up deck is described in the Bias note.
 
-| Figure, `pump` bench, schematic | typical | slow_hot | fast_cold | slow and cold | fast and hot, 0.665 V | slow, R and C at 0.8 | fast, R and C at 1.2 |
-|---|---|---|---|---|---|---|---|
-| worst mismatch at code 15, 0.15 to 0.40 V (%) | 0.51 | 2.31 | 0.28 | - | 1.94 | 4.55 | 0.28 |
-| offset step (mV) | 0.063 | 0.104 | 0.071 | - | 0.165 | 0.116 | 0.053 |
-| step between the levels (mV) | 120.02 | 114.05 | 126.03 | - | 114.13 | 113.84 | 126.00 |
-| settling within 1 mV (ns) | 48.2 | 137.3 | 27.1 | - | 54.5 | 108.4 | 51.7 |
-| Icp at code 3 without mismatch (uA) | 30.16 | 24.13 | 39.65 | - | 36.84 | 33.72 | 26.80 |
-| Icp R1 / vdd | 0.3662 | 0.3701 | 0.3668 | - | 0.3767 | 0.3448 | - |
-| its error against 0.3643 (%) | 0.54 | 1.61 | 0.69 | - | 3.41 | 5.36 | - |
-| Icp at code 3 over 20 seeds, mean (uA) | 30.15 | 24.12 | 39.64 | 23.41 | 36.81 | 33.70 | 26.78 |
-| its sigma (%) | 2.62 | 2.17 | 2.96 | 3.07 | 2.19 | 1.90 | 3.30 |
-| 3-sigma low / high (uA) | 27.79 / 32.52 | 22.54 / 25.69 | 36.12 / 43.16 | 21.26 / 25.57 | 34.39 / 39.23 | 31.77 / 35.62 | 24.13 / 29.44 |
-| main header current without mismatch (uA) | 1140.5 | 971.147 | 1307.26 | 846.439 | 1464.72 | 1506.77 | 753.905 |
-| main header current over 20 seeds, mean (uA) | 1147.31 | 973.71 | 1324.82 | 856.91 | 1468.46 | 1508.54 | 767.43 |
-| its sigma (%) | 1.43 | 0.59 | 3.21 | 2.89 | 0.59 | 0.28 | 3.98 |
-| 3-sigma low / high (uA) | 1098.05 / 1196.56 | 956.43 / 990.99 | 1197.28 / 1452.37 | 782.51 / 931.31 | 1442.39 / 1494.52 | 1495.92 / 1521.17 | 675.74 / 859.12 |
-| branches not started | 0 | 0 | 0 | - | 0 | 0 | - |
-| bias power (uW) | 75.1 | 69.6 | 89.8 | - | 106.1 | 118.2 | - |
-| pump and amplifier power (uW) | 145.1 | 110.0 | 200.4 | - | 168.0 | 152.5 | - |
-| CPU of the seed run (s) | 13.1 | 10.7 | 10.6 | 133.2 | 10.9 | 12.2 | 145.8 |
-| CPU of the bench (s) | 81.4 | 64.0 | 402.9 | - | 56.6 | 70.5 | - |
+| Figure, `pump` bench, schematic, commit 3f4a1b5 | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| worst mismatch at code 15, 0.15 to 0.40 V (%) | 0.25 | 0.40 | 0.18 |
+| offset step (mV) | 0.059 | 0.329 | 0.063 |
+| step between the levels (mV) | 120.02 | 114.28 | 126.03 |
+| settling within 1 mV (ns) | 48.6 | 124.4 | 27.4 |
+| Icp at code 3 without mismatch (uA) | 28.92 | 24.53 | 37.45 |
+| Icp R1 / vdd | 0.3512 | 0.3762 | 0.3465 |
+| its error against 0.3643 (%) | -3.59 | +3.27 | -4.88 |
+| Icp at code 3 over 20 seeds, mean (uA) | 28.92 | 24.49 | 37.45 |
+| its sigma (%) | 1.62 | 1.49 | 1.63 |
+| 3-sigma low / high (uA) | 27.52 / 30.33 | 23.40 / 25.59 | 35.62 / 39.29 |
+| main header current without mismatch (uA) | 1146.5 | 974.3 | 1326.5 |
+| main header current over 20 seeds, mean (uA) | 1150.04 | 975.37 | 1335.63 |
+| its sigma (%) | 1.06 | 0.45 | 2.28 |
+| 3-sigma low / high (uA) | 1113.29 / 1186.80 | 962.34 / 988.40 | 1244.11 / 1427.15 |
+| branches not started | 0 | 0 | 0 |
+| bias power (uW) | 83.5 | 79.1 | 98.4 |
+| pump and amplifier power (uW) | 131.4 | 101.8 | 179.9 |
+| CPU of the seed run (s) | 5.3 | 5.4 | 5.8 |
+| CPU of the bench (s) | 21.5 | 17.4 | 26.9 |
 
-- The rows on the two sigmas, on Icp R1 / vdd and on start-up hold at typical and slow_hot. At fast_cold the header current's sigma is 3.21%, above its 3% (failure note "Header current spread above 3% at fast_cold").
-- At the crossings, which CI does not run, the bench at fast with R and C at 1.2 stopped in its start-up deck (ngspice ended the 0.2 ns retry without a run), after its seed run and codes, and slow and cold did not finish its code deck in time. Otherwise fast and hot at 0.665 V gives a pump current sigma of 2.19%, a header sigma of 0.59% and an Icp R1 / vdd error of 3.41%; slow with R and C at 0.8 gives a pump current sigma of 1.90%, a header sigma of 0.28% and an Icp R1 / vdd error of 5.36%. The runs slow and cold and fast with R and C at 1.2 did not finish in time and are not in the table.
-- Icp R1 / vdd lies within 0.54% to 5.36% of its design value in every finished run, against the 0.58 to 1.72 times nominal of the constant-gm pump (failure note "Pump current follows the bias at the crossed corners").
-- The lowest and highest pump currents come from seeds 5 and 16 at every run, and the header's extremes mostly from seeds 7 and 18.
-- The bench's CPU (`cpu_s`) counts every deck and the seed run's Python. Over the three corners it is 548 s against the pump's line of 3 CPU-minutes (failure note "Pump bench over its CPU line").
+- Every row of the bench holds at the three corners.
+- The bench takes 65.8 CPU-s over the three corners, inside the pump's line of 3 CPU-minutes. The stacked build took 548 (failure note "Pump bench over its CPU line").
+- The crossings were not run with this build. With the stacked build they gave Icp R1 / vdd errors up to 5.36% and sigmas above 3% at slow and cold and at fast with R and C at 1.2. Icp R1 / vdd now spreads by 8% over the three corners, so the crossings are the place where it may miss (failure note "Bias and pump on degenerated mirrors").
+- The lowest and highest pump currents come from seeds 9 or 20 and 12, and the header's extremes from seeds 12 and 13, at every corner.
+- The bench's CPU (`cpu_s`) counts every deck and the seed run's Python.
 
 ## Amplifier
 
@@ -103,7 +99,7 @@ The calibration holds vctrl at vmid + 60 mV and then at vmid - 60 mV (vmid is de
 
 The `pump` bench measures both with `cal` high, the pump, filter and bias on transistors, and the ring's own header devices as load (the 60-fin fine device on vctrl under its 320-fin limiter pair and the two 600-fin main devices on vbh, copied from the bench netlist with the ring's 1 pF on vv and a resistor of 400 ohm times rscale for the ring's current). The offset is vctrl less vmid at an operating point at each level. The settling run starts at vmid + 60 mV, steps kv to vmid - 60 mV (the larger of the two steps), and takes the last time vctrl leaves a 1 mV band around its final value.
 
-The table below is from the bench with the constant-gm pump reference. The present offset step, step and settling are in the table under Reference and seeds (slow_hot now settles in 137 ns).
+The table below is from the bench with the constant-gm pump reference. The present offset step, step and settling are in the table under Reference and seeds (slow_hot now settles in 124 ns).
 
 | Figure, `pump` bench, schematic | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -120,13 +116,13 @@ From an empty filter with `cal` high and kv = 00, vctrl comes within 1 mV of vmi
 
 ### Crossed corners and wire loads
 
-The calibration figures at the crossings are in the table under Reference and seeds. The doubled wire loads (`--at cwire=0.3e-15`) were not run with the present pump and bias.
+The crossings and the doubled wire loads (`--at cwire=0.3e-15`) were not run with the present pump and bias.
 
 ### Using the checks in other benches
 
 `benches/pump_decks.tcl` holds `pump_checks {dir header netlist kit}`, which writes two plain ngspice decks into `dir`, runs them through the bench runner, and returns a dict with `mismatch_pct`, `icp_ua` (16 means at 0.275 V), `offset_step_mv`, `step_mv` and `settle_ns`. `kit` must hold INVx1_ASAP7_75t_R, TIEHIx1_ASAP7_75t_R and TIELOx1_ASAP7_75t_R. A deck that fails, a missing file or a waveform that has not settled raises an error. The figures come from `model/altone/pump.py`, which `tests/test_pump.py` checks. `benches/pump.tcl` is the `pump` bench that prints them, with the runner's CPU tally.
 
-`pump_seed_currents {dir header netlist kit code seeds}` runs the seed run of the bias, the pump and the amplifier at one code and returns a dict with `icp_ua` (one current a seed, the mean of sink and source at 0.275 V), `header_ua` (the ring's main header current a seed) and `cpu_s`. It runs operating points only: one without mismatch, whose node voltages start every seed deck, and one a seed, with the thresholds of `xbias`, `xcp` and `xamp` drawn by `model/altone/threshold_draws.py` for those instance paths, which are the `pfdcp` bench's paths as well. It prints `pump_seeds_cpu_s`, the CPU of every ngspice and Python child it ran, about 9 s for 20 seeds at typical. It leaves `bias_nominal.log` (the currents and the bias and pump power without mismatch), `bias_seedK.sp` and `bias_seedK.spice` in `dir`, so a caller that runs other decks there must not use those names. A bench that wants the currents at the 3-sigma extremes takes the spread from `model/altone/current_spread.py`:
+`pump_seed_currents {dir header netlist kit code seeds}` runs the seed run of the bias, the pump and the amplifier at one code and returns a dict with `icp_ua` (one current a seed, the mean of sink and source at 0.275 V), `header_ua` (the ring's main header current a seed) and `cpu_s`. It runs operating points only: one without mismatch, whose node voltages start every seed deck, and one a seed, with the thresholds of `xbias`, `xcp` and `xamp` drawn by `model/altone/threshold_draws.py` for those instance paths, which are the `pfdcp` bench's paths as well. It prints `pump_seeds_cpu_s`, the CPU of every ngspice and Python child it ran, about 5 s for 20 seeds at typical. It leaves `bias_nominal.log` (the currents and the bias and pump power without mismatch), `bias_seedK.sp` and `bias_seedK.spice` in `dir`, so a caller that runs other decks there must not use those names. A bench that wants the currents at the 3-sigma extremes takes the spread from `model/altone/current_spread.py`:
 
 ```
 set currents [pump_seed_currents $dir $header $netlist $kit 3 {1 2 3 ... 20}]
