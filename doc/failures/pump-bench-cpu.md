@@ -24,4 +24,4 @@ At commit 7a903f0 the bench took 81.4, 64.0 and 402.9 CPU-s at typical, slow_hot
 
 `signoff sim signoff/altone.toml pump` at typical and fast_cold (commits 7d4f0d7 and c68f77b), and scratch copies of the code deck.
 
-With the degenerated bias and pump of commit 3f4a1b5 (148 transistors against about 360) the bench takes 21.5, 17.4 and 26.9 CPU-s at typical, slow_hot and fast_cold, 65.8 over the three corners, and every code point converges without the long stepping.
+With the degenerated bias and pump of commit 3f4a1b5 (148 transistors against about 360) the bench takes 21.5, 17.4 and 26.9 CPU-s at typical, slow_hot and fast_cold, 65.8 over the three corners.
