@@ -92,6 +92,17 @@ Schematic, from the `pump` bench at commit 3f4a1b5 (`signoff sim signoff/altone.
 - The first build's sigmas were 35% for the pump current and 41% for the header current (design review D1), and the stacked build's 2.62% to 2.96% and 0.59% to 3.21%.
 - The bias draws 84 uW at typical, inside its 0.1 mW line, because the core's current doubled but every mirror now runs at about 10 uA.
 
+## CPU in the transient decks
+
+Every transient deck that holds the bias and the pump evaluates all of their devices at every time step, so the device count is the CPU that the loop, pfdcp, model and osc benches pay. We ran two such decks with this bias and pump and again with the first build's (commit 8281d9e), each variant on its own core at the same time, and a second time with the cores swapped. Both variants of a deck start from a `.nodeset` of their own operating point, as the `pfdcp` seed decks do.
+
+| Deck (scratch copies, typical) | this bias and pump (CPU-s) | first build's bias and pump (CPU-s) |
+|---|---|---|
+| `pfdcp` seed 1 first run, 6.8 ns at 40 ps, without mismatch | 7.53, 8.85 | 8.61, 8.71 |
+| `pump` start-up deck, 0.8 us from a 0 V supply | 5.30, 4.43 | 5.05, 4.67 |
+
+The means are 8.19 against 8.66 CPU-s and 4.87 against 4.86 CPU-s, so the matched bias and pump cost no more than the first build's, within the spread between the two cores. Both variants of the `pfdcp` deck took 607 and 609 time points. Without the `.nodeset` the new deck spends 5.8 s on its operating point against 1.8 s, which the benches avoid by their guesses. The deep-stack build cost about 40% more in the `pfdcp` seed decks (failure note "Deep-stack bias and pump too slow for the transient decks").
+
 ## Start-up and stability
 
 The bench's start-up deck ramps every supply from 0 V over 200 ns with `start` high until 0.5 us, as in reset, and reads the pump current, the ring's main header current, ibias_cp and ibias_amp at 0.8 us. Each must lie within 2% of the operating point's, and none missed at the three corners (commit 3f4a1b5). The crossings were not run with this bias. The deck runs again at a shorter step when the kit cells stall it near 0.25 V of supply (`step_retries`, once at typical and at fast_cold).

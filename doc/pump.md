@@ -217,7 +217,7 @@ Every seed deck found its operating point by plain Newton at both crossings. At 
 
 Not covered by the bench: the `cal` precharge from an empty filter, which the removed check ran at typical (within 20 mV of vmid in 0.38 us and within 5 mV in 0.76 us), the reset pulse widths and the block's power (the `loop` bench prints the whole loop's power). The kit cells and the ideal filter components carry no mismatch.
 
-With the vdd/R reference and the stacked bias and pump (`signoff sim signoff/altone.toml pfdcp --corner typical`, commit 7301e32, schematic) both rows hold at typical: the worst static phase error is -6.43 ps (seed 4) and the worst spur -82.5 dBc, with the lock in band 6 at 0.264 V and Kvco -2.215 GHz/V. The bench took 410.6 CPU-s (ring runs 107.4, seed runs 289.8) against 225.1 before, while sharing its core with a pump run. The other corners were not run.
+With the degenerated bias and pump (`signoff sim signoff/altone.toml pfdcp --corner typical`, commit 3f4a1b5, scratch run, schematic) both rows hold at typical: the worst static phase error is -10.96 ps (seed 1) and the worst spur -80.29 dBc (seed 1), with the lock in band 6 at 0.2755 V and Kvco -2.663 GHz/V. No seed needed a third run. The bench took 229.5 CPU-s (ring runs 39.1, seed runs 183.0) against 225.1 with the first build's bias and 410.6 with the stacked one. The other corners were not run. With the stacked bias the same run gave -6.43 ps (seed 4) and -82.5 dBc at commit 7301e32.
 
 ### Running a deck by hand
 
