@@ -3,7 +3,7 @@
 * CONSTANT-GM CORE
 * Two copies of the first build's core in parallel, 20 uA. The pair's threshold error works
 * against I rs alone, so nn1 and nn2 are stacks at the first build's density.
-nn1_0 nbias nbias n1_m0 vss nmos_lvt l=20n nfin=32 $ 8 deep at 2.5 uA an equivalent fin, 0.94 mV
+nn1_0 nbias nbias n1_m0 vss nmos_lvt l=20n nfin=32 $ 8 deep at 5 uA an equivalent fin, 0.94 mV
 nn1_1 n1_m0 nbias n1_m1 vss nmos_lvt l=20n nfin=32
 nn1_2 n1_m1 nbias n1_m2 vss nmos_lvt l=20n nfin=32
 nn1_3 n1_m2 nbias n1_m3 vss nmos_lvt l=20n nfin=32
@@ -35,7 +35,7 @@ nkick pbias kick nbias vss nmos_lvt l=20n nfin=1 $ injects core current while de
 * The amplifier holds rref at tap_mid, 0.393 of vdd, so the pump and amplifier currents follow
 * vdd / R. Each PMOS has 0.2 V across its source resistor, which the threshold error of a
 * weakly inverted 128-fin device (1.3 mV) moves by about 0.6%, and which keeps gate low enough
-* for the amplifier to reach at slow_hot. rvt lowers gate by a further 0.1 V for the same reason.
+* for the amplifier to reach at slow_hot. rvt lowers gate further for the same reason.
 rref rref vss {28.45k*rscale}
 nref rref gate ref_source vdd pmos_rvt l=20n nfin=128 $ 10 uA into rref
 ncp ibias_cp gate cp_source vdd pmos_rvt l=20n nfin=128 $ copy, 10 uA to the pump
@@ -45,19 +45,18 @@ rcp_source vdd cp_source {20k*rscale}
 ramp_source vdd amp_source {20k*rscale}
 
 * Reference amplifier
-nrtail rtail pbias rtail_source vdd pmos_lvt l=20n nfin=4 $ about 10 uA, little drop for the pair's headroom at slow_hot
+nrtail rtail pbias rtail_source vdd pmos_lvt l=20n nfin=4 $ 5 to 10 uA, little drop for the pair's headroom at slow_hot
 rrtail vdd rtail_source {3k*rscale}
 * Pair two deep for output resistance, 0.77 mV. rvt lifts rtail, and with it the
-* highest level that gate reaches, above the 0.45 V that nref needs at slow_hot.
+* highest level that gate reaches, above the level that nref needs at slow_hot.
 nrinp_0 rdrain rref rinp_m0 vdd pmos_rvt l=20n nfin=192
 nrinp_1 rinp_m0 rref rtail vdd pmos_rvt l=20n nfin=192
 nrinn_0 gate tap_mid rinn_m0 vdd pmos_rvt l=20n nfin=192
 nrinn_1 rinn_m0 tap_mid rtail vdd pmos_rvt l=20n nfin=192
-* rbalance lifts the diode side's drain to about the level of gate, which removes most of the
+* rbalance lifts the diode side's drain toward the level of gate, which removes most of the
 * systematic offset of this single stage.
 rbalance rdrain rmirror {33k*rscale}
 * Mirror load with 60 mV across each source resistor, which halves its share of the offset
-* and still lets gate fall to about 0.15 V at slow_hot.
 nrload_d rmirror rmirror rload_dsource vss nmos_lvt l=20n nfin=64
 nrload_o gate rmirror rload_osource vss nmos_lvt l=20n nfin=64
 rrload_d rload_dsource vss {12k*rscale}
@@ -65,7 +64,7 @@ rrload_o rload_osource vss {12k*rscale}
 ccomp gate vdd {1p*cscale} $ dominant pole, returned to vdd like the gate
 
 * HEADER REFERENCE
-* nnref copies nn2 at twice its current with half of rs, so 76 mV of degeneration covers its
+* nnref copies nn2 at twice its current with about half of rs, so 76 mV of degeneration covers its
 * threshold error. npref sets vbh itself, and only its area helps: five deep at the first build's
 * density of 5 uA an equivalent fin.
 nnref_0 href nbias nref_m0 vss nmos_lvt l=20n nfin=96 $ 40 uA, equivalent 32 fins at nn2's density, 0.88 mV

@@ -36,7 +36,7 @@ The mirror is two single 128-fin devices, each over 6 k (0.12 V at 20 uA). The s
 
 `nnref` copies nn2 at twice its current: three deep of 96 fins (32 equivalent fins, nn2's density) over 1.98 k, about half of rs, so 76 mV of degeneration covers its 0.88 mV of threshold sigma. It sinks 40 uA from `npref`, five deep of 40 pmos_lvt fins, which is the first build's 8-fin device at 5 uA a fin. The ring's main header mirrors `npref`. Its gate reaches vbh through a 500 k, 20 pF low-pass (pole at 16 kHz, well below the 7 MHz loop bandwidth). The capacitor returns to vdd, so supply noise above the pole leaves the header's gate-source voltage unchanged. 1.98 k rather than 1.9 k keeps the ring's main header current within 2% of the first build's at the three corners.
 
-While `start` is high a pass device shorts the resistor and a second leg doubles the current into the capacitor. Its sink is two deep of 64 fins, at nnref's density, and its diode four deep of 32, at npref's density, so both legs see the same gate-source voltage and vbh does not step when `start` falls. The leg is switched at its gates.
+While `start` is high a transmission gate shorts the resistor and a second leg doubles the current into the capacitor. Its sink is two deep of 64 fins, at nnref's density, and its diode four deep of 32, at npref's density, so both legs see the same gate-source voltage and vbh does not step when `start` falls. The leg is switched at its gates.
 
 ## Matching
 
@@ -58,7 +58,7 @@ The sums are estimates. The seed run of the `pump` bench measures the whole and 
 
 ## vmid
 
-vmid comes from a resistor string across the supply with three taps, and one tap at a time reaches vmid through a transmission gate. The gates carry no DC current, because vmid drives only the amplifier's input gate in the pump, so neither their resistance nor rscale moves the levels. A 0.2 pF capacitor on vmid, with the string's 15 k at the taps, filters it at about 50 MHz.
+vmid comes from a resistor string across the supply with three taps, and one tap at a time reaches vmid through an nmos_slvt pass device, which every tap (below 0.36 V) leaves well on. The passes carry no DC current, because vmid drives only the amplifier's input gate in the pump, so neither their resistance nor rscale moves the levels. A 0.2 pF capacitor on vmid, with the string's 15 k at the taps, filters it at about 50 MHz.
 
 | kv1 kv0 | Tap | Fraction of vdd | At 0.700 V | At 0.665 V | At 0.735 V |
 |---|---|---|---|---|---|
