@@ -76,7 +76,22 @@ The bench's seed run places the bias, the pump and the amplifier at code 3 with 
 
 - Every row of the bench holds at the three corners.
 - The bench takes 65.8 CPU-s over the three corners, inside the pump's line of 3 CPU-minutes. The stacked build took 548 (failure note "Pump bench over its CPU line").
-- The crossings were not run with this build. With the stacked build they gave Icp R1 / vdd errors up to 5.36% and sigmas above 3% at slow and cold and at fast with R and C at 1.2. Icp R1 / vdd now spreads by 8% over the three corners, so the crossings are the place where it may miss (failure note "Bias and pump on degenerated mirrors").
+- At the crossings, which CI does not run, Icp R1 / vdd misses at slow and cold (-6.38%), and the start-up deck there reads the header current 2.7% below its operating point (failure note "Bias and pump on degenerated mirrors"). Every other row holds at the four crossings, as the table below gives.
+
+| Figure, `pump` bench, schematic, commit 3f4a1b5 | slow and cold | fast and hot, 0.665 V | slow, R and C at 0.8 | fast, R and C at 1.2 |
+|---|---|---|---|---|
+| worst mismatch at code 15, 0.15 to 0.40 V (%) | 0.21 | 0.32 | 0.43 | 0.15 |
+| offset step (mV) | 0.045 | 0.381 | 0.23 | 0.05 |
+| settling within 1 mV (ns) | 63.5 | 49.7 | 100.2 | 52.5 |
+| Icp at code 3 without mismatch (uA) | 22.24 | 37.71 | 35.11 | 25.19 |
+| Icp R1 / vdd, error against 0.3643 (%) | 0.3411, -6.38 | 0.3856, +5.85 | 0.3591, -1.43 | 0.3495, -4.05 |
+| sigma of Icp at code 3 over 20 seeds (%) | 1.82 | 1.46 | 1.77 | 1.63 |
+| main header current without mismatch (uA) | 846.9 | 1470.1 | 1505.1 | 777.0 |
+| sigma of the main header current (%) | 2.29 | 0.43 | 0.21 | 2.71 |
+| branches not started | 1 | 0 | 0 | 0 |
+| CPU of the bench (s) | 56.2 | 28.7 | 28.4 | 38.9 |
+
+The crossings are `--corner slow_hot --at temp=-40`, `--corner fast_cold --at temp=125 --at vdd=0.665`, `--corner slow_hot --at rscale=0.8 --at cscale=0.8` and `--corner fast_cold --at rscale=1.2 --at cscale=1.2`.
 - The lowest and highest pump currents come from seeds 9 or 20 and 12, and the header's extremes from seeds 12 and 13, at every corner.
 - The bench's CPU (`cpu_s`) counts every deck and the seed run's Python.
 
@@ -116,7 +131,7 @@ From an empty filter with `cal` high and kv = 00, vctrl comes within 1 mV of vmi
 
 ### Crossed corners and wire loads
 
-The crossings and the doubled wire loads (`--at cwire=0.3e-15`) were not run with the present pump and bias.
+The calibration figures at the crossings are in the second table under Reference and seeds. The doubled wire loads (`--at cwire=0.3e-15`) were not run with the present pump and bias.
 
 ### Using the checks in other benches
 

@@ -18,6 +18,8 @@ All are `pump` bench runs (scratch, one core each), schematic.
 - Every pump mirror two deep, at twice the fins: the pump current's sigma fell to 1.68% at typical, but the drift stayed at 7% (3.05 to 3.27). The resistor drops showed the segments within 2% of their diode, and the rest is leakage of the segments that are off at 125 C, about 1 uA at code 3 on the source side and 2 uA on the sink side.
 - rvt source devices took the drift to 5.3% (3.02 to 3.18). The slvt sinks stay, because lvt ones would need more gate voltage than the error amplifier gives at vctrl = 0.15 V.
 
+- At slow and cold (`--corner slow_hot --at temp=-40`) the start-up deck reads the header current 2.7% below its operating point at 0.8 us, against 2%. vbh sits 2.2 mV above href there and recovers through the filter's 10 us. A start leg that copies npref and nnref exactly (npref four deep of 32, the sink three deep of 96) gave the same 2.7%, with header sigmas of 1.11% at typical and 2.39% at fast_cold, and was not kept.
+
 ## Result
 
-The sizes of commit 3f4a1b5, with `rref` trimmed to 28.45 k to centre Icp R1 / vdd at -3.59%, +3.27% and -4.88% at typical, slow_hot and fast_cold. Pump current sigma 1.62%, 1.49%, 1.63%, header current sigma 1.06%, 0.45%, 2.28%, and the bench takes 21.5, 17.4 and 26.9 CPU-s. The residual spread of Icp R1 / vdd over the corners (8%, against 1.1% for the stacked build) leaves little margin at the crossings, which were not run.
+The sizes of commit 3f4a1b5, with `rref` trimmed to 28.45 k to centre Icp R1 / vdd at -3.59%, +3.27% and -4.88% at typical, slow_hot and fast_cold. Pump current sigma 1.62%, 1.49%, 1.63%, header current sigma 1.06%, 0.45%, 2.28%, and the bench takes 21.5, 17.4 and 26.9 CPU-s. The residual spread of Icp R1 / vdd over the corners (8%, against 1.1% for the stacked build) leaves little margin at the crossings. At slow and cold it is -6.38% and at fast and hot at 0.665 V +5.85% (`pump` bench at the crossings, scratch runs), so a trim of `rref` cannot bring both inside 6% with margin. The amplifier's offset at 125 C and the off segments' leakage are the two parts to attack next.
