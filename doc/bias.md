@@ -105,7 +105,7 @@ The means are 8.19 against 8.66 CPU-s and 4.87 against 4.86 CPU-s, so the matche
 
 ## Start-up and stability
 
-The bench's start-up deck ramps every supply from 0 V over 200 ns with `start` high until 0.5 us, as in reset, and reads the pump current, the ring's main header current, ibias_cp and ibias_amp at 0.8 us. Each must lie within 2% of the operating point's, and none missed at the three corners (commit 3f4a1b5). The crossings were not run with this bias. The deck runs again at a shorter step when the kit cells stall it near 0.25 V of supply (`step_retries`, once at typical and at fast_cold).
+The bench's start-up deck ramps every supply from 0 V over 200 ns with `start` high until 0.5 us, as in reset, and reads the pump current, the ring's main header current, ibias_cp and ibias_amp at 0.8 us. Each must lie within 2% of the operating point's, and none missed at the three corners and at three of the four crossings (commit 3f4a1b5). At slow and cold the header current reads 2.7% low, because vbh is still 2.2 mV above href at 0.8 us and recovers through the filter's 10 us (failure note "Bias and pump on degenerated mirrors"). The deck runs again at a shorter step when the kit cells stall it near 0.25 V of supply (`step_retries`, once at typical and at fast_cold).
 
 The stacked reference settled without overshoot after a 10 mV step on the bias's supply (scratch transient deck at commit 7d4f0d7). That deck was not run again for the degenerated reference. The `pump` bench's kv step settles vctrl in 48.6, 124.4 and 27.4 ns at typical, slow_hot and fast_cold with this bias.
 
