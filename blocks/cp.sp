@@ -16,10 +16,10 @@ nicp3b_n icp3b icp3 vss vss nmos_rvt l=20n nfin=1
 * REFERENCE MIRRORS
 * Every current device is a wide, weakly inverted stack of two over an ideal source resistor.
 * The drop across the resistor sets how far a threshold error moves the current, 0.12 V for the
-* input mirror, 0.1 V for the sources and 60 mV for the sinks, which must reach 0.15 V. Single
-* devices were tried first, and the drain-induced shift over the 0.1 to 0.15 V between the drains
-* of diode and copy moved Icp by 8% at slow_hot. The PMOS devices are rvt because the segments
-* that are off leak at 125 C, and lvt ones added about 1 uA to Icp there.
+* input mirror, 0.1 V for the sources and 60 mV for the sinks, which must reach 0.15 V. The
+* stacks keep the drain-induced shift low, because diode and copy sit 0.1 to 0.15 V apart at
+* their drains, and single devices moved Icp by 8% at slow_hot. The PMOS devices are rvt because
+* the segments that are off leak at 125 C, and lvt ones added about 1 uA to Icp there.
 ninput_diode_0 ibias ibias input_diode_m vss nmos_lvt l=20n nfin=128 $ 10 uA from the bias
 ninput_diode_1 input_diode_m ibias input_source vss nmos_lvt l=20n nfin=128
 rinput input_source vss {12k*rscale}

@@ -20,9 +20,9 @@ Matching comes from source degeneration wherever a mirror copies a current. A mi
 
 An amplifier holds `rref` at the middle tap of the vmid string (0.393 of vdd) across 28.45 k times rscale, and the PMOS that feeds `rref` is copied to ibias_cp and ibias_amp. The pump current therefore follows vdd / R, and Icp R1 / vdd holds over R, vdd and temperature. Its design value is 30 uA times 8.5 k over 0.7 V, 0.3643, at code 3. Icp itself follows vdd / 0.7 and 1 / rscale on purpose, because the calibration's kv step is a fraction of vdd as well, so the calibrated Icp R1 Kvco / N follows neither R nor vdd. The tap feeds only a gate, so the string's divider ratio sets the level.
 
-The reference PMOS and its two copies are single 128-fin pmos_rvt devices, each over 20 k times rscale, which carries 0.2 V at 10 uA. A 1.3 mV threshold sigma then moves a copy by about 0.6% (1.3 mV over 0.2 V plus 1 / (gm / I) of about 40 mV). The large drop and the rvt flavour keep the gate low (about 0.34 V at typical and 0.38 V at slow_hot), within reach of the amplifier's output. With lvt devices and 0.12 V the gate had to rise above the amplifier's tail at slow_hot and `rref` sat 90 mV above the tap.
+The reference PMOS and its two copies are single 128-fin pmos_rvt devices, each over 20 k times rscale, which carries 0.2 V at 10 uA. A 1.3 mV threshold sigma then moves a copy by about 0.6% (1.3 mV over 0.2 V plus 1 / (gm / I) of about 40 mV). The large drop and the rvt flavour keep the gate low (0.27 V at typical and 0.32 V at slow_hot), within reach of the amplifier's output. With lvt devices and 0.12 V the gate had to rise above the amplifier's tail at slow_hot and `rref` sat 90 mV above the tap.
 
-The amplifier is a pmos_rvt pair, each side two deep of 192 fins, with a tail of about 10 uA mirrored from the core and an nmos_lvt mirror load of 64 fins over 12 k (60 mV). The rvt pair lifts the tail, and with it the highest level that the output reaches. `rbalance` (33 k) sits between the diode side's drain and the load diode, so both drains of the pair rest near the same voltage and the single stage keeps little systematic offset. A 1 pF capacitor from the output to vdd sets the dominant pole. `rref` lies 2 mV above the tap at typical and 19 mV above it at slow_hot, and that offset, with the pump mirror's drift, is the Icp R1 / vdd error of the Results table. 28.45 k is trimmed so that the error is centred between typical, slow_hot and fast_cold.
+The amplifier is a pmos_rvt pair, each side two deep of 192 fins, with a tail of about 10 uA mirrored from the core and an nmos_lvt mirror load of 64 fins over 12 k (60 mV). The rvt pair lifts the tail, and with it the highest level that the output reaches. `rbalance` (33 k) sits between the diode side's drain and the load diode, so both drains of the pair rest near the same voltage and the single stage keeps little systematic offset. A 1 pF capacitor from the output to vdd sets the dominant pole. `rref` lies 0.13 mV above the tap at typical and 4.0 mV above it at slow_hot (operating point of the bench's bias deck), and that offset, with the pump mirror's drift, is the Icp R1 / vdd error of the Results table. 28.45 k is trimmed so that the error is centred between typical, slow_hot and fast_cold.
 
 The reference starts with the core. While the tail is off the capacitor holds the PMOS gate at vdd. Once the tail flows, `rref` sits below the tap, so the amplifier pulls the gate down until `rref` reaches the tap.
 
@@ -88,7 +88,7 @@ Schematic, from the `pump` bench at commit 3f4a1b5 (`signoff sim signoff/altone.
 | CPU of the bench (s) | 21.5 | 17.4 | 26.9 |
 
 - The ring's main header current stays within 2% of the first build's at the three corners (+1.43%, +0.46% and +1.65%). The first build's figures are from scratch decks of the bench's bias deck at commit 7a903f0. Every oscillator frequency therefore keeps its vbh law.
-- Icp R1 / vdd moves by 8% between typical and slow_hot, against 1.1% for the stacked reference. Most of it is the reference amplifier's offset at slow_hot (19 mV) and the pump mirror's ratio, which rises by 5% at 125 C. The trim of `rref` centres the three corners.
+- Icp R1 / vdd moves by 8% between typical and slow_hot, against 1.1% for the stacked reference. Most of it is the pump mirror's ratio Icp / ibias_cp, which rises by 5% at 125 C, and the rest the reference amplifier's offset at slow_hot (4.0 mV, 1.5%). The trim of `rref` centres the three corners.
 - The first build's sigmas were 35% for the pump current and 41% for the header current (design review D1), and the stacked build's 2.62% to 2.96% and 0.59% to 3.21%.
 - The bias draws 84 uW at typical, inside its 0.1 mW line, because the core's current doubled but every mirror now runs at about 10 uA.
 
