@@ -1,13 +1,13 @@
 # Altone
 
-Altone is the 4.8 GHz transmit clock of a 9.6 Gb/s half-rate serializer on ASAP7. It is an integer-N charge-pump PLL with a 300 MHz reference, a banded four-stage ring oscillator under a split PMOS header, a TSPC multi-modulus divider, and a duty-cycle corrector on its output. Its bandwidth self-test drives the divider from a digital biquad tone through a MASH 1-1, so the closed-loop bandwidth follows from the ratio of two sidebands with no analog test circuit. A gain calibration measures the oscillator's gain at start-up and sets the pump current so that the loop bandwidth holds over the corners. Every analog block is hand-written SPICE on the ASAP7 predictive models, and the control logic is SystemVerilog.
+Altone is the 4.8 GHz transmit clock of a 9.6 Gb/s half-rate serializer on ASAP7. It is an integer-N charge-pump PLL with a 300 MHz reference, a banded four-stage ring oscillator under a split PMOS header, a TSPC multi-modulus divider, and a duty-cycle corrector on its output. Its bandwidth self-test drives the divider from a digital biquad tone through a MASH 1-1, so the closed-loop bandwidth follows from the ratio of two sidebands with no analog test circuit. A gain calibration counts the oscillator at three control voltages at start-up and sets the pump current from the slope at the predicted lock point. The pump's reference follows vdd/R, so the calibrated loop gain follows neither the resistors nor the supply, and the bias is sized so that mismatch moves the pump and header currents by less than 3% (one sigma). A coarse header step `hr<1:0>` extends the oscillator's range where the 16 bands of the nominal step run out. Every analog block is hand-written SPICE on the ASAP7 predictive models, and the control logic is SystemVerilog.
 
 ```
  ref_clk 300 MHz                                          vctrl
   --buf--> pfd --up/dn--> cp --> lpf (3rd order) ---------+--> ring + loadbank --> ringbuf --+--> dcc --> clk_out 4.8 GHz
-            ^              ^ cal, vmid, icp<3:0>           |   (split PMOS header) band<3:0>  |    (trim legs, RC sense,
-            |              |                              bias (constant-gm, vbh, vmid, kv<1:0>)   |     StrongARM)
-            +---- fb_clk --+--- mmd (4 TSPC 2/3 cells + extension, N = 8..31, clk4 out) <------+
+            ^              ^ cal, vmid, icp<3:0>           |   (split PMOS header) band<3:0>, hr<1:0>  |  (trim legs, RC sense,
+            |              |                    bias (vdd/R pump reference, constant-gm vbh, vmid, kv<1:0>)   |   StrongARM)
+            +---- fb_clk --+--- mmd (4 TSPC 2/3 cells + extension, N = 8..31, clk4 out) <---------------+
                                    ^ p<4:0> (registered on fb_clk)
  logic (SystemVerilog, ref_clk): sequencer, band search, gain calibration, lock detect, DCC trim, registers, tone generator, MASH
 ```
