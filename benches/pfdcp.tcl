@@ -130,7 +130,8 @@ proc ring_deck {band vctrl length} {
         "* first divider cell, corrector input and their wire" \
         "cload clk vss {5f*cscale}" \
         "" ".ic v(outp0)=0 v(outn0)=0.4 v(outp1)=0.4 v(outn1)=0 v(outp2)=0 v(outn2)=0.4 v(outp3)=0.4 v(outn3)=0" \
-        ".options method=trap" \
+        "* The 1 Gohm shunt gives the bias's operating point at -40 C." \
+        ".options method=trap rshunt=1e9" \
         ".tran 1p [format %.4g $length] 0 @MAXSTEP@" \
         ".control" "run" \
         "meas tran clk_first when v(clk)=$half rise=3" \
