@@ -81,6 +81,22 @@ From the clean-clone `.ci/run` at commit f21f3d1 pinned to two cores, schematic,
 
 The calibration step is what the ladder sets: vctrl moves by 120, 114 and 126 mV at typical, slow_hot and fast_cold. The two 512-cycle counts take 3.41 us of the lock time.
 
+## Crossings
+
+The bench was run once at each of the four crossings, outside CI, at commit d6d3907 (schematic, model figures estimated from simulated sensitivities and device noise). At slow and cold and at fast with R and C at 1.2 the first ring point (band 8 at vmid) runs slower than 4 GHz, so its 12 edges do not fit in the deck's 3 ns. Those two runs were made again in a scratch copy with the ring point lengthened to 4.5 ns, and the table marks them.
+
+| Figure | slow, -40 C (4.5 ns points) | fast, 125 C, 0.665 V | slow, R and C at 0.8 | fast, R and C at 1.2 (4.5 ns points) |
+|---|---|---|---|---|
+| band, lock voltage (V) | 2, 0.2498 | 9, 0.2824 | 7, 0.3576 | no lock voltage, see below |
+| loop_gain_ratio | 0.999 | 1.066 | 0.944 | |
+| bandwidth at N = 11, 12, 13, 14, 15, 16 (MHz) | 8.12, 7.36, 6.74, 6.22, 7.91, 7.35 | 8.16, 7.53, 7.97, 7.45, 7.84, 8.17 | 7.57, 7.50, 7.45, 7.40, 7.36, 7.32 | |
+| icp codes over N = 11 to 16 | 0, 0, 0, 0, 1, 1 | 3, 3, 4, 4, 5, 6 | 9, 10, 11, 12, 13, 14 | |
+| phase margin, least over N (deg) | 67.08 | 61.51 | 61.29 | |
+| bandwidth with Icp at -3 and +3 sigma, least and greatest (MHz) | 5.84, 8.67 | 7.15, 8.52 | 6.96, 7.94 | |
+| jitter (ps) | 1.419 | 0.921 | 0.934 | |
+
+Every bandwidth at the three finished crossings lies within the plan's 5 to 12 MHz, and within 4 to 14 MHz at the 3-sigma pump currents. At fast with R and C at 1.2 the bench's band search keeps band 2 (4.710 GHz at vmid, against 5.015 GHz for band 1), but band 2 flattens below 4.8 GHz where the limiter caps the fine branch (4.760 GHz at 0.184 V), and the bench stops with no lock voltage inside 0.15 to 0.40 V. The logic would time out on band 2 and try its neighbour, which the bench does not model, so this crossing has no bandwidth figure. It stands in `corner_crossings` in `signoff/pending`.
+
 ## CPU time
 
 In the clean-clone CI run at f21f3d1 pinned to two cores the bench took 297, 243 and 279 s at typical, slow_hot and fast_cold, 13.7 CPU-minutes against its line of 12 in the architecture's budget. At typical that is 164 s for the presets (ten ring points of about 10 s and the pump current of all 16 codes, whose operating points each need gmin stepping), 119 s for the kick run and the noise decks, and the model's own time (`model_cpu_s`). Every deck runs through the bench runner, one at a time in a signoff run. The fault reruns the bench at every corner (13.0 CPU-minutes in the same run). The design note "CI time" has every bench's figures.
