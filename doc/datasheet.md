@@ -45,16 +45,19 @@ Every figure in this section comes from the `.ci/run` on a clean clone at commit
 
 ### Oscillator
 
-From the `osc` bench.
+From the `osc` bench, at the nominal coarse step (hr = 10) unless a line names another.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| lowest frequency in the window (GHz) | 3.226 | 3.244 | 3.197 | at most 3.3 |
-| highest frequency in the window (GHz) | 6.412 | 5.559 | 7.156 | at least 4.9 |
-| least band overlap (%) | 57.53 | 37.12 | 45.13 | at least 10 |
-| frequency after release from the latched state (GHz) | 4.822 | 4.803 | 4.807 | at least 4.5 (own row) |
+| lowest frequency in the window (GHz) | 3.286 | 3.265 | 3.240 | at most 3.3 |
+| highest frequency in the window (GHz) | 6.503 | 5.585 | 7.246 | at least 4.9 |
+| least band overlap (%) | 57.24 | 35.82 | 45.92 | at least 10 |
+| frequency after release from the latched state (GHz) | 4.802 | 4.804 | 4.824 | at least 4.5 (own row) |
+| lowest and highest over the four steps, end bands (GHz) | 2.643, 7.041 | 2.724, 5.920 | 2.569, 7.914 | |
+| frequency ratio of adjacent steps, 00 to 01, 01 to 10, 10 to 11 | 1.142, 1.069, 1.093 | 1.116, 1.055, 1.068 | 1.155, 1.074, 1.103 | |
+| least overlap of adjacent steps (% of the widest end-band span) | 321.5 | 442.2 | 385.5 | at least 10 (own row) |
 
-At the crossings, through the project's rows: at slow and cold (slow_hot at -40 C) band 0, which switches in no load and so is the fastest band, reaches 4.985 GHz at the low end of the window (`osc_fastest` bench), and at fast and hot at 0.665 V (fast_cold at 125 C) the slowest band stays at 3.813 GHz, above the 3.3 GHz of osc_low (pending), with 19.99 % of band overlap. `doc/oscillator.md` gives the four crossings and the design.
+At the crossings, through the project's rows: at slow and cold (slow_hot at -40 C) band 0 at hr = 11 reaches OSCFASTEST GHz at the low end of the window (`osc_fastest` bench), and at fast and hot at 0.665 V (fast_cold at 125 C) the slowest band of step 00 is OSCSTEPSLOW GHz with OSCSTEPOVL % of least band overlap within and across the steps (`osc_steps` bench). The fastest frequency of any band and step at fast_cold is 7.914 GHz, inside the 9 GHz that the divider's speed row checks. `doc/oscillator.md` gives the four crossings and the design.
 
 ### Divider
 
@@ -73,36 +76,42 @@ From the `mmd`, `mmd_steady` and `mmd_stream` benches. `mmd` plays every ordered
 
 ### Pump and gain calibration
 
-From the `pump` bench, without mismatch.
+From the `pump` bench. The first rows are without mismatch; the sigmas are over 20 fixed mismatch seeds of the bias and pump at DC, with every current-setting device drawn (pump current at code 3, and the ring's main header current with the ring's header devices as the load).
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| worst sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | 0.44 | 0.37 | 0.4 | at most 5 (own row) |
-| amplifier offset step between vmid + 60 mV and vmid - 60 mV (mV) | 0.059 | 0.017 | 0.056 | at most 2 (own row) |
-| step between the calibration levels (mV) | 120 | 114 | 126 | |
-| vctrl settling within 1 mV after a kv step (ns) | 50 | 160.7 | 29.6 | at most 213 (own row) |
+| worst sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | 0.25 | 0.40 | 0.18 | at most 5 (own row) |
+| amplifier offset step between vmid + 60 mV and vmid - 60 mV (mV) | 0.059 | 0.329 | 0.063 | at most 2 (own row) |
+| step between the calibration levels (mV) | 120.0 | 114.3 | 126.0 | |
+| vctrl settling within 1 mV after a kv step (ns) | 48.6 | 124.4 | 27.4 | at most 213 (own row) |
+| Icp R1 / vdd at code 3, and its error against 0.3643 (%) | 0.3512, 3.59 | 0.3762, 3.27 | 0.3465, 4.88 | at most 6 (own row) |
+| pump current at code 3 over the seeds, mean (uA) and sigma (%) | 28.92, 1.62 | 24.49, 1.49 | 37.45, 1.63 | sigma at most 3 (own row) |
+| ring header current over the seeds, mean (uA) and sigma (%) | 809.9, 1.02 | 679.8, 0.46 | 946.5, 2.20 | sigma at most 3 (own row) |
+| bias and pump branches not started from a 0 V supply ramp | 0 | 0 | 0 | 0 (own row) |
+| bias power, pump and amplifier power (uW) | 83.5, 131.4 | 79.1, 101.8 | 98.4, 179.9 | |
 
-From the `model` bench, which runs the calibration as the logic does: vctrl held by the pump's amplifier at the two kv levels, the oscillator's frequency there, the clk4 counts over 512 reference cycles, and the icp code from the table.
+From the `model` bench, which runs the calibration as the logic does: vctrl held by the pump's amplifier at vmid - 60 mV, vmid and vmid + 60 mV, the oscillator's frequency there, the clk4 counts over 512 reference cycles (computed from the simulated frequencies, not counted), and the icp code from the slope of their parabola at the predicted lock point.
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| band, lock voltage (V) | 6, 0.252 | 3, 0.3011 | 7, 0.2974 |
-| Kvco at the lock voltage (GHz/V) | -2.175 | -1.402 | -2.858 |
-| clk4 counts at kv = 01 / 10 | 1951, 2077 | 2037, 2096 | 1953, 2094 |
-| count difference D | 126 | 59 | 141 |
-| icp code, Icp at the lock voltage (uA) | 2, 25.11 | 7, 53.85 | 1, 21.54 |
-| loop gain against the design gain (30 uA at -2.0 GHz/V, N = 16) | 0.91 | 1.259 | 1.026 |
+| band, lock voltage (V) | 6, 0.2952 | 3, 0.3022 | 8, 0.2319 |
+| Kvco at the lock voltage (GHz/V) | -2.685 | -1.408 | -1.267 |
+| clk4 counts at vmid - 60 mV, vmid, vmid + 60 mV | 2122, 2068, 1996 | 2096, 2070, 2037 | 2050, 2000, 1908 |
+| chord D, slope at the predicted lock point (counts) | 126, 137.4 | 59, 69.44 | 142, 85.21 |
+| icp code, Icp at the lock voltage (uA) | 1, 19.30 | 6, 35.93 | 4, 43.79 |
+| loop gain Icp R1 Kvco / N against its design value (30 uA, 8.5 kohm, -2.0 GHz/V, N = 16) | 0.864 | 1.012 | 0.740 |
+| loop gain with one count one off, lowest and highest | 0.864, 1.078 | 0.905, 1.012 | 0.740, 0.740 |
 
-The calibration measures Kvco over N and not the pump's current, so the pump's spread with mismatch and at the crossed corners reaches the loop gain (`signoff/pending`).
+The pump's reference follows vdd/R and the calibration's step is a fixed fraction of vdd, so the calibrated loop gain follows neither R nor vdd. At slow_hot it lands at 1.01, where the calibrated build with the chord rule and the constant-gm pump gave 1.26. At fast_cold the three counts' parabola reads the slope at the lock point 25% steeper than the oscillator's own curve there, where the limiter bends it, so the gain lands at 0.74, just below the plan's 0.75, and the bandwidth at 5.7 to 6.3 MHz.
 
 ### Detector and pump with mismatch
 
-From the `pfdcp` bench, ten fixed mismatch seeds at the calibrated lock voltage with icp code 3. Each seed draws the thresholds of every device of the detector, pump, amplifier, bias and ring header, keyed by instance path. The spur is estimated from the vctrl ripple through Kvco.
+From the `pfdcp` bench, ten fixed mismatch seeds at the lock voltage with the icp code that the gain calibration's rule picks at the corner from the three counts (1, 6 and 4 at typical, slow_hot and fast_cold, computed from simulated ring frequencies). Each seed draws the thresholds of every device of the detector, pump, amplifier, bias and ring header, keyed by instance path. The spur is estimated from the vctrl ripple through Kvco.
 
 | Figure, worst seed | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| static phase error (ps) | -14.75 | -16.47 | 11.82 | within 40 |
-| reference spur (dBc) | -77.60 | -85.08 | -75.83 | at most -35 |
+| static phase error (ps) | -10.81 | -17.76 | -10.88 | within 40 |
+| reference spur (dBc) | -84.57 | -83.77 | -77.01 | at most -35 |
 
 ### Duty-cycle corrector
 
@@ -118,25 +127,30 @@ From `benches/dcc_check.tcl` run by hand at each corner with the first build, sc
 
 ### Loop model
 
-From the `model` bench. Bandwidth and phase margin are taken over N = 11 to 16 with the calibrated icp at each N. Jitter is integrated from 10 kHz to 150 MHz at 4.8 GHz and is an estimate from simulated sensitivities and device noise. Flicker comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters, and the last line shows the jitter with flicker 10 dB higher. The divider and detector floor is stated (-150 dBc/Hz at the detector input), not measured, and so is the reference's floor. With the count difference one off, the rule picks the same code at typical and fast_cold, and at slow_hot code 8 (loop gain 1.379) for a difference one lower.
+From the `model` bench. Bandwidth and phase margin are taken over N = 11 to 16 with the calibrated icp at each N, and again with every pump current scaled to the mean less and plus three sigma of the bench's own 20-seed DC run of the bias and pump at the picked code. Jitter is integrated from 10 kHz to 150 MHz at 4.8 GHz and is an estimate from simulated sensitivities and device noise. Flicker comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters, and one line shows the jitter with flicker 10 dB higher. The divider and detector floor is stated (-150 dBc/Hz at the detector input), not measured, and so is the reference's floor.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| bandwidth, least and greatest over N (MHz) | 5.887, 7.151 | 11.76, 12.96 | 6.484, 7.778 | 4 to 14 |
-| phase margin, least over N (deg) | 64.99 | 63.84 | 59.68 | at least 45 |
-| jitter (ps rms) | 1.423 | 1.553 | 1.356 | at most 5 |
-| jitter from the ring (ps) | 0.7782 | 0.7235 | 0.6289 | |
-| jitter from the pump (ps) | 0.9113 | 1.29 | 0.7586 | |
-| jitter from R1 and R3 (ps) | 0.5173, 0.4128 | 0.335, 0.2752 | 0.5686, 0.4494 | |
-| jitter from vbh and the bias (ps) | 0.3698 | 0.1296 | 0.5712 | |
-| jitter from the reference (ps) | 0.09793 | 0.1125 | 0.1002 | |
-| jitter from the divider and detector (ps) | 0.07458 | 0.0919 | 0.07648 | |
-| jitter with flicker 10 dB higher (ps) | 3.169 | 4.141 | 2.985 | |
-| bandwidth inferred by the self-test (MHz) | 6.549 | 10.49 | 6.233 | |
-| its error against the model's own bandwidth (%) | 2.216 | 12.15 | 3.862 | at most 15 |
-| lock from reset (us, stretch) | 10.10 | 10.52 | 10.01 | at most 4 |
+| bandwidth, least and greatest over N (MHz) | 6.364, 7.839 | 7.072, 7.874 | 5.721, 6.274 | 4 to 14 |
+| phase margin, least over N (deg) | 65.53 | 67.19 | 57.64 | at least 45 |
+| bandwidth with Icp at the seed run's mean -3 and +3 sigma, least and greatest over N (MHz) | 6.048, 8.266 | 6.712, 8.294 | 5.482, 6.546 | 4 to 14 (own row) |
+| phase margin at those currents, least (deg) | 65.19 | 67 | 56.87 | at least 45 (own row) |
+| sigma of the pump current at the picked code over 20 seeds (%) | 1.73 | 1.55 | 1.73 |  |
+| jitter (ps rms) | 1.261 | 1.16 | 1.085 | at most 5 |
+| jitter from the ring (ps) | 0.7844 | 0.8546 | 0.7954 |  |
+| jitter from the pump (ps) | 0.3906 | 0.5519 | 0.2709 |  |
+| jitter from R1 and R3 (ps) | 0.6548, 0.5219 | 0.4036, 0.3264 | 0.2634, 0.2079 |  |
+| jitter from vbh and the bias (ps) | 0.3261 | 0.1572 | 0.5856 |  |
+| jitter from the reference (ps) | 0.09667 | 0.09865 | 0.09742 |  |
+| jitter from the divider and detector (ps) | 0.07301 | 0.07574 | 0.0733 |  |
+| jitter with flicker 10 dB higher (ps) | 1.81 | 2.003 | 2.206 |  |
+| bandwidth inferred by the self-test (MHz) | 6.238 | 6.909 | 5.686 |  |
+| its error against the model's own bandwidth (%) | 1.986 | 7.366 | 4.393 | at most 15 |
+| lock from reset (us, stretch) | 25.78 | 26.23 | 25.87 | at most 4 |
 
-The two 512-cycle counts of the gain calibration take 3.41 us of that time (`doc/model_bench.md`).
+The lock time holds 7560 reference cycles of the sequencer (25.2 us): the band search, three 512-cycle calibration counts with their settle waits, the four lock windows and the 4096-cycle proof of lock (13.7 us), which READY waits for so that a dead or drifting loop never raises it. A coarse step taken adds another band search.
+
+The bandwidth at every N was also run once at the four crossings outside CI (`doc/model_bench.md`): 6.2 to 8.2 MHz at slow and cold, at fast and hot at 0.665 V and at slow with R and C at 0.8. At fast with R and C at 1.2 the bench found no lock voltage (`corner_crossings` in `signoff/pending`).
 
 `doc/plots/phase_noise_typical.png` shows the output phase noise by source at typical, from the same run.
 
