@@ -11,11 +11,11 @@ Typical met both (62 locked cycles, drift 0.047 ps a cycle), and slow_hot locked
 
 ## Cause
 
-Not established. A drift of 9 ps a cycle is a frequency error of about 0.27%, so the whole-loop decks run the oscillator faster or slower than the 9 ns point that set their preset. The 9 ns point and the calibration decks hold vbh at the operating point, while the whole-loop and settling decks let the bias drive vbh through its 500 kohm filter, and every deck carries `rshunt=1e9`. The coarse step's gate passes hang new nodes on vbh, and the shunts at those nodes pull vbh down by about 1.3 mV behind the filter (`vbh_shunt_in_decks` in `signoff/pending`), a 0.7% frequency shift at typical. A vbh that differs between the decks, or that still moves with the filter's 10 us constant during the runs, would give both misses.
+Not established. A drift of 9 ps a cycle is a frequency error of about 0.27%, so the whole-loop decks run the oscillator away from the 9 ns point that set their preset. Both decks take vbh from the bias with the same 1 Gohm shunt and start vctrl at the same preset (0.30177 V at slow_hot), so the difference lies in what the whole loop adds: the pump at code 6 with its degenerated mirrors, the amplifier, the filter and the divider. The shunts on the coarse step's new gate-bus nodes also pull vbh by about 1.3 mV behind the 500 kohm filter in every deck (`vbh_shunt_in_decks` in `signoff/pending`), which the next runs should rule out.
 
 ## Fix
 
-Not made yet. The next step is to compare vbh and the ring current at the start and end of the pair and the settling run against the 9 ns point, then hold the header's gate buses without the shunt's load (a smaller shunt, or a lower filter resistance) and rerun the loop bench at slow_hot and fast_cold.
+Not made yet. The next step is to record vctrl, vbh, the pump's dump and the ring current over the pair and the settling run at slow_hot and fast_cold and compare them with the 9 ns point and the settling run of 8281d9e.
 
 ## Runs
 
