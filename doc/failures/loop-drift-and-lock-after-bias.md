@@ -7,7 +7,7 @@ The clean-clone `.ci/run` at d6d3907 (two cores, and a second one on six cores) 
 - `loop_drift` at slow_hot: the half sum of the two ten-cycle transistor runs drifted by 9.07 ps a cycle (at most 0.5), while the 9 ns oscillator point at the same preset gave 4.7994 GHz, 0.0125% from target, which accounts for 0.4 ps a cycle.
 - `lock_corners` at fast_cold: the 599 ns settling run ended with 9 locked cycles (at least 30), with a static error of -3.6 ps.
 
-Typical met both (62 locked cycles, drift 0.047 ps a cycle), and slow_hot locked 76 cycles.
+Typical met both (62 locked cycles, drift 0.047 ps a cycle), and slow_hot locked 76 cycles. At fast_cold the settling run's error reaches about -1 ps by 350 ns and then creeps to -3.6 ps by 600 ns, about 0.033 ps a cycle, just above the 0.5 ps over 16 cycles that a locked cycle allows. The settling run at slow_hot has no such creep, so its miss lies in the transistor pair alone.
 
 ## Cause
 
