@@ -235,19 +235,8 @@ proc band_search {} {
 # CALIBRATION LEVELS
 proc calibration_deck {ring_load} {
     global supplies corner
-    return [calibration_levels_deck "Altone calibration levels at $corner" "$supplies
-[tie start 0]
-[tie cal 1]
-[bits icp {1 1 0 0}]
-[switched up 0]
-[switched upb 1]
-[switched dn 0]
-[switched dnb 1]
-xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
-xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
-xamp amp_in dump ibias_amp vdd vss cp_amp
-xlpf vcp vctrl vss lpf
-[header_load vctrl vbh $ring_load]"]
+    return [calibration_levels_deck "Altone calibration levels at $corner" $supplies switched \
+        [header_load vctrl vbh $ring_load]]
 }
 
 # PUMP CURRENTS AT THE LOCK VOLTAGE

@@ -3,16 +3,34 @@
 # CALIBRATION LEVELS
 # cal high, so the amplifier holds vctrl through dump. Three operating points give vctrl at kv = 00,
 # 01 and 10, each with the amplifier's own offset. The frame brings the supplies (with aux_vss and
-# aux_vdd for the kit cells), every other control and the blocks.
-proc calibration_levels_deck {title frame} {
+# aux_vdd for the kit cells), control is the bench's command for a static control through a kit
+# cell, and load is the ring's header on vctrl and vbh.
+proc calibration_levels_deck {title frame control load} {
+    set controls [list [{*}$control start 0] [{*}$control cal 1]]
+    foreach bit {0 1 2 3} {
+        lappend controls [{*}$control icp$bit [expr {$bit < 2}]]
+    }
+    foreach {name value} {up 0 upb 1 dn 0 dnb 1} {
+        lappend controls [{*}$control $name $value]
+    }
     return "* $title
 $frame
+
+* CONTROLS
+[join $controls \n]
 
 * LEVEL SELECT
 vkv0_in kv0_in 0 {vdd}
 xkv0 aux_vss aux_vdd kv0_in kv0 INVx1_ASAP7_75t_R
 vkv1_in kv1_in 0 {vdd}
 xkv1 aux_vss aux_vdd kv1_in kv1 INVx1_ASAP7_75t_R
+
+* BLOCKS
+xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
+xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
+xamp amp_in dump ibias_amp vdd vss cp_amp
+xlpf vcp vctrl vss lpf
+$load
 
 .control
 op

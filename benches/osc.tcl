@@ -41,16 +41,7 @@ foreach step $steps {
         }
     }
 }
-foreach run $runs text [osc_run_bands $runs] {
-    set end_rows [osc_band_rows $text]
-    if {[llength $end_rows] != [llength $window_ends]} {
-        error "[lindex $run 0] gave [llength $end_rows] points, not [llength $window_ends] (see [file join $work [lindex $run 0].log])"
-    }
-    lappend step_rows {*}[osc_step_rows [lindex $run 3] $end_rows]
-}
-set step_points [file join $work step_points.txt]
-write_file $step_points "# step band vctrl_v frequency_ghz vco_supply_mw\n[join $step_rows "\n"]\n"
-puts [run_python $root -m altone.oscillator --steps $step_points]
+puts [osc_step_figures $runs $step_rows]
 puts "op_retries = $op_retries"
 
 # START-UP AND POWER AT 4.8 GHZ

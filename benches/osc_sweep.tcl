@@ -261,3 +261,20 @@ proc osc_band_rows {text} {
 proc osc_step_rows {step rows} {
     return [lmap row $rows {concat $step $row}]
 }
+
+# STEP FIGURES
+# Runs the band decks of runs, adds their points to rows (each tagged with its coarse step) and
+# gives the oscillator model's step figures.
+proc osc_step_figures {runs rows} {
+    global work window_ends root
+    foreach run $runs text [osc_run_bands $runs] {
+        set band_rows [osc_band_rows $text]
+        if {[llength $band_rows] != [llength $window_ends]} {
+            error "[lindex $run 0] gave [llength $band_rows] points, not [llength $window_ends] (see [file join $work [lindex $run 0].log])"
+        }
+        lappend rows {*}[osc_step_rows [lindex $run 3] $band_rows]
+    }
+    set path [file join $work step_points.txt]
+    write_file $path "# step band vctrl_v frequency_ghz vco_supply_mw\n[join $rows "\n"]\n"
+    return [run_python $root -m altone.oscillator --steps $path]
+}

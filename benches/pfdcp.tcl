@@ -206,24 +206,14 @@ set band $code
 # that the logic's rule picks from the three counts at this corner.
 set first [dict get $frequencies $band]
 set calibration_load [format %.6g [expr {[lindex $first 4] / [lindex $first 3]}]]
-set text [lindex [spice_runs [list [pfdcp_deck calibration [calibration_levels_deck "Altone calibration levels at $corner" \
-".include \"$header\"
+set frame ".include \"$header\"
 .include \"$netlist\"
 .include \"$kit\"
 [pfdcp_supplies]
-.options rshunt=1e9
-[pfdcp_control start 0]
-[pfdcp_control cal 1]
-[join [lmap bit {0 1 2 3} {pfdcp_control icp$bit [expr {$bit < 2}]}] \n]
-[pfdcp_control up 0]
-[pfdcp_control upb 1]
-[pfdcp_control dn 0]
-[pfdcp_control dnb 1]
-xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
-xcp up upb dn dnb cal vmid ibias_cp icp0 icp1 icp2 icp3 vcp dump amp_in vdd vss cp
-xamp amp_in dump ibias_amp vdd vss cp_amp
-xlpf vcp vctrl vss lpf
-[ring_header_load $cells_text ring vctrl vbh $calibration_load]"]] none]] 0]
+.options rshunt=1e9"
+set deck [pfdcp_deck calibration [calibration_levels_deck "Altone calibration levels at $corner" $frame pfdcp_control \
+    [ring_header_load $cells_text ring vctrl vbh $calibration_load]]]
+set text [lindex [spice_runs [list $deck none]] 0]
 set levels [calibration_levels $text]
 set counts {}
 foreach level {kv10 kv00 kv01} {

@@ -50,3 +50,21 @@ The transistor pair alone takes 53 CPU-minutes over the three corners and the se
 - The whole-loop decks at 3 and 4 ps run only with those options, and then cost as much as at 2 ps or more (933 s for one fast_cold run at 4 ps against about 486 s at 2 ps). Looser Newton tolerances cut the pair's CPU by 23% but moved the oscillator's edges by 0.35 ps a cycle.
 
 The pair's CPU follows from about 830 BSIM-CMG devices at about 15 CPU-seconds a simulated ns, and the settling run's from about 300 devices at about 1.3 CPU-seconds a ns. Neither count can fall without taking blocks out of the runs that the specification asks for. The loop's line therefore stays unmet and stands in `ci_cpu_budget` in `signoff/pending`.
+
+## Runs of the matched bias and coarse step build
+
+Two clean-clone runs of `.ci/run` at d6d3907 were started side by side, one pinned to cores 0 and 1 and one to cores 2 to 7, each with an empty HOME and the shared folder beside it. Both were stopped unfinished, the two-core run after 107 minutes. The two-core run had then ended osc, pfdcp, loop, model, logic, reset, mmd, mmd_steady and mmd_stream at slow_hot (189.0 CPU-minutes), with mmd_stream at two corners, pump, osc_steps, osc_fastest and the three faults still to run, so it would have run well past 120 minutes. Both runs printed the same figures for every bench that ended in both.
+
+| Bench | typical | slow_hot | fast_cold | other | CPU-minutes | Line |
+|---|---|---|---|---|---|---|
+| `loop` | 2490.5 | 2581.7 | 2425.2 | | 125.0 | 60 |
+| `model` | 375.6 | 379.8 | 396.6 | | 19.2 | 12 |
+| `osc` | 259.5 | 240.5 | 302.6 | | 13.4 | 12 |
+| `osc_steps` (six-core run) | | | | 739.4 at fast and hot | 12.3 | none |
+| `osc_fastest` (six-core run) | | | | 8.6 at slow and cold | 0.1 | with osc |
+| `pfdcp` | 282.2 | 247.7 | 260.5 | | 13.2 | 11 |
+| `mmd`, `mmd_steady`, `mmd_stream` (six-core run) | 722 | 388 | 577 | | 28.1 | 26 |
+| `pump` (six-core run) | 42.4 | 32.7 | 42.9 | | 2.0 | 3 |
+| `logic`, `reset` | 185.1 | | | | 3.1 | 5 with the fault |
+
+The loop's settling runs took 1036, 1316 and 1029 CPU-seconds against 765, 967 and 831 in the run at f21f3d1, and its transistor pairs 1115, 1061 and 1144 against 1049, 1017 and 1119. The same pfdcp ring deck ran 9% slower on this host than earlier the same day, which accounts for part of it. The loop also missed `loop_drift` at slow_hot and `lock_corners` at fast_cold (failure note on the loop drift and lock count after the matched bias), so the build did not land.
