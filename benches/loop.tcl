@@ -166,6 +166,7 @@ $feedback_load
 
 * dump is left to the operating point, where the amplifier is at its own balance.
 .ic v(vcp)=$vpair v(xlpf.zero)=$vpair v(vctrl)=$vpair v(drift)=0
+.ic v(xpfd.clearb)=0
 .options method=trap
 .save v(ref) v(fb) v(vctrl)
 .tran 1p $settling_stop 0 @MAXSTEP@
@@ -212,6 +213,11 @@ xtop ref start cal kv0 kv1 b0 b1 b2 b3 hr0 hr1 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p
 * dump is left to the operating point, where the amplifier is at its own balance.
 .ic v(xtop.vcp)=$vpair v(xtop.xlpf.zero)=$vpair v(vctrl)=$vpair
 [ring_start xtop.xvco]
+
+* DETECTOR STATE
+* The operating point can leave a detector flip-flop set while fb is high, which holds the pump on
+* until the first reference edge. Clearing both during the operating point starts the pair idle.
+.ic v(xtop.xpfd.clearb)=0
 
 .options method=trap
 .save v(ref) v(fb) v(vctrl) i(vpll) v(xtop.clk)
