@@ -79,6 +79,9 @@ proc divider_plan {counts} {
 # driven by a kit INVx1, as the register's own output stage would drive it. The other four clock
 # pins load fb through the clock buffer of the same cell. A full register cost half the CPU of the
 # bench.
+# The INVx1 inputs follow the flip-flop output in proportion and keep its edge. A tanh of it, five
+# times as steep at mid-swing, switched all five inputs inside one 5.2 ps step at the change from
+# 15 to 16 and stopped the typical run on a tiny time step.
 proc divider_level {word bit vdd} {
     return [expr {(($word >> $bit) & 1) * $vdd}]
 }
@@ -117,7 +120,7 @@ proc divider_register {schedule vdd} {
             incr index
         }
         lappend lines [divider_pwl veven$bit even$bit $even] [divider_pwl vodd$bit odd$bit $odd] \
-            "bp$bit p${bit}_b 0 v = {vdd} - v(even$bit) - (v(odd$bit) - v(even$bit)) * 0.5 * (1 + tanh((v(parity) - {vdd}/2) / (0.1 * {vdd})))" \
+            "bp$bit p${bit}_b 0 v = {vdd} - v(even$bit) - (v(odd$bit) - v(even$bit)) * v(parity) / {vdd}" \
             "xp$bit 0 vdd p${bit}_b p$bit INVx1_ASAP7_75t_R"
     }
     return $lines

@@ -30,7 +30,7 @@ CPU by bench in the first run, in CPU-seconds at each corner and in CPU-minutes 
 | `logic`, `reset`, fault `lock_window_cleared` | 156.4 | | | 162.2 for the fault | 5.3 | 5 |
 | `dcc`, `flow` | | | | not built | | 10, 12 |
 
-The oscillator, detector-and-pump, pump and divider fault benches are within their lines. The divider benches are 9% over theirs, mostly because `mmd_stream` at typical stopped at its 5.2 ps step and ran again at 3.12 ps (481 s). The runs at a8317b2, before each p pin got its kit INVx1 driver, ran it at 5.2 ps in 191 s. The model bench and its fault are 14% and 8% over, the logic benches 6%, and the loop bench 76%.
+The oscillator, detector-and-pump, pump and divider fault benches are within their lines. The divider benches are 9% over theirs, mostly because `mmd_stream` at typical stopped at its 5.2 ps step and ran again at 3.12 ps (481 s). The runs at a8317b2, before each p pin got its kit INVx1 driver, ran it at 5.2 ps in 191 s. With the drivers' inputs following the register flip-flop's edge, a later scratch run at typical went through at 5.2 ps in 241.1 s (failure note on the stream bench's p driver edges). The model bench and its fault are 14% and 8% over, the logic benches 6%, and the loop bench 76%.
 
 ## The loop bench
 

@@ -43,7 +43,7 @@ The p word is registered on the rising edge of fb. The cells read their p bits n
 
 The divider benches drive the divider as the loop and the logic will. Kit cells are taken from the kit netlist with each extracted net lumped into one capacitance, as in the loop bench. The input clock `clk` is driven by a kit INVx3, whose input is a smooth source, tanh of a sine, with a 5 ps 20-80% edge at every frequency. The source has no corners, so the time step does not restart at every clock edge, and at typical the delay from `clk` to `fb` is within 0.2 ps of that with the earlier pulse through three kit inverters (within 1 ps at the other corners). Every run starts from a 100 ps supply ramp with `uic`, because the operating point of the full divider does not converge, and the real part powers up the same way.
 
-The p register is one kit DFFHQNx1 clocked by fb. Its D pin toggles with every word launched, and each p pin is driven by a kit INVx1 whose input is a behavioural source that moves from the last even word to the last odd word, or back, as that flip-flop's output crosses vdd/2. The five bits therefore change together, with the delay from fb to the output of a real kit flip-flop and one kit inverter, and each pin sees a real driver. The other four clock pins of the register and the clock pin of the calibration counter on `clk4` are each modelled as the two-inverter clock buffer of DFFHQNx1 with its lumped net capacitances, and `fb` also drives a NAND2 input. With five full flip-flops on the p pins a deck took twice the CPU.
+The p register is one kit DFFHQNx1 clocked by fb. Its D pin toggles with every word launched, and each p pin is driven by a kit INVx1 whose input is a behavioural source that moves from the last even word to the last odd word, or back, in proportion to that flip-flop's output, so each inverter input has the flip-flop's own edge. The five bits therefore change together, with the delay from fb to the output of a real kit flip-flop and one kit inverter, and each pin sees a real driver. The other four clock pins of the register and the clock pin of the calibration counter on `clk4` are each modelled as the two-inverter clock buffer of DFFHQNx1 with its lumped net capacitances, and `fb` also drives a NAND2 input. With five full flip-flops on the p pins a deck took twice the CPU.
 
 The benches share `benches/divider_decks.tcl`, and each has its own driver and one deck:
 
@@ -193,6 +193,8 @@ The plan allows 26 CPU-minutes for the divider benches and 2 for the fault. With
 Earlier savings still hold: one deck a bench with no start-up run, a clock source without corners (195 time points a ns, close to the 192 of the 5.2 ps step), and Newton tolerances loosened for digital counts.
 
 In the clean-clone CI run at f21f3d1 pinned to two cores, with each p pin on its kit INVx1, the three benches took 698, 384 and 615 s at typical, slow_hot and fast_cold (28.3 CPU-minutes) and the fault 1.7 CPU-minutes, with the same counts and flags as above. There `mmd_stream` at typical stopped at 5.2 ps and ran at 3.12 ps (481 s), which takes the benches over their line of 26 (design note "CI time").
+
+That stop came from the p drivers, whose inputs switched inside one 5.2 ps step. With the inputs following the flip-flop output in proportion, `mmd_stream` at typical runs through at 5.2 ps in 241.1 s and 81601 Newton iterations, with every count and flag as before (scratch runs of `signoff sim` on the schematic, failure note on the stream bench's p driver edges).
 
 Every deck at fast_cold stops at 5.2 ps within the first 0.35 ns and runs at 3.12 ps, which costs 1.5 to 1.6 times as much as at typical. CPU seconds on the shared machine vary for the same work. The `mmd_stream` run at typical at commit af27fa8 made 80132 Newton iterations in 171.6 s, against 81729 in 190.7 s at commit a8317b2, so `newton_iterations` is the steadier measure.
 
