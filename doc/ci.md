@@ -67,4 +67,4 @@ Two clean-clone runs of `.ci/run` at d6d3907 were started side by side, one pinn
 | `pump` (six-core run) | 42.4 | 32.7 | 42.9 | | 2.0 | 3 |
 | `logic`, `reset` | 185.1 | | | | 3.1 | 5 with the fault |
 
-The loop's settling runs took 1036, 1316 and 1029 CPU-seconds against 765, 967 and 831 in the run at f21f3d1, and its transistor pairs 1115, 1061 and 1144 against 1049, 1017 and 1119. The same pfdcp ring deck ran 9% slower on this host than earlier the same day, which accounts for part of it. The loop also missed `loop_drift` at slow_hot and `lock_corners` at fast_cold (failure note on the loop drift and lock count after the matched bias), so the build did not land.
+The loop's settling runs took 1036, 1316 and 1029 CPU-seconds against 765, 967 and 831 in the run at f21f3d1, and its transistor pairs 1115, 1061 and 1144 against 1049, 1017 and 1119. The same pfdcp ring deck ran 9% slower on this host than earlier the same day, which accounts for part of it. Runs of both builds on this host at the same time later showed no change in time points or Newton iterations a point. The benches of 8281d9e then took 1.5 times their CPU of the f21f3d1 run, and the rest follows from the added decks and transistors (failure note "CPU of the matched bias and coarse step build"). The loop also missed `loop_drift` at slow_hot and `lock_corners` at fast_cold (failure note on the loop drift and lock count after the matched bias), so the build did not land.
