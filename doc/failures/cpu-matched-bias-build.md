@@ -54,7 +54,7 @@ Whole benches on one core each at the same time (`pfdcp`) or one after the other
 
 None in the circuits. The added transistors are the stacks and degenerated mirrors that set the matching of the pump reference and the header (failure note "Bias and pump on degenerated mirrors") and the segments and gate buses of the coarse step, and none of them can go without weakening its block. The figures at 1062c1b are unchanged (spur -84.57 dBc, static phase error -10.809 ps, osc_low 3.2857 GHz at typical). The CPU lines stay unmet under `ci_cpu_budget` in `signoff/pending`.
 
-A starting guess for the ring points of `pfdcp`, as the seed decks already have, would save part of each operating point. In a scratch copy of ring point 5 with the bias voltages of ring point 2 as `.nodeset`, the operating point took 638 iterations against 1883, still through gmin stepping, or about 3 CPU-s. That is about 3% of the bench, and the guess has not been tried at fast_cold, where the ring points' operating point is the hard one, so the bench is unchanged. `.options klu` alone took ring point 2 to 230 iterations but ring point 5 to 2489 through source stepping.
+A starting guess for the ring points of `pfdcp`, as the seed decks already have, would save part of each operating point. In a scratch copy of ring point 5 with the bias voltages of ring point 2 as `.nodeset`, the operating point took 638 iterations against 1883, still through gmin stepping, which saved about 3 CPU-s on that deck, about 1% of the bench. The guess has not been tried at fast_cold, where the ring points' operating point is the hard one, so the bench is unchanged. `.options klu` alone took ring point 2 to 230 iterations but ring point 5 to 2489 through source stepping.
 
 ## Runs
 
