@@ -52,10 +52,10 @@ Whole benches on one core each at the same time (`pfdcp`) or one after the other
 
 ## Fix
 
-None in the circuits. The added transistors are the stacks and degenerated mirrors that set the matching of the pump reference and the header (failure note "Bias and pump on degenerated mirrors") and the segments and gate buses of the coarse step, and none of them can go without weakening its block. The figures at 1062c1b are unchanged (spur -84.57 dBc, static phase error -10.809 ps, osc_low 3.2857 GHz at typical). The CPU lines stay unmet under `ci_cpu_budget` in `signoff/pending`.
+None in the circuits. The added transistors are the stacks and degenerated mirrors that set the matching of the pump reference and the header (failure note "Bias and pump on degenerated mirrors") and the segments and gate buses of the coarse step, and none of them can go without weakening its block. The benches at 1062c1b printed the figures of the d6d3907 run (spur -84.57 dBc, static phase error -10.809 ps, osc_low 3.2857 GHz at typical, schematic). The CPU lines stay unmet under `ci_cpu_budget` in `signoff/pending`.
 
 A starting guess for the ring points of `pfdcp`, as the seed decks already have, would save part of each operating point. In a scratch copy of ring point 5 with the bias voltages of ring point 2 as `.nodeset`, the operating point took 638 iterations against 1883, still through gmin stepping, which saved about 3 CPU-s on that deck, about 1% of the bench. The guess has not been tried at fast_cold, where the ring points' operating point is the hard one, so the bench is unchanged. `.options klu` alone took ring point 2 to 230 iterations but ring point 5 to 2489 through source stepping.
 
 ## Runs
 
-`signoff sim signoff/altone.toml pfdcp --corner typical` at 8281d9e and at 1062c1b, twice, and `osc` at typical at both commits, one core each. Scratch copies of the `pfdcp` seed and ring decks, the `osc` band 0 sweep deck and the loop's settling deck cut to 30 ns, with `rusage all` after the run, each with the bias, pump and header of either build.
+`signoff sim signoff/altone.toml pfdcp --corner typical` at 8281d9e and at 1062c1b, twice, and `osc` at typical at both commits, one core each. Scratch copies of the `pfdcp` seed and ring decks, the `osc` band 0 sweep deck and the loop's settling deck cut to 30 ns, with `rusage all` after the run, each with the bias, pump and header of either build. Operating points of ring points 2 and 5 with either build's bias and ring, and of each bias alone.
