@@ -7,16 +7,26 @@ The clean-clone `.ci/run` at d6d3907 (two cores, and a second one on six cores) 
 - `loop_drift` at slow_hot: the half sum of the two ten-cycle transistor runs drifted by 9.07 ps a cycle (at most 0.5), while the 9 ns oscillator point at the same preset gave 4.7994 GHz, 0.0125% from target, which accounts for 0.4 ps a cycle.
 - `lock_corners` at fast_cold: the 599 ns settling run ended with 9 locked cycles (at least 30), with a static error of -3.6 ps.
 
-Typical met both (62 locked cycles, drift 0.047 ps a cycle), and slow_hot locked 76 cycles. At fast_cold the settling run's error reaches about -1 ps by 350 ns and then creeps to -3.6 ps by 600 ns, about 0.033 ps a cycle, just above the 0.5 ps over 16 cycles that a locked cycle allows. The settling run at slow_hot has no such creep, so its miss lies in the transistor pair alone.
+Typical met both (62 locked cycles, drift 0.047 ps a cycle), and slow_hot locked 76 cycles.
 
-## Cause
+## Cause of the drift
 
-Not established. A drift of 9 ps a cycle is a frequency error of about 0.27%, so the whole-loop decks run the oscillator away from the 9 ns point that set their preset. Both decks take vbh from the bias with the same 1 Gohm shunt and start vctrl at the same preset (0.30177 V at slow_hot), so the difference lies in what the whole loop adds: the pump at code 6 with its degenerated mirrors, the amplifier, the filter and the divider. The shunts on the coarse step's new gate-bus nodes also pull vbh by about 1.3 mV behind the 500 kohm filter in every deck (`vbh_shunt_in_decks` in `signoff/pending`), which the next runs should rule out.
+The operating point of the transistor pair at slow_hot left the detector's DN flip-flop set. fb came out of the divider's operating point high, and the solver settled the DN flip-flop in its captured state, so the pump ran from t = 0 until the first reference edge at 2.7 ns. In a scratch rerun of the lead deck with more nodes saved, vctrl rose from its preset of 0.3018 V to 0.428 V by 3 ns and then decayed through the filter, which ran the oscillator down to 4.63 GHz and back over the ten cycles. The settling run and the other corners had started with both flip-flops clear. Nothing in the new bias caused it, but the new operating point of the whole deck landed the latch in the other state.
 
-## Fix
+## Fix of the drift
 
-Not made yet. The next step is to record vctrl, vbh, the pump's dump and the ring current over the pair and the settling run at slow_hot and fast_cold and compare them with the 9 ns point and the settling run of 8281d9e.
+Both loop decks now hold the detector's clearb low during the operating point (`.ic v(xtop.xpfd.clearb)=0` in the pair, `.ic v(xpfd.clearb)=0` in the settling run), so the flip-flops start cleared and consistent with either level of ref and fb, and clearb is released to its driver at t = 0. The scratch rerun then started with up and dn low and vctrl within 0.3 mV of its preset over the first reference cycle. The settling runs gave the same figures as before at every corner (62, 76 and 9 locked cycles), because their detectors had already started clear.
+
+## Cause of the lock count at fast_cold
+
+The settling run at fast_cold follows the model's response to the same step in shape but with a larger tail. Taking the run's last error (-3.4 ps) as its static error, the error swings back to +1.8 ps at 360 ns and returns over the next 200 ns, where the model (Icp 43.79 uA, Kvco -1.267 GHz/V, R and C at 0.8) swings back to +1.26 ps at 359 ns and is within 0.5 ps by 465 ns. The run's length follows the model (465 ns plus 40 cycles), so at its end the error still moves 0.53 ps over 16 cycles against the lock count's 0.5, and only 9 cycles count. The analog nodes of the bias, pump and amplifier stay within 0.3 mV over the last 250 ns (scratch run with every node saved), so the tail is the loop's own response and not a drifting bias. The three-count calibration sets the loop gain to 0.740 of its design value at fast_cold, against 0.864 at typical and 1.012 at slow_hot, and the low gain lengthens the tail.
+
+## Fix of the lock count
+
+Not made. `lock_corners` stands in `signoff/pending`. The next step is a calibration rule that holds the loop gain nearer its design value at fast_cold (the parabola's slope at the predicted lock point is steeper than the curve there), or a larger pump code step there.
 
 ## Runs
 
-`.ci/run` on clean clones at d6d3907: `taskset -c 0,1` and `taskset -c 2-7`, loop bench at every corner.
+- `.ci/run` on clean clones at d6d3907: `taskset -c 0,1` and `taskset -c 2-7`, loop bench at every corner.
+- Scratch reruns of that run's lead deck at slow_hot (12 ns, and 5 ns with up, dn, vcp and dump saved) with and without the held clearb, and of its fast_cold settling run with every node saved at 1 ns and with the detector outputs saved from 380 ns.
+- `signoff sim signoff/altone.toml loop` at each corner with the held clearb (scratch runs `loopfix_typical`, `loopfix_slow_hot`, `loopfix_fast_cold`).
