@@ -23,10 +23,11 @@ The settling run at fast_cold follows the model's response to the same step in s
 
 ## Fix of the lock count
 
-Not made. `lock_corners` stands in `signoff/pending`. The next step is a calibration rule that holds the loop gain nearer its design value at fast_cold (the parabola's slope at the predicted lock point is steeper than the curve there), or a larger pump code step there.
+Not made. `lock_corners` stands in `signoff/pending`. The same fast_cold settling deck was run again by hand with the pump at codes 5 and 6 in place of the rule's code 4, everything else equal. Code 5 counted 31 locked cycles (static error -3.79 ps) and code 6 counted 87 (-3.86 ps), with the error within 0.5 ps of its end value from 321 ns on at code 6. A calibration rule that holds the loop gain nearer its design value at fast_cold would therefore mend the row; the three counts there (2050, 2000 and 1908 at kv = 10, 00 and 01) put the lock point at the end of the counted span, where the parabola is least certain.
 
 ## Runs
 
 - `.ci/run` on clean clones at d6d3907: `taskset -c 0,1` and `taskset -c 2-7`, loop bench at every corner.
 - Scratch reruns of that run's lead deck at slow_hot (12 ns, and 5 ns with up, dn, vcp and dump saved) with and without the held clearb, and of its fast_cold settling run with every node saved at 1 ns and with the detector outputs saved from 380 ns.
 - `signoff sim signoff/altone.toml loop` at each corner with the held clearb (scratch runs `loopfix_typical`, `loopfix_slow_hot`, `loopfix_fast_cold`).
+- The settling deck of `loopfix_fast_cold` run by hand with the pump's code bits tied to 5 and to 6 (scratch runs `settle_code5`, `settle_code6`).
