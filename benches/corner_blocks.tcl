@@ -19,7 +19,8 @@ set target 4.8e9
 set reference 300e6
 set period [expr {1.0 / $reference}]
 set divide 16
-set vmid_design 0.275
+# vmid follows the supply as the bias string's middle tap sets it, and the logic searches the bands there.
+set vmid [format %.5f [expr {0.275 * $vdd / 0.7}]]
 
 # Gain calibration, as the logic runs it
 set cal_step 0.12
@@ -206,24 +207,24 @@ proc ring_frequency {band vctrl} {
 # BAND AT VMID
 # Binary search over the band code like the logic, then the nearer neighbour.
 proc band_search {} {
-    global target vmid_design
+    global target vmid
     set code 0
     set frequencies [dict create]
     foreach weight {8 4 2 1} {
         set trial [expr {$code | $weight}]
-        set frequency [ring_frequency [bits_of $trial] $vmid_design]
+        set frequency [ring_frequency [bits_of $trial] $vmid]
         dict set frequencies $trial $frequency
         if {$frequency > $target} {
             set code $trial
         }
     }
     if {![dict exists $frequencies $code]} {
-        dict set frequencies $code [ring_frequency [bits_of $code] $vmid_design]
+        dict set frequencies $code [ring_frequency [bits_of $code] $vmid]
     }
     set neighbour [expr {[dict get $frequencies $code] > $target ? $code + 1 : $code - 1}]
     if {$neighbour >= 0 && $neighbour <= 15} {
         if {![dict exists $frequencies $neighbour]} {
-            dict set frequencies $neighbour [ring_frequency [bits_of $neighbour] $vmid_design]
+            dict set frequencies $neighbour [ring_frequency [bits_of $neighbour] $vmid]
         }
         if {abs([dict get $frequencies $neighbour] - $target) < abs([dict get $frequencies $code] - $target)} {
             set code $neighbour
@@ -311,11 +312,11 @@ proc point_at {band vctrl} {
 # PRESETS
 # Band, gain calibration, lock voltage, Kvco and pump currents at this corner
 proc measure_presets {} {
-    global dir target vmid_design band code vlock kvco ring_load vbh_op cal icp_code cal_fail icp_table \
+    global dir target vmid band code vlock kvco ring_load vbh_op cal icp_code cal_fail icp_table \
         sink source icp_measured band_points reference divide
     set code [band_search]
     set band [bits_of $code]
-    set vmid_point [point_at $band $vmid_design]
+    set vmid_point [point_at $band $vmid]
     set ring_load [expr {[dict get $vmid_point vv] / [dict get $vmid_point current]}]
 
     # held levels of the calibration

@@ -18,7 +18,7 @@ set near_zero 5e-12
 set target 4.8e9
 set reference 300e6
 set period [expr {1.0 / $reference}]
-set vmid 0.275
+set vmid [format %.5f [expr {0.275 * $vdd / 0.7}]]   ;# the bias string's middle tap follows the supply
 set divide 16
 set vctrl_step 0.03
 set first_edge [expr {$period / 2}]   ;# first whole cycle starts at time zero

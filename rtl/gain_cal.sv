@@ -24,17 +24,17 @@ module gain_cal #(
   localparam int QUOTIENT_LIMIT = 19;     // code 16, the first beyond the table
   localparam int SCALE = 3 * WINDOW / 4;  // code 3 at the design D (WINDOW / 5) and N = 16
   localparam int TARGET = WINDOW / 4;     // clk4 edges a window for each unit of N
-  localparam int WIDE = 2 * BITS + 10;
+  localparam int WIDE = 4 * BITS + 12;   // N SCALE D Q for any counts
 
   typedef enum logic [3:0] {IDLE, SETTLE_HIGH, COUNT_HIGH, SETTLE_LOW, COUNT_LOW, SETTLE_MID, COUNT_MID, STOP_MID,
-                            PRODUCTS, CHECK, DIVIDE} state_t;
+                            PRODUCTS, SECOND, CHECK, DIVIDE} state_t;
 
   state_t                     state;
   logic [TIMER_BITS-1:0]      timer;
   logic                       enable;
   logic [BITS-1:0]            clk4_count, count_read, start_count, window_count, high_count, low_count;
   logic signed [BITS+1:0]     chord, curvature, offset;
-  logic signed [WIDE-1:0]     chord_square, bend, slope_span, numerator, remainder, divisor;
+  logic signed [WIDE-1:0]     chord_square, bend, slope_span, second_span, numerator, remainder, divisor;
   logic [4:0]                 quotient;
 
   // CLK4 DOMAIN
@@ -50,7 +50,8 @@ module gain_cal #(
   assign curvature = $signed({2'b00, low_count}) + $signed({2'b00, high_count}) - 2 * $signed({2'b00, window_count});
   assign offset = $signed({2'b00, window_count}) - $signed((BITS + 2)'(TARGET) * $signed({1'b0, n}));
 
-  assign counting = state != IDLE && state != STOP_MID && state != PRODUCTS && state != CHECK && state != DIVIDE;
+  assign counting = state != IDLE && state != STOP_MID && state != PRODUCTS && state != SECOND && state != CHECK
+                    && state != DIVIDE;
 
   // SEQUENCE
   always_ff @(posedge clock or posedge reset) begin
@@ -65,6 +66,7 @@ module gain_cal #(
       chord_square <= '0;
       bend <= '0;
       slope_span <= '0;
+      second_span <= '0;
       numerator <= '0;
       remainder <= '0;
       divisor <= '0;
@@ -151,24 +153,30 @@ module gain_cal #(
           bend <= 4 * (WIDE'(curvature) * WIDE'(offset));
         end
 
-        // Q = D^2 - 4 k e = D D_lock, and the curvature bound 8 |k e| <= D^2
+        // Q = D^2 - 4 k e, and the curvature bound 8 |k e| <= D^2
         PRODUCTS: begin
-          state <= CHECK;
+          state <= SECOND;
           slope_span <= chord_square - bend;
-          numerator <= $signed(WIDE'(n)) * WIDE'(SCALE) * WIDE'(chord);
           fail <= chord <= 0 || 2 * (bend < 0 ? -bend : bend) > chord_square;
         end
 
-        // code = floor((384 N D + 5 Q) / (10 Q)) - 3 by repeated subtraction, stopped one past the table
+        // R = Q^2 - 8 k^2 e^2 = D Q D_lock after a second Newton step, with 8 k^2 e^2 = bend^2 / 2
+        SECOND: begin
+          state <= CHECK;
+          second_span <= slope_span * slope_span - ((bend * bend) >>> 1);
+          numerator <= $signed(WIDE'(n)) * WIDE'(SCALE) * WIDE'(chord) * slope_span;
+        end
+
+        // code = floor((384 N D Q + 5 R) / (10 R)) - 3 by repeated subtraction, stopped one past the table
         CHECK: begin
           state <= DIVIDE;
-          remainder <= numerator + 5 * slope_span;
-          divisor <= 10 * slope_span;
+          remainder <= numerator + 5 * second_span;
+          divisor <= 10 * second_span;
           quotient <= '0;
         end
 
         DIVIDE: begin
-          if (chord <= 0 || slope_span <= 0) begin
+          if (chord <= 0 || slope_span <= 0 || second_span <= 0) begin
             state <= IDLE;
             code <= 4'd15;
             fail <= 1'b1;

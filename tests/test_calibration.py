@@ -39,13 +39,27 @@ def test_straight_line_is_the_chord_rule():
 
 
 def test_known_parabola():
-    # D = 58, k = 4, e = -36: Q = 3940, D_lock = 67.93, x = -1.241, code floor(376052 / 39400) - 3 = 6
+    # D = 58, k = 4, e = -36: Q = 3940, R = 15357712, D_lock = 67.21, x1 = -1.241, x2 = -1.151,
+    # code floor(1480815440 / 153577120) - 3 = 6
     assert calibration.terms(2043, 2012, 1985, 16) == (58, 4, -36, 3940)
-    assert calibration.slope_counts(2043, 2012, 1985, 16) == pytest.approx(67.931, abs=1e-3)
-    assert calibration.lock_point_steps(2043, 2012, 1985, 16) == pytest.approx(-1.2414, abs=1e-4)
+    assert calibration.second_span(4, -36, 3940) == 15357712
+    assert calibration.slope_counts(2043, 2012, 1985, 16) == pytest.approx(67.205, abs=1e-3)
+    assert calibration.lock_point_steps(2043, 2012, 1985, 16) == pytest.approx(-1.1506, abs=1e-4)
     assert calibration.icp_code_from_counts(2043, 2012, 1985, 16) == (6, False)
     # the chord alone asks for more current
     assert calibration.icp_code(58, 16) == (8, False)
+
+
+def test_second_step_at_fast_cold():
+    # counts of the loop bench at fast_cold in band 8: the first step's slope, Q / D = 85.2, gave code 4
+    assert calibration.terms(2050, 2000, 1908, 16) == (142, -42, -48, 12100)
+    assert 12100 / 142 == pytest.approx(85.211, abs=1e-3)
+    assert calibration.slope_counts(2050, 2000, 1908, 16) == pytest.approx(66.288, abs=1e-3)
+    assert calibration.lock_point_steps(2050, 2000, 1908, 16) == pytest.approx(-0.9013, abs=1e-4)
+    assert calibration.icp_code_from_counts(2050, 2000, 1908, 16) == (6, False)
+    # typical and slow_hot keep their codes
+    assert calibration.icp_code_from_counts(2122, 2068, 1996, 16) == (1, False)
+    assert calibration.icp_code_from_counts(2096, 2070, 2037, 16) == (6, False)
 
 
 def test_lock_point_sign_and_slope_side():
@@ -70,6 +84,9 @@ def test_table_ends_and_dead_ring():
     assert calibration.icp_code_from_counts(2170, 2048, 1925, 16) == (0, False)    # D = 245
     assert calibration.icp_code_from_counts(2171, 2048, 1925, 16) == (0, True)     # D = 246
     assert calibration.icp_code_from_counts(2048, 2048, 2048, 16) == (15, True)
+    # D = 100, k = 40, e = 50: Q = 2000 > 0 but R = -28000000
+    assert calibration.terms(2168, 2098, 2068, 16) == (100, 40, 50, 2000)
+    assert calibration.icp_code_from_counts(2168, 2098, 2068, 16) == (15, True)
     assert calibration.icp_code_from_counts(1997, 2048, 2099, 16) == (15, True)    # wrong sign of Kvco
 
 
@@ -123,8 +140,11 @@ def test_command_line(capsys):
     calibration.main(["2043", "2012", "1985", "16"])
     lines = capsys.readouterr().out.splitlines()
     assert lines[:3] == ["window = 512", "icp_code = 6", "cal_fail = 0"]
-    assert "slope_counts = 67.9310" in lines
-    assert "lock_point_steps = -1.2414" in lines
+    assert "slope_counts = 67.2051" in lines
+    assert "lock_point_steps = -1.1506" in lines
+    calibration.main(["2178", "2098", "2078", "16"])   # Q = -2000
+    assert capsys.readouterr().out.splitlines() == ["window = 512", "icp_code = 15", "cal_fail = 1",
+                                                    "slope_counts = nan", "lock_point_steps = nan"]
     calibration.main(["50", "16"])
     assert capsys.readouterr().out.splitlines()[:3] == ["window = 512", "icp_code = 9", "cal_fail = 0"]
     with pytest.raises(SystemExit):

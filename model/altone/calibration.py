@@ -3,24 +3,30 @@
 Each count is of clk4 (oscillator / 4) over 512 reference cycles, taken after a 64-cycle settle
 wait: c_low at kv1 (vmid - 60 mV), c_high at kv0 (vmid + 60 mV) and c_mid at vmid. The target
 count is T = 128 N (2048 at N = 16, 4.8 GHz). In steps of 60 mV from vmid the parabola through
-the counts and its lock point x are
+the counts and the chord's lock point x1 are
 
     D = c_low - c_high,   k = c_low + c_high - 2 c_mid,   e = c_mid - T,
-    c(x) = c_mid - D x / 2 + k x^2 / 2,   x = 2 e / D,
+    c(x) = c_mid - D x / 2 + k x^2 / 2,   x1 = 2 e / D,
 
-and the slope over the full 120 mV span at the lock point is D_lock = D - 2 k x. The logic holds
-every term as an integer by carrying
+and the slope over the full 120 mV span at a point x is D - 2 k x. The point x1 is one Newton
+step from vmid, and it falls short of the root where the ring bends strongly (fast_cold,
+see the failure note "Loop gain after the three-count calibration at fast_cold"). The rule takes
+the slope after a second step,
 
-    Q = D D_lock = D^2 - 4 k e,
+    x2 = x1 + k x1^2 / (D - 2 k x1),   D_lock = D - 2 k x2.
+
+The logic holds every term as an integer by carrying
+
+    Q = D^2 - 4 k e,   R = Q^2 - 8 k^2 e^2 = D Q D_lock,
 
 so the code, round(38.4 N / D_lock) - 3 with Icp = 15 uA + 5 uA code, is
 
-    code = floor((384 N D + 5 Q) / (10 Q)) - 3.
+    code = floor((384 N D Q + 5 R) / (10 R)) - 3.
 
 cal_fail is set, with the code clamped to 0 or 15, when
 
-    D <= 0 or Q <= 0                           (code 15)
-    8 |k e| > D^2                              (|2 k x| above D / 2, code kept)
+    D <= 0, Q <= 0 or R <= 0                   (code 15)
+    8 |k e| > D^2                              (|2 k x1| above D / 2, code kept)
     code < 0 or code > 15                      (D_lock outside the table)
 
 With no curvature (k = 0) the rule is the chord's, floor((384 N + 5 D) / (10 D)) - 3, which
@@ -92,29 +98,38 @@ def _code(chord, span, n, window):
     return quotient - 3, False
 
 
+def second_span(curvature, offset, span):
+    """R = Q^2 - 8 k^2 e^2, the slope after the second Newton step times D Q."""
+    return span * span - 8 * (curvature * offset) ** 2
+
+
 def icp_code_from_counts(count_low, count_mid, count_high, n, window=WINDOW):
     """(code, cal_fail) exactly as the logic computes it."""
     chord, curvature, offset, span = terms(count_low, count_mid, count_high, n, window)
-    if chord <= 0 or span <= 0:
+    second = second_span(curvature, offset, span)
+    if chord <= 0 or span <= 0 or second <= 0:
         return CODES - 1, True
-    code, failed = _code(chord, span, n, window)
+    code, failed = _code(chord * span, second, n, window)
     return code, failed or 8 * abs(curvature * offset) > chord * chord
 
 
+def _steps(count_low, count_mid, count_high, n, window):
+    chord, curvature, offset, span = terms(count_low, count_mid, count_high, n, window)
+    if chord <= 0 or span <= 0:
+        raise ValueError(f"no lock point with a chord of {chord} and Q of {span}")
+    return chord, curvature, offset, span
+
+
 def slope_counts(count_low, count_mid, count_high, n, window=WINDOW):
-    """D_lock, the count difference over the full span at the lock point."""
-    chord, _, _, span = terms(count_low, count_mid, count_high, n, window)
-    if chord <= 0:
-        raise ValueError(f"no lock point with a chord of {chord}")
-    return span / chord
+    """D_lock, the count difference over the full span after the second Newton step."""
+    chord, curvature, offset, span = _steps(count_low, count_mid, count_high, n, window)
+    return second_span(curvature, offset, span) / (chord * span)
 
 
 def lock_point_steps(count_low, count_mid, count_high, n, window=WINDOW):
-    """x, the lock point in 60 mV steps from vmid (positive above vmid)."""
-    chord, _, offset, _ = terms(count_low, count_mid, count_high, n, window)
-    if chord <= 0:
-        raise ValueError(f"no lock point with a chord of {chord}")
-    return 2 * offset / chord
+    """x2, the lock point in 60 mV steps from vmid after the second Newton step (positive above vmid)."""
+    chord, curvature, offset, span = _steps(count_low, count_mid, count_high, n, window)
+    return 2 * offset * (chord * chord - 2 * curvature * offset) / (chord * span)
 
 
 def icp_code(difference, n, window=WINDOW):
@@ -148,7 +163,7 @@ def main(argv):
     print(f"window = {WINDOW}")
     print(f"icp_code = {code}")
     print(f"cal_fail = {int(failed)}")
-    if low - high > 0:
+    if low - high > 0 and terms(low, mid, high, n)[3] > 0:
         print(f"slope_counts = {slope_counts(low, mid, high, n):.4f}")
         print(f"lock_point_steps = {lock_point_steps(low, mid, high, n):.4f}")
     else:
