@@ -338,10 +338,15 @@ test or run that covers it. "Open" means the covering run does not exist yet and
        per count, so one count off sets the gain to 0.47 or asks for 123 uA.
      - blocking
      - A third 512-cycle count of clk4 at vmid after the same settle wait, and ``cal_fail`` when
-       the curvature term exceeds half the chord.
-     - ``rtl/gain_cal.sv`` counts at vmid + step, vmid - step and vmid. ``logic`` bench case with
-       each count one off at slow_hot, the RTL's own pick checked against the rule, and the
-       ``model`` bench's ``loop_gain_ratio_count_off_min`` and ``_max`` (covered now).
+       the curvature term exceeds half the chord. The slope is taken after a second Newton step
+       on the parabola from the chord's lock point, D_lock = (Q^2 - 8 k^2 e^2) / (D Q) with
+       Q = D^2 - 4 k e, because at fast_cold the first step's slope read 25% above the ring's and
+       set the loop gain to 0.740 (failure note "Loop gain after the three-count calibration at
+       fast_cold").
+     - ``rtl/gain_cal.sv`` counts at vmid + step, vmid - step and vmid. ``logic`` bench cases with
+       each count one off at slow_hot and on a ring bent as at fast_cold, the RTL's own pick
+       checked against the rule, and the ``model`` bench's ``loop_gain_ratio_count_off_min`` and
+       ``_max`` (covered now).
    * - E2
      - A 10-count trigger for the coarse step leaves a part 3% slow at slow_hot locking at
        0.099 V, below the window.

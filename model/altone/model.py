@@ -53,7 +53,7 @@ def figures(parameters, samples=sideband_test.SAMPLES):
     slope = calibration.slope_counts(*parameters.cal_counts, parameters.n)
     kvco_measured = -slope * 4 * parameters.f_ref_hz / (calibration.WINDOW * calibration.STEP_V)
     rows += [("cal_difference", parameters.count_difference, f"({COMPUTED})"),
-             ("cal_slope_counts", slope, "(the rule's slope at its predicted lock point)"),
+             ("cal_slope_counts", slope, "(the rule's slope at its lock point after two Newton steps)"),
              ("cal_fail", int(failed), ""),
              ("kvco_over_n_hz_per_v", kvco_measured / parameters.n, ""),
              ("icp_code", code, ""),

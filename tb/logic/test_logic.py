@@ -247,6 +247,11 @@ test_gain_beyond_fast = gain_case("gain_beyond_table_fast_ring", kvco_for(270.0)
 SLOW_HOT_BENT = BandCurve(MISSION / 1.04 ** 0.45 * 1.04 ** 6, 0.04, -1.15e9, bend=1.25e9)
 test_gain_slow_hot = gain_case("gain_slow_hot_count_one_off", -1.15e9, True, neighbours=True, resolution=0.05,
                                curve=SLOW_HOT_BENT)
+# The fast_cold ring bends the other way and locks 56 mV below vmid at -1.24 GHz/V against a chord of -2.77.
+# The slope at the chord's lock point gave code 4 and a loop gain of 0.72 here, so this case needs the second step.
+FAST_COLD_BENT = BandCurve(MISSION * (1 - 112.5e6 / 4.8e9) * 1.06 ** 8, 0.06, -2.773e9, bend=-1.367e10)
+test_gain_fast_cold = gain_case("gain_fast_cold_count_one_off", -2.773e9, True, neighbours=True, resolution=0.05,
+                                curve=FAST_COLD_BENT)
 
 
 # LOCK DETECTION

@@ -123,13 +123,17 @@ With `cal` high the logic sets kv = 01 (vmid + 60 mV), waits 64 cycles and count
 
 D = c_low - c_high, k = c_low + c_high - 2 c_mid, e = c_mid - 128 N
 
-and the predicted lock point x = 2 e / D in steps of 60 mV from vmid. The slope over the full span at the lock point is D_lock = D - 2 k x. The logic carries Q = D D_lock = D^2 - 4 k e, so every term is an integer, and picks
+and, in steps of 60 mV from vmid, the chord's lock point x1 = 2 e / D. The slope over the full span at a point x is D - 2 k x. The chord's point is one Newton step from vmid and falls short of the parabola's root where the ring bends strongly, so the logic takes a second step and the slope there:
 
-code = floor((384 N D + 5 Q) / (10 Q)) - 3, Icp = 15 uA + 5 uA code
+x2 = x1 + k x1^2 / (D - 2 k x1), D_lock = D - 2 k x2
 
-which is round(38.4 N / D_lock) - 3. D^2 and 4 k e take one cycle each, and the division is done by repeated subtraction, stopped one step past the table, so it takes at most 20 cycles. cal_fail is set when D <= 0 or Q <= 0 (code 15), when 8 |k e| > D^2 (the curvature term 2 k x above half the chord), or when the unclamped code lies outside 0 to 15 (code 0 or 15). D goes to CAL_COUNT. icp<3:0> follows the calibrated code unless icp_override is set. The rule is the same as `icp_code_from_counts` in the model's calibration module, which a test checks against the RTL in Icarus over 108 sets of counts.
+The logic carries Q = D^2 - 4 k e and R = Q^2 - 8 k^2 e^2 = D Q D_lock, so every term is an integer, and picks
 
-The curvature matters at slow_hot, where the chord reads 1.15 GHz/V and a lock point 0.1 V below vmid has 1.40 GHz/V. The centre count comes from the same counter and window as the other two, because one count of the band search's 256-cycle window is 0.39 % of frequency, 8 clk4 counts.
+code = floor((384 N D Q + 5 R) / (10 R)) - 3, Icp = 15 uA + 5 uA code
+
+which is round(38.4 N / D_lock) - 3. With k = 0 this is the chord's rule. D^2 and 4 k e take one cycle, Q and the curvature bound one, R and 384 N D Q one more, and the division is done by repeated subtraction, stopped one step past the table, so it takes at most 20 cycles. The wide terms are 4 BITS + 12 bits, enough for any 12-bit counts. cal_fail is set when D <= 0, Q <= 0 or R <= 0 (code 15), when 8 |k e| > D^2 (the curvature term 2 k x1 above half the chord), or when the unclamped code lies outside 0 to 15 (code 0 or 15). R is positive wherever the curvature bound holds, because Q is then at least D^2 / 2 and 8 k^2 e^2 at most D^4 / 8. D goes to CAL_COUNT. icp<3:0> follows the calibrated code unless icp_override is set. The rule is the same as `icp_code_from_counts` in the model's calibration module, which a test checks against the RTL in Icarus over 108 sets of counts.
+
+The curvature matters at slow_hot, where the chord reads 1.15 GHz/V and a lock point 0.1 V below vmid has 1.40 GHz/V. At fast_cold the ring bends the other way. With the counts of the loop bench at d6d3907 there (schematic, 2050, 2000 and 1908 in band 8, see the failure note "Loop gain after the three-count calibration at fast_cold") the slope at x1 is 85.2 counts against the ring's 68.1, which gave code 4 and a loop gain of 0.740. After the second step the slope is 66.3 counts and the code 6. Typical and slow_hot keep codes 1 and 6. The centre count comes from the same counter and window as the other two, because one count of the band search's 256-cycle window is 0.39 % of frequency, 8 clk4 counts.
 
 Each count can be one clk4 edge above or below the true count, because the enable is synchronised into clk4 at both ends of its window. With each count one off in turn at slow_hot, the loop gain stays within 0.85 to 1.25 of the design gain.
 

@@ -63,6 +63,7 @@ Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz
 | gain_beyond_table_slow_ring | D of 24 | the logic's icp and cal_fail by the same rule, cal_fail set |
 | gain_beyond_table_fast_ring | D of 270 | as above |
 | gain_slow_hot_count_one_off | a bent slow_hot ring: chord 1.15 GHz/V, bend 1.25 GHz/V^2, target 0.45 of a 4 % step above band 6, so the lock point sits 0.07 V below vmid at 1.32 GHz/V | as the table cases, CAL_COUNT within 5 % of the ideal, and with each of the three counts one off in turn the rule's code gives a loop gain, at the plant's own lock point slope, within 0.75 to 1.33 of the design gain |
+| gain_fast_cold_count_one_off | a fast_cold ring bent the other way: chord 2.77 GHz/V, bend -13.7 GHz/V^2, a 6 % band step and vmid 2.3 % below the target in band 8, so the lock point sits 56 mV below vmid at 1.24 GHz/V | as gain_slow_hot_count_one_off. The slope at the chord's lock point alone gives code 4 and a loop gain of 0.72 here |
 | test_mode_1mhz_tone_holds_lock | test mode, 1 MHz tone, 65536 cycles | lock held, no loss_of_lock, p within 15 to 18 in every period |
 | test_mode_20mhz_tone_holds_lock | 20 MHz tone | as above |
 | tone_switch_and_return_to_mission | after ready: 1 MHz, 20 MHz and 1 MHz tones for 4096 cycles each, then mission mode | the MASH moves p after each switch, p back at 16 in mission mode, lock held throughout |

@@ -48,7 +48,7 @@ Every deck runs through the bench runner (`benches/runner.tcl`), which runs no m
 | power_mw | transistor pair | mean power of the PLL supply from the first reference edge to the end, mean of the two runs (the kit cells have their own supply) |
 | band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz | presets | the presets at the corner |
 | second_lock_point, vctrl_pair_v | presets | 1 where the second oscillator point ran, and the pair's preset voltage |
-| cal_vctrl_kv01_v, cal_vctrl_kv10_v, cal_step_mv, cal_count_kv10, cal_count_kv00, cal_count_kv01, cal_difference, cal_slope_counts, cal_fail | presets | the held levels of the gain calibration, the clk4 counts at vmid - 60 mV, vmid and vmid + 60 mV (computed from simulated ring frequencies, not counted), the chord, the rule's slope at its predicted lock point, and its result |
+| cal_vctrl_kv01_v, cal_vctrl_kv10_v, cal_step_mv, cal_count_kv10, cal_count_kv00, cal_count_kv01, cal_difference, cal_slope_counts, cal_fail | presets | the held levels of the gain calibration, the clk4 counts at vmid - 60 mV, vmid and vmid + 60 mV (computed from simulated ring frequencies, not counted), the chord, the rule's slope at its lock point after two Newton steps from vmid (the Control logic note's Gain calibration section), and its result |
 | kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -slope * 4 * f_ref / (512 * 0.12 V * N) |
 | icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
 | loop_gain_ratio | presets | Icp R1 Kvco / N against its design value (30 uA, 8.5 kohm, -2.0 GHz/V, N = 16) |

@@ -105,7 +105,7 @@ It prints one `name = value` line for each figure, and ends with `model_cpu_s`. 
 
 | Figure | Unit | Meaning |
 |---|---|---|
-| cal_difference, cal_slope_counts, cal_fail | | chord D of the counts at vmid -+ 60 mV, the rule's slope at its predicted lock point, and whether the calibration fails there |
+| cal_difference, cal_slope_counts, cal_fail | | chord D of the counts at vmid -+ 60 mV, the rule's slope at its lock point after two Newton steps from vmid, and whether the calibration fails there |
 | kvco_over_n_hz_per_v | Hz/V | what the calibration measures, -slope 4 f_ref / (512 x 0.12 V) / N |
 | icp_code, icp_ua | , uA | calibrated code at the lock point and its measured current |
 | loop_gain_ratio | | Icp R1 \|Kvco\| / N against 30 uA x 8.5 kohm x 2.0 GHz/V / 16 |
