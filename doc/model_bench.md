@@ -9,7 +9,7 @@ Every deck is a plain ngspice deck that includes the corner header and the bench
 These are shared with the loop bench.
 
 - Ring points. The bias, ring, load bank and buffer run for 3 ns with vctrl from a source, and the frequency is taken over eight periods from the fourth rising edge of `clk`. The divider and corrector inputs on `clk` are replaced by 1 fF. With them as transistors a point costs 3.5 times as much, and in a scratch run at typical the frequency moved by less than 0.001 % (4.14897 against 4.14901 GHz in band 8 at vmid).
-- Band. A binary search over the band code at vmid, then the nearer neighbour, as the logic does it.
+- Band. A binary search over the band code at vmid, then the nearer neighbour, as the logic does it. vmid is the bias string's middle tap, 0.275 V times vdd / 0.7 (0.2888 V at fast_cold and 0.2613 V at slow_hot).
 - Calibration levels. A DC run of the bias, the pump with `cal` high, its amplifier and the filter, with copies of the ring's header devices as load, gives vctrl at kv = 00, 01 and 10. The held levels include the amplifier's own offset.
 - Counts. A ring point at each held level gives the frequency, and the count is floor(f / 4 * 512 / 300 MHz), the 512-cycle window of the logic. The icp code comes from `altone.calibration.icp_code` with D = count(kv = 10) - count(kv = 01). The driver stops when that module's window differs from its own.
 - Lock voltage. Two secant steps from the two calibration points. Kvco is the slope at the lock voltage of a least-squares parabola through the band's points, which span the 120 mV of the calibration.

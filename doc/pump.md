@@ -168,7 +168,7 @@ The `pfdcp` bench holds the bias, detector, pump, amplifier and filter as transi
 
 ### Lock voltage and Kvco
 
-Runs of the ring with its load bank and buffer (from a running state, frequency from four periods of `clk`) search the band at vctrl = 0.275 V as the calibration does and keep the neighbour nearer 4.8 GHz. A second point is taken 30 mV towards 4.8 GHz, and a third at the estimated lock voltage when that lies more than 15 mV from the second. Kvco is the slope of the last two points, and the lock voltage, the ring's current and vv are interpolated between them. These runs have no mismatch. A run lasts 2.6 ns, except where a run already made has a band and a vctrl no lower, so that the new point cannot be slower. It then stops 15% and 50 ps after that run's seventh rising edge of `clk`, and it is run again at 2.6 ns if its own edge comes later (`ring_reruns`).
+Runs of the ring with its load bank and buffer (from a running state, frequency from four periods of `clk`) search the band at vmid (0.275 V times vdd / 0.7, the bias string's middle tap) as the logic does and keep the neighbour nearer 4.8 GHz. A second point is taken 30 mV towards 4.8 GHz, and a third at the estimated lock voltage when that lies more than 15 mV from the second. Kvco is the slope of the last two points, and the lock voltage, the ring's current and vv are interpolated between them. These runs have no mismatch. A run lasts 2.6 ns, except where a run already made has a band and a vctrl no lower, so that the new point cannot be slower. It then stops 15% and 50 ps after that run's seventh rising edge of `clk`, and it is run again at 2.6 ns if its own edge comes later (`ring_reruns`).
 
 ### Runs
 
