@@ -23,7 +23,33 @@ The settling run at fast_cold follows the model's response to the same step in s
 
 ## Fix of the lock count
 
-Not made. `lock_corners` stands in `signoff/pending`. The same fast_cold settling deck was run again by hand with the pump at codes 5 and 6 in place of the rule's code 4, everything else equal. Code 5 counted 31 locked cycles (static error -3.79 ps) and code 6 counted 87 (-3.86 ps), with the error within 0.5 ps of its end value from 321 ns on at code 6. A calibration rule that holds the loop gain nearer its design value at fast_cold would therefore mend the row; the three counts there (2050, 2000 and 1908 at kv = 10, 00 and 01) put the lock point at the end of the counted span, where the parabola is least certain.
+The same fast_cold settling deck was first run again by hand with the pump at codes 5 and 6 in place of the rule's code 4, everything else equal. Code 5 counted 31 locked cycles (static error -3.79 ps) and code 6 counted 87 (-3.86 ps), with the error within 0.5 ps of its end value from 321 ns on at code 6. The three counts there (2050, 2000 and 1908 at kv = 10, 00 and 01) put the lock point at the end of the counted span, where the parabola is least certain.
+
+Two changes were then made, following the failure note "Loop gain after the three-count calibration at fast_cold":
+
+- The gain calibration takes the ring's slope after a second Newton step on the parabola, in `rtl/gain_cal.sv` and the model's calibration module together (the Control logic note's Gain calibration section). On the band 8 counts above it picks code 6 in place of 4. Typical and slow_hot keep codes 1 and 6.
+- The benches searched the bands with vctrl at 0.275 V at every corner, while the logic searches at vmid, which the bias string sets at 0.275 V times vdd / 0.7. The model, loop and pfdcp benches now search at that vmid (0.2888 V at fast_cold, 0.2613 V at slow_hot). At fast_cold they then keep band 7, as the logic does, and not band 8.
+
+With both changes the loop bench keeps band 7 at fast_cold, where both rules pick code 0. The figures below are from `signoff sim signoff/altone.toml loop` at commit 3f390eb (scratch runs `calrule/loop_*`, schematic), against the runs with the held clearb above (`loopfix_*`).
+
+A cell with two values gives the run before and the run now, and a single value is the same in both.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| band | 6 | 3 | 8 / 7 |
+| counts at kv = 10, 00, 01 | 2122, 2068, 1996 | 2096, 2070, 2037 | 2050, 2000, 1908 / 2141, 2088, 1993 |
+| cal_slope_counts | 137.43 / 136.95 | 69.44 / 68.66 | 85.21 / 188.08 |
+| icp code, Icp (uA) | 1, 19.30 | 6, 35.93 | 4, 43.79 / 0, 18.66 |
+| Kvco at the lock point (GHz/V) | -2.685 | -1.409 | -1.267 / -3.700 |
+| lock voltage (V) | 0.2952 | 0.3022 | 0.2319 / 0.3265 |
+| loop_gain_ratio | 0.864 | 1.012 / 1.013 | 0.740 / 0.921 |
+| model settling, run length (ns) | 444.3, 578.6 | 617.8, 752.1 / 617.7, 752.0 | 465.1, 599.4 / 283.8, 418.1 |
+| locked_cycles (at least 30) | 62 | 76 | 9 / 32 |
+| static phase error (ps) | -3.09 | -10.18 | -3.63 / +1.12 |
+| drift (ps a cycle, at most 0.5) | 0.0487 | 0.0082 / 0.0102 | 0.0874 / 0.0552 |
+| cpu_s | 2663.4 / 2208.7 | 2752.0 / 2330.1 | 2568.9 / 1984.0 |
+
+Typical changed only in the printed slope and CPU. `lock_corners` is met at every corner and has left `signoff/pending`. The margin at fast_cold is 2 cycles. A part whose band search lands on band 8 at fast_cold (one fb_clk edge of error on each reading can do it) now runs at code 6, and the hand-run settling deck at code 6 cut at its own run length (417 ns) counted 32 locked cycles (failure note "Loop gain after the three-count calibration at fast_cold", section Settling at fast_cold by code). No loop bench run covers band 8 at fast_cold now.
 
 ## Runs
 
@@ -31,3 +57,4 @@ Not made. `lock_corners` stands in `signoff/pending`. The same fast_cold settlin
 - Scratch reruns of that run's lead deck at slow_hot (12 ns, and 5 ns with up, dn, vcp and dump saved) with and without the held clearb, and of its fast_cold settling run with every node saved at 1 ns and with the detector outputs saved from 380 ns.
 - `signoff sim signoff/altone.toml loop` at each corner with the held clearb (scratch runs `loopfix_typical`, `loopfix_slow_hot`, `loopfix_fast_cold`).
 - The settling deck of `loopfix_fast_cold` run by hand with the pump's code bits tied to 5 and to 6 (scratch runs `settle_code5`, `settle_code6`).
+- `signoff sim signoff/altone.toml loop` at typical, slow_hot and fast_cold at 3f390eb, one core each (scratch runs `calrule/loop_typical`, `calrule/loop_slow_hot`, `calrule/loop_fast_cold`).
