@@ -90,19 +90,19 @@ From the `pump` bench. The first rows are without mismatch; the sigmas are over 
 | bias and pump branches not started from a 0 V supply ramp | 0 | 0 | 0 | 0 (own row) |
 | bias power, pump and amplifier power (uW) | 83.5, 131.4 | 79.1, 101.8 | 98.4, 179.9 | |
 
-From the `model` bench, which runs the calibration as the logic does: vctrl held by the pump's amplifier at vmid - 60 mV, vmid and vmid + 60 mV, the oscillator's frequency there, the clk4 counts over 512 reference cycles (computed from the simulated frequencies, not counted), and the icp code from the slope of their parabola at the predicted lock point.
+From the `model` bench at commit 3f390eb (scratch runs, schematic), which runs the calibration as the logic does: the band search at vmid, vctrl held by the pump's amplifier at vmid - 60 mV, vmid and vmid + 60 mV, the oscillator's frequency there, the clk4 counts over 512 reference cycles (computed from the simulated frequencies, not counted), and the icp code from the slope of their parabola after two Newton steps from vmid (the Control logic note's Gain calibration section).
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| band, lock voltage (V) | 6, 0.2952 | 3, 0.3022 | 8, 0.2319 |
-| Kvco at the lock voltage (GHz/V) | -2.685 | -1.408 | -1.267 |
-| clk4 counts at vmid - 60 mV, vmid, vmid + 60 mV | 2122, 2068, 1996 | 2096, 2070, 2037 | 2050, 2000, 1908 |
-| chord D, slope at the predicted lock point (counts) | 126, 137.4 | 59, 69.44 | 142, 85.21 |
-| icp code, Icp at the lock voltage (uA) | 1, 19.30 | 6, 35.93 | 4, 43.79 |
-| loop gain Icp R1 Kvco / N against its design value (30 uA, 8.5 kohm, -2.0 GHz/V, N = 16) | 0.864 | 1.012 | 0.740 |
-| loop gain with one count one off, lowest and highest | 0.864, 1.078 | 0.905, 1.012 | 0.740, 0.740 |
+| band, lock voltage (V) | 6, 0.2952 | 3, 0.3022 | 7, 0.3265 |
+| Kvco at the lock voltage (GHz/V) | -2.685 | -1.409 | -3.700 |
+| clk4 counts at vmid - 60 mV, vmid, vmid + 60 mV | 2122, 2068, 1996 | 2096, 2070, 2037 | 2141, 2088, 1993 |
+| chord D, the rule's slope (counts) | 126, 136.95 | 59, 68.66 | 148, 188.08 |
+| icp code, Icp at the lock voltage (uA) | 1, 19.30 | 6, 35.93 | 0, 18.66 |
+| loop gain Icp R1 Kvco / N against its design value (30 uA, 8.5 kohm, -2.0 GHz/V, N = 16) | 0.864 | 1.013 | 0.921 |
+| loop gain with one count one off, lowest and highest | 0.864, 1.078 | 1.013, 1.013 | 0.921, 0.921 |
 
-The pump's reference follows vdd/R and the calibration's step is a fixed fraction of vdd, so the calibrated loop gain follows neither R nor vdd. At slow_hot it lands at 1.01, where the calibrated build with the chord rule and the constant-gm pump gave 1.26. At fast_cold the three counts' parabola reads the slope at the lock point 25% steeper than the oscillator's own curve there, where the limiter bends it, so the gain lands at 0.74, just below the plan's 0.75, and the bandwidth at 5.7 to 6.3 MHz.
+The pump's reference follows vdd/R and the calibration's step is a fixed fraction of vdd, so the calibrated loop gain follows neither R nor vdd. At slow_hot it lands at 1.01, where the calibrated build with the chord rule and the constant-gm pump gave 1.26. At fast_cold the search at vmid (0.2888 V there) keeps band 7. A part that keeps band 8 there, one edge away, reads the counts 2050, 2000 and 1908, and the rule then picks code 6 with a loop gain of 0.950 where the slope after one Newton step gave code 4 and 0.740 (failure note "Loop gain after the three-count calibration at fast_cold").
 
 ### Detector and pump with mismatch
 
@@ -112,6 +112,8 @@ From the `pfdcp` bench, ten fixed mismatch seeds at the lock voltage with the ic
 |---|---|---|---|---|
 | static phase error (ps) | -10.81 | -17.76 | -10.88 | within 40 |
 | reference spur (dBc) | -84.57 | -83.77 | -77.01 | at most -35 |
+
+With the band search at the corner's vmid (commit 3f390eb, scratch runs, schematic) the bench keeps band 7 at fast_cold with code 0, Kvco -3.179 GHz/V at 0.3186 V, and its worst seeds give 8.649 ps (seed 6) and -82.71 dBc (seed 4). Typical gives the figures of the table. Slow_hot was not run again.
 
 ### Duty-cycle corrector
 
@@ -127,51 +129,53 @@ From `benches/dcc_check.tcl` run by hand at each corner with the first build, sc
 
 ### Loop model
 
-From the `model` bench. Bandwidth and phase margin are taken over N = 11 to 16 with the calibrated icp at each N, and again with every pump current scaled to the mean less and plus three sigma of the bench's own 20-seed DC run of the bias and pump at the picked code. Jitter is integrated from 10 kHz to 150 MHz at 4.8 GHz and is an estimate from simulated sensitivities and device noise. Flicker comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters, and one line shows the jitter with flicker 10 dB higher. The divider and detector floor is stated (-150 dBc/Hz at the detector input), not measured, and so is the reference's floor.
+From the `model` bench at commit 3f390eb (scratch runs, model parameters measured on the schematic). Bandwidth and phase margin are taken over N = 11 to 16 with the calibrated icp at each N, and again with every pump current scaled to the mean less and plus three sigma of the bench's own 20-seed DC run of the bias and pump at the picked code. Jitter is integrated from 10 kHz to 150 MHz at 4.8 GHz and is an estimate from simulated sensitivities and device noise. Flicker comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters, and one line shows the jitter with flicker 10 dB higher. The divider and detector floor is stated (-150 dBc/Hz at the detector input), not measured, and so is the reference's floor.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| bandwidth, least and greatest over N (MHz) | 6.364, 7.839 | 7.072, 7.874 | 5.721, 6.274 | 4 to 14 |
-| phase margin, least over N (deg) | 65.53 | 67.19 | 57.64 | at least 45 |
-| bandwidth with Icp at the seed run's mean -3 and +3 sigma, least and greatest over N (MHz) | 6.048, 8.266 | 6.712, 8.294 | 5.482, 6.546 | 4 to 14 (own row) |
-| phase margin at those currents, least (deg) | 65.19 | 67 | 56.87 | at least 45 (own row) |
-| sigma of the pump current at the picked code over 20 seeds (%) | 1.73 | 1.55 | 1.73 |  |
-| jitter (ps rms) | 1.261 | 1.16 | 1.085 | at most 5 |
-| jitter from the ring (ps) | 0.7844 | 0.8546 | 0.7954 |  |
-| jitter from the pump (ps) | 0.3906 | 0.5519 | 0.2709 |  |
-| jitter from R1 and R3 (ps) | 0.6548, 0.5219 | 0.4036, 0.3264 | 0.2634, 0.2079 |  |
-| jitter from vbh and the bias (ps) | 0.3261 | 0.1572 | 0.5856 |  |
-| jitter from the reference (ps) | 0.09667 | 0.09865 | 0.09742 |  |
-| jitter from the divider and detector (ps) | 0.07301 | 0.07574 | 0.0733 |  |
-| jitter with flicker 10 dB higher (ps) | 1.81 | 2.003 | 2.206 |  |
-| bandwidth inferred by the self-test (MHz) | 6.238 | 6.909 | 5.686 |  |
-| its error against the model's own bandwidth (%) | 1.986 | 7.366 | 4.393 | at most 15 |
-| lock from reset (us, stretch) | 25.78 | 26.23 | 25.87 | at most 4 |
+| bandwidth, least and greatest over N (MHz) | 6.364, 7.839 | 7.078, 7.880 | 7.160, 10.19 | 4 to 14 |
+| phase margin, least over N (deg) | 65.53 | 67.19 | 61.03 | at least 45 |
+| bandwidth with Icp at the seed run's mean -3 and +3 sigma, least and greatest over N (MHz) | 6.048, 8.266 | 6.718, 8.301 | 6.802, 10.78 | 4 to 14 (own row) |
+| phase margin at those currents, least (deg) | 65.19 | 67.00 | 60.36 | at least 45 (own row) |
+| sigma of the pump current at the picked code over 20 seeds (%) | 1.73 | 1.55 | 1.91 |  |
+| jitter (ps rms) | 1.262 | 1.153 | 1.359 | at most 5 |
+| jitter from the ring (ps) | 0.7853 | 0.8459 | 0.8661 |  |
+| jitter from the pump (ps) | 0.3906 | 0.5521 | 0.3125 |  |
+| jitter from R1 and R3 (ps) | 0.6547, 0.5219 | 0.4037, 0.3265 | 0.6972, 0.5517 |  |
+| jitter from vbh and the bias (ps) | 0.3261 | 0.1571 | 0.4374 |  |
+| jitter from the reference (ps) | 0.09667 | 0.09867 | 0.1029 |  |
+| jitter from the divider and detector (ps) | 0.07300 | 0.07577 | 0.07979 |  |
+| jitter with flicker 10 dB higher (ps) | 1.810 | 1.999 | 1.926 |  |
+| bandwidth inferred by the self-test (MHz) | 6.238 | 6.914 | 6.921 |  |
+| its error against the model's own bandwidth (%) | 1.986 | 7.376 | 3.335 | at most 15 |
+| lock from reset (us, stretch) | 25.78 | 26.23 | 25.69 | at most 4 |
+
+At fast_cold the calibration raises cal_fail at N = 11 and 12, where the model stands the N = 16 counts in for that N and the rule asks for less than code 0 (`cal_fail_low_n_fast_cold` in `signoff/pending`).
 
 The lock time holds 7560 reference cycles of the sequencer (25.2 us): the band search, three 512-cycle calibration counts with their settle waits, the four lock windows and the 4096-cycle proof of lock (13.7 us), which READY waits for so that a dead or drifting loop never raises it. A coarse step taken adds another band search.
 
 The bandwidth at every N was also run once at the four crossings outside CI (`doc/model_bench.md`): 6.2 to 8.2 MHz at slow and cold, at fast and hot at 0.665 V and at slow with R and C at 0.8. At fast with R and C at 1.2 the bench found no lock voltage (`corner_crossings` in `signoff/pending`).
 
-`doc/plots/phase_noise_typical.png` shows the output phase noise by source at typical, from the same run.
+`doc/plots/phase_noise_typical.png` shows the output phase noise by source at typical, from an earlier run of the same bench. At typical vmid is 0.275 V, so the band search at vmid changed no band or code there.
 
 ### Closed loop
 
-From the `loop` bench. The settling run has the transistor bias, detector, pump, amplifier and filter around an oscillator and divider fitted at the corner, and starts from the calibrated code and the transistor pair's preset voltage. The transistor runs are the whole loop for ten reference cycles with a +50 ps and a -50 ps step. `doc/loop.md` gives the method.
+From the `loop` bench at commit 3f390eb (scratch runs, schematic). The settling run has the transistor bias, detector, pump, amplifier and filter around an oscillator and divider fitted at the corner, and starts from the calibrated code and the transistor pair's preset voltage. The transistor runs are the whole loop for ten reference cycles with a +50 ps and a -50 ps step. `doc/loop.md` gives the method.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| locked cycles at the end of the settling run | 52 | 86 | 63 | at least 30 |
+| locked cycles at the end of the settling run | 62 | 76 | 32 | at least 30 |
 | growth of the settling run's error over its first 12 cycles (% of the step) | 0 | 0 | 0 | at most 10 (own row) |
-| static phase error (ps) | -2.578 | -5.494 | 1.669 | within 40 |
+| static phase error (ps) | -3.087 | -10.18 | 1.117 | within 40 |
 | oscillator periods miscounted in the transistor runs | 0 | 0 | 0 | 0 |
-| share of a 50 ps step removed in ten cycles (%) | 63.19 | 83.93 | 59.24 | at least 10 |
-| largest gap to the loop model over those cycles (% of the step) | 7.18 | 10.44 | 5.35 | at most 20 |
-| drift of the half sum (ps a cycle) | 0.0041 | 0.1508 | 0.0104 | at most 0.5 (own row) |
-| PLL supply power at 4.8 GHz, corrector included (mW) | 1.681 | 1.448 | 2.005 | at most 16 at typical |
+| share of a 50 ps step removed in ten cycles (%) | 60.32 | 63.20 | 64.62 | at least 10 |
+| largest gap to the loop model over those cycles (% of the step) | 6.15 | 6.12 | 6.15 | at most 20 |
+| drift of the half sum (ps a cycle) | 0.0487 | 0.0102 | 0.0552 | at most 0.5 (own row) |
+| PLL supply power at 4.8 GHz, corrector included (mW) | 1.716 | 1.446 | 2.076 | at most 16 at typical |
 
 ### Logic
 
-From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 31 cases with 0 failed checks. The gain calibration counts over 512-cycle windows, so one clk4 edge at each end of a count leaves D within 4% at slow_hot (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 131072 samples of each tone, with 67.4 dB of spurious-free range over those samples.
+From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 51 cases with 0 failed checks at commit 3f390eb (scratch run). The gain calibration counts over 512-cycle windows, so one clk4 edge at each end of a count leaves D within 4% at slow_hot (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 131072 samples of each tone, with 67.4 dB of spurious-free range over those samples.
 
 ## Open items
 

@@ -63,7 +63,7 @@ Unless a case says otherwise the oscillator has a band step of 2.5 % at -2.0 GHz
 | gain_beyond_table_slow_ring | D of 24 | the logic's icp and cal_fail by the same rule, cal_fail set |
 | gain_beyond_table_fast_ring | D of 270 | as above |
 | gain_slow_hot_count_one_off | a bent slow_hot ring: chord 1.15 GHz/V, bend 1.25 GHz/V^2, target 0.45 of a 4 % step above band 6, so the lock point sits 0.07 V below vmid at 1.32 GHz/V | as the table cases, CAL_COUNT within 5 % of the ideal, and with each of the three counts one off in turn the rule's code gives a loop gain, at the plant's own lock point slope, within 0.75 to 1.33 of the design gain |
-| gain_fast_cold_count_one_off | a fast_cold ring bent the other way: chord 2.77 GHz/V, bend -13.7 GHz/V^2, a 6 % band step and vmid 2.3 % below the target in band 8, so the lock point sits 56 mV below vmid at 1.24 GHz/V | as gain_slow_hot_count_one_off. The slope at the chord's lock point alone gives code 4 and a loop gain of 0.72 here |
+| gain_fast_cold_count_one_off | a fast_cold ring bent the other way: chord 2.77 GHz/V, bend -13.7 GHz/V^2, a 6 % band step and vmid 2.3 % below the target in band 8, so the lock point sits 56 mV below vmid at 1.24 GHz/V | as gain_slow_hot_count_one_off. With the slope after one Newton step the model's rule gives code 4 and a loop gain of 0.72 on these counts |
 | test_mode_1mhz_tone_holds_lock | test mode, 1 MHz tone, 65536 cycles | lock held, no loss_of_lock, p within 15 to 18 in every period |
 | test_mode_20mhz_tone_holds_lock | 20 MHz tone | as above |
 | tone_switch_and_return_to_mission | after ready: 1 MHz, 20 MHz and 1 MHz tones for 4096 cycles each, then mission mode | the MASH moves p after each switch, p back at 16 in mission mode, lock held throughout |
@@ -97,6 +97,8 @@ The bench counts one failure for every failed check, one for a case that left no
 
 From `signoff sim signoff/altone.toml logic --corner typical` at commit 8059dee (RTL in Icarus 13 against the stand-ins above, no circuit simulation), the run with the tone word bound and its boundary words. A run at 329cf2e, with the same RTL and testbenches, gave the same figures and 168.7 CPU seconds. The case figures below are from eea0fc3 and were the same in this run.
 
+With the second Newton step in the calibration and the case gain_fast_cold_count_one_off, the run at commit f8c8fb9 gave failures 0 over 51 cases, the same tone figures and 208.3 CPU seconds, and gain_slow_hot_count_one_off kept its counts and code 6.
+
 | Figure | Value |
 |---|---|
 | failures | 0 |
@@ -126,6 +128,7 @@ The results at eea0fc3, before the bound, were failures 0 over 49 cases and cpu_
 | gain_table_high_end | D = 244 (ideal 243.4), code 0 |
 | gain_beyond_table_slow_ring, gain_beyond_table_fast_ring | D = 24, code 15 and D = 269, code 0, both with cal_fail |
 | gain_slow_hot_count_one_off | counts 2043, 2012 and 1985, D = 58 (ideal 58.88), code 6, lock at 0.207 V |
+| gain_fast_cold_count_one_off | counts 2050, 2000 and 1908, D = 142 (ideal 141.98), code 6, lock 11.75 us after reset at 0.219 V (commit f8c8fb9) |
 | test_mode_1mhz_tone_holds_lock | words 15, 16, 17, 18 seen 956, 2032, 1106 and 2 times, edges -214 to +219 ps |
 | test_mode_20mhz_tone_holds_lock | words seen 940, 2067, 1085 and 4 times, edges -213 to +213 ps |
 | test_mode_slip_flagged_without_restart | flagged 0.938 us after the slip began |
