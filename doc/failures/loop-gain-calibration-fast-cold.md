@@ -112,3 +112,9 @@ The model is not changed on its own, because the grid test holds `icp_code_from_
 - Scratch ring points were copies of the CI ring deck of the lock band with a 2 ps largest step, 13 in band 8 at fast_cold (0.200 to 0.335 V), 6 in band 7 at fast_cold and 3 around the lock voltage at each of typical and slow_hot. Each took about 14 CPU-seconds, 352 together.
 - Scratch settling runs at fast_cold were copies of the CI settling deck at d6d3907 with codes 5, 6 and 7, each to 599.4 ns, and took 1153, 1152 and 1111 CPU-seconds.
 - The model's `cycle_response` and `settling_time` were evaluated for codes 3 to 10 at fast_cold (model).
+
+## Outcome
+
+The second Newton step was built into `rtl/gain_cal.sv` and the model's calibration module as proposed, with the three new products in one more state (SECOND) and the wide terms at 4 BITS + 12 bits. `tests/test_calibration.py` holds the known parabola (2043, 2012, 1985) at code 6 with D_lock 67.21 and the fast_cold counts (2050, 2000, 1908) at code 6 with D_lock 66.29, and its grid test passed against the RTL in Icarus. The logic bench case gain_fast_cold_count_one_off runs a ring bent as at fast_cold. The logic read the counts 2050, 2000 and 1908 there and picked code 6.
+
+The benches' band search now runs at the corner's vmid as well. At fast_cold the loop, model and pfdcp benches then keep band 7 and code 0, with a loop gain of 0.921 (model bench at 3f390eb), and the loop bench counts 32 locked cycles there. The Loop drift and lock count note gives the loop runs.
