@@ -117,4 +117,4 @@ The model is not changed on its own, because the grid test holds `icp_code_from_
 
 The second Newton step was built into `rtl/gain_cal.sv` and the model's calibration module as proposed, with the three new products in one more state (SECOND) and the wide terms at 4 BITS + 12 bits. `tests/test_calibration.py` holds the known parabola (2043, 2012, 1985) at code 6 with D_lock 67.21 and the fast_cold counts (2050, 2000, 1908) at code 6 with D_lock 66.29, and its grid test passed against the RTL in Icarus. The logic bench case gain_fast_cold_count_one_off runs a ring bent as at fast_cold. The logic read the counts 2050, 2000 and 1908 there and picked code 6.
 
-The benches' band search now runs at the corner's vmid as well. At fast_cold the loop, model and pfdcp benches then keep band 7 and code 0, with a loop gain of 0.921 (model bench at 3f390eb), and the loop bench counts 32 locked cycles there. The Loop drift and lock count note gives the loop runs.
+The benches' band search now runs at the corner's vmid as well. At fast_cold the loop, model and pfdcp benches then keep band 7 and code 0, with a loop gain of 0.921 (model bench at 3f390eb), and the loop bench counts 32 locked cycles there. The failure note "Loop drift at slow_hot and lock count at fast_cold after the matched bias and the coarse step" gives the loop runs (section Fix of the lock count).
