@@ -59,38 +59,40 @@ The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `mo
 
 ## Results
 
-From the clean-clone `.ci/run` at commit f21f3d1 pinned to two cores, schematic, with the ring, pump and amplifier of the gain calibration.
+From `signoff sim signoff/altone.toml loop` at each corner at commit 3f390eb (scratch runs `calrule/loop_typical`, `calrule/loop_slow_hot` and `calrule/loop_fast_cold`, one core each beside other runs), schematic, with the matched bias, the coarse header step at hr = 10, the band search at the corner's vmid and the three-count calibration with its second Newton step. No clean-clone CI run has been made at this commit.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
 | band | 6 | 3 | 7 | |
-| lock voltage (V) | 0.252 | 0.3011 | 0.2974 | 0.15 to 0.40 |
-| Kvco at the lock point (GHz/V) | -2.175 | -1.402 | -2.858 | |
-| calibration counts at kv = 01 / 10 (computed from simulated ring frequencies, 512 cycles) | 1951, 2077 | 2037, 2096 | 1953, 2094 | |
-| icp code, Icp (uA) | 2, 25.11 | 7, 53.85 | 1, 21.54 | |
-| loop_gain_ratio | 0.91 | 1.259 | 1.026 | 0.75 to 1.33 (architecture, section Loop) |
-| frequency at the lock voltage (GHz) | 4.798 | 4.799 | 4.772 | |
-| second oscillator point | no | no | yes | |
-| preset voltage of both runs (V) | 0.2513 | 0.3007 | 0.2871 | |
-| model settling time to 0.5 ps (ns) | 445.2 | 564.4 | 427.8 | |
-| settling run length (ns) | 579.5 | 698.7 | 562.1 | |
-| locked_cycles | 52 | 86 | 63 | at least 30 |
+| lock voltage (V) | 0.2952 | 0.3022 | 0.3265 | 0.15 to 0.40 |
+| Kvco at the lock point (GHz/V) | -2.685 | -1.409 | -3.700 | |
+| calibration counts at kv = 10 / 00 / 01 (computed from simulated ring frequencies, 512 cycles) | 2122, 2068, 1996 | 2096, 2070, 2037 | 2141, 2088, 1993 | |
+| icp code, Icp (uA) | 1, 19.30 | 6, 35.93 | 0, 18.66 | |
+| loop_gain_ratio | 0.864 | 1.013 | 0.921 | 0.75 to 1.33 (architecture, section Loop) |
+| frequency at the lock voltage (GHz) | 4.7962 | 4.7994 | 4.7723 | |
+| second oscillator point | yes | no | yes | |
+| preset voltage of both runs (V) | 0.29378 | 0.30177 | 0.31885 | |
+| model settling time to 0.5 ps (ns) | 444.3 | 617.7 | 283.8 | |
+| settling run length (ns) | 578.6 | 752.0 | 418.1 | |
+| locked_cycles | 62 | 76 | 32 | at least 30 |
 | start_growth_pct | 0 | 0 | 0 | at most 10 (own row) |
-| phase_error_ps | -2.578 | -5.494 | 1.669 | within 40 |
+| phase_error_ps | -3.087 | -10.18 | 1.117 | within 40 |
 | miscounts | 0 | 0 | 0 | 0 |
-| correction_pct | 63.19 | 83.93 | 59.24 | at least 10 |
-| model_error_pct | 7.18 | 10.44 | 5.35 | at most 20 |
-| drift_ps_per_cycle | 0.0041 | 0.1508 | 0.0104 | at most 0.5 (own row) |
-| power_mw | 1.681 | 1.448 | 2.005 | at most 16 (typical) |
-| presets_cpu_s | 51.0 | 53.7 | 101.3 | |
-| lock_point_cpu_s | 69.4 | 69.1 | 243.6 | |
-| settling_cpu_s | 765.4 | 966.5 | 831.4 | |
-| transistor_cpu_s (both runs) | 1049 | 1017 | 1119 | |
-| cpu_s | 1935 | 2106 | 2295 | |
+| correction_pct | 60.32 | 63.20 | 64.62 | at least 10 |
+| model_error_pct | 6.15 | 6.12 | 6.15 | at most 20 |
+| drift_ps_per_cycle | 0.0487 | 0.0102 | 0.0552 | at most 0.5 (own row) |
+| power_mw | 1.716 | 1.446 | 2.076 | at most 16 (typical) |
+| presets_cpu_s | 133.4 | 128.1 | 137.5 | |
+| lock_point_cpu_s | 263.3 | 122.1 | 236.0 | |
+| settling_cpu_s | 909.9 | 1217.2 | 708.5 | |
+| transistor_cpu_s (both runs) | 902.0 | 862.7 | 901.9 | |
+| cpu_s | 2208.7 | 2330.1 | 1984.0 | |
 
-Starting from the pair's preset, the settling run's error shrinks from its first cycle at every corner. With the earlier preset from the first oscillator point alone it grew from 115 to 169 ps at fast_cold (design review, case D8). With the length set by the model's settling within 0.5 ps, the runs are 579.5 and 562.1 ns at typical and fast_cold instead of 701 ns, and the lock counts are lower (52, 86 and 63 against 93, 127 and 74 in the CI run at 3c061a8) because fewer cycles follow the settling.
+At fast_cold the band search at vmid (0.2888 V there) keeps band 7, as the logic does, where the search at a fixed 0.275 V had taken band 8. In band 8 the calibration's first rule set the loop gain to 0.740 and the settling run counted 9 locked cycles. The second Newton step picks code 6 there instead of 4 (failure note on the loop gain after the three-count calibration at fast_cold), but no loop run covers band 8 now. Band 7 locks with 32 cycles, 2 above the limit. Its run ends 40 cycles after the model's settling time (418.1 ns), while the error's back-swing of 1.3 ps at 348 ns is still decaying, so few cycles count. The pair's drift at slow_hot fell from 9.07 ps a cycle in the CI run at d6d3907 to 0.0102 once its operating point started the detector clear (failure note on the loop drift and lock count after the matched bias).
 
-The settling run at typical is plotted in `doc/plots/lock_typical.png`, from the same CI run.
+Starting from the pair's preset, the settling run's error shrinks from its first cycle at every corner. With the earlier preset from the first oscillator point alone it grew from 115 to 169 ps at fast_cold (design review, case D8).
+
+The settling run at typical is plotted in `doc/plots/lock_typical.png`, from the CI run at f21f3d1.
 
 ## CPU time
 
