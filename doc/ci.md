@@ -68,3 +68,23 @@ Two clean-clone runs of `.ci/run` at d6d3907 were started side by side, one pinn
 | `logic`, `reset` | 185.1 | | | | 3.1 | 5 with the fault |
 
 The loop's settling runs took 1036, 1316 and 1029 CPU-seconds against 765, 967 and 831 in the run at f21f3d1, and its transistor pairs 1115, 1061 and 1144 against 1049, 1017 and 1119. The same pfdcp ring deck ran 9% slower on this host than earlier the same day, which accounts for part of it. Runs of both builds on this host at the same time later showed no change in time points or Newton iterations a point. The benches of 8281d9e then took 1.5 times their CPU of the f21f3d1 run, and the rest follows from the added decks and transistors (failure note "CPU of the matched bias and coarse step build"). The loop also missed `loop_drift` at slow_hot and `lock_corners` at fast_cold (failure note on the loop drift and lock count after the matched bias), so the build did not land.
+
+## Run with the mended loop decks
+
+The clean-clone `.ci/run` at d9cb287 (the matched bias and coarse step build with the loop decks' detector started clear and the divider drivers' edges mended) ran pinned to cores 0 and 1, with an empty HOME and the shared folder beside it. It ended SIGNOFF OPEN with rc 0, 42 of 47 spec items met, the three faults caught and 481 unit tests passed. Its only misses were the pending rows `duty_trimmed`, `lock_corners` (9 locked cycles at fast_cold) and the three flow rows. It took 133.0 minutes of wall time and 228.0 CPU-minutes, so it is over the 2-core machine's 120 minutes, and the build did not land. Other scratch runs used four to six of the other cores for most of the run.
+
+| Bench | typical | slow_hot | fast_cold | other | CPU-minutes | Line |
+|---|---|---|---|---|---|---|
+| `loop` | 2426.4 | 2592.3 | 2147.2 | | 119.4 | 60 |
+| `model` | 295.2 | 264.0 | 354.5 | | 15.2 | 12 |
+| fault `pump_segment_wrong_bit` (`model`) | 387.2 | 363.0 | 379.0 | | 18.8 | 12 |
+| `osc`, `osc_fastest`, `osc_steps` | 269.8 | 252.9 | 299.5 | 8.6 at slow and cold, 674.3 at fast and hot | 25.1 | 12 |
+| `pfdcp` | 284.8 | 285.5 | 319.8 | | 14.8 | 11 |
+| `mmd`, `mmd_steady`, `mmd_stream` | 455.2 | 396.0 | 586.1 | | 24.0 | 26 |
+| fault `mmd_free_running_cell` (`mmd_steady`) | 31.9 | 31.7 | 49.1 | | 1.9 | 2 |
+| `pump` | 31.8 | 28.5 | 38.0 | | 1.6 | 3 |
+| `logic`, `reset`, fault `lock_window_cleared` | 196.4 | | | 231.8 for the fault | 7.1 | 5 |
+
+`mmd_stream` ran through at its 5.2 ps step at typical (255.4 s against 528.8 at d6d3907). The loop's settling runs and pairs cost about what they cost at d6d3907, and the benches of 8281d9e take about 1.5 times their CPU of the f21f3d1 run on this host (failure note "CPU of the matched bias and coarse step build"), so the 99.7 minutes of that run do not carry over to this host. The loop alone is 52% of the total, its settling runs 50.8 and its transistor pairs 53.9 CPU-minutes over the three corners, so the 2-core time cannot come within 100 minutes by trimming the other benches.
+
+The later commits (band search at the corner's vmid and the calibration's second Newton step, 3f390eb) cut the loop's settling run at fast_cold from 599.4 to 418.1 ns. Scratch runs of the loop bench at that commit took 2208.7, 2330.1 and 1984.0 CPU-s, one core each beside other runs, which is not a clean-clone figure.
