@@ -88,3 +88,5 @@ The clean-clone `.ci/run` at d9cb287 (the matched bias and coarse step build wit
 `mmd_stream` ran through at its 5.2 ps step at typical (255.4 s against 528.8 at d6d3907). The loop's settling runs and pairs cost about what they cost at d6d3907, and the benches of 8281d9e take about 1.5 times their CPU of the f21f3d1 run on this host (failure note "CPU of the matched bias and coarse step build"), so the 99.7 minutes of that run do not carry over to this host. The loop alone is 52% of the total, its settling runs 50.8 and its transistor pairs 53.9 CPU-minutes over the three corners, so the 2-core time cannot come within 100 minutes by trimming the other benches.
 
 The later commits (band search at the corner's vmid and the calibration's second Newton step, 3f390eb) cut the loop's settling run at fast_cold from 599.4 to 418.1 ns. Scratch runs of the loop bench at that commit took 2208.7, 2330.1 and 1984.0 CPU-s, one core each beside other runs, which is not a clean-clone figure.
+
+A clean-clone `.ci/run` at 5a30d01, which holds those commits, ran on all eight cores with an empty HOME and the shared folder beside it, and nothing else on the machine. It ended SIGNOFF OPEN with rc 0, 43 of 47 spec items met (only `duty_trimmed` and the three flow rows open, so `lock_corners` is met with 62, 76 and 32 locked cycles), the three faults caught and 482 unit tests passed, in 66.3 minutes of wall time and 237.4 CPU-minutes (loop 124.5, model 19.0 and its fault 20.3, osc with osc_steps 25.3, pfdcp 14.4, divider benches 23.0). No two-core run has been made at this commit, and at 237.4 CPU-minutes one would take well over 120 minutes on this host.
