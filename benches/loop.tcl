@@ -110,9 +110,9 @@ set ring_load [expr {[log_value $text vv_average] / -[log_value $text vco_curren
 
 # LOCK PRESET
 # The whole oscillator at vlock still misses the target by a few hundredths of a percent, which the
-# ten-cycle runs would show as about 1 ps a cycle of half-sum drift and the settling run as a
-# frequency step. Both runs start one Newton step closer, the pair with its first feedback edge moved
-# by the same frequency ratio. Where the first point misses by more than 0.05%, the Kvco fitted to the
+# ten-cycle run would show as about 1 ps a cycle of drift and the settling run as a frequency step.
+# Both runs start one Newton step closer, the transistor run with its first feedback edge moved by
+# the same frequency ratio. Where the first point misses by more than 0.05%, the Kvco fitted to the
 # ring runs leaves too much, so a second point at that voltage turns the step into a secant.
 set vpair [expr {$vlock + ($target - $flock) / $kvco}]
 set first_fb_pair [expr {$first_fb * $flock / $target}]
@@ -183,11 +183,11 @@ set settling [run_python $root -m altone.loopcheck settle_waves.txt $vdd $settli
     "Altone settling run, $corner (transistor detector, pump and filter)"]
 set static_error [expr {[log_value $settling phase_error_ps] * 1e-12}]
 
-# TRANSISTOR RUNS
-# The whole loop from the same lock state twice, the reference edge leading and then trailing the
-# first full-count feedback edge by the step. The steps are taken about the settling run's static
-# error, where the loop rests, so that the half sum starts in lock. ref_delay runs from the middle of
-# the source's edge, so the source starts half an edge earlier.
+# TRANSISTOR RUN
+# The whole loop from the lock state, the reference edge leading the first full-count feedback edge
+# by the step. The step is taken about the settling run's static error, where the loop rests, and the
+# measurement takes that error off again. ref_delay runs from the middle of the source's edge, so the
+# source starts half an edge earlier.
 proc transistor_deck {step} {
     global common loop_controls feedback_load counter_load band first_fb_pair ref_delay vpair period transistor_cycles \
         half_rise static_error
@@ -216,7 +216,7 @@ xtop ref start cal kv0 kv1 b0 b1 b2 b3 hr0 hr1 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p
 
 * DETECTOR STATE
 * The operating point can leave a detector flip-flop set while fb is high, which holds the pump on
-* until the first reference edge. Clearing both during the operating point starts the pair idle.
+* until the first reference edge. Clearing both during the operating point starts the run idle.
 .ic v(xtop.xpfd.clearb)=0
 
 .options method=trap
@@ -224,19 +224,18 @@ xtop ref start cal kv0 kv1 b0 b1 b2 b3 hr0 hr1 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p
 .tran 1p $stop 0 @MAXSTEP@
 .control
 run
-wrdata [expr {$step > 0 ? "lead" : "trail"}]_waves.txt v(ref) v(fb) v(vctrl) i(vpll) v(xtop.clk)
+wrdata lead_waves.txt v(ref) v(fb) v(vctrl) i(vpll) v(xtop.clk)
 .endc
 .end
 "
 }
 write_file lead.sp [transistor_deck $transistor_step]
-write_file trail.sp [transistor_deck [expr {-$transistor_step}]]
-spice_runs [list [file join $dir lead.sp] $pair_steps [file join $dir trail.sp] $pair_steps]
+spice_runs [list [file join $dir lead.sp] $pair_steps]
 
 # FIGURES
-set pair [run_python $root -m altone.steppair lead_waves.txt trail_waves.txt $vdd $transistor_step \
+set response [run_python $root -m altone.step_response lead_waves.txt $vdd $transistor_step $static_error \
     $icp_measured $kvco $rscale $cscale]
-write_file figures.log "$settling\n$pair\n"
+write_file figures.log "$settling\n$response\n"
 
 puts "flock_ghz = [format %.5f [expr {$flock / 1e9}]]"
 puts "second_lock_point = $second_point"
@@ -245,7 +244,7 @@ puts "model_settle_ns = [format %.1f [expr {$settle * 1e9}]]"
 puts "settling_stop_ns = [format %.1f [expr {$settling_stop * 1e9}]]"
 puts "ring_points = $ring_runs"
 puts "step_retries = $spice_retries"
-foreach line [split "$settling\n$pair" \n] {
+foreach line [split "$settling\n$response" \n] {
     if {[regexp {^\w+ = \S+$} $line]} {
         puts $line
     }
@@ -253,5 +252,5 @@ foreach line [split "$settling\n$pair" \n] {
 puts "presets_cpu_s = [format %.1f [expr {[spice_cpu ring_*] + [spice_cpu calibration] + [spice_cpu pump_table]}]]"
 puts "lock_point_cpu_s = [format %.1f [spice_cpu lock_point*]]"
 puts "settling_cpu_s = [format %.1f [spice_cpu settle]]"
-puts "transistor_cpu_s = [format %.1f [expr {[spice_cpu lead] + [spice_cpu trail]}]]"
+puts "transistor_cpu_s = [format %.1f [spice_cpu lead]]"
 puts "cpu_s = [format %.1f [spice_cpu]]"
