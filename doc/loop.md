@@ -3,7 +3,7 @@
 The whole transistor loop costs about 12 s of CPU for each simulated nanosecond, so a run long enough to settle a 100 ps step would take over an hour a corner. The loop bench (`tclsh benches/loop.tcl`) therefore closes the loop in two runs at each corner, as the specification allows:
 
 - a settling run, with the transistor bias, detector, pump, amplifier and filter around an oscillator and divider that are fitted at the corner, which runs until the step has settled;
-- a pair of ten-cycle runs of the whole transistor loop, started in lock with a +50 ps and a -50 ps phase step, which show the count and a correction of the right sign.
+- a ten-cycle run of the whole transistor loop, started in lock with a +50 ps phase step, which shows the count and a correction of the right sign.
 
 Both runs start from presets that the bench measures at its own corner. Nothing is shared with the other benches.
 
@@ -21,17 +21,37 @@ Every run uses N = 16 (p = 10000), the icp code that the calibration picks at th
 
 The detector, pump, amplifier, filter and bias are transistors. The oscillator and divider are a phase integrator (`bdrift`, `cdrift`) whose rate is the measured frequency at the lock voltage plus Kvco times the departure of vctrl from it. A B-source turns every sixteenth cycle of its phase into an edge of about 20 ps, and the feedback edge then leaves through the same kit INVx2 and INVx1 as the reference. Copies of the ring's two header devices load vctrl and vbh, with the ring's 1 pF on vv and a resistor that draws the oscillator's measured current at its measured vv.
 
-The run starts from the same preset voltage as the transistor pair (see below), and the integrator gives exactly 4.8 GHz there, so the run is a phase step and not a frequency step as well. The project row `loop_start` holds the growth of the error beyond its first value over the first 12 cycles within 10% of the step. The feedback edge starts 100 ps after the reference edge (about 112 ps at the detector, because `fb` carries more load than `ref`). The run lasts until the model's response to the same step has settled within 0.5 ps (`model/altone/loop_response.py` at the measured Icp and Kvco, with R and C of the corner), plus 40 reference cycles for the lock count.
+The run starts from the same preset voltage as the transistor run (see below), and the integrator gives exactly 4.8 GHz there, so the run is a phase step and not a frequency step as well. The project row `loop_start` holds the growth of the error beyond its first value over the first 12 cycles within 10% of the step. The feedback edge starts 100 ps after the reference edge (about 112 ps at the detector, because `fb` carries more load than `ref`). The run lasts until the model's response to the same step has settled within 0.5 ps (`model/altone/loop_response.py` at the measured Icp and Kvco, with R and C of the corner), plus 40 reference cycles for the lock count.
 
 No 4.8 GHz node is left in this run, but the detector's own edges still hold its largest step to 5 ps (see the failure note on the loop time step).
 
-## Transistor runs
+## Transistor run
 
-The whole loop of `blocks/altone.sp` starts twice from the same state: band, codes, the pair's preset voltage on every filter node, and the ring's start state, with `dump` left to the operating point. The first reference edge reaches the detector 50 ps before the first full-count feedback edge in one run and 50 ps after it in the other, with both steps taken about the settling run's static error, where the loop rests. Each run lasts ten reference cycles. Half the difference of the two error records is the loop's response to the step, and half their sum is what the preset adds (a slightly wrong preset frequency shows as a drift).
+The whole loop of `blocks/altone.sp` starts from the lock state: band, codes, the preset voltage on every filter node, and the ring's start state, with `dump` left to the operating point. The first reference edge reaches the detector 50 ps before the first full-count feedback edge, with the step taken about the settling run's static error, where the loop rests. The run lasts ten reference cycles.
 
-The preset voltage comes from the 9 ns run of the whole oscillator at the lock voltage. Both runs start one Newton step closer to 4.8 GHz, through the Kvco of the ring runs. Where that first point misses by more than 0.05%, a second 9 ns run at the stepped voltage follows, and a secant step through both points sets the preset voltage and the pair's first feedback edge. At fast_cold the first point lies 0.59% low and the Newton step alone left 0.54 ps a cycle of drift (see the failure note on the half-sum drift). The reference source starts half an edge earlier than the buffer delay suggests, because ref_delay runs from the middle of the source's edge.
+The run's error record less the settling run's static error is the loop's response to the step. The model's response to a step of the same first error is then taken off, and the residual shows what the run adds beyond the model. A preset frequency away from lock, a rest offset that grows during the run or a model with the wrong slope shows as the residual's slope, which is held to 0.5 ps a cycle (project row `loop_drift`). A rest offset that the settling run does not share shows as the residual's mean.
 
-Every deck runs through the bench runner (`benches/runner.tcl`), which runs no more decks side by side than the cores that signoff gives the bench (one in a signoff run) and prints a line as each deck starts and ends. The settling run goes before the pair, because the pair needs its static error.
+The preset voltage comes from the 9 ns run of the whole oscillator at the lock voltage. The settling run and the transistor run start one Newton step closer to 4.8 GHz, through the Kvco of the ring runs. Where that first point misses by more than 0.05%, a second 9 ns run at the stepped voltage follows, and a secant step through both points sets the preset voltage and the transistor run's first feedback edge. At fast_cold the first point lies 0.59% low and the Newton step alone left 0.54 ps a cycle of drift (see the failure note on the half-sum drift). The reference source starts half an edge earlier than the buffer delay suggests, because ref_delay runs from the middle of the source's edge.
+
+Every deck runs through the bench runner (`benches/runner.tcl`), which runs no more decks side by side than the cores that signoff gives the bench (one in a signoff run) and prints a line as each deck starts and ends. The settling run goes before the transistor run, because the transistor run needs its static error.
+
+### One run instead of a pair
+
+Before 2137cd9 the bench ran a pair of transistor runs, the second with a -50 ps step. Half the difference of the two records was the response, and half their sum held what the preset adds. The second run cost 520 to 610 CPU-s a corner. To check that one run against the settling run's static error gives the same answer, we measured the +50 ps records of the clean-clone `.ci/run` at 5a30d01 (eight cores, schematic) with the single-run measurement, taking each corner's static error from the same run's settling run. The model takes Icp from that run's pump table and Kvco from its settling deck, and with them the pair's measurement of both records gives the figures that the run printed, to five digits.
+
+| Figure | typical, pair | typical, one run | slow_hot, pair | slow_hot, one run | fast_cold, pair | fast_cold, one run | Limit |
+|---|---|---|---|---|---|---|---|
+| static error of the settling run (ps) | -3.087 | | -10.18 | | 1.117 | | |
+| response_first_ps | 49.97 | 49.61 | 50.00 | 49.83 | 49.94 | 49.53 | |
+| response_last_ps | 19.83 | 19.78 | 18.40 | 18.02 | 17.67 | 17.59 | |
+| correction_pct | 60.32 | 60.12 | 63.20 | 63.83 | 64.62 | 64.49 | at least 10 |
+| model_error_pct | 6.15 | 6.35 | 6.12 | 6.76 | 6.15 | 6.37 | at most 20 |
+| drift_ps_per_cycle | 0.0487 | 0.0421 | 0.0102 | 0.0422 | 0.0552 | 0.2409 | at most 0.5 |
+| rest_offset_ps | | -1.99 | | -2.05 | | -1.38 | |
+| power_mw | 1.716 | 1.719 | 1.446 | 1.449 | 2.076 | 2.079 | at most 16 (typical) |
+
+The pair's drift is the slope of its half sum, and the single run's is the slope of its residual, so the two rows do not measure the same thing. The residual is mostly the model's own gap. The transistor loop runs up to 3.4 ps below the model's response in the second to fourth cycle and comes back to within 1.1 ps by the tenth, and the pair's half difference shows the same gap, with slopes of 0.019, 0.066 and 0.218 ps a cycle against the model. The half sum less the static error stays between -0.04 and -0.58 ps at every corner, with a mean of -0.29, -0.41 and -0.29 ps. The fast_cold drift of 0.24 ps a cycle is therefore almost all model gap, and the mean residual of about -2 ps is mostly the gap as well. Correction and model error move by at most 0.64 points.
+
 
 ## Figures
 
@@ -41,13 +61,15 @@ Every deck runs through the bench runner (`benches/runner.tcl`), which runs no m
 | phase_error_ps | settling | settled static phase error at the detector inputs, feedback edge less reference edge |
 | first_error_ps, removed_pct | settling | error of the first cycle, and the share of the step the run removed |
 | start_growth_pct | settling | largest growth of the error beyond its first value over the first 12 cycles, as a share of the step, which a preset frequency error would add (project row `loop_start`, at most 10) |
-| miscounts | transistor pair | intervals between feedback edges that do not hold exactly 16 oscillator periods, over both runs |
-| correction_pct | transistor pair | share of the step removed by the tenth cycle, from the half difference |
-| model_error_pct | transistor pair | largest gap between the half difference and the model's response to the same step, as a share of the step |
-| drift_ps_per_cycle | transistor pair | slope of the half sum |
-| power_mw | transistor pair | mean power of the PLL supply from the first reference edge to the end, mean of the two runs (the kit cells have their own supply) |
+| miscounts | transistor | intervals between feedback edges that do not hold exactly 16 oscillator periods |
+| response_first_ps, response_last_ps | transistor | the response (the error less the settling run's static error) at the first and the tenth cycle |
+| correction_pct | transistor | share of the first response removed by the tenth cycle |
+| model_error_pct | transistor | largest gap between the response and the model's response to a step of the same first error, as a share of that error |
+| drift_ps_per_cycle | transistor | magnitude of the slope of a straight line fitted to the residual (response less the model's response) over the held cycles |
+| rest_offset_ps | transistor | mean of the residual |
+| power_mw | transistor | mean power of the PLL supply from the first reference edge to the end (the kit cells have their own supply) |
 | band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz | presets | the presets at the corner |
-| second_lock_point, vctrl_pair_v | presets | 1 where the second oscillator point ran, and the pair's preset voltage |
+| second_lock_point, vctrl_pair_v | presets | 1 where the second oscillator point ran, and the preset voltage of the settling and transistor runs |
 | cal_vctrl_kv01_v, cal_vctrl_kv10_v, cal_step_mv, cal_count_kv10, cal_count_kv00, cal_count_kv01, cal_difference, cal_slope_counts, cal_fail | presets | the held levels of the gain calibration, the clk4 counts at vmid - 60 mV, vmid and vmid + 60 mV (computed from simulated ring frequencies, not counted), the chord, the rule's slope at its lock point after two Newton steps from vmid (the Control logic note's Gain calibration section), and its result |
 | kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -slope * 4 * f_ref / (512 * 0.12 V * N) |
 | icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
@@ -55,7 +77,7 @@ Every deck runs through the bench runner (`benches/runner.tcl`), which runs no m
 | model_settle_ns, settling_stop_ns | presets | the model's settling time to 0.5 ps and the length of the settling run |
 | presets_cpu_s, lock_point_cpu_s, settling_cpu_s, transistor_cpu_s, cpu_s | all | ngspice CPU time of each part and in all |
 
-The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `model/altone/steppair.py` and `model/altone/loop_response.py`, with tests in `tests/`.
+The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `model/altone/step_response.py` and `model/altone/loop_response.py`, with tests in `tests/`.
 
 ## Results
 
@@ -90,7 +112,7 @@ From `signoff sim signoff/altone.toml loop` at each corner at commit 3f390eb (sc
 
 At fast_cold the band search at vmid (0.2888 V there) keeps band 7, as the logic does, where the search at a fixed 0.275 V had taken band 8. In band 8 the calibration's first rule set the loop gain to 0.740 and the settling run counted 9 locked cycles. The second Newton step picks code 6 there instead of 4 (failure note on the loop gain after the three-count calibration at fast_cold), but no loop run covers band 8 now. Band 7 locks with 32 cycles, 2 above the limit. Its run ends 40 cycles after the model's settling time (418.1 ns), while the error's back-swing of 1.3 ps at 348 ns is still decaying, so few cycles count. The pair's drift at slow_hot fell from 9.07 ps a cycle in the CI run at d6d3907 to 0.0102 once its operating point started the detector clear (failure note on the loop drift and lock count after the matched bias).
 
-Starting from the pair's preset, the settling run's error shrinks from its first cycle at every corner. With the earlier preset from the first oscillator point alone it grew from 115 to 169 ps at fast_cold (design review, case D8).
+Starting from this preset, the settling run's error shrinks from its first cycle at every corner. With the earlier preset from the first oscillator point alone it grew from 115 to 169 ps at fast_cold (design review, case D8).
 
 The settling run at typical is plotted in `doc/plots/lock_typical.png`, from the CI run at f21f3d1.
 
