@@ -103,27 +103,36 @@ print ref_delay vco_current vv_average
 write_file lock_point.sp [lock_point_deck $vlock osc_edges.txt]
 set text [lindex [spice_runs [list [file join $dir lock_point.sp] $pair_steps]] 0]
 set edges [run_python $root -m altone.loopstart osc_edges.txt $vdd]
-set first_fb [log_value $edges first_edge_s]
 set flock [expr {16.0 / [log_value $edges feedback_period_s]}]
 set ref_delay [log_value $text ref_delay]
 set ring_load [expr {[log_value $text vv_average] / -[log_value $text vco_current]}]
 
 # LOCK PRESET
 # The whole oscillator at vlock still misses the target by a few hundredths of a percent, which the
-# ten-cycle runs would show as about 1 ps a cycle of half-sum drift and the settling run as a
-# frequency step. Both runs start one Newton step closer, the pair with its first feedback edge moved
-# by the same frequency ratio. Where the first point misses by more than 0.05%, the Kvco fitted to the
-# ring runs leaves too much, so a second point at that voltage turns the step into a secant.
+# ten-cycle run would show as drift and the settling run as a frequency step. A Newton step with the
+# Kvco of the ring runs gives the preset, and a whole-oscillator run there measures what it still
+# misses by. The settling run's oscillator and the transistor run's model take that as a frequency
+# offset. Where it leaves more than 0.25 ps a cycle, a secant through the last two points moves the
+# preset once more, up to three points in all.
+set vlast $vlock
+set flast $flock
 set vpair [expr {$vlock + ($target - $flock) / $kvco}]
-set first_fb_pair [expr {$first_fb * $flock / $target}]
-set second_point [expr {abs($flock - $target) > 5e-4 * $target}]
-if {$second_point} {
-    write_file lock_point_2.sp [lock_point_deck $vpair osc_edges_2.txt]
-    spice_runs [list [file join $dir lock_point_2.sp] $pair_steps]
-    set edges [run_python $root -m altone.loopstart osc_edges_2.txt $vdd]
+set lock_points 1
+while 1 {
+    incr lock_points
+    write_file lock_point_$lock_points.sp [lock_point_deck $vpair osc_edges_$lock_points.txt]
+    spice_runs [list [file join $dir lock_point_$lock_points.sp] $pair_steps]
+    set edges [run_python $root -m altone.loopstart osc_edges_$lock_points.txt $vdd]
     set fpair [expr {16.0 / [log_value $edges feedback_period_s]}]
-    set first_fb_pair [expr {[log_value $edges first_edge_s] * $fpair / $target}]
-    set vpair [expr {$vpair + ($target - $fpair) * ($vpair - $vlock) / ($fpair - $flock)}]
+    set first_fb_pair [log_value $edges first_edge_s]
+    set preset_drift [expr {16.0 / $fpair - $period}]
+    if {abs($preset_drift) <= 0.25e-12 || $lock_points == 3} {
+        break
+    }
+    set vnext [expr {$vpair + ($target - $fpair) * ($vpair - $vlast) / ($fpair - $flast)}]
+    set vlast $vpair
+    set flast $fpair
+    set vpair $vnext
 }
 
 # SETTLING RUN LENGTH
@@ -135,7 +144,7 @@ set settling_stop [expr {1e-9 + $settle + 40 * $period}]
 
 # SETTLING RUN
 # Transistor bias, detector, pump, amplifier and filter. The oscillator and divider are a phase
-# integrator fitted at this corner (the target frequency at the pair's preset voltage, and Kvco),
+# integrator fitted at this corner (the frequency measured at the preset voltage, and Kvco),
 # whose feedback edge leaves through the same kit inverters as the reference, 100 ps after the
 # reference edge.
 # The ring's header loads vctrl and vbh, and a resistor draws the ring's measured current from vv.
@@ -153,7 +162,7 @@ xlpf vcp vctrl vss lpf
 
 * OSCILLATOR AND DIVIDER
 * drift holds the oscillator's phase in cycles less that of the target frequency.
-bdrift 0 drift i = 1e-9*[format %.6g $kvco]*(v(vctrl)-[format %.6f $vpair])
+bdrift 0 drift i = 1e-9*(([format %.6g [expr {$fpair - $target}]])+([format %.6g $kvco])*(v(vctrl)-[format %.6f $vpair]))
 cdrift drift 0 1e-9
 bfb fb_src 0 v = {vdd/2}*(1+tanh(58*sin(2*pi*($target*(time-[expr {1e-9 + $half_rise + $settling_step}]) + v(drift))/16)))
 xfb1 aux_vss aux_vdd fb_src fb_mid INVx2_ASAP7_75t_R
@@ -239,7 +248,9 @@ set pair [run_python $root -m altone.steppair lead_waves.txt trail_waves.txt $vd
 write_file figures.log "$settling\n$pair\n"
 
 puts "flock_ghz = [format %.5f [expr {$flock / 1e9}]]"
-puts "second_lock_point = $second_point"
+puts "lock_points = $lock_points"
+puts "fpair_ghz = [format %.6f [expr {$fpair / 1e9}]]"
+puts "preset_drift_ps_per_cycle = [format %.4f [expr {$preset_drift * 1e12}]]"
 puts "vctrl_pair_v = [format %.6f $vpair]"
 puts "model_settle_ns = [format %.1f [expr {$settle * 1e9}]]"
 puts "settling_stop_ns = [format %.1f [expr {$settling_stop * 1e9}]]"

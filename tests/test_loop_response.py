@@ -11,8 +11,10 @@ ICP, KVCO = 30e-6, -2.24e9
 NOMINAL = LoopFilter()
 
 
-def delay_line_loop(stop, step=STEP, icp=ICP, kvco=KVCO, network=NOMINAL, divide=16, per_period=400):
+def delay_line_loop(stop, step=STEP, icp=ICP, kvco=KVCO, network=NOMINAL, divide=16, per_period=400, drift=0.0):
     """Error of the linear loop stepped in time, the filter as its node equations and the delay as a line.
+
+    drift (s a reference cycle) makes the open loop's error grow as a ramp.
 
     The pump current is the error half a period ago times icp / period. The filter states are
     advanced exactly over each step with the current taken as the mean of its two ends.
@@ -42,7 +44,7 @@ def delay_line_loop(stop, step=STEP, icp=ICP, kvco=KVCO, network=NOMINAL, divide
         if k + 1 >= lag:
             pump[k + 1] = icp * errors[k + 1 - lag] / PERIOD
         state = advance @ state + drive * (pump[k] + pump[k + 1]) / 2
-        errors[k + 1] = step - state[3]
+        errors[k + 1] = step + drift * (k + 1) / per_period - state[3]
     return np.arange(steps + 1) * dt, errors
 
 
@@ -128,6 +130,45 @@ def test_double_pump_current_doubles_the_first_cycle_correction():
     double = loop_response.cycle_response(2, STEP, 2 * ICP, KVCO, NOMINAL)
     assert STEP - single[1] > 0
     assert (STEP - double[1]) / (STEP - single[1]) == pytest.approx(2.0, rel=0.02)
+
+
+# FREQUENCY OFFSET
+
+DRIFT = 1e-12
+
+
+def test_drift_matches_the_delay_line_loop():
+    times, expected = (values[::20] for values in delay_line_loop(300e-9, step=0.0, drift=DRIFT))
+    errors = loop_response.drift_response(times, DRIFT, ICP, KVCO, NOMINAL)
+    assert np.max(np.abs(errors - expected)) < 0.05e-12
+    assert np.max(np.abs(expected)) > 5e-12
+
+
+def test_drift_without_gain_is_the_open_ramp():
+    cycles = loop_response.cycle_response(10, STEP, 0.0, KVCO, NOMINAL, drift=DRIFT)
+    assert cycles == pytest.approx(STEP + DRIFT * np.arange(10), abs=1e-18)
+
+
+def test_drift_grows_first_and_then_falls_to_zero():
+    early = loop_response.drift_response(np.arange(4) * PERIOD, DRIFT, ICP, KVCO, NOMINAL)
+    assert early[0] == 0
+    assert early[1] == pytest.approx(DRIFT, rel=0.02)
+    assert np.all(np.diff(early) > 0)
+    late = loop_response.drift_response([3e-6, 4e-6], DRIFT, ICP, KVCO, NOMINAL)
+    assert np.all(np.abs(late) < 1e-3 * DRIFT)
+
+
+def test_drift_sign_and_size_carry_through():
+    times = np.arange(0, 100e-9, PERIOD)
+    errors = loop_response.drift_response(times, DRIFT, ICP, KVCO, NOMINAL)
+    assert loop_response.drift_response(times, -2 * DRIFT, ICP, KVCO, NOMINAL) == pytest.approx(-2 * errors, abs=1e-20)
+    combined = loop_response.cycle_response(30, STEP, ICP, KVCO, NOMINAL, drift=DRIFT)
+    assert combined == pytest.approx(loop_response.cycle_response(30, STEP, ICP, KVCO, NOMINAL) + errors, abs=1e-20)
+
+
+def test_drift_rejects_negative_times():
+    with pytest.raises(loop_response.ModelError):
+        loop_response.drift_response([-1e-9], DRIFT, ICP, KVCO, NOMINAL)
 
 
 # FAILURES

@@ -1,4 +1,4 @@
-"""Linear phase-error response of the closed loop to a phase step."""
+"""Linear phase-error response of the closed loop to a phase step and to a frequency offset."""
 
 import math
 import sys
@@ -100,11 +100,42 @@ def error_response(times, step, icp, kvco, loop_filter, divide=DIVIDE, reference
     return step * errors.reshape(times.shape)
 
 
-def cycle_response(cycles, step, icp, kvco, loop_filter, divide=DIVIDE, reference=REFERENCE):
+def drift_response(times, drift, icp, kvco, loop_filter, divide=DIVIDE, reference=REFERENCE, order=PADE_ORDER):
+    """Phase error (s) at the given times (s, from 0) of a feedback period off by drift (s a reference cycle).
+
+    The open loop's error would grow by drift every cycle, a ramp whose closed-loop error is the
+    integral of the step response. The integral comes from the exponential of the system bordered
+    by its input, which holds for a loop without gain as well.
+    """
+    times = np.asarray(times, dtype=float)
+    if np.any(times < 0) or not np.all(np.isfinite(times)):
+        raise ModelError("times must be finite and not negative")
+    a, b, c = _error_system(icp, kvco, loop_filter, divide, reference, order)
+    size = a.shape[0]
+    bordered = np.zeros((size + 1, size + 1))
+    bordered[:size, :size] = a
+    bordered[:size, size] = b
+    errors = np.empty(times.size)
+    with np.errstate(over="ignore", invalid="ignore"):
+        for index, time in enumerate(times.ravel()):
+            integral = expm(bordered * time * reference)[:size, size]
+            errors[index] = c @ integral
+    return drift * errors.reshape(times.shape)
+
+
+def cycle_response(cycles, step, icp, kvco, loop_filter, divide=DIVIDE, reference=REFERENCE, drift=0.0):
+    """Phase error at the reference edges t = k / reference, k = 0 .. cycles - 1, after a step at t = 0.
+
+    A non-zero drift (s a reference cycle) adds the error of a feedback period off by that much.
+    """
     """Phase error at the reference edges t = k / reference, k = 0 .. cycles - 1, after a step at t = 0."""
     if cycles < 1:
         raise ModelError("at least one cycle is needed")
-    return error_response(np.arange(int(cycles)) / reference, step, icp, kvco, loop_filter, divide, reference)
+    times = np.arange(int(cycles)) / reference
+    errors = error_response(times, step, icp, kvco, loop_filter, divide, reference)
+    if drift:
+        errors = errors + drift_response(times, drift, icp, kvco, loop_filter, divide, reference)
+    return errors
 
 
 # SETTLING
