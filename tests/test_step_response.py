@@ -12,7 +12,8 @@ STOP = FIRST + (CYCLES - 0.4) * PERIOD
 STEP = 50e-12
 REST = -3e-12
 ICP, KVCO = 30e-6, -2.24e9
-ARGUMENTS = ["0.7", "50e-12", "-3e-12", "30e-6", "-2.24e9", "1", "1"]
+ARGUMENTS = ["0.7", "50e-12", "-3e-12", "0", "30e-6", "-2.24e9", "1", "1"]
+DRIFT = 0.3e-12
 
 
 def pulses(edges, high, ramp=10e-12):
@@ -54,13 +55,13 @@ def run(tmp_path, response, **edits):
     return write_run(tmp_path / "run.txt", REST + np.asarray(response), **edits)
 
 
-def figures(path, step=STEP, rest=REST):
+def figures(path, step=STEP, rest=REST, drift=0.0):
     waves = step_response.measure.read_wrdata(path, step_response.NAMES)
-    return step_response.figures(waves, VDD, step, rest, ICP, KVCO, 1.0, 1.0)
+    return step_response.figures(waves, VDD, step, rest, drift, ICP, KVCO, 1.0, 1.0)
 
 
-def model(step=STEP):
-    return loop_response.cycle_response(CYCLES, step, ICP, KVCO, LoopFilter())
+def model(step=STEP, drift=0.0, icp=ICP):
+    return loop_response.cycle_response(CYCLES, step, icp, KVCO, LoopFilter(), drift=drift)
 
 
 # KNOWN ANSWERS
@@ -74,43 +75,47 @@ def test_a_loop_that_follows_the_model(tmp_path):
     assert result["response_last_ps"] == pytest.approx(expected[-1] * 1e12, abs=1e-6)
     assert result["correction_pct"] == pytest.approx(100 * (1 - expected[-1] / STEP), abs=1e-4)
     assert result["model_error_pct"] < 1e-4
-    assert result["drift_ps_per_cycle"] < 1e-6
     assert result["rest_offset_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert "drift_ps_per_cycle" not in result
 
 
 def test_a_negative_step(tmp_path):
-    expected = model(-STEP) + 0.2e-12 * np.arange(CYCLES)
-    result = figures(run(tmp_path, expected), step=-STEP)
+    expected = model(-STEP, drift=DRIFT)
+    result = figures(run(tmp_path, expected), step=-STEP, drift=DRIFT)
     assert result["response_first_ps"] == pytest.approx(-50.0, abs=1e-6)
     assert result["correction_pct"] == pytest.approx(100 * (1 - expected[-1] / -STEP), abs=1e-4)
     assert result["correction_pct"] > 30
-    assert result["drift_ps_per_cycle"] == pytest.approx(0.2, abs=1e-6)
-    assert result["rest_offset_ps"] == pytest.approx(0.2 * (CYCLES - 1) / 2, abs=1e-6)
+    assert result["model_error_pct"] < 1e-4
 
 
-@pytest.mark.parametrize("slope", [0.3e-12, -0.3e-12])
-def test_drift_is_the_slope_of_the_residual(tmp_path, slope):
-    growth = slope * np.arange(CYCLES)
-    result = figures(run(tmp_path, model() + growth))
-    assert result["response_first_ps"] == pytest.approx(50.0, abs=1e-6)
-    assert result["drift_ps_per_cycle"] == pytest.approx(0.3, abs=1e-6)
-    assert result["rest_offset_ps"] == pytest.approx(slope * 1e12 * (CYCLES - 1) / 2, abs=1e-6)
-    assert result["model_error_pct"] == pytest.approx(100 * 0.3e-12 * (CYCLES - 1) / STEP, abs=1e-4)
+@pytest.mark.parametrize("drift", [DRIFT, -DRIFT])
+def test_the_measured_drift_goes_into_the_model(tmp_path, drift):
+    path = run(tmp_path, model(drift=drift))
+    growth = model(drift=drift) - model()
+    assert np.max(np.abs(growth)) > 1e-12
+    assert figures(path, drift=drift)["model_error_pct"] < 1e-4
+    assert figures(path)["model_error_pct"] == pytest.approx(100 * np.max(np.abs(growth)) / STEP, abs=1e-4)
+    assert figures(path, drift=-drift)["model_error_pct"] == pytest.approx(200 * np.max(np.abs(growth)) / STEP,
+                                                                           abs=1e-4)
+
+
+def test_half_the_gain_is_not_hidden_by_a_fast_preset(tmp_path):
+    # A preset 0.05% fast brings the feedback edge 1.67 ps earlier a cycle, which with the loop's gain
+    # halved would mimic the nominal response if the drift were not measured.
+    drift = -0.0005 * PERIOD
+    result = figures(run(tmp_path, model(drift=drift, icp=ICP / 2)), drift=drift)
+    assert result["model_error_pct"] > 20
 
 
 def test_an_offset_from_the_rest_error_is_left_in_the_residual(tmp_path):
-    # The model is scaled by the first error, which carries the offset too.
     offset = 2e-12
     expected = model()
-    first = STEP + offset
-    residual = expected + offset - expected * first / STEP
     result = figures(run(tmp_path, expected + offset))
     assert result["response_first_ps"] == pytest.approx(52.0, abs=1e-6)
-    assert result["correction_pct"] == pytest.approx(100 * (first - expected[-1] - offset) / first, abs=1e-4)
-    assert result["rest_offset_ps"] == pytest.approx(np.mean(residual) * 1e12, abs=1e-6)
-    assert result["rest_offset_ps"] > 0.5
-    assert result["drift_ps_per_cycle"] == pytest.approx(abs(np.polyfit(np.arange(CYCLES), residual, 1)[0]) * 1e12,
-                                                         abs=1e-6)
+    assert result["correction_pct"] == pytest.approx(100 * (STEP - expected[-1]) / (STEP + offset), abs=1e-4)
+    assert result["rest_offset_ps"] == pytest.approx(2.0, abs=1e-6)
+    assert result["model_error_pct"] == pytest.approx(100 * offset / STEP, abs=1e-4)
+    assert figures(run(tmp_path, expected - offset))["rest_offset_ps"] == pytest.approx(-2.0, abs=1e-6)
 
 
 def test_the_rest_error_is_taken_off_not_added(tmp_path):
@@ -184,6 +189,8 @@ def test_a_step_of_the_wrong_sign_or_size_fails(tmp_path):
 def test_a_missing_rest_error_fails(tmp_path):
     with pytest.raises(step_response.measure.MeasureError, match="rest error"):
         figures(run(tmp_path, model()), rest=float("nan"))
+    with pytest.raises(step_response.measure.MeasureError, match="drift"):
+        figures(run(tmp_path, model()), drift=float("nan"))
 
 
 def test_command_line_prints_figures(tmp_path, capsys):
@@ -193,7 +200,7 @@ def test_command_line_prints_figures(tmp_path, capsys):
     assert printed["reference_cycles"] == "10"
     assert float(printed["response_first_ps"]) == pytest.approx(50.0, rel=1e-5)
     assert float(printed["power_mw"]) == pytest.approx(1.4, rel=1e-6)
-    assert set(printed) >= {"correction_pct", "model_error_pct", "drift_ps_per_cycle", "rest_offset_ps"}
+    assert set(printed) >= {"correction_pct", "model_error_pct", "rest_offset_ps"}
 
 
 def test_command_line_fails_on_bad_files(tmp_path):

@@ -36,15 +36,16 @@ def edges(waves, vdd):
 
 # FIGURES
 
-def figures(waves, vdd, step, rest_error, icp, kvco, rscale, cscale):
+def figures(waves, vdd, step, rest_error, drift, icp, kvco, rscale, cscale):
     """Figures of one run with a phase step, the waves as read_wrdata gives them.
 
     rest_error is the static error at which the loop rests (feedback less reference, in seconds),
-    and the run's step was taken about it.
+    and the run's step was taken about it. drift is how much later each feedback edge would come
+    with the loop open (s a reference cycle), as measured on the whole oscillator at the preset.
     """
-    if step == 0 or not rscale > 0 or not cscale > 0 or not np.isfinite(rest_error):
-        raise measure.MeasureError("the phase step must not be zero, the rest error must be finite and the "
-                                   "filter scales must be positive")
+    if step == 0 or not rscale > 0 or not cscale > 0 or not np.isfinite(rest_error) or not np.isfinite(drift):
+        raise measure.MeasureError("the phase step must not be zero, the rest error and the drift must be finite "
+                                   "and the filter scales must be positive")
     found = edges(waves, vdd)
 
     # response over the cycles that hold one feedback edge
@@ -58,11 +59,10 @@ def figures(waves, vdd, step, rest_error, icp, kvco, rscale, cscale):
         raise measure.MeasureError(f"the first error less the rest error is {first * 1e12:.3g} ps against a "
                                    f"{step * 1e12:.3g} ps step, so the step was not applied as intended")
 
-    # model of the same step, and what is left
+    # model of the applied step and the measured drift, and what is left
     loop_filter = LoopFilter().scaled(rscale, cscale)
-    model = loop_response.cycle_response(cycles, first, icp, kvco, loop_filter, DIVIDE, REFERENCE)
+    model = loop_response.cycle_response(cycles, step, icp, kvco, loop_filter, DIVIDE, REFERENCE, drift=drift)
     residual = response - model
-    drift = np.polyfit(np.arange(cycles), residual, 1)[0]
 
     power = measure.average_power(waves["time"], waves["supply"], vdd, found["ref"][0], waves["time"][-1])
     return {
@@ -71,25 +71,25 @@ def figures(waves, vdd, step, rest_error, icp, kvco, rscale, cscale):
         "response_first_ps": first * 1e12,
         "response_last_ps": response[-1] * 1e12,
         "correction_pct": 100 * (first - response[-1]) / first,
-        "model_error_pct": 100 * np.max(np.abs(residual)) / abs(first),
-        "drift_ps_per_cycle": abs(drift) * 1e12,
-        "rest_offset_ps": float(np.mean(residual)) * 1e12,
+        "model_error_pct": 100 * np.max(np.abs(residual)) / abs(step),
+        "rest_offset_ps": float(residual[0]) * 1e12,
         "power_mw": power * 1e3,
     }
 
 
 # COMMAND LINE
 
-USAGE = "usage: python -m altone.step_response WAVES VDD STEP REST_ERROR ICP KVCO RSCALE CSCALE (V, s, s, A, Hz/V)"
+USAGE = ("usage: python -m altone.step_response WAVES VDD STEP REST_ERROR DRIFT ICP KVCO RSCALE CSCALE "
+         "(V, s, s, s, A, Hz/V)")
 
 
 def main(arguments):
-    if len(arguments) != 8:
+    if len(arguments) != 9:
         raise SystemExit(USAGE)
     try:
-        vdd, step, rest_error, icp, kvco, rscale, cscale = (float(argument) for argument in arguments[1:])
+        vdd, step, rest_error, drift, icp, kvco, rscale, cscale = (float(argument) for argument in arguments[1:])
         waves = measure.read_wrdata(arguments[0], NAMES)
-        result = figures(waves, vdd, step, rest_error, icp, kvco, rscale, cscale)
+        result = figures(waves, vdd, step, rest_error, drift, icp, kvco, rscale, cscale)
     except ValueError as error:
         raise SystemExit(f"step_response: {error}") from None
     for name, value in result.items():
