@@ -7,7 +7,9 @@ specification added cases A1 to A4. The first end-to-end build was then read as 
 which gave cases B1 to B8, and the plan revised after it was read once more, which gave C1 to C5.
 The calibrated build was read as a designer would, which gave cases D1 to D10, and the plan
 revised after that reading gave E1 to E5. The control logic was then read on its own, which gave
-L1 to L6. The table keeps each failing case, its severity, the fix, and the
+L1 to L6. The loop bench's transistor run, changed from a pair of runs at +50 and -50 ps to one
+run at +50 ps to keep CI on two cores, was read in the same way, which gave P1 to P6. The table
+keeps each failing case, its severity, the fix, and the
 test or run that covers it. "Open" means the covering run does not exist yet and the item stands in
 ``signoff/pending``.
 
@@ -424,3 +426,49 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - The three counts end at vmid, with a settle wait before the loop closes.
      - Every ``logic`` bench case checks vctrl within 1 mV of vmid when the loop closes (covered
        now).
+   * - P1
+     - One ten-cycle record cannot tell a preset frequency error from the loop's gain. With the gain
+       halved and the preset 0.035 to 0.07% fast, one run would show 60.3% correction and a 1%
+       residual, so every limit is met (estimated by hand from the typical records of the pair).
+     - blocking
+     - The preset is measured on the whole oscillator at the preset voltage itself, and the
+       model of the transistor run takes the measured drift as a frequency offset
+       (``loop_response.drift_response``). A secant moves the preset while it leaves more than
+       0.25 ps a cycle, up to three points.
+     - ``tests/test_step_response.py`` (a halved gain behind a preset 0.05% fast gives more than
+       20% model error; the drift left out or of the wrong sign shows in the model error), and
+       ``tests/test_loop_response.py`` against a delay-line loop with a ramp (covered now).
+   * - P2
+     - A dead pump with a preset 0.09 to 0.12% fast passes the correction row, because the drift
+       alone removes part of the step.
+     - blocking
+     - As P1. The model then expects the drift, so a dead pump leaves the whole step in the
+       residual, and the preset's drift is held by its own row.
+     - ``tests/test_step_response.py`` dead-loop case, and the ``loop`` bench's ``loop_drift`` row
+       on the measured preset (covered now).
+   * - P3
+     - The slope of the residual as the drift figure flags a healthy loop whose model error grows
+       evenly to 9% and hides a drift of 1 ps a cycle behind a model error of opposite slope.
+     - major
+     - The residual is not used as drift. ``loop_drift`` reads the preset's measured drift.
+     - ``loop`` bench (``drift_ps_per_cycle`` from ``preset_drift_ps_per_cycle``, covered now).
+   * - P4
+     - A met row that keeps its name but measures something else amounts to a revised row.
+     - major
+     - ``loop_drift`` keeps its meaning, the drift that a preset away from lock adds to the
+       ten-cycle run, now measured on the whole oscillator instead of through a second run.
+     - ``signoff/altone.toml`` row text (covered now).
+   * - P5
+     - An offset between the whole loop's rest and the settling run's static error enters all
+       three figures, and scaling the model by the first cycle hides part of it.
+     - major
+     - The model is scaled by the applied step, so the offset shows in full in the model error, and
+       the first cycle's residual is printed as ``rest_offset_ps``. The loop note names the settling
+       run as the source of the rest error.
+     - ``tests/test_step_response.py`` offset case, ``loop`` bench (covered now).
+   * - P6
+     - Dropping one run saves 26 to 28 CPU-minutes, which leaves the loop bench at about 92 against
+       its line of 60.
+     - major
+     - None in this change. The line stays unmet in ``ci_cpu_budget``.
+     - Clean-clone runs pinned to two cores, recorded in the design note "CI time" (open).
