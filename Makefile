@@ -16,8 +16,9 @@ $(PYTHON): requirements.txt
 	touch $(PYTHON)
 
 # UNIT TESTS
+# Two workers, so that the logic synthesis test runs beside the others on a 2-core machine
 test: venv
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n 2
 
 # LOGIC LINT AND SYNTHESIS
 RTL := $(sort $(wildcard rtl/*.sv))

@@ -84,7 +84,7 @@ Every bench starts ngspice through one runner (`benches/runner.tcl`), which prin
 | `make osc`, `make pfdcp` | run the oscillator or the detector-and-pump bench at the typical corner |
 | `make signoff` | runs `signoff run signoff/altone.toml`, every bench at every corner |
 
-They use ngspice, Icarus Verilog, Verilator, Yosys and Tcl from the machine, and NumPy, SciPy, matplotlib, Pillow, pytest and cocotb from PyPI. Yosys must have the `read_slang` command built in (yosys-slang), which Debian's package lacks. `.ci/run` stops with a line that names it when it is missing, as it does without `signoff`. For make, git, patch, Tcl, ngspice, Icarus Verilog, Verilator, python3 and python3-venv it installs the Debian package when the tool is missing. It then runs `make test` and `signoff run` on each configuration in `signoff/`, prints the pending list and the CPU time, and fails on any verdict but `SIGNOFF PASS` or `SIGNOFF OPEN`.
+They use ngspice, Icarus Verilog, Verilator, Yosys and Tcl from the machine, and NumPy, SciPy, matplotlib, Pillow, pytest, pytest-xdist and cocotb from PyPI. Yosys must have the `read_slang` command built in (yosys-slang), which Debian's package lacks. `.ci/run` stops with a line that names it when it is missing, as it does without `signoff`. For make, git, patch, Tcl, ngspice, Icarus Verilog, Verilator, python3 and python3-venv it installs the Debian package when the tool is missing. It then runs `make test` and `signoff run` on each configuration in `signoff/`, prints the pending list and the CPU time, and fails on any verdict but `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 ## Layout of the repository
 
