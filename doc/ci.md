@@ -90,3 +90,7 @@ The clean-clone `.ci/run` at d9cb287 (the matched bias and coarse step build wit
 The later commits (band search at the corner's vmid and the calibration's second Newton step, 3f390eb) cut the loop's settling run at fast_cold from 599.4 to 418.1 ns. Scratch runs of the loop bench at that commit took 2208.7, 2330.1 and 1984.0 CPU-s, one core each beside other runs, which is not a clean-clone figure.
 
 A clean-clone `.ci/run` at 5a30d01, which holds those commits, ran on all eight cores with an empty HOME and the shared folder beside it, and nothing else on the machine. It ended SIGNOFF OPEN with rc 0, 43 of 47 spec items met (only `duty_trimmed` and the three flow rows open, so `lock_corners` is met with 62, 76 and 32 locked cycles), the three faults caught and 482 unit tests passed, in 66.3 minutes of wall time and 237.4 CPU-minutes (loop 124.5, model 19.0 and its fault 20.3, osc with osc_steps 25.3, pfdcp 14.4, divider benches 23.0). No two-core run has been made at this commit, and at 237.4 CPU-minutes one would take well over 120 minutes on this host.
+
+## One transistor run in the loop bench
+
+From 2137cd9 the loop bench runs one ten-cycle transistor run with a +50 ps step and measures it against the settling run's static error, where it ran a pair with +50 and -50 ps steps before (the Closed loop note, section Transistor run). Scratch `signoff sim` runs of the loop bench at 2137cd9, one core each and side by side with five other scratch runs on the machine, spent 587.4, 546.6 and 610.4 CPU-s on the transistor run at typical, slow_hot and fast_cold, and 2128.9, 2285.9 and 1819.0 CPU-s on the whole bench (103.9 CPU-minutes). The dropped -50 ps runs had cost 30.3 CPU-minutes over the three corners in the clean-clone run at 5a30d01. The settling runs took 55.7 CPU-minutes alone, so the loop is still over its line of 60. No clean-clone run has been made at this commit.

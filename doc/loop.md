@@ -37,7 +37,7 @@ Every deck runs through the bench runner (`benches/runner.tcl`), which runs no m
 
 ### One run instead of a pair
 
-Before 2137cd9 the bench ran a pair of transistor runs, the second with a -50 ps step. Half the difference of the two records was the response, and half their sum held what the preset adds. The second run cost 520 to 610 CPU-s a corner. To check that one run against the settling run's static error gives the same answer, we measured the +50 ps records of the clean-clone `.ci/run` at 5a30d01 (eight cores, schematic) with the single-run measurement, taking each corner's static error from the same run's settling run. The model takes Icp from that run's pump table and Kvco from its settling deck, and with them the pair's measurement of both records gives the figures that the run printed, to five digits.
+Before 2137cd9 the bench ran a pair of transistor runs, the second with a -50 ps step. Half the difference of the two records was the response, and half their sum held what the preset adds. The second run cost 588.5 to 620.6 CPU-s a corner in the clean-clone run at 5a30d01. To check that one run against the settling run's static error gives the same answer, we measured the +50 ps records of the clean-clone `.ci/run` at 5a30d01 (eight cores, schematic) with the single-run measurement, taking each corner's static error from the same run's settling run. The model takes Icp from that run's pump table and Kvco from its settling deck, and with them the pair's measurement of both records gives the figures that the run printed, to five digits.
 
 | Figure | typical, pair | typical, one run | slow_hot, pair | slow_hot, one run | fast_cold, pair | fast_cold, one run | Limit |
 |---|---|---|---|---|---|---|---|
@@ -81,7 +81,9 @@ The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `mo
 
 ## Results
 
-From `signoff sim signoff/altone.toml loop` at each corner at commit 3f390eb (scratch runs `calrule/loop_typical`, `calrule/loop_slow_hot` and `calrule/loop_fast_cold`, one core each beside other runs), schematic, with the matched bias, the coarse header step at hr = 10, the band search at the corner's vmid and the three-count calibration with its second Newton step. No clean-clone CI run has been made at this commit.
+From `signoff sim signoff/altone.toml loop` at each corner at commit 2137cd9 (scratch runs `pair/typical`, `pair/slow_hot` and `pair/fast_cold`, one core each, side by side and beside five other scratch runs), schematic, with the matched bias, the coarse header step at hr = 10, the band search at the corner's vmid, the three-count calibration with its second Newton step and the single transistor run. Every loop row is met at every corner. No clean-clone CI run has been made at this commit.
+
+The presets, the settling run and the transistor run's record are the same as in the clean-clone run at 5a30d01, so the step figures equal those of the one-run measurement of its records above.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
@@ -93,24 +95,26 @@ From `signoff sim signoff/altone.toml loop` at each corner at commit 3f390eb (sc
 | loop_gain_ratio | 0.864 | 1.013 | 0.921 | 0.75 to 1.33 (architecture, section Loop) |
 | frequency at the lock voltage (GHz) | 4.7962 | 4.7994 | 4.7723 | |
 | second oscillator point | yes | no | yes | |
-| preset voltage of both runs (V) | 0.29378 | 0.30177 | 0.31885 | |
+| preset voltage of the settling and transistor runs (V) | 0.29378 | 0.30177 | 0.31885 | |
 | model settling time to 0.5 ps (ns) | 444.3 | 617.7 | 283.8 | |
 | settling run length (ns) | 578.6 | 752.0 | 418.1 | |
 | locked_cycles | 62 | 76 | 32 | at least 30 |
 | start_growth_pct | 0 | 0 | 0 | at most 10 (own row) |
 | phase_error_ps | -3.087 | -10.18 | 1.117 | within 40 |
 | miscounts | 0 | 0 | 0 | 0 |
-| correction_pct | 60.32 | 63.20 | 64.62 | at least 10 |
-| model_error_pct | 6.15 | 6.12 | 6.15 | at most 20 |
-| drift_ps_per_cycle | 0.0487 | 0.0102 | 0.0552 | at most 0.5 (own row) |
-| power_mw | 1.716 | 1.446 | 2.076 | at most 16 (typical) |
-| presets_cpu_s | 133.4 | 128.1 | 137.5 | |
-| lock_point_cpu_s | 263.3 | 122.1 | 236.0 | |
-| settling_cpu_s | 909.9 | 1217.2 | 708.5 | |
-| transistor_cpu_s (both runs) | 902.0 | 862.7 | 901.9 | |
-| cpu_s | 2208.7 | 2330.1 | 1984.0 | |
+| response_first_ps, response_last_ps | 49.61, 19.78 | 49.83, 18.02 | 49.53, 17.59 | |
+| correction_pct | 60.12 | 63.83 | 64.49 | at least 10 |
+| model_error_pct | 6.35 | 6.76 | 6.37 | at most 20 |
+| drift_ps_per_cycle | 0.0421 | 0.0422 | 0.2409 | at most 0.5 (own row) |
+| rest_offset_ps | -1.99 | -2.05 | -1.38 | |
+| power_mw | 1.719 | 1.449 | 2.079 | at most 16 (typical) |
+| presets_cpu_s | 151.2 | 140.2 | 155.7 | |
+| lock_point_cpu_s | 298.1 | 139.6 | 264.4 | |
+| settling_cpu_s | 1092.3 | 1459.5 | 788.5 | |
+| transistor_cpu_s | 587.4 | 546.6 | 610.4 | |
+| cpu_s | 2128.9 | 2285.9 | 1819.0 | |
 
-At fast_cold the band search at vmid (0.2888 V there) keeps band 7, as the logic does, where the search at a fixed 0.275 V had taken band 8. In band 8 the calibration's first rule set the loop gain to 0.740 and the settling run counted 9 locked cycles. The second Newton step picks code 6 there instead of 4 (failure note on the loop gain after the three-count calibration at fast_cold), but no loop run covers band 8 now. Band 7 locks with 32 cycles, 2 above the limit. Its run ends 40 cycles after the model's settling time (418.1 ns), while the error's back-swing of 1.3 ps at 348 ns is still decaying, so few cycles count. The pair's drift at slow_hot fell from 9.07 ps a cycle in the CI run at d6d3907 to 0.0102 once its operating point started the detector clear (failure note on the loop drift and lock count after the matched bias).
+At fast_cold the band search at vmid (0.2888 V there) keeps band 7, as the logic does, where the search at a fixed 0.275 V had taken band 8. In band 8 the calibration's first rule set the loop gain to 0.740 and the settling run counted 9 locked cycles. The second Newton step picks code 6 there instead of 4 (failure note on the loop gain after the three-count calibration at fast_cold), but no loop run covers band 8 now. Band 7 locks with 32 cycles, 2 above the limit. Its run ends 40 cycles after the model's settling time (418.1 ns), while the error's back-swing of 1.3 ps at 348 ns is still decaying, so few cycles count. The drift at slow_hot, then the slope of the pair's half sum, fell from 9.07 ps a cycle in the CI run at d6d3907 to 0.0102 once the operating point started the detector clear (failure note on the loop drift and lock count after the matched bias).
 
 Starting from this preset, the settling run's error shrinks from its first cycle at every corner. With the earlier preset from the first oscillator point alone it grew from 115 to 169 ps at fast_cold (design review, case D8).
 
@@ -118,12 +122,12 @@ The settling run at typical is plotted in `doc/plots/lock_typical.png`, from the
 
 ## CPU time
 
-The presets take 51 to 101 s a corner. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone, and the loop bench measures the pump current of the picked code alone. Only the 9 ns points at the lock voltage keep every load of the transistor runs, because their first full-count edge and frequency preset the transistor runs.
+The presets take 140 to 156 s a corner in the runs at 2137cd9. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone, and the loop bench measures the pump current of the picked code alone. Only the 9 ns points at the lock voltage keep every load of the transistor runs, because their first full-count edge and frequency preset the transistor runs.
 
-In the CI run the three corners took 1935, 2106 and 2295 s, 105.6 CPU-minutes in all, against the line of 60 in the architecture's budget:
+In the runs at 2137cd9 the three corners took 2128.9, 2285.9 and 1819.0 CPU-s, 103.9 CPU-minutes in all, against the line of 60 in the architecture's budget. The settling runs took 55.7 of them and the transistor runs 29.1. The same decks at 3f390eb, with the pair, took 108.7 CPU-minutes in scratch runs, of which 44.4 were the pairs. The single run took 587.4, 546.6 and 610.4 CPU-s. The clean-clone run at 5a30d01, on eight cores with nothing else on the machine, spent 564.0, 524.3 and 581.6 CPU-s on the same +50 ps runs and 611.6, 588.5 and 620.6 on the -50 ps runs that are now dropped. CPU seconds on this host move with its load, and eight ngspice runs shared it during the runs at 2137cd9.
 
-- The detector's edges hold the settling run's largest step to 5 ps with the default options, so it costs about 1.3 s a simulated ns. A 15 ps step with `.options chgtol=1e-16 trtol=2` runs at every corner but saves little at the shorter run length and costs lock count (the failure note on the larger loop step).
-- The whole transistor loop costs about 15 s of CPU a simulated ns at 2 ps with KLU, operating point included, so each ten-cycle run of 34 ns costs about 500 s. Larger steps with the tighter options cost more, not less.
+- The detector's edges hold the settling run's largest step to 5 ps with the default options, so it costs about 1.3 s a simulated ns in the run at f21f3d1 and 1.9 s in the runs at 2137cd9. A 15 ps step with `.options chgtol=1e-16 trtol=2` runs at every corner but saves little at the shorter run length and costs lock count (the failure note on the larger loop step).
+- The whole transistor loop costs 15 to 18 s of CPU a simulated ns at 2 ps with KLU, operating point included, so the ten-cycle run of 34 ns costs 500 to 610 s. Larger steps with the tighter options cost more, not less.
 
 The design note "CI time" gives the whole run's CPU by bench.
 
