@@ -11,7 +11,7 @@ Both runs start from presets that the bench measures at its own corner. Nothing 
 
 The loop bench takes the same presets as the model bench, with the same procedures of `benches/corner_blocks.tcl` (see the design note "Model bench", section Presets): the band from a binary search at vmid, the two held levels of the gain calibration and their clk4 counts, the icp code by the calibration rule, the lock voltage from two secant steps, Kvco at the lock voltage, and the pump's sink and source current at every code with the output held at the lock voltage. The oscillator points of the presets run the bias, ring, load bank and buffer alone, with 1 fF for the divider and corrector inputs.
 
-A 9 ns run of the oscillator, divider and corrector at the lock voltage, with every load of the transistor runs, then gives the first full-count feedback edge, the oscillator's frequency at the lock voltage, the delay of the reference buffer, and the oscillator's mean current and virtual supply.
+A 9 ns run of the oscillator, divider and corrector at the lock voltage, with every load of the transistor run, then gives the first full-count feedback edge, the oscillator's frequency at the lock voltage, the delay of the reference buffer, and the oscillator's mean current and virtual supply.
 
 Every deck of the bench carries the flip-flop loads as their Liberty input capacitance at TT: the p register and the Gray counter on `fb` (five DFFHQNx1 clock pins and a NAND2xp5 input, 2.87 fF) and the serializer on `clk_out` (eight DFFHQNx1 clock pins, 3.80 fF, beside its 10 fF). As cells they cost 1.6 times the CPU time of the transistor runs. The `mmd` bench carries the cells themselves.
 
@@ -37,7 +37,7 @@ Every deck runs through the bench runner (`benches/runner.tcl`), which runs no m
 
 ### One run instead of a pair
 
-Before 2137cd9 the bench ran a pair of transistor runs, the second with a -50 ps step. Half the difference of the two records was the response, and half their sum held what the preset adds. The second run cost 588.5 to 620.6 CPU-s a corner in the clean-clone run at 5a30d01. To check that one run against the settling run's static error gives the same answer, we measured the +50 ps records of the clean-clone `.ci/run` at 5a30d01 (eight cores, schematic) with the single-run measurement, taking each corner's static error from the same run's settling run. The model takes Icp from that run's pump table and Kvco from its settling deck, and with them the pair's measurement of both records gives the figures that the run printed, to five digits.
+Before 2137cd9 the bench ran a pair of transistor runs, the second with a -50 ps step. Half the difference of the two records was the response, and half their sum held what the preset adds. The second run cost 588.5 to 620.6 CPU-s a corner in the clean-clone run at 5a30d01. To check that one run against the settling run's static error gives the same answer, we measured the +50 ps records of the clean-clone `.ci/run` at 5a30d01 (eight cores, schematic) with the single-run measurement in a scratch run, taking each corner's static error from the same run's settling run. The model takes Icp from that run's pump table and Kvco from its settling deck, and with them the pair's measurement of both records gives the figures that the run printed, to five digits.
 
 | Figure | typical, pair | typical, one run | slow_hot, pair | slow_hot, one run | fast_cold, pair | fast_cold, one run | Limit |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,6 @@ Before 2137cd9 the bench ran a pair of transistor runs, the second with a -50 ps
 | power_mw | 1.716 | 1.719 | 1.446 | 1.449 | 2.076 | 2.079 | at most 16 (typical) |
 
 The pair's drift is the slope of its half sum, and the single run's is the slope of its residual, so the two rows do not measure the same thing. The residual is mostly the model's own gap. The transistor loop runs up to 3.4 ps below the model's response in the second to fourth cycle and comes back to within 1.1 ps by the tenth, and the pair's half difference shows the same gap, with slopes of 0.019, 0.066 and 0.218 ps a cycle against the model. The half sum less the static error stays between -0.04 and -0.58 ps at every corner, with a mean of -0.29, -0.41 and -0.29 ps. The fast_cold drift of 0.24 ps a cycle is therefore almost all model gap, and the mean residual of about -2 ps is mostly the gap as well. Correction and model error move by at most 0.64 points.
-
 
 ## Figures
 
@@ -122,7 +121,7 @@ The settling run at typical is plotted in `doc/plots/lock_typical.png`, from the
 
 ## CPU time
 
-The presets take 140 to 156 s a corner in the runs at 2137cd9. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone, and the loop bench measures the pump current of the picked code alone. Only the 9 ns points at the lock voltage keep every load of the transistor runs, because their first full-count edge and frequency preset the transistor runs.
+The presets take 140 to 156 s a corner in the runs at 2137cd9. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone, and the loop bench measures the pump current of the picked code alone. Only the 9 ns points at the lock voltage keep every load of the transistor run, because their first full-count edge and frequency preset the transistor run.
 
 In the runs at 2137cd9 the three corners took 2128.9, 2285.9 and 1819.0 CPU-s, 103.9 CPU-minutes in all, against the line of 60 in the architecture's budget. The settling runs took 55.7 of them and the transistor runs 29.1. The same decks at 3f390eb, with the pair, took 108.7 CPU-minutes in scratch runs, of which 44.4 were the pairs. The single run took 587.4, 546.6 and 610.4 CPU-s. The clean-clone run at 5a30d01, on eight cores with nothing else on the machine, spent 564.0, 524.3 and 581.6 CPU-s on the same +50 ps runs and 611.6, 588.5 and 620.6 on the -50 ps runs that are now dropped. CPU seconds on this host move with its load, and eight ngspice runs shared it during the runs at 2137cd9.
 
