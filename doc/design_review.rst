@@ -206,11 +206,12 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - Ten transistor cycles cannot tell the loop's correction from a preset frequency error, so a
        dead loop with a drifting preset passes.
      - blocking
-     - Two ten-cycle runs from the same lock state with +50 ps and -50 ps steps. Correction and
-       model agreement come from half their difference, the preset drift from half their sum.
-     - The ``loop`` bench's transistor pair at every corner, with the project row ``loop_drift``
-       (covered now). ``tests/test_steppair.py`` gives no correction for a dead loop with a common
-       drift.
+     - First two ten-cycle runs from the same lock state with +50 ps and -50 ps steps, half their
+       difference the response and half their sum the drift. Now one run, with the preset's drift
+       measured on the whole oscillator at the preset voltage and taken into the model (P1).
+     - The ``loop`` bench's transistor run at every corner, with the project row ``loop_drift``
+       on the measured preset (covered now). ``tests/test_step_response.py`` leaves the whole
+       step in the model error for a dead loop and a halved gain behind a fast preset.
    * - C3
      - The first build's recorded CPU already fills a 150-minute budget.
      - serious
