@@ -6,7 +6,7 @@ for {set band 0} {$band < $bands} {incr band} {
     lappend runs [list sweep$band $band $window_ends]
 }
 set rows {}
-foreach text [osc_run_bands $runs] {
+foreach text [osc_run_sized $runs] {
     lappend rows {*}[osc_band_rows $text]
 }
 if {[llength $rows] != $bands * [llength $window_ends]} {

@@ -26,10 +26,17 @@ set settle_first 0.95e-9
 set settle_step 0.5e-9
 set slowest_period {0.27e-9 0.48e-9} ;# band 0 and band 15 of the nominal step, with margin
 set step_period {1.45 1.2 1.0 1.0} ;# steps 0 to 3 against the nominal step
+#
+# Band 15 at 0.40 V is the slowest point of a step. A sweep runs it first on these segments and then
+# sizes the other bands of the step to its period with 25% margin, because at most cases the ring runs
+# well ahead of the slowest one. The bench checks that every measured period ends inside its segment.
+set period_margin 1.25
+set period_scale [dict create]
 proc osc_segment {band first step} {
-    global settle_first settle_step slowest_period step_period bands
+    global settle_first settle_step slowest_period step_period bands period_scale
     lassign $slowest_period period0 period15
-    set period [expr {[lindex $step_period $step] * ($period0 + ($period15 - $period0) * $band / ($bands - 1.0))}]
+    set scale [expr {[dict exists $period_scale $step] ? [dict get $period_scale $step] : 1.0}]
+    set period [expr {$scale * [lindex $step_period $step] * ($period0 + ($period15 - $period0) * $band / ($bands - 1.0))}]
     set settle [expr {$first ? $settle_first : $settle_step}]
     return [list $settle [expr {$settle + 1.5 * $period}]]
 }
@@ -102,11 +109,14 @@ set clock_load "cload clk 0 {5f*cscale}"
 # fails in a few bands that move with the guess and the solver, so a failed operating point is tried
 # again from a lower guess, then with the default sparse solver and then from a higher guess, and the
 # bench prints the count. Band 15 at hr = 11 at -40 C converged only from the higher guess.
+# Every start goes straight to source stepping (noopiter, gminsteps=0). At 125 C the other methods
+# also failed in about half the bands first, at up to 2000 iterations a deck against about 75 for
+# source stepping alone, and where gmin stepping converged source stepping found the same point.
 set attempts {
-    {0.35 ".options method=trap rshunt=1e9 klu"}
-    {0.3 ".options method=trap rshunt=1e9 klu"}
-    {0.35 ".options method=trap rshunt=1e9"}
-    {0.4 ".options method=trap rshunt=1e9 klu"}
+    {0.35 ".options method=trap rshunt=1e9 klu noopiter gminsteps=0"}
+    {0.3 ".options method=trap rshunt=1e9 klu noopiter gminsteps=0"}
+    {0.35 ".options method=trap rshunt=1e9 noopiter gminsteps=0"}
+    {0.4 ".options method=trap rshunt=1e9 klu noopiter gminsteps=0"}
 }
 set solver [lindex $attempts 0 1]
 
@@ -139,14 +149,14 @@ proc osc_sweep_lines {band vctrls high solver step} {
         lappend lines "alterparam coarse$bit=[expr {($step >> $bit) & 1}]"
     }
     lappend lines "reset" "tran @MAXSTEP@ [format %.4g [lindex $starts end]]"
-    foreach vctrl $vctrls start [lrange $starts 0 end-1] settle $settles {
+    foreach vctrl $vctrls start [lrange $starts 0 end-1] end [lrange $starts 1 end] settle $settles {
         set from [format %.4g [expr {$start + $settle + ($start > 0 ? 20e-12 : 0)}]]
         lappend lines "meas tran first when v(clk)=$half cross=1 td=$from" \
             "meas tran last when v(clk)=$half cross=3 td=$from" \
             "meas tran supply avg i(vvco) from=\$&first to=\$&last" \
             "let ghz = 1 / (last - first) / 1e9" \
             "let mw = -supply * $vdd * 1e3" \
-            "echo point $band $vctrl \$&ghz \$&mw"
+            "echo point $band $vctrl \$&ghz \$&mw \$&last [format %.4g $end]"
     }
     lappend lines ".endc" ".end"
     return $lines
@@ -244,13 +254,56 @@ proc osc_run_bands {runs} {
     error "band $band at step $step: the operating point failed from every start ([file join $work $name]*.log)"
 }
 
+# Segment scale of a step from the points of its band 15 (band vctrl_v frequency_ghz vco_supply_mw)
+proc osc_step_scale {step rows} {
+    global period_margin slowest_period step_period
+    set frequencies [lmap row $rows {lindex $row 2}]
+    if {![llength $frequencies] || [lsearch -not -regexp $frequencies {^[0-9.]+([eE][-+]?[0-9]+)?$}] >= 0} {
+        error "no frequency to size the segments of step $step: $rows"
+    }
+    set period [expr {1e-9 / [tcl::mathfunc::min {*}$frequencies]}]
+    set table [expr {[lindex $step_period $step] * [lindex $slowest_period 1]}]
+    return [expr {min(1.0, $period_margin * $period / $table)}]
+}
+
+# Runs band 15 of each step first, sets the step's segment scale from its slowest point and then
+# runs the other bands
+proc osc_run_sized {runs} {
+    global bands nominal_step period_scale
+    set first {}
+    set rest {}
+    foreach run $runs {
+        if {[lindex $run 1] == $bands - 1} {
+            lappend first $run
+        } else {
+            lappend rest $run
+        }
+    }
+    set texts [dict create]
+    foreach run $first text [osc_run_bands $first] {
+        dict set texts [lindex $run 0] $text
+        set step [expr {[lindex $run 3] eq "" ? $nominal_step : [lindex $run 3]}]
+        dict set period_scale $step [osc_step_scale $step [osc_band_rows $text]]
+        spice_say "step $step: segments at [format %.3f [dict get $period_scale $step]] of the table"
+    }
+    foreach run $rest text [osc_run_bands $rest] {
+        dict set texts [lindex $run 0] $text
+    }
+    return [lmap run $runs {dict get $texts [lindex $run 0]}]
+}
+
 proc osc_run_band {name band vctrls {step ""}} {
     return [lindex [osc_run_bands [list [list $name $band $vctrls $step]]] 0]
 }
 
+# A point whose second crossing falls after its segment's end was measured across the next step of
+# vctrl, so the bench stops there rather than print it.
 proc osc_band_rows {text} {
     set rows {}
-    foreach {line band vctrl ghz mw} [regexp -all -inline -line {^point (\d+) (\S+) (\S+) (\S+)$} $text] {
+    foreach {line band vctrl ghz mw last end} [regexp -all -inline -line {^point (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $text] {
+        if {$last > $end} {
+            error "band $band at $vctrl V: the period ends at [format %.4g $last] s, after its segment ($end s), so the ring ran slower than the segment allows"
+        }
         lappend rows "$band $vctrl $ghz $mw"
     }
     return $rows
@@ -267,7 +320,7 @@ proc osc_step_rows {step rows} {
 # gives the oscillator model's step figures.
 proc osc_step_figures {runs rows} {
     global work window_ends root
-    foreach run $runs text [osc_run_bands $runs] {
+    foreach run $runs text [osc_run_sized $runs] {
         set band_rows [osc_band_rows $text]
         if {[llength $band_rows] != [llength $window_ends]} {
             error "[lindex $run 0] gave [llength $band_rows] points, not [llength $window_ends] (see [file join $work [lindex $run 0].log])"
