@@ -109,14 +109,25 @@ set clock_load "cload clk 0 {5f*cscale}"
 # fails in a few bands that move with the guess and the solver, so a failed operating point is tried
 # again from a lower guess, then with the default sparse solver and then from a higher guess, and the
 # bench prints the count. Band 15 at hr = 11 at -40 C converged only from the higher guess.
-# Every start goes straight to source stepping (noopiter, gminsteps=0). At 125 C the other methods
-# also failed in about half the bands first, at up to 2000 iterations a deck against about 75 for
-# source stepping alone, and where gmin stepping converged source stepping found the same point.
 set attempts {
-    {0.35 ".options method=trap rshunt=1e9 klu noopiter gminsteps=0"}
-    {0.3 ".options method=trap rshunt=1e9 klu noopiter gminsteps=0"}
-    {0.35 ".options method=trap rshunt=1e9 noopiter gminsteps=0"}
-    {0.4 ".options method=trap rshunt=1e9 klu noopiter gminsteps=0"}
+    {0.35 ".options method=trap rshunt=1e9 klu"}
+    {0.3 ".options method=trap rshunt=1e9 klu"}
+    {0.35 ".options method=trap rshunt=1e9"}
+    {0.4 ".options method=trap rshunt=1e9 klu"}
+}
+
+# At 125 C both kinds of gmin stepping fail in most bands of the upper steps and cost up to 2000
+# iterations before source stepping finds the point in about 75. At -40 C source stepping alone fails
+# in the transient's operating point where dynamic gmin stepping converges. So a step whose band 15
+# needed source stepping runs its other bands with source stepping first, ahead of the usual starts.
+set source_start {0.35 ".options method=trap rshunt=1e9 klu noopiter gminsteps=0"}
+set source_steps {}
+proc osc_attempts {step} {
+    global attempts source_start source_steps
+    if {$step in $source_steps} {
+        return [linsert $attempts 0 $source_start]
+    }
+    return $attempts
 }
 set solver [lindex $attempts 0 1]
 
@@ -217,41 +228,43 @@ proc osc_start_lines {band vctrl} {
 # side, and those whose operating point failed run again together from the next start.
 set op_retries 0
 proc osc_run_bands {runs} {
-    global attempts sweep_steps work op_retries nominal_step
+    global sweep_steps work op_retries nominal_step
     set texts [dict create]
-    set waiting $runs
-    set attempt 0
-    foreach pair $attempts {
-        lassign $pair high solver
+    set waiting [lmap run $runs {list $run 0}]
+    while {[llength $waiting]} {
         set decks {}
-        foreach run $waiting {
+        foreach entry $waiting {
+            lassign $entry run attempt
             lassign $run name band vctrls step
             if {$step eq ""} {
                 set step $nominal_step
             }
+            lassign [lindex [osc_attempts $step] $attempt] high solver
             set deck [file join $work [expr {$attempt ? "${name}_retry$attempt" : $name}].sp]
             write_file $deck "[join [osc_sweep_lines $band $vctrls $high $solver $step] "\n"]\n"
             lappend decks $deck $sweep_steps
         }
         set again {}
-        foreach run $waiting result [spice_outcomes $decks] {
+        foreach entry $waiting result [spice_outcomes $decks] {
+            lassign $entry run attempt
+            lassign $run name band vctrls step
+            if {$step eq ""} {
+                set step $nominal_step
+            }
             if {[dict get $result ok]} {
-                dict set texts [lindex $run 0] [dict get $result text]
-            } elseif {[string match "*op failed*" [dict get $result text]]} {
-                lappend again $run
+                dict set texts $name [dict get $result text]
+            } elseif {![string match "*op failed*" [dict get $result text]]} {
+                error [dict get $result message]
+            } elseif {$attempt + 1 < [llength [osc_attempts $step]]} {
+                lappend again [list $run [expr {$attempt + 1}]]
                 incr op_retries
             } else {
-                error [dict get $result message]
+                error "band $band at step $step: the operating point failed from every start ([file join $work $name]*.log)"
             }
         }
         set waiting $again
-        if {![llength $waiting]} {
-            return [lmap run $runs {dict get $texts [lindex $run 0]}]
-        }
-        incr attempt
     }
-    lassign [lindex $waiting 0] name band vctrls step
-    error "band $band at step $step: the operating point failed from every start ([file join $work $name]*.log)"
+    return [lmap run $runs {dict get $texts [lindex $run 0]}]
 }
 
 # Segment scale of a step from the points of its band 15 (band vctrl_v frequency_ghz vco_supply_mw)
@@ -266,10 +279,10 @@ proc osc_step_scale {step rows} {
     return [expr {min(1.0, $period_margin * $period / $table)}]
 }
 
-# Runs band 15 of each step first, sets the step's segment scale from its slowest point and then
-# runs the other bands
+# Runs band 15 of each step first, sets the step's segment scale from its slowest point and its first
+# start from the way its operating point was found, and then runs the other bands
 proc osc_run_sized {runs} {
-    global bands nominal_step period_scale
+    global bands nominal_step period_scale source_steps
     set first {}
     set rest {}
     foreach run $runs {
@@ -284,7 +297,12 @@ proc osc_run_sized {runs} {
         dict set texts [lindex $run 0] $text
         set step [expr {[lindex $run 3] eq "" ? $nominal_step : [lindex $run 3]}]
         dict set period_scale $step [osc_step_scale $step [osc_band_rows $text]]
-        spice_say "step $step: segments at [format %.3f [dict get $period_scale $step]] of the table"
+        set start "usual starts"
+        if {[regexp {Starting source stepping} $text]} {
+            lappend source_steps $step
+            set start "source stepping first"
+        }
+        spice_say "step $step: segments at [format %.3f [dict get $period_scale $step]] of the table, $start"
     }
     foreach run $rest text [osc_run_bands $rest] {
         dict set texts [lindex $run 0] $text
