@@ -90,3 +90,7 @@ The clean-clone `.ci/run` at d9cb287 (the matched bias and coarse step build wit
 The later commits (band search at the corner's vmid and the calibration's second Newton step, 3f390eb) cut the loop's settling run at fast_cold from 599.4 to 418.1 ns. Scratch runs of the loop bench at that commit took 2208.7, 2330.1 and 1984.0 CPU-s, one core each beside other runs, which is not a clean-clone figure.
 
 A clean-clone `.ci/run` at 5a30d01, which holds those commits, ran on all eight cores with an empty HOME and the shared folder beside it, and nothing else on the machine. It ended SIGNOFF OPEN with rc 0, 43 of 47 spec items met (only `duty_trimmed` and the three flow rows open, so `lock_corners` is met with 62, 76 and 32 locked cycles), the three faults caught and 482 unit tests passed, in 66.3 minutes of wall time and 237.4 CPU-minutes (loop 124.5, model 19.0 and its fault 20.3, osc with osc_steps 25.3, pfdcp 14.4, divider benches 23.0). No two-core run has been made at this commit, and at 237.4 CPU-minutes one would take well over 120 minutes on this host.
+
+## Oscillator benches
+
+The oscillator sweeps now run band 15 of each coarse step first, size the other bands' segments to its measured period and, where its operating point needed source stepping, start the other bands' operating points with source stepping (the oscillator notes, section Testbench, and the failure note on the oscillator sweep CPU). Runs of the bench at 943216b and at 50ca504 side by side, one on each of two cores, took 193.8 and 173.2 CPU-seconds at typical, 178.9 and 172.9 at slow_hot and 256.2 and 246.1 at fast_cold, so `osc` went from 628.9 to 592.2 s over its corners. `osc_steps` at the fast-and-hot crossing went from 846.8 to 564.3 s in runs on one core each. Both are scratch `signoff sim` runs with other work on the remaining cores, where the same deck can take half as long again from one run to the next, so clean-clone figures will differ. With `osc_fastest` the oscillator benches come to about 19.4 CPU-minutes against 24.7. `osc_steps` has no line of its own and is still the larger part, because each of its 64 decks needs 0.95 and 0.5 ns of settling at a 2 ps step, and shorter settling or a larger step moves the slow or the fast bands by 0.1% or more.

@@ -160,7 +160,7 @@ Two figures still need care:
 
 `benches/osc_sweep.tcl` holds the deck procedures, which `benches/osc.tcl` uses to write the sweep decks and a start deck. A sweep deck holds the `vco` level with its own supply, the bias block, kit inverters (schematic netlists) for the band bits, `hr0`, `hr1` and `start`, a vctrl source and 5 fF on `clk` for the first divider cell, the corrector input and their wire. There is one deck and one transient for each band, so that every band's operating point starts from the same guess. `model/altone/oscillator.py` then reads the points and gives the figures.
 
-Within a band's transient, vctrl steps from 0.40 V to 0.15 V with a 20 ps edge. `start` is released at 50 ps. Each segment waits for the ring and vv to settle (0.95 ns after the release, 0.5 ns after the step) and then measures one period of `clk` between two like crossings of its mid-level. A segment lasts its settling time plus 1.5 periods at the slowest frequency that the band reaches at any corner (0.27 ns for band 0 to 0.48 ns for band 15, interpolated), so a ring slower than that leaves the measure without an edge and the bench stops.
+Within a band's transient, vctrl steps from 0.40 V to 0.15 V with a 20 ps edge. `start` is released at 50 ps. Each segment waits for the ring and vv to settle (0.95 ns after the release, 0.5 ns after the step) and then measures one period of `clk` between two like crossings of its mid-level. A segment lasts its settling time plus 1.5 periods. In band 15 of each step, which the bench runs first, the period is that of the slowest frequency the band reaches at any case (0.48 ns at the nominal step, 1.45 and 1.2 times that in steps 00 and 01). Band 15 at 0.40 V is the slowest point of its step, so the other bands of the step take their periods from the same table (0.27 ns for band 0 to 0.48 ns for band 15, interpolated) scaled to 1.25 times the period measured there, and never longer than the table. Each point line of a deck carries the time of its second crossing and the end of its segment, and the bench stops if a period ends after its segment, because it would then have been measured across the next step.
 
 vmid (0.275 V) is needed only for the gain and the lock point. After the sweep, the model names the two bands whose window ends average nearest 4.8 GHz, and each of them runs vmid in a deck of its own with the settling of a first segment.
 
@@ -183,11 +183,11 @@ These figures are all taken at the nominal step (hr = 10), so the specification'
 | top_ghz | band 0 at hr = 11 and 0.15 V, the highest frequency of the oscillator |
 | step_ratio_NN_MM | geometric mean of f(MM) / f(NN) over bands 0 and 15 at both window ends |
 
-`benches/osc_steps.tcl` (bench `osc_steps`) sweeps all 16 bands at both window ends in every step and prints the same figures, and also overlap_stepNN_pct within each step and overlap_steps_pct, the least of them. It serves the fast-and-hot crossing, where the low steps are needed, and was run at the three corners to show the bands of every step overlap. The decks of a sweep run side by side on the cores that signoff gives the bench, and the decks whose operating point failed run again together from the next start. A segment in steps 00 and 01 lasts 1.45 and 1.2 times as long as in the nominal step, because those steps run slower.
+`benches/osc_steps.tcl` (bench `osc_steps`) sweeps all 16 bands at both window ends in every step and prints the same figures, and also overlap_stepNN_pct within each step and overlap_steps_pct, the least of them. It serves the fast-and-hot crossing, where the low steps are needed, and was run at the three corners to show the bands of every step overlap. The decks of a sweep run side by side on the cores that signoff gives the bench, and the decks whose operating point failed run again together from the next start. At the fast-and-hot crossing the other bands' segments come to 0.56, 0.61, 0.68 and 0.63 of the table in steps 00 to 11.
 
 The start deck places ring, load banks and buffer on separate supplies at the 4.8 GHz point. It starts twice from the common-mode latch, once with `start` high for 50 ps and once with `start` never asserted, and prints the frequency (over the third to fifth rising edges), duty cycle and power of the first run and the swing over the last 0.5 ns of the second.
 
-The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which a few decks at fast_cold have needed. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V, then with the sparse solver and then from 0.4 V, and the bench stops if all four fail (see the failure note on the operating point at -40 C). The fourth start was added for band 15 at hr = 11 at slow and cold, which failed the other three. `bias` is among the bench's cells, so vbh follows the corner.
+The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which a few decks at fast_cold have needed. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V, then with the sparse solver and then from 0.4 V, and the bench stops if all four fail (see the failure note on the operating point at -40 C). The fourth start was added for band 15 at hr = 11 at slow and cold, which failed the other three. At 125 C direct Newton and both kinds of gmin stepping fail in most bands of steps 01, 10 and 11 and cost about 2000 iterations before source stepping finds the point in about 75. When band 15 of a step needed source stepping, the step's other bands therefore start with source stepping alone (`noopiter gminsteps=0`) and fall back to the four starts above. Source stepping alone is not used everywhere, because at fast_cold it fails in the transient's operating point of most bands where dynamic gmin stepping converges (failure note on the oscillator sweep CPU). `bias` is among the bench's cells, so vbh follows the corner.
 
 We checked this bench against the previous one, which ran vmid in every band at 1.5 ps and settled 0.4 ns after each of its two steps. Both ran the ring as committed at typical, by hand and one at a time (schematic).
 
@@ -205,6 +205,27 @@ We checked this bench against the previous one, which ran vmid in every band at 
 
 At 1.5 ps the new sweep also ran typical, slow_hot, fast_cold and slow and cold. Every frequency lay within 0.05% of the run at 2 ps, and overlap, Kvco and lock vctrl within 0.4%.
 
-The driver `benches/osc_fastest.tcl` runs band 0 at hr = 11 alone at both window ends and prints only high_steps_ghz. Band 0 switches in no load and step 11 has the most header current, so no other band or step runs faster at the same vctrl. The slow-and-cold row is judged on this run (bench `osc_fastest`), because it asks for the highest frequency alone, while the fast-and-hot rows need every band of every step for the overlap (bench `osc_steps`). A full sign-off runs `osc` at the three corners, `osc_steps` at fast and hot and `osc_fastest` at slow and cold. In our runs, with up to nine benches side by side on three cores, these took 673 s (226, 227 and 220 s), 487.5 s and 8.2 s, 19.5 CPU-minutes in all. `osc` stays within its 12 minutes, and the budget has no line for `osc_steps` yet. The earlier bench took 169 s at typical in the same conditions against 124 s alone, so a run alone should take about a quarter less.
+### Segment sizing and the operating point's start
+
+The sized segments and the source-stepping start were checked against the bench before them (commit 943216b) in scratch `signoff sim` runs on one core each, with other work on the machine's remaining cores (ring as committed, schematic). The bench with both changes ran at 50ca504. Each cell gives the figure before and after. The CPU row of `osc` comes from a second pair of runs made side by side, one on each core, for each corner, which printed the same figures.
+
+| Figure | typical | slow_hot | fast_cold | fast, hot, 0.665 V (`osc_steps`) |
+|---|---|---|---|---|
+| low_ghz (low_steps_ghz at the crossing) | 3.2857 / 3.2857 | 3.2653 / 3.2653 | 3.2401 / 3.2401 | 3.1899 / 3.1899 |
+| high_ghz (high_steps_ghz at the crossing) | 6.5028 / 6.5037 | 5.5845 / 5.5839 | 7.2458 / 7.2458 | 7.7023 / 7.7031 |
+| overlap_pct (overlap_steps_pct at the crossing) | 57.24 / 57.22 | 35.82 / 35.84 | 45.92 / 45.64 | 11.84 / 11.82 |
+| kvco_mid_ghz_per_v | -2.3465 / -2.3471 | -1.2326 / -1.2322 | -2.4172 / -2.4173 | |
+| steps_overlap_pct | 321.5 / 322.5 | 442.2 / 444.4 | 385.5 / 385.2 | 519.5 / 520.8 |
+| started_ghz | 4.8021 / 4.8021 | 4.8037 / 4.8037 | 4.8241 / 4.8241 | |
+| largest change of a point (%) | 0.034 | 0.057 | 0.169 | 0.187 |
+| op_retries, step_retries | 0, 0 / 0, 0 | 0, 0 / 0, 0 | 1, 3 / 1, 3 | 0, 0 / 0, 0 |
+| simulated time (ns) | 63.9 / 59.4 | 63.7 / 59.3 | 63.9 / 59.6 | 176.5 / 146.8 |
+| CPU (s) | 193.8 / 173.2 | 178.9 / 172.9 | 256.2 / 246.1 | 846.8 / 564.3 |
+
+CPU seconds on this machine spread widely with the load on its other cores. The start deck, which is the same in both benches, took 9.3 and 14.9 s in two fast_cold runs, and two runs of the new bench at typical took 173.2 and 244.6 s for the same figures. The simulated time and the operating point's iterations do not depend on the load. The sweeps now simulate 7% less time at the corners and 17% less at the crossing, and at the crossing the operating points of hr = 01, 10 and 11 started with source stepping, which took about 75 iterations where the usual starts took up to 2200.
+
+Every point moved by less than 0.06%, except the 0.15 V point of band 14 at hr = 11 at the crossing (+0.187%) and of band 10 at fast_cold (+0.169%). Both are read while vbh and the segment buses still move after the vctrl step, which now comes earlier. Scratch decks of those bands with 2 ns of settling before each count gave 4.5444 and 4.4324 GHz, against 4.5291 and 4.4209 GHz before and 4.5376 and 4.4284 GHz after, so both moved toward the settled frequency. The overlaps are differences of frequencies, so the shift of -0.04% in band 1 at 0.40 V moves the least overlap at fast_cold by 0.28 points. `osc_fastest` at slow and cold gave 5.9285 GHz as before (9.1 CPU-seconds, one core).
+
+The driver `benches/osc_fastest.tcl` runs band 0 at hr = 11 alone at both window ends and prints only high_steps_ghz. Band 0 switches in no load and step 11 has the most header current, so no other band or step runs faster at the same vctrl. The slow-and-cold row is judged on this run (bench `osc_fastest`), because it asks for the highest frequency alone, while the fast-and-hot rows need every band of every step for the overlap (bench `osc_steps`). A full sign-off runs `osc` at the three corners, `osc_steps` at fast and hot and `osc_fastest` at slow and cold. In the runs of the table above these took 592.2 s (173.2, 172.9 and 246.1 s), 564.3 s and 9.1 s, 19.4 CPU-minutes in all, against 24.7 before (628.9 s and 846.8 s in the runs of the table, and 8.6 s for `osc_fastest` in the clean-clone run at 5a30d01). `osc` keeps within its 12 minutes in these runs, and the budget has no line for `osc_steps`.
 
 An earlier check ran each of the 48 points of the first build's oscillator as its own transient from the start state, with three periods measured from the third rising edge. The one-transient sweep agreed with it within 0.14% at every point and took 2.85 times less CPU.
