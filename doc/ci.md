@@ -94,3 +94,7 @@ A clean-clone `.ci/run` at 5a30d01, which holds those commits, ran on all eight 
 ## One transistor run in the loop bench
 
 From 2137cd9 the loop bench runs one ten-cycle transistor run with a +50 ps step and measures it against the settling run's static error, where it ran a pair with +50 and -50 ps steps before (the Closed loop note, section Transistor run). Scratch `signoff sim` runs of the loop bench at 2137cd9, one core each and side by side with five other scratch runs on the machine, spent 587.4, 546.6 and 610.4 CPU-s on the transistor run at typical, slow_hot and fast_cold, and 2128.9, 2285.9 and 1819.0 CPU-s on the whole bench (103.9 CPU-minutes). The dropped -50 ps runs had cost 30.3 CPU-minutes over the three corners in the clean-clone run at 5a30d01. The settling runs took 55.7 CPU-minutes alone, so the loop is still over its line of 60. No clean-clone run has been made at this commit.
+
+## Oscillator benches
+
+The oscillator sweeps now run band 15 of each coarse step first, size the other bands' segments to its measured period and, where its operating point needed source stepping, start the other bands' operating points with source stepping (the oscillator notes, section Testbench, and the failure note on the oscillator sweep CPU). Runs of the bench at 943216b and at 50ca504 side by side, one on each of two cores, took 193.8 and 173.2 CPU-seconds at typical, 178.9 and 172.9 at slow_hot and 256.2 and 246.1 at fast_cold, so `osc` went from 628.9 to 592.2 s over its corners. `osc_steps` at the fast-and-hot crossing went from 846.8 to 564.3 s in runs on one core each. Both are scratch `signoff sim` runs with other work on the remaining cores, where the same deck can take half as long again from one run to the next, so clean-clone figures will differ. With `osc_fastest` the oscillator benches come to about 19.4 CPU-minutes against 24.7. `osc_steps` has no line of its own and is still the larger part, because each of its 64 decks needs 0.95 and 0.5 ns of settling at a 2 ps step, and shorter settling or a larger step moves the slow or the fast bands by 0.1% or more.
