@@ -130,6 +130,12 @@ proc header_load {vctrl_node vbh_node ring_load} {
 # transistor runs (see the failure notes on the loop time step), so each deck comes with a list of
 # steps for the runner.
 
+# SOURCE STEPPING
+# The bias and pump decks below find their operating point by source stepping alone (the runner's
+# source_stepping line), which costs a third to a quarter of the dynamic gmin stepping. At slow_hot
+# the two settle vbh 60 uV apart, both within ngspice's tolerance, and 60 uV on vbh moves the ring by
+# 1.6e-4, so the ring points, the kick run and the calibration keep gmin stepping.
+
 # RING POINT
 # Bias and oscillator (ring, load bank, buffer) with vctrl from a source. The ring has a supply of
 # its own, so that its current and virtual supply can stand for it in other decks. With vbh given,
@@ -242,10 +248,11 @@ proc calibration_deck {ring_load} {
 
 # PUMP CURRENTS AT THE LOCK VOLTAGE
 # The pump output is held at the lock voltage. Each code is set in turn, with UP alone and then DN alone.
-# Every operating point needs gmin stepping and costs over a second, so the loop bench, which needs
-# the picked code alone, measures only that one.
+# Every operating point needs gmin stepping or source stepping, so the loop bench, which needs the
+# picked code alone, measures only that one with gmin stepping as before, and the model bench measures
+# all 16 with source stepping.
 proc pump_table_deck {vlock codes} {
-    global supplies corner vdd
+    global supplies corner vdd source_stepping
     set control {}
     foreach code $codes {
         foreach bit [bits_of $code] index {0 1 2 3} {
@@ -254,8 +261,10 @@ proc pump_table_deck {vlock codes} {
         lappend control "alter vup_in 0" "alter vdn_in $vdd" op "let sink_$code = -i(vhold)" "print sink_$code"
         lappend control "alter vup_in $vdd" "alter vdn_in 0" op "let source_$code = i(vhold)" "print source_$code"
     }
+    set stepping [expr {[llength $codes] > 1 ? $source_stepping : ""}]
     return "* Altone pump currents at $corner
 $supplies
+$stepping
 [tie start 0]
 [tie cal 0]
 [bits kv {0 0}]
@@ -282,7 +291,7 @@ proc pump_table {vlock codes} {
     global dir
     set deck [file join $dir pump_table.sp]
     write_file $deck [pump_table_deck $vlock $codes]
-    set text [lindex [spice_runs [list $deck none]] 0]
+    set text [lindex [spice_runs_stepped [list $deck none]] 0]
     set table {}
     for {set code 0} {$code < 16} {incr code} {
         if {$code ni $codes} {
@@ -348,7 +357,11 @@ proc measure_presets {} {
         if {$v2 < 0.1 || $v2 > 0.5} {
             error "band $code needs vctrl = $v2 V for [expr {$target / 1e9}] GHz, outside the control window"
         }
-        set f2 [ring_frequency $band $v2]
+        if {$round == 2 && $::lock_point_from_kicks} {
+            set f2 [dict get [kick_run $band $v2] frequency]
+        } else {
+            set f2 [ring_frequency $band $v2]
+        }
         lassign [list $v1 $f1 $v2 $f2] v0 f0 v1 f1
     }
     set vlock $v1
@@ -408,10 +421,17 @@ proc print_presets {with_calibration} {
 set kick_charge 2e-15
 set kick_width 4e-12
 set kick_plan {outp0 24 3 1 vv 20 4 2}
-set kick_start 1.5e-9
+set kick_start 2.5e-9
+
+# The kick run is the ring point at the lock voltage as well. Before its first kick it runs exactly
+# as that ring point would and passes its twelfth edge, so the model bench takes the point from it
+# and saves one ring point. The loop bench runs no kicks and keeps its own ring point.
+set lock_point_from_kicks 0
+set kick_log ""
 
 proc kick_deck {band vctrl kicks} {
-    global supplies kick_width
+    global supplies kick_width vdd
+    set half [expr {$vdd / 2}]
     set sources {}
     set names [dict create outp0 xvco.outp0 vv xvco.xring.vv]
     foreach node [lsort -unique [lmap kick $kicks {lindex $kick 0}]] {
@@ -453,6 +473,12 @@ cclk_load clk vss 1f
 .control
 run
 wrdata kick_waves.txt v(clk) $waves v(xvco.xring.vv)
+meas tran clk_first when v(clk)=$half rise=4
+meas tran clk_last when v(clk)=$half rise=12
+let frequency_hz = 8/(clk_last-clk_first)
+meas tran vco_current avg i(vvco) from=clk_first to=clk_last
+meas tran vv_average avg v(xvco.xring.vv) from=clk_first to=clk_last
+print frequency_hz vco_current vv_average
 .endc
 .end
 "
@@ -473,14 +499,32 @@ proc kick_table {} {
     return $kicks
 }
 
+# The kick run at the lock point, its frequency, current and vv taken as a ring point's
+proc kick_run {band vctrl} {
+    global dir band_points kick_log
+    set kicks [kick_table]
+    write_file [file join $dir kicks.txt] [join [lmap kick $kicks {join $kick { }}] \n]\n
+    write_file [file join $dir kicks.sp] [kick_deck $band $vctrl $kicks]
+    set kick_log [lindex [spice_runs [list [file join $dir kicks.sp] {2p 1.5p}]] 0]
+    set last_edge [log_value $kick_log clk_last]
+    if {$last_edge >= [lindex $kicks 0 1]} {
+        error "the kick run's twelfth edge at $last_edge s comes after its first kick"
+    }
+    set result [dict create band $band vctrl $vctrl frequency [log_value $kick_log frequency_hz] \
+        current [expr {-[log_value $kick_log vco_current]}] vv [log_value $kick_log vv_average]]
+    lappend band_points $result
+    return $result
+}
+
 # RESET PULSE
 # Reference and feedback edges arrive together, so UP and DN both rise and the detector's own reset
 # clears them. The pump output is held at the lock voltage.
 proc reset_pulse_deck {vlock icp} {
-    global supplies vdd
+    global supplies vdd source_stepping
     set half [expr {$vdd / 2}]
     return "* Altone detector reset pulse
 $supplies
+$source_stepping
 [tie start 0]
 [tie cal 0]
 [bits kv {0 0}]
@@ -509,9 +553,10 @@ print up_width dn_width
 # PUMP NOISE
 # UP and DN both on, as during the reset pulse. The current into the held output is sensed as a voltage.
 proc pump_noise_deck {vlock icp} {
-    global supplies
+    global supplies source_stepping
     return "* Altone pump noise at lock
 $supplies
+$source_stepping
 [tie start 0]
 [tie cal 0]
 [bits kv {0 0}]
@@ -539,9 +584,10 @@ wrdata pump_noise.txt onoise_spectrum
 
 # VBH NOISE
 proc vbh_noise_deck {vlock ring_load} {
-    global supplies
+    global supplies source_stepping
     return "* Altone vbh noise
 $supplies
+$source_stepping
 [tie start 0]
 [bits kv {0 0}]
 xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
@@ -567,7 +613,7 @@ wrdata vbh_noise.txt onoise_spectrum
 # The header segments' gate buses sit as at hr = 10, gate1 passed from vbh and gate0 pulled to vdd.
 # The passes' own noise on the buses is left out.
 proc ring_noise_deck {phases vctrl vbh} {
-    global supplies vdd
+    global supplies vdd source_stepping
     set header_line [lindex $phases 0]
     set nodes [lrange $header_line 1 end]
     set circuit {}
@@ -623,6 +669,7 @@ proc ring_noise_deck {phases vctrl vbh} {
     }
     return [list "* Altone ring device noise
 $supplies
+$source_stepping
 [join $circuit \n]
 .control
 [join $control \n]
@@ -637,12 +684,12 @@ proc measure_noise {} {
     global dir root vdd band vlock vbh_op ring_load icp_code
     set icp [bits_of $icp_code]
 
-    # kicks beside the reset pulse
-    set kicks [kick_table]
-    write_file kicks.txt [join [lmap kick $kicks {join $kick { }}] \n]\n
-    write_file [file join $dir kicks.sp] [kick_deck $band $vlock $kicks]
+    # kicks, unless the presets ran them, and the reset pulse
+    if {$::kick_log eq ""} {
+        kick_run $band $vlock
+    }
     write_file [file join $dir reset_pulse.sp] [reset_pulse_deck $vlock $icp]
-    lassign [spice_runs [list [file join $dir kicks.sp] {2p 1.5p} [file join $dir reset_pulse.sp] {2p 1.5p}]] kick_text pulse_text
+    set pulse_text [lindex [spice_runs_stepped [list [file join $dir reset_pulse.sp] {2p 1.5p}]] 0]
     set isf [run_python $root -m altone.impulse_sensitivity kick_waves.txt kicks.txt $vdd ring_phases.txt ring_isf.json]
 
     # device noise at the cycle's bias points, the pump, vbh and its gain
@@ -651,7 +698,7 @@ proc measure_noise {} {
     write_file [file join $dir ring_noise.sp] $deck
     write_file [file join $dir pump_noise.sp] [pump_noise_deck $vlock $icp]
     write_file [file join $dir vbh_noise.sp] [vbh_noise_deck $vlock $ring_load]
-    spice_runs [list [file join $dir ring_noise.sp] none [file join $dir pump_noise.sp] none [file join $dir vbh_noise.sp] none]
+    spice_runs_stepped [list [file join $dir ring_noise.sp] none [file join $dir pump_noise.sp] none [file join $dir vbh_noise.sp] none]
     set step 0.01
     lassign [ring_points [list [list $band $vlock [expr {$vbh_op - $step}]] [list $band $vlock [expr {$vbh_op + $step}]]]] low high
     set vbh_gain [expr {([dict get $high frequency] - [dict get $low frequency]) / (2 * $step)}]

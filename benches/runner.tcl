@@ -227,6 +227,41 @@ proc spice_runs {runs} {
     return $texts
 }
 
+# OPERATING POINT BY SOURCE STEPPING
+# A deck that carries the line below skips gmin stepping and finds its operating point by source
+# stepping. One that fails so runs again with the line taken out, and its second log is returned.
+set source_stepping ".options gminsteps=0"
+
+proc spice_runs_stepped {runs} {
+    global source_stepping
+    foreach {deck steps} $runs {
+        set template($deck) [read_file $deck]
+    }
+    set again {}
+    set outcomes [spice_outcomes $runs]
+    foreach {deck steps} $runs result $outcomes {
+        if {[dict get $result ok]} {
+            continue
+        }
+        set text $template($deck)
+        if {[string first $source_stepping $text] < 0} {
+            error [dict get $result message]
+        }
+        spice_say "[file tail $deck] failed with source stepping, run again with gmin stepping"
+        write_file $deck [string map [list $source_stepping "* gmin stepping after a failed source stepping"] $text]
+        lappend again $deck $steps
+    }
+    set retried [dict create]
+    if {[llength $again]} {
+        foreach {deck steps} $again text [spice_runs $again] {
+            dict set retried $deck $text
+        }
+    }
+    return [lmap {deck steps} $runs result $outcomes {
+        expr {[dict exists $retried $deck] ? [dict get $retried $deck] : [dict get $result text]}
+    }]
+}
+
 # A deck written from text and run alone, its log's text returned
 proc spice_deck {path text {steps none}} {
     write_file $path $text

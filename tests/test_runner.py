@@ -93,3 +93,76 @@ def test_jobs_follow_the_cores_given(tmp_path):
 def test_span_of_a_deck(tmp_path, text, nanoseconds):
     run = run_tcl(tmp_path, f"puts \"span=[spice_span {{{text}}}]\"")
     assert run.stdout.strip() == f"span={nanoseconds}"
+
+
+# A stand-in that fails the operating point of a deck marked "hard" while it carries the source
+# stepping line, and fails a broken deck always.
+STEPPING_NGSPICE = """#!/usr/bin/env bash
+deck="$2"
+if grep -q 'broken' "$deck"; then
+    echo "Error: unknown subckt: broken"
+    exit 0
+fi
+if grep -q 'gminsteps=0' "$deck" && grep -q 'hard' "$deck"; then
+    echo "Warning: source stepping failed"
+    echo "doAnalyses: iteration limit reached"
+    exit 0
+fi
+if grep -q 'gminsteps=0' "$deck"; then
+    echo "stepping = 0"
+else
+    echo "stepping = 1"
+fi
+grep -o 'answer [0-9.]*' "$deck" | sed 's/answer /value = /'
+"""
+
+
+def run_stepped(tmp_path, script):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir(exist_ok=True)
+    fake = bin_dir / "ngspice"
+    fake.write_text(STEPPING_NGSPICE)
+    fake.chmod(0o755)
+    (tmp_path / "run.tcl").write_text(f"source {ROOT / 'benches' / 'runner.tcl'}\n{script}\n")
+    environment = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", ALTONE_SPICE_JOBS="2")
+    environment.pop("OMP_NUM_THREADS", None)
+    return subprocess.run(["tclsh", str(tmp_path / "run.tcl")], capture_output=True, text=True, env=environment,
+                          cwd=tmp_path)
+
+
+def stepped_deck(tmp_path, name, answer, *marks):
+    path = tmp_path / f"{name}.sp"
+    lines = [f"* {name}", *marks, ".tran 1p 1n 0 @MAXSTEP@", f"* answer {answer}", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_a_failed_source_stepping_runs_again_with_gmin_stepping(tmp_path):
+    easy = stepped_deck(tmp_path, "easy", 1.5, ".options gminsteps=0")
+    hard = stepped_deck(tmp_path, "hard", 2.5, ".options gminsteps=0")
+    plain = stepped_deck(tmp_path, "plain", 3.5)
+    run = run_stepped(tmp_path, f"""
+        set texts [spice_runs_stepped [list {easy} {{2p}} {hard} {{2p 1.5p}} {plain} none]]
+        foreach text $texts {{
+            puts "[log_value $text value] [log_value $text stepping]"
+        }}
+    """)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines()[-3:] == ["1.5 0", "2.5 1", "3.5 1"]
+    assert "# hard.sp failed with source stepping, run again with gmin stepping" in run.stdout
+    assert "gminsteps=0" not in hard.read_text() and "2p" in hard.read_text()
+    assert "gminsteps=0" in easy.read_text()
+
+
+def test_a_deck_that_fails_either_way_stops_the_bench(tmp_path):
+    plain = tmp_path / "plain.sp"
+    plain.write_text("* plain\nx1 a b broken\n.end\n")
+    run = run_stepped(tmp_path, f"spice_runs_stepped [list {plain} none]")
+    assert run.returncode != 0
+    assert "unknown subckt" in run.stderr and "run again" not in run.stdout
+
+    stepped = tmp_path / "stepped.sp"
+    stepped.write_text("* stepped\n.options gminsteps=0\nx1 a b broken\n.end\n")
+    run = run_stepped(tmp_path, f"spice_runs_stepped [list {stepped} none]")
+    assert run.returncode != 0
+    assert "unknown subckt" in run.stderr and "# stepped.sp failed with source stepping" in run.stdout

@@ -63,6 +63,13 @@ def biquad(digits, coefficient_shift, amplitude, samples):
     notch_shift = FEEDBACK_BITS + coefficient_shift
     half = (1 << coefficient_shift) >> 1
 
+    # The wraps are written out as masks on locals, because this loop runs once a sample over 2^20
+    # samples for each tone of the self-test. A mask of a power of two wraps as wrap() does.
+    word_half = 1 << (WORD_BITS - 1)
+    word_mask = (1 << WORD_BITS) - 1
+    error_half = 1 << (ERROR_BITS - 1)
+    error_mask = (1 << ERROR_BITS) - 1
+
     # start state
     x_a = amplitude
     x_b = 0
@@ -70,27 +77,33 @@ def biquad(digits, coefficient_shift, amplitude, samples):
     error_2 = 0
     bit = 1
 
-    tone = np.empty(samples, dtype=np.int64)
-    bits = np.empty(samples, dtype=np.int64)
-    peaks = {"x_a": 0, "x_b": 0, "error": 0}
+    tone = [0] * samples
+    bits = [0] * samples
+    peak_a = peak_b = peak_error = 0
     for n in range(samples):
         # lossless integrators, b through the one-bit multiplexer
-        x_b = wrap(x_b + (b if bit else -b), WORD_BITS)
-        x_a = wrap(x_a - ((x_b + half) >> coefficient_shift), WORD_BITS)
+        x_b = ((x_b + (b if bit else -b) + word_half) & word_mask) - word_half
+        x_a = ((x_a - ((x_b + half) >> coefficient_shift) + word_half) & word_mask) - word_half
 
         # a*b*e[n-1] puts both attenuator zeros on the tone and cancels its error in the word
-        fine = wrap((x_a << FRACTION_BITS) + ((b * error_1) >> notch_shift), ERROR_BITS)
-        v = wrap(fine - 2 * error_1 + error_2, ERROR_BITS)
+        fine = (((x_a << FRACTION_BITS) + ((b * error_1) >> notch_shift) + error_half) & error_mask) - error_half
+        v = ((fine - 2 * error_1 + error_2 + error_half) & error_mask) - error_half
         bit = 1 if v >= 0 else 0
         error_2 = error_1
-        error_1 = wrap((full_scale if bit else -full_scale) - v, ERROR_BITS)
+        error_1 = (((full_scale if bit else -full_scale) - v + error_half) & error_mask) - error_half
 
-        tone[n] = wrap(fine >> FRACTION_BITS, WORD_BITS)
+        tone[n] = (((fine >> FRACTION_BITS) + word_half) & word_mask) - word_half
         bits[n] = bit
-        peaks["x_a"] = max(peaks["x_a"], abs(x_a))
-        peaks["x_b"] = max(peaks["x_b"], abs(x_b))
-        peaks["error"] = max(peaks["error"], abs(error_1), abs(v))
-    return tone, bits, peaks
+        if abs(x_a) > peak_a:
+            peak_a = abs(x_a)
+        if abs(x_b) > peak_b:
+            peak_b = abs(x_b)
+        if abs(error_1) > peak_error:
+            peak_error = abs(error_1)
+        if abs(v) > peak_error:
+            peak_error = abs(v)
+    peaks = {"x_a": peak_a, "x_b": peak_b, "error": peak_error}
+    return np.array(tone, dtype=np.int64), np.array(bits, dtype=np.int64), peaks
 
 
 def word_overflow(b, coefficient_shift, amplitude, samples):
