@@ -261,11 +261,10 @@ proc pump_table_deck {vlock codes} {
         lappend control "alter vup_in 0" "alter vdn_in $vdd" op "let sink_$code = -i(vhold)" "print sink_$code"
         lappend control "alter vup_in $vdd" "alter vdn_in 0" op "let source_$code = i(vhold)" "print source_$code"
     }
-    set stepping [expr {[llength $codes] > 1 ? $source_stepping : ""}]
+    set stepping [expr {[llength $codes] > 1 ? "$source_stepping\n" : ""}]
     return "* Altone pump currents at $corner
 $supplies
-$stepping
-[tie start 0]
+$stepping[tie start 0]
 [tie cal 0]
 [bits kv {0 0}]
 [switched icp0 0]
@@ -357,11 +356,7 @@ proc measure_presets {} {
         if {$v2 < 0.1 || $v2 > 0.5} {
             error "band $code needs vctrl = $v2 V for [expr {$target / 1e9}] GHz, outside the control window"
         }
-        if {$round == 2 && $::lock_point_from_kicks} {
-            set f2 [dict get [kick_run $band $v2] frequency]
-        } else {
-            set f2 [ring_frequency $band $v2]
-        }
+        set f2 [ring_frequency $band $v2]
         lassign [list $v1 $f1 $v2 $f2] v0 f0 v1 f1
     }
     set vlock $v1
@@ -421,17 +416,10 @@ proc print_presets {with_calibration} {
 set kick_charge 2e-15
 set kick_width 4e-12
 set kick_plan {outp0 24 3 1 vv 20 4 2}
-set kick_start 2.5e-9
-
-# The kick run is the ring point at the lock voltage as well. Before its first kick it runs exactly
-# as that ring point would and passes its twelfth edge, so the model bench takes the point from it
-# and saves one ring point. The loop bench runs no kicks and keeps its own ring point.
-set lock_point_from_kicks 0
-set kick_log ""
+set kick_start 1.5e-9
 
 proc kick_deck {band vctrl kicks} {
-    global supplies kick_width vdd
-    set half [expr {$vdd / 2}]
+    global supplies kick_width
     set sources {}
     set names [dict create outp0 xvco.outp0 vv xvco.xring.vv]
     foreach node [lsort -unique [lmap kick $kicks {lindex $kick 0}]] {
@@ -473,12 +461,6 @@ cclk_load clk vss 1f
 .control
 run
 wrdata kick_waves.txt v(clk) $waves v(xvco.xring.vv)
-meas tran clk_first when v(clk)=$half rise=4
-meas tran clk_last when v(clk)=$half rise=12
-let frequency_hz = 8/(clk_last-clk_first)
-meas tran vco_current avg i(vvco) from=clk_first to=clk_last
-meas tran vv_average avg v(xvco.xring.vv) from=clk_first to=clk_last
-print frequency_hz vco_current vv_average
 .endc
 .end
 "
@@ -497,23 +479,6 @@ proc kick_table {} {
         set time [expr {$time + $cycle}]
     }
     return $kicks
-}
-
-# The kick run at the lock point, its frequency, current and vv taken as a ring point's
-proc kick_run {band vctrl} {
-    global dir band_points kick_log
-    set kicks [kick_table]
-    write_file [file join $dir kicks.txt] [join [lmap kick $kicks {join $kick { }}] \n]\n
-    write_file [file join $dir kicks.sp] [kick_deck $band $vctrl $kicks]
-    set kick_log [lindex [spice_runs [list [file join $dir kicks.sp] {2p 1.5p}]] 0]
-    set last_edge [log_value $kick_log clk_last]
-    if {$last_edge >= [lindex $kicks 0 1]} {
-        error "the kick run's twelfth edge at $last_edge s comes after its first kick"
-    }
-    set result [dict create band $band vctrl $vctrl frequency [log_value $kick_log frequency_hz] \
-        current [expr {-[log_value $kick_log vco_current]}] vv [log_value $kick_log vv_average]]
-    lappend band_points $result
-    return $result
 }
 
 # RESET PULSE
@@ -684,12 +649,12 @@ proc measure_noise {} {
     global dir root vdd band vlock vbh_op ring_load icp_code
     set icp [bits_of $icp_code]
 
-    # kicks, unless the presets ran them, and the reset pulse
-    if {$::kick_log eq ""} {
-        kick_run $band $vlock
-    }
+    # kicks beside the reset pulse
+    set kicks [kick_table]
+    write_file kicks.txt [join [lmap kick $kicks {join $kick { }}] \n]\n
+    write_file [file join $dir kicks.sp] [kick_deck $band $vlock $kicks]
     write_file [file join $dir reset_pulse.sp] [reset_pulse_deck $vlock $icp]
-    set pulse_text [lindex [spice_runs_stepped [list [file join $dir reset_pulse.sp] {2p 1.5p}]] 0]
+    lassign [spice_runs_stepped [list [file join $dir kicks.sp] {2p 1.5p} [file join $dir reset_pulse.sp] {2p 1.5p}]] kick_text pulse_text
     set isf [run_python $root -m altone.impulse_sensitivity kick_waves.txt kicks.txt $vdd ring_phases.txt ring_isf.json]
 
     # device noise at the cycle's bias points, the pump, vbh and its gain

@@ -2,7 +2,6 @@ source [file join [pwd] benches corner_blocks.tcl]
 source [file join $root benches pump_decks.tcl]
 cd $dir
 set pump_codes all
-set lock_point_from_kicks 1
 set mismatch_seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
 
 # BLOCKS AT THE CORNER
