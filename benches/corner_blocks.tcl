@@ -140,7 +140,7 @@ proc header_load {vctrl_node vbh_node ring_load} {
 # Bias and oscillator (ring, load bank, buffer) with vctrl from a source. The ring has a supply of
 # its own, so that its current and virtual supply can stand for it in other decks. With vbh given,
 # a source holds the header gate and the bias drives a dummy node.
-proc ring_point_deck {band vctrl {vbh ""}} {
+proc ring_point_deck {band vctrl {vbh ""} {stop 3n}} {
     global supplies vdd
     set half [expr {$vdd / 2}]
     set bias_vbh [expr {$vbh eq "" ? "vbh" : "vbh_bias"}]
@@ -167,7 +167,7 @@ cclk_load clk vss 1f
 
 [ring_start xvco]
 .options method=trap
-.tran 1p 3n 0 @MAXSTEP@
+.tran 1p $stop 0 @MAXSTEP@
 .control
 run
 meas tran clk_first when v(clk)=$half rise=4
@@ -181,20 +181,45 @@ print frequency_hz vco_current vv_average
 "
 }
 
-# Several ring points side by side, each a dict of band, vctrl, frequency, current and vv
+# Several ring points side by side, each a dict of band, vctrl, frequency, current and vv.
+# The twelfth rising edge of clk comes 11.39 to 11.46 periods after the start at every corner, and
+# the run up to it does not depend on where the run stops. Points expected near a known frequency
+# (within 5%) therefore stop 12 periods of 95% of it after the start, and a point whose twelfth edge
+# does not come by then runs again for the full 3 ns.
 set ring_runs 0
 set band_points {}
-proc ring_points {points} {
+proc ring_points {points {near ""}} {
     global dir ring_runs band_points
+    set stop [expr {$near eq "" ? "3n" : [format %.4e [expr {min(3e-9, 12 / (0.95 * $near))}]]}]
     set runs {}
     foreach point $points {
         incr ring_runs
+        lassign $point band vctrl vbh
         set deck [file join $dir ring_$ring_runs.sp]
-        write_file $deck [ring_point_deck {*}$point]
+        write_file $deck [ring_point_deck $band $vctrl $vbh $stop]
         lappend runs $deck {2p 1.5p}
     }
+    set texts {}
+    set again {}
+    foreach point $points {deck steps} $runs result [spice_outcomes $runs] {
+        if {[dict get $result ok] && [regexp -line {^frequency_hz\s*=} [dict get $result text]]} {
+            lappend texts [dict get $result text]
+            continue
+        }
+        if {$stop eq "3n"} {
+            error [dict get $result message]
+        }
+        lassign $point band vctrl vbh
+        spice_say "[file tail $deck] stopped before its twelfth edge at $stop s, run again for 3 ns"
+        write_file $deck [ring_point_deck $band $vctrl $vbh]
+        lappend texts ""
+        lappend again [llength $texts] $deck
+    }
+    foreach {index deck} $again {
+        lset texts [expr {$index - 1}] [lindex [spice_runs [list $deck {2p 1.5p}]] 0]
+    }
     set results {}
-    foreach point $points text [spice_runs $runs] {
+    foreach point $points text $texts {
         lassign $point band vctrl vbh
         set result [dict create band $band vctrl $vctrl frequency [log_value $text frequency_hz] \
             current [expr {-[log_value $text vco_current]}] vv [log_value $text vv_average]]
@@ -206,8 +231,8 @@ proc ring_points {points} {
     return $results
 }
 
-proc ring_frequency {band vctrl} {
-    return [dict get [lindex [ring_points [list [list $band $vctrl]]] 0] frequency]
+proc ring_frequency {band vctrl {near ""}} {
+    return [dict get [lindex [ring_points [list [list $band $vctrl]] $near] 0] frequency]
 }
 
 # BAND AT VMID
@@ -336,7 +361,7 @@ proc measure_presets {} {
 
     # counts of clk4 at the three levels, then the code
     lassign [ring_points [list [list $band [dict get $cal vctrl_kv01]] [list $band [dict get $cal vctrl_kv00]] \
-        [list $band [dict get $cal vctrl_kv10]]]] up middle down
+        [list $band [dict get $cal vctrl_kv10]]] [dict get $vmid_point frequency]] up middle down
     dict set cal count_kv01 [clk4_count [dict get $up frequency] $reference]
     dict set cal count_kv00 [clk4_count [dict get $middle frequency] $reference]
     dict set cal count_kv10 [clk4_count [dict get $down frequency] $reference]
@@ -356,7 +381,7 @@ proc measure_presets {} {
         if {$v2 < 0.1 || $v2 > 0.5} {
             error "band $code needs vctrl = $v2 V for [expr {$target / 1e9}] GHz, outside the control window"
         }
-        set f2 [ring_frequency $band $v2]
+        set f2 [ring_frequency $band $v2 $target]
         lassign [list $v1 $f1 $v2 $f2] v0 f0 v1 f1
     }
     set vlock $v1
@@ -665,7 +690,8 @@ proc measure_noise {} {
     write_file [file join $dir vbh_noise.sp] [vbh_noise_deck $vlock $ring_load]
     spice_runs_stepped [list [file join $dir ring_noise.sp] none [file join $dir pump_noise.sp] none [file join $dir vbh_noise.sp] none]
     set step 0.01
-    lassign [ring_points [list [list $band $vlock [expr {$vbh_op - $step}]] [list $band $vlock [expr {$vbh_op + $step}]]]] low high
+    lassign [ring_points [list [list $band $vlock [expr {$vbh_op - $step}]] [list $band $vlock [expr {$vbh_op + $step}]]] \
+        $::target] low high
     set vbh_gain [expr {([dict get $high frequency] - [dict get $low frequency]) / (2 * $step)}]
 
     puts $isf
