@@ -90,3 +90,8 @@ The clean-clone `.ci/run` at d9cb287 (the matched bias and coarse step build wit
 The later commits (band search at the corner's vmid and the calibration's second Newton step, 3f390eb) cut the loop's settling run at fast_cold from 599.4 to 418.1 ns. Scratch runs of the loop bench at that commit took 2208.7, 2330.1 and 1984.0 CPU-s, one core each beside other runs, which is not a clean-clone figure.
 
 A clean-clone `.ci/run` at 5a30d01, which holds those commits, ran on all eight cores with an empty HOME and the shared folder beside it, and nothing else on the machine. It ended SIGNOFF OPEN with rc 0, 43 of 47 spec items met (only `duty_trimmed` and the three flow rows open, so `lock_corners` is met with 62, 76 and 32 locked cycles), the three faults caught and 482 unit tests passed, in 66.3 minutes of wall time and 237.4 CPU-minutes (loop 124.5, model 19.0 and its fault 20.3, osc with osc_steps 25.3, pfdcp 14.4, divider benches 23.0). No two-core run has been made at this commit, and at 237.4 CPU-minutes one would take well over 120 minutes on this host.
+
+## The model bench
+
+The model bench was made cheaper at 2b28023 without moving its figures by more than 1e-4 (design note "Model bench", section CPU time). In scratch `signoff sim` runs of 943216b and 2b28023 side by side on the same cores it took 317.9, 294.7 and 362.4 CPU-s before and 266.0, 263.1 and 303.4 after at typical, slow_hot and fast_cold, 16%, 11% and 16% less. Over the three corners that is 13.9 CPU-minutes against 16.3, still over the bench's line of 12 in the architecture's budget. The pump table's source stepping gives most of it. The kick run, unchanged, is 40 to 47% of what is left, so the aim of 35% was not reached (failure note "CPU of the model bench"). The fault reruns the bench and gains the same.
+
