@@ -132,7 +132,7 @@ proc header_load {vctrl_node vbh_node ring_load} {
 
 # SOURCE STEPPING
 # The bias and pump decks below find their operating point by source stepping alone (the runner's
-# source_stepping line), which costs a third to a quarter of the dynamic gmin stepping. At slow_hot
+# source_stepping line), which costs a fifth to a third of the dynamic gmin stepping. At slow_hot
 # the two settle vbh 60 uV apart, both within ngspice's tolerance, and 60 uV on vbh moves the ring by
 # 1.6e-4, so the ring points, the kick run and the calibration keep gmin stepping.
 

@@ -166,3 +166,65 @@ def test_a_deck_that_fails_either_way_stops_the_bench(tmp_path):
     run = run_stepped(tmp_path, f"spice_runs_stepped [list {stepped} none]")
     assert run.returncode != 0
     assert "unknown subckt" in run.stderr and "# stepped.sp failed with source stepping" in run.stdout
+
+
+# A stand-in for the ring point decks: the twelfth edge comes at 2.4 ns, so a deck that stops
+# earlier ends with the measure's error and prints no frequency.
+RING_NGSPICE = """#!/usr/bin/env bash
+deck="$2"
+stop=$(sed -n 's/^\\.tran 1p \\([^ ]*\\) .*/\\1/p' "$deck")
+if [ "$stop" != 3n ] && awk "BEGIN { exit !($stop < 2.4e-9) }"; then
+    echo "Error: measure  clk_last  (WHEN) : out of interval"
+    exit 0
+fi
+vctrl=$(sed -n 's/^vctrl vctrl 0 //p' "$deck")
+echo "frequency_hz = $(awk "BEGIN { print 4.8e9 - 2e9 * ($vctrl - 0.3) }")"
+echo "vco_current = -1.7e-03"
+echo "vv_average = 0.44"
+"""
+
+
+def run_ring_points(tmp_path, script):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir(exist_ok=True)
+    fake = bin_dir / "ngspice"
+    fake.write_text(RING_NGSPICE)
+    fake.chmod(0o755)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist.write_text("* bench netlist\n")
+    (tmp_path / "run.tcl").write_text(f"cd {ROOT}\nsource benches/corner_blocks.tcl\n{script}\n")
+    environment = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", ALTONE_SPICE_JOBS="2",
+                       SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_VDD="0.7", SIGNOFF_CORNER="typical", SIGNOFF_TEMP="25", SIGNOFF_RSCALE="1.0",
+                       SIGNOFF_CSCALE="1.0")
+    environment.pop("OMP_NUM_THREADS", None)
+    return subprocess.run(["tclsh", str(tmp_path / "run.tcl")], capture_output=True, text=True, env=environment)
+
+
+@pytest.mark.skipif(not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "asap7")),
+                    reason="the kit cells come from the PDK")
+def test_ring_points_near_a_frequency_stop_early_and_run_again_when_short(tmp_path):
+    run = run_ring_points(tmp_path, """
+        foreach point [ring_points {{{0 1 1 0} 0.30} {{0 1 1 0} 0.36}} 4.8e9] {
+            puts "near = [dict get $point frequency]"
+        }
+        foreach point [ring_points {{{0 1 1 0} 0.30}} 6.0e9] {
+            puts "short = [dict get $point frequency]"
+        }
+        foreach point [ring_points {{{0 1 1 0} 0.30}}] {
+            puts "full = [dict get $point frequency]"
+        }
+        puts "points = [llength $band_points]"
+    """)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert "near = 4800000000" in lines and "near = 4680000000" in lines
+    assert "short = 4800000000" in lines and "full = 4800000000" in lines
+    assert "points = 4" in lines
+    # 12 periods of 95% of 4.8 GHz, then 2.1 ns for 6 GHz, which is too short and runs again
+    assert "# deck ring_1 started: 2.6 ns, largest step 2p" in lines
+    assert "# ring_3.sp stopped before its twelfth edge at 2.1053e-9 s, run again for 3 ns" in lines
+    assert sum(line.startswith("# deck ring_3 started") for line in lines) == 2
+    assert ".tran 1p 3n 0 2p" in (tmp_path / "ring_3.sp").read_text()
+    assert ".tran 1p 3n 0 2p" in (tmp_path / "ring_4.sp").read_text()
