@@ -9,7 +9,7 @@ Every deck is a plain ngspice deck that includes the corner header and the bench
 These are shared with the loop bench.
 
 - Ring points. The bias, ring, load bank and buffer run for 3 ns with vctrl from a source, and the frequency is taken over eight periods from the fourth rising edge of `clk`. The divider and corrector inputs on `clk` are replaced by 1 fF. With them as transistors a point costs 3.5 times as much, and in a scratch run at typical the frequency moved by less than 0.001 % (4.14897 against 4.14901 GHz in band 8 at vmid).
-- Shorter ring points. The twelfth rising edge of `clk` comes 11.39 to 11.46 periods after the start at every corner, and the run up to it does not depend on where the run stops. The calibration, secant and vbh gain points, whose frequency is known within 5% beforehand (the band's point at vmid, or 4.8 GHz), therefore stop 12 periods of 95% of that frequency after the start (2.6 to 2.7 ns). They print the same values as 3 ns runs, to the ten digits printed. A point whose twelfth edge has not come runs again for 3 ns. The band search keeps 3 ns.
+- Shorter ring points. The twelfth rising edge of `clk` comes 11.39 to 11.46 periods after the start at every corner, and the run up to it does not depend on where the run stops. The calibration, secant and vbh gain points, whose frequency is known within 5% beforehand (the band's point at vmid, or 4.8 GHz), therefore stop 12 periods of 95% of that frequency after the start (2.58 to 2.63 ns in the runs below). They print the same values as 3 ns runs, to the ten digits printed. A point whose twelfth edge has not come runs again for 3 ns. The band search keeps 3 ns.
 - Band. A binary search over the band code at vmid, then the nearer neighbour, as the logic does it. vmid is the bias string's middle tap, 0.275 V times vdd / 0.7 (0.2888 V at fast_cold and 0.2613 V at slow_hot).
 - Calibration levels. A DC run of the bias, the pump with `cal` high, its amplifier and the filter, with copies of the ring's header devices as load, gives vctrl at kv = 00, 01 and 10. The held levels include the amplifier's own offset.
 - Counts. A ring point at each held level gives the frequency, and the count is floor(f / 4 * 512 / 300 MHz), the 512-cycle window of the logic. The icp code comes from `altone.calibration.icp_code` with D = count(kv = 10) - count(kv = 01). The driver stops when that module's window differs from its own.

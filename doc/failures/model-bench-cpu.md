@@ -14,17 +14,18 @@ The model bench took 431.7, 415.2 and 471.1 CPU-s at typical, slow_hot and fast_
 | The same in the calibration deck | 5 to 6 CPU-s a corner | `vbh_op` 60 uV lower at slow_hot | no |
 | Older gmin stepping (`gminsteps=50`) in the pump table | 45.8 to 27.5 CPU-s | every point failed it and fell to source stepping | no, source stepping alone is cheaper |
 | `.options klu` on a ring point | 15.35 to 15.27 CPU-s | frequency equal to 10 digits | no |
+| Calibration, secant and vbh gain points stopped at 12 periods of 95% of their expected frequency | 2.58 to 2.63 ns against 3 ns, about 9 CPU-s a corner | every frequency equal to 10 digits at every corner | yes |
 | The pump table as one DC sweep of a code index, each code starting from the last | 90 CPU-s, no result | the sweep stopped after its second code | no |
 | 20 kicks on `outp0` instead of 24 | kick run 31.3 ns against 33.8 | `jitter_ring_ps` +3.8%, +2.3% and -12.7% | no |
 | First kick at 2.5 ns, so that the kick run also gives the lock point's ring point | one ring point less, 10 CPU-s a corner net | `jitter_ring_ps` +0.8%, +3.2% and +22.1%, `h_mean_outp0` +309% at fast_cold | no |
 
-The ring points, the calibration and the kick run are therefore unchanged, and so are the loop bench's presets.
+The operating points of the ring points and the calibration and the whole kick run are therefore as before, and the ring points print the same frequencies, so the loop bench's presets and codes do not move.
 
 ## Cause
 
 ### Source stepping at slow_hot
 
-Source stepping and gmin stepping end at different points within ngspice's Newton tolerance. Almost every node agrees within 1e-5, but at slow_hot the bias settles `vbh` about 60 uV apart, and the ring's gain on `vbh` (about -25 GHz/V) turns that into 1.6e-4 of frequency. The ring points held at a given `vbh` agree within 6e-8. The rule for the ring points is 1e-5 at every corner, so they keep gmin stepping, and so do the calibration, whose `vbh_op` sets the vbh gain points, and the kick run. At typical and fast_cold every ring point agreed within 1.7e-6.
+Source stepping and gmin stepping end at different points within ngspice's Newton tolerance. Almost every node agrees within 1e-5, but at slow_hot the bias settles `vbh` about 60 uV apart, and the ring's gain on `vbh` (about -25 GHz/V) turns that into 1.6e-4 of frequency. The ring points held at a given `vbh` agree within 6e-8. The ring points must keep their frequencies within 1e-5 at every corner, because the loop bench's presets and codes come from them, so they keep gmin stepping, and so do the calibration, whose `vbh_op` sets the vbh gain points, and the kick run. At typical and fast_cold every ring point agreed within 1.7e-6.
 
 ### DC sweep of the codes
 
@@ -38,8 +39,8 @@ The quiet cycles of the kick run vary from cycle to cycle by about 0.1 ps at fas
 
 ## Fix
 
-None for the ring points, the calibration and the kick run. A kick run with less noise at fast_cold (a larger kick, or more kicks averaged at each phase) would cost more CPU, not less.
+None for the operating points of the ring points and the calibration, nor for the kick run. A kick run with less noise at fast_cold (a larger kick, or more kicks averaged at each phase) would cost more CPU, not less.
 
 ## Runs
 
-Scratch `signoff sim signoff/altone.toml model` runs at each corner, one core each: at 943216b (before), with 20 kicks on `outp0`, and with the first kick at 2.5 ns (commit e336940). Each deck of the run at 943216b was run again by hand with `.options gminsteps=0` at every corner, the pump table also with `gminsteps=50`, a ring point with `.options klu`, and the pump table as a DC sweep at typical. The offline halving used the run's own kick waves and noise spectra with the model's phase point check lowered in a scratch copy.
+Scratch `signoff sim signoff/altone.toml model` runs at each corner, one core each: at 943216b (before), with 20 kicks on `outp0` (an uncommitted change of the kick plan with the source stepping in place), with the first kick at 2.5 ns (commit e336940), and at 943216b and 2b28023 side by side on the same cores. Each deck of the run at 943216b was run again by hand with `.options gminsteps=0` at every corner, the pump table also with `gminsteps=50`, a ring point with `.options klu`, and the pump table as a DC sweep at typical. The offline halving used the run's own kick waves and noise spectra with the model's phase point check lowered in a scratch copy.
