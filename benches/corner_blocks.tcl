@@ -130,11 +130,17 @@ proc header_load {vctrl_node vbh_node ring_load} {
 # transistor runs (see the failure notes on the loop time step), so each deck comes with a list of
 # steps for the runner.
 
+# SOURCE STEPPING
+# The bias and pump decks below find their operating point by source stepping alone (the runner's
+# source_stepping line), which costs a fifth to a third of the dynamic gmin stepping. At slow_hot
+# the two settle vbh 60 uV apart, both within ngspice's tolerance, and 60 uV on vbh moves the ring by
+# 1.6e-4, so the ring points, the kick run and the calibration keep gmin stepping.
+
 # RING POINT
 # Bias and oscillator (ring, load bank, buffer) with vctrl from a source. The ring has a supply of
 # its own, so that its current and virtual supply can stand for it in other decks. With vbh given,
 # a source holds the header gate and the bias drives a dummy node.
-proc ring_point_deck {band vctrl {vbh ""}} {
+proc ring_point_deck {band vctrl {vbh ""} {stop 3n}} {
     global supplies vdd
     set half [expr {$vdd / 2}]
     set bias_vbh [expr {$vbh eq "" ? "vbh" : "vbh_bias"}]
@@ -161,7 +167,7 @@ cclk_load clk vss 1f
 
 [ring_start xvco]
 .options method=trap
-.tran 1p 3n 0 @MAXSTEP@
+.tran 1p $stop 0 @MAXSTEP@
 .control
 run
 meas tran clk_first when v(clk)=$half rise=4
@@ -175,20 +181,45 @@ print frequency_hz vco_current vv_average
 "
 }
 
-# Several ring points side by side, each a dict of band, vctrl, frequency, current and vv
+# Several ring points side by side, each a dict of band, vctrl, frequency, current and vv.
+# The twelfth rising edge of clk comes 11.39 to 11.46 periods after the start at every corner, and
+# the run up to it does not depend on where the run stops. Points expected near a known frequency
+# (within 5%) therefore stop 12 periods of 95% of it after the start, and a point whose twelfth edge
+# does not come by then runs again for the full 3 ns.
 set ring_runs 0
 set band_points {}
-proc ring_points {points} {
+proc ring_points {points {near ""}} {
     global dir ring_runs band_points
+    set stop [expr {$near eq "" ? "3n" : [format %.4e [expr {min(3e-9, 12 / (0.95 * $near))}]]}]
     set runs {}
     foreach point $points {
         incr ring_runs
+        lassign $point band vctrl vbh
         set deck [file join $dir ring_$ring_runs.sp]
-        write_file $deck [ring_point_deck {*}$point]
+        write_file $deck [ring_point_deck $band $vctrl $vbh $stop]
         lappend runs $deck {2p 1.5p}
     }
+    set texts {}
+    set again {}
+    foreach point $points {deck steps} $runs result [spice_outcomes $runs] {
+        if {[dict get $result ok] && [regexp -line {^frequency_hz\s*=} [dict get $result text]]} {
+            lappend texts [dict get $result text]
+            continue
+        }
+        if {$stop eq "3n"} {
+            error [dict get $result message]
+        }
+        lassign $point band vctrl vbh
+        spice_say "[file tail $deck] stopped before its twelfth edge at $stop s, run again for 3 ns"
+        write_file $deck [ring_point_deck $band $vctrl $vbh]
+        lappend texts ""
+        lappend again [llength $texts] $deck
+    }
+    foreach {index deck} $again {
+        lset texts [expr {$index - 1}] [lindex [spice_runs [list $deck {2p 1.5p}]] 0]
+    }
     set results {}
-    foreach point $points text [spice_runs $runs] {
+    foreach point $points text $texts {
         lassign $point band vctrl vbh
         set result [dict create band $band vctrl $vctrl frequency [log_value $text frequency_hz] \
             current [expr {-[log_value $text vco_current]}] vv [log_value $text vv_average]]
@@ -200,8 +231,8 @@ proc ring_points {points} {
     return $results
 }
 
-proc ring_frequency {band vctrl} {
-    return [dict get [lindex [ring_points [list [list $band $vctrl]]] 0] frequency]
+proc ring_frequency {band vctrl {near ""}} {
+    return [dict get [lindex [ring_points [list [list $band $vctrl]] $near] 0] frequency]
 }
 
 # BAND AT VMID
@@ -242,10 +273,11 @@ proc calibration_deck {ring_load} {
 
 # PUMP CURRENTS AT THE LOCK VOLTAGE
 # The pump output is held at the lock voltage. Each code is set in turn, with UP alone and then DN alone.
-# Every operating point needs gmin stepping and costs over a second, so the loop bench, which needs
-# the picked code alone, measures only that one.
+# Every operating point needs gmin stepping or source stepping, so the loop bench, which needs the
+# picked code alone, measures only that one with gmin stepping as before, and the model bench measures
+# all 16 with source stepping.
 proc pump_table_deck {vlock codes} {
-    global supplies corner vdd
+    global supplies corner vdd source_stepping
     set control {}
     foreach code $codes {
         foreach bit [bits_of $code] index {0 1 2 3} {
@@ -254,9 +286,10 @@ proc pump_table_deck {vlock codes} {
         lappend control "alter vup_in 0" "alter vdn_in $vdd" op "let sink_$code = -i(vhold)" "print sink_$code"
         lappend control "alter vup_in $vdd" "alter vdn_in 0" op "let source_$code = i(vhold)" "print source_$code"
     }
+    set stepping [expr {[llength $codes] > 1 ? "$source_stepping\n" : ""}]
     return "* Altone pump currents at $corner
 $supplies
-[tie start 0]
+$stepping[tie start 0]
 [tie cal 0]
 [bits kv {0 0}]
 [switched icp0 0]
@@ -282,7 +315,7 @@ proc pump_table {vlock codes} {
     global dir
     set deck [file join $dir pump_table.sp]
     write_file $deck [pump_table_deck $vlock $codes]
-    set text [lindex [spice_runs [list $deck none]] 0]
+    set text [lindex [spice_runs_stepped [list $deck none]] 0]
     set table {}
     for {set code 0} {$code < 16} {incr code} {
         if {$code ni $codes} {
@@ -328,7 +361,7 @@ proc measure_presets {} {
 
     # counts of clk4 at the three levels, then the code
     lassign [ring_points [list [list $band [dict get $cal vctrl_kv01]] [list $band [dict get $cal vctrl_kv00]] \
-        [list $band [dict get $cal vctrl_kv10]]]] up middle down
+        [list $band [dict get $cal vctrl_kv10]]] [dict get $vmid_point frequency]] up middle down
     dict set cal count_kv01 [clk4_count [dict get $up frequency] $reference]
     dict set cal count_kv00 [clk4_count [dict get $middle frequency] $reference]
     dict set cal count_kv10 [clk4_count [dict get $down frequency] $reference]
@@ -348,7 +381,7 @@ proc measure_presets {} {
         if {$v2 < 0.1 || $v2 > 0.5} {
             error "band $code needs vctrl = $v2 V for [expr {$target / 1e9}] GHz, outside the control window"
         }
-        set f2 [ring_frequency $band $v2]
+        set f2 [ring_frequency $band $v2 $target]
         lassign [list $v1 $f1 $v2 $f2] v0 f0 v1 f1
     }
     set vlock $v1
@@ -477,10 +510,11 @@ proc kick_table {} {
 # Reference and feedback edges arrive together, so UP and DN both rise and the detector's own reset
 # clears them. The pump output is held at the lock voltage.
 proc reset_pulse_deck {vlock icp} {
-    global supplies vdd
+    global supplies vdd source_stepping
     set half [expr {$vdd / 2}]
     return "* Altone detector reset pulse
 $supplies
+$source_stepping
 [tie start 0]
 [tie cal 0]
 [bits kv {0 0}]
@@ -509,9 +543,10 @@ print up_width dn_width
 # PUMP NOISE
 # UP and DN both on, as during the reset pulse. The current into the held output is sensed as a voltage.
 proc pump_noise_deck {vlock icp} {
-    global supplies
+    global supplies source_stepping
     return "* Altone pump noise at lock
 $supplies
+$source_stepping
 [tie start 0]
 [tie cal 0]
 [bits kv {0 0}]
@@ -539,9 +574,10 @@ wrdata pump_noise.txt onoise_spectrum
 
 # VBH NOISE
 proc vbh_noise_deck {vlock ring_load} {
-    global supplies
+    global supplies source_stepping
     return "* Altone vbh noise
 $supplies
+$source_stepping
 [tie start 0]
 [bits kv {0 0}]
 xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
@@ -567,7 +603,7 @@ wrdata vbh_noise.txt onoise_spectrum
 # The header segments' gate buses sit as at hr = 10, gate1 passed from vbh and gate0 pulled to vdd.
 # The passes' own noise on the buses is left out.
 proc ring_noise_deck {phases vctrl vbh} {
-    global supplies vdd
+    global supplies vdd source_stepping
     set header_line [lindex $phases 0]
     set nodes [lrange $header_line 1 end]
     set circuit {}
@@ -623,6 +659,7 @@ proc ring_noise_deck {phases vctrl vbh} {
     }
     return [list "* Altone ring device noise
 $supplies
+$source_stepping
 [join $circuit \n]
 .control
 [join $control \n]
@@ -642,7 +679,7 @@ proc measure_noise {} {
     write_file kicks.txt [join [lmap kick $kicks {join $kick { }}] \n]\n
     write_file [file join $dir kicks.sp] [kick_deck $band $vlock $kicks]
     write_file [file join $dir reset_pulse.sp] [reset_pulse_deck $vlock $icp]
-    lassign [spice_runs [list [file join $dir kicks.sp] {2p 1.5p} [file join $dir reset_pulse.sp] {2p 1.5p}]] kick_text pulse_text
+    lassign [spice_runs_stepped [list [file join $dir kicks.sp] {2p 1.5p} [file join $dir reset_pulse.sp] {2p 1.5p}]] kick_text pulse_text
     set isf [run_python $root -m altone.impulse_sensitivity kick_waves.txt kicks.txt $vdd ring_phases.txt ring_isf.json]
 
     # device noise at the cycle's bias points, the pump, vbh and its gain
@@ -651,9 +688,10 @@ proc measure_noise {} {
     write_file [file join $dir ring_noise.sp] $deck
     write_file [file join $dir pump_noise.sp] [pump_noise_deck $vlock $icp]
     write_file [file join $dir vbh_noise.sp] [vbh_noise_deck $vlock $ring_load]
-    spice_runs [list [file join $dir ring_noise.sp] none [file join $dir pump_noise.sp] none [file join $dir vbh_noise.sp] none]
+    spice_runs_stepped [list [file join $dir ring_noise.sp] none [file join $dir pump_noise.sp] none [file join $dir vbh_noise.sp] none]
     set step 0.01
-    lassign [ring_points [list [list $band $vlock [expr {$vbh_op - $step}]] [list $band $vlock [expr {$vbh_op + $step}]]]] low high
+    lassign [ring_points [list [list $band $vlock [expr {$vbh_op - $step}]] [list $band $vlock [expr {$vbh_op + $step}]]] \
+        $::target] low high
     set vbh_gain [expr {([dict get $high frequency] - [dict get $low frequency]) / (2 * $step)}]
 
     puts $isf

@@ -98,3 +98,8 @@ From 2137cd9 the loop bench runs one ten-cycle transistor run with a +50 ps step
 ## Oscillator benches
 
 The oscillator sweeps now run band 15 of each coarse step first, size the other bands' segments to its measured period and, where its operating point needed source stepping, start the other bands' operating points with source stepping (the oscillator notes, section Testbench, and the failure note on the oscillator sweep CPU). Runs of the bench at 943216b and at 50ca504 side by side, one on each of two cores, took 193.8 and 173.2 CPU-seconds at typical, 178.9 and 172.9 at slow_hot and 256.2 and 246.1 at fast_cold, so `osc` went from 628.9 to 592.2 s over its corners. `osc_steps` at the fast-and-hot crossing went from 846.8 to 564.3 s in runs on one core each. Both are scratch `signoff sim` runs with other work on the remaining cores, where the same deck can take half as long again from one run to the next, so clean-clone figures will differ. With `osc_fastest` the oscillator benches come to about 19.4 CPU-minutes against 24.7. `osc_steps` has no line of its own and is still the larger part, because each of its 64 decks needs 0.95 and 0.5 ns of settling at a 2 ps step, and shorter settling or a larger step moves the slow or the fast bands by 0.1% or more.
+
+## The model bench
+
+The model bench was made cheaper at 2b28023 without moving its figures by more than 1e-4 (design note "Model bench", section CPU time). In scratch `signoff sim` runs of 943216b and 2b28023 side by side on the same cores it took 317.9, 294.7 and 362.4 CPU-s before and 266.0, 263.1 and 303.4 after at typical, slow_hot and fast_cold, 16%, 11% and 16% less. Over the three corners that is 13.9 CPU-minutes against 16.3, still over the bench's line of 12 in the architecture's budget. The pump table's source stepping gives most of it. The kick run, unchanged, is 40 to 47% of what is left, so the aim of 35% was not reached (failure note "CPU of the model bench"). The fault reruns the bench and gains the same.
+
