@@ -29,42 +29,21 @@ set icp [bits_of $icp_code]
 set feedback_load "cfb_pins fb vss 2.87f"
 set counter_load "cclk4_pin clk4 vss 0.475f"
 
-# STATIC CONTROLS
-# Every static control of a loop deck hangs on one tie cell of each level, each pin behind its own
-# route, as a placed block shares its tie cells. One tie cell for each pin came to 5% of the
-# transistors of the whole-loop decks.
-proc shared_tie {name value} {
-    set level [expr {$value ? "high" : "low"}]
-    return "rroute_$name tie_$level $name 100\ncroute_$name $name vss 10f"
-}
-
-proc shared_bits {prefix values} {
-    set lines {}
-    set index 0
-    foreach value $values {
-        lappend lines [shared_tie $prefix$index $value]
-        incr index
-    }
-    return [join $lines \n]
-}
-
 # Supplies and ties shared by the loop decks, with the calibrated pump code
 set common "
 $supplies
-xtie_low aux_vss aux_vdd tie_low TIELOx1_ASAP7_75t_R
-xtie_high aux_vss aux_vdd tie_high TIEHIx1_ASAP7_75t_R
-[shared_tie start 0]
-[shared_tie cal 0]
-[shared_bits kv {0 0}]
-[shared_bits icp $icp]
+[tie start 0]
+[tie cal 0]
+[bits kv {0 0}]
+[bits icp $icp]
 "
 
 # Controls of the corrector and the divider, and the serializer load
 set loop_controls "
-[shared_bits code_up $code_up]
-[shared_bits code_dn $code_dn]
-[shared_tie swap 0]
-[shared_bits p $divider_word]
+[bits code_up $code_up]
+[bits code_dn $code_dn]
+[tie swap 0]
+[bits p $divider_word]
 
 * SERIALIZER LOAD
 * Eight DFFHQNx1 clock pins as their Liberty capacitance beside the 10 fF of route
@@ -94,8 +73,8 @@ $counter_load
 vctrl vctrl 0 $vctrl_preset
 vvco vdd_vco 0 {vdd}
 xbias ibias_cp ibias_amp vbh vmid start kv0 kv1 vdd vss bias
-[shared_tie hr0 0]
-[shared_tie hr1 1]
+[tie hr0 0]
+[tie hr1 1]
 xvco vctrl vbh start hr0 hr1 b0 b1 b2 b3 clk vdd_vco vss vco
 xmmd clk p0 p1 p2 p3 p4 fb clk4 vdd vss mmd
 xdcc clk code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap clk_out cmpp cmpn vdd vss dcc
@@ -233,8 +212,8 @@ $counter_load
 [reference_lines $first_ref]
 cw_fb fb vss {cwire}
 cw_vctrl vctrl vss {cwire}
-[shared_tie hr0 0]
-[shared_tie hr1 1]
+[tie hr0 0]
+[tie hr1 1]
 xtop ref start cal kv0 kv1 b0 b1 b2 b3 hr0 hr1 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
 + code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap
 + clk_out cmpp cmpn fb clk4 vctrl vdd vss altone
