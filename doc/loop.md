@@ -21,7 +21,7 @@ Every run uses N = 16 (p = 10000), the icp code that the calibration picks at th
 
 The detector, pump, amplifier, filter and bias are transistors. The oscillator and divider are a phase integrator (`bdrift`, `cdrift`) whose rate is the measured frequency at the lock voltage plus Kvco times the departure of vctrl from it. A B-source turns every sixteenth cycle of its phase into an edge of about 20 ps, and the feedback edge then leaves through the same kit INVx2 and INVx1 as the reference. Copies of the ring's two header devices load vctrl and vbh, with the ring's 1 pF on vv and a resistor that draws the oscillator's measured current at its measured vv.
 
-The run starts from the same preset voltage as the transistor run (see below), and the integrator gives exactly 4.8 GHz there, so the run is a phase step and not a frequency step as well. The project row `loop_start` holds the growth of the error beyond its first value over the first 12 cycles within 10% of the step. The feedback edge starts 100 ps after the reference edge (about 112 ps at the detector, because `fb` carries more load than `ref`). The run lasts until the model's response to the same step has settled within 0.5 ps (`model/altone/loop_response.py` at the measured Icp and Kvco, with R and C of the corner), plus 40 reference cycles for the lock count.
+The run starts from the same preset voltage as the transistor run (see below), and the integrator runs there at the frequency that the whole oscillator was measured at, within 0.25 ps a cycle of 4.8 GHz, so the run is a phase step and not a frequency step as well. The project row `loop_start` holds the growth of the error beyond its first value over the first 12 cycles within 10% of the step. The feedback edge starts 100 ps after the reference edge (about 112 ps at the detector, because `fb` carries more load than `ref`). The run lasts until the model's response to the same step has settled within 0.5 ps (`model/altone/loop_response.py` at the measured Icp and Kvco, with R and C of the corner), plus 40 reference cycles for the lock count.
 
 No 4.8 GHz node is left in this run, but the detector's own edges still hold its largest step to 5 ps (see the failure note on the loop time step).
 
@@ -29,9 +29,9 @@ No 4.8 GHz node is left in this run, but the detector's own edges still hold its
 
 The whole loop of `blocks/altone.sp` starts from the lock state: band, codes, the preset voltage on every filter node, and the ring's start state, with `dump` left to the operating point. The first reference edge reaches the detector 50 ps before the first full-count feedback edge, with the step taken about the settling run's static error, where the loop rests. The run lasts ten reference cycles.
 
-The run's error record less the settling run's static error is the loop's response to the step. The model's response to a step of the same first error is then taken off, and the residual shows what the run adds beyond the model. A preset frequency away from lock, a rest offset that grows during the run or a model with the wrong slope shows as the residual's slope, which is held to 0.5 ps a cycle (project row `loop_drift`). A rest offset that the settling run does not share shows as the residual's mean.
+The run's error record less the settling run's static error is the loop's response to the step. The model's response to the applied 50 ps step is taken off it, and the largest gap is the model error. The model also takes the preset's measured drift (below) as a frequency offset, so a preset away from lock cannot pass for a loop of the wrong gain, and a dead pump leaves the whole step in the gap (design review, cases P1 and P2). The first cycle's gap is printed as `rest_offset_ps`, the offset between the whole loop's rest and the settling run's static error.
 
-The preset voltage comes from the 9 ns run of the whole oscillator at the lock voltage. The settling run and the transistor run start one Newton step closer to 4.8 GHz, through the Kvco of the ring runs. Where that first point misses by more than 0.05%, a second 9 ns run at the stepped voltage follows, and a secant step through both points sets the preset voltage and the transistor run's first feedback edge. At fast_cold the first point lies 0.59% low and the Newton step alone left 0.54 ps a cycle of drift (see the failure note on the half-sum drift). The reference source starts half an edge earlier than the buffer delay suggests, because ref_delay runs from the middle of the source's edge.
+The preset comes from 9 ns runs of the whole oscillator, divider and corrector with every load of the transistor run. The first runs at the lock voltage of the presets. A Newton step through the Kvco of the ring runs gives the next voltage, and a run there measures its frequency and first full-count feedback edge. Where the feedback period still differs from the reference period by more than 0.25 ps, a secant through the last two points gives one more, up to three in all. The last point is the preset of the settling and transistor runs, and its feedback period less the reference period is the preset's drift (`preset_drift_ps_per_cycle`), which the project row `loop_drift` holds to 0.5 ps a cycle. At fast_cold the first point lies 0.59% low, 19.3 ps a cycle, and the Newton step leaves 0.41 ps a cycle (see the failure note on the half-sum drift), so the secant runs there. The reference source starts half an edge earlier than the buffer delay suggests, because ref_delay runs from the middle of the source's edge.
 
 Every deck runs through the bench runner (`benches/runner.tcl`), which runs no more decks side by side than the cores that signoff gives the bench (one in a signoff run) and prints a line as each deck starts and ends. The settling run goes before the transistor run, because the transistor run needs its static error.
 
@@ -50,7 +50,7 @@ Before 2137cd9 the bench ran a pair of transistor runs, the second with a -50 ps
 | rest_offset_ps | | -1.99 | | -2.05 | | -1.38 | |
 | power_mw | 1.716 | 1.719 | 1.446 | 1.449 | 2.076 | 2.079 | at most 16 (typical) |
 
-The pair's drift is the slope of its half sum, and the single run's is the slope of its residual, so the two rows do not measure the same thing. The residual is mostly the model's own gap. The transistor loop runs up to 3.4 ps below the model's response in the second to fourth cycle and comes back to within 1.1 ps by the tenth, and the pair's half difference shows the same gap, with slopes of 0.019, 0.066 and 0.218 ps a cycle against the model. The half sum less the static error stays between -0.04 and -0.58 ps at every corner, with a mean of -0.29, -0.41 and -0.29 ps. The fast_cold drift of 0.24 ps a cycle is therefore almost all model gap, and the mean residual of about -2 ps is mostly the gap as well. Correction and model error move by at most 0.64 points.
+This first form of the one-run measurement scaled the model by the first cycle and took the slope of the residual as the drift. The pair's drift is the slope of its half sum, and the residual's slope is something else. The residual is mostly the model's own gap. The transistor loop runs up to 3.4 ps below the model's response in the second to fourth cycle and comes back to within 1.1 ps by the tenth, and the pair's half difference shows the same gap, with slopes of 0.019, 0.066 and 0.218 ps a cycle against the model. The half sum less the static error stays between -0.04 and -0.58 ps at every corner, with a mean of -0.29, -0.41 and -0.29 ps. The fast_cold drift of 0.24 ps a cycle is therefore almost all model gap, and the mean residual of about -2 ps is mostly the gap as well. Correction and model error move by at most 0.64 points. A review of that form (design review, cases P1 to P6) showed that one record cannot tell a preset away from lock from a loop of the wrong gain, and that the residual's slope can flag a healthy loop or hide a drift. The bench therefore measures the preset's drift on the whole oscillator, gives it to the model, and scales the model by the applied step.
 
 ## Figures
 
@@ -63,12 +63,12 @@ The pair's drift is the slope of its half sum, and the single run's is the slope
 | miscounts | transistor | intervals between feedback edges that do not hold exactly 16 oscillator periods |
 | response_first_ps, response_last_ps | transistor | the response (the error less the settling run's static error) at the first and the tenth cycle |
 | correction_pct | transistor | share of the first response removed by the tenth cycle |
-| model_error_pct | transistor | largest gap between the response and the model's response to a step of the same first error, as a share of that error |
-| drift_ps_per_cycle | transistor | magnitude of the slope of a straight line fitted to the residual (response less the model's response) over the held cycles |
-| rest_offset_ps | transistor | mean of the residual |
+| model_error_pct | transistor | largest gap between the response and the model's response to the applied step with the preset's drift, as a share of the step |
+| rest_offset_ps | transistor | the gap at the first cycle |
 | power_mw | transistor | mean power of the PLL supply from the first reference edge to the end (the kit cells have their own supply) |
 | band, vctrl_lock_v, kvco_ghz_per_v, flock_ghz | presets | the presets at the corner |
-| second_lock_point, vctrl_pair_v | presets | 1 where the second oscillator point ran, and the preset voltage of the settling and transistor runs |
+| lock_points, vctrl_pair_v, fpair_ghz | presets | the whole-oscillator points run, and the preset voltage of the settling and transistor runs with its measured frequency |
+| preset_drift_ps_per_cycle, drift_ps_per_cycle | presets | the preset's feedback period less the reference period, signed and as a magnitude (project row `loop_drift`, at most 0.5) |
 | cal_vctrl_kv01_v, cal_vctrl_kv10_v, cal_step_mv, cal_count_kv10, cal_count_kv00, cal_count_kv01, cal_difference, cal_slope_counts, cal_fail | presets | the held levels of the gain calibration, the clk4 counts at vmid - 60 mV, vmid and vmid + 60 mV (computed from simulated ring frequencies, not counted), the chord, the rule's slope at its lock point after two Newton steps from vmid (the Control logic note's Gain calibration section), and its result |
 | kvco_over_n_hz_per_v | presets | Kvco over N as the calibration measures it, -slope * 4 * f_ref / (512 * 0.12 V * N) |
 | icp_code, icp_ua, icp_sink_ua, icp_source_ua | presets | the calibrated code and its currents at the lock voltage |
