@@ -93,7 +93,7 @@ A clean-clone `.ci/run` at 5a30d01, which holds those commits, ran on all eight 
 
 ## One transistor run in the loop bench
 
-From 2137cd9 the loop bench runs one ten-cycle transistor run with a +50 ps step and measures it against the settling run's static error, where it ran a pair with +50 and -50 ps steps before (the Closed loop note, section Transistor run). Scratch `signoff sim` runs of the loop bench at 2137cd9, one core each and side by side with five other scratch runs on the machine, spent 587.4, 546.6 and 610.4 CPU-s on the transistor run at typical, slow_hot and fast_cold, and 2128.9, 2285.9 and 1819.0 CPU-s on the whole bench (103.9 CPU-minutes). The dropped -50 ps runs had cost 30.3 CPU-minutes over the three corners in the clean-clone run at 5a30d01. The settling runs took 55.7 CPU-minutes alone, so the loop is still over its line of 60. No clean-clone run has been made at this commit.
+From 2137cd9 the loop bench runs one ten-cycle transistor run with a +50 ps step, where it ran a pair with +50 and -50 ps steps before, and from 6cfe840 its model takes the preset's drift as measured on the whole oscillator at the preset voltage (the Closed loop note, section Transistor run, and the design review, cases P1 to P6). The dropped -50 ps runs had cost 30.3 CPU-minutes over the three corners in the clean-clone run at 5a30d01. The measured preset costs one more 9 ns whole-oscillator run at slow_hot, where the first point had been enough, and one more at fast_cold, where the secant now runs to a third point (about 75 to 100 CPU-s each in scratch runs). Scratch `signoff sim` runs of the loop bench at 2137cd9, one core each beside five other scratch runs, spent 587.4, 546.6 and 610.4 CPU-s on the transistor run at typical, slow_hot and fast_cold and 2128.9, 2285.9 and 1819.0 CPU-s on the whole bench (103.9 CPU-minutes), of which the settling runs took 55.7, so the loop is still over its line of 60.
 
 ## Oscillator benches
 
