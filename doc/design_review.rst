@@ -472,4 +472,5 @@ test or run that covers it. "Open" means the covering run does not exist yet and
        its line of 60.
      - major
      - None in this change. The line stays unmet in ``ci_cpu_budget``.
-     - Clean-clone runs pinned to two cores, recorded in the design note "CI time" (open).
+     - The clean-clone run at 69a6097 pinned to two cores: the loop bench 84.5 CPU-minutes, the
+       whole run 93.1 minutes, recorded in the design note "CI time" (open).

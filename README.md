@@ -18,31 +18,31 @@ The project's sign-off is the command `signoff`, installed on the design machine
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone at commit f21f3d1, pinned to two cores ("CI run"), unless a line names another run. Analog figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net), model figures from the phase-domain model with its parameters measured at the same corner in the same bench, and logic figures from Icarus. Nothing is from an extracted layout. Jitter is an estimate from simulated sensitivities and device noise, with flicker from the BSIM-CMG defaults because the ASAP7 cards set no noise parameters.
+Every figure below comes from the `.ci/run` on a clean clone at commit 69a6097, pinned to two cores ("CI run"). Analog figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net), model figures from the phase-domain model with its parameters measured at the same corner in the same bench, and logic figures from Icarus. Nothing is from an extracted layout. Jitter is an estimate from simulated sensitivities and device noise, with flicker from the BSIM-CMG defaults because the ASAP7 cards set no noise parameters.
 
 | Row | Limit | typical | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|
-| osc_low (GHz) | at most 3.3 | 3.226 | 3.244 | 3.197 | `osc`, schematic |
-| osc_high (GHz) | at least 4.9 | 6.412 | 5.559 | 7.156 | `osc`, schematic |
-| band_overlap (%) | at least 10 | 57.53 | 37.12 | 45.13 | `osc`, schematic |
-| ref_spur (dBc, worst of ten seeds) | at most -35 | -77.60 | -85.08 | -75.83 | `pfdcp`, schematic, estimated from the vctrl ripple through Kvco |
-| static_phase_error_mismatch (ps, worst of ten seeds) | within 40 | -14.75 | -16.47 | 11.82 | `pfdcp`, schematic |
-| lock_typical, lock_corners (cycles) | at least 30 | 52 | 86 | 63 | `loop` settling run, schematic |
-| static_phase_error (ps) | within 40 | -2.578 | -5.494 | 1.669 | `loop` settling run, schematic |
-| power (mW) | at most 16 at typical | 1.681 | 1.448 | 2.005 | `loop` transistor runs, schematic |
-| model_agreement (%) | at most 20 | 7.18 | 10.44 | 5.35 | `loop` transistor runs against the model |
-| lock_count (miscounted periods) | 0 | 0 | 0 | 0 | `loop` transistor runs, schematic |
-| lock_correction (%) | at least 10 | 63.19 | 83.93 | 59.24 | `loop` transistor runs, schematic |
-| bandwidth (MHz, N = 11 to 16) | 4 to 14 | 5.887 | 12.96 | 6.484 | `model`, worst over N |
-| phase_margin (deg, N = 11 to 16) | at least 45 | 64.99 | 63.84 | 59.68 | `model`, least over N |
-| jitter (ps, 10 kHz to 150 MHz) | at most 5 | 1.423 | 1.553 | 1.356 | `model`, estimate from device noise |
-| bist_bandwidth (% error) | at most 15 | 2.216 | 12.15 | 3.862 | `model`, with the MASH stream |
-| lock_time (us, stretch) | at most 4 | 10.10 | 10.52 | 10.01 | `model`, unmet (the gain calibration's two 512-cycle counts take 3.4 us) |
+| osc_low (GHz) | at most 3.3 | 3.286 | 3.265 | 3.240 | `osc`, schematic |
+| osc_high (GHz) | at least 4.9 | 6.504 | 5.584 | 7.246 | `osc`, schematic |
+| band_overlap (%) | at least 10 | 57.22 | 35.84 | 45.64 | `osc`, schematic |
+| ref_spur (dBc, worst of ten seeds) | at most -35 | -84.57 | -84.24 | -82.71 | `pfdcp`, schematic, estimated from the vctrl ripple through Kvco |
+| static_phase_error_mismatch (ps, worst of ten seeds) | within 40 | -10.81 | -17.72 | 8.649 | `pfdcp`, schematic |
+| lock_typical, lock_corners (cycles) | at least 30 | 62 | 76 | 32 | `loop` settling run, schematic |
+| static_phase_error (ps) | within 40 | -3.087 | -10.18 | 1.115 | `loop` settling run, schematic |
+| power (mW) | at most 16 at typical | 1.719 | | | `loop` transistor run, schematic |
+| model_agreement (%) | at most 20 | 6.973 | 7.487 | 7.166 | `loop` transistor run against the model |
+| lock_count (miscounted periods) | 0 | 0 | 0 | 0 | `loop` transistor run, schematic |
+| lock_correction (%) | at least 10 | 60.61 | 63.84 | 64.51 | `loop` transistor run, schematic |
+| bandwidth (MHz, N = 11 to 16) | 4 to 14 | 6.364 | 7.078 | 7.160 | `model`, worst over N |
+| phase_margin (deg, N = 11 to 16) | at least 45 | 65.53 | 67.19 | 61.03 | `model`, least over N |
+| jitter (ps, 10 kHz to 150 MHz) | at most 5 | 1.262 | 1.153 | 1.359 | `model`, estimate from device noise |
+| bist_bandwidth (% error) | at most 15 | 1.986 | 7.377 | 3.335 | `model`, with the MASH stream |
+| lock_time (us, stretch) | at most 4 | 25.78 | 26.23 | 25.69 | `model`, unmet (the sequencer's windows, the 4096-cycle proof of lock among them) |
 | logic_bench (failed checks) | 0 | 0 | | | `logic`, Icarus |
-| logic_cases | at least 8 | 31 | | | `logic` |
+| logic_cases | at least 8 | 51 | | | `logic` |
 | tone_match (bits) | 0 | 0 | | | `logic`, Icarus against NumPy |
-| tone_length (samples a tone) | at least 65536 | 131072 | | | `logic` |
-| tone_sfdr (dB, stretch) | at least 60 | 67.39 | | | `logic` |
+| tone_length (samples a tone) | at least 65536 | 65536 | | | `logic` |
+| tone_sfdr (dB, stretch) | at least 60 | 71.99 | | | `logic` |
 | reset_unknowns | 0 | 0 | | | `reset`, Icarus |
 | duty_trimmed, duty_untrimmed | 48 to 52 | pending | | | the `dcc` bench is not built |
 | route_violations, setup_slack, hold_slack, logic_area | | pending | | | the flow script is not built |
@@ -51,27 +51,34 @@ The project's own rows:
 
 | Row | Limit | typical | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|
-| ring_start: frequency after release from the latched state (GHz) | at least 4.5 | 4.822 | 4.803 | 4.807 | `osc` |
-| osc_high_slow_cold (GHz, band 0 at slow_hot and -40 C) | at least 4.9 | | 4.985 | | `osc_fastest` |
-| osc_low_fast_hot (GHz, fast_cold at 125 C and 0.665 V) | at most 3.3 | | | 3.813 | `osc`, missed, in `signoff/pending` |
-| band_overlap_fast_hot (%, fast_cold at 125 C and 0.665 V) | at least 10 | | | 19.99 | `osc` |
+| ring_start: frequency after release from the latched state (GHz) | at least 4.5 | 4.802 | 4.804 | 4.824 | `osc` |
+| coarse_step_overlap: overlap of adjacent coarse steps' ranges (%) | at least 10 | 322.5 | 444.4 | 385.2 | `osc` |
+| osc_high_slow_cold (GHz, every step's band 0 at slow_hot and -40 C) | at least 4.9 | | 5.928 | | `osc_fastest` |
+| osc_low_fast_hot (GHz, fast_cold at 125 C and 0.665 V, every step) | at most 3.3 | | | 3.190 | `osc_steps` |
+| band_overlap_fast_hot (%, fast_cold at 125 C and 0.665 V, every step) | at least 10 | | | 11.82 | `osc_steps` |
 | mmd_counts: miscounted periods over every pair among 15 to 18 and steady 11 to 16 | 0 | 0 | 0 | 0 | `mmd` |
 | mmd_steady_counts: miscounted periods over two counts of 15 and the 16 after them | 0 | 0 | 0 | 0 | `mmd_steady` |
 | mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 | `mmd` |
 | mmd_stream_counts: miscounted periods over the MASH stretch | 0 | 0 | 0 | 0 | `mmd_stream` |
 | mmd_stream: MASH stretches not registered whole | 0 | 0 | 0 | 0 | `mmd_stream` |
 | mmd_speed: highest input frequency counted right at N = 15 and 16 (GHz) | at least 7 | 9 | 7 | 9 | `mmd_stream` |
-| pump_match: sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | at most 5 | 0.44 | 0.37 | 0.4 | `pump` |
-| cal_offset_step: amplifier offset change between the calibration levels (mV) | at most 2 | 0.059 | 0.017 | 0.056 | `pump` |
-| cal_settle: vctrl within 1 mV after a kv step (ns) | at most 213 | 50 | 160.7 | 29.6 | `pump` |
-| loop_drift: drift of the half sum of the two transistor runs (ps a cycle) | at most 0.5 | 0.0041 | 0.1508 | 0.0104 | `loop` |
+| pump_match: sink and source mismatch at code 15, vctrl 0.15 to 0.40 V (%) | at most 5 | 0.25 | 0.4 | 0.18 | `pump` |
+| cal_offset_step: amplifier offset change between the calibration levels (mV) | at most 2 | 0.059 | 0.329 | 0.063 | `pump` |
+| cal_settle: vctrl within 1 mV after a kv step (ns) | at most 213 | 48.6 | 124.4 | 27.4 | `pump` |
+| pump_current_sigma: pump current at code 3 over 20 seeds (%) | at most 3 | 1.62 | 1.49 | 1.63 | `pump` |
+| header_current_sigma: header reference current over 20 seeds (%) | at most 3 | 1.02 | 0.46 | 2.2 | `pump` |
+| pump_reference: Icp R1 / vdd against its design value (%) | within 6 | 3.59 | 3.27 | 4.88 | `pump` |
+| bias_start: bias branches not started from a 0 V ramp | 0 | 0 | 0 | 0 | `pump` |
+| bandwidth_3sigma (MHz, pump current at its 3-sigma extremes) | 4 to 14 | 6.048 | 6.718 | 6.802 | `model` |
+| phase_margin_3sigma (deg, the same extremes) | at least 45 | 65.19 | 66.99 | 60.36 | `model` |
+| loop_drift: the preset's feedback period less the reference period (ps a cycle) | at most 0.5 | 0.036 | 0.0111 | 0.0237 | `loop`, whole oscillator at the preset |
 | loop_start: growth of the settling run's error over its first 12 cycles (% of the step) | at most 10 | 0 | 0 | 0 | `loop` |
 
-The gain calibration (`model` and `loop` benches, the rule of `rtl/gain_cal.sv`) counted clk4 over two 512-cycle windows, measured count differences D of 126, 59 and 141 and picked icp codes 2, 7 and 1 (25.1, 53.9 and 21.5 uA) at typical, slow_hot and fast_cold, against Kvco of -2.18, -1.40 and -2.86 GHz/V at the lock point. The loop gain landed at 0.91, 1.26 and 1.03 of the design gain (30 uA at -2.0 GHz/V, N = 16), and the bandwidth over N = 11 to 16 at 5.9 to 7.2, 11.8 to 13.0 and 6.5 to 7.8 MHz. The jitter at typical is 0.91 ps from the pump and 0.78 ps from the ring, the largest of its sources.
+The gain calibration (`model` and `loop` benches, the rule of `rtl/gain_cal.sv`) counts clk4 over three 512-cycle windows at vmid and 60 mV either side. The counts' chords were 126, 59 and 148 at typical, slow_hot and fast_cold, and the rule's slope at its predicted lock point picked icp codes 1, 6 and 0 (19.3, 35.9 and 18.7 uA) against Kvco of -2.69, -1.41 and -3.70 GHz/V at the lock point. The loop gain landed at 0.864, 1.013 and 0.921 of the design gain (30 uA, 8.5 kohm, -2.0 GHz/V, N = 16), and the bandwidth over N = 11 to 16 at 6.36 to 7.84, 7.08 to 7.88 and 7.16 to 10.19 MHz. The jitter at typical is 0.79 ps from the ring and 0.39 ps from the pump.
 
-The planted faults, each a patch applied by signoff to a copy: `mmd_free_running_cell` (the divider's fourth cell left running while bypassed) must fail `mmd_steady_counts`, `pump_segment_wrong_bit` (the 40 uA pump segment wired to the icp2 bit) must fail the model's `bandwidth`, and `lock_window_cleared` (the lock detector clearing its count difference every window) must fail `logic_bench`. In the CI run signoff caught all three: the divider fault gave 1 miscounted period at every corner (the 16 after two counts of 15 counts 8), the pump fault 27.4 MHz of bandwidth at slow_hot (the calibration picks codes 4 to 7 there, all with icp2 set), and the logic fault 2 failed checks of 31 cases (neither slip case saw loss_of_lock within 1.4 us).
+The planted faults, each a patch applied by signoff to a copy: `mmd_free_running_cell` (the divider's fourth cell left running while bypassed) must fail `mmd_steady_counts`, `pump_segment_wrong_bit` (the 40 uA pump segment wired to the icp2 bit) must fail the model's `bandwidth`, and `lock_window_cleared` (the lock detector clearing its count difference every window) must fail `logic_bench`. In the CI run signoff caught all three: the divider fault gave 1 miscounted period at every corner, the pump fault 18.66 MHz of bandwidth at slow_hot, and the logic fault 14 failed checks.
 
-Every bench starts ngspice through one runner (`benches/runner.tcl`), which prints a line as each deck starts and ends. `.ci/run` prints the CPU seconds of every bench run, then the sum of each bench over its corners, of each fault and of the whole run. The CI run printed 182.5 CPU-minutes, the loop bench 105.6 of them against its line of 60, and it took 99.7 minutes on two cores. The design note "CI time" (`doc/ci.md`) gives the CPU of every bench against its line, the two-core runs and why the loop bench stays over its line (`ci_cpu_budget` in `signoff/pending`).
+Every bench starts ngspice through one runner (`benches/runner.tcl`), which prints a line as each deck starts and ends. `.ci/run` prints the CPU seconds of every bench run, then the sum of each bench over its corners, of each fault and of the whole run. The CI run printed 164.8 CPU-minutes, the loop bench 84.5 of them against its line of 60, and took 93.1 minutes on two cores. The design note "CI time" (`doc/ci.md`) gives the CPU of every bench against its line, the two-core runs and why the loop bench stays over its line (`ci_cpu_budget` in `signoff/pending`).
 
 ## Running it
 

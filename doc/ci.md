@@ -6,7 +6,7 @@ Every bench starts ngspice through one runner (`benches/runner.tcl`). signoff gi
 
 ## Clean-clone runs on two cores
 
-Both runs are `.ci/run` on a fresh clone with an empty HOME and a copy of the shared folder beside it, pinned to two cores (`taskset -c 0,1`) on the 8-core development machine.
+Every run is `.ci/run` on a fresh clone with an empty HOME and a copy of the shared folder beside it, pinned to two cores (`taskset -c 0,1`) on the 8-core development machine. The runs of later builds are in the sections below, the last at 69a6097 (93.1 minutes, 164.8 CPU-minutes).
 
 | Run | Commit | Other work on the machine | Wall time | CPU | Verdict |
 |---|---|---|---|---|---|
@@ -102,4 +102,22 @@ The oscillator sweeps now run band 15 of each coarse step first, size the other 
 ## The model bench
 
 The model bench was made cheaper at 2b28023 without moving its figures by more than 1e-4 (design note "Model bench", section CPU time). In scratch `signoff sim` runs of 943216b and 2b28023 side by side on the same cores it took 317.9, 294.7 and 362.4 CPU-s before and 266.0, 263.1 and 303.4 after at typical, slow_hot and fast_cold, 16%, 11% and 16% less. Over the three corners that is 13.9 CPU-minutes against 16.3, still over the bench's line of 12 in the architecture's budget. The pump table's source stepping gives most of it. The kick run, unchanged, is 40 to 47% of what is left, so the aim of 35% was not reached (failure note "CPU of the model bench"). The fault reruns the bench and gains the same.
+
+## Run at 69a6097
+
+The clean-clone `.ci/run` at 69a6097 (the matched bias and coarse step build with the single transistor run, the measured preset, the cheaper model and oscillator benches and the unit tests on two workers) ran pinned to cores 0 and 1, with an empty HOME and the shared folder beside it, and no other simulation on the machine. It ended SIGNOFF OPEN with rc 0, 43 of 47 spec items met (only `duty_trimmed` and the three flow rows open), the three faults caught and 503 unit tests passed. It took 93.1 minutes of wall time (unit tests 4.1, spec 76.6, faults 11.6) and 164.8 CPU-minutes.
+
+| Bench | typical | slow_hot | fast_cold | other | CPU-minutes | Line |
+|---|---|---|---|---|---|---|
+| `loop` | 1746.0 | 1920.0 | 1401.7 | | 84.5 | 60 |
+| `model` | 243.4 | 273.7 | 211.5 | | 12.1 | 12 |
+| fault `pump_segment_wrong_bit` (`model`) | 217.7 | 238.1 | 207.7 | | 11.1 | 12 |
+| `osc`, `osc_fastest`, `osc_steps` | 220.2 | 208.5 | 250.0 | 9.4 at slow and cold, 384.2 at fast and hot | 17.9 | 12 |
+| `pfdcp` | 256.3 | 233.9 | 301.0 | | 13.2 | 11 |
+| `mmd`, `mmd_steady`, `mmd_stream` | 319.0 | 301.9 | 438.6 | | 17.7 | 26 |
+| fault `mmd_free_running_cell` (`mmd_steady`) | 29.8 | 24.6 | 44.7 | | 1.7 | 2 |
+| `pump` | 31.0 | 19.3 | 25.7 | | 1.3 | 3 |
+| `logic`, `reset`, fault `lock_window_cleared` | 144.7 | | | 183.4 for the fault | 5.5 | 5 |
+
+The loop's settling runs took 871.6, 1062.3 and 548.1 CPU-s, its transistor runs 485.4, 509.8 and 438.9 and its whole-oscillator points 268.8, 238.5 and 305.7. Decks of the same size took up to a quarter less CPU than in the earlier runs of this build (the settling run at typical 871.6 CPU-s for 578.6 ns against 1036 for 579.5 ns at d6d3907, the logic bench 144.6 against 196.4 at d9cb287), so part of the fall from 228.0 CPU-minutes is the host. The run is within the 2-core machine's 120 minutes, but not within the 85 minutes that would leave the plan's room for the corrector and the flow, and the loop, the oscillator benches, `pfdcp` and the logic benches are over their lines (`ci_cpu_budget` in `signoff/pending`).
 

@@ -41,7 +41,7 @@ The control logic is in `rtl/` and described in `doc/logic.md`, the tone generat
 
 ## Results
 
-Every figure in this section comes from the `.ci/run` on a clean clone at commit f21f3d1, pinned to two cores ("CI run"), one bench at each corner, unless a table names another run. Analog figures are from the schematic, model figures from the phase-domain model with its parameters measured by the same bench at the same corner, and logic figures from Icarus.
+Every figure in this section comes from the `.ci/run` on a clean clone at commit 69a6097, pinned to two cores ("CI run"), one bench at each corner, unless a table names another run. Analog figures are from the schematic, model figures from the phase-domain model with its parameters measured by the same bench at the same corner, and logic figures from Icarus.
 
 ### Oscillator
 
@@ -50,14 +50,14 @@ From the `osc` bench, at the nominal coarse step (hr = 10) unless a line names a
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
 | lowest frequency in the window (GHz) | 3.286 | 3.265 | 3.240 | at most 3.3 |
-| highest frequency in the window (GHz) | 6.503 | 5.585 | 7.246 | at least 4.9 |
-| least band overlap (%) | 57.24 | 35.82 | 45.92 | at least 10 |
+| highest frequency in the window (GHz) | 6.504 | 5.584 | 7.246 | at least 4.9 |
+| least band overlap (%) | 57.22 | 35.84 | 45.64 | at least 10 |
 | frequency after release from the latched state (GHz) | 4.802 | 4.804 | 4.824 | at least 4.5 (own row) |
 | lowest and highest over the four steps, end bands (GHz) | 2.643, 7.041 | 2.724, 5.920 | 2.569, 7.914 | |
 | frequency ratio of adjacent steps, 00 to 01, 01 to 10, 10 to 11 | 1.142, 1.069, 1.093 | 1.116, 1.055, 1.068 | 1.155, 1.074, 1.103 | |
-| least overlap of adjacent steps (% of the widest end-band span) | 321.5 | 442.2 | 385.5 | at least 10 (own row) |
+| least overlap of adjacent steps (% of the widest end-band span) | 322.5 | 444.4 | 385.2 | at least 10 (own row) |
 
-At the crossings, through the project's rows: at slow and cold (slow_hot at -40 C) band 0 at hr = 11 reaches OSCFASTEST GHz at the low end of the window (`osc_fastest` bench), and at fast and hot at 0.665 V (fast_cold at 125 C) the slowest band of step 00 is OSCSTEPSLOW GHz with OSCSTEPOVL % of least band overlap within and across the steps (`osc_steps` bench). The fastest frequency of any band and step at fast_cold is 7.914 GHz, inside the 9 GHz that the divider's speed row checks. `doc/oscillator.md` gives the four crossings and the design.
+At the crossings, through the project's rows: at slow and cold (slow_hot at -40 C) band 0 at hr = 11 reaches 5.928 GHz at the low end of the window (`osc_fastest` bench), and at fast and hot at 0.665 V (fast_cold at 125 C) the slowest band of step 00 is 3.190 GHz with 11.82% of least band overlap within and across the steps (`osc_steps` bench). The fastest frequency of any band and step at fast_cold is 7.914 GHz, inside the 9 GHz that the divider's speed row checks. `doc/oscillator.md` gives the four crossings and the design.
 
 ### Divider
 
@@ -72,7 +72,7 @@ From the `mmd`, `mmd_steady` and `mmd_stream` benches. `mmd` plays every ordered
 | miscounted periods, `mmd_stream` | 0 | 0 | 0 |
 | clk to fb delay at N = 16 (ps) | 131.6 | 178.6 | 96.95 |
 | highest input frequency counted right at N = 15 and 16, grid 3 to 9 GHz (GHz) | 9 | 7 | 9 |
-| clk4 duty at 9 GHz (%) | 49.85 | 49.46 | 49.91 |
+| clk4 duty at 9 GHz (%) | 49.84 | 49.46 | 49.91 |
 
 ### Pump and gain calibration
 
@@ -90,7 +90,7 @@ From the `pump` bench. The first rows are without mismatch; the sigmas are over 
 | bias and pump branches not started from a 0 V supply ramp | 0 | 0 | 0 | 0 (own row) |
 | bias power, pump and amplifier power (uW) | 83.5, 131.4 | 79.1, 101.8 | 98.4, 179.9 | |
 
-From the `model` bench at commit 3f390eb (scratch runs, schematic), which runs the calibration as the logic does: the band search at vmid, vctrl held by the pump's amplifier at vmid - 60 mV, vmid and vmid + 60 mV, the oscillator's frequency there, the clk4 counts over 512 reference cycles (computed from the simulated frequencies, not counted), and the icp code from the slope of their parabola after two Newton steps from vmid (the Control logic note's Gain calibration section).
+From the `model` bench (schematic), which runs the calibration as the logic does: the band search at vmid, vctrl held by the pump's amplifier at vmid - 60 mV, vmid and vmid + 60 mV, the oscillator's frequency there, the clk4 counts over 512 reference cycles (computed from the simulated frequencies, not counted), and the icp code from the slope of their parabola after two Newton steps from vmid (the Control logic note's Gain calibration section).
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -106,14 +106,12 @@ The pump's reference follows vdd/R and the calibration's step is a fixed fractio
 
 ### Detector and pump with mismatch
 
-From the `pfdcp` bench, ten fixed mismatch seeds at the lock voltage with the icp code that the gain calibration's rule picks at the corner from the three counts (1, 6 and 4 at typical, slow_hot and fast_cold, computed from simulated ring frequencies). Each seed draws the thresholds of every device of the detector, pump, amplifier, bias and ring header, keyed by instance path. The spur is estimated from the vctrl ripple through Kvco.
+From the `pfdcp` bench, ten fixed mismatch seeds at the lock voltage with the icp code that the gain calibration's rule picks at the corner from the three counts (1, 6 and 0 at typical, slow_hot and fast_cold, computed from simulated ring frequencies, in bands 6, 3 and 7). Each seed draws the thresholds of every device of the detector, pump, amplifier, bias and ring header, keyed by instance path. The spur is estimated from the vctrl ripple through Kvco.
 
 | Figure, worst seed | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| static phase error (ps) | -10.81 | -17.76 | -10.88 | within 40 |
-| reference spur (dBc) | -84.57 | -83.77 | -77.01 | at most -35 |
-
-With the band search at the corner's vmid (commit 3f390eb, scratch runs, schematic) the bench keeps band 7 at fast_cold with code 0, Kvco -3.179 GHz/V at 0.3186 V, and its worst seeds give 8.649 ps (seed 6) and -82.71 dBc (seed 4). Typical gives the figures of the table. Slow_hot was not run again.
+| static phase error (ps) | -10.81 | -17.72 | 8.649 | within 40 |
+| reference spur (dBc) | -84.57 | -84.24 | -82.71 | at most -35 |
 
 ### Duty-cycle corrector
 
@@ -129,7 +127,7 @@ From `benches/dcc_check.tcl` run by hand at each corner with the first build, sc
 
 ### Loop model
 
-From the `model` bench at commit 3f390eb (scratch runs, model parameters measured on the schematic). Bandwidth and phase margin are taken over N = 11 to 16 with the calibrated icp at each N, and again with every pump current scaled to the mean less and plus three sigma of the bench's own 20-seed DC run of the bias and pump at the picked code. Jitter is integrated from 10 kHz to 150 MHz at 4.8 GHz and is an estimate from simulated sensitivities and device noise. Flicker comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters, and one line shows the jitter with flicker 10 dB higher. The divider and detector floor is stated (-150 dBc/Hz at the detector input), not measured, and so is the reference's floor.
+From the `model` bench (model parameters measured on the schematic). Bandwidth and phase margin are taken over N = 11 to 16 with the calibrated icp at each N, and again with every pump current scaled to the mean less and plus three sigma of the bench's own 20-seed DC run of the bias and pump at the picked code. Jitter is integrated from 10 kHz to 150 MHz at 4.8 GHz and is an estimate from simulated sensitivities and device noise. Flicker comes from the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters, and one line shows the jitter with flicker 10 dB higher. The divider and detector floor is stated (-150 dBc/Hz at the detector input), not measured, and so is the reference's floor.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
@@ -156,27 +154,29 @@ The lock time holds 7560 reference cycles of the sequencer (25.2 us): the band s
 
 The bandwidth at every N was also run once at the four crossings outside CI (`doc/model_bench.md`): 6.2 to 8.2 MHz at slow and cold, at fast and hot at 0.665 V and at slow with R and C at 0.8. At fast with R and C at 1.2 the bench found no lock voltage (`corner_crossings` in `signoff/pending`).
 
-`doc/plots/phase_noise_typical.png` shows the output phase noise by source at typical, from an earlier run of the same bench. At typical vmid is 0.275 V, so the band search at vmid changed no band or code there.
+`doc/plots/phase_noise_typical.png` shows the output phase noise by source at typical, written by the model bench in the CI run at 69a6097 (an estimate from simulated sensitivities and device noise).
 
 ### Closed loop
 
-From the `loop` bench at commit 3f390eb (scratch runs, schematic). The settling run has the transistor bias, detector, pump, amplifier and filter around an oscillator and divider fitted at the corner, and starts from the calibrated code and the transistor pair's preset voltage. The transistor runs are the whole loop for ten reference cycles with a +50 ps and a -50 ps step. `doc/loop.md` gives the method.
+From the `loop` bench (schematic). The settling run has the transistor bias, detector, pump, amplifier and filter around an oscillator and divider fitted at the corner, and starts from the calibrated code and the preset voltage. The preset is the last of two or three 9 ns runs of the whole oscillator, divider and corrector, and its measured feedback period less the reference period is the preset's drift. The transistor run is the whole loop for ten reference cycles with a +50 ps step, measured against the settling run's static error and against the model of the same step with the preset's drift. `doc/loop.md` gives the method.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
+| whole-oscillator points run for the preset | 2 | 2 | 3 | |
+| preset's drift (ps a cycle) | -0.036 | -0.0111 | 0.0237 | magnitude at most 0.5 (own row) |
 | locked cycles at the end of the settling run | 62 | 76 | 32 | at least 30 |
 | growth of the settling run's error over its first 12 cycles (% of the step) | 0 | 0 | 0 | at most 10 (own row) |
-| static phase error (ps) | -3.087 | -10.18 | 1.117 | within 40 |
-| oscillator periods miscounted in the transistor runs | 0 | 0 | 0 | 0 |
-| share of a 50 ps step removed in ten cycles (%) | 60.32 | 63.20 | 64.62 | at least 10 |
-| largest gap to the loop model over those cycles (% of the step) | 6.15 | 6.12 | 6.15 | at most 20 |
-| drift of the half sum (ps a cycle) | 0.0487 | 0.0102 | 0.0552 | at most 0.5 (own row) |
-| PLL supply power at 4.8 GHz, corrector included (mW) | 1.716 | 1.446 | 2.076 | at most 16 at typical |
+| static phase error (ps) | -3.087 | -10.18 | 1.115 | within 40 |
+| oscillator periods miscounted in the transistor run | 0 | 0 | 0 | 0 |
+| response at the first and the tenth cycle (ps) | 49.61, 19.54 | 49.51, 17.90 | 49.63, 17.61 | |
+| share of the step removed in ten cycles (%) | 60.61 | 63.84 | 64.51 | at least 10 |
+| largest gap to the loop model over those cycles (% of the step) | 6.973 | 7.487 | 7.166 | at most 20 |
+| PLL supply power at 4.8 GHz, corrector included (mW) | 1.719 | 1.449 | 2.079 | at most 16 at typical |
 
 ### Logic
 
-From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 51 cases with 0 failed checks at commit 3f390eb (scratch run). The gain calibration counts over 512-cycle windows, so one clk4 edge at each end of a count leaves D within 4% at slow_hot (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 131072 samples of each tone, with 67.4 dB of spurious-free range over those samples.
+From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 51 cases with 0 failed checks. The gain calibration counts over 512-cycle windows, so one clk4 edge at each end of a count leaves D within 4% at slow_hot (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 65536 samples of each tone, with 72.0 dB (1 MHz) and 84.7 dB (20 MHz) of spurious-free range over those samples.
 
 ## Open items
 
-The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In this run they are the trimmed duty (the `dcc` bench), the flow and its rows, osc_low at fast and hot at 0.665 V, the oscillator's operating point at -40 C, the crossings of the other blocks, the pump current that the calibration does not measure, the model per N, the divider and detector floor and the reference floor, both stated, the logic's real load on fb, area, the margins with doubled wire loads, the layout fault and the CPU budget.
+The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In the CI run at 69a6097 they are the trimmed duty (the `dcc` bench), the flow and its rows, the oscillator's operating point at -40 C, the crossings of the other blocks, the pump reference and start-up at slow and cold, the shunt on vbh in the loop decks, the oscillator benches' CPU, the model per N, the divider and detector floor and the reference floor, both stated, the noise of the coarse step's gate bus, calibration at low N at fast_cold, the logic's real load on fb, area, the margins with doubled wire loads, the layout fault and the CPU budget.

@@ -31,7 +31,7 @@ The whole loop of `blocks/altone.sp` starts from the lock state: band, codes, th
 
 The run's error record less the settling run's static error is the loop's response to the step. The model's response to the applied 50 ps step is taken off it, and the largest gap is the model error. The model also takes the preset's measured drift (below) as a frequency offset, so a preset away from lock cannot pass for a loop of the wrong gain, and a dead pump leaves the whole step in the gap (design review, cases P1 and P2). The first cycle's gap is printed as `rest_offset_ps`, the offset between the whole loop's rest and the settling run's static error.
 
-The preset comes from 9 ns runs of the whole oscillator, divider and corrector with every load of the transistor run. The first runs at the lock voltage of the presets. A Newton step through the Kvco of the ring runs gives the next voltage, and a run there measures its frequency and first full-count feedback edge. Where the feedback period still differs from the reference period by more than 0.25 ps, a secant through the last two points gives one more, up to three in all. The last point is the preset of the settling and transistor runs, and its feedback period less the reference period is the preset's drift (`preset_drift_ps_per_cycle`), which the project row `loop_drift` holds to 0.5 ps a cycle. At fast_cold the first point lies 0.59% low, 19.3 ps a cycle, and the Newton step leaves 0.41 ps a cycle (see the failure note on the half-sum drift), so the secant runs there. The reference source starts half an edge earlier than the buffer delay suggests, because ref_delay runs from the middle of the source's edge.
+The preset comes from 9 ns runs of the whole oscillator, divider and corrector with every load of the transistor run. The first runs at the lock voltage of the presets. A Newton step through the Kvco of the ring runs gives the next voltage, and a run there measures its frequency and first full-count feedback edge. Where the feedback period still differs from the reference period by more than 0.25 ps, a secant through the last two points gives one more, up to three in all. The last point is the preset of the settling and transistor runs, and its feedback period less the reference period is the preset's drift (`preset_drift_ps_per_cycle`), which the project row `loop_drift` holds to 0.5 ps a cycle. At fast_cold the first point lies 0.58% low, 19.3 ps a cycle, and the Newton step leaves 0.42 ps a cycle, so the secant runs there (results below). The reference source starts half an edge earlier than the buffer delay suggests, because ref_delay runs from the middle of the source's edge.
 
 Every deck runs through the bench runner (`benches/runner.tcl`), which runs no more decks side by side than the cores that signoff gives the bench (one in a signoff run) and prints a line as each deck starts and ends. The settling run goes before the transistor run, because the transistor run needs its static error.
 
@@ -80,9 +80,7 @@ The arithmetic is in `model/altone/measure.py`, `model/altone/loopcheck.py`, `mo
 
 ## Results
 
-From `signoff sim signoff/altone.toml loop` at each corner at commit 2137cd9 (scratch runs `pair/typical`, `pair/slow_hot` and `pair/fast_cold`, one core each, side by side and beside five other scratch runs), schematic, with the matched bias, the coarse header step at hr = 10, the band search at the corner's vmid, the three-count calibration with its second Newton step and the single transistor run. Every loop row is met at every corner. No clean-clone CI run has been made at this commit.
-
-The presets, the settling run and the transistor run's record are the same as in the clean-clone run at 5a30d01, so the step figures equal those of the one-run measurement of its records above.
+From the clean-clone `.ci/run` at 69a6097 pinned to two cores (schematic), with the matched bias, the coarse header step at hr = 10, the band search at the corner's vmid, the three-count calibration with its second Newton step, the preset measured on the whole oscillator and the single transistor run. Every loop row is met at every corner.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
@@ -92,32 +90,34 @@ The presets, the settling run and the transistor run's record are the same as in
 | calibration counts at kv = 10 / 00 / 01 (computed from simulated ring frequencies, 512 cycles) | 2122, 2068, 1996 | 2096, 2070, 2037 | 2141, 2088, 1993 | |
 | icp code, Icp (uA) | 1, 19.30 | 6, 35.93 | 0, 18.66 | |
 | loop_gain_ratio | 0.864 | 1.013 | 0.921 | 0.75 to 1.33 (architecture, section Loop) |
-| frequency at the lock voltage (GHz) | 4.7962 | 4.7994 | 4.7723 | |
-| second oscillator point | yes | no | yes | |
-| preset voltage of the settling and transistor runs (V) | 0.29378 | 0.30177 | 0.31885 | |
+| frequency at the lock voltage, whole oscillator (GHz) | 4.7962 | 4.7994 | 4.7723 | |
+| whole-oscillator points (lock_points) | 2 | 2 | 3 | |
+| preset voltage (V) and its frequency (GHz) | 0.29376, 4.800052 | 0.30177, 4.800016 | 0.31885, 4.799966 | |
+| preset_drift_ps_per_cycle | -0.0360 | -0.0111 | 0.0237 | magnitude at most 0.5 (own row) |
 | model settling time to 0.5 ps (ns) | 444.3 | 617.7 | 283.8 | |
 | settling run length (ns) | 578.6 | 752.0 | 418.1 | |
 | locked_cycles | 62 | 76 | 32 | at least 30 |
 | start_growth_pct | 0 | 0 | 0 | at most 10 (own row) |
-| phase_error_ps | -3.087 | -10.18 | 1.117 | within 40 |
+| phase_error_ps | -3.087 | -10.18 | 1.115 | within 40 |
 | miscounts | 0 | 0 | 0 | 0 |
-| response_first_ps, response_last_ps | 49.61, 19.78 | 49.83, 18.02 | 49.53, 17.59 | |
-| correction_pct | 60.12 | 63.83 | 64.49 | at least 10 |
-| model_error_pct | 6.35 | 6.76 | 6.37 | at most 20 |
-| drift_ps_per_cycle | 0.0421 | 0.0422 | 0.2409 | at most 0.5 (own row) |
-| rest_offset_ps | -1.99 | -2.05 | -1.38 | |
+| response_first_ps, response_last_ps | 49.61, 19.54 | 49.51, 17.90 | 49.63, 17.61 | |
+| correction_pct | 60.61 | 63.84 | 64.51 | at least 10 |
+| model_error_pct | 6.97 | 7.49 | 7.17 | at most 20 |
+| rest_offset_ps | -0.39 | -0.49 | -0.37 | |
 | power_mw | 1.719 | 1.449 | 2.079 | at most 16 (typical) |
-| presets_cpu_s | 151.2 | 140.2 | 155.7 | |
-| lock_point_cpu_s | 298.1 | 139.6 | 264.4 | |
-| settling_cpu_s | 1092.3 | 1459.5 | 788.5 | |
-| transistor_cpu_s | 587.4 | 546.6 | 610.4 | |
-| cpu_s | 2128.9 | 2285.9 | 1819.0 | |
+| presets_cpu_s | 120.1 | 109.4 | 109.0 | |
+| lock_point_cpu_s | 268.8 | 238.5 | 305.7 | |
+| settling_cpu_s | 871.6 | 1062.3 | 548.1 | |
+| transistor_cpu_s | 485.4 | 509.8 | 438.9 | |
+| cpu_s | 1746.0 | 1920.0 | 1401.7 | |
+
+With the applied step as its scale and the preset's drift in it, the model lies 0.39 to 0.49 ps from the response at the first cycle (the rest offset) and 7.0 to 7.5% of the step from it at worst, against 6.4 to 6.8% when the model was scaled by the first cycle. At fast_cold the first whole-oscillator point lies 0.58% low (19.3 ps a cycle), the Newton step leaves 0.42 ps a cycle and the secant 0.024 ps.
 
 At fast_cold the band search at vmid (0.2888 V there) keeps band 7, as the logic does, where the search at a fixed 0.275 V had taken band 8. In band 8 the calibration's first rule set the loop gain to 0.740 and the settling run counted 9 locked cycles. The second Newton step picks code 6 there instead of 4 (failure note on the loop gain after the three-count calibration at fast_cold), but no loop run covers band 8 now. Band 7 locks with 32 cycles, 2 above the limit. Its run ends 40 cycles after the model's settling time (418.1 ns), while the error's back-swing of 1.3 ps at 348 ns is still decaying, so few cycles count. The drift at slow_hot, then the slope of the pair's half sum, fell from 9.07 ps a cycle in the CI run at d6d3907 to 0.0102 once the operating point started the detector clear (failure note on the loop drift and lock count after the matched bias).
 
 Starting from this preset, the settling run's error shrinks from its first cycle at every corner. With the earlier preset from the first oscillator point alone it grew from 115 to 169 ps at fast_cold (design review, case D8).
 
-The settling run at typical is plotted in `doc/plots/lock_typical.png`, from the CI run at f21f3d1.
+The settling run at typical is plotted in `doc/plots/lock_typical.png`, written by the loop bench in the CI run at 69a6097.
 
 ## CPU time
 

@@ -43,8 +43,8 @@ The register block accepts only words that these 15-bit words and the attenuator
 
 | Figure | 1 MHz | 20 MHz | Run |
 |---|---|---|---|
-| Mismatching bits | 0 | 0 | `tclsh benches/logic.tcl`, 131072 samples |
-| SFDR | 67.4 dB | 82.7 dB | same run |
+| Mismatching bits | 0 | 0 | `logic` bench, 65536 samples, CI run at 69a6097 |
+| SFDR | 72.0 dB | 84.7 dB | same run |
 | SFDR over 2^20 samples | 57.3 dB | 66.9 dB | NumPy reference only |
 | SFDR beyond 100 kHz, 2^20 samples | 75.9 dB | 101.3 dB | NumPy reference only |
 
