@@ -311,9 +311,9 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - At fast_cold the settling run starts 0.59% off frequency, so its error first grows from 115
        to 169 ps.
      - minor
-     - The settling run takes the pair's secant preset.
-     - The settling run starts at the pair's preset voltage, where its oscillator gives exactly
-       4.8 GHz, and the second oscillator point runs before it. The ``loop`` bench's project row
+     - The settling run takes the transistor run's preset, measured on the whole oscillator.
+     - The settling run starts at the preset voltage, where its oscillator runs at the preset's
+       measured frequency, and the whole-oscillator points run before it. The ``loop`` bench's project row
        ``loop_start`` holds the growth of the first 12 cycles' error within 10% of the step
        (covered now).
    * - D9

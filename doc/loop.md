@@ -121,6 +121,8 @@ The settling run at typical is plotted in `doc/plots/lock_typical.png`, written 
 
 ## CPU time
 
+In the clean-clone run at 69a6097 the three corners took 1746.0, 1920.0 and 1401.7 CPU-s, 84.5 CPU-minutes in all: the settling runs 41.4, the transistor runs 23.9, the whole-oscillator points 13.6 and the presets 5.6 (Results table). The paragraphs below are from the scratch runs at 2137cd9, before the preset was measured.
+
 The presets take 140 to 156 s a corner in the runs at 2137cd9. The oscillator points of the band search, the calibration and the secant steps run the ring, load bank and buffer alone, and the loop bench measures the pump current of the picked code alone. Only the 9 ns points at the lock voltage keep every load of the transistor run, because their first full-count edge and frequency preset the transistor run.
 
 In the runs at 2137cd9 the three corners took 2128.9, 2285.9 and 1819.0 CPU-s, 103.9 CPU-minutes in all, against the line of 60 in the architecture's budget. The settling runs took 55.7 of them and the transistor runs 29.1. The same decks at 3f390eb, with the pair, took 108.7 CPU-minutes in scratch runs, of which 44.4 were the pairs. The single run took 587.4, 546.6 and 610.4 CPU-s. The clean-clone run at 5a30d01, on eight cores with nothing else on the machine, spent 564.0, 524.3 and 581.6 CPU-s on the same +50 ps runs and 611.6, 588.5 and 620.6 on the -50 ps runs that are now dropped. CPU seconds on this host move with its load, and eight ngspice runs shared it during the runs at 2137cd9.
