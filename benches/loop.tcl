@@ -233,16 +233,16 @@ xtop ref start cal kv0 kv1 b0 b1 b2 b3 hr0 hr1 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p
 .tran 1p $stop 0 @MAXSTEP@
 .control
 run
-wrdata lead_waves.txt v(ref) v(fb) v(vctrl) i(vpll) v(xtop.clk)
+wrdata step_waves.txt v(ref) v(fb) v(vctrl) i(vpll) v(xtop.clk)
 .endc
 .end
 "
 }
-write_file lead.sp [transistor_deck $transistor_step]
-spice_runs [list [file join $dir lead.sp] $pair_steps]
+write_file step_run.sp [transistor_deck $transistor_step]
+spice_runs [list [file join $dir step_run.sp] $pair_steps]
 
 # FIGURES
-set response [run_python $root -m altone.step_response lead_waves.txt $vdd $transistor_step $static_error \
+set response [run_python $root -m altone.step_response step_waves.txt $vdd $transistor_step $static_error \
     $preset_drift $icp_measured $kvco $rscale $cscale]
 write_file figures.log "$settling\n$response\n"
 
@@ -264,5 +264,5 @@ foreach line [split "$settling\n$response" \n] {
 puts "presets_cpu_s = [format %.1f [expr {[spice_cpu ring_*] + [spice_cpu calibration] + [spice_cpu pump_table]}]]"
 puts "lock_point_cpu_s = [format %.1f [spice_cpu lock_point*]]"
 puts "settling_cpu_s = [format %.1f [spice_cpu settle]]"
-puts "transistor_cpu_s = [format %.1f [spice_cpu lead]]"
+puts "transistor_cpu_s = [format %.1f [spice_cpu step_run]]"
 puts "cpu_s = [format %.1f [spice_cpu]]"

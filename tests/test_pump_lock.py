@@ -124,7 +124,7 @@ def test_step_to_zero_charge_with_the_nominal_gain(tmp_path, capsys):
 
 
 def test_step_from_two_runs_is_their_secant(tmp_path, capsys):
-    # both runs lead with the feedback edge, so the secant finds -0.2 RESET exactly
+    # in both runs the feedback edge comes first, so the secant finds -0.2 RESET exactly
     first = write_run(tmp_path / "first.txt", -30e-12, 0.2, 300e-6)
     second = write_run(tmp_path / "second.txt", -5e-12, 0.2, 300e-6)
     for order, last in [((first, second), -5e-12), ((second, first), -30e-12)]:

@@ -227,13 +227,13 @@ def check_sequence(path, vdd, skip, start=0.0, stop=np.inf, origin=None):
         raise ValueError("too few feedback edges")
     if origin is None:
         first_edge = edge["fb"][0]
-        origin, lead_period = start, input_period(edge["clk"])
+        origin, power_up_period = start, input_period(edge["clk"])
     else:
-        lead = _edges(time, wave, ("clk", "fb"), threshold, origin, start)
-        if lead["fb"].size == 0:
+        power_up = _edges(time, wave, ("clk", "fb"), threshold, origin, start)
+        if power_up["fb"].size == 0:
             raise ValueError("no feedback edge before the window")
-        first_edge = lead["fb"][0]
-        lead_period = input_period(lead["clk"])
+        first_edge = power_up["fb"][0]
+        power_up_period = input_period(power_up["clk"])
     feedback = edge["fb"][skip:]
     counts = period_counts(edge["clk"], feedback)
     period = input_period(edge["clk"])
@@ -250,7 +250,7 @@ def check_sequence(path, vdd, skip, start=0.0, stop=np.inf, origin=None):
         "delay_16": delay[at_16],
         "high_periods": highs / period,
         "power_16": np.asarray(power),
-        "first_fb_periods": (first_edge - origin) / lead_period,
+        "first_fb_periods": (first_edge - origin) / power_up_period,
     }
 
 

@@ -107,7 +107,7 @@ The largest step is 5.2 ps (40 steps in a 4.8 GHz period) at every frequency. La
 | transitions_missing | ordered pairs of 15 to 18, repeats included, that were not played at 4.8 GHz |
 | steady_missing | counts from 11 to 16 that were not held for two periods at 4.8 GHz |
 | played_missing | played word runs that did not reach the register whole |
-| first_fb_periods | cycles of the 9 GHz lead from the clock start to the first fb edge |
+| first_fb_periods | cycles of the 9 GHz start-up from the clock start to the first fb edge |
 | delay_ps | clk rising to fb rising at N = 16, following the chain of launching edges |
 | fb_high_min_periods | shortest fb high time, in input periods |
 | power_mw | mean power of the `mmd` supply over the periods at N = 16 at 4.8 GHz |
@@ -187,7 +187,7 @@ The CPU of each bench, from the runs above, is:
 The plan allows 26 CPU-minutes for the divider benches and 2 for the fault. With five register flip-flops the two earlier benches took 33.6 CPU-minutes, and the fault's rerun of the whole transition sequence took 12.1. The savings come from:
 
 - one kit flip-flop and four clock buffers in place of the five flip-flops of the p register, which halves the CPU of a simulated ns (about 1.6 s at typical against 3.0, at 3.4 to 3.5 Newton iterations a time point in both);
-- the 9 GHz lead up to the middle of the unchecked first count, 2.6 ns off each deck;
+- the 9 GHz start-up up to the middle of the unchecked first count, 2.6 ns off each deck;
 - the fault aimed at the 15.7 ns steady deck instead of the 85 ns transition deck.
 
 Earlier savings still hold: one deck a bench with no start-up run, a clock source without corners (195 time points a ns, close to the 192 of the 5.2 ps step), and Newton tolerances loosened for digital counts.

@@ -11,7 +11,7 @@ Typical met both (62 locked cycles, drift 0.047 ps a cycle), and slow_hot locked
 
 ## Cause of the drift
 
-The operating point of the transistor pair at slow_hot left the detector's DN flip-flop set. fb came out of the divider's operating point high, and the solver settled the DN flip-flop in its captured state, so the pump ran from t = 0 until the first reference edge at 2.7 ns. In a scratch rerun of the lead deck with more nodes saved, vctrl rose from its preset of 0.3018 V to 0.428 V by 3 ns and then decayed through the filter, which ran the oscillator down to 4.63 GHz and back over the ten cycles. The settling run and the other corners had started with both flip-flops clear. Nothing in the new bias caused it, but the new operating point of the whole deck landed the latch in the other state.
+The operating point of the transistor pair at slow_hot left the detector's DN flip-flop set. fb came out of the divider's operating point high, and the solver settled the DN flip-flop in its captured state, so the pump ran from t = 0 until the first reference edge at 2.7 ns. In a scratch rerun of the +50 ps transistor deck with more nodes saved, vctrl rose from its preset of 0.3018 V to 0.428 V by 3 ns and then decayed through the filter, which ran the oscillator down to 4.63 GHz and back over the ten cycles. The settling run and the other corners had started with both flip-flops clear. Nothing in the new bias caused it, but the new operating point of the whole deck landed the latch in the other state.
 
 ## Fix of the drift
 
@@ -54,7 +54,7 @@ Typical changed only in the printed slope and CPU. `lock_corners` is met at ever
 ## Runs
 
 - `.ci/run` on clean clones at d6d3907: `taskset -c 0,1` and `taskset -c 2-7`, loop bench at every corner.
-- Scratch reruns of that run's lead deck at slow_hot (12 ns, and 5 ns with up, dn, vcp and dump saved) with and without the held clearb, and of its fast_cold settling run with every node saved at 1 ns and with the detector outputs saved from 380 ns.
+- Scratch reruns of that run's +50 ps transistor deck at slow_hot (12 ns, and 5 ns with up, dn, vcp and dump saved) with and without the held clearb, and of its fast_cold settling run with every node saved at 1 ns and with the detector outputs saved from 380 ns.
 - `signoff sim signoff/altone.toml loop` at each corner with the held clearb (scratch runs `loopfix_typical`, `loopfix_slow_hot`, `loopfix_fast_cold`).
 - The settling deck of `loopfix_fast_cold` run by hand with the pump's code bits tied to 5 and to 6 (scratch runs `settle_code5`, `settle_code6`).
 - `signoff sim signoff/altone.toml loop` at typical, slow_hot and fast_cold at 3f390eb, one core each (scratch runs `calrule/loop_typical`, `calrule/loop_slow_hot`, `calrule/loop_fast_cold`).

@@ -24,7 +24,7 @@ The steps are still taken about zero rather than about the settling run's static
 
 ## Runs
 
-The `loop` bench at slow_hot with `signoff sim`, with the steps about zero and about the static error with the late reference. The edges of the fast_cold transistor runs against the presets of its 9 ns oscillator run. The `loop` bench at typical and slow_hot with the present blocks, and its `lead.sp` and `trail.sp` rerun by hand with the Newton step and then with the earlier reference as well.
+The `loop` bench at slow_hot with `signoff sim`, with the steps about zero and about the static error with the late reference. The edges of the fast_cold transistor runs against the presets of its 9 ns oscillator run. The `loop` bench at typical and slow_hot with the present blocks, and its the transistor deck and `trail.sp` rerun by hand with the Newton step and then with the earlier reference as well.
 
 ## Fast and cold
 

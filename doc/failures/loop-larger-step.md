@@ -2,7 +2,7 @@
 
 ## What failed
 
-The settling run of the loop bench is held to a 5 ps largest step and the whole-loop decks (`lead.sp`, `trail.sp`, `lock_point.sp`) to 2 ps, and the bench's cpu_s was 2208 to 2353 s a corner in the CI run at 3c061a8. Larger steps stopped on "Timestep too small", and the first Newton overshoot had been traced to the detector's always-on pass gates (`up_y` to `upb`, `dn_y` to `dnb`).
+The settling run of the loop bench is held to a 5 ps largest step and the whole-loop decks (the +50 ps and -50 ps transistor decks, `lock_point.sp`) to 2 ps, and the bench's cpu_s was 2208 to 2353 s a corner in the CI run at 3c061a8. Larger steps stopped on "Timestep too small", and the first Newton overshoot had been traced to the detector's always-on pass gates (`up_y` to `upb`, `dn_y` to `dnb`).
 
 ## What we tried
 
@@ -85,7 +85,7 @@ At slow_hot the 10 ps run left only 37 locked cycles. Its error moved by 0.15 ps
 
 ### Whole-loop decks
 
-With the options, a 4 ps step ran the fast_cold `lead.sp` with the new detector in 933 s, against about 486 s for one run at 2 ps without them (half of the 972 s that the CI run at 3c061a8 spent on the pair). The matching `trail.sp` was stopped by hand after 135 s. The pair was not run at 3 ps or at the other corners, and no 1 ps run of it was made, so the pair's correction and model agreement were not measured with the new detector. At fast_cold the lock point deck below cost 157 to 184 s with the options at every step from 1 to 4 ps, so there the step is set by the truncation-error control at the 4.8 GHz edges, and the tighter options only add points.
+With the options, a 4 ps step ran the fast_cold +50 ps transistor deck with the new detector in 933 s, against about 486 s for one run at 2 ps without them (half of the 972 s that the CI run at 3c061a8 spent on the pair). The matching `trail.sp` was stopped by hand after 135 s. The pair was not run at 3 ps or at the other corners, and no 1 ps run of it was made, so the pair's correction and model agreement were not measured with the new detector. At fast_cold the lock point deck below cost 157 to 184 s with the options at every step from 1 to 4 ps, so there the step is set by the truncation-error control at the 4.8 GHz edges, and the tighter options only add points.
 
 The `lock_point.sp` deck has no detector. CPU seconds, and the largest clk and fb edge gaps over 9 ns against a 1 ps run with the options:
 
@@ -110,7 +110,7 @@ The deck lines of the loop bench that change are the settling run's `.tran` line
 
 ## Further trials
 
-On scratch copies of the typical settling deck (first 100 ns) and of the typical `lead.sp` (first 14 ns), from the loop bench at commit c22ef71, one ngspice each:
+On scratch copies of the typical settling deck (first 100 ns) and of the typical +50 ps transistor deck (first 14 ns), from the loop bench at commit c22ef71, one ngspice each:
 
 | Deck and variant | Result |
 |---|---|
@@ -118,8 +118,8 @@ On scratch copies of the typical settling deck (first 100 ns) and of the typical
 | settling, the same with `chgtol=1e-15` | stopped at 1.24 ns |
 | settling, the same with `chgtol=1e-16` and the default `trtol` | stopped at 4.57 ns |
 | settling, the same with `chgtol=1e-15 trtol=2`, 8 ps | stopped at 87.8 ns |
-| `lead.sp`, 2 ps, `reltol=1e-2 vntol=1e-4 abstol=1e-9` | 23% less CPU, but the fb edges moved by 0.4, 0.7, 1.1 and 1.4 ps over the first four, a drift of about 0.35 ps a cycle that would reach the half sum |
-| `lead.sp`, 2 ps, `reltol=3e-3` | no less CPU, fb edges within 0.06 ps |
+| +50 ps transistor deck, 2 ps, `reltol=1e-2 vntol=1e-4 abstol=1e-9` | 23% less CPU, but the fb edges moved by 0.4, 0.7, 1.1 and 1.4 ps over the first four, a drift of about 0.35 ps a cycle that would reach the half sum |
+| +50 ps transistor deck, 2 ps, `reltol=3e-3` | no less CPU, fb edges within 0.06 ps |
 
 Only the pair of options named above runs the settling deck at a larger step, and neither tolerance saves CPU in the whole-loop decks.
 
@@ -139,7 +139,7 @@ The 5 ps typical figure is from the clean-clone CI run pinned to two cores, the 
 
 ## Runs
 
-- Bench runs: `signoff sim signoff/altone.toml loop --corner NAME` with `ALTONE_SPICE_JOBS=1` at commit a9dbffd, stopped once `lead.sp` and `trail.sp` were written. The settling figures equal those of the CI run at 3c061a8 at every corner.
+- Bench runs: `signoff sim signoff/altone.toml loop --corner NAME` with `ALTONE_SPICE_JOBS=1` at commit a9dbffd, stopped once the transistor deck and `trail.sp` were written. The settling figures equal those of the CI run at 3c061a8 at every corner.
 - Scratch runs: copies of those decks with the detector, the options and the largest step changed, one ngspice each, three side by side. CPU time from `time`, user plus system.
 - Detector deck: the detector with the four steering devices of the pump as load, ideal 20 ps edges on ref and fb 100 ps apart, 8 ns.
 - `signoff sim signoff/altone.toml pfdcp --corner NAME` with the new detector in `blocks/pfd.sp`.

@@ -16,4 +16,4 @@ The change was reverted, and every pin keeps its own tie cell. The same slow_hot
 
 ## Runs
 
-`signoff sim signoff/altone.toml loop` at typical, slow_hot and fast_cold with the shared ties (scratch, schematic), and the slow_hot `lead.sp` of that run with the ties put back by hand, run alone in ngspice.
+`signoff sim signoff/altone.toml loop` at typical, slow_hot and fast_cold with the shared ties (scratch, schematic), and the slow_hot the transistor deck of that run with the ties put back by hand, run alone in ngspice.

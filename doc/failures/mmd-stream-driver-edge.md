@@ -54,4 +54,4 @@ The two other divider benches share the deck procedures and changed with them:
 | `mmd` cpu_s before, after | 167.5, 163.7 | 154.1, 153.4 | 252.5, 247.3 |
 | `mmd_steady` cpu_s before, after | 34.3, 33.7 | 30.7, 30.6 | 51.3, 47.4 |
 
-Both give the same counts_checked, miscounts, transitions_missing, steady_missing, played_missing, step_retries and `delay_ps` before and after at every corner. At typical `first_fb_periods` went from 20.984 to 20.969 in both, because the time points of the power-up run differ. In `mmd_steady` the first fb edge comes 0.4 ps later and the lead period read from `clk` is 0.08 ps longer. That edge ends the power-up count, which is not checked, and the later fb edges are the same to 0.01 ps. `mmd_steady` at fast_cold gives `fb_high_min_periods` 4.0089 against 4.0086.
+Both give the same counts_checked, miscounts, transitions_missing, steady_missing, played_missing, step_retries and `delay_ps` before and after at every corner. At typical `first_fb_periods` went from 20.984 to 20.969 in both, because the time points of the power-up run differ. In `mmd_steady` the first fb edge comes 0.4 ps later and the first period read from `clk` is 0.08 ps longer. That edge ends the power-up count, which is not checked, and the later fb edges are the same to 0.01 ps. `mmd_steady` at fast_cold gives `fb_high_min_periods` 4.0089 against 4.0086.
