@@ -121,3 +121,7 @@ The clean-clone `.ci/run` at 69a6097 (the matched bias and coarse step build wit
 
 The loop's settling runs took 871.6, 1062.3 and 548.1 CPU-s, its transistor runs 485.4, 509.8 and 438.9 and its whole-oscillator points 268.8, 238.5 and 305.7. Decks of the same size took up to a quarter less CPU than in the earlier runs of this build (the settling run at typical 871.6 CPU-s for 578.6 ns against 1036 for 579.5 ns at d6d3907, the logic bench 144.6 against 196.4 at d9cb287), so part of the fall from 228.0 CPU-minutes is the host. The run is within the 2-core machine's 120 minutes, but not within the 85 minutes that would leave the plan's room for the corrector and the flow, and the loop, the oscillator benches, `pfdcp` and the logic benches are over their lines (`ci_cpu_budget` in `signoff/pending`).
 
+
+## Run at e0612ea
+
+The clean-clone `.ci/run` at e0612ea (69a6097 with the transistor deck renamed `step_run` and later notes) ran pinned to cores 0 and 1 with an empty HOME, the shared folder beside it and no other simulation on the machine. Its unit tests passed (503 in 3.5 minutes) and its spec step met 43 of 47 items in 80.8 minutes, printing the same loop figures as the run at 69a6097 at every corner. The loop bench took 1571.5, 1809.8 and 1635.7 CPU-s at typical, slow_hot and fast_cold (83.6 CPU-minutes), `model` 14.8, `osc` 9.8 with `osc_steps` 9.5, `pfdcp` 10.7, the divider benches 23.2, `pump` 2.0 and `logic` 3.1 CPU-minutes.
