@@ -124,4 +124,4 @@ The loop's settling runs took 871.6, 1062.3 and 548.1 CPU-s, its transistor runs
 
 ## Run at e0612ea
 
-The clean-clone `.ci/run` at e0612ea (69a6097 with the transistor deck renamed `step_run` and later notes) ran pinned to cores 0 and 1 with an empty HOME, the shared folder beside it and no other simulation on the machine. Its unit tests passed (503 in 3.5 minutes) and its spec step met 43 of 47 items in 80.8 minutes, printing the same loop figures as the run at 69a6097 at every corner. The loop bench took 1571.5, 1809.8 and 1635.7 CPU-s at typical, slow_hot and fast_cold (83.6 CPU-minutes), `model` 14.8, `osc` 9.8 with `osc_steps` 9.5, `pfdcp` 10.7, the divider benches 23.2, `pump` 2.0 and `logic` 3.1 CPU-minutes.
+The clean-clone `.ci/run` at e0612ea (69a6097 with the transistor deck renamed `step_run` and later notes) ran pinned to cores 0 and 1 with an empty HOME, the shared folder beside it and no other simulation on the machine. Its unit tests passed (503 in 3.5 minutes) and its spec step met 43 of 47 items in 80.8 minutes, printing the same loop figures as the run at 69a6097 at every corner. The loop bench took 1571.5, 1809.8 and 1635.7 CPU-s at typical, slow_hot and fast_cold (83.6 CPU-minutes), `model` 14.8, `osc` 9.8 with `osc_steps` 9.5, `pfdcp` 10.7, the divider benches 23.2, `pump` 2.0 and `logic` 3.1 CPU-minutes. The three faults were caught in 14.8 minutes. The run ended SIGNOFF OPEN with rc 0 in 99.7 minutes of wall time and 176.7 CPU-minutes, within 100 minutes but not within the 85 of the plan, and with the loop, the oscillator benches and `model` over their lines (`ci_cpu_budget` in `signoff/pending`). The same decks took up to 12% more CPU than in the run at 69a6097, which is the host.
