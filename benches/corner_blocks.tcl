@@ -141,7 +141,8 @@ proc header_load {vctrl_node vbh_node ring_load} {
 # its own, so that its current and virtual supply can stand for it in other decks. With vbh given,
 # a source holds the header gate and the bias drives a dummy node.
 proc ring_point_deck {band vctrl {vbh ""} {stop 3n}} {
-    global supplies vdd
+    global supplies vdd ring_point_edges
+    lassign $ring_point_edges first last
     set half [expr {$vdd / 2}]
     set bias_vbh [expr {$vbh eq "" ? "vbh" : "vbh_bias"}]
     set hold [expr {$vbh eq "" ? "" : "vvbh vbh 0 $vbh"}]
@@ -170,9 +171,9 @@ cclk_load clk vss 1f
 .tran 1p $stop 0 @MAXSTEP@
 .control
 run
-meas tran clk_first when v(clk)=$half rise=4
-meas tran clk_last when v(clk)=$half rise=12
-let frequency_hz = 8/(clk_last-clk_first)
+meas tran clk_first when v(clk)=$half rise=$first
+meas tran clk_last when v(clk)=$half rise=$last
+let frequency_hz = [expr {$last - $first}]/(clk_last-clk_first)
 meas tran vco_current avg i(vvco) from=clk_first to=clk_last
 meas tran vv_average avg v(xvco.xring.vv) from=clk_first to=clk_last
 print frequency_hz vco_current vv_average
@@ -185,12 +186,16 @@ print frequency_hz vco_current vv_average
 # The twelfth rising edge of clk comes 11.39 to 11.46 periods after the start at every corner, and
 # the run up to it does not depend on where the run stops. Points expected near a known frequency
 # (within 5%) therefore stop 12 periods of 95% of it after the start, and a point whose twelfth edge
-# does not come by then runs again for the full 3 ns.
+# does not come by then runs again for the full 3 ns. A bench that needs less precision measures
+# between earlier edges (ring_point_edges) and stops in proportion.
 set ring_runs 0
 set band_points {}
+set ring_point_edges {4 12}
 proc ring_points {points {near ""}} {
-    global dir ring_runs band_points
-    set stop [expr {$near eq "" ? "3n" : [format %.4e [expr {min(3e-9, 12 / (0.95 * $near))}]]}]
+    global dir ring_runs band_points ring_point_edges
+    set last [lindex $ring_point_edges 1]
+    set full [format %.4e [expr {3e-9 * $last / 12}]]
+    set stop [expr {$near eq "" ? $full : [format %.4e [expr {min($full, $last / (0.95 * $near))}]]}]
     set runs {}
     foreach point $points {
         incr ring_runs
@@ -206,12 +211,12 @@ proc ring_points {points {near ""}} {
             lappend texts [dict get $result text]
             continue
         }
-        if {$stop eq "3n"} {
+        if {$stop eq $full} {
             error [dict get $result message]
         }
         lassign $point band vctrl vbh
-        spice_say "[file tail $deck] stopped before its twelfth edge at $stop s, run again for 3 ns"
-        write_file $deck [ring_point_deck $band $vctrl $vbh]
+        spice_say "[file tail $deck] stopped before its last edge at $stop s, run again for $full s"
+        write_file $deck [ring_point_deck $band $vctrl $vbh $full]
         lappend texts ""
         lappend again [llength $texts] $deck
     }

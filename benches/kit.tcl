@@ -133,3 +133,29 @@ proc kit_schematic_cells {target cells} {
     }
     write_file $target "[join $lines "\n"]\n"
 }
+
+# Several kit cells side by side with their inputs and outputs joined, as one cell of name whose
+# fins and net capacitances are count times the lumped cell's. Equal cells with equal inputs switch
+# alike, so this loads a net as they would at a fraction of their CPU time.
+proc ganged_cell {text name count} {
+    set out {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            lset words 1 $name
+        } elseif {[string match n* $first]} {
+            set index [lsearch -regexp $words {^nfin=}]
+            if {$index < 0} {
+                error "kit device [lindex $words 0] has no fin count"
+            }
+            lset words $index "nfin=[expr {$count * [string range [lindex $words $index] 5 end]}]"
+        } elseif {[string match c* $first]} {
+            lset words 3 [format %.5g [expr {$count * [farads [lindex $words 3]]}]]
+        } elseif {$first ne ".ends" && $first ne ""} {
+            error "kit line not read: $line"
+        }
+        lappend out [join $words]
+    }
+    return [join $out "\n"]
+}

@@ -28,6 +28,7 @@ foreach name {icp header} {
 # CODES AND CALIBRATION
 set figures [pump_checks $dir $header $netlist $kit]
 puts "mismatch_pct = [format %.2f [dict get $figures mismatch_pct]]"
+puts "step_error_pct = [format %.2f [dict get $figures step_error_pct]]"
 puts "offset_step_mv = [format %.3f [dict get $figures offset_step_mv]]"
 puts "step_mv = [format %.2f [dict get $figures step_mv]]"
 puts "settle_ns = [format %.1f [dict get $figures settle_ns]]"

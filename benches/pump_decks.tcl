@@ -165,7 +165,7 @@ proc pump_checks {dir header netlist kit} {
         [file join $dir pump_currents.log] [file join $dir match.txt] \
         [file join $dir pump_calibration.log] [file join $dir settle.txt] $step]
     set figures [dict create]
-    foreach name {mismatch_pct offset_step_mv step_mv settle_ns} {
+    foreach name {mismatch_pct step_error_pct offset_step_mv step_mv settle_ns} {
         dict set figures $name [log_value $output $name]
     }
     if {![regexp -line {^icp_ua = (.+)$} $output -> currents] || [llength $currents] != 16} {

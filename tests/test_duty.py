@@ -123,3 +123,89 @@ def test_command_fails_on_a_garbled_file(tmp_path):
 def test_command_fails_on_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         duty.main([str(tmp_path / "absent.txt"), "v(out)", "--level", "0.35"])
+
+
+# WINDOWS
+
+def test_mean_level_of_a_clock_follows_its_duty():
+    time, volts = clock(0.40, edge=1e-12, step=0.05e-12)
+    duty_pct, mean = duty.window(time, volts, 0.35, 3 * PERIOD, 12 * PERIOD)
+    assert duty_pct == pytest.approx(40.0, abs=0.02)
+    assert mean == pytest.approx(0.7 * 0.40, abs=0.7 * 0.002)
+
+
+def test_each_window_reads_its_own_duty():
+    early, low = clock(0.45, edge=1e-12, step=0.05e-12)
+    _, high = clock(0.55, edge=1e-12, step=0.05e-12)
+    volts = np.where(early < 10.25 * PERIOD, low, high)
+    first = duty.window(early, volts, 0.35, 1 * PERIOD, 9.5 * PERIOD)
+    second = duty.window(early, volts, 0.35, 11 * PERIOD, 19.5 * PERIOD)
+    assert first[0] == pytest.approx(45.0, abs=0.02)
+    assert second[0] == pytest.approx(55.0, abs=0.02)
+    assert second[1] - first[1] == pytest.approx(0.7 * 0.10, abs=0.7 * 0.002)
+
+
+def test_mean_level_of_a_ramp_is_its_middle():
+    time = np.linspace(0, 1, 11)
+    assert duty.mean_level(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_window_with_one_rising_edge_fails():
+    time, volts = clock(0.5)
+    with pytest.raises(MeasureError):
+        duty.window(time, volts, 0.35, 2.1 * PERIOD, 2.9 * PERIOD)
+
+
+def test_mean_level_outside_the_waveform_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        duty.mean_level(time, time, 0.5, 1.5)
+
+
+def test_command_prints_each_window(tmp_path, capsys):
+    early, low = clock(0.45, edge=1e-12, step=0.05e-12)
+    _, high = clock(0.55, edge=1e-12, step=0.05e-12)
+    volts = np.where(early < 10.25 * PERIOD, low, high)
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.column_stack([early, volts]))
+    duty.main([str(path), "v(out)", "--level", "0.35", "--window", "c0", f"{PERIOD}", f"{9.5 * PERIOD}",
+               "--window", "c1", f"{11 * PERIOD}", f"{19.5 * PERIOD}"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["c0_duty_pct"]) == pytest.approx(45.0, abs=0.02)
+    assert float(printed["c1_duty_pct"]) == pytest.approx(55.0, abs=0.02)
+    assert float(printed["c1_mean_v"]) > float(printed["c0_mean_v"])
+
+
+def test_peak_to_peak_of_a_sine_over_one_period():
+    time = np.linspace(0, 4e-9, 40001)
+    volts = 0.35 + 0.5e-3 * np.sin(2 * np.pi * time / 1e-9)
+    assert duty.peak_to_peak(time, volts, 1e-9, 2e-9) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_command_prints_the_ripple_of_a_second_signal(tmp_path, capsys):
+    time, volts = clock(0.5, edge=1e-12, step=0.05e-12)
+    ripple = 0.35 + 0.2e-3 * np.sin(2 * np.pi * time / PERIOD)
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.column_stack([time, volts, time, ripple]))
+    duty.main([str(path), "v(out)", "v(sense)", "--level", "0.35", "--ripple", "v(sense)",
+               "--window", "c0", f"{2 * PERIOD}", f"{9.5 * PERIOD}"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["c0_ripple_v"]) == pytest.approx(0.4e-3, rel=0.01)
+
+
+def test_ripple_of_a_signal_not_read_fails(tmp_path):
+    time, volts = clock(0.5)
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.column_stack([time, volts]))
+    with pytest.raises(MeasureError):
+        duty.main([str(path), "v(out)", "--level", "0.35", "--ripple", "v(sense)", "--window", "c0", "0", f"{9 * PERIOD}"])
+
+
+def test_command_prints_only_the_signal_asked_for(tmp_path, capsys):
+    time, volts = clock(0.47)
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.column_stack([time, volts, time, 0.7 - volts, time, 0.35 + 0 * volts]))
+    duty.main([str(path), "v(out)", "v(clk)", "v(sense)", "--level", "0.35", "--only", "v(clk)"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert set(printed) == {"v(clk)_duty_pct", "v(clk)_period_ps"}
+    assert float(printed["v(clk)_duty_pct"]) == pytest.approx(53.0, abs=0.01)

@@ -118,6 +118,36 @@ def test_figures_from_written_files(tmp_path):
     assert result["offset_step_mv"] == pytest.approx(0.8)
     assert result["step_mv"] == pytest.approx(120.8)
     assert result["settle_ns"] == pytest.approx(40 * np.log(120), rel=0.01)
+    assert result["step_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# CODE STEPS
+
+def test_even_steps_have_no_error():
+    assert pump.step_error_pct(15 + 5 * np.arange(16)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_one_uneven_step_is_found_either_way():
+    currents = 15 + 5 * np.arange(16.0)
+    currents[8:] += 2.5
+    mean = (currents[-1] - currents[0]) / 15
+    assert pump.step_error_pct(currents) == pytest.approx((7.5 / mean - 1) * 100)
+    assert pump.step_error_pct(200 - currents[::-1]) == pytest.approx((7.5 / mean - 1) * 100)
+
+
+def test_a_segment_on_the_wrong_bit_is_far_off():
+    codes = np.arange(16)
+    wrong = 15 + 5 * ((codes & 3) + 12 * ((codes >> 2) & 1))
+    assert pump.step_error_pct(wrong) > 50
+
+
+def test_falling_or_garbled_table_fails():
+    with pytest.raises(pump.PumpError):
+        pump.step_error_pct(100 - 5 * np.arange(16))
+    with pytest.raises(pump.PumpError):
+        pump.step_error_pct([15, np.nan, 25, 30])
+    with pytest.raises(pump.PumpError):
+        pump.step_error_pct([15, 20])
 
 
 # TCL LIBRARY

@@ -40,6 +40,17 @@ def code_currents(sink, source):
     return (sink + source) / 2 * 1e6
 
 
+def step_error_pct(icp_ua):
+    """Largest departure of a step between adjacent codes from the mean step, in percent of it."""
+    steps = np.diff(np.asarray(icp_ua, dtype=float))
+    if steps.size < 2 or not np.all(np.isfinite(steps)):
+        raise PumpError("expected finite currents of three codes or more")
+    mean = steps.mean()
+    if mean <= 0:
+        raise PumpError("the pump current does not rise with the code")
+    return float(np.max(np.abs(steps / mean - 1)) * 100)
+
+
 # AMPLIFIER OFFSET
 
 def offset_step_mv(offset_high, offset_low):
@@ -155,9 +166,11 @@ def figures(currents_log, match_sweep, calibration_log, settle_wave, step_time):
     vctrl_high = one_value(calibration_log, "vctrl_kv0")
     vctrl_low = one_value(calibration_log, "vctrl_kv1")
     time, (vctrl,) = read_columns(settle_wave, 1)
+    icp_ua = code_currents(code_sink, code_source)
     return {
         "mismatch_pct": match_pct(volts, sink, source),
-        "icp_ua": code_currents(code_sink, code_source).tolist(),
+        "icp_ua": icp_ua.tolist(),
+        "step_error_pct": step_error_pct(icp_ua),
         "offset_step_mv": offset_step_mv(offset_high, offset_low),
         "step_mv": (vctrl_high - vctrl_low) * 1e3,
         "settle_ns": settle_time(time, vctrl, step_time) * 1e9,
