@@ -52,9 +52,9 @@ proc code_levels {code} {
 # than the mid code is set 10 ps after the start, so that Newton starts from the mid code's
 # operating point, which gmin stepping would otherwise have to find at twice the CPU time. A recorded
 # clock of period T rises at every multiple of T, so each code of a staircase is set a quarter of
-# a period before a rising edge and measured over the second period after that edge. The trim node
-# does not reach the rails within a half period, so the first period after a change still carries
-# the old code (0.3 % of duty at typical).
+# a period before a rising edge and measured over the second period after that edge, and the first
+# code over the fourth period after the start. The trim node does not reach the rails within a half
+# period, so the first period after a change still carries the old code (0.3 % of duty at typical).
 proc schedule {clock count} {
     global ring_settle clock_period
     if {$clock eq "ring"} {
@@ -69,7 +69,7 @@ proc schedule {clock count} {
     set changes {}
     set windows {}
     for {set index 0} {$index < $count} {incr index} {
-        set start [expr {(1 + 3 * $index) * $period}]
+        set start [expr {(3 + 3 * $index) * $period}]
         if {$index} {
             lappend changes [expr {$start - 1.25 * $period}]
         }

@@ -14,4 +14,4 @@ A 1-fin inverter now buffers each latch node, and a NOR SR latch takes the buffe
 
 ## Runs
 
-`resolution.sp` of `benches/dcc_check.tcl` at typical, and the decision runs `up2_swap0.sp` and `up3_swap1.sp` of the same bench.
+`resolution.sp` of the first hand-run corrector check at typical (that driver has since given way to the `dcc` bench), and the decision runs `up2_swap0.sp` and `up3_swap1.sp` of the same check.
