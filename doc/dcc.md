@@ -22,7 +22,7 @@ The buffer has four inverting stages, so `out` is in phase with `in`:
 
 The output rise and fall times are matched on purpose. The sense filter measures the average of `out`, not its crossing times, so unequal edges would appear as a duty error that the trim cannot see. With the first 10-fin output stage (21 ps rise, 17 ps fall) the average read 0.7 % of duty below the crossing duty at typical, and with the present sizes it reads 0.16 % below.
 
-The trim stage is an SLVT inverter (16 fins NMOS, 19 fins PMOS) with binary-weighted legs beside it. Each leg is a data device driven by the input stage in series with a switch device driven by one code bit, weighted 1, 2, 4 and 8 fins. The pull-up legs are switched by `code_up<3:0>` through small inverters inside the cell, and the pull-down legs by `code_dn<3:0>` directly. The trim node carries a MOS capacitor of 800 fins on each rail. That capacitance is what turns a change of a few percent in drive strength into a shift of about a picosecond in the crossing time. MOS gate capacitance was chosen over an ideal capacitor because an ideal one is scaled up at the slow corner and down at the fast corner, which widens the spread of the trim step.
+The trim stage is an SLVT inverter (16 fins NMOS, 19 fins PMOS) with binary-weighted legs beside it. Each leg is an RVT data device driven by the input stage in series with an RVT switch device driven by one code bit, weighted 1, 2, 4 and 8 fins. RVT legs lose more of their drive than the SLVT main devices at slow and hot, which offsets part of the slower trim edge there. With SLVT legs the step next to the mid code was 1.43 % at slow_hot, and one seed of the `dcc` bench trimmed to 48.90 % (failure note "Corrector trim step at slow_hot"); with RVT legs it is 0.91 %. The pull-up legs are switched by `code_up<3:0>` through small inverters inside the cell, and the pull-down legs by `code_dn<3:0>` directly. The trim node carries a MOS capacitor of 800 fins on each rail. That capacitance is what turns a change of a few percent in drive strength into a shift of about a picosecond in the crossing time. MOS gate capacitance was chosen over an ideal capacitor because an ideal one is scaled up at the slow corner and down at the fast corner, which widens the spread of the trim step.
 
 A stronger pull-up makes the trim node rise earlier, and after two more inversions `out` rises earlier and its duty cycle grows. The legs sum to about half of the main devices, which keeps the steps within a factor of three of each other across a direction.
 
@@ -61,44 +61,44 @@ In the corrector `outp` (`cmpp`) is high when the duty cycle of `out` is above 5
 
 ## Verification
 
-`benches/dcc_check.tcl` is a plain Tcl driver of ngspice. It runs under signoff as a command bench with `cell = ["dcc_buf", "dcc_sense", "strongarm"]`, or by hand from the project root as `tclsh benches/dcc_check.tcl typical` (or `slow_hot`, `fast_cold`), in which case it reads the corner from the locked limits and works in `build/dcc_check/CORNER/`.
+The `dcc` bench (`benches/dcc.tcl`, run by signoff at every corner with `cell = ["ring", "loadbank", "ringbuf", "bias", "dcc_buf", "dcc_sense", "strongarm"]`) signs off the corrector with the logic's own trim over eight fixed threshold-mismatch seeds. Each seed draws the thresholds of every device of the bias, the oscillator (ring, load banks, buffer) and the corrector, keyed by instance path. The bench runs as follows:
 
-The testbench drives the corrector as the loop will. A 4.8 GHz pulse source with 15 ps edges and 47 % duty passes through an INVx1 and an INVx2 to `in`. Every code bit, `swap` and `cmpclk` come through kit inverters. Eight DFFHQNx1 cells with D held low have their clock pins on `out`, on a supply of their own, beside a 10 fF capacitor, so the corrector supply is measured alone.
+1. The band search at vmid and one secant step give the band and vctrl for 4.8 GHz without mismatch.
+2. The oscillator drives the corrector at the mid code, once without mismatch and once for each seed. Every code bit, `swap` and `cmpclk` come through kit inverters, and `out` carries the serializer's eight DFFHQNx1 clock pins (as one cell eight times as wide, which loads `out` alike at an eighth of the CPU) and 10 fF. The duty of `out` in this run is the seed's untrimmed duty, and the last period of the ring buffer's output is recorded.
+3. The comparator of each seed, behind copies of its input networks, is bisected to 0.3 mV for the value of `sense` less `ref` at which it turns high, with `swap` low and high.
+4. The recorded period drives the corrector over a staircase of codes. Each seed's first staircase holds the two codes on either side of where each threshold crosses the nominal staircase moved to the seed's own mid-code level. The decisions at codes not measured follow from their measured neighbours, and a code that leaves a decision open runs in a further staircase. The sensed level is the mean of `out` over a whole period, which is what the filter settles to.
+5. `rtl/dcc_trim.sv` runs in Icarus (`tb/dcc_trim_tb.sv`) against the comparator decisions at all 31 codes, with both searches and the mean as in the logic.
+6. The oscillator drives the corrector once more at the applied code, with the sense filter started at the staircase's level there. The duty of `out` at vdd/2 in this run is the trimmed duty, and the swing of `sense` over its last period is the ripple.
 
-The bench runs the 31 codes for 5 cycles after 0.55 ns, measures the duty of `out` with `altone.duty`, and then holds the two codes nearest 50.5 % and 49.5 % while the comparator fires once with `swap` low and once with `swap` high. In those runs the filter starts from the average that the measured duty predicts. The decision is correct when `cmpp` is above `cmpn` exactly when the measured duty is above 50 %.
+The bench prints the untrimmed and trimmed duty of every seed and of the worst seed (the farthest from 50 %), the trim code, the ripple and the number of seeds whose search ends one-sided. The sense filter starts near the mean of `out` in every deck, because it loads `out` through 40 k and from a rail would move the duty by 0.4 %. The recorded clock is played back through an ideal source, which the corrector's input stage sees exactly as it saw the buffer, because no code moves that stage.
 
 ## Results
 
-All figures are from the schematic (transistors and ideal passives) in `benches/dcc_check.tcl`, one run of the whole bench at each corner. The input is the 47 % source through the kit inverter chain, and the code runs through kit inverters into the level `dcc`.
+From the `dcc` bench on the schematic, one run at each corner at commit 2adbf1d (scratch runs, bench and blocks as committed), eight seeds.
 
-| Figure | typical | slow_hot | fast_cold |
-|---|---|---|---|
-| Duty of `in` (%) | 47.48 | 47.99 | 47.25 |
-| Duty of `out` at the mid code (%) | 48.83 | 45.57 | 50.10 |
-| Duty at t = -15 and t = +15 (%) | 40.91, 56.72 | 35.07, 58.85 | 43.35, 55.64 |
-| Trim range down, up (%) | 7.92, 7.89 | 10.50, 13.29 | 6.75, 5.53 |
-| Mean step (%) | 0.53 | 0.79 | 0.41 |
-| Largest step (%) | 0.90 | 1.37 | 0.74 |
-| Monotonic over all 31 codes | yes | yes | yes |
-| Corrector power at the mid code (mW) | 0.223 | 0.170 | 0.294 |
-| Sense slope (mV per % of duty) | 6.94 | 6.55 | 7.30 |
-| Duty at which `sense` equals `ref` (%) | 50.20 | 50.55 | 50.03 |
-| Ripple on `sense`, peak to peak (mV) | 0.44 | 0.40 | 0.69 |
-| Decisions right near 50 % (swap low and high) | 4 of 4 | 4 of 4 | 4 of 4 |
-| Duty held in those decisions (%) | 50.43, 49.66 | 50.54, 49.41 | 50.67, 49.37 |
-| Comparator alone at 300 uV, decisions right | 8 of 8 | 8 of 8 | 8 of 8 |
-| Comparator settling after `clk` rises (ps) | 50 | 69 | 37 |
-| CPU time of the bench (s) | 1335 | 1151 | 1215 |
+| Figure | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| band, vctrl (V), frequency (GHz) | 6, 0.2911, 4.804 | 3, 0.2956, 4.804 | 7, 0.3181, 4.801 | |
+| ring buffer output duty, no mismatch (%) | 49.62 | 50.33 | 48.93 | |
+| duty at the mid code, no mismatch (%) | 51.76 | 49.50 | 52.16 | |
+| duty at t = -15 and t = +15, no mismatch (%) | 45.40, 57.29 | 41.08, 58.98 | 46.73, 56.19 | |
+| corrector power at the mid code (mW) | 0.223 | 0.171 | 0.294 | |
+| comparator thresholds over the seeds, direct and swapped (mV) | -10.5 to 9.2 | -10.5 to 11.7 | -10.5 to 9.2 | |
+| mean of the two thresholds over the seeds (mV) | -2.3 to 0.6 | -2.0 to 0.6 | -2.3 to 0.5 | |
+| untrimmed duty over the seeds (%) | 50.69 to 53.30 | 47.92 to 51.58 | 51.22 to 53.48 | reported |
+| search end codes over the seeds | -9 to -1 | -4 to 3 | -11 to -2 | within -15 to 15 |
+| applied code over the seeds | -6 to -1 | -2 to 2 | -8 to -3 | |
+| trimmed duty over the seeds (%) | 49.42 to 50.28 | 49.58 to 50.16 | 49.56 to 50.05 | 48 to 52 |
+| seeds with a one-sided search | 0 | 0 | 0 | 0 (own row) |
+| ripple on `sense`, largest (mV peak to peak) | 0.80 | 0.68 | 0.87 | |
+| CPU of the bench (s) | 279.6 | 190.5 | 275.9 | |
 
-The steps are largest next to the mid code and shrink toward the ends of each direction, because each added leg changes the drive by a smaller fraction. The power is that of the corrector supply alone, with the flip-flop loads on their own supply, and is well inside the 1.6 mW budget.
-
-The duty at which `sense` equals `ref` is where the closed trim will settle before the swap average. It sits up to 0.6 % above 50 % because the sensed average and the crossing duty differ slightly when the rising and falling edges of `out` are not mirror images. It includes a filter that has not fully settled in the decision runs, where `sense` still moves by 0.6 to 1.0 mV between two windows 4 ns apart at the moment of the decision.
+The worst trimmed seed lies 0.58 % from 50 %, within half the limit. The thresholds of one seed differ by up to 20 mV between the two states of `swap` (about 3 % of duty at 6.9 mV a percent), and the mean of the two searches takes that out. The mid code's duty sits 1.8 to 2.2 % above 50 % at typical and fast_cold, so most parts trim downward there. The CPU was measured with seven other simulations on the machine.
 
 The device count is 34 for `dcc_buf`, 41 for `strongarm` and none for `dcc_sense`, which holds nine ideal resistors and capacitors.
 
 ## Open points
 
-- The trim step is coarser than 0.5 % near the mid code at typical (0.90 %) and at slow_hot (1.37 %). The range has to cover 5 % at fast_cold, and the same legs then give about 2.4 times the range at slow_hot. A finer step at every corner would need a fifth bit in each direction or a trim element whose effect does not scale with gate delay.
-- The sensed zero lies up to 0.6 % of duty above the crossing duty of 50 %, so it takes up part of the 2 % budget after trim. Matching the output edges more closely would reduce it.
+- The steps are largest next to the mid code and shrink toward the ends of each direction, because each added leg changes the drive by a smaller fraction. A finer step at every corner would need a fifth bit in each direction.
+- The bench's decisions come from the DC level that the filter settles to, with the comparator's threshold measured at DC. The whole closed trim with the RTL in `d_cosim`, which also holds the filter's settling, the ripple at the sampling instant and the comparator's kickback, is a make target run outside CI.
 - The trim search must wait for the sense filter, about 30 ns after each code change.
-- Mismatch and the closed trim loop are left to the signoff bench with the logic.
