@@ -115,15 +115,17 @@ From the `pfdcp` bench, ten fixed mismatch seeds at the lock voltage with the ic
 
 ### Duty-cycle corrector
 
-From `benches/dcc_check.tcl` run by hand at each corner with the first build, schematic, no mismatch. The trim logic is built (`rtl/dcc_trim.sv`), but the `dcc` bench that runs it on measured staircases is not, so no trimmed duty is reported.
+From the `dcc` bench, one run at each corner at commit 2adbf1d (scratch runs, schematic), eight fixed mismatch seeds of the bias, oscillator and corrector. The oscillator drives the corrector, the staircase near each seed's predicted code and its comparator thresholds are measured on transistors, the logic's trim module runs on them in Icarus, and the applied code runs once more on transistors (`doc/dcc.md`).
 
-| Figure | typical | slow_hot | fast_cold |
-|---|---|---|---|
-| untrimmed duty at the mid code (%) | 48.83 | 45.57 | 50.10 |
-| trim range down / up (%) | 7.92 / 7.89 | 10.50 / 13.29 | 6.75 / 5.53 |
-| mean / largest trim step (%) | 0.53 / 0.90 | 0.79 / 1.37 | 0.41 / 0.74 |
-| sensed ripple (mV peak to peak) | 0.44 | 0.40 | 0.69 |
-| corrector power at the mid code (mW) | 0.223 | 0.170 | 0.294 |
+| Figure | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| duty after trim, worst seed (%) | 49.42 | 49.58 | 49.56 | 48 to 52 |
+| duty before trim, worst seed (%) | 53.30 | 47.92 | 53.48 | reported |
+| trim code of the worst trimmed seed | -2 | 2 | -5 | |
+| seeds with a one-sided search | 0 | 0 | 0 | 0 (own row) |
+| sensed ripple, largest (mV peak to peak) | 0.80 | 0.68 | 0.87 | |
+| trim range down / up at the mid code, no mismatch (%) | 6.36 / 5.53 | 8.42 / 9.48 | 5.43 / 4.03 | |
+| corrector power at the mid code (mW) | 0.223 | 0.171 | 0.294 | |
 
 ### Loop model
 
