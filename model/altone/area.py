@@ -21,10 +21,11 @@ KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.cdl"
 KIT_CELL_LEF = "platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"
 
 # MOS capacitor, from benches/gate_capacitance.sp at typical
-# Every capacitor is taken as pmos_slvt gates with 0.3 V across the oxide, the least that the
-# filter's capacitors see with vctrl at 0.40 V, so the density holds for the worst bias.
-CAP_PER_FIN_F = 0.0553e-15
-CAP_DEVICE = "pmos_slvt at 0.3 V"
+# Every capacitor is taken as nmos_lvt gates with 0.3 V across the oxide. Of the kit's four
+# flavours it leaks least there (0.017 pA a fin against 0.67 for pmos_slvt), which keeps the
+# leak of the 15 pF filter capacitor near 6 nA instead of 0.2 uA.
+CAP_PER_FIN_F = 0.0455e-15
+CAP_DEVICE = "nmos_lvt at 0.3 V"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
