@@ -177,6 +177,83 @@ From the `loop` bench (schematic). The settling run has the transistor bias, det
 
 From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 51 cases with 0 failed checks. The gain calibration counts over 512-cycle windows, so one clk4 edge at each end of a count leaves D within 4% at slow_hot (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 65536 samples of each tone, with 72.0 dB (1 MHz) and 84.7 dB (20 MHz) of spurious-free range over those samples.
 
+## Area (estimate)
+
+No block is drawn, so the area is estimated from the schematics. `model/altone/area.py` reads every leaf that the configuration's library names, counts how often the levels place it under `altone`, and adds up its fins and capacitors. The figures below are from the schematic at commit a132b8a (`PYTHONPATH=model build/venv/bin/python -m altone.area signoff/altone.toml` from the project root, with `$PDK_ROOT` and `$FLOW_HOME` set). They are an estimate and include no layout.
+
+| Block | Devices | Fins | Device area (um^2) | Capacitance (pF) | Capacitor area (um^2) | Total (um^2) |
+|---|---|---|---|---|---|---|
+| pfd | 92 | 188 | 1.4 | 0 | 0 | 1.4 |
+| cp | 89 | 4516 | 32.9 | 0.2 | 32.0 | 65.0 |
+| cp_amp | 29 | 520 | 3.8 | 1.5 | 240.3 | 244.1 |
+| lpf | 0 | 0 | 0 | 15.4 | 2467.4 | 2467.4 |
+| ring | 77 | 8136 | 59.3 | 1.0 | 160.2 | 219.5 |
+| loadbank (8 placed) | 32 | 10560 | 77.0 | 4.0 | 640.9 | 717.9 |
+| ringbuf | 12 | 56 | 0.4 | 0 | 0 | 0.4 |
+| div23 (4 placed) | 168 | 252 | 1.8 | 0 | 0 | 1.8 |
+| mmd_ext | 34 | 46 | 0.3 | 0 | 0 | 0.3 |
+| bias | 59 | 3603 | 26.3 | 21.2 | 3396.7 | 3422.9 |
+| dcc_buf | 34 | 1757 | 12.8 | 0 | 0 | 12.8 |
+| dcc_sense | 0 | 0 | 0 | 0.24 | 38.5 | 38.5 |
+| strongarm | 41 | 70 | 0.5 | 0 | 0 | 0.5 |
+| analog blocks | 667 | 29704 | 216.5 | 43.54 | 6976.0 | 7192.5 |
+| logic | not yet: the OpenROAD flow is not built | | | | | |
+
+The arithmetic is as follows.
+
+- One fin under one gate takes one slot of fin pitch by contacted gate pitch, 27 nm by 54 nm, which is 0.001458 um^2. Every device of the blocks has the kit's single gate length and one gate a finger, so it takes nfin x nf x m slots. The script checks both pitches against the kit and stops if either differs. The core site `asap7sc7p5t` in the cell LEF (`$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef`) is 0.054 by 0.270 um, a row of ten fins, and the kit's cell netlist (`$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.cdl`) draws 27 nm of width for every fin.
+- Device area is the slots times 5.0. This factor covers diffusion breaks, dummy gates, the well boundary, taps and local routing. It is the ratio of cell area to fin slots in the kit's INVx1 (0.0437 um^2 for 6 fins) and DFFHQNx1 (0.2916 um^2 for 40 fins), which is 5.0 for both.
+- Every capacitor is taken as a MOS capacitor of nmos_lvt with 0.3 V across the oxide, 0.0455 fF a fin at typical. With the same factor of 5.0 that is 6.24 fF/um^2, so a capacitor C takes C / 0.0455 fF x 0.001458 um^2 x 5.0. The capacitance comes from `benches/gate_capacitance.sp`, a plain deck run from a folder whose `.spiceinit` loads the BSIM-CMG model (scratch run at a132b8a, under 1 s of CPU).
+- Resistors are left out. The kit has no resistor layer or model (its KLayout layer table and its model cards hold FinFETs, wells and metals only), so no sheet resistance can be stated. The 44 resistors add up to 1.88 Mohm, 1.44 Mohm of it in the bias.
+- Wire loads stand for layout parasitics and take no area of their own.
+
+The capacitors make up 97% of the estimate, most of it the loop filter's C1 (15 pF) and the 20 pF on vbh in the bias. The figure therefore rests on the capacitor structure more than on any device.
+
+We chose nmos_lvt because it leaks least at 0.3 V among the kit's four flavours. The deck gives 0.017 pA a fin there, about 6 nA for C1, which is 1 ps of static phase error with the 19.3 uA that typical calibrates to. A pmos_slvt capacitor would be 18% smaller (0.0553 fF a fin) but leaks 0.67 pA a fin, about 0.2 uA for C1 and 30 ps of static phase error. Note that the capacitance of nmos_lvt halves at 0.15 V (0.023 fF a fin), so a filter capacitor with its gate on vctrl would have to be sized for the low end of the window, which the estimate does not include.
+
+Wide kit cells pack their fins closer than INVx1 and DFFHQNx1 (1.92 for INVx13 and 1.83 for BUFx16f), and the large devices and capacitor arrays of the analog blocks come nearer to them. With the mean of those two ratios (1.88) the analog blocks take 2702 um^2. We give 7190 um^2 as the estimate and 2700 um^2 as its low end. Guard rings, matching dummies and the spacing that a drawn analog block needs are in neither figure.
+
+## Temperature drift after calibration
+
+The band search and the gain calibration run once, at the temperature of the start-up. From then on the loop holds 4.8 GHz in the band, coarse step and pump code that they picked, and it follows a change of temperature only by moving vctrl. The control window is 0.15 to 0.40 V (the architecture's Loop section), where the pump's matching and the oscillator's bands are verified. These FinFETs run faster hot, so a warmer ring pushes the lock point toward 0.40 V and a colder one toward 0.15 V.
+
+We ran the `osc` bench at each corner's own temperature and at others, with the corner's transistors, supply and R and C held (`taskset -c 1 signoff sim signoff/altone.toml osc --corner C --at temp=T`), and followed the band that the calibration keeps at the corner. That is band_4g8 of the osc bench, 6, 3 and 7, which are also the bands of the model bench's calibration. The lock point at each temperature is where the parabola through the band's points at 0.15, 0.275 and 0.40 V gives 4.8 GHz. The drift dv/dT = -(df/dT) / Kvco is taken at the lock point toward the nearest run that measured the band at 0.275 V. The window runs out where the band's frequency at 0.40 V rises to 4.8 GHz or its frequency at 0.15 V falls to it. Each edge's frequency is interpolated linearly in temperature between the two runs that bracket the crossing. `model/altone/temperature_window.py` does the arithmetic.
+
+The runs at the corners' own temperatures are those of the CI run at 69a6097. The others are scratch runs at 439b216 and the commits after it, which leave the blocks and the osc bench as they are at 69a6097. All figures are from the schematic. Each run took 175 to 232 CPU-seconds on one core, and at -40 C the typical and slow_hot runs found their operating points only after the bench's retries (op_retries = 4), as the failure note on the operating point at -40 C describes.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| calibration temperature (C) | 25 | 125 | -40 |
+| band kept | 6 | 3 | 7 |
+| lock vctrl after calibration (V) | 0.2791 | 0.3250 | 0.3024 |
+| Kvco at the lock point (GHz/V) | -2.389 | -1.443 | -2.988 |
+| df/dT at the lock point (MHz/K), toward | +2.83, 85 C | +1.11, 85 C | +5.95, 0 C |
+| dv/dT of the lock point (mV/K) | +1.18 | +0.77 | +1.99 |
+| window left on warming (C), edge | 116.4, 0.40 V | not within 125 C | 16.6, 0.40 V |
+| window left on cooling (C), edge | -25.4, 0.15 V | -29.5, 0.15 V | not within -40 C |
+| temperature change absorbed (K) | +91.4 and -50.4 | -154.5 | +56.6 |
+
+The lock point of the kept band at every temperature that was run:
+
+| Temperature (C) | typical, band 6 | slow_hot, band 3 | fast_cold, band 7 |
+|---|---|---|---|
+| -40 | outside, 4.709 GHz at 0.15 V | outside, 4.755 GHz at 0.15 V | 0.3024 V, calibration |
+| -20 | inside, 4.834 GHz at 0.15 V | inside, 4.841 GHz at 0.15 V | |
+| 0 | | | 0.3742 V |
+| 20 | | | outside, 4.821 GHz at 0.40 V |
+| 25 | 0.2791 V, calibration | 0.2388 V | |
+| 50 | | | outside, 4.982 GHz at 0.40 V |
+| 85 | 0.3627 V | 0.3005 V | |
+| 125 | outside, 4.825 GHz at 0.40 V | 0.3250 V, calibration | outside, 5.260 GHz at 0.40 V |
+
+The runs at -20 C did not measure these bands at 0.275 V, so their lock points are known to lie inside the window but are not given.
+
+No corner holds the window over the specified -40 to 125 C. A part calibrated at typical's 25 C keeps it from -25.4 to 116.4 C, one calibrated hot at slow_hot's 125 C down to -29.5 C, and one calibrated cold at fast_cold's -40 C only up to 16.6 C. Carrying dv/dT linearly from the lock point to the edge would give 102, 227 and 49 K. The band's frequency does not move linearly with temperature over such spans, because its temperature coefficient grows as the ring cools (at slow_hot the 0.15 V point moves by -0.3 MHz/K between 125 and 85 C and by 4.3 MHz/K between -20 and -40 C), so the table takes the edges' own frequencies. Note that R and C are ideal and hold their value over temperature, and the supply is held at the corner's.
+
+Nothing acts at the moment the lock point reaches a window edge. The logic does not watch vctrl, so the loop stays locked beyond the edge, where the pump's matching, the static phase error and the spur are not verified, until the pump can no longer move vctrl far enough and feedback edges slip. The lock detector then clears lock once the accumulated count difference exceeds 1, which sets the sticky loss_of_lock. In mission mode the sequencer lowers READY and restarts from PRECHARGE, so the filter is precharged to vmid and the band search, the gain calibration, the lock wait and the 4096-cycle proof run again at the new temperature. The clock is not usable for about 26 us (the lock time in the Loop model section). A second loss of lock before READY ends in FAILED with cal_fail. In test mode the loss is flagged and the sequence is not restarted. Where the transistor loop loses lock beyond the window has not been simulated.
+
+The logic bench's case `mission_slip_restarts_band_search` shows the loss of lock and the restart in mission mode. With the pump stopped and the oscillator 0.5% slow, loss_of_lock rises within 1.4 us (1.013 us in the Logic bench note) and cal rises within 64 cycles, which starts the precharge ahead of the new band search. The Icarus sequence test's case for a 0.5% slip in mission mode follows the restart until READY rises again. Both keep the stand-in's band curve, so no case drives vctrl to a window edge, and none shows a new search that ends in another band after a change of temperature.
+
 ## Open items
 
 The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In the CI run at 69a6097 they are the trimmed duty (the `dcc` bench), the flow and its rows, the oscillator's operating point at -40 C, the crossings of the other blocks, the pump reference and start-up at slow and cold, the shunt on vbh in the loop decks, the oscillator benches' CPU, the model per N, the divider and detector floor and the reference floor, both stated, the noise of the coarse step's gate bus, calibration at low N at fast_cold, the logic's real load on fb, area, the margins with doubled wire loads, the layout fault and the CPU budget.
