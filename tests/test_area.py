@@ -121,6 +121,8 @@ def test_kit_faults_fail():
     cdl, lef = kit()
     with pytest.raises(AreaError, match="a fin"):
         area.density_ratio(cdl, lef, "TESTBADWIDTH_nokit")
+    with pytest.raises(AreaError, match="cannot read"):
+        area.density_ratio(cdl, lef.replace("TESTBADWIDTH", "TESTNOWIDTH"), "TESTNOWIDTH_nokit")
     with pytest.raises(AreaError):
         area.density_ratio(cdl, lef, "MISSING_nokit")
     with pytest.raises(AreaError):

@@ -212,9 +212,11 @@ def kit_cell_fins(cdl_text, cell):
         raise AreaError(f"{cell} not in the kit netlist")
     fins = 0
     for line in match.group(1).splitlines():
-        found = re.search(r"\bw=(\S+).*\bnfin=(\d+)", line, re.I)
-        if not line.strip() or not found:
+        if not line.strip().upper().startswith("M"):
             continue
+        found = re.search(r"\bw=(\S+).*\bnfin=(\d+)", line, re.I)
+        if not found:
+            raise AreaError(f"{cell}: cannot read width and fins of '{line.strip()}'")
         width, count = number(found.group(1)), int(found.group(2))
         if not math.isclose(width / count, FIN_PITCH_UM * 1e-6, rel_tol=1e-3):
             raise AreaError(f"{cell}: {width * 1e9:.0f} nm over {count} fins is not {FIN_PITCH_UM * 1e3:.0f} nm a fin")
