@@ -219,7 +219,7 @@ The band search and the gain calibration run once, at the temperature of the sta
 
 We ran the `osc` bench at each corner's own temperature and at others, with the corner's transistors, supply and R and C held (`taskset -c 1 signoff sim signoff/altone.toml osc --corner C --at temp=T`), and followed the band that the calibration keeps at the corner. That is band_4g8 of the osc bench, 6, 3 and 7, which are also the bands of the model bench's calibration. The lock point at each temperature is where the parabola through the band's points at 0.15, 0.275 and 0.40 V gives 4.8 GHz. The drift dv/dT = -(df/dT) / Kvco is taken at the lock point toward the nearest run that measured the band at 0.275 V. The window runs out where the band's frequency at 0.40 V rises to 4.8 GHz or its frequency at 0.15 V falls to it. Each edge's frequency is interpolated linearly in temperature between the two runs that bracket the crossing. `model/altone/temperature_window.py` does the arithmetic.
 
-The runs at the corners' own temperatures are those of the CI run at 69a6097. The others are scratch runs at 439b216 and the commits after it, which leave the blocks and the osc bench as they are at 69a6097. All figures are from the schematic. Each run took 175 to 232 CPU-seconds on one core, and at -40 C the typical and slow_hot runs found their operating points only after the bench's retries (op_retries = 4), as the failure note on the operating point at -40 C describes.
+The runs at the corners' own temperatures are those of the CI run at 69a6097. The others are scratch runs at 439b216 and the commits after it, which leave the blocks and the osc bench as they are at 69a6097. A scratch run at typical and 25 C at 53ae768 gave every point of the CI run to the last printed digit. All figures are from the schematic. Each run took 175 to 232 CPU-seconds on one core, and at -40 C the typical and slow_hot runs found their operating points only after the bench's retries (op_retries = 4), as the failure note on the operating point at -40 C describes.
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
