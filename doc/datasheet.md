@@ -204,7 +204,7 @@ The arithmetic is as follows.
 - One fin under one gate takes one slot of fin pitch by contacted gate pitch, 27 nm by 54 nm, which is 0.001458 um^2. Every device of the blocks has the kit's single gate length and one gate a finger, so it takes nfin x nf x m slots. The script checks both pitches against the kit and stops if either differs. The core site `asap7sc7p5t` in the cell LEF (`$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef`) is 0.054 by 0.270 um, a row of ten fins, and the kit's cell netlist (`$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.cdl`) draws 27 nm of width for every fin.
 - Device area is the slots times 5.0. This factor covers diffusion breaks, dummy gates, the well boundary, taps and local routing. It is the ratio of cell area to fin slots in the kit's INVx1 (0.0437 um^2 for 6 fins) and DFFHQNx1 (0.2916 um^2 for 40 fins), which is 5.0 for both.
 - Every capacitor is taken as a MOS capacitor of nmos_lvt with 0.3 V across the oxide, 0.0455 fF a fin at typical. With the same factor of 5.0 that is 6.24 fF/um^2, so a capacitor C takes C / 0.0455 fF x 0.001458 um^2 x 5.0. The capacitance comes from `benches/gate_capacitance.sp`, a plain deck run from a folder whose `.spiceinit` loads the BSIM-CMG model (scratch run at a132b8a, under 1 s of CPU).
-- Resistors are left out. The kit has no resistor layer or model (its KLayout layer table and its model cards hold FinFETs, wells and metals only), so no sheet resistance can be stated. The 44 resistors add up to 1.88 Mohm, 1.44 Mohm of it in the bias.
+- Resistors are left out. The kit has no resistor layer or model (neither its KLayout layer table nor its model cards hold a resistor), so no sheet resistance can be stated. The 44 resistors add up to 1.88 Mohm, 1.44 Mohm of it in the bias.
 - Wire loads stand for layout parasitics and take no area of their own.
 
 The capacitors make up 97% of the estimate, most of it the loop filter's C1 (15 pF) and the 20 pF on vbh in the bias. The figure therefore rests on the capacitor structure more than on any device.
