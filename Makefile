@@ -4,7 +4,7 @@ CONFIG := signoff/altone.toml
 LOOP_RUN := build/signoff/altone.sim.loop/spec/loop/typical
 MODEL_RUN := build/signoff/altone.sim.model/spec/model/typical
 
-.PHONY: all venv test lint lock model osc pfdcp signoff clean
+.PHONY: all venv test lint lock lock-corners model osc pfdcp signoff clean
 
 all: test
 
@@ -46,6 +46,29 @@ lock: venv
 	$(call follow,$(LOOP_RUN)/command.log,loop)
 	mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock_typical.png doc/plots/lock_typical.png
+
+# WHOLE TRANSISTOR LOOP AT EVERY CORNER
+# Outside CI. The loop bench runs the whole loop from its presets with a 100 ps step for at least
+# 500 ns, two to three CPU-hours a corner, so the corners run side by side. The bench's time-out of
+# 110 minutes is tripled through a configuration of the target's own. LOCK_CORES pins each corner to
+# one core of the list (LOCK_CORES="5 6 7"). The table reads every corner's record and fails on a
+# missing one, whatever signoff said of the rows that only CI's runs print.
+LOCK_DIR := build/lock_corners
+LOCK_CORNERS := typical slow_hot fast_cold
+LOCK_CORES ?=
+
+lock-corners: venv
+	rm -rf $(LOCK_DIR)
+	mkdir -p $(LOCK_DIR)
+	printf 'include = "$(CONFIG)"\npatience = 3\n' > $(LOCK_DIR)/altone.toml
+	set -- $(LOCK_CORES); pids=""; \
+	for corner in $(LOCK_CORNERS); do \
+	  pin=""; if [ $$# -gt 0 ]; then pin="taskset -c $$1"; shift; fi; \
+	  LOOP_LOCK_CYCLES=151 LOOP_LOCK_STEP=100e-12 $$pin $(SIGNOFF) sim $(LOCK_DIR)/altone.toml loop \
+	    --corner $$corner --out $(LOCK_DIR)/$$corner > $(LOCK_DIR)/$$corner.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || true; done
+	PYTHONPATH=model $(PYTHON) -m altone.lock_corners $(LOCK_DIR) $(LOCK_CORNERS)
 
 # MODEL AT TYPICAL
 model: venv

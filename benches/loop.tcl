@@ -135,6 +135,53 @@ while 1 {
     set vpair $vnext
 }
 
+# TRANSISTOR DECK
+# The whole loop from the lock state, the reference edge leading the first full-count feedback edge
+# by the step. The step is taken about rest, the error at which the loop rests, and the measurement
+# takes that error off again. ref_delay runs from the middle of the source's edge, so the source
+# starts half an edge earlier.
+set half_rise 10e-12
+proc transistor_deck {step rest cycles waves} {
+    global common loop_controls feedback_load counter_load band first_fb_pair ref_delay vpair period half_rise
+    set first_ref [expr {$first_fb_pair - $step - $rest - $ref_delay - $half_rise}]
+    set stop [expr {$first_ref + ($cycles - 0.5) * $period}]
+    return "* Altone transistor loop at a [expr {round($step * 1e12)}] ps step
+$common
+$loop_controls
+$feedback_load
+$counter_load
+.options klu
+[band_drivers $band]
+[reference_lines $first_ref]
+cw_fb fb vss {cwire}
+cw_vctrl vctrl vss {cwire}
+[tie hr0 0]
+[tie hr1 1]
+xtop ref start cal kv0 kv1 b0 b1 b2 b3 hr0 hr1 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
++ code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap
++ clk_out cmpp cmpn fb clk4 vctrl vdd vss altone
+
+* PRESET VOLTAGES
+* dump is left to the operating point, where the amplifier is at its own balance.
+.ic v(xtop.vcp)=$vpair v(xtop.xlpf.zero)=$vpair v(vctrl)=$vpair
+[ring_start xtop.xvco]
+
+* DETECTOR STATE
+* The operating point can leave a detector flip-flop set while fb is high, which holds the pump on
+* until the first reference edge. Clearing both during the operating point starts the run idle.
+.ic v(xtop.xpfd.clearb)=0
+
+.options method=trap
+.save v(ref) v(fb) v(vctrl) i(vpll) v(xtop.clk)
+.tran 1p $stop 0 @MAXSTEP@
+.control
+run
+wrdata $waves v(ref) v(fb) v(vctrl) i(vpll) v(xtop.clk)
+.endc
+.end
+"
+}
+
 # SETTLING RUN LENGTH
 # As long as the model's response to the step needs to settle within 0.5 ps, and 40 cycles more for
 # the lock count.
@@ -142,13 +189,50 @@ set model [run_python $root -m altone.loop_response $icp_measured $kvco $rscale 
 set settle [log_value $model settle_s]
 set settling_stop [expr {1e-9 + $settle + 40 * $period}]
 
+# WHOLE LOOP TO LOCK
+# make lock-corners sets LOOP_LOCK_CYCLES and LOOP_LOCK_STEP, and the bench then runs the whole
+# transistor loop from the preset in place of the settling and ten-cycle runs, whose figures CI
+# prints. The run lasts as long as the settling run would, and at least the cycles asked for. Its
+# step is taken about a zero error, because the loop's rest is the run's own settled error.
+if {[info exists ::env(LOOP_LOCK_CYCLES)]} {
+    set lock_floor $::env(LOOP_LOCK_CYCLES)
+    set lock_step [expr {[info exists ::env(LOOP_LOCK_STEP)] ? $::env(LOOP_LOCK_STEP) : $settling_step}]
+    if {![string is integer -strict $lock_floor] || $lock_floor < 16 || ![string is double -strict $lock_step]
+            || $lock_step == 0} {
+        error "LOOP_LOCK_CYCLES must be a whole number of 16 or more and LOOP_LOCK_STEP a non-zero time in s"
+    }
+    set lock_cycles [expr {max($lock_floor, int(ceil($settle / $period)) + 40)}]
+    write_file lock_run.sp [transistor_deck $lock_step 0 $lock_cycles lock_waves.txt]
+    spice_runs [list [file join $dir lock_run.sp] $pair_steps]
+    set lock [run_python $root -m altone.lock_response lock_waves.txt $vdd $lock_step $preset_drift \
+        $icp_measured $kvco $rscale $cscale lock_record.txt]
+    write_file lock.log "$lock\n"
+
+    puts "lock_points = $lock_points"
+    puts "vctrl_pair_v = [format %.6f $vpair]"
+    puts "preset_drift_ps_per_cycle = [format %.4f [expr {$preset_drift * 1e12}]]"
+    puts "model_settle_ns = [format %.1f [expr {$settle * 1e9}]]"
+    puts "whole_cycles = $lock_cycles"
+    puts "whole_step_ps = [format %.1f [expr {$lock_step * 1e12}]]"
+    foreach line [split $lock \n] {
+        if {[regexp {^\w+ = \S+$} $line]} {
+            puts "whole_$line"
+        }
+    }
+    puts "step_retries = $spice_retries"
+    puts "presets_cpu_s = [format %.1f [expr {[spice_cpu ring_*] + [spice_cpu calibration] + [spice_cpu pump_table]}]]"
+    puts "lock_point_cpu_s = [format %.1f [spice_cpu lock_point*]]"
+    puts "whole_cpu_s = [format %.1f [spice_cpu lock_run]]"
+    puts "cpu_s = [format %.1f [spice_cpu]]"
+    exit 0
+}
+
 # SETTLING RUN
 # Transistor bias, detector, pump, amplifier and filter. The oscillator and divider are a phase
 # integrator fitted at this corner (the frequency measured at the preset voltage, and Kvco),
 # whose feedback edge leaves through the same kit inverters as the reference, 100 ps after the
 # reference edge.
 # The ring's header loads vctrl and vbh, and a resistor draws the ring's measured current from vv.
-set half_rise 10e-12
 write_file settle.sp "* Altone settling run at $corner
 $common
 .options klu
@@ -193,52 +277,7 @@ set settling [run_python $root -m altone.loopcheck settle_waves.txt $vdd $settli
 set static_error [expr {[log_value $settling phase_error_ps] * 1e-12}]
 
 # TRANSISTOR RUN
-# The whole loop from the lock state, the reference edge leading the first full-count feedback edge
-# by the step. The step is taken about the settling run's static error, where the loop rests, and the
-# measurement takes that error off again. ref_delay runs from the middle of the source's edge, so the
-# source starts half an edge earlier.
-proc transistor_deck {step} {
-    global common loop_controls feedback_load counter_load band first_fb_pair ref_delay vpair period transistor_cycles \
-        half_rise static_error
-    set first_ref [expr {$first_fb_pair - $step - $static_error - $ref_delay - $half_rise}]
-    set stop [expr {$first_ref + ($transistor_cycles - 0.5) * $period}]
-    return "* Altone transistor loop at a [expr {round($step * 1e12)}] ps step
-$common
-$loop_controls
-$feedback_load
-$counter_load
-.options klu
-[band_drivers $band]
-[reference_lines $first_ref]
-cw_fb fb vss {cwire}
-cw_vctrl vctrl vss {cwire}
-[tie hr0 0]
-[tie hr1 1]
-xtop ref start cal kv0 kv1 b0 b1 b2 b3 hr0 hr1 icp0 icp1 icp2 icp3 p0 p1 p2 p3 p4
-+ code_up0 code_up1 code_up2 code_up3 code_dn0 code_dn1 code_dn2 code_dn3 cmpclk swap
-+ clk_out cmpp cmpn fb clk4 vctrl vdd vss altone
-
-* PRESET VOLTAGES
-* dump is left to the operating point, where the amplifier is at its own balance.
-.ic v(xtop.vcp)=$vpair v(xtop.xlpf.zero)=$vpair v(vctrl)=$vpair
-[ring_start xtop.xvco]
-
-* DETECTOR STATE
-* The operating point can leave a detector flip-flop set while fb is high, which holds the pump on
-* until the first reference edge. Clearing both during the operating point starts the run idle.
-.ic v(xtop.xpfd.clearb)=0
-
-.options method=trap
-.save v(ref) v(fb) v(vctrl) i(vpll) v(xtop.clk)
-.tran 1p $stop 0 @MAXSTEP@
-.control
-run
-wrdata step_waves.txt v(ref) v(fb) v(vctrl) i(vpll) v(xtop.clk)
-.endc
-.end
-"
-}
-write_file step_run.sp [transistor_deck $transistor_step]
+write_file step_run.sp [transistor_deck $transistor_step $static_error $transistor_cycles step_waves.txt]
 spice_runs [list [file join $dir step_run.sp] $pair_steps]
 
 # FIGURES

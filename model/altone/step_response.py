@@ -34,6 +34,24 @@ def edges(waves, vdd):
     return {name: measure.crossings(waves["time"], waves[name], threshold) for name in ("ref", "fb", "clk")}
 
 
+# RESPONSES
+
+def responses(errors, counts, step, rest_error, drift, icp, kvco, rscale, cscale):
+    """The response (error less the rest error) over the leading cycles that hold one feedback edge, and
+    the model's response to the applied step with the drift, cycle by cycle."""
+    cycles = leading_cycles(counts)
+    if cycles < MIN_CYCLES:
+        raise measure.MeasureError(f"only {cycles} leading cycles hold one feedback edge, {MIN_CYCLES} are needed")
+    response = np.asarray(errors[:cycles], dtype=float) - rest_error
+    first = response[0]
+    if not 0.5 <= first / step <= 1.5:
+        raise measure.MeasureError(f"the first error less the rest error is {first * 1e12:.3g} ps against a "
+                                   f"{step * 1e12:.3g} ps step, so the step was not applied as intended")
+    loop_filter = LoopFilter().scaled(rscale, cscale)
+    model = loop_response.cycle_response(cycles, step, icp, kvco, loop_filter, DIVIDE, REFERENCE, drift=drift)
+    return response, model
+
+
 # FIGURES
 
 def figures(waves, vdd, step, rest_error, drift, icp, kvco, rscale, cscale):
@@ -47,21 +65,10 @@ def figures(waves, vdd, step, rest_error, drift, icp, kvco, rscale, cscale):
         raise measure.MeasureError("the phase step must not be zero, the rest error and the drift must be finite "
                                    "and the filter scales must be positive")
     found = edges(waves, vdd)
-
-    # response over the cycles that hold one feedback edge
     errors, counts = measure.phase_errors(found["ref"], found["fb"], 1 / REFERENCE)
-    cycles = leading_cycles(counts)
-    if cycles < MIN_CYCLES:
-        raise measure.MeasureError(f"only {cycles} leading cycles hold one feedback edge, {MIN_CYCLES} are needed")
-    response = errors[:cycles] - rest_error
+    response, model = responses(errors, counts, step, rest_error, drift, icp, kvco, rscale, cscale)
+    cycles = response.size
     first = response[0]
-    if not 0.5 <= first / step <= 1.5:
-        raise measure.MeasureError(f"the first error less the rest error is {first * 1e12:.3g} ps against a "
-                                   f"{step * 1e12:.3g} ps step, so the step was not applied as intended")
-
-    # model of the applied step and the measured drift, and what is left
-    loop_filter = LoopFilter().scaled(rscale, cscale)
-    model = loop_response.cycle_response(cycles, step, icp, kvco, loop_filter, DIVIDE, REFERENCE, drift=drift)
     residual = response - model
 
     power = measure.average_power(waves["time"], waves["supply"], vdd, found["ref"][0], waves["time"][-1])
