@@ -68,7 +68,10 @@ lock-corners: venv
 	    --corner $$corner --out $(LOCK_DIR)/$$corner > $(LOCK_DIR)/$$corner.txt 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || true; done
-	PYTHONPATH=model $(PYTHON) -m altone.lock_corners $(LOCK_DIR) $(LOCK_CORNERS)
+	PYTHONPATH=model $(PYTHON) -m altone.lock_corners $(LOCK_DIR) $(LOCK_CORNERS) --plot $(LOCK_DIR)/lock_corners.png \
+	  > $(LOCK_DIR)/table.md; status=$$?; cat $(LOCK_DIR)/table.md; exit $$status
+	mkdir -p doc/plots
+	cp $(LOCK_DIR)/lock_corners.png doc/plots/lock_corners.png
 
 # MODEL AT TYPICAL
 model: venv

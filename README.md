@@ -87,6 +87,7 @@ Every bench starts ngspice through one runner (`benches/runner.tcl`), which prin
 | `make test` | builds the Python environment (`build/venv`, pinned packages from `requirements.txt`) and runs the unit tests, the RTL lint among them |
 | `make lint` | Verilator lint, Yosys synthesis (`read_slang`) and an Icarus compile of the logic |
 | `make lock` | runs the loop bench at the typical corner, shows each deck as it starts and ends, and writes `doc/plots/lock_typical.png` |
+| `make lock-corners` | runs the whole transistor loop to lock at the three corners side by side (two to three CPU-hours each, outside CI; `LOCK_CORES="5 6 7"` pins one corner a core), prints a table and writes `doc/plots/lock_corners.png` (design note "Closed loop", section Whole loop at every corner) |
 | `make model` | runs the model bench at the typical corner, shows each deck as it starts and ends, and writes `doc/plots/phase_noise_typical.png` |
 | `make osc`, `make pfdcp` | run the oscillator or the detector-and-pump bench at the typical corner |
 | `make signoff` | runs `signoff run signoff/altone.toml`, every bench at every corner |
