@@ -92,7 +92,7 @@ def plot(path, results):
         axis.set_ylabel(f"{corner}\nerror (ps)")
         axis.grid(True, alpha=0.3)
     axes[0, 0].legend(loc="upper right")
-    axes[0, 0].set_title("Whole transistor loop after a 100 ps step, error less the settled error")
+    axes[0, 0].set_title("Whole transistor loop after the phase step, error less settled error", fontsize=9)
     axes[-1, 0].set_xlabel("time from the first reference edge (ns)")
     figure.tight_layout()
     figure.savefig(path, dpi=60)
