@@ -7,7 +7,7 @@ PERIOD = 1 / 300e6
 CYCLES = 160
 
 
-def write_corner(folder, corner, gap=0.0, edit=None):
+def write_corner(folder, corner, gap=0.0, edit=None, model_rate=0.9):
     run = folder / corner / "spec" / "loop" / corner
     run.mkdir(parents=True)
     figures = {name: index + 0.5 for index, (_, name, _) in enumerate(lock_corners.ROWS)}
@@ -21,7 +21,7 @@ def write_corner(folder, corner, gap=0.0, edit=None):
     # response falls by a tenth a cycle; the model lies gap below it from cycle 30 on
     k = np.arange(CYCLES)
     response = 100e-12 * 0.9 ** k
-    model = response - gap * (k >= 29)
+    model = 100e-12 * model_rate ** k - gap * (k >= 29)
     record = np.column_stack([1e-9 + PERIOD * k, response - 3e-12, response, model])
     if edit == "nan":
         record[50, 3] = np.nan
@@ -39,7 +39,18 @@ def test_table_of_two_corners(tmp_path, capsys):
     assert "| model gap at cycle 10 (ps) | 0.00 | 0.00 |" in printed
     assert "| model gap at cycle 30 (ps) | 0.00 | 2.00 |" in printed
     assert "| model gap at cycle 100 (ps) | 0.00 | 2.00 |" in printed
+    # 100 ps at 0.9 a cycle moves less than 0.5 ps over 16 cycles from cycle 57 on
+    assert "| locked cycles of the model | 103 | 103 |" in printed
     assert (tmp_path / "lock.png").stat().st_size > 1000
+
+
+def test_the_model_count_comes_from_the_model(tmp_path, capsys):
+    write_corner(tmp_path, "typical", model_rate=0.95)
+    lock_corners.main([str(tmp_path), "typical"])
+    printed = capsys.readouterr().out
+    assert "| locked cycles | " in printed
+    # at 0.95 a cycle the model moves less than 0.5 ps over 16 cycles from cycle 100 on
+    assert "| locked cycles of the model | 60 |" in printed
 
 
 def test_a_missing_corner_fails_after_the_table(tmp_path, capsys):

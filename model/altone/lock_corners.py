@@ -66,6 +66,11 @@ def corner_result(folder, corner):
     record = read_record(run / "lock_record.txt")
     for cycle in GAP_CYCLES:
         figures[f"gap_{cycle}"] = (record[cycle - 1, 2] - record[cycle - 1, 3]) * 1e12
+
+    # the model's own count, its response placed about the same rest
+    rest = record[:, 1] - record[:, 2]
+    ones = np.ones(record.shape[0], dtype=int)
+    figures["model_locked_cycles"] = measure.locked_cycles(record[:, 3] + rest, ones, record[0, 3])
     return figures, record
 
 
@@ -73,6 +78,7 @@ def table(results):
     corners = list(results)
     rows = [("| Figure | " + " | ".join(corners) + " |"), "|---" * (len(corners) + 1) + "|"]
     shown = ROWS + [(f"model gap at cycle {cycle} (ps)", f"gap_{cycle}", "{:.2f}") for cycle in GAP_CYCLES]
+    shown.append(("locked cycles of the model", "model_locked_cycles", "{:.0f}"))
     for label, name, style in shown:
         cells = [style.format(results[corner][0][name]) for corner in corners]
         rows.append(f"| {label} | " + " | ".join(cells) + " |")
