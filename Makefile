@@ -4,7 +4,7 @@ CONFIG := signoff/altone.toml
 LOOP_RUN := build/signoff/altone.sim.loop/spec/loop/typical
 MODEL_RUN := build/signoff/altone.sim.model/spec/model/typical
 
-.PHONY: all venv test lint lock model osc pfdcp signoff clean
+.PHONY: all venv test lint lock model osc pfdcp margins signoff clean
 
 all: test
 
@@ -58,6 +58,31 @@ osc: venv
 
 pfdcp: venv
 	$(SIGNOFF) sim $(CONFIG) pfdcp --corner typical
+
+# WIRE MARGINS
+# Every spec bench again with the route load on every local net doubled. Each run keeps its exit
+# code in its own status file, so that a failed run still reaches the table, and the table's script
+# ends non-zero when any run failed. Two runs at a time: make -j2 margins. Delete build/margins to
+# run everything again.
+MARGIN_WIRE := 0.3e-15
+MARGIN_DIR := build/margins
+MARGIN_BENCHES := loop model pfdcp osc osc_steps osc_fastest mmd mmd_steady mmd_stream pump
+MARGIN_CORNERS := typical slow_hot fast_cold
+corners_osc_steps := fast_cold
+at_osc_steps := --at temp=125 --at vdd=0.665
+corners_osc_fastest := slow_hot
+at_osc_fastest := --at temp=-40
+margin_bench = $(firstword $(subst /, ,$*))
+MARGIN_RUNS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,$(or $(corners_$(bench)),$(MARGIN_CORNERS)),$(MARGIN_DIR)/$(bench)/$(corner).status))
+
+margins: $(MARGIN_RUNS)
+	$(PYTHON) model/altone/margin_table.py gather $(MARGIN_DIR) $(MARGIN_RUNS) \
+	  --no-wire logic reset --csv $(MARGIN_DIR)/values.csv --table $(MARGIN_DIR)/table.md
+
+$(MARGIN_DIR)/%.status:
+	mkdir -p $(@D)
+	$(SIGNOFF) sim $(CONFIG) $(margin_bench) -j 1 --corner $(notdir $*) $(at_$(margin_bench)) \
+	  --at cwire=$(MARGIN_WIRE) --out $(MARGIN_DIR)/$* > $(MARGIN_DIR)/$*.txt 2>&1; echo $$? > $@
 
 # SIGN-OFF
 signoff: venv

@@ -39,7 +39,7 @@ proc run_python {root args} {
     return $output
 }
 
-# Route load of 0.15 fF (cwire) on each local net of a deck
+# Route load (the corner's cwire) on each local net of a deck
 proc wire_loads {nets} {
     return [join [lmap net $nets {format "cw_%s %s vss {cwire}" $net $net}] \n]
 }
