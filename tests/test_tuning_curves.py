@@ -33,3 +33,11 @@ def test_a_garbled_or_missing_points_file_fails(tmp_path):
     for path in (str(garbled), str(tmp_path / "missing.txt")):
         assert tuning_curves.main([str(out), "--points", "typical", "0.15 fF", path]) == 2
     assert not out.exists()
+
+
+def test_shift_is_the_second_load_against_the_first(tmp_path):
+    first = tuning_curves.read_points(points_file(tmp_path / "a.txt", 1.0))
+    second = tuning_curves.read_points(points_file(tmp_path / "b.txt", 0.99))
+    bands, shares = tuning_curves.shift(first, second, 0.15)
+    assert bands == [0, 1, 2, 3]
+    assert shares == pytest.approx([-1.0] * 4, abs=2e-3)

@@ -29,10 +29,17 @@ def curve(points, band):
     return [vctrl for vctrl, _ in pairs], [ghz for _, ghz in pairs]
 
 
+def shift(first, second, vctrl):
+    """Bands and the change of each band's frequency at one control voltage, in % of the first."""
+    bands = [band for band in oscillator.bands_of(first) if (band, vctrl) in second]
+    return bands, [100.0 * (second[(band, vctrl)][0] / first[(band, vctrl)][0] - 1.0) for band in bands]
+
+
 def plot(runs, out, limits=(3.3, 4.9)):
     """runs: (corner, load label, points) in the order of the legend, the first load drawn solid."""
     loads = list(dict.fromkeys(load for _, load, _ in runs))
-    figure, (every_band, end_bands) = plt.subplots(1, 2, figsize=(8.0, 3.6), sharey=True)
+    figure, (every_band, end_bands, change) = plt.subplots(
+        1, 3, figsize=(10.5, 3.6), gridspec_kw={"width_ratios": (1.0, 1.0, 0.8)})
 
     # TYPICAL, EVERY BAND
     for corner, load, points in runs:
@@ -54,6 +61,25 @@ def plot(runs, out, limits=(3.3, 4.9)):
             end_bands.plot(vctrl, ghz, style, color=CORNER_COLOURS[corner], linewidth=1.1,
                            label=f"{corner}, {load}" if band == bands[0] else None)
     end_bands.set_title("bands 0 and 15 at each corner", fontsize=9)
+
+    # SHIFT OF EVERY BAND WITH THE SECOND LOAD
+    if len(loads) == 2:
+        for corner in CORNER_COLOURS:
+            pair = {load: points for name, load, points in runs if name == corner}
+            if len(pair) != 2:
+                continue
+            for vctrl, marker in ((oscillator.WINDOW_LOW, "o"), (oscillator.WINDOW_HIGH, "s")):
+                bands, shares = shift(pair[loads[0]], pair[loads[1]], vctrl)
+                change.plot(bands, shares, marker=marker, markersize=3, linewidth=0.8,
+                            color=CORNER_COLOURS[corner], label=f"{corner}, {vctrl:.2f} V")
+        change.axhline(0.0, color="grey", linewidth=0.6)
+        change.legend(fontsize=6)
+    change.set_title(f"frequency at {loads[-1]} against {loads[0]}", fontsize=9)
+    change.set_xlabel("band", fontsize=8)
+    change.set_ylabel("change (%)", fontsize=8)
+    change.tick_params(labelsize=7)
+    change.grid(alpha=0.3, linewidth=0.4)
+    end_bands.sharey(every_band)
 
     for axes in (every_band, end_bands):
         for limit in limits:
