@@ -119,6 +119,49 @@ Starting from this preset, the settling run's error shrinks from its first cycle
 
 The settling run at typical is plotted in `doc/plots/lock_typical.png`, written by the loop bench in the CI run at 69a6097.
 
+## Whole loop at every corner
+
+`make lock-corners` runs the whole transistor loop from the loop bench's presets until it has locked, at typical, slow_hot and fast_cold side by side. It is not part of CI. Each corner is a `signoff sim` of the loop bench with `LOOP_LOCK_CYCLES=151` and `LOOP_LOCK_STEP=100e-12` set. The bench then measures its presets as in CI (band, calibrated icp code, lock voltage, and the whole-oscillator preset with its drift) and writes `lock_run.sp` through the same procedure as `step_run.sp`, in place of the settling and ten-cycle runs. The deck holds the whole loop of `blocks/altone.sp` with the corrector at its mid code, and runs with KLU at a largest step of 2 ps. Its reference edge leads the first full-count feedback edge by 100 ps. The run lasts as long as the settling run would (the model's settling time to 0.5 ps plus 40 cycles), and at least 151 reference cycles, about 500 ns.
+
+The loop rests at the run's own settled error (the mean of its last 8 cycles), so the step about the rest is 100 ps less that error. The figures come from the loop bench's own measurements:
+
+- `locked_cycles`, the static phase error and the start growth as in the settling run (`loopcheck.py`);
+- miscounts, the model gap and power as in the ten-cycle run (`step_response.py`), with the model answering the step about the rest with the preset's measured drift;
+- the drift at the end, which is the least-squares slope of the error over the last 16 cycles (`lock_response.py`).
+
+`model/altone/lock_corners.py` prints the table below from the three run folders and draws the plot, and it fails on a corner without a record. A run takes two to three CPU-hours, more than the 110 minutes that the loop bench's entry in the sign-off configuration allows, so the target runs signoff with a configuration of its own that includes the project's and sets `patience = 3`. signoff lists the rows of the settling and ten-cycle runs as not measured in these runs, because the bench skips those runs, and the target takes its figures from its own table.
+
+### Results
+
+From scratch runs of the target's commands at 73204e4 (schematic), one corner a core, in `/work/scratch/i7/lockc/` (the measurement and the table at 3f2d466). The whole transistor loop locks at every corner, with 44, 76 and 49 locked cycles against the 30 of the lock count, and no feedback interval holds other than 16 oscillator periods.
+
+| Figure | typical | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| band, icp code, Icp (uA) | 6, 1, 19.30 | 3, 6, 35.93 | 7, 0, 18.66 | |
+| preset voltage (V) | 0.29376 | 0.30177 | 0.31885 | |
+| preset drift (ps a cycle) | -0.0360 | -0.0111 | 0.0237 | |
+| model settling time to 0.5 ps (ns) | 444.3 | 617.7 | 283.8 | |
+| run length (ns), reference cycles | 580.9, 174 | 754.3, 226 | 504.2, 151 | |
+| step about the rest (ps) | 102.20 | 108.94 | 98.09 | |
+| locked cycles | 44 | 76 | 49 | at least 30 |
+| locked cycles of the model at the same length | 44 | 82 | 53 | |
+| static phase error (ps) | -2.20 | -8.94 | 1.91 | within 40 |
+| drift over the last 16 cycles (ps a cycle) | 0.0079 | 0.0060 | -0.0059 | |
+| start growth (% of the step) | 0 | 0 | 0 | |
+| miscounts | 0 | 0 | 0 | 0 |
+| largest model gap (% of the step), at cycle | 6.67, 4 | 6.91, 4 | 6.67, 3 | at most 20 |
+| model gap at cycles 1, 10, 30, 100 and the last (ps) | -0.26, -2.54, 0.19, -0.20, 0.06 | -0.50, -1.94, -0.65, -0.16, 0.24 | -0.22, -0.21, -0.06, -0.04, -0.10 | |
+| undershoot, transistors and model (ps) | -17.72, -17.59 | -14.56, -13.48 | -21.67, -20.90 | |
+| power (mW) | 1.716 | 1.446 | 2.076 | at most 16 (typical) |
+| CPU of the whole-loop run (s) | 7224.9 | 9047.4 | 6784.5 | |
+| CPU in all (s) | 7574.8 | 9393.4 | 7237.8 | |
+
+The largest gap lies in the third and fourth cycles, where the transistor loop runs 6.5 to 7.5 ps below the model, as in the ten-cycle run. From cycle 30 on the gap stays within 0.5 ps at typical, and within 1.21 and 2.32 ps at slow_hot and fast_cold, where the transistor loop's undershoot is deeper than the model's (largest at 147 and 160 ns). The settled errors lie within 1.3 ps of the settling runs' -3.09, -10.18 and 1.12 ps in the CI run at 69a6097, and the power within 0.003 mW of its ten-cycle runs. At slow_hot the transistor loop counts 6 cycles fewer than the model, because its undershoot, 1.1 ps deeper, returns into the 2 ps band later. At the end the error moves by less than 0.01 ps a cycle at every corner.
+
+The runs took 7224.9, 9047.4 and 6784.5 CPU-s for the whole-loop deck, 12.4, 12.0 and 13.5 CPU-s a simulated ns, with the other cores of the host busy. The settling and ten-cycle runs were not made in these runs, and the crossings were not run.
+
+The three transients, the error less the settled error of the transistor loop and of the model, are plotted in `doc/plots/lock_corners.png`, drawn from these runs.
+
 ## CPU time
 
 In the clean-clone run at 69a6097 the three corners took 1746.0, 1920.0 and 1401.7 CPU-s, 84.5 CPU-minutes in all: the settling runs 41.4, the transistor runs 23.9, the whole-oscillator points 13.6 and the presets 5.6 (Results table). The paragraphs below are from the scratch runs at 2137cd9, before the preset was measured.
