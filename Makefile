@@ -76,7 +76,7 @@ margin_bench = $(firstword $(subst /, ,$*))
 MARGIN_RUNS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,$(or $(corners_$(bench)),$(MARGIN_CORNERS)),$(MARGIN_DIR)/$(bench)/$(corner).status))
 
 margins: $(MARGIN_RUNS)
-	$(PYTHON) model/altone/margin_table.py gather $(MARGIN_DIR) $(MARGIN_RUNS) \
+	$(PYTHON) model/altone/margin_table.py gather $(MARGIN_RUNS) \
 	  --no-wire logic reset --csv $(MARGIN_DIR)/values.csv --table $(MARGIN_DIR)/table.md
 
 $(MARGIN_DIR)/%.status:

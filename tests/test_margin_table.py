@@ -165,3 +165,11 @@ def test_datasheet_row_shows_both_loads_and_the_moved_margin():
     assert "3.2 / 3.1 / 3" in row and "3.25 / 3.1 / 3" in row
     assert "0.1 (typical)" in row and "0.05 (typical)" in row
     assert "-0.05" in row and "-50.0" in row
+
+
+def test_a_row_held_to_one_corner_ignores_the_others():
+    power = {"name": "power", "figure": "loop.power_mw", "max": 16, "corners": ["typical"]}
+    table = {("power", "typical"): (1.7, "typical"), ("power", "fast_cold"): (17.0, "fast_cold")}
+    assert margin_table.missed([power], table) == []
+    row = margin_table.datasheet([power], table, table, {}, set()).splitlines()[2]
+    assert "1.7 (typical)" in row and "17" not in row

@@ -135,6 +135,11 @@ def gather(status_paths):
             run["status"] = read_status(path)
             if run["status"] == 0:
                 run["cpu_s"] = read_cpu(folder)
+            else:
+                try:
+                    run["cpu_s"] = read_cpu(folder)
+                except MarginError:
+                    pass
             values = os.path.join(folder, "spec", "values.csv")
             if run["status"] == 0 or os.path.isfile(values):
                 for line in read_values(values):
@@ -166,7 +171,7 @@ def run_table(runs, no_wire):
     for bench in no_wire:
         lines.append(f"| {bench} | | | | Icarus only, no wire, not run |")
     total = sum(run["cpu_s"] or 0.0 for run in runs)
-    lines.append(f"\nCPU over the runs that ended: {total / 60:.1f} CPU-minutes\n")
+    lines.append(f"\nCPU over the runs: {total / 60:.1f} CPU-minutes\n")
     return "\n".join(lines)
 
 
@@ -190,6 +195,11 @@ def limit_text(spec):
 
 def corner_figures(table, name):
     return {corner: table[(name, corner)][0] for corner in CORNERS if (name, corner) in table}
+
+
+def judged(spec, values):
+    """Figures at the corners that the row is judged at."""
+    return {corner: value for corner, value in values.items() if corner in spec.get("corners", CORNERS)}
 
 
 def corner_places(table, name):
@@ -219,8 +229,8 @@ def datasheet(specs, reference, doubled, absent, no_wire):
         name = spec["name"]
         bench = spec["figure"].split(".")[0]
         unit = spec.get("unit", "")
-        before = corner_figures(reference, name)
-        after = corner_figures(doubled, name)
+        before = judged(spec, corner_figures(reference, name))
+        after = judged(spec, corner_figures(doubled, name))
         cells = [name + (" (stretch)" if spec.get("stretch") else ""), unit, limit_text(spec),
                  figures_text(before, corner_places(reference, name)) if before else "not measured"]
         if bench in no_wire:
@@ -254,7 +264,7 @@ def missed(specs, table):
     for spec in specs:
         if spec.get("stretch"):
             continue
-        values = corner_figures(table, spec["name"])
+        values = judged(spec, corner_figures(table, spec["name"]))
         least, corner = least_margin(spec, values) if values else (None, None)
         if least is not None and least < 0:
             found.append((spec["name"], corner, values[corner]))
