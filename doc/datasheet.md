@@ -177,6 +177,78 @@ From the `loop` bench (schematic). The settling run has the transistor bias, det
 
 From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench closes the logic's loops around stand-ins of the oscillator, divider, pump, filter and corrector and ran 51 cases with 0 failed checks. The gain calibration counts over 512-cycle windows, so one clk4 edge at each end of a count leaves D within 4% at slow_hot (`doc/logic_bench.md`). The reset test left 0 outputs unknown. The tone and MASH streams match the NumPy reference in every bit over 65536 samples of each tone, with 72.0 dB (1 MHz) and 84.7 dB (20 MHz) of spurious-free range over those samples.
 
+## Margins at doubled wire loads
+
+No analog block is drawn on ASAP7, so doubled wire loads stand in for the layout. Every spec bench was run again with 0.3 fF on every local net in place of the corner's 0.15 fF, at each of its corners, by `make margins` (`signoff sim` with `--at cwire=0.3e-15`, `osc_steps` and `osc_fastest` at their own crossings). The 0.15 fF figures are from the CI run at 69a6097. The 0.3 fF figures are from a scratch run of `make margins` at commit 2ca752c, whose benches and blocks differ from 69a6097 only in names and comments, two runs at a time on two cores (150.9 CPU-minutes over 26 runs). Figures are from the schematic, and the `model` rows from the phase-domain model with its parameters measured on the schematic at the same load. The `logic` and `reset` benches run in Icarus and carry no wire, so they were not run again.
+
+The margin of a row is the distance from its figure to the nearer limit, least over the corners at which the row is judged. "Moved" is the margin at 0.3 fF less the margin at 0.15 fF, in the row's unit and as a share of the margin at 0.15 fF (none where that margin is 0). The table is written by `model/altone/margin_table.py datasheet` from the two runs' `values.csv`.
+
+| Row | Unit | Limit | 0.15 fF (typical / slow_hot / fast_cold) | 0.3 fF (typical / slow_hot / fast_cold) | Least margin at 0.15 fF | Least margin at 0.3 fF | Moved | Moved (% of margin) |
+|---|---|---|---|---|---|---|---|---|
+| osc_low | GHz | at most 3.3 | 3.286 / 3.265 / 3.24 | 3.282 / 3.261 / 3.237 | 0.01427 (typical) | 0.01812 (typical) | +0.00385 | +27.0 |
+| osc_high | GHz | at least 4.9 | 6.504 / 5.584 / 7.246 | 6.49 / 5.572 / 7.233 | 0.6838 (slow_hot) | 0.6716 (slow_hot) | -0.0123 | -1.8 |
+| band_overlap | % | at least 10 | 57.22 / 35.84 / 45.64 | 57.29 / 36.09 / 45.7 | 25.84 (slow_hot) | 26.09 (slow_hot) | +0.254 | +1.0 |
+| ref_spur | dBc | at most -35 | -84.57 / -84.24 / -82.71 | -79.72 / -80.07 / -80.99 | 47.71 (fast_cold) | 44.72 (typical) | -2.99 | -6.3 |
+| static_phase_error_mismatch | ps | -40 to 40 | -10.81 / -17.72 / 8.649 | -12.2 / -21.83 / 7.93 | 22.28 (slow_hot) | 18.17 (slow_hot) | -4.11 | -18.4 |
+| duty_trimmed | % | 48 to 52 | not measured | dcc bench not run at 0.3 fF here |  |  |  |  |
+| duty_untrimmed (stretch) | % | none (stretch) | not measured | dcc bench not run at 0.3 fF here |  |  |  |  |
+| lock_typical |  | at least 30 | 62 (typical) | 39 (typical) | 32 (typical) | 9 (typical) | -23 | -71.9 |
+| lock_corners |  | at least 30 | 62 / 76 / 32 | 39 / 72 / 51 | 2 (fast_cold) | 9 (typical) | +7 | +350.0 |
+| static_phase_error | ps | -40 to 40 | -3.087 / -10.18 / 1.115 | -5.352 / -13.11 / -0.1587 | 29.82 (slow_hot) | 26.89 (slow_hot) | -2.93 | -9.8 |
+| power | mW | at most 16 | 1.719 (typical) | 1.733 (typical) | 14.28 (typical) | 14.27 (typical) | -0.014 | -0.1 |
+| model_agreement | % | at most 20 | 6.973 / 7.487 / 7.166 | 8.104 / 7.147 / 6.913 | 12.51 (slow_hot) | 11.9 (typical) | -0.618 | -4.9 |
+| lock_count |  | at most 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (every corner) | 0 (every corner) | 0 |  |
+| lock_correction | % | at least 10 | 60.61 / 63.84 / 64.51 | 70.16 / 62.45 / 63.81 | 50.61 (typical) | 52.45 (slow_hot) | +1.84 | +3.6 |
+| bandwidth | MHz | 4 to 14 | 6.364 / 7.078 / 7.16 | 6.297 / 7.022 / 7.095 | 2.364 (typical) | 2.297 (typical) | -0.0673 | -2.8 |
+| phase_margin | deg | at least 45 | 65.53 / 67.19 / 61.03 | 65.46 / 67.22 / 60.92 | 16.03 (fast_cold) | 15.92 (fast_cold) | -0.115 | -0.7 |
+| jitter | ps | at most 5 | 1.262 / 1.153 / 1.359 | 1.212 / 1.193 / 1.243 | 3.641 (fast_cold) | 3.757 (fast_cold) | +0.116 | +3.2 |
+| bist_bandwidth | % | at most 15 | 1.986 / 7.377 / 3.335 | 3.027 / 7.066 / 3.38 | 7.623 (slow_hot) | 7.934 (slow_hot) | +0.311 | +4.1 |
+| lock_time (stretch) | us | at most 4 | 25.78 / 26.23 / 25.69 | 25.86 / 26.21 / 25.7 | -22.23 (slow_hot) | -22.21 (slow_hot) | +0.0157 | +0.1 |
+| logic_bench |  | at most 0 | 0 (typical) | no wire (Icarus), not run | 0 (typical) |  |  |  |
+| logic_cases |  | at least 8 | 51 (typical) | no wire (Icarus), not run | 43 (typical) |  |  |  |
+| tone_match |  | at most 0 | 0 (typical) | no wire (Icarus), not run | 0 (typical) |  |  |  |
+| tone_length |  | at least 65536 | 65536 (typical) | no wire (Icarus), not run | 0 (typical) |  |  |  |
+| tone_sfdr (stretch) | dB | at least 60 | 71.99 (typical) | no wire (Icarus), not run | 11.99 (typical) |  |  |  |
+| reset_unknowns |  | at most 0 | 0 (typical) | no wire (Icarus), not run | 0 (typical) |  |  |  |
+| route_violations |  | at most 0 | not measured | flow script not built |  |  |  |  |
+| setup_slack | ns | at least 0 | not measured | flow script not built |  |  |  |  |
+| hold_slack | ns | at least 0 | not measured | flow script not built |  |  |  |  |
+| logic_area (stretch) | um2 | none (stretch) | not measured | flow script not built |  |  |  |  |
+| bandwidth_3sigma | MHz | 4 to 14 | 6.048 / 6.718 / 6.802 | 5.988 / 6.666 / 6.741 | 2.048 (typical) | 1.988 (typical) | -0.0594 | -2.9 |
+| phase_margin_3sigma | deg | at least 45 | 65.19 / 66.99 / 60.36 | 65.12 / 67.03 / 60.24 | 15.36 (fast_cold) | 15.24 (fast_cold) | -0.124 | -0.8 |
+| mmd_counts |  | at most 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (every corner) | 0 (every corner) | 0 |  |
+| mmd_transitions |  | at most 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (every corner) | 0 (every corner) | 0 |  |
+| mmd_steady_counts |  | at most 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (every corner) | 0 (every corner) | 0 |  |
+| mmd_stream_counts |  | at most 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (every corner) | 0 (every corner) | 0 |  |
+| mmd_stream |  | at most 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (every corner) | 0 (every corner) | 0 |  |
+| mmd_speed | GHz | at least 7 | 9 / 7 / 9 | 7 / 4.8 / 9 | 0 (slow_hot) | -2.2 (slow_hot) | -2.2 |  |
+| osc_high_slow_cold | GHz | at least 4.9 | 5.928 (slow_hot temp=-40) | 5.911 (slow_hot temp=-40.0) | 1.028 (slow_hot) | 1.011 (slow_hot) | -0.0179 | -1.7 |
+| osc_low_fast_hot | GHz | at most 3.3 | 3.19 (fast_cold temp=125 vdd=0.665) | 3.187 (fast_cold temp=125.0 vdd=0.665) | 0.1101 (fast_cold) | 0.1134 (fast_cold) | +0.00339 | +3.1 |
+| band_overlap_fast_hot | % | at least 10 | 11.82 (fast_cold temp=125 vdd=0.665) | 12.06 (fast_cold temp=125.0 vdd=0.665) | 1.818 (fast_cold) | 2.062 (fast_cold) | +0.244 | +13.4 |
+| coarse_step_overlap | % | at least 10 | 322.5 / 444.4 / 385.2 | 322.5 / 442.9 / 384.5 | 312.5 (typical) | 312.5 (typical) | +0.016 | +0.0 |
+| ring_start | GHz | at least 4.5 | 4.802 / 4.804 / 4.824 | 4.801 / 4.804 / 4.822 | 0.3021 (typical) | 0.3011 (typical) | -0.00102 | -0.3 |
+| loop_drift | ps | at most 0.5 | 0.036 / 0.0111 / 0.0237 | 0.0051 / 0.0052 / 0.046 | 0.464 (typical) | 0.454 (fast_cold) | -0.01 | -2.2 |
+| loop_start | % | at most 10 | 0 / 0 / 0 | 0 / 0 / 0 | 10 (every corner) | 10 (every corner) | 0 | 0 |
+| pump_match | % | at most 5 | 0.25 / 0.4 / 0.18 | 0.25 / 0.4 / 0.18 | 4.6 (slow_hot) | 4.6 (slow_hot) | 0 | 0 |
+| cal_offset_step | mV | at most 2 | 0.059 / 0.329 / 0.063 | 0.059 / 0.329 / 0.063 | 1.671 (slow_hot) | 1.671 (slow_hot) | 0 | 0 |
+| cal_settle | ns | at most 213 | 48.6 / 124.4 / 27.4 | 48.6 / 124.4 / 27.4 | 88.6 (slow_hot) | 88.6 (slow_hot) | 0 | 0 |
+| pump_current_sigma | % | at most 3 | 1.62 / 1.49 / 1.63 | 1.62 / 1.49 / 1.63 | 1.37 (fast_cold) | 1.37 (fast_cold) | 0 | 0 |
+| header_current_sigma | % | at most 3 | 1.02 / 0.46 / 2.2 | 1.02 / 0.46 / 2.2 | 0.8 (fast_cold) | 0.8 (fast_cold) | 0 | 0 |
+| pump_reference | % | at most 6 | 3.59 / 3.27 / 4.88 | 3.59 / 3.27 / 4.88 | 1.12 (fast_cold) | 1.12 (fast_cold) | 0 | 0 |
+| bias_start |  | at most 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (every corner) | 0 (every corner) | 0 |  |
+note: mmd_speed misses its limit at slow_hot with 4.8
+
+One row fails at 0.3 fF:
+
+- `mmd_speed` at slow_hot drops from 7 to 4.8 GHz. At 7 GHz the two steady counts of 15 counted 14, while 3 and 9 GHz counted right. The CI run had met this row at slow_hot with no margin on the bench's grid. The row stands as `wire_load_mmd_speed` in `signoff/pending` (failure note on the divider speed at doubled wire).
+
+Every other row holds. The wire moves the oscillator by 0.1 to 0.25% (faster bands least), because the ring's own device capacitance dwarfs 0.15 fF a net, so its range, overlap and Kvco barely move (`doc/plots/tuning_curves_wire.png`). The largest moves are elsewhere:
+
+- The settling run's locked cycles at typical fall from 62 to 39. The calibration's chord there drops from 126 to 125 counts and the rule picks icp code 2 in place of 1, so the loop gain rises from 0.864 to 1.063 of the design gain and the run settles later within its fixed length. At fast_cold the count rises from 32 to 51. The figure follows the picked code more than the wire.
+- The detector and pump's worst static phase error with mismatch grows from -17.72 to -21.83 ps at slow_hot, and the reference spur rises by 1.7 to 4.9 dB to at worst -79.72 dBc, still 44.7 dB inside its limit.
+
+`doc/plots/tuning_curves_wire.png` shows the tuning curves at both loads: every band at typical, the end bands at each corner, and the change of each band's frequency at both window ends. It is written by `model/altone/tuning_curves.py` from the `osc` bench's `points.txt` of the CI run and of the margins run.
+
 ## Open items
 
-The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In the CI run at 69a6097 they are the trimmed duty (the `dcc` bench), the flow and its rows, the oscillator's operating point at -40 C, the crossings of the other blocks, the pump reference and start-up at slow and cold, the shunt on vbh in the loop decks, the oscillator benches' CPU, the model per N, the divider and detector floor and the reference floor, both stated, the noise of the coarse step's gate bus, calibration at low N at fast_cold, the logic's real load on fb, area, the margins with doubled wire loads, the layout fault and the CPU budget.
+The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In the CI run at 69a6097 they are the trimmed duty (the `dcc` bench), the flow and its rows, the oscillator's operating point at -40 C, the crossings of the other blocks, the pump reference and start-up at slow and cold, the shunt on vbh in the loop decks, the oscillator benches' CPU, the model per N, the divider and detector floor and the reference floor, both stated, the noise of the coarse step's gate bus, calibration at low N at fast_cold, the logic's real load on fb, area, the duty rows at doubled wire loads, the divider's speed at doubled wire loads, the layout fault and the CPU budget.
