@@ -194,8 +194,9 @@ set ring_point_edges {4 12}
 proc ring_points {points {near ""}} {
     global dir ring_runs band_points ring_point_edges
     set last [lindex $ring_point_edges 1]
-    set full [format %.4e [expr {3e-9 * $last / 12}]]
-    set stop [expr {$near eq "" ? $full : [format %.4e [expr {min($full, $last / (0.95 * $near))}]]}]
+    set longest [expr {3e-9 * $last / 12}]
+    set full [expr {$last == 12 ? "3n" : [format %.4e $longest]}]
+    set stop [expr {$near eq "" ? $full : [format %.4e [expr {min($longest, $last / (0.95 * $near))}]]}]
     set runs {}
     foreach point $points {
         incr ring_runs
@@ -215,7 +216,7 @@ proc ring_points {points {near ""}} {
             error [dict get $result message]
         }
         lassign $point band vctrl vbh
-        spice_say "[file tail $deck] stopped before its last edge at $stop s, run again for $full s"
+        spice_say "[file tail $deck] stopped before its edge $last at $stop s, run again for $full s"
         write_file $deck [ring_point_deck $band $vctrl $vbh $full]
         lappend texts ""
         lappend again [llength $texts] $deck
