@@ -44,7 +44,8 @@ Every figure below comes from the `.ci/run` on a clean clone at commit 69a6097, 
 | tone_length (samples a tone) | at least 65536 | 65536 | | | `logic` |
 | tone_sfdr (dB, stretch) | at least 60 | 71.99 | | | `logic` |
 | reset_unknowns | 0 | 0 | | | `reset`, Icarus |
-| duty_trimmed, duty_untrimmed | 48 to 52 | pending | | | the `dcc` bench is not built |
+| duty_trimmed (%, worst of eight seeds) | 48 to 52 | 49.42 | 49.58 | 49.56 | `dcc`, scratch runs at 2adbf1d |
+| duty_untrimmed (%, worst of eight seeds) | reported | 53.30 | 47.92 | 53.48 | `dcc`, scratch runs at 2adbf1d |
 | route_violations, setup_slack, hold_slack, logic_area | | pending | | | the flow script is not built |
 
 The project's own rows:
@@ -69,6 +70,8 @@ The project's own rows:
 | header_current_sigma: header reference current over 20 seeds (%) | at most 3 | 1.02 | 0.46 | 2.2 | `pump` |
 | pump_reference: Icp R1 / vdd against its design value (%) | within 6 | 3.59 | 3.27 | 4.88 | `pump` |
 | bias_start: bias branches not started from a 0 V ramp | 0 | 0 | 0 | 0 | `pump` |
+| pump_code_steps: largest departure of a code step from the mean step (%) | at most 10 | 0.5 | | | `pump`, scratch run at typical, 08ccabd |
+| dcc_trim_fail: seeds whose trim search ends one-sided | 0 | 0 | 0 | 0 | `dcc`, scratch runs at 2adbf1d |
 | bandwidth_3sigma (MHz, pump current at its 3-sigma extremes) | 4 to 14 | 6.048 | 6.718 | 6.802 | `model` |
 | phase_margin_3sigma (deg, the same extremes) | at least 45 | 65.19 | 66.99 | 60.36 | `model` |
 | loop_drift: the preset's feedback period less the reference period (ps a cycle) | at most 0.5 | 0.036 | 0.0111 | 0.0237 | `loop`, whole oscillator at the preset |
@@ -76,7 +79,7 @@ The project's own rows:
 
 The gain calibration (`model` and `loop` benches, the rule of `rtl/gain_cal.sv`) counts clk4 over three 512-cycle windows at vmid and 60 mV either side. The counts' chords were 126, 59 and 148 at typical, slow_hot and fast_cold, and the rule's slope at its predicted lock point picked icp codes 1, 6 and 0 (19.3, 35.9 and 18.7 uA) against Kvco of -2.69, -1.41 and -3.70 GHz/V at the lock point. The loop gain landed at 0.864, 1.013 and 0.921 of the design gain (30 uA, 8.5 kohm, -2.0 GHz/V, N = 16), and the bandwidth over N = 11 to 16 at 6.36 to 7.84, 7.08 to 7.88 and 7.16 to 10.19 MHz. The jitter at typical is 0.79 ps from the ring and 0.39 ps from the pump.
 
-The planted faults, each a patch applied by signoff to a copy: `mmd_free_running_cell` (the divider's fourth cell left running while bypassed) must fail `mmd_steady_counts`, `pump_segment_wrong_bit` (the 40 uA pump segment wired to the icp2 bit) must fail the model's `bandwidth`, and `lock_window_cleared` (the lock detector clearing its count difference every window) must fail `logic_bench`. In the CI run signoff caught all three: the divider fault gave 1 miscounted period at every corner, the pump fault 18.66 MHz of bandwidth at slow_hot, and the logic fault 14 failed checks.
+The planted faults, each a patch applied by signoff to a copy: `mmd_free_running_cell` (the divider's fourth cell left running while bypassed) must fail `mmd_steady_counts`, `pump_segment_wrong_bit` (the 40 uA pump segment wired to the icp2 bit) must fail the pump's `pump_code_steps` (1600 % in a scratch run at typical), and `lock_window_cleared` (the lock detector clearing its count difference every window) must fail `logic_bench`. In the CI run at 69a6097, when the pump fault still aimed at the model's bandwidth, signoff caught all three: the divider fault gave 1 miscounted period at every corner, the pump fault 18.66 MHz of bandwidth at slow_hot, and the logic fault 14 failed checks.
 
 Every bench starts ngspice through one runner (`benches/runner.tcl`), which prints a line as each deck starts and ends. `.ci/run` prints the CPU seconds of every bench run, then the sum of each bench over its corners, of each fault and of the whole run. The CI run printed 164.8 CPU-minutes, the loop bench 84.5 of them against its line of 60, and took 93.1 minutes on two cores. The design note "CI time" (`doc/ci.md`) gives the CPU of every bench against its line, the two-core runs and why the loop bench stays over its line (`ci_cpu_budget` in `signoff/pending`).
 

@@ -330,4 +330,4 @@ Every other row holds. The wire moves the oscillator by 0.1 to 0.25% (faster ban
 
 ## Open items
 
-The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. In the CI run at 69a6097 they are the trimmed duty (the `dcc` bench), the flow and its rows, the oscillator's operating point at -40 C, the crossings of the other blocks, the pump reference and start-up at slow and cold, the shunt on vbh in the loop decks, the oscillator benches' CPU, the model per N, the divider and detector floor and the reference floor, both stated, the noise of the coarse step's gate bus, calibration at low N at fast_cold, the logic's real load on fb, area, the duty rows at doubled wire loads, the divider's speed at doubled wire loads, the layout fault and the CPU budget.
+The rows and parts that are not built or not met stand in `signoff/pending`, each with its reason. They are the flow and its rows, the oscillator's operating point at -40 C, the crossings of the other blocks, the pump reference and start-up at slow and cold, the shunt on vbh in the loop decks, the oscillator benches' CPU, the model per N, the divider and detector floor and the reference floor, both stated, the noise of the coarse step's gate bus, calibration at low N at fast_cold, the logic's real load on fb, the temperature the control window holds after calibration, the duty rows at doubled wire loads, the divider's speed at doubled wire loads, the layout fault and the CPU budget.
