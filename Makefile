@@ -92,12 +92,15 @@ pfdcp: venv
 # run everything again.
 MARGIN_WIRE := 0.3e-15
 MARGIN_DIR := build/margins
-MARGIN_BENCHES := loop model pfdcp osc osc_steps osc_fastest mmd mmd_steady mmd_stream pump
+MARGIN_BENCHES := loop model pfdcp osc osc_steps osc_fastest osc_slowest mmd mmd_steady mmd_stream pump
 MARGIN_CORNERS := typical slow_hot fast_cold
 corners_osc_steps := fast_cold
 at_osc_steps := --at temp=125 --at vdd=0.665
 corners_osc_fastest := slow_hot
 at_osc_fastest := --at temp=-40
+corners_osc_slowest := fast_cold slow_hot
+at_osc_slowest_fast_cold := --at temp=125
+at_osc_slowest_slow_hot := --at rscale=0.8 --at cscale=0.8
 margin_bench = $(firstword $(subst /, ,$*))
 MARGIN_RUNS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,$(or $(corners_$(bench)),$(MARGIN_CORNERS)),$(MARGIN_DIR)/$(bench)/$(corner).status))
 
@@ -107,7 +110,7 @@ margins: $(MARGIN_RUNS)
 
 $(MARGIN_DIR)/%.status:
 	mkdir -p $(@D)
-	$(SIGNOFF) sim $(CONFIG) $(margin_bench) -j 1 --corner $(notdir $*) $(at_$(margin_bench)) \
+	$(SIGNOFF) sim $(CONFIG) $(margin_bench) -j 1 --corner $(notdir $*) $(at_$(margin_bench)) $(at_$(margin_bench)_$(notdir $*)) \
 	  --at cwire=$(MARGIN_WIRE) --out $(MARGIN_DIR)/$* > $(MARGIN_DIR)/$*.txt 2>&1; echo $$? > $@
 
 # SIGN-OFF

@@ -4,14 +4,14 @@
 * The main header, the limiter and the fine device are each a fixed part and two segments switched
 * by gate buses. The stacks are pmos_lvt at 40 nm and mirror the 5 uA a fin reference in bias.
 * hr = 10 is nominal and has the 600, 320 and 60 fins of the unsplit header.
-nmain_a main vbh vdd vdd pmos_lvt l=20n nfin=420 $ with nmain_b 0.70 of the nominal main current
-nmain_b vv vbh main vdd pmos_lvt l=20n nfin=420 $ the stack keeps the ratio as vv moves with the corner
+nmain_a main vbh vdd vdd pmos_lvt l=20n nfin=330 $ with nmain_b 0.55 of the nominal main current, for 3.3 GHz at fast, hot and 0.735 V
+nmain_b vv vbh main vdd pmos_lvt l=20n nfin=330 $ the stack keeps the ratio as vv moves with the corner
 nsegment0_a segment0 gate0 vdd vdd pmos_lvt l=20n nfin=90 $ with nsegment0_b 0.15, on with hr0
 nsegment0_b vv gate0 segment0 vdd pmos_lvt l=20n nfin=90
-nsegment1_a segment1 gate1 vdd vdd pmos_lvt l=20n nfin=180 $ with nsegment1_b 0.30, on with hr1
-nsegment1_b vv gate1 segment1 vdd pmos_lvt l=20n nfin=180
+nsegment1_a segment1 gate1 vdd vdd pmos_lvt l=20n nfin=270 $ with nsegment1_b 0.45, on with hr1
+nsegment1_b vv gate1 segment1 vdd pmos_lvt l=20n nfin=270
 nlimit_a limit vbh vdd vdd pmos_lvt l=20n nfin=224 $ the limiter caps the fine branch at about half the main current
-nlimit_b fine vbh limit vdd pmos_lvt l=20n nfin=224 $ same stack and split as the main header, so the cap tracks it
+nlimit_b fine vbh limit vdd pmos_lvt l=20n nfin=224 $ same stack as the main header, so the cap tracks it
 nlimit_segment0_a limit_segment0 gate0 vdd vdd pmos_lvt l=20n nfin=80
 nlimit_segment0_b fine_segment0 gate0 limit_segment0 vdd pmos_lvt l=20n nfin=80
 nlimit_segment1_a limit_segment1 gate1 vdd vdd pmos_lvt l=20n nfin=96
@@ -32,8 +32,8 @@ npass0_p gate0 hr0b vbh vdd pmos_rvt l=20n nfin=6
 ngate0_off gate0 hr0 vdd vdd pmos_rvt l=20n nfin=1
 ninvert1_up hr1b hr1 vdd vdd pmos_rvt l=20n nfin=1
 ninvert1_dn hr1b hr1 vss vss nmos_rvt l=20n nfin=1
-npass1_n gate1 hr1 vbh vss nmos_rvt l=20n nfin=12
-npass1_p gate1 hr1b vbh vdd pmos_rvt l=20n nfin=12
+npass1_n gate1 hr1 vbh vss nmos_rvt l=20n nfin=15
+npass1_p gate1 hr1b vbh vdd pmos_rvt l=20n nfin=15
 ngate1_off gate1 hr1 vdd vdd pmos_rvt l=20n nfin=1
 
 * START
