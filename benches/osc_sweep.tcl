@@ -107,13 +107,15 @@ set clock_load "cload clk 0 {5f*cscale}"
 # every node. At -40 C direct Newton and gmin stepping fail in every band, because off BSIM-CMG devices
 # leave internal nodes that the shunt does not reach, and only source stepping finds the point. It
 # fails in a few bands that move with the guess and the solver, so a failed operating point is tried
-# again from a lower guess, then with the default sparse solver and then from a higher guess, and the
-# bench prints the count. Band 15 at hr = 11 at -40 C converged only from the higher guess.
+# again from a lower guess, then with the default sparse solver, then from a higher guess and last from
+# the lower guess with the sparse solver, and the bench prints the count. At -40 C band 15 at hr = 11
+# converged only from the higher guess and band 1 at hr = 10 only from the last start.
 set attempts {
     {0.35 ".options method=trap rshunt=1e9 klu"}
     {0.3 ".options method=trap rshunt=1e9 klu"}
     {0.35 ".options method=trap rshunt=1e9"}
     {0.4 ".options method=trap rshunt=1e9 klu"}
+    {0.3 ".options method=trap rshunt=1e9"}
 }
 
 # At 125 C both kinds of gmin stepping fail in most bands of the upper steps and cost up to 2000

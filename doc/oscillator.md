@@ -187,7 +187,7 @@ These figures are all taken at the nominal step (hr = 10), so the specification'
 
 The start deck places ring, load banks and buffer on separate supplies at the 4.8 GHz point. It starts twice from the common-mode latch, once with `start` high for 50 ps and once with `start` never asserted, and prints the frequency (over the third to fifth rising edges), duty cycle and power of the first run and the swing over the last 0.5 ns of the second.
 
-The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which a few decks at fast_cold have needed. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V, then with the sparse solver and then from 0.4 V, and the bench stops if all four fail (see the failure note on the operating point at -40 C). The fourth start was added for band 15 at hr = 11 at slow and cold, which failed the other three. At 125 C direct Newton and both kinds of gmin stepping fail in most bands of steps 01, 10 and 11 and cost about 2000 iterations before source stepping finds the point in about 75. When band 15 of a step needed source stepping, the step's other bands therefore start with source stepping alone (`noopiter gminsteps=0`) and fall back to the four starts above. Source stepping alone is not used everywhere, because at fast_cold it fails in the transient's operating point of most bands where dynamic gmin stepping converges (failure note on the oscillator sweep CPU). `bias` is among the bench's cells, so vbh follows the corner.
+The control drivers use the kit's schematic netlists, because the extracted drivers stopped ngspice on the band bits (see the failure note on the bench time step). A sweep deck runs at a largest step of 2 ps and runs again at 1.5 ps if it stops on a tiny time step, which a few decks at fast_cold have needed. The start deck runs at 1.5 ps. The operating point starts from a `.nodeset` of the start state with a 1 Gohm shunt on every node and the KLU solver. A band whose operating point fails runs again from a guess with the high nodes at 0.3 V, then with the sparse solver, then from 0.4 V and last from 0.3 V with the sparse solver, and the bench stops if all five fail (see the failure note on the operating point at -40 C). The fourth start was added for band 15 at hr = 11 at slow and cold, which failed the other three, and the fifth for band 1 at hr = 10 there, which failed the other four. At 125 C direct Newton and both kinds of gmin stepping fail in most bands of steps 01, 10 and 11 and cost about 2000 iterations before source stepping finds the point in about 75. When band 15 of a step needed source stepping, the step's other bands therefore start with source stepping alone (`noopiter gminsteps=0`) and fall back to the five starts above. Source stepping alone is not used everywhere, because at fast_cold it fails in the transient's operating point of most bands where dynamic gmin stepping converges (failure note on the oscillator sweep CPU). `bias` is among the bench's cells, so vbh follows the corner.
 
 We checked this bench against the previous one, which ran vmid in every band at 1.5 ps and settled 0.4 ns after each of its two steps. Both ran the ring as committed at typical, by hand and one at a time (schematic).
 

@@ -33,7 +33,7 @@ A start state without the fight therefore brought no gain, and it would have add
 
 ## Fix
 
-The bench keeps the `.nodeset` of the start state with `rshunt=1e9` and KLU. A band whose operating point fails is run again from the guess with the high nodes at 0.3 V, and then from 0.35 V with the default sparse solver, which converges band 10 at slow and cold. The bench counts these reruns in `op_retries` and stops if all three fail.
+The bench keeps the `.nodeset` of the start state with `rshunt=1e9` and KLU. A band whose operating point fails is run again from the guess with the high nodes at 0.3 V, and then from 0.35 V with the default sparse solver, which converges band 10 at slow and cold. The bench counts these reruns in `op_retries`. Later builds added a start from 0.4 V and one from 0.3 V with the sparse solver, and the bench stops if all five fail.
 
 This eases the condition but does not cure it. A load that leaves no device fully off at DC, or a simulator that shunts internal nodes, would remove the cause.
 
