@@ -6,7 +6,8 @@ who worked concrete cases through it by hand and in NumPy. A second reading of t
 specification added cases A1 to A4. The first end-to-end build was then read as a designer would,
 which gave cases B1 to B8, and the plan revised after it was read once more, which gave C1 to C5.
 The calibrated build was read as a designer would, which gave cases D1 to D10, and the plan
-revised after that reading gave E1 to E5. The control logic was then read on its own, which gave
+revised after that reading gave E1 to E5. A later run of its oscillator at two more crossings
+gave D11. The control logic was then read on its own, which gave
 L1 to L6. The loop bench's transistor run, changed from a pair of runs at +50 and -50 ps to one
 run at +50 ps to keep CI on two cores, was read in the same way, which gave P1 to P6. The table
 keeps each failing case, its severity, the fix, and the
@@ -336,6 +337,13 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - The divider fault fails ``mmd_steady_counts`` of the 15.7 ns ``mmd_steady`` deck at every
        corner. The clean-clone CI run pinned to two cores is recorded in the design note "CI time",
        with the benches that stay over their lines (``ci_cpu_budget`` in ``signoff/pending``).
+   * - D11
+     - At fast, 125 C, 0.735 V, and at slow with R and C at 0.8, step 00 bottoms at 3.33 and
+       3.39 GHz.
+     - major
+     - Step 00 at 0.55 of the nominal main current.
+     - ``osc_slowest`` rows ``osc_low_fast_hot_high_supply`` and ``osc_low_slow_low_passives``
+       (covered now).
    * - E1
      - The parabola's centre count from the band search's 256-cycle fb_clk count is 8 fast counts
        per count, so one count off sets the gain to 0.47 or asks for 123 uA.

@@ -141,6 +141,33 @@ def test_gather_fails_a_garbled_status_or_cpu(tmp_path):
     assert all(margin_table.failed(run) for run in runs)
 
 
+def test_cpu_adds_every_combination_of_a_run(tmp_path):
+    status = run_folder(tmp_path, "osc_slowest", "fast_cold", 0, [], cpu="2.5")
+    other = tmp_path / "osc_slowest" / "fast_cold" / "spec" / "osc_slowest" / "fast_cold_cscale_0.8_temp_125.0"
+    other.mkdir(parents=True)
+    (other / "command.log").write_text("low_steps_ghz = 3.0\ncpu_s = 4.0\n")
+    _, runs = margin_table.gather([status])
+    assert runs[0]["cpu_s"] == pytest.approx(6.5)
+    assert not margin_table.failed(runs[0])
+
+
+def test_cpu_fails_when_one_combination_has_no_figure(tmp_path):
+    status = run_folder(tmp_path, "osc_slowest", "slow_hot", 0, [], cpu="2.5")
+    other = tmp_path / "osc_slowest" / "slow_hot" / "spec" / "osc_slowest" / "slow_hot_rscale_0.8"
+    other.mkdir(parents=True)
+    (other / "command.log").write_text("low_steps_ghz = 3.0\n")
+    _, runs = margin_table.gather([status])
+    assert margin_table.failed(runs[0])
+    assert "expected one cpu_s line, found 0" in runs[0]["problem"]
+
+
+def test_a_run_without_a_log_fails(tmp_path):
+    status = run_folder(tmp_path, "osc", "typical", 0, [], cpu=None)
+    _, runs = margin_table.gather([status])
+    assert margin_table.failed(runs[0])
+    assert "no command.log" in runs[0]["problem"]
+
+
 def test_the_command_ends_non_zero_but_writes_the_table(tmp_path):
     good = run_folder(tmp_path, "osc", "typical", 0, [("osc_low", "typical cwire=3e-16", "3.29", "GHz", "schematic")])
     bad = run_folder(tmp_path, "loop", "typical", 2)

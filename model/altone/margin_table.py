@@ -59,17 +59,23 @@ def read_status(path):
 
 
 def read_cpu(run_folder):
-    """CPU seconds printed by the bench of a run folder (cpu_s in its command.log)."""
+    """CPU seconds printed by the bench of a run folder, summed over its command.log files.
+
+    A run holds one log for each combination of the --at values with the at of the bench's rows.
+    """
     logs = sorted(glob.glob(os.path.join(run_folder, "spec", "*", "*", "command.log")))
-    if len(logs) != 1:
-        raise MarginError(f"{run_folder}: expected one command.log, found {len(logs)}")
-    found = re.findall(r"^cpu_s\s*=\s*(\S+)\s*$", open(logs[0]).read(), re.MULTILINE)
-    if len(found) != 1:
-        raise MarginError(f"{logs[0]}: expected one cpu_s line, found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise MarginError(f"{logs[0]}: cannot read cpu_s '{found[0]}'") from None
+    if not logs:
+        raise MarginError(f"{run_folder}: no command.log")
+    total = 0.0
+    for log in logs:
+        found = re.findall(r"^cpu_s\s*=\s*(\S+)\s*$", open(log).read(), re.MULTILINE)
+        if len(found) != 1:
+            raise MarginError(f"{log}: expected one cpu_s line, found {len(found)}")
+        try:
+            total += float(found[0])
+        except ValueError:
+            raise MarginError(f"{log}: cannot read cpu_s '{found[0]}'") from None
+    return total
 
 
 def read_specs(config):

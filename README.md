@@ -1,6 +1,6 @@
 # Altone
 
-Altone is the 4.8 GHz transmit clock of a 9.6 Gb/s half-rate serializer on ASAP7. It is an integer-N charge-pump PLL with a 300 MHz reference, a banded four-stage ring oscillator under a split PMOS header, a TSPC multi-modulus divider, and a duty-cycle corrector on its output. Its bandwidth self-test drives the divider from a digital biquad tone through a MASH 1-1, so the closed-loop bandwidth follows from the ratio of two sidebands with no analog test circuit. A gain calibration counts the oscillator at three control voltages at start-up and sets the pump current from the slope at the predicted lock point. The pump's reference follows vdd/R, so the calibrated loop gain follows neither the resistors nor the supply, and the bias is sized so that mismatch moves the pump and header currents by less than 3% (one sigma). A coarse header step `hr<1:0>` extends the oscillator's range where the 16 bands of the nominal step run out. Every analog block is hand-written SPICE on the ASAP7 predictive models, and the control logic is SystemVerilog.
+Altone is the 4.8 GHz transmit clock of a 9.6 Gb/s half-rate serializer on ASAP7. It is an integer-N charge-pump PLL with a 300 MHz reference, a banded four-stage ring oscillator under a split PMOS header, a TSPC multi-modulus divider, and a duty-cycle corrector on its output. Its bandwidth self-test drives the divider from a digital biquad tone through a MASH 1-1, so the closed-loop bandwidth follows from the ratio of two sidebands with no analog test circuit. A gain calibration counts the oscillator at three control voltages at start-up and sets the pump current from the slope at the predicted lock point. The pump's reference follows vdd/R, so the calibrated loop gain follows neither the resistors nor the supply, and the bias is sized so that mismatch moves the pump and header currents by less than 3% (one sigma). A coarse header step `hr<1:0>` extends the oscillator's range where the 16 bands of the nominal step run out, down to 3.3 GHz at the fastest crossings. Every analog block is hand-written SPICE on the ASAP7 predictive models, and the control logic is SystemVerilog.
 
 ```
  ref_clk 300 MHz                                          vctrl
@@ -18,7 +18,7 @@ The project's sign-off is the command `signoff`, installed on the design machine
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone at commit 69a6097, pinned to two cores ("CI run"). Analog figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net), model figures from the phase-domain model with its parameters measured at the same corner in the same bench, and logic figures from Icarus. Nothing is from an extracted layout. Jitter is an estimate from simulated sensitivities and device noise, with flicker from the BSIM-CMG defaults because the ASAP7 cards set no noise parameters.
+Every figure below comes from the `.ci/run` on a clean clone at commit 69a6097, pinned to two cores ("CI run"), unless its source names another run. Analog figures are from the schematic (hand-written transistors, ideal R and C, 0.15 fF on every local net), model figures from the phase-domain model with its parameters measured at the same corner in the same bench, and logic figures from Icarus. Nothing is from an extracted layout. Jitter is an estimate from simulated sensitivities and device noise, with flicker from the BSIM-CMG defaults because the ASAP7 cards set no noise parameters.
 
 | Row | Limit | typical | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|
@@ -53,10 +53,12 @@ The project's own rows:
 | Row | Limit | typical | slow_hot | fast_cold | Source |
 |---|---|---|---|---|---|
 | ring_start: frequency after release from the latched state (GHz) | at least 4.5 | 4.802 | 4.804 | 4.824 | `osc` |
-| coarse_step_overlap: overlap of adjacent coarse steps' ranges (%) | at least 10 | 322.5 | 444.4 | 385.2 | `osc` |
+| coarse_step_overlap: overlap of adjacent coarse steps' ranges (%) | at least 10 | 268.9 | 335.2 | 326.0 | `osc`, scratch runs at 9cedd50 |
 | osc_high_slow_cold (GHz, every step's band 0 at slow_hot and -40 C) | at least 4.9 | | 5.928 | | `osc_fastest` |
-| osc_low_fast_hot (GHz, fast_cold at 125 C and 0.665 V, every step) | at most 3.3 | | | 3.190 | `osc_steps` |
-| band_overlap_fast_hot (%, fast_cold at 125 C and 0.665 V, every step) | at least 10 | | | 11.82 | `osc_steps` |
+| osc_low_fast_hot (GHz, fast_cold at 125 C and 0.665 V, every step) | at most 3.3 | | | 2.836 | `osc_steps`, scratch run at 9cedd50 |
+| band_overlap_fast_hot (%, fast_cold at 125 C and 0.665 V, every step) | at least 10 | | | 12.01 | `osc_steps`, scratch run at 9cedd50 |
+| osc_low_fast_hot_high_supply (GHz, fast_cold at 125 C, band 15 at hr = 00 and 0.40 V) | at most 3.3 | | | 2.987 | `osc_slowest`, scratch run at 9cedd50 |
+| osc_low_slow_low_passives (GHz, slow_hot with R and C at 0.8, band 15 at hr = 00 and 0.40 V) | at most 3.3 | | 3.085 | | `osc_slowest`, scratch run at 9cedd50 |
 | mmd_counts: miscounted periods over every pair among 15 to 18 and steady 11 to 16 | 0 | 0 | 0 | 0 | `mmd` |
 | mmd_steady_counts: miscounted periods over two counts of 15 and the 16 after them | 0 | 0 | 0 | 0 | `mmd_steady` |
 | mmd_transitions: pairs among 15 to 18 not played | 0 | 0 | 0 | 0 | `mmd` |

@@ -12,7 +12,7 @@ Altone is a 4.8 GHz integer-N charge-pump PLL for the transmit clock of a 9.6 Gb
 | clk4 | out | oscillator over four, from the divider's second cell, for the gain calibration's counter |
 | vctrl | analog | oscillator control voltage, for test |
 | b0 to b3 | in | oscillator band, high switches load in (lower frequency) |
-| hr0, hr1 | in | coarse header step, about 0.70, 0.85, 1.00 and 1.15 of the nominal ring current for hr = 00 to 11, 10 nominal |
+| hr0, hr1 | in | coarse header step, about 0.55, 0.70, 1.00 and 1.15 of the nominal ring current for hr = 00 to 11, 10 nominal |
 | icp0 to icp3 | in | pump current, 15 uA plus 5 uA a code step (15 to 90 uA) |
 | p0 to p4 | in | divider program word, binary N from 8 to 31 |
 | cal | in | forces vctrl to vmid for calibration |
@@ -45,7 +45,7 @@ Every figure in this section comes from the `.ci/run` on a clean clone at commit
 
 ### Oscillator
 
-From the `osc` bench, at the nominal coarse step (hr = 10) unless a line names another.
+From the `osc` bench, at the nominal coarse step (hr = 10) unless a line names another. The lines over the four steps and the crossings are from scratch `signoff sim` runs at commit 9cedd50, where step 00 was lowered, and the others from the CI run.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
@@ -53,11 +53,11 @@ From the `osc` bench, at the nominal coarse step (hr = 10) unless a line names a
 | highest frequency in the window (GHz) | 6.504 | 5.584 | 7.246 | at least 4.9 |
 | least band overlap (%) | 57.22 | 35.84 | 45.64 | at least 10 |
 | frequency after release from the latched state (GHz) | 4.802 | 4.804 | 4.824 | at least 4.5 (own row) |
-| lowest and highest over the four steps, end bands (GHz) | 2.643, 7.041 | 2.724, 5.920 | 2.569, 7.914 | |
-| frequency ratio of adjacent steps, 00 to 01, 01 to 10, 10 to 11 | 1.142, 1.069, 1.093 | 1.116, 1.055, 1.068 | 1.155, 1.074, 1.103 | |
-| least overlap of adjacent steps (% of the widest end-band span) | 322.5 | 444.4 | 385.2 | at least 10 (own row) |
+| lowest and highest over the four steps, end bands (GHz) | 2.317, 7.041 | 2.420, 5.920 | 2.251, 7.915 | |
+| frequency ratio of adjacent steps, 00 to 01, 01 to 10, 10 to 11 | 1.176, 1.158, 1.093 | 1.149, 1.132, 1.068 | 1.189, 1.166, 1.103 | |
+| least overlap of adjacent steps (% of the widest end-band span) | 268.9 | 335.2 | 326.0 | at least 10 (own row) |
 
-At the crossings, through the project's rows: at slow and cold (slow_hot at -40 C) band 0 at hr = 11 reaches 5.928 GHz at the low end of the window (`osc_fastest` bench), and at fast and hot at 0.665 V (fast_cold at 125 C) the slowest band of step 00 is 3.190 GHz with 11.82% of least band overlap within and across the steps (`osc_steps` bench). The fastest frequency of any band and step at fast_cold is 7.914 GHz, inside the 9 GHz that the divider's speed row checks. `doc/oscillator.md` gives the four crossings and the design.
+At the crossings, through the project's rows: at slow and cold (slow_hot at -40 C) band 0 at hr = 11 reaches 5.927 GHz at the low end of the window (`osc_fastest` bench), and at fast and hot at 0.665 V (fast_cold at 125 C) the slowest band of step 00 is 2.836 GHz with 12.01% of least band overlap within and across the steps (`osc_steps` bench). Band 15 of step 00 at 0.40 V, the bottom of the range, is 2.987 GHz at fast and hot at 0.735 V and 3.085 GHz with slow transistors and R and C at 0.8 (`osc_slowest` bench). The fastest frequency of any band and step is 7.915 GHz at fast_cold and 8.187 GHz at fast and hot at 0.735 V, inside the 9 GHz that the divider's speed row checks. `doc/oscillator.md` gives the crossings and the design, and the band gaps of the upper steps with slow transistors and R and C at 0.8 stand in `corner_crossings` in `signoff/pending`.
 
 ### Divider
 
@@ -181,7 +181,7 @@ From the `logic` and `reset` benches (Icarus, no SPICE corner). The logic bench 
 
 ## Area (estimate)
 
-No block is drawn, so the area is estimated from the schematics. `model/altone/area.py` reads every leaf that the configuration's library names, counts how often the levels place it under `altone`, and adds up its fins and capacitors. The figures below are from the schematic at commit a132b8a (`PYTHONPATH=model build/venv/bin/python -m altone.area signoff/altone.toml` from the project root, with `$PDK_ROOT` and `$FLOW_HOME` set). They are an estimate and include no layout.
+No block is drawn, so the area is estimated from the schematics. `model/altone/area.py` reads every leaf that the configuration's library names, counts how often the levels place it under `altone`, and adds up its fins and capacitors. The figures below are from the schematic at commit 9cedd50 (`PYTHONPATH=model build/venv/bin/python -m altone.area signoff/altone.toml` from the project root, with `$PDK_ROOT` and `$FLOW_HOME` set). They are an estimate and include no layout.
 
 | Block | Devices | Fins | Device area (um^2) | Capacitance (pF) | Capacitor area (um^2) | Total (um^2) |
 |---|---|---|---|---|---|---|
@@ -189,7 +189,7 @@ No block is drawn, so the area is estimated from the schematics. `model/altone/a
 | cp | 89 | 4516 | 32.9 | 0.2 | 32.0 | 65.0 |
 | cp_amp | 29 | 520 | 3.8 | 1.5 | 240.3 | 244.1 |
 | lpf | 0 | 0 | 0 | 15.4 | 2467.4 | 2467.4 |
-| ring | 77 | 8136 | 59.3 | 1.0 | 160.2 | 219.5 |
+| ring | 77 | 8142 | 59.4 | 1.0 | 160.2 | 219.6 |
 | loadbank (8 placed) | 32 | 10560 | 77.0 | 4.0 | 640.9 | 717.9 |
 | ringbuf | 12 | 56 | 0.4 | 0 | 0 | 0.4 |
 | div23 (4 placed) | 168 | 252 | 1.8 | 0 | 0 | 1.8 |
@@ -198,7 +198,7 @@ No block is drawn, so the area is estimated from the schematics. `model/altone/a
 | dcc_buf | 34 | 1757 | 12.8 | 0 | 0 | 12.8 |
 | dcc_sense | 0 | 0 | 0 | 0.24 | 38.5 | 38.5 |
 | strongarm | 41 | 70 | 0.5 | 0 | 0 | 0.5 |
-| analog blocks | 667 | 29704 | 216.5 | 43.54 | 6976.0 | 7192.5 |
+| analog blocks | 667 | 29710 | 216.6 | 43.54 | 6976.0 | 7192.6 |
 | logic | not yet: the OpenROAD flow is not built | | | | | |
 
 The arithmetic is as follows.
@@ -258,15 +258,12 @@ The logic bench's case `mission_slip_restarts_band_search` shows the loss of loc
 
 ## Margins at doubled wire loads
 
-No analog block is drawn on ASAP7, so doubled wire loads stand in for the layout. Every spec bench was run again with 0.3 fF on every local net in place of the corner's 0.15 fF, at each of its corners, by `make margins` (`signoff sim` with `--at cwire=0.3e-15`, `osc_steps` and `osc_fastest` at their own crossings). The 0.15 fF figures are from the CI run at 69a6097. The 0.3 fF figures are from a scratch run of `make margins` at commit 2ca752c, whose benches and blocks differ from 69a6097 only in names and comments, two runs at a time on two cores (150.9 CPU-minutes over 26 runs). Figures are from the schematic, and the `model` rows from the phase-domain model with its parameters measured on the schematic at the same load. The `logic` and `reset` benches run in Icarus and carry no wire, so they were not run again.
+No analog block is drawn on ASAP7, so doubled wire loads stand in for the layout. Every spec bench was run again with 0.3 fF on every local net in place of the corner's 0.15 fF, at each of its corners, by `make margins` (`signoff sim` with `--at cwire=0.3e-15`, `osc_steps`, `osc_fastest` and `osc_slowest` at their own crossings). The 0.15 fF figures are from the CI run at 69a6097. The 0.3 fF figures are from a scratch run of `make margins` at commit 2ca752c, whose benches and blocks differ from 69a6097 only in names and comments, two runs at a time on two cores (150.9 CPU-minutes over 26 runs). Figures are from the schematic, and the `model` rows from the phase-domain model with its parameters measured on the schematic at the same load. The `logic` and `reset` benches run in Icarus and carry no wire, so they were not run again.
 
-The margin of a row is the distance from its figure to the nearer limit, least over the corners at which the row is judged. "Moved" is the margin at 0.3 fF less the margin at 0.15 fF, in the row's unit and as a share of the margin at 0.15 fF (none where that margin is 0). The table is written by `model/altone/margin_table.py datasheet` from the two runs' `values.csv`.
+The margin of a row is the distance from its figure to the nearer limit, least over the corners at which the row is judged. "Moved" is the margin at 0.3 fF less the margin at 0.15 fF, in the row's unit and as a share of the margin at 0.15 fF (none where that margin is 0). The table is written by `model/altone/margin_table.py datasheet` from the two runs' `values.csv`, with the oscillator's rows taken out and given after it.
 
 | Row | Unit | Limit | 0.15 fF (typical / slow_hot / fast_cold) | 0.3 fF (typical / slow_hot / fast_cold) | Least margin at 0.15 fF | Least margin at 0.3 fF | Moved | Moved (% of margin) |
 |---|---|---|---|---|---|---|---|---|
-| osc_low | GHz | at most 3.3 | 3.286 / 3.265 / 3.24 | 3.282 / 3.261 / 3.237 | 0.01427 (typical) | 0.01812 (typical) | +0.00385 | +27.0 |
-| osc_high | GHz | at least 4.9 | 6.504 / 5.584 / 7.246 | 6.49 / 5.572 / 7.233 | 0.6838 (slow_hot) | 0.6716 (slow_hot) | -0.0123 | -1.8 |
-| band_overlap | % | at least 10 | 57.22 / 35.84 / 45.64 | 57.29 / 36.09 / 45.7 | 25.84 (slow_hot) | 26.09 (slow_hot) | +0.254 | +1.0 |
 | ref_spur | dBc | at most -35 | -84.57 / -84.24 / -82.71 | -79.72 / -80.07 / -80.99 | 47.71 (fast_cold) | 44.72 (typical) | -2.99 | -6.3 |
 | static_phase_error_mismatch | ps | -40 to 40 | -10.81 / -17.72 / 8.649 | -12.2 / -21.83 / 7.93 | 22.28 (slow_hot) | 18.17 (slow_hot) | -4.11 | -18.4 |
 | duty_trimmed | % | 48 to 52 | not measured | dcc bench not run at 0.3 fF here |  |  |  |  |
@@ -301,11 +298,6 @@ The margin of a row is the distance from its figure to the nearer limit, least o
 | mmd_stream_counts |  | at most 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (every corner) | 0 (every corner) | 0 |  |
 | mmd_stream |  | at most 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (every corner) | 0 (every corner) | 0 |  |
 | mmd_speed | GHz | at least 7 | 9 / 7 / 9 | 7 / 4.8 / 9 | 0 (slow_hot) | -2.2 (slow_hot) | -2.2 |  |
-| osc_high_slow_cold | GHz | at least 4.9 | 5.928 (slow_hot temp=-40) | 5.911 (slow_hot temp=-40.0) | 1.028 (slow_hot) | 1.011 (slow_hot) | -0.0179 | -1.7 |
-| osc_low_fast_hot | GHz | at most 3.3 | 3.19 (fast_cold temp=125 vdd=0.665) | 3.187 (fast_cold temp=125.0 vdd=0.665) | 0.1101 (fast_cold) | 0.1134 (fast_cold) | +0.00339 | +3.1 |
-| band_overlap_fast_hot | % | at least 10 | 11.82 (fast_cold temp=125 vdd=0.665) | 12.06 (fast_cold temp=125.0 vdd=0.665) | 1.818 (fast_cold) | 2.062 (fast_cold) | +0.244 | +13.4 |
-| coarse_step_overlap | % | at least 10 | 322.5 / 444.4 / 385.2 | 322.5 / 442.9 / 384.5 | 312.5 (typical) | 312.5 (typical) | +0.016 | +0.0 |
-| ring_start | GHz | at least 4.5 | 4.802 / 4.804 / 4.824 | 4.801 / 4.804 / 4.822 | 0.3021 (typical) | 0.3011 (typical) | -0.00102 | -0.3 |
 | loop_drift | ps | at most 0.5 | 0.036 / 0.0111 / 0.0237 | 0.0051 / 0.0052 / 0.046 | 0.464 (typical) | 0.454 (fast_cold) | -0.01 | -2.2 |
 | loop_start | % | at most 10 | 0 / 0 / 0 | 0 / 0 / 0 | 10 (every corner) | 10 (every corner) | 0 | 0 |
 | pump_match | % | at most 5 | 0.25 / 0.4 / 0.18 | 0.25 / 0.4 / 0.18 | 4.6 (slow_hot) | 4.6 (slow_hot) | 0 | 0 |
@@ -316,6 +308,21 @@ The margin of a row is the distance from its figure to the nearer limit, least o
 | pump_reference | % | at most 6 | 3.59 / 3.27 / 4.88 | 3.59 / 3.27 / 4.88 | 1.12 (fast_cold) | 1.12 (fast_cold) | 0 | 0 |
 | bias_start |  | at most 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 (every corner) | 0 (every corner) | 0 |  |
 note: mmd_speed misses its limit at slow_hot with 4.8
+
+The oscillator's rows are given apart, because step 00 of the coarse step changed at e38c8c3. Their benches ran again at both loads at commit 9cedd50, by `make margins MARGIN_BENCHES="osc osc_steps osc_fastest osc_slowest"` and again with `MARGIN_WIRE=0.15e-15` for the reference, one run at a time on one core (8.4 CPU-minutes at each load). The table is written the same way:
+
+| Row | Unit | Limit | 0.15 fF (typical / slow_hot / fast_cold) | 0.3 fF (typical / slow_hot / fast_cold) | Least margin at 0.15 fF | Least margin at 0.3 fF | Moved | Moved (% of margin) |
+|---|---|---|---|---|---|---|---|---|
+| osc_low | GHz | at most 3.3 | 3.286 / 3.265 / 3.24 | 3.282 / 3.261 / 3.237 | 0.01433 (typical) | 0.01829 (typical) | +0.00396 | +27.6 |
+| osc_high | GHz | at least 4.9 | 6.504 / 5.584 / 7.246 | 6.49 / 5.572 / 7.232 | 0.6835 (slow_hot) | 0.6717 (slow_hot) | -0.0118 | -1.7 |
+| band_overlap | % | at least 10 | 57.16 / 35.83 / 45.63 | 57.23 / 36.05 / 45.76 | 25.83 (slow_hot) | 26.05 (slow_hot) | +0.213 | +0.8 |
+| osc_high_slow_cold | GHz | at least 4.9 | 5.927 (slow_hot temp=-40.0) | 5.91 (slow_hot temp=-40.0) | 1.027 (slow_hot) | 1.01 (slow_hot) | -0.0176 | -1.7 |
+| osc_low_fast_hot | GHz | at most 3.3 | 2.836 (fast_cold temp=125.0 vdd=0.665) | 2.833 (fast_cold temp=125.0 vdd=0.665) | 0.4643 (fast_cold) | 0.4673 (fast_cold) | +0.00299 | +0.6 |
+| osc_low_fast_hot_high_supply | GHz | at most 3.3 | 2.987 (fast_cold temp=125.0) | 2.984 (fast_cold temp=125.0) | 0.3133 (fast_cold) | 0.3164 (fast_cold) | +0.00308 | +1.0 |
+| osc_low_slow_low_passives | GHz | at most 3.3 | 3.085 (slow_hot cscale=0.8 rscale=0.8) | 3.081 (slow_hot cscale=0.8 rscale=0.8) | 0.2151 (slow_hot) | 0.2193 (slow_hot) | +0.0042 | +2.0 |
+| band_overlap_fast_hot | % | at least 10 | 12.01 (fast_cold temp=125.0 vdd=0.665) | 12.14 (fast_cold temp=125.0 vdd=0.665) | 2.007 (fast_cold) | 2.14 (fast_cold) | +0.133 | +6.6 |
+| coarse_step_overlap | % | at least 10 | 268.9 / 335.2 / 326 | 268.5 / 336.9 / 325.3 | 258.9 (typical) | 258.5 (typical) | -0.438 | -0.2 |
+| ring_start | GHz | at least 4.5 | 4.802 / 4.804 / 4.824 | 4.801 / 4.803 / 4.822 | 0.302 (typical) | 0.3009 (typical) | -0.00107 | -0.4 |
 
 One row fails at 0.3 fF:
 

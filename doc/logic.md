@@ -113,7 +113,7 @@ The feedback counter is a 4-bit Gray counter on fb_clk. Its value is sampled on 
 
 When even band 15 is too fast there is no neighbour to count, so 15 is kept and 14 becomes the alternate.
 
-The search runs at the nominal header step (hr = 10). When the kept band is an end band (0 or 15) and its count is more than 5 away from 256, hr moves one step toward the target and the whole search repeats at the new step. A slow ring (count below 256 on band 0) needs more current, so hr rises, and a fast ring on band 15 lowers it. One step moves the ring frequency by about 9 %, so five counts (2 % of frequency) keep the lock point inside the window. hr moves one way only, so at most three steps can be taken, and every search from PRECHARGE starts again at 10. A retry on the alternate band keeps the step.
+The search runs at the nominal header step (hr = 10). When the kept band is an end band (0 or 15) and its count is more than 5 away from 256, hr moves one step toward the target and the whole search repeats at the new step. A slow ring (count below 256 on band 0) needs more current, so hr rises, and a fast ring on band 15 lowers it. One step moves the ring frequency by 4 to 21 %, so five counts (2 % of frequency) keep the lock point inside the window. hr moves one way only, so at most three steps can be taken, and every search from PRECHARGE starts again at 10. A retry on the alternate band keeps the step.
 
 cal_fail is set when a step is needed with hr already at its end (00 or 11), or when the kept count is more than 10 away from 256 otherwise.
 

@@ -28,15 +28,17 @@ The main header, the limiter of the fine branch and the fine device are each spl
 
 | Part | Main header fins (each device of the stack) | Limiter fins (each device of the stack) | Fine device fins | Share of the nominal main current | On when |
 |---|---|---|---|---|---|
-| fixed | 420 | 224 | 42 | 0.70 | always |
+| fixed | 330 | 224 | 42 | 0.55 | always |
 | segment 0 | 90 | 80 | 30 | 0.15 | hr0 high |
-| segment 1 | 180 | 96 | 18 | 0.30 | hr1 high |
+| segment 1 | 270 | 96 | 18 | 0.45 | hr1 high |
 
-The four codes give 0.70, 0.85, 1.00 and 1.15 of the nominal main current for hr = 00, 01, 10 and 11. Code 10 is nominal and has the 600, 320 and 60 fins of the earlier unsplit header, about 1.3 mA in the main part at typical. The steps are numbered 0 to 3 by their code in the benches. Each fine segment sits under its own limiter segment, so it carries current only when its segment is on.
+The four codes give 0.55, 0.70, 1.00 and 1.15 of the nominal main current for hr = 00, 01, 10 and 11. Code 10 is nominal and has the 600, 320 and 60 fins of the earlier unsplit header, about 1.3 mA in the main part at typical. The steps are numbered 0 to 3 by their code in the benches. Each fine segment sits under its own limiter segment, so it carries current only when its segment is on.
 
-Each group of segments shares one gate bus and is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segments' gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 6 and 12 fins, about one fin for every 50 fins on the bus.
+Each group of segments shares one gate bus and is switched at its gates, as the pump's segments are. A transmission gate passes vbh to the bus when its bit is high, and a single-fin PMOS pulls the bus to vdd when it is low. Neither path carries DC current. Local inverters make the complement of each bit for its gate. The pass carries the segments' gate leakage, and a one-fin pass dropped enough of vbh on the bus to lower the frequency by 0.1% at typical (band 5, scratch deck), so the passes have 6 and 15 fins, about one fin for every 50 fins on the bus.
 
-The limiter and the fine device step with the main header, so each step is close to a scaled copy of the nominal one. Segment 0 carries more than its share of the fine branch (half the nominal fine device against 0.15 of the main header). At the fast-and-hot crossing at 0.665 V the fine device has little headroom, and more main current raises vv and narrows the band spans, so step 11 needs the larger fine share to keep its bands overlapping. Segment 0 is on only in steps 01 and 11, so the nominal step does not move. The builds tried on the way are in the failure note on the top step's band overlap.
+The limiter and the fine device are split with the main header, so a step moves all three together. Segment 0 carries more than its share of the fine branch (half the nominal fine device against 0.15 of the main header). At the fast-and-hot crossing at 0.665 V the fine device has little headroom, and more main current raises vv and narrows the band spans, so step 11 needs the larger fine share to keep its bands overlapping. Segment 0 is on only in steps 01 and 11, so the nominal step does not move. The builds tried on the way are in the failure note on the top step's band overlap.
+
+Step 00 sets the bottom of the range, band 15 at the upper edge of the window. There the fine device still carries current, most at fast and hot at 0.735 V, where it has 70 mV more gate drive than at 0.665 V, and with R and C at 0.8 the constant-gm reference raises the main header current. The fixed part is therefore 0.55 of the nominal main current and keeps the whole fixed limiter and fine device, so step 00 has the largest fine share and its bands overlap the most. A fixed part of 0.70 left the bottom at 3.33 and 3.39 GHz at those two crossings (failure note on the bottom of the range at high supply and low passives).
 
 The fine branch caps at about half the main current and follows the reference.
 
@@ -71,90 +73,80 @@ The buffer input pair uses 8-fin nmos_slvt pull-downs and 4-fin pmos_rvt pull-up
 
 ## Results
 
-From `signoff sim signoff/altone.toml osc --corner NAME` with `--at` for the crossings (`--at temp=-40` on slow_hot, `--at temp=125 --at vdd=0.665` on fast_cold, `--at rscale=0.8 --at cscale=0.8` on slow_hot, `--at rscale=1.2 --at cscale=1.2` on fast_cold), ring at commit 8a8f391, schematic. The figures of the first table are at the nominal step (hr = 10). The gain is the slope at vmid of the band nearest 4.8 GHz, and the lock vctrl gives 4.8 GHz in that band. Power is at the 4.8 GHz point. Up to nine benches ran side by side on three cores, so the CPU times are higher than a run alone would give.
+From `signoff sim signoff/altone.toml osc --corner NAME`, with `--at` for the other cases: `--at temp=-40` on slow_hot for slow and cold, `--at temp=125 --at vdd=0.665` and `--at temp=125` on fast_cold for fast and hot at either supply, `--at rscale=0.8 --at cscale=0.8` on slow_hot and `--at rscale=1.2 --at cscale=1.2` on fast_cold. Ring and benches are at commit 9cedd50, schematic, and every run had one core, with up to eight runs side by side. The figures of the first table are at the nominal step (hr = 10). The gain is the slope at vmid of the band nearest 4.8 GHz, and the lock vctrl gives 4.8 GHz in that band. Power is at the 4.8 GHz point.
 
-| Figure | typical | slow_hot | fast_cold | slow, cold | fast, hot, 0.665 V | slow, R and C 0.8 | fast, R and C 1.2 |
-|---|---|---|---|---|---|---|---|
-| osc_low (GHz), at most 3.3 | 3.226 | 3.244 | 3.197 | 2.394 | 3.813 | 3.717 | 2.470 |
-| osc_high (GHz), at least 4.9 | 6.412 | 5.559 | 7.156 | 4.986 | 7.267 | 6.100 | 5.549 |
-| band_overlap (%), at least 10 | 57.5 | 37.1 | 45.1 | 74.3 | 19.8 | -10.8 | 26.0 |
-| band nearest 4.8 GHz | 6 | 3 | 7 | 0 | 9 | 7 | 2 |
-| lock vctrl (V) | 0.235 | 0.302 | 0.278 | 0.232 | 0.295 | 0.157 | 0.279 |
-| Kvco at vmid (GHz/V) | -2.34 | -1.25 | -2.37 | -3.38 | -1.38 | -0.70 | -1.74 |
-| Kvco spread over the window (%) | 26 | 21 | 55 | 33 | 21 | 18 | 70 |
-| ring current (mA) | 1.81 | 1.60 | 2.01 | 1.09 | 2.54 | 2.04 | 1.33 |
-| ring power (mW) | 1.26 | 1.07 | 1.47 | 0.73 | 1.69 | 1.36 | 0.98 |
-| frequency after start from the latch (GHz) | 4.826 | 4.803 | 4.807 | 4.848 | 4.806 | 4.799 | 4.808 |
-| clk duty cycle (%) | 49.3 | 49.3 | 49.0 | 49.1 | 49.9 | 50.3 | 48.1 |
-| operating points run again (`op_retries`) | 0 | 0 | 0 | 4 | 0 | 0 | 0 |
-| decks run again at 1.5 ps (`step_retries`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bench CPU time (s) | 226 | 227 | 220 | 204 | 207 | 228 | 245 |
+| Figure | typical | slow_hot | fast_cold | slow, cold | fast, hot, 0.665 V | fast, hot, 0.735 V | slow, R and C 0.8 | fast, R and C 1.2 |
+|---|---|---|---|---|---|---|---|---|
+| osc_low (GHz), at most 3.3 | 3.286 | 3.265 | 3.240 | 2.636 | 3.827 | 3.997 | 3.846 | 2.354 |
+| osc_high (GHz), at least 4.9 | 6.504 | 5.584 | 7.246 | 5.401 | 7.286 | 7.712 | 6.246 | 5.284 |
+| band_overlap (%), at least 10 | 57.2 | 35.8 | 45.6 | 73.3 | 18.9 | 9.6 | -34.1 | 20.3 |
+| band nearest 4.8 GHz | 6 | 3 | 7 | 1 | 9 | 11 | 7 | 1 |
+| lock vctrl (V) | 0.278 | 0.320 | 0.295 | 0.285 | 0.304 | 0.209 | 0.372 | 0.303 |
+| Kvco at vmid (GHz/V) | -2.35 | -1.23 | -2.42 | -3.42 | -1.36 | -1.26 | -0.59 | -1.64 |
+| Kvco spread over the window (%) | 27 | 21 | 54 | 25 | 20 | 24 | 18 | 69 |
+| ring current (mA) | 1.79 | 1.60 | 2.02 | 1.16 | 2.54 | 3.00 | 2.04 | 1.22 |
+| ring power (mW) | 1.25 | 1.07 | 1.48 | 0.77 | 1.69 | 2.21 | 1.36 | 0.90 |
+| frequency after start from the latch (GHz) | 4.802 | 4.804 | 4.824 | 4.798 | 4.808 | 4.807 | 4.801 | 4.849 |
+| clk duty cycle (%) | 49.3 | 49.3 | 49.0 | 49.2 | 49.9 | 49.7 | 50.3 | 47.9 |
+| operating points run again (`op_retries`) | 0 | 0 | 0 | 10 | 0 | 0 | 0 | 1 |
+| decks run again at 1.5 ps (`step_retries`) | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
+| bench CPU time (s) | 89.8 | 85.8 | 92.8 | 123.4 | 82.2 | 77.8 | 79.7 | 103.2 |
 
-The nominal step matches the unsplit header. Against the bench of the previous commit run the same way at typical (scratch run), low_ghz, high_ghz and overlap_pct agree within 0.001 GHz and 0.01 point, Kvco within 0.1%, and 31 of the 32 sweep points within 0.011%. The first segment settles for 0.95 ns after the release of `start`, and there the segment buses, which follow vbh through their passes, can leave up to 0.15% of frequency that a longer run removes. Band 12 at 0.40 V moved by -0.125%, and the vmid point of band 6 by -0.11% (at 1.6 and 3 ns the two rings agreed within 0.003% there, scratch decks). This moves the lock vctrl at typical from 0.237 to 0.235 V and the Kvco spread from 28 to 26%.
+The buffer draws 0.020 to 0.043 mW in every case, and the swing without start stays below 30 uV.
 
-The buffer draws 0.020 to 0.042 mW in every case, and the swing without start stays below 30 uV.
+At fast and hot at 0.735 V and with slow transistors and R and C at 0.8 the nominal step misses band_overlap, with gaps between bands 0 to 7 in the second case. The bands there run on a header current well above typical (3.00 and 2.04 mA against 1.79 mA), which leaves the fine branch a small share of it. The mission range is reached there through the other steps (next section).
 
 ### Coarse steps
 
 Each step's range is taken from bands 0 and 15 at both window ends (nominal step from its full sweep). The ratios are geometric means over those four points.
 
-| Figure | typical | slow_hot | fast_cold | slow, cold | fast, hot, 0.665 V | slow, R and C 0.8 | fast, R and C 1.2 |
-|---|---|---|---|---|---|---|---|
-| step 00 range (GHz) | 2.59 to 5.34 | 2.70 to 4.81 | 2.53 to 5.87 | 1.87 to 4.02 | 3.18 to 6.33 | 3.23 to 5.47 | 1.93 to 4.46 |
-| step 01 range (GHz) | 2.99 to 6.06 | 3.04 to 5.33 | 2.96 to 6.70 | 2.18 to 4.65 | 3.57 to 6.98 | 3.53 to 5.91 | 2.28 to 5.16 |
-| step 10 range (GHz) | 3.23 to 6.41 | 3.24 to 5.56 | 3.20 to 7.16 | 2.39 to 4.99 | 3.81 to 7.27 | 3.72 to 6.10 | 2.47 to 5.55 |
-| step 11 range (GHz) | 3.56 to 6.95 | 3.49 to 5.90 | 3.56 to 7.82 | 2.67 to 5.50 | 4.11 to 7.69 | 3.91 to 6.36 | 2.77 to 6.13 |
-| lowest over the steps (GHz) | 2.592 | 2.703 | 2.533 | 1.874 | 3.176 | 3.230 | 1.932 |
-| top, band 0 at hr = 11 and 0.15 V (GHz) | 6.950 | 5.898 | 7.818 | 5.501 | 7.688 | 6.359 | 6.126 |
-| ratio 01/00 | 1.144 | 1.117 | 1.156 | 1.161 | 1.114 | 1.087 | 1.169 |
-| ratio 10/01 | 1.069 | 1.055 | 1.074 | 1.085 | 1.054 | 1.042 | 1.079 |
-| ratio 11/10 | 1.094 | 1.068 | 1.104 | 1.109 | 1.068 | 1.047 | 1.113 |
-| steps_overlap_pct (%), at least 10 | 320 | 435 | 389 | 217 | 525 | 718 | 494 |
+| Figure | typical | slow_hot | fast_cold | slow, cold | fast, hot, 0.665 V | fast, hot, 0.735 V | slow, R and C 0.8 | fast, R and C 1.2 |
+|---|---|---|---|---|---|---|---|---|
+| step 00 range (GHz) | 2.32 to 4.98 | 2.42 to 4.45 | 2.25 to 5.43 | 1.77 to 3.98 | 2.84 to 5.89 | 2.99 to 6.21 | 3.08 to 5.30 | 1.61 to 3.83 |
+| step 01 range (GHz) | 2.76 to 5.77 | 2.81 to 5.06 | 2.72 to 6.36 | 2.13 to 4.71 | 3.29 to 6.65 | 3.48 to 7.02 | 3.45 to 5.82 | 1.97 to 4.55 |
+| step 10 range (GHz) | 3.29 to 6.50 | 3.27 to 5.58 | 3.24 to 7.25 | 2.64 to 5.40 | 3.83 to 7.29 | 4.00 to 7.71 | 3.85 to 6.25 | 2.35 to 5.28 |
+| step 11 range (GHz) | 3.62 to 7.04 | 3.51 to 5.92 | 3.61 to 7.92 | 2.92 to 5.93 | 4.12 to 7.70 | 4.33 to 8.19 | 4.02 to 6.48 | 2.65 to 5.84 |
+| lowest over the steps (GHz) | 2.317 | 2.420 | 2.251 | 1.767 | 2.836 | 2.987 | 3.085 | 1.615 |
+| top, band 0 at hr = 11 and 0.15 V (GHz) | 7.041 | 5.920 | 7.915 | 5.925 | 7.703 | 8.187 | 6.482 | 5.842 |
+| ratio 01/00 | 1.176 | 1.149 | 1.189 | 1.194 | 1.145 | 1.147 | 1.107 | 1.206 |
+| ratio 10/01 | 1.158 | 1.132 | 1.166 | 1.192 | 1.128 | 1.124 | 1.094 | 1.176 |
+| ratio 11/10 | 1.093 | 1.068 | 1.103 | 1.104 | 1.067 | 1.072 | 1.042 | 1.115 |
+| steps_overlap_pct (%), at least 10 | 269 | 335 | 326 | 186 | 408 | 470 | 588 | 443 |
 
-The steps are not evenly spaced. Step 01 adds segment 0 with its large fine share to step 00, so the ratio 01/00 is the largest, and 10/01 the smallest. Every pair of adjacent steps shares several band spans, so the coarse step can never leave a gap. The highest frequency of any band and step is band 0 at hr = 11 and 0.15 V: 7.818 GHz at fast_cold and 7.688 GHz at the fast-and-hot crossing, both below the 9 GHz that the divider's speed row checks.
+The steps are not evenly spaced. Steps 00 and 01 carry 0.55 and 0.70 of the nominal main current, so the ratios 01/00 and 10/01 are the largest. Every pair of adjacent steps shares several band spans, so the coarse step can never leave a gap. The highest frequency of any band and step is band 0 at hr = 11 and 0.15 V, 8.187 GHz at fast and hot at 0.735 V and 7.915 GHz at fast_cold, both below the 9 GHz that the divider's speed row checks.
 
-At the fast-and-hot crossing `osc_steps` swept every band of every step (487.5 CPU-seconds):
+`osc_steps` sweeps every band of every step. It ran at the three corners with the corner's own temperature and supply given by `--at` (so that the crossing rows do not apply) and at three crossings, with the ring at 9cedd50:
 
-| Step (hr) | lowest (GHz) | highest (GHz) | least band overlap (%) |
-|---|---|---|---|
-| 00 | 3.176 | 6.334 | 35.5 |
-| 01 | 3.574 | 6.981 | 33.8 |
-| 10 | 3.813 | 7.267 | 19.8 |
-| 11 | 4.109 | 7.688 | 12.4 |
+| Least band overlap (%) | typical | slow_hot | fast_cold | fast, hot, 0.665 V | fast, hot, 0.735 V | slow, R and C 0.8 |
+|---|---|---|---|---|---|---|
+| step 00 | 67.2 | 60.5 | 54.5 | 49.9 | 41.6 | 34.4 |
+| step 01 | 66.2 | 59.0 | 52.4 | 47.0 | 36.3 | 27.0 |
+| step 10 | 57.2 | 35.8 | 45.6 | 18.9 | 9.6 | -34.1 |
+| step 11 | 56.1 | 30.1 | 45.0 | 12.0 | -0.6 | -41.6 |
+| CPU (s) | 239.4 | 205.6 | 260.7 | 214.9 | 209.2 | 207.3 |
 
-The crossing's rows are judged over all four steps: osc_low_fast_hot gives 3.176 GHz (at most 3.3) and band_overlap_fast_hot 12.4% (at least 10). The worst pair is bands 0 and 1 in every step. `osc_fastest` at slow and cold gives 5.501 GHz in band 0 at hr = 11 (osc_high_slow_cold, at least 4.9, 8.2 CPU-seconds).
+The worst pair is bands 0 and 1 in every step and case. At fast and hot at 0.665 V the crossing's rows are judged over all four steps: osc_low_fast_hot gives 2.836 GHz (at most 3.3) and band_overlap_fast_hot 12.0% (at least 10). `osc_slowest` gives the bottom of the range at the two cases whose upper edge runs fastest, band 15 at hr = 00 and 0.40 V alone: 2.987 GHz at fast and hot at 0.735 V (osc_low_fast_hot_high_supply) and 3.085 GHz with slow transistors and R and C at 0.8 (osc_low_slow_low_passives), both at most 3.3 and equal to the full sweep's lowest point. `osc_fastest` at slow and cold gives 5.927 GHz in band 0 at hr = 11 (osc_high_slow_cold, at least 4.9). These three took 2.5, 2.5 and 3.2 CPU-seconds.
 
-The same bench at the three corners shows every step's bands overlapping by at least 10% there too (`signoff sim signoff/altone.toml osc_steps --corner NAME` with the corner's own temperature and supply given by `--at`, so that the crossing's rows do not apply, ring at 8a8f391, schematic):
+In steps 10 and 11 at fast and hot at 0.735 V, bands 0 and 1 overlap by 9.6 and -0.6%. These runs read vbh and the segment buses 0.95 ns after the release of `start`, while they still settle. With 3 ns and 2 ns of settling in place of 0.95 and 0.5 ns (scratch run, 770.8 CPU-seconds) the same pairs gave 10.9 and 0.3%, and the ring at 83f962f gave 10.8 and 0.3%.
 
-| Least band overlap (%) | typical | slow_hot | fast_cold | fast, hot, 0.665 V |
-|---|---|---|---|---|
-| step 00 | 60.2 | 50.1 | 45.5 | 35.5 |
-| step 01 | 60.4 | 48.6 | 45.2 | 33.8 |
-| step 10 | 57.5 | 37.1 | 45.1 | 19.8 |
-| step 11 | 56.5 | 31.4 | 44.5 | 12.4 |
-| CPU (s) | 516.8 | 527.5 | 534.7 | 487.5 |
-
-Kvco at the lock point runs from -0.70 GHz/V (slow transistors with R and C at 0.8) to -3.38 GHz/V (slow and cold, where 4.8 GHz lies in band 0 at 0.232 V), and spreads 1.9 times over the corners. With the pump's 15 to 90 uA both ends stay within the gain calibration's reach of the design loop gain (30 uA at -2.0 GHz/V). The capped fine branch bends the tuning curve where it is strong, so the slope over the window departs from the slope at vmid by up to 70%. The gain calibration measures Kvco at vmid plus and minus 60 mV, which stays inside the straighter middle of the window.
+Kvco at vmid in the band nearest 4.8 GHz runs from -0.59 GHz/V (slow transistors with R and C at 0.8) to -3.42 GHz/V (slow and cold, band 1), and spreads 2.0 times over the corners. The calibrated loop gain is Icp R1 Kvco / N, and Icp R1 holds over R, so at -0.59 GHz/V and 0.665 V the pump's largest code gives about 0.85 of the design loop gain (30 uA at -2.0 GHz/V), inside the calibration's 0.75 to 1.33, and at -3.42 GHz/V 17.5 uA reaches it. The capped fine branch bends the tuning curve where it is strong, so the slope over the window departs from the slope at vmid by up to 69%. The gain calibration measures Kvco at vmid plus and minus 60 mV, which stays inside the straighter middle of the window.
 
 ### Other benches at the nominal step
 
 The pump, pfdcp and loop decks load vctrl and vbh with a copy of the ring's header, which `benches/ring_header.tcl` builds from the netlist. The copy holds the fixed parts and every segment, with the passes, pull-offs and local inverters that hold the gate buses, and kit inverters set hr = 10. The model and loop decks instantiate the level with `hr0` and `hr1` from kit tie cells at the same code, and the pfdcp ring decks drive them through kit inverters.
 
-- `pump` at typical (35.8 CPU-seconds, ring at 8a8f391) gave every figure as before: mismatch 0.44%, offset step 0.059 mV, step 120.01 mV, settling 50 ns, and the 16 code currents to 0.01 uA.
-- `model` at typical (291.7 CPU-seconds, ring at 8a8f391) moved: lock vctrl 0.252 to 0.267 V, Kvco at lock -2.175 to -2.360 GHz/V, the counts at kv = 01 and 10 from 1951 and 2077 to 1966 and 2091, loop gain 0.910 to 0.985, least bandwidth 5.89 to 6.35 MHz, bist_error_pct 2.22 to 2.60%. The bench of the previous commit ran the same way for the comparison (278.9 CPU-seconds).
-- `pfdcp` at typical (147.9 CPU-seconds, ring at 8a8f391) against the bench of the previous commit (185.6 CPU-seconds): lock vctrl 0.2441 against 0.2446 V, Kvco -2.287 against -2.289 GHz/V, worst static phase error -14.748 against -14.745 ps and worst spur -77.61 against -77.60 dBc (seed 4 for both).
-- `loop` at typical (ring at 8a8f391) was started and had not finished when these notes were written. Its calibration part gave the same presets as the model bench (lock vctrl 0.2671 V, counts 1966 and 2091, loop gain 0.985), so the same shift reaches its settling and transistor runs.
+The nominal step keeps its fins, split differently between the fixed part and segment 1. With the ring at e38c8c3 (scratch `signoff sim` runs, one core each) `pump` gave every row of the CI run at 69a6097 to its printed digits at the three corners, `pfdcp` at typical gave -10.809 ps and -84.57 dBc for its worst seeds (-10.81 and -84.57 in that run), and `model` at typical gave 6.3649 MHz of bandwidth, 65.53 degrees of margin and a loop gain of 0.8638 (6.364, 65.53 and 0.864). At typical every point of the nominal step's sweep lies within 0.011% of the ring at 83f962f (scratch run of the same bench), and the least band overlap moves from 57.22 to 57.16%, because it is a difference of such points.
 
-The model's ring points run 0.7% faster because vbh sits 1.3 mV lower in its decks. These decks set rshunt=1e9, which draws 0.34 nA from every node, and vbh comes through the bias's 500 kohm filter. Each pass device adds nodes at the level of vbh, and in scratch operating points of the model's ring deck (ring at a773297, whose passes are the same) removing any one of them raised vbh by about 0.3 mV whatever its fin count. With rshunt=1e13 vbh agreed with the unsplit header within 0.03 mV (0.33876 against 0.33873 V). The osc decks do not show it, because `start` holds the filter's bypass on through their operating point. The shift is therefore a property of the decks and not of the ring, and it stays pending.
+The model's ring points run 0.7% faster because vbh sits 1.3 mV lower in its decks. These decks set rshunt=1e9, which draws 0.34 nA from every node, and vbh comes through the bias's 500 kohm filter. Each pass device adds nodes at the level of vbh, and in scratch operating points of the model's ring deck (ring at a773297, whose passes had 6 and 12 fins) removing any one of them raised vbh by about 0.3 mV whatever its fin count. With rshunt=1e13 vbh agreed with the unsplit header within 0.03 mV (0.33876 against 0.33873 V). The osc decks do not show it, because `start` holds the filter's bypass on through their operating point. The shift is therefore a property of the decks and not of the ring, and it stays pending.
 
 ## Crossings
 
-With the coarse step every crossing reaches 3.3 to 4.9 GHz. The lowest frequency over the steps is 3.176 GHz at fast and hot at 0.665 V (3.813 GHz at the nominal step) and 3.230 GHz with slow transistors and R and C at 0.8 (3.717 GHz), both in step 00. The top of step 11 reaches 5.5 GHz at slow and cold.
+With the coarse step every case of the tables above reaches 3.3 to 4.9 GHz. The bottom of the range lies in step 00 at the upper edge of the window, 3.085 GHz at most (slow transistors with R and C at 0.8), and the top of step 11 reaches 5.93 GHz at slow and cold. The band search reaches step 00 only from the nominal step's band 15 with the count more than 5 away, so the low mission settings at these crossings rely on two coarse steps.
 
 Two figures still need care:
 
-- The margin of osc_low at these two crossings is 2 to 4%, and it relies on the band search reaching step 00. The ring current still follows 1/R^2 through the constant-gm reference.
-- With slow transistors and R and C at 0.8 the nominal step's bands leave gaps (-10.8%), because the high header current leaves the fine branch a small share. The other steps at that crossing were run at their end bands only, so their band overlap there is not known. It is not a project row.
+- With slow transistors and R and C at 0.8 the bands of steps 10 and 11 leave gaps (-34.1% and -41.6%), and at fast and hot at 0.735 V bands 0 and 1 of those steps miss 10% of overlap. The header current is highest there, which leaves the fine branch a small share. Steps 00 and 01 keep at least 27% at every case run. At slow and cold and with fast transistors and R and C at 1.2 the steps other than the nominal one ran at their end bands only, so their band overlap there is not known.
+- The ring current still follows 1/R^2 through the constant-gm reference, which sets most of the spread between the cases.
 
 ## Testbench
 
