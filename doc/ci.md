@@ -125,3 +125,21 @@ The loop's settling runs took 871.6, 1062.3 and 548.1 CPU-s, its transistor runs
 ## Run at e0612ea
 
 The clean-clone `.ci/run` at e0612ea (69a6097 with the transistor deck renamed `step_run` and later notes) ran pinned to cores 0 and 1 with an empty HOME, the shared folder beside it and no other simulation on the machine. Its unit tests passed (503 in 3.5 minutes) and its spec step met 43 of 47 items in 80.8 minutes, printing the same loop figures as the run at 69a6097 at every corner. The loop bench took 1571.5, 1809.8 and 1635.7 CPU-s at typical, slow_hot and fast_cold (83.6 CPU-minutes), `model` 14.8, `osc` 9.8 with `osc_steps` 9.5, `pfdcp` 10.7, the divider benches 23.2, `pump` 2.0 and `logic` 3.1 CPU-minutes. The three faults were caught in 14.8 minutes. The run ended SIGNOFF OPEN with rc 0 in 99.7 minutes of wall time and 176.7 CPU-minutes, within 100 minutes but not within the 85 of the plan, and with the loop, the oscillator benches and `model` over their lines (`ci_cpu_budget` in `signoff/pending`). The same decks took up to 12% more CPU than in the run at 69a6097, which is the host.
+
+## Run at d691be9
+
+The clean-clone `.ci/run` at d691be9 (coarse step 00 lowered, the bench `osc_slowest` added) ran pinned to cores 0 and 1 with an empty HOME, the shared folder beside it and no other simulation on the machine. Its unit tests passed (637 in 1.5 minutes), its spec step met 48 of 51 items in 36.3 minutes (only the three flow rows open), and the three faults were caught in 1.7 minutes. The run ended SIGNOFF OPEN with rc 0 in 39.8 minutes of wall time and 72.9 CPU-minutes.
+
+| Bench | typical | slow_hot | fast_cold | other | CPU-minutes |
+|---|---|---|---|---|---|
+| `loop` | 674.6 | 753.7 | 644.9 | | 34.6 |
+| `model` | 157.9 | 112.6 | 124.7 | | 6.6 |
+| `osc`, `osc_fastest`, `osc_steps`, `osc_slowest` | 89.3 | 80.1 | 97.6 | 3.2 at slow and cold, 200.3 at fast and hot at 0.665 V, 2.7 at fast and hot at 0.735 V, 2.4 with slow transistors and R and C at 0.8 | 8.0 |
+| `pfdcp` | 103.8 | 87.2 | 115.2 | | 5.1 |
+| `dcc` | 114.4 | 111.1 | 120.9 | | 5.8 |
+| `mmd`, `mmd_steady`, `mmd_stream` | 153.8 | 138.0 | 208.9 | | 8.3 |
+| `pump` | 15.7 | 12.7 | 16.5 | | 0.7 |
+| `logic`, `reset` | 66.7 | | | | 1.1 |
+| faults (`lock_window_cleared`, `mmd_free_running_cell`, `pump_segment_wrong_bit`) | | | | 77.8, 37.1 and 52.3 over their corners | 2.8 |
+
+This host runs the same decks about 2.3 times faster than the host of the run at 69a6097 (the architecture's section Budgets), so the two runs' minutes are not comparable. `osc_slowest` adds 5.1 CPU-seconds over its two cases. The reference deck of the budget is not timed by `.ci/run`, so no figure here is in its units.

@@ -94,7 +94,7 @@ From `signoff sim signoff/altone.toml osc --corner NAME`, with `--at` for the ot
 
 The buffer draws 0.020 to 0.043 mW in every case, and the swing without start stays below 30 uV.
 
-At fast and hot at 0.735 V and with slow transistors and R and C at 0.8 the nominal step misses band_overlap, with gaps between bands 0 to 7 in the second case. The bands there run on a header current well above typical (3.00 and 2.04 mA against 1.79 mA), which leaves the fine branch a small share of it. The mission range is reached there through the other steps (next section).
+At fast and hot at 0.735 V and with slow transistors and R and C at 0.8 the nominal step misses band_overlap, with gaps between bands 0 to 7 in the second case, because the spans of the fast bands are narrower there than the steps between them. The mission range is reached there through the other steps (next section).
 
 ### Coarse steps
 
@@ -141,11 +141,11 @@ The model's ring points run 0.7% faster because vbh sits 1.3 mV lower in its dec
 
 ## Crossings
 
-With the coarse step every case of the tables above reaches 3.3 to 4.9 GHz. The bottom of the range lies in step 00 at the upper edge of the window, 3.085 GHz at most (slow transistors with R and C at 0.8), and the top of step 11 reaches 5.93 GHz at slow and cold. The band search reaches step 00 only from the nominal step's band 15 with the count more than 5 away, so the low mission settings at these crossings rely on two coarse steps.
+With the coarse step every case of the tables above reaches 3.3 to 4.9 GHz. The bottom of the range lies in step 00 at the upper edge of the window, 3.085 GHz at most (slow transistors with R and C at 0.8), and the top of step 11 reaches 5.93 GHz at slow and cold. The band search reaches step 00 only after its searches at hr = 10 and 01 have each ended on band 15 with the count more than 5 away, so the low mission settings at these two crossings take two coarse steps.
 
 Two figures still need care:
 
-- With slow transistors and R and C at 0.8 the bands of steps 10 and 11 leave gaps (-34.1% and -41.6%), and at fast and hot at 0.735 V bands 0 and 1 of those steps miss 10% of overlap. The header current is highest there, which leaves the fine branch a small share. Steps 00 and 01 keep at least 27% at every case run. At slow and cold and with fast transistors and R and C at 1.2 the steps other than the nominal one ran at their end bands only, so their band overlap there is not known.
+- With slow transistors and R and C at 0.8 the bands of steps 10 and 11 leave gaps (-34.1% and -41.6%), and at fast and hot at 0.735 V bands 0 and 1 of those steps miss 10% of overlap. Steps 00 and 01, with their larger fine share, keep at least 27% at every case run. At slow and cold and with fast transistors and R and C at 1.2 the steps other than the nominal one ran at their end bands only, so their band overlap there is not known.
 - The ring current still follows 1/R^2 through the constant-gm reference, which sets most of the spread between the cases.
 
 ## Testbench
