@@ -134,7 +134,7 @@ The clean-clone `.ci/run` at d691be9 (coarse step 00 lowered, the bench `osc_slo
 |---|---|---|---|---|---|
 | `loop` | 674.6 | 753.7 | 644.9 | | 34.6 |
 | `model` | 157.9 | 112.6 | 124.7 | | 6.6 |
-| `osc`, `osc_fastest`, `osc_steps`, `osc_slowest` | 89.3 | 80.1 | 97.6 | 3.2 at slow and cold, 200.3 at fast and hot at 0.665 V, 2.7 at fast and hot at 0.735 V, 2.4 with slow transistors and R and C at 0.8 | 8.0 |
+| `osc`, `osc_fastest`, `osc_steps`, `osc_slowest` | 89.3 | 80.1 | 97.6 | 3.2 at slow and cold, 200.3 at fast and hot at 0.665 V, 2.7 at fast and hot at 0.735 V, 2.4 with slow transistors and R and C at 0.8 | 7.9 |
 | `pfdcp` | 103.8 | 87.2 | 115.2 | | 5.1 |
 | `dcc` | 114.4 | 111.1 | 120.9 | | 5.8 |
 | `mmd`, `mmd_steady`, `mmd_stream` | 153.8 | 138.0 | 208.9 | | 8.3 |
@@ -142,4 +142,4 @@ The clean-clone `.ci/run` at d691be9 (coarse step 00 lowered, the bench `osc_slo
 | `logic`, `reset` | 66.7 | | | | 1.1 |
 | faults (`lock_window_cleared`, `mmd_free_running_cell`, `pump_segment_wrong_bit`) | | | | 77.8, 37.1 and 52.3 over their corners | 2.8 |
 
-This host runs the same decks about 2.3 times faster than the host of the run at 69a6097 (the architecture's section Budgets), so the two runs' minutes are not comparable. `osc_slowest` adds 5.1 CPU-seconds over its two cases. The reference deck of the budget is not timed by `.ci/run`, so no figure here is in its units.
+The same decks took about 2.4 times less CPU than in the run at 69a6097 (the loop 34.6 against 84.5 CPU-minutes, `osc` at typical 89.3 against 220.2 CPU-seconds), which is the host, so the two runs' minutes are not comparable. `osc_slowest` adds 5.1 CPU-seconds over its two cases. The reference deck of the budget is not timed by `.ci/run`, so no figure here is in its units.
