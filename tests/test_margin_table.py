@@ -141,11 +141,16 @@ def test_gather_fails_a_garbled_status_or_cpu(tmp_path):
     assert all(margin_table.failed(run) for run in runs)
 
 
+def second_combination(root, bench, corner, text):
+    """A second command.log in a run folder, as signoff sim leaves for a row with another at."""
+    log = root / bench / corner / "spec" / bench / f"{corner}_rscale_0.8"
+    log.mkdir(parents=True)
+    (log / "command.log").write_text(text)
+
+
 def test_cpu_adds_every_combination_of_a_run(tmp_path):
     status = run_folder(tmp_path, "osc_slowest", "fast_cold", 0, [], cpu="2.5")
-    other = tmp_path / "osc_slowest" / "fast_cold" / "spec" / "osc_slowest" / "fast_cold_cscale_0.8_temp_125.0"
-    other.mkdir(parents=True)
-    (other / "command.log").write_text("low_steps_ghz = 3.0\ncpu_s = 4.0\n")
+    second_combination(tmp_path, "osc_slowest", "fast_cold", "low_steps_ghz = 3.0\ncpu_s = 4.0\n")
     _, runs = margin_table.gather([status])
     assert runs[0]["cpu_s"] == pytest.approx(6.5)
     assert not margin_table.failed(runs[0])
@@ -153,9 +158,7 @@ def test_cpu_adds_every_combination_of_a_run(tmp_path):
 
 def test_cpu_fails_when_one_combination_has_no_figure(tmp_path):
     status = run_folder(tmp_path, "osc_slowest", "slow_hot", 0, [], cpu="2.5")
-    other = tmp_path / "osc_slowest" / "slow_hot" / "spec" / "osc_slowest" / "slow_hot_rscale_0.8"
-    other.mkdir(parents=True)
-    (other / "command.log").write_text("low_steps_ghz = 3.0\n")
+    second_combination(tmp_path, "osc_slowest", "slow_hot", "low_steps_ghz = 3.0\n")
     _, runs = margin_table.gather([status])
     assert margin_table.failed(runs[0])
     assert "expected one cpu_s line, found 0" in runs[0]["problem"]
