@@ -108,8 +108,8 @@ set clock_load "cload clk 0 {5f*cscale}"
 # leave internal nodes that the shunt does not reach, and only source stepping finds the point. It
 # fails in a few bands that move with the guess and the solver, so a failed operating point is tried
 # again from a lower guess, then with the default sparse solver, then from a higher guess and last from
-# the lower guess with the sparse solver, and the bench prints the count. At -40 C band 15 at hr = 11
-# converged only from the higher guess and band 1 at hr = 10 only from the last start.
+# the lower guess with the sparse solver, and the bench prints the count. At -40 C band 1 at hr = 10
+# converges only from the last start.
 set attempts {
     {0.35 ".options method=trap rshunt=1e9 klu"}
     {0.3 ".options method=trap rshunt=1e9 klu"}
