@@ -133,7 +133,7 @@ The loop rests at the run's own settled error (the mean of its last 8 cycles), s
 
 ### Results
 
-From scratch runs of the target's commands at 73204e4 (schematic), one corner a core, in `/work/scratch/i7/lockc/` (the measurement and the table at 3f2d466). The whole transistor loop locks at every corner, with 44, 76 and 49 locked cycles against the 30 of the lock count, and no feedback interval holds other than 16 oscillator periods.
+From scratch runs of the target's commands at 73204e4 (schematic), one corner a core, in a scratch folder outside the repository (the measurement and the table at 3f2d466). The whole transistor loop locks at every corner, with 44, 76 and 49 locked cycles against the 30 of the lock count, and no feedback interval holds other than 16 oscillator periods.
 
 | Figure | typical | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
