@@ -7,7 +7,7 @@ specification added cases A1 to A4. The first end-to-end build was then read as 
 which gave cases B1 to B8, and the plan revised after it was read once more, which gave C1 to C5.
 The calibrated build was read as a designer would, which gave cases D1 to D10, and the plan
 revised after that reading gave E1 to E5. A later run of its oscillator at two more crossings
-gave D11. The control logic was then read on its own, which gave
+gave D11, and a reading of its start-up gave D12. The control logic was then read on its own, which gave
 L1 to L6. The loop bench's transistor run, changed from a pair of runs at +50 and -50 ps to one
 run at +50 ps to keep CI on two cores, was read in the same way, which gave P1 to P6. The table
 keeps each failing case, its severity, the fix, and the
@@ -344,6 +344,12 @@ test or run that covers it. "Open" means the covering run does not exist yet and
      - Step 00 at 0.55 of the nominal main current.
      - ``osc_slowest`` rows ``osc_low_fast_hot_high_supply`` and ``osc_low_slow_low_passives``
        (covered now).
+   * - D12
+     - No document gave reset's least time after power-up; the precharge leaves vbh unsettled, as
+       ``start`` bypasses its filter only in reset.
+     - major
+     - Reset held 0.3 us or more after power-up.
+     - ``pump`` start-up deck; open at slow and cold.
    * - E1
      - The parabola's centre count from the band search's 256-cycle fb_clk count is 8 fast counts
        per count, so one count off sets the gain to 0.47 or asks for 123 uA.

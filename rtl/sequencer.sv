@@ -1,6 +1,6 @@
 // Start-up sequencer from reset to a trimmed, locked clock.
 module sequencer #(
-  parameter int BIAS_CYCLES = 150,         // bias start-up and filter precharge to vmid
+  parameter int BIAS_CYCLES = 150,         // filter precharge to vmid; start settles the header bias in reset
   parameter int LOCK_TIMEOUT_WINDOWS = 8,
   parameter int PROOF_CYCLES = 4096        // lock held this long before the trim and READY
 ) (

@@ -5,10 +5,10 @@ module reset_tb;
 
   localparam int PERIOD = 3334;
   localparam int RESET_CYCLES = 8;
-  localparam int RUN_CYCLES = 100;  // inside the bias wait, while start still holds the ring
+  localparam int RUN_CYCLES = 100;  // inside the 150-cycle precharge
 
-  // Only ref_clk runs. The ring is held by start through reset and the bias wait, so the divider gives no
-  // fb_clk or clk4 edge and both sit at an undefined level.
+  // Only ref_clk runs. fb_clk and clk4 give no edge and sit at an undefined level throughout, as from a
+  // divider that has not yet started; in the product start falls when the reset synchroniser releases.
   logic        ref_clk = 1'b0;
   logic        fb_clk = 1'bx;
   logic        clk4 = 1'bx;

@@ -17,13 +17,15 @@ Altone is a 4.8 GHz integer-N charge-pump PLL for the transmit clock of a 9.6 Gb
 | p0 to p4 | in | divider program word, binary N from 8 to 31 |
 | cal | in | forces vctrl to vmid for calibration |
 | kv0, kv1 | in | step vmid by +60 mV (kv0) or -60 mV (kv1) for the gain calibration |
-| start | in | high during reset, starts the ring and settles the header bias |
+| start | in | high during reset, starts the ring and settles the header bias, which the precharge does not: hold reset high for at least 0.3 us after vdd is within its range (below) |
 | code_up0 to code_up3, code_dn0 to code_dn3 | in | duty trim, never both non-zero |
 | cmpclk, swap | in | duty comparator clock (ref/8) and input swap |
 | cmpp, cmpn | out | duty comparator decision, cmpp high when the duty is above 50% |
 | vdd, vss | supply | 0.70 V nominal |
 
 `blocks/altone.sp` holds these as the ports of `altone`. The control logic (`rtl/altone_logic.sv`, `doc/logic.md`) drives every digital input from a flip-flop, and the benches drive them through kit cells. Its own ports and registers are in `doc/logic.md`.
+
+`start` bypasses the 500 kohm, 20 pF filter on vbh only while it is high, so the header bias settles during reset and not during the precharge that follows. The least reset of 0.3 us after vdd is within its range is the time that the `pump` bench's start-up deck holds `start` past its 200 ns supply ramp (schematic, bias, pump and amplifier with the ring's header on vbh). After it the pump, header, ibias_cp and ibias_amp currents lie within 2% of their operating point (row bias_start) at the three corners in the clean-clone CI run at d691be9 and at three of the four crossings at commit 3f4a1b5 (the Bias note). At slow and cold the same reset leaves vbh 2.2 mV high and the header current 2.7% low, and no run has yet found the reset that settles it there (`pump_current_crossings` in `signoff/pending`).
 
 ## Blocks
 

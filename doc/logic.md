@@ -11,7 +11,7 @@ Every control that goes to the analog blocks (start, cal, kv, band, hr, icp, p, 
 | ref_clk | in | 1 | 300 MHz reference |
 | fb_clk | in | 1 | divider output |
 | clk4 | in | 1 | oscillator over four, counted during the gain calibration |
-| reset | in | 1 | asynchronous, active high |
+| reset | in | 1 | asynchronous, active high; hold high for at least 0.3 us after vdd is within its range, because `start` settles the header bias only during reset (the datasheet, section Pins) |
 | cmp | in | 1 | comparator `cmpp`, high when the output duty is above 50 % |
 | reg_write | in | 1 | register write strobe, sampled on ref_clk |
 | reg_address | in | 4 | register address |
@@ -70,7 +70,7 @@ The sequencer steps through the states below. Cycle counts are reference cycles 
 | State | cal | kv | Length (cycles) | Leaves when |
 |---|---|---|---|---|
 | reset | 1 | 00 | | reset has fallen and the reset synchroniser has released (2 cycles), with start high until then |
-| PRECHARGE | 1 | 00 | 150 | the bias has started and the filter sits at vmid |
+| PRECHARGE | 1 | 00 | 150 | the filter sits at vmid; the header bias has settled only after a reset held for its least time (reset pin) |
 | SEARCH | 1 | 00 | 1302, and 1300 more for each coarse step | five windows of 256 after 4 settling cycles each |
 | CALIBRATE | 1 | 01, 10, 00 | at most 1761 | three settle-and-count steps, the products and the division |
 | ACQUIRE | 0 | 00 | 256 to 512 | four exact lock windows, or a timeout after 8 windows |
@@ -214,7 +214,7 @@ All ref_clk flops take the synchronised reset, which is asserted at once and rel
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| BIAS_CYCLES | 150 | precharge and bias wait, also before a retry |
+| BIAS_CYCLES | 150 | precharge of the filter to vmid, also before a retry |
 | BAND_WINDOW | 256 | band search window and target count |
 | BAND_SETTLE | 4 | cycles after each band change |
 | CAPTURE_RANGE | 10 | largest distance of the kept count from the target |

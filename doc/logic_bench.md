@@ -150,9 +150,9 @@ The logic bench, the reset test and this fault together took 409.8 CPU seconds (
 
 ## Reset test
 
-`benches/reset.tcl` compiles `tb/reset_tb.sv` with the logic and prints `unknown_outputs`, the number of output ports that held X or Z at any check. `reset` rises from X, so every asynchronous reset sees an edge. The register port, `cmp`, fb_clk and clk4 are X. Only ref_clk toggles, because the ring is held by `start` through reset and the bias wait, so the divider gives no edge and both of its clocks sit at an undefined level.
+`benches/reset.tcl` compiles `tb/reset_tb.sv` with the logic and prints `unknown_outputs`, the number of output ports that held X or Z at any check. `reset` rises from X, so every asynchronous reset sees an edge. The register port, `cmp`, fb_clk and clk4 are X. Only ref_clk toggles. fb_clk and clk4 give no edge and sit at an undefined level throughout, as from a divider that has not yet started, although in the product `start` falls when the reset synchroniser releases and the ring runs through the precharge.
 
-The outputs are checked once after eight cycles in reset. Then reset is released with the register port idle (reg_write low, reg_address at STATUS) while `cmp` stays X, because the comparator has not been clocked yet, and the outputs are checked on each of the next 100 cycles, inside the bias wait. `tests/test_reset_tb.py` runs the testbench on a stand-in that leaves one output unreset, and on one that passes `cmp` to an output, and expects each counted once.
+The outputs are checked once after eight cycles in reset. Then reset is released with the register port idle (reg_write low, reg_address at STATUS) while `cmp` stays X, because the comparator has not been clocked yet, and the outputs are checked on each of the next 100 cycles, inside the precharge. `tests/test_reset_tb.py` runs the testbench on a stand-in that leaves one output unreset, and on one that passes `cmp` to an output, and expects each counted once.
 
 From `signoff sim signoff/altone.toml reset --corner typical` at commit 68b3baa: 18 outputs checked (hr added), `unknown_outputs = 0`, 0.1 s of CPU.
 
