@@ -143,3 +143,21 @@ The clean-clone `.ci/run` at d691be9 (coarse step 00 lowered, the bench `osc_slo
 | faults (`lock_window_cleared`, `mmd_free_running_cell`, `pump_segment_wrong_bit`) | | | | 77.8, 37.1 and 52.3 over their corners | 2.8 |
 
 The same decks took about 2.4 times less CPU than in the run at 69a6097 (the loop 34.6 against 84.5 CPU-minutes, `osc` at typical 89.3 against 220.2 CPU-seconds), which is the host, so the two runs' minutes are not comparable. `osc_slowest` adds 5.1 CPU-seconds over its two cases. The reference deck of the budget is not timed by `.ci/run`, so no figure here is in its units.
+
+## Run at 8c4828a
+
+The clean-clone `.ci/run` at 8c4828a (the run at d691be9's benches and blocks, with notes and comments changed since) ran pinned to cores 0 and 1 with an empty HOME, the shared folder beside it and no other simulation on the machine. Its unit tests passed (637 in 1.5 minutes), its spec step met 48 of 51 items in 43.6 minutes (only the three flow rows open, bias_start 0 at the three corners), and the three faults were caught in 2.0 minutes. The run ended SIGNOFF OPEN with rc 0 in 47.4 minutes of wall time and 87.8 CPU-minutes.
+
+| Bench | typical | slow_hot | fast_cold | other | CPU-minutes |
+|---|---|---|---|---|---|
+| `loop` | 847.3 | 1002.1 | 751.1 | | 43.3 |
+| `model` | 142.8 | 147.3 | 157.4 | | 7.5 |
+| `osc`, `osc_fastest`, `osc_steps`, `osc_slowest` | 113.0 | 99.2 | 103.8 | 3.6 at slow and cold, 257.6 at fast and hot at 0.665 V, 2.7 at fast and hot at 0.735 V, 2.7 with slow transistors and R and C at 0.8 | 9.8 |
+| `pfdcp` | 116.4 | 99.2 | 121.3 | | 5.6 |
+| `dcc` | 131.3 | 138.7 | 156.9 | | 7.1 |
+| `mmd`, `mmd_steady`, `mmd_stream` | 168.6 | 151.5 | 239.8 | | 9.3 |
+| `pump` | 18.3 | 15.9 | 17.5 | | 0.9 |
+| `logic`, `reset` | 68.3 | | | | 1.1 |
+| faults (`lock_window_cleared`, `mmd_free_running_cell`, `pump_segment_wrong_bit`) | | | | 90.9, 43.4 and 62.1 over their corners | 3.3 |
+
+The benches and blocks are those of the run at d691be9, and the same decks took 1.20 times its CPU (the loop 43.3 against 34.6 CPU-minutes), which is the host.
