@@ -17,7 +17,7 @@ Altone is a 4.8 GHz integer-N charge-pump PLL for the transmit clock of a 9.6 Gb
 | p0 to p4 | in | divider program word, binary N from 8 to 31 |
 | cal | in | forces vctrl to vmid for calibration |
 | kv0, kv1 | in | step vmid by +60 mV (kv0) or -60 mV (kv1) for the gain calibration |
-| start | in | high during reset, starts the ring and settles the header bias, which the precharge does not: hold reset high for at least 0.3 us after vdd is within its range (below) |
+| start | in | high during reset, starts the ring and settles the header bias; hold reset high for at least 0.3 us after vdd is within its range (below) |
 | code_up0 to code_up3, code_dn0 to code_dn3 | in | duty trim, never both non-zero |
 | cmpclk, swap | in | duty comparator clock (ref/8) and input swap |
 | cmpp, cmpn | out | duty comparator decision, cmpp high when the duty is above 50% |
